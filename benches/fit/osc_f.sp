@@ -1,0 +1,35 @@
+* wink-lock fit: oscillator frequency at the model's table points (run by benches/winklock.py)
+*
+* The real osc with its regulator (osc_reg), bias (bias) and coil, loaded as in the loop: div_cml
+* on the tank and 20 fF of PHY clock buffer a side. Codes come from bench sources through kit
+* buffers (as pll_ctrl's codes do); vp is a bench source at vref + dv. The code schedule, the kick
+* and the run length are in osc_f_codes.inc, written by model/fit.py from its table of points.
+* The frequency of each segment is read from v(tp,tn) in osc_f.dat by model/fit.py.
+
+.include fit_header.inc
+.include osc_f_codes.inc
+
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 100p {vdd})             $ the oscillator's enable: the regulator's step starts here
+* the bias block stays on through standby (architecture, "Modes"): on from the operating point,
+* since its vref decoupling takes far longer than the deck to charge from cold
+Xbias vdd ibias_osc ibias_cp vref vdd 0 bias
+Rcp ibias_cp 0 10k                       $ the pump's diode stand-in: keeps the cp mirror out of its rail
+Xreg en vg start vdd 0 osc_reg
+Xosc tp tn vg vp vref ibias_osc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 start en vdd 0 osc
+Xcoil tp tn vdd coil
+Cw_phy_p tp 0 20f                        $ PHY clock buffer, per side (docs/blocks.md)
+Cw_phy_n tn 0 20f
+Xdiv tp tn dop don en vdd 0 div_cml      $ the divider's input load on the tank
+Cw_dop dop 0 5f
+Cw_don don 0 5f
+* vp: a bench source Vdv (in the schedule) at vrb + dv, vrb following vref
+Evr vrb 0 vref 0 1
+
+.options method=trap
+.control
+run
+wrdata osc_f.dat v(tp)-v(tn)
+quit
+.endc
+.end

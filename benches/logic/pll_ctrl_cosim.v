@@ -1,0 +1,60 @@
+// d_cosim wrapper of pll_ctrl for ngspice (XSPICE d_cosim with Icarus: simulation="ivlng").
+//
+// ivlng connects the top module's ports in declaration order, each vector MSB first, so the
+// wrapper has one input and one output vector and the SPICE instance lists its pins in the
+// order of the comments below (pin 0 of the d_cosim instance is the MSB).
+//
+//   in  [5:0]  = {loop_en, preset_load, rst_n, bb[1], bb[0], clk_dig}
+//   out [21:0] = {fine[9:0], band[3:0], ptrim[2:0], hold, cp_en, fine_edge, gear[1:0]}
+//
+// Presets come per run as plusargs in the model's sim_args, after the .vvp file (ngspice lowers
+// their case, so the names are lower case): +band=N +ptrim=N and either +acc=N (the accumulator
+// in 1/1024 LSB, 0 .. 1048575) or +fine=X.Y (a real fine code, 0 .. 1023.999). Unset ones keep
+// the reset presets: band 8, ptrim 4, fine 512.0. They reach pll_ctrl on preset_load.
+//
+// d_cosim starts every input at 0, so rst_n is low (reset asserted) from time 0.
+`timescale 1ns / 1ps
+module pll_ctrl_cosim (in, out);
+  input  wire [5:0]  in;
+  output wire [21:0] out;
+
+  wire        loop_en     = in[5];
+  wire        preset_load = in[4];
+  wire        rst_n       = in[3];
+  wire [1:0]  bb          = in[2:1];
+  wire        clk_dig     = in[0];
+
+  reg  [3:0]  preset_band  = 4'd8;
+  reg  [2:0]  preset_ptrim = 3'd4;
+  reg  [19:0] preset_acc   = 20'h80000;
+
+  integer     arg;
+  real        fine_arg;
+  initial begin
+    if ($value$plusargs("band=%d", arg))  preset_band  = arg[3:0];
+    if ($value$plusargs("ptrim=%d", arg)) preset_ptrim = arg[2:0];
+    if ($value$plusargs("acc=%d", arg))   preset_acc   = arg[19:0];
+    if ($value$plusargs("fine=%f", fine_arg)) begin
+      // Rounded to the nearest 1/1024 LSB, kept inside the clamps.
+      if (fine_arg < 0.0) fine_arg = 0.0;
+      if (fine_arg > 1023.999) fine_arg = 1023.999;
+      preset_acc = $rtoi(fine_arg * 1024.0 + 0.5);
+    end
+    $display("pll_ctrl_cosim: presets band %0d ptrim %0d acc %0d (fine %.4f)",
+             preset_band, preset_ptrim, preset_acc, preset_acc / 1024.0);
+  end
+
+  wire [9:0] fine;
+  wire [3:0] band;
+  wire [2:0] ptrim;
+  wire       hold, cp_en, fine_edge;
+  wire [1:0] gear;
+
+  pll_ctrl u_ctrl (
+    .clk_dig, .rst_n, .bb, .loop_en, .preset_load,
+    .preset_band, .preset_ptrim, .preset_acc,
+    .fine, .band, .ptrim, .hold, .cp_en, .fine_edge, .gear
+  );
+
+  assign out = {fine, band, ptrim, hold, cp_en, fine_edge, gear};
+endmodule

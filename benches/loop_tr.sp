@@ -1,0 +1,69 @@
+wink-lock closed loop on transistors (bench `loop`, the settling run)
+*
+* Every analog block of the loop as transistors (cells/top/winklock_core.sp: bias, ref_in,
+* osc_reg, osc with its coil, div_cml, div_buf, four div_tspc, pfd, cp, bbpd), the logic
+* rtl/pll_ctrl.sv co-simulated through d_cosim (Icarus), its codes reaching the analog through the
+* core's kit buffers. benches/loop_tr.py fills the @NAMES@ of this deck for each run:
+*   run A  the open-loop run at the first preset codes: frequency and divided-edge phase
+*   run C  the corrected preset, open loop (hold) until about 45 ns, the reference moved onto the
+*          divided edge with +30 ps of phase error, then closed in top gear until settled.
+* One fixed maximum step of 2.5 ps (trap) as in every bench with the 8 GHz oscillator.
+
+.include fit_header.inc
+.include loop_kit.inc
+.include @ROOT@/cells/top/winklock_core.sp
+.option xtrtol=7                                 $ d_cosim present (kit notes: set xtrtol)
+.options method=trap
+
+Vdd vdd 0 {vdd}
+
+* ---- reference: 238-250 MHz through 50 ohm with 50 ps edges (PWL of refpwl.inc) ------------
+.include refpwl.inc
+Rsrc refsrc refin 50
+Cw_refin refin 0 10f                             $ pad and route to ref_in
+
+* ---- bench controls standing in for the logic's sequencer (next issue): 50 ps edges --------
+Vbias_en bias_en 0 {vdd}                         $ bias on from the operating point, as in standby
+Vosc_en osc_en 0 pwl(0 0 @T_EN@ 0 @T_EN_R@ {vdd})
+Vdiv_rst div_rst 0 pwl(0 {vdd} @T_DIVREL@ {vdd} @T_DIVREL_R@ 0)
+Vrstn rstn 0 pwl(0 0 2n 0 2.05n {vdd})
+Vpl pl 0 pwl(0 0 2.5n 0 2.55n {vdd} @T_PLOFF@ {vdd} @T_PLOFF_R@ 0)
+Vlen len 0 pwl(0 0 @T_CLOSE@ 0 @T_CLOSE_R@ {vdd})
+
+* ---- the analog core ---------------------------------------------------------------------------
+Xcore refin bias_en osc_en div_rst
++ l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
++ l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_hold l_cp_en
++ ref clk_dig fdiv bb0 bb1 tp tn vp vref vg vdd 0 winklock_core
+Cw_phy_p tp 0 20f                                $ the PHY's clock buffer, per side
+Cw_phy_n tn 0 20f
+
+* ---- the logic: pll_ctrl through d_cosim (benches/logic/pll_ctrl_cosim.v) --------------------
+Aain [len pl rstn bb1 bb0 clk_dig] [d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
+.model a2d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+Actrl [d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
++ [d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++  d_band3 d_band2 d_band1 d_band0 d_ptrim2 d_ptrim1 d_ptrim0 d_hold d_cp_en d_fine_edge
++  d_gear1 d_gear0] pll_ctrl
+* 100 ps: clock to output of the synthesised flops (kit dfrbp, about 0.1 ns at typical)
+.model pll_ctrl d_cosim simulation="ivlng" delay=100p
++ sim_args=["@VVP@" "+band=@BAND@" "+ptrim=@PTRIM@" "+fine=@FINE@"]
+Aaout [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9
++      d_band0 d_band1 d_band2 d_band3 d_ptrim0 d_ptrim1 d_ptrim2 d_hold d_cp_en]
++     [l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
++      l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_hold l_cp_en] d2a
+.model d2a dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)
+
+* ---- measurement only: the fine code as a number (not part of the loop) ---------------------
+Bfine fine_code 0 V = (v(l_fine0) + 2*v(l_fine1) + 4*v(l_fine2) + 8*v(l_fine3) + 16*v(l_fine4)
++ + 32*v(l_fine5) + 64*v(l_fine6) + 128*v(l_fine7) + 256*v(l_fine8) + 512*v(l_fine9)) / {vdd}
+
+.tran 2.5p @TSTOP@ 0 2.5p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop_@RUN@.dat v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd)
+quit
+.endc
+.end

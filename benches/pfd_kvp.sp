@@ -1,0 +1,65 @@
+* pfd_kvp: the oscillator's proportional gain Kvp for the pfd bench (run by benches/pfd_bench.py).
+* osc + osc_reg + bias + coil as in the loop (20 fF PHY clock buffer a side, div_cml on the tank),
+* band 8, fine 512, ptrim 3 through kit buffers; vp from a bench source at bias's vref - 0.15 V
+* until 9 ns, then in 1 ns to vref + 0.15 V. en is high from the start, so the regulator's operating point is
+* its run state (vg at the run level, start low), and the tank starts from a differential
+* initial condition (0.8 V): this run measures the running oscillator, not its start-up (bench start does).
+* The frequency is counted over 30 cycles in each window (from 4.5 ns and from 12.5 ns):
+* Kvp = (f_hi - f_lo) / 0.3 V. One fixed maximum step of 2.5 ps, trap.
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vlo lo 0 0
+vhi hi 0 {vdd}
+Xbias en ibias_osc ibias_cp vref vdd 0 bias
+XMcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=1 ad=4.24p as=4.24p pd=25.1u ps=25.1u  $ the pump's diode
+Xreg en vg start vdd 0 osc_reg
+* codes through kit buffers: band 8 = 1000b, fine 512 = bit 9, ptrim 3 = 011b
+Xb0 b0 lo vdd 0 sg13g2_buf_1
+Xb1 b1 lo vdd 0 sg13g2_buf_1
+Xb2 b2 lo vdd 0 sg13g2_buf_1
+Xb3 b3 hi vdd 0 sg13g2_buf_1
+Xf0 f0 lo vdd 0 sg13g2_buf_1
+Xf1 f1 lo vdd 0 sg13g2_buf_1
+Xf2 f2 lo vdd 0 sg13g2_buf_1
+Xf3 f3 lo vdd 0 sg13g2_buf_1
+Xf4 f4 lo vdd 0 sg13g2_buf_1
+Xf5 f5 lo vdd 0 sg13g2_buf_1
+Xf6 f6 lo vdd 0 sg13g2_buf_1
+Xf7 f7 lo vdd 0 sg13g2_buf_1
+Xf8 f8 lo vdd 0 sg13g2_buf_1
+Xf9 f9 hi vdd 0 sg13g2_buf_1
+Xp0 p0 hi vdd 0 sg13g2_buf_1
+Xp1 p1 hi vdd 0 sg13g2_buf_1
+Xp2 p2 lo vdd 0 sg13g2_buf_1
+Xosc tp tn vg vp vref ibias_osc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 start en vdd 0 osc
+Xcoil tp tn vdd coil
+Cw_phy_p tp 0 20f
+Cw_phy_n tn 0 20f
+Xdiv tp tn dop don en vdd 0 div_cml
+Cw_dop dop 0 10f
+Cw_don don 0 10f
+* vp = vref + dv (an ideal VCVS and a step: bench stimuli)
+Evp vp vpd vref 0 1
+Vdv vpd 0 pwl(0 -0.15 9n -0.15 10n 0.15)
+.ic v(tp)=1.6 v(tn)=0.8
+.options method=trap
+.tran 2.5p 17n 0 2.5p
+.control
+run
+let vd = v(tp) - v(tn)
+let tlo0 = -1
+let tlo1 = -1
+let thi0 = -1
+let thi1 = -1
+meas tran tlo0 when vd=0 rise=1 td=4.5n
+meas tran tlo1 when vd=0 rise=31 td=4.5n
+meas tran thi0 when vd=0 rise=1 td=12.5n
+meas tran thi1 when vd=0 rise=31 td=12.5n
+meas tran swing_lo pp vd from=7n to=8.5n
+meas tran swing_hi pp vd from=15.5n to=17n
+let f_lo_ghz = 30 / (tlo1 - tlo0) / 1e9
+let f_hi_ghz = 30 / (thi1 - thi0) / 1e9
+let kvp_mhz_per_v = (f_hi_ghz - f_lo_ghz) * 1000 / 0.3
+print f_lo_ghz f_hi_ghz kvp_mhz_per_v swing_lo swing_hi
+.endc
+.end

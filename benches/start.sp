@@ -1,0 +1,163 @@
+* start: oscillator start-up with its regulator (wink-lock, row start_up)
+*
+* osc + osc_reg + bias + coil, loaded as in the loop: 20 fF PHY clock buffer a side and the
+* divider's first stage (div_cml, enabled with the core, its outputs loaded by 10 fF for
+* div_buf's inputs). ibias comes from the bias cell, which stays enabled through standby (the
+* architecture's standby turns off osc, osc_reg, dividers, pump and arbiter, not bias): its own
+* start-up from en takes ~150 ns, so it cannot follow osc_en. Codes: band 8, fine 512, ptrim 3;
+* vp = vref = 0.6 V from bench sources (the bias cell's vref output is left unloaded).
+*
+* Cases, each from the enable edge to the end of its 40 ns window:
+*   pu    power-up of the core: the transient starts from the operating point with en low (supply
+*         and bias settled, every other node at rest); en at 1 ns. This is also the state after
+*         any standby longer than the slowest time constant here (~10 ns), so it is the
+*         long-standby case as well (ls).
+*   re32  re-enable after 32 ns of standby: en low at 41 ns, high again at 73 ns (DR-6).
+* Kick (DR-10): 2 ns after each enable edge, when vg has reached the start level, a 10 ps
+* triangular current pulse (8 uA peak) from tn to tp puts 40 aC on the tank: 0.1 mV differential
+* on its ~0.4 pF, the kT/C noise that is on the tank at every instant. A kick at the enable edge
+* itself would die in the tank (tau ~0.4 ns) before the core has gain, and the symmetric noiseless
+* core would then start from numerical noise alone. The deck measures the kick (kick_mv).
+* One fixed maximum step of 2.5 ps, trap (the 8 GHz oscillator is in the deck).
+* benches/start_post.py reads start.dat and prints t90_ns (worst case) and the swings.
+
+.param ten=1n tkick=3n tsb=41n tre=73n tkick2=75n tend=113n
+
+vdd vdd 0 {vdd}
+* the regulator's own supply, for its current
+vreg vreg 0 {vdd}
+ven en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd} {tsb} {vdd} {tsb+50p} 0 {tre} 0 {tre+50p} {vdd})
+vp vp 0 0.6
+vref vref 0 0.6
+
+xbias vdd ibosc ibcp vrefb vdd 0 bias
+* the pump's tail diode as the load of ibias_cp (two 25 uA units)
+xmcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
+xreg en vg start vreg 0 osc_reg
+* osc pins: tp tn vg vp vref ibias band0-3 fine0-9 ptrim0-2 start en vdd vss
+xosc tp tn vg vp vref ibosc 0 0 0 vdd 0 0 0 0 0 0 0 0 0 vdd vdd vdd 0 start en vdd 0 osc
+xcoil tp tn vdd coil
+cphyp tp 0 20f
+cphyn tn 0 20f
+xdiv tp tn dop don en vdd 0 div_cml
+cdop dop 0 10f
+cdon don 0 10f
+ikick tn tp pwl(0 0 {tkick} 0 {tkick+5p} 8u {tkick+10p} 0 {tkick2} 0 {tkick2+5p} 8u {tkick2+10p} 0)
+
+.option method=trap
+
+.control
+* ======== from the operating point with en low; then 32 ns of standby ========
+tran 2.5p 113n 0 2.5p
+* a failed meas keeps the old value: start each at a flag value and check it afterwards
+let tstep1 = -999
+let tstep2 = -999
+let tsf1 = -999
+let tsf2 = -999
+let vgse1 = -999
+let vgse2 = -999
+let vgho1 = -999
+let vgho2 = -999
+let vgend1 = -999
+let irun = -999
+let ioff = -999
+let ioff0 = -999
+let kick1 = -999
+let kick2 = -999
+meas tran tstep1 when v(xreg.step)=0.6 rise=1
+meas tran tstep2 when v(xreg.step)=0.6 rise=2
+meas tran tsf1 when v(start)=0.6 fall=1
+meas tran tsf2 when v(start)=0.6 fall=2
+meas tran vgse1 find v(vg) at=tstep1
+meas tran vgse2 find v(vg) at=tstep2
+let tho1 = tstep1 + 10n
+let tho2 = tstep2 + 10n
+meas tran vgho1 find v(vg) at=tho1
+meas tran vgho2 find v(vg) at=tho2
+meas tran vgend1 find v(vg) at=40.5n
+meas tran irun avg i(vreg) from=32n to=40.5n
+meas tran ioff avg i(vreg) from=60n to=72n
+meas tran ioff0 avg i(vreg) from=0 to=0.9n
+let vdiff = v(tp) - v(tn)
+meas tran kick1 max vdiff from=3n to=3.3n
+meas tran kick2 max vdiff from=75n to=75.3n
+let nfail = 0
+if tstep1 = -999
+  let nfail = nfail + 1
+end
+if tstep2 = -999
+  let nfail = nfail + 1
+end
+if tsf1 = -999
+  let nfail = nfail + 1
+end
+if tsf2 = -999
+  let nfail = nfail + 1
+end
+if vgse1 = -999
+  let nfail = nfail + 1
+end
+if vgse2 = -999
+  let nfail = nfail + 1
+end
+if vgho1 = -999
+  let nfail = nfail + 1
+end
+if vgho2 = -999
+  let nfail = nfail + 1
+end
+if vgend1 = -999
+  let nfail = nfail + 1
+end
+if irun = -999
+  let nfail = nfail + 1
+end
+if ioff = -999
+  let nfail = nfail + 1
+end
+if ioff0 = -999
+  let nfail = nfail + 1
+end
+if kick1 = -999
+  let nfail = nfail + 1
+end
+if kick2 = -999
+  let nfail = nfail + 1
+end
+if nfail > 0
+  echo "ERROR: $&nfail measures failed"
+  quit 1
+end
+let x = (tstep1 - 1.025n) * 1e9
+echo "step_ns = $&x"
+let x = (tstep2 - 73.025n) * 1e9
+echo "step_ns_re32 = $&x"
+let x = (tsf1 - tstep1) * 1e9
+echo "handover_ns = $&x"
+let x = vgse1 * 1000
+echo "vg_step_end_mv = $&x"
+let x = vgse2 * 1000
+echo "vg_step_end_mv_re32 = $&x"
+let x = vgho1 * 1000
+echo "vg_handover_mv = $&x"
+let x = vgho2 * 1000
+echo "vg_handover_mv_re32 = $&x"
+let x = (vgho1 - vgend1) * 1000
+echo "vg_handover_err_mv = $&x"
+let x = -irun * 1e6
+echo "ireg_run_ua = $&x"
+let x = -ioff * 1e6
+echo "ireg_off_ua = $&x"
+let x = -ioff0 * 1e6
+echo "ireg_off_ua_op = $&x"
+let x = kick1 * 1000
+echo "kick_mv = $&x"
+let x = kick2 * 1000
+echo "kick_mv_re32 = $&x"
+linearize vdiff v(vg)
+set wr_singlescale
+set wr_vecnames
+wrdata start.dat vdiff v(vg)
+
+.endc
+.end

@@ -1,0 +1,45 @@
+* bias: reference currents and vref of wink-lock.
+* vref = vdd/2 from an rppd divider, decoupled by a cmim; the divider's vdd/4 tap is forced across an
+* rppd (Rb, the same unit resistor) by an OTA and an NMOS follower: Iref = (vdd/4)/Rb = 25 uA.
+* A PMOS mirror sources the copies to the receivers' NMOS diodes: ibias_osc 100 uA (4 units),
+* ibias_cp 50 uA (2 units). Every current is V/R on an rppd, so the pump's Icp.R tracks the filter's
+* rppd R over process and temperature (Icp.R = 12 x 6 x (vdd/4) x R/Rb).
+* en low: divider opened at the top (vref falls to 0), OTA tail and mirror gates pulled off.
+* Power at typical: divider 25 + Iref 25 + OTA 10 + outputs 150 uA = 210 uA, 0.25 mW.
+.subckt bias en ibias_osc ibias_cp vref vdd vss
+Xien enb en vdd vss sg13g2_inv_1
+* ---- divider: 4 x 12 kohm rppd, 25 uA; vref = vdd/2 (Thevenin 12 kohm), vq = vdd/4 ----
+XMsd dt enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ ~100 ohm: 0.2 % of the divider
+XRd1 dt d3 vss rppd w=1u l=44u  $ 12 kohm unit; 1 um wide for matching between units
+XRd2 d3 vref vss rppd w=1u l=44u
+XRd3 vref vq vss rppd w=1u l=44u
+XRd4 vq vss vss rppd w=1u l=44u
+XCr vref vss cap_cmim w=26u l=26u  $ 1 pF: vref pole ~ 13 MHz with 12 kohm; settles to 1 mV ~ 80 ns after enable (the pump buffers it)
+* ---- V/R: OTA holds vs = vq, Iref = vq / Rb ----
+XRb vs vss vss rppd w=1u l=44u  $ same 12 kohm unit as the divider: Iref = vdd / 48 kohm = 25 uA
+XM1 pg og vs vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ follower: Vgs ~ 0.45 V at 25 uA; its drain feeds the PMOS diode
+* OTA, PMOS input (vq = 0.3 V is too low for an NMOS pair); ota output og drives M1's gate (~0.75 V)
+XMa1 oa vq ot vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ + input (vq); 5 uA, weak inversion
+XMa2 og vs ot vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ - input (vs): vs up -> og down
+XMa3 oa oa vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ mirror load
+XMa4 og oa vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMat ot tg vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ tail 10 uA
+XMatd tg tg vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ tail diode
+XRt tg te vss rppd w=0.5u l=110u  $ 55 kohm: (vdd - Vsg) / Rt ~ 10 uA; the OTA needs no start-up
+XMte te en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ en: opens the tail bias
+XCc og vss cap_cmim w=10u l=10u  $ 0.15 pF: dominant pole at the OTA output (loop stable with the follower)
+* ---- PMOS mirror: 25 uA unit ----
+XMpd pg pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ diode, unit 25 uA; L = 2 um for output resistance
+XMpo ibias_osc pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=4 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ 100 uA to the oscillator's tail diode
+XMpc ibias_cp pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=2 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ 50 uA to the pump's diode
+* ---- off state ----
+XMo1 og enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ follower gate to vss
+XMo2 pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror gates to vdd
+XMo3 tg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ OTA tail gate to vdd
+* ---- estimated wire loads ----
+Cw_vref vref vss 20f  $ to the pump and the oscillator's parked segments, about 150 um
+Cw_pg pg vss 3f
+Cw_og og vss 2f
+Cw_io ibias_osc vss 15f  $ to the oscillator, about 100 um
+Cw_ic ibias_cp vss 5f
+.ends bias

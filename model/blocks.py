@@ -1,0 +1,116 @@
+"""The loop's blocks as numbers: the oscillator table f(band, fine, vp, ptrim), the pump, the filter,
+the divider and the detectors.
+
+Every number comes from the block decks of benches/fit/ at one corner (model/fit.py); FIRST_CUT holds
+the architecture's budget numbers (docs/blocks.md, wink-lock architecture "Loop budget") and serves the
+model's own unit test only, never a signoff run.
+
+The oscillator table is measured at few points and interpolated where the physics says it is smooth:
+  - band and fine move tank capacitance, so 1/f^2 is interpolated (piecewise linear in band between
+    bands 0, 8, 15; quadratic in fine through fines 0, 512, 1023);
+  - ptrim at vp = vref moves f by a small measured shift (trimmed-out segments are parked at vref);
+  - vp moves f by Kvp(band, ptrim) * dv * (1 + kappa * dv), dv = vp - vref, with
+    Kvp(band, ptrim) = Kvp8(ptrim) * (f(band) / f(8)) ** alpha(band)  (Kvp grows as f^3 over bands).
+"""
+from dataclasses import dataclass, field, replace
+import numpy as np
+
+BANDS = (0, 8, 15)            # bands measured
+FINES = (0, 512, 1023)        # fine codes measured
+PTRIMS = (0, 3, 7)            # ptrim codes measured
+DV = 0.15                     # vp step either side of vref, V
+
+
+@dataclass
+class Blocks:
+    corner: str
+    # oscillator, vp = vref, ptrim 3: f_bf[i][j] at band BANDS[i], fine FINES[j], Hz
+    f_bf: np.ndarray
+    shift_ptrim: np.ndarray   # f(ptrim) - f(ptrim 3) at band 8, fine 512, vp = vref, Hz, at PTRIMS
+    kvp8: np.ndarray          # Kvp at band 8, fine 512, at PTRIMS, Hz/V
+    kvp_band: np.ndarray      # Kvp at BANDS, fine 512, ptrim 3, Hz/V
+    kappa: float              # vp curvature: f = f0 + K dv (1 + kappa dv), 1/V
+    swing_vpp: float          # differential peak-to-peak swing at band 8 fine 512, V
+    # pump and filter
+    icp_up: np.ndarray        # up current at vref - DV, vref, vref + DV, A
+    icp_dn: np.ndarray        # down current at the same vp, A
+    r_f: float                # filter R (vp to vref), ohm
+    c_f: float                # all capacitance on vp: filter C, pump and varactor load, F
+    vref: float               # V
+    vdd: float                # V
+    # divider and detectors
+    t_div: float              # oscillator edge to fdiv edge, s
+    t_rst: float              # PFD reset pulse (up and dn both on), s
+    bb_offset: float          # arbiter offset: bb = 1 when t_div - t_ref > bb_offset, s
+    tau_dac: float = 0.0      # the fine DAC's settling time constant (its output RC), s
+    n_div: int = 32
+    # noise inputs (model/noise.py)
+    rp_tank: float = 500.0    # tank parallel loss at f0 (coil alone), ohm, differential
+    q_tank: float = 10.0
+    f_noise: np.ndarray = field(default_factory=lambda: np.zeros(0))      # Hz
+    svp_on: np.ndarray = field(default_factory=lambda: np.zeros(0))       # V^2/Hz, up and dn on
+    svp_off: np.ndarray = field(default_factory=lambda: np.zeros(0))      # V^2/Hz, pump off
+    source: dict = field(default_factory=dict)   # which figure came from which run
+
+    # ---- oscillator ---------------------------------------------------------------------------
+    def f_vref(self, band, fine):
+        """f at vp = vref, ptrim 3: 1/f^2 linear in band (piecewise), quadratic in fine."""
+        inv2 = 1.0 / self.f_bf ** 2                       # [band][fine]
+        col = np.array([np.interp(band, BANDS, inv2[:, j]) for j in range(3)])
+        # quadratic in fine through the three measured codes (Lagrange form)
+        x0, x1, x2 = FINES
+        k = fine
+        l0 = (k - x1) * (k - x2) / ((x0 - x1) * (x0 - x2))
+        l1 = (k - x0) * (k - x2) / ((x1 - x0) * (x1 - x2))
+        l2 = (k - x0) * (k - x1) / ((x2 - x0) * (x2 - x1))
+        return 1.0 / np.sqrt(l0 * col[0] + l1 * col[1] + l2 * col[2])
+
+    def kvp(self, band, ptrim):
+        """Kvp(band, ptrim) = Kvp8(ptrim) * (f(band)/f(8))^alpha, alpha from the measured bands."""
+        fb = np.array([self.f_vref(b, 512) for b in BANDS])
+        i = 0 if band < 8 else 2                        # the measured band on this side of 8
+        alpha = np.log(self.kvp_band[i] / self.kvp_band[1]) / np.log(fb[i] / fb[1])
+        return np.interp(ptrim, PTRIMS, self.kvp8) * (self.f_vref(band, 512) / fb[1]) ** alpha
+
+    def f(self, band, fine, vp, ptrim):
+        """Oscillator frequency, Hz."""
+        dv = np.asarray(vp) - self.vref
+        return (self.f_vref(band, fine) + np.interp(ptrim, PTRIMS, self.shift_ptrim)
+                + self.kvp(band, ptrim) * dv * (1.0 + self.kappa * dv))
+
+    def fine_lsb(self, band=8):
+        return (self.f_vref(band, 1023) - self.f_vref(band, 0)) / 1023.0
+
+    def fine_for(self, band, f_target, ptrim=3):
+        """Fine code (real, may lie outside 0..1023) that puts f at f_target with vp = vref."""
+        codes = np.linspace(-512, 1535, 4096)
+        fs = self.f(band, codes, self.vref, ptrim)
+        return float(np.interp(f_target, fs, codes))
+
+    # ---- pump ---------------------------------------------------------------------------------
+    def icp(self, vp):
+        """(up, down) currents at vp, A."""
+        vs = (self.vref - DV, self.vref, self.vref + DV)
+        return float(np.interp(vp, vs, self.icp_up)), float(np.interp(vp, vs, self.icp_dn))
+
+    @property
+    def tau_f(self):
+        return self.r_f * self.c_f
+
+
+# First-cut numbers (wink-lock architecture "Loop budget", docs/blocks.md): the unit test's only.
+def first_cut(corner="first_cut"):
+    f0, lsb, step, kvp = 8.0e9, 175e3, 65e6, 270e6
+    f_bf = np.array([[f0 + (b - 8) * step + (k - 512) * lsb for k in FINES] for b in BANDS])
+    kvp_band = kvp * (f_bf[:, 1] / f0) ** 3
+    return Blocks(corner=corner, f_bf=f_bf, shift_ptrim=np.array([-1e6, 0.0, 1e6]),
+                  kvp8=kvp * (0.6 + 0.8 * np.array(PTRIMS) / 7),
+                  kvp_band=kvp_band, kappa=0.0, swing_vpp=1.4,
+                  icp_up=np.full(3, 300e-6), icp_dn=np.full(3, 300e-6), r_f=8e3, c_f=0.6e-12,
+                  vref=0.6, vdd=1.2, t_div=150e-12, t_rst=200e-12, bb_offset=0.0,
+                  tau_dac=7.6e-9,   # the fine DAC's 21 MHz output pole (cells/osc.sp comment)
+                  source={"all": "first-cut budget numbers, not a simulation"})
+
+
+def with_(blocks, **kw):
+    return replace(blocks, **kw)

@@ -1,0 +1,141 @@
+"""The loop in time, one reference cycle a step, around the real logic rtl/pll_ctrl.sv.
+
+State at reference edge k: e = t_div - t_ref (s) seen by both detectors, v = vp - vref (V).
+
+  bang-bang:   bb = 1 (reference first: raise f) when e > bb_offset (+ arbiter noise, if given).
+  PFD + pump:  up is on for max(e, 0) + t_rst, down for max(-e, 0) + t_rst (tri-state PFD, both on
+               for the reset pulse); the net charge Q = Iup(vp) t_up - Idn(vp) t_dn lands on vp:
+               v <- v + Q / C  (pulse << R C, so it lands at the edge), then v decays to vref
+               through R:  v(t) = v e^{-t / RC}.  hold: v = 0.  cp_en = 0: no charge.
+  fine DAC:    its output RC (tau_dac) smooths the code: k(t) = code + (k0 - code) e^{-t / tau_dac}.
+  oscillator:  f(t) = table(band, k(t), vref + v(t), ptrim) + f_offset; the divided period is N
+               oscillator cycles: e <- e + N / <f> - Tref, <f> the mean of f over the period
+               (Gauss-Legendre over v's decay).
+  logic:       clk_dig = ref / 2; in each clk_dig cycle the codes are those set at its rising edge,
+               bb0 is the decision of its first reference edge, bb1 of its second; the logic samples
+               both at the next rising edge (model/logic_tb.py drives the RTL under cocotb).
+
+The divider's latency is a constant part of e (the static alignment), so it enters only as the phase
+at which the first divided edge arrives after wake.
+"""
+import json
+import os
+import pickle
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+_GL_X, _GL_W = np.polynomial.legendre.leggauss(8)
+
+
+class PhaseLoop:
+    def __init__(self, blocks, fref, f_offset=0.0, e0=0.0, v0=0.0, sigma_arb=0.0, seed=1):
+        self.b, self.tref, self.f_offset = blocks, 1.0 / fref, f_offset
+        self.e, self.v = e0, v0
+        self.sigma_arb = sigma_arb
+        self.k = None        # the fine DAC's output, in codes (set at the first cycle)
+        self.rng = np.random.default_rng(seed)
+
+    def decide(self):
+        noise = self.rng.normal(0.0, self.sigma_arb) if self.sigma_arb else 0.0
+        return int(self.e + noise > self.b.bb_offset)
+
+    def _dac(self, fine, t):
+        if self.b.tau_dac <= 0:
+            return np.full_like(t, float(fine))
+        return fine + (self.k - fine) * np.exp(-t / self.b.tau_dac)
+
+    def mean_f(self, band, fine, ptrim):
+        """Mean oscillator frequency over one reference period as v and the DAC move."""
+        t = 0.5 * self.tref * (_GL_X + 1)
+        v = self.v * np.exp(-t / self.b.tau_f)
+        f = self.b.f(band, self._dac(fine, t), self.b.vref + v, ptrim)
+        return float(np.dot(_GL_W, f)) / 2 + self.f_offset
+
+    def cycle(self, band, fine, ptrim, hold, cp_en):
+        """One reference cycle from the present edge: returns the bang-bang decision of this edge."""
+        b = self.b
+        if self.k is None:
+            self.k = float(fine)
+        bb = self.decide()
+        if hold:
+            self.v = 0.0
+        elif cp_en:
+            e = float(np.clip(self.e, -self.tref + b.t_rst, self.tref - b.t_rst))
+            i_up, i_dn = b.icp(b.vref + self.v)
+            q = i_up * (max(e, 0.0) + b.t_rst) - i_dn * (max(-e, 0.0) + b.t_rst)
+            self.v = float(np.clip(self.v + q / b.c_f, -b.vref, b.vdd - b.vref))
+        f_mean = self.mean_f(band, fine, ptrim)
+        self.e += b.n_div / f_mean - self.tref
+        self.v *= np.exp(-self.tref / b.tau_f)
+        self.k = float(self._dac(fine, np.array([self.tref]))[0])
+        return bb
+
+
+def preset_acc(fine_real):
+    """20-bit fine.fraction word for a real fine code, clamped to 0 .. 1023.999."""
+    return int(np.clip(round(fine_real * 1024), 0, (1 << 20) - 1))
+
+
+def run_logic(blocks, jobs, workdir, rtl=None, params=None):
+    """Run each job through the PhaseLoop around rtl/pll_ctrl.sv on Icarus (cocotb); returns, per job,
+    a dict of per-reference-cycle lists: e_ps, v, fine, gear (from the closing edge on).
+
+    A job: name, fref, band, ptrim, acc (20-bit word), f_offset (Hz), e0 (s), v0 (V),
+    open_cycles (clk_dig cycles with loop_en = 0 after the preset), cycles (clk_dig cycles closed),
+    sigma_arb (s, 0 for a noiseless run), seed."""
+    from cocotb_tools.runner import get_runner
+    rtl = Path(rtl or ROOT / "rtl" / "pll_ctrl.sv")
+    if not rtl.exists():
+        raise FileNotFoundError(f"the logic {rtl} is missing: the model runs the real RTL only")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    with open(workdir / "jobs.pkl", "wb") as fh:
+        pickle.dump((blocks, jobs), fh)
+    results = workdir / "results.json"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=[rtl], hdl_toplevel="pll_ctrl", build_dir=workdir / "logic_build",
+                 parameters=params or {}, timescale=("1ns", "1ps"), always=True,
+                 log_file=workdir / "logic_build.log")
+    if str(ROOT) not in sys.path:      # the runner hands its own sys.path to the simulator
+        sys.path.insert(0, str(ROOT))
+    env = {"WINKLOCK_JOBS": str(workdir / "jobs.pkl"), "WINKLOCK_RESULTS": str(results)}
+    runner.test(test_module="model.logic_tb", hdl_toplevel="pll_ctrl",
+                build_dir=workdir / "logic_build", test_dir=workdir, extra_env=env,
+                results_xml=str(workdir / "logic_results.xml"), log_file=workdir / "logic_run.log")
+    if not results.exists():
+        raise RuntimeError(f"the cocotb run wrote no results: see {workdir / 'logic_run.log'}")
+    return json.loads(results.read_text())
+
+
+def settle_time(e_ps, tref, within_ps, t0=0.0):
+    """Time (s, from t0 at the first listed edge) after which |e| stays within `within_ps`; None if
+    it never does by the end of the run, or if the run's last 32 edges are not all within."""
+    bad = np.nonzero(np.abs(np.asarray(e_ps)) > within_ps)[0]
+    if len(e_ps) < 32 or (len(bad) and bad[-1] >= len(e_ps) - 32):
+        return None
+    return t0 + ((bad[-1] + 1) if len(bad) else 0) * tref
+
+
+def step_response(blocks, state, cycles=150, workdir=None, rtl=None):
+    """The model's phase-step response from the transistor deck's measured state (for `loop`).
+
+    state: band, ptrim, fine (code), frac (0..1023, the fraction word), vp (V), fref (Hz),
+           preset_err_hz (measured f minus N fref at those codes and vp), e0_ps (e.g. +30).
+    The table's frequency at the state is moved onto the measured one (f_offset), so both loops
+    start from the same frequency error and the comparison is on the loops' responses (DR-14).
+    Returns the phase error (ps) at each reference edge from the closing edge on."""
+    fref = state["fref"]
+    f_table = float(blocks.f(state["band"], state["fine"] + state["frac"] / 1024.0, state["vp"],
+                             state["ptrim"]))
+    f_offset = blocks.n_div * fref + state["preset_err_hz"] - f_table
+    job = dict(name="step", fref=fref, band=state["band"], ptrim=state["ptrim"],
+               acc=(int(state["fine"]) << 10) | int(state["frac"]), f_offset=f_offset,
+               e0=state["e0_ps"] * 1e-12, v0=state["vp"] - blocks.vref, open_cycles=2,
+               cycles=int(np.ceil(cycles / 2)), sigma_arb=0.0, seed=1)
+    res = run_logic(blocks, [job], workdir or Path("/tmp") / "winklock_step", rtl=rtl)
+    return res["step"]["e_ps"][:cycles]

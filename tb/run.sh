@@ -1,0 +1,40 @@
+#!/bin/sh
+# Runs the logic's Icarus tests (reset test, directed test) and the synthesis check, and prints
+# "N passed, N failed". Exit status 1 when any check failed. Usage: sh tb/run.sh [work folder]
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-$root/build/tb}
+mkdir -p "$work"
+pass=0; fail=0
+
+count() {   # count CHECK lines of a log
+  p=$(grep -c '^CHECK .* pass$' "$1"); f=$(grep -c '^CHECK .* fail$' "$1")
+  pass=$((pass + p)); fail=$((fail + f))
+  grep -E '^(CHECK .* fail|INFO)' "$1"
+}
+
+for tb in pll_ctrl_reset_tb pll_ctrl_directed_tb; do
+  # The test bench comes first: its `timescale carries on into the RTL, which names none.
+  # Icarus's "sorry: constant selects in always_*" notes only say that an always_comb block is
+  # sensitive to a whole vector; they change no result, so they are filtered.
+  if iverilog -g2012 -Wall -o "$work/$tb.vvp" -s "$tb" "$root/tb/$tb.sv" "$root/rtl/pll_ctrl.sv" \
+       2>&1 | grep -v 'sorry: constant selects in always_' | tee "$work/$tb.build.log" | grep .; then :; fi
+  if [ -f "$work/$tb.vvp" ] && vvp -n "$work/$tb.vvp" > "$work/$tb.log" 2>&1; then
+    count "$work/$tb.log"
+  else
+    echo "CHECK $tb run fail"; fail=$((fail + 1))
+  fi
+  rm -f "$work/$tb.vvp"
+done
+
+# Synthesis: no latch, no warning (Yosys with its built-in slang front end).
+yosys -p "read_slang $root/rtl/pll_ctrl.sv; synth -top pll_ctrl" > "$work/yosys.log" 2>&1
+if [ $? -eq 0 ] && ! grep -q -E '\$(_DLATCH|dlatch)' "$work/yosys.log" \
+     && ! grep -i 'warning:' "$work/yosys.log" | grep -v 'ABC: Warning: The network is combinational' | grep -q .; then
+  echo "CHECK yosys_synth_no_latch_no_warning pass" >> "$work/yosys.log"; pass=$((pass + 1))
+else
+  echo "CHECK yosys_synth_no_latch_no_warning fail"; fail=$((fail + 1))
+fi
+
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]

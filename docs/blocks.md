@@ -1,0 +1,81 @@
+# wink-lock blocks: ports, signs and sizing targets
+
+The contract between the leaf cells, the logic, the benches and the model. Limits are the
+specification's (wink-lock specification, section "Limits"); every other number here is a budget from
+the wink-lock architecture ("Blocks and ports", "Loop budget") or a choice made for the first loop,
+with its reason.
+
+## Conventions
+
+- Supply `vdd` = 1.2 V (corner: 1.14 V slow, 1.26 V fast), `vss` = 0. Every leaf has `vdd vss` as its
+  last two ports. Buses are split into single pins, LSB first: `band0 .. band3`, `fine0 .. fine9`,
+  `ptrim0 .. ptrim2`, `bb0 bb1`.
+- Devices: `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`, and kit cells `sg13g2_*`. No ideal
+  source, switch, delay or amplifier inside or between blocks. Every MOS instance gives `ad as pd ps`
+  (junctions) and every internal net of more than a few um has an estimated wire load (a small
+  `cap_cmim` is not used for that: a plain `C` named `Cw_*`, wire capacitance to vss, is the estimate).
+- Logic-level inputs from `pll_ctrl` reach analog pins through kit buffers (`sg13g2_buf_*`) at the
+  level above, never through a bare bridge.
+- Signs (the loop depends on them):
+  - `band` code up -> frequency up. Band 0 is the lowest-frequency band (a bank bit = 1 removes its
+    capacitor). 16 bands.
+  - `fine` code up -> frequency up. 0 .. 1023.
+  - `vp` up -> frequency up (Kvp > 0). `vp` sits at `vref` = 0.6 V in hold.
+  - `ptrim` 0 -> least proportional gain (about 0.6 x), 7 -> most (about 1.4 x); trimmed-out
+    segments are parked at `vref`, so ptrim moves f by at most 2 MHz at vp = vref.
+  - PFD `up` high when the reference edge leads the divided edge; `up` charges `vp` up.
+  - BBPD `bb0`/`bb1` = 1 when the reference edge came first (oscillator late: raise frequency).
+    `bb0` is the decision of the first reference edge of the clk_dig cycle, `bb1` of the second.
+- Currents from `bias` leave the bias block from a PMOS mirror (sourced from vdd) and are sunk by a
+  diode-connected NMOS in the receiving block: `ibias_osc` 100 uA, `ibias_cp` 50 uA at typical,
+  each V/R on an rppd replica.
+
+## Ports (subcircuit pin order)
+
+| cell | pins |
+|---|---|
+| osc | `tp tn vg vp vref ibias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 start en vdd vss` |
+| osc_reg | `en vg start vdd vss` |
+| coil (models/coil.sp) | `tp tn ct` (substrate returns to node 0 inside) |
+| div_cml | `ip in op on en vdd vss` |
+| div_buf | `ip in o ob vdd vss` |
+| div_tspc | `ck rst q qb vdd vss` |
+| ref_in | `refin ref clk_dig vdd vss` |
+| pfd | `ref div en up upb dn dnb vdd vss` |
+| cp | `up upb dn dnb vp vref ibias en hold vdd vss` (`ibias` added: the pump's current comes from `bias`) |
+| bbpd | `ref div clk_dig en bb0 bb1 vdd vss` |
+| bias | `en ibias_osc ibias_cp vref vdd vss` |
+| wake | not built yet |
+
+Active levels: every `en` is active high; `start` high shorts R_B; `hold` high ties `vp` to `vref`;
+`rst` of div_tspc is active high with synchronous release.
+
+## The chain
+
+```
+refin (50 ohm, 50 ps edges) -> ref_in -> ref ------------------------> pfd.ref, bbpd.ref
+                                      -> clk_dig (ref/2, kit flop) -----> bbpd, pll_ctrl
+osc tp/tn (8 GHz, coil between tp and tn, ct at vdd, 20 fF PHY load a side)
+   -> div_cml (4 GHz) -> div_buf (CMOS 4 GHz) -> div_tspc x4 -> fdiv 250 MHz -> pfd.div, bbpd.div
+pfd up/dn -> cp -> vp (R || C to vref) -> osc.vp
+pll_ctrl fine/band/ptrim -> kit buffers -> osc
+osc_reg (en = osc_en) -> vg, start -> osc
+```
+
+## First-loop sizing targets (typical unless noted)
+
+| block | target |
+|---|---|
+| tank | L 1.0 nH differential (coil), C about 0.40 pF differential in all, Rp about 500 ohm at Q 10 |
+| osc core | core at most 4 mA, swing at least 1.4 Vpp differential, L >= 1.5 Lmin on the pair |
+| bank | 4-bit binary cmim bank, band step 50-80 MHz over corners |
+| fine DAC | 10 bits, LSB <= 180 kHz, monotonic, range >= 2.2 band steps and >= 140 MHz at every corner |
+| prop varactor | Kvp about 270 MHz/V at mid ptrim, range +-40 % by ptrim |
+| osc_reg | step 8-15 ns; start level about Vth+0.25 V; run level about Vth-0.1 V; <= 50 uA running |
+| div_cml | <= 2.5 mA; divides 6-9 GHz at every corner |
+| div_tspc | first stage 4.2 GHz at slow-hot |
+| ref_in | <= 20 ps edges |
+| pfd | reset delay >= 120 ps, reset pulse <= 250 ps, no dead zone |
+| cp | Icp about 300 uA; R about 8 kohm rppd, C about 0.6 pF cmim, vp to vref; up/dn mismatch <= 2 % over vref +- 0.15 V |
+| bbpd | offset sigma <= 2 ps, no systematic offset |
+| bias | <= 0.3 mW |
