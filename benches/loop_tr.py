@@ -7,8 +7,8 @@ slot, so CI uses the specification's two-run form ("The check"); the full run is
 (WINKLOCK_LOOP_FULL=1). Runs, all on the corner's models and the listed cells:
 
   run A  transistors (benches/loop_tr.sp): open loop (hold) from power-up at the codes that the
-         fitted table gives for N fref; the oscillator's frequency over the last 8 ns of the open
-         window, the divided edges, the reference receiver's delay.
+         fitted table gives for N fref; the oscillator's frequency over 8 ns of the open window
+         and its drift, the divided edges, the reference receiver's delay.
   run C  transistors: the same start at the corrected fine code and fraction, open loop to the same
          time (the frequency left over is preset_err_mhz); the reference is then moved onto the
          divided edge (predicted from run A and the correction) with +30 ps of phase error
@@ -46,11 +46,12 @@ FREF = 250e6                 # the loop run's reference (N fref = 8.0 GHz)
 STEP_PS = 30.0               # reference phase error at closing (reference first)
 T_EN = 0.5e-9                # osc_en rises
 T_DIVREL = 8e-9              # divider reset released (the oscillator is starting by then)
-T_PLOFF = 6e-9               # preset_load falls (it spans the clk_dig edges from 2.5 ns on)
-T_OPEN = 40e-9               # end of the open-loop window: start-up, hand-over and the DAC settled
-T_MEAS = 8e-9                # frequency measured over the last 8 ns of it (64 cycles)
+T_PLOFF = 20e-9              # preset_load falls: high over two clk_dig rising edges after reset
+T_OPEN = 36e-9               # start-up, hand-over and the DAC settled; the reference may move after
+T_MEAS = 8e-9                # open-loop frequency measured over T_OPEN .. T_OPEN + 8 ns (64 cycles)
+K_CLOSE = 4.5                # the first closed reference edge: moved edge 4 or 5 (see t_close)
 FULL = os.environ.get("WINKLOCK_LOOP_FULL") == "1"
-CLOSED_CYCLES = 90 if FULL else 14   # reference cycles after closing (full: settling + 32)
+CLOSED_CYCLES = 90 if FULL else 12   # reference cycles after closing (full: settling + 32)
 EDGE = 50e-12                # bench edges
 
 
@@ -84,13 +85,14 @@ class LoopDeck:
 
     def run(self, name, band, ptrim, fine, rises, t_close, t_stop):
         tref = 1.0 / FREF
+        def ns(t):
+            return f"{t * 1e9:.4f}n"
         subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name,
                  "BAND": str(band), "PTRIM": str(ptrim), "FINE": f"{fine:.4f}",
-                 "T_EN": f"{T_EN:.4e}", "T_EN_R": f"{T_EN + EDGE:.4e}",
-                 "T_DIVREL": f"{T_DIVREL:.4e}", "T_DIVREL_R": f"{T_DIVREL + EDGE:.4e}",
-                 "T_PLOFF": f"{T_PLOFF:.4e}", "T_PLOFF_R": f"{T_PLOFF + EDGE:.4e}",
-                 "T_CLOSE": f"{t_close:.4e}", "T_CLOSE_R": f"{t_close + EDGE:.4e}",
-                 "TSTOP": f"{t_stop:.4e}"}
+                 "T_EN": ns(T_EN), "T_EN_R": ns(T_EN + EDGE),
+                 "T_DIVREL": ns(T_DIVREL), "T_DIVREL_R": ns(T_DIVREL + EDGE),
+                 "T_PLOFF": ns(T_PLOFF), "T_PLOFF_R": ns(T_PLOFF + EDGE),
+                 "T_CLOSE": ns(t_close), "T_CLOSE_R": ns(t_close + EDGE), "TSTOP": ns(t_stop)}
         text = DECK.read_text()
         for k, v in subst.items():
             text = text.replace(f"@{k}@", v)
@@ -131,6 +133,12 @@ class Waves:
         if len(c) < 17:
             raise RuntimeError(f"only {len(c)} oscillator cycles in {t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns")
         return 1.0 / np.polyfit(np.arange(len(c)), c, 1)[0]
+
+    def start_time(self):
+        """When the oscillator's swing first reaches half its swing at the end of the run."""
+        edges = np.arange(self.t[0], self.t[-1], 0.5e-9)
+        amp = np.array([np.ptp(self.vd[(self.t >= a) & (self.t < a + 0.5e-9)]) for a in edges[:-1]])
+        return float(edges[np.argmax(amp > 0.5 * amp[-1])])
 
     def ref_delay(self, t0):
         """ref_in's delay: refin crossing to ref crossing, mean over edges after t0."""
@@ -178,9 +186,9 @@ def main(blocks, run_dir, step_response):
         raise RuntimeError(f"no band holds {f_target / 1e9:.3f} GHz inside its fine range")
     say(f"preset from the fitted table: band {band}, ptrim {ptrim}, fine {fine_a:.3f}")
 
-    rises = list(np.arange(1e-9, T_OPEN + 3 * tref, tref))
-    wa, _ = deck.run("A", band, ptrim, fine_a, rises, t_close=1.0, t_stop=T_OPEN + 2 * tref)
-    f_a = wa.freq(T_OPEN - T_MEAS, T_OPEN)
+    rises = list(np.arange(1e-9, T_OPEN + T_MEAS + 2 * tref, tref))
+    wa, _ = deck.run("A", band, ptrim, fine_a, rises, t_close=1e-6, t_stop=T_OPEN + T_MEAS + 0.5e-9)
+    f_a = wa.freq(T_OPEN, T_OPEN + T_MEAS)
     d_ref = wa.ref_delay(T_OPEN - 20e-9)
     lsb = float(blocks.f(band, fine_a + 0.5, blocks.vref, ptrim)
                 - blocks.f(band, fine_a - 0.5, blocks.vref, ptrim))
@@ -191,10 +199,10 @@ def main(blocks, run_dir, step_response):
     if not 0 <= fine_c <= 1023:
         raise RuntimeError(f"corrected fine code {fine_c:.1f} outside 0..1023")
 
-    # Divided edges of run C, predicted from run A: the correction moves f by df from about the
-    # time the DAC settles after the preset, so edge k arrives (t - t_s) df / f earlier.
+    # Divided edges of run C, predicted from run A: the correction moves f by df from the time the
+    # oscillator starts (the preset has settled by then), so edge k arrives (t - t_s) df / f earlier.
     df = f_target - f_a
-    t_s = 2.5e-9 + blocks.tau_dac
+    t_s = wa.start_time()
     div_a = wa.t_div[wa.t_div > T_OPEN - 20e-9]
     div_c = div_a - (div_a - t_s) * df / f_target
     # Move the reference: the first moved edge comes at least 2.5 ns after the last unmoved one.
@@ -203,14 +211,23 @@ def main(blocks, run_dir, step_response):
     k0 = np.nonzero(div_c - STEP_PS * 1e-12 - d_ref > last + 2.5e-9)[0]
     if not len(k0):
         raise RuntimeError("run A gave no divided edge to align the reference to")
-    t_first = div_c[k0[0]] - STEP_PS * 1e-12 - d_ref
+    # The oscillator may still drift after the window (the gate bias settling): run A's drift over
+    # the window, carried on linearly, gives run C's frequency until the closing edge, and the step
+    # is placed so that the phase error at the closing edge is STEP_PS.
+    t_mid = T_OPEN + T_MEAS / 2
+    drift = (wa.freq(t_mid, T_OPEN + T_MEAS) - wa.freq(T_OPEN, t_mid)) / (T_MEAS / 2)
+    t_est = div_c[k0[0]] + K_CLOSE * tref / 2
+    f_close = f_target + drift * (t_est - t_mid)
+    t_first = div_c[k0[0]] - STEP_PS * 1e-12 - d_ref + K_CLOSE * (N / f_close - tref)
+    say(f"run A: drift {drift / 1e6 * 1e-9:+.3f} MHz/ns over the window; run C expected "
+        f"{(f_close - f_target) / 1e6:+.2f} MHz off at the closing edge")
     moved = [t_first + j * tref for j in range(CLOSED_CYCLES + 8)]
     # loop_en rises mid-cycle two moved edges later; the logic closes at its next clk_dig edge.
     t_close = moved[2] + tref / 2
     t_stop = moved[-1] + tref / 2
     wc, wall_c = deck.run("C", band, ptrim, fine_c, base + moved, t_close=t_close, t_stop=t_stop)
 
-    f_c = wc.freq(T_OPEN - T_MEAS, T_OPEN)
+    f_c = wc.freq(T_OPEN, T_OPEN + T_MEAS)
     preset_err = f_c - f_target
     # The closing edge: the first reference edge after the pump's enable rises.
     t_cp = wc.t[np.nonzero(wc.cp_en > vdd / 2)[0]]
@@ -295,6 +312,9 @@ def settle_behavioural(run_dir, blocks, band, ptrim, fine, f_preset, vdd):
             raise RuntimeError(f"loop_behav.sp has no single .param {k}")
     text = text.replace("$ROOT/build/logic/pll_ctrl_cosim.vvp",
                         str(Path(run_dir) / "logic" / "pll_ctrl_cosim.vvp"))
+    # the corner's models and the kit buffers through which the logic's codes pass
+    title, rest = text.split("\n", 1)
+    text = f"{title}\n.include fit_header.inc\n.include loop_kit.inc\n{rest}"
     (Path(run_dir) / "loop_S.sp").write_text(text)
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "loop_S.sp", "-o", "loop_S.log"], cwd=run_dir,

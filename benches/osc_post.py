@@ -1,16 +1,34 @@
 #!/usr/bin/env python3
 """Figures of the osc bench from its measured periods (benches/osc.sp).
 
-Each window of the deck measures the time of 8 periods of v(tp)-v(tn): f = 10 / p.
-Every measure the figures use must be present and numeric, else this exits non-zero.
+Each window of the deck times 3 periods of v(tp)-v(tn) (pa_, the check) and the next 5 (pb_, the
+figure), and takes the swing over each (sa_, sb_). A window counts only when it has settled:
+
+    drift = (fb - fa) / ((pa + pb) / 2)      at most 2 MHz/ns   (the tank has all but stopped)
+    sb / sa                                  at least 0.95      (the swing is not dying away)
+    sb                                       at least 0.1 Vpp   (the core oscillates at all)
+
+What is left moving is the core's amplitude (gate bias, tau_B = R_B C_B ~4.5 ns in cells/osc.sp):
+a tail of time constant TAU_TAIL still to run misses by drift * TAU_TAIL, at most 9 MHz a window.
+overlap_bound_pct is the least overlap with that miss taken against every adjacent pair; the row
+reads overlap_pct, as measured. The figures are printed from every window's fb regardless; a window
+that fails a check, or a measure that is missing or failed, is named on stderr and the run exits
+non-zero. No window is ever dropped from a figure.
 """
 import os
 import re
 import sys
 
-NCYC = 8
+NA, NB = 3, 5
+DRIFT_MAX = 2.0      # MHz/ns between the two groups
+TAU_TAIL = 4.5       # ns, the amplitude's tail (tau_B)
+DECAY_MIN = 0.95     # swing ratio, later group over earlier group
+SWING_MIN = 0.1      # Vpp differential
 BANDS = range(16)
-VP_STEP = 0.30  # vp from 0.45 V to 0.75 V, vref +- 0.15 V
+VP_STEP = 0.30       # vp from 0.45 V to 0.75 V, vref +- 0.15 V
+KWIN = ("k3m", "k3l", "k3h", "k7h", "k7m", "k7l", "k0l", "k0m", "k0h", "k4m")
+WINDOWS = KWIN + ("b15f512", "b00f512") + tuple(
+    f"b{b:02d}f{c:04d}" for c in (0, 1023) for b in BANDS)
 
 
 def read_measures(path):
@@ -34,29 +52,44 @@ def main():
         print("osc_post: failed measures:\n  " + "\n  ".join(failed), file=sys.stderr)
         return 1
 
-    def f_ghz(name):
-        key = "p_" + name
-        if key not in meas or not meas[key] > 0:
-            raise KeyError(key)
-        return NCYC / meas[key] / 1e9
+    f, bad, drift = {}, [], {}
+    for w in WINDOWS:
+        try:
+            pa, pb, sa, sb = (meas[f"{k}_{w}"] for k in ("pa", "pb", "sa", "sb"))
+        except KeyError as e:
+            print(f"osc_post: missing measure {e}", file=sys.stderr)
+            return 1
+        if not (pa > 0 and pb > 0):
+            print(f"osc_post: window {w}: no periods (pa {pa}, pb {pb})", file=sys.stderr)
+            return 1
+        fa, fb = NA / pa, NB / pb                                    # Hz
+        drift[w] = (fb - fa) / 1e6 / ((pa + pb) / 2 * 1e9)          # MHz/ns
+        f[w] = fb / 1e9                                              # GHz
+        why = []
+        if abs(drift[w]) > DRIFT_MAX:
+            why.append(f"frequency still moving {drift[w]:+.2f} MHz/ns "
+                       f"({fa / 1e9:.5f} -> {fb / 1e9:.5f} GHz)")
+        if sb < SWING_MIN:
+            why.append(f"no oscillation: swing {sb * 1e3:.1f} mVpp")
+        elif sb < DECAY_MIN * sa:
+            why.append(f"swing dying: {sa:.3f} -> {sb:.3f} Vpp")
+        if why:
+            bad.append(f"window {w} not settled: " + "; ".join(why))
 
-    try:
-        f0 = [f_ghz(f"b{b:02d}f0000") for b in BANDS]      # fine 0, vp = vref, ptrim 3
-        f1 = [f_ghz(f"b{b:02d}f1023") for b in BANDS]      # fine 1023
-        fm = {b: f_ghz(f"b{b:02d}f512") for b in (0, 15)}  # fine 512
-        k = {n: f_ghz(n) for n in ("k3m", "k3l", "k3h", "k4m",
-                                   "k7m", "k7l", "k7h", "k0m", "k0l", "k0h")}
-        swing = meas["swing_vpp"]
-        core_ma = -meas["core_a"] * 1e3
-    except KeyError as e:
-        print(f"osc_post: missing measure {e}", file=sys.stderr)
-        return 1
-    fm[8] = k["k3m"]
+    f0 = [f[f"b{b:02d}f0000"] for b in BANDS]                        # fine 0, vp = vref, ptrim 3
+    f1 = [f[f"b{b:02d}f1023"] for b in BANDS]                        # fine 1023
+    fm = {0: f["b00f512"], 8: f["k3m"], 15: f["b15f512"]}            # fine 512
+    k = {n: f[n] for n in KWIN}
+    swing = meas["swing_vpp"]
+    core_ma = -meas["core_a"] * 1e3
 
     rng = [(f1[b] - f0[b]) * 1e3 for b in BANDS]                       # MHz
     steps = [(f0[b + 1] - f0[b]) * 1e3 for b in range(15)] + \
             [(f1[b + 1] - f1[b]) * 1e3 for b in range(15)]
     overlap = [100 * (f1[b] - f0[b + 1]) * 1e3 / min(rng[b], rng[b + 1]) for b in range(15)]
+    miss = {w: abs(drift[w]) * TAU_TAIL for w in drift}                  # MHz
+    bound = [overlap[b] - 100 * (miss[f"b{b:02d}f1023"] + miss[f"b{b + 1:02d}f0000"])
+             / min(rng[b], rng[b + 1]) for b in range(15)]
     ratio = [min(rng[b], rng[b + 1]) / ((f0[b + 1] - f0[b]) * 1e3) for b in range(15)]
     lsb_mean = [r * 1e3 / 1023 for r in rng]                            # kHz
     # the steepest stretch resolved: mean slope of each half of the range where fine 512 was run
@@ -65,11 +98,13 @@ def main():
         half += [(fm[b] - f0[b]) * 1e6 / 512, (f1[b] - fm[b]) * 1e6 / 511]
     kvp = {p: (k[f"k{p}h"] - k[f"k{p}l"]) * 1e3 / VP_STEP for p in (0, 3, 7)}
     shift = (max(k[f"k{p}m"] for p in (0, 3, 4, 7)) - min(k[f"k{p}m"] for p in (0, 3, 4, 7))) * 1e3
+    worst = max(drift, key=lambda w: abs(drift[w]))
 
     fig = [
         ("f_low_ghz", min(f0)),
         ("f_high_ghz", max(f1)),
         ("overlap_pct", min(overlap)),
+        ("overlap_bound_pct", min(bound)),
         ("ptrim_shift_mhz", shift),
         ("fine_lsb_khz", max(lsb_mean)),
         ("fine_lsb_max_khz", max(half)),
@@ -83,7 +118,11 @@ def main():
         ("kvp_p3_mhz_per_v", kvp[3]),
         ("kvp_p7_mhz_per_v", kvp[7]),
         ("swing_vpp", swing),
+        ("swing_min_vpp", min(meas[f"sb_{w}"] for w in WINDOWS)),
         ("core_ma", core_ma),
+        ("settle_drift_max_mhz_per_ns", abs(drift[worst])),
+        ("settle_miss_max_mhz", max(miss.values())),
+        ("windows_unsettled", len(bad)),
         ("f_b08_f512_ghz", fm[8]),
         ("f_b00_f512_ghz", fm[0]),
         ("f_b15_f512_ghz", fm[15]),
@@ -94,6 +133,11 @@ def main():
     for b in BANDS:
         print(f"f_b{b:02d}_f0000_ghz = {f0[b]:.6g}")
         print(f"f_b{b:02d}_f1023_ghz = {f1[b]:.6g}")
+    print(f"osc_post: largest drift {drift[worst]:+.2f} MHz/ns in window {worst}", file=sys.stderr)
+    if bad:
+        print("osc_post: FAIL, unsettled windows (no figure above may be trusted):\n  "
+              + "\n  ".join(bad), file=sys.stderr)
+        return 1
     return 0
 
 

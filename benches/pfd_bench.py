@@ -202,9 +202,11 @@ def main():
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
     print(f"osc_swing_lo_v = {k.get('swing_lo', float('nan')):.3f}")
     print(f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}")
-    if not swing_ok:
-        print("note: the oscillator did not run in pfd_kvp (swing below 0.3 V), so Kvp and the spur are nan")
-    print(f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}")
+    if swing_ok:
+        print(f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}")
+    else:   # no figure: the row reads "not measured" at this corner, with this note in the log
+        print("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so no spur "
+              "figure at this corner")
     for name in ("icp_ua", "icp_up_ua", "icp_dn_ua", "mismatch_pct", "rf_kohm", "vref_v", "bias_mw"):
         print(f"{name} = {u.get(name, float('nan')):.4g}")
 

@@ -59,6 +59,7 @@ let vgse2 = -999
 let vgho1 = -999
 let vgho2 = -999
 let vgend1 = -999
+let vgsf1 = -999
 let irun = -999
 let ioff = -999
 let ioff0 = -999
@@ -75,12 +76,16 @@ let tho2 = tstep2 + 10n
 meas tran vgho1 find v(vg) at=tho1
 meas tran vgho2 find v(vg) at=tho2
 meas tran vgend1 find v(vg) at=40.5n
+* and 10 ns after start fell (the hand-over's end, DR-8)
+let tsfm1 = tsf1 + 10n
+meas tran vgsf1 find v(vg) at=tsfm1
 meas tran irun avg i(vreg) from=32n to=40.5n
 meas tran ioff avg i(vreg) from=60n to=72n
 meas tran ioff0 avg i(vreg) from=0 to=0.9n
 let vdiff = v(tp) - v(tn)
-meas tran kick1 max vdiff from=3n to=3.3n
-meas tran kick2 max vdiff from=75n to=75.3n
+* the kick's own response: its first 40 ps (a third of a cycle); later the core's growth adds in
+meas tran kick1 max vdiff from=3n to=3.04n
+meas tran kick2 max vdiff from=75n to=75.04n
 let nfail = 0
 if tstep1 = -999
   let nfail = nfail + 1
@@ -107,6 +112,9 @@ if vgho2 = -999
   let nfail = nfail + 1
 end
 if vgend1 = -999
+  let nfail = nfail + 1
+end
+if vgsf1 = -999
   let nfail = nfail + 1
 end
 if irun = -999
@@ -144,6 +152,8 @@ let x = vgho2 * 1000
 echo "vg_handover_mv_re32 = $&x"
 let x = (vgho1 - vgend1) * 1000
 echo "vg_handover_err_mv = $&x"
+let x = (vgsf1 - vgend1) * 1000
+echo "vg_run_err_mv = $&x"
 let x = -irun * 1e6
 echo "ireg_run_ua = $&x"
 let x = -ioff * 1e6

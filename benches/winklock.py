@@ -67,14 +67,20 @@ def model_figures(blocks, t_start, run_dir, temp_c):
     rows = []
     for fref, band, k in linear.locking_points(blocks, FREFS, table):
         p = table[band]
-        sig = noise.arbiter_sigma(blocks, band, p, fref, temp_c)
-        bw, pk = linear.bw_peaking(linear.loop_gain(blocks, band, p, fref, sig))
-        rj, terms = noise.jitter(blocks, band, p, fref, sig, temp_c)
+        # the integral's step and the sigma-delta's are the fine LSB at the code it locks at
+        sig = noise.arbiter_sigma(blocks, band, p, fref, temp_c, fine=k)
+        bw, pk = linear.bw_peaking(linear.loop_gain(blocks, band, p, fref, sig, fine=k))
+        rj, terms = noise.jitter(blocks, band, p, fref, sig, temp_c, fine=k)
         rows.append((fref, band, k, p, sig, bw, pk, rj, terms))
+        if blocks.fine_lsb(band, k) <= 0:
+            say(f"  note: at band {band} fine {k:.1f} the three-point fine fit dips (slope "
+                f"{blocks.fine_lsb(band, k) / 1e3:.0f} kHz/code): integral gain and sigma-delta "
+                f"noise taken as 0 there")
     if not rows:
         raise RuntimeError("no band reaches the reference range inside its fine range")
     for fref, band, k, p, sig, bw, pk, rj, _ in rows:
-        say(f"  fref {fref / 1e6:8.3f} MHz band {band:2d} fine {k:6.1f} ptrim {p}: sigma_bb "
+        say(f"  fref {fref / 1e6:8.3f} MHz band {band:2d} fine {k:6.1f} (LSB "
+            f"{blocks.fine_lsb(band, k) / 1e3:.0f} kHz) ptrim {p}: sigma_bb "
             f"{sig * 1e15:.0f} fs, bw {bw / 1e6:.2f} MHz, peaking {pk:.2f} dB, rj {rj:.0f} fs")
     worst = max(rows, key=lambda r: r[7])
     say("rj by source at the worst point (fs; an ESTIMATE, not a noisy run): " + ", ".join(

@@ -2,11 +2,12 @@
 *
 * NMOS cross-coupled pair with AC-coupled gates biased from vg through R_B (class C: run level
 * vg ~0.6 V, start level ~0.8 V; between current peaks the pair's Vgs is below threshold), a start
-* switch across each R_B (gate tau ~1.5 ns, estimated, while start is high, DR-8), mirrored tail
-* source with tail capacitor, 4-bit binary cmim bank, 10-bit R-2R fine DAC onto an AC-coupled
-* MOS varactor, and a proportional MOS varactor in ptrim-selected segments (trimmed-out segments
-* parked at vref, DR-7). The coil (models/coil.sp) is outside: its ends are tp/tn, its centre tap
-* goes to vdd, so tp/tn sit at about vdd.
+* switch (transmission gate + 2 kohm) across each R_B (gate tau ~1.7 ns while start is high, DR-8),
+* mirrored tail source with tail capacitor and a start leg that adds ~4 mA while start is high,
+* 4-bit binary cmim bank, 10-bit R-2R fine DAC onto an AC-coupled MOS varactor, and a
+* proportional MOS varactor in ptrim-selected segments (trimmed-out segments parked at vref, DR-7).
+* The coil (models/coil.sp) is outside: its ends are tp/tn, its centre tap goes to vdd, so tp/tn
+* sit at about vdd.
 *
 * Signs (docs/blocks.md): band up -> f up (bank bit = 1 removes its capacitor); fine up -> f up;
 * vp up -> f up; ptrim 0 -> about 0.6x Kvp, 7 -> about 1.4x.
@@ -33,11 +34,26 @@ XCB2 tp gn cap_cmim w=23u l=23u
 * the start hand-over, and the frequency drifted by ~20 MHz meanwhile
 XRB1 vg gp vss rppd w=0.5u l=9.6u
 XRB2 vg gn vss rppd w=0.5u l=9.6u
-* start switches across R_B: ~1.5 kohm with start high and vg at 0.6-0.8 V, so the gate network
-* (~1 pF a gate) settles with tau ~1.5 ns (DR-8: <= 2 ns); they load the tank side by ~15 % while
-* on, which the start level's gm covers
-XMS1 vg start gp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMS2 vg start gn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* start switches across R_B: a transmission gate in series with 2 kohm of rppd on each side,
+* ~3-4 kohm in all with start high, ~2 kohm with R_B, so the gate network (~1 pF a gate) settles
+* with tau ~2 ns (DR-8). The NMOS alone (gate at vdd) has ~0.36 V of drive at the 0.78 V start
+* level and 1.14 V (slow) and is off there: the PMOS (gate at start_b, ~0.78 V of Vsg) carries it.
+* The series rppd keeps the path linear: a bare switch, its Ron swinging with the gate's 1 V
+* excursions, rectified the swing and left the gates' mean tens of mV off vg, which then bled
+* into vg through R_B after start fell (vg 30-46 mV off 10 ns after the hand-over). The switches
+* sit at the vg end, behind the 2 kohm, and are small (1u/2u): their junctions, seen through
+* C_B, pull the run frequency by ~3 MHz (tt, 27 C; 4u PMOS: 6 MHz).
+* Loading while on: ~2 kohm from each gate to vg, ~0.3 mS on the tank, covered by the start leg.
+XIST start_b start vdd vss sg13g2_inv_1
+XMS1 vg start sp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMS2 vg start sn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMSP1 vg start_b sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMSP2 vg start_b sn1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* 2 kohm: 7.7 squares of rppd (R_B's 19 squares give 5 kohm)
+XRS1 sp1 gp vss rppd w=0.5u l=3.85u
+XRS2 sn1 gn vss rppd w=0.5u l=3.85u
+Cw_sp1 sp1 vss 0.5f
+Cw_sn1 sn1 vss 0.5f
 
 *---- tail ------------------------------------------------------------------------------------
 * diode that sinks the 100 uA ibias from the bias block; L = 0.26 u (2 Lmin) for mirror accuracy
@@ -51,6 +67,18 @@ XMOFF ntg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 * tail: 35 x the diode -> at most 3.5 mA (core <= 4 mA); very wide (Vdsat ~ 0.15 V) since the
 * class-C source node sits only ~0.15-0.4 V up (ss/125 C to ff/-40 C at vg = 0.6 V)
 XMT ntail ntg vss vss sg13_lv_nmos w=280u l=0.26u ng=140 ad=53.2p as=53.8p pd=53.2u ps=57.8u
+* start leg: a second mirror leg, on only while start is high (series switch at its source).
+* Its gate sits on the diode (ibias), not on ntg: bias stays on through standby, so this gate is
+* already charged when en rises and the leg conducts as soon as start does, while ntg still
+* charges from ibias (~3.5 ns). The first cut's gain came only when ntg was up, and a leg on ntg
+* (0.85 pF more) delayed it to ~11 ns at ss/125 C, after the kick had died in the tank.
+* 400u/0.26u: 50 x the diode (~4 mA typ) for the start phase only; the net negative
+* conductance at vg = 0.78 V goes from -0.48 to -2.0 mS at ss/125 C (coil Q 7.5), one e-fold of
+* the tank envelope in ~0.5 ns. Off in run: the core's run current is unchanged.
+XMT2 ntail ibias nts vss sg13_lv_nmos w=400.0u l=0.26u ng=200 ad=76p as=76.9p pd=76u ps=82.6u
+* XMTS: 60u (~10 ohm at 1.14 V of gate): < 50 mV at 4 mA, so the leg stays in saturation
+XMTS nts start vss vss sg13_lv_nmos w=60.0u l=0.13u ng=30 ad=11.4p as=12p pd=13.2u ps=17.4u
+Cw_nts nts vss 3f
 * tail capacitor: 1.35 pF, ~7 ohm at 16 GHz, holds the source node through the current pulses
 XCT ntail vss cap_cmim w=30u l=30u
 

@@ -10,11 +10,11 @@
 *                so the core's R_B is shorted and its gates follow vg.
 *   hand-over    step rises and latches (the ring stops with x2d low, so the rectifier
 *                switch stays on and holds rec at vdd); the start branch turns off, the
-*                run diodes mdr+mdr2 and a 3x boost copy of them pull vg down to the run
-*                level (the core's Vth - 0.1 V above its tail-node stand-in); start stays
+*                run diode mdr and a 3x boost copy of it pull vg down to the run level
+*                (about 0.6 V: the core's Vth plus a Vov that grows with T); start stays
 *                high for a further RC delay (>= 5 ns) so the gates settle there.
 *   run          start falls, the boost turns off; vg stays at the run level, held by
-*                mdr+mdr2 at about 30 uA, filtered into the gates by the core's R_B*C_B.
+*                mdr at about 30 uA, filtered into the gates by the core's R_B*C_B.
 * en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), every
 * branch is off, vg is pulled to vss; leakage only.
 *
@@ -125,25 +125,25 @@ xmdss nds run vss vss sg13_lv_nmos w=20u l=0.13u ad=6p as=6p pd=40.6u ps=40.6u
 Cw_nds nds vss 3f
 
 * ---- run level: diode reference -----------------------------------------------------------
-* The core runs with its gates near its source node plus Vth: vg_run = Vgs(mdr) + Vgs(mdr2),
-* two diodes of the core's L in weak inversion: mdr (core Vth - 0.1 V) on mdr2 (which stands
-* for the core's tail node, ~0.3 V): ~0.55-0.6 V typ, the run level of the osc bench.
-* r_r 28 kohm from vdd (switched by mpr on en): ~30 uA, the static running current
+* One diode of the core's L in moderate-to-strong inversion: vg_run = Vth + Vov, where Vth falls
+* and Vov rises with temperature, so the level stays at 0.56-0.66 V over every corner and
+* temperature (0.61 V typ, the osc bench's 0.60) and follows the process's Vth. The first cut's
+* stack of two weak-inversion diodes fell ~1.4 mV/K: 0.38 V at ff/125 C and 0.54 V at ss/125 C,
+* where the core died after the hand-over, and 0.79 V at ss/-40 C (no longer class C).
+* r_r 19.7 kohm (38 um of rppd) from vdd, switched by mpr on en: 23-39 uA over corners
 xmpr pr1 en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xr_r pr1 vg vss rppd w=0.5u l=53.5u
-* mdr: 8 x 10 um (W/L 400): ~75 nA/square, weak inversion at ~30 uA
-xmdr vg vg nr2 vss sg13_lv_nmos w=10u l=0.2u m=8 ad=3p as=3p pd=20.6u ps=20.6u
-* mdr2: 4 x 10 um, the tail-node stand-in
-xmdr2 nr2 nr2 ndr vss sg13_lv_nmos w=10u l=0.2u m=4 ad=3p as=3p pd=20.6u ps=20.6u
-* mdrs: on after the step (off while the start branch acts), 4 um: < 1 mV at 30 uA
+xr_r pr1 vg vss rppd w=0.5u l=38u
+* mdr: 0.9u/0.2u, ~30 uA/um typ: Vov ~0.25 V (DC sweep over the nine corner-temperatures:
+* 0.56 ff/125 C .. 0.66 ss/-40 C); output resistance ~3.5 kohm with r_r
+xmdr vg vg ndr vss sg13_lv_nmos w=0.9u l=0.2u ad=0.27p as=0.27p pd=2.4u ps=2.4u
+* mdrs: on after the step (off while the start branch acts), 4 um: < 1 mV at 40 uA
 xmdrs ndr step vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Cw_nr2 nr2 vss 5f
-Cw_ndr ndr vss 5f
+Cw_ndr ndr vss 3f
 
 * ---- hand-over boost: 3x the run branch, on while step and start are both high ----------
 * Same current density as the run branch (3x the current into 3x the width), so it adds gm
 * (4x in all) but no offset: vg falls from the start level to within 20 mV of the run level
-* in ~2 ns instead of ~7 ns at 125 C; off when start falls, so not in the static current.
+* in ~2 ns; off when start falls, so not in the static current.
 xmh2n1 ho_b step nh2 vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmh2n2 nh2 start vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmh2p1 ho_b step vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -152,14 +152,12 @@ xmhon ho ho_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1
 xmhop ho ho_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_ho_b ho_b vss 2f
 Cw_ho ho vss 3f
-* r_b 9.3 kohm = r_r / 3, switched by mpb
+* r_b 6.6 kohm = r_r / 3 (12.7 um), switched by mpb; mdb = 3 x mdr
 xmpb pb1 ho_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xr_b pb1 vg vss rppd w=0.5u l=17.8u
-xmdb vg vg nb2 vss sg13_lv_nmos w=10u l=0.2u m=24 ad=3p as=3p pd=20.6u ps=20.6u
-xmdb2 nb2 nb2 nbs vss sg13_lv_nmos w=10u l=0.2u m=12 ad=3p as=3p pd=20.6u ps=20.6u
+xr_b pb1 vg vss rppd w=0.5u l=12.7u
+xmdb vg vg nbs vss sg13_lv_nmos w=2.7u l=0.2u ad=0.81p as=0.81p pd=6u ps=6u
 xmdbs nbs ho vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Cw_nb2 nb2 vss 5f
-Cw_nbs nbs vss 5f
+Cw_nbs nbs vss 3f
 
 * ---- standby: vg to vss -------------------------------------------------------------------
 xmoff vg en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u

@@ -78,14 +78,29 @@ class Blocks:
         return (self.f_vref(band, fine) + np.interp(ptrim, PTRIMS, self.shift_ptrim)
                 + self.kvp(band, ptrim) * dv * (1.0 + self.kappa * dv))
 
-    def fine_lsb(self, band=8):
-        return (self.f_vref(band, 1023) - self.f_vref(band, 0)) / 1023.0
+    def fine_lsb(self, band=8, fine=None):
+        """The fine step, Hz: over the whole range (fine None), or the local slope at a code (the
+        DAC's varactor is steeper at high codes: at typ its slope at 1023 is ~2x the mean). The
+        three-point fit can dip over the first ~100 codes, where this slope is <= 0; the loop's
+        gains take such a slope as 0 (model/linear.py, model/noise.py) and the bench says so."""
+        if fine is None:
+            return (self.f_vref(band, 1023) - self.f_vref(band, 0)) / 1023.0
+        return float(self.f_vref(band, fine + 0.5) - self.f_vref(band, fine - 0.5))
 
     def fine_for(self, band, f_target, ptrim=3):
-        """Fine code (real, may lie outside 0..1023) that puts f at f_target with vp = vref."""
-        codes = np.linspace(-512, 1535, 4096)
+        """Fine code that puts f at f_target with vp = vref: the lowest code in 0..1023 where f
+        reaches it (the three-point fit may dip by ~1 MHz over the first ~100 codes, so f is not
+        searched as if it were monotonic there); outside the band's range, a code below 0 or above
+        1023 by the missing frequency over the mean LSB."""
+        codes = np.arange(1024, dtype=float)
         fs = self.f(band, codes, self.vref, ptrim)
-        return float(np.interp(f_target, fs, codes))
+        lsb = self.fine_lsb(band)
+        if f_target > fs.max():
+            return 1023.0 + (f_target - fs.max()) / lsb
+        if f_target <= fs[0]:
+            return (f_target - fs[0]) / lsb if f_target < fs.min() else 0.0
+        i = int(np.argmax(fs >= f_target))           # first code at or above the target
+        return float(codes[i - 1] + (f_target - fs[i - 1]) / (fs[i] - fs[i - 1]))
 
     # ---- pump ---------------------------------------------------------------------------------
     def icp(self, vp):

@@ -121,7 +121,9 @@ class Runner:
         coil = ROOT / "models" / "coil.sp"
         if not coil.exists():
             raise FitError("models/coil.sp is missing")
-        has_coil = re.search(r"^\.subckt\s+coil\s", self.netlist_text, re.M | re.I)
+        has_coil = (re.search(r"^\.subckt\s+coil\s", self.netlist_text, re.M | re.I) or
+                    re.search(r"^\.include\s+\"?\S*models/coil\.sp", Path(header).read_text(),
+                              re.M | re.I))   # signoff's [spice] include hands it over
         (self.dir / "fit_header.inc").write_text(
             f".include {header}\n.include {netlist}\n.include fit_kit.inc\n"
             + ("" if has_coil else f".include {coil}\n"))
@@ -198,11 +200,24 @@ def fit_osc(run, vdd):
     d = np.loadtxt(run.dir / "osc_f.dat")
     t, x = d[:, 0], d[:, 1]
     tc = _crossings(t, x)
-    for (_, (w0, w1)) in rows:
+    for n, (pt, (_, (w0, w1))) in enumerate(zip(pts, rows)):
         amp = np.abs(x[(t >= w0) & (t <= w1)]).max(initial=0.0)
         if amp < MIN_SWING:
-            raise FitError(f"osc_f: the oscillator is not oscillating at {w0 * 1e9:.0f} ns "
-                           f"(differential peak {amp * 1e3:.1f} mV < {MIN_SWING * 1e3:.0f} mV)")
+            late = t >= w0
+            big = np.nonzero(np.abs(x[late]) >= MIN_SWING)[0]
+            why = (f"the core started late: its swing first reached {MIN_SWING * 1e3:.0f} mV at "
+                   f"{t[late][big[0]] * 1e9:.1f} ns, after the {T_START * 1e9:.0f} ns that this "
+                   f"deck allows for start-up" if n == 0 and len(big) else
+                   "the core did not start from the regulator at this corner" if n == 0 else
+                   f"the core stopped at band {pt[0]} fine {pt[1]} vp = vref {pt[2]:+.2f} V "
+                   f"ptrim {pt[3]}")
+            i = np.argmax(np.abs(x[late]))
+            raise FitError(
+                f"osc_f: the oscillator is not oscillating at {w0 * 1e9:.0f} ns after enable "
+                f"(differential peak {amp * 1e3:.2f} mV < "
+                f"{MIN_SWING * 1e3:.0f} mV; the largest from there to the run's end "
+                f"{abs(x[late][i]) * 1e3:.2f} mV at {t[late][i] * 1e9:.0f} ns; the kick was "
+                f"0.1 mV): {why}")
     f = {}
     k_now, tau = 512.0, None
     for i, (pt, (t0, (w0, w1))) in enumerate(zip(pts, rows)):

@@ -34,10 +34,11 @@ def open_loop(f, kvp, icp, r, c, n, tref, kif, k_bb, t_int, tau_dac):
     return (kvp * icp * z * np.exp(-s * tref / 2) + integral) / (n * s)
 
 
-def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID):
-    """L(f) at a band and ptrim, reference fref, arbiter-input jitter sigma, integral step ki."""
+def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID, fine=None):
+    """L(f) at a band and ptrim, reference fref, arbiter-input jitter sigma, integral step ki; the
+    integral's step is the fine LSB at the code `fine` (the band's mean LSB when None)."""
     icp = 0.5 * sum(blocks.icp(blocks.vref))
-    kif = ki / 1024.0 * blocks.fine_lsb(band)
+    kif = ki / 1024.0 * max(blocks.fine_lsb(band, fine), 0.0)
     tref = 1.0 / fref
     t_int = 2.5 * tref    # decision to the sampling clk_dig edge (1.5 Tref mean), then one more
                           # clk_dig half-cycle mean until the code holds over its cycle

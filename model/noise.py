@@ -37,10 +37,10 @@ def _integrate_fs(s_phi, f, f0):
     return np.sqrt(var) / (2 * np.pi * f0) * 1e15
 
 
-def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_GRID):
+def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_GRID, fine=None):
     """One-sided S_phi at the output for each simulated or equation-based source, rad^2/Hz."""
     f0 = blocks.n_div * fref
-    L = linear.loop_gain(blocks, band, ptrim, fref, sigma, f=f)
+    L = linear.loop_gain(blocks, band, ptrim, fref, sigma, f=f, fine=fine)
     hp = np.abs(1 / (1 + L)) ** 2
     kvp = blocks.kvp(band, ptrim)
     t_k = temp_c + 273.15
@@ -58,26 +58,27 @@ def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_G
         s_vp = s_off + s_i_gated * z2
         out["pump+R+vref"] = kvp ** 2 * s_vp / f ** 2 * hp
     fs = fref / 2
-    lsb = blocks.fine_lsb(band)
+    lsb = max(blocks.fine_lsb(band, fine), 0.0)
     s_f = 2 * (lsb ** 2 / 12) / fs * (2 * np.sin(np.pi * np.minimum(f, fs / 2) / fs)) ** 2
     out["sigma-delta"] = s_f / f ** 2 * hp
     return out
 
 
-def jitter(blocks, band, ptrim, fref, sigma, temp_c):
+def jitter(blocks, band, ptrim, fref, sigma, temp_c, fine=None):
     """(total fs, {source: fs}) of the IP alone, reference noiseless."""
     f0 = blocks.n_div * fref
     terms = {k: _integrate_fs(v, linear.F_GRID, f0)
-             for k, v in phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c).items()}
+             for k, v in phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c,
+                                                     fine=fine).items()}
     terms.update(BUDGET_FS)
     return float(np.sqrt(sum(v ** 2 for v in terms.values()))), terms
 
 
-def arbiter_sigma(blocks, band, ptrim, fref, temp_c, iters=8):
+def arbiter_sigma(blocks, band, ptrim, fref, temp_c, iters=8, fine=None):
     """The arbiter-input jitter that sets the describing gain: the loop's own output jitter plus the
     arbiter's budget noise, found as a fixed point (the gain moves the jitter that sets the gain)."""
     sigma = 0.2e-12
     for _ in range(iters):
-        total, _ = jitter(blocks, band, ptrim, fref, sigma, temp_c)
+        total, _ = jitter(blocks, band, ptrim, fref, sigma, temp_c, fine)
         sigma = np.hypot(total, ARBITER_FS) * 1e-15
     return sigma

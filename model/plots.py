@@ -1,9 +1,11 @@
 """Small PNG plots for docs/: the tuning curves, a lock transient, phase noise by source.
 
-    python3 -m model.plots OUTDIR [RUN_DIR]
+    python3 -m model.plots OUTDIR [RUN_DIR [LOOP_DIR]]
 
 RUN_DIR is a `model` bench run folder (it holds blocks.pkl and wake.pkl); without it the plots use
-the first-cut numbers and say so in their titles.
+the first-cut numbers and say so in their titles. LOOP_DIR is a `loop` bench run folder: its
+transistor step response (run C, loop_errors.txt, with the model's from the same state) and its
+settling run (run S, loop_behav_phase.txt) make loop_lock.png.
 """
 import pickle
 import sys
@@ -67,6 +69,28 @@ def phase_noise(b, path, label, band=8, ptrim=3, fref=250e6, temp_c=27.0):
     plt.close(fig)
 
 
+def loop_lock(loop_dir, path):
+    """Phase error per reference edge after the +30 ps step: transistors (run C), the model from the
+    same measured state, and the two-run form's settling run (run S)."""
+    c = np.loadtxt(Path(loop_dir) / "loop_errors.txt")
+    s = np.loadtxt(Path(loop_dir) / "loop_behav_phase.txt")
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    ax.axhspan(-5, 5, color="0.9", zorder=0)
+    t_s, e_s = s[:, 1], s[:, 2]
+    k0 = int(np.argmax(t_s > 47.0))
+    ax.plot(t_s[k0:] - t_s[k0], e_s[k0:], lw=0.8, color="0.5",
+            label="run S: behavioural osc and divider, fitted")
+    ax.plot(c[:, 0], c[:, 1], "o-", ms=2.5, lw=0.8, label="run C: transistors")
+    ax.plot(c[:, 0], c[:, 2], "x--", ms=3, lw=0.8, label="model, same initial state")
+    ax.set_xlabel("time from the closing edge (ns)")
+    ax.set_ylabel("phase error at the detectors (ps)")
+    ax.set_title("Lock after a +30 ps reference step (typical, schematic, noiseless)", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def main():
     out = Path(sys.argv[1])
     out.mkdir(parents=True, exist_ok=True)
@@ -82,6 +106,8 @@ def main():
                        f"{label}\n{j['name']}", t0=j["t0"])
     else:
         b, label = blk.first_cut(), "first-cut numbers, not simulated"
+    if len(sys.argv) > 3:
+        loop_lock(sys.argv[3], out / "loop_lock.png")
     tuning_curve(b, out / "tuning_curves.png", label)
     phase_noise(b, out / "phase_noise.png", label)
 

@@ -6,7 +6,7 @@
 * Pins: refin           reference input (a bench drives it through 50 ohm)
 *       bias_en         enables bias; it stays on through standby (its start takes about 150 ns,
 *                       longer than the 40 ns start-up row allows), off only in power-down
-*       osc_en          enables the regulator, oscillator, dividers, detectors and pump
+*       osc_en          enables the regulator, oscillator, dividers and detectors
 *       div_rst         divider reset, active high (released on a reference edge by the deck)
 *       l_fine0..9 l_band0..3 l_ptrim0..2 l_hold l_cp_en   logic levels from pll_ctrl
 *       ref clk_dig fdiv bb0 bb1   detector-side nodes, brought out for the logic and the deck
@@ -59,7 +59,11 @@ Xt3 d8 rst d16 d16b vdd vss div_tspc
 Xt4 d16 rst fdiv fdivb vdd vss div_tspc
 
 * ---- detectors and pump ----
-Xpfd ref fdiv en up upb dn dnb vdd vss pfd
-Xcp  up upb dn dnb vp vref ibias_cp cp_en hold vdd vss cp
+* The logic's cp_en gates the PFD (no pump pulses while the loop is open); the pump itself stays
+* powered with bias (its replica trim takes about 300 ns from off, longer than the wake wait), so
+* that hold ties vp to its buffered vref in the open loop.
+Xpen pfd_en en cp_en vdd vss sg13g2_and2_1
+Xpfd ref fdiv pfd_en up upb dn dnb vdd vss pfd
+Xcp  up upb dn dnb vp vref ibias_cp ben hold vdd vss cp
 Xbbpd ref fdiv clk_dig en bb0 bb1 vdd vss bbpd
 .ends winklock_core

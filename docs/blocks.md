@@ -79,3 +79,15 @@ osc_reg (en = osc_en) -> vg, start -> osc
 | cp | Icp about 300 uA; R about 8 kohm rppd, C about 0.6 pF cmim, vp to vref; up/dn mismatch <= 2 % over vref +- 0.15 V |
 | bbpd | offset sigma <= 2 ps, no systematic offset |
 | bias | <= 0.3 mW |
+
+## Rules for parts not built yet (from the second review of the plan)
+
+- wake: enable the PFD and the arbiter half a reference period after the first divided edge, so the
+  next reference and divided edges are caught as a pair. Release the integral and the loss-of-lock
+  mask at the first arbiter reversal or after 32 decisions, whichever comes first. The watchdog
+  judges the oscillator by a swing detector on tp/tn (or by counting fdiv against the reference),
+  since the CML divider self-oscillates at 3.7-4.5 GHz with its input at DC.
+- band search: before closing, preset the fine code from the chosen band's stored count, leaving
+  about one count of offset for the loop.
+- an in-lock Kvp measurement by a vref step: park trimmed-out segments on a fixed voltage that does
+  not step with vref before it is built.

@@ -38,3 +38,137 @@ unless a note says otherwise; the run that showed each is named.
   starting phase set from that measurement.
 - **d_osc "frequency 0 is not positive" during the operating point.** Source stepping sets the
   control to 0, which the map took as 0 Hz. Fix: maps where zero control means f0 or fref.
+
+## Oscillator (osc, coil; bench `osc`)
+
+- **Core died at the run level.** A 16 um pair with a 100 um tail died once vg dropped to
+  0.40-0.55 V: the tail went into triode and the pair was too narrow. Fix: 64 um pair, 280 um tail.
+- **Swing collapsed when hot.** With a 32 um pair vg had to be about 0.85 V; the triode limit
+  A <= (vdd - vg + Vth)/2 capped the swing and the core died at ss, 125 C. Fix: 64 um pair at a
+  0.6 V run level.
+- **R-2R not monotonic.** The DAC stepped +3.7 mV instead of -1.17 mV at the MSB: rppd contact
+  heads and the driver's Ron made 2R differ from 2R. Fix: legs trimmed against the series resistors,
+  inv_16 drivers; DNL under 0.1 LSB at DC.
+- **Tank far too high.** The first cut ran at 11.4 GHz: the devices came in far below the tank's
+  capacitance budget. Fix: a fixed cmim, now 175 fF.
+- **Kvp half its target.** 134 MHz/V, because the tank's swing flattens the MOS C-V. Fix: the
+  proportional varactor doubled.
+- **Frequency drift after start and band switches.** With R_B = 20 kohm (tau about 20 ns) the gate
+  bias drifted for over 20 ns, about 20 MHz of error. Fix: R_B = 5 kohm.
+- **Bank bit-3 switch upsets the tank for over 5 ns.** Windows after it read +-3 %. Fix in the
+  bench: Gray order, each bit-3 switch inside a fine-settling gap; still open at slow.
+- **f_low missed at fast, -40 C** (7.631 GHz against <= 7.62). Fix: +7 fF on the fixed capacitor.
+- **Bench over its slot.** A 172 ns bench did not finish in 6 minutes. Fix: 2 ns windows, a faster
+  DAC pole (85 MHz), shared code drivers.
+- **Temperature drift at fixed codes (open).** Band 8 fine 0 moves 146 MHz from -40 to 125 C,
+  against a 122-170 MHz fine range (second review, case 3). No fix yet.
+
+## Start-up regulator (osc_reg; bench `start`)
+
+- **Bias enabled with the oscillator.** No tail current within 40 ns: the bias cell takes about
+  150 ns to start. Fix: bias stays on through standby (its own enable, `bias_en`, in the core).
+- **Run level Vth - 0.1 V from one diode (0.23 V).** A 1.2 Vpp oscillation died after hand-over:
+  the core's gates need its source node plus Vth. Fix: two stacked diodes, about 0.6 V at typical.
+- **Start level Vth + 0.25 V (0.59 V).** The earlier core had no net negative resistance at typical.
+  Fix: a 5 um diode, about 0.78 V.
+- **Kick at the enable edge.** It died in the tank (about 0.4 ns) before the core had gain,
+  leaving only numerical noise in a symmetric deck. Fix: the 0.1 mV kick comes 2 ns after enable.
+- **Step spread 7.8-14.45 ns.** R and C each vary +-10 % over corners. Fix: a squaring buffer on
+  the ring, a PMOS-heavy first inverter, a centred C_rec: 8.27-14.37 ns.
+- **Hand-over through the stacked diodes too slow** (20-55 mV off after 10 ns). Fix: a 3x
+  same-density boost branch during the hand-over: 4.5-18 mV.
+- **NMOS start switch in osc.** The gates did not follow vg: an NMOS with its gate at vdd cannot
+  pass the 0.78 V start level at slow. Fix under way: a transmission gate.
+- **Post script accepted a dead oscillator.** With no start it printed the 40 ns window, which the
+  row took as met. Fix: it prints no figure and exits 1.
+
+## Detectors (ref_in, pfd, bbpd)
+
+- **ref_in edges of 43-55 ps.** One or two inverters cannot sharpen a 50 ps input edge. Fix: four
+  inverters tapered about 2x a stage.
+- **PFD up pulse of 540 ps at zero skew.** Four delay inverters in the reset path on top of the kit
+  flop's 240 ps reset-to-Q. Fix: outputs from Q_N, reset path down to NAND, enable NAND and inv_2
+  (380 ps; the 250 ps budget is not reachable with sg13g2_dfrbp_1).
+- **up led upb by 14 ps.** The transmission-gate path was faster than the first inverter. Fix: the
+  first inverter 1.5x larger (2-5 ps).
+- **Every other bang-bang decision was lost.** The sample clock (one delay cell, 478 ps) came too
+  soon after clk_dig had switched the select. Fix: two delay cells (820 ps at typical).
+- **Bench: "timestep too small".** PWL skew sources put breakpoints 2 ps from the reference's. Fix:
+  smooth sources with a skew staircase that steps while both inputs are low.
+- **Bench: `let x = a > b` gave the raw value.** In an ngspice control line `>` redirects output.
+  Fix: `gt` / `lt`.
+
+## Pump and bias (cp, bias; bench `pfd`)
+
+- **Pump current read 46 uA, not 300 uA.** The filter returned to bias's vref (12 kohm), so the
+  pump's current moved vref. Fix: a vref buffer inside cp; the filter and hold return to it.
+- **Up/dn mismatch of 5.5-9 % over vref +- 0.15 V.** The PMOS source's low output resistance near
+  saturation and 4 um switches dropping 0.2 V. Fix: a replica branch and an amplifier trimming the
+  up-source gate, wider switches: <= 1.6 % at every corner.
+- **2.8 % mismatch left at slow.** The replica's switches were 1/6-width copies. Fix: the main
+  switches are 6 fingers and the replica one finger of the same shape.
+- **Replica loop oscillated at about 200 MHz** (seen only in the transient bench). Two low poles.
+  Fix: a 2 pF Miller capacitor and a 10 uA amplifier tail.
+- **Pump took about 450 ns to settle after enable.** The amplifier slewing the up-source gate and
+  bias's 2.4 pF vref capacitor through 12 kohm. Fix: a PMOS diode sets the gate coarsely; the vref
+  capacitor down to 1 pF.
+- **Bench missed the detectors' flip.** The divided input came straight from its source, missing
+  ref_in's 124 ps delay. Fix: a second ref_in drives the divided input.
+
+## Model (model/, bench `model`)
+
+- **Wake took 1.27 us at typical.** The logic's top gear of 64/1024 LSB slewed about 2.3 MHz/us,
+  not the 16 MHz/us the plan assumed. Fix: top gear 256 (model, typical fit: 612 ns worst); 512
+  limit-cycled past 5 ps and kept gearing back up.
+- **A pump deck let vp follow vref** through a controlled source; vref is weak, so the DC solution
+  went to -0.83 V. Fix: vp held at the vref measured with vp free.
+- **The oscillator did not start with osc_reg** in an earlier cell revision (2-4 mV at 8.8 GHz):
+  the run and start levels were too low for the pair. Fix in the cells (see the regulator); the
+  script now fails every window whose swing is under 0.2 V peak.
+
+## Second pass: start-up at every corner, the osc bench's windows, the model's corners
+
+- **Start switch could not pass the start level at slow.** NMOS only, gate at vdd: about 0.36 V of
+  drive at 0.78 V and 1.14 V. Fix: a transmission gate, its PMOS on `start_b` from a kit inverter.
+- **Start gain arrived late and the kick died.** A start leg on the tail gate charged only from
+  ibias (81 uA at ss/125 C) and added gain about 11 ns after enable. Fix: the start leg's gate on
+  the ibias diode node (charged through standby), its switch at the source: net conductance at
+  ss/125 C with start high from -0.48 to -2.0 mS.
+- **vg off by 30-46 mV after hand-over.** The bare start switches rectified the 1 V gate swing and
+  the offset bled into vg through R_B. Fix: 2 kohm rppd in series with each switch, switches at the
+  vg end (vg within 12 mV of its level after start falls, every corner run).
+- **Run level fell about 1.4 mV/K.** Two stacked weak-inversion diodes gave 0.38 V at ff/125 C,
+  where the core died after hand-over. Fix: one moderate-inversion diode fed through 19.7 kohm:
+  0.56-0.66 V over corners.
+- **Kick measure caught the core's own growth** (0.43 mV read at ff/-40 C). Fix: a 40 ps window.
+- **Core cannot hold its swing at 125 C at the run level (open).** At ss and tt, 125 C, the main
+  tail is in triode (about 1.8-2.2 mA against the mirror's 3.5 mA) and the coil's Q is 7.5: the
+  swing dies or settles near 0.8 Vpp once `start` falls. Fix owed: a tail with more headroom, or an
+  oscillator bias current that rises with temperature.
+- **osc bench windows read a tank still moving.** At ss, windows 0.7 ns after a bank switch gave an
+  overlap of -104 %. Fix: settling per change, a drift and swing check on every window (a window
+  that has not settled fails the run by name), reflected Gray band order.
+- **ngspice "More than 99 function calls to par()"** with 177 measures. Fix: a differential probe
+  (`Evd vd 0 tp tn 1`) in the bench.
+- **Model: locking points missed.** The fine table was inverted over codes -512 to 1535, where the
+  three-point quadratic is not monotonic. Fix: search codes 0-1023 for the first code that reaches
+  the target.
+- **Model: integral gain from the mean fine LSB.** The fine DAC onto the varactor is strongly convex
+  (28 MHz over codes 0-512, 111 MHz over 512-1023 at band 8, typical): local LSB 62-295 kHz. Fix:
+  the local slope at the locking code (typical peaking 0.22 -> 0.42 dB).
+
+## The loop run on transistors (bench `loop`)
+
+- **Presets never reached the logic.** preset_load was high over 2.5-6 ns, between two clk_dig
+  rising edges, so the loop ran at band 8, fine 512 and the open-loop frequency read 300 MHz low.
+  Fix: preset_load high over two clk_dig edges (2.5-20 ns).
+- **vp drifted 160 mV in hold.** The pump's enable came from the logic's cp_en, low in the open
+  loop, which also turns off the pump's vref buffer that hold ties vp to. Fix: the pump stays
+  powered with bias; the logic's cp_en gates the PFD (a kit and2).
+- **Bias enabled with the oscillator.** Its 150 ns start left the tail without current (see the
+  regulator above). Fix: its own enable, on through standby.
+- **Oscillator still drifting at closing (first-cut regulator).** In the typical run the frequency
+  rose 27 MHz from 20 to 48 ns after enable (7.981 to 8.008 GHz) as the gate bias settled, so the
+  +11 ps closing step ran to -55 ps in 15 cycles while the loop chased 8 MHz. Cause: the run level's
+  slow settling (DR-8). Fix: the second-pass regulator and start switches above (vg within 12 mV
+  after start falls); the loop run in CI is on them.
