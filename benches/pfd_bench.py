@@ -54,16 +54,30 @@ def fail(message):
     sys.exit(1)
 
 
-def ngspice(name, deck, extra=""):
-    """Run a deck of the project under this corner's header and cells; return its name = value lines."""
+# What a Kvp deck prints when the oscillator does not run: no zero crossing of vd for the period
+# measures, and the frequencies computed from them cannot be evaluated.
+NO_CROSSING = re.compile(r"^\s*(meas tran \w+ when vd=0 .* failed!|Error: measure\s+\w+\s+when\(WHEN\) : out "
+                         r"of interval|Error: argument out of range for divide|in term: .*|Error: Can't "
+                         r"evaluate .*|Error: RHS .* invalid)\s*$", re.M)
+
+
+def ngspice(name, deck, extra="", crossings_may_fail=False):
+    """Run a deck of the project under this corner's header and cells; return its name = value lines.
+    crossings_may_fail: a `meas ... when vd=0` that finds no crossing is no error (the Kvp deck: an
+    oscillator that does not run has none; its swing figures then tell, and no spur is printed)."""
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
     path = RUN / f"{name}.sp"
     path.write_text(f"* {name}\n.include {HEADER}\n.include {NETLIST}\n{extra}{body}")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (RUN / f"{name}.log").write_text(log)
-    if done.returncode or ERROR.search(log):
-        fail(f"ngspice failed in {name}: {ERROR.search(log)[0] if ERROR.search(log) else done.returncode}; see {name}.log")
+    judged = log
+    if crossings_may_fail:
+        swings = [float(v) for v in re.findall(r"(?m)^swing_(?:lo|hi)\s*=\s*(\S+)", log)]
+        if len(swings) == 2 and max(swings) < 0.3:    # not oscillating: the crossings are missing
+            judged = NO_CROSSING.sub("", log)
+    if done.returncode or ERROR.search(judged):
+        fail(f"ngspice failed in {name}: {ERROR.search(judged)[0] if ERROR.search(judged) else done.returncode}; see {name}.log")
     if (RUN / "pfd.dat").exists():
         (RUN / "pfd.dat").rename(RUN / f"{name}.dat")
     return {m[1].lower(): float(m[2]) for m in VALUE.finditer(log) if re.fullmatch(r"[-+.\deE]+", m[2])}
@@ -179,7 +193,7 @@ def main():
     vp_off = np.mean(vp - np.interp(grid, w2["t"], w2["vref"]))
 
     # ---- 3. Kvp from the oscillator ----
-    k = ngspice("pfd_kvp", "pfd_kvp.sp")
+    k = ngspice("pfd_kvp", "pfd_kvp.sp", crossings_may_fail=True)
     swing_ok = min(k.get("swing_lo", 0), k.get("swing_hi", 0)) > 0.3
     kvp = k.get("kvp_mhz_per_v", float("nan")) * 1e6 if swing_ok else float("nan")
 
@@ -199,9 +213,10 @@ def main():
     print(f"held_skew_ps = {held * 1e12:.3f}")
     print(f"ripple_a1_mv = {a1 * 1e3:.4f}")
     print(f"vp_offset_mv = {vp_off * 1e3:.3f}")
-    print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
     print(f"osc_swing_lo_v = {k.get('swing_lo', float('nan')):.3f}")
-    print(f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}")
+    if swing_ok:                # no frequency or gain from an oscillator that does not run
+        print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
+        print(f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}")
     if swing_ok:
         print(f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}")
     else:   # no figure: the row reads "not measured" at this corner, with this note in the log
