@@ -15,9 +15,10 @@ slot, so CI uses the specification's two-run form ("The check"); the full run is
          (reference first); the loop closes in top gear and runs CLOSED_CYCLES reference cycles
          (90 with WINKLOCK_LOOP_FULL=1: to settling).
   run S  the settling run of the two-run form (benches/loop_behav.sp): behavioural oscillator and
-         divider with this corner's fitted numbers at the operating point that run C measured, the
-         real logic through d_cosim, from the same +30 ps step to settling. (Its pump and detectors
-         are behavioural too, fitted: Icp, R, C, reset pulse.)
+         divider with this corner's fitted numbers at run C's operating point (band, ptrim, fine),
+         started from its own preset (exact in the fitted table), the real logic through d_cosim,
+         from a +30 ps step to settling. (Its pump and detectors are behavioural too, fitted: Icp,
+         R, C, reset pulse.)
 
 Phase error e = t(fdiv rising) - t(ref rising) at the detector inputs, per reference edge.
   lock_err_ps   largest |e| over the last 32 reference edges of the settling run (run S; run C
@@ -278,7 +279,9 @@ def main(blocks, run_dir, step_response):
             raise RuntimeError("the full run closed fewer than 64 cycles")
         wall_s = 0.0
     else:
-        lock_err, wall_s = settle_behavioural(run_dir, blocks, band, ptrim, fine_c, f_c, vdd)
+        # The settling run starts from its own preset, which the fitted table makes exact for the
+        # behavioural oscillator; how far the transistors' preset lands is run C's preset_err_mhz.
+        lock_err, wall_s = settle_behavioural(run_dir, blocks, band, ptrim, fine_c, f_target, vdd)
         lock_run = "run S (behavioural oscillator and divider fitted at this corner)"
     say(f"lock_err_ps from {lock_run}; count_err, sign_ok, agree_pct, power_mw from run C "
         f"(transistors); figures schematic, noiseless (no random jitter is claimed from them)")

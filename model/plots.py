@@ -33,14 +33,14 @@ def tuning_curve(b, path, label):
     plt.close(fig)
 
 
-def lock_transient(result, fref, path, label, t0=0.0):
+def wake_transient(result, fref, path, label, t0=0.0):
     e = np.asarray(result["e_ps"])
     t = (t0 + np.arange(len(e)) / fref) * 1e9
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
     a1.plot(t, e, lw=0.8)
     a1.axhspan(-5, 5, color="0.9", zorder=0)
     a1.set_ylabel("phase error (ps)")
-    a1.set_title(f"Lock transient ({label})", fontsize=9)
+    a1.set_title(f"Wake transient ({label})", fontsize=9)
     a2.step(t, result["fine"], where="post", lw=0.8)
     a2.set_ylabel("fine code")
     a2.set_xlabel("time from enable (ns)")
@@ -84,7 +84,7 @@ def loop_lock(loop_dir, path):
     ax.plot(c[:, 0], c[:, 2], "x--", ms=3, lw=0.8, label="model, same initial state")
     ax.set_xlabel("time from the closing edge (ns)")
     ax.set_ylabel("phase error at the detectors (ps)")
-    ax.set_title("Lock after a +30 ps reference step (typical, schematic, noiseless)", fontsize=9)
+    ax.set_title("Phase error after closing the loop (typical, schematic, noiseless)", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(path)
@@ -102,7 +102,7 @@ def main():
         with open(run / "wake.pkl", "rb") as fh:
             jobs, res = pickle.load(fh)
         j = jobs[0]
-        lock_transient(res[j["name"]], j["fref"], out / "lock_transient.png",
+        wake_transient(res[j["name"]], j["fref"], out / "wake_transient.png",
                        f"{label}\n{j['name']}", t0=j["t0"])
     else:
         b, label = blk.first_cut(), "first-cut numbers, not simulated"

@@ -172,3 +172,17 @@ unless a note says otherwise; the run that showed each is named.
   +11 ps closing step ran to -55 ps in 15 cycles while the loop chased 8 MHz. Cause: the run level's
   slow settling (DR-8). Fix: the second-pass regulator and start switches above (vg within 12 mV
   after start falls); the loop run in CI is on them.
+- **Preset correction overshot (open).** In the CI run at typ, run A read 16.7 MHz low at fine
+  447; the correction used the fitted table's local LSB (130 kHz), but the DAC onto the varactor is
+  convex and the real slope there is about 270 kHz, so run C landed 18.0 MHz high and the +30 ps
+  step ran away (e0 -34 ps, -122 ps after 15 cycles; 321 cycles counted). Fix owed: a secant from a
+  second open-loop measurement.
+- **The settling run inherited the transistors' preset miss.** Run S started from run C's 18 MHz
+  error and could not settle in 440 ns (lock_err 103.9 ps). Cause: its oscillator was moved onto
+  run C's measured open-loop frequency. Fix: the behavioural settling run starts from its own
+  preset, exact in the fitted table (the two-run form's settling run); the transistors' preset
+  error stays reported as preset_err_mhz. Re-run on the CI run's typical fit: 1.5 ps.
+- **pfd bench voided at slow.** Its Kvp deck's oscillator did not run at ss 125 C, the period
+  measures failed, and the whole run (static phase too) was lost. Fix: an oscillator that does not
+  run gives no Kvp and no spur figure, with a note; the detector figures stand (re-run at slow:
+  static phase 0.21 ps, spur not measured).
