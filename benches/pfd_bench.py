@@ -54,6 +54,8 @@ def fail(message):
     sys.exit(1)
 
 
+MIN_SWING_V = 0.3                  # Kvp deck: below this differential swing the oscillator is not running
+
 # What a Kvp deck prints when the oscillator does not run: no zero crossing of vd for the period
 # measures, and the frequencies computed from them cannot be evaluated.
 NO_CROSSING = re.compile(r"^\s*(meas tran \w+ when vd=0 .* failed!|Error: measure\s+\w+\s+when\(WHEN\) : out "
@@ -74,7 +76,7 @@ def ngspice(name, deck, extra="", crossings_may_fail=False):
     judged = log
     if crossings_may_fail:
         swings = [float(v) for v in re.findall(r"(?m)^swing_(?:lo|hi)\s*=\s*(\S+)", log)]
-        if len(swings) == 2 and max(swings) < 0.3:    # not oscillating: the crossings are missing
+        if len(swings) == 2 and max(swings) < MIN_SWING_V:   # not oscillating: no crossings
             judged = NO_CROSSING.sub("", log)
     if done.returncode or ERROR.search(judged):
         fail(f"ngspice failed in {name}: {ERROR.search(judged)[0] if ERROR.search(judged) else done.returncode}; see {name}.log")
@@ -194,7 +196,7 @@ def main():
 
     # ---- 3. Kvp from the oscillator ----
     k = ngspice("pfd_kvp", "pfd_kvp.sp", crossings_may_fail=True)
-    swing_ok = min(k.get("swing_lo", 0), k.get("swing_hi", 0)) > 0.3
+    swing_ok = min(k.get("swing_lo", 0), k.get("swing_hi", 0)) > MIN_SWING_V
     kvp = k.get("kvp_mhz_per_v", float("nan")) * 1e6 if swing_ok else float("nan")
 
     # ---- 4. the pump's static currents ----
@@ -214,10 +216,9 @@ def main():
     print(f"ripple_a1_mv = {a1 * 1e3:.4f}")
     print(f"vp_offset_mv = {vp_off * 1e3:.3f}")
     print(f"osc_swing_lo_v = {k.get('swing_lo', float('nan')):.3f}")
-    if swing_ok:                # no frequency or gain from an oscillator that does not run
+    if swing_ok:                # no frequency, gain or spur from an oscillator that does not run
         print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
         print(f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}")
-    if swing_ok:
         print(f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}")
     else:   # no figure: the row reads "not measured" at this corner, with this note in the log
         print("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so no spur "
