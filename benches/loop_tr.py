@@ -9,6 +9,9 @@ slot, so CI uses the specification's two-run form ("The check"); the full run is
   run A  transistors (benches/loop_tr.sp): open loop (hold) from power-up at the codes that the
          fitted table gives for N fref; the oscillator's frequency over 8 ns of the open window
          and its drift, the divided edges, the reference receiver's delay.
+  runs P transistors, beside run A: the oscillator side alone (benches/loop_open.sp) at the
+         table's code +- D_OPEN, the same window; with run A, a parabola of f over the fine code
+         gives the corrected fine code and fraction.
   run C  transistors: the same start at the corrected fine code and fraction, open loop to the same
          time (the frequency left over is preset_err_mhz); the reference is then moved onto the
          divided edge (predicted from run A and the correction) with +30 ps of phase error
@@ -41,6 +44,7 @@ from model.fit import _crossings, kit_subckts
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "loop_tr.sp"
+OPEN_DECK = ROOT / "benches" / "loop_open.sp"
 
 N = 32
 FREF = 250e6                 # the loop run's reference (N fref = 8.0 GHz)
@@ -54,6 +58,8 @@ K_CLOSE = 4.5                # the first closed reference edge: moved edge 4 or 
 FULL = os.environ.get("WINKLOCK_LOOP_FULL") == "1"
 CLOSED_CYCLES = 90 if FULL else 12   # reference cycles after closing (full: settling + 32)
 EDGE = 50e-12                # bench edges
+T_CODE = 100e-12             # the logic's first outputs: d_cosim's delay in loop_tr.sp
+D_OPEN = 96                  # open runs at the table's code +- this many codes (about 15-25 MHz)
 
 
 def say(msg):
@@ -78,43 +84,89 @@ def ref_pwl(rises, vdd, tref):
     return "\n".join(lines) + "\n"
 
 
+class Job:
+    """One ngspice run in the bench's run folder, started now and checked when it is waited for."""
+
+    def __init__(self, run_dir, name, text, out, t_stop):
+        self.dir, self.name, self.out, self.t_stop = Path(run_dir), name, Path(run_dir) / out, t_stop
+        (self.dir / f"{name}.sp").write_text(text)
+        self.out.unlink(missing_ok=True)
+        self.proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
+                                     cwd=self.dir, stdout=subprocess.DEVNULL,
+                                     stderr=subprocess.DEVNULL)
+
+    def wait(self):
+        """Waits for the run, checks it, and returns its output file; `cpu` is its CPU time, s."""
+        _, status, usage = os.wait4(self.proc.pid, 0)
+        self.proc.returncode = rc = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        log = (self.dir / f"{self.name}.log").read_text(errors="replace")
+        bad = [ln for ln in log.splitlines()
+               if ln.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in ln]
+        if rc != 0 or bad or not self.out.exists():
+            raise RuntimeError(f"run {self.name}: ngspice failed (rc {rc}): "
+                               + "; ".join(bad[:5] or [log[-400:]]))
+        say(f"run {self.name}: {self.t_stop * 1e9:.0f} ns simulated in {self.cpu / 60:.1f} CPU "
+            f"minutes ({self.t_stop * 1e9 / max(self.cpu, 1) * 60:.0f} ns a minute)")
+        return self.out
+
+
+def _fill(template, subst):
+    text = template.read_text()
+    for k, v in subst.items():
+        text = text.replace(f"@{k}@", v)
+    return text
+
+
+def _ns(t):
+    return f"{t * 1e9:.4f}n"
+
+
 class LoopDeck:
-    """One run of benches/loop_tr.sp in the bench's run folder."""
+    """Runs of benches/loop_tr.sp (the whole loop) and benches/loop_open.sp (the oscillator side
+    open) in the bench's run folder."""
 
     def __init__(self, run_dir, vvp, vdd):
         self.dir, self.vvp, self.vdd = Path(run_dir), vvp, vdd
 
-    def run(self, name, band, ptrim, fine, rises, t_close, t_stop):
-        tref = 1.0 / FREF
-        def ns(t):
-            return f"{t * 1e9:.4f}n"
+    def start(self, name, band, ptrim, fine, rises, t_close, t_stop):
         subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name,
                  "BAND": str(band), "PTRIM": str(ptrim), "FINE": f"{fine:.4f}",
-                 "T_EN": ns(T_EN), "T_EN_R": ns(T_EN + EDGE),
-                 "T_DIVREL": ns(T_DIVREL), "T_DIVREL_R": ns(T_DIVREL + EDGE),
-                 "T_PLOFF": ns(T_PLOFF), "T_PLOFF_R": ns(T_PLOFF + EDGE),
-                 "T_CLOSE": ns(t_close), "T_CLOSE_R": ns(t_close + EDGE), "TSTOP": ns(t_stop)}
-        text = DECK.read_text()
-        for k, v in subst.items():
-            text = text.replace(f"@{k}@", v)
-        deck = self.dir / f"loop_{name}.sp"
-        deck.write_text(text)
-        (self.dir / "refpwl.inc").write_text(ref_pwl(rises, self.vdd, tref))
-        out = self.dir / f"loop_{name}.dat"
-        out.unlink(missing_ok=True)
-        t0 = time.time()
-        p = subprocess.run(["ngspice", "-b", deck.name, "-o", f"loop_{name}.log"], cwd=self.dir,
-                           capture_output=True, text=True)
-        wall = time.time() - t0
-        log = (self.dir / f"loop_{name}.log").read_text(errors="replace")
-        bad = [ln for ln in log.splitlines()
-               if ln.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in ln]
-        if p.returncode != 0 or bad or not out.exists():
-            raise RuntimeError(f"loop run {name}: ngspice failed (rc {p.returncode}): "
-                               + "; ".join(bad[:5] or [log[-400:]]))
-        say(f"loop run {name}: {t_stop * 1e9:.0f} ns simulated in {wall / 60:.1f} min "
-            f"({t_stop * 1e9 / max(wall, 1) * 60:.0f} ns per wall minute)")
-        return Waves(out, self.vdd), wall
+                 "T_EN": _ns(T_EN), "T_EN_R": _ns(T_EN + EDGE),
+                 "T_DIVREL": _ns(T_DIVREL), "T_DIVREL_R": _ns(T_DIVREL + EDGE),
+                 "T_PLOFF": _ns(T_PLOFF), "T_PLOFF_R": _ns(T_PLOFF + EDGE),
+                 "T_CLOSE": _ns(t_close), "T_CLOSE_R": _ns(t_close + EDGE), "TSTOP": _ns(t_stop)}
+        (self.dir / f"refpwl_{name}.inc").write_text(ref_pwl(rises, self.vdd, 1.0 / FREF))
+        return Job(self.dir, f"loop_{name}", _fill(DECK, subst), f"loop_{name}.dat", t_stop)
+
+    def run(self, *args, **kw):
+        job = self.start(*args, **kw)
+        return Waves(job.wait(), self.vdd), job.cpu
+
+    def start_open(self, name, band, ptrim, fine, t_stop):
+        """The oscillator side alone at integer codes, stepped from 0 at T_CODE as the logic's
+        first outputs are in the loop deck."""
+        lines = [f"* written by benches/loop_tr.py: codes of open run {name}"]
+        for pin, code, nbits in (("fine", fine, 10), ("band", band, 4), ("ptrim", ptrim, 3)):
+            for b in range(nbits):
+                v = self.vdd * ((code >> b) & 1)
+                lines.append(f"V{pin}{b} l_{pin}{b} 0 pwl(0 0 {_ns(T_CODE)} 0 "
+                             f"{_ns(T_CODE + 30e-12)} {v:.4g})")
+        (self.dir / f"open_codes_{name}.inc").write_text("\n".join(lines) + "\n")
+        subst = {"ROOT": str(ROOT), "RUN": name, "T_CODE": _ns(T_CODE), "T_EN": _ns(T_EN),
+                 "T_EN_R": _ns(T_EN + EDGE), "TSTOP": _ns(t_stop)}
+        return Job(self.dir, f"open_{name}", _fill(OPEN_DECK, subst), f"open_{name}.dat", t_stop)
+
+
+def open_freq(path, t0, t1):
+    """Frequency of an open run's v(tp)-v(tn) over t0..t1."""
+    d = np.loadtxt(path)
+    c = _crossings(d[:, 0], d[:, 1])
+    c = c[(c >= t0) & (c <= t1)]
+    if len(c) < 17:
+        raise RuntimeError(f"{Path(path).name}: only {len(c)} oscillator cycles in "
+                           f"{t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns")
+    return 1.0 / np.polyfit(np.arange(len(c)), c, 1)[0]
 
 
 class Waves:
@@ -162,15 +214,29 @@ class Waves:
         return float(np.interp(t, self.t, sig))
 
 
+def fine_from_curve(pts, f_target):
+    """The fine code where the parabola through three (code, f) points meets f_target, on its
+    rising side, and the slope there (Hz a code)."""
+    k, f = np.array(pts).T
+    c = np.polyfit(k, f, 2)
+    roots = [r.real for r in np.roots(c - np.array([0.0, 0.0, f_target]))
+             if abs(r.imag) < 1e-9 and np.polyval(np.polyder(c), r.real) > 0]
+    if not roots:
+        raise RuntimeError(f"the fine curve through {pts} does not reach {f_target / 1e9:.4f} GHz")
+    r = min(roots, key=lambda x: abs(x - np.mean(k)))
+    return float(r), float(np.polyval(np.polyder(c), r))
+
+
 def main(blocks, run_dir, step_response):
     run_dir = Path(run_dir)
     vdd = float(os.environ["SIGNOFF_VDD"])
     tref = 1.0 / FREF
     f_target = N * FREF
 
-    # kit cells that the level above uses and the listed cells do not bring along
-    core = (ROOT / "cells" / "top" / "winklock_core.sp").read_text()
-    used = sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", core, re.M)))
+    # kit cells that the levels above use and the listed cells do not bring along
+    top = "".join((ROOT / "cells" / "top" / f).read_text()
+                  for f in ("winklock_core.sp", "winklock_vco.sp"))
+    used = sorted(set(re.findall(r"\b(sg13g2_\w+)\s*$", top, re.M)))
     (run_dir / "loop_kit.inc").write_text(
         kit_subckts(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), used))
 
@@ -187,16 +253,36 @@ def main(blocks, run_dir, step_response):
         raise RuntimeError(f"no band holds {f_target / 1e9:.3f} GHz inside its fine range")
     say(f"preset from the fitted table: band {band}, ptrim {ptrim}, fine {fine_a:.3f}")
 
+    # Run A (the whole loop, open) at the table's code, and beside it two runs of the oscillator
+    # side alone D_OPEN codes either way: the local fine curve from the three, the offset from
+    # run A. The table's fine curve is a three-point fit and its slope near the code can be half
+    # the real one, so a correction by the table's slope overshoots.
     rises = list(np.arange(1e-9, T_OPEN + T_MEAS + 2 * tref, tref))
-    wa, _ = deck.run("A", band, ptrim, fine_a, rises, t_close=1e-6, t_stop=T_OPEN + T_MEAS + 0.5e-9)
-    f_a = wa.freq(T_OPEN, T_OPEN + T_MEAS)
+    t_a = T_OPEN + T_MEAS + 0.5e-9
+    job_a = deck.start("A", band, ptrim, fine_a, rises, t_close=1e-6, t_stop=t_a)
+    k_mid = int(round(min(max(fine_a, D_OPEN), 1023 - D_OPEN)))
+    codes = (k_mid - D_OPEN, k_mid + D_OPEN)
+    opens = [deck.start_open(f"P{k}", band, ptrim, k, t_a) for k in codes]
+    wa = Waves(job_a.wait(), vdd)
+    pts = [(float(fine_a), wa.freq(T_OPEN, T_OPEN + T_MEAS))]
+    pts += [(float(k), open_freq(j.wait(), T_OPEN, T_OPEN + T_MEAS))
+            for k, j in zip(codes, opens)]
+    f_a = pts[0][1]
     d_ref = wa.ref_delay(T_OPEN - 20e-9)
-    lsb = float(blocks.f(band, fine_a + 0.5, blocks.vref, ptrim)
-                - blocks.f(band, fine_a - 0.5, blocks.vref, ptrim))
-    fine_c = fine_a + (f_target - f_a) / lsb
+    fine_c, lsb = fine_from_curve(pts, f_target)
+    if abs(fine_c - k_mid) > 1.25 * D_OPEN:
+        # beyond the three points: two more open runs about the estimate, the nearest three kept
+        k1 = int(round(min(max(fine_c, D_OPEN / 2), 1023 - D_OPEN / 2)))
+        more = [(k, deck.start_open(f"P{k}", band, ptrim, k, t_a))
+                for k in (k1 - D_OPEN // 2, k1 + D_OPEN // 2)]
+        pts += [(float(k), open_freq(j.wait(), T_OPEN, T_OPEN + T_MEAS)) for k, j in more]
+        pts = sorted(pts, key=lambda p: abs(p[0] - fine_c))[:3]
+        fine_c, lsb = fine_from_curve(pts, f_target)
+    say("open-loop points (fine code: MHz from N fref; run A first, then the oscillator side "
+        "alone): " + ", ".join(f"{k:.3f}: {(f - f_target) / 1e6:+.3f}" for k, f in pts))
     say(f"run A: f = {f_a / 1e9:.6f} GHz at fine {fine_a:.3f} ({(f_a - f_target) / 1e6:+.3f} MHz);"
-        f" local LSB {lsb / 1e3:.1f} kHz; corrected fine {fine_c:.3f}; ref_in delay "
-        f"{d_ref * 1e12:.1f} ps")
+        f" table LSB there {blocks.fine_lsb(band, fine_a) / 1e3:.1f} kHz, measured "
+        f"{lsb / 1e3:.1f} kHz at fine {fine_c:.3f}; ref_in delay {d_ref * 1e12:.1f} ps")
     if not 0 <= fine_c <= 1023:
         raise RuntimeError(f"corrected fine code {fine_c:.1f} outside 0..1023")
 
@@ -226,7 +312,7 @@ def main(blocks, run_dir, step_response):
     # loop_en rises mid-cycle two moved edges later; the logic closes at its next clk_dig edge.
     t_close = moved[2] + tref / 2
     t_stop = moved[-1] + tref / 2
-    wc, wall_c = deck.run("C", band, ptrim, fine_c, base + moved, t_close=t_close, t_stop=t_stop)
+    wc, cpu_c = deck.run("C", band, ptrim, fine_c, base + moved, t_close=t_close, t_stop=t_stop)
 
     f_c = wc.freq(T_OPEN, T_OPEN + T_MEAS)
     preset_err = f_c - f_target
@@ -285,14 +371,15 @@ def main(blocks, run_dir, step_response):
         lock_run = "run S (behavioural oscillator and divider fitted at this corner)"
     say(f"lock_err_ps from {lock_run}; count_err, sign_ok, agree_pct, power_mw from run C "
         f"(transistors); figures schematic, noiseless (no random jitter is claimed from them)")
-    say(f"wall minutes: run C {wall_c / 60:.1f}, run S {wall_s / 60:.1f} (one ngspice thread each)")
+    say(f"minutes: run C {cpu_c / 60:.1f} (CPU), run S {wall_s / 60:.1f} (wall); one ngspice "
+        f"thread each")
     print(f"preset_err_mhz = {preset_err / 1e6:.4f}")
     print(f"lock_err_ps = {lock_err:.3f}")
     print(f"count_err = {count_err}")
     print(f"sign_ok = {sign_ok}")
     print(f"agree_pct = {agree:.2f}")
     print(f"power_mw = {power:.3f}")
-    print(f"loop_run_min = {wall_c / 60:.2f}")
+    print(f"loop_run_min = {cpu_c / 60:.2f}")
 
 
 BEHAV = ROOT / "benches" / "loop_behav.sp"

@@ -17,12 +17,12 @@ wink-lock closed loop on transistors (bench `loop`, the settling run)
 
 Vdd vdd 0 {vdd}
 
-* ---- reference: 238-250 MHz through 50 ohm with 50 ps edges (PWL of refpwl.inc) ------------
-.include refpwl.inc
+* ---- reference: 238-250 MHz through 50 ohm with 50 ps edges (this run's PWL) -----------------
+.include refpwl_@RUN@.inc
 Rsrc refsrc refin 50
 Cw_refin refin 0 10f                             $ pad and route to ref_in
 
-* ---- bench controls standing in for the logic's sequencer (next issue): 50 ps edges --------
+* ---- bench controls standing in for the logic's sequencer (not built yet): 50 ps edges -
 Vbias_en bias_en 0 {vdd}                         $ bias on from the operating point, as in standby
 Vosc_en osc_en 0 pwl(0 0 @T_EN@ 0 @T_EN_R@ {vdd})
 Vdiv_rst div_rst 0 pwl(0 {vdd} @T_DIVREL@ {vdd} @T_DIVREL_R@ 0)

@@ -11,6 +11,10 @@
 // their case, so the names are lower case): +band=N +ptrim=N and either +acc=N (the accumulator
 // in 1/1024 LSB, 0 .. 1048575) or +fine=X.Y (a real fine code, 0 .. 1023.999). Unset ones keep
 // the reset presets: band 8, ptrim 4, fine 512.0. They reach pll_ctrl on preset_load.
+// Until pll_ctrl has taken that load, the wrapper's outputs carry the presets (fine: the integer
+// part) with the loop open, so the analog sits at the preset codes from the first output on, one
+// model delay after time 0: the run starts at its preset, and the slow settling of a code step
+// (the fine varactor's coupling node) is the same in every run that starts this way.
 //
 // d_cosim starts every input at 0, so rst_n is low (reset asserted) from time 0.
 `timescale 1ns / 1ps
@@ -56,5 +60,10 @@ module pll_ctrl_cosim (in, out);
     .fine, .band, .ptrim, .hold, .cp_en, .fine_edge, .gear
   );
 
-  assign out = {fine, band, ptrim, hold, cp_en, fine_edge, gear};
+  // set on the clk_dig edge where pll_ctrl takes its preset load
+  reg loaded = 1'b0;
+  always @(posedge clk_dig) if (rst_n && preset_load) loaded <= 1'b1;
+
+  assign out = loaded ? {fine, band, ptrim, hold, cp_en, fine_edge, gear}
+                      : {preset_acc[19:10], preset_band, preset_ptrim, 1'b1, 1'b0, 1'b0, 2'd0};
 endmodule

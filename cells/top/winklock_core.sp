@@ -11,47 +11,27 @@
 *       l_fine0..9 l_band0..3 l_ptrim0..2 l_hold l_cp_en   logic levels from pll_ctrl
 *       ref clk_dig fdiv bb0 bb1   detector-side nodes, brought out for the logic and the deck
 *       tp tn vp vref vg           analog nodes brought out for measurement
+.include winklock_vco.sp
 .subckt winklock_core refin bias_en osc_en div_rst
 + l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
 + l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_hold l_cp_en
 + ref clk_dig fdiv bb0 bb1 tp tn vp vref vg vdd vss
 
-* ---- logic to analog: kit buffers (one a bit; buf_1 drives the osc's own code drivers) ----
-Xbf0 fine0 l_fine0 vdd vss sg13g2_buf_1
-Xbf1 fine1 l_fine1 vdd vss sg13g2_buf_1
-Xbf2 fine2 l_fine2 vdd vss sg13g2_buf_1
-Xbf3 fine3 l_fine3 vdd vss sg13g2_buf_1
-Xbf4 fine4 l_fine4 vdd vss sg13g2_buf_1
-Xbf5 fine5 l_fine5 vdd vss sg13g2_buf_1
-Xbf6 fine6 l_fine6 vdd vss sg13g2_buf_1
-Xbf7 fine7 l_fine7 vdd vss sg13g2_buf_1
-Xbf8 fine8 l_fine8 vdd vss sg13g2_buf_1
-Xbf9 fine9 l_fine9 vdd vss sg13g2_buf_1
-Xbb0 band0 l_band0 vdd vss sg13g2_buf_1
-Xbb1 band1 l_band1 vdd vss sg13g2_buf_1
-Xbb2 band2 l_band2 vdd vss sg13g2_buf_1
-Xbb3 band3 l_band3 vdd vss sg13g2_buf_1
-Xbp0 ptrim0 l_ptrim0 vdd vss sg13g2_buf_1
-Xbp1 ptrim1 l_ptrim1 vdd vss sg13g2_buf_1
-Xbp2 ptrim2 l_ptrim2 vdd vss sg13g2_buf_1
+* ---- logic to analog: kit buffers (the codes' own are in winklock_vco) ----
 Xbh  hold l_hold vdd vss sg13g2_buf_1
 Xbc  cp_en l_cp_en vdd vss sg13g2_buf_1
 Xbe  en osc_en vdd vss sg13g2_buf_2
 Xbr  rst div_rst vdd vss sg13g2_buf_1
-
-* ---- bias, reference, regulator ----
 Xbb_en ben bias_en vdd vss sg13g2_buf_1
-Xbias ben ibias_osc ibias_cp vref vdd vss bias
+
+* ---- codes, bias, regulator, oscillator with its coil, div_cml (cells/top/winklock_vco.sp); the
+* PHY's clock-buffer load is the deck's ----
+Xvco l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
++ l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 ben en tp tn c2p c2n vp vref vg
++ ibias_cp vdd vss winklock_vco
 Xref  refin ref clk_dig vdd vss ref_in
-Xreg  en vg start vdd vss osc_reg
 
-* ---- oscillator and its coil (centre tap at vdd); the PHY's clock-buffer load is the deck's ----
-Xosc tp tn vg vp vref ibias_osc band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 start en vdd vss osc
-Xcoil tp tn vdd coil
-
-* ---- divider chain: CML /2, CML-to-CMOS, four TSPC /2 ----
-Xdcml tp tn c2p c2n en vdd vss div_cml
+* ---- divider chain after div_cml: CML-to-CMOS, four TSPC /2 ----
 Xdbuf c2p c2n d2 d2b vdd vss div_buf
 Xt1 d2 rst d4 d4b vdd vss div_tspc
 Xt2 d4 rst d8 d8b vdd vss div_tspc
