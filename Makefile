@@ -33,7 +33,7 @@ pending:
 	@echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending
 
 plots:
-	python3 -m model.plots docs build/signoff/winklock/spec/model/typ build/signoff/winklock/spec/loop/typ
+	python3 -m model.plots doc build/signoff/winklock/spec/model/typ build/signoff/winklock/spec/loop/typ
 
 clean:
 	rm -rf build

@@ -22,4 +22,4 @@ for cmd in runs:
     minutes = (log.stat().st_mtime - cmd.stat().st_mtime) / 60
     total += minutes
     print(f"  {bench:8s} {corner:28s} {minutes:6.2f} min")
-print(f"  {'all':8s} {'(CPU minutes, runs in parallel)':28s} {total:6.2f} min")
+print(f"  {'all':8s} {'(sum; the runs overlap)':28s} {total:6.2f} min")

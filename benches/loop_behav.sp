@@ -21,7 +21,7 @@
 * Writes loop_behav_phase.txt: one line a reference cycle (see the control block).
 * Needs build/logic/pll_ctrl_cosim.vvp (sh benches/logic/build.sh).
 
-* ---- loop parameters (first-cut numbers; the lead fits them to the transistor benches) ----------
+* ---- loop parameters (first-cut numbers; benches/loop_tr.py sets them from the fit) ----------
 .param fref=250meg                      $ reference
 .param ndiv=32                          $ divider: 8.0 GHz / 250 MHz
 .param f0=8.0g                          $ band 8, fine 512, vp = vref

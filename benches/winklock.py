@@ -103,7 +103,7 @@ def model_figures(blocks, t_start, run_dir, temp_c):
     if any(t is None for t in times.values()):
         say(f"wake: a case that never stays within 5 ps counts as the run's end, {run_ns:.0f} ns "
             f"(a lower bound on its wake time)")
-    say("cold_lock_us not printed: band search is the next issue's logic, not in rtl/pll_ctrl.sv")
+    say("cold_lock_us not printed: band search is not built yet (not in rtl/pll_ctrl.sv)")
     say("figures: model, from schematic block decks at this corner")
     print(f"bw_min_mhz = {min(r[5] for r in rows) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(r[5] for r in rows) / 1e6:.3f}")
@@ -125,7 +125,7 @@ def main():
             model_figures(blocks, figs["osc"]["t_start"], run_dir, temp_c)
         else:
             sys.path.insert(0, str(ROOT / "benches"))
-            import loop_tr                               # the lead's part
+            import loop_tr
             loop_tr.main(blocks, run_dir, loop.step_response)
     except Exception as exc:                             # every failure is a failed bench
         traceback.print_exc(file=sys.stderr)

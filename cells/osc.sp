@@ -9,12 +9,12 @@
 * The coil (models/coil.sp) is outside: its ends are tp/tn, its centre tap goes to vdd, so tp/tn
 * sit at about vdd.
 *
-* Signs (docs/blocks.md): band up -> f up (bank bit = 1 removes its capacitor); fine up -> f up;
+* Signs (wink-lock blocks, "Conventions"): band up -> f up (bank bit = 1 removes its capacitor); fine up -> f up;
 * vp up -> f up; ptrim 0 -> about 0.6x Kvp, 7 -> about 1.4x.
 * Varactors are sg13_lv_nmos, bulk at vss (SG13G2's svaricap stops above 50 C). Proportional:
 * gate on the tank, channel on vp; vp up -> Vgs down -> C down -> f up. Fine: see its section.
 *
-* Ports in docs/blocks.md order.
+* Ports in the order of wink-lock blocks, "Ports".
 .subckt osc tp tn vg vp vref ibias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4
 + fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 start en vdd vss
 

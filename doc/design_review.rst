@@ -3,12 +3,12 @@ Second review of the plan: cases that held
 
 Six cases were raised by reading the plan and the specification. Each was checked with the shortest
 run that shows it, or, for a part not built yet, written into that part's description
-(docs/blocks.md, "Rules for parts not built yet") and kept on the open list (signoff/pending).
+(wink-lock blocks, "Rules for parts not built yet") and kept on the open list (signoff/pending).
 
 1. Wake can hang with the integral held (held for the plan)
    An overdamped wake from a 500 ppm offset and a 100 ps late first edge settles at about 25 ps
    without a sign change, so an integral held until the first reversal never starts, and a
-   loss-of-lock masked until then never rises. The wake sequencing is the next issue's logic. Rule:
+   loss-of-lock masked until then never rises. The wake sequencing is not built yet. Rule:
    release the integral and the loss-of-lock mask at the first reversal or after 32 decisions,
    whichever comes first; the wake row runs both signs of frequency offset and of starting phase
    (the model already runs those four combinations at both reference ends).
@@ -16,7 +16,7 @@ run that shows it, or, for a part not built yet, written into that part's descri
 
 2. After band search the offset can exceed the proportional range (held for the plan)
    One band step plus one count (about 111 MHz) cannot be held by the pump within its range, and
-   the arbiter then reads the slips the wrong way. Band search is the next issue's logic. Rule:
+   the arbiter then reads the slips the wrong way. Band search is not built yet. Rule:
    before closing, preset the fine code from the chosen band's stored count, leaving about one
    count; cold-start cases at the largest offset of each sign, with vp limited as in the pump's
    bench. Open item: ``case_search_offset``.

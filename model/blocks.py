@@ -2,7 +2,7 @@
 the divider and the detectors.
 
 Every number comes from the block decks of benches/fit/ at one corner (model/fit.py); FIRST_CUT holds
-the architecture's budget numbers (docs/blocks.md, wink-lock architecture "Loop budget") and serves the
+the architecture's budget numbers (wink-lock blocks, "First-loop sizing targets"; wink-lock architecture, "Loop budget") and serves the
 model's own unit test only, never a signoff run.
 
 The oscillator table is measured at few points and interpolated where the physics says it is smooth:
@@ -113,7 +113,7 @@ class Blocks:
         return self.r_f * self.c_f
 
 
-# First-cut numbers (wink-lock architecture "Loop budget", docs/blocks.md): the unit test's only.
+# First-cut numbers (wink-lock architecture, "Loop budget"; wink-lock blocks): the unit test's only.
 def first_cut(corner="first_cut"):
     f0, lsb, step, kvp = 8.0e9, 175e3, 65e6, 270e6
     f_bf = np.array([[f0 + (b - 8) * step + (k - 512) * lsb for k in FINES] for b in BANDS])

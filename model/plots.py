@@ -1,4 +1,4 @@
-"""Small PNG plots for docs/: the tuning curves, a lock transient, phase noise by source.
+"""Small PNG plots for doc/: the tuning curves, a lock transient, phase noise by source.
 
     python3 -m model.plots OUTDIR [RUN_DIR [LOOP_DIR]]
 

@@ -14,7 +14,7 @@ import numpy as np
 from . import loop
 
 PPM = 500e-6
-T_PHASE0 = 0.5e-9      # budget: the wake block's first-edge window (docs/blocks.md, wake)
+T_PHASE0 = 0.5e-9      # budget: the wake block's first-edge window (wink-lock blocks, "First-loop sizing targets")
 WAIT_CYCLES = 12
 WITHIN_PS = 5.0
 RUN = 1.5e-6           # closed-loop time simulated after the first divided edge

@@ -13,7 +13,7 @@
 // Latency: bb sampled at a clk_dig rising edge reaches `fine` at that same edge (one register:
 // the accumulator's next value feeds the sigma-delta combinationally).
 //
-// The rest of the logic (sequencer, band search, lock, APB) is the next issue; it drives
+// The rest of the logic (sequencer, band search, lock, APB) is not built yet; it will drive
 // loop_en and the presets.
 
 // Simulation only (Icarus, d_cosim): 1 ps precision resolves a 2.5 ps analog step.

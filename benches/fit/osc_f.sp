@@ -18,7 +18,7 @@ Rcp ibias_cp 0 10k                       $ the pump's diode stand-in: keeps the 
 Xreg en vg start vdd 0 osc_reg
 Xosc tp tn vg vp vref ibias_osc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 start en vdd 0 osc
 Xcoil tp tn vdd coil
-Cw_phy_p tp 0 20f                        $ PHY clock buffer, per side (docs/blocks.md)
+Cw_phy_p tp 0 20f                        $ PHY clock buffer, per side (wink-lock blocks, "Conventions")
 Cw_phy_n tn 0 20f
 Xdiv tp tn dop don en vdd 0 div_cml      $ the divider's input load on the tank
 Cw_dop dop 0 5f

@@ -172,11 +172,31 @@ unless a note says otherwise; the run that showed each is named.
   +11 ps closing step ran to -55 ps in 15 cycles while the loop chased 8 MHz. Cause: the run level's
   slow settling (DR-8). Fix: the second-pass regulator and start switches above (vg within 12 mV
   after start falls); the loop run in CI is on them.
-- **Preset correction overshot (open).** In the CI run at typ, run A read 16.7 MHz low at fine
-  447; the correction used the fitted table's local LSB (130 kHz), but the DAC onto the varactor is
-  convex and the real slope there is about 270 kHz, so run C landed 18.0 MHz high and the +30 ps
-  step ran away (e0 -34 ps, -122 ps after 15 cycles; 321 cycles counted). Fix owed: a secant from a
-  second open-loop measurement.
+- **Preset correction overshot.** In the CI run of 2026-12-20 at typ, run A read 16.7 MHz low at
+  fine 447; the correction used the fitted table's local LSB (130 kHz), but the DAC onto the
+  varactor is convex and the real slope there is about 270 kHz, so run C landed 18.0 MHz high and
+  the +30 ps step ran away (e0 -34 ps, -122 ps after 15 cycles; 321 cycles counted). Fix: two runs
+  of the oscillator side alone (benches/loop_open.sp, 2.5 times as fast as the loop deck) beside
+  run A, 96 codes either side; a parabola through the three gives the code (typ: fine 521.2 at a
+  local slope of 282 kHz a code; run C's preset error -0.64 MHz, 320 cycles counted; loop bench
+  `signoff sim ... loop --corner typ`).
+- **A code step at the preset load settled through the open window.** The logic's first outputs
+  were its reset codes (band 8, fine 512), and the preset arrived at the first clk_dig edge after
+  preset_load (9.5 ns), so each run settled a different step during the measured window. Fix: the
+  d_cosim wrapper puts the presets on its outputs until the logic takes its preset load, so every
+  run (and the open runs) steps from 0 to its own codes at 0.1 ns.
+- **Open-loop frequency still rises at steep fine codes (open).** Run C at fine 521 rose
+  0.16 MHz/ns over the window and 2 MHz to the closing edge; an open run at fine 543 rose 3.6 MHz
+  from 28 to 40 ns, one at fine 351 0.7 MHz. Cause: the fine varactor's channel node, held at vss
+  by 40 kohm behind the 200 fF coupling capacitor, settles with about 10 ns after every code step
+  and after the swing changes at hand-over. With 10 kohm there (tau about 2.5 ns) the run at
+  fine 543 rose 0.5 MHz over the same 12 ns (a trial on a copy, not in the cell): the change costs
+  about 2 % of the tank's Rp and moves the fine curve, so it waits for the oscillator's rework.
+- **Model and transistors part after closing (open).** At typ the transistors take the +40 ps
+  step down 6 ps a cycle and through zero in 8 cycles; the model, from the same state, 2 ps a cycle
+  (agree_pct 85). Cause: the model's Kvp (242 MHz/V at band 8, 255 at band 12) is the secant over
+  vref +-0.15 V, while run C moves about 350 MHz/V for the 30 mV that vp moves near vref, and the
+  drift above is not in the model.
 - **The settling run inherited the transistors' preset miss.** Run S started from run C's 18 MHz
   error and could not settle in 440 ns (lock_err 103.9 ps). Cause: its oscillator was moved onto
   run C's measured open-loop frequency. Fix: the behavioural settling run starts from its own
