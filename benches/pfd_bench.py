@@ -16,6 +16,7 @@ runs, one after the other (one thread each):
      fundamental at fref; spur = 20 log10(Kvp A1 / (2 fref)) (narrow-band FM: beta/2).
   3. benches/pfd_kvp.sp: the oscillator at vp = vref -+ 0.15 V gives Kvp.
   4. benches/cp_unit.sp: the pump's static currents and mismatch (same seed, its own netlist).
+A mismatch sample runs 1 and 4 only: its row, static_phase, is the one with samples.
 
 Prints name = number lines; exits non-zero when a simulation fails.
 """
@@ -32,6 +33,7 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+SAMPLE = os.environ.get("SIGNOFF_SEED", "")     # a mismatch sample's seed; empty in a nominal run
 
 FREF = 250e6
 T = 1 / FREF
@@ -182,7 +184,15 @@ def main():
     zero = -q0 / slope if slope > 0 else float("nan")
     offset = np.mean(skew[use] - ramp[use])       # input skew minus source skew (edge shapes, ref_in delay)
 
-    # ---- 2. skew held at the flip: vp's ripple ----
+    # ---- 2. skew held at the flip: vp's ripple (the corners' nominal runs: the spur row has no
+    # mismatch samples, so a sample run stops at the static phase and the pump's currents) ----
+    if SAMPLE:
+        u = ngspice("pfd_cp", "cp_unit.sp")
+        print_static(flip, flips, dd, oo, zero, q0, slope, flip_hold)
+        print(f"note: mismatch sample {SAMPLE}: the spur (row ref_spur, judged on the corners' nominal "
+              f"runs) is not measured here")
+        print_pump(u)
+        return
     div_source(np.full(HOLD_CYCLES, flip_hold - offset), HOLD_CYCLES)
     ngspice("pfd_hold", "pfd.sp")
     w2 = waves("pfd_hold")
@@ -202,16 +212,7 @@ def main():
     # ---- 4. the pump's static currents ----
     u = ngspice("pfd_cp", "cp_unit.sp")
 
-    print(f"static_phase_ps = {abs(flip) * 1e12:.3f}")
-    print(f"static_phase_signed_ps = {flip * 1e12:.3f}")
-    for bb, (f, width) in enumerate(flips):
-        print(f"bb{bb}_flip_ps = {f * 1e12:.3f}")
-        print(f"bb{bb}_flip_window_ps = {width * 1e12:.3f}")
-        if f != f:
-            print(f"note: bb{bb} does not turn from 0 to 1 between -15 and +15 ps: {dd[oo == bb].tolist()}")
-    print(f"zero_charge_ps = {zero * 1e12:.3f}")
-    print(f"net_charge_at_flip_fc = {(q0 + slope * flip_hold) * 1e15:.3f}")
-    print(f"charge_gain_ua = {slope * 1e6:.1f}")
+    print_static(flip, flips, dd, oo, zero, q0, slope, flip_hold)
     print(f"held_skew_ps = {held * 1e12:.3f}")
     print(f"ripple_a1_mv = {a1 * 1e3:.4f}")
     print(f"vp_offset_mv = {vp_off * 1e3:.3f}")
@@ -223,6 +224,23 @@ def main():
     else:   # no figure: the row reads "not measured" at this corner, with this note in the log
         print("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so no spur "
               "figure at this corner")
+    print_pump(u)
+
+
+def print_static(flip, flips, dd, oo, zero, q0, slope, flip_hold):
+    print(f"static_phase_ps = {abs(flip) * 1e12:.3f}")
+    print(f"static_phase_signed_ps = {flip * 1e12:.3f}")
+    for bb, (f, width) in enumerate(flips):
+        print(f"bb{bb}_flip_ps = {f * 1e12:.3f}")
+        print(f"bb{bb}_flip_window_ps = {width * 1e12:.3f}")
+        if f != f:
+            print(f"note: bb{bb} does not turn from 0 to 1 between -15 and +15 ps: {dd[oo == bb].tolist()}")
+    print(f"zero_charge_ps = {zero * 1e12:.3f}")
+    print(f"net_charge_at_flip_fc = {(q0 + slope * flip_hold) * 1e15:.3f}")
+    print(f"charge_gain_ua = {slope * 1e6:.1f}")
+
+
+def print_pump(u):
     for name in ("icp_ua", "icp_up_ua", "icp_dn_ua", "mismatch_pct", "rf_kohm", "vref_v", "bias_mw"):
         print(f"{name} = {u.get(name, float('nan')):.4g}")
 
