@@ -1,5 +1,189 @@
+wink-lock design review table
+=============================
+
+One row for each finding of the reviews (wink-lock design review: the plan's review, DR; the
+review of the first loop, LR; the review of the plan's changes, AR), with the test or run that
+shows it, its figure and its status, and the second review's cases below. Figures are schematic
+or model, from the CI run of 2026-12-20 on commit b0dbd2e (``bash .ci/run`` on a clean clone; run folders
+``build/signoff/winklock/spec/BENCH/CORNER``), the logic's from ``make rtl-test``. Every open
+item is also on the open list (signoff/pending) where it holds a row, cell, fault or case.
+
+Review of the plan
+------------------
+
+.. list-table:: DR-1 to DR-14
+   :header-rows: 1
+   :widths: 6 18 26 26 24
+
+   * - id
+     - failing case
+     - test or run
+     - figure
+     - status
+   * - DR-1
+     - static phase per MHz of preset error
+     - ``loop`` bench: run C (transistors) prints preset_err_mhz; settling run S prints lock_err_ps
+     - preset_err_mhz -0.64 (typ), +0.37 (fast); lock_err_ps 1.2 (typ), 2.1 (fast), run S
+     - met at typ and fast; no run at slow (the fit's oscillator dies at ss 125 C)
+   * - DR-2
+     - wake gears and limit cycle
+     - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
+     - model wake, 8 cases a corner: typ 800 ns, fast 815 ns worst; slow: no figure
+     - model part met at typ and fast; slow open; the rtl case needs the rest of the logic, not built yet
+   * - DR-3
+     - fine code wraps at 1023
+     - tb/pll_ctrl_directed_tb.sv: both clamps with dither on (no wrap, fine_edge); model wake from both fine_edge thresholds
+     - both clamps hold (tb/run.sh: 23 passed, 0 failed)
+     - tb part done; the model part needs the wake sequencing, not built yet
+   * - DR-4
+     - band search target and hops
+     - rtl bench and model cold start
+     - -
+     - open: band search is not built yet
+   * - DR-5
+     - reference loss while locked
+     - rtl bench
+     - -
+     - open: the reference-loss detector is not built yet
+   * - DR-6
+     - standby shorter than the regulator's re-arm
+     - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
+     - t90 after the re-enable at -40 C: 6.3 (typ), 32.0 (slow), 4.5 ns (fast)
+     - start part met at -40 C; dwell and watchdog not built yet
+   * - DR-7
+     - trimmed-out segments at a rail
+     - ``osc`` bench: ptrim_shift_mhz at every corner
+     - 1.7-8.6 MHz over the settled points (typ 27 C: 6.2)
+     - open: above the 2 MHz budget (not a limit); the parked segments still pull the tank
+   * - DR-8
+     - start level inert through the RC bias
+     - ``start`` bench: vg_step_end_mv, vg_handover_mv, t90 at -40/27/125 C
+     - typ 27 C: vg 782 mV at the step's end, 615 mV 10 ns after hand-over (run level 0.61 V); t90 6.3/6.6 ns at -40/27 C, none at 125 C
+     - start switch and hand-over fixed; open at 125 C (the core cannot hold its swing at the run level)
+   * - DR-9
+     - bandwidth is the -3 dB point with the integral zero
+     - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim
+     - bw 3.98-4.30 MHz (typ), 3.86-4.42 MHz (fast), peaking <= 0.42 dB
+     - met at typ and fast; slow has no figure
+   * - DR-10
+     - symmetric start deck
+     - ``start`` bench: the kick printed (kick_mv)
+     - kick_mv 0.091-0.093 mV in every start run
+     - met
+   * - DR-11
+     - preset from the table misses by MHz
+     - ``loop`` bench: run A and two open runs of the oscillator side (benches/loop_open.sp) give the fine curve near the code; run C starts at the corrected code; preset_err_mhz < 0.5
+     - table miss -16.7 MHz (typ), -6.8 MHz (fast); run C preset_err -0.64 MHz (typ), +0.37 MHz (fast)
+     - fast within 0.5 MHz; typ 0.64 MHz, close: a parabola over +-96 codes on an S-shaped fine curve; enough for count_err 0 and sign_ok 1 at both
+   * - DR-12
+     - the whole transistor loop exceeds the 30-minute slot
+     - CI log: minutes per bench run (``make bench-times``); two-run form in CI, ``make loop-full`` recorded
+     - loop bench 37.6 min (typ), 38.4 (fast), 5.6 (slow, fails in the fit); run C 17.9/18.6 CPU minutes at about 6 ns of loop a minute
+     - the two-run form serves in CI; ``make loop-full`` (about an hour) not run
+   * - DR-13
+     - band step spreads 1.41x
+     - ``osc`` bench: band_step_min/max_mhz, fine_range_min_mhz per corner and temperature
+     - band steps 44-87 MHz where settled; narrowest fine range 109-124 MHz (1.3-1.5 steps)
+     - open: the fine range is below 2.2 steps and 140 MHz
+   * - DR-14
+     - agreement must start from the measured state
+     - ``loop`` bench: agree_pct with the common initial state printed
+     - e0 +39.7 ps (typ), +33.1 ps (fast) from the measured state; agree_pct 85 (typ), 62 (fast)
+     - the common state is printed and used; the agreement row is open: the model's Kvp is a large-signal secant and the open-loop drift is not modelled
+
+Review of the first loop
+------------------------
+
+.. list-table:: LR-1 to LR-8
+   :header-rows: 1
+   :widths: 6 18 26 26 24
+
+   * - id
+     - failing case
+     - test or run
+     - figure
+     - status
+   * - LR-1
+     - the core is not class C and its swing spreads 5x over corners
+     - ``osc`` bench at nine points: swing, tail headroom, run level, overdrive per band
+     - swing at band 8: 0.51 Vpp (slow 125 C) to 2.46 Vpp (fast -40 C)
+     - open: amplitude code, swing detector and a tail rising with temperature not built
+   * - LR-2
+     - ideal bias between blocks in the osc, start and fit decks
+     - bench decks
+     - -
+     - open; the loop deck and the open runs of its preset take bias, regulator and the pump's vref from the cells
+   * - LR-3
+     - the settling run replaces more than oscillator and dividers
+     - ``loop`` bench, run S deck
+     - -
+     - open
+   * - LR-4
+     - transistor run closes off frequency; sign wrong at fast
+     - ``loop`` bench: preset_err_mhz, count_err, sign_ok every corner
+     - preset_err -0.64 / +0.37 MHz, count_err 0 / 0, sign_ok 1 / 1 (typ / fast); slow no run
+     - met at typ and fast but the 0.5 MHz preset at typ (0.64); slow open
+   * - LR-5
+     - CI 76 minutes, loop bench 49-50
+     - CI log minutes
+     - CI 57 minutes on 8 cores; loop bench 37.6-38.4
+     - open: run A is still separate; the settling run is not yet a phase accumulator
+   * - LR-6
+     - jitter estimate mostly budget
+     - ``model`` bench: rj by source
+     - -
+     - open
+   * - LR-7
+     - files name issues, leads and owners
+     - grep over the tree
+     - no such words left
+     - done
+   * - LR-8
+     - doc/ and docs/ both exist; two review tables
+     - the tree
+     - one doc/, this one table
+     - done
+
+Review of the plan's changes
+----------------------------
+
+.. list-table:: AR-1 to AR-5
+   :header-rows: 1
+   :widths: 6 18 26 26 24
+
+   * - id
+     - failing case
+     - test or run
+     - figure
+     - status
+   * - AR-1
+     - re-centre at wake
+     - model wake at the code of least slope; rtl standby entry far from mid
+     - -
+     - open: wake sequencing not built
+   * - AR-2
+     - watchdog by counting fdiv
+     - rtl dead-oscillator case; transistor case with the oscillator off
+     - -
+     - open: osc_pk and the watchdog not built
+   * - AR-3
+     - an amplitude loop on the tail cannot fix slow 125 C
+     - ``osc`` bench at ss 125 C, every band
+     - -
+     - open
+   * - AR-4
+     - a continuous amplitude loop at wake
+     - ``start`` bench at the held code; model wake
+     - -
+     - open
+   * - AR-5
+     - two-run form: agreement compares the model with itself
+     - CI log minutes; loop figures
+     - run C: 16 closed reference edges compared, preset within 0.64 / 0.37 MHz
+     - open: the settling run is not a phase accumulator yet
+
 Second review of the plan: cases that held
-==========================================
+------------------------------------------
 
 Six cases were raised by reading the plan and the specification. Each was checked with the shortest
 run that shows it, or, for a part not built yet, written into that part's description

@@ -36,34 +36,44 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 ## Results
 
-All figures below, but where a row says otherwise, are from one CI run of `signoff run signoff/winklock.toml` on this commit
-(`bash .ci/run` on a clean clone, 2026-12-20; each figure's run folder is
+All figures below are from one CI run of `signoff run signoff/winklock.toml` (`bash .ci/run` on a
+clean clone of commit b0dbd2e, 2026-12-20; each figure's run folder is
 `build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. "met" means met at
 every corner and temperature that the row names; the open list says why a row is not.
 
 | # | row | limit | value (worst run) | run | kind | status |
 |---|---|---|---|---|---|---|
-| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | 7.048-7.568 / 8.140-8.613 GHz where settled | `osc`, 9 points | schematic | open: the osc bench does not settle in one window at typ 27 C and fast 125 C, and at slow 125 C the core dies in bands 0-7 at the run level |
-| 1 | band_overlap | >= 30 % | 40.9-51.9 % where settled | `osc`, 9 points | schematic | open, as above |
+| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | 7.123-7.568 / 8.256-8.613 GHz at the 6 settled points | `osc`, 9 points | schematic | open: the osc bench does not settle in one window at typ 27 C and fast 125 C, and at slow 125 C the core dies in bands 0-7 at the run level |
+| 1 | band_overlap | >= 30 % | 40.9-51.9 % at the 6 settled points | `osc`, 9 points | schematic | open, as above |
 | 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.5-32.0 ns at 7 points; no start at typ and slow 125 C | `start`, 9 points | schematic | open: the core cannot hold its swing at 125 C at the run level |
 | 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.98-4.30, fast 3.86-4.42 MHz | `model` typ, fast | model | open: no figure at slow (the fit's oscillator dies at ss 125 C) |
 | 3 | peaking | <= 1.5 dB | typ 0.42, fast 0.37 dB | `model` typ, fast | model | open, as above |
 | 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.252, fast 0.187 ps | `model` typ, fast | model, estimate from .noise and tank loss (some terms budget) | open, as above |
-| 5 | static_phase | <= 15 ps, 20 mismatch samples | 4.33 ps worst of 20 samples at typ (nominal typ 0.24, fast 0.34 ps); slow 0.21 ps in the re-run of the fixed bench (`signoff sim ... pfd --corner slow --samples 0`) | `pfd` typ samples 1-20 and corners | schematic | met at typ and fast in the CI run; at slow the CI run's pfd bench voided itself (its Kvp deck's oscillator did not run); the fixed bench gives 0.21 ps there |
-| 6 | ref_spur | <= -40 dBc | typ -63.6, fast -59.2 dBc; slow: no Kvp | `pfd` typ, fast, slow | schematic | open: no figure at slow |
+| 5 | static_phase | <= 15 ps, 20 mismatch samples | 4.33 ps worst of 20 samples at typ (sample 19); nominal typ 0.24, fast 0.34, slow 0.21 ps | `pfd` typ samples 1-20 and corners | schematic | met |
+| 6 | ref_spur | <= -40 dBc | typ -63.6, fast -59.2 dBc; slow: no Kvp | `pfd` typ, fast, slow | schematic | open: the oscillator of the pump bench's Kvp deck does not run at slow, so no figure there |
 | 7 | wake | <= 1000 ns | typ 800, fast 815 ns | `model` typ, fast | model (loop logic under cocotb) | open: no figure at slow |
-| 8 | power | <= 40 mW at typ | 8.0 mW (analog core on transistors, logic not included) | `loop` typ, run C | schematic | met |
-| - | lock_typ | <= 5 ps, typ | 1.5 ps | `loop` typ, run S (two-run form) | schematic + fitted behavioural osc/divider | met (run S re-run on the CI run's typical fit with the settling run's own exact preset: 1.5 ps; the CI run's run S started from run C's 18 MHz preset miss and read 103.9 ps, which led to that fix) |
-| - | divide_count | 0 cycles | typ 1 (321 counted), fast 0 | `loop`, run C | schematic | open: run C closed 18 MHz off at typ (the preset correction overshot), so it is not in lock |
-| - | correction_sign | 1 | typ 1, fast 0 | `loop`, run C | schematic | open: fast 0 (closed 6.8 MHz off); no run at slow |
-| - | agreement | <= 20 % | typ 79 %, fast 296 % | `loop`, run C and the model | schematic and model | open: the transistors closed off frequency (preset overshoot) |
+| 8 | power | <= 40 mW at typ | 8.04 mW (analog core on transistors, logic not included) | `loop` typ, run C | schematic | met |
+| - | lock_typ | <= 5 ps, typ | 1.2 ps | `loop` typ, run S (two-run form) | schematic + fitted behavioural osc/divider | met |
+| - | lock | <= 5 ps, every corner | typ 1.2, fast 2.1 ps; slow: no run | `loop`, run S | schematic + fitted behavioural osc/divider | open: no run at slow |
+| - | divide_count | 0 cycles | typ 0, fast 0 (320 counted) | `loop`, run C | schematic | open: no run at slow |
+| - | correction_sign | 1 | typ 1, fast 1 | `loop`, run C | schematic | open: no run at slow |
+| - | agreement | <= 20 % | typ 85 %, fast 62 % | `loop`, run C and the model from its measured state | schematic and model | open: the transistors correct about 1.4 times as fast as the model (the model's Kvp is a large-signal secant), and the open-loop drift at steep fine codes is not modelled |
 | - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.48 GHz worst (slow 125 C); 11.1-11.2 GHz at typ and fast (end of the sweep) | `div`, 9 points | schematic | met |
 | - | logic_bench, no_band_flag, reset_known | - | not built | - | - | open: not built yet (sequencer, band search, lock, registers) |
-| - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow |
+| - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow is not built yet |
 
-Plots (generated by `make plots`, model/plots.py, from the same CI run's run folders; the loop plot's run S is the re-run named above): [tuning curves](doc/tuning_curves.png) (model table fitted to the typical oscillator deck), [loop after closing](doc/loop_lock.png) (run C on transistors, the model from its measured state, run S), [wake](doc/wake_transient.png) (model, 500 ppm), [phase noise by source](doc/phase_noise.png) (model estimate).
+The transistor run C starts from a preset measured in the deck: run A (the whole loop, open) at the
+fitted table's code and two open runs of the oscillator side alone, 96 codes either way, give the
+fine curve near the code; run C's open-loop frequency then reads -0.64 MHz (typ) and +0.37 MHz
+(fast) from N fref (`preset_err_mhz`, same CI run).
 
-CI time: 76 minutes for the whole sign-off on 8 cores; the loop bench is the long pole (49-50 minutes at typ and fast: fit 9, run A 10, run C 23-24, run S 6), past the 30-minute aim (design review DR-12).
+Plots (generated by `make plots`, model/plots.py, from the same CI run's run folders): [tuning curves](doc/tuning_curves.png) (model table fitted to the typical oscillator deck), [loop after closing](doc/loop_lock.png) (run C on transistors, the model from its measured state, run S), [wake](doc/wake_transient.png) (model, 500 ppm), [phase noise by source](doc/phase_noise.png) (model estimate).
+
+CI time: 57 minutes for `make test` on 8 cores in that run; the bench runs' wall minutes add up to
+238 (loop 37.6 typ, 38.4 fast, 5.6 slow; 23 pfd runs at about 3 minutes; osc 3.7-4.6 a point). A
+mismatch sample of the pfd bench now measures the static phase and the pump alone (its row is
+the one with samples; the spur row is judged on the corners' nominal runs): 1.6 instead of 2.9
+minutes a sample, about 26 minutes off that sum.
 
 The figures' runs are `signoff run signoff/winklock.toml` in CI (each bench at each corner; the
 log names each run folder) and, where the table says so, a named make target. Random jitter is an

@@ -178,8 +178,9 @@ unless a note says otherwise; the run that showed each is named.
   the +30 ps step ran away (e0 -34 ps, -122 ps after 15 cycles; 321 cycles counted). Fix: two runs
   of the oscillator side alone (benches/loop_open.sp, 2.5 times as fast as the loop deck) beside
   run A, 96 codes either side; a parabola through the three gives the code (typ: fine 521.2 at a
-  local slope of 282 kHz a code; run C's preset error -0.64 MHz, 320 cycles counted; loop bench
-  `signoff sim ... loop --corner typ`).
+  local slope of 282 kHz a code; run C's preset error -0.64 MHz, 320 cycles counted; fast: table
+  miss -6.8 MHz, fine 522.9, preset error +0.37 MHz, 320 counted; CI run of 2026-12-20 on
+  b0dbd2e).
 - **A code step at the preset load settled through the open window.** The logic's first outputs
   were its reset codes (band 8, fine 512), and the preset arrived at the first clk_dig edge after
   preset_load (9.5 ns), so each run settled a different step during the measured window. Fix: the
