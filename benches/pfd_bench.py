@@ -184,50 +184,13 @@ def main():
     zero = -q0 / slope if slope > 0 else float("nan")
     offset = np.mean(skew[use] - ramp[use])       # input skew minus source skew (edge shapes, ref_in delay)
 
-    # ---- 2. skew held at the flip: vp's ripple (the corners' nominal runs: the spur row has no
-    # mismatch samples, so a sample run stops at the static phase and the pump's currents) ----
-    if SAMPLE:
-        u = ngspice("pfd_cp", "cp_unit.sp")
-        print_static(flip, flips, dd, oo, zero, q0, slope, flip_hold)
-        print(f"note: mismatch sample {SAMPLE}: the spur (row ref_spur, judged on the corners' nominal "
-              f"runs) is not measured here")
-        print_pump(u)
-        return
-    div_source(np.full(HOLD_CYCLES, flip_hold - offset), HOLD_CYCLES)
-    ngspice("pfd_hold", "pfd.sp")
-    w2 = waves("pfd_hold")
-    tr2, td2 = edges(w2, HOLD_CYCLES)
-    held = np.mean((td2 - tr2)[-SPUR_CYCLES:])
-    b = T0 + HOLD_CYCLES * T
-    grid = np.linspace(b - SPUR_CYCLES * T, b, 4096, endpoint=False)
-    vp = np.interp(grid, w2["t"], w2["vp"])
-    a1 = 2 * abs(np.mean(vp * np.exp(-2j * np.pi * FREF * grid)))
-    vp_off = np.mean(vp - np.interp(grid, w2["t"], w2["vref"]))
-
-    # ---- 3. Kvp from the oscillator ----
-    k = ngspice("pfd_kvp", "pfd_kvp.sp", crossings_may_fail=True)
-    swing_ok = min(k.get("swing_lo", 0), k.get("swing_hi", 0)) > MIN_SWING_V
-    kvp = k.get("kvp_mhz_per_v", float("nan")) * 1e6 if swing_ok else float("nan")
+    # ---- 2, 3. the spur: the corners' nominal runs only (the spur row has no mismatch samples) ----
+    spur = ([f"note: mismatch sample {SAMPLE}: the spur (row ref_spur, judged on the corners' "
+             f"nominal runs) is not measured here"] if SAMPLE else spur_lines(flip_hold - offset))
 
     # ---- 4. the pump's static currents ----
     u = ngspice("pfd_cp", "cp_unit.sp")
 
-    print_static(flip, flips, dd, oo, zero, q0, slope, flip_hold)
-    print(f"held_skew_ps = {held * 1e12:.3f}")
-    print(f"ripple_a1_mv = {a1 * 1e3:.4f}")
-    print(f"vp_offset_mv = {vp_off * 1e3:.3f}")
-    print(f"osc_swing_lo_v = {k.get('swing_lo', float('nan')):.3f}")
-    if swing_ok:                # no frequency, gain or spur from an oscillator that does not run
-        print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
-        print(f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}")
-        print(f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}")
-    else:   # no figure: the row reads "not measured" at this corner, with this note in the log
-        print("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so no spur "
-              "figure at this corner")
-    print_pump(u)
-
-
-def print_static(flip, flips, dd, oo, zero, q0, slope, flip_hold):
     print(f"static_phase_ps = {abs(flip) * 1e12:.3f}")
     print(f"static_phase_signed_ps = {flip * 1e12:.3f}")
     for bb, (f, width) in enumerate(flips):
@@ -238,11 +201,38 @@ def print_static(flip, flips, dd, oo, zero, q0, slope, flip_hold):
     print(f"zero_charge_ps = {zero * 1e12:.3f}")
     print(f"net_charge_at_flip_fc = {(q0 + slope * flip_hold) * 1e15:.3f}")
     print(f"charge_gain_ua = {slope * 1e6:.1f}")
-
-
-def print_pump(u):
+    print("\n".join(spur))
     for name in ("icp_ua", "icp_up_ua", "icp_dn_ua", "mismatch_pct", "rf_kohm", "vref_v", "bias_mw"):
         print(f"{name} = {u.get(name, float('nan')):.4g}")
+
+
+def spur_lines(source_skew):
+    """Steps 2 and 3: vp's ripple with the skew held at the flip, the oscillator's Kvp, the spur."""
+    div_source(np.full(HOLD_CYCLES, source_skew), HOLD_CYCLES)
+    ngspice("pfd_hold", "pfd.sp")
+    w2 = waves("pfd_hold")
+    tr2, td2 = edges(w2, HOLD_CYCLES)
+    held = np.mean((td2 - tr2)[-SPUR_CYCLES:])
+    b = T0 + HOLD_CYCLES * T
+    grid = np.linspace(b - SPUR_CYCLES * T, b, 4096, endpoint=False)
+    vp = np.interp(grid, w2["t"], w2["vp"])
+    a1 = 2 * abs(np.mean(vp * np.exp(-2j * np.pi * FREF * grid)))
+    vp_off = np.mean(vp - np.interp(grid, w2["t"], w2["vref"]))
+
+    k = ngspice("pfd_kvp", "pfd_kvp.sp", crossings_may_fail=True)
+    swing_ok = min(k.get("swing_lo", 0), k.get("swing_hi", 0)) > MIN_SWING_V
+    lines = [f"held_skew_ps = {held * 1e12:.3f}", f"ripple_a1_mv = {a1 * 1e3:.4f}",
+             f"vp_offset_mv = {vp_off * 1e3:.3f}",
+             f"osc_swing_lo_v = {k.get('swing_lo', float('nan')):.3f}"]
+    if swing_ok:                # no frequency, gain or spur from an oscillator that does not run
+        kvp = k.get("kvp_mhz_per_v", float("nan")) * 1e6
+        lines += [f"kvp_mhz_per_v = {kvp / 1e6:.2f}",
+                  f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}",
+                  f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}"]
+    else:   # no figure: the row reads "not measured" at this corner, with this note in the log
+        lines.append("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so "
+                     "no spur figure at this corner")
+    return lines
 
 
 if __name__ == "__main__":
