@@ -182,6 +182,30 @@ Review of the plan's changes
      - run C: 16 closed reference edges compared, preset within 0.64 / 0.37 MHz
      - open: the settling run is not a phase accumulator yet
 
+Margins held by the review of the first loop
+---------------------------------------------
+
+No row breaks on these; they are held as margins and kept in view.
+
+.. list-table:: Margins
+   :header-rows: 1
+   :widths: 18 30 28 24
+
+   * - margin
+     - test or run
+     - figure
+     - status
+   * - PFD reset pulse against its 250 ps budget (the pump is on 9.5-13 % of each cycle)
+     - ``model`` bench, fit deck pfd_rst (schematic): mean of the up and down pulse widths
+     - 379 ps (typ), 273 ps (fast), CI run on b0dbd2e; 526 ps at slow in the review's run
+     - held: over budget at typ and slow; the spur and static-phase rows are met with it
+       (pfd bench); the NAND reset's delay (>= 120 ps for no dead zone) plus two kit flops sets it
+   * - supply pushing through vref = vdd/2, the tank's centre tap and the DAC's full scale
+     - hand estimate of the review (about 135 MHz/V through the proportional varactor)
+     - no bench figure yet
+     - open: a supply-pushing bench (frequency at vdd +-5 % with the loop open, codes held) is
+       not built
+
 Second review of the plan: cases that held
 ------------------------------------------
 
