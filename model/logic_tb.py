@@ -24,6 +24,7 @@ async def _run_job(dut, blocks, job):
     loop = PhaseLoop(blocks, job["fref"], job["f_offset"], job["e0"], job["v0"],
                      job.get("sigma_arb", 0.0), job.get("seed", 1))
     dut.rst_n.value = 0
+    dut.presetn.value = 0
     dut.bb.value = 0
     dut.loop_en.value = 0
     dut.preset_load.value = 0
@@ -34,6 +35,7 @@ async def _run_job(dut, blocks, job):
         await RisingEdge(dut.clk_dig)
     await FallingEdge(dut.clk_dig)
     dut.rst_n.value = 1
+    dut.presetn.value = 1
     dut.preset_load.value = 1
     await FallingEdge(dut.clk_dig)
     dut.preset_load.value = 0
@@ -57,11 +59,22 @@ async def _run_job(dut, blocks, job):
     return out
 
 
+def _preset_port(dut):
+    """The logic's preset port (tm_preset strap): the loop alone, from the pins; the rest at rest."""
+    dut.tm_preset.value = 1
+    for name in ("fdiv", "swing_hi", "stby", "psel", "penable", "pwrite", "paddr", "pwdata"):
+        getattr(dut, name).value = 0
+    dut.swing_ok.value = 1
+    dut.en_det.value = 1
+
+
 @cocotb.test()
 async def closed_loop(dut):
     with open(os.environ["WINKLOCK_JOBS"], "rb") as fh:
         blocks, jobs = pickle.load(fh)
+    _preset_port(dut)
     cocotb.start_soon(Clock(dut.clk_dig, T_CLK_NS, unit="ns").start())
+    cocotb.start_soon(Clock(dut.pclk, T_CLK_NS, unit="ns").start())
     results = {}
     for job in jobs:
         results[job["name"]] = await _run_job(dut, blocks, job)

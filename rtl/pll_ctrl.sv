@@ -1,104 +1,163 @@
-// wink-lock: integral path of the loop (architecture "Modes", "Loop budget"; design review DR-2,
-// DR-3, DR-9). Runs on clk_dig = ref/2 (125 MHz) and takes the two bang-bang decisions of each
-// cycle.
+// wink-lock logic: start-up sequencer, band search, amplitude calibration, the integral path,
+// lock and loss of lock, reference loss, standby and wake, APB-lite registers.
+// One file, so the model's cocotb runs and the d_cosim build compile it alone.
 //
-//   accumulator  acc = fine code (10 bits) . fraction (10 bits), clamped to [0, 1023.999]
-//   step         acc += KI[gear] * (ones(bb) - zeros(bb))      (KI in 1/1024 of a fine LSB)
-//   gears        0 -> 1 -> 2 -> 3 after REV_SHIFT arbiter reversals each; the last shift loads
-//                the mean of the last two reversal points; RUN_GEAR_UP same-sign decisions gear
-//                up one step again
-//   fine         acc's integer part plus the carry of a first-order sigma-delta on the fraction,
-//                its decision dithered by an LFSR, clamped at 1023
-//
-// Latency: bb sampled at a clk_dig rising edge reaches `fine` at that same edge (one register:
-// the accumulator's next value feeds the sigma-delta combinationally).
-//
-// The rest of the logic (sequencer, band search, lock, APB) is not built yet; it will drive
-// loop_en and the presets.
+// Clock domains: clk_dig (ref/2, 125 MHz) runs the loop and the sequencer; fdiv runs the
+// frequency counter and the reference-loss detector; pclk runs the registers. Crossings:
+// the fdiv count in Gray code, everything else through two-flop synchronisers (pll_sync2).
+// Register map: doc/registers.md.
 
 // Simulation only (Icarus, d_cosim): 1 ps precision resolves a 2.5 ps analog step.
 `timescale 1ns / 1ps
 
-module pll_ctrl #(
-  // Integral step per decision, in 1/1024 of a fine LSB. Top gear 256: two decisions a 8 ns cycle
-  // slew about 9 MHz/us at a 140-175 kHz LSB, so 500 ppm (4 MHz) at wake is taken up well inside
-  // 1 us (the model's wake cases at typical: 612 ns worst; 64 took 1.27 us, 512 limit-cycled past
-  // 5 ps). Then 16, 4, 1 as the architecture's gears.
-  parameter int KI_G0 = 256, KI_G1 = 16, KI_G2 = 4, KI_G3 = 1,
-  parameter int REV_SHIFT = 4,                                  // arbiter reversals before each gear shift
-  parameter int RUN_GEAR_UP = 32                                // same-sign decisions that gear up again
+// ================================================================================================
+// Two-flop synchroniser, asynchronous reset to a given value.
+module pll_sync2 #(parameter int W = 1, parameter logic [W-1:0] INIT = '0) (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic [W-1:0] d,
+  output logic [W-1:0] q
+);
+  logic [W-1:0] meta;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      meta <= INIT;
+      q    <= INIT;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+  end
+endmodule
+
+// ================================================================================================
+// fdiv domain: free-running Gray counter of divided edges, and the reference-loss detector.
+module pll_fdiv (
+  input  logic       fdiv,
+  input  logic       rst_n,        // asynchronous assert; release synchronised here
+  input  logic       clk_dig,      // sampled as data
+  output logic [9:0] gray,         // divided edges, Gray code, mod 1024
+  output logic       ref_lost
+);
+  logic       rst_f_n;
+  logic [9:0] bin;
+  logic       ck_s, ck_d;
+  logic [3:0] quiet;               // fdiv cycles since the last clk_dig toggle (saturating)
+  logic [4:0] good;                // clk_dig toggles seen while lost
+
+  pll_sync2 #(.W(1), .INIT(1'b0)) u_rst (.clk(fdiv), .rst_n, .d(1'b1), .q(rst_f_n));
+  pll_sync2 #(.W(1), .INIT(1'b0)) u_ck  (.clk(fdiv), .rst_n(rst_f_n), .d(clk_dig), .q(ck_s));
+
+  always_ff @(posedge fdiv or negedge rst_f_n) begin
+    if (!rst_f_n) begin
+      bin      <= '0;
+      gray     <= '0;
+      ck_d     <= 1'b0;
+      quiet    <= '0;
+      good     <= '0;
+      ref_lost <= 1'b0;
+    end else begin
+      bin  <= bin + 10'd1;
+      gray <= (bin + 10'd1) ^ ((bin + 10'd1) >> 1);
+      ck_d <= ck_s;
+      if (ck_s != ck_d) begin
+        quiet <= '0;
+        if (ref_lost) good <= good + 5'd1;
+        // Cleared only after 16 toggles of a returned reference, so clk_dig's synchroniser
+        // has seen ref_lost for at least 8 of its own cycles.
+        if (ref_lost && good == 5'd15) begin
+          ref_lost <= 1'b0;
+          good     <= '0;
+        end
+      end else if (quiet != 4'd15) begin
+        quiet <= quiet + 4'd1;
+      end
+      // No toggle in 8 fdiv cycles: clk_dig toggles every 2 (250 vs 125 MHz).
+      if (!ref_lost && quiet >= 4'd8) begin
+        ref_lost <= 1'b1;
+        good     <= '0;
+      end
+    end
+  end
+endmodule
+
+// ================================================================================================
+// The integral path: accumulator with geared, clamped steps, first-order sigma-delta with LFSR
+// dither. acc = fine (10 bits) . fraction (10 bits); step = KI[gear] (1/1024 of a fine LSB) per
+// decision; gears 0 -> 3 after REV_SHIFT reversals each, the last shift loading the mean of the
+// last two reversal points; RUN_GEAR_UP same-sign decisions gear up again.
+module pll_loop #(
+  parameter int REV_SHIFT = 4,                 // reversals before each gear shift
+  parameter int RUN_GEAR_UP = 32               // same-sign decisions that gear up again
 ) (
-  input  logic        clk_dig,      // ref/2, 125 MHz
-  input  logic        rst_n,        // asynchronous assert, synchronous release
-  input  logic [1:0]  bb,           // bang-bang decisions of this clk_dig cycle; 1 = reference first: raise f
-  input  logic        loop_en,      // 0: open loop: hold = 1, cp_en = 0, integral frozen; 1: closed, top gear
-  input  logic        preset_load,  // loads band, ptrim and the accumulator from the preset inputs
+  input  logic        clk_dig,
+  input  logic        rst_n,
+  input  logic [1:0]  bb,           // decisions of this cycle; 1 = reference first: raise f
+  input  logic        loop_en,      // 0: open (hold, pump off, integral frozen)
+  input  logic        freeze,       // closed, integral held (wake release rule)
+  input  logic        preset_load,
   input  logic [3:0]  preset_band,
   input  logic [2:0]  preset_ptrim,
-  input  logic [19:0] preset_acc,   // fine code (10 bits) . fraction (10 bits)
-  output logic [9:0]  fine,         // to the oscillator's fine DAC (code up -> f up)
+  input  logic [19:0] preset_acc,
+  input  logic [63:0] ki_seg,       // top gear per 128-code segment, in units of 8 (AR-1)
+  input  logic [7:0]  ki1, ki2, ki3,
+  output logic [9:0]  fine,
   output logic [3:0]  band,
   output logic [2:0]  ptrim,
-  output logic        hold,         // vp tied to vref
+  output logic        hold,
   output logic        cp_en,
-  output logic        fine_edge,    // a clamp at 0 or 1023 acted
-  output logic [1:0]  gear
+  output logic        fine_edge,
+  output logic [1:0]  gear,
+  output logic        rev           // a reversal among this cycle's decisions
 );
 
-  // ---- constants ----------------------------------------------------------------------------
-  localparam int          AW       = 20;                  // accumulator width: 10 . 10
-  localparam logic [19:0] ACC_MAX  = 20'hFFFFF;           // 1023.999: the clamp, never a wrap
-  localparam logic [19:0] ACC_MID  = 20'h80000;           // 512.0: reset value, fine mid-range
-  localparam logic [3:0]  BAND_MID = 4'd8;                // reset band: middle of 16
-  localparam logic [2:0]  PTRIM_MID = 3'd4;               // reset ptrim: nominal proportional gain
-  localparam logic [15:0] LFSR_SEED = 16'hACE1;           // fixed seed: runs repeat exactly
-  // Run counter wide enough for RUN_GEAR_UP (+2 headroom, saturating).
+  localparam int          AW        = 20;
+  localparam logic [19:0] ACC_MAX   = 20'hFFFFF;   // 1023.999: the clamp, never a wrap
+  localparam logic [19:0] ACC_MID   = 20'h80000;   // 512.0
+  localparam logic [3:0]  BAND_MID  = 4'd8;
+  localparam logic [2:0]  PTRIM_MID = 3'd4;
+  localparam logic [15:0] LFSR_SEED = 16'hACE1;    // fixed seed: runs repeat exactly
   localparam int          RW = $clog2(RUN_GEAR_UP + 3);
   localparam int          VW = $clog2(REV_SHIFT + 3);
 
-  // ---- state --------------------------------------------------------------------------------
-  logic [AW-1:0]  acc;              // integral: fine . fraction
-  logic           last_dec;         // last decision seen, for reversals and runs
-  logic           last_valid;       // last_dec holds a decision of the closed loop
-  logic [RW-1:0]  run;              // same-sign decisions in a row (saturating)
-  logic [VW-1:0]  revs;             // reversals in the present gear
-  logic [AW-1:0]  rev_pt, rev_pt_prev;  // accumulator at the last two reversals
-  logic signed [11:0] sd_err;       // sigma-delta error, -64 .. 1087 (dither kept out of it)
+  logic [AW-1:0]  acc;
+  logic           last_dec;
+  logic           last_valid;
+  logic [RW-1:0]  run;
+  logic [VW-1:0]  revs;
+  logic [AW-1:0]  rev_pt, rev_pt_prev;
+  logic signed [11:0] sd_err;       // -64 .. 1087 (dither kept out of it)
   logic [15:0]    lfsr;
 
-  // ---- decisions of this cycle --------------------------------------------------------------
-  // bb[0] is the earlier decision (first reference edge of the cycle), bb[1] the later.
+  // ---- decisions of this cycle: bb[0] the earlier, bb[1] the later ----------------------------
   logic        rev0, rev1;
   logic [1:0]  nrev;
-
   always_comb begin
     rev0 = last_valid && (bb[0] != last_dec);
     rev1 = (bb[1] != bb[0]);
     nrev = {1'b0, rev0} + {1'b0, rev1};
   end
 
-  // ---- gear schedule ------------------------------------------------------------------------
+  // ---- gear schedule ----------------------------------------------------------------------------
   logic [1:0]    gear_d;
   logic [VW-1:0] revs_d;
   logic [RW-1:0] run_d;
   logic          shift_down, shift_up, load_mean;
   logic [VW:0]   revs_sum;
-
   always_comb begin
-    // Same-sign run, counted in decisions: a reversal restarts it at the decisions since it.
-    if (rev1)       run_d = RW'(1);
-    else if (rev0)  run_d = RW'(2);
+    if (rev1)             run_d = RW'(1);
+    else if (rev0)        run_d = RW'(2);
     else if (!last_valid) run_d = RW'(2);
-    else if (run >= RW'(RUN_GEAR_UP)) run_d = run;              // saturate
-    else            run_d = run + RW'(2);
+    else if (run >= RW'(RUN_GEAR_UP)) run_d = run;         // saturate
+    else                  run_d = run + RW'(2);
 
     revs_sum   = {1'b0, revs} + (VW+1)'(nrev);
     shift_down = (gear != 2'd3) && (revs_sum >= (VW+1)'(REV_SHIFT));
     shift_up   = !shift_down && (gear != 2'd0) && (run_d >= RW'(RUN_GEAR_UP));
-    load_mean  = shift_down && (gear == 2'd2);                 // the last shift: 2 -> 3
+    load_mean  = shift_down && (gear == 2'd2);             // the last shift: 2 -> 3
 
     gear_d = gear;
-    revs_d = (gear == 2'd3) ? '0 : revs_sum[VW-1:0];   // the last gear needs no count
+    revs_d = (gear == 2'd3) ? '0 : revs_sum[VW-1:0];
     if (shift_down) begin
       gear_d = gear + 2'd1;
       revs_d = '0;
@@ -106,25 +165,25 @@ module pll_ctrl #(
       gear_d = gear - 2'd1;
       revs_d = '0;
     end
-    if (shift_up) run_d = '0;         // a fresh run is needed for the next gear-up
+    if (shift_up) run_d = '0;
   end
 
-  // ---- accumulator step and clamp -----------------------------------------------------------
-  logic signed [AW+2:0] acc_sum;      // room for acc + 2 * KI_max of either sign
-  logic signed [AW+2:0] step;
-  logic signed [AW+2:0] ki;
+  // ---- step: top gear set per fine segment from the fitted slope (AR-1) -----------------------
+  // The fine curve is convex, so one top-gear step would slew 2x slower at low codes.
+  logic [10:0]          ki0;
+  logic signed [AW+2:0] ki, step, acc_sum;
   logic [AW-1:0]        acc_d;
   logic                 acc_clamped;
   logic [AW:0]          mean_sum;
-
   always_comb begin
+    ki0 = {ki_seg[{acc[19:17], 3'b000} +: 8], 3'b000};
     case (gear)
-      2'd0:    ki = (AW+3)'(KI_G0);
-      2'd1:    ki = (AW+3)'(KI_G1);
-      2'd2:    ki = (AW+3)'(KI_G2);
-      default: ki = (AW+3)'(KI_G3);
+      2'd0:    ki = (AW+3)'(ki0);
+      2'd1:    ki = (AW+3)'(ki1);
+      2'd2:    ki = (AW+3)'(ki2);
+      default: ki = (AW+3)'(ki3);
     endcase
-    case (bb)                                          // ones - zeros = +2, -2 or 0
+    case (bb)                                              // ones - zeros = +2, -2 or 0
       2'b11:   step = ki + ki;
       2'b00:   step = -(ki + ki);
       default: step = '0;
@@ -133,56 +192,51 @@ module pll_ctrl #(
     mean_sum = {1'b0, rev_pt} + {1'b0, rev_pt_prev};
 
     acc_clamped = 1'b0;
-    if (acc_sum < 0) begin                             // below 0.000: clamp, never wrap
+    if (acc_sum < 0) begin
       acc_d       = '0;
       acc_clamped = 1'b1;
-    end else if (acc_sum > $signed({3'b000, ACC_MAX})) begin   // above 1023.999
+    end else if (acc_sum > $signed({3'b000, ACC_MAX})) begin
       acc_d       = ACC_MAX;
       acc_clamped = 1'b1;
     end else begin
       acc_d = acc_sum[AW-1:0];
     end
     if (load_mean) begin
-      // The mean of the last two reversal points is the centre of the limit cycle.
-      acc_d       = mean_sum[AW:1];
+      acc_d       = mean_sum[AW:1];                        // centre of the limit cycle
       acc_clamped = 1'b0;
     end
   end
 
-  // ---- sigma-delta on the fraction ----------------------------------------------------------
-  // Error feedback, one bit: y = [frac + e + d >= 1024], e' = frac + e - 1024 y. The dither d
-  // moves only the decision, so the mean of y is exactly frac/1024 (no dither bias) and d comes
-  // out first-order shaped. d is 7 bits (-64 .. 63, 1/16 LSB) from the LFSR, so e stays in
-  // [-64, 1088) and 12 signed bits hold it.
-  logic [AW-1:0]        sd_in;
-  logic signed [12:0]   sd_sum;        // frac + e
-  logic signed [12:0]   sd_dec;        // frac + e + d
-  logic signed [6:0]    dither;
-  logic                 carry;
-  logic signed [11:0]   sd_err_d;
-  logic [10:0]          fine_sum;
-  logic [9:0]           fine_d;
-  logic                 fine_clamped;
-
+  // ---- sigma-delta on the fraction --------------------------------------------------------------
+  // y = [frac + e + d >= 1024], e' = frac + e - 1024 y: the dither d moves only the decision, so
+  // the mean of y is frac/1024 exactly; d is 7 bits (-64 .. 63) from the LFSR.
+  logic [AW-1:0]      sd_in;
+  logic signed [12:0] sd_sum, sd_dec;
+  logic signed [6:0]  dither;
+  logic               carry;
+  logic signed [11:0] sd_err_d;
+  logic [10:0]        fine_sum;
+  logic [9:0]         fine_d;
+  logic               fine_clamped;
+  logic               integrate;
   always_comb begin
-    // The accumulator's value from this edge on: preset, frozen (open loop) or stepped.
-    if (preset_load)  sd_in = preset_acc;
-    else if (loop_en) sd_in = acc_d;
-    else              sd_in = acc;
+    integrate = loop_en && !freeze;
+    if (preset_load)    sd_in = preset_acc;
+    else if (integrate) sd_in = acc_d;
+    else                sd_in = acc;
     dither   = $signed(lfsr[6:0]);
     sd_sum   = $signed({3'b000, sd_in[9:0]}) + $signed({sd_err[11], sd_err});
     sd_dec   = sd_sum + $signed({{6{dither[6]}}, dither});
     carry    = (sd_dec >= 13'sd1024);
     sd_err_d = 12'(sd_sum - (carry ? 13'sd1024 : 13'sd0));
     fine_sum = {1'b0, sd_in[19:10]} + {10'd0, carry};
-    // 1023 plus a carry stays 1023 (DR-3: a wrap to 0 is a 100+ MHz jump).
-    fine_clamped = fine_sum[10];
+    fine_clamped = fine_sum[10];                           // 1023 plus a carry stays 1023 (DR-3)
     fine_d       = fine_clamped ? 10'd1023 : fine_sum[9:0];
   end
 
-  // ---- registers ----------------------------------------------------------------------------
-  // Every output is a register with an asynchronous reset: defined from reset with no clock.
-  // Reset state: loop open (hold, pump off), mid band, mid ptrim, fine 512.0, top gear.
+  assign rev = loop_en && (nrev != 2'd0);
+
+  // ---- registers --------------------------------------------------------------------------------
   always_ff @(posedge clk_dig or negedge rst_n) begin
     if (!rst_n) begin
       acc         <= ACC_MID;
@@ -202,33 +256,39 @@ module pll_ctrl #(
       sd_err      <= '0;
       lfsr        <= LFSR_SEED;
     end else begin
-      // Galois LFSR x^16 + x^14 + x^13 + x^11 + 1 (maximal length), one step a cycle.
+      // Galois LFSR x^16 + x^14 + x^13 + x^11 + 1, one step a cycle.
       lfsr   <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? 16'hB400 : 16'h0000);
-      // The sigma-delta runs in every mode, so an open loop shows the preset's fraction.
       sd_err <= sd_err_d;
       fine   <= fine_d;
       hold   <= !loop_en;
       cp_en  <= loop_en;
 
       if (preset_load) begin
-        // Presets win over the loop: codes and accumulator as given, sigma-delta error kept.
-        acc        <= preset_acc;
-        band       <= preset_band;
-        ptrim      <= preset_ptrim;
-        fine_edge  <= fine_clamped;
-        gear       <= 2'd0;
-        last_valid <= 1'b0;
-        run        <= '0;
-        revs       <= '0;
+        acc         <= preset_acc;
+        band        <= preset_band;
+        ptrim       <= preset_ptrim;
+        fine_edge   <= fine_clamped;
+        gear        <= 2'd0;
+        last_valid  <= 1'b0;
+        run         <= '0;
+        revs        <= '0;
         rev_pt      <= preset_acc;
         rev_pt_prev <= preset_acc;
       end else if (!loop_en) begin
-        // Open loop: integral frozen; closing starts in top gear with no history.
         fine_edge  <= fine_clamped;
         gear       <= 2'd0;
         last_valid <= 1'b0;
         run        <= '0;
         revs       <= '0;
+      end else if (freeze) begin
+        // Integral held: the decisions are followed, so the first reversal can release it.
+        fine_edge  <= fine_clamped;
+        last_dec   <= bb[1];
+        last_valid <= 1'b1;
+        if (nrev != 2'd0) begin
+          rev_pt      <= acc;
+          rev_pt_prev <= acc;
+        end
       end else begin
         acc        <= acc_d;
         fine_edge  <= acc_clamped | fine_clamped;
@@ -238,17 +298,709 @@ module pll_ctrl #(
         run        <= run_d;
         revs       <= revs_d;
         if (nrev != 2'd0) begin
-          // A reversal point is the accumulator where the decisions turned: an extreme of the
-          // limit cycle.
-          rev_pt      <= acc;
+          rev_pt      <= acc;                              // an extreme of the limit cycle
           rev_pt_prev <= rev_pt;
         end
       end
     end
   end
 
-  // The wrapper and tests read nothing else; keep synthesis from asking about unused bits.
   logic unused;
   assign unused = ^{mean_sum[0], sd_sum[12]};
+
+endmodule
+
+// ================================================================================================
+// APB-lite registers on pclk (map: doc/registers.md). No wait states; an unmapped address
+// answers pslverr.
+module pll_regs #(
+  parameter logic [47:0] PTRIM_RESET   = '0,
+  parameter logic [63:0] KISEG_RESET   = '0,
+  parameter logic [31:0] SEARCH_RESET  = '0,
+  parameter logic [31:0] SEARCH2_RESET = '0
+) (
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  // configuration (pclk domain, synchronised by the reader)
+  output logic [31:0] r_mode,
+  output logic [31:0] r_man,
+  output logic [63:0] r_kiseg,
+  output logic [31:0] r_ki123,
+  output logic [47:0] r_ptrim,
+  output logic [31:0] r_search,
+  output logic [31:0] r_search2,
+  // status (already synchronised to pclk)
+  input  logic [31:0] s_status,
+  input  logic [31:0] s_fine
+);
+  localparam logic [31:0] MODE_RESET  = 32'h0;                           // auto
+  localparam logic [31:0] MAN_RESET   = {1'b0, 3'd4, 1'b0, 3'd4, 4'd8, 10'd0, 10'd512};
+  localparam logic [31:0] KI123_RESET = {8'd0, 8'd1, 8'd4, 8'd16};
+
+  logic wr;
+  assign wr      = psel && penable && pwrite;
+  assign pready  = 1'b1;
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      r_mode   <= MODE_RESET;
+      r_man    <= MAN_RESET;
+      r_kiseg   <= KISEG_RESET;
+      r_ki123   <= KI123_RESET;
+      r_ptrim   <= PTRIM_RESET;
+      r_search  <= SEARCH_RESET;
+      r_search2 <= SEARCH2_RESET;
+    end else if (wr) begin
+      case (paddr[5:2])
+        4'h0: r_mode   <= {28'd0, pwdata[3:0]};
+        4'h1: r_man    <= {1'b0, pwdata[30:28], 1'b0, pwdata[26:0]};
+        4'h2: r_kiseg[31:0]  <= pwdata;
+        4'h3: r_kiseg[63:32] <= pwdata;
+        4'h4: r_ki123  <= {8'd0, pwdata[23:0]};
+        4'h5: r_ptrim[23:0]  <= {pwdata[30:28], pwdata[26:24], pwdata[22:20], pwdata[18:16],
+                                 pwdata[14:12], pwdata[10:8], pwdata[6:4], pwdata[2:0]};
+        4'h6: r_ptrim[47:24] <= {pwdata[30:28], pwdata[26:24], pwdata[22:20], pwdata[18:16],
+                                 pwdata[14:12], pwdata[10:8], pwdata[6:4], pwdata[2:0]};
+        4'h7: r_search  <= {4'd0, pwdata[27:0]};
+        4'h8: r_search2 <= {2'd0, pwdata[29:0]};
+        default: ;
+      endcase
+    end
+  end
+
+  // Three bits a band in the registers, four in the word (band b at [4b+2:4b]).
+  function automatic logic [31:0] ptrim_word(input logic [23:0] t);
+    ptrim_word = {1'b0, t[23:21], 1'b0, t[20:18], 1'b0, t[17:15], 1'b0, t[14:12],
+                  1'b0, t[11:9],  1'b0, t[8:6],   1'b0, t[5:3],   1'b0, t[2:0]};
+  endfunction
+
+  // Read data registered in the setup phase: no output follows an input combinationally.
+  logic [31:0] rd;
+  logic        rd_err;
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      prdata  <= '0;
+      pslverr <= 1'b0;
+    end else if (psel && !penable) begin
+      prdata  <= pwrite ? 32'd0 : rd;
+      pslverr <= rd_err;
+    end
+  end
+
+  always_comb begin
+    rd_err = 1'b0;
+    case (paddr[5:2])
+      4'h0: rd = r_mode;
+      4'h1: rd = r_man;
+      4'h2: rd = r_kiseg[31:0];
+      4'h3: rd = r_kiseg[63:32];
+      4'h4: rd = r_ki123;
+      4'h5: rd = ptrim_word(r_ptrim[23:0]);
+      4'h6: rd = ptrim_word(r_ptrim[47:24]);
+      4'h7: rd = r_search;
+      4'h8: rd = r_search2;
+      4'h9: rd = s_status;
+      4'hA: rd = s_fine;
+      default: begin
+        rd     = '0;
+        rd_err = 1'b1;
+      end
+    endcase
+  end
+endmodule
+
+// ================================================================================================
+// Top: sequencer, band search, amplitude calibration, lock, standby and wake.
+module pll_ctrl #(
+  // Reset values of the tables: the model's typical fit (doc/registers.md).
+  parameter logic [47:0] PTRIM_RESET   = 48'h924924925B6D,   // ptrim 5 in bands 0-4, 4 above
+  parameter logic [63:0] KISEG_RESET   = 64'h212831415DA3FFFF, // 2040 .. 264: 17 MHz/us
+  parameter logic [31:0] SEARCH_RESET  = {4'd0, 8'd187, 10'd915, 10'd541},  // cpc_up hop_hi hop_lo
+  parameter logic [31:0] SEARCH2_RESET = {2'd0, 10'd756, 10'd17, 10'd425}   // fine_ctr step_c8 cpc_dn
+) (
+  input  logic        clk_dig,      // ref/2, 125 MHz
+  input  logic        rst_n,        // asynchronous assert, synchronous release by the level above
+  input  logic        fdiv,         // divided oscillator, 250 MHz
+  input  logic [1:0]  bb,           // arbiter decisions of this cycle; 1 = reference first
+  input  logic        swing_hi,     // osc_pk: swing above its target (asynchronous)
+  input  logic        swing_ok,     // osc_pk: swing above about half of it (asynchronous)
+  input  logic        en_det,       // wake cell: detectors enabled (asynchronous)
+  input  logic        stby,         // link idle: standby request (asynchronous)
+  // Preset port: tm_preset = 1 (a static strap) runs the loop from these pins alone.
+  input  logic        tm_preset,
+  input  logic        loop_en,
+  input  logic        preset_load,
+  input  logic [3:0]  preset_band,
+  input  logic [2:0]  preset_ptrim,
+  input  logic [19:0] preset_acc,   // fine (10 bits) . fraction (10 bits)
+  // APB-lite
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  // codes and controls, to the analog through kit buffers
+  output logic [9:0]  fine,
+  output logic [3:0]  band,
+  output logic [2:0]  ptrim,
+  output logic [2:0]  vg_trim,
+  output logic        osc_en,       // to the wake cell (retimed to the reference there)
+  output logic        div_rst_n,    // to the wake cell (retimed to the reference there)
+  output logic        hold,
+  output logic        cp_en,
+  // status
+  output logic        fine_edge,
+  output logic [1:0]  gear,
+  output logic        lock,
+  output logic        lol,
+  output logic        fail,
+  output logic        ref_lost,
+  output logic [3:0]  state
+);
+
+  // ---- states ---------------------------------------------------------------------------------
+  localparam logic [3:0] S_OFF = 4'd0, S_START = 4'd1, S_AMP = 4'd2, S_SEARCH = 4'd3,
+                         S_CLOSE = 4'd4, S_LOCK = 4'd5, S_STBY = 4'd6, S_WAKE = 4'd7,
+                         S_WCLOSE = 4'd8, S_REARM = 4'd9, S_REFLOST = 4'd10, S_FAIL = 4'd11,
+                         S_MANUAL = 4'd12;
+
+  // ---- timing, in clk_dig cycles --------------------------------------------------------------
+  localparam int T_WAIT   = 6;      // 12 reference cycles after osc_en
+  localparam int T_DOG    = 8;      // swing_ok low this long after the wait: retry, then fail
+  localparam int T_REARM  = 4;      // osc_en low: the regulator's latched step clears (DR-6)
+  localparam int T_DWELL  = 4;      // least standby (DR-6)
+  localparam int T_AMP    = 16;     // run level and swing settle per vg_trim trial
+  localparam int T_SET    = 8;      // a trial band's codes settle (DAC output pole ~8 ns)
+  localparam int T_WIN    = 128;    // 256 reference cycles: band-search window
+  localparam int T_LOCKW  = 256;    // 512 reference cycles: lock window
+  localparam int T_GUARD  = 4;      // after a preset, the loop's outputs are fresh
+  localparam int T_DET    = 64;     // en_det must follow div_rst_n within this
+  localparam int T_ACQ    = 1023;   // closed acquisition limit (8 us)
+  localparam int N_REL    = 32;     // wake: decisions before the integral is released
+  localparam logic [9:0] CNT_WIN  = 10'd256;
+  localparam logic [9:0] CNT_LOCK = 10'd512;
+
+  // ---- registers (pclk) and their synchronised copies -----------------------------------------
+  logic [31:0] r_mode, r_man, r_ki123, r_search, r_search2;
+  logic [63:0] r_kiseg;
+  logic [47:0] r_ptrim;
+  logic [31:0] s_status, s_fine;
+  logic [31:0] c_status, c_fine;
+
+  pll_regs #(.PTRIM_RESET(PTRIM_RESET), .KISEG_RESET(KISEG_RESET), .SEARCH_RESET(SEARCH_RESET),
+             .SEARCH2_RESET(SEARCH2_RESET)) u_regs (
+    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .r_mode, .r_man, .r_kiseg, .r_ki123, .r_ptrim, .r_search, .r_search2, .s_status, .s_fine);
+
+  // Configuration is quasi-static: written while the sequencer idles or before a mode change.
+  logic [3:0]  k_mode;
+  logic [30:0] k_man;
+  logic [63:0] k_kiseg;
+  logic [23:0] k_ki123;
+  logic [47:0] k_ptrim;
+  logic [27:0] k_search;
+  logic [29:0] k_search2;
+  pll_sync2 #(.W(4),  .INIT(4'd0))                                        u_s_mode (.clk(clk_dig), .rst_n, .d(r_mode[3:0]), .q(k_mode));
+  pll_sync2 #(.W(31), .INIT({3'd4, 1'b0, 3'd4, 4'd8, 10'd0, 10'd512}))     u_s_man  (.clk(clk_dig), .rst_n, .d(r_man[30:0]), .q(k_man));
+  pll_sync2 #(.W(64), .INIT(KISEG_RESET))                                 u_s_kis  (.clk(clk_dig), .rst_n, .d(r_kiseg), .q(k_kiseg));
+  pll_sync2 #(.W(24), .INIT({8'd1, 8'd4, 8'd16}))                         u_s_ki   (.clk(clk_dig), .rst_n, .d(r_ki123[23:0]), .q(k_ki123));
+  pll_sync2 #(.W(48), .INIT(PTRIM_RESET))                                 u_s_pt   (.clk(clk_dig), .rst_n, .d(r_ptrim), .q(k_ptrim));
+  pll_sync2 #(.W(28), .INIT(SEARCH_RESET[27:0]))                          u_s_srch (.clk(clk_dig), .rst_n, .d(r_search[27:0]), .q(k_search));
+  pll_sync2 #(.W(30), .INIT(SEARCH2_RESET[29:0]))                         u_s_sr2  (.clk(clk_dig), .rst_n, .d(r_search2[29:0]), .q(k_search2));
+
+  logic [1:0] mode;
+  logic       man_close, stby_reg;
+  logic [9:0] hop_lo, hop_hi;       // a locked code outside these hops one band
+  logic [7:0] cpc_up;               // fine codes per count above mid
+  logic [9:0] cpc_dn;               // fine codes per count below mid
+  logic [9:0] step_c8;              // band step, in 1/8 counts
+  logic [9:0] fine_ctr;             // code at the fine range's frequency centre: hop preset
+  assign mode       = k_mode[1:0];
+  assign man_close  = k_mode[2];
+  assign stby_reg   = k_mode[3];
+  assign hop_lo     = k_search[9:0];
+  assign hop_hi     = k_search[19:10];
+  assign cpc_up     = k_search[27:20];
+  assign cpc_dn     = k_search2[9:0];
+  assign step_c8    = k_search2[19:10];
+  assign fine_ctr   = k_search2[29:20];
+
+  // ---- asynchronous inputs --------------------------------------------------------------------
+  logic swing_hi_s, swing_ok_s, en_det_s, stby_s;
+  pll_sync2 #(.W(4), .INIT(4'd0)) u_s_in (.clk(clk_dig), .rst_n,
+    .d({swing_hi, swing_ok, en_det, stby}), .q({swing_hi_s, swing_ok_s, en_det_s, stby_s}));
+
+  // ---- fdiv domain ----------------------------------------------------------------------------
+  logic [9:0] gray_f, gray_s, cnt_now;
+  logic       ref_lost_f, ref_lost_s;
+  pll_fdiv u_fdiv (.fdiv, .rst_n, .clk_dig, .gray(gray_f), .ref_lost(ref_lost_f));
+  pll_sync2 #(.W(10), .INIT(10'd0)) u_s_gray (.clk(clk_dig), .rst_n, .d(gray_f), .q(gray_s));
+  pll_sync2 #(.W(1),  .INIT(1'b0))  u_s_rl   (.clk(clk_dig), .rst_n, .d(ref_lost_f), .q(ref_lost_s));
+  always_comb begin
+    cnt_now[9] = gray_s[9];
+    for (int i = 8; i >= 0; i--) cnt_now[i] = cnt_now[i+1] ^ gray_s[i];
+  end
+
+  // ---- the loop -------------------------------------------------------------------------------
+  logic        l_en, l_freeze, l_load;
+  logic [3:0]  l_band;
+  logic [2:0]  l_ptrim;
+  logic [19:0] l_acc;
+  logic        m_en, m_load;
+  logic [3:0]  m_band;
+  logic [2:0]  m_ptrim;
+  logic [19:0] m_acc;
+  logic        hold_l, rev;
+
+  assign m_en    = tm_preset ? loop_en      : l_en;
+  assign m_load  = tm_preset ? preset_load  : l_load;
+  assign m_band  = tm_preset ? preset_band  : l_band;
+  assign m_ptrim = tm_preset ? preset_ptrim : l_ptrim;
+  assign m_acc   = tm_preset ? preset_acc   : l_acc;
+
+  pll_loop u_loop (
+    .clk_dig, .rst_n, .bb, .loop_en(m_en), .freeze(l_freeze && !tm_preset),
+    .preset_load(m_load), .preset_band(m_band), .preset_ptrim(m_ptrim), .preset_acc(m_acc),
+    .ki_seg(k_kiseg), .ki1(k_ki123[7:0]), .ki2(k_ki123[15:8]), .ki3(k_ki123[23:16]),
+    .fine, .band, .ptrim, .hold(hold_l), .cp_en, .fine_edge, .gear, .rev);
+
+  // ---- sequencer ------------------------------------------------------------------------------
+  logic [3:0]  st;
+  logic [9:0]  tmr;
+  logic [2:0]  sub;                 // trial index of a binary search
+  logic [2:0]  vg_res, vg_q;
+  logic [3:0]  band_res;
+  logic [9:0]  win0, cnt_last;
+  logic [1:0]  hops;
+  logic        retry, cold, stby_l, released;
+  logic [7:0]  runc;                // same-sign decisions in top gear (saturating)
+  logic        run_long;
+  logic [2:0]  vg_out;
+  logic [5:0]  ndec;                // decisions since the wake close (saturating)
+  logic [3:0]  dog;                 // cycles of swing_ok low after the wait
+  logic        lock_q, lol_q, fail_q;
+
+  function automatic logic [2:0] ptrim_of(input logic [47:0] t, input logic [3:0] b);
+    ptrim_of = t[{b, 1'b0} + {2'b0, b} +: 3];     // 3 b
+  endfunction
+
+  // Window counts and the search's fine preset (second review, case 2). The fine curve is
+  // convex, so a count converts to codes at one rate above mid and another below.
+  function automatic logic [9:0] code_of(input logic signed [11:0] d8,   // 1/8 counts above f(mid)
+                                         input logic [7:0] up, input logic [9:0] dn);
+    logic signed [23:0] k;
+    k = (d8 >= 0) ? (24'sd4096 + d8 * $signed({14'd0, up})) >>> 3
+                  : (24'sd4096 + d8 * $signed({12'd0, dn})) >>> 3;
+    if (k < 0)              code_of = 10'd0;
+    else if (k > 24'sd1023) code_of = 10'd1023;
+    else                    code_of = k[9:0];
+  endfunction
+
+  logic [9:0]         cnt_win;
+  logic signed [11:0] d8, d8h;      // target minus count, 1/8 counts, limited to +-8 counts
+  logic [9:0]         fine_p0, fine_pc;
+  logic [3:0]         band_p;
+  logic               far, dir_up, can_hop;
+  always_comb begin
+    cnt_win = cnt_now - win0;
+    d8 = ($signed({2'b00, CNT_WIN}) - $signed({2'b00, cnt_win})) <<< 3;
+    if (d8 > 12'sd64)  d8 = 12'sd64;
+    if (d8 < -12'sd64) d8 = -12'sd64;
+    fine_p0 = code_of(d8, cpc_up, cpc_dn);
+    band_p  = band_res;
+    d8h     = d8;
+    if (fine_p0 > hop_hi && band_res != 4'd15) begin
+      band_p = band_res + 4'd1;
+      d8h    = d8 - $signed({2'b00, step_c8});
+    end else if (fine_p0 < hop_lo && band_res != 4'd0) begin
+      band_p = band_res - 4'd1;
+      d8h    = d8 + $signed({2'b00, step_c8});
+    end
+    fine_pc = code_of(d8h, cpc_up, cpc_dn);
+
+    // Hop rule: a clamp, or a code outside hop_lo .. hop_hi, moves one band that way.
+    far     = (fine > hop_hi) || (fine < hop_lo);
+    dir_up  = fine >= fine_ctr;                    // code high: f low in this band, go up
+    can_hop = dir_up ? (band != 4'd15) : (band != 4'd0);
+  end
+
+  logic in_loop_state;
+  assign in_loop_state = (st == S_SEARCH) || (st == S_CLOSE) || (st == S_LOCK) || (st == S_WCLOSE);
+
+  always_ff @(posedge clk_dig or negedge rst_n) begin
+    if (!rst_n) begin
+      st        <= S_OFF;
+      tmr       <= '0;
+      sub       <= '0;
+      vg_res    <= 3'd0;
+      vg_q      <= 3'd4;
+      band_res  <= 4'd0;
+      win0      <= '0;
+      cnt_last  <= '0;
+      hops      <= '0;
+      retry     <= 1'b0;
+      cold      <= 1'b1;
+      stby_l    <= 1'b0;
+      released  <= 1'b0;
+      runc      <= '0;
+      vg_out    <= 3'd4;
+      ndec      <= '0;
+      dog       <= '0;
+      lock_q    <= 1'b0;
+      lol_q     <= 1'b0;
+      fail_q    <= 1'b0;
+      l_en      <= 1'b0;
+      l_freeze  <= 1'b0;
+      l_load    <= 1'b0;
+      l_band    <= 4'd8;
+      l_ptrim   <= 3'd4;
+      l_acc     <= 20'h80000;
+      osc_en    <= 1'b0;
+      div_rst_n <= 1'b0;
+    end else begin
+      tmr    <= (tmr == 10'd1023) ? tmr : tmr + 10'd1;
+      runc   <= (rev || gear != 2'd0 || !l_en) ? 8'd0 : (runc >= 8'd254 ? runc : runc + 8'd2);
+      vg_out <= (tm_preset || st == S_MANUAL) ? k_man[30:28] : vg_q;
+      l_load <= 1'b0;
+      // A standby request is kept until standby is entered (a one-cycle request counts).
+      if ((stby_s || stby_reg) && (st == S_LOCK || st == S_CLOSE || stby_l)) stby_l <= 1'b1;
+
+      if (tm_preset) begin
+        st        <= S_OFF;
+        osc_en    <= 1'b1;
+        div_rst_n <= 1'b1;
+        l_en      <= 1'b0;
+        lock_q    <= 1'b0;
+      end else if (mode == 2'd1 && st != S_MANUAL) begin
+        st <= S_MANUAL;
+      end else if (mode >= 2'd2 && st != S_OFF) begin
+        st        <= S_OFF;
+        osc_en    <= 1'b0;
+        div_rst_n <= 1'b0;
+        l_en      <= 1'b0;
+        lock_q    <= 1'b0;
+      end else if (ref_lost_s && in_loop_state) begin
+        // DR-5: the fdiv-domain detector has already raised hold and dropped lock.
+        st       <= S_REFLOST;
+        l_en     <= 1'b0;
+        l_freeze <= 1'b0;
+        lock_q   <= 1'b0;
+        lol_q    <= 1'b1;
+      end else begin
+        case (st)
+          S_OFF: begin
+            osc_en    <= 1'b0;
+            div_rst_n <= 1'b0;
+            l_en      <= 1'b0;
+            if (mode == 2'd0) begin
+              st     <= S_START;
+              tmr    <= '0;
+              cold   <= 1'b1;
+              retry  <= 1'b0;
+              fail_q <= 1'b0;
+              lol_q  <= 1'b0;
+              stby_l <= 1'b0;
+            end
+          end
+
+          S_MANUAL: begin
+            osc_en    <= 1'b1;
+            div_rst_n <= 1'b1;
+            lock_q    <= 1'b0;
+            l_band    <= k_man[23:20];
+            l_ptrim   <= k_man[26:24];
+            l_acc     <= k_man[19:0];
+            l_load    <= !man_close;
+            l_en      <= man_close;
+            l_freeze  <= 1'b0;
+            if (mode == 2'd0) begin
+              st     <= S_START;
+              tmr    <= '0;
+              cold   <= 1'b1;
+              retry  <= 1'b0;
+              fail_q <= 1'b0;
+            end
+          end
+
+          // ---- cold start: oscillator on at band 8, fine mid, vg_trim mid ----------------------
+          S_START, S_WAKE: begin
+            osc_en    <= 1'b1;
+            div_rst_n <= 1'b0;
+            l_en      <= 1'b0;
+            if (st == S_START && tmr == 10'd0) begin
+              vg_q     <= 3'd4;
+              l_load   <= 1'b1;
+              l_band   <= 4'd8;
+              l_ptrim  <= ptrim_of(k_ptrim, 4'd8);
+              l_acc    <= 20'h80000;
+            end
+            if (tmr == 10'd0) dog <= '0;
+            if (tmr >= 10'(T_WAIT)) begin
+              // Watchdog on the swing (AR-2): a divided edge proves nothing.
+              if (swing_ok_s) begin
+                div_rst_n <= 1'b1;
+                tmr       <= '0;
+                dog       <= '0;
+                if (st == S_START) begin
+                  st     <= S_AMP;
+                  sub    <= 3'd2;
+                  vg_res <= 3'd0;
+                  vg_q   <= 3'd4;
+                end else begin
+                  st       <= S_WCLOSE;
+                  released <= 1'b0;
+                  ndec     <= '0;
+                end
+              end else if (dog == 4'(T_DOG - 1)) begin
+                if (retry) begin
+                  st     <= S_FAIL;
+                  fail_q <= 1'b1;
+                end else begin
+                  st    <= S_REARM;
+                  retry <= 1'b1;
+                  cold  <= (st == S_START);
+                  tmr   <= '0;
+                end
+              end else begin
+                dog <= dog + 4'd1;
+              end
+            end
+          end
+
+          S_REARM: begin
+            osc_en    <= 1'b0;
+            div_rst_n <= 1'b0;
+            if (tmr >= 10'(T_REARM - 1)) begin
+              st  <= cold ? S_START : S_WAKE;
+              tmr <= '0;
+            end
+          end
+
+          // ---- amplitude calibration: binary search of vg_trim on swing_hi at band 8 ----------
+          S_AMP: begin
+            if (tmr == 10'(T_AMP - 1)) begin
+              tmr <= '0;
+              if (!swing_hi_s) vg_res <= vg_q;            // not above target: keep the bit
+              if (sub == 3'd0) begin
+                vg_q     <= swing_hi_s ? vg_res : vg_q;
+                st       <= S_SEARCH;
+                sub      <= 3'd4;
+                band_res <= 4'd0;
+                hops     <= '0;
+              end else begin
+                sub  <= sub - 3'd1;
+                vg_q <= (swing_hi_s ? vg_res : vg_q) | (3'd1 << (sub - 3'd1));
+              end
+            end
+          end
+
+          // ---- band search: 256-cycle windows on fdiv, binary over 4 bits at fine mid -------------
+          // sub 4..1 try bit sub-1; sub 0 measures the chosen band for the fine preset.
+          S_SEARCH: begin
+            l_en     <= 1'b0;
+            l_freeze <= 1'b0;
+            lock_q   <= 1'b0;
+            if (tmr == 10'd0) begin
+              l_load  <= 1'b1;
+              l_band  <= (sub == 3'd0) ? band_res : (band_res | (4'd1 << (sub - 3'd1)));
+              l_ptrim <= ptrim_of(k_ptrim, (sub == 3'd0) ? band_res
+                                                        : (band_res | (4'd1 << (sub - 3'd1))));
+              l_acc   <= 20'h80000;
+            end
+            if (tmr == 10'(T_SET)) win0 <= cnt_now;
+            if (tmr == 10'(T_SET + T_WIN)) begin
+              tmr      <= '0;
+              cnt_last <= cnt_win;
+              if (sub != 3'd0) begin
+                // f rises with the band code: keep the bit while the count is not above target.
+                if (cnt_win <= CNT_WIN) band_res <= l_band;
+                sub <= sub - 3'd1;
+              end else begin
+                // Second review, case 2: preset the fine code from this band's count.
+                st      <= S_CLOSE;
+                hops    <= '0;
+                l_load  <= 1'b1;
+                l_band  <= band_p;
+                l_ptrim <= ptrim_of(k_ptrim, band_p);
+                l_acc   <= {fine_pc, 10'd0};
+              end
+            end
+          end
+
+          // ---- closed loop, top gear, until the track gear; hops on a clamp or far code -----
+          S_CLOSE, S_WCLOSE: begin
+            osc_en    <= 1'b1;
+            div_rst_n <= 1'b1;
+            if (st == S_WCLOSE && !l_en) begin
+              // Wake: the detectors run half a reference period after the first divided edge.
+              if (en_det_s) begin
+                l_en     <= 1'b1;
+                l_freeze <= 1'b1;
+                tmr      <= '0;
+              end else if (tmr == 10'(T_DET)) begin
+                st     <= S_FAIL;
+                fail_q <= 1'b1;
+              end
+            end else begin
+              l_en <= 1'b1;
+              // Wake release rule (second review, case 1): first reversal or 32 decisions.
+              if (l_freeze && (rev || ndec >= 6'(N_REL - 2))) begin
+                l_freeze <= 1'b0;
+                released <= 1'b1;
+              end
+              if (l_freeze && ndec != 6'd63) ndec <= ndec + 6'd2;
+              if (tmr >= 10'(T_GUARD) && (fine_edge || (gear == 2'd3 && far))
+                  && (st == S_CLOSE || fine_edge)) begin
+                // Hop one band that way; an end band that clamps fails (DR-4).
+                if (can_hop && hops != 2'd2) begin
+                  st       <= S_CLOSE;
+                  hops     <= hops + 2'd1;
+                  l_load   <= 1'b1;
+                  l_freeze <= 1'b0;
+                  l_band   <= dir_up ? band + 4'd1 : band - 4'd1;
+                  l_ptrim  <= ptrim_of(k_ptrim, dir_up ? band + 4'd1 : band - 4'd1);
+                  l_acc    <= {fine_ctr, 10'd0};
+                  tmr      <= '0;
+                end else if (fine_edge) begin
+                  st     <= S_FAIL;
+                  fail_q <= 1'b1;
+                  l_en   <= 1'b0;
+                end else begin
+                  st     <= stby_l ? S_STBY : S_LOCK;     // far at an end band: lock there
+                  lock_q <= !stby_l;
+                  lol_q  <= 1'b0;
+                  tmr    <= '0;
+                end
+              end else if (tmr >= 10'(T_GUARD) && gear == 2'd3 && !l_freeze) begin
+                st     <= stby_l ? S_STBY : S_LOCK;
+                lock_q <= !stby_l;
+                lol_q  <= 1'b0;
+                tmr    <= '0;
+              end else if (tmr == 10'(T_ACQ)) begin
+                st       <= S_SEARCH;                      // no lock: search again
+                sub      <= 3'd4;
+                band_res <= 4'd0;
+                lol_q    <= 1'b1;
+                l_en     <= 1'b0;
+                l_freeze <= 1'b0;
+                tmr      <= '0;
+              end else if (st == S_WCLOSE && released && run_long) begin
+                st       <= S_SEARCH;                      // lol after the mask's release
+                sub      <= 3'd4;
+                band_res <= 4'd0;
+                lol_q    <= 1'b1;
+                l_en     <= 1'b0;
+                tmr      <= '0;
+              end
+            end
+          end
+
+          // ---- locked: counter windows, top-gear runs; standby after a re-centre ------------
+          S_LOCK: begin
+            l_en <= 1'b1;
+            if (tmr[7:0] == 8'd0 && tmr[9:8] == 2'd0) win0 <= cnt_now;
+            if (run_long || (tmr == 10'(T_LOCKW) && (cnt_win > CNT_LOCK + 10'd2
+                                                     || cnt_win < CNT_LOCK - 10'd2))) begin
+              st       <= S_SEARCH;
+              sub      <= 3'd4;
+              band_res <= 4'd0;
+              lock_q   <= 1'b0;
+              lol_q    <= 1'b1;
+              l_en     <= 1'b0;
+              tmr      <= '0;
+            end else begin
+              if (tmr == 10'(T_LOCKW)) begin
+                cnt_last <= cnt_win;
+                tmr      <= '0;
+              end
+              if (stby_l) begin
+                if (far && can_hop) begin
+                  // AR-1: re-centre with the loop closed before the codes are stored.
+                  st      <= S_CLOSE;
+                  hops    <= 2'd1;
+                  lock_q  <= 1'b0;
+                  l_load  <= 1'b1;
+                  l_band  <= dir_up ? band + 4'd1 : band - 4'd1;
+                  l_ptrim <= ptrim_of(k_ptrim, dir_up ? band + 4'd1 : band - 4'd1);
+                  l_acc   <= {fine_ctr, 10'd0};
+                  tmr     <= '0;
+                end else begin
+                  st     <= S_STBY;
+                  lock_q <= 1'b0;
+                  tmr    <= '0;
+                end
+              end
+            end
+          end
+
+          // ---- standby: codes held (band, integral with fraction, ptrim, vg_trim) -------------
+          S_STBY: begin
+            l_en      <= 1'b0;
+            l_freeze  <= 1'b0;
+            osc_en    <= 1'b0;
+            div_rst_n <= 1'b0;
+            lock_q    <= 1'b0;
+            stby_l    <= 1'b0;
+            if (tmr >= 10'(T_DWELL - 1) && !stby_s && !stby_reg) begin
+              st    <= S_WAKE;
+              tmr   <= '0;
+              retry <= 1'b0;
+              cold  <= 1'b0;
+              hops  <= '0;
+            end
+          end
+
+          S_REFLOST: begin
+            l_en <= 1'b0;
+            if (!ref_lost_s) begin
+              st       <= S_SEARCH;
+              sub      <= 3'd4;
+              band_res <= 4'd0;
+              tmr      <= '0;
+            end
+          end
+
+          S_FAIL: begin
+            l_en     <= 1'b0;
+            l_freeze <= 1'b0;
+            lock_q   <= 1'b0;
+            fail_q   <= 1'b1;
+          end
+
+          default: st <= S_OFF;
+        endcase
+      end
+    end
+  end
+
+  // ---- outputs --------------------------------------------------------------------------------
+  // The fdiv-domain detector acts at once: with the reference gone clk_dig does not run (DR-5).
+  assign hold     = hold_l | ref_lost_f;
+  assign lock     = lock_q & ~ref_lost_f;
+  assign lol      = lol_q | ref_lost_f;
+  assign ref_lost = ref_lost_f;
+  assign fail     = fail_q;
+  assign state    = st;
+  assign vg_trim  = vg_out;
+
+  // ---- status to pclk -------------------------------------------------------------------------
+  assign c_status = {9'd0, gear, ref_lost_f, fine_edge, fail_q, lol_q | ref_lost_f,
+                     lock_q & ~ref_lost_f, 1'b0, vg_trim, 1'b0, ptrim, band, st};
+  assign c_fine   = {6'd0, cnt_last, 6'd0, fine};
+  pll_sync2 #(.W(32), .INIT(32'd0)) u_s_stat (.clk(pclk), .rst_n(presetn), .d(c_status), .q(s_status));
+  pll_sync2 #(.W(32), .INIT(32'd0)) u_s_fine (.clk(pclk), .rst_n(presetn), .d(c_fine), .q(s_fine));
 
 endmodule

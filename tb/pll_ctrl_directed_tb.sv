@@ -1,4 +1,4 @@
-// Directed test of pll_ctrl: both clamps with dither on (DR-3), the sigma-delta's mean, the gear
+// Directed test of the integral path (pll_loop): both clamps with dither on (DR-3), the sigma-delta's mean, the gear
 // schedule on arbiter reversals with the mean load on the last shift, and gear-up on a same-sign
 // run (DR-2). Prints "CHECK name pass|fail" lines for tb/run.sh.
 `timescale 1ns/1ps
@@ -15,8 +15,12 @@ module pll_ctrl_directed_tb;
   logic [2:0]  ptrim;
   logic        hold, cp_en, fine_edge;
   logic [1:0]  gear;
+  logic        freeze = 1'b0, rev;
+  logic [63:0] ki_seg = {8{8'd32}};                 // top gear 256 in every segment
+  logic [7:0]  ki1 = 8'd16, ki2 = 8'd4, ki3 = 8'd1;
+  int          ki0 = 256;
 
-  pll_ctrl dut (.*);
+  pll_loop dut (.*);
 
   always #4 clk_dig = ~clk_dig;                        // 125 MHz
 
@@ -80,7 +84,7 @@ module pll_ctrl_directed_tb;
     repeat (200) @(negedge clk_dig);
     // 200 cycles of 00 in top gear move 400 KI_G0 / 1024 codes down (8 codes of margin).
     check("upper_release", !fine_edge && fine < 10'd1023
-                           && fine > 1023 - (400 * dut.KI_G0) / 1024 - 8);
+                           && fine > 1023 - (400 * ki0) / 1024 - 8);
 
     // ---- lower clamp: at 0.1 with the loop pushing down ----------------------------------------
     bb = 2'b00;
@@ -122,8 +126,8 @@ module pll_ctrl_directed_tb;
                                        && t_shift[3] > t_shift[2]);
       // In gear 3 the swing is 2 steps of 1/1024 about the loaded mean: near 512.0.
       // The toggling centre drifts by up to one top-gear step pair as the gears shift.
-      check("mean_loaded", dut.acc > 20'h80000 - (2 * dut.KI_G0 + 172)
-                           && dut.acc < 20'h80000 + (2 * dut.KI_G0 + 172));
+      check("mean_loaded", dut.acc > 20'h80000 - (2 * ki0 + 172)
+                           && dut.acc < 20'h80000 + (2 * ki0 + 172));
     end
 
     // ---- gear up on a same-sign run ----------------------------------------------------------

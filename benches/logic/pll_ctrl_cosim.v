@@ -50,14 +50,23 @@ module pll_ctrl_cosim (in, out);
 
   wire [9:0] fine;
   wire [3:0] band;
-  wire [2:0] ptrim;
+  wire [2:0] ptrim, vg_trim;
   wire       hold, cp_en, fine_edge;
   wire [1:0] gear;
+  wire [31:0] prdata;
+  wire        pready, pslverr, osc_en, div_rst_n, lock, lol, fail, ref_lost;
+  wire [3:0]  state;
 
+  // Preset port (tm_preset strap): the loop runs from the pins; no fdiv, registers idle on
+  // clk_dig, so the reference-loss detector and the sequencer stay at rest.
   pll_ctrl u_ctrl (
-    .clk_dig, .rst_n, .bb, .loop_en, .preset_load,
+    .clk_dig, .rst_n, .fdiv(1'b0), .bb, .swing_hi(1'b0), .swing_ok(1'b1), .en_det(1'b1),
+    .stby(1'b0), .tm_preset(1'b1), .loop_en, .preset_load,
     .preset_band, .preset_ptrim, .preset_acc,
-    .fine, .band, .ptrim, .hold, .cp_en, .fine_edge, .gear
+    .pclk(clk_dig), .presetn(rst_n), .psel(1'b0), .penable(1'b0), .pwrite(1'b0),
+    .paddr(6'd0), .pwdata(32'd0), .prdata, .pready, .pslverr,
+    .fine, .band, .ptrim, .vg_trim, .osc_en, .div_rst_n, .hold, .cp_en,
+    .fine_edge, .gear, .lock, .lol, .fail, .ref_lost, .state
   );
 
   // set on the clk_dig edge where pll_ctrl takes its preset load
