@@ -154,7 +154,7 @@ module pll_loop #(
     revs_sum   = {1'b0, revs} + (VW+1)'(nrev);
     shift_down = (gear != 2'd3) && (revs_sum >= (VW+1)'(REV_SHIFT));
     shift_up   = !shift_down && (gear != 2'd0) && (run_d >= RW'(RUN_GEAR_UP));
-    load_mean  = shift_down && (gear == 2'd2);             // the last shift: 2 -> 3
+    load_mean  = shift_down;                               // every shift: the limit cycle's centre
 
     gear_d = gear;
     revs_d = (gear == 2'd3) ? '0 : revs_sum[VW-1:0];
@@ -342,7 +342,7 @@ module pll_regs #(
   input  logic [31:0] s_fine
 );
   localparam logic [31:0] MODE_RESET  = 32'h0;                           // auto
-  localparam logic [31:0] MAN_RESET   = {1'b0, 3'd4, 1'b0, 3'd4, 4'd8, 10'd0, 10'd512};
+  localparam logic [31:0] MAN_RESET   = {1'b0, 3'd4, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0};
   localparam logic [31:0] KI123_RESET = {8'd0, 8'd1, 8'd4, 8'd16};
 
   logic wr;
@@ -514,7 +514,7 @@ module pll_ctrl #(
   logic [27:0] k_search;
   logic [29:0] k_search2;
   pll_sync2 #(.W(4),  .INIT(4'd0))                                        u_s_mode (.clk(clk_dig), .rst_n, .d(r_mode[3:0]), .q(k_mode));
-  pll_sync2 #(.W(31), .INIT({3'd4, 1'b0, 3'd4, 4'd8, 10'd0, 10'd512}))     u_s_man  (.clk(clk_dig), .rst_n, .d(r_man[30:0]), .q(k_man));
+  pll_sync2 #(.W(31), .INIT({3'd4, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0}))     u_s_man  (.clk(clk_dig), .rst_n, .d(r_man[30:0]), .q(k_man));
   pll_sync2 #(.W(64), .INIT(KISEG_RESET))                                 u_s_kis  (.clk(clk_dig), .rst_n, .d(r_kiseg), .q(k_kiseg));
   pll_sync2 #(.W(24), .INIT({8'd1, 8'd4, 8'd16}))                         u_s_ki   (.clk(clk_dig), .rst_n, .d(r_ki123[23:0]), .q(k_ki123));
   pll_sync2 #(.W(48), .INIT(PTRIM_RESET))                                 u_s_pt   (.clk(clk_dig), .rst_n, .d(r_ptrim), .q(k_ptrim));
