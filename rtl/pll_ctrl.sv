@@ -1,11 +1,10 @@
-// wink-lock logic: start-up sequencer, band search, amplitude calibration, the integral path,
-// lock and loss of lock, reference loss, standby and wake, APB-lite registers.
-// One file, so the model's cocotb runs and the d_cosim build compile it alone.
+// wink-lock logic (architecture, "Logic"). One file, so the model's cocotb runs and the d_cosim
+// build compile it alone.
 //
 // Clock domains: clk_dig (ref/2, 125 MHz) runs the loop and the sequencer; fdiv runs the
 // frequency counter and the reference-loss detector; pclk runs the registers. Crossings:
 // the fdiv count in Gray code, everything else through two-flop synchronisers (pll_sync2).
-// Register map: doc/registers.md.
+// Register map: wink-lock registers.
 
 // Simulation only (Icarus, d_cosim): 1 ps precision resolves a 2.5 ps analog step.
 `timescale 1ns / 1ps
@@ -311,7 +310,7 @@ module pll_loop #(
 endmodule
 
 // ================================================================================================
-// APB-lite registers on pclk (map: doc/registers.md). No wait states; an unmapped address
+// APB-lite registers on pclk (map: wink-lock registers). No wait states; an unmapped address
 // answers pslverr.
 module pll_regs #(
   parameter logic [47:0] PTRIM_RESET   = '0,
@@ -420,7 +419,7 @@ endmodule
 // ================================================================================================
 // Top: sequencer, band search, amplitude calibration, lock, standby and wake.
 module pll_ctrl #(
-  // Reset values of the tables: the model's typical fit (doc/registers.md).
+  // Reset values of the tables: the model's typical fit (wink-lock registers, "Reset values").
   parameter logic [47:0] PTRIM_RESET   = 48'h924924925B6D,   // ptrim 5 in bands 0-4, 4 above
   parameter logic [63:0] KISEG_RESET   = 64'h212831415DA3FFFF, // 2040 .. 264: 17 MHz/us
   parameter logic [31:0] SEARCH_RESET  = {4'd0, 8'd187, 10'd915, 10'd541},  // cpc_up hop_hi hop_lo
@@ -911,7 +910,7 @@ module pll_ctrl #(
           // ---- locked: counter windows, top-gear runs; standby after a re-centre ------------
           S_LOCK: begin
             l_en <= 1'b1;
-            if (tmr[7:0] == 8'd0 && tmr[9:8] == 2'd0) win0 <= cnt_now;
+            if (tmr == 10'd0) win0 <= cnt_now;
             if (run_long || (tmr == 10'(T_LOCKW) && (cnt_win > CNT_LOCK + 10'd2
                                                      || cnt_win < CNT_LOCK - 10'd2))) begin
               st       <= S_SEARCH;

@@ -1,6 +1,4 @@
-// Directed test of the integral path (pll_loop): both clamps with dither on (DR-3), the sigma-delta's mean, the gear
-// schedule on arbiter reversals with the mean load on the last shift, and gear-up on a same-sign
-// run (DR-2). Prints "CHECK name pass|fail" lines for tb/run.sh.
+// Directed test of the integral path (pll_loop), for tb/run.sh.
 `timescale 1ns/1ps
 module pll_ctrl_directed_tb;
   logic        clk_dig = 1'b0;
@@ -152,6 +150,35 @@ module pll_ctrl_directed_tb;
       a = dut.acc;
       repeat (20) @(negedge clk_dig);
       check("open_freezes", dut.acc == a && hold && !cp_en && gear == 2'd0);
+    end
+
+    // ---- wake release rule: closed with the integral held, reversals still seen ---------------
+    begin : frz
+      preset(20'h80000);
+      loop_en = 1'b1; freeze = 1'b1; bb = 2'b11;
+      repeat (10) @(negedge clk_dig);
+      check("freeze_holds", dut.acc == 20'h80000 && cp_en && !hold && gear == 2'd0);
+      bb = 2'b01;                                      // the later decision turns
+      #1 check("freeze_sees_reversal", rev);
+      @(negedge clk_dig);
+      freeze = 1'b0; bb = 2'b11;
+      @(negedge clk_dig);
+      check("release_steps", dut.acc == 20'h80000 + 2 * 256);
+      loop_en = 1'b0;
+    end
+
+    // ---- top gear per fine segment (AR-1): the step follows the code's segment ------------------
+    begin : seg
+      ki_seg = {8'd33, 8'd40, 8'd49, 8'd65, 8'd93, 8'd163, 8'd255, 8'd255};   // segment 7 .. 0
+      preset(20'h10000);                               // fine 64: segment 0
+      loop_en = 1'b1; bb = 2'b11;
+      @(negedge clk_dig);
+      check("segment0_step", dut.acc == 20'h10000 + 2 * 255 * 8);
+      preset(20'hF0000);                               // fine 960: segment 7
+      loop_en = 1'b1; bb = 2'b00;
+      @(negedge clk_dig);
+      check("segment7_step", dut.acc == 20'hF0000 - 2 * 33 * 8);
+      loop_en = 1'b0;
     end
 
     $finish;

@@ -1,9 +1,6 @@
-// Reset test of the whole logic: every output defined from reset (architecture, "Logic").
-// Inputs stay unknown and no clock runs while reset is asserted: the reset is asynchronous, so
-// every output must be 0 or 1 from the assertion on. Then the clocks run with unknown inputs,
-// then known inputs and the release, a run with no reference, and an asynchronous re-assertion.
-// Prints "CHECK name pass|fail" lines and "unknown_outputs = N": the output ports seen unknown
-// at any check after the first assertion.
+// Reset test of the whole logic (architecture, "Logic": every output defined from reset).
+// The reset is asynchronous, so no clock and no known input is needed for known outputs.
+// unknown_outputs counts the output ports seen X or Z at any check after the first assertion.
 `timescale 1ns/1ps
 module pll_ctrl_reset_tb;
   logic        clk_dig = 1'b0, pclk = 1'b0, fdiv = 1'b0;
