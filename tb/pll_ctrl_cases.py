@@ -358,6 +358,8 @@ async def cases(dut):
         ("cold_250MHz", lambda: cold(bn, 250e6)),
         ("cold_offset_plus", lambda: cold(bn, 250e6, off + 0.45 * step)),
         ("cold_offset_minus", lambda: cold(bn, 250e6, off - 0.45 * step)),
+        # DR-4: a target between band 0's fine 0 and its fine mid locks there, with no fail.
+        ("cold_band0_below_mid", lambda: cold(bn, 250e6, N * 250e6 - float(b.f(0, 320, b.vref, 5)))),
         ("wake_+500ppm_+phase", lambda: wake(bn, +1, +1)),
         ("wake_+500ppm_-phase", lambda: wake(bn, +1, -1)),
         ("wake_-500ppm_+phase", lambda: wake(bn, -1, +1)),

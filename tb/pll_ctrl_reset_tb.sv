@@ -86,7 +86,7 @@ module pll_ctrl_reset_tb;
     check("outputs_known_after_release", ok);
     check("sequencer_left_reset", state != 4'd0 && osc_en);
     // An APB read of the status word.
-    @(negedge pclk) begin psel = 1; paddr = 6'h20; end
+    @(negedge pclk) begin psel = 1; paddr = 6'h24; end
     @(negedge pclk) penable = 1;
     @(negedge pclk) begin psel = 0; penable = 0; end
     ok = 1; sample(ok);

@@ -207,3 +207,24 @@ unless a note says otherwise; the run that showed each is named.
   measures failed, and the whole run (static phase too) was lost. Fix: an oscillator that does not
   run gives no Kvp and no spur figure, with a note; the detector figures stand (re-run at slow:
   static phase 0.21 ps, spur not measured).
+
+## Logic: sequencer, search and wake (rtl/pll_ctrl.sv; bench `rtl`)
+
+- **Top gear too slow at low fine codes (AR-1).** One top-gear step (256/1024 of a code) slews
+  8-9 MHz/us where the convex fine curve is flat and 17 MHz/us only at its top. Fix: the top-gear
+  step is a register per 128-code segment, set from the typical fit's least slope in each segment
+  (68 kHz a decision). Segments 0 and 1 stay short: the three-point fit dips there (slope -27 to
+  13 kHz a code), and no step serves it.
+- **Cold close never reached the track gear.** With the larger top-gear steps, the shift from gear
+  0 to gear 1 left the accumulator up to one top-gear limit cycle off; gear 1 could not take that
+  up within 32 same-sign decisions, so it geared back up every 16 cycles and the close timed out
+  into a new search (rtl bench, cold_250MHz: state 4 for 8 us). Fix: every gear shift loads the
+  mean of the last two reversal points, not only the last one.
+- **A hop window centred on code 512 does not fit the fine curve.** At typ, band 8 spans 27.5 MHz
+  below code 512 and 113.6 MHz above it, so a window of +-0.6 band step in codes about 512 would
+  hop a code into the next band's lower clamp. Fix: hop_lo and hop_hi are the codes 0.6 band step
+  either side of the range's frequency centre (541 and 915), and a hop presets the centre code
+  (756); the search converts its count to codes at one rate above 512 and another below.
+- **The bench's first case read X on lol.** The harness set its asynchronous resets to 0 at time
+  0, which gives Icarus no edge, so the fdiv domain (no clock yet) stayed unknown. Fix: the harness
+  asserts the resets from X, as the reset test does.

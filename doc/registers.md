@@ -1,0 +1,83 @@
+# wink-lock registers
+
+APB-lite slave on `pclk` (`presetn` asynchronous, active low), 32-bit words, byte address
+`paddr[5:0]` (word-aligned). No wait states (`pready` = 1); `prdata` and `pslverr` are registered
+in the setup phase; an unmapped address answers `pslverr` = 1 and reads 0. Configuration reaches
+clk_dig through two-flop synchronisers, so it is written while the sequencer is off, in manual mode,
+or before a mode change; status reaches `pclk` the same way (a multi-bit field read while it
+changes may be one step stale; read it twice). `ref_lost` comes straight from the fdiv domain, so it
+reads true with the reference stopped. Source: rtl/pll_ctrl.sv (modules `pll_regs`, `pll_ctrl`).
+
+| addr | name | bits | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | MODE | 1:0 | mode | 0 | 0 auto (sequencer), 1 manual (codes from MAN), 2 and 3 off |
+| | | 2 | man_close | 0 | manual: 1 closes the loop from the MAN codes, 0 keeps loading them |
+| | | 3 | stby | 0 | standby request, ORed with the `stby` pin |
+| 0x04 | MAN | 9:0 | frac | 0 | manual fraction (1/1024 of a fine code) |
+| | | 19:10 | fine | 512 | manual fine code |
+| | | 23:20 | band | 8 | manual band |
+| | | 26:24 | ptrim | 4 | manual ptrim |
+| | | 30:28 | vg_trim | 4 | vg_trim in manual mode and with the `tm_preset` strap |
+| 0x08 | KISEG_LO | 8s+7:8s | ki_seg[s], s = 0..3 | 255 255 163 93 | top-gear step in fine segment s (codes 128 s .. 128 s + 127), in units of 8/1024 of a fine code |
+| 0x0C | KISEG_HI | 8(s-4)+7:8(s-4) | ki_seg[s], s = 4..7 | 65 49 40 33 | as KISEG_LO for segments 4..7 |
+| 0x10 | KI123 | 7:0 | ki1 | 16 | gear 1 step, 1/1024 of a fine code |
+| | | 15:8 | ki2 | 4 | gear 2 step |
+| | | 23:16 | ki3 | 1 | gear 3 (track) step |
+| 0x14 | PTRIM_LO | 4b+2:4b | ptrim table, bands 0..7 | 5 5 5 5 5 4 4 4 | ptrim used at band b in search, close and lock |
+| 0x18 | PTRIM_HI | 4(b-8)+2:4(b-8) | ptrim table, bands 8..15 | 4 (all) | as PTRIM_LO for bands 8..15 |
+| 0x1C | SEARCH | 9:0 | hop_lo | 541 | a locked code below this hops one band down |
+| | | 19:10 | hop_hi | 915 | a locked code above this hops one band up |
+| | | 27:20 | cpc_up | 187 | fine codes per search count above mid (fine preset from the count) |
+| 0x20 | SEARCH2 | 9:0 | cpc_dn | 425 | fine codes per search count below mid |
+| | | 19:10 | step_c8 | 17 | band step in 1/8 of a search count (fine preset after a band change) |
+| | | 29:20 | fine_ctr | 756 | code at the fine range's frequency centre: the preset after a hop |
+| 0x24 | STATUS (ro) | 3:0 | state | 0 | sequencer state (table below) |
+| | | 7:4 | band | 8 | band code |
+| | | 10:8 | ptrim | 4 | ptrim code |
+| | | 14:12 | vg_trim | 4 | amplitude code |
+| | | 16 | lock | 0 | locked |
+| | | 17 | lol | 0 | loss of lock seen since the last lock (or reference lost now) |
+| | | 18 | fail | 0 | no band, an end band that clamps, two hops that clamp, a dead oscillator after its retry, or no en_det 64 cycles after the divider's release; cleared by reset or by MODE through off |
+| | | 19 | fine_edge | 0 | the accumulator or the sigma-delta clamped at 0 or 1023 |
+| | | 20 | ref_lost | 0 | no clk_dig toggle in 8 fdiv cycles (fdiv domain) |
+| | | 22:21 | gear | 0 | integral gear, 0 top .. 3 track |
+| 0x28 | FINE (ro) | 9:0 | fine | 512 | fine code |
+| | | 25:16 | count | 0 | the last window's count of divided edges (256 in search, 512 in lock) |
+
+Sequencer states: 0 off, 1 cold start, 2 amplitude calibration, 3 band search, 4 closing (cold, or
+after a hop), 5 locked, 6 standby, 7 wake (oscillator on, 12-cycle wait and watchdog), 8 wake close
+(divider released, detectors enabled, release rule), 9 re-arm (oscillator off 4 cycles before the
+retry), 10 reference lost, 11 fail, 12 manual.
+
+## Reset values
+
+The tables' reset values come from the model's fit at typical (schematic block decks, `model` bench
+at typ, run build/logic/model_fit, committed as tests/cases/model_typ.json by
+tests/cases/gen_model_typ.py):
+
+- ptrim table: the model's per-band table for a 4.2 MHz bandwidth at 250 MHz.
+- ki_seg: the least fitted fine slope in each 128-code segment of band 8 sets a step of 68 kHz a
+  decision, so top gear slews 17 MHz/us (two decisions a cycle), capped at 255 x 8. Segments 0
+  and 1 (codes 0-255) reach only 0 and 6.5 MHz/us at the cap: the three-point fine fit dips there
+  (slope -27 to 13 kHz a code) and no step serves such a slope.
+- hop_lo, hop_hi: the codes whose frequency lies 0.6 band step (64.9 MHz) below and above the
+  frequency centre of band 8's fine range (7.7117-7.8528 GHz; centre at code 756). The convex fine
+  curve puts 27.5 MHz below code 512 and 113.6 MHz above it, so the window is not centred on 512.
+- cpc_up, cpc_dn: the codes that move band 8 one count (31.25 MHz at 250 MHz) above and below
+  code 512.
+
+## Pins besides the registers
+
+| pin | dir | meaning |
+|---|---|---|
+| clk_dig, rst_n | in | ref/2; asynchronous assert, release synchronised by the level above |
+| fdiv | in | divided oscillator (counter, reference-loss detector) |
+| bb[1:0] | in | the arbiter's two decisions of a clk_dig cycle |
+| swing_hi, swing_ok | in | osc_pk comparators (synchronised) |
+| en_det | in | from the wake cell: the detectors are enabled (synchronised); wake closes the loop on it |
+| stby | in | link idle: standby request (synchronised; a one-cycle request is kept) |
+| tm_preset | in | static strap: 1 runs the loop from loop_en, preset_load, preset_band, preset_ptrim and preset_acc (the loop benches and the model), the sequencer at rest |
+| fine, band, ptrim, vg_trim | out | codes to the oscillator and osc_reg through kit buffers |
+| osc_en, div_rst_n | out | to the wake cell, which retimes them to the reference |
+| hold, cp_en | out | pump: hold ties vp to vref (also raised at once by the fdiv-domain ref_lost) |
+| lock, lol, fail, ref_lost, fine_edge, gear, state | out | status |
