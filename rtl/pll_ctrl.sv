@@ -83,10 +83,11 @@ endmodule
 // ================================================================================================
 // The integral path: accumulator with geared, clamped steps, first-order sigma-delta with LFSR
 // dither. acc = fine (10 bits) . fraction (10 bits); step = KI[gear] (1/1024 of a fine LSB) per
-// decision; gears 0 -> 3 after REV_SHIFT reversals each, the last shift loading the mean of the
+// decision; gears 0 -> 3 after REV_SHIFT reversals each, every shift loading the mean of the
 // last two reversal points; RUN_GEAR_UP same-sign decisions gear up again.
 module pll_loop #(
-  parameter int REV_SHIFT = 4,                 // reversals before each gear shift
+  parameter int REV_SHIFT = 6,                 // reversals before each gear shift (4 let a wake's
+                                               // phase transient set the first centre)
   parameter int RUN_GEAR_UP = 32               // same-sign decisions that gear up again
 ) (
   input  logic        clk_dig,
@@ -482,7 +483,7 @@ module pll_ctrl #(
   localparam int T_REARM  = 4;      // osc_en low: the regulator's latched step clears (DR-6)
   localparam int T_DWELL  = 4;      // least standby (DR-6)
   localparam int T_AMP    = 16;     // run level and swing settle per vg_trim trial
-  localparam int T_SET    = 8;      // a trial band's codes settle (DAC output pole ~8 ns)
+  localparam int T_SET    = 8;      // a trial band's codes settle (DAC pole 2.5-7.6 ns)
   localparam int T_WIN    = 128;    // 256 reference cycles: band-search window
   localparam int T_LOCKW  = 256;    // 512 reference cycles: lock window
   localparam int T_GUARD  = 4;      // after a preset, the loop's outputs are fresh

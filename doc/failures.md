@@ -219,7 +219,10 @@ unless a note says otherwise; the run that showed each is named.
   0 to gear 1 left the accumulator up to one top-gear limit cycle off; gear 1 could not take that
   up within 32 same-sign decisions, so it geared back up every 16 cycles and the close timed out
   into a new search (rtl bench, cold_250MHz: state 4 for 8 us). Fix: every gear shift loads the
-  mean of the last two reversal points, not only the last one.
+  mean of the last two reversal points, not only the last one. With 4 reversals a gear, that
+  first mean was taken inside a wake's phase transient and the model's worst wake rose from 580
+  to 894 ns (model bench, typ, 238.125 MHz, +500 ppm, late edge); 6 reversals a gear bring it back
+  to 580 ns and keep every cold case of the rtl bench.
 - **A hop window centred on code 512 does not fit the fine curve.** At typ, band 8 spans 27.5 MHz
   below code 512 and 113.6 MHz above it, so a window of +-0.6 band step in codes about 512 would
   hop a code into the next band's lower clamp. Fix: hop_lo and hop_hi are the codes 0.6 band step
