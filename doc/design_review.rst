@@ -28,28 +28,28 @@ Review of the plan
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
-     - model wake, 8 cases a corner: typ 800 ns, fast 815 ns worst; slow: no figure
-     - model part met at typ and fast; slow open; the rtl case needs the rest of the logic, not built yet
+     - model wake, 8 cases a corner: typ 800 ns, fast 815 ns worst; slow: no figure; ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): step_1MHz_in_lock and step_-1MHz_in_lock keep lock, lol 0
+     - model part met at typ and fast; slow open; rtl part met
    * - DR-3
      - fine code wraps at 1023
      - tb/pll_ctrl_directed_tb.sv: both clamps with dither on (no wrap, fine_edge); model wake from both fine_edge thresholds
-     - both clamps hold (tb/run.sh: 23 passed, 0 failed)
-     - tb part done; the model part needs the wake sequencing, not built yet
+     - both clamps hold (tb/run.sh: 29 passed, 0 failed); ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): fine_clamp_high and fine_clamp_low in manual mode hold 1023 and 0 with fine_edge, no wrap
+     - tb and rtl parts done; the model's wake from both fine_edge thresholds not run
    * - DR-4
      - band search target and hops
      - rtl bench and model cold start
-     - -
-     - open: band search is not built yet
+     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid (6.9-8.0 us from reset); with no band (oscillator 0.8 GHz off either way) the end band clamps and ``fail`` rises (no_band_flagged 1)
+     - rtl part met; the model's cold start (cold_lock_us) is not printed by the model bench yet
    * - DR-5
      - reference loss while locked
-     - rtl bench
-     - -
-     - open: the reference-loss detector is not built yet
+     - rtl bench; reset test with no reference
+     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): reference stopped 500 ns in lock: ref_lost, hold and lol 1, lock 0 (also in the APB status), lock again after it returns; reset test: outputs known with no reference
+     - met (the 200 and 270 MHz references not run)
    * - DR-6
      - standby shorter than the regulator's re-arm
      - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
      - t90 after the re-enable at -40 C: 6.3 (typ), 32.0 (slow), 4.5 ns (fast)
-     - start part met at -40 C; dwell and watchdog not built yet
+     - start part met at -40 C; ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): a one-cycle request keeps the oscillator off 4 cycles, then lock; the watchdog is on swing_ok (AR-2), not on divided edges
    * - DR-7
      - trimmed-out segments at a rail
      - ``osc`` bench: ptrim_shift_mhz at every corner
@@ -159,13 +159,13 @@ Review of the plan's changes
    * - AR-1
      - re-centre at wake
      - model wake at the code of least slope; rtl standby entry far from mid
-     - -
-     - open: wake sequencing not built
+     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): a code drifted to 936 in band 11 hops to band 12, re-locks and stores 625, then wakes to lock; top gear 17 MHz/us per fine segment except codes 0-255, where the fit's fine slope dips
+     - rtl part met; model wake at the code of least slope not run
    * - AR-2
      - watchdog by counting fdiv
      - rtl dead-oscillator case; transistor case with the oscillator off
-     - -
-     - open: osc_pk and the watchdog not built
+     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): dead oscillator with the divider self-oscillating (fdiv 256 MHz), at cold start and at wake: one re-arm and retry, then ``fail``; no band search starts
+     - rtl part met; osc_pk and the transistor case not built
    * - AR-3
      - an amplitude loop on the tail cannot fix slow 125 C
      - ``osc`` bench at ss 125 C, every band
@@ -196,14 +196,17 @@ run that shows it, or, for a part not built yet, written into that part's descri
    release the integral and the loss-of-lock mask at the first reversal or after 32 decisions,
    whichever comes first; the wake row runs both signs of frequency offset and of starting phase
    (the model already runs those four combinations at both reference ends).
-   Open item: ``case_wake_hold``.
+   Done in the logic: the rtl bench's four wake cases (+-500 ppm, both first-edge signs) lock
+   within 5 ps in 424-584 ns from osc_en.
 
 2. After band search the offset can exceed the proportional range (held for the plan)
    One band step plus one count (about 111 MHz) cannot be held by the pump within its range, and
    the arbiter then reads the slips the wrong way. Band search is not built yet. Rule:
    before closing, preset the fine code from the chosen band's stored count, leaving about one
    count; cold-start cases at the largest offset of each sign, with vp limited as in the pump's
-   bench. Open item: ``case_search_offset``.
+   bench. Done in the logic: the search presets the fine code from the chosen band's count (one rate
+   above code 512, another below, for the convex fine curve); rtl bench cold cases at +-0.45 band
+   step offsets lock.
 
 3. A band locked cold can run out of fine range as the chip warms (held, and worse than the plan)
    The oscillator bench shows it directly: at fixed codes, band 8 fine 0 moves 146 MHz from
@@ -222,7 +225,8 @@ run that shows it, or, for a part not built yet, written into that part's descri
    4.5 GHz at its output over corners, so fdiv runs near 230-280 MHz with the oscillator dead.
    Rule: the watchdog takes a swing detector on tp/tn (or counts fdiv against the reference), not
    missing divided edges; a transistor case with the oscillator held off and the divider enabled.
-   Open item: ``case_dead_osc_watchdog``.
+   Done in the logic (a watchdog on swing_ok); rtl bench dead-oscillator cases. The transistor
+   case waits for osc_pk.
 
 6. An in-lock Kvp measurement by stepping vref also moves the parked segments (held for the plan)
    The oscillator parks trimmed-out segments at vref (DR-7), so such a measurement would read the
