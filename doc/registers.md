@@ -49,6 +49,30 @@ after a hop), 5 locked, 6 standby, 7 wake (oscillator on, 12-cycle wait and watc
 (divider released, detectors enabled, release rule), 9 re-arm (oscillator off 4 cycles before the
 retry), 10 reference lost, 11 fail, 12 manual.
 
+## Sequencer rules (fixed in the logic)
+
+- Cold start: osc_en, 12 reference cycles, then `swing_ok` must rise within 8 cycles, else the
+  oscillator is re-armed (osc_en low 4 cycles) and retried once, then `fail`. The divider is
+  released once the swing is seen.
+- Amplitude: binary search of vg_trim from 4 at band 8, 16 cycles a trial; a trial bit stays
+  unless `swing_hi` is high.
+- Band search: binary over the band bits at fine 512, loop open (hold), each trial band at its
+  ptrim; 8 cycles to settle, then a window of 256 reference cycles on fdiv (target 256); a bit stays
+  while the count is not above target (f rises with the band code). A fifth window on the chosen
+  band gives the fine preset; a preset beyond hop_lo or hop_hi moves to the neighbour band.
+- Close: top gear; lock when the integral reaches the track gear. A clamp (`fine_edge`), or a
+  locked code outside hop_lo .. hop_hi, hops one band that way and re-acquires from fine_ctr (at
+  most two hops); an end band that clamps raises `fail`; no track gear in 8 us searches again.
+- Locked: loss of lock when a 512-reference-cycle window counts more than 2 off 512, or 128
+  same-sign decisions in top gear; the sequencer then searches again.
+- Standby (`stby` pin or MODE.stby, taken in lock): a code outside hop_lo .. hop_hi first hops one
+  band and re-locks; then oscillator, divider and pump off, codes held, at least 4 cycles.
+- Wake: the same wait and watchdog as cold start, the divider released, and the loop closed on
+  `en_det` with the integral held until the first reversal or 32 decisions; a hop only on a
+  clamp; no `en_det` within 64 cycles raises `fail`.
+- Reference lost (fdiv domain, no clk_dig toggle in 8 fdiv cycles): hold and lol at once, lock
+  cleared; when the reference returns (16 clk_dig toggles) the sequencer searches again.
+
 ## Reset values
 
 The tables' reset values come from the model's fit at typical (schematic block decks, `model` bench
