@@ -609,24 +609,31 @@ module pll_ctrl #(
     else                    code_of = k[9:0];
   endfunction
 
-  logic [9:0]         cnt_win;
+  // The chosen band is the last trial that kept its bit, so its count is already known; only
+  // when no trial kept one (band 0) does a fifth window measure it.
+  logic [9:0]         cnt_win, cnt_keep, cnt_sel;
+  logic               keep, kept;
+  logic [3:0]         band_sel;
   logic signed [11:0] d8, d8h;      // target minus count, 1/8 counts, limited to +-8 counts
   logic [9:0]         fine_p0, fine_pc;
   logic [3:0]         band_p;
   logic               far, dir_up, can_hop;
   always_comb begin
-    cnt_win = cnt_now - win0;
-    d8 = ($signed({2'b00, CNT_WIN}) - $signed({2'b00, cnt_win})) <<< 3;
+    cnt_win  = cnt_now - win0;
+    keep     = (cnt_win <= CNT_WIN);                // f rises with the band code
+    band_sel = (sub != 3'd0 && keep) ? l_band : band_res;
+    cnt_sel  = (sub == 3'd0 || keep) ? cnt_win : cnt_keep;
+    d8 = ($signed({2'b00, CNT_WIN}) - $signed({2'b00, cnt_sel})) <<< 3;
     if (d8 > 12'sd64)  d8 = 12'sd64;
     if (d8 < -12'sd64) d8 = -12'sd64;
     fine_p0 = code_of(d8, cpc_up, cpc_dn);
-    band_p  = band_res;
+    band_p  = band_sel;
     d8h     = d8;
-    if (fine_p0 > hop_hi && band_res != 4'd15) begin
-      band_p = band_res + 4'd1;
+    if (fine_p0 > hop_hi && band_sel != 4'd15) begin
+      band_p = band_sel + 4'd1;
       d8h    = d8 - $signed({2'b00, step_c8});
-    end else if (fine_p0 < hop_lo && band_res != 4'd0) begin
-      band_p = band_res - 4'd1;
+    end else if (fine_p0 < hop_lo && band_sel != 4'd0) begin
+      band_p = band_sel - 4'd1;
       d8h    = d8 + $signed({2'b00, step_c8});
     end
     fine_pc = code_of(d8h, cpc_up, cpc_dn);
@@ -648,6 +655,8 @@ module pll_ctrl #(
       vg_res    <= 3'd0;
       vg_q      <= 3'd4;
       band_res  <= 4'd0;
+      cnt_keep  <= '0;
+      kept      <= 1'b0;
       win0      <= '0;
       cnt_last  <= '0;
       hops      <= '0;
@@ -808,11 +817,12 @@ module pll_ctrl #(
           end
 
           // ---- band search: 256-cycle windows on fdiv, binary over 4 bits at fine mid -------------
-          // sub 4..1 try bit sub-1; sub 0 measures the chosen band for the fine preset.
+          // sub 4..1 try bit sub-1; sub 0 measures band 0 when no trial kept its bit.
           S_SEARCH: begin
             l_en     <= 1'b0;
             l_freeze <= 1'b0;
             lock_q   <= 1'b0;
+            if (tmr == 10'd0 && sub == 3'd4) kept <= 1'b0;
             if (tmr == 10'd0) begin
               l_load  <= 1'b1;
               l_band  <= (sub == 3'd0) ? band_res : (band_res | (4'd1 << (sub - 3'd1)));
@@ -824,9 +834,12 @@ module pll_ctrl #(
             if (tmr == 10'(T_SET + T_WIN)) begin
               tmr      <= '0;
               cnt_last <= cnt_win;
-              if (sub != 3'd0) begin
-                // f rises with the band code: keep the bit while the count is not above target.
-                if (cnt_win <= CNT_WIN) band_res <= l_band;
+              if (keep && sub != 3'd0) begin
+                band_res <= l_band;
+                cnt_keep <= cnt_win;
+                kept     <= 1'b1;
+              end
+              if (sub > 3'd1 || (sub == 3'd1 && !keep && !kept)) begin
                 sub <= sub - 3'd1;
               end else begin
                 // Second review, case 2: preset the fine code from this band's count.

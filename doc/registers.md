@@ -58,8 +58,9 @@ retry), 10 reference lost, 11 fail, 12 manual.
   unless `swing_hi` is high.
 - Band search: binary over the band bits at fine 512, loop open (hold), each trial band at its
   ptrim; 8 cycles to settle, then a window of 256 reference cycles on fdiv (target 256); a bit stays
-  while the count is not above target (f rises with the band code). A fifth window on the chosen
-  band gives the fine preset; a preset beyond hop_lo or hop_hi moves to the neighbour band.
+  while the count is not above target (f rises with the band code). The chosen band's count (its
+  own trial's, or a fifth window when no bit stayed) gives the fine preset; a preset beyond hop_lo
+  or hop_hi moves to the neighbour band.
 - Close: top gear; lock when the integral reaches the track gear. A clamp (`fine_edge`), or a
   locked code outside hop_lo .. hop_hi, hops one band that way and re-acquires from fine_ctr (at
   most two hops); an end band that clamps raises `fail`; no track gear in 8 us searches again.
