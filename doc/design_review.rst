@@ -28,28 +28,28 @@ Review of the plan
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
-     - model wake, 8 cases a corner: typ 800 ns, fast 815 ns worst; slow: no figure; ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): step_1MHz_in_lock and step_-1MHz_in_lock keep lock, lol 0
+     - model wake, 8 cases a corner: typ 800 ns, fast 815 ns worst; slow: no figure; ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): step_1MHz_in_lock and step_-1MHz_in_lock keep lock, lol 0
      - model part met at typ and fast; slow open; rtl part met
    * - DR-3
      - fine code wraps at 1023
      - tb/pll_ctrl_directed_tb.sv: both clamps with dither on (no wrap, fine_edge); model wake from both fine_edge thresholds
-     - both clamps hold (tb/run.sh: 29 passed, 0 failed); ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): fine_clamp_high and fine_clamp_low in manual mode hold 1023 and 0 with fine_edge, no wrap
+     - both clamps hold (tb/run.sh: 29 passed, 0 failed); ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): fine_clamp_high and fine_clamp_low in manual mode hold 1023 and 0 with fine_edge, no wrap
      - tb and rtl parts done; the model's wake from both fine_edge thresholds not run
    * - DR-4
      - band search target and hops
      - rtl bench and model cold start
-     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid (6.9-8.0 us from reset); with no band (oscillator 0.8 GHz off either way) the end band clamps and ``fail`` rises (no_band_flagged 1)
+     - ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid (5.9-7.7 us from reset); with no band (oscillator 0.8 GHz off either way) the end band clamps and ``fail`` rises (no_band_flagged 1)
      - rtl part met; the model's cold start (cold_lock_us) is not printed by the model bench yet
    * - DR-5
      - reference loss while locked
      - rtl bench; reset test with no reference
-     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): reference stopped 500 ns in lock: ref_lost, hold and lol 1, lock 0 (also in the APB status), lock again after it returns; reset test: outputs known with no reference
+     - ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): reference stopped 500 ns in lock: ref_lost, hold and lol 1, lock 0 (also in the APB status), lock again after it returns; reset test: outputs known with no reference
      - met (the 200 and 270 MHz references not run)
    * - DR-6
      - standby shorter than the regulator's re-arm
      - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
      - t90 after the re-enable at -40 C: 6.3 (typ), 32.0 (slow), 4.5 ns (fast)
-     - start part met at -40 C; ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): a one-cycle request keeps the oscillator off 4 cycles, then lock; the watchdog is on swing_ok (AR-2), not on divided edges
+     - start part met at -40 C; ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): a one-cycle request keeps the oscillator off 4 cycles, then lock; the watchdog is on swing_ok (AR-2), not on divided edges
    * - DR-7
      - trimmed-out segments at a rail
      - ``osc`` bench: ptrim_shift_mhz at every corner
@@ -159,12 +159,12 @@ Review of the plan's changes
    * - AR-1
      - re-centre at wake
      - model wake at the code of least slope; rtl standby entry far from mid
-     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): a code drifted to 936 in band 11 hops to band 12, re-locks and stores 625, then wakes to lock; top gear 17 MHz/us per fine segment except codes 0-255, where the fit's fine slope dips
+     - ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): a code drifted to 936 in band 11 hops to band 12, re-locks and stores 628, then wakes to lock; top gear 17 MHz/us per fine segment except codes 0-255, where the fit's fine slope dips
      - rtl part met; model wake at the code of least slope not run
    * - AR-2
      - watchdog by counting fdiv
      - rtl dead-oscillator case; transistor case with the oscillator off
-     - ``rtl`` bench (no corners; run build/logic/rtl on 8dfba49, logic in Icarus with the model's typical fit): dead oscillator with the divider self-oscillating (fdiv 256 MHz), at cold start and at wake: one re-arm and retry, then ``fail``; no band search starts
+     - ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): dead oscillator with the divider self-oscillating (fdiv 256 MHz), at cold start and at wake: one re-arm and retry, then ``fail``; no band search starts
      - rtl part met; osc_pk and the transistor case not built
    * - AR-3
      - an amplitude loop on the tail cannot fix slow 125 C
