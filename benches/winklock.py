@@ -22,7 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import fit, linear, loop, noise, wake  # noqa: E402
+from model import drift, fit, linear, loop, noise, wake  # noqa: E402
 
 FREFS = np.linspace(238.125e6, 250e6, 6)      # the reference range, ends included
 
@@ -31,11 +31,11 @@ def say(msg):
     print(f"# {msg}", flush=True)
 
 
-def fitted_blocks(run_dir):
+def fitted_blocks(run_dir, with_noise=True):
     env = os.environ
     corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
     blocks, figs = fit.fit_all(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], corner, vdd,
-                               log=say)
+                               log=say, noise=with_noise)
     o = figs["osc"]
     say(f"corner {corner}, {env.get('SIGNOFF_TEMP')} C, schematic block decks:")
     for i, b in enumerate(fit.BANDS):
@@ -51,12 +51,74 @@ def fitted_blocks(run_dir):
         "vref %.3f V" % ("/".join(f"{i * 1e6:.1f}" for i in blocks.icp_up),
                          "/".join(f"{i * 1e6:.1f}" for i in blocks.icp_dn),
                          blocks.r_f / 1e3, blocks.c_f * 1e12, blocks.vref))
+    if with_noise:
+        noise_figures(blocks, figs)
     say(f"  divider latency {blocks.t_div * 1e12:.0f} ps; PFD reset pulse "
         f"{blocks.t_rst * 1e12:.0f} ps; coil Rp {blocks.rp_tank:.0f} ohm, Q {blocks.q_tank:.2f}; "
         f"bbpd offset 0 (budget: by symmetry, no deck here)")
+    f512 = blocks.f_vref(0, 512)
+    sh = ", ".join(f"{int(k)}: {(1 / np.sqrt(1 / f512 ** 2 + v) - f512) / 1e6:+.1f}"
+                   for k, v in blocks.fine_shape)
+    say(f"  fine curve: band 0's shape measured at codes {sh} MHz from 512 (osc_isf.sp), "
+        f"between the fit's 0 / 512 / 1023; local LSB at band 8, fine 0 / 256 / 512 / 768 / "
+        f"1023: " + " / ".join(f"{blocks.fine_lsb(8, k) / 1e3:.0f}" for k in (1, 256, 512, 768, 1022))
+        + " kHz")
+    if with_noise:
+        say("  drift decks (band 8, fine 512, ptrim 3, vp = vref): " + ", ".join(
+            f"{t:.0f} C {'no oscillation held' if v is None else f'{v / 1e9:.4f} GHz'}"
+            for t, v in figs["drift"].items()))
     with open(Path(run_dir) / "blocks.pkl", "wb") as fh:
-        pickle.dump((blocks, figs["osc"]["t_start"]), fh)
+        pickle.dump((blocks, figs["osc"]["t_start"], figs["drift"]), fh)
     return blocks, figs
+
+
+def noise_figures(blocks, figs):
+    i = figs["isf"]
+    say(f"  oscillator noise at band {fit.ISF_BAND} (the bank's lowest: every bank switch in), fine "
+        f"512, ptrim 3: {i['f_isf'] / 1e9:.4f} GHz, swing {i['swing_isf']:.3f} Vpp diff, run "
+        f"level vg {i['vg_run']:.3f} V; ISF of tp from {len(i['x'])} kicks of "
+        f"{fit.Q_KICK * 1e15:.0f} fC: rms {i['h_rms'] * 1e-12:.3f} rad/pC, dc "
+        f"{i['h_dc'] * 1e-12:+.3f} rad/pC, widest phase gap between kicks "
+        f"{i['gap'] / (2 * np.pi):.2f} cycle")
+    on = figs["osc_noise"]
+    say(f"  core white noise as phase rate {on['s_white']:.0f} rad^2/s^2/Hz (mean of "
+        f"{len(on['s_white_pts'])} bias points, {on['s_white_pts'].min():.0f}-"
+        f"{on['s_white_pts'].max():.0f}); df/dvg {blocks.dfdvg / 1e6:.1f} MHz/V; df/dI of the "
+        f"source node {blocks.dfdit / 1e9:.3f} MHz/mA; source-node current noise "
+        f"{np.sqrt(np.interp(1e5, blocks.f_tail, blocks.s_tail)) * 1e12:.2f} / "
+        f"{np.sqrt(np.interp(1e7, blocks.f_tail, blocks.s_tail)) * 1e12:.2f} pA/rtHz at "
+        f"100 kHz / 10 MHz; gate bias noise "
+        f"{np.sqrt(np.interp(1e5, blocks.f_ctrl, blocks.s_vg)) * 1e9:.1f} nV/rtHz, fine DAC "
+        f"drive {np.sqrt(np.interp(1e5, blocks.f_ctrl, blocks.s_vf)) * 1e9:.1f} nV/rtHz at 100 kHz")
+    f1 = np.array([1e5, 1e6, 1e7])
+    lf = noise.osc_free(blocks, i["f_isf"], float(os.environ.get("SIGNOFF_TEMP", "27")), f1)
+    say("  free-running oscillator L(f) at 100 kHz / 1 MHz / 10 MHz: "
+        + " / ".join(f"{10 * np.log10(x / 2):.1f}" for x in lf) + " dBc/Hz (estimate); "
+        f"Leeson's form with the coil's Q and this swing would need F = "
+        f"{noise.leeson_f(blocks, i['f_isf'], float(os.environ.get('SIGNOFF_TEMP', '27'))):.2f}"
+        " at 1 MHz")
+    say("  edge noise per edge (each stage's noise at its crossing over its slew, 1 kHz-100 GHz, "
+        "a bound): " + ", ".join(f"{g} {noise.edge_rms(blocks, g) * 1e15:.0f} fs"
+                                for g in ("ref_in", "divider", "arbiter"))
+        + " (arbiter: one input side); stages: " + " ".join(
+            f"{k} {np.sqrt(np.trapezoid(v['s_v'], v['f'])) / v['slew'] * 1e15:.0f}"
+            for k, v in blocks.edges.items()))
+    say(f"  arbiter's own input noise with its inputs' raw edge noise: "
+        f"{noise.arbiter_own_fs(blocks):.0f} fs rms")
+
+
+def drift_figures(blocks, f_t):
+    rows = drift.case(blocks, f_t, [FREFS[0], FREFS[-1]])
+    if rows is None:
+        say("drift case (lock at -40 C, warm to 125 C): not judged, the oscillator holds no swing "
+            "at one end in osc_drift.sp")
+        return
+    for r in rows:
+        say(f"drift case, fref {r['fref'] / 1e6:.3f} MHz: band {r['band']} fine {r['k_cold']:.0f} "
+            f"at -40 C (re-centred), needs fine {r['k_hot']:.0f} at 125 C: "
+            + ("holds" if r["holds"] else f"the fine code clamps near {r['t_clamp']:.0f} C "
+               f"(listed miss)") + f"; f at fixed codes x{r['ratio'][0]:.4f} / x{r['ratio'][1]:.4f}"
+            f" of the fit's")
 
 
 def model_figures(blocks, t_start, run_dir, temp_c):
@@ -84,10 +146,18 @@ def model_figures(blocks, t_start, run_dir, temp_c):
             f"{sig * 1e15:.0f} fs, bw {bw / 1e6:.2f} MHz, peaking {pk:.2f} dB, rj {rj:.0f} fs")
     worst = max(rows, key=lambda r: r[7])
     say("rj by source at the worst point (fs; an ESTIMATE, not a noisy run): " + ", ".join(
-        f"{k} {v:.0f}{' (budget)' if k in noise.BUDGET_FS else ''}" for k, v in worst[8].items()))
-    say(f"  oscillator term: tank loss from coil_q.sp and swing from osc_f.sp (simulated), "
-        f"excess noise F = {noise.F_EXCESS} and flicker corner {noise.F_FLICKER3 / 1e3:.0f} kHz "
-        f"are budget figures (no ISF deck yet); pump+R+vref from cp_noise.sp (.noise)")
+        f"{k} {v:.0f}{' (budget)' if k in noise.budget_terms(blocks) else ''}" for k, v in worst[8].items()))
+    for name, v in worst[8].items():
+        print(f"# rj term {name}: {v:.1f} fs{' (budget, not simulated)' if name in noise.budget_terms(blocks) else ''}")
+    fref_w, band_w, k_w, p_w, sig_w = worst[:5]
+    with_ref, ref_fs = noise.jitter_with_reference(blocks, band_w, p_w, fref_w, sig_w, temp_c, k_w)
+    say(f"with a reference of the stated 250 MHz crystal-oscillator profile (model/noise.py "
+        f"XO_PROFILE; the datasheet's second figure, not the row's): {with_ref / 1e3:.3f} ps rms at "
+        f"the worst point (reference term {ref_fs:.0f} fs)")
+    say("  sources: oscillator from osc_isf.sp (ISF, df/dI) and osc_cyc_noise.sp (.noise at the "
+        "cycle's bias points); regulator and fine DAC from osc_vg_noise.sp (.noise) through "
+        "df/dvg and the fitted fine curve; pump+R+vref from cp_noise.sp (.noise); sigma-delta "
+        "from its equation")
 
     jobs = wake.cases(blocks, [FREFS[0], FREFS[-1]], table, t_start, sig8)
     t0 = time.time()
@@ -120,8 +190,9 @@ def main():
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     t0 = time.time()
     try:
-        blocks, figs = fitted_blocks(run_dir)
+        blocks, figs = fitted_blocks(run_dir, with_noise=(mode == "model"))
         if mode == "model":
+            drift_figures(blocks, figs["drift"])
             model_figures(blocks, figs["osc"]["t_start"], run_dir, temp_c)
         else:
             sys.path.insert(0, str(ROOT / "benches"))

@@ -7,7 +7,11 @@ model's own unit test only, never a signoff run.
 
 The oscillator table is measured at few points and interpolated where the physics says it is smooth:
   - band and fine move tank capacitance, so 1/f^2 is interpolated (piecewise linear in band between
-    bands 0, 8, 15; quadratic in fine through fines 0, 512, 1023);
+    bands 0, 8, 15); in fine, each band passes through its own measured fines 0, 512 and 1023,
+    and between them follows the measured shape of band 0 (two more codes, monotone cubic through
+    five points), scaled on each side of 512 to that band's own end; the fine varactor adds the
+    same capacitance to every band, so its 1/f^2 steps are nearly band-free (quadratic through
+    the three codes when no shape was measured: first-cut numbers);
   - ptrim at vp = vref moves f by a small measured shift (trimmed-out segments are parked at vref);
   - vp moves f by Kvp(band, ptrim) * dv * (1 + kappa * dv), dv = vp - vref, with
     Kvp(band, ptrim) = Kvp8(ptrim) * (f(band) / f(8)) ** alpha(band)  (Kvp grows as f^3 over bands).
@@ -50,20 +54,53 @@ class Blocks:
     f_noise: np.ndarray = field(default_factory=lambda: np.zeros(0))      # Hz
     svp_on: np.ndarray = field(default_factory=lambda: np.zeros(0))       # V^2/Hz, up and dn on
     svp_off: np.ndarray = field(default_factory=lambda: np.zeros(0))      # V^2/Hz, pump off
+    # the oscillator's own noise (model/fit.py: osc_isf.sp, osc_cyc_noise.sp, osc_vg_noise.sp)
+    f_isf: float = 0.0        # carrier of the ISF deck, Hz
+    s_osc_white: float = 0.0  # phase-rate PSD of the core's white noise, rad^2/s^2/Hz, one-sided
+    f_tail: np.ndarray = field(default_factory=lambda: np.zeros(0))       # Hz
+    s_tail: np.ndarray = field(default_factory=lambda: np.zeros(0))       # A^2/Hz, source node
+    dfdit: float = 0.0        # Hz/A, current taken from the source node to frequency
+    dfdvg: float = 0.0        # Hz/V, gate bias to frequency
+    f_ctrl: np.ndarray = field(default_factory=lambda: np.zeros(0))       # Hz
+    s_vg: np.ndarray = field(default_factory=lambda: np.zeros(0))         # V^2/Hz at vg
+    s_vf: np.ndarray = field(default_factory=lambda: np.zeros(0))         # V^2/Hz, fine varactor drive
+    # the fine curve's shape at band 0 (osc_isf.sp): rows (code, 1/f^2 at code less 1/f^2 at 512)
+    fine_shape: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
+    # edge noise (model/fit.py: edge_noise.sp, slews from div_lat.sp): {stage: {group, f (Hz),
+    # s_v (V^2/Hz at its crossing), slew (V/s)}}, groups ref_in, divider, arbiter
+    edges: dict = field(default_factory=dict)
     source: dict = field(default_factory=dict)   # which figure came from which run
 
     # ---- oscillator ---------------------------------------------------------------------------
     def f_vref(self, band, fine):
-        """f at vp = vref, ptrim 3: 1/f^2 linear in band (piecewise), quadratic in fine."""
+        """f at vp = vref, ptrim 3: 1/f^2 linear in band (piecewise); in fine, the measured shape."""
         inv2 = 1.0 / self.f_bf ** 2                       # [band][fine]
         col = np.array([np.interp(band, BANDS, inv2[:, j]) for j in range(3)])
+        k = np.asarray(fine, dtype=float)
+        if len(self.fine_shape):
+            return 1.0 / np.sqrt(col[1] + self._shape(k, col[0] - col[1], col[2] - col[1]))
         # quadratic in fine through the three measured codes (Lagrange form)
         x0, x1, x2 = FINES
-        k = fine
         l0 = (k - x1) * (k - x2) / ((x0 - x1) * (x0 - x2))
         l1 = (k - x0) * (k - x2) / ((x1 - x0) * (x1 - x2))
         l2 = (k - x0) * (k - x1) / ((x2 - x0) * (x2 - x1))
         return 1.0 / np.sqrt(l0 * col[0] + l1 * col[1] + l2 * col[2])
+
+    def _shape(self, k, d0, d1023):
+        """1/f^2 less its value at 512: band 0's measured shape through its five codes (monotone
+        cubic), each side of 512 scaled to the band's own end (d0 at code 0, d1023 at 1023);
+        straight beyond the ends, with the end slopes."""
+        inv2 = 1.0 / self.f_bf[0] ** 2
+        pts = {0: inv2[0] - inv2[1], 512: 0.0, 1023: inv2[2] - inv2[1]}
+        pts.update({int(c): v for c, v in self.fine_shape})
+        xs = np.array(sorted(pts))
+        ys = np.array([pts[x] for x in xs])
+        kc = np.clip(k, 0, 1023)
+        lo, hi = d0 / pts[0], d1023 / pts[1023]
+        y, d = pchip(xs, ys, kc)
+        _, d_ends = pchip(xs, ys, np.array([0.0, 1023.0]))
+        return y * np.where(kc < 512, lo, hi) + (k - kc) * np.where(
+            k < 0, d_ends[0] * lo, d_ends[1] * hi)
 
     def kvp(self, band, ptrim):
         """Kvp(band, ptrim) = Kvp8(ptrim) * (f(band)/f(8))^alpha, alpha from the measured bands."""
@@ -125,6 +162,26 @@ def first_cut(corner="first_cut"):
                   vref=0.6, vdd=1.2, t_div=150e-12, t_rst=200e-12, bb_offset=0.0,
                   tau_dac=7.6e-9,   # the fine DAC's 21 MHz output pole (cells/osc.sp comment)
                   source={"all": "first-cut budget numbers, not a simulation"})
+
+
+def pchip(xs, ys, x):
+    """Monotone cubic through (xs, ys) (Fritsch-Carlson): value and slope at x."""
+    h, dl = np.diff(xs), np.diff(ys) / np.diff(xs)
+    m = np.zeros_like(ys)
+    m[0], m[-1] = dl[0], dl[-1]
+    for i in range(1, len(xs) - 1):
+        if dl[i - 1] * dl[i] > 0:
+            w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
+            m[i] = (w1 + w2) / (w1 / dl[i - 1] + w2 / dl[i])
+    x = np.asarray(x, dtype=float)
+    i = np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2)
+    t = (x - xs[i]) / h[i]
+    h00, h10 = 2 * t ** 3 - 3 * t ** 2 + 1, t ** 3 - 2 * t ** 2 + t
+    h01, h11 = -2 * t ** 3 + 3 * t ** 2, t ** 3 - t ** 2
+    y = h00 * ys[i] + h10 * h[i] * m[i] + h01 * ys[i + 1] + h11 * h[i] * m[i + 1]
+    dy = ((6 * t ** 2 - 6 * t) * ys[i] + (3 * t ** 2 - 4 * t + 1) * h[i] * m[i]
+          + (-6 * t ** 2 + 6 * t) * ys[i + 1] + (3 * t ** 2 - 2 * t) * h[i] * m[i + 1]) / h[i]
+    return y, dy
 
 
 def with_(blocks, **kw):

@@ -21,7 +21,12 @@ KIT_CELLS = ("sg13g2_buf_1",)      # kit cells the fit decks instantiate themsel
 NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"), "cp_i": ("cp", "bias", "osc"),
          "cp_noise": ("cp", "bias", "osc"), "coil_q": (),
          "div_lat": ("div_cml", "div_buf", "div_tspc", "pfd", "bbpd"),
-         "pfd_rst": ("pfd", "cp", "bias")}
+         "pfd_rst": ("pfd", "cp", "bias"),
+         "osc_isf": ("osc", "osc_reg", "bias", "div_cml"),
+         "osc_cyc_noise": ("osc", "bias", "div_cml"),
+         "osc_vg_noise": ("osc", "osc_reg", "bias", "div_cml"),
+         "osc_drift": ("osc", "osc_reg", "bias", "div_cml"),
+         "edge_noise": ("div_cml", "div_buf", "div_tspc", "ref_in", "pfd", "bbpd")}
 
 # Oscillator schedule. Phase A: fine 512 (the DAC settled by the operating point), every
 # band/vp/ptrim point. Phases B and C: the fine code steps to 0, then to 1023; the DAC's output RC
@@ -131,16 +136,24 @@ class Runner:
     def has_cell(self, cell):
         return re.search(rf"^\.subckt\s+{cell}\s", self.netlist_text, re.M | re.I) is not None
 
-    def run(self, deck, incs=None, outputs=()):
+    def run(self, deck, incs=None, outputs=(), alias=None):
+        """Run benches/fit/DECK.sp with its include files `incs` written beside it. With an alias,
+        the deck and its includes are written under that name, so two runs of one deck can go at
+        once."""
         missing = [c for c in NEEDS[deck] if not self.has_cell(c)]
         if missing:
             raise FitError(f"{deck}: cell(s) {', '.join(missing)} not in the netlist "
                            f"(not built yet, or not listed in [library] cells)")
-        shutil.copy(DECKS / f"{deck}.sp", self.dir / f"{deck}.sp")
-        for name, text in (incs or {}).items():
-            (self.dir / name).write_text(text)
+        text = (DECKS / f"{deck}.sp").read_text()
+        name = alias or deck
+        for inc, body in (incs or {}).items():
+            mine = f"{name}_{inc}" if alias else inc
+            text = text.replace(f".include {inc}", f".include {mine}")
+            (self.dir / mine).write_text(body)
+        (self.dir / f"{name}.sp").write_text(text)
         for o in outputs:
             (self.dir / o).unlink(missing_ok=True)
+        deck = name
         import time
         t0 = time.time()
         p = subprocess.run(["ngspice", "-b", f"{deck}.sp", "-o", f"{deck}.log"], cwd=self.dir,
@@ -297,6 +310,8 @@ def fit_div(run, f0, swing_vpp, vdd):
            f"Vsn sn 0 sin({vdd} {a:.4g} {f0:.6g} 0 0 180)\n")
     run.run("div_lat", {"div_lat_drive.inc": inc}, ["div_lat.dat"])
     d = np.loadtxt(run.dir / "div_lat.dat")
+    if d.shape[1] != 2 * len(DIV_LAT_COLS):
+        raise FitError(f"div_lat: {d.shape[1] // 2} columns, {len(DIV_LAT_COLS)} expected")
     t = d[:, 0]
     vin, vcml = d[:, 1], d[:, 3]
     cmos = [d[:, 5 + 2 * i] - vdd / 2 for i in range(5)]       # o q1 q2 q3 fdiv
@@ -313,7 +328,28 @@ def fit_div(run, f0, swing_vpp, vdd):
         t_in = inp[inp < t_out][-1]
         lat += t_out - t_in
         t_out = t_in
-    return dict(t_div=lat)
+    return dict(t_div=lat, slew=_slews(d, vdd))
+
+
+DIV_LAT_COLS = ("ip-in", "op,on", "o", "q1", "q2", "q3", "fdiv", "xbuf.u", "xbuf.v",
+                "xt1.y", "xt1.s", "xt2.y", "xt2.s", "xt3.y", "xt3.s", "xt4.y", "xt4.s",
+                "xri.n1", "xri.n2", "xri.n3", "ref", "xbb.rnn", "xbb.ra", "refin")
+
+
+def _slews(d, vdd, t_from=3e-9):
+    """Mean |dv/dt| at the mid-level crossings of each node of div_lat.dat after t_from, V/s."""
+    t = d[:, 0]
+    out = {}
+    for j, name in enumerate(DIV_LAT_COLS):
+        v = d[:, 2 * j + 1]
+        late = t > t_from
+        mid = 0.0 if "," in name or "-" in name else 0.5 * (v[late].max() + v[late].min())
+        x = v - mid
+        idx = np.nonzero((np.signbit(x[:-1]) != np.signbit(x[1:])) & late[:-1])[0]
+        if len(idx) < 2:
+            raise FitError(f"div_lat: node {name} does not switch")
+        out[name] = float(np.mean(np.abs((v[idx + 1] - v[idx]) / (t[idx + 1] - t[idx]))))
+    return out
 
 
 def fit_pfd(run, vdd):
@@ -332,28 +368,64 @@ def fit_pfd(run, vdd):
     return dict(t_rst=float(np.mean(widths)), t_up=widths[0], t_dn=widths[1])
 
 
-def fit_all(run_dir, header, netlist, corner, vdd, log=print):
-    """Every block at this corner: returns (Blocks, {figure: value}, {deck: wall s})."""
+def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True):
+    """Every block at this corner: returns (Blocks, {figure: value}). Two decks run at a time, each
+    one ngspice thread: the oscillator's table, the divider and the edge noise on one side, the
+    oscillator's ISF and noise decks and the pump's and the PFD's on the other; a drift deck on
+    each. noise=False (the loop bench) leaves out the noise and drift decks; the ISF deck stays,
+    for the fine curve's shape."""
+    from concurrent.futures import ThreadPoolExecutor
     run = Runner(run_dir, header, netlist, log)
-    osc = fit_osc(run, vdd)
-    nz = fit_noise(run)
-    vref = _vref(run)
-    cp = fit_cp(run, vref)
-    f0 = osc["f_bf"][1, 1]
-    coil = fit_coil(run, f0)
-    div = fit_div(run, F_CARRIER, osc["swing"], vdd)
-    pfd = fit_pfd(run, vdd)
+    _NETLIST["text"] = run.netlist_text
+
+    def side_a():
+        osc = fit_osc(run, vdd)
+        div = fit_div(run, F_CARRIER, osc["swing"], vdd)
+        if not noise:
+            return osc, div, {}, None
+        return osc, div, fit_edges(run, vdd, div["slew"]), fit_drift(run, vdd, DRIFT_TEMPS[0])
+
+    def side_b():
+        isf = fit_isf(run, vdd, F_ISF_EST)
+        onz = fit_osc_noise(run, vdd, isf) if noise else NO_NOISE
+        ctrl = fit_ctrl_noise(run, vdd) if noise else NO_CTRL
+        nz = fit_noise(run)
+        vref = _vref(run)
+        cp = fit_cp(run, vref)
+        pfd = fit_pfd(run, vdd)
+        hot = fit_drift(run, vdd, DRIFT_TEMPS[1]) if noise else None
+        return isf, onz, ctrl, nz, vref, cp, pfd, hot
+
+    with ThreadPoolExecutor(2) as ex:
+        fa, fb = ex.submit(side_a), ex.submit(side_b)
+        osc, div, edges, cold = fa.result()
+        isf, onz, ctrl, nz, vref, cp, pfd, hot = fb.result()
+    drift = dict(zip(DRIFT_TEMPS, (cold, hot)))
+    coil = fit_coil(run, osc["f_bf"][1, 1])
     b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
                kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
                icp_up=cp["icp_up"], icp_dn=cp["icp_dn"], r_f=cp["r_f"], c_f=cp["c_f"],
                vref=vref, vdd=vdd, t_div=div["t_div"], t_rst=pfd["t_rst"], bb_offset=0.0,
                rp_tank=coil["rp_tank"], q_tank=coil["q_tank"], f_noise=nz["f_noise"],
                svp_on=nz["svp_on"], svp_off=nz["svp_off"], tau_dac=osc["tau_dac"],
+               f_isf=isf["f_isf"], s_osc_white=onz["s_white"], f_tail=onz["f_tail"],
+               s_tail=onz["s_tail"], dfdit=isf["dfdit"], dfdvg=isf["dfdvg"], f_ctrl=ctrl["f_ctrl"],
+               s_vg=ctrl["s_vg"], s_vf=ctrl["s_vf"], edges=edges,
+               fine_shape=np.array(sorted(isf["shape"].items())),
                source={"osc": "benches/fit/osc_f.sp", "cp": "benches/fit/cp_i.sp",
                        "noise": "benches/fit/cp_noise.sp", "coil": "benches/fit/coil_q.sp",
                        "div": "benches/fit/div_lat.sp", "pfd": "benches/fit/pfd_rst.sp",
+                       "isf": "benches/fit/osc_isf.sp", "osc_noise": "benches/fit/osc_cyc_noise.sp",
+                       "ctrl_noise": "benches/fit/osc_vg_noise.sp",
+                       "edges": "benches/fit/edge_noise.sp with slews from div_lat.sp",
                        "bb_offset": "0 by the arbiter's symmetry (budget; no bbpd deck here)"})
-    return b, dict(osc=osc, cp=cp, coil=coil, div=div, pfd=pfd)
+    isf = {k: v for k, v in isf.items() if k != "h_of"}
+    return b, dict(osc=osc, cp=cp, coil=coil, div=div, pfd=pfd, isf=isf, osc_noise=onz,
+                   drift=drift)
+
+
+NO_NOISE = dict(s_white=0.0, s_white_pts=np.zeros(0), f_tail=np.zeros(0), s_tail=np.zeros(0))
+NO_CTRL = dict(f_ctrl=np.zeros(0), s_vg=np.zeros(0), s_vf=np.zeros(0))
 
 
 def _vref(run):
@@ -364,3 +436,367 @@ def _vref(run):
     if not m:
         raise FitError("cp_i: vref not printed")
     return float(m.group(1))
+
+
+# ---- the oscillator's noise: impulse sensitivity and .noise at the cycle's bias points ----------
+# The ISF deck runs at ISF_BAND (the bank's lowest band: every bank switch in the tank, the least Q
+# and swing), fine 512, ptrim 3, vp = vref.
+ISF_BAND = 0
+F_ISF_EST = 7.6e9   # only spreads the kicks over the cycle; the phases are measured
+N_KICK = 20
+T_ISF0 = 26e-9       # first kick: start-up (<= 22 ns) and the gate bias's settling behind it
+T_KICK = 2.5e-9      # kick to kick: the class-C amplitude recovers within about 1 ns
+Q_KICK = 8e-15       # C a kick: ~2 % of the tank's charge swing, still linear
+W_KICK = 4e-12       # triangle base
+I_VG = 3e-6          # into vg: ~10 mV across the regulator's ~3.5 kohm
+T_VG = 10e-9         # each vg or tail step: the gates settle through R_B C_B (~4.5 ns)
+I_TL = 100e-6        # into the source node: ~3 % of the tail current
+# after the steps, the fine code visits SHAPE_CODES (the fit's 0 / 512 / 1023 come from osc_f.sp):
+# the DAC onto its varactor is convex, so the curve between the three is measured, not assumed
+SHAPE_CODES = (768, 256)
+T_SHAPE = (9e-9, 12e-9)   # settling: the DAC (tau ~2.5 ns) and the varactor's channel node
+N_CYC = 16           # bias points a cycle for .noise
+
+
+def circuit_lines(without=()):
+    """The circuit of osc_f.sp (element lines with their continuations), less the elements whose
+    subcircuit is in `without` and the sources that drive the enable."""
+    out, drop, ctrl = [], False, False
+    for ln in (DECKS / "osc_f.sp").read_text().splitlines():
+        s = ln.strip()
+        if s.lower().startswith((".control", ".endc")):
+            ctrl = s.lower().startswith(".control")
+            continue
+        if ctrl:
+            continue
+        if s.startswith("+"):
+            if not drop:
+                out.append(ln)
+            continue
+        drop = False
+        if not s or s.startswith("*") or s.startswith("."):
+            continue
+        tok = s.split("$")[0].split()
+        if tok[0][0] in "xX" and tok[-1].lower() in without:
+            drop = True
+            continue
+        if tok[0][0] in "vV" and tok[1].lower() == "en":
+            drop = True
+            continue
+        out.append(ln)
+    return out
+
+
+def instance(sub):
+    """(name, nodes) of osc_f.sp's instance of `sub`."""
+    for ln in circuit_lines():
+        tok = ln.split("$")[0].split()
+        if tok[0][0] in "xX" and tok[-1].lower() == sub:
+            return tok[0].lower(), tok[1:-1]
+    raise FitError(f"osc_f.sp has no instance of {sub}")
+
+
+def _enable_line(vdd, kind):
+    m = re.search(r"^(V\S*\s+en\s+0\s+.*)$", (DECKS / "osc_f.sp").read_text(), re.M | re.I)
+    if m is None:
+        raise FitError("osc_f.sp has no enable source on en")
+    return m.group(1) if kind == "tran" else f"Ven en 0 dc {vdd:.6g}"
+
+
+def isf_schedule(f_est):
+    """Kick times: one every T_KICK, each offset by a fixed pseudo-random share of a period. A
+    regular offset would alias with T_KICK f (unknown before the run) and could leave the kicks at
+    a few phases; random offsets land at uniform phases whatever the frequency."""
+    u = np.random.default_rng(3).random(N_KICK)
+    kicks = [T_ISF0 + k * T_KICK + u[k] / f_est for k in range(N_KICK)]
+    t_vg = T_ISF0 + N_KICK * T_KICK + 0.5e-9
+    return kicks, t_vg, t_vg + 4 * T_VG + sum(T_SHAPE)
+
+
+def osc_isf_incs(vdd, f_est):
+    codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
+    codes = [ln for ln in codes.splitlines()
+             if not ln.startswith(".tran") and not re.match(r"^Vf\d+s\s", ln)]
+    kicks, t_vg, t_end = isf_schedule(f_est)
+    t, seq = t_vg + 4 * T_VG, [(0.0, 512)]
+    for k, d in zip(SHAPE_CODES, T_SHAPE):
+        seq.append((t, k))
+        t += d
+    for bit in range(10):      # the fine bits' sources, as osc_codes_inc names them
+        codes.insert(0, f"Vf{bit}s f{bit}s 0 "
+                     + _pwl([(ts, vdd * ((k >> bit) & 1)) for ts, k in seq]))
+    codes = "\n".join(codes)
+    pk = 2 * Q_KICK / W_KICK
+    tv = ["0", "0"]
+    for t in kicks:
+        tv += [f"{t:.6g}", "0", f"{t + W_KICK / 2:.6g}", f"{pk:.6g}", f"{t + W_KICK:.6g}", "0"]
+    vg = _pwl([(0.0, 0.0), (t_vg, I_VG), (t_vg + T_VG, -I_VG), (t_vg + 2 * T_VG, 0.0)],
+              t_edge=0.5e-9)
+    tl = _pwl([(0.0, 0.0), (t_vg + 2 * T_VG, I_TL), (t_vg + 3 * T_VG, -I_TL)], t_edge=0.5e-9)
+    osc, _ = instance("osc")
+    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "tran")]
+                     + circuit_lines())
+    return {"osc_circuit.inc": circ + "\n",
+            "osc_isf_codes.inc": codes + "\n"
+            + f"Ik 0 tp pwl({' '.join(tv)})   $ {Q_KICK * 1e15:.0f} fC kicks into tp\n"
+            + f"Ivg 0 vg {vg}\n" + f"Itl 0 {osc}.ntail {tl}\n"
+            + f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n"}
+
+
+def _h_periodic(x, h):
+    """The sensitivity between the measured phases: straight lines, periodic in 2 pi (bounded by
+    the data, where a fitted series could swing wide across a gap)."""
+    o = np.argsort(x)
+    xs = np.concatenate([x[o][-1:] - 2 * np.pi, x[o], x[o][:1] + 2 * np.pi])
+    hs = np.concatenate([h[o][-1:], h[o], h[o][:1]])
+    return lambda xx: np.interp(np.mod(xx, 2 * np.pi), xs, hs)
+
+
+def fit_isf(run, vdd, f_est):
+    """Impulse sensitivity of tp (rad/C) against the phase of v(tp,tn), df/dvg, the swing, and the
+    node values at N_CYC phases of an undisturbed cycle."""
+    run.run("osc_isf", osc_isf_incs(vdd, f_est), ["osc_isf.dat"])
+    d = np.loadtxt(run.dir / "osc_isf.dat")
+    t = d[:, 0]
+    cols = {n: d[:, 2 * i + 1] for i, n in enumerate(("tp", "tn", "gp", "gn", "nt", "vg"))}
+    x = cols["tp"] - cols["tn"]
+    tc = _crossings(t, x)
+    kicks, t_vg, t_end = isf_schedule(f_est)
+    xs, hs = [], []
+    for tk in kicks:
+        tm = tk + W_KICK / 2
+        pre = tc[(tc > tm - 1.0e-9) & (tc < tm - 0.02e-9)]
+        post = tc[(tc > tm + 1.0e-9) & (tc < tm + T_KICK - 0.02e-9)]
+        if len(pre) < 5 or len(post) < 5:
+            raise FitError(f"osc_isf: too few crossings around the kick at {tk * 1e9:.2f} ns "
+                           "(not oscillating?)")
+        c = np.concatenate([pre, post])
+        n_per = np.polyfit(np.arange(len(pre)), pre, 1)[0]
+        n = np.concatenate([np.arange(len(pre)), len(pre) - 1 + np.round(
+            (post[0] - pre[-1]) / n_per) + np.arange(len(post))])
+        step = (np.arange(len(c)) >= len(pre)).astype(float)
+        a = np.column_stack([np.ones_like(n), n, n ** 2, step])
+        sol = np.linalg.lstsq(a, c, rcond=None)[0]
+        period = sol[1] + 2 * sol[2] * n[len(pre) - 1]
+        xs.append(2 * np.pi * ((tm - pre[-1]) / period % 1.0))
+        hs.append(-2 * np.pi * sol[3] / period / Q_KICK)
+    xs, hs = np.array(xs), np.array(hs)
+    h_of = _h_periodic(xs, hs)
+    grid = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    h_dc, h_rms = float(np.mean(h_of(grid))), float(np.sqrt(np.mean(h_of(grid) ** 2)))
+    xo = np.sort(xs)
+    gap = float(np.max(np.diff(np.concatenate([xo, xo[:1] + 2 * np.pi]))))
+    # df/dvg from the two settled windows of the vg steps
+    fv, vv = [], []
+    for t1 in (t_vg + T_VG, t_vg + 2 * T_VG):
+        fv.append(_freq(tc, t1 - 3e-9, t1))
+        sel = (t >= t1 - 3e-9) & (t <= t1)
+        vv.append(cols["vg"][sel].mean())
+    if abs(vv[0] - vv[1]) < 1e-3:
+        raise FitError(f"osc_isf: the vg steps moved vg by only {abs(vv[0] - vv[1]) * 1e3:.2f} mV")
+    dfdvg = (fv[0] - fv[1]) / (vv[0] - vv[1])
+    ft = [_freq(tc, t1 - 3e-9, t1) for t1 in (t_vg + 3 * T_VG, t_vg + 4 * T_VG)]
+    dfdit = (ft[0] - ft[1]) / (2 * I_TL)       # per ampere taken from the pair's current
+    # the fine shape: 1/f^2 at SHAPE_CODES less 1/f^2 at 512 (the window before the first step)
+    t1 = t_vg + 4 * T_VG
+    f512 = _freq(tc, t1 - 2e-9, t1)
+    shape = {}
+    for k, d in zip(SHAPE_CODES, T_SHAPE):
+        t1 += d
+        shape[k] = 1 / _freq(tc, t1 - 2e-9, t1) ** 2 - 1 / f512 ** 2    # one undisturbed cycle, just before the first kick
+    c0 = tc[tc < kicks[0] - 0.3e-9][-2:]
+    per = c0[1] - c0[0]
+    tj = c0[0] + per * np.arange(N_CYC) / N_CYC
+    pts = {n: np.interp(tj, t, v) for n, v in cols.items()}
+    sel = (t >= c0[0] - 5 * per) & (t <= c0[1])
+    swing = x[sel].max() - x[sel].min()
+    return dict(x=xs, h=hs, h_of=h_of, h_dc=h_dc, h_rms=h_rms, gap=gap, dfdvg=dfdvg, vg_steps=vv,
+                dfdit=dfdit, shape=shape, f512_isf=f512,
+                f_isf=1 / per, pts=pts, swing_isf=swing, phases=2 * np.pi * np.arange(N_CYC) / N_CYC,
+                vg_run=float(cols["vg"][sel].mean()))
+
+
+def osc_noise_incs(vdd, isf):
+    """Circuit (no regulator, vg and start from sources) and the .control loop over the phases."""
+    _, reg_nodes = instance("osc_reg")
+    vg_node, start_node = reg_nodes[1], reg_nodes[2]
+    codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
+    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith((".tran", ".ic")))
+    circ = ["* osc_f.sp's circuit without its regulator, copied by model/fit.py",
+            _enable_line(vdd, "dc"), f"Vvgrun {vg_node} 0 dc {isf['vg_run']:.6g}",
+            f"Vstart {start_node} 0 dc 0"] + circuit_lines(without=("osc_reg",))
+    p, h = isf["pts"], isf["h_of"]
+    rows = []
+    for j, x in enumerate(isf["phases"]):
+        rows.append(dict(vtp=p["tp"][j], vtn=p["tn"][j], vgp=p["gp"][j], vgn=p["gn"][j],
+                         vnt=p["nt"][j], htp=float(h(x)) * 1e-12,
+                         htn=float(h(x + np.pi)) * 1e-12))
+    lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in rows[0].items()), ".control"]
+    for j, r in enumerate(rows):
+        if j:
+            lines += ["setplot const"] + [f"alterparam {k}={v:.6g}" for k, v in r.items()] \
+                + ["reset"]
+        lines += ["noise v(nphi) Vdum dec 10 1k 20g", f"setplot noise{4 * j + 1}",
+                  f"wrdata osc_cyc_{j:02d}.dat onoise_spectrum", "setplot const",
+                  "noise v(int) Vdum dec 10 1k 1g", f"setplot noise{4 * j + 3}",
+                  f"wrdata osc_tail_{j:02d}.dat onoise_spectrum"]
+    lines += ["quit", ".endc"]
+    return {"osc_noise_circuit.inc": "\n".join(circ + [codes]) + "\n",
+            "osc_cyc_points.inc": "\n".join(lines) + "\n"}
+
+
+def fit_osc_noise(run, vdd, isf):
+    """The core's white noise as a phase rate (rad^2/s^2/Hz, the mean over the cycle at the carrier)
+    and the source node's current noise (A^2/Hz, the mean over the cycle), its slow part."""
+    outs = [f"osc_cyc_{j:02d}.dat" for j in range(N_CYC)]
+    tails = [f"osc_tail_{j:02d}.dat" for j in range(N_CYC)]
+    run.run("osc_cyc_noise", osc_noise_incs(vdd, isf), outs + tails)
+    f0 = isf["f_isf"]
+    white = []
+    for o in outs:
+        d = np.loadtxt(run.dir / o)
+        white.append(np.interp(np.log(f0), np.log(d[:, 0]), (d[:, 1] * 1e12) ** 2))
+    f_t = np.loadtxt(run.dir / tails[0])[:, 0]
+    s_t = np.mean([np.loadtxt(run.dir / o)[:, 1] ** 2 for o in tails], axis=0)
+    return dict(s_white=float(np.mean(white)), s_white_pts=np.array(white), f_tail=f_t,
+                s_tail=s_t)
+
+
+def osc_vg_incs(vdd):
+    codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
+    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith((".tran", ".ic")))
+    reg, _ = instance("osc_reg")
+    sub = re.search(r"^\.subckt\s+osc_reg\s.*?^\.ends", run_netlist_text(), re.M | re.S | re.I)
+    held = {"rec": vdd, "step": vdd, "hdl": vdd, "run": 0.0, "hdb": 0.0}
+    ns = [f"v({reg}.{n})={v:.6g}" for n, v in held.items()
+          if sub and re.search(rf"\s{n}\s", sub.group(0))]
+    circ = ["* osc_f.sp's circuit, enable high, copied by model/fit.py", _enable_line(vdd, "dc")]
+    return {"osc_circuit_dc.inc": "\n".join(circ + circuit_lines()) + "\n",
+            "osc_vg_codes.inc": codes + ("\n.nodeset " + " ".join(ns) if ns else "") + "\n"}
+
+
+_NETLIST = {}
+
+
+def run_netlist_text():
+    return _NETLIST.get("text", "")
+
+
+def fit_ctrl_noise(run, vdd):
+    _NETLIST["text"] = run.netlist_text
+    run.run("osc_vg_noise", osc_vg_incs(vdd), ["osc_vg_noise.dat", "osc_vf_noise.dat"])
+    log = (run.dir / "osc_vg_noise.log").read_text(errors="replace")
+    m = re.search(r"^\s*v\(start\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not m or float(m.group(1)) > vdd / 2:
+        raise FitError("osc_vg_noise: the regulator's operating point is not in its run state "
+                       f"(start {m.group(1) if m else 'not printed'})")
+    vg = np.loadtxt(run.dir / "osc_vg_noise.dat")
+    vf = np.loadtxt(run.dir / "osc_vf_noise.dat")
+    return dict(f_ctrl=vg[:, 0], s_vg=vg[:, 1] ** 2, s_vf=vf[:, 1] ** 2)
+
+
+# ---- edge noise of the reference path, the divider and the arbiter's inputs ------------------
+def edge_stages(vdd, vcm_cml):
+    """(name, group, swept input or None, {held node: level}, output node(s)): each stage that an
+    edge of ref or fdiv passes through, in div_lat.sp's circuit."""
+    st = [("ri1", "ref_in", "refin", {}, "xri.n1"), ("ri2", "ref_in", "xri.n1", {}, "xri.n2"),
+          ("ri3", "ref_in", "xri.n2", {}, "xri.n3"), ("ri4", "ref_in", "xri.n3", {}, "ref"),
+          ("bb1", "arbiter", "ref", {}, "xbb.rnn"), ("bb2", "arbiter", "xbb.rnn", {}, "xbb.ra"),
+          ("cml", "divider", None, {}, "op,on"),
+          ("buf1", "divider", None, {"op": vcm_cml, "on": vcm_cml}, "xbuf.u"),
+          ("buf2", "divider", None, {"xbuf.u": vdd / 2}, "xbuf.v"),
+          ("buf3", "divider", "xbuf.v", {}, "o")]
+    for k in range(1, 5):
+        ck, q = ("o" if k == 1 else f"q{k - 1}"), ("fdiv" if k == 4 else f"q{k}")
+        st += [(f"t{k}y", "divider", ck, {f"xt{k}.x": vdd}, f"xt{k}.y"),
+               (f"t{k}s", "divider", f"xt{k}.y", {ck: vdd}, f"xt{k}.s"),
+               (f"t{k}q", "divider", f"xt{k}.s", {}, q)]
+    return st
+
+
+def _stage_inc(stage, vdd):
+    """Every stage inverts, so a DC loop from its output back to its input (gain 100 through
+    1 H, the input held by 1 F) puts the output at mid-rail at the operating point, and at every
+    noise frequency the input is shorted to ground and the loop open: .noise sees the stage
+    alone at its crossing."""
+    name, _, swept, held, out = stage
+    lines = [f"Vh{i} {n} 0 dc {v:.6g}" for i, (n, v) in enumerate(held.items())]
+    if swept:
+        mid = vdd / 2
+        lines += [f"Ef nfb 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
+                  f"Lf nfb {swept} 1", f"Cf {swept} 0 1"]
+    ctrl = [".control", "op", "print v(op) v(on)" if name == "cml" else f"print v({out})",
+            "print all > edge_op.txt", f"noise v({out}) Vdum dec 5 1k 100g", "setplot noise1",
+            f"wrdata edge_{name}.dat onoise_spectrum", "quit", ".endc"]
+    return "\n".join(lines + ctrl) + "\n"
+
+
+def _nodesets(path):
+    """.nodeset lines from a `print all` of an operating point (node voltages only)."""
+    out = []
+    for ln in Path(path).read_text(errors="replace").splitlines():
+        m = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", ln)
+        if m and "#" not in m.group(1):
+            out.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
+    return "\n".join(out) + "\n"
+
+
+# the middle TSPC stages see the same cell, load and levels as the first: their noise is its
+SAME_AS = {"t2y": "t1y", "t2s": "t1s", "t2q": "t1q", "t3y": "t1y", "t3s": "t1s", "t3q": "t1q"}
+
+
+def fit_edges(run, vdd, slew):
+    """Per stage: output noise spectrum at its crossing (V^2/Hz) and the slew there (V/s). The
+    first stage's operating point seeds the others' (.nodeset), which saves most of their time."""
+    res, vcm, seed = {}, None, ""
+    for st in edge_stages(vdd, 0.0):
+        if st[0] == "buf1":
+            st = edge_stages(vdd, vcm)[7]
+        if st[0] in SAME_AS:
+            r = res[SAME_AS[st[0]]]
+            res[st[0]] = dict(r, slew=slew[st[4]])
+            continue
+        (run.dir / "edge_op.txt").unlink(missing_ok=True)
+        run.run("edge_noise", {"edge_stage.inc": seed + _stage_inc(st, vdd)},
+                [f"edge_{st[0]}.dat"])
+        if not seed and (run.dir / "edge_op.txt").exists():
+            seed = _nodesets(run.dir / "edge_op.txt")
+        log = (run.dir / "edge_noise.log").read_text(errors="replace")
+        if st[0] == "cml":
+            m = re.search(r"^\s*v\(op\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+            if not m:
+                raise FitError("edge_noise: the CML stage's output level is not printed")
+            vcm = float(m.group(1))
+        if st[2]:
+            m = re.search(rf"^\s*v\({re.escape(st[4])}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+            if not m or abs(float(m.group(1)) - vdd / 2) > 0.05:
+                raise FitError(f"edge_noise: stage {st[0]} did not reach its crossing "
+                               f"({m.group(1) if m else 'no level printed'})")
+        d = np.loadtxt(run.dir / f"edge_{st[0]}.dat")
+        res[st[0]] = dict(group=st[1], f=d[:, 0], s_v=d[:, 1] ** 2, slew=slew[st[4]])
+    return res
+
+
+# ---- drift: f at fixed codes at -40 C and 125 C ----------------------------------------------
+T_DRIFT = 26e-9      # start-up (<= 22 ns) and a 3 ns window
+DRIFT_TEMPS = (-40.0, 125.0)
+
+
+def fit_drift(run, vdd, temp):
+    """f at band 8, fine 512, ptrim 3, vp = vref at `temp` (the corner's process and supply), or
+    None where the core does not hold its swing: the drift case's input (not a row's)."""
+    codes, _ = osc_codes_inc([(8, 512, 0.0, 3, "seg")], vdd)
+    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith(".tran"))
+    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "tran")]
+                     + circuit_lines())
+    name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
+    ctrl = (f".tran 2.5p {T_DRIFT * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\nrun\n"
+            f"wrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
+    run.run("osc_drift", {"osc_circuit.inc": circ + "\n",
+                          "osc_drift_codes.inc": codes + "\n" + ctrl},
+            [f"{name}.dat"], alias=name)
+    d = np.loadtxt(run.dir / f"{name}.dat")
+    t, x = d[:, 0], d[:, 1]
+    if np.abs(x[t >= T_DRIFT - 3e-9]).max(initial=0.0) < MIN_SWING:
+        return None
+    return _freq(_crossings(t, x), T_DRIFT - 3e-9, T_DRIFT)

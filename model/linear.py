@@ -27,14 +27,17 @@ def kbb(sigma):
     return np.sqrt(2.0 / np.pi) / sigma
 
 
-def open_loop(f, kvp, icp, r, c, n, tref, kif, k_bb, t_int, tau_dac):
+def open_loop(f, kvp, icp, r, c, n, tref, kif, k_bb, t_int, tau_dac, parts=False):
     s = 2j * np.pi * f
     z = r / (1 + s * r * c)
     integral = k_bb * kif * np.exp(-s * t_int) / (s * (1 + s * tau_dac))
-    return (kvp * icp * z * np.exp(-s * tref / 2) + integral) / (n * s)
+    prop = kvp * icp * z * np.exp(-s * tref / 2)
+    if parts:
+        return prop / (n * s), integral / (n * s)
+    return (prop + integral) / (n * s)
 
 
-def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID, fine=None):
+def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID, fine=None, parts=False):
     """L(f) at a band and ptrim, reference fref, arbiter-input jitter sigma, integral step ki; the
     integral's step is the fine LSB at the code `fine` (the band's mean LSB when None)."""
     icp = 0.5 * sum(blocks.icp(blocks.vref))
@@ -43,7 +46,7 @@ def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID, fine=None):
     t_int = 2.5 * tref    # decision to the sampling clk_dig edge (1.5 Tref mean), then one more
                           # clk_dig half-cycle mean until the code holds over its cycle
     return open_loop(f, blocks.kvp(band, ptrim), icp, blocks.r_f, blocks.c_f, blocks.n_div, tref,
-                     kif, kbb(sigma), t_int, blocks.tau_dac)
+                     kif, kbb(sigma), t_int, blocks.tau_dac, parts=parts)
 
 
 def bw_peaking(L, f=F_GRID):

@@ -6,10 +6,24 @@ budget figure (wink-lock architecture, "Loop budget", random jitter).
 
 Output phase noise, one-sided S_phi (rad^2/Hz), at f0 = N fref; jitter sigma_t = sqrt(int S_phi) / (2 pi f0).
 
-  oscillator   Leeson's tank-limited form with the simulated tank loss Rp (coil .ac) and the simulated
-               swing: S_phi = 2 * (2 F k T / Ps) * (f0 / (2 Q f))^2 * (1 + f3 / f), Ps = (Vpp/2)^2 / (2 Rp).
-               F (the core's excess noise) and f3 (its flicker corner) are BUDGET figures until the ISF
-               deck runs: F = 2, f3 = 200 kHz.  Shaped by |1 - H|^2.
+  oscillator   from its own sensitivities (model/fit.py), in two parts.
+               White: the impulse sensitivity h(x) of the tank nodes (rad/C, charge kicks in one
+               transient of osc_isf.sp) and, at 16 phases x of the cycle, the short-circuit noise
+               currents that every device drives into the tank nodes (.noise at those bias points,
+               osc_cyc_noise.sp), weighted by h(x) there: the phase rate's PSD, its mean over x at
+               the carrier, S_w. S_phi = S_w / (2 pi f)^2, scaled by (f0 / f_isf)^2 to the
+               locking carrier.
+               Slow (the pair's and the tail's flicker): the source node's short-circuit current
+               noise, its mean over the cycle (same deck), through df/dI (a current step into the
+               source node in osc_isf.sp): S_phi = (df/dI)^2 S_I / f^2. A slow perturbation moves
+               the frequency quasi-statically, so the static gain is the right weight; a mean of
+               h(x)-weighted PSDs would bound it only loosely. Both shaped by |1 - H|^2.
+  regulator    the gates' mean bias (vg from osc_reg in its run state, through R_B, with R_B's own
+               noise; .noise in osc_vg_noise.sp) through df/dvg (vg steps in osc_isf.sp):
+               S_phi = (df/dvg)^2 S_vg / f^2. Shaped by |1 - H|^2.
+  fine DAC     the varactor drive's noise (the R-2R ladder and the channel resistors, same deck)
+               through df/dvf = (df/dcode) / (vdd / 1024) from the fitted fine curve at the locking
+               code. Shaped by |1 - H|^2.
   pump+R+vref  vp's noise from .noise on the pump and filter (bias points: pump off; up and dn both
                on). The pump's own part, as a current i = (S_on - S_off) / |Z|^2, flows into vp only
                during the PFD's reset pulse in lock (duty d = t_rst / Tref): its white floor (the
@@ -17,16 +31,22 @@ Output phase noise, one-sided S_phi (rad^2/Hz), at f0 = N fref; jitter sigma_t =
                S_phi = Kvp^2 S_vp / f^2. Shaped by |1 - H|^2.
   sigma-delta  first-order sigma-delta on the fine code at clk_dig = fref/2, from its equation:
                S_f = 2 (LSB^2 / 12) / fs * (2 sin(pi f / fs))^2, S_phi = S_f / f^2. Shaped by |1 - H|^2.
-  divider, ref_in, detectors   BUDGET 100 fs rms (not simulated).
-  regulator through df/dvg     BUDGET 50 fs rms (not simulated).
+  ref_in, divider, arbiter   each stage's own output noise at its crossing (.noise with its input
+               AC-shorted and its output held at mid-rail, edge_noise.sp) over the slew there
+               (div_lat.sp): a timing PSD at the detectors, S_v / SR^2 below fref / 2 with the
+               rest of the stage's noise aliased there (2 sigma_hi^2 / fref). The stationary noise
+               at the crossing bounds the noise an edge gathers in its short transition.
+               ref_in and divider reach the output through H; the arbiter's two input sides
+               through the integral path alone, L_int / (1 + L).
+  PFD          BUDGET 100 fs rms: its kit flops are not broken into stages here.
 """
 import numpy as np
 from . import linear
 
 K_B = 1.380649e-23
-F_EXCESS = 2.0        # budget: the class-C core's noise factor (no ISF run yet)
-F_FLICKER3 = 200e3    # budget: 1/f^3 corner (no ISF run yet)
-BUDGET_FS = {"divider+ref_in+detectors": 100.0, "regulator": 50.0}
+F_EXCESS = 2.0        # first-cut numbers only (no ISF data): the core's noise factor
+F_FLICKER3 = 200e3    # first-cut numbers only: 1/f^3 corner
+BUDGET_FS = {"pfd": 100.0}    # the part not simulated (its kit flops)
 ARBITER_FS = 100.0    # budget: the arbiter's own input-referred noise (no .noise run on bbpd yet)
 F_LO, F_HI = 10e3, 100e6
 
@@ -43,10 +63,7 @@ def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_G
     L = linear.loop_gain(blocks, band, ptrim, fref, sigma, f=f, fine=fine)
     hp = np.abs(1 / (1 + L)) ** 2
     kvp = blocks.kvp(band, ptrim)
-    t_k = temp_c + 273.15
-    ps = (blocks.swing_vpp / 2) ** 2 / (2 * blocks.rp_tank)
-    s_osc = 2 * (2 * F_EXCESS * K_B * t_k / ps) * (f0 / (2 * blocks.q_tank * f)) ** 2 \
-        * (1 + F_FLICKER3 / f)
+    s_osc = osc_free(blocks, f0, temp_c, f)
     out = {"oscillator": s_osc * hp}
     if blocks.f_noise.size:
         d = blocks.t_rst * fref
@@ -61,7 +78,60 @@ def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_G
     lsb = max(blocks.fine_lsb(band, fine), 0.0)
     s_f = 2 * (lsb ** 2 / 12) / fs * (2 * np.sin(np.pi * np.minimum(f, fs / 2) / fs)) ** 2
     out["sigma-delta"] = s_f / f ** 2 * hp
+    if blocks.s_vg.size:
+        s_vg = np.interp(f, blocks.f_ctrl, blocks.s_vg)
+        out["regulator"] = blocks.dfdvg ** 2 * s_vg / f ** 2 * hp
+        k = 512 if fine is None else fine
+        dfdvf = blocks.fine_lsb(band, k) / (blocks.vdd / 1024)
+        out["fine DAC"] = dfdvf ** 2 * np.interp(f, blocks.f_ctrl, blocks.s_vf) / f ** 2 * hp
+    if blocks.edges:
+        lp, li = linear.loop_gain(blocks, band, ptrim, fref, sigma, f=f, fine=fine, parts=True)
+        h2 = np.abs((lp + li) / (1 + lp + li)) ** 2
+        hi2 = np.abs(li / (1 + lp + li)) ** 2
+        w2 = (2 * np.pi * f0) ** 2
+        out["ref_in"] = w2 * edge_timing(blocks, "ref_in", fref, f) * h2
+        out["divider"] = w2 * edge_timing(blocks, "divider", fref, f) * h2
+        out["arbiter"] = w2 * 2 * edge_timing(blocks, "arbiter", fref, f) * hi2
     return out
+
+
+def edge_timing(blocks, group, fref, f):
+    """One-sided timing PSD at the detectors (s^2/Hz, f < fref / 2) from a group's stages."""
+    tot = np.zeros_like(np.asarray(f, dtype=float))
+    for st in blocks.edges.values():
+        if st["group"] != group:
+            continue
+        hi = st["f"] >= fref / 2
+        var_hi = np.trapezoid(st["s_v"][hi], st["f"][hi])
+        tot = tot + (np.interp(f, st["f"], st["s_v"]) + 2 * var_hi / fref) / st["slew"] ** 2
+    return tot
+
+
+def edge_rms(blocks, group):
+    """rms timing noise of one edge through a group's stages, s (the whole simulated spectrum)."""
+    return float(np.sqrt(sum(np.trapezoid(st["s_v"], st["f"]) / st["slew"] ** 2
+                             for st in blocks.edges.values() if st["group"] == group)))
+
+
+def osc_free(blocks, f0, temp_c, f=linear.F_GRID):
+    """The free-running oscillator's S_phi (rad^2/Hz, one-sided) at carrier f0: from the ISF and
+    the cycle's .noise when the fit has them, else (first-cut numbers only) Leeson's form."""
+    if blocks.s_osc_white > 0:
+        slow = blocks.dfdit ** 2 * np.interp(f, blocks.f_tail, blocks.s_tail) / f ** 2
+        return blocks.s_osc_white / (2 * np.pi * f) ** 2 * (f0 / blocks.f_isf) ** 2 + slow
+    t_k = temp_c + 273.15
+    ps = (blocks.swing_vpp / 2) ** 2 / (2 * blocks.rp_tank)
+    return 2 * (2 * F_EXCESS * K_B * t_k / ps) * (f0 / (2 * blocks.q_tank * f)) ** 2 \
+        * (1 + F_FLICKER3 / f)
+
+
+def leeson_f(blocks, f0, temp_c, f_off=1e6):
+    """The excess-noise factor F that Leeson's form (coil's Q, simulated swing) would need to give
+    the ISF figure at f_off: a cross-check printed by the bench."""
+    t_k = temp_c + 273.15
+    ps = (blocks.swing_vpp / 2) ** 2 / (2 * blocks.rp_tank)
+    one = 2 * (2 * K_B * t_k / ps) * (f0 / (2 * blocks.q_tank * f_off)) ** 2
+    return float(osc_free(blocks, f0, temp_c, np.array([f_off]))[0] / one)
 
 
 def jitter(blocks, band, ptrim, fref, sigma, temp_c, fine=None):
@@ -70,15 +140,53 @@ def jitter(blocks, band, ptrim, fref, sigma, temp_c, fine=None):
     terms = {k: _integrate_fs(v, linear.F_GRID, f0)
              for k, v in phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c,
                                                      fine=fine).items()}
-    terms.update(BUDGET_FS)
+    terms.update(budget_terms(blocks))
     return float(np.sqrt(sum(v ** 2 for v in terms.values()))), terms
+
+
+def budget_terms(blocks):
+    """Terms not simulated: the PFD's flops once the edge decks ran; before (first-cut numbers
+    only), the architecture's whole divider, ref_in and detector budget."""
+    return dict(BUDGET_FS) if blocks.edges else {"divider+ref_in+detectors": 100.0}
+
+
+def arbiter_own_fs(blocks):
+    """The arbiter's own input noise with the raw (unfiltered) edge noise of ref_in and the divider
+    that it sees, fs rms; the architecture's budget with first-cut numbers only."""
+    if not blocks.edges:
+        return ARBITER_FS
+    return float(np.sqrt(2 * edge_rms(blocks, "arbiter") ** 2 + edge_rms(blocks, "ref_in") ** 2
+                         + edge_rms(blocks, "divider") ** 2)) * 1e15
 
 
 def arbiter_sigma(blocks, band, ptrim, fref, temp_c, iters=8, fine=None):
     """The arbiter-input jitter that sets the describing gain: the loop's own output jitter plus the
-    arbiter's budget noise, found as a fixed point (the gain moves the jitter that sets the gain)."""
-    sigma = 0.2e-12
+    arbiter's own and its inputs' edge noise, found as a fixed point (the gain moves the jitter that
+    sets the gain)."""
+    sigma, own = 0.2e-12, arbiter_own_fs(blocks)
     for _ in range(iters):
         total, _ = jitter(blocks, band, ptrim, fref, sigma, temp_c, fine)
-        sigma = np.hypot(total, ARBITER_FS) * 1e-15
+        sigma = np.hypot(total, own) * 1e-15
     return sigma
+
+
+# A stated 250 MHz crystal-oscillator profile for the datasheet's second figure (a typical low-jitter
+# XO of that frequency as stated here, not a measured part): L(f) in dBc/Hz at offsets in Hz,
+# straight between the points on log f, flat beyond the last.
+XO_PROFILE = ((1e3, -120.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0), (1e7, -160.0))
+
+
+def reference_term(blocks, band, ptrim, fref, sigma, f=linear.F_GRID, fine=None):
+    """The stated reference profile at the output: N^2 S_phi,ref |H|^2, rad^2/Hz, one-sided."""
+    fx, lx = np.array([p[0] for p in XO_PROFILE]), np.array([p[1] for p in XO_PROFILE])
+    l_ref = np.interp(np.log10(f), np.log10(fx), lx)
+    L = linear.loop_gain(blocks, band, ptrim, fref, sigma, f=f, fine=fine)
+    return blocks.n_div ** 2 * 2 * 10 ** (l_ref / 10) * np.abs(L / (1 + L)) ** 2
+
+
+def jitter_with_reference(blocks, band, ptrim, fref, sigma, temp_c, fine=None):
+    """(IP with the stated reference profile, the reference term alone), fs rms, 10 kHz-100 MHz."""
+    total, _ = jitter(blocks, band, ptrim, fref, sigma, temp_c, fine)
+    ref = _integrate_fs(reference_term(blocks, band, ptrim, fref, sigma, fine=fine),
+                        linear.F_GRID, blocks.n_div * fref)
+    return float(np.hypot(total, ref)), ref

@@ -1,0 +1,22 @@
+* wink-lock fit: the oscillator's impulse sensitivity and its gain from the gate bias
+*
+* The circuit of osc_f.sp (osc with osc_reg, bias, coil, divider and PHY loads), copied line for line
+* into osc_circuit.inc by model/fit.py, so the two decks never differ. One band, fine 512, ptrim 3,
+* vp = vref. osc_isf_codes.inc (model/fit.py) holds the codes, the kick, the vg steps and the run:
+*   Ik: small charge kicks into tp, one every few nanoseconds, each at a later phase of the cycle;
+*       the phase shift of v(tp,tn) across each kick gives the sensitivity of tp, rad per coulomb.
+*   Ivg: a few uA into vg, up then down, after the kicks: df/dvg from the settled windows.
+* The waveforms go to osc_isf.dat; the bias points of the cycle (tp, tn, gates, source node) are
+* read from the same file for osc_cyc_noise.sp.
+
+.include fit_header.inc
+.include osc_circuit.inc
+.include osc_isf_codes.inc
+
+.options method=trap
+.control
+run
+wrdata osc_isf.dat v(tp) v(tn) v(xosc.gp) v(xosc.gn) v(xosc.ntail) v(vg)
+quit
+.endc
+.end

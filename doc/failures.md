@@ -207,3 +207,15 @@ unless a note says otherwise; the run that showed each is named.
   measures failed, and the whole run (static phase too) was lost. Fix: an oscillator that does not
   run gives no Kvp and no spur figure, with a note; the detector figures stand (re-run at slow:
   static phase 0.21 ps, spur not measured).
+- **Flicker bound far above the oscillator's white noise.** The first cut of the oscillator's slow
+  noise took the mean over the cycle of the h(x)-weighted .noise below 100 MHz (osc_cyc_noise.sp),
+  which bounds the upconversion from above: at typ it read 62 times the white level at 1 MHz
+  (L = -92 dBc/Hz). Cause: slow currents into the forced tank nodes (R_B's noise on the gates below
+  the R_B C_B pole, the tail's current) weighted by h(x)^2 instead of by the cycle's mean
+  sensitivity, which is small. Fix: the slow part through the quasi-static gains that the ISF
+  deck measures, df/dI of a current step into the source node and df/dvg of a step into vg, with
+  the source node's current noise and the gates' bias noise from .noise (model/noise.py).
+- **Edge-noise operating points slow.** Each stage of edge_noise.sp took 20-27 s, most of it the
+  operating point (dynamic gmin stepping failed, then source stepping): the TSPC stages' dynamic
+  nodes float at DC. Fix: 1 Gohm from every node to ground (`rshunt`), 1-8 s a stage, and a DC
+  loop with 1 H and 1 F to put each stage at its crossing instead of a 1200-point sweep.
