@@ -6,7 +6,6 @@ read here. Any ngspice error, missing output or unreadable segment raises FitErr
 not there is never replaced by a default.
 """
 import re
-import shutil
 import subprocess
 from pathlib import Path
 

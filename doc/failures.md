@@ -219,3 +219,11 @@ unless a note says otherwise; the run that showed each is named.
   operating point (dynamic gmin stepping failed, then source stepping): the TSPC stages' dynamic
   nodes float at DC. Fix: 1 Gohm from every node to ground (`rshunt`), 1-8 s a stage, and a DC
   loop with 1 H and 1 F to put each stage at its crossing instead of a 1200-point sweep.
+- **ISF kicks at four phases.** The first ISF deck offset each kick by a fixed share of an estimated
+  period; with 2.5 ns between kicks, T_KICK f (about 18.2 cycles at typ, 18.9 at fast) aliased that
+  share, so at typ 16 kicks fell at about four phases and at fast within 0.6 of a cycle. The
+  fitted Fourier series then swung wide between them (its mean 36 rad/pC against an rms of 1 at
+  fast), and the white phase rate at some bias points read 10^4 times the rest: rj 4.66 ps at fast.
+  Fix: fixed pseudo-random offsets of up to a period (uniform phases at any frequency; the widest
+  gap 0.12 cycle at typ) and straight lines between the measured phases instead of a series; fast
+  then reads 0.236 ps, with the oscillator's term at 27 fs.
