@@ -551,6 +551,12 @@ def _h_periodic(x, h):
     return lambda xx: np.interp(np.mod(xx, 2 * np.pi), xs, hs)
 
 
+def _peak_min(t, x, t0, t1, win=1e-9):
+    """The least differential peak over 1 ns windows from t0 to t1."""
+    edges = np.arange(t0, t1, win)
+    return min(np.abs(x[(t >= a) & (t < a + win)]).max(initial=0.0) for a in edges)
+
+
 def fit_isf(run, vdd, f_est):
     """Impulse sensitivity of tp (rad/C) against the phase of v(tp,tn), df/dvg, the swing, and the
     node values at N_CYC phases of an undisturbed cycle."""
@@ -561,6 +567,10 @@ def fit_isf(run, vdd, f_est):
     x = cols["tp"] - cols["tn"]
     tc = _crossings(t, x)
     kicks, t_vg, t_end = isf_schedule(f_est)
+    if _peak_min(t, x, kicks[0] - 1e-9, t_end) < MIN_SWING:
+        raise FitError(f"osc_isf: the core at band {ISF_BAND} does not hold its swing through the "
+                       f"kicks (a differential peak under {MIN_SWING * 1e3:.0f} mV): no sensitivity "
+                       "of a dying oscillation is taken")
     xs, hs = [], []
     for tk in kicks:
         tm = tk + W_KICK / 2
