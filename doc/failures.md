@@ -231,3 +231,26 @@ unless a note says otherwise; the run that showed each is named.
 - **The bench's first case read X on lol.** The harness set its asynchronous resets to 0 at time
   0, which gives Icarus no edge, so the fdiv domain (no clock yet) stayed unknown. Fix: the harness
   asserts the resets from X, as the reset test does.
+
+## The model: noise terms and fit decks (model/, benches/fit/)
+
+- **Flicker bound far above the oscillator's white noise.** The first cut of the oscillator's slow
+  noise took the mean over the cycle of the h(x)-weighted .noise below 100 MHz (osc_cyc_noise.sp),
+  which bounds the upconversion from above: at typ it read 62 times the white level at 1 MHz
+  (L = -92 dBc/Hz). Cause: slow currents into the forced tank nodes (R_B's noise on the gates below
+  the R_B C_B pole, the tail's current) weighted by h(x)^2 instead of by the cycle's mean
+  sensitivity, which is small. Fix: the slow part through the quasi-static gains that the ISF
+  deck measures, df/dI of a current step into the source node and df/dvg of a step into vg, with
+  the source node's current noise and the gates' bias noise from .noise (model/noise.py).
+- **Edge-noise operating points slow.** Each stage of edge_noise.sp took 20-27 s, most of it the
+  operating point (dynamic gmin stepping failed, then source stepping): the TSPC stages' dynamic
+  nodes float at DC. Fix: 1 Gohm from every node to ground (`rshunt`), 1-8 s a stage, and a DC
+  loop with 1 H and 1 F to put each stage at its crossing instead of a 1200-point sweep.
+- **ISF kicks at four phases.** The first ISF deck offset each kick by a fixed share of an estimated
+  period; with 2.5 ns between kicks, T_KICK f (about 18.2 cycles at typ, 18.9 at fast) aliased that
+  share, so at typ 16 kicks fell at about four phases and at fast within 0.6 of a cycle. The
+  fitted Fourier series then swung wide between them (its mean 36 rad/pC against an rms of 1 at
+  fast), and the white phase rate at some bias points read 10^4 times the rest: rj 4.66 ps at fast.
+  Fix: fixed pseudo-random offsets of up to a period (uniform phases at any frequency; the widest
+  gap 0.12 cycle at typ) and straight lines between the measured phases instead of a series; fast
+  then reads 0.236 ps, with the oscillator's term at 27 fs.
