@@ -19,6 +19,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import vg_trim_table  # noqa: E402
+
 NA, NB = 3, 5
 DRIFT_MAX = 2.0      # MHz/ns between the two groups
 TAU_TAIL = 4.5       # ns, the amplitude's tail (tau_B)
@@ -100,6 +103,23 @@ def main():
     shift = (max(k[f"k{p}m"] for p in (0, 3, 4, 7)) - min(k[f"k{p}m"] for p in (0, 3, 4, 7))) * 1e3
     worst = max(drift, key=lambda w: abs(drift[w]))
 
+    # the core's operating point in every band window (fine 0 and 1023): tail headroom over its
+    # Vdsat (taken at band 8, where the tail's gate and current are those of every band), the
+    # pair's peak overdrive, and its least Vgs less Vth (below zero: off between the peaks)
+    try:
+        vdsat, vth = meas["tail_vdsat_mv"] / 1e3, meas["pair_vth_mv"] / 1e3
+        code, vg_run = meas["vg_trim_code"], meas["vg_run"]
+        bandwin = [f"b{b:02d}f{c:04d}" for c in (0, 1023) for b in BANDS]
+        vt = {w: meas[f"vt_{w}"] for w in bandwin}
+        gx = {w: meas[f"gx_{w}"] for w in bandwin}
+        gn = {w: meas[f"gn_{w}"] for w in bandwin}
+    except KeyError as e:
+        print(f"osc_post: missing measure {e}", file=sys.stderr)
+        return 1
+    headroom = {w: (vt[w] - vdsat) * 1e3 for w in bandwin}
+    ov = {b: max(gx[f"b{b:02d}f0000"], gx[f"b{b:02d}f1023"]) - vth for b in BANDS}
+    off = max(gn[w] for w in bandwin) - vth
+
     fig = [
         ("f_low_ghz", min(f0)),
         ("f_high_ghz", max(f1)),
@@ -119,6 +139,14 @@ def main():
         ("kvp_p7_mhz_per_v", kvp[7]),
         ("swing_vpp", swing),
         ("swing_min_vpp", min(meas[f"sb_{w}"] for w in WINDOWS)),
+        ("swing_max_vpp", max(meas[f"sb_{w}"] for w in WINDOWS)),
+        ("vg_trim_code", code),
+        ("vg_run_mv", vg_run * 1e3),
+        ("tail_vdsat_mv", vdsat * 1e3),
+        ("tail_headroom_mv", min(headroom.values())),
+        ("pair_peak_ov_min_mv", min(ov.values()) * 1e3),
+        ("pair_peak_ov_max_mv", max(ov.values()) * 1e3),
+        ("pair_vgs_min_less_vth_mv", off * 1e3),
         ("core_ma", core_ma),
         ("settle_drift_max_mhz_per_ns", abs(drift[worst])),
         ("settle_miss_max_mhz", max(miss.values())),
@@ -133,9 +161,17 @@ def main():
     for b in BANDS:
         print(f"f_b{b:02d}_f0000_ghz = {f0[b]:.6g}")
         print(f"f_b{b:02d}_f1023_ghz = {f1[b]:.6g}")
+    for b in BANDS:
+        print(f"pair_peak_ov_b{b:02d}_mv = {ov[b] * 1e3:.4g}")
+    # the committed code table (cells/top/vg_trim_table.sp) must hold the code calibrated here
+    table = vg_trim_table.lookup(os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP"))
+    if table is None or table != int(code):
+        bad.append(f"vg_trim table holds {table} for process {os.environ.get('SIGNOFF_PROCESS')}, "
+                   f"{os.environ.get('SIGNOFF_TEMP')} C; the calibration chose {int(code)} "
+                   "(regenerate with benches/vg_trim_table.py)")
     print(f"osc_post: largest drift {drift[worst]:+.2f} MHz/ns in window {worst}", file=sys.stderr)
     if bad:
-        print("osc_post: FAIL, unsettled windows (no figure above may be trusted):\n  "
+        print("osc_post: FAIL (no figure above may be trusted):\n  "
               + "\n  ".join(bad), file=sys.stderr)
         return 1
     return 0

@@ -12,7 +12,9 @@ vlo lo 0 0
 vhi hi 0 {vdd}
 Xbias en ibias_osc ibias_cp vref vdd 0 bias
 XMcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=1 ad=4.24p as=4.24p pd=25.1u ps=25.1u  $ the pump's diode
-Xreg en vg start vdd 0 osc_reg
+Xcode vgt0 vgt1 vgt2 vdd 0 vg_trim_code  $ the held amplitude code of this corner
+Xreg en vg start vgt0 vgt1 vgt2 vdd 0 osc_reg
+Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
 * codes through kit buffers: band 8 = 1000b, fine 512 = bit 9, ptrim 3 = 011b
 Xb0 b0 lo vdd 0 sg13g2_buf_1
 Xb1 b1 lo vdd 0 sg13g2_buf_1

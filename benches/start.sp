@@ -5,7 +5,7 @@
 * div_buf's inputs). ibias comes from the bias cell, which stays enabled through standby (the
 * architecture's standby turns off osc, osc_reg, dividers, pump and arbiter, not bias): its own
 * start-up from en takes ~150 ns, so it cannot follow osc_en. Codes: band 8, fine 512, ptrim 3;
-* vp = vref = 0.6 V from bench sources (the bias cell's vref output is left unloaded).
+* vref from the bias cell, vp on it; vg_trim at the corner's calibrated code.
 *
 * Cases, each from the enable edge to the end of its 40 ns window:
 *   pu    power-up of the core: the transient starts from the operating point with en low (supply
@@ -27,13 +27,15 @@ vdd vdd 0 {vdd}
 * the regulator's own supply, for its current
 vreg vreg 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd} {tsb} {vdd} {tsb+50p} 0 {tre} 0 {tre+50p} {vdd})
-vp vp 0 0.6
-vref vref 0 0.6
-
-xbias vdd ibosc ibcp vrefb vdd 0 bias
+xbias vdd ibosc ibcp vref vdd 0 bias
+* vp held at vref, as the pump's hold does before the loop closes
+evp vp 0 vref 0 1
 * the pump's tail diode as the load of ibias_cp (two 25 uA units)
 xmcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
-xreg en vg start vreg 0 osc_reg
+* the held amplitude code of this corner and temperature (the osc bench's calibration, the table
+* in cells/top/vg_trim_table.sp, which the configuration hands to every deck), through kit buffers
+xcode vgt0 vgt1 vgt2 vdd 0 vg_trim_code
+xreg en vg start vgt0 vgt1 vgt2 vreg 0 osc_reg
 * osc pins: tp tn vg vp vref ibias band0-3 fine0-9 ptrim0-2 start en vdd vss
 xosc tp tn vg vp vref ibosc 0 0 0 vdd 0 0 0 0 0 0 0 0 0 vdd vdd vdd 0 start en vdd 0 osc
 xcoil tp tn vdd coil

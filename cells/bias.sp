@@ -1,11 +1,13 @@
 * bias: reference currents and vref of wink-lock.
 * vref = vdd/2 from an rppd divider, decoupled by a cmim; the divider's vdd/4 tap is forced across an
 * rppd (Rb, the same unit resistor) by an OTA and an NMOS follower: Iref = (vdd/4)/Rb = 25 uA.
-* A PMOS mirror sources the copies to the receivers' NMOS diodes: ibias_osc 100 uA (4 units),
-* ibias_cp 50 uA (2 units). Every current is V/R on an rppd, so the pump's Icp.R tracks the filter's
-* rppd R over process and temperature (Icp.R = 12 x 6 x (vdd/4) x R/Rb).
+* A PMOS mirror sources ibias_cp, 50 uA (2 units), to the pump's NMOS diode: V/R on an rppd, so the
+* pump's Icp.R tracks the filter's rppd R over process and temperature (Icp.R = 12 x 6 x (vdd/4) x R/Rb).
+* ibias_osc comes from a second reference, PTAT: a weak-inversion beta multiplier, I = n.Vt.ln 8 / Rs,
+* since the coil's Q falls from 13 to 7.5 over -40..125 C and the core's swing is its tail current
+* times the tank's Rp (schematic runs: 1.67x over the range, 99 uA at typical).
 * en low: divider opened at the top (vref falls to 0), OTA tail and mirror gates pulled off.
-* Power at typical: divider 25 + Iref 25 + OTA 10 + outputs 150 uA = 210 uA, 0.25 mW.
+* Power at typical: divider 25 + Iref 25 + OTA 10 + PTAT 40 + outputs 150 uA = 250 uA, 0.3 mW.
 .subckt bias en ibias_osc ibias_cp vref vdd vss
 Xien enb en vdd vss sg13g2_inv_1
 * ---- divider: 4 x 12 kohm rppd, 25 uA; vref = vdd/2 (Thevenin 12 kohm), vq = vdd/4 ----
@@ -30,12 +32,29 @@ XMte te en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XCc og vss cap_cmim w=10u l=10u  $ 0.15 pF: dominant pole at the OTA output (loop stable with the follower)
 * ---- PMOS mirror: 25 uA unit ----
 XMpd pg pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ diode, unit 25 uA; L = 2 um for output resistance
-XMpo ibias_osc pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=4 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ 100 uA to the oscillator's tail diode
 XMpc ibias_cp pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=2 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ 50 uA to the pump's diode
+* ---- PTAT reference for the oscillator's tail ----
+* Mn1 : Mn2 = 1 : 8 in weak inversion (~20 uA at 20u/0.5u), dV = n.Vt.ln 8 ~ 80 mV across Rs
+XMn1 ng ng vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=5.3p as=5.3p pd=22.6u ps=22.6u
+XMn2 nx ng ns vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=42.4p as=42.4p pd=180u ps=180u
+XRs ns vss vss rppd w=1u l=16u  $ ~4.4 kohm: 20 uA at 27 C; rppd's small tc keeps the PTAT slope
+XMp1 ng nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u
+XMp2 nx nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ diode on the degenerated side
+XMpt ibias_osc nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ 5 units: ~100 uA at typical to the tail diode
+* start-up: su stays high while the loop carries no current and pulls nx down; once ng is up,
+* Msu1 (a copy of Mn1, ~10 uA) overpowers the weak pull-up and su falls to a few mV
+XMsu1 su ng vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.65p as=2.65p pd=12.6u ps=12.6u
+XMsu2 su vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u  $ ~1 uA pull-up
+XMsu3 nx su nsu vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsu4 nsu en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Cw_su su vss 1f
+Cw_nx nx vss 3f
 * ---- off state ----
 XMo1 og enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ follower gate to vss
 XMo2 pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirror gates to vdd
 XMo3 tg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ OTA tail gate to vdd
+XMo4 nx en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ PTAT mirror gates to vdd
+XMo5 ng enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ PTAT diode to vss
 * ---- estimated wire loads ----
 Cw_vref vref vss 20f  $ to the pump and the oscillator's parked segments, about 150 um
 Cw_pg pg vss 3f

@@ -56,7 +56,7 @@ Cw_sp1 sp1 vss 0.5f
 Cw_sn1 sn1 vss 0.5f
 
 *---- tail ------------------------------------------------------------------------------------
-* diode that sinks the 100 uA ibias from the bias block; L = 0.26 u (2 Lmin) for mirror accuracy
+* diode that sinks the ~100 uA PTAT ibias from the bias block; L = 0.26 u (2 Lmin) for mirror accuracy
 XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
 * en gate: pass the mirror gate when en is high, clamp the tail gate to vss when en is low
 XIEN enb en vdd vss sg13g2_inv_1
@@ -64,9 +64,10 @@ XMEN ibias en ntg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMOFF ntg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * no extra tail-gate cap: the tail's own ~0.7 pF of gate with the pass switch filters mirror
 * noise, and ibias (100 uA) alone must charge it at enable (~4 ns, inside the start level)
-* tail: 35 x the diode -> at most 3.5 mA (core <= 4 mA); very wide (Vdsat ~ 0.15 V) since the
-* class-C source node sits only ~0.15-0.4 V up (ss/125 C to ff/-40 C at vg = 0.6 V)
-XMT ntail ntg vss vss sg13_lv_nmos w=280u l=0.26u ng=140 ad=53.2p as=53.8p pd=53.2u ps=57.8u
+* tail: 36 x the PTAT ibias: ~3.5 mA at typical, ~3.9 at ss/125 C.
+* The swing is the tail current times the tank's Rp (class C, tail saturated), so the current rises
+* with T as the coil's Q falls; the run level keeps the source node >= 50 mV above its Vdsat.
+XMT ntail ntg vss vss sg13_lv_nmos w=288u l=0.26u ng=144 ad=54.7p as=55.3p pd=54.7u ps=59.5u
 * start leg: a second mirror leg, on only while start is high (series switch at its source).
 * Its gate sits on the diode (ibias), not on ntg: bias stays on through standby, so this gate is
 * already charged when en rises and the leg conducts as soon as start does, while ntg still

@@ -14,7 +14,9 @@
 *                (about 0.6 V: the core's Vth plus a Vov that grows with T); start stays
 *                high for a further RC delay (>= 5 ns) so the gates settle there.
 *   run          start falls, the boost turns off; vg stays at the run level, held by
-*                mdr at about 30 uA, filtered into the gates by the core's R_B*C_B.
+*                mdr at 6-20 uA, filtered into the gates by the core's R_B*C_B.
+* Run level: vg = Vgs(mdr) + I.R(vg_trim), the amplitude code (0..7, vg up with the code) adding
+* binary rppd segments under the diode, 25-60 mV a code.
 * en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), every
 * branch is off, vg is pulled to vss; leakage only.
 *
@@ -23,7 +25,7 @@
 * Junctions: ad = as = W*0.3um, pd = ps = 2*(W+0.3um) for every MOS.
 * Wire loads Cw_* are estimates (routing in a ~40 x 60 um cell).
 
-.subckt osc_reg en vg start vdd vss
+.subckt osc_reg en vg start vg_trim0 vg_trim1 vg_trim2 vdd vss
 
 * ---- enable -------------------------------------------------------------------------
 * inverter: en_b drives the discharge switches and the gates below (small load, fast)
@@ -124,19 +126,36 @@ xmds vg vg nds vss sg13_lv_nmos w=5u l=0.2u ad=1.5p as=1.5p pd=10.6u ps=10.6u
 xmdss nds run vss vss sg13_lv_nmos w=20u l=0.13u ad=6p as=6p pd=40.6u ps=40.6u
 Cw_nds nds vss 3f
 
-* ---- run level: diode reference -----------------------------------------------------------
-* One diode of the core's L in moderate-to-strong inversion: vg_run = Vth + Vov, where Vth falls
-* and Vov rises with temperature, so the level stays at 0.56-0.66 V over every corner and
-* temperature (0.61 V typ, the osc bench's 0.60) and follows the process's Vth. The first cut's
-* stack of two weak-inversion diodes fell ~1.4 mV/K: 0.38 V at ff/125 C and 0.54 V at ss/125 C,
-* where the core died after the hand-over, and 0.79 V at ss/-40 C (no longer class C).
-* r_r 19.7 kohm (38 um of rppd) from vdd, switched by mpr on en: 23-39 uA over corners
+* ---- run level: diode reference with the code's segments ----------------------------------
+* One diode of the core's L in moderate inversion: Vgs = Vth + Vov, Vth falling and Vov rising
+* with T, so the level follows the process's Vth. Under it, three rppd segments
+* (5.2, 10.4, 20.8 kohm) each shorted by a switch while its code bit is 0: vg = Vgs + I.R(code). The core needs its run
+* level well above Vth: the class-C source node is the run level less ~0.55 V (osc bench), and the
+* tail needs >= Vdsat + 50 mV there. The first cut's fixed 0.6 V left the tail in triode when hot.
+* r_r 20 kohm (77 sq of rppd) from vdd, switched by mpr on en: 8-25 uA over corners and codes
 xmpr pr1 en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xr_r pr1 vg vss rppd w=0.5u l=38u
-* mdr: 0.9u/0.2u, ~30 uA/um typ: Vov ~0.25 V (DC sweep over the nine corner-temperatures:
-* 0.56 ff/125 C .. 0.66 ss/-40 C); output resistance ~3.5 kohm with r_r
-xmdr vg vg ndr vss sg13_lv_nmos w=0.9u l=0.2u ad=0.27p as=0.27p pd=2.4u ps=2.4u
-* mdrs: on after the step (off while the start branch acts), 4 um: < 1 mV at 40 uA
+xr_r pr1 vg vss rppd w=0.5u l=38.5u
+* mdr: 1u/0.2u, 6-20 uA/um: Vth + ~0.15 V at code 0
+xmdr vg vg rl0 vss sg13_lv_nmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* code inverters: a segment's switch is on (segment shorted) while its bit is 0
+xmt0n t0b vg_trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmt0p t0b vg_trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmt1n t1b vg_trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmt1p t1b vg_trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmt2n t2b vg_trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmt2p t2b vg_trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Cw_t0b t0b vss 1f
+Cw_t1b t1b vss 1f
+Cw_t2b t2b vss 1f
+* segments: unit 5.2 kohm (20 sq of rppd); switches 4 um: ~0.15 kohm with 0.9 V of drive
+xrs0 rl0 rl1 vss rppd w=1u l=20u
+xms0 rl0 t0b rl1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xrs1 rl1 rl2 vss rppd w=1u l=40u
+xms1 rl1 t1b rl2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xrs2 rl2 ndr vss rppd w=1u l=80u
+xms2 rl2 t2b ndr vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Cw_rl0 rl0 vss 2f
+* mdrs: on after the step (off while the start branch acts), 4 um: < 1 mV at 20 uA
 xmdrs ndr step vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_ndr ndr vss 3f
 
@@ -152,11 +171,18 @@ xmhon ho ho_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1
 xmhop ho ho_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_ho_b ho_b vss 2f
 Cw_ho ho vss 3f
-* r_b 6.6 kohm = r_r / 3 (12.7 um), switched by mpb; mdb = 3 x mdr
+* r_b = r_r / 3, mdb = 3 x mdr, and segments of a third (switched by the same bits), so the boost
+* lands on the coded level
 xmpb pb1 ho_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xr_b pb1 vg vss rppd w=0.5u l=12.7u
-xmdb vg vg nbs vss sg13_lv_nmos w=2.7u l=0.2u ad=0.81p as=0.81p pd=6u ps=6u
-xmdbs nbs ho vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xr_b pb1 vg vss rppd w=0.5u l=12.8u
+xmdb vg vg nb0 vss sg13_lv_nmos w=3u l=0.2u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+xrb0 nb0 nb1 vss rppd w=1u l=6.67u
+xmb0 nb0 t0b nb1 vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
+xrb1 nb1 nb2 vss rppd w=1u l=13.3u
+xmb1 nb1 t1b nb2 vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
+xrb2 nb2 nbs vss rppd w=1u l=26.7u
+xmb2 nb2 t2b nbs vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
+xmdbs nbs ho vss vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
 Cw_nbs nbs vss 3f
 
 * ---- standby: vg to vss -------------------------------------------------------------------

@@ -15,7 +15,9 @@ Ven en 0 pwl(0 0 100p {vdd})             $ the oscillator's enable: the regulato
 * since its vref decoupling takes far longer than the deck to charge from cold
 Xbias vdd ibias_osc ibias_cp vref vdd 0 bias
 Rcp ibias_cp 0 10k                       $ the pump's diode stand-in: keeps the cp mirror out of its rail
-Xreg en vg start vdd 0 osc_reg
+Xcode vgt0 vgt1 vgt2 vdd 0 vg_trim_code             $ the held amplitude code of this corner
+Xreg en vg start vgt0 vgt1 vgt2 vdd 0 osc_reg
+Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
 Xosc tp tn vg vp vref ibias_osc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 start en vdd 0 osc
 Xcoil tp tn vdd coil
 Cw_phy_p tp 0 20f                        $ PHY clock buffer, per side (wink-lock blocks, "Conventions")

@@ -34,7 +34,10 @@ Xbp2 ptrim2 l_ptrim2 vdd vss sg13g2_buf_1
 
 * ---- bias, regulator, oscillator, coil (centre tap at vdd), first divider ----
 Xbias ben ibias_osc ibias_cp vref vdd vss bias
-Xreg  en vg start vdd vss osc_reg
+* the held amplitude code (cells/top/vg_trim_table.sp, from the osc bench's calibration)
+Xcode vgt0 vgt1 vgt2 vdd vss vg_trim_code
+Xreg  en vg start vgt0 vgt1 vgt2 vdd vss osc_reg
+Xpk   tp tn en swing_hi swing_ok vdd vss osc_pk
 Xosc tp tn vg vp vref ibias_osc band0 band1 band2 band3
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 start en vdd vss osc
 Xcoil tp tn vdd coil

@@ -207,3 +207,30 @@ unless a note says otherwise; the run that showed each is named.
   measures failed, and the whole run (static phase too) was lost. Fix: an oscillator that does not
   run gives no Kvp and no spur figure, with a note; the detector figures stand (re-run at slow:
   static phase 0.21 ps, spur not measured).
+
+## Third pass: a class-C core at every corner (osc, osc_reg, osc_pk, bias)
+
+- **The run level did not set the swing while the tail kept its headroom.** With AC-coupled gates
+  and a large tail capacitor, the source node settles where the pair's mean current equals the
+  tail's, so the swing is the tail current times the tank's Rp (band 8: 0.35 V/mA at ss 125 C,
+  0.55 at tt 27 C, 0.75 at ff -40 C, schematic sweeps of vg 0.6-1.1 V with the 3.5 mA mirror); the
+  run level moves the source node and, through the tail's output conductance, the current by
+  10-20 %. The pair's triode limit is soft: at ff -40 C a run level of 1.1 V still left 2.6 Vpp.
+  Fix: the tail current rises with T as the coil's Q falls (a PTAT reference in bias), and the
+  coded run level keeps the tail's headroom; the calibration takes the highest code whose swing
+  stays under swing_hi's threshold.
+- **Tail in triode at the fixed 0.6 V run level.** Source node 0.08-0.11 V at ss 125 C (2.1 mA of the
+  mirror's 3.5). Fix: vg_trim spans about 0.58-0.96 V over the nine points (osc_reg).
+- **A V/R reference cannot give the tail's temperature slope.** The rppd V/R current is flat in T
+  (and 19 % low at ss 125 C); a strong-inversion beta multiplier rose 1.6x over -40..125 C but fell
+  21 % at ss (R squared). Fix: a weak-inversion beta multiplier, n.Vt.ln 8 / R: 1.67x over the range;
+  its process spread (ss -17 %, ff +19 % at 27 C) stays, and it moves the swing with it.
+- **PTAT start-up stayed on.** A 0.5u/4u pull-up against a 2 um copy of the diode held the start
+  node at 0.5-0.8 V and injected ~200 uA. Fix: a 0.3u/10u pull-up (~1 uA) against a 10 um copy.
+- **PTAT off switch inverted.** Its PMOS had its gate on en_b, so it held the mirror off while
+  enabled. Fix: gate on en.
+- **Run level pinned near vdd.** The code segments' nodes took the names of the ring gate's NOR
+  nodes (nr1, nr2), so the diode's source sat on vdd. Fix: own names (rl0-rl2).
+- **Deck measures ran at the calibration's first stop.** The osc bench's binary search stops the
+  transient to read swing_hi; ngspice ran the deck's .meas lines at that first stop and failed them
+  all. Fix: the measures run from the control block after the last resume.
