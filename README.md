@@ -102,7 +102,7 @@ targets: `make loop-full` (the whole settling run on transistors at typical, abo
 
 | folder | what |
 |---|---|
-| `cells/` | one leaf block a file (`osc`, `osc_reg`, `div_cml`, `div_buf`, `div_tspc`, `ref_in`, `pfd`, `cp`, `bbpd`, `bias`); `cells/top/` the levels above |
+| `cells/` | one leaf block a file (`osc`, `osc_reg`, `osc_pk`, `div_cml`, `div_buf`, `div_tspc`, `ref_in`, `pfd`, `cp`, `bbpd`, `bias`); `cells/top/` the levels above |
 | `models/` | the coil's pi model |
 | `rtl/` | `pll_ctrl.sv`, the loop logic |
 | `tb/` | the logic's reset and directed tests (Icarus) |

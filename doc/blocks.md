@@ -27,15 +27,22 @@ with its reason.
   - BBPD `bb0`/`bb1` = 1 when the reference edge came first (oscillator late: raise frequency).
     `bb0` is the decision of the first reference edge of the clk_dig cycle, `bb1` of the second.
 - Currents from `bias` leave the bias block from a PMOS mirror (sourced from vdd) and are sunk by a
-  diode-connected NMOS in the receiving block: `ibias_osc` 100 uA, `ibias_cp` 50 uA at typical,
-  each V/R on an rppd replica.
+  diode-connected NMOS in the receiving block: `ibias_osc` about 100 uA at typical, PTAT (a
+  weak-inversion beta multiplier, rising about 1.67x from -40 to 125 C, so the core's tail follows
+  the coil's Q), `ibias_cp` 50 uA, V/R on an rppd replica.
+- `vg_trim` (amplitude code, 3 bits) up -> run level up (about 0.58 V at code 0 to 0.84-0.96 V at
+  code 7 over corners). The logic chooses it at cold start (binary search at band 8 on `swing_hi`:
+  the highest code whose swing stays under swing_hi's threshold) and holds it through standby.
+- `swing_hi` high when the tank's swing exceeds about 1.8 Vpp differential; `swing_ok` high above
+  about half of that. Both low when `en` is low.
 
 ## Ports (subcircuit pin order)
 
 | cell | pins |
 |---|---|
 | osc | `tp tn vg vp vref ibias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 start en vdd vss` |
-| osc_reg | `en vg start vdd vss` |
+| osc_reg | `en vg start vg_trim0 vg_trim1 vg_trim2 vdd vss` |
+| osc_pk | `tp tn en swing_hi swing_ok vdd vss` |
 | coil (models/coil.sp) | `tp tn ct` (substrate returns to node 0 inside) |
 | div_cml | `ip in op on en vdd vss` |
 | div_buf | `ip in o ob vdd vss` |
@@ -59,7 +66,8 @@ osc tp/tn (8 GHz, coil between tp and tn, ct at vdd, 20 fF PHY load a side)
    -> div_cml (4 GHz) -> div_buf (CMOS 4 GHz) -> div_tspc x4 -> fdiv 250 MHz -> pfd.div, bbpd.div
 pfd up/dn -> cp -> vp (R || C to vref) -> osc.vp
 pll_ctrl fine/band/ptrim -> kit buffers -> osc
-osc_reg (en = osc_en) -> vg, start -> osc
+osc_reg (en = osc_en, vg_trim held) -> vg, start -> osc
+osc tp/tn -> osc_pk -> swing_hi, swing_ok -> kit buffers -> pll_ctrl
 ```
 
 ## First-loop sizing targets (typical unless noted)
@@ -71,7 +79,8 @@ osc_reg (en = osc_en) -> vg, start -> osc
 | bank | 4-bit binary cmim bank, band step 50-80 MHz over corners |
 | fine DAC | 10 bits, LSB <= 180 kHz, monotonic, range >= 2.2 band steps and >= 140 MHz at every corner |
 | prop varactor | Kvp about 270 MHz/V at mid ptrim, range +-40 % by ptrim |
-| osc_reg | step 8-15 ns; start level about Vth+0.25 V; run level about Vth-0.1 V; <= 50 uA running |
+| osc_reg | step 8-15 ns; start level about Vth+0.25 V; run level set by vg_trim; <= 50 uA running |
+| osc_pk | thresholds within +-10 % over corners; <= 0.2 mW; off when en is low |
 | div_cml | <= 2.5 mA; divides 6-9 GHz at every corner |
 | div_tspc | first stage 4.2 GHz at slow-hot |
 | ref_in | <= 20 ps edges |
