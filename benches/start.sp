@@ -1,6 +1,6 @@
 * start: oscillator start-up with its regulator (wink-lock, row start_up)
 *
-* osc + osc_reg + bias + coil, loaded as in the loop: 20 fF PHY clock buffer a side and the
+* osc + osc_reg + osc_pk + bias + coil, loaded as in the loop: 20 fF PHY clock buffer a side and the
 * divider's first stage (div_cml, enabled with the core, its outputs loaded by 10 fF for
 * div_buf's inputs). ibias comes from the bias cell, which stays enabled through standby (the
 * architecture's standby turns off osc, osc_reg, dividers, pump and arbiter, not bias): its own
@@ -39,6 +39,8 @@ xreg en vg start vgt0 vgt1 vgt2 vreg 0 osc_reg
 * osc pins: tp tn vg vp vref ibias band0-3 fine0-9 ptrim0-2 start en vdd vss
 xosc tp tn vg vp vref ibosc 0 0 0 vdd 0 0 0 0 0 0 0 0 0 vdd vdd vdd 0 start en vdd 0 osc
 xcoil tp tn vdd coil
+* the swing detector on the tank, as in the IP (its outputs unloaded here)
+xpk tp tn en shi sok vdd 0 osc_pk
 cphyp tp 0 20f
 cphyn tn 0 20f
 xdiv tp tn dop don en vdd 0 div_cml

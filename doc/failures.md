@@ -234,3 +234,12 @@ unless a note says otherwise; the run that showed each is named.
 - **Deck measures ran at the calibration's first stop.** The osc bench's binary search stops the
   transient to read swing_hi; ngspice ran the deck's .meas lines at that first stop and failed them
   all. Fix: the measures run from the control block after the last resume.
+- **First window after the calibration still moving at fast.** The last trial's code step (at
+  42 ns) moved the run level for longer than the 6 ns left before the first Kvp window, which read
+  +2.2-2.8 MHz/ns at ff (osc bench, fast, all three temperatures). Fix: 12 ns after the last read.
+- **At fast the swing stays above the detector's threshold at every code (open).** The PTAT tail
+  gives ff ~19 % more current than tt and the cold coil's Q is 13: swing 2.0-2.7 Vpp at code 0 (ff,
+  -40..125 C). The search then lowers the run level to code 0, which leaves the tail in triode at
+  ff 125 C (headroom -81 mV) and 39 mV at ff 27 C. The run level cannot bring the swing down without
+  taking the tail's headroom; the tail current's process spread needs a reference that does not
+  follow rppd's sheet resistance (or a tail trim), not yet built.
