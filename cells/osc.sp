@@ -1,9 +1,10 @@
 * osc: 8 GHz class-C LC oscillator core of wink-lock (schematic, first cut).
 *
 * NMOS cross-coupled pair with AC-coupled gates biased from vg through R_B (class C: run level
-* vg ~0.6 V, start level ~0.8 V; between current peaks the pair's Vgs is below threshold), a start
+* 0.58-0.96 V by the amplitude code, start level ~0.8 V; between current peaks the pair's Vgs is
+* below threshold), a start
 * switch (transmission gate + 2 kohm) across each R_B (gate tau ~1.7 ns while start is high, DR-8),
-* mirrored tail source with tail capacitor and a start leg that adds ~4 mA while start is high,
+* mirrored PTAT tail source with tail capacitor and a start leg that adds ~4 mA while start is high,
 * 4-bit binary cmim bank, 10-bit R-2R fine DAC onto an AC-coupled MOS varactor, and a
 * proportional MOS varactor in ptrim-selected segments (trimmed-out segments parked at vref, DR-7).
 * The coil (models/coil.sp) is outside: its ends are tp/tn, its centre tap goes to vdd, so tp/tn
@@ -20,8 +21,8 @@
 
 *---- core ------------------------------------------------------------------------------------
 * pair: 64u/0.2u (L = 1.5 Lmin for flicker and Vth spread). Wide, so that the current peaks
-* (~3x the mean) flow at a low gate bias (vg ~0.6 V, source node ~0.2-0.3 V: Vgs below Vth
-* between peaks). A 32u pair needed vg ~0.85 V, where the triode limit A <= (vdd - vg + Vth)/2
+* (~3x the mean) flow at a low overdrive (source node 0.2-0.5 V below a 0.6-0.95 V run level: Vgs
+* 0.1-0.6 V below Vth between peaks, osc bench). A 32u pair needed vg ~0.85 V, where the triode limit A <= (vdd - vg + Vth)/2
 * capped the swing and the core died at ss/125 C. 2 um fingers keep the gate resistance low.
 XM1 tp gp ntail vss sg13_lv_nmos w=64u l=0.2u ng=32 ad=12.2p as=12.8p pd=12.2u ps=16.8u
 XM2 tn gn ntail vss sg13_lv_nmos w=64u l=0.2u ng=32 ad=12.2p as=12.8p pd=12.2u ps=16.8u

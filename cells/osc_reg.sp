@@ -10,8 +10,8 @@
 *                so the core's R_B is shorted and its gates follow vg.
 *   hand-over    step rises and latches (the ring stops with x2d low, so the rectifier
 *                switch stays on and holds rec at vdd); the start branch turns off, the
-*                run diode mdr and a 3x boost copy of it pull vg down to the run level
-*                (about 0.6 V: the core's Vth plus a Vov that grows with T); start stays
+*                run diode mdr and a 3x boost copy of it pull vg to the run level
+*                (0.58-0.96 V: the diode's Vgs plus the code's segments); start stays
 *                high for a further RC delay (>= 5 ns) so the gates settle there.
 *   run          start falls, the boost turns off; vg stays at the run level, held by
 *                mdr at 6-20 uA, filtered into the gates by the core's R_B*C_B.

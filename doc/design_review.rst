@@ -106,13 +106,13 @@ Review of the first loop
    * - LR-1
      - the core is not class C and its swing spreads 5x over corners
      - ``osc`` bench at nine points: swing, tail headroom, run level, overdrive per band
-     - swing at band 8: 0.51 Vpp (slow 125 C) to 2.46 Vpp (fast -40 C)
-     - open: amplitude code, swing detector and a tail rising with temperature not built
+     - schematic, osc bench at the calibrated code: swing over every band and window 1.07-1.92 Vpp (slow), 1.60-2.21 (typ), 1.67-2.73 (fast, earlier window timing); class C at all nine points (pair's least Vgs 98-633 mV below Vth); tail headroom 113-353 mV at slow and typ, 38 mV at fast 27 C and -81 mV at fast 125 C (code 0); core 3.52 mA (typ 27 C), 3.52 mA (slow 125 C)
+     - partly met: class C, headroom and current at slow and typ; the swing stays above 1.8 Vpp at typ -40 C and fast, where the tail's PTAT current (+19 % at ff) is the swing and the search at fast takes the tail's headroom
    * - LR-2
      - ideal bias between blocks in the osc, start and fit decks
      - bench decks
-     - -
-     - open; the loop deck and the open runs of its preset take bias, regulator and the pump's vref from the cells
+     - osc and start benches take ibias, vref, vg and start from bias and osc_reg (vp is vref plus the Kvp steps); the fit, Kvp and loop decks take the held code from cells/top/vg_trim_table.sp
+     - done in the osc and start decks; the fit deck still sets vp from a bench source at vref + dv (its table points)
    * - LR-3
      - the settling run replaces more than oscillator and dividers
      - ``loop`` bench, run S deck
@@ -165,17 +165,17 @@ Review of the plan's changes
      - watchdog by counting fdiv
      - rtl dead-oscillator case; transistor case with the oscillator off
      - -
-     - open: osc_pk and the watchdog not built
+     - osc_pk built (swing_ok); the watchdog in the logic not built
    * - AR-3
      - an amplitude loop on the tail cannot fix slow 125 C
      - ``osc`` bench at ss 125 C, every band
-     - -
-     - open
+     - slow 125 C: every band runs, 1.07-1.63 Vpp, run level 873 mV (code 7), tail headroom 113 mV, peak overdrive 380-420 mV
+     - met on the schematic: the tail is a PTAT current (bias) and the run level a held code; the run level sets the headroom, the tail the swing (Design failures, "Third pass")
    * - AR-4
      - a continuous amplitude loop at wake
      - ``start`` bench at the held code; model wake
-     - -
-     - open
+     - start bench at each corner's code from cells/top/vg_trim_table.sp (see the start row)
+     - the code is held (no loop acts on the core); model wake not re-run
    * - AR-5
      - two-run form: agreement compares the model with itself
      - CI log minutes; loop figures
