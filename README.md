@@ -38,13 +38,14 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 All figures below are from one CI run of `signoff run signoff/winklock.toml` (`bash .ci/run` on a
 clean clone of commit b0dbd2e, 2026-12-20; each figure's run folder is
-`build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. "met" means met at
+`build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model, except the rows marked
+"design runs" (one `signoff sim` of the bench at each corner, its three temperatures, on the commits named). "met" means met at
 every corner and temperature that the row names; the open list says why a row is not.
 
 | # | row | limit | value (worst run) | run | kind | status |
 |---|---|---|---|---|---|---|
-| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | 7.123-7.568 / 8.256-8.613 GHz at the 6 settled points | `osc`, 9 points | schematic | open: the osc bench does not settle in one window at typ 27 C and fast 125 C, and at slow 125 C the core dies in bands 0-7 at the run level |
-| 1 | band_overlap | >= 30 % | 40.9-51.9 % at the 6 settled points | `osc`, 9 points | schematic | open, as above |
+| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | 6.998-7.555 / 8.056-8.597 GHz, every window settled | `osc`, 9 points, design runs (build/osc/osc_{typ2,slow,fast2}, commits ee5a2fd-aa551b2) | schematic | met |
+| 1 | band_overlap | >= 30 % | 41.7-50.6 % | `osc`, 9 points, as above | schematic | met |
 | 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.5-32.0 ns at 7 points; no start at typ and slow 125 C | `start`, 9 points | schematic | open: the core cannot hold its swing at 125 C at the run level |
 | 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.98-4.30, fast 3.86-4.42 MHz | `model` typ, fast | model | open: no figure at slow (the fit's oscillator dies at ss 125 C) |
 | 3 | peaking | <= 1.5 dB | typ 0.42, fast 0.37 dB | `model` typ, fast | model | open, as above |
