@@ -229,3 +229,37 @@ run that shows it, or, for a part not built yet, written into that part's descri
    whole varactor's gain. The in-lock Kvp measurement is not built; the per-band ptrim table serves
    in its place. Rule: before that measurement is built, park trimmed-out segments on a fixed
    voltage that does not step with vref. Open item: ``case_kvp_parked``.
+
+Amplitude code across temperature
+---------------------------------
+
+The logic calibrates ``vg_trim`` once, at cold start, and holds it; the code chosen at one end of the
+temperature range must keep every band running at the other. Design runs of the ``osc`` bench
+(schematic; ``signoff sim`` at each corner, its three temperatures; run folders
+``build/osc/osc_slow``, ``build/osc/osc_typ2``, ``build/osc/osc_fast2``, spec/osc/CORNER_temp_T;
+commits ee5a2fd, 6cb39f7, 6cb39f7), the calibration in the deck at band 8:
+
+.. list-table:: calibrated code, least swing over every band and window, tail headroom
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - slow (ss, 1.14 V)
+     - code 7; 1.20 Vpp; 262 mV
+     - code 7; 1.19 Vpp; 211 mV
+     - code 7; 1.07 Vpp; 113 mV
+   * - typ (tt, 1.2 V)
+     - code 7; 1.80 Vpp; 353 mV
+     - code 7; 1.73 Vpp; 291 mV
+     - code 7; 1.60 Vpp; 178 mV
+   * - fast (ff, 1.26 V)
+     - code 0; 2.12 Vpp; 110 mV
+     - code 0; 1.99 Vpp; 38 mV
+     - code 0; 1.67 Vpp; -81 mV
+
+At each corner the search chose the same code at -40 and at 125 C, so each end's run is the run at
+the other end's code: every band runs there, every window settled, the least swing 1.07 Vpp. The
+fast corner's code 0 leaves the tail in triode at 125 C (open: the tail current's process spread,
+Design failures, "Third pass").

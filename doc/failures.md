@@ -243,3 +243,8 @@ unless a note says otherwise; the run that showed each is named.
   ff 125 C (headroom -81 mV) and 39 mV at ff 27 C. The run level cannot bring the swing down without
   taking the tail's headroom; the tail current's process spread needs a reference that does not
   follow rppd's sheet resistance (or a tail trim), not yet built.
+- **Run level slow to settle at the top codes (open).** At code 7 the run level sits above the start
+  level and the diode's segments raise the regulator's output resistance: 10 ns after the step vg is
+  44-52 mV short of its level, 10 ns after start falls 10-24 mV (start bench, slow, -40..125 C), not
+  within 20 mV in 5 ns. Start-up still meets its row (t90 11.4-13.3 ns at slow). A stronger
+  hand-over boost with the same segments, or a run level taken from a buffered tap, would settle it.
