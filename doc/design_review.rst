@@ -48,18 +48,18 @@ Review of the plan
    * - DR-6
      - standby shorter than the regulator's re-arm
      - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
-     - t90 after the re-enable at -40 C: 6.3 (typ), 32.0 (slow), 4.5 ns (fast)
+     - t90 after the re-enable at -40 C: 7.7 (typ), 11.4 (slow), 4.9 ns (fast) (design runs, build/osc/start_CORNER, held code)
      - start part met at -40 C; dwell and watchdog not built yet
    * - DR-7
      - trimmed-out segments at a rail
      - ``osc`` bench: ptrim_shift_mhz at every corner
-     - 1.7-8.6 MHz over the settled points (typ 27 C: 6.2)
+     - 4.7-15.7 MHz at the nine points (design runs at the calibrated code: slow 4.7-6.8, typ 11.4-15.7, fast 7.9-10.5)
      - open: above the 2 MHz budget (not a limit); the parked segments still pull the tank
    * - DR-8
      - start level inert through the RC bias
      - ``start`` bench: vg_step_end_mv, vg_handover_mv, t90 at -40/27/125 C
-     - typ 27 C: vg 782 mV at the step's end, 615 mV 10 ns after hand-over (run level 0.61 V); t90 6.3/6.6 ns at -40/27 C, none at 125 C
-     - start switch and hand-over fixed; open at 125 C (the core cannot hold its swing at the run level)
+     - vg 10 ns after the step's end 37-62 mV short of the run level at code 7 (slow, typ), within 21 mV at code 0 (fast); 10 ns after start falls within 24 mV; t90 4.6-13.3 ns at all nine points (design runs)
+     - start-up met at every point; the run level settles slower than 20 mV in 5 ns at the top codes (open, Design failures, "Third pass")
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
      - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim

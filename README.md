@@ -46,7 +46,7 @@ every corner and temperature that the row names; the open list says why a row is
 |---|---|---|---|---|---|---|
 | 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | 6.998-7.555 / 8.056-8.597 GHz, every window settled | `osc`, 9 points, design runs (build/osc/osc_{typ2,slow,fast2}, commits ee5a2fd-aa551b2) | schematic | met |
 | 1 | band_overlap | >= 30 % | 41.7-50.6 % | `osc`, 9 points, as above | schematic | met |
-| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.5-32.0 ns at 7 points; no start at typ and slow 125 C | `start`, 9 points | schematic | open: the core cannot hold its swing at 125 C at the run level |
+| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.61-13.33 ns (slow 125 C worst), 0.089-0.096 mV kick | `start`, 9 points, design runs (build/osc/start_{slow,typ,fast}, commit aa551b2) | schematic | met |
 | 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.98-4.30, fast 3.86-4.42 MHz | `model` typ, fast | model | open: no figure at slow (the fit's oscillator dies at ss 125 C) |
 | 3 | peaking | <= 1.5 dB | typ 0.42, fast 0.37 dB | `model` typ, fast | model | open, as above |
 | 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.252, fast 0.187 ps | `model` typ, fast | model, estimate from .noise and tank loss (some terms budget) | open, as above |

@@ -248,3 +248,9 @@ unless a note says otherwise; the run that showed each is named.
   44-52 mV short of its level, 10 ns after start falls 10-24 mV (start bench, slow, -40..125 C), not
   within 20 mV in 5 ns. Start-up still meets its row (t90 11.4-13.3 ns at slow). A stronger
   hand-over boost with the same segments, or a run level taken from a buffered tap, would settle it.
+- **Swing detector's threshold above its target (open).** swing_hi was set for ~1.8 Vpp from the
+  detector's gain at band 8, but the calibration did not trip at 2.0-2.2 Vpp at typical and slow
+  (code 7 everywhere) and tripped only above ~2.4 Vpp at fast (osc bench, nine points). The
+  follower's pulsed conduction sits lower than its replica by more than estimated; the thresholds
+  have not been measured alone over corners (a detector deck with a driven tank is owed), so the
+  +-10 % over corners is not shown.
