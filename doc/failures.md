@@ -248,9 +248,9 @@ unless a note says otherwise; the run that showed each is named.
   44-52 mV short of its level, 10 ns after start falls 10-24 mV (start bench, slow, -40..125 C), not
   within 20 mV in 5 ns. Start-up still meets its row (t90 11.4-13.3 ns at slow). A stronger
   hand-over boost with the same segments, or a run level taken from a buffered tap, would settle it.
-- **Swing detector's threshold above its target (open).** swing_hi was set for ~1.8 Vpp from the
-  detector's gain at band 8, but the calibration did not trip at 2.0-2.2 Vpp at typical and slow
-  (code 7 everywhere) and tripped only above ~2.4 Vpp at fast (osc bench, nine points). The
-  follower's pulsed conduction sits lower than its replica by more than estimated; the thresholds
-  have not been measured alone over corners (a detector deck with a driven tank is owed), so the
-  +-10 % over corners is not shown.
+- **The calibration's reads of swing_hi disagree with the detector alone (open).** Driven alone by
+  an ideal 8 GHz differential sine whose swing ramps over 220 ns, osc_pk trips swing_hi at 1.43,
+  1.53 and 1.65 Vpp and swing_ok at 0.69, 0.76 and 0.81 Vpp (ss 125, tt 27, ff -40 C; within +-8 % of
+  their means, below the 1.8 Vpp aimed at; 55-75 uA from vdd). In the osc bench the search read
+  swing_hi low at 1.9-2.0 Vpp (typ, code 7 at every temperature) but high at fast. The reads at 30,
+  36 and 42 ns, or the detector's own settling after en in that deck, are suspect; not yet traced.
