@@ -48,18 +48,18 @@ Review of the plan
    * - DR-6
      - standby shorter than the regulator's re-arm
      - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
-     - t90 after the re-enable at -40 C: 6.3 (typ), 32.0 (slow), 4.5 ns (fast)
+     - t90 after the re-enable at -40 C: 7.7 (typ), 11.4 (slow), 4.9 ns (fast) (design runs, build/osc/start_CORNER, held code)
      - start part met at -40 C; ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): a one-cycle request keeps the oscillator off 4 cycles, then lock; the watchdog is on swing_ok (AR-2), not on divided edges
    * - DR-7
      - trimmed-out segments at a rail
      - ``osc`` bench: ptrim_shift_mhz at every corner
-     - 1.7-8.6 MHz over the settled points (typ 27 C: 6.2)
+     - 4.7-15.7 MHz at the nine points (design runs at the calibrated code: slow 4.7-6.8, typ 11.4-15.7, fast 7.9-10.5)
      - open: above the 2 MHz budget (not a limit); the parked segments still pull the tank
    * - DR-8
      - start level inert through the RC bias
      - ``start`` bench: vg_step_end_mv, vg_handover_mv, t90 at -40/27/125 C
-     - typ 27 C: vg 782 mV at the step's end, 615 mV 10 ns after hand-over (run level 0.61 V); t90 6.3/6.6 ns at -40/27 C, none at 125 C
-     - start switch and hand-over fixed; open at 125 C (the core cannot hold its swing at the run level)
+     - vg 10 ns after the step's end 37-62 mV short of the run level at code 7 (slow, typ), within 21 mV at code 0 (fast); 10 ns after start falls within 24 mV; t90 4.6-13.3 ns at all nine points (design runs)
+     - start-up met at every point; the run level settles slower than 20 mV in 5 ns at the top codes (open, Design failures, "Third pass")
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
      - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim
@@ -106,13 +106,13 @@ Review of the first loop
    * - LR-1
      - the core is not class C and its swing spreads 5x over corners
      - ``osc`` bench at nine points: swing, tail headroom, run level, overdrive per band
-     - swing at band 8: 0.51 Vpp (slow 125 C) to 2.46 Vpp (fast -40 C)
-     - open: amplitude code, swing detector and a tail rising with temperature not built
+     - schematic, osc bench at the calibrated code: swing over every band and window 1.07-1.92 Vpp (slow), 1.60-2.21 (typ), 1.67-2.73 (fast, earlier window timing); class C at all nine points (pair's least Vgs 98-633 mV below Vth); tail headroom 113-353 mV at slow and typ, 38 mV at fast 27 C and -81 mV at fast 125 C (code 0); core 3.52 mA (typ 27 C), 3.52 mA (slow 125 C)
+     - partly met: class C, headroom and current at slow and typ; the swing stays above 1.8 Vpp at typ -40 C and fast, where the tail's PTAT current (+19 % at ff) is the swing and the search at fast takes the tail's headroom
    * - LR-2
      - ideal bias between blocks in the osc, start and fit decks
      - bench decks
-     - -
-     - open; the loop deck and the open runs of its preset take bias, regulator and the pump's vref from the cells
+     - osc and start benches take ibias, vref, vg and start from bias and osc_reg (vp is vref plus the Kvp steps); the fit, Kvp and loop decks take the held code from cells/top/vg_trim_table.sp
+     - done in the osc and start decks; the fit deck still sets vp from a bench source at vref + dv (its table points)
    * - LR-3
      - the settling run replaces more than oscillator and dividers
      - ``loop`` bench, run S deck
@@ -165,17 +165,17 @@ Review of the plan's changes
      - watchdog by counting fdiv
      - rtl dead-oscillator case; transistor case with the oscillator off
      - ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): dead oscillator with the divider self-oscillating (fdiv 256 MHz), at cold start and at wake: one re-arm and retry, then ``fail``; no band search starts
-     - rtl part met; osc_pk and the transistor case not built
+     - rtl part met (the watchdog on swing_ok); osc_pk built (swing_ok through kit buffers); the transistor case with the oscillator held off not built
    * - AR-3
      - an amplitude loop on the tail cannot fix slow 125 C
      - ``osc`` bench at ss 125 C, every band
-     - -
-     - open
+     - slow 125 C: every band runs, 1.07-1.63 Vpp, run level 873 mV (code 7), tail headroom 113 mV, peak overdrive 380-420 mV
+     - met on the schematic: the tail is a PTAT current (bias) and the run level a held code; the run level sets the headroom, the tail the swing (Design failures, "Third pass")
    * - AR-4
      - a continuous amplitude loop at wake
      - ``start`` bench at the held code; model wake
-     - -
-     - open
+     - start bench at each corner's code from cells/top/vg_trim_table.sp (see the start row)
+     - the code is held (no loop acts on the core); model wake not re-run
    * - AR-5
      - two-run form: agreement compares the model with itself
      - CI log minutes; loop figures
@@ -257,3 +257,37 @@ run that shows it, or, for a part not built yet, written into that part's descri
    whole varactor's gain. The in-lock Kvp measurement is not built; the per-band ptrim table serves
    in its place. Rule: before that measurement is built, park trimmed-out segments on a fixed
    voltage that does not step with vref. Open item: ``case_kvp_parked``.
+
+Amplitude code across temperature
+---------------------------------
+
+The logic calibrates ``vg_trim`` once, at cold start, and holds it; the code chosen at one end of the
+temperature range must keep every band running at the other. Design runs of the ``osc`` bench
+(schematic; ``signoff sim`` at each corner, its three temperatures; run folders
+``build/osc/osc_slow``, ``build/osc/osc_typ2``, ``build/osc/osc_fast2``, spec/osc/CORNER_temp_T;
+commits ee5a2fd, 6cb39f7, 6cb39f7), the calibration in the deck at band 8:
+
+.. list-table:: calibrated code, least swing over every band and window, tail headroom
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - slow (ss, 1.14 V)
+     - code 7; 1.20 Vpp; 262 mV
+     - code 7; 1.19 Vpp; 211 mV
+     - code 7; 1.07 Vpp; 113 mV
+   * - typ (tt, 1.2 V)
+     - code 7; 1.80 Vpp; 353 mV
+     - code 7; 1.73 Vpp; 291 mV
+     - code 7; 1.60 Vpp; 178 mV
+   * - fast (ff, 1.26 V)
+     - code 0; 2.12 Vpp; 110 mV
+     - code 0; 1.99 Vpp; 38 mV
+     - code 0; 1.67 Vpp; -81 mV
+
+At each corner the search chose the same code at -40 and at 125 C, so each end's run is the run at
+the other end's code: every band runs there, every window settled, the least swing 1.07 Vpp. The
+fast corner's code 0 leaves the tail in triode at 125 C (open: the tail current's process spread,
+Design failures, "Third pass").

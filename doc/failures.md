@@ -254,3 +254,50 @@ unless a note says otherwise; the run that showed each is named.
   Fix: fixed pseudo-random offsets of up to a period (uniform phases at any frequency; the widest
   gap 0.12 cycle at typ) and straight lines between the measured phases instead of a series; fast
   then reads 0.236 ps, with the oscillator's term at 27 fs.
+
+## Third pass: a class-C core at every corner (osc, osc_reg, osc_pk, bias)
+
+- **The run level did not set the swing while the tail kept its headroom.** With AC-coupled gates
+  and a large tail capacitor, the source node settles where the pair's mean current equals the
+  tail's, so the swing is the tail current times the tank's Rp (band 8: 0.35 V/mA at ss 125 C,
+  0.55 at tt 27 C, 0.75 at ff -40 C, schematic sweeps of vg 0.6-1.1 V with the 3.5 mA mirror); the
+  run level moves the source node and, through the tail's output conductance, the current by
+  10-20 %. The pair's triode limit is soft: at ff -40 C a run level of 1.1 V still left 2.6 Vpp.
+  Fix: the tail current rises with T as the coil's Q falls (a PTAT reference in bias), and the
+  coded run level keeps the tail's headroom; the calibration takes the highest code whose swing
+  stays under swing_hi's threshold.
+- **Tail in triode at the fixed 0.6 V run level.** Source node 0.08-0.11 V at ss 125 C (2.1 mA of the
+  mirror's 3.5). Fix: vg_trim spans about 0.58-0.96 V over the nine points (osc_reg).
+- **A V/R reference cannot give the tail's temperature slope.** The rppd V/R current is flat in T
+  (and 19 % low at ss 125 C); a strong-inversion beta multiplier rose 1.6x over -40..125 C but fell
+  21 % at ss (R squared). Fix: a weak-inversion beta multiplier, n.Vt.ln 8 / R: 1.67x over the range;
+  its process spread (ss -17 %, ff +19 % at 27 C) stays, and it moves the swing with it.
+- **PTAT start-up stayed on.** A 0.5u/4u pull-up against a 2 um copy of the diode held the start
+  node at 0.5-0.8 V and injected ~200 uA. Fix: a 0.3u/10u pull-up (~1 uA) against a 10 um copy.
+- **PTAT off switch inverted.** Its PMOS had its gate on en_b, so it held the mirror off while
+  enabled. Fix: gate on en.
+- **Run level pinned near vdd.** The code segments' nodes took the names of the ring gate's NOR
+  nodes (nr1, nr2), so the diode's source sat on vdd. Fix: own names (rl0-rl2).
+- **Deck measures ran at the calibration's first stop.** The osc bench's binary search stops the
+  transient to read swing_hi; ngspice ran the deck's .meas lines at that first stop and failed them
+  all. Fix: the measures run from the control block after the last resume.
+- **First window after the calibration still moving at fast.** The last trial's code step (at
+  42 ns) moved the run level for longer than the 6 ns left before the first Kvp window, which read
+  +2.2-2.8 MHz/ns at ff (osc bench, fast, all three temperatures). Fix: 12 ns after the last read.
+- **At fast the swing stays above the detector's threshold at every code (open).** The PTAT tail
+  gives ff ~19 % more current than tt and the cold coil's Q is 13: swing 2.0-2.7 Vpp at code 0 (ff,
+  -40..125 C). The search then lowers the run level to code 0, which leaves the tail in triode at
+  ff 125 C (headroom -81 mV) and 39 mV at ff 27 C. The run level cannot bring the swing down without
+  taking the tail's headroom; the tail current's process spread needs a reference that does not
+  follow rppd's sheet resistance (or a tail trim), not yet built.
+- **Run level slow to settle at the top codes (open).** At code 7 the run level sits above the start
+  level and the diode's segments raise the regulator's output resistance: 10 ns after the step vg is
+  44-52 mV short of its level, 10 ns after start falls 10-24 mV (start bench, slow, -40..125 C), not
+  within 20 mV in 5 ns. Start-up still meets its row (t90 11.4-13.3 ns at slow). A stronger
+  hand-over boost with the same segments, or a run level taken from a buffered tap, would settle it.
+- **The calibration's reads of swing_hi disagree with the detector alone (open).** Driven alone by
+  an ideal 8 GHz differential sine whose swing ramps over 220 ns, osc_pk trips swing_hi at 1.43,
+  1.53 and 1.65 Vpp and swing_ok at 0.69, 0.76 and 0.81 Vpp (ss 125, tt 27, ff -40 C; within +-8 % of
+  their means, below the 1.8 Vpp aimed at; 55-75 uA from vdd). In the osc bench the search read
+  swing_hi low at 1.9-2.0 Vpp (typ, code 7 at every temperature) but high at fast. The reads at 30,
+  36 and 42 ns, or the detector's own settling after en in that deck, are suspect; not yet traced.
