@@ -1,30 +1,53 @@
 wink-lock loop bench: the oscillator side open (hold), at one set of codes
 *
 * The preset search of benches/loop_tr.py: the loop's own oscillator side (cells/top/winklock_vco.sp:
-* code buffers, bias, osc_reg, osc, coil, div_cml) with div_buf on div_cml, the pump in hold
-* holding vp at its buffered vref (up and dn off, as the pfd leaves them with the loop open), and the
-* PHY's load. The detectors, the TSPC stages and the logic are left out: they do not touch the tank,
-* and without them a run is about 2.5 times as fast as the loop deck. The codes step from 0 at the
-* operating point to this run's set at @T_CODE@ with 30 ps edges, as the logic's first outputs do in
-* benches/loop_tr.sp, so a code step settles here as it does there. Enable and step as in that deck.
+* code buffers, bias, osc_reg, osc, coil, div_cml) with the rest of the divider chain, ref_in on the
+* run's reference, the pump in hold, and the PHY's load. The logic is left out (its codes come from
+* kit buffers on bench sources) and so is the detectors' logic; a run is about twice as fast as the
+* loop deck. The codes step from 0 at the operating point to this run's set at @T_CODE@ with 30 ps
+* edges, as the logic's first outputs do in benches/loop_tr.sp, so a code step settles here as it
+* does there. Enable, divider release and reference as in that deck.
+* After the measured window the pump's hold falls and one up and one down pulse of @T_PULSE@ move vp
+* by some tens of mV either way; vp's decay back to vref gives the small-signal Kvp.
 
 .include fit_header.inc
 .include loop_kit.inc
 .include @ROOT@/cells/top/winklock_vco.sp
 .include open_codes_@RUN@.inc
+.include refpwl_@RUN@.inc
 .options method=trap
 
 Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}                         $ bias on from the operating point
 Vosc_en osc_en 0 pwl(0 0 @T_EN@ 0 @T_EN_R@ {vdd})
+Vdiv_rst div_rst 0 pwl(0 {vdd} @T_DIVREL@ {vdd} @T_DIVREL_R@ 0)
+Vhold l_hold 0 pwl(0 {vdd} @T_HOLD@ {vdd} @T_HOLD_R@ 0)
+Vup l_up 0 pwl(0 0 @T_UP@ 0 @T_UP_R@ {vdd} @T_UP_F@ {vdd} @T_UP_F_R@ 0)
+Vdn l_dn 0 pwl(0 0 @T_DN@ 0 @T_DN_R@ {vdd} @T_DN_F@ {vdd} @T_DN_F_R@ 0)
 Xbb_en ben bias_en vdd 0 sg13g2_buf_1
 Xbe en osc_en vdd 0 sg13g2_buf_2
-Xbh hold vdd vdd 0 sg13g2_buf_1                  $ the logic's hold, high with the loop open
+Xbr rst div_rst vdd 0 sg13g2_buf_1
+Xbh hold l_hold vdd 0 sg13g2_buf_1
+* pump switch drives, complementary as the PFD's outputs
+Xbu up l_up vdd 0 sg13g2_buf_2
+Xiu upb l_up vdd 0 sg13g2_inv_2
+Xbd dn l_dn vdd 0 sg13g2_buf_2
+Xid dnb l_dn vdd 0 sg13g2_inv_2
+
+Rsrc refsrc refin 50
+Cw_refin refin 0 10f                             $ pad and route to ref_in
+Xref refin ref clk_dig vdd 0 ref_in
+
 Xvco l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
 + l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 ben en tp tn c2p c2n vp vref vg
 + ibias_cp vdd 0 winklock_vco
 Xdbuf c2p c2n d2 d2b vdd 0 div_buf
-Xcp 0 vdd 0 vdd vp vref ibias_cp ben hold vdd 0 cp
+Xt1 d2 rst d4 d4b vdd 0 div_tspc
+Xt2 d4 rst d8 d8b vdd 0 div_tspc
+Xt3 d8 rst d16 d16b vdd 0 div_tspc
+Xt4 d16 rst fdiv fdivb vdd 0 div_tspc
+Cw_fdiv fdiv 0 12f                               $ the detectors' inputs: pfd flop pin, bbpd's 4 um gate, wire
+Xcp up upb dn dnb vp vref ibias_cp ben hold vdd 0 cp
 Cw_phy_p tp 0 20f                                $ the PHY's clock buffer, per side
 Cw_phy_n tn 0 20f
 
@@ -32,7 +55,8 @@ Cw_phy_n tn 0 20f
 .control
 run
 set wr_singlescale
-wrdata open_@RUN@.dat v(tp)-v(tn)
+set wr_vecnames
+wrdata open_@RUN@.dat v(tp)-v(tn) v(ref) v(fdiv) v(refin) v(vp)-v(vref)
 quit
 .endc
 .end

@@ -1,4 +1,4 @@
-wink-lock closed loop on transistors (bench `loop`, the settling run)
+wink-lock closed loop on transistors (bench `loop`, run C)
 *
 * Every analog block of the loop as transistors (cells/top/winklock_core.sp: bias, ref_in,
 * osc_reg, osc with its coil, div_cml, div_buf, four div_tspc, pfd, cp, bbpd), the logic
@@ -58,12 +58,17 @@ Aaout [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d
 Bfine fine_code 0 V = (v(l_fine0) + 2*v(l_fine1) + 4*v(l_fine2) + 8*v(l_fine3) + 16*v(l_fine4)
 + + 32*v(l_fine5) + 64*v(l_fine6) + 128*v(l_fine7) + 256*v(l_fine8) + 512*v(l_fine9)) / {vdd}
 
-.tran 2.5p @TSTOP@ 0 2.5p
 .control
-run
 set wr_singlescale
 set wr_vecnames
-wrdata loop_@RUN@.dat v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd)
+stop when time > @T_PART@
+tran 2.5p @TSTOP@ 0 2.5p
+wrdata loop_@RUN@_part.dat v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) v(bb0) v(bb1)
+shell echo done > loop_@RUN@_part.ok
+* a pause condition stays armed until deleted
+delete all
+resume
+wrdata loop_@RUN@.dat v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) v(bb0) v(bb1)
 quit
 .endc
 .end

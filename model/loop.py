@@ -19,12 +19,15 @@ The divider's latency is a constant part of e (the static alignment), so it ente
 at which the first divided edge arrives after wake.
 """
 import json
+from dataclasses import dataclass, fields
 import os
 import pickle
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from model.blocks import Blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 _GL_X, _GL_W = np.polynomial.legendre.leggauss(8)
@@ -72,6 +75,28 @@ class PhaseLoop:
         self.v *= np.exp(-self.tref / b.tau_f)
         self.k = float(self._dac(fine, np.array([self.tref]))[0])
         return bb
+
+
+@dataclass
+class MeasuredOsc(Blocks):
+    """The fitted blocks with the oscillator replaced by one measured about an operating point:
+    f = f_c + a1 dk + a2 dk^2 + kvp_c (vp - vref - vp_c), dk = fine - fine_c (band and ptrim
+    fixed), so the loops compare with the gains the transistors have there."""
+    f_c: float = 0.0
+    fine_c: float = 0.0
+    a1: float = 0.0           # Hz a code
+    a2: float = 0.0           # Hz a code^2
+    kvp_c: float = 0.0        # Hz/V, small-signal
+    vp_c: float = 0.0         # vp - vref at the operating point, V
+
+    @classmethod
+    def about(cls, blocks, **kw):
+        return cls(**{f.name: getattr(blocks, f.name) for f in fields(Blocks)}, **kw)
+
+    def f(self, band, fine, vp, ptrim):
+        dk = np.asarray(fine, dtype=float) - self.fine_c
+        return (self.f_c + self.a1 * dk + self.a2 * dk * dk
+                + self.kvp_c * (np.asarray(vp) - self.vref - self.vp_c))
 
 
 def preset_acc(fine_real):

@@ -5,7 +5,7 @@
 RUN_DIR is a `model` bench run folder (it holds blocks.pkl and wake.pkl); without it the plots use
 the first-cut numbers and say so in their titles. LOOP_DIR is a `loop` bench run folder: its
 transistor step response (run C, loop_errors.txt, with the model's from the same state) and its
-settling run (run S, loop_behav_phase.txt) make loop_lock.png.
+settling run (run S, loop_S_errors.txt) make loop_lock.png.
 """
 import pickle
 import sys
@@ -73,13 +73,11 @@ def loop_lock(loop_dir, path):
     """Phase error per reference edge after the +30 ps step: transistors (run C), the model from the
     same measured state, and the two-run form's settling run (run S)."""
     c = np.loadtxt(Path(loop_dir) / "loop_errors.txt")
-    s = np.loadtxt(Path(loop_dir) / "loop_behav_phase.txt")
+    s = np.loadtxt(Path(loop_dir) / "loop_S_errors.txt")
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
     ax.axhspan(-5, 5, color="0.9", zorder=0)
-    t_s, e_s = s[:, 1], s[:, 2]
-    k0 = int(np.argmax(t_s > 47.0))
-    ax.plot(t_s[k0:] - t_s[k0], e_s[k0:], lw=0.8, color="0.5",
-            label="run S: behavioural osc and divider, fitted")
+    ax.plot(s[:, 0], s[:, 1], lw=0.8, color="0.5",
+            label="run S: phase-accumulator osc and divider, measured curve")
     ax.plot(c[:, 0], c[:, 1], "o-", ms=2.5, lw=0.8, label="run C: transistors")
     ax.plot(c[:, 0], c[:, 2], "x--", ms=3, lw=0.8, label="model, same initial state")
     ax.set_xlabel("time from the closing edge (ns)")
