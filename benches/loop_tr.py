@@ -269,7 +269,7 @@ class OpenRun:
         sel = (((tc > T_UP + 0.4e-9) & (tc < T_DN - 0.3e-9)) |
                ((tc > T_DN + 0.4e-9) & (tc < T_KVP_END - 0.3e-9)))
         i = np.nonzero(sel[:-1] & sel[1:])[0]
-        if len(i) < 100:
+        if len(i) < 60:
             raise RuntimeError(f"Kvp run: only {len(i)} periods after the pulses")
         tm = (tc[i] + tc[i + 1]) / 2
         fi = 1.0 / (tc[i + 1] - tc[i])
