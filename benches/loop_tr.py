@@ -8,13 +8,16 @@ uses the specification's two-run form ("The check"); the full run is `make loop-
 
   runs P  the oscillator side with the divider chain and ref_in (benches/loop_open.sp), open, at
           the table's fine code and D_OPEN either side: the fine curve (a parabola through the
-          points nearest the target), the divided edges and ref_in's delay. The middle run goes on
-          with two pump pulses after its window: the small-signal Kvp at vref. A second round at
-          the parabola's estimate (codes not yet measured only) brings the preset within reach
-          of 0.5 MHz.
+          points nearest the target). The middle run goes on with two pump pulses after its
+          window: the small-signal Kvp at vref.
+  run A   the whole loop (benches/loop_tr.sp), open, at the parabola's estimate (with two more
+          open runs about it, codes not yet measured only, when the estimate lies beyond the
+          first three): a point of the curve in the loop's own deck, the divided edge's phase
+          against the reference and ref_in's delay (the CML stage's state at the divider's
+          release differs from deck to deck, so an open run cannot give the phase).
   run C   transistors (benches/loop_tr.sp): open loop (hold) from power-up at the estimated fine
           code and fraction (the frequency left over is preset_err_mhz); the reference is placed
-          on the divided edges of the nearest open run, moved by the correction, with +30 ps of
+          on run A's divided edges, moved by the correction, with +30 ps of
           phase error (reference first); the loop closes in top gear and runs CLOSED_CYCLES
           reference cycles. It pauses just after closing and writes its state.
   run S   the settling run (benches/loop_behav.sp), started from run C's state as soon as that is
@@ -26,8 +29,8 @@ Phase error e = t(fdiv rising) - t(ref rising) at the detector inputs, per refer
   lock_err_ps   largest |e| over the last 32 reference edges of run S (run C with
                 WINKLOCK_LOOP_FULL=1)
   count_err     |oscillator cycles over the last ten reference cycles of run C less 10 N|
-  sign_ok       1 when, with e0 > 0 at closing, over run C's first three closed edges vp rises,
-                every arbiter decision says raise and e falls
+  sign_ok       1 when, over run C's first three closed edges, vp moves, every arbiter decision
+                points and |e| falls the way that reduces e0
   agree_pct     largest |e_model - e_transistors| over run C's closed cycles, as a share of e0;
                 the model starts from run C's state with the oscillator measured there (DR-14)
   power_mw      vdd times the mean supply current over run C's closed cycles
@@ -187,10 +190,17 @@ class LoopDeck:
         (self.dir / f"refpwl_{name}.inc").write_text(ref_pwl(rises, self.vdd, 1.0 / FREF))
 
     def start(self, name, band, ptrim, fine, rises, t_close, t_part, t_stop):
+        """t_part None: no pause (run A)."""
+        vecs = ("v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) "
+                "v(bb0) v(bb1)")
+        pause = "* no pause" if t_part is None else f"stop when time > {_ns(t_part)}"
+        part = "* no part file" if t_part is None else "\n".join((
+            f"wrdata loop_{name}_part.dat {vecs}", f"shell echo done > loop_{name}_part.ok",
+            "* a pause condition stays armed until deleted", "delete all", "resume"))
         subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name,
                  "BAND": str(band), "PTRIM": str(ptrim), "FINE": f"{fine:.4f}",
                  **_edge("T_EN", T_EN), **_edge("T_DIVREL", T_DIVREL), **_edge("T_PLOFF", T_PLOFF),
-                 **_edge("T_CLOSE", t_close), "T_PART": _ns(t_part), "TSTOP": _ns(t_stop)}
+                 **_edge("T_CLOSE", t_close), "PAUSE": pause, "PART": part, "TSTOP": _ns(t_stop)}
         self._ref(name, rises)
         return Job(self.dir, f"loop_{name}", _fill(DECK, subst), f"loop_{name}.dat", t_stop)
 
@@ -219,6 +229,17 @@ class LoopDeck:
         subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name, "TSTOP": _ns(t_stop),
                  **subst}
         return Job(self.dir, f"loop_{name}", _fill(BEHAV, subst), f"loop_{name}.dat", t_stop)
+
+
+MIN_SWING = 0.2             # V differential peak: less is a ring-down or a failed start
+
+
+def _swing_ok(t, vd, t0, t1, what):
+    """The tank must hold its swing over the window: a dying oscillator gives no frequency."""
+    w = vd[(t >= t0) & (t <= t1)]
+    if not len(w) or np.ptp(w) / 2 < MIN_SWING:
+        raise RuntimeError(f"{what}: the oscillator's swing over {t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns "
+                           f"is {np.ptp(w) / 2 if len(w) else 0:.3f} V peak (under {MIN_SWING} V)")
 
 
 def _freq(tc, t0, t1, what):
@@ -255,6 +276,7 @@ class OpenRun:
         self.t_div = _crossings(self.t, fdiv - vdd / 2)
         self.t_ref = _crossings(self.t, ref - vdd / 2)
         self.t_refin = _crossings(self.t, refin - vdd / 2)
+        _swing_ok(self.t, self.vd, T_OPEN, self.t[-1], f"open run at fine {code}")
         self.f = _freq(self.t_osc, T_OPEN, T_OPEN + T_MEAS, f"open run at fine {code}")
         self.t_s = _start_time(self.t, self.vd)
         self.d_ref = _ref_delay(self.t_refin, self.t_ref, T_OPEN - 20e-9)
@@ -296,6 +318,7 @@ class Waves:
         self.t_osc = _crossings(self.t, self.vd)
 
     def freq(self, t0, t1):
+        _swing_ok(self.t, self.vd, t0, t1, "run C")
         return _freq(self.t_osc, t0, t1, "run C")
 
     def t_closed(self):
@@ -379,52 +402,61 @@ def main(blocks, run_dir, step_response):
         f"{v_lo * 1e3:+.1f} .. {v_hi * 1e3:+.1f} mV (period residual {kvp_res / 1e3:.0f} kHz rms);"
         f" the fit's secant {blocks.kvp(band, ptrim) / 1e6:.1f} MHz/V")
 
-    # Round 2 (codes not yet measured only): one run at the parabola's estimate, or two about it
-    # when the estimate lies beyond the first three.
+    # Round 2: run A, the whole loop open at the parabola's estimate (integer code): the divided
+    # edge's phase against the reference, which no open run can give (the CML stage's state at the
+    # divider's release differs from deck to deck), ref_in's delay, and a point of the curve in
+    # the loop's own deck; beside it, when the estimate lies beyond the first three, two open runs
+    # about it (codes not yet measured only).
     fine_c, lsb, a2, used = fine_curve([(k, r.f) for k, r in opens.items()], f_target)
     k2 = int(round(min(max(fine_c, 0), 1023)))
+    more = []
     if abs(fine_c - k_mid) > 1.25 * D_OPEN:
         k1 = int(round(min(max(fine_c, D_OPEN / 2), 1023 - D_OPEN / 2)))
-        more = [k1 - D_OPEN // 2, k1 + D_OPEN // 2, k2]
-    else:
-        more = [k2]
-    more = [k for k in dict.fromkeys(more) if k not in opens and 0 <= k <= 1023]
-    if more:
-        jobs = [deck.start_open(f"P{k}", band, ptrim, k, rises, t_open) for k in more]
-        for k, o in zip(more, wait_all(jobs)):
-            opens[k] = OpenRun(o, k, vdd)
-        fine_c, lsb, a2, used = fine_curve([(k, r.f) for k, r in opens.items()], f_target)
+        more = [k for k in dict.fromkeys([k1 - D_OPEN // 2, k1 + D_OPEN // 2])
+                if k not in opens and k != k2 and 0 <= k <= 1023]
+    base_rises = list(np.arange(1e-9, T_OPEN + T_MEAS + 2 * tref, tref))
+    jobs = [deck.start("A", band, ptrim, float(k2), base_rises, t_close=1e-6, t_part=None,
+                       t_stop=t_open)]
+    jobs += [deck.start_open(f"P{k}", band, ptrim, k, rises, t_open) for k in more]
+    outs = wait_all(jobs)
+    wa = Waves(outs[0], vdd)
+    for k, o in zip(more, outs[1:]):
+        opens[k] = OpenRun(o, k, vdd)
+    f_a = wa.freq(T_OPEN, T_OPEN + T_MEAS)
+    pts = {k: r.f for k, r in opens.items()}
+    pts[k2] = f_a                       # the loop's own deck where both measured the code
+    fine_c, lsb, a2, used = fine_curve(list(pts.items()), f_target)
     say("open-loop points (fine code: MHz from N fref, drift MHz/ns): " + ", ".join(
         f"{k}: {(r.f - f_target) / 1e6:+.3f} ({r.drift / 1e15:+.3f})"
-        for k, r in sorted(opens.items())))
+        for k, r in sorted(opens.items())) + f"; run A at {k2}: {(f_a - f_target) / 1e6:+.3f}")
     say(f"fine curve through codes {', '.join(f'{k:.0f}' for k, _ in used)}: fine {fine_c:.3f}, "
         f"slope {lsb / 1e3:.1f} kHz a code, curvature {a2:.1f} Hz a code^2 (table LSB there "
         f"{blocks.fine_lsb(band, fine_c) / 1e3:.1f} kHz)")
     if not 0 <= fine_c <= 1023:
         raise RuntimeError(f"corrected fine code {fine_c:.1f} outside 0..1023")
 
-    # Divided edges of run C, predicted from the open run nearest its code: the correction moves f
-    # by df from the time the oscillator starts, so edge k arrives (t - t_s) df / f earlier.
-    near = opens[min(opens, key=lambda k: abs(k - fine_c))]
-    df = (fine_c - near.code) * lsb
-    d_ref = near.d_ref
-    div_n = near.t_div[near.t_div > T_OPEN - 20e-9]
-    div_c = div_n - (div_n - near.t_s) * df / f_target
-    say(f"run C's edges from the open run at fine {near.code} ({df / 1e6:+.3f} MHz to correct); "
-        f"ref_in delay {d_ref * 1e12:.1f} ps")
+    # Divided edges of run C, predicted from run A: the correction moves f by df from the time the
+    # oscillator starts, so edge k arrives (t - t_s) df / f earlier.
+    df = f_target - f_a
+    d_ref = _ref_delay(_crossings(wa.t, wa.refin - vdd / 2), wa.t_ref, T_OPEN - 20e-9)
+    t_s = _start_time(wa.t, wa.vd)
+    div_n = wa.t_div[wa.t_div > T_OPEN - 20e-9]
+    div_c = div_n - (div_n - t_s) * df / f_target
+    t_mid = T_OPEN + T_MEAS / 2
+    drift = (wa.freq(t_mid, T_OPEN + T_MEAS) - wa.freq(T_OPEN, t_mid)) / (T_MEAS / 2)
+    say(f"run C's edges from run A ({df / 1e6:+.3f} MHz to correct); ref_in delay "
+        f"{d_ref * 1e12:.1f} ps; drift {drift / 1e15:+.3f} MHz/ns")
     # Move the reference: the first moved edge comes at least 2.5 ns after the last unmoved one.
-    base_rises = list(np.arange(1e-9, T_OPEN + T_MEAS + 2 * tref, tref))
     last = max(t for t in base_rises if t < T_OPEN - 2e-9)
     base = [t for t in base_rises if t <= last]
     k0 = np.nonzero(div_c - STEP_PS * 1e-12 - d_ref > last + 2.5e-9)[0]
     if not len(k0):
-        raise RuntimeError("the open run gave no divided edge to align the reference to")
-    # The open-loop frequency may still drift after the window: the open run's drift, carried on
+        raise RuntimeError("run A gave no divided edge to align the reference to")
+    # The open-loop frequency may still drift after the window: run A's drift, carried on
     # linearly, gives run C's frequency until the closing edge, and the step is placed so that the
     # phase error at the closing edge is STEP_PS.
-    t_mid = T_OPEN + T_MEAS / 2
     t_est = div_c[k0[0]] + K_CLOSE * tref / 2
-    f_close = f_target + near.drift * (t_est - t_mid)
+    f_close = f_target + drift * (t_est - t_mid)
     t_first = div_c[k0[0]] - STEP_PS * 1e-12 - d_ref + K_CLOSE * (N / f_close - tref)
     moved = [t_first + j * tref for j in range(CLOSED_CYCLES + 8)]
     # loop_en rises mid-cycle two moved edges later; the logic closes at its next clk_dig edge.
@@ -458,6 +490,7 @@ def main(blocks, run_dir, step_response):
         raise
     cpu_c = job_c.cpu
 
+    _swing_ok(wc.t, wc.vd, t_cl, wc.t[-1], "run C, closed")
     refs, e = wc.errors(t_cl)
     if len(e) < 16:
         raise RuntimeError(f"only {len(e)} reference edges after closing in run C")
@@ -465,14 +498,16 @@ def main(blocks, run_dir, step_response):
     # ten reference cycles: oscillator cycles between the 11th-last and the last reference edge
     n_osc = int(np.sum((wc.t_osc > refs[-11]) & (wc.t_osc <= refs[-1])))
     count_err = abs(n_osc - 10 * N)
-    # signs over the first three closed edges (e0 > 0: raise f): vp above its level at closing,
-    # both arbiter outputs at raise after each edge, and e smaller at the third edge
+    # signs over the first three closed edges (e0 > 0: raise f; e0 < 0: lower it): vp off its
+    # level at closing that way, both arbiter outputs saying so after each edge, and |e| smaller
+    # at the third edge
     vp_3 = float(np.mean([wc.at(wc.vp, t) for t in np.linspace(refs[0], refs[2], 48)]))
     bb = [(wc.at(wc.bb0, t + tref / 2) > vdd / 2, wc.at(wc.bb1, t + tref / 2) > vdd / 2)
           for t in refs[:3]]
-    raise_all = all(b0 and b1 for b0, b1 in bb)
-    sgn = np.sign(e_ps[0])
-    sign_ok = int(sgn > 0 and vp_3 > vp0 and raise_all and e_ps[2] < e_ps[0])
+    up = e_ps[0] > 0
+    sign_ok = int(e_ps[0] != 0 and (vp_3 > vp0) == up and all(b0 == up and b1 == up
+                                                                for b0, b1 in bb)
+                  and abs(e_ps[2]) < abs(e_ps[0]))
     sel = wc.t > refs[0]
     power = vdd * float(-np.trapezoid(wc.idd[sel], wc.t[sel]) / (wc.t[sel][-1] - wc.t[sel][0])) * 1e3
 

@@ -61,13 +61,9 @@ Bfine fine_code 0 V = (v(l_fine0) + 2*v(l_fine1) + 4*v(l_fine2) + 8*v(l_fine3) +
 .control
 set wr_singlescale
 set wr_vecnames
-stop when time > @T_PART@
+@PAUSE@
 tran 2.5p @TSTOP@ 0 2.5p
-wrdata loop_@RUN@_part.dat v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) v(bb0) v(bb1)
-shell echo done > loop_@RUN@_part.ok
-* a pause condition stays armed until deleted
-delete all
-resume
+@PART@
 wrdata loop_@RUN@.dat v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) v(bb0) v(bb1)
 quit
 .endc
