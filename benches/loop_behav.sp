@@ -91,7 +91,9 @@ Rx x 0 1e15                                      $ a DC path only (1000 s)
 Bph ph 0 V = (time - {t0})*{fref} + v(x)/{ndiv}
 Bdiv fdiv_b 0 V = {vdd} * min(max(min((v(ph) - floor(v(ph) + 0.25))/{w_edge} + 0.5, 1), 0),
 + max(min((0.5 - v(ph) + floor(v(ph) + 0.25))/{w_edge} + 0.5, 1), 0))
-Xbdiv fdiv fdiv_b vdd 0 sg13g2_buf_2              $ the last divider stage's drive
+* The detectors' divided input through a ref_in, as in the pump bench, so both inputs switch with
+* the same edges: through a kit buf_2 the PFD balanced 14 ps off the arbiter (typical).
+Xdrv fdiv_b fdiv clk_drv vdd 0 ref_in
 Cw_fdiv fdiv 0 5f                                $ route to the detectors
 
 * ---- the logic: pll_ctrl through d_cosim (benches/logic/pll_ctrl_cosim.v) --------------------

@@ -207,3 +207,35 @@ unless a note says otherwise; the run that showed each is named.
   measures failed, and the whole run (static phase too) was lost. Fix: an oscillator that does not
   run gives no Kvp and no spur figure, with a note; the detector figures stand (re-run at slow:
   static phase 0.21 ps, spur not measured).
+
+## The loop bench's third form: open runs, run C, the phase-accumulator settling run
+
+- **The settling run replaced the pump and the detectors** (design review LR-3). Its oscillator,
+  divider, PFD, pump, arbiter, hold, vref and filter were behavioural, so run S judged lock on
+  fitted numbers alone. Fix: run S (benches/loop_behav.sp) keeps ref_in, pfd, cp with its rppd and
+  cmim, bbpd and bias on transistors, and only the oscillator and dividers are behavioural, as one
+  phase accumulator whose divided edges come from the integral of f - N fref.
+- **The accumulator started a billion cycles off.** ngspice's u(0) is 1, so at the operating point
+  the integrator's current flowed into its 1e15 ohm DC path. Fix: u(time - 1f).
+- **The accumulator's fine code dipped 8 codes at start.** At the operating point the logic's
+  outputs are all 0, and the kit buffers carry the presets only some 0.2 ns after time 0; the
+  DAC's pole held the dip for its time constant, and the first divided edge came 52 ps late. Fix:
+  the code offset is held at 0 until 1 ns.
+- **Run S at a 5 ps step ran 19 ns a CPU minute**: 23 minutes for a 430 ns settling run. It has no
+  tank, so the 2.5 ps rule (set for the LC's frequency) does not bind it: at 10 ps it runs about
+  40 ns a minute, the detectors' edges cutting the step where they switch.
+- **The Kvp pulses of 60 ps moved vp by 8 mV** (+10, -3 mV): the kit buffers' edges eat much of a
+  short pulse into the switches, and vp carries +-4 mV of tank ripple in hold. Fix: 100 ps pulses
+  (+33 and -37 mV at typical).
+- **The Kvp run's check counted periods it could not have**: two 6 ns decays hold about 85
+  oscillator periods, and the run asked for 100, so a good run failed. Fix: 60.
+- **Run C closed 200 ps off its +30 ps step when its reference came from an open run.** The open
+  runs (oscillator side with the divider chain, no logic, no detectors) measured the curve well
+  (run C's preset error -0.03 MHz at typical), but their divided edge fell about 200 ps, some 1.6
+  oscillator periods, from where run C's fell: e0 read -170.8 ps (typical, loop bench on
+  ae800ba). Cause: the divided edge's phase depends on the CML stage's state and the
+  tank's phase when the TSPC reset releases, which differ from deck to deck with the time steps.
+  So a separate run A is still needed: the whole loop, open, now at the open runs' estimate (a
+  point of the curve in the loop's own deck as well), whose edges run C shares up to the code.
+- **A resume after a finished run ran it again.** With the pause time beyond the run's end,
+  ngspice's `resume` started the whole transient over. Fix: run A's deck has no pause lines.
