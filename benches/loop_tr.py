@@ -70,7 +70,6 @@ T_PULSE = 100e-12            # the Kvp run's pump pulses: some 30 mV on vp
 T_HOLD_OFF = T_OPEN + T_MEAS + 1e-9
 T_UP, T_DN = T_HOLD_OFF + 0.5e-9, T_HOLD_OFF + 6.5e-9    # each decay watched 6 ns (tau 5 ns)
 T_KVP_END = T_DN + 6e-9
-T_BUF = 68e-12               # run S: the kit buffer after the accumulator (typical; e0 is read back)
 MAX_RUNS = 3                 # ngspice runs at once
 
 
@@ -607,10 +606,11 @@ def start_settle(deck, blocks, band, ptrim, fine_c, f_c, vp0, a1, a2, kvp, d_ref
     t_close = 26e-9 + tref / 2                      # mid-cycle; the logic closes at its next edge
     rises = list(np.arange(1e-9, t_close + (SETTLE_CYCLES + 4) * tref, tref))
     t_stop = t_close + (SETTLE_CYCLES + 2) * tref
-    # the accumulator's divided edge j lands at t0 + j tref - x / (N fref), x = (f_c - N fref) t
+    # the accumulator's divided edge j lands at t0 + j tref - x / (N fref), x = (f_c - N fref) t;
+    # it reaches the detectors through a ref_in as the reference does, so both see d_ref
     j = int(np.searchsorted(rises, t_close + tref))
     t_j = rises[j]
-    t0 = t_j + d_ref + STEP_PS * 1e-12 - T_BUF + (f_c - N * FREF) * t_j / (N * FREF) - j * tref
+    t0 = t_j + STEP_PS * 1e-12 + (f_c - N * FREF) * t_j / (N * FREF) - j * tref
     subst = {"F_C": f"{f_c:.6f}", "F_NOM": f"{N * FREF:.1f}", "FINE_C": f"{fine_c:.6f}",
              "A1": f"{a1:.6g}", "A2": f"{a2:.6g}", "KVP": f"{kvp:.6g}", "VP_C": f"{vp0:.6g}",
              "FREF": f"{FREF:.6g}", "NDIV": str(N), "T0": f"{t0:.6e}",

@@ -239,3 +239,20 @@ unless a note says otherwise; the run that showed each is named.
   point of the curve in the loop's own deck as well), whose edges run C shares up to the code.
 - **A resume after a finished run ran it again.** With the pause time beyond the run's end,
   ngspice's `resume` started the whole transient over. Fix: run A's deck has no pause lines.
+- **Run S held -11 to -25 ps after the step** (lock_err 15.4 ps at typical, loop bench on
+  ae800ba). The detectors' divided input came from the accumulator through a kit buf_2, and the
+  PFD and pump balanced near -25 ps (vp at rest, f on target) while the arbiter still said
+  "lower": the integral, geared down by then, pulled the rest at about 0.1 ps a cycle. With the
+  divided input through a ref_in, as in the pump bench, the same run (a copy of that deck) held
+  4.1 ps over its last 32 edges. Fix: run S drives the detectors' divided input through a ref_in.
+  How far the real last TSPC stage's edge moves the PFD's balance against the arbiter is not
+  measured yet: run C's 17 closed cycles do not reach it.
+- **Agreement 105 % with the oscillator measured in the deck (open).** With the preset at
+  -0.026 MHz and e0 +29.9 ps, run C's closed cycles move 292 MHz/V (the open runs' pump pulses
+  280 MHz/V, the fit's secant 250), and the model now uses that gain and the open runs' fine
+  curve, yet the transistors take the step to -27 ps in 16 cycles while the model reaches +4 ps
+  (typical, loop bench on d4778b7). Run A's frequency still rises 0.18 MHz/ns at the end of its
+  window, so run C's oscillator closes some MHz above the window's frequency and keeps rising;
+  the model holds the window's frequency. With e0 at -170.8 ps (the run on ae800ba) the gap had
+  the other sign (the model faster), as an upward drift gives. Fix owed: the coupling node's
+  settling (a cell change), or the drift measured in the deck and carried into the model.
