@@ -301,3 +301,52 @@ unless a note says otherwise; the run that showed each is named.
   their means, below the 1.8 Vpp aimed at; 55-75 uA from vdd). In the osc bench the search read
   swing_hi low at 1.9-2.0 Vpp (typ, code 7 at every temperature) but high at fast. The reads at 30,
   36 and 42 ns, or the detector's own settling after en in that deck, are suspect; not yet traced.
+
+## The loop bench's third form: open runs, run C, the phase-accumulator settling run
+
+- **The settling run replaced the pump and the detectors** (design review LR-3). Its oscillator,
+  divider, PFD, pump, arbiter, hold, vref and filter were behavioural, so run S judged lock on
+  fitted numbers alone. Fix: run S (benches/loop_behav.sp) keeps ref_in, pfd, cp with its rppd and
+  cmim, bbpd and bias on transistors, and only the oscillator and dividers are behavioural, as one
+  phase accumulator whose divided edges come from the integral of f - N fref.
+- **The accumulator started a billion cycles off.** ngspice's u(0) is 1, so at the operating point
+  the integrator's current flowed into its 1e15 ohm DC path. Fix: u(time - 1f).
+- **The accumulator's fine code dipped 8 codes at start.** At the operating point the logic's
+  outputs are all 0, and the kit buffers carry the presets only some 0.2 ns after time 0; the
+  DAC's pole held the dip for its time constant, and the first divided edge came 52 ps late. Fix:
+  the code offset is held at 0 until 1 ns.
+- **Run S at a 5 ps step ran 19 ns a CPU minute**: 23 minutes for a 430 ns settling run. It has no
+  tank, so the 2.5 ps rule (set for the LC's frequency) does not bind it: at 10 ps it runs about
+  40 ns a minute, the detectors' edges cutting the step where they switch.
+- **The Kvp pulses of 60 ps moved vp by 8 mV** (+10, -3 mV): the kit buffers' edges eat much of a
+  short pulse into the switches, and vp carries +-4 mV of tank ripple in hold. Fix: 100 ps pulses
+  (+33 and -37 mV at typical).
+- **The Kvp run's check counted periods it could not have**: two 6 ns decays hold about 85
+  oscillator periods, and the run asked for 100, so a good run failed. Fix: 60.
+- **Run C closed 200 ps off its +30 ps step when its reference came from an open run.** The open
+  runs (oscillator side with the divider chain, no logic, no detectors) measured the curve well
+  (run C's preset error -0.03 MHz at typical), but their divided edge fell about 200 ps, some 1.6
+  oscillator periods, from where run C's fell: e0 read -170.8 ps (typical, loop bench on
+  ae800ba). Cause: the divided edge's phase depends on the CML stage's state and the
+  tank's phase when the TSPC reset releases, which differ from deck to deck with the time steps.
+  So a separate run A is still needed: the whole loop, open, now at the open runs' estimate (a
+  point of the curve in the loop's own deck as well), whose edges run C shares up to the code.
+- **A resume after a finished run ran it again.** With the pause time beyond the run's end,
+  ngspice's `resume` started the whole transient over. Fix: run A's deck has no pause lines.
+- **Run S held -11 to -25 ps after the step** (lock_err 15.4 ps at typical, loop bench on
+  ae800ba). The detectors' divided input came from the accumulator through a kit buf_2, and the
+  PFD and pump balanced near -25 ps (vp at rest, f on target) while the arbiter still said
+  "lower": the integral, geared down by then, pulled the rest at about 0.1 ps a cycle. With the
+  divided input through a ref_in, as in the pump bench, the same run (a copy of that deck) held
+  4.1 ps over its last 32 edges. Fix: run S drives the detectors' divided input through a ref_in.
+  How far the real last TSPC stage's edge moves the PFD's balance against the arbiter is not
+  measured yet: run C's 17 closed cycles do not reach it.
+- **Agreement 105 % with the oscillator measured in the deck (open).** With the preset at
+  -0.026 MHz and e0 +29.9 ps, run C's closed cycles move 292 MHz/V (the open runs' pump pulses
+  280 MHz/V, the fit's secant 250), and the model now uses that gain and the open runs' fine
+  curve, yet the transistors take the step to -27 ps in 16 cycles while the model reaches +4 ps
+  (typical, loop bench on d4778b7). Run A's frequency still rises 0.18 MHz/ns at the end of its
+  window, so run C's oscillator closes some MHz above the window's frequency and keeps rising;
+  the model holds the window's frequency. With e0 at -170.8 ps (the run on ae800ba) the gap had
+  the other sign (the model faster), as an upward drift gives. Fix owed: the coupling node's
+  settling (a cell change), or the drift measured in the deck and carried into the model.
