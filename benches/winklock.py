@@ -173,7 +173,7 @@ def model_figures(blocks, t_start, run_dir, temp_c):
     if any(t is None for t in times.values()):
         say(f"wake: a case that never stays within 5 ps counts as the run's end, {run_ns:.0f} ns "
             f"(a lower bound on its wake time)")
-    say("cold_lock_us not printed: band search is not built yet (not in rtl/pll_ctrl.sv)")
+    say("cold_lock_us not printed: the model does not run the sequencer's cold start (band search, close) yet; the rtl bench runs it around the typical fit")
     say("figures: model, from schematic block decks at this corner")
     print(f"bw_min_mhz = {min(r[5] for r in rows) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(r[5] for r in rows) / 1e6:.3f}")

@@ -1,6 +1,7 @@
 * wink-lock fit: the PFD's reset pulse (up and dn both on with no skew), on its pump load
 *
-* ref and div from identical bench pulses (250 MHz, 20 ps edges) through identical kit buffers,
+* ref and div from identical bench pulses (250 MHz, 20 ps edges; four cycles, since the third
+* pulse after 4.5 ns ends past 14 ns at slow) through identical kit buffers,
 * so their skew is zero; the pfd drives the cp (with bias) as in the loop, vp on its filter.
 * model/fit.py reads up and dn from pfd_rst.dat: the mean width of each pulse at vdd/2.
 
@@ -20,7 +21,7 @@ Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
 
 .options method=trap
 .control
-tran 2p 14n 0 5p
+tran 2p 16n 0 5p
 wrdata pfd_rst.dat v(up) v(dn)
 quit
 .endc
