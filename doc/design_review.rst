@@ -23,13 +23,13 @@ Review of the plan
    * - DR-1
      - static phase per MHz of preset error
      - ``loop`` bench: run C (transistors) prints preset_err_mhz; settling run S prints lock_err_ps
-     - preset_err_mhz -0.64 (typ), +0.37 (fast); lock_err_ps 1.2 (typ), 2.1 (fast), run S
-     - met at typ and fast; no run at slow (the fit's oscillator dies at ss 125 C)
+     - preset_err_mhz +0.011; lock_err_ps 3.59 (run S), loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - met at typ; fast and slow not yet run with the present core
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
-     - model wake, 8 cases a corner: typ 800 ns, fast 815 ns worst; slow: no figure; ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): step_1MHz_in_lock and step_-1MHz_in_lock keep lock, lol 0
-     - model part met at typ and fast; slow open; rtl part met
+     - model wake, 8 cases a corner: typ 533 ns, fast 1020 ns (250 MHz, -500 ppm, late first edge), slow: the four 250 MHz cases do not settle in the run (model bench design runs on the tree of a9601c1); ``rtl`` bench (no corners; build/logic/rtl on 701bef4): step_1MHz_in_lock and step_-1MHz_in_lock keep lock, lol 0
+     - met at typ; open at fast and slow; rtl part met
    * - DR-3
      - fine code wraps at 1023
      - tb/pll_ctrl_directed_tb.sv: both clamps with dither on (no wrap, fine_edge); model wake from both fine_edge thresholds
@@ -63,8 +63,8 @@ Review of the plan
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
      - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim
-     - bw 3.98-4.30 MHz (typ), 3.86-4.42 MHz (fast), peaking <= 0.42 dB
-     - met at typ and fast; slow has no figure
+     - bw typ 3.93-4.49, fast 4.04-4.49, slow 3.93-4.51 MHz; peaking <= 0.23 dB, model bench design runs on the tree of a9601c1 (build/chk/model_typ, _fast, _slow2)
+     - met at every corner
    * - DR-10
      - symmetric start deck
      - ``start`` bench: the kick printed (kick_mv)
@@ -73,13 +73,13 @@ Review of the plan
    * - DR-11
      - preset from the table misses by MHz
      - ``loop`` bench: run A and two open runs of the oscillator side (benches/loop_open.sp) give the fine curve near the code; run C starts at the corrected code; preset_err_mhz < 0.5
-     - table miss -16.7 MHz (typ), -6.8 MHz (fast); run C preset_err -0.64 MHz (typ), +0.37 MHz (fast)
-     - fast within 0.5 MHz; typ 0.64 MHz, close: a parabola over +-96 codes on an S-shaped fine curve; enough for count_err 0 and sign_ok 1 at both
+     - three open runs (fine 494, 590, 686: -20.3, +6.4, +31.9 MHz) and run A at 566 (-0.25 MHz) give code 566.9; run C's window +0.011 MHz, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - met at typ
    * - DR-12
      - the whole transistor loop exceeds the 30-minute slot
      - CI log: minutes per bench run (``make bench-times``); two-run form in CI, ``make loop-full`` recorded
-     - loop bench 37.6 min (typ), 38.4 (fast), 5.6 (slow, fails in the fit); run C 17.9/18.6 CPU minutes at about 6 ns of loop a minute
-     - the two-run form serves in CI; ``make loop-full`` (about an hour) not run
+     - run C 23.1, run S 13.5, run A 8.2, open runs 5.1-6.2 CPU minutes; loop bench 51 min wall on a loaded machine, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - open: the loop bench stays above 30 minutes wall at typ
    * - DR-13
      - band step spreads 1.41x
      - ``osc`` bench: band_step_min/max_mhz, fine_range_min_mhz per corner and temperature
@@ -88,8 +88,8 @@ Review of the plan
    * - DR-14
      - agreement must start from the measured state
      - ``loop`` bench: agree_pct with the common initial state printed
-     - e0 +39.7 ps (typ), +33.1 ps (fast) from the measured state; agree_pct 85 (typ), 62 (fast)
-     - the common state is printed and used; the agreement row is open: the model's Kvp is a large-signal secant and the open-loop drift is not modelled
+     - common state printed (band 13, ptrim 3, fine 566.898, e0 +26.0 ps); agree_pct 219, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - the common state is used; the agreement row is open: the core's frequency still falls 0.55 MHz/ns after enable (Design failures, 'The merged core in the loop')
 
 Review of the first loop
 ------------------------
@@ -116,23 +116,23 @@ Review of the first loop
    * - LR-3
      - the settling run replaces more than oscillator and dividers
      - ``loop`` bench, run S deck
-     - -
-     - open
+     - run S: one phase accumulator on the measured fine curve and Kvp emits fdiv; ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 3.59 ps, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - done
    * - LR-4
      - transistor run closes off frequency; sign wrong at fast
      - ``loop`` bench: preset_err_mhz, count_err, sign_ok every corner
-     - preset_err -0.64 / +0.37 MHz, count_err 0 / 0, sign_ok 1 / 1 (typ / fast); slow no run
-     - met at typ and fast but the 0.5 MHz preset at typ (0.64); slow open
+     - preset_err +0.011 MHz, count_err 0, sign_ok 0 (e +26.0 -> +29.1 ps over the first three edges while vp and the arbiter move the right way), 16 closed edges printed, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - preset and count met at typ; sign open (the core's drift after enable); fast and slow not yet run
    * - LR-5
      - CI 76 minutes, loop bench 49-50
      - CI log minutes
-     - CI 57 minutes on 8 cores; loop bench 37.6-38.4
-     - open: run A is still separate; the settling run is not yet a phase accumulator
+     - loop bench 51 min wall at typ (run A still separate: the divided edge's phase in an open run of the oscillator side differs from the loop deck's)
+     - open
    * - LR-6
      - jitter estimate mostly budget
      - ``model`` bench: rj by source
-     - -
-     - open
+     - rj by source in the model bench's log at every corner: typ 0.346, fast 0.446, slow 0.668 ps (estimate); only the PFD's kit flops stay a 100 fs budget, model bench design runs on the tree of a9601c1 (build/chk/model_typ, _fast, _slow2)
+     - done but the PFD term
    * - LR-7
      - files name issues, leads and owners
      - grep over the tree
@@ -179,8 +179,8 @@ Review of the plan's changes
    * - AR-5
      - two-run form: agreement compares the model with itself
      - CI log minutes; loop figures
-     - run C: 16 closed reference edges compared, preset within 0.64 / 0.37 MHz
-     - open: the settling run is not a phase accumulator yet
+     - run S on the phase accumulator (13.5 CPU min); run C 16 closed edges, preset within 0.011 MHz, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - done at typ; agreement open
 
 Margins held by the review of the first loop
 ---------------------------------------------

@@ -350,3 +350,19 @@ unless a note says otherwise; the run that showed each is named.
   the model holds the window's frequency. With e0 at -170.8 ps (the run on ae800ba) the gap had
   the other sign (the model faster), as an upward drift gives. Fix owed: the coupling node's
   settling (a cell change), or the drift measured in the deck and carried into the model.
+
+## The merged core in the loop (loop bench at typ, design run on the tree of a9601c1, build/chk/loop_typ)
+
+- **The core's frequency still falls 0.4-0.55 MHz/ns 30-60 ns after enable (open).** With the PTAT
+  tail and the run level at code 7, the swing rises to 3.7 Vpp differential during the start level
+  and settles slowly after the hand-over: 2.28 Vpp at 24-28 ns, 2.13 at 28-32, 2.08 at 40-44 ns
+  (run A and the open run at fine 590, schematic); the frequency follows it down (8.0037 GHz at 28-32
+  ns, 7.9987 at 40-44 ns) and the open runs read -0.55 MHz/ns at their windows. vp - vref in hold
+  moves about -2 mV over the same time, about a tenth of the drift. The loop's integral slews 16
+  MHz/us, so run C's phase error grows from +26 to +61 ps over its 16 closed edges while sign_ok
+  stays 1 and the count stays 320; run S (the phase accumulator on the measured curve, no drift)
+  settles. Likely cause, not yet traced (these runs do not write vg): the run level's slow settling
+  at the top code (the regulator's diode string, tens of kohm, into the gate network) after the
+  start level's overshoot of the swing. Fix needed in
+  the core or the regulator: a run level that settles within the 12-cycle wake wait (a buffered tap
+  or a stronger hand-over), and a start level that does not drive the tank to 3.7 Vpp.
