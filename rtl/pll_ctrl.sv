@@ -84,11 +84,12 @@ endmodule
 // The integral path: accumulator with geared, clamped steps, first-order sigma-delta with LFSR
 // dither. acc = fine (10 bits) . fraction (10 bits); step = KI[gear] (1/1024 of a fine LSB) per
 // decision; gears 0 -> 3 after REV_SHIFT reversals each, every shift loading the mean of the
-// last two reversal points; RUN_GEAR_UP same-sign decisions gear up again.
+// last maximum and the last minimum of acc; RUN_GEAR_UP same-sign decisions gear up again.
 module pll_loop #(
   parameter int REV_SHIFT = 6,                 // reversals before each gear shift (4 let a wake's
                                                // phase transient set the first centre)
-  parameter int RUN_GEAR_UP = 32               // same-sign decisions that gear up again
+  parameter int RUN_GEAR_UP = 32,              // same-sign decisions that gear up again
+  parameter int RUN_EXTREME = 8                // run before a reversal that marks an extreme
 ) (
   input  logic        clk_dig,
   input  logic        rst_n,
@@ -125,7 +126,7 @@ module pll_loop #(
   logic           last_valid;
   logic [RW-1:0]  run;
   logic [VW-1:0]  revs;
-  logic [AW-1:0]  rev_pt, rev_pt_prev;
+  logic [AW-1:0]  rev_hi, rev_lo;  // acc at the last reversal down, up
   logic signed [11:0] sd_err;       // -64 .. 1087 (dither kept out of it)
   logic [15:0]    lfsr;
 
@@ -143,6 +144,7 @@ module pll_loop #(
   logic [VW-1:0] revs_d;
   logic [RW-1:0] run_d;
   logic          shift_down, shift_up, load_mean;
+  logic [AW-1:0] rev_hi_d, rev_lo_d;
   logic [VW:0]   revs_sum;
   always_comb begin
     if (rev1)             run_d = RW'(1);
@@ -155,6 +157,17 @@ module pll_loop #(
     shift_down = (gear != 2'd3) && (revs_sum >= (VW+1)'(REV_SHIFT));
     shift_up   = !shift_down && (gear != 2'd0) && (run_d >= RW'(RUN_GEAR_UP));
     load_mean  = shift_down;                               // every shift: the limit cycle's centre
+    // Arbiter noise near e = 0 gives bursts of reversals at one extreme; two points from one burst
+    // made a "mean" half a limit cycle off. An extreme is a reversal after RUN_EXTREME same-sign
+    // decisions, kept by its side, this cycle's included.
+    rev_hi_d = rev_hi;
+    rev_lo_d = rev_lo;
+    if (rev0 && run >= RW'(RUN_EXTREME)) begin
+      if (bb[0]) rev_lo_d = acc; else rev_hi_d = acc;
+    end
+    if (rev1 && !rev0 && run + RW'(1) >= RW'(RUN_EXTREME)) begin
+      if (bb[1]) rev_lo_d = acc; else rev_hi_d = acc;
+    end
 
     gear_d = gear;
     revs_d = (gear == 2'd3) ? '0 : revs_sum[VW-1:0];
@@ -189,7 +202,7 @@ module pll_loop #(
       default: step = '0;
     endcase
     acc_sum  = $signed({3'b000, acc}) + step;
-    mean_sum = {1'b0, rev_pt} + {1'b0, rev_pt_prev};
+    mean_sum = {1'b0, rev_hi_d} + {1'b0, rev_lo_d};
 
     acc_clamped = 1'b0;
     if (acc_sum < 0) begin
@@ -251,8 +264,8 @@ module pll_loop #(
       last_valid  <= 1'b0;
       run         <= '0;
       revs        <= '0;
-      rev_pt      <= ACC_MID;
-      rev_pt_prev <= ACC_MID;
+      rev_hi      <= ACC_MID;
+      rev_lo      <= ACC_MID;
       sd_err      <= '0;
       lfsr        <= LFSR_SEED;
     end else begin
@@ -272,8 +285,8 @@ module pll_loop #(
         last_valid  <= 1'b0;
         run         <= '0;
         revs        <= '0;
-        rev_pt      <= preset_acc;
-        rev_pt_prev <= preset_acc;
+        rev_hi      <= preset_acc;
+        rev_lo      <= preset_acc;
       end else if (!loop_en) begin
         fine_edge  <= fine_clamped;
         gear       <= 2'd0;
@@ -286,8 +299,8 @@ module pll_loop #(
         last_dec   <= bb[1];
         last_valid <= 1'b1;
         if (nrev != 2'd0) begin
-          rev_pt      <= acc;
-          rev_pt_prev <= acc;
+          rev_hi      <= acc;
+          rev_lo      <= acc;
         end
       end else begin
         acc        <= acc_d;
@@ -297,10 +310,8 @@ module pll_loop #(
         last_valid <= 1'b1;
         run        <= run_d;
         revs       <= revs_d;
-        if (nrev != 2'd0) begin
-          rev_pt      <= acc;                              // an extreme of the limit cycle
-          rev_pt_prev <= rev_pt;
-        end
+        rev_hi     <= load_mean ? acc_d : rev_hi_d;       // extremes of the limit cycle
+        rev_lo     <= load_mean ? acc_d : rev_lo_d;
       end
     end
   end

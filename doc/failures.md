@@ -350,3 +350,16 @@ unless a note says otherwise; the run that showed each is named.
   the model holds the window's frequency. With e0 at -170.8 ps (the run on ae800ba) the gap had
   the other sign (the model faster), as an upward drift gives. Fix owed: the coupling node's
   settling (a cell change), or the drift measured in the deck and carried into the model.
+- **Wake at fast geared up again and again (logic).** At fast the 250 MHz, -500 ppm, late-edge
+  wake took 1020 ns (model bench, fast, schematic block decks): in band 8 near fine 590 the local
+  LSB is 261 kHz against the typical fit's 134, so the top-gear limit cycle spans about 10 codes,
+  and the arbiter's noise near e = 0 gives a burst of reversals at one extreme. The "mean of the
+  last two reversal points" then took both from one burst, the shift loaded an extreme half a
+  limit cycle off, and gear 1 geared back up after 32 same-sign decisions. Fix: the mean is of the
+  last maximum and the last minimum of acc, each a reversal after at least 8 same-sign decisions,
+  the shifting cycle's own included. Worst wake at fast 468 ns, typ unchanged at 533 ns.
+- **Wake at slow, 250 MHz (open).** The four 250 MHz cases never stay within 5 ps: at ss, 125 C
+  the fit's band 15 reaches 7.990 GHz at fine 1023 (vp at vref), short of 8.0 GHz, so the held
+  codes lie past the fine range (fine 1067 and 1125 asked for) and the loop rests on the
+  proportional path with a 57 ps static error. Not a logic fault: the oscillator's top of range
+  at slow has to reach 8.0 GHz plus 500 ppm.
