@@ -89,7 +89,8 @@ module pll_loop #(
   parameter int REV_SHIFT = 6,                 // reversals before each gear shift (4 let a wake's
                                                // phase transient set the first centre)
   parameter int RUN_GEAR_UP = 32,              // same-sign decisions that gear up again
-  parameter int RUN_EXTREME = 8                // run before a reversal that marks an extreme
+  parameter int RUN_EXTREME = 8,               // run before a reversal that marks an extreme
+  parameter int EXT_AGE = 32                   // clk_dig cycles after which the other extreme is stale
 ) (
   input  logic        clk_dig,
   input  logic        rst_n,
@@ -126,7 +127,8 @@ module pll_loop #(
   logic           last_valid;
   logic [RW-1:0]  run;
   logic [VW-1:0]  revs;
-  logic [AW-1:0]  rev_hi, rev_lo;  // acc at the last reversal down, up
+  logic [AW-1:0]  rev_hi, rev_lo;  // acc at the last extreme, high and low
+  logic [6:0]     age;             // clk_dig cycles since the last extreme
   logic signed [11:0] sd_err;       // -64 .. 1087 (dither kept out of it)
   logic [15:0]    lfsr;
 
@@ -145,6 +147,7 @@ module pll_loop #(
   logic [RW-1:0] run_d;
   logic          shift_down, shift_up, load_mean;
   logic [AW-1:0] rev_hi_d, rev_lo_d;
+  logic          ext, ext_up;
   logic [VW:0]   revs_sum;
   always_comb begin
     if (rev1)             run_d = RW'(1);
@@ -159,14 +162,26 @@ module pll_loop #(
     load_mean  = shift_down;                               // every shift: the limit cycle's centre
     // Arbiter noise near e = 0 gives bursts of reversals at one extreme; two points from one burst
     // made a "mean" half a limit cycle off. An extreme is a reversal after RUN_EXTREME same-sign
-    // decisions, kept by its side, this cycle's included.
+    // decisions, kept by its side, this cycle's included; one more than EXT_AGE cycles old ends a
+    // slow transient (a wake's pull-in), not a limit cycle, and is dropped.
+    ext    = 1'b0;
+    ext_up = 1'b0;
+    if (rev0 && run >= RW'(RUN_EXTREME)) begin
+      ext    = 1'b1;
+      ext_up = bb[0];
+    end else if (rev1 && !rev0 && run + RW'(1) >= RW'(RUN_EXTREME)) begin
+      ext    = 1'b1;
+      ext_up = bb[1];
+    end
     rev_hi_d = rev_hi;
     rev_lo_d = rev_lo;
-    if (rev0 && run >= RW'(RUN_EXTREME)) begin
-      if (bb[0]) rev_lo_d = acc; else rev_hi_d = acc;
-    end
-    if (rev1 && !rev0 && run + RW'(1) >= RW'(RUN_EXTREME)) begin
-      if (bb[1]) rev_lo_d = acc; else rev_hi_d = acc;
+    if (ext && age >= 7'(EXT_AGE)) begin
+      rev_hi_d = acc;
+      rev_lo_d = acc;
+    end else if (ext && ext_up) begin
+      rev_lo_d = acc;
+    end else if (ext) begin
+      rev_hi_d = acc;
     end
 
     gear_d = gear;
@@ -266,6 +281,7 @@ module pll_loop #(
       revs        <= '0;
       rev_hi      <= ACC_MID;
       rev_lo      <= ACC_MID;
+      age         <= '1;
       sd_err      <= '0;
       lfsr        <= LFSR_SEED;
     end else begin
@@ -287,6 +303,7 @@ module pll_loop #(
         revs        <= '0;
         rev_hi      <= preset_acc;
         rev_lo      <= preset_acc;
+        age         <= '1;
       end else if (!loop_en) begin
         fine_edge  <= fine_clamped;
         gear       <= 2'd0;
@@ -301,6 +318,7 @@ module pll_loop #(
         if (nrev != 2'd0) begin
           rev_hi      <= acc;
           rev_lo      <= acc;
+          age         <= '1;
         end
       end else begin
         acc        <= acc_d;
@@ -312,6 +330,7 @@ module pll_loop #(
         revs       <= revs_d;
         rev_hi     <= load_mean ? acc_d : rev_hi_d;       // extremes of the limit cycle
         rev_lo     <= load_mean ? acc_d : rev_lo_d;
+        age        <= ext ? '0 : (&age ? age : age + 7'd1);
       end
     end
   end

@@ -357,7 +357,11 @@ unless a note says otherwise; the run that showed each is named.
   last two reversal points" then took both from one burst, the shift loaded an extreme half a
   limit cycle off, and gear 1 geared back up after 32 same-sign decisions. Fix: the mean is of the
   last maximum and the last minimum of acc, each a reversal after at least 8 same-sign decisions,
-  the shifting cycle's own included. Worst wake at fast 468 ns, typ unchanged at 533 ns.
+  the shifting cycle's own included. That alone took a slow wake's pull-in extreme (108 reference
+  cycles old) as half a limit cycle at slow with other arbiter seeds (1348 ns); an extreme that
+  comes more than 32 clk_dig cycles after the last one now replaces both. Worst wake (model, given
+  fits, seed 1): fast 468 ns, typ unchanged at 533 ns; over seeds 1-6, fast 550, typ 533, slow at
+  238.125 MHz 697 ns, against 828, 776 and 714 ns before.
 - **Wake at slow, 250 MHz (open).** The four 250 MHz cases never stay within 5 ps: at ss, 125 C
   the fit's band 15 reaches 7.990 GHz at fine 1023 (vp at vref), short of 8.0 GHz, so the held
   codes lie past the fine range (fine 1067 and 1125 asked for) and the loop rests on the
