@@ -162,8 +162,9 @@ module pll_loop #(
     load_mean  = shift_down;                               // every shift: the limit cycle's centre
     // Arbiter noise near e = 0 gives bursts of reversals at one extreme; two points from one burst
     // made a "mean" half a limit cycle off. An extreme is a reversal after RUN_EXTREME same-sign
-    // decisions, kept by its side, this cycle's included; one more than EXT_AGE cycles old ends a
-    // slow transient (a wake's pull-in), not a limit cycle, and is dropped.
+    // decisions, kept by its side, this cycle's included. An extreme more than EXT_AGE cycles
+    // after the last one ends a slow transient (a wake's pull-in), not a limit cycle: both sides
+    // take it.
     ext    = 1'b0;
     ext_up = 1'b0;
     if (rev0 && run >= RW'(RUN_EXTREME)) begin
