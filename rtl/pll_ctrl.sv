@@ -84,11 +84,13 @@ endmodule
 // The integral path: accumulator with geared, clamped steps, first-order sigma-delta with LFSR
 // dither. acc = fine (10 bits) . fraction (10 bits); step = KI[gear] (1/1024 of a fine LSB) per
 // decision; gears 0 -> 3 after REV_SHIFT reversals each, every shift loading the mean of the
-// last two reversal points; RUN_GEAR_UP same-sign decisions gear up again.
+// last maximum and the last minimum of acc; RUN_GEAR_UP same-sign decisions gear up again.
 module pll_loop #(
   parameter int REV_SHIFT = 6,                 // reversals before each gear shift (4 let a wake's
                                                // phase transient set the first centre)
-  parameter int RUN_GEAR_UP = 32               // same-sign decisions that gear up again
+  parameter int RUN_GEAR_UP = 32,              // same-sign decisions that gear up again
+  parameter int RUN_EXTREME = 8,               // run before a reversal that marks an extreme
+  parameter int EXT_AGE = 32                   // clk_dig cycles after which the other extreme is stale
 ) (
   input  logic        clk_dig,
   input  logic        rst_n,
@@ -125,7 +127,8 @@ module pll_loop #(
   logic           last_valid;
   logic [RW-1:0]  run;
   logic [VW-1:0]  revs;
-  logic [AW-1:0]  rev_pt, rev_pt_prev;
+  logic [AW-1:0]  rev_hi, rev_lo;  // acc at the last extreme, high and low
+  logic [6:0]     age;             // clk_dig cycles since the last extreme
   logic signed [11:0] sd_err;       // -64 .. 1087 (dither kept out of it)
   logic [15:0]    lfsr;
 
@@ -143,6 +146,8 @@ module pll_loop #(
   logic [VW-1:0] revs_d;
   logic [RW-1:0] run_d;
   logic          shift_down, shift_up, load_mean;
+  logic [AW-1:0] rev_hi_d, rev_lo_d;
+  logic          ext, ext_up;
   logic [VW:0]   revs_sum;
   always_comb begin
     if (rev1)             run_d = RW'(1);
@@ -155,6 +160,30 @@ module pll_loop #(
     shift_down = (gear != 2'd3) && (revs_sum >= (VW+1)'(REV_SHIFT));
     shift_up   = !shift_down && (gear != 2'd0) && (run_d >= RW'(RUN_GEAR_UP));
     load_mean  = shift_down;                               // every shift: the limit cycle's centre
+    // Arbiter noise near e = 0 gives bursts of reversals at one extreme; two points from one burst
+    // made a "mean" half a limit cycle off. An extreme is a reversal after RUN_EXTREME same-sign
+    // decisions, kept by its side, this cycle's included. An extreme more than EXT_AGE cycles
+    // after the last one ends a slow transient (a wake's pull-in), not a limit cycle: both sides
+    // take it.
+    ext    = 1'b0;
+    ext_up = 1'b0;
+    if (rev0 && run >= RW'(RUN_EXTREME)) begin
+      ext    = 1'b1;
+      ext_up = bb[0];
+    end else if (rev1 && !rev0 && run + RW'(1) >= RW'(RUN_EXTREME)) begin
+      ext    = 1'b1;
+      ext_up = bb[1];
+    end
+    rev_hi_d = rev_hi;
+    rev_lo_d = rev_lo;
+    if (ext && age >= 7'(EXT_AGE)) begin
+      rev_hi_d = acc;
+      rev_lo_d = acc;
+    end else if (ext && ext_up) begin
+      rev_lo_d = acc;
+    end else if (ext) begin
+      rev_hi_d = acc;
+    end
 
     gear_d = gear;
     revs_d = (gear == 2'd3) ? '0 : revs_sum[VW-1:0];
@@ -189,7 +218,7 @@ module pll_loop #(
       default: step = '0;
     endcase
     acc_sum  = $signed({3'b000, acc}) + step;
-    mean_sum = {1'b0, rev_pt} + {1'b0, rev_pt_prev};
+    mean_sum = {1'b0, rev_hi_d} + {1'b0, rev_lo_d};
 
     acc_clamped = 1'b0;
     if (acc_sum < 0) begin
@@ -251,8 +280,9 @@ module pll_loop #(
       last_valid  <= 1'b0;
       run         <= '0;
       revs        <= '0;
-      rev_pt      <= ACC_MID;
-      rev_pt_prev <= ACC_MID;
+      rev_hi      <= ACC_MID;
+      rev_lo      <= ACC_MID;
+      age         <= '1;
       sd_err      <= '0;
       lfsr        <= LFSR_SEED;
     end else begin
@@ -272,8 +302,9 @@ module pll_loop #(
         last_valid  <= 1'b0;
         run         <= '0;
         revs        <= '0;
-        rev_pt      <= preset_acc;
-        rev_pt_prev <= preset_acc;
+        rev_hi      <= preset_acc;
+        rev_lo      <= preset_acc;
+        age         <= '1;
       end else if (!loop_en) begin
         fine_edge  <= fine_clamped;
         gear       <= 2'd0;
@@ -286,8 +317,9 @@ module pll_loop #(
         last_dec   <= bb[1];
         last_valid <= 1'b1;
         if (nrev != 2'd0) begin
-          rev_pt      <= acc;
-          rev_pt_prev <= acc;
+          rev_hi      <= acc;
+          rev_lo      <= acc;
+          age         <= '1;
         end
       end else begin
         acc        <= acc_d;
@@ -297,10 +329,9 @@ module pll_loop #(
         last_valid <= 1'b1;
         run        <= run_d;
         revs       <= revs_d;
-        if (nrev != 2'd0) begin
-          rev_pt      <= acc;                              // an extreme of the limit cycle
-          rev_pt_prev <= rev_pt;
-        end
+        rev_hi     <= load_mean ? acc_d : rev_hi_d;       // extremes of the limit cycle
+        rev_lo     <= load_mean ? acc_d : rev_lo_d;
+        age        <= ext ? '0 : (&age ? age : age + 7'd1);
       end
     end
   end
