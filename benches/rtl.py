@@ -1,18 +1,8 @@
 #!/usr/bin/env python3
-"""Bench `rtl`: the logic's self-checking bench and its reset test (no corners: digital, run once).
+"""Bench `rtl` (no corners: the logic is digital and runs once).
 
     python3 benches/rtl.py [WORK]      WORK defaults to $SIGNOFF_DIR, else build/rtl
-
-1. The Icarus reset test of the whole top (tb/pll_ctrl_reset_tb.sv): unknown_outputs is the number
-   of output ports seen X or Z after reset is asserted.
-2. The cases of tb/pll_ctrl_cases.py under cocotb (Icarus): the logic's loops closed around the loop
-   model with the typical fit of tests/cases/model_typ.json. A case that misses stays listed.
-
-Prints failures (missed cases plus failed reset-test checks), no_band_flagged (1 when both no-band
-cases raised `fail`) and unknown_outputs. Exits non-zero when a simulation does not run or its
-results cannot be read.
 """
-import json
 import os
 import re
 import subprocess
@@ -21,6 +11,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 
 
@@ -46,27 +37,20 @@ def reset_test(work):
     return int(m.group(1)), sum(1 for _, r in checks if r == "fail")
 
 
-def cases(work):
-    from cocotb_tools.runner import get_runner
+def cases(work, data=None, only=None):
+    """The cases around a model table: the committed typical one, or `data` (another corner's)."""
+    from model.runner import cocotb_run
     results = work / "cases.json"
-    if results.exists():
-        results.unlink()
-    runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "tb" / "pll_ctrl_harness.sv", RTL], hdl_toplevel="pll_ctrl_harness",
-                 build_dir=work / "cases_build", always=True, log_file=work / "cases_build.log")
-    for p in (str(ROOT), str(ROOT / "tb")):            # the runner hands sys.path to the simulator
-        if p not in sys.path:
-            sys.path.insert(0, p)
     env = {"WINKLOCK_RTL_RESULTS": str(results)}
-    for k in ("WINKLOCK_RTL_ONLY", "WINKLOCK_RTL_TRACE"):     # a subset or a trace, while designing
-        if os.environ.get(k):
-            env[k] = os.environ[k]
-    runner.test(test_module="pll_ctrl_cases", hdl_toplevel="pll_ctrl_harness",
-                build_dir=work / "cases_build", test_dir=work, extra_env=env,
-                results_xml=str(work / "cases_results.xml"), log_file=work / "cases_run.log")
-    if not results.exists():
-        raise RuntimeError(f"the cases wrote no results: see {work / 'cases_run.log'}")
-    return json.loads(results.read_text())
+    if data:
+        env["WINKLOCK_RTL_DATA"] = str(data)
+    only = only or os.environ.get("WINKLOCK_RTL_ONLY")          # a subset, while designing
+    if only:
+        env["WINKLOCK_RTL_ONLY"] = only
+    if os.environ.get("WINKLOCK_RTL_TRACE"):
+        env["WINKLOCK_RTL_TRACE"] = os.environ["WINKLOCK_RTL_TRACE"]
+    return cocotb_run([ROOT / "tb" / "pll_ctrl_harness.sv", RTL], "pll_ctrl_harness", "pll_ctrl_cases",
+                      work, env, results)
 
 
 def main():

@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 from model import drift, fit, linear, loop, noise, wake  # noqa: E402
 
 FREFS = np.linspace(238.125e6, 250e6, 6)      # the reference range, ends included
+COLD_CASES = ("cold_238MHz", "cold_250MHz", "cold_offset_plus", "cold_offset_minus")
 
 
 def say(msg):
@@ -173,13 +174,47 @@ def model_figures(blocks, t_start, run_dir, temp_c):
     if any(t is None for t in times.values()):
         say(f"wake: a case that never stays within 5 ps counts as the run's end, {run_ns:.0f} ns "
             f"(a lower bound on its wake time)")
-    say("cold_lock_us not printed: the model does not run the sequencer's cold start (band search, close) yet; the rtl bench runs it around the typical fit")
+    cold_us = cold_start(blocks, t_start, run_dir, temp_c)
     say("figures: model, from schematic block decks at this corner")
     print(f"bw_min_mhz = {min(r[5] for r in rows) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(r[5] for r in rows) / 1e6:.3f}")
     print(f"peaking_db = {max(r[6] for r in rows):.3f}")
     print(f"rj_ps = {worst[7] / 1e3:.4f}")
     print(f"wake_ns = {wake_ns:.1f}")
+    if cold_us is not None:
+        print(f"cold_lock_us = {cold_us:.3f}")
+
+
+def cold_start(blocks, t_start, run_dir, temp_c):
+    """The logic's cold-start cases (tb/pll_ctrl_cases.py) around this corner's fit."""
+    import json
+    sys.path.insert(0, str(ROOT / "benches"))
+    import rtl
+    from model.case_table import case_table
+    work = Path(run_dir) / "cold"
+    work.mkdir(exist_ok=True)
+    table = work / "table.json"
+    table.write_text(json.dumps(case_table(blocks, t_start, temp_c, "benches/winklock.py, this run's fit")))
+    t0 = time.time()
+    res = rtl.cases(work, data=table, only=",".join(COLD_CASES))
+    say(f"cold start: {len(res)} cases of the logic's bench around this corner's fit (cocotb, "
+        f"Icarus) in {time.time() - t0:.1f} s")
+    for name in COLD_CASES:
+        say(f"  {name}: {res[name]['words']}")
+    if set(res) != set(COLD_CASES):
+        raise RuntimeError(f"cold start: cases {sorted(set(COLD_CASES) - set(res))} gave no result")
+    failed = [n for n in COLD_CASES if res[n]["fail_flag"]]
+    if failed:
+        say(f"cold start: {', '.join(failed)} raised fail (no band holds the target): no cold-lock "
+            f"time, so cold_lock_us is not printed")
+        return None
+    missed = [n for n in COLD_CASES if res[n]["t_within_us"] is None]
+    if missed:
+        end = max(res[n]["t_end_us"] for n in missed)
+        say(f"cold start: {', '.join(missed)} did not stay within 5 ps up to the case's end: "
+            f"cold_lock_us is that end, {end:.2f} us, a lower bound")
+        return end
+    return max(res[n]["t_within_us"] for n in COLD_CASES)
 
 
 def main():

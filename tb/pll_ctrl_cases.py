@@ -19,7 +19,7 @@ from model.loop import PhaseLoop
 
 ROOT = Path(__file__).resolve().parents[1]
 N = 32
-T_CLK = 8e-9                        # clk_dig at 250 MHz; each case sets its own reference
+T_CLK = 8e-9                        # clk_dig at 125 MHz; each case sets its own reference
 F_SELF = 4.1e9                      # the CML divide-by-2's self-oscillation, input at DC
 WITHIN_PS = 5.0
 PPM = 500e-6
@@ -33,7 +33,9 @@ A_MODE, A_MAN, A_KISEG_LO, A_KISEG_HI, A_KI123, A_PTRIM_LO, A_PTRIM_HI, A_SEARCH
 
 
 def load_case_data():
-    d = json.loads((ROOT / "tests" / "cases" / "model_typ.json").read_text())
+    # another corner's table (the model bench's cold start) or the committed typical one
+    path = os.environ.get("WINKLOCK_RTL_DATA") or ROOT / "tests" / "cases" / "model_typ.json"
+    d = json.loads(Path(path).read_text())
     kw = {k: (np.array(v) if isinstance(v, list) else v) for k, v in d["blocks"].items()}
     return Blocks(**kw), d
 
@@ -66,6 +68,7 @@ class Bench:
         self.cp_prev = 0
         self.e0_next = None           # phase at the next close (wake); None: wrap (cold)
         self.cycle = 0
+        self.t_within_us = None       # cold start: time to stay within 5 ps
         self.hist = []
         self.e_hist = []              # (cycle, e_ps) at each reference edge of a closed loop
         d.ref_on.value = 1
@@ -162,8 +165,13 @@ async def cold(bn, fref, f_offset=0.0, swing_thr=3):
     held = all(h["lock"] for h in bn.hist[-300:])
     h = bn.last()
     ok = held and bn.settled() and not h["fail"] and h["vg"] == swing_thr and bn.regs_ok
+    # from reset's release to |e| staying within 5 ps up to the run's end (the cold_lock figure)
+    bad = [c for c, x in bn.e_hist if abs(x) > WITHIN_PS]
+    if bn.settled():
+        bn.t_within_us = ((bad[-1] + 1) if bad else bn.e_hist[0][0]) * T_CLK * 1e6
     return ok, (f"lock at {t_lock:.2f} us, band {h['band']} fine {h['fine']}, vg_trim {h['vg']}, "
-                f"held {held}, |e| <= 5 ps over 64 edges {bn.settled()}")
+                f"held {held}, |e| <= 5 ps over 64 edges {bn.settled()}"
+                + (f", within 5 ps from {bn.t_within_us:.2f} us" if bn.settled() else ""))
 
 
 async def lock_first(bn, fref=250e6, f_offset=0.0):
@@ -389,7 +397,9 @@ async def cases(dut):
             dut._log.exception("case %s crashed", name)
             ok, words = False, f"crashed: {exc!r}"
         results[name] = dict(ok=bool(ok), words=words,
-                             fail_flag=int(bn.last()["fail"]) if bn.hist else 0)
+                             fail_flag=int(bn.last()["fail"]) if bn.hist else 0,
+                             t_within_us=bn.t_within_us if name.startswith("cold") else None,
+                             t_end_us=bn.cycle * T_CLK * 1e6 if bn.hist else None)
         dut._log.info("%s %s: %s", name, "pass" if ok else "MISS", words)
         if os.environ.get("WINKLOCK_RTL_TRACE"):         # per-cycle trace, while designing
             Path(os.environ["WINKLOCK_RTL_RESULTS"]).with_name(f"trace_{name}.json").write_text(
