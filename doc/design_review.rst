@@ -254,9 +254,12 @@ run that shows it, or, for a part not built yet, written into that part's descri
 
 6. An in-lock Kvp measurement by stepping vref also moves the parked segments (held for the plan)
    The oscillator parks trimmed-out segments at vref (DR-7), so such a measurement would read the
-   whole varactor's gain. The in-lock Kvp measurement is not built; the per-band ptrim table serves
-   in its place. Rule: before that measurement is built, park trimmed-out segments on a fixed
-   voltage that does not step with vref. Open item: ``case_kvp_parked``.
+   whole varactor's gain. Not needed, so not built: the plan builds the in-lock measurement only if
+   the per-band ptrim table leaves the bandwidth outside 3-6 MHz over corners, and the model bench
+   with that table gives 3.93-4.51 MHz at typ, fast and slow (CI run on 2792625, model
+   figures from schematic block decks). No vref step happens in lock, so the parked segments never
+   see one. Rule kept for any later in-lock measurement: park trimmed-out segments on a fixed
+   voltage that does not step with vref. Closed.
 
 Amplitude code across temperature
 ---------------------------------
