@@ -5,7 +5,7 @@ SHELL := /bin/bash
 # Every configuration in signoff/ (the bench entries and the locked limits are included by them).
 SIGNOFF_CONFIGS := signoff/winklock.toml
 
-.PHONY: lock loop-full test rtl-test signoff bench-times pending plots clean
+.PHONY: lock loop-full test rtl-test signoff bench-times pending plots crossings clean
 
 lock:
 	signoff sim signoff/winklock.toml loop --corner typ
@@ -31,6 +31,17 @@ bench-times:
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending
+
+# The blocks' shortest benches at the corner crossings (design runs, outside CI; doc/crossings.md).
+CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
+crossings:
+	@mkdir -p build/cross; for c in $(CROSSINGS); do \
+	  t=$$(python3 -c "import tomllib; print(next(x['temp'] for x in tomllib.load(open('benches/crossings.toml', 'rb'))['corner'] if x['name'] == '$$c'))"); \
+	  for b in div start osc; do \
+	    signoff sim benches/crossings.toml $$b --corner $$c --at temp=$$t -j 1 --out build/cross/$${b}_$$c | tee build/cross/$${b}_$$c.log | grep -E '^row ' ; \
+	  done; \
+	  signoff sim benches/crossings.toml pfd --corner $$c --samples 0 -j 1 --out build/cross/pfd_$$c | tee build/cross/pfd_$$c.log | grep -E '^row '; \
+	done
 
 plots:
 	python3 -m model.plots doc build/signoff/winklock/spec/model/typ build/signoff/winklock/spec/loop/typ

@@ -383,3 +383,14 @@ unless a note says otherwise; the run that showed each is named.
   start level's overshoot of the swing. Fix needed in
   the core or the regulator: a run level that settles within the 12-cycle wake wait (a buffered tap
   or a stronger hand-over), and a start level that does not drive the tank to 3.7 Vpp.
+
+## Kvp in the pump bench (pfd bench, CI run on 2792625 and crossing runs on b125e27)
+
+- **The pump bench's Kvp reads a third of the loop's (open).** benches/pfd_kvp.sp gives 74 / 51 /
+  185 MHz/V at typ / fast / slow and 65-314 at the crossings, while the loop's closed cycles read
+  208-292 MHz/V. The deck starts the tank from an initial condition and counts its two windows
+  4.5 and 12.5 ns later, while the core's frequency still settles after start (the same settling
+  that the loop sees after enable), so the drift between the windows enters the gain. The spur
+  row scales with Kvp and holds by more than 10 dB when scaled to 300 MHz/V by hand (Corner
+  crossings). Fix: a third window back at the first vp (low, high, low) so a linear drift cancels,
+  after the core's settling.
