@@ -35,7 +35,7 @@ def fitted_blocks(run_dir, with_noise=True):
     env = os.environ
     corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
     blocks, figs = fit.fit_all(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], corner, vdd,
-                               log=say, noise=with_noise)
+                               log=say, noise=with_noise, temp=float(env["SIGNOFF_TEMP"]))
     o = figs["osc"]
     say(f"corner {corner}, {env.get('SIGNOFF_TEMP')} C, schematic block decks:")
     for i, b in enumerate(fit.BANDS):

@@ -29,14 +29,22 @@ NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"), "cp_i": ("cp", "bias", 
 
 # Oscillator schedule. Phase A: fine 512 (the DAC settled by the operating point), every
 # band/vp/ptrim point. Phases B and C: the fine code steps to 0, then to 1023; the DAC's output RC
-# settles slowly (tau ~ 8 ns), so band 8 is watched in 1 ns windows and fitted as
-# f(t) = f_end + B e^{-t/tau} (f_end and tau_dac), and bands 0 and 15, measured next, are corrected
-# for the DAC's remaining step (linear in code between 512 and the end code).
-T_START = 22e-9      # regulator step (8-15 ns) and start-up from the kick, before the first segment
-T_SEG = 3e-9         # each segment: 1 ns settle, the last 2 ns measured
-T_MEAS = 2e-9
-T_TAIL = 10e-9       # watched after each fine step (several DAC time constants)
-T_BAND = 3e-9        # more settling after a band switch (the bank's bias RC and the swing's recovery)
+# settles slowly (tau ~ 2-3 ns, and the varactor's channel nodes behind it), so band 8 is watched in
+# 1 ns windows and fitted as f(t) = f_end + B e^{-t/tau} (f_end and tau_dac), and bands 0 and 15,
+# measured next, are corrected for the DAC's remaining step (linear in code between 512 and the end
+# code).
+# The table is read from the run state: enable high from the operating point (the regulator's
+# step latched, vg at the run level, start low), the tank kicked to about its swing by a bench
+# charge pulse. A start from a 0.1 mV kick through the start level (the ISF deck's, which gives the
+# start-up time) leaves the core some 10 MHz above this state for tens of ns while the run level
+# and the swing settle.
+T_START = 10e-9      # from the kick to the first segment: the swing within ~1 % of its level
+Q_START = 0.4e-12    # C into tp and out of tn (40 mA for 10 ps): ~0.8 V differential
+T_SEG = 2.0e-9       # each segment: 0.6 ns settle (a vp step: within ~1 MHz), the last 1.4 ns measured
+T_MEAS = 1.4e-9
+T_TAIL = 8e-9        # watched after each fine step (about three DAC time constants)
+T_BAND = 2e-9        # more settling after a band switch (the bank's bias RC and the swing's recovery)
+MIN_CYC_SEG = 8      # crossings less one in a segment's window (1.4 ns: 9-11 at 7-8 GHz)
 
 
 def osc_points():
@@ -88,7 +96,6 @@ def osc_codes_inc(points, vdd):
             lines.append(f"V{name}{bit}s {name}{bit}s 0 {_pwl(tv)}")
             lines.append(f"X{name}{bit}buf {name}{bit} {name}{bit}s vdd 0 sg13g2_buf_1")
     lines.append(f"Vdv vp vrb {_pwl([(t, pt[2]) for t, pt in zip(starts, points)])}")
-    lines.append(f".ic v(tp)={vdd + 5e-5:.6g} v(tn)={vdd - 5e-5:.6g}   $ 0.1 mV differential kick")
     lines.append(f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p")
     return "\n".join(lines) + "\n", rows
 
@@ -208,6 +215,7 @@ def _settling(tw, fw):
 def fit_osc(run, vdd):
     pts = osc_points()
     inc, rows = osc_codes_inc(pts, vdd)
+    inc = _enable_line(vdd, "run") + "\n" + inc
     wall = run.run("osc_f", {"osc_f_codes.inc": inc}, ["osc_f.dat"])
     d = np.loadtxt(run.dir / "osc_f.dat")
     t, x = d[:, 0], d[:, 1]
@@ -219,8 +227,8 @@ def fit_osc(run, vdd):
             big = np.nonzero(np.abs(x[late]) >= MIN_SWING)[0]
             why = (f"the core started late: its swing first reached {MIN_SWING * 1e3:.0f} mV at "
                    f"{t[late][big[0]] * 1e9:.1f} ns, after the {T_START * 1e9:.0f} ns that this "
-                   f"deck allows for start-up" if n == 0 and len(big) else
-                   "the core did not start from the regulator at this corner" if n == 0 else
+                   f"deck allows after its kick" if n == 0 and len(big) else
+                   "the core did not hold the run state's kick at this corner" if n == 0 else
                    f"the core stopped at band {pt[0]} fine {pt[1]} vp = vref {pt[2]:+.2f} V "
                    f"ptrim {pt[3]}")
             i = np.argmax(np.abs(x[late]))
@@ -229,7 +237,7 @@ def fit_osc(run, vdd):
                 f"(differential peak {amp * 1e3:.2f} mV < "
                 f"{MIN_SWING * 1e3:.0f} mV; the largest from there to the run's end "
                 f"{abs(x[late][i]) * 1e3:.2f} mV at {t[late][i] * 1e9:.0f} ns; the kick was "
-                f"0.1 mV): {why}")
+                f"{Q_START * 1e12:.1f} pC): {why}")
     f = {}
     k_now, tau = 512.0, None
     for i, (pt, (t0, (w0, w1))) in enumerate(zip(pts, rows)):
@@ -242,7 +250,7 @@ def fit_osc(run, vdd):
             k_start, t_step = k_now, t0
             k_now = k + (k_start - k) * np.exp(-(t0 + T_TAIL - t_step) / tau)
             continue
-        fm = _freq(tc, w0, w1)
+        fm = _freq(tc, w0, w1, MIN_CYC_SEG)
         if k != 512:                    # correct for the DAC's remaining step (linear in code)
             k_mid = k + (k_start - k) * np.exp(-((w0 + w1) / 2 - t_step) / tau)
             f512 = f[(band, 512, 0.0, 3)]
@@ -257,17 +265,21 @@ def fit_osc(run, vdd):
     kvp_band = np.array([(f[(b, 512, DV, 3)] - f[(b, 512, -DV, 3)]) / (2 * DV) for b in BANDS])
     curv = (f[(8, 512, DV, 3)] + f[(8, 512, -DV, 3)] - 2 * f[(8, 512, 0.0, 3)]) / (2 * DV ** 2)
     shift = np.array([f[(8, 512, 0.0, p)] - f[(8, 512, 0.0, 3)] for p in PTRIMS])
-    # start-up: from enable (t = 0) until the swing stays above 90 % of the first segment's
-    win = 0.25e-9
-    nb = int(w0[0] / win)
-    env = np.array([np.abs(x[(t >= i * win) & (t < (i + 1) * win)]).max(initial=0.0)
-                    for i in range(nb)])
-    low = np.nonzero(env < 0.9 * swing / 2)[0]
-    t_start = (low[-1] + 1) * win if len(low) else 0.0
     n_sim = osc_schedule(pts)[1] * 1e9
     return dict(f=f, f_bf=f_bf, kvp8=kvp8, kvp_band=kvp_band, kappa=curv / kvp8[1],
-                shift=shift, swing=swing, tau_dac=tau, t_start=t_start, wall=wall,
-                sim_ns=n_sim)
+                shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
+
+
+def _t_start(t, x, t_ref, w_ref=1.4e-9):
+    """Start-up: from enable (t = 0) until the swing stays above 90 % of its value in the window
+    of w_ref before t_ref."""
+    sel = (t >= t_ref - w_ref) & (t <= t_ref)
+    swing = x[sel].max() - x[sel].min()
+    win = 0.25e-9
+    env = np.array([np.abs(x[(t >= i * win) & (t < (i + 1) * win)]).max(initial=0.0)
+                    for i in range(int((t_ref - w_ref) / win))])
+    low = np.nonzero(env < 0.9 * swing / 2)[0]
+    return (low[-1] + 1) * win if len(low) else 0.0
 
 
 def fit_cp(run, vref):
@@ -367,32 +379,38 @@ def fit_pfd(run, vdd):
     return dict(t_rst=float(np.mean(widths)), t_up=widths[0], t_dn=widths[1])
 
 
-def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True):
+def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True, temp=None):
     """Every block at this corner: returns (Blocks, {figure: value}). Two decks run at a time, each
     one ngspice thread: the oscillator's table, the divider and the edge noise on one side, the
     oscillator's ISF and noise decks and the pump's and the PFD's on the other; a drift deck on
-    each. noise=False (the loop bench) leaves out the noise and drift decks; the ISF deck stays,
-    for the fine curve's shape."""
+    each, but none at the corner's own temperature (`temp`, C), where osc_f.sp's segment at the
+    drift deck's codes serves. noise=False (the loop bench) leaves out the noise and drift decks;
+    the ISF deck then runs the fine curve's shape alone."""
     from concurrent.futures import ThreadPoolExecutor
     run = Runner(run_dir, header, netlist, log)
     _NETLIST["text"] = run.netlist_text
+    own = [t for t in DRIFT_TEMPS if temp is not None and abs(t - temp) < 0.5]
+
+    def drift_at(t_c):
+        return None if t_c in own else fit_drift(run, vdd, t_c)
 
     def side_a():
         osc = fit_osc(run, vdd)
         div = fit_div(run, F_CARRIER, osc["swing"], vdd)
         if not noise:
             return osc, div, {}, None
-        return osc, div, fit_edges(run, vdd, div["slew"]), fit_drift(run, vdd, DRIFT_TEMPS[0])
+        edges = fit_edges(run, vdd, div["slew"])
+        return osc, div, edges, drift_at(DRIFT_TEMPS[0])
 
     def side_b():
-        isf = fit_isf(run, vdd, F_ISF_EST)
+        isf = fit_isf(run, vdd, F_ISF_EST) if noise else fit_shape(run, vdd, F_ISF_EST)
         onz = fit_osc_noise(run, vdd, isf) if noise else NO_NOISE
         ctrl = fit_ctrl_noise(run, vdd) if noise else NO_CTRL
         nz = fit_noise(run)
         vref = _vref(run)
         cp = fit_cp(run, vref)
         pfd = fit_pfd(run, vdd)
-        hot = fit_drift(run, vdd, DRIFT_TEMPS[1]) if noise else None
+        hot = drift_at(DRIFT_TEMPS[1]) if noise else None
         return isf, onz, ctrl, nz, vref, cp, pfd, hot
 
     with ThreadPoolExecutor(2) as ex:
@@ -400,6 +418,12 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True):
         osc, div, edges, cold = fa.result()
         isf, onz, ctrl, nz, vref, cp, pfd, hot = fb.result()
     drift = dict(zip(DRIFT_TEMPS, (cold, hot)))
+    osc["t_start"] = isf["t_start"]      # the ISF deck starts as the IP does; osc_f.sp does not
+    for t_c in own:
+        if noise:
+            drift[t_c] = osc["f"][(8, 512, 0.0, 3)]
+            log(f"drift at {t_c:.0f} C: the corner's own temperature, osc_f.sp's segment at band 8, "
+                "fine 512, ptrim 3, vp = vref")
     coil = fit_coil(run, osc["f_bf"][1, 1])
     b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
                kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
@@ -443,17 +467,24 @@ def _vref(run):
 ISF_BAND = 0
 F_ISF_EST = 7.6e9   # only spreads the kicks over the cycle; the phases are measured
 N_KICK = 20
-T_ISF0 = 26e-9       # first kick: start-up (<= 22 ns) and the gate bias's settling behind it
-T_KICK = 2.5e-9      # kick to kick: the class-C amplitude recovers within about 1 ns
+T_ISF0 = 24e-9       # first kick: start-up (<= 22 ns) and the hand-over to the run level
+T_KICK = 2.0e-9      # kick to kick: the class-C amplitude recovers within about 1 ns, and the
+                     # last 1 ns before a kick serves as the window after the one before
 Q_KICK = 8e-15       # C a kick: ~2 % of the tank's charge swing, still linear
 W_KICK = 4e-12       # triangle base
 I_VG = 3e-6          # into vg: ~10 mV across the regulator's ~3.5 kohm
-T_VG = 10e-9         # each vg or tail step: the gates settle through R_B C_B (~4.5 ns)
+# three windows, each read over its last 3 ns: vg up, vg down, then the source-node step with vg
+# held down. f follows a vg step over ~10 ns (the gates through R_B C_B, the swing behind them),
+# a source-node step mostly within ~1.5 ns.
+T_STEP = (10e-9, 10e-9, 5e-9)
+STEP_VG = (1, -1, -1)
+STEP_TL = (0, 0, 1)
 I_TL = 100e-6        # into the source node: ~3 % of the tail current
 # after the steps, the fine code visits SHAPE_CODES (the fit's 0 / 512 / 1023 come from osc_f.sp):
 # the DAC onto its varactor is convex, so the curve between the three is measured, not assumed
 SHAPE_CODES = (768, 256)
-T_SHAPE = (9e-9, 12e-9)   # settling: the DAC (tau ~2.5 ns) and the varactor's channel node
+T_SHAPE = (6e-9, 8e-9)    # settling: the DAC (tau ~2-3 ns); read over the last 2 ns of each
+T_SHAPE0 = 24e-9     # the loop bench's deck (shape alone): start-up and hand-over, then the codes
 N_CYC = 16           # bias points a cycle for .noise
 
 
@@ -496,28 +527,40 @@ def instance(sub):
 
 
 def _enable_line(vdd, kind):
-    m = re.search(r"^(V\S*\s+en\s+0\s+.*)$", (DECKS / "osc_f.sp").read_text(), re.M | re.I)
-    if m is None:
-        raise FitError("osc_f.sp has no enable source on en")
-    return m.group(1) if kind == "tran" else f"Ven en 0 dc {vdd:.6g}"
+    """The oscillator's enable and start: 'start' an enable edge at 0 (the regulator's step starts
+    there) and a 0.1 mV differential kick; 'run' enable high from the operating point and the
+    tank kicked to about its swing by a bench charge pulse; 'dc' enable high (.noise decks)."""
+    if kind == "start":
+        return (f"Ven en 0 pwl(0 0 100p {vdd:.6g})\n"
+                f".ic v(tp)={vdd + 5e-5:.6g} v(tn)={vdd - 5e-5:.6g}   $ 0.1 mV differential kick")
+    line = f"Ven en 0 dc {vdd:.6g}"
+    if kind == "run":
+        i = Q_START / 10e-12
+        line += (f"\nIks tn tp pulse(0 {i:.6g} 0.2n 2.5p 2.5p 7.5p 1)   $ the start kick, "
+                 f"{Q_START * 1e12:.1f} pC")
+    return line
 
 
-def isf_schedule(f_est):
-    """Kick times: one every T_KICK, each offset by a fixed pseudo-random share of a period. A
-    regular offset would alias with T_KICK f (unknown before the run) and could leave the kicks at
-    a few phases; random offsets land at uniform phases whatever the frequency."""
+def isf_schedule(f_est, full=True):
+    """Kick times, the first vg step and the first shape code. Kicks: one every T_KICK, each offset
+    by a fixed pseudo-random share of a period. A regular offset would alias with T_KICK f (unknown
+    before the run) and could leave the kicks at a few phases; random offsets land at uniform
+    phases whatever the frequency. full=False: the fine shape alone (no kicks, no steps)."""
+    if not full:
+        return [], T_SHAPE0, T_SHAPE0, T_SHAPE0 + sum(T_SHAPE)
     u = np.random.default_rng(3).random(N_KICK)
     kicks = [T_ISF0 + k * T_KICK + u[k] / f_est for k in range(N_KICK)]
     t_vg = T_ISF0 + N_KICK * T_KICK + 0.5e-9
-    return kicks, t_vg, t_vg + 4 * T_VG + sum(T_SHAPE)
+    t_shape = t_vg + sum(T_STEP)
+    return kicks, t_vg, t_shape, t_shape + sum(T_SHAPE)
 
 
-def osc_isf_incs(vdd, f_est):
+def osc_isf_incs(vdd, f_est, full=True):
     codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
     codes = [ln for ln in codes.splitlines()
              if not ln.startswith(".tran") and not re.match(r"^Vf\d+s\s", ln)]
-    kicks, t_vg, t_end = isf_schedule(f_est)
-    t, seq = t_vg + 4 * T_VG, [(0.0, 512)]
+    kicks, t_vg, t_shape, t_end = isf_schedule(f_est, full)
+    t, seq = t_shape, [(0.0, 512)]
     for k, d in zip(SHAPE_CODES, T_SHAPE):
         seq.append((t, k))
         t += d
@@ -529,11 +572,14 @@ def osc_isf_incs(vdd, f_est):
     tv = ["0", "0"]
     for t in kicks:
         tv += [f"{t:.6g}", "0", f"{t + W_KICK / 2:.6g}", f"{pk:.6g}", f"{t + W_KICK:.6g}", "0"]
-    vg = _pwl([(0.0, 0.0), (t_vg, I_VG), (t_vg + T_VG, -I_VG), (t_vg + 2 * T_VG, 0.0)],
-              t_edge=0.5e-9)
-    tl = _pwl([(0.0, 0.0), (t_vg + 2 * T_VG, I_TL), (t_vg + 3 * T_VG, -I_TL)], t_edge=0.5e-9)
+    # the steps' windows (STEP_VG, STEP_TL); the last state holds through the shape codes
+    t_on = t_vg + np.concatenate([[0.0], np.cumsum(T_STEP)[:-1]])
+    vg = _pwl([(0.0, 0.0)] + ([(tj, a * I_VG) for tj, a in zip(t_on, STEP_VG)]
+                             if full else []), t_edge=0.5e-9)
+    tl = _pwl([(0.0, 0.0)] + ([(tj, a * I_TL) for tj, a in zip(t_on, STEP_TL)]
+                             if full else []), t_edge=0.5e-9)
     osc, _ = instance("osc")
-    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "tran")]
+    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "start")]
                      + circuit_lines())
     return {"osc_circuit.inc": circ + "\n",
             "osc_isf_codes.inc": codes + "\n"
@@ -566,16 +612,17 @@ def fit_isf(run, vdd, f_est):
     cols = {n: d[:, 2 * i + 1] for i, n in enumerate(("tp", "tn", "gp", "gn", "nt", "vg"))}
     x = cols["tp"] - cols["tn"]
     tc = _crossings(t, x)
-    kicks, t_vg, t_end = isf_schedule(f_est)
+    kicks, t_vg, t_shape, t_end = isf_schedule(f_est)
     if _peak_min(t, x, kicks[0] - 1e-9, t_end) < MIN_SWING:
         raise FitError(f"osc_isf: the core at band {ISF_BAND} does not hold its swing through the "
                        f"kicks (a differential peak under {MIN_SWING * 1e3:.0f} mV): no sensitivity "
                        "of a dying oscillation is taken")
     xs, hs = [], []
-    for tk in kicks:
+    for i, tk in enumerate(kicks):
         tm = tk + W_KICK / 2
+        t_next = kicks[i + 1] if i + 1 < len(kicks) else t_vg       # the next kick or vg step
         pre = tc[(tc > tm - 1.0e-9) & (tc < tm - 0.02e-9)]
-        post = tc[(tc > tm + 1.0e-9) & (tc < tm + T_KICK - 0.02e-9)]
+        post = tc[(tc > tm + 1.0e-9) & (tc < t_next - 0.02e-9)]
         if len(pre) < 5 or len(post) < 5:
             raise FitError(f"osc_isf: too few crossings around the kick at {tk * 1e9:.2f} ns "
                            "(not oscillating?)")
@@ -595,24 +642,20 @@ def fit_isf(run, vdd, f_est):
     h_dc, h_rms = float(np.mean(h_of(grid))), float(np.sqrt(np.mean(h_of(grid) ** 2)))
     xo = np.sort(xs)
     gap = float(np.max(np.diff(np.concatenate([xo, xo[:1] + 2 * np.pi]))))
-    # df/dvg from the two settled windows of the vg steps
+    # df/dvg from the vg windows (vg as measured in each), df/dI from the source node's step
     fv, vv = [], []
-    for t1 in (t_vg + T_VG, t_vg + 2 * T_VG):
+    for t1 in t_vg + np.cumsum(T_STEP):
         fv.append(_freq(tc, t1 - 3e-9, t1))
         sel = (t >= t1 - 3e-9) & (t <= t1)
         vv.append(cols["vg"][sel].mean())
     if abs(vv[0] - vv[1]) < 1e-3:
         raise FitError(f"osc_isf: the vg steps moved vg by only {abs(vv[0] - vv[1]) * 1e3:.2f} mV")
     dfdvg = (fv[0] - fv[1]) / (vv[0] - vv[1])
-    ft = [_freq(tc, t1 - 3e-9, t1) for t1 in (t_vg + 3 * T_VG, t_vg + 4 * T_VG)]
-    dfdit = (ft[0] - ft[1]) / (2 * I_TL)       # per ampere taken from the pair's current
-    # the fine shape: 1/f^2 at SHAPE_CODES less 1/f^2 at 512 (the window before the first step)
-    t1 = t_vg + 4 * T_VG
-    f512 = _freq(tc, t1 - 2e-9, t1)
-    shape = {}
-    for k, d in zip(SHAPE_CODES, T_SHAPE):
-        t1 += d
-        shape[k] = 1 / _freq(tc, t1 - 2e-9, t1) ** 2 - 1 / f512 ** 2    # one undisturbed cycle, just before the first kick
+    dfdit = (fv[2] - fv[1]) / I_TL              # per ampere taken from the pair's current
+    run.log(f"osc_isf: steps' windows at vg {' / '.join(f'{v:.4f}' for v in vv)} V, f "
+            f"{' / '.join(f'{x / 1e9:.5f}' for x in fv)} GHz")
+    shape, f512 = _shape(tc, t_shape)
+    # one undisturbed cycle, just before the first kick
     c0 = tc[tc < kicks[0] - 0.3e-9][-2:]
     per = c0[1] - c0[0]
     tj = c0[0] + per * np.arange(N_CYC) / N_CYC
@@ -620,9 +663,35 @@ def fit_isf(run, vdd, f_est):
     sel = (t >= c0[0] - 5 * per) & (t <= c0[1])
     swing = x[sel].max() - x[sel].min()
     return dict(x=xs, h=hs, h_of=h_of, h_dc=h_dc, h_rms=h_rms, gap=gap, dfdvg=dfdvg, vg_steps=vv,
+                t_start=_t_start(t, x, kicks[0] - 0.1e-9),
                 dfdit=dfdit, shape=shape, f512_isf=f512,
                 f_isf=1 / per, pts=pts, swing_isf=swing, phases=2 * np.pi * np.arange(N_CYC) / N_CYC,
                 vg_run=float(cols["vg"][sel].mean()))
+
+
+def _shape(tc, t_shape):
+    """1/f^2 at SHAPE_CODES less 1/f^2 at 512 (the window before the first code step)."""
+    f512 = _freq(tc, t_shape - 2e-9, t_shape)
+    shape, t1 = {}, t_shape
+    for k, d in zip(SHAPE_CODES, T_SHAPE):
+        t1 += d
+        shape[k] = 1 / _freq(tc, t1 - 2e-9, t1) ** 2 - 1 / f512 ** 2
+    return shape, f512
+
+
+def fit_shape(run, vdd, f_est):
+    """The fine shape alone (the loop bench: no noise figures): the ISF deck with no kicks and no
+    steps, fine 512 through start-up, then SHAPE_CODES."""
+    run.run("osc_isf", osc_isf_incs(vdd, f_est, full=False), ["osc_isf.dat"])
+    d = np.loadtxt(run.dir / "osc_isf.dat")
+    t, x = d[:, 0], d[:, 1] - d[:, 3]
+    _, _, t_shape, t_end = isf_schedule(f_est, full=False)
+    if _peak_min(t, x, t_shape - 2e-9, t_end) < MIN_SWING:
+        raise FitError(f"osc_isf: the core at band {ISF_BAND} does not hold its swing through the "
+                       f"fine codes (a differential peak under {MIN_SWING * 1e3:.0f} mV)")
+    shape, f512 = _shape(_crossings(t, x), t_shape)
+    return dict(shape=shape, f512_isf=f512, f_isf=0.0, dfdit=0.0, dfdvg=0.0,
+                t_start=_t_start(t, x, t_shape))
 
 
 def osc_noise_incs(vdd, isf):
@@ -787,7 +856,7 @@ def fit_edges(run, vdd, slew):
 
 
 # ---- drift: f at fixed codes at -40 C and 125 C ----------------------------------------------
-T_DRIFT = 26e-9      # start-up (<= 22 ns) and a 3 ns window
+T_DRIFT = 10e-9      # the run state, as osc_f.sp: its start kick and an 8-10 ns window
 DRIFT_TEMPS = (-40.0, 125.0)
 
 
@@ -796,7 +865,7 @@ def fit_drift(run, vdd, temp):
     None where the core does not hold its swing: the drift case's input (not a row's)."""
     codes, _ = osc_codes_inc([(8, 512, 0.0, 3, "seg")], vdd)
     codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith(".tran"))
-    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "tran")]
+    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
                      + circuit_lines())
     name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
     ctrl = (f".tran 2.5p {T_DRIFT * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\nrun\n"
@@ -806,6 +875,6 @@ def fit_drift(run, vdd, temp):
             [f"{name}.dat"], alias=name)
     d = np.loadtxt(run.dir / f"{name}.dat")
     t, x = d[:, 0], d[:, 1]
-    if np.abs(x[t >= T_DRIFT - 3e-9]).max(initial=0.0) < MIN_SWING:
+    if np.abs(x[t >= T_DRIFT - 2e-9]).max(initial=0.0) < MIN_SWING:
         return None
-    return _freq(_crossings(t, x), T_DRIFT - 3e-9, T_DRIFT)
+    return _freq(_crossings(t, x), T_DRIFT - 2e-9, T_DRIFT)

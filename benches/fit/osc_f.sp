@@ -2,15 +2,16 @@
 *
 * The real osc with its regulator (osc_reg), bias (bias) and coil, loaded as in the loop: div_cml
 * on the tank and 20 fF of PHY clock buffer a side. Codes come from bench sources through kit
-* buffers (as pll_ctrl's codes do); vp is a bench source at vref + dv. The code schedule, the kick
-* and the run length are in osc_f_codes.inc, written by model/fit.py from its table of points.
+* buffers (as pll_ctrl's codes do); vp is a bench source at vref + dv. The enable and the start
+* (enable high from the operating point, so the regulator sits in its run state, and a charge
+* kick into the tank), the code schedule and the run length are in osc_f_codes.inc, written by
+* model/fit.py from its table of points.
 * The frequency of each segment is read from v(tp,tn) in osc_f.dat by model/fit.py.
 
 .include fit_header.inc
 .include osc_f_codes.inc
 
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 100p {vdd})             $ the oscillator's enable: the regulator's step starts here
 * the bias block stays on through standby (architecture, "Modes"): on from the operating point,
 * since its vref decoupling takes far longer than the deck to charge from cold
 Xbias vdd ibias_osc ibias_cp vref vdd 0 bias

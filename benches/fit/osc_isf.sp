@@ -2,10 +2,13 @@
 *
 * The circuit of osc_f.sp (osc with osc_reg, bias, coil, divider and PHY loads), copied line for line
 * into osc_circuit.inc by model/fit.py, so the two decks never differ. One band, fine 512, ptrim 3,
-* vp = vref. osc_isf_codes.inc (model/fit.py) holds the codes, the kick, the vg steps and the run:
-*   Ik: small charge kicks into tp, one every few nanoseconds, each at a later phase of the cycle;
+* vp = vref. It starts as the IP does (an enable edge, the regulator's start level, a 0.1 mV
+* kick), so it also gives the start-up time. osc_isf_codes.inc (model/fit.py) holds the codes,
+* the kicks, the steps and the run:
+*   Ik: small charge kicks into tp, one every 2 ns, each at a pseudo-random phase of the cycle;
 *       the phase shift of v(tp,tn) across each kick gives the sensitivity of tp, rad per coulomb.
-*   Ivg: a few uA into vg, up then down, after the kicks: df/dvg from the settled windows.
+*   Ivg, Itl: a few uA into vg, up then down, then a step into the pair's source node: df/dvg and
+*       df/dI from the windows' ends; then the fine codes of the curve's shape.
 * The waveforms go to osc_isf.dat; the bias points of the cycle (tp, tn, gates, source node) are
 * read from the same file for osc_cyc_noise.sp.
 
