@@ -12,9 +12,9 @@ runs, one after the other (one thread each):
      holds there. The pump's net charge per cycle, q = C.d(vp - vr) + (1/R).int(vp - vr) dt, fitted
      by a straight line against the skew, gives the skew where it is zero (printed for comparison:
      the proportional path alone would hold there; the varactor's C is left out, so it is rough).
-  2. benches/pfd.sp, skew held at the flip: vp's ripple over the last 4 cycles, A1 its
+  2. benches/pfd.sp, skew held at the flip: vp's ripple over the last 3 cycles, A1 its
      fundamental at fref; spur = 20 log10(Kvp A1 / (2 fref)) (narrow-band FM: beta/2).
-  3. benches/pfd_kvp.sp: the oscillator at vp = vref -+ 0.15 V gives Kvp.
+  3. benches/pfd_kvp.sp: the oscillator at vp = vref - 0.15, + 0.15, - 0.15 V gives Kvp.
   4. benches/cp_unit.sp: the pump's static currents and mismatch (same seed, its own netlist).
 A mismatch sample runs 1 and 4 only: its row, static_phase, is the one with samples.
 
@@ -40,11 +40,12 @@ T = 1 / FREF
 T0 = 1e-9                          # first reference edge (source start)
 R_F, C_F = 8.0e3, 0.6e-12          # the pump's filter as drawn (cells/cp.sp)
 # skews for the ramp, ps: each twice in a row, so that both decisions of a clk_dig cycle (bb0 and bb1,
-# each its own path through the bbpd's retiming) see it; 0.5 ps steps where the flip is expected,
-# wider out to +-15 ps (the row's limit); one cycle before and two after pad the ends
-RAMP = [s for s in (-15, -10, -6, -4, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 4, 6, 10, 15) for _ in (0, 1)]
+# each its own path through the bbpd's retiming) see it; 1 ps steps where the flip is expected
+# (the flip is read to +-0.5 ps), doubling out to +-15 ps (the row's limit); one cycle before and
+# two after pad the ends
+RAMP = [s for s in (-15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15) for _ in (0, 1)]
 PAD_BEFORE, PAD_AFTER = 1, 2
-HOLD_CYCLES, SPUR_CYCLES = 12, 4   # spur run: settle 8 cycles (6.7 RC), read the last 4
+HOLD_CYCLES, SPUR_CYCLES = 9, 3    # spur run: settle 6 cycles (5 RC), read the last 3
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such vector|failed!|Unable to open", re.M)
@@ -228,6 +229,8 @@ def spur_lines(source_skew):
         kvp = k.get("kvp_mhz_per_v", float("nan")) * 1e6
         lines += [f"kvp_mhz_per_v = {kvp / 1e6:.2f}",
                   f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}",
+                  f"osc_f_hi_ghz = {k.get('f_hi_ghz', float('nan')):.4f}",
+                  f"osc_f_lo2_ghz = {k.get('f_lo2_ghz', float('nan')):.4f}",
                   f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}"]
     else:   # no figure: the row reads "not measured" at this corner, with this note in the log
         lines.append("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so "
