@@ -25,6 +25,7 @@ NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"), "cp_i": ("cp", "bias", 
          "osc_cyc_noise": ("osc", "bias", "div_cml"),
          "osc_vg_noise": ("osc", "osc_reg", "bias", "div_cml"),
          "osc_drift": ("osc", "osc_reg", "bias", "div_cml"),
+         "osc_start": ("osc", "osc_reg", "bias", "div_cml"),
          "edge_noise": ("div_cml", "div_buf", "div_tspc", "ref_in", "pfd", "bbpd")}
 
 # Oscillator schedule. Phase A: fine 512 (the DAC settled by the operating point), every
@@ -37,7 +38,8 @@ NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"), "cp_i": ("cp", "bias", 
 # step latched, vg at the run level, start low), the tank kicked to about its swing by a bench
 # charge pulse. A start from a 0.1 mV kick through the start level (the ISF deck's, which gives the
 # start-up time) leaves the core some 10 MHz above this state for tens of ns while the run level
-# and the swing settle.
+# and the swing settle (at slow the start level holds to ~25 ns at twice the run state's swing).
+# The start-up time comes from its own deck (osc_start.sp), started as the IP is.
 T_START = 10e-9      # from the kick to the first segment: the swing within ~1 % of its level
 Q_START = 0.4e-12    # C into tp and out of tn (40 mA for 10 ps): ~0.8 V differential
 T_SEG = 2.0e-9       # each segment: 0.6 ns settle (a vp step: within ~1 MHz), the last 1.4 ns measured
@@ -270,15 +272,35 @@ def fit_osc(run, vdd):
                 shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
 
 
-def _t_start(t, x, t_ref, w_ref=1.4e-9):
-    """Start-up: from enable (t = 0) until the swing stays above 90 % of its value in the window
-    of w_ref before t_ref."""
-    sel = (t >= t_ref - w_ref) & (t <= t_ref)
-    swing = x[sel].max() - x[sel].min()
-    win = 0.25e-9
-    env = np.array([np.abs(x[(t >= i * win) & (t < (i + 1) * win)]).max(initial=0.0)
-                    for i in range(int((t_ref - w_ref) / win))])
+T_STARTUP = 26e-9    # osc_start.sp: the regulator's step, start-up and the hand-over (~25 ns at slow)
+
+
+def fit_start(run, vdd):
+    """The core's envelope from enable, started as the IP is (an enable edge, the start level, a
+    0.1 mV kick), at osc_f.sp's first point (band 0, fine 512, ptrim 3, vp = vref): 0.25 ns
+    windows, differential peak."""
+    codes, _ = osc_codes_inc([(0, 512, 0.0, 3, "seg")], vdd)
+    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith(".tran"))
+    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "start")]
+                     + circuit_lines())
+    ctrl = (f".tran 2.5p {T_STARTUP * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
+            "wrdata osc_start.dat v(tp)-v(tn)\nquit\n.endc\n")
+    run.run("osc_start", {"osc_circuit.inc": circ + "\n", "osc_start_codes.inc": codes + "\n" + ctrl},
+            ["osc_start.dat"], alias="osc_start")
+    d = np.loadtxt(run.dir / "osc_start.dat")
+    t, x, win = d[:, 0], d[:, 1], 0.25e-9
+    return np.array([np.abs(x[(t >= i * win) & (t < (i + 1) * win)]).max(initial=0.0)
+                     for i in range(int(T_STARTUP / win))])
+
+
+def t_start_of(env, swing, win=0.25e-9):
+    """From enable until the envelope stays above 90 % of the run state's swing (osc_f.sp's first
+    segment, the same codes)."""
     low = np.nonzero(env < 0.9 * swing / 2)[0]
+    if len(low) and low[-1] >= len(env) - 4:
+        raise FitError(f"osc_start: the swing is under 90 % of the run state's {swing:.3f} Vpp in "
+                       f"the deck's last nanosecond ({T_STARTUP * 1e9:.0f} ns after enable): the "
+                       "core has not started, or not held its swing through the hand-over")
     return (low[-1] + 1) * win if len(low) else 0.0
 
 
@@ -381,11 +403,11 @@ def fit_pfd(run, vdd):
 
 def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True, temp=None):
     """Every block at this corner: returns (Blocks, {figure: value}). Two decks run at a time, each
-    one ngspice thread: the oscillator's table, the divider and the edge noise on one side, the
-    oscillator's ISF and noise decks and the pump's and the PFD's on the other; a drift deck on
-    each, but none at the corner's own temperature (`temp`, C), where osc_f.sp's segment at the
-    drift deck's codes serves. noise=False (the loop bench) leaves out the noise and drift decks;
-    the ISF deck then runs the fine curve's shape alone."""
+    one ngspice thread: the oscillator's table, the divider, the edge noise and the drift decks on
+    one side (none at the corner's own temperature, `temp` in C, where osc_f.sp's segment at the
+    drift deck's codes serves), the oscillator's ISF and noise decks, the pump's, the PFD's and
+    the start-up deck on the other. noise=False (the loop bench) leaves out the noise and drift
+    decks; the ISF deck then runs the fine curve's shape alone."""
     from concurrent.futures import ThreadPoolExecutor
     run = Runner(run_dir, header, netlist, log)
     _NETLIST["text"] = run.netlist_text
@@ -398,9 +420,9 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True, temp=N
         osc = fit_osc(run, vdd)
         div = fit_div(run, F_CARRIER, osc["swing"], vdd)
         if not noise:
-            return osc, div, {}, None
+            return osc, div, {}, None, None
         edges = fit_edges(run, vdd, div["slew"])
-        return osc, div, edges, drift_at(DRIFT_TEMPS[0])
+        return osc, div, edges, drift_at(DRIFT_TEMPS[0]), drift_at(DRIFT_TEMPS[1])
 
     def side_b():
         isf = fit_isf(run, vdd, F_ISF_EST) if noise else fit_shape(run, vdd, F_ISF_EST)
@@ -410,15 +432,14 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True, temp=N
         vref = _vref(run)
         cp = fit_cp(run, vref)
         pfd = fit_pfd(run, vdd)
-        hot = drift_at(DRIFT_TEMPS[1]) if noise else None
-        return isf, onz, ctrl, nz, vref, cp, pfd, hot
+        return isf, onz, ctrl, nz, vref, cp, pfd, fit_start(run, vdd)
 
     with ThreadPoolExecutor(2) as ex:
         fa, fb = ex.submit(side_a), ex.submit(side_b)
-        osc, div, edges, cold = fa.result()
-        isf, onz, ctrl, nz, vref, cp, pfd, hot = fb.result()
+        osc, div, edges, cold, hot = fa.result()
+        isf, onz, ctrl, nz, vref, cp, pfd, env = fb.result()
     drift = dict(zip(DRIFT_TEMPS, (cold, hot)))
-    osc["t_start"] = isf["t_start"]      # the ISF deck starts as the IP does; osc_f.sp does not
+    osc["t_start"] = t_start_of(env, osc["swing"])
     for t_c in own:
         if noise:
             drift[t_c] = osc["f"][(8, 512, 0.0, 3)]
@@ -467,7 +488,7 @@ def _vref(run):
 ISF_BAND = 0
 F_ISF_EST = 7.6e9   # only spreads the kicks over the cycle; the phases are measured
 N_KICK = 20
-T_ISF0 = 24e-9       # first kick: start-up (<= 22 ns) and the hand-over to the run level
+T_ISF0 = 10e-9       # first kick: the run state's start kick settled, as in osc_f.sp
 T_KICK = 2.0e-9      # kick to kick: the class-C amplitude recovers within about 1 ns, and the
                      # last 1 ns before a kick serves as the window after the one before
 Q_KICK = 8e-15       # C a kick: ~2 % of the tank's charge swing, still linear
@@ -484,7 +505,7 @@ I_TL = 100e-6        # into the source node: ~3 % of the tail current
 # the DAC onto its varactor is convex, so the curve between the three is measured, not assumed
 SHAPE_CODES = (768, 256)
 T_SHAPE = (6e-9, 8e-9)    # settling: the DAC (tau ~2-3 ns); read over the last 2 ns of each
-T_SHAPE0 = 24e-9     # the loop bench's deck (shape alone): start-up and hand-over, then the codes
+T_SHAPE0 = 10e-9     # the loop bench's deck (the shape alone): the run state settled, then the codes
 N_CYC = 16           # bias points a cycle for .noise
 
 
@@ -579,7 +600,7 @@ def osc_isf_incs(vdd, f_est, full=True):
     tl = _pwl([(0.0, 0.0)] + ([(tj, a * I_TL) for tj, a in zip(t_on, STEP_TL)]
                              if full else []), t_edge=0.5e-9)
     osc, _ = instance("osc")
-    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "start")]
+    circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
                      + circuit_lines())
     return {"osc_circuit.inc": circ + "\n",
             "osc_isf_codes.inc": codes + "\n"
@@ -663,7 +684,6 @@ def fit_isf(run, vdd, f_est):
     sel = (t >= c0[0] - 5 * per) & (t <= c0[1])
     swing = x[sel].max() - x[sel].min()
     return dict(x=xs, h=hs, h_of=h_of, h_dc=h_dc, h_rms=h_rms, gap=gap, dfdvg=dfdvg, vg_steps=vv,
-                t_start=_t_start(t, x, kicks[0] - 0.1e-9),
                 dfdit=dfdit, shape=shape, f512_isf=f512,
                 f_isf=1 / per, pts=pts, swing_isf=swing, phases=2 * np.pi * np.arange(N_CYC) / N_CYC,
                 vg_run=float(cols["vg"][sel].mean()))
@@ -681,7 +701,7 @@ def _shape(tc, t_shape):
 
 def fit_shape(run, vdd, f_est):
     """The fine shape alone (the loop bench: no noise figures): the ISF deck with no kicks and no
-    steps, fine 512 through start-up, then SHAPE_CODES."""
+    steps, fine 512 from the run state's kick, then SHAPE_CODES."""
     run.run("osc_isf", osc_isf_incs(vdd, f_est, full=False), ["osc_isf.dat"])
     d = np.loadtxt(run.dir / "osc_isf.dat")
     t, x = d[:, 0], d[:, 1] - d[:, 3]
@@ -690,8 +710,7 @@ def fit_shape(run, vdd, f_est):
         raise FitError(f"osc_isf: the core at band {ISF_BAND} does not hold its swing through the "
                        f"fine codes (a differential peak under {MIN_SWING * 1e3:.0f} mV)")
     shape, f512 = _shape(_crossings(t, x), t_shape)
-    return dict(shape=shape, f512_isf=f512, f_isf=0.0, dfdit=0.0, dfdvg=0.0,
-                t_start=_t_start(t, x, t_shape))
+    return dict(shape=shape, f512_isf=f512, f_isf=0.0, dfdit=0.0, dfdvg=0.0)
 
 
 def osc_noise_incs(vdd, isf):

@@ -2,9 +2,8 @@
 *
 * The circuit of osc_f.sp (osc with osc_reg, bias, coil, divider and PHY loads), copied line for line
 * into osc_circuit.inc by model/fit.py, so the two decks never differ. One band, fine 512, ptrim 3,
-* vp = vref. It starts as the IP does (an enable edge, the regulator's start level, a 0.1 mV
-* kick), so it also gives the start-up time. osc_isf_codes.inc (model/fit.py) holds the codes,
-* the kicks, the steps and the run:
+* vp = vref, started in the run state as osc_f.sp is. osc_isf_codes.inc (model/fit.py) holds the
+* codes, the kicks, the steps and the run:
 *   Ik: small charge kicks into tp, one every 2 ns, each at a pseudo-random phase of the cycle;
 *       the phase shift of v(tp,tn) across each kick gives the sensitivity of tp, rad per coulomb.
 *   Ivg, Itl: a few uA into vg, up then down, then a step into the pair's source node: df/dvg and
