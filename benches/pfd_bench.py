@@ -41,9 +41,9 @@ T0 = 1e-9                          # first reference edge (source start)
 R_F, C_F = 8.0e3, 0.6e-12          # the pump's filter as drawn (cells/cp.sp)
 # skews for the ramp, ps: each twice in a row, so that both decisions of a clk_dig cycle (bb0 and bb1,
 # each its own path through the bbpd's retiming) see it; 1 ps steps where the flip is expected
-# (the flip is read to +-0.5 ps), doubling out to +-15 ps (the row's limit); one cycle before and
-# two after pad the ends
-RAMP = [s for s in (-15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15) for _ in (0, 1)]
+# (the flip is read to +-0.5 ps), 2 ps out to +-6 ps where mismatch puts it, then to +-15 ps (the
+# row's limit); one cycle before and two after pad the ends
+RAMP = [s for s in (-15, -10, -6, -4, -2, -1, 0, 1, 2, 4, 6, 10, 15) for _ in (0, 1)]
 PAD_BEFORE, PAD_AFTER = 1, 2
 HOLD_CYCLES, SPUR_CYCLES = 9, 3    # spur run: settle 6 cycles (5 RC), read the last 3
 

@@ -390,35 +390,43 @@ unless a note says otherwise; the run that showed each is named.
   oscillator transient a corner at typ (osc_f 117 ns, osc_isf 137.5 ns, two drift decks of 26 ns),
   at 11 ns a wall minute there; the loop bench's fit ran the whole ISF deck for the fine shape
   alone. Fix: the table, ISF and drift decks start in the run state (next item), so one start-up
-  deck of 26 ns serves (osc_start.sp); the table reads shorter windows (a segment 2 ns, read over its
-  last 1.4; a band switch 2 ns more; the DAC's tails 8 ns); the ISF deck keeps its 20 kicks at 2 ns
-  apart (the last nanosecond before a kick serves as the window after the one before), three step
-  windows (10, 10 and 5 ns) and shape windows of 6 and 8 ns; a drift deck is 10 ns, and none runs
-  at a corner that sits at its temperature; the loop bench's fit runs the shape alone (24 ns) and
-  the start-up deck. 211.5 ns a corner at typ, 201.5 at slow and fast.
-- **The table read a core still settling from start-up.** After a start through the start level
-  the core's frequency falls for tens of ns (band 0, typ: 7.2442 GHz at 26 ns, 7.2352 at 73 ns,
-  vg rising 0.88 to 0.94 V), so the old table's points read different moments of that fall: its
-  ptrim shift read +6.2 / +3.5 MHz for ptrim 0 / 7 (typ, the model bench before this change), the fall
+  deck of 26 ns serves (osc_start.sp); the table reads shorter windows (a segment 2 ns, read over
+  its last 1.4; a band switch 2 ns more; the DAC's tails 8 ns); the ISF deck keeps its 20 kicks at 2
+  ns apart (the last nanosecond before a kick serves as the window after the one before), three step
+  windows (10, 10 and 5 ns) and shape windows of 6 and 8 ns; a drift deck is 10 ns, and none runs at
+  a corner that sits at its temperature; the loop bench's fit runs the shape alone (24 ns) and the
+  start-up deck. 211.5 ns a corner at typ, 201.5 at slow and fast.
+- **The table read a core still settling from start-up.** After a start through the start level the
+  core's frequency falls for tens of ns (band 0, typ: 7.2442 GHz at 26 ns, 7.2352 at 73 ns, vg
+  rising 0.88 to 0.94 V), so the old table's points read different moments of that fall: its ptrim
+  shift read +6.2 / +3.5 MHz for ptrim 0 / 7 (typ, the model bench before this change), the fall
   between segments 30 ns apart. Started in the run state (enable high from the operating point, the
   regulator's step latched, a 0.4 pC kick), the core holds 7.2324 GHz at 6 ns and 7.2312 at 27 ns
-  (vg 0.957 V, the channel nodes near 0; a design run of the deck alone), and the shift reads
-  -0.76 / -0.43 MHz. At slow the start level holds to ~25 ns at twice the run's swing: the old
-  table's first segment (22-24 ns) read 2.16 Vpp, and the old ISF deck's first kicks (26 ns) came
-  while the swing still fell from 1.3 to 1.1 Vpp; the run state holds 1.085 Vpp, as the start's
-  own run level does from ~40 ns (1.06). The start-up time comes from its own deck.
+  (vg 0.957 V, the channel nodes near 0; a design run of the deck alone), and the shift reads -0.76
+  / -0.43 MHz. At slow the start level holds to ~25 ns at twice the run's swing: the old table's
+  first segment (22-24 ns) read 2.16 Vpp, and the old ISF deck's first kicks (26 ns) came while the
+  swing still fell from 1.3 to 1.1 Vpp; the run state holds 1.085 Vpp, as the start's own run level
+  does from ~40 ns (1.06). The start-up time comes from its own deck.
 - **A differential initial condition is no kick.** pfd_kvp.sp started the tank from .ic 1.6 / 0.8 V:
-  at the operating point that puts 0.8 V across the coil, whose current rang the tank to 5.7 V
-  peak in the first nanosecond; that charged the fine varactor's channel nodes (x1, x2) to 0.6 V,
-  which then decayed with ~10 ns, and f fell 95 MHz over 40 ns (band 0, typ). With vp stepped up
-  once, the fall read as gain: Kvp 185 MHz/V at slow against the fit's 251 (pfd and model
-  benches, slow, before this change). Fix: the same 0.4 pC charge kick, and the high window read against the mean of a low
-  window before it and one after: 209.6 MHz/V at typ against the fit's 207.
-- **df/dvg lost in short windows.** f follows a step into vg over ~10 ns (the gates behind
-  R_B C_B, the swing behind them): 6 ns windows read df/dvg -22 MHz/V where 10 ns windows read -51
-  (typ, model bench design runs). The vg windows stay 10 ns. df/dI of the source node is at the
-  level of the core's own drift over a window (0.155 MHz/mA at typ against -0.87 before this change); it
-  feeds only the oscillator's slow noise, 49 fs of a 340 fs estimate.
+  at the operating point that puts 0.8 V across the coil, whose current rang the tank to 5.7 V peak
+  in the first nanosecond; that charged the fine varactor's channel nodes (x1, x2) to 0.6 V, which
+  then decayed with ~10 ns, and f fell 95 MHz over 40 ns (band 0, typ). With vp stepped up once, the
+  fall read as gain: Kvp 185 MHz/V at slow against the fit's 251 (pfd and model benches, slow,
+  before this change). Fix: the same 0.4 pC charge kick, and the high window read against the mean
+  of a low window before it and one after: 209.6 and 244.1 MHz/V at typ and slow against the fit's
+  207 and 248 (pfd and model benches, design runs).
+- **df/dvg lost in short windows.** f follows a step into vg over ~10 ns (the gates behind R_B C_B,
+  the swing behind them): 6 ns windows read df/dvg -22 MHz/V where 10 ns windows read -51 (typ,
+  model bench design runs started through the start level). The vg windows stay 10 ns; in the run
+  state they read -99 MHz/V at typ. df/dI of the source node moves with the window and the start
+  (typ: -0.87 MHz/mA before this change, +6.5 now; fast: -34 and -49); it sets the oscillator's slow
+  noise, 94 fs of the 350 fs estimate at typ and 570 of 612 at fast.
 - **One-sided Kvp read low.** Kvp from vref and vref + 0.15 V alone, with the curvature measured at
   band 8, ptrim 3, read 309 MHz/V at ptrim 7 and 162 at band 0 where both steps read 339 and 174
   (typ): the curvature differs by ptrim and band. Both steps stay at every Kvp point.
+- **Pfd bench over its time, then too coarse.** A mismatch sample ran a 41-cycle skew ramp, 2.1-2.9
+  minutes, budget about 1. An 11-skew ramp (25 cycles, 63 s a sample at typ) read mismatch sample 19
+  at -4.9 ps inside a 4.5 ps window (its steps 4 ps apart there; pfd bench, typ, 20 samples,
+  0.003-4.918 ps). Fix: 13 skews, 1 ps apart to +-2 ps, 2 ps to +-6, then 10 and 15 (29 cycles): sample 19
+  reads 4.327 ps in a 3.3 ps window, all 20 within 0.003-4.327 ps, 98 s a sample on a machine
+  loaded 7 of 8 cores (pfd bench, typ, design run).
