@@ -34,10 +34,10 @@ Every row holds at every crossing. The least margins: the divider at slow_cold (
 8.4, as at the slow corner's -40 C point) and the spur at ff_wcs once scaled to the loop's gain
 (-50.3 dBc: the fast pump into the slow passives' larger filter resistor).
 
-The pfd bench's Kvp deck reads 65-142 MHz/V at three crossings (and 51-185 at the three corners
-in CI), against 208-292 MHz/V that the loop's runs measure in their closed cycles: the deck counts
-its two 30-cycle windows 4.5 ns and 12.5 ns after it starts the tank from an initial condition,
-while the core's frequency still settles, so the drift between the windows enters the gain. The
-spur scales with Kvp, so the row above scales each spur to 300 MHz/V by hand: every crossing still
-meets -40 dBc with at least 10 dB to spare. The deck is open as a design failure (Design
-failures, 'Kvp in the pump bench').
+The pfd bench's Kvp deck read 65-142 MHz/V at three crossings (and 51-185 at the three corners
+in CI), against 208-292 MHz/V that the loop's runs measure in their closed cycles: its tank started
+from a differential initial condition that charged the fine varactor's channel nodes, whose decay
+entered the gain (Design failures, 'A differential initial condition is no kick'; mended since,
+but these crossing runs are on the tree before the mend). The spur scales with Kvp, so the row
+above scales each spur to 300 MHz/V by hand: every crossing still meets -40 dBc with at least 10 dB
+to spare.

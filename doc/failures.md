@@ -386,14 +386,11 @@ unless a note says otherwise; the run that showed each is named.
 
 ## Kvp in the pump bench (pfd bench, CI run on 2792625 and crossing runs on b125e27)
 
-- **The pump bench's Kvp reads a third of the loop's (open).** benches/pfd_kvp.sp gives 74 / 51 /
+- **The pump bench's Kvp reads a third of the loop's (fixed).** benches/pfd_kvp.sp gave 74 / 51 /
   185 MHz/V at typ / fast / slow and 65-314 at the crossings, while the loop's closed cycles read
-  208-292 MHz/V. The deck starts the tank from an initial condition and counts its two windows
-  4.5 and 12.5 ns later, while the core's frequency still settles after start (the same settling
-  that the loop sees after enable), so the drift between the windows enters the gain. The spur
-  row scales with Kvp and holds by more than 10 dB when scaled to 300 MHz/V by hand (Corner
-  crossings). Fix: a third window back at the first vp (low, high, low) so a linear drift cancels,
-  after the core's settling.
+  208-292 MHz/V. First taken for the core's settling after start; the cause was the deck's
+  differential initial condition (next section, 'A differential initial condition is no kick').
+  The spur row held by more than 10 dB even when scaled to 300 MHz/V by hand (Corner crossings).
 
 ## The model bench's time and its fit decks (model/fit.py, benches/fit/; bench `pfd`)
 
