@@ -8,7 +8,9 @@ wink-lock loop bench: the oscillator side open (hold), at one set of codes
 * edges, as the logic's first outputs do in benches/loop_tr.sp, so a code step settles here as it
 * does there. Enable, divider release and reference as in that deck.
 * After the measured window the pump's hold falls and one up and one down pulse of @T_PULSE@ move vp
-* by some tens of mV either way; vp's decay back to vref gives the small-signal Kvp.
+* by some tens of mV either way; vp's decay back to vref gives the small-signal Kvp. A run may pause
+* to write what it has so far (the window, for the preset; the open-loop course, for run C's
+* reference) and go on.
 
 .include fit_header.inc
 .include loop_kit.inc
@@ -51,12 +53,13 @@ Xcp up upb dn dnb vp vref ibias_cp ben hold vdd 0 cp
 Cw_phy_p tp 0 20f                                $ the PHY's clock buffer, per side
 Cw_phy_n tn 0 20f
 
-.tran 2.5p @TSTOP@ 0 2.5p
 .control
-run
 set wr_singlescale
 set wr_vecnames
-wrdata open_@RUN@.dat v(tp)-v(tn) v(ref) v(fdiv) v(refin) v(vp)-v(vref)
+@PAUSE@
+tran 2.5p @TSTOP@ 0 2.5p
+@PART@
+wrdata open_@RUN@.dat @VECS@
 quit
 .endc
 .end

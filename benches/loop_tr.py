@@ -7,35 +7,37 @@ uses the specification's two-run form ("The check"); the full run is `make loop-
 (WINKLOCK_LOOP_FULL=1). Runs, all on the corner's models and the listed cells, at most three at once:
 
   runs P  the oscillator side with the divider chain and ref_in (benches/loop_open.sp), open, at
-          the table's fine code and D_OPEN either side: the fine curve (a parabola through the
-          points nearest the target). The middle run goes on with two pump pulses after its
-          window: the small-signal Kvp at vref.
-  run A   the whole loop (benches/loop_tr.sp), open, at the parabola's estimate (with two more
-          open runs about it, codes not yet measured only, when the estimate lies beyond the
-          first three): a point of the curve in the loop's own deck, the divided edge's phase
-          against the reference and ref_in's delay (the CML stage's state at the divider's
-          release differs from deck to deck, so an open run cannot give the phase).
-  run C   transistors (benches/loop_tr.sp): open loop (hold) from power-up at the estimated fine
-          code and fraction (the frequency left over is preset_err_mhz); the reference is placed
-          on run A's divided edges, moved by the correction, with +30 ps of
-          phase error (reference first); the loop closes in top gear and runs CLOSED_CYCLES
-          reference cycles. It pauses just after closing and writes its state.
-  run S   the settling run (benches/loop_behav.sp), started from run C's state as soon as that is
-          written: oscillator and dividers one phase accumulator on the open runs' fine curve and
-          Kvp; ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through
+          the table's fine code and D_OPEN either side, each writing its window (T_OPEN .. T_WIN)
+          as it passes: the fine curve (a parabola through the points nearest the target) and the
+          preset. The upper run goes on with two pump pulses: the small-signal Kvp at vref.
+  run D   the same open deck at run C's code (nearest integer), beside run C, to its end: the
+          open-loop frequency's course after the window (the core's drift), which run C's
+          reference, sign_ok and the model carry.
+  run C   transistors (benches/loop_tr.sp): open loop (hold) from power-up at the open runs'
+          fine code and fraction; the frequency over the window less N fref is preset_err_mhz.
+          The run pauses at T_PAUSE and writes its waveforms; from its own divided edges, its
+          window's frequency and run D's course, the bench sets the moved reference train
+          (+30 ps of phase error at the first closed edge) and loop_en, and the run goes on closed
+          in top gear for CLOSED_EDGES reference edges.
+  run S   the settling run (benches/loop_behav.sp), started from run C's state at its pause:
+          oscillator and dividers one phase accumulator on the open runs' fine curve and Kvp;
+          ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through
           d_cosim; SETTLE_CYCLES closed reference cycles.
 
 Phase error e = t(fdiv rising) - t(ref rising) at the detector inputs, per reference edge.
   lock_err_ps   largest |e| over the last 32 reference edges of run S (run C with
                 WINKLOCK_LOOP_FULL=1)
   count_err     |oscillator cycles over the last ten reference cycles of run C less 10 N|
-  sign_ok       1 when, over run C's first three closed edges, vp moves, every arbiter decision
-                points and |e| falls the way that reduces e0
-  agree_pct     largest |e_model - e_transistors| over run C's closed cycles, as a share of e0;
-                the model starts from run C's state with the oscillator measured there (DR-14)
+  sign_ok       1 when, over run C's first three closed edges, vp moves and every arbiter decision
+                points the way that reduces e0, and the loop's correction (e less the open-loop
+                course e would take from e0 with the measured frequency and drift) opposes e0
+  agree_pct     largest |e_model - e_transistors| over run C's closed edges, as a share of e0;
+                the model starts from run C's state with the oscillator measured there: its
+                frequency at the window, its drift after it, its curve and gain (DR-14)
   power_mw      vdd times the mean supply current over run C's closed cycles
 """
 import os
+import pickle
 import re
 import subprocess
 import time
@@ -57,20 +59,28 @@ STEP_PS = 30.0               # reference phase error at closing (reference first
 T_EN = 0.5e-9                # osc_en rises
 T_DIVREL = 8e-9              # divider reset released (the oscillator is starting by then)
 T_PLOFF = 20e-9              # preset_load falls: high over two clk_dig rising edges after reset
-T_OPEN = 36e-9               # start-up, hand-over and the DAC settled; the reference may move after
-T_MEAS = 8e-9                # open-loop frequency measured over T_OPEN .. T_OPEN + 8 ns (64 cycles)
-K_CLOSE = 4.5                # the first closed reference edge: moved edge 4 or 5 (see t_close)
+T_OPEN = 25e-9               # start-up and hand-over done, the DAC settled
+T_MEAS = 5e-9                # open-loop frequency measured over T_OPEN .. T_WIN (40 cycles)
+T_WIN = T_OPEN + T_MEAS
+T_PAUSE = T_WIN + 0.2e-9     # run C and the open runs write their window here
+GAP_REF = 2.5e-9             # the first moved reference edge after the last one before the pause
 FULL = os.environ.get("WINKLOCK_LOOP_FULL") == "1"
-CLOSED_CYCLES = 90 if FULL else 13   # reference edges moved after closing: 17-18 closed edges
+CLOSED_EDGES = 90 if FULL else 16    # closed reference edges of run C (count over the last ten)
 SETTLE_CYCLES = 100          # run S: closed reference cycles (settling, then the last 32 judged)
 EDGE = 50e-12                # bench edges
 T_CODE = 100e-12             # the logic's first outputs: d_cosim's delay in loop_tr.sp
 D_OPEN = 96                  # open runs at the table's code +- this many codes (about 15-25 MHz)
 T_PULSE = 100e-12            # the Kvp run's pump pulses: some 30 mV on vp
-T_HOLD_OFF = T_OPEN + T_MEAS + 1e-9
+T_HOLD_OFF = T_WIN + 1e-9
 T_UP, T_DN = T_HOLD_OFF + 0.5e-9, T_HOLD_OFF + 6.5e-9    # each decay watched 6 ns (tau 5 ns)
 T_KVP_END = T_DN + 6e-9
+# run C's end at the latest: moved edge 0 within GAP_REF + one period of the pause, the first
+# closed edge moved edge 1 or 2, then CLOSED_EDGES edges and the last one's divided edge
+T_C_MAX = T_PAUSE + GAP_REF + (3 + CLOSED_EDGES) / FREF + 1.2e-9
+T_TRACK = T_PAUSE + 14e-9   # run D's course written here: near the closing edge
 MAX_RUNS = 3                 # ngspice runs at once
+VECS_C = ("v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) "
+          "v(bb0) v(bb1) v(clk_dig)")
 
 
 def say(msg):
@@ -81,18 +91,21 @@ def _pwl(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def ref_pwl(rises, vdd, tref):
+def ref_pwl(rises, vdd, tref, node="refsrc"):
     """Reference source: 50 % duty, 50 ps edges, a rising edge at each time in `rises`."""
     pts = [(0.0, 0.0)]
     for t in rises:
         pts += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd),
                 (t + tref / 2 - EDGE / 2, vdd), (t + tref / 2 + EDGE / 2, 0.0)]
     lines = ["* written by benches/loop_tr.py: the reference's rising edges of this run",
-             "Vrefsrc refsrc 0 pwl("]
+             f"V{node} {node} 0 pwl("]
     for i in range(0, len(pts), 4):
         lines.append("+ " + _pwl(pts[i:i + 4]))
     lines.append("+ )")
     return "\n".join(lines) + "\n"
+
+
+_RUNS = []                   # every run started, so that a failure stops those still going
 
 
 class Job:
@@ -102,24 +115,32 @@ class Job:
         self.dir, self.name, self.out, self.t_stop = Path(run_dir), name, Path(run_dir) / out, t_stop
         (self.dir / f"{name}.sp").write_text(text)
         self.out.unlink(missing_ok=True)
+        for old in self.dir.glob(f"{name}_*.ok"):
+            old.unlink()
         self.cpu = None
+        self.t0 = time.time()
+        _RUNS.append(self)
         self.proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
                                      cwd=self.dir, stdout=subprocess.DEVNULL,
                                      stderr=subprocess.DEVNULL)
 
-    def _reap(self):
+    def _reap(self, block=True):
+        """Collects the run's exit and CPU time once it has ended; False while it runs."""
         if self.cpu is None:
-            _, status, usage = os.wait4(self.proc.pid, 0)
+            pid, status, usage = os.wait4(self.proc.pid, 0 if block else os.WNOHANG)
+            if pid == 0:
+                return False
             self.proc.returncode = os.waitstatus_to_exitcode(status)
             self.cpu = usage.ru_utime + usage.ru_stime
-        return self.proc.returncode
+            self.wall = time.time() - self.t0
+        return True
 
     def stop(self):
         """Ends this run if it is still going (a sibling failed)."""
         if self.cpu is None:
-            if self.proc.poll() is None:
+            if not self._reap(block=False):
                 self.proc.kill()
-            self._reap()
+                self._reap()
 
     def _check(self, rc, out):
         log_path = self.dir / f"{self.name}.log"
@@ -134,19 +155,22 @@ class Job:
         """Waits until the run has written its part file (and its flag) while going on."""
         flag = self.dir / flag
         while not flag.exists():
-            if self.proc.poll() is not None:
-                self._check(self._reap(), self.dir / out)
-                raise RuntimeError(f"run {self.name} ended without writing {out}")
-            time.sleep(2)
+            if self._reap(block=False):
+                self._check(self.proc.returncode, self.dir / out)
+                if not flag.exists():
+                    raise RuntimeError(f"run {self.name} ended without writing {out}")
+                break
+            time.sleep(1)
         self._check(None, self.dir / out)
         return self.dir / out
 
     def wait(self):
         """Waits for the run, checks it, and returns its output file; `cpu` is its CPU time, s."""
-        rc = self._reap()
-        self._check(rc, self.out)
+        self._reap()
+        self._check(self.proc.returncode, self.out)
         say(f"run {self.name}: {self.t_stop * 1e9:.0f} ns simulated in {self.cpu / 60:.1f} CPU "
-            f"minutes ({self.t_stop * 1e9 / max(self.cpu, 1) * 60:.0f} ns a minute)")
+            f"minutes ({self.t_stop * 1e9 / max(self.cpu, 1) * 60:.0f} ns a minute), "
+            f"{self.wall / 60:.1f} minutes wall")
         return self.out
 
 
@@ -178,32 +202,60 @@ def _edge(name, t):
     return {name: _ns(t), f"{name}_R": _ns(t + EDGE)}
 
 
+WAIT_GO = """# written by benches/loop_tr.py: run C waits here for the bench's go flag ($1)
+i=0
+while [ ! -f "$1" ] && [ $i -lt 6000 ]; do sleep 0.2; i=$((i + 1)); done
+"""
+
+
+def _part_lines(name, vecs, t_parts):
+    """Control lines that pause at each time of t_parts, write the waveforms so far and a flag,
+    and go on: part files {name}_part{i}.dat with flags {name}_part{i}.ok."""
+    lines = [f"stop when time > {_ns(t_parts[0])}"] if t_parts else ["* no pause"]
+    part = []
+    for i, t in enumerate(t_parts):
+        part += [f"wrdata {name}_part{i}.dat {vecs}", f"shell echo done > {name}_part{i}.ok",
+                 "* a pause condition stays armed until deleted", "delete all"]
+        if i + 1 < len(t_parts):
+            part.append(f"stop when time > {_ns(t_parts[i + 1])}")
+        part.append("resume")
+    return "\n".join(lines), "\n".join(part) or "* no part file"
+
+
 class LoopDeck:
-    """Runs of benches/loop_tr.sp (the whole loop), benches/loop_open.sp (the oscillator side
-    open) and benches/loop_behav.sp (run S) in the bench's run folder."""
+    """Runs of benches/loop_tr.sp (run C), benches/loop_open.sp (the oscillator side open) and
+    benches/loop_behav.sp (run S) in the bench's run folder."""
 
     def __init__(self, run_dir, vvp, vdd):
         self.dir, self.vvp, self.vdd = Path(run_dir), vvp, vdd
 
-    def _ref(self, name, rises):
-        (self.dir / f"refpwl_{name}.inc").write_text(ref_pwl(rises, self.vdd, 1.0 / FREF))
+    def _ref(self, name, rises, node="refsrc"):
+        (self.dir / f"refpwl_{name}.inc").write_text(ref_pwl(rises, self.vdd, 1.0 / FREF, node))
 
-    def start(self, name, band, ptrim, fine, rises, t_close, t_part, t_stop):
-        """t_part None: no pause (run A)."""
-        vecs = ("v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) "
-                "v(bb0) v(bb1)")
-        pause = "* no pause" if t_part is None else f"stop when time > {_ns(t_part)}"
-        part = "* no part file" if t_part is None else "\n".join((
-            f"wrdata loop_{name}_part.dat {vecs}", f"shell echo done > loop_{name}_part.ok",
-            "* a pause condition stays armed until deleted", "delete all", "resume"))
-        subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name,
+    def start_c(self, name, band, ptrim, fine, rises, t_stop):
+        """Run C: the reference's edges before the pause in `rises`; after it, the moved train and
+        loop_en from go_c()."""
+        (self.dir / "wait_go.sh").write_text(WAIT_GO)
+        # ngspice lowers the case of a file name read in backquotes
+        for f in ("go.ok", "td_ref.txt", "td_len.txt", "t_end.txt"):
+            (self.dir / f"loop_{name.lower()}_{f}").unlink(missing_ok=True)
+        tref = 1.0 / FREF
+        subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name, "RUNL": name.lower(),
                  "BAND": str(band), "PTRIM": str(ptrim), "FINE": f"{fine:.4f}",
                  **_edge("T_EN", T_EN), **_edge("T_DIVREL", T_DIVREL), **_edge("T_PLOFF", T_PLOFF),
-                 **_edge("T_CLOSE", t_close), "PAUSE": pause, "PART": part, "TSTOP": _ns(t_stop)}
-        self._ref(name, rises)
+                 "T_PAUSE": _ns(T_PAUSE), "TSTOP": _ns(t_stop), "VECS": VECS_C,
+                 "VDD": f"{self.vdd:.4g}", "T_HIGH": _ns(tref / 2 - EDGE), "T_REF": _ns(tref)}
+        self._ref(name, rises, "refpwl")
         return Job(self.dir, f"loop_{name}", _fill(DECK, subst), f"loop_{name}.dat", t_stop)
 
-    def start_open(self, name, band, ptrim, fine, rises, t_stop, kvp=False):
+    def go_c(self, name, t_moved0, t_len, t_end):
+        """Run C goes on: moved train's first rising edge (its middle) at t_moved0, loop_en's
+        rise at t_len, the run's end at t_end."""
+        for f, t in (("td_ref", t_moved0 - EDGE / 2), ("td_len", t_len), ("t_end", t_end)):
+            (self.dir / f"loop_{name.lower()}_{f}.txt").write_text(f"{t:.6e}\n")
+        (self.dir / f"loop_{name.lower()}_go.ok").write_text("go\n")
+
+    def start_open(self, name, band, ptrim, fine, rises, t_stop, kvp=False, t_parts=()):
         """The oscillator side alone at integer codes, stepped from 0 at T_CODE as the logic's
         first outputs are in the loop deck; with kvp, the pump pulses after the window."""
         lines = [f"* written by benches/loop_tr.py: codes of open run {name}"]
@@ -216,11 +268,13 @@ class LoopDeck:
         self._ref(name, rises)
         never = 1e-6
         t_up, t_dn, t_hold = (T_UP, T_DN, T_HOLD_OFF) if kvp else (never, never, never)
+        pause, part = _part_lines(f"open_{name}", OPEN_VECS, list(t_parts))
         subst = {"ROOT": str(ROOT), "RUN": name, "T_CODE": _ns(T_CODE),
                  **_edge("T_EN", T_EN), **_edge("T_DIVREL", T_DIVREL), **_edge("T_HOLD", t_hold),
                  **_edge("T_UP", t_up), **_edge("T_UP_F", t_up + T_PULSE),
                  **_edge("T_DN", t_dn), **_edge("T_DN_F", t_dn + T_PULSE),
-                 "T_PULSE": f"{T_PULSE * 1e12:.0f} ps", "TSTOP": _ns(t_stop)}
+                 "T_PULSE": f"{T_PULSE * 1e12:.0f} ps", "TSTOP": _ns(t_stop),
+                 "PAUSE": pause, "PART": part, "VECS": OPEN_VECS}
         return Job(self.dir, f"open_{name}", _fill(OPEN_DECK, subst), f"open_{name}.dat", t_stop)
 
     def start_settle(self, name, subst, rises, t_stop):
@@ -230,6 +284,7 @@ class LoopDeck:
         return Job(self.dir, f"loop_{name}", _fill(BEHAV, subst), f"loop_{name}.dat", t_stop)
 
 
+OPEN_VECS = "v(tp)-v(tn) v(ref) v(fdiv) v(refin) v(vp)-v(vref)"
 MIN_SWING = 0.2             # V differential peak: less is a ring-down or a failed start
 
 
@@ -283,6 +338,22 @@ class OpenRun:
         self.drift = (_freq(self.t_osc, t_mid, T_OPEN + T_MEAS, "drift")
                       - _freq(self.t_osc, T_OPEN, t_mid, "drift")) / (T_MEAS / 2)
 
+    def course(self, bin_s=1e-9):
+        """The open-loop frequency's course from the window on: (bin middles, f less the window's
+        f), one bin each bin_s (8 periods), no pump pulse in this run."""
+        tc = self.t_osc[self.t_osc >= T_OPEN]
+        tm, fi = (tc[:-1] + tc[1:]) / 2, 1.0 / np.diff(tc)
+        edges = np.arange(T_OPEN, tm[-1] + bin_s / 2, bin_s)
+        t_b, f_b = [], []
+        for a in edges[:-1]:
+            sel = (tm >= a) & (tm < a + bin_s)
+            if np.sum(sel) >= 4:
+                t_b.append(float(np.mean(tm[sel])))
+                f_b.append(float(np.mean(fi[sel])))
+        if len(t_b) < 4:
+            raise RuntimeError(f"open run at fine {self.code}: no course after its window")
+        return np.array(t_b), np.array(f_b) - self.f
+
     def kvp(self):
         """Small-signal Kvp at vref from the decay of vp after the up and the down pulse: each
         oscillator period against vp at its middle, with an offset and a drift in time."""
@@ -309,7 +380,7 @@ class Waves:
     def __init__(self, path, vdd):
         d = np.loadtxt(path, skiprows=1)
         (self.t, self.ref, self.fdiv, self.vd, self.vp, self.fine, self.cp_en, self.refin,
-         self.idd, self.bb0, self.bb1) = (d[:, i] for i in range(11))
+         self.idd, self.bb0, self.bb1, self.clk) = (d[:, i] for i in range(12))
         self.vdd = vdd
         half = vdd / 2
         self.t_ref = _crossings(self.t, self.ref - half)
@@ -329,7 +400,7 @@ class Waves:
     def errors(self, t0):
         """e = t_div - t_ref (s) at each reference edge after t0, paired with the nearest divided
         edge."""
-        refs = self.t_ref[(self.t_ref > t0) & (self.t_ref < self.t[-1] - 1e-9)]
+        refs = self.t_ref[(self.t_ref > t0) & (self.t_ref < self.t[-1] - 0.5e-9)]
         e = [self.t_div[np.argmin(np.abs(self.t_div - tr))] - tr for tr in refs]
         return refs, np.array(e)
 
@@ -361,7 +432,34 @@ def _kit_used():
     return sorted(set(re.findall(r"\b(sg13g2_\w+)\s*(?:\$.*)?$", text, re.M)))
 
 
+def divided_edges(t_last, f_of_t, n):
+    """The n divided edges after the one at t_last: each N oscillator cycles at f_of_t(t)."""
+    tg = np.arange(t_last, t_last + (n + 2) * N / 7.0e9, 1e-12)
+    cyc = np.concatenate([[0.0], np.cumsum(f_of_t((tg[:-1] + tg[1:]) / 2) * np.diff(tg))])
+    return np.interp(N * np.arange(1, n + 1), cyc, tg)
+
+
+def open_course(refs, e0, f_of_t):
+    """e at each reference edge with the loop open from e0: each divided period N cycles at the
+    open-loop frequency f_of_t(t) (the window's frequency and the measured drift)."""
+    e = [e0]
+    for r in refs[:-1]:
+        t_d = r + e[-1]
+        t_next = divided_edges(t_d, f_of_t, 1)[0]
+        e.append(t_next - (r + 1.0 / FREF))
+    return np.array(e)
+
+
 def main(blocks, run_dir, step_response):
+    try:
+        _main(blocks, run_dir, step_response)
+    except BaseException:
+        for j in _RUNS:
+            j.stop()
+        raise
+
+
+def _main(blocks, run_dir, step_response):
     run_dir = Path(run_dir)
     vdd = float(os.environ["SIGNOFF_VDD"])
     tref = 1.0 / FREF
@@ -385,110 +483,124 @@ def main(blocks, run_dir, step_response):
         raise RuntimeError(f"no band holds {f_target / 1e9:.3f} GHz inside its fine range")
     say(f"preset from the fitted table: band {band}, ptrim {ptrim}, fine {fine_a:.3f}")
 
-    # Round 1: the oscillator side open at the table's code and D_OPEN either side; the middle
-    # run goes on to the Kvp pulses. (The table's fine curve is a three-point fit whose slope
-    # near the code can be half the real one, so the curve is measured here.)
-    rises = list(np.arange(1e-9, T_KVP_END + tref, tref))
-    t_open = T_OPEN + T_MEAS + 0.5e-9
+    # Round 1: the oscillator side open at the table's code and D_OPEN either side, each writing
+    # its window; the upper run goes on to the Kvp pulses.
+    # (The table's fine curve is a three-point fit whose slope near the code can be half the real
+    # one, so the curve is measured here.)
+    rises = list(np.arange(1e-9, T_C_MAX + 2 * tref, tref))
     k_mid = int(round(min(max(fine_a, D_OPEN), 1023 - D_OPEN)))
-    codes = [k_mid - D_OPEN, k_mid, k_mid + D_OPEN]
-    jobs = [deck.start_open(f"P{k}", band, ptrim, k, rises, T_KVP_END if k == k_mid else t_open,
-                            kvp=(k == k_mid)) for k in codes]
-    outs = wait_all(jobs)
-    opens = {k: OpenRun(o, k, vdd) for k, o in zip(codes, outs)}
-    kvp_open, v_lo, v_hi, kvp_res = opens[k_mid].kvp()
-    say(f"Kvp run (fine {k_mid}): small-signal Kvp {kvp_open / 1e6:.1f} MHz/V over vp - vref "
-        f"{v_lo * 1e3:+.1f} .. {v_hi * 1e3:+.1f} mV (period residual {kvp_res / 1e3:.0f} kHz rms);"
-        f" the fit's secant {blocks.kvp(band, ptrim) / 1e6:.1f} MHz/V")
-
-    # Round 2: run A, the whole loop open at the parabola's estimate (integer code): the divided
-    # edge's phase against the reference, which no open run can give (the CML stage's state at the
-    # divider's release differs from deck to deck), ref_in's delay, and a point of the curve in
-    # the loop's own deck; beside it, when the estimate lies beyond the first three, two open runs
-    # about it (codes not yet measured only).
+    k_lo, k_hi = k_mid - D_OPEN, k_mid + D_OPEN
+    jobs = {k_lo: deck.start_open(f"P{k_lo}", band, ptrim, k_lo, rises, T_PAUSE),
+            k_mid: deck.start_open(f"P{k_mid}", band, ptrim, k_mid, rises, T_PAUSE),
+            k_hi: deck.start_open(f"P{k_hi}", band, ptrim, k_hi, rises, T_KVP_END, kvp=True,
+                                  t_parts=(T_PAUSE,))}
+    job_s = None
+    opens = {k: OpenRun(jobs[k].wait(), k, vdd) for k in (k_lo, k_mid)}
+    opens[k_hi] = OpenRun(jobs[k_hi].wait_part(f"open_P{k_hi}_part0.dat",
+                                               f"open_P{k_hi}_part0.ok"), k_hi, vdd)
     fine_c, lsb, a2, used = fine_curve([(k, r.f) for k, r in opens.items()], f_target)
-    k2 = int(round(min(max(fine_c, 0), 1023)))
-    more = []
     if abs(fine_c - k_mid) > 1.25 * D_OPEN:
+        # the estimate lies beyond the first three: two more windows about it, once the Kvp
+        # run has ended (three runs at once)
         k1 = int(round(min(max(fine_c, D_OPEN / 2), 1023 - D_OPEN / 2)))
         more = [k for k in dict.fromkeys([k1 - D_OPEN // 2, k1 + D_OPEN // 2])
-                if k not in opens and k != k2 and 0 <= k <= 1023]
-    base_rises = list(np.arange(1e-9, T_OPEN + T_MEAS + 2 * tref, tref))
-    jobs = [deck.start("A", band, ptrim, float(k2), base_rises, t_close=1e-6, t_part=None,
-                       t_stop=t_open)]
-    jobs += [deck.start_open(f"P{k}", band, ptrim, k, rises, t_open) for k in more]
-    outs = wait_all(jobs)
-    wa = Waves(outs[0], vdd)
-    for k, o in zip(more, outs[1:]):
-        opens[k] = OpenRun(o, k, vdd)
-    f_a = wa.freq(T_OPEN, T_OPEN + T_MEAS)
-    pts = {k: r.f for k, r in opens.items()}
-    pts[k2] = f_a                       # the loop's own deck where both measured the code
-    fine_c, lsb, a2, used = fine_curve(list(pts.items()), f_target)
-    say("open-loop points (fine code: MHz from N fref, drift MHz/ns): " + ", ".join(
-        f"{k}: {(r.f - f_target) / 1e6:+.3f} ({r.drift / 1e15:+.3f})"
-        for k, r in sorted(opens.items())) + f"; run A at {k2}: {(f_a - f_target) / 1e6:+.3f}")
-    say(f"fine curve through codes {', '.join(f'{k:.0f}' for k, _ in used)}: fine {fine_c:.3f}, "
-        f"slope {lsb / 1e3:.1f} kHz a code, curvature {a2:.1f} Hz a code^2 (table LSB there "
-        f"{blocks.fine_lsb(band, fine_c) / 1e3:.1f} kHz)")
+                if k not in opens and 0 <= k <= 1023]
+        jobs[k_hi].wait()
+        extra = [deck.start_open(f"P{k}", band, ptrim, k, rises, T_PAUSE) for k in more]
+        for k, o in zip(more, wait_all(extra)):
+            opens[k] = OpenRun(o, k, vdd)
+        fine_c, lsb, a2, used = fine_curve([(k, r.f) for k, r in opens.items()], f_target)
+    say("open-loop windows (fine code: MHz from N fref, drift over the window MHz/ns): "
+        + ", ".join(f"{k}: {(r.f - f_target) / 1e6:+.3f} ({r.drift / 1e15:+.3f})"
+                    for k, r in sorted(opens.items())))
+    say(f"fine curve through codes {', '.join(f'{k:.0f}' for k, _ in used)}: fine "
+        f"{fine_c:.3f}, slope {lsb / 1e3:.1f} kHz a code, curvature {a2:.1f} Hz a code^2 "
+        f"(table LSB there {blocks.fine_lsb(band, fine_c) / 1e3:.1f} kHz)")
     if not 0 <= fine_c <= 1023:
         raise RuntimeError(f"corrected fine code {fine_c:.1f} outside 0..1023")
 
-    # Divided edges of run C, predicted from run A: the correction moves f by df from the time the
-    # oscillator starts, so edge k arrives (t - t_s) df / f earlier.
-    df = f_target - f_a
-    d_ref = _ref_delay(_crossings(wa.t, wa.refin - vdd / 2), wa.t_ref, T_OPEN - 20e-9)
-    t_s = _start_time(wa.t, wa.vd)
-    div_n = wa.t_div[wa.t_div > T_OPEN - 20e-9]
-    div_c = div_n - (div_n - t_s) * df / f_target
-    t_mid = T_OPEN + T_MEAS / 2
-    drift = (wa.freq(t_mid, T_OPEN + T_MEAS) - wa.freq(T_OPEN, t_mid)) / (T_MEAS / 2)
-    say(f"run C's edges from run A ({df / 1e6:+.3f} MHz to correct); ref_in delay "
-        f"{d_ref * 1e12:.1f} ps; drift {drift / 1e15:+.3f} MHz/ns")
-    # Move the reference: the first moved edge comes at least 2.5 ns after the last unmoved one.
-    last = max(t for t in base_rises if t < T_OPEN - 2e-9)
-    base = [t for t in base_rises if t <= last]
-    k0 = np.nonzero(div_c - STEP_PS * 1e-12 - d_ref > last + 2.5e-9)[0]
-    if not len(k0):
-        raise RuntimeError("run A gave no divided edge to align the reference to")
-    # The open-loop frequency may still drift after the window: run A's drift, carried on
-    # linearly, gives run C's frequency until the closing edge, and the step is placed so that the
-    # phase error at the closing edge is STEP_PS.
-    t_est = div_c[k0[0]] + K_CLOSE * tref / 2
-    f_close = f_target + drift * (t_est - t_mid)
-    t_first = div_c[k0[0]] - STEP_PS * 1e-12 - d_ref + K_CLOSE * (N / f_close - tref)
-    moved = [t_first + j * tref for j in range(CLOSED_CYCLES + 8)]
-    # loop_en rises mid-cycle two moved edges later; the logic closes at its next clk_dig edge.
-    t_close = moved[2] + tref / 2
-    t_part = t_close + 2.5 * tref
-    t_stop = moved[-1] + tref / 2
-    job_c = deck.start("C", band, ptrim, fine_c, base + moved, t_close=t_close, t_part=t_part,
-                       t_stop=t_stop)
-    jobs = [job_c]
-    try:
-        # Run C's state at closing, as soon as it is written; run S starts from it.
-        wp = Waves(job_c.wait_part(f"loop_C_part.dat", "loop_C_part.ok"), vdd)
-        f_c = wp.freq(T_OPEN, T_OPEN + T_MEAS)
-        preset_err = f_c - f_target
-        t_cl = wp.t_closed()
-        refs0, e_part = wp.errors(t_cl)
-        if not len(e_part):
-            raise RuntimeError("run C's part ends before its first closed edge")
-        t0c, e0_ps = float(refs0[0]), float(e_part[0] * 1e12)
-        vp0 = wp.at(wp.vp, t0c - 1e-9)
-        say(f"run C at closing: preset error {preset_err / 1e6:+.3f} MHz, e0 {e0_ps:+.2f} ps "
-            f"(target +{STEP_PS:.0f}), vp - vref {vp0 * 1e3:+.2f} mV")
-        if not FULL:
-            job_s, s_info = start_settle(deck, blocks, band, ptrim, fine_c, f_c, vp0, lsb, a2,
-                                         kvp_open, d_ref, vdd)
-            jobs.append(job_s)
-        wc = Waves(job_c.wait(), vdd)
-    except Exception:
-        for j in jobs:
-            j.stop()
-        raise
-    cpu_c = job_c.cpu
+    # Round 2: run C at the open runs' preset, its reference edges up to the pause unmoved;
+    # beside it run D, the oscillator side open at the nearest code to run C's end: the open-loop
+    # frequency's course after the window (the fine curve's own drift depends on the code),
+    # which run C's reference, sign_ok and the model carry.
+    base = [t for t in rises if t <= T_PAUSE - 0.3e-9]
+    job_c = deck.start_c("C", band, ptrim, fine_c, base, T_C_MAX)
+    k_d = int(round(fine_c))
+    jobs["D"] = deck.start_open(f"D{k_d}", band, ptrim, k_d, rises, T_C_MAX, t_parts=(T_TRACK,))
+    kvp_open, v_lo, v_hi, kvp_res = OpenRun(jobs[k_hi].wait(), k_hi, vdd).kvp()
+    say(f"Kvp run (fine {k_hi}): small-signal Kvp {kvp_open / 1e6:.1f} MHz/V over vp - vref "
+        f"{v_lo * 1e3:+.1f} .. {v_hi * 1e3:+.1f} mV (period residual {kvp_res / 1e3:.0f} kHz "
+        f"rms); the fit's secant {blocks.kvp(band, ptrim) / 1e6:.1f} MHz/V")
 
+    # Run C's pause: its window, its divided edges, ref_in's delay and clk_dig's phase; the
+    # run D's course carries the frequency from the window to the closing edge.
+    wp = Waves(job_c.wait_part("loop_C_part.dat", "loop_C_part.ok"), vdd)
+    f_c = wp.freq(T_OPEN, T_WIN)
+    preset_err = f_c - f_target
+    d_ref = _ref_delay(_crossings(wp.t, wp.refin - vdd / 2), wp.t_ref, T_OPEN - 20e-9)
+    vp0 = float(np.mean(wp.vp[(wp.t >= T_OPEN) & (wp.t <= T_PAUSE)]))
+    tw = OpenRun(jobs["D"].wait_part(f"open_D{k_d}_part0.dat", f"open_D{k_d}_part0.ok"), k_d,
+                 vdd)
+    t_b, d_b = tw.course()
+
+    def f_open(t, t_b=t_b, d_b=d_b):
+        return f_c + np.interp(t, t_b, d_b)
+
+    div = wp.t_div[wp.t_div > T_OPEN]
+    if not len(div):
+        raise RuntimeError("run C: no divided edge in its window")
+    pred = divided_edges(div[-1], f_open, 30)
+    last = base[-1]
+    t_clk = _crossings(wp.t, wp.clk - vdd / 2)
+    clk_at_last = bool(np.any((t_clk > last) & (t_clk < last + 1.5e-9)))
+    # clk_dig toggles on each reference edge: it rises at moved edges 1, 3, ... when it rose at
+    # the last edge before the pause, else at 0, 2, ...; loop_en rises 1 ns before moved edge 0,
+    # the logic closes at the next clk_dig rise, and the edge after that is the first closed one
+    m = 2 if clk_at_last else 1
+    lo = max(last + GAP_REF, T_PAUSE + 1.3e-9)
+    moved0 = next((p - STEP_PS * 1e-12 - d_ref - m * tref for p in pred[m:]
+                   if p - STEP_PS * 1e-12 - d_ref - m * tref >= lo), None)
+    if moved0 is None:
+        raise RuntimeError("run C: no divided edge to align the reference to")
+    t_len = moved0 - 1e-9
+    t_end = min(moved0 + (m + CLOSED_EDGES - 1) * tref + 1.0e-9, T_C_MAX)
+    deck.go_c("C", moved0, t_len, t_end)
+    job_c.t_stop = t_end
+    time.sleep(5)
+    job_c._check(None, job_c.dir / "loop_C_part.dat")   # the alter lines took
+    t_half = T_OPEN + T_MEAS / 2
+    drift_w = (wp.freq(t_half, T_WIN) - wp.freq(T_OPEN, t_half)) / (T_MEAS / 2)
+    say(f"run C at its pause: window {(f_c - f_target) / 1e6:+.3f} MHz from N fref (drift "
+        f"{drift_w / 1e15:+.3f} MHz/ns), vp - vref {vp0 * 1e3:+.2f} mV, ref_in delay "
+        f"{d_ref * 1e12:.1f} ps; "
+        f"moved reference from {moved0 * 1e9:.3f} ns, loop_en at {t_len * 1e9:.3f} ns, first "
+        f"closed edge expected at moved edge {m}, the open-loop course there "
+        f"{(f_open(moved0 + m * tref) - f_c) / 1e6:+.3f} MHz from the window; run ends at "
+        f"{t_end * 1e9:.2f} ns")
+    if not FULL:
+        job_s, s_info = start_settle(deck, blocks, band, ptrim, fine_c, f_c, vp0, lsb, a2,
+                                     kvp_open, d_ref, vdd)
+    tw = OpenRun(jobs["D"].wait(), k_d, vdd)
+    t_b, d_b = tw.course()
+    say(f"run D (fine {k_d}): window {(tw.f - f_target) / 1e6:+.3f} MHz from N fref; open-loop "
+        f"course after it " + ", ".join(f"{t * 1e9:.0f} ns {np.interp(t, t_b, d_b) / 1e6:+.2f}"
+                                        for t in np.arange(T_WIN + 5e-9, t_b[-1], 10e-9))
+        + " MHz")
+    wc = Waves(job_c.wait(), vdd)
+    state = dict(band=band, ptrim=ptrim, fine_c=fine_c, lsb=lsb, a2=a2, f_c=f_c, vp0=vp0,
+                 kvp_open=kvp_open, t_b=t_b, d_b=d_b, cpu_c=job_c.cpu, t_bench=t_bench)
+    with open(run_dir / "loop_C_state.pkl", "wb") as fh:
+        pickle.dump(state, fh)
+    judge(blocks, run_dir, step_response, wc, state, job_s, s_info if job_s else None)
+
+
+def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
+    """The figures from run C's waveforms and its measured state, the model and run S."""
+    vdd, tref, f_target = wc.vdd, 1.0 / FREF, N * FREF
+    band, ptrim, fine_c, lsb, a2 = st["band"], st["ptrim"], st["fine_c"], st["lsb"], st["a2"]
+    f_c, vp0, kvp_open, t_b, d_b = st["f_c"], st["vp0"], st["kvp_open"], st["t_b"], st["d_b"]
+    preset_err, cpu_c, t_bench = f_c - f_target, st["cpu_c"], st["t_bench"]
+    t_cl = wc.t_closed()
     _swing_ok(wc.t, wc.vd, t_cl, wc.t[-1], "run C, closed")
     refs, e = wc.errors(t_cl)
     if len(e) < 16:
@@ -497,56 +609,91 @@ def main(blocks, run_dir, step_response):
     # ten reference cycles: oscillator cycles between the 11th-last and the last reference edge
     n_osc = int(np.sum((wc.t_osc > refs[-11]) & (wc.t_osc <= refs[-1])))
     count_err = abs(n_osc - 10 * N)
+
+    def f_open(t, t_b=t_b, d_b=d_b):
+        return f_c + np.interp(t, t_b, d_b)
+
+    # The correction the loop makes: e against the course e would take with the loop open from
+    # e0 (the window's frequency and run D's drift after it).
+    e_open = open_course(refs, e[0], f_open) * 1e12
     # signs over the first three closed edges (e0 > 0: raise f; e0 < 0: lower it): vp off its
-    # level at closing that way, both arbiter outputs saying so after each edge, and |e| smaller
-    # at the third edge
+    # level in hold that way, both arbiter outputs saying so after each edge, and e below its
+    # open-loop course at the fourth edge (above it for e0 < 0)
     vp_3 = float(np.mean([wc.at(wc.vp, t) for t in np.linspace(refs[0], refs[2], 48)]))
     bb = [(wc.at(wc.bb0, t + tref / 2) > vdd / 2, wc.at(wc.bb1, t + tref / 2) > vdd / 2)
           for t in refs[:3]]
     up = e_ps[0] > 0
-    sign_ok = int(e_ps[0] != 0 and (vp_3 > vp0) == up and all(b0 == up and b1 == up
-                                                                for b0, b1 in bb)
-                  and abs(e_ps[2]) < abs(e_ps[0]))
+    corr = e_ps[3] - e_open[3]
+    sign_ok = int(e_ps[0] != 0 and (vp_3 > vp0) == up
+                  and all(b0 == up and b1 == up for b0, b1 in bb) and (corr < 0) == up)
     sel = wc.t > refs[0]
     power = vdd * float(-np.trapezoid(wc.idd[sel], wc.t[sel]) / (wc.t[sel][-1] - wc.t[sel][0])) * 1e3
 
     # The gain that the transistors use in run C's closed cycles: each oscillator period against
-    # vp at its middle and the fine code through the DAC's pole (on the open runs' curve).
-    kvp_c = kvp_in_run(wc, refs, fine_c, lsb, a2, blocks.tau_dac)
+    # vp, less the fine code through the DAC's pole (on the open runs' curve) and the measured
+    # open-loop course.
+    kvp_c = kvp_in_run(wc, refs, fine_c, lsb, a2, blocks.tau_dac, lambda t: f_open(t) - f_c)
     say(f"Kvp in run C's closed cycles {kvp_c[0] / 1e6:.1f} MHz/V over vp - vref "
-        f"{kvp_c[1] * 1e3:+.1f} .. {kvp_c[2] * 1e3:+.1f} mV; open runs' pulses "
+        f"{kvp_c[1] * 1e3:+.1f} .. {kvp_c[2] * 1e3:+.1f} mV (with the open-loop course taken out; "
+        f"{kvp_c[3] / 1e6:.1f} MHz/V with a straight drift fitted instead); open run's pulses "
         f"{kvp_open / 1e6:.1f} MHz/V")
 
-    # The model from the same measured state (DR-14), its oscillator the one measured here. Hold
-    # ties vp to the buffered vref that the filter returns to, so vp at closing (vp0 from bias's
-    # vref) is the filter's rest: the model's v starts at 0 there, with f_c.
-    osc = MeasuredOsc.about(blocks, f_c=f_c, fine_c=fine_c, a1=lsb, a2=a2, kvp_c=kvp_c[0],
-                            vp_c=0.0)
+    # The model from the same measured state (DR-14), its oscillator the one measured here: the
+    # window's frequency f_c at fine_c, the open-loop course after it (drift, from the first
+    # closed edge), the fine curve and Kvp. Hold ties vp to the buffered vref that the filter
+    # returns to, so vp in hold is the filter's rest: the model's v starts at 0 there.
     state = dict(band=band, ptrim=ptrim, fine=int(np.floor(fine_c)),
                  frac=int(round((fine_c - np.floor(fine_c)) * 1024)) % 1024,
                  vp=blocks.vref, fref=FREF, preset_err_hz=preset_err, e0_ps=float(e_ps[0]))
-    e_model = np.asarray(step_response(osc, state, cycles=len(e_ps),
-                                       workdir=run_dir / "model_step"))
+    runs = {}
+    none = np.zeros(0)
+    for name, dt, df, kvp in (("drift", t_b - refs[0], d_b, kvp_c[0]),
+                              ("none", none, none, kvp_c[0]),
+                              ("pulses", t_b - refs[0], d_b, kvp_open)):
+        osc = MeasuredOsc.about(blocks, f_c=f_c, fine_c=fine_c, a1=lsb, a2=a2, kvp_c=kvp,
+                                vp_c=0.0, drift_t=dt, drift_f=df)
+        runs[name] = np.asarray(step_response(osc, state, cycles=len(e_ps),
+                                              workdir=run_dir / f"model_step_{name}"))
+    e_model = runs["drift"]
     n = min(len(e_model), len(e_ps))
     if n < 16:
         raise RuntimeError(f"the model gave {len(e_model)} edges")
     gap = np.abs(e_model[:n] - e_ps[:n])
     agree = float(np.max(gap) / abs(e_ps[0]) * 100)
+    agree_none, agree_pulses = (float(np.max(np.abs(runs[k][:n] - e_ps[:n])) / abs(e_ps[0]) * 100)
+                                for k in ("none", "pulses"))
     np.savetxt(run_dir / "loop_errors.txt", np.column_stack(
-        [(refs[:n] - refs[0]) * 1e9, e_ps[:n], e_model[:n]]),
-        header="t_ns e_transistors_ps e_model_ps (per reference edge from closing; schematic run C "
-               "and the model)")
+        [(refs[:n] - refs[0]) * 1e9, e_ps[:n], e_model[:n], runs["none"][:n], e_open[:n]]),
+        header="t_ns e_transistors_ps e_model_ps e_model_no_drift_ps e_open_loop_ps (per "
+               "reference edge from closing; schematic run C, the model with and without the "
+               "measured drift, and e's open-loop course)")
     say(f"common initial state: band {band}, ptrim {ptrim}, fine {fine_c:.3f}, vp - vref "
-        f"{vp0 * 1e3:+.2f} mV, f {f_c / 1e9:.6f} GHz (preset error {preset_err / 1e6:+.3f} MHz), "
-        f"e0 {e_ps[0]:+.2f} ps; model oscillator: slope {lsb / 1e3:.1f} kHz a code, curvature "
-        f"{a2:.1f} Hz a code^2, Kvp {kvp_c[0] / 1e6:.1f} MHz/V (run C)")
-    say("phase error per reference edge (ps), transistors (run C) | model:")
+        f"{vp0 * 1e3:+.2f} mV, f {f_c / 1e9:.6f} GHz over the window (preset error "
+        f"{preset_err / 1e6:+.3f} MHz), {(f_open(refs[0]) - f_target) / 1e6:+.3f} MHz at the first "
+        f"closed edge, open-loop drift after it " + ", ".join(
+            f"{(f_open(refs[0] + k * tref) - f_open(refs[0])) / 1e6:+.2f}" for k in (4, 8, 15))
+        + f" MHz at edges 4 / 8 / 15; e0 {e_ps[0]:+.2f} ps; model oscillator: slope "
+        f"{lsb / 1e3:.1f} kHz a code, curvature {a2:.1f} Hz a code^2, Kvp {kvp_c[0] / 1e6:.1f} "
+        f"MHz/V (run C)")
+    say("phase error per reference edge (ps), transistors (run C) | model | model without the "
+        "drift | open loop from e0:")
     for k in range(n):
-        say(f"  {k:3d}  {e_ps[k]:+8.2f} | {e_model[k]:+8.2f}")
+        say(f"  {k:3d}  {e_ps[k]:+8.2f} | {e_model[k]:+8.2f} | {runs['none'][k]:+8.2f} | "
+            f"{e_open[k]:+8.2f}")
     say(f"first three closed edges: vp - vref {vp0 * 1e3:+.2f} -> {vp_3 * 1e3:+.2f} mV (mean), "
         f"arbiter (bb0, bb1) {', '.join(f'({int(a)}, {int(b)})' for a, b in bb)}, e "
-        f"{e_ps[0]:+.2f} -> {e_ps[2]:+.2f} ps; oscillator cycles over the last ten reference "
-        f"cycles {n_osc}; largest model gap {np.max(gap):.2f} ps at edge {int(np.argmax(gap))}")
+        f"{e_ps[0]:+.2f} -> {e_ps[3]:+.2f} ps against {e_open[3]:+.2f} ps open (correction "
+        f"{corr:+.2f} ps); oscillator cycles over the last ten reference cycles {n_osc}; largest "
+        f"model gap {np.max(gap):.2f} ps at edge {int(np.argmax(gap))}; agreement "
+        f"{agree_none:.1f} % without the drift, {agree_pulses:.1f} % with the open run's Kvp "
+        f"({kvp_open / 1e6:.1f} MHz/V)")
+
+    g, x_off, rms = pump_charge(wc, refs, e, blocks)
+    g_model = blocks.icp(blocks.vref)[0] / blocks.c_f
+    say(f"pump charge per closed edge in run C: vp before each edge fitted as v' = (v + g (e + X))"
+        f" exp(-Tref / RC) with the fit's RC {blocks.r_f * blocks.c_f * 1e9:.2f} ns: g "
+        f"{g * 1e-9:.3f} mV/ps (the model's Icp / C {g_model * 1e-9:.3f}), "
+        f"X {x_off * 1e12:+.1f} ps (the model's 0), residual {rms * 1e3:.2f} mV rms")
 
     if FULL:
         lock_err, lock_run = float(np.max(np.abs(e_ps[-32:]))), "run C (transistors, full)"
@@ -558,7 +705,7 @@ def main(blocks, run_dir, step_response):
     say(f"lock_err_ps from {lock_run}; count_err, sign_ok, agree_pct, power_mw from run C "
         f"(transistors); preset_err_mhz from run C's open window; figures schematic, noiseless "
         f"(no random jitter is claimed from them)")
-    say(f"minutes: CPU of each ngspice run above (one thread each); run C {cpu_c / 60:.1f} CPU; "
+    say(f"minutes: each ngspice run above (one thread each); run C {cpu_c / 60:.1f} CPU; "
         f"the loop part {(time.time() - t_bench) / 60:.1f} wall")
     print(f"preset_err_mhz = {preset_err / 1e6:.4f}")
     print(f"lock_err_ps = {lock_err:.3f}")
@@ -569,9 +716,10 @@ def main(blocks, run_dir, step_response):
     print(f"loop_run_min = {cpu_c / 60:.2f}")
 
 
-def kvp_in_run(wc, refs, fine_c, a1, a2, tau_dac):
-    """Kvp from run C's closed cycles: f per period less the fine curve's part, against vp, with
-    an offset and a drift in time."""
+def kvp_in_run(wc, refs, fine_c, a1, a2, tau_dac, drift):
+    """Kvp from run C's closed cycles: f per period less the fine curve's part and the measured
+    open-loop course drift(t), against vp with an offset; and, for comparison, with a straight
+    drift in time fitted instead of the measured one."""
     tc = wc.t_osc
     i = np.nonzero((tc[:-1] > refs[0]) & (tc[1:] < refs[-1]))[0]
     tm = (tc[i] + tc[i + 1]) / 2
@@ -595,8 +743,23 @@ def kvp_in_run(wc, refs, fine_c, a1, a2, tau_dac):
     if np.ptp(v) < 0.005:
         raise RuntimeError(f"run C: vp moved only {np.ptp(v) * 1e3:.1f} mV after closing")
     m = np.column_stack([np.ones_like(tm), tm - tm.mean(), v])
+    straight, *_ = np.linalg.lstsq(m, y, rcond=None)
+    m = np.column_stack([np.ones_like(tm), v])
+    sol, *_ = np.linalg.lstsq(m, y - drift(tm), rcond=None)
+    return float(sol[1]), float(v.min()), float(v.max()), float(straight[2])
+
+
+def pump_charge(wc, refs, e, blocks):
+    """The charge that run C's PFD and pump put on vp at each closed edge, against the model's
+    Icp e: vp just before each edge, v_next = (v + g (e + X)) exp(-Tref / RC) fitted for g (V/s)
+    and X (s) with the fit's RC; returns g, X and the residual (V rms)."""
+    a = np.exp(-1.0 / FREF / (blocks.r_f * blocks.c_f))
+    vb = np.array([wc.at(wc.vp, r - 50e-12) for r in refs])
+    y = vb[1:] / a - vb[:-1]
+    m = np.column_stack([e[:-1], np.ones(len(e) - 1)])
     sol, *_ = np.linalg.lstsq(m, y, rcond=None)
-    return float(sol[2]), float(v.min()), float(v.max())
+    rms = float(np.std((vb[:-1] + m @ sol) * a - vb[1:]))
+    return float(sol[0]), float(sol[1] / sol[0]), rms
 
 
 def start_settle(deck, blocks, band, ptrim, fine_c, f_c, vp0, a1, a2, kvp, d_ref, vdd):

@@ -3,10 +3,11 @@ wink-lock closed loop on transistors (bench `loop`, run C)
 * Every analog block of the loop as transistors (cells/top/winklock_core.sp: bias, ref_in,
 * osc_reg, osc with its coil, div_cml, div_buf, four div_tspc, pfd, cp, bbpd), the logic
 * rtl/pll_ctrl.sv co-simulated through d_cosim (Icarus), its codes reaching the analog through the
-* core's kit buffers. benches/loop_tr.py fills the @NAMES@ of this deck for each run:
-*   run A  the open-loop run at the first preset codes: frequency and divided-edge phase
-*   run C  the corrected preset, open loop (hold) until about 45 ns, the reference moved onto the
-*          divided edge with +30 ps of phase error, then closed in top gear until settled.
+* core's kit buffers. benches/loop_tr.py fills the @NAMES@ of this deck (run C): the open runs'
+* preset, open loop (hold) through the measured window; there the run pauses and writes its
+* waveforms, and the bench sets the moved reference train (+30 ps of phase error at the first closed
+* edge) and loop_en's rise from the divided edges this run has made, then the run goes on closed in
+* top gear for the closed edges the bench asks for.
 * One fixed maximum step of 2.5 ps (trap) as in every bench with the 8 GHz oscillator.
 
 .include fit_header.inc
@@ -17,8 +18,11 @@ wink-lock closed loop on transistors (bench `loop`, run C)
 
 Vdd vdd 0 {vdd}
 
-* ---- reference: 238-250 MHz through 50 ohm with 50 ps edges (this run's PWL) -----------------
+* ---- reference: 238-250 MHz through 50 ohm with 50 ps edges --------------------------------------
+* the edges before the pause (this run's PWL) and the moved train after it, one source at the port
 .include refpwl_@RUN@.inc
+Vrefmv refmv 0 pulse(0 {vdd} 1u 50p 50p @T_HIGH@ @T_REF@)   $ delay set at the pause
+Bref refsrc 0 V = v(refpwl) + v(refmv)
 Rsrc refsrc refin 50
 Cw_refin refin 0 10f                             $ pad and route to ref_in
 
@@ -28,7 +32,7 @@ Vosc_en osc_en 0 pwl(0 0 @T_EN@ 0 @T_EN_R@ {vdd})
 Vdiv_rst div_rst 0 pwl(0 {vdd} @T_DIVREL@ {vdd} @T_DIVREL_R@ 0)
 Vrstn rstn 0 pwl(0 0 2n 0 2.05n {vdd})
 Vpl pl 0 pwl(0 0 2.5n 0 2.55n {vdd} @T_PLOFF@ {vdd} @T_PLOFF_R@ 0)
-Vlen len 0 pwl(0 0 @T_CLOSE@ 0 @T_CLOSE_R@ {vdd})
+Vlen len 0 pulse(0 {vdd} 1u 50p 50p 1 2)                $ loop_en: delay set at the pause
 
 * ---- the analog core ---------------------------------------------------------------------------
 Xcore refin bias_en osc_en div_rst
@@ -61,10 +65,22 @@ Bfine fine_code 0 V = (v(l_fine0) + 2*v(l_fine1) + 4*v(l_fine2) + 8*v(l_fine3) +
 .control
 set wr_singlescale
 set wr_vecnames
-@PAUSE@
+stop when time > @T_PAUSE@
 tran 2.5p @TSTOP@ 0 2.5p
-@PART@
-wrdata loop_@RUN@.dat v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) v(bb0) v(bb1)
+wrdata loop_@RUN@_part.dat @VECS@
+shell echo done > loop_@RUN@_part.ok
+* the bench writes the moved train's delay, loop_en's and the run's end, then the go flag
+shell sh wait_go.sh loop_@RUNL@_go.ok
+set td_ref = `cat loop_@RUNL@_td_ref.txt`
+set td_len = `cat loop_@RUNL@_td_len.txt`
+set t_end = `cat loop_@RUNL@_t_end.txt`
+alter @vrefmv[pulse] = [ 0 @VDD@ $td_ref 50p 50p @T_HIGH@ @T_REF@ ]
+alter @vlen[pulse] = [ 0 @VDD@ $td_len 50p 50p 1 2 ]
+* a pause condition stays armed until deleted
+delete all
+stop when time > $t_end
+resume
+wrdata loop_@RUN@.dat @VECS@
 quit
 .endc
 .end

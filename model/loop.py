@@ -19,7 +19,7 @@ The divider's latency is a constant part of e (the static alignment), so it ente
 at which the first divided edge arrives after wake.
 """
 import json
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 import os
 import pickle
 import sys
@@ -39,6 +39,7 @@ class PhaseLoop:
         self.e, self.v = e0, v0
         self.sigma_arb = sigma_arb
         self.k = None        # the fine DAC's output, in codes (set at the first cycle)
+        self.t = 0.0         # time of the present edge from the first cycle
         self.rng = np.random.default_rng(seed)
 
     def decide(self):
@@ -55,6 +56,9 @@ class PhaseLoop:
         t = 0.5 * self.tref * (_GL_X + 1)
         v = self.v * np.exp(-t / self.b.tau_f)
         f = self.b.f(band, self._dac(fine, t), self.b.vref + v, ptrim)
+        track = getattr(self.b, "f_track", None)
+        if track is not None:
+            f = f + track(self.t + t)
         return float(np.dot(_GL_W, f)) / 2 + self.f_offset
 
     def cycle(self, band, fine, ptrim, hold, cp_en):
@@ -74,20 +78,30 @@ class PhaseLoop:
         self.e += b.n_div / f_mean - self.tref
         self.v *= np.exp(-self.tref / b.tau_f)
         self.k = float(self._dac(fine, np.array([self.tref]))[0])
+        self.t += self.tref
         return bb
 
 
 @dataclass
 class MeasuredOsc(Blocks):
     """The fitted blocks with the oscillator replaced by one measured about an operating point:
-    f = f_c + a1 dk + a2 dk^2 + kvp_c (vp - vref - vp_c), dk = fine - fine_c (band and ptrim
-    fixed), so the loops compare with the gains the transistors have there."""
+    f = f_c + a1 dk + a2 dk^2 + kvp_c (vp - vref - vp_c) + drift(t), dk = fine - fine_c (band and
+    ptrim fixed), so the loops compare with the gains the transistors have there; drift(t) is the
+    open-loop frequency's measured course from the first closed edge (t = 0), held at its last
+    value past the table."""
     f_c: float = 0.0
     fine_c: float = 0.0
     a1: float = 0.0           # Hz a code
     a2: float = 0.0           # Hz a code^2
     kvp_c: float = 0.0        # Hz/V, small-signal
     vp_c: float = 0.0         # vp - vref at the operating point, V
+    drift_t: np.ndarray = field(default_factory=lambda: np.zeros(0))     # s from the first edge
+    drift_f: np.ndarray = field(default_factory=lambda: np.zeros(0))     # Hz
+
+    def f_track(self, t):
+        if not len(self.drift_t):
+            return np.zeros_like(np.asarray(t, dtype=float))
+        return np.interp(t, self.drift_t, self.drift_f)
 
     @classmethod
     def about(cls, blocks, **kw):
