@@ -383,3 +383,29 @@ unless a note says otherwise; the run that showed each is named.
   start level's overshoot of the swing. Fix needed in
   the core or the regulator: a run level that settles within the 12-cycle wake wait (a buffered tap
   or a stronger hand-over), and a start level that does not drive the tank to 3.7 Vpp.
+
+## The loop bench in its 30-minute slot (loop bench, design runs on the tree of c8071fd)
+
+- **The loop bench took 42-43 minutes a corner** (CI run on 2792625, typ and fast: fit 9.5, three
+  open runs 6.3, run A 7.4, run C 18.4 CPU minutes with run S beside it). Run A was there only for
+  the divided edge's phase, which no other deck gives (the CML stage's state at the divider's
+  release), and run C closed after a window at 36-44 ns. Fix: run C pauses after its own window
+  (25-30 ns), writes its waveforms, and the bench sets the moved reference train and loop_en from
+  run C's own divided edges: both are pulse sources whose delays ngspice's `alter` sets at the
+  pause, the reference one beside the PWL of the edges before it. The preset comes from the three
+  open runs alone, which now stop at the window; loop_en rises 1 ns before the first moved edge,
+  so the loop closes one or two edges after it; run C stops after its 16th closed edge.
+- **The paused run read no delays.** ngspice lowers the case of a file name inside backquotes
+  (``set td = `cat loop_C_td.txt` `` looks for loop_c_td.txt), so the alter lines failed and run C went
+  on open to its end. Fix: lower-case file names for what the deck reads back.
+- **sign_ok 0 at typ with every decision right** (CI run on 2792625): vp rose and every arbiter
+  decision said "raise", but |e| grew +26.0 -> +29.1 ps over the first three edges, because the
+  core's frequency fell faster than the loop corrected; the check judged the drift, not the loop.
+  Fix: sign_ok compares e at the fourth closed edge with the open-loop course e would take from e0
+  with the window's frequency and the measured drift (run D below): the correction must oppose e0.
+- **The model held the window's frequency** (agree_pct 219 % at typ, 71 % at fast on 2792625).
+  Run C's open-loop frequency keeps moving for tens of ns after its window, and a straight drift
+  from the window cannot carry it: at typ the course rises to 30 ns, then falls 23 MHz by 110 ns,
+  slowing as it goes. Fix: run D, the oscillator side open at run C's code beside run C, gives the
+  open-loop frequency's course after the window; the model's oscillator carries it from the first
+  closed edge (f_c + drift(t)), as run C's reference placement and sign_ok do.
