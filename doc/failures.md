@@ -394,7 +394,13 @@ unless a note says otherwise; the run that showed each is named.
   run C's own divided edges: both are pulse sources whose delays ngspice's `alter` sets at the
   pause, the reference one beside the PWL of the edges before it. The preset comes from the three
   open runs alone, which now stop at the window; loop_en rises 1 ns before the first moved edge,
-  so the loop closes one or two edges after it; run C stops after its 16th closed edge.
+  so the loop closes one or two edges after it; run C stops after its 16th closed edge; run S
+  runs 84 closed cycles. Design runs (on c1e7ec4 at typ, 9db20a4 at fast, with the machine shared
+  by other benches): typ 35 minutes wall (fit 8.3, open windows 3.7, run C 97 ns in 21.7 at
+  5 ns a CPU minute, runs D and S beside it), fast 38 (fit 11.0, open windows 4.6, run C 21.8); the
+  same typ loop part on a quieter machine took 16.2 minutes (run C 14.0). Still over the slot when
+  loaded: run C's 16 closed edges and its start-up are 97 ns of the whole loop at 5-8 ns a minute,
+  and the fit's two oscillator decks take 8-11 minutes before any loop run can start.
 - **The paused run read no delays.** ngspice lowers the case of a file name inside backquotes
   (``set td = `cat loop_C_td.txt` `` looks for loop_c_td.txt), so the alter lines failed and run C went
   on open to its end. Fix: lower-case file names for what the deck reads back.
@@ -409,3 +415,23 @@ unless a note says otherwise; the run that showed each is named.
   slowing as it goes. Fix: run D, the oscillator side open at run C's code beside run C, gives the
   open-loop frequency's course after the window; the model's oscillator carries it from the first
   closed edge (f_c + drift(t)), as run C's reference placement and sign_ok do.
+- **The transistors correct faster than the model (open).** From the same measured state, with the
+  open-loop course in both, run C's phase error at typ peaks at +58.6 ps over 16 closed edges and
+  the model's at +79.1 ps (agree_pct 73 %; 190 % without the course, 80 % with the open run's Kvp
+  instead of run C's). Run C's vp just before each edge follows v' = (v + g (e + X)) exp(-Tref/RC)
+  with the fit's RC (5.35 ns) to 0.9 mV rms for g 0.444 mV/ps, the model's Icp / C (0.448), and
+  X = +30 ps: the PFD and pump put the charge of e + 30 ps on vp, the model that of e. Likely
+  cause: the PFD's divided input comes from the last TSPC stage, whose edge the PFD's flop takes
+  later than its 0.6 V crossing where e is read, while the fit's PFD deck, the pump bench and run S
+  drive it through a ref_in like the reference (the offset the settling run's note above left
+  unmeasured). In lock the arbiter still holds e near 0, and the offset becomes a standing charge
+  on vp that the integral code takes up. Fix owed: measure the PFD and pump's offset with the
+  divider's own edge (a fit deck) so that the model carries it, or give the divided input the
+  reference's edge. At fast the same fit gives g 0.749 mV/ps against the model's 0.567 and X
+  +13 ps (residual 3.4 mV rms), agree_pct 46 % (116 % without the course).
+- **count_err 1 at typ when closing into the core's drift (open).** With the loop closed at 32 ns
+  the open-loop frequency still falls 20 MHz over the 16 closed edges (run D, typ), the loop's
+  proportional path holds only part of it, and e grows +31 ps over the last ten reference cycles:
+  319 oscillator cycles counted where 320 is met in lock (the run that closed at 48 ns counted 320
+  with e growing +17 ps). Not a divider fault: each divided period holds 32 cycles. It goes with
+  the core's settling after enable above.
