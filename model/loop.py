@@ -8,7 +8,8 @@ State at reference edge k: e = t_div - t_ref (s) seen by both detectors, v = vp 
                v <- v + Q / C  (pulse << R C, so it lands at the edge), then v decays to vref
                through R:  v(t) = v e^{-t / RC}.  hold: v = 0.  cp_en = 0: no charge.
   fine DAC:    its output RC (tau_dac) smooths the code: k(t) = code + (k0 - code) e^{-t / tau_dac}.
-  oscillator:  f(t) = table(band, k(t), vref + v(t), ptrim) + f_offset; the divided period is N
+  oscillator:  f(t) = table(band, k(t), vref + v(t), ptrim) + f_offset (+ a measured open-loop
+               drift from the first cycle on, when the blocks carry one); the divided period is N
                oscillator cycles: e <- e + N / <f> - Tref, <f> the mean of f over the period
                (Gauss-Legendre over v's decay).
   logic:       clk_dig = ref / 2; in each clk_dig cycle the codes are those set at its rising edge,
