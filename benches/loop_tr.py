@@ -520,9 +520,9 @@ def _main(blocks, run_dir, step_response):
         raise RuntimeError(f"corrected fine code {fine_c:.1f} outside 0..1023")
 
     # Round 2: run C at the open runs' preset, its reference edges up to the pause unmoved;
-    # beside it run D, the oscillator side open at the nearest code to run C's end: the open-loop
-    # frequency's course after the window (the fine curve's own drift depends on the code),
-    # which run C's reference, sign_ok and the model carry.
+    # beside it, to run C's end, run D: the oscillator side open at the code nearest run C's,
+    # for the open-loop frequency's course after the window (the fine curve's own drift depends
+    # on the code), which run C's reference, sign_ok and the model carry.
     base = [t for t in rises if t <= T_PAUSE - 0.3e-9]
     job_c = deck.start_c("C", band, ptrim, fine_c, base, T_C_MAX)
     k_d = int(round(fine_c))
@@ -532,8 +532,8 @@ def _main(blocks, run_dir, step_response):
         f"{v_lo * 1e3:+.1f} .. {v_hi * 1e3:+.1f} mV (period residual {kvp_res / 1e3:.0f} kHz "
         f"rms); the fit's secant {blocks.kvp(band, ptrim) / 1e6:.1f} MHz/V")
 
-    # Run C's pause: its window, its divided edges, ref_in's delay and clk_dig's phase; the
-    # run D's course carries the frequency from the window to the closing edge.
+    # Run C's pause: its window, its divided edges, ref_in's delay and clk_dig's phase; run D's
+    # course carries the frequency from the window to the closing edge.
     wp = Waves(job_c.wait_part("loop_C_part.dat", "loop_C_part.ok"), vdd)
     f_c = wp.freq(T_OPEN, T_WIN)
     preset_err = f_c - f_target
