@@ -8,12 +8,16 @@ figure), and takes the swing over each (sa_, sb_). A window counts only when it 
     sb / sa                                  at least 0.95      (the swing is not dying away)
     sb                                       at least 0.1 Vpp   (the core oscillates at all)
 
-What is left moving is the core's amplitude (gate bias, tau_B = R_B C_B ~4.5 ns in cells/osc.sp):
-a tail of time constant TAU_TAIL still to run misses by drift * TAU_TAIL, at most 9 MHz a window.
+What is left moving is the core's amplitude (gate bias, tau_B = R_B C_B ~2.5 ns in cells/osc.sp):
+a tail of time constant TAU_TAIL still to run misses by drift * TAU_TAIL, at most 5 MHz a window.
 overlap_bound_pct is the least overlap with that miss taken against every adjacent pair; the row
 reads overlap_pct, as measured. The figures are printed from every window's fb regardless; a window
 that fails a check, or a measure that is missing or failed, is named on stderr and the run exits
 non-zero. No window is ever dropped from a figure.
+
+The amplitude code is the held one of this corner (cells/top/vg_trim_table.sp); the run checks that
+it is the calibration's choice, the highest code whose swing stays under swing_hi's threshold:
+swing_hi low at the code (unless it is 0) and high at the code above (unless it is 7).
 """
 import os
 import re
@@ -24,13 +28,13 @@ import vg_trim_table  # noqa: E402
 
 NA, NB = 3, 5
 DRIFT_MAX = 2.0      # MHz/ns between the two groups
-TAU_TAIL = 4.5       # ns, the amplitude's tail (tau_B)
+TAU_TAIL = 2.5       # ns, the amplitude's tail (tau_B)
 DECAY_MIN = 0.95     # swing ratio, later group over earlier group
 SWING_MIN = 0.1      # Vpp differential
 BANDS = range(16)
 VP_STEP = 0.30       # vp from 0.45 V to 0.75 V, vref +- 0.15 V
 KWIN = ("k3m", "k3l", "k3h", "k7h", "k7m", "k7l", "k0l", "k0m", "k0h", "k4m")
-WINDOWS = KWIN + ("b15f512", "b00f512") + tuple(
+WINDOWS = KWIN + ("b15f512",) + tuple(
     f"b{b:02d}f{c:04d}" for c in (0, 1023) for b in BANDS)
 
 
@@ -81,7 +85,7 @@ def main():
 
     f0 = [f[f"b{b:02d}f0000"] for b in BANDS]                        # fine 0, vp = vref, ptrim 3
     f1 = [f[f"b{b:02d}f1023"] for b in BANDS]                        # fine 1023
-    fm = {0: f["b00f512"], 8: f["k3m"], 15: f["b15f512"]}            # fine 512
+    fm = {8: f["k3m"], 15: f["b15f512"]}                             # fine 512
     k = {n: f[n] for n in KWIN}
     swing = meas["swing_vpp"]
     core_ma = -meas["core_a"] * 1e3
@@ -96,8 +100,9 @@ def main():
     ratio = [min(rng[b], rng[b + 1]) / ((f0[b + 1] - f0[b]) * 1e3) for b in range(15)]
     lsb_mean = [r * 1e3 / 1023 for r in rng]                            # kHz
     # the steepest stretch resolved: mean slope of each half of the range where fine 512 was run
+    # (bands 8 and 15: the slope grows with f^3, so the lowest bands never set the largest)
     half = []
-    for b in (0, 8, 15):
+    for b in (8, 15):
         half += [(fm[b] - f0[b]) * 1e6 / 512, (f1[b] - fm[b]) * 1e6 / 511]
     kvp = {p: (k[f"k{p}h"] - k[f"k{p}l"]) * 1e3 / VP_STEP for p in (0, 3, 7)}
     shift = (max(k[f"k{p}m"] for p in (0, 3, 4, 7)) - min(k[f"k{p}m"] for p in (0, 3, 4, 7))) * 1e3
@@ -152,7 +157,6 @@ def main():
         ("settle_miss_max_mhz", max(miss.values())),
         ("windows_unsettled", len(bad)),
         ("f_b08_f512_ghz", fm[8]),
-        ("f_b00_f512_ghz", fm[0]),
         ("f_b15_f512_ghz", fm[15]),
     ]
     for name, v in fig:
@@ -163,12 +167,24 @@ def main():
         print(f"f_b{b:02d}_f1023_ghz = {f1[b]:.6g}")
     for b in BANDS:
         print(f"pair_peak_ov_b{b:02d}_mv = {ov[b] * 1e3:.4g}")
-    # the committed code table (cells/top/vg_trim_table.sp) must hold the code calibrated here
+    # the held code must be the calibration's choice (a code forced by vgforce is not checked)
+    forced = meas.get("vg_trim_forced", 0) > 0.5
     table = vg_trim_table.lookup(os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP"))
-    if table is None or table != int(code):
-        bad.append(f"vg_trim table holds {table} for process {os.environ.get('SIGNOFF_PROCESS')}, "
-                   f"{os.environ.get('SIGNOFF_TEMP')} C; the calibration chose {int(code)} "
-                   "(regenerate with benches/vg_trim_table.py)")
+    if not forced:
+        sh, sh1 = meas.get("swing_hi_at_code"), meas.get("swing_hi_at_code_above")
+        if table is None or table != int(code):
+            bad.append(f"vg_trim table holds {table} for process {os.environ.get('SIGNOFF_PROCESS')}, "
+                       f"{os.environ.get('SIGNOFF_TEMP')} C; the deck ran code {int(code)}")
+        if sh is None:
+            bad.append("no swing_hi read at the held code")
+        elif code > 0 and sh > 0.5:
+            bad.append(f"swing_hi high at the held code {int(code)}: the calibration chooses a lower "
+                       "code (regenerate cells/top/vg_trim_table.sp)")
+        if code < 7 and sh1 is None:
+            bad.append("no swing_hi read at the code above the held one")
+        elif code < 7 and sh1 < 0.5:
+            bad.append(f"swing_hi low at code {int(code) + 1}: the calibration chooses a higher "
+                       "code (regenerate cells/top/vg_trim_table.sp)")
     print(f"osc_post: largest drift {drift[worst]:+.2f} MHz/ns in window {worst}", file=sys.stderr)
     if bad:
         print("osc_post: FAIL (no figure above may be trusted):\n  "

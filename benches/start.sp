@@ -7,21 +7,24 @@
 * start-up from en takes ~150 ns, so it cannot follow osc_en. Codes: band 8, fine 512, ptrim 3;
 * vref from the bias cell, vp on it; vg_trim at the corner's calibrated code.
 *
-* Cases, each from the enable edge to the end of its 40 ns window:
+* Cases, each from the enable edge to the end of its 28 ns window:
 *   pu    power-up of the core: the transient starts from the operating point with en low (supply
 *         and bias settled, every other node at rest); en at 1 ns. This is also the state after
 *         any standby longer than the slowest time constant here (~10 ns), so it is the
 *         long-standby case as well (ls).
-*   re32  re-enable after 32 ns of standby: en low at 41 ns, high again at 73 ns (DR-6).
+*   re32  re-enable after 32 ns of standby: en low at 29 ns, high again at 61 ns (DR-6).
+* The start drive settles vg and the gates by ~20 ns after enable at every corner, so 28 ns
+* windows hold the settled swing (their last 5 ns) and the frequency's drift 25 ns after enable.
 * Kick (DR-10): 2 ns after each enable edge, when vg has reached the start level, a 10 ps
 * triangular current pulse (8 uA peak) from tn to tp puts 40 aC on the tank: 0.1 mV differential
 * on its ~0.4 pF, the kT/C noise that is on the tank at every instant. A kick at the enable edge
 * itself would die in the tank (tau ~0.4 ns) before the core has gain, and the symmetric noiseless
 * core would then start from numerical noise alone. The deck measures the kick (kick_mv).
 * One fixed maximum step of 2.5 ps, trap (the 8 GHz oscillator is in the deck).
-* benches/start_post.py reads start.dat and prints t90_ns (worst case) and the swings.
+* benches/start_post.py reads start.dat and prints t90_ns (worst case), the swings, and the
+* frequency's drift 25 ns after each enable edge.
 
-.param ten=1n tkick=3n tsb=41n tre=73n tkick2=75n tend=113n
+.param ten=1n tkick=3n tsb=29n tre=61n tkick2=63n tend=89n
 
 vdd vdd 0 {vdd}
 * the regulator's own supply, for its current
@@ -52,7 +55,7 @@ ikick tn tp pwl(0 0 {tkick} 0 {tkick+5p} 8u {tkick+10p} 0 {tkick2} 0 {tkick2+5p}
 
 .control
 * ======== from the operating point with en low; then 32 ns of standby ========
-tran 2.5p 113n 0 2.5p
+tran 2.5p 89n 0 2.5p
 * a failed meas keeps the old value: start each at a flag value and check it afterwards
 let tstep1 = -999
 let tstep2 = -999
@@ -79,17 +82,17 @@ let tho1 = tstep1 + 10n
 let tho2 = tstep2 + 10n
 meas tran vgho1 find v(vg) at=tho1
 meas tran vgho2 find v(vg) at=tho2
-meas tran vgend1 find v(vg) at=40.5n
+meas tran vgend1 find v(vg) at=28.5n
 * and 10 ns after start fell (the hand-over's end, DR-8)
 let tsfm1 = tsf1 + 10n
 meas tran vgsf1 find v(vg) at=tsfm1
-meas tran irun avg i(vreg) from=32n to=40.5n
-meas tran ioff avg i(vreg) from=60n to=72n
+meas tran irun avg i(vreg) from=24n to=28.5n
+meas tran ioff avg i(vreg) from=48n to=60n
 meas tran ioff0 avg i(vreg) from=0 to=0.9n
 let vdiff = v(tp) - v(tn)
 * the kick's own response: its first 40 ps (a third of a cycle); later the core's growth adds in
 meas tran kick1 max vdiff from=3n to=3.04n
-meas tran kick2 max vdiff from=75n to=75.04n
+meas tran kick2 max vdiff from=63n to=63.04n
 let nfail = 0
 if tstep1 = -999
   let nfail = nfail + 1
@@ -142,7 +145,7 @@ if nfail > 0
 end
 let x = (tstep1 - 1.025n) * 1e9
 echo "step_ns = $&x"
-let x = (tstep2 - 73.025n) * 1e9
+let x = (tstep2 - 61.025n) * 1e9
 echo "step_ns_re32 = $&x"
 let x = (tsf1 - tstep1) * 1e9
 echo "handover_ns = $&x"

@@ -1,9 +1,15 @@
-"""start bench, after the deck: start-up time t90 of each case from the tank's envelope.
+"""start bench, after the deck: start-up time t90 of each case from the tank's envelope, and the
+frequency's drift after enable.
 
 The envelope is the largest |v(tp) - v(tn)| within one oscillation period around each sample.
 The settled swing of a case is the envelope's mean over the last 5 ns of its window, and
 t90 is the time from the enable edge after which the envelope stays above 90 % of it.
 The worst case is the row's figure t90_ns.
+
+The frequency is read from the rising zero crossings of v(tp) - v(tn), over 2.5 ns spans; its drift
+25 ns after enable is the change from the span before that instant to the span after it, over
+2.5 ns (the loop closes ~30 ns after enable and its integral slews 16 MHz/us, so the core should
+by then move less than 0.05 MHz/ns). vg is read at the same instant.
 """
 import os
 import sys
@@ -17,9 +23,11 @@ MIN_SWING = 0.4           # V differential amplitude: less means the core did no
 
 # Cases: (name, data file, enable edge, end of window), times as in benches/start.sp.
 CASES = [
-    ("pu", "start.dat", 1e-9, 41e-9),      # first enable from the operating point (= long standby)
-    ("re32", "start.dat", 73e-9, 113e-9),  # re-enable after 32 ns of standby
+    ("pu", "start.dat", 1e-9, 29e-9),      # first enable from the operating point (= long standby)
+    ("re32", "start.dat", 61e-9, 89e-9),   # re-enable after 32 ns of standby
 ]
+T_DRIFT = 25e-9           # after enable
+SPAN = 2.5e-9             # frequency span either side of it
 
 
 def envelope(t, v, window):
@@ -43,8 +51,18 @@ def t90(t, v, t_en, t_end):
     return t_stay - t_en, settled
 
 
+def freq(t, v, a, b):
+    """Mean frequency from the rising zero crossings in [a, b] (Hz), or None."""
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (t[:-1] >= a) & (t[1:] <= b))[0]
+    if len(i) < 3:
+        return None
+    tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
 def main():
     worst = 0.0
+    worst_drift = 0.0
     failed = False
     for name, fname, t_en, t_end in CASES:
         data = np.loadtxt(os.path.join(RUN, fname), skiprows=1)
@@ -56,11 +74,25 @@ def main():
         worst = max(worst, t_up * 1e9)
         print(f"t90_ns_{name} = {t_up * 1e9:.2f}")
         print(f"swing_vpp_{name} = {2 * settled:.3f}")
+        t0 = t_en + T_DRIFT
+        f1 = freq(data[:, 0], data[:, 1], t0 - SPAN, t0)
+        f2 = freq(data[:, 0], data[:, 1], t0, t0 + SPAN)
+        if f1 is None or f2 is None or t0 + SPAN > t_end:
+            print(f"note: case {name}: no frequency around {T_DRIFT * 1e9:.0f} ns after enable")
+            failed = True
+            continue
+        drift = (f2 - f1) / 1e6 / (SPAN * 1e9)
+        worst_drift = max(worst_drift, abs(drift))
+        vg = np.interp(t0, data[:, 0], data[:, 2])
+        print(f"f_ghz_{name} = {(f1 + f2) / 2e9:.5f}")
+        print(f"f_drift_mhz_per_ns_{name} = {drift:+.4f}")
+        print(f"vg_mv_{name} = {vg * 1e3:.1f}")
     if failed:
         # a core that does not start has no t90: print none, and fail the run
         print("note: no t90_ns: the core did not start in every case")
         return 1
     print(f"t90_ns = {worst:.2f}")
+    print(f"f_drift_25ns_mhz_per_ns = {worst_drift:.4f}")
     return 0
 
 

@@ -56,6 +56,14 @@ def select(codes, bit):
     return f"{{vdd}} * ({{vdd}} < 1.17 ? {by_temp('ss')} : ({{vdd}} > 1.23 ? {by_temp('ff')} : {by_temp('tt')}))"
 
 
+def level(codes):
+    """A B-source expression: the code itself at this deck's vdd and temper."""
+    def by_temp(p):
+        c = [codes[(p, t)] for t in TEMPS]
+        return f"(temper < -6.5 ? {c[0]} : (temper < 76 ? {c[1]} : {c[2]}))"
+    return f"({{vdd}} < 1.17 ? {by_temp('ss')} : ({{vdd}} > 1.23 ? {by_temp('ff')} : {by_temp('tt')}))"
+
+
 def main():
     write(read_runs(sys.argv[1:]))
 
@@ -76,6 +84,10 @@ def write(codes):
         out.append(f"Bc{bit} l{bit} vss V = {select(codes, bit)}")
         out.append(f"Xb{bit} vgt{bit} l{bit} vdd vss sg13g2_buf_1")
     out.append(".ends vg_trim_code")
+    out.append("* the same code as a level (1 V a step), read by the osc bench's check of its calibration")
+    out.append(".subckt vg_trim_level lev vss")
+    out.append(f"Bl lev vss V = {level(codes)}")
+    out.append(".ends vg_trim_level")
     open(TABLE, "w").write("\n".join(out) + "\n")
     print(f"vg_trim_table: wrote {TABLE}")
 

@@ -1,9 +1,9 @@
 * osc: 8 GHz class-C LC oscillator core of wink-lock (schematic, first cut).
 *
 * NMOS cross-coupled pair with AC-coupled gates biased from vg through R_B (class C: run level
-* 0.58-0.96 V by the amplitude code, start level ~0.8 V; between current peaks the pair's Vgs is
+* 0.58-0.96 V by the amplitude code, held from enable on; between current peaks the pair's Vgs is
 * below threshold), a start
-* switch (transmission gate + 2 kohm) across each R_B (gate tau ~1.7 ns while start is high, DR-8),
+* switch (transmission gate + 2 kohm) across each R_B (gate tau ~1.3 ns while start is high, DR-8),
 * mirrored PTAT tail source with tail capacitor and a start leg that adds ~4 mA while start is high,
 * 4-bit binary cmim bank, 10-bit R-2R fine DAC onto an AC-coupled MOS varactor, and a
 * proportional MOS varactor in ptrim-selected segments (trimmed-out segments parked at vref, DR-7).
@@ -30,15 +30,15 @@ XM2 tn gn ntail vss sg13_lv_nmos w=64u l=0.2u ng=32 ad=12.2p as=12.8p pd=12.2u p
 * see ~80 % of the drain swing
 XCB1 tn gp cap_cmim w=23u l=23u
 XCB2 tp gn cap_cmim w=23u l=23u
-* R_B gate bias from vg: 5 kohm (19 sq rppd); loads each tank side by ~3 %. tau_B = R_B C_B
-* ~4.5 ns: with 20 kohm (tau 20 ns) the gate bias took > 20 ns to recover from a bank switch or
-* the start hand-over, and the frequency drifted by ~20 MHz meanwhile
-XRB1 vg gp vss rppd w=0.5u l=9.6u
-XRB2 vg gn vss rppd w=0.5u l=9.6u
+* R_B gate bias from vg: 2.5 kohm (9.6 sq rppd); loads each tank side by ~6 %. tau_B = R_B C_B
+* ~2.5 ns: the gates' bias recovers from a bank switch, a vp step or the start within ~2 ns
+* (5 kohm: ~5 ns, which set the osc bench's windows and the frequency's drift after start)
+XRB1 vg gp vss rppd w=1u l=9.6u
+XRB2 vg gn vss rppd w=1u l=9.6u
 * start switches across R_B: a transmission gate in series with 2 kohm of rppd on each side,
-* ~3-4 kohm in all with start high, ~2 kohm with R_B, so the gate network (~1 pF a gate) settles
-* with tau ~2 ns (DR-8). The NMOS alone (gate at vdd) has ~0.36 V of drive at the 0.78 V start
-* level and 1.14 V (slow) and is off there: the PMOS (gate at start_b, ~0.78 V of Vsg) carries it.
+* ~3-4 kohm in all with start high, ~1.3 kohm with R_B, so the gate network (~1 pF a gate) settles
+* with tau ~1.3 ns (DR-8). The NMOS alone (gate at vdd) has ~0.2-0.4 V of drive at a 0.8-0.95 V
+* run level and 1.14 V (slow) and is off there: the PMOS (gate at start_b) carries it.
 * The series rppd keeps the path linear: a bare switch, its Ron swinging with the gate's 1 V
 * excursions, rectified the swing and left the gates' mean tens of mV off vg, which then bled
 * into vg through R_B after start fell (vg 30-46 mV off 10 ns after the hand-over). The switches
@@ -50,7 +50,7 @@ XMS1 vg start sp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=
 XMS2 vg start sn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMSP1 vg start_b sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMSP2 vg start_b sn1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* 2 kohm: 7.7 squares of rppd (R_B's 19 squares give 5 kohm)
+* 2 kohm: 7.7 squares of rppd at 0.5 um
 XRS1 sp1 gp vss rppd w=0.5u l=3.85u
 XRS2 sn1 gn vss rppd w=0.5u l=3.85u
 Cw_sp1 sp1 vss 0.5f
@@ -61,69 +61,73 @@ Cw_sn1 sn1 vss 0.5f
 XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
 * en gate: pass the mirror gate when en is high, clamp the tail gate to vss when en is low
 XIEN enb en vdd vss sg13g2_inv_1
-XMEN ibias en ntg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* XMEN 16u: ~0.4 kohm, so the tail gate and the diode node settle as one (~2.4 pF on the diode's
+* ~1 mS). 1u (~5 kohm at ss 125 C) let the tail gate, kicked ~15 mV up through the tail's Cgd
+* by the source node's jump as the swing grows, take ~8 ns to return, which moved the tail
+* current, the swing and the frequency (-0.5 MHz/ns 25 ns after enable)
+XMEN ibias en ntg vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.26p pd=3.04u ps=7.12u
 XMOFF ntg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* no extra tail-gate cap: the tail's own ~0.7 pF of gate with the pass switch filters mirror
-* noise, and ibias (100 uA) alone must charge it at enable (~4 ns, inside the start level)
+* no extra tail-gate cap: the tail's own ~0.9 pF of gate with the pass switch filters mirror
+* noise (~120 MHz), and ibias (100 uA) alone must charge it at enable (~5 ns)
 * tail: 36 x the PTAT ibias: ~3.5 mA at typical, ~3.9 at ss/125 C.
 * The swing is the tail current times the tank's Rp (class C, tail saturated), so the current rises
 * with T as the coil's Q falls; the run level keeps the source node >= 50 mV above its Vdsat.
 XMT ntail ntg vss vss sg13_lv_nmos w=288u l=0.26u ng=144 ad=54.7p as=55.3p pd=54.7u ps=59.5u
-* start leg: a second mirror leg, on only while start is high (series switch at its source).
+* start leg: a second mirror leg, on only while start is high (series switch at its drain).
 * Its gate sits on the diode (ibias), not on ntg: bias stays on through standby, so this gate is
-* already charged when en rises and the leg conducts as soon as start does, while ntg still
-* charges from ibias (~3.5 ns). The first cut's gain came only when ntg was up, and a leg on ntg
-* (0.85 pF more) delayed it to ~11 ns at ss/125 C, after the kick had died in the tank.
+* already charged when en rises and the leg conducts as soon as start does.
 * 400u/0.26u: 50 x the diode (~4 mA typ) for the start phase only; the net negative
-* conductance at vg = 0.78 V goes from -0.48 to -2.0 mS at ss/125 C (coil Q 7.5), one e-fold of
-* the tank envelope in ~0.5 ns. Off in run: the core's run current is unchanged.
-XMT2 ntail ibias nts vss sg13_lv_nmos w=400.0u l=0.26u ng=200 ad=76p as=76.9p pd=76u ps=82.6u
-* XMTS: 60u (~10 ohm at 1.14 V of gate): < 50 mV at 4 mA, so the leg stays in saturation
-XMTS nts start vss vss sg13_lv_nmos w=60.0u l=0.13u ng=30 ad=11.4p as=12p pd=13.2u ps=17.4u
+* conductance at vg = 0.78 V goes from -0.48 to -2.0 mS at ss/125 C (coil Q 7.5).
+* The switch sits at the drain: at the source it left the leg's source floating up after start,
+* and the leg's 1.5 pF of Cgs pushed the diode node, hence the tail gate, ~30 mV up for ~20 ns.
+XMT2 nts ibias vss vss sg13_lv_nmos w=400.0u l=0.26u ng=200 ad=76p as=76.9p pd=76u ps=82.6u
+* XMTS: 60u (~10 ohm at 1.14 V of gate): < 50 mV at 4 mA
+XMTS ntail start nts vss sg13_lv_nmos w=60.0u l=0.13u ng=30 ad=11.4p as=12p pd=13.2u ps=17.4u
 Cw_nts nts vss 3f
 * tail capacitor: 1.35 pF, ~7 ohm at 16 GHz, holds the source node through the current pulses
 XCT ntail vss cap_cmim w=30u l=30u
 
 *---- fixed tank capacitor ---------------------------------------------------------------------
-* 175 fF differential (350 fF a side): the devices alone leave the tank well above 9 GHz; this
+* 165 fF differential (330 fF a side): the devices alone leave the tank well above 9 GHz; this
 * brings the middle bands to ~7.8 GHz (tank ~0.79 pF a side at 8 GHz with the 1 nH coil), with
-* band 0 at fine 0 under 7.62 GHz at ff/-40 C and band 15 at fine 1023 over 8.0 GHz at ss/125 C
-XCFIX tp tn cap_cmim w=10.8u l=10.8u
+* band 0 at fine 0 under 7.62 GHz at ff/-40 C and band 15 at fine 1023 over 8.04 GHz at ss/125 C
+* with the divider on the tank (175 fF and a 2.6 % smaller bank left 7.99 GHz there)
+XCFIX tp tn cap_cmim w=10.49u l=10.49u
 
 *---- 4-bit cmim bank -------------------------------------------------------------------------
 * Each bit: tp - cu - a - switch - b - cu - tn; one kit inverter drives the switch gate, and the
 * a/b bias resistors hang on the band pin itself (a kit-buffered logic level that carries no AC).
 * Bit = 1: switch off (gate low) and a/b pulled to vdd through R (junctions reverse-biased: least
 * residual C), capacitor removed, f up.
-* Unit cu = 15.3 fF (3.19 um square cmim): one band step ~ 11 fF per side, 49-86 MHz (tt, 27 C)
-* over the 7.3-8.4 GHz span (f^3); sized for a fine range of ~2 steps (2.2 not yet reached).
+* Unit cu = 15.7 fF (3.23 um square cmim): one band step ~ 11 fF per side, 50-88 MHz (tt, 27 C)
+* over the 7.3-8.5 GHz span (f^3); sized for a fine range of ~2 steps (2.2 not yet reached).
 * Unit switch 6.8u/0.13u: Ron ~ 80 ohm -> unit branch Q ~ 35 at 8 GHz; scaled with the bit weight.
 * Bias R = 25 kohm / 2^k: same R*C (0.5 ns settle per band switch) and the same loss share per bit.
 XIB0 nb0 band0 vdd vss sg13g2_inv_1
-XCU0P tp a0 cap_cmim w=3.19u l=3.19u
-XCU0N tn c0 cap_cmim w=3.19u l=3.19u
+XCU0P tp a0 cap_cmim w=3.23u l=3.23u
+XCU0N tn c0 cap_cmim w=3.23u l=3.23u
 XSW0 a0 nb0 c0 vss sg13_lv_nmos w=6.8u l=0.13u ng=4 ad=1.29p as=1.8p pd=1.52u ps=5.52u
 XRA0 band0 a0 vss rppd w=0.5u l=48u
 XRC0 band0 c0 vss rppd w=0.5u l=48u
 
 XIB1 nb1 band1 vdd vss sg13g2_inv_1
-XCU1P tp a1 cap_cmim w=4.51u l=4.51u
-XCU1N tn c1 cap_cmim w=4.51u l=4.51u
+XCU1P tp a1 cap_cmim w=4.57u l=4.57u
+XCU1N tn c1 cap_cmim w=4.57u l=4.57u
 XSW1 a1 nb1 c1 vss sg13_lv_nmos w=13.6u l=0.13u ng=8 ad=2.58p as=3.09p pd=3.04u ps=7.04u
 XRA1 band1 a1 vss rppd w=0.5u l=24u
 XRC1 band1 c1 vss rppd w=0.5u l=24u
 
 XIB2 nb2 band2 vdd vss sg13g2_inv_1
-XCU2P tp a2 cap_cmim w=6.38u l=6.38u
-XCU2N tn c2 cap_cmim w=6.38u l=6.38u
+XCU2P tp a2 cap_cmim w=6.46u l=6.46u
+XCU2N tn c2 cap_cmim w=6.46u l=6.46u
 XSW2 a2 nb2 c2 vss sg13_lv_nmos w=27.2u l=0.13u ng=16 ad=5.17p as=5.68p pd=6.08u ps=10.1u
 XRA2 band2 a2 vss rppd w=1u l=24u
 XRC2 band2 c2 vss rppd w=1u l=24u
 
 * bit 3 drives 54 um of switch gate (~80 fF): inv_2 keeps its edge under 0.2 ns
 XIB3 nb3 band3 vdd vss sg13g2_inv_2
-XCU3P tp a3 cap_cmim w=9.02u l=9.02u
-XCU3N tn c3 cap_cmim w=9.02u l=9.02u
+XCU3P tp a3 cap_cmim w=9.14u l=9.14u
+XCU3N tn c3 cap_cmim w=9.14u l=9.14u
 XSW3 a3 nb3 c3 vss sg13_lv_nmos w=54.4u l=0.13u ng=32 ad=10.3p as=10.8p pd=12.2u ps=16.2u
 XRA3 band3 a3 vss rppd w=1u l=12u
 XRC3 band3 c3 vss rppd w=1u l=12u
@@ -172,13 +176,14 @@ XL9  d9 vf vss rppd w=0.5u l=48.1u
 XCF vf vss cap_cmim w=6.3u l=6.3u
 * fine varactor, AC-coupled (the in-cell inverters complement the code, so the varactor gate is
 * on the DAC output and its channel on the tank through Cc): Vgs = vf -> C up with vf, vf down
-* with the code -> f up with the code. Channel node DC-held at vss by 40 kohm (its loss is < 1/20
-* of the tank's). 19u/0.26u (~4.9 um2) behind Cc = 200 fF: ~37 fF of C swing per side, 120-170 MHz
+* with the code -> f up with the code. Channel node DC-held at vss by 10 kohm: its loss is ~1 % of
+* the tank's, and it follows a change of swing (rectified by the channel's junctions) with
+* tau ~2.5 ns; 40 kohm took ~10 ns, a frequency tail after every start and band switch. 19u/0.26u (~4.9 um2) behind Cc = 200 fF: ~37 fF of C swing per side, 120-170 MHz
 * (tt, 27 C), ~2 band steps; most of it lies at codes 512-1023 (vf below ~0.6 V, near Vth).
 XCC1 tp x1 cap_cmim w=11.5u l=11.5u
 XCC2 tn x2 cap_cmim w=11.5u l=11.5u
-XRX1 x1 vss vss rppd w=0.5u l=77u
-XRX2 x2 vss vss rppd w=0.5u l=77u
+XRX1 x1 vss vss rppd w=0.5u l=19.2u
+XRX2 x2 vss vss rppd w=0.5u l=19.2u
 XMF1 x1 vf x1 vss sg13_lv_nmos w=19u l=0.26u ng=10 ad=3.61p as=4.18p pd=3.8u ps=8.2u
 XMF2 x2 vf x2 vss sg13_lv_nmos w=19u l=0.26u ng=10 ad=3.61p as=4.18p pd=3.8u ps=8.2u
 

@@ -4,24 +4,15 @@
 * for Enhanced Oscillation Swing and Robust Start-Up" (translated title), section 3,
 * figure 7, with this IP's change: the ring is gated off by its own latched step.
 *
-* Sequence (en high):
-*   start phase  step low (8-15 ns): the ring runs, the rectifier charges c_rec; vg is
-*                held at the start level (diode mds, about Vth+0.4 V) and start is high,
-*                so the core's R_B is shorted and its gates follow vg.
-*   hand-over    step rises and latches (the ring stops with x2d low, so the rectifier
-*                switch stays on and holds rec at vdd); the start branch turns off, the
-*                run diode mdr and a 3x boost copy of it pull vg to the run level
-*                (0.58-0.96 V: the diode's Vgs plus the code's segments); start stays
-*                high for a further RC delay (>= 5 ns) so the gates settle there.
-*   run          start falls, the boost turns off; vg stays at the run level, held by
-*                mdr at 6-20 uA, filtered into the gates by the core's R_B*C_B.
-* Run level: vg = Vgs(mdr) + I.R(vg_trim), the amplitude code (0..7, vg up with the code) adding
-* binary rppd segments under the diode, 25-60 mV a code.
+* With en high, the ring runs until its latched step (~4-7 ns); start (the core's R_B shorted, its
+* start leg on) lasts until the step. vg sits at the coded run level throughout: a 64x copy of the
+* run branch drives it from en until ~11 ns after the step, the run branch alone (6-25 uA) after. Run level: vg = Vgs(mdr) + I.R(vg_trim), the
+* amplitude code (0..7, vg up with the code) adding binary rppd segments under the diode.
 * en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), every
 * branch is off, vg is pulled to vss; leakage only.
 *
-* Diodes mds and mdr have the core pair's channel length (0.2 um) so their Vgs tracks
-* the core's threshold over process and temperature.
+* The diodes have the core pair's channel length (0.2 um) so their Vgs tracks the core's
+* threshold over process and temperature.
 * Junctions: ad = as = W*0.3um, pd = ps = 2*(W+0.3um) for every MOS.
 * Wire loads Cw_* are estimates (routing in a ~40 x 60 um cell).
 
@@ -39,11 +30,7 @@ xmr1p nr1 en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmr2p run step nr1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmr1n run en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmr2n run step vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-* run_b: gate of the start-level switch (drives a 10 um PMOS, so 2x an inverter)
-xmrbn run_b run vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmrbp run_b run vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Cw_run run vss 3f
-Cw_run_b run_b vss 3f
 
 * ---- three-stage ring, gated by run -------------------------------------------------------
 * L = 0.26 um (2x Lmin): flicker noise and a ring of a few GHz, well above 1/(R_rec C_rec);
@@ -76,9 +63,10 @@ xmq1 q1 en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmq2 q2 x2d q1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * R_rec 40 kohm (paper's value): 150 squares of rppd, w 0.5 um
 xr_rec q2 rec vss rppd w=0.5u l=76u
-* C_rec 0.23 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) ~ 11 ns at duty ~0.5, set
-* to the middle of 8-15 ns over the nine corner-temperature runs (R and C both +-10 %)
-xc_rec rec vss cap_cmim w=12.75u l=12.75u
+* C_rec 0.12 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) ~ 5.5 ns at duty ~0.5 (R and C
+* both +-10 %): the start leg's gain is needed only until the swing has grown, and every ns of
+* start swing is rectified by the start switches into the gates' bias, which R_B must then undo
+xc_rec rec vss cap_cmim w=9u l=9u
 * discharge on en low: 1 um empties 0.2 pF in well under 1 ns (re-arm, DR-6)
 xmqd rec en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_q2 q2 vss 2f
@@ -88,50 +76,48 @@ Cw_q2 q2 vss 2f
 * trips it earlier, taking out part of that corner's +23 % of R_rec C_rec
 xms1n stepb rec vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xms1p stepb rec vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* second: drives the NOR, the run switch and the hand-over RC (~10 fF)
+* second: drives the NOR and the hand-over RC (~10 fF)
 xms2n step stepb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xms2p step stepb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Cw_stepb stepb vss 2f
 Cw_step step vss 4f
 
-* ---- hand-over delay: start stays high >= 5 ns after step -----------------------------
-* R_h 40 kohm, C_h 0.25 pF: t_h = R_h C_h ln 2 ~ 7 ns; emptied on en low (re-arm)
+* ---- hand-over: start falls at the step, the start drive ~11 ns later --------------------
+* R_h 40 kohm, C_h 0.4 pF: t_h = R_h C_h ln 2 ~ 11 ns, emptied on en low (re-arm). Between the
+* two the gates settle onto a stiff vg through R_B alone (tau ~5 ns): the start switches'
+* rectified start swing leaves them tens of mV off vg, which the run branch alone would take
+* 30-40 ns to undo.
 xr_h step hdl vss rppd w=0.5u l=76u
-xc_h hdl vss cap_cmim w=13u l=13u
+xc_h hdl vss cap_cmim w=16.3u l=16.3u
 xmhd hdl en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmh1n hdb hdl vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmh1p hdb hdl vdd vdd sg13_lv_pmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Cw_hdb hdb vss 2f
-* start = en & hdb: NAND then an output inverter sized for the core's R_B switch (~20 fF)
+xmh1n hob hdl vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmh1p hob hdl vdd vdd sg13_lv_pmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Cw_hob hob vss 2f
+* start = en & stepb: NAND then an output inverter sized for the core's R_B switch (~20 fF)
 xmn1n sb1 en ns1 vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmn2n ns1 hdb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmn2n ns1 stepb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmn1p sb1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmn2p sb1 hdb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmn2p sb1 stepb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmson start sb1 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmsop start sb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_sb1 sb1 vss 2f
 Cw_start start vss 10f
-
-* ---- start level: switched current into a diode -----------------------------------------
-* mps: triode switch, 20 um (~80 ohm) so r_s sets the current; r_s 600 ohm -> ~0.6 mA into mds
-* for the 10 ns start phase only (10 pC)
-xmps ps1 run_b vdd vdd sg13_lv_pmos w=20u l=0.13u ad=6p as=6p pd=40.6u ps=40.6u
-xr_s ps1 vg vss rppd w=4u l=9.2u
-* mds: 5 um diode, L of the core, at ~0.6 mA (~120 uA/um, twice the pair's density at its
-* tail current): vg ~0.72 V typ (Vth + ~0.4 V), so the pair is tail-limited, at its largest
-* gm, at every corner; the core needs vg > ~0.6 V for net negative resistance at typ.
-* gm ~ 3 mS with r_s settles vg fast; the gates follow through the core's start switches
-xmds vg vg nds vss sg13_lv_nmos w=5u l=0.2u ad=1.5p as=1.5p pd=10.6u ps=10.6u
-* mdss: series switch, off after the step; 20 um drops ~15 mV at 0.6 mA
-xmdss nds run vss vss sg13_lv_nmos w=20u l=0.13u ad=6p as=6p pd=40.6u ps=40.6u
-Cw_nds nds vss 3f
+* start drive on: ho_b = ~(en & hob), ho its complement
+xmg1n ho_b en no2 vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmg2n no2 hob vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmg1p ho_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmg2p ho_b hob vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmhon ho ho_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmhop ho ho_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Cw_no2 no2 vss 1f
+Cw_ho_b ho_b vss 5f
+Cw_ho ho vss 3f
 
 * ---- run level: diode reference with the code's segments ----------------------------------
 * One diode of the core's L in moderate inversion: Vgs = Vth + Vov, Vth falling and Vov rising
 * with T, so the level follows the process's Vth. Under it, three rppd segments
-* (5.2, 10.4, 20.8 kohm) each shorted by a switch while its code bit is 0: vg = Vgs + I.R(code). The core needs its run
-* level well above Vth: the class-C source node is the run level less ~0.55 V (osc bench), and the
-* tail needs >= Vdsat + 50 mV there. The first cut's fixed 0.6 V left the tail in triode when hot.
+* (5.2, 10.4, 20.8 kohm) each shorted by a switch while its code bit is 0: vg = Vgs + I.R(code).
+* The class-C source node is the run level less ~0.55 V, and the tail needs >= Vdsat + 50 mV there.
 * r_r 20 kohm (77 sq of rppd) from vdd, switched by mpr on en: 8-25 uA over corners and codes
 xmpr pr1 en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xr_r pr1 vg vss rppd w=0.5u l=38.5u
@@ -144,9 +130,9 @@ xmt1n t1b vg_trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u
 xmt1p t1b vg_trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmt2n t2b vg_trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmt2p t2b vg_trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Cw_t0b t0b vss 1f
-Cw_t1b t1b vss 1f
-Cw_t2b t2b vss 1f
+Cw_t0b t0b vss 2f
+Cw_t1b t1b vss 2f
+Cw_t2b t2b vss 2f
 * segments: unit 5.2 kohm (20 sq of rppd); switches 4 um: ~0.15 kohm with 0.9 V of drive
 xrs0 rl0 rl1 vss rppd w=1u l=20u
 xms0 rl0 t0b rl1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -155,35 +141,41 @@ xms1 rl1 t1b rl2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xrs2 rl2 ndr vss rppd w=1u l=80u
 xms2 rl2 t2b ndr vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_rl0 rl0 vss 2f
-* mdrs: on after the step (off while the start branch acts), 4 um: < 1 mV at 20 uA
-xmdrs ndr step vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* mdrs: foot switch on en, 4 um: < 1 mV at 20 uA
+xmdrs ndr en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_ndr ndr vss 3f
 
-* ---- hand-over boost: 3x the run branch, on while step and start are both high ----------
-* Same current density as the run branch (3x the current into 3x the width), so it adds gm
-* (4x in all) but no offset: vg falls from the start level to within 20 mV of the run level
-* in ~2 ns; off when start falls, so not in the static current.
-xmh2n1 ho_b step nh2 vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmh2n2 nh2 start vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmh2p1 ho_b step vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmh2p2 ho_b start vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmhon ho ho_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmhop ho ho_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Cw_ho_b ho_b vss 2f
-Cw_ho ho vss 3f
-* r_b = r_r / 3, mdb = 3 x mdr, and segments of a third (switched by the same bits), so the boost
-* lands on the coded level
-xmpb pb1 ho_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xr_b pb1 vg vss rppd w=0.5u l=12.8u
-xmdb vg vg nb0 vss sg13_lv_nmos w=3u l=0.2u ad=0.9p as=0.9p pd=6.6u ps=6.6u
-xrb0 nb0 nb1 vss rppd w=1u l=6.67u
-xmb0 nb0 t0b nb1 vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
-xrb1 nb1 nb2 vss rppd w=1u l=13.3u
-xmb1 nb1 t1b nb2 vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
-xrb2 nb2 nbs vss rppd w=1u l=26.7u
-xmb2 nb2 t2b nbs vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
-xmdbs nbs ho vss vss sg13_lv_nmos w=12u l=0.13u ad=3.6p as=3.6p pd=24.6u ps=24.6u
+* ---- start drive: 64 copies of the run branch in parallel, on from en to after start ---------
+* The run branch alone is ~13 kohm, and the gate network behind R_B is ~2 pF, a 30-40 ns tail
+* that moved the core's frequency 0.4 MHz/ns 30-60 ns after enable (~0.26 MHz per mV of vg, tt).
+* An exact copy (m = 64 of every device, same gate drives) sits on the same coded level at
+* 64x the current (~1.2 mA, for ~15 ns), ~0.2 kohm: vg and the gates settle in a few ns from enable, and
+* nothing moves when it lets go. Its level is also the start level: the start leg in osc, not a
+* raised gate bias, gives the start-up its gain.
+* The copy joins vg through a transmission gate at its top, so that when off it floats whole:
+* a foot switch instead left its segment nodes (~0.2 pF of rppd) to charge from vg through the
+* copy's diode in weak inversion, a 150 mV dip of vg that took tens of ns to recover.
+xmpb pb1 ho_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=64
+xr_b pb1 vgb vss rppd w=0.5u l=38.5u m=64
+xmdb vgb vgb nb0 vss sg13_lv_nmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=64
+xrb0 nb0 nb1 vss rppd w=1u l=20u m=64
+xmb0 nb0 t0b nb1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
+xrb1 nb1 nb2 vss rppd w=1u l=40u m=64
+xmb1 nb1 t1b nb2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
+xrb2 nb2 nbs vss rppd w=1u l=80u m=64
+xmb2 nb2 t2b nbs vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
+* the run branch's foot switch, copied (on with en)
+xmdbs nbs en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
 Cw_nbs nbs vss 3f
+* top switches. No current flows through them once both branches sit on the level. A 24 um
+* PMOS (~0.2 kohm) while start is high charges vg and the gates from enable (tau ~2 ns); it opens
+* at the step, while the small gate (~0.6 kohm) still holds vg for ~11 ns, so its channel charge
+* (~10 fC) is gone before the small gate opens; the small gate's own (~3 fC) lands on the gates'
+* ~2 pF as ~1.5 mV
+xmtgs vgb sb1 vg vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.6p as=5.2p pd=25.2u ps=29.6u
+xmtgn vgb ho vg vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmtgp vgb ho_b vg vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+Cw_vgb vgb vss 3f
 
 * ---- standby: vg to vss -------------------------------------------------------------------
 xmoff vg en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
