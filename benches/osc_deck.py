@@ -12,15 +12,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "osc.sp")
 
 T_EN = 1.0          # ns, enable
-T_START = 20.0      # ns from enable to the first window: step, start drive, gates settled
+T_START = 15.0      # ns from enable to the first window: step, start drive, gates settled
 W = 1.3             # ns a window: up to one period to the first crossing, then 3 + 5 periods
-SET_VP = {0.15: 1.5, 0.3: 2.0}      # ns after a vp step of that size
-SET_PTRIM = 3.0                     # ns after a ptrim change (amplitude tail, tau_B ~2.5 ns)
-SET_BIT = {0: 2.0, 1: 2.4, 2: 3.6, 3: 4.4}   # ns after a bank bit (the larger bits move more)
-SET_MULTI = 4.4                     # ns after several bank bits at once
-SET_FINE = {(512, 0): 9.0, (0, 1023): 12.0, (1023, 512): 11.0}   # DAC pole ~85 MHz
+SET_VP = {0.15: 1.1, 0.3: 1.5}      # ns after a vp step of that size
+SET_PTRIM = 2.2                     # ns after a ptrim change (amplitude tail, tau_B ~2.5 ns)
+# ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
+# the frequency creeping up for ~3 ns more (ss -40 C: 2.1-2.8 MHz/ns after 2-2.4 ns)
+SET_BIT = {0: 1.5, 1: 1.7, 2: 2.6, 3: 3.2}
+CLR_BIT = {0: 4.0, 1: 4.2, 2: 4.4, 3: 4.8}
+SET_MULTI = 4.8                     # ns after several bank bits at once
+SET_FINE = {(512, 0): 8.0, (0, 1023): 12.0, (1023, 512): 11.0}   # DAC pole ~85 MHz
 T_OFF = 1.0         # ns of standby before the check's wake
-T_CHECK = 20.0      # ns from that wake to the read of swing_hi
+T_CHECK = 14.0      # ns from that wake to the read of swing_hi
 
 # reflected Gray paths: one bank bit a step, bit 3 once or twice a sweep
 SWEEP_F0 = [15, 14, 12, 13, 9, 8, 10, 11, 3, 2, 0, 1, 5, 4, 6, 7]
@@ -45,7 +48,9 @@ def settle(a, b):
         t = max(t, SET_FINE[(a[1], b[1])])
     bits = a[0] ^ b[0]
     if bits:
-        t = max(t, SET_BIT[bits.bit_length() - 1] if bits & (bits - 1) == 0 else SET_MULTI)
+        k = bits.bit_length() - 1
+        one = CLR_BIT[k] if a[0] & bits else SET_BIT[k]
+        t = max(t, one if bits & (bits - 1) == 0 else SET_MULTI)
     if a[2] != b[2]:
         t = max(t, SET_PTRIM)
     if a[3] != b[3]:

@@ -79,7 +79,7 @@ osc tp/tn -> osc_pk -> swing_hi, swing_ok -> kit buffers -> pll_ctrl
 | bank | 4-bit binary cmim bank, band step 50-80 MHz over corners |
 | fine DAC | 10 bits, LSB <= 180 kHz, monotonic, range >= 2.2 band steps and >= 140 MHz at every corner |
 | prop varactor | Kvp about 270 MHz/V at mid ptrim, range +-40 % by ptrim |
-| osc_reg | step 8-15 ns; start level about Vth+0.25 V; run level set by vg_trim; <= 50 uA running |
+| osc_reg | step 4-8 ns; vg at the run level set by vg_trim from enable on (start drive); <= 50 uA running |
 | osc_pk | thresholds within +-10 % over corners; <= 0.2 mW; off when en is low |
 | div_cml | <= 2.5 mA; divides 6-9 GHz at every corner |
 | div_tspc | first stage 4.2 GHz at slow-hot |

@@ -383,3 +383,45 @@ unless a note says otherwise; the run that showed each is named.
   start level's overshoot of the swing. Fix needed in
   the core or the regulator: a run level that settles within the 12-cycle wake wait (a buffered tap
   or a stronger hand-over), and a start level that does not drive the tank to 3.7 Vpp.
+
+## The core's drift after enable, the range at slow and the bench times (osc, osc_reg; benches `osc`, `start`)
+
+- **Frequency still falling 0.4-0.55 MHz/ns 30-60 ns after enable (fixed).** Traced in a design
+  deck (band 8, fine 512, typ 27 C, schematic): vg crawled from 0.88 to 0.94 V with a ~40 ns time
+  constant after the hand-over, and the frequency moves -0.26 MHz per mV of vg (the pair's
+  capacitance follows its bias; the swing stayed at 1.91 Vpp). Cause: the run level at code 7 is
+  ~13 kohm (r_r against the diode and 36 kohm of segments) into the ~2 pF gate network, and the
+  start level (0.79 V) sat 110 mV below it. Fix: vg held at the coded run level from enable by a
+  64x copy of the run branch (m = 64 of every device, so the same level), on until ~11 ns after
+  the step; no separate start level.
+- **The copy's foot switch drained vg when it opened.** Its segment nodes (~0.2 pF of rppd) then
+  floated and charged from vg through the copy's diode in weak inversion: a 150 mV dip that took
+  tens of ns to recover. Fix: the copy joins vg through switches at its top and floats whole.
+- **The start switches rectify the start swing.** With start high the gates' mean sat 30-60 mV
+  below vg (3.5 Vpp at typ with the start leg on), and R_B took that back only after start fell.
+  Fix: start ends at the step (~4-8 ns, C_rec 0.12 pF), the copy holds vg ~11 ns longer while the
+  gates settle through R_B, and R_B is 2.5 kohm (tau ~2.5 ns instead of ~5).
+- **The tail gate settled in ~8 ns at slow.** The source node's jump as the swing grows kicked the
+  tail gate ~15 mV up through the tail's Cgd, and the 1 um en pass (~5 kohm) let it back slowly:
+  tail current, swing and frequency moved -0.5 MHz/ns 25 ns after enable. Fix: 16 um pass. The
+  start leg's switch moved from its source to its drain: at the source, the floating source rose
+  after start and its 1.5 pF of Cgs pushed the diode node up.
+- **A large top switch injects its channel charge.** A 24 um PMOS (needed for a ~2 ns charge of vg)
+  puts ~10 fC on vg when it opens. Fix: it opens at the step, while a small switch holds vg ~11 ns
+  longer; the small one's ~3 fC is ~1.5 mV on the gates.
+- **Band 15 at fine 1023 reached only 7.990 GHz at ss, 125 C** with div_cml on the tank (osc bench,
+  slow, schematic: 7.991). Fix: fixed capacitor 175 -> 165 fF and the bank 2.6 % larger.
+- **The osc bench's divider stand-in.** 10 fF a side stood for div_cml, whose input is ~24 fF a
+  side: 0.8 % of frequency. Fix: div_cml with div_buf on the tank.
+- **A bank bit cleared settles slower than one set.** With 2.0-2.4 ns after every bit 0 or 1
+  change, four windows at ss -40 C read 2.1-2.8 MHz/ns, all after a bit was cleared (capacitor
+  switched in); after a bit set they read under 0.9 MHz/ns. Likely cause, not traced: the switch's
+  nodes sit at vdd while the bit is set and discharge through the bias resistors, so the switch
+  turns fully on late. Fix: the schedule gives a cleared bit 4.0-4.8 ns and a set bit 1.5-3.2 ns.
+- **Osc bench 14-17 CPU-minutes a run (9 here at slow), start bench 4.5-7.** Fix, in part: the
+  held code checked instead of a three-trial search (swing_hi low at the code, high after a wake
+  at the code above, the wake only below code 7), two fine-code changes instead of five, settling
+  times from the faster gate bias, no band-0 fine-512 window (band 0 never sets the largest fine
+  LSB); start windows 28 ns instead of 40. Still over the budget (4 and 1): the per-step cost
+  (~250 PSP devices, ~2.9 Newton iterations a 2.5 ps step, unchanged by looser tolerances) leaves
+  ~2 s a simulated ns, and 32 settled band windows with two fine changes need ~150 ns.
