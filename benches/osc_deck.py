@@ -14,7 +14,8 @@ DECK = os.path.join(ROOT, "benches", "osc.sp")
 T_EN = 1.0          # ns, enable
 T_START = 15.0      # ns from enable to the first window: step, start drive, gates settled
 W = 1.3             # ns a window: up to one period to the first crossing, then 3 + 5 periods
-SET_VP = {0.15: 1.1, 0.3: 1.5}      # ns after a vp step of that size
+# ns after a vp step of that size (ptrim 7 at ss -40 C: 1.1 and 1.5 ns left 1.8 and 3.0 MHz/ns)
+SET_VP = {0.15: 1.5, 0.3: 2.0}
 SET_PTRIM = 2.2                     # ns after a ptrim change (amplitude tail, tau_B ~2.5 ns)
 # ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
 # the frequency creeping up for ~3 ns more (ss -40 C: 2.1-2.8 MHz/ns after 2-2.4 ns)
