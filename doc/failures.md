@@ -393,7 +393,8 @@ unless a note says otherwise; the run that showed each is named.
   ~13 kohm (r_r against the diode and 36 kohm of segments) into the ~2 pF gate network, and the
   start level (0.79 V) sat 110 mV below it. Fix: vg held at the coded run level from enable by a
   64x copy of the run branch (m = 64 of every device, so the same level), on until ~11 ns after
-  the step; no separate start level.
+  the step; no separate start level. With the fixes below: 0.03-0.06 MHz/ns 25 ns after enable
+  (start bench, schematic, design runs on the cells of 260f245).
 - **The copy's foot switch drained vg when it opened.** Its segment nodes (~0.2 pF of rppd) then
   floated and charged from vg through the copy's diode in weak inversion: a 150 mV dip that took
   tens of ns to recover. Fix: the copy joins vg through switches at its top and floats whole.
@@ -410,7 +411,9 @@ unless a note says otherwise; the run that showed each is named.
   puts ~10 fC on vg when it opens. Fix: it opens at the step, while a small switch holds vg ~11 ns
   longer; the small one's ~3 fC is ~1.5 mV on the gates.
 - **Band 15 at fine 1023 reached only 7.990 GHz at ss, 125 C** with div_cml on the tank (osc bench,
-  slow, schematic: 7.991). Fix: fixed capacitor 175 -> 165 fF and the bank 2.6 % larger.
+  slow, schematic: 7.991). Fix: fixed capacitor 175 -> 165 fF and the bank 2.6 % larger: 8.119 GHz
+  there, band 0 at fine 0 7.565 GHz at ff -40 C (osc bench, schematic, design runs on the cells of
+  260f245).
 - **The osc bench's divider stand-in.** 10 fF a side stood for div_cml, whose input is ~24 fF a
   side: 0.8 % of frequency. Fix: div_cml with div_buf on the tank.
 - **A bank bit cleared settles slower than one set.** With 2.0-2.4 ns after every bit 0 or 1
@@ -425,3 +428,8 @@ unless a note says otherwise; the run that showed each is named.
   LSB); start windows 28 ns instead of 40. Still over the budget (4 and 1): the per-step cost
   (~250 PSP devices, ~2.9 Newton iterations a 2.5 ps step, unchanged by looser tolerances) leaves
   ~2 s a simulated ns, and 32 settled band windows with two fine changes need ~150 ns.
+- **A small drift remains after enable (open).** 20-28 ns after enable the frequency still falls
+  0.03-0.06 MHz/ns at every corner run (start bench, band 8, fine 512: 0.055 MHz/ns at ss -40 C
+  25 ns after power-up, 0.03 at ss 125, tt 27 and ff -40 C), with the swing falling ~1 mV/ns and
+  vg flat. Not traced; candidates are the slower nodes outside the gate network (the swing
+  detector's 300 kohm input bias, vref's 12 kohm, the PTAT reference).
