@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+"""Writes benches/osc.sp, the osc bench's deck, from the schedule below.
+
+    python3 benches/osc_deck.py            rewrite benches/osc.sp
+
+The schedule is a list of code changes, each followed by its settling time and one window; the
+deck's sources (PWL) and its measures are both written from it, so they cannot disagree.
+"""
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "osc.sp")
+
+T_EN = 1.0          # ns, enable
+T_START = 15.0      # ns from enable to the first window: step, start drive, gates settled
+W = 1.3             # ns a window: up to one period to the first crossing, then 3 + 5 periods
+# ns after a vp step of that size (ptrim 7 at ss -40 C: 1.1 and 1.5 ns left 1.8 and 3.0 MHz/ns)
+SET_VP = {0.15: 1.5, 0.3: 2.0}
+SET_PTRIM = 2.2                     # ns after a ptrim change (amplitude tail, tau_B ~2.5 ns)
+# ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
+# the frequency creeping up for ~3 ns more (ss -40 C: 2.1-2.8 MHz/ns after 2-2.4 ns)
+SET_BIT = {0: 1.5, 1: 1.7, 2: 2.6, 3: 3.2}
+CLR_BIT = {0: 4.0, 1: 4.2, 2: 4.4, 3: 4.8}
+SET_MULTI = 4.8                     # ns after several bank bits at once
+SET_FINE = {(512, 0): 8.0, (0, 1023): 12.0, (1023, 512): 11.0}   # DAC pole ~85 MHz
+T_OFF = 1.0         # ns of standby before the check's wake
+T_CHECK = 14.0      # ns from that wake to the read of swing_hi
+
+# reflected Gray paths: one bank bit a step, bit 3 once or twice a sweep
+SWEEP_F0 = [15, 14, 12, 13, 9, 8, 10, 11, 3, 2, 0, 1, 5, 4, 6, 7]
+SWEEP_F1 = [7, 6, 4, 5, 13, 12, 14, 15, 11, 10, 8, 9, 1, 3, 2, 0]
+
+
+def schedule():
+    """(name, state) for each window; state = band, fine, ptrim, dvp."""
+    s = [("k3m", (8, 512, 3, 0.0)), ("k3l", (8, 512, 3, -0.15)), ("k3h", (8, 512, 3, 0.15)),
+         ("k0h", (8, 512, 0, 0.15)), ("k0m", (8, 512, 0, 0.0)), ("k0l", (8, 512, 0, -0.15)),
+         ("k4m", (8, 512, 4, 0.0)), ("k7m", (8, 512, 7, 0.0)), ("k7h", (8, 512, 7, 0.15)),
+         ("k7l", (8, 512, 7, -0.15)), ("b15f512", (15, 512, 3, 0.0))]
+    s += [(f"b{b:02d}f0000", (b, 0, 3, 0.0)) for b in SWEEP_F0]
+    s += [(f"b{b:02d}f1023", (b, 1023, 3, 0.0)) for b in SWEEP_F1]
+    return s
+
+
+def settle(a, b):
+    """Settling time after the change from state a to state b."""
+    t = 0.0
+    if a[1] != b[1]:
+        t = max(t, SET_FINE[(a[1], b[1])])
+    bits = a[0] ^ b[0]
+    if bits:
+        k = bits.bit_length() - 1
+        one = CLR_BIT[k] if a[0] & bits else SET_BIT[k]
+        t = max(t, one if bits & (bits - 1) == 0 else SET_MULTI)
+    if a[2] != b[2]:
+        t = max(t, SET_PTRIM)
+    if a[3] != b[3]:
+        t = max(t, SET_VP[round(abs(a[3] - b[3]), 2)])
+    return t
+
+
+def timeline():
+    """[(name, state, t_change, t_window)]; the first window follows the start."""
+    out, t, prev = [], T_EN + T_START, None
+    for name, st in schedule():
+        if prev is None:
+            out.append((name, st, T_EN, t))
+        else:
+            tc = t
+            t = tc + settle(prev, st)
+            out.append((name, st, tc, t))
+        t += W
+        prev = st
+    return out, t
+
+
+def pwl(points):
+    """points: [(t_ns, v_expr)] with a step at each t (50 ps edges)."""
+    txt, last = ["0n", points[0][1]], points[0][1]
+    for t, v in points[1:]:
+        if v != last:
+            txt += [f"{t:.2f}n", last, f"{t + 0.05:.2f}n", v]
+            last = v
+    return "pwl(" + " ".join(txt) + ")"
+
+
+def wrap(line, width=98):
+    words, out, cur = line.split(" "), [], ""
+    for w in words:
+        if len(cur) + len(w) + 1 > width:
+            out.append(cur)
+            cur = "+ " + w
+        else:
+            cur = (cur + " " + w) if cur else w
+    out.append(cur)
+    return "\n".join(out)
+
+
+def main():
+    tl, t_end_w = timeline()
+    t_wake = t_end_w + T_OFF
+    t_end = t_wake + T_CHECK
+    check_state = (8, 512, 4, 0.0)
+    changes = [(tc, st) for _, st, tc, _ in tl] + [(t_end_w, check_state)]
+    V = "{vdd}"
+
+    def src(fn):
+        return pwl([(t, fn(st)) for t, st in changes])
+
+    bands = [src(lambda st, k=k: "0" if (st[0] >> k) & 1 else V) for k in range(4)]   # complement
+    flo = src(lambda st: "0" if st[1] == 1023 else V)                                  # complement
+    fhi = src(lambda st: "0" if st[1] >= 512 else V)
+    ptl = src(lambda st: "0" if st[2] & 3 else V)                                       # bits 0, 1
+    pth = src(lambda st: "0" if st[2] & 4 else V)                                       # bit 2
+    vp = pwl([(t, f"{st[3]:g}") for t, st in changes])                                  # vp = vref + dvp
+    en = (f"pwl(0 0 {T_EN:g}n 0 {T_EN + 0.05:g}n {V} {t_end_w:.2f}n {V} {t_end_w + 0.05:.2f}n 0 "
+          f"{t_wake:.2f}n 0 {t_wake + 0.05:.2f}n {V})")
+    k4m = next(x for x in tl if x[0] == "k4m")
+
+    d = []
+    d.append(f"""* osc bench: wink-lock oscillator, every band at both fine ends, ptrim and Kvp, one transient
+* Generated by benches/osc_deck.py from its schedule; edit the generator, not this deck.
+*
+* osc + coil (models/coil.sp, centre tap on its own vdd source, so the core current is measured)
+* + loads as in the loop: 20 fF a side for the PHY's clock buffer, and the divider's first stage
+* (div_cml, enabled with the core) with its own load, div_buf, whose output carries the first
+* div_tspc's clock gates (~12 fF).
+* The IP's own blocks feed the core: bias (ibias_osc, PTAT, and vref), osc_reg (vg, start) at the
+* held amplitude code of this corner (cells/top/vg_trim_table.sp), and osc_pk (swing_hi). Ideal
+* sources only at the IP's ports: supply, en, the codes through kit cells (PWLs holding the
+* complement), and vp as vref plus the bench's Kvp steps. fine0..8 share one driver and ptrim0/1
+* share one, since codes 0/512/1023 and ptrim 0/3/4/7 are all that this bench sets.
+*
+* Calibration check: the logic keeps the highest vg_trim whose swing stays under swing_hi's
+* threshold (binary search at band 8, fine 512, ptrim 4). The bench reads swing_hi at the held code
+* in window k4m (it must be low, unless the code is 0), and, for a code below 7, once more after a
+* standby and a wake at the code above it ({t_end_w:.1f}-{t_end:.1f} ns; it must be high).
+* vgforce >= 0 holds that code instead and skips the check (a code chosen at another temperature).
+*
+* Every window reads the tank after its settling time, as two groups of periods of v(tp)-v(tn):
+* 3 periods (pa_, the check) then the next 5 (pb_, the figure), and the swing over each (sa_, sb_).
+* benches/osc_post.py accepts a window only if the two groups agree (drift <= 2 MHz/ns) and the
+* swing is neither dying nor gone; any other window fails the run by name, none is dropped.
+* Order: start at band 8, fine 512, ptrim 3 ({T_START:g} ns: step, start drive, gates settled); the
+* ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0 over every band, then fine 1023
+* over every band, in reflected Gray order (one bank bit a step). Band windows also read the tail
+* node (vt_) and the pair's largest and least Vgs (gx_, gn_) for headroom and overdrive.
+* The measures run after the whole transient (in the control block: deck measures would run at
+* the first stop). Trap, one fixed maximum step of 2.5 ps, as in every 8 GHz deck of the project.
+
+Vdd vdd 0 {{vdd}}
+Vct vct 0 {{vdd}}
+Xcoil tp tn vct coil
+Cphy_p tp 0 20f
+Cphy_n tn 0 20f
+Xdcml tp tn c2p c2n en vdd 0 div_cml
+Xdbuf c2p c2n d2 d2b vdd 0 div_buf
+Cd2 d2 0 12f
+* differential probe for the measures (ngspice allows at most 99 par() calls in a deck)
+Evd vd 0 tp tn 1
+
+* the IP's own bias, regulator and swing detector; bias is on from the operating point
+""")
+    d.append(wrap(f"Ven en 0 {en}"))
+    d.append("""Xbias vdd ibias ibcp vref vdd 0 bias
+* the pump's tail diode as the load of ibias_cp
+XMcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
+Xreg en vg start vgt0 vgt1 vgt2 vdd 0 osc_reg
+Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
+* the held code (level), and the bench's code sources through kit buffers, set from it at 0.5 ns
+Xlev lev 0 vg_trim_level
+.param vgforce=-1
+Vforce nforce 0 {vgforce}
+Vtc0 tc0 0 0
+Vtc1 tc1 0 0
+Vtc2 tc2 0 0
+Xbt0 vgt0 tc0 vdd 0 sg13g2_buf_1
+Xbt1 vgt1 tc1 vdd 0 sg13g2_buf_1
+Xbt2 vgt2 tc2 vdd 0 sg13g2_buf_1
+* 0.1 mV differential kick 2 ns after enable (kT/C on the tank; the deck is otherwise symmetric)
+Ikick tn tp pwl(0 0 3n 0 3.005n 8u 3.01n 0)
+* vp: vref plus the bench's step, vref from the bias cell
+Evp vp 0 vref vpo 1""")
+    d.append(wrap(f"Vvp 0 vpo {vp}"))
+    for k in range(4):
+        d.append(wrap(f"Vb{k} bb{k} 0 {bands[k]}"))
+        d.append(f"Xib{k} band{k} bb{k} vdd 0 sg13g2_inv_{2 if k == 3 else 1}")
+    d.append("* fine0..8: one inv_4 for the nine inv_16 inputs (~0.3 pF)")
+    d.append(wrap(f"Vflo flob 0 {flo}"))
+    d.append("Xiflo flo flob vdd 0 sg13g2_inv_4")
+    d.append(wrap(f"Vfhi fhib 0 {fhi}"))
+    d.append("Xifhi fhi fhib vdd 0 sg13g2_inv_1")
+    d.append(wrap(f"Vptl ptlb 0 {ptl}"))
+    d.append("Xiptl ptl ptlb vdd 0 sg13g2_inv_1")
+    d.append(wrap(f"Vpth pthb 0 {pth}"))
+    d.append("Xipth pth pthb vdd 0 sg13g2_inv_1")
+    d.append("""
+Xosc tp tn vg vp vref ibias band0 band1 band2 band3 flo flo flo flo flo flo flo flo flo fhi
++ ptl ptl pth start en vdd 0 osc
+* the pair's Vgs and the tail node, for the class-C and headroom figures
+Evgs vgsp 0 xosc.gp xosc.ntail 1
+
+.options method=trap
+
+.control
+set noaskquit
+save vd vgsp xosc.ntail vg swing_hi vdd nforce lev vct#branch @n.xosc.xmt.nsg13_lv_nmos[vdss] @n.xosc.xm1.nsg13_lv_nmos[vth]""")
+    d.append(f"""stop when time = 0.5n
+stop when time = {t_end_w:.2f}n
+tran 2.5p {t_end:.2f}n 0 2.5p
+* the held code (or vgforce) onto the bench's sources, before enable
+let vddv = v(vdd)[0]
+let n = length(time) - 1
+let code = floor(v(lev)[n] + 0.5)
+let force = v(nforce)[0]
+if force >= 0
+  let code = force
+end
+let b2 = floor(code / 4)
+let b1 = floor((code - 4 * b2) / 2)
+let b0 = code - 4 * b2 - 2 * b1
+let x = b0 * vddv
+alter vtc0 dc = $&x
+let x = b1 * vddv
+alter vtc1 dc = $&x
+let x = b2 * vddv
+alter vtc2 dc = $&x
+resume
+echo "vg_trim_code = $&code"
+let forced = 0
+if force >= 0
+  let forced = 1
+end
+echo "vg_trim_forced = $&forced"
+* swing_hi at the held code, band 8, fine 512, ptrim 4 (window k4m)
+meas tran sh_code FIND v(swing_hi) AT={k4m[3] + W:.2f}n
+let x = sh_code / vddv
+echo "swing_hi_at_code = $&x"
+* the check's wake at the code above, for a code below 7
+if force < 0
+  if code < 7
+    let c1 = code + 1
+    let b2 = floor(c1 / 4)
+    let b1 = floor((c1 - 4 * b2) / 2)
+    let b0 = c1 - 4 * b2 - 2 * b1
+    let x = b0 * vddv
+    alter vtc0 dc = $&x
+    let x = b1 * vddv
+    alter vtc1 dc = $&x
+    let x = b2 * vddv
+    alter vtc2 dc = $&x
+    resume
+    let n = length(time) - 1
+    let x = v(swing_hi)[n] / vddv
+    echo "swing_hi_at_code_above = $&x"
+  end
+end""")
+    for name, st, tc, tw in tl:
+        d.append(f"* {name}: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
+        d.append(f"meas tran pa_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE=1 TARG v(vd) VAL=0 TD={tw:.2f}n RISE=4")
+        d.append(f"meas tran pb_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE=4 TARG v(vd) VAL=0 TD={tw:.2f}n RISE=9")
+        d.append(f"meas tran sa_{name} PP v(vd) FROM={tw:.2f}n TO={tw + 0.45:.2f}n")
+        d.append(f"meas tran sb_{name} PP v(vd) FROM={tw + 0.45:.2f}n TO={tw + W:.2f}n")
+        if name.startswith("b") and not name.endswith("f512"):
+            a, b = tw + 0.45, tw + W
+            d.append(f"meas tran vt_{name} AVG v(xosc.ntail) FROM={a:.2f}n TO={b:.2f}n")
+            d.append(f"meas tran gx_{name} MAX v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
+            d.append(f"meas tran gn_{name} MIN v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
+        if name == "k4m":
+            d.append("* swing and core current (coil centre tap) at band 8, fine 512, ptrim 4, vp = vref")
+            d.append(f"meas tran swing_vpp PP v(vd) FROM={tw:.2f}n TO={tw + W:.2f}n")
+            d.append(f"meas tran core_a AVG i(Vct) FROM={tw:.2f}n TO={tw + W:.2f}n")
+            d.append(f"meas tran vg_run AVG v(vg) FROM={tw:.2f}n TO={tw + W:.2f}n")
+            vdss_at = (tw, tw + W)
+    d.append(f"""let vdss = -999
+let vthp = -999
+meas tran vdss AVG @n.xosc.xmt.nsg13_lv_nmos[vdss] FROM={vdss_at[0]:.2f}n TO={vdss_at[1]:.2f}n
+meas tran vthp AVG @n.xosc.xm1.nsg13_lv_nmos[vth] FROM={vdss_at[0]:.2f}n TO={vdss_at[1]:.2f}n
+if vdss = -999
+  echo "ERROR: measure vdss failed"
+  quit 1
+end
+if vthp = -999
+  echo "ERROR: measure vthp failed"
+  quit 1
+end
+let x = vdss * 1000
+echo "tail_vdsat_mv = $&x"
+let x = vthp * 1000
+echo "pair_vth_mv = $&x"
+.endc
+.end""")
+    open(DECK, "w").write("\n".join(d) + "\n")
+    print(f"osc_deck: wrote {DECK}: {len(tl)} windows, windows end {t_end_w:.1f} ns, "
+          f"check to {t_end:.1f} ns")
+
+
+if __name__ == "__main__":
+    main()
