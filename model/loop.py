@@ -19,11 +19,8 @@ State at reference edge k: e = t_div - t_ref (s) seen by both detectors, v = vp 
 The divider's latency is a constant part of e (the static alignment), so it enters only as the phase
 at which the first divided edge arrives after wake.
 """
-import json
 from dataclasses import dataclass, field, fields
-import os
 import pickle
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -126,7 +123,7 @@ def run_logic(blocks, jobs, workdir, rtl=None, params=None):
     A job: name, fref, band, ptrim, acc (20-bit word), f_offset (Hz), e0 (s), v0 (V),
     open_cycles (clk_dig cycles with loop_en = 0 after the preset), cycles (clk_dig cycles closed),
     sigma_arb (s, 0 for a noiseless run), seed."""
-    from cocotb_tools.runner import get_runner
+    from .runner import cocotb_run
     rtl = Path(rtl or ROOT / "rtl" / "pll_ctrl.sv")
     if not rtl.exists():
         raise FileNotFoundError(f"the logic {rtl} is missing: the model runs the real RTL only")
@@ -135,21 +132,9 @@ def run_logic(blocks, jobs, workdir, rtl=None, params=None):
     with open(workdir / "jobs.pkl", "wb") as fh:
         pickle.dump((blocks, jobs), fh)
     results = workdir / "results.json"
-    if results.exists():
-        results.unlink()
-    runner = get_runner("icarus")
-    runner.build(sources=[rtl], hdl_toplevel="pll_ctrl", build_dir=workdir / "logic_build",
-                 parameters=params or {}, timescale=("1ns", "1ps"), always=True,
-                 log_file=workdir / "logic_build.log")
-    if str(ROOT) not in sys.path:      # the runner hands its own sys.path to the simulator
-        sys.path.insert(0, str(ROOT))
     env = {"WINKLOCK_JOBS": str(workdir / "jobs.pkl"), "WINKLOCK_RESULTS": str(results)}
-    runner.test(test_module="model.logic_tb", hdl_toplevel="pll_ctrl",
-                build_dir=workdir / "logic_build", test_dir=workdir, extra_env=env,
-                results_xml=str(workdir / "logic_results.xml"), log_file=workdir / "logic_run.log")
-    if not results.exists():
-        raise RuntimeError(f"the cocotb run wrote no results: see {workdir / 'logic_run.log'}")
-    return json.loads(results.read_text())
+    return cocotb_run([rtl], "pll_ctrl", "model.logic_tb", workdir, env, results, params=params,
+                      timescale=("1ns", "1ps"))
 
 
 def settle_time(e_ps, tref, within_ps, t0=0.0):
