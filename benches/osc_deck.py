@@ -96,6 +96,15 @@ def wrap(line, width=98):
     return "\n".join(out)
 
 
+def code_onto_sources(var, indent):
+    """Control lines that put the amplitude code in `var` onto the buffers' three bit sources."""
+    lines = [f"let b2 = floor({var} / 4)", f"let b1 = floor(({var} - 4 * b2) / 2)",
+             f"let b0 = {var} - 4 * b2 - 2 * b1"]
+    for i in range(3):
+        lines += [f"let x = b{i} * vddv", f"alter vtc{i} dc = $&x"]
+    return "\n".join(indent + line for line in lines)
+
+
 def main():
     tl, t_end_w = timeline()
     t_wake = t_end_w + T_OFF
@@ -216,15 +225,7 @@ let force = v(nforce)[0]
 if force >= 0
   let code = force
 end
-let b2 = floor(code / 4)
-let b1 = floor((code - 4 * b2) / 2)
-let b0 = code - 4 * b2 - 2 * b1
-let x = b0 * vddv
-alter vtc0 dc = $&x
-let x = b1 * vddv
-alter vtc1 dc = $&x
-let x = b2 * vddv
-alter vtc2 dc = $&x
+{code_onto_sources("code", "")}
 resume
 echo "vg_trim_code = $&code"
 let forced = 0
@@ -240,15 +241,7 @@ echo "swing_hi_at_code = $&x"
 if force < 0
   if code < 7
     let c1 = code + 1
-    let b2 = floor(c1 / 4)
-    let b1 = floor((c1 - 4 * b2) / 2)
-    let b0 = c1 - 4 * b2 - 2 * b1
-    let x = b0 * vddv
-    alter vtc0 dc = $&x
-    let x = b1 * vddv
-    alter vtc1 dc = $&x
-    let x = b2 * vddv
-    alter vtc2 dc = $&x
+{code_onto_sources("c1", "    ")}
     resume
     let n = length(time) - 1
     let x = v(swing_hi)[n] / vddv
