@@ -4,7 +4,7 @@ wink-lock design review table
 One row for each finding of the reviews (wink-lock design review: the plan's review, DR; the
 review of the first loop, LR; the review of the plan's changes, AR), with the test or run that
 shows it, its figure and its status, and the second review's cases below. Figures are schematic
-or model, from the CI run of 2026-12-20 on commit b0dbd2e (``bash .ci/run`` on a clean clone; run folders
+or model, from the CI run of 2026-12-21 on commit adcc63c where a row says so, else from the run it names (``bash .ci/run`` on a clean clone; run folders
 ``build/signoff/winklock/spec/BENCH/CORNER``), the logic's from ``make rtl-test``. Every open
 item is also on the open list (signoff/pending) where it holds a row, cell, fault or case.
 
@@ -23,13 +23,13 @@ Review of the plan
    * - DR-1
      - static phase per MHz of preset error
      - ``loop`` bench: run C (transistors) prints preset_err_mhz; settling run S prints lock_err_ps
-     - preset_err_mhz +0.011; lock_err_ps 3.59 (run S), loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
-     - met at typ; fast and slow not yet run with the present core
+     - preset_err_mhz -0.257 / +1.151 / -0.239 (typ / fast / slow, run C's window); lock_err_ps 4.60 / 6.49 / 5.23 (run S), CI run on adcc63c
+     - lock met at typ; fast and slow open (run S still rings 5-6 ps in its last 32 cycles); the preset at fast misses the 0.5 MHz aim
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
-     - model wake, 8 cases a corner: typ 533 ns, fast 1020 ns (250 MHz, -500 ppm, late first edge), slow: the four 250 MHz cases do not settle in the run (model bench design runs on the tree of a9601c1); ``rtl`` bench (no corners; build/logic/rtl on 701bef4): step_1MHz_in_lock and step_-1MHz_in_lock keep lock, lol 0
-     - met at typ; open at fast and slow; rtl part met
+     - model wake, 8 cases a corner: typ 537.5, fast 504.0, slow 592.0 ns (CI run on adcc63c); ``rtl`` bench: 1 MHz steps in lock held, 22 of 22 cases pass around the present core's typical fit (build/s11/rtl3)
+     - met
    * - DR-3
      - fine code wraps at 1023
      - tb/pll_ctrl_directed_tb.sv: both clamps with dither on (no wrap, fine_edge); model wake from both fine_edge thresholds
@@ -38,8 +38,8 @@ Review of the plan
    * - DR-4
      - band search target and hops
      - rtl bench and model cold start
-     - ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid (5.9-7.7 us from reset); with no band (oscillator 0.8 GHz off either way) the end band clamps and ``fail`` rises (no_band_flagged 1)
-     - rtl part met; the model's cold start (cold_lock_us) is not printed by the model bench yet
+     - ``rtl`` bench: cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid; no band raises fail (22 of 22 cases, build/s11/rtl3); model cold start at each corner's fit: within 5 ps from 5.7-7.8 us after reset, cold_lock_us typ 7.78, fast 7.69, slow 6.92 (CI run on adcc63c)
+     - met in the logic; the stretch row cold_lock (5 us) is missed: the band search's 256-cycle windows and the close take about 7 us
    * - DR-5
      - reference loss while locked
      - rtl bench; reset test with no reference
@@ -48,22 +48,22 @@ Review of the plan
    * - DR-6
      - standby shorter than the regulator's re-arm
      - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
-     - t90 after the re-enable at -40 C: 7.7 (typ), 11.4 (slow), 4.9 ns (fast) (design runs, build/osc/start_CORNER, held code)
-     - start part met at -40 C; ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): a one-cycle request keeps the oscillator off 4 cycles, then lock; the watchdog is on swing_ok (AR-2), not on divided edges
+     - t90 after the re-enable at 32 ns: 4.24-7.66 ns at all nine points, -40 C: 4.24 (typ), 6.06 (slow), 5.52 ns (fast) (CI run on adcc63c)
+     - met; the rtl bench's one-cycle standby keeps the oscillator off 4 cycles, then lock (build/s11/rtl3)
    * - DR-7
      - trimmed-out segments at a rail
      - ``osc`` bench: ptrim_shift_mhz at every corner
-     - 4.7-15.7 MHz at the nine points (design runs at the calibrated code: slow 4.7-6.8, typ 11.4-15.7, fast 7.9-10.5)
-     - open: above the 2 MHz budget (not a limit); the parked segments still pull the tank
+     - ptrim_shift_mhz 0.63-1.78 MHz at the nine points (slow 0.63-1.78, typ 0.91-1.16, fast 1.42-1.53), CI run on adcc63c
+     - met: within the 2 MHz budget
    * - DR-8
      - start level inert through the RC bias
      - ``start`` bench: vg_step_end_mv, vg_handover_mv, t90 at -40/27/125 C
-     - vg 10 ns after the step's end 37-62 mV short of the run level at code 7 (slow, typ), within 21 mV at code 0 (fast); 10 ns after start falls within 24 mV; t90 4.6-13.3 ns at all nine points (design runs)
-     - start-up met at every point; the run level settles slower than 20 mV in 5 ns at the top codes (open, Design failures, "Third pass")
+     - the run level is held from enable by a 64x copy of the run branch (no separate start level); step 4.6-8.0 ns after enable; frequency drift 25 ns after enable 0.017-0.055 MHz/ns; t90 4.24-7.66 ns at all nine points (CI run on adcc63c)
+     - met for start-up; the drift target of 0.05 MHz/ns at 25 ns is missed at slow -40 C (0.055)
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
      - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim
-     - bw typ 3.93-4.49, fast 4.04-4.49, slow 3.93-4.51 MHz; peaking <= 0.23 dB, model bench design runs on the tree of a9601c1 (build/chk/model_typ, _fast, _slow2)
+     - bw typ 3.929-4.494, fast 3.946-4.453, slow 4.017-4.484 MHz; peaking <= 0.223 dB (model, CI run on adcc63c)
      - met at every corner
    * - DR-10
      - symmetric start deck
@@ -73,23 +73,23 @@ Review of the plan
    * - DR-11
      - preset from the table misses by MHz
      - ``loop`` bench: run A and two open runs of the oscillator side (benches/loop_open.sp) give the fine curve near the code; run C starts at the corrected code; preset_err_mhz < 0.5
-     - three open runs (fine 494, 590, 686: -20.3, +6.4, +31.9 MHz) and run A at 566 (-0.25 MHz) give code 566.9; run C's window +0.011 MHz, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
-     - met at typ
+     - three open runs of the oscillator side at the table's code and +-96 give the curve; run C's own window reads -0.257 / +1.151 / -0.239 MHz (typ / fast / slow), no run A (CI run on adcc63c)
+     - met at typ and slow; fast 1.15 MHz, above the 0.5 MHz aim
    * - DR-12
      - the whole transistor loop exceeds the 30-minute slot
      - CI log: minutes per bench run (``make bench-times``); two-run form in CI, ``make loop-full`` recorded
-     - run C 23.1, run S 13.5, run A 8.2, open runs 5.1-6.2 CPU minutes; loop bench 51 min wall on a loaded machine, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
-     - open: the loop bench stays above 30 minutes wall at typ
+     - loop bench 35-38 min wall a corner in CI (loop_run_min 19.7-21.6 CPU minutes for run C), fit 8-11 min before it, CI run on adcc63c
+     - open: the loop bench stays above 30 minutes wall
    * - DR-13
      - band step spreads 1.41x
      - ``osc`` bench: band_step_min/max_mhz, fine_range_min_mhz per corner and temperature
-     - band steps 44-87 MHz where settled; narrowest fine range 109-124 MHz (1.3-1.5 steps)
-     - open: the fine range is below 2.2 steps and 140 MHz
+     - band steps 46.2-85.5 MHz; narrowest fine range 113.2-131.8 MHz (1.71-2.01 steps); largest fine LSB 198-269 kHz (osc, CI run on adcc63c)
+     - open: the fine range is below 2.2 steps and 140 MHz, the fine LSB above 180 kHz
    * - DR-14
      - agreement must start from the measured state
      - ``loop`` bench: agree_pct with the common initial state printed
-     - common state printed (band 13, ptrim 3, fine 566.898, e0 +26.0 ps); agree_pct 219, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
-     - the common state is used; the agreement row is open: the core's frequency still falls 0.55 MHz/ns after enable (Design failures, 'The merged core in the loop')
+     - common state printed (typ: band 12, ptrim 3, fine 468.08, e0 +25.1 ps); agree_pct 76.0 / 44.9 / 109.9 (typ / fast / slow), the model carrying run D's open-loop course, CI run on adcc63c
+     - the common state is used; the agreement row is open: the transistors' pump and PFD put the charge of e + 19 to 45 ps on vp (Design failures, 'The transistors correct faster than the model')
 
 Review of the first loop
 ------------------------
@@ -106,8 +106,8 @@ Review of the first loop
    * - LR-1
      - the core is not class C and its swing spreads 5x over corners
      - ``osc`` bench at nine points: swing, tail headroom, run level, overdrive per band
-     - schematic, osc bench at the calibrated code: swing over every band and window 1.07-1.92 Vpp (slow), 1.60-2.21 (typ), 1.67-2.73 (fast, earlier window timing); class C at all nine points (pair's least Vgs 98-633 mV below Vth); tail headroom 113-353 mV at slow and typ, 38 mV at fast 27 C and -81 mV at fast 125 C (code 0); core 3.52 mA (typ 27 C), 3.52 mA (slow 125 C)
-     - partly met: class C, headroom and current at slow and typ; the swing stays above 1.8 Vpp at typ -40 C and fast, where the tail's PTAT current (+19 % at ff) is the swing and the search at fast takes the tail's headroom
+     - osc bench at the calibrated code (CI run on adcc63c): swing over every band and window 1.02-1.64 Vpp (slow), 1.54-2.12 (typ), 1.88-2.58 (fast); class C at all nine points (the pair's least Vgs 82-575 mV under Vth); tail headroom 110-260 mV at slow, 175-345 at typ, -87 to +96 mV at fast; run level 911-967 mV (code 7, slow and typ), 559-598 mV (code 0, fast); peak overdrive 261-513 mV
+     - partly met: class C and every band running at every point; the swing goal (1.2-1.8 Vpp) is missed at slow 125 C (1.02), typ -40 C and fast (up to 2.58), and the tail headroom at fast 125 C (-87 mV)
    * - LR-2
      - ideal bias between blocks in the osc, start and fit decks
      - bench decks
@@ -116,22 +116,22 @@ Review of the first loop
    * - LR-3
      - the settling run replaces more than oscillator and dividers
      - ``loop`` bench, run S deck
-     - run S: one phase accumulator on the measured fine curve and Kvp emits fdiv; ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 3.59 ps, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
+     - run S: one phase accumulator on the measured fine curve and Kvp emits fdiv; ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 4.60 / 6.49 / 5.23 ps (typ / fast / slow), CI run on adcc63c
      - done
    * - LR-4
      - transistor run closes off frequency; sign wrong at fast
      - ``loop`` bench: preset_err_mhz, count_err, sign_ok every corner
-     - preset_err +0.011 MHz, count_err 0, sign_ok 0 (e +26.0 -> +29.1 ps over the first three edges while vp and the arbiter move the right way), 16 closed edges printed, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
-     - preset and count met at typ; sign open (the core's drift after enable); fast and slow not yet run
+     - preset_err -0.257 / +1.151 / -0.239 MHz, count_err 0 / 0 / 0, sign_ok 1 / 1 / 1 (typ / fast / slow), 16 closed edges printed, CI run on adcc63c
+     - count and sign met at every corner; the preset at fast is 1.15 MHz, above 0.5
    * - LR-5
      - CI 76 minutes, loop bench 49-50
      - CI log minutes
-     - loop bench 51 min wall at typ (run A still separate: the divided edge's phase in an open run of the oscillator side differs from the loop deck's)
-     - open
+     - CI run on adcc63c: see the CI log's bench minutes; loop bench 35-38 min wall a corner, model 11-12, osc 13-15 a run, start 3-4 a run, pfd about 1.5 a sample
+     - open: over the 45-minute and 180 CPU-minute aims
    * - LR-6
      - jitter estimate mostly budget
      - ``model`` bench: rj by source
-     - rj by source in the model bench's log at every corner: typ 0.346, fast 0.446, slow 0.668 ps (estimate); only the PFD's kit flops stay a 100 fs budget, model bench design runs on the tree of a9601c1 (build/chk/model_typ, _fast, _slow2)
+     - rj by source at every corner: typ 0.345, fast 0.519, slow 0.706 ps (estimate); only the PFD's kit flops stay a 100 fs budget (CI run on adcc63c)
      - done but the PFD term
    * - LR-7
      - files name issues, leads and owners
@@ -169,18 +169,18 @@ Review of the plan's changes
    * - AR-3
      - an amplitude loop on the tail cannot fix slow 125 C
      - ``osc`` bench at ss 125 C, every band
-     - slow 125 C: every band runs, 1.07-1.63 Vpp, run level 873 mV (code 7), tail headroom 113 mV, peak overdrive 380-420 mV
-     - met on the schematic: the tail is a PTAT current (bias) and the run level a held code; the run level sets the headroom, the tail the swing (Design failures, "Third pass")
+     - slow 125 C: every band runs, 1.02-1.57 Vpp, run level 911 mV (code 7), tail headroom 111 mV, peak overdrive 370-412 mV (CI run on adcc63c)
+     - met on the schematic: the tail is a PTAT current (bias) and the run level a held code
    * - AR-4
      - a continuous amplitude loop at wake
      - ``start`` bench at the held code; model wake
-     - start bench at each corner's code from cells/top/vg_trim_table.sp (see the start row)
-     - the code is held (no loop acts on the core); model wake not re-run
+     - start bench at each corner's held code (cells/top/vg_trim_table.sp): t90 4.24-7.66 ns; model wake 504-592 ns at every corner (CI run on adcc63c)
+     - met: the code is held, no loop acts on the core
    * - AR-5
      - two-run form: agreement compares the model with itself
      - CI log minutes; loop figures
-     - run S on the phase accumulator (13.5 CPU min); run C 16 closed edges, preset within 0.011 MHz, loop bench design run at typ on the tree of a9601c1 (build/chk/loop_typ)
-     - done at typ; agreement open
+     - run S on the phase accumulator; run C 16 closed edges from its own window (no run A), run D beside it; CI run on adcc63c
+     - done; agreement open
 
 Margins held by the review of the first loop
 ---------------------------------------------
@@ -197,7 +197,7 @@ No row breaks on these; they are held as margins and kept in view.
      - status
    * - PFD reset pulse against its 250 ps budget (the pump is on 9.5-13 % of each cycle)
      - ``model`` bench, fit deck pfd_rst (schematic): mean of the up and down pulse widths
-     - 379 ps (typ), 273 ps (fast), CI run on b0dbd2e; 526 ps at slow in the review's run
+     - 379 ps (typ), 273 ps (fast), 531 ps (slow), CI run on adcc63c
      - held: over budget at typ and slow; the spur and static-phase rows are met with it
        (pfd bench); the NAND reset's delay (>= 120 ps for no dead zone) plus two kit flops sets it
    * - supply pushing through vref = vdd/2, the tank's centre tap and the DAC's full scale

@@ -38,40 +38,43 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 ## Results
 
-Figures from design runs: one `signoff sim signoff/winklock.toml BENCH --corner C` of a bench at a
-corner (its three temperatures where the row names them), on the trees named; run folders as
-given. The CI run of the same tree (`bash .ci/run` on a clean clone) prints every figure again
-with its run folder `build/signoff/winklock/spec/BENCH/CORNER`. Schematic unless marked model.
-"met" means met at every corner and temperature that the row names; the open list
-(`signoff/pending`, printed by CI) says why a row is not.
+Figures from the CI run on adcc63c (`bash .ci/run` on a clean clone, empty HOME; run folders
+`build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. "met" means met at
+every corner and temperature that the row names; the open list (`signoff/pending`, printed by CI)
+says why a row is not.
 
-| # | row | limit | value (worst run) | run | kind | status |
+| # | row | limit | value (worst over the run's points) | bench | kind | status |
 |---|---|---|---|---|---|---|
-| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | 6.998-7.555 / 8.056-8.597 GHz, every window settled | `osc`, 9 points (build/osc/osc_{typ2,slow,fast2}, commits ee5a2fd-aa551b2) | schematic | met |
-| 1 | band_overlap | >= 30 % | 41.7-50.6 % | `osc`, 9 points, as above | schematic | met |
-| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.61-13.33 ns (slow 125 C worst), 0.089-0.096 mV kick | `start`, 9 points (build/osc/start_{slow,typ,fast}, aa551b2) | schematic | met |
-| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.93-4.49, fast 4.04-4.49, slow 3.93-4.51 MHz | `model` typ/fast/slow (build/chk/model_*, tree of a9601c1) | model | met |
-| 3 | peaking | <= 1.5 dB | typ 0.23, fast 0.20, slow 0.09 dB | `model`, as above | model | met |
-| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.346, fast 0.446, slow 0.668 ps | `model`, as above | model: every term from .noise and the oscillator's ISF but the PFD's kit flops (100 fs budget) | met |
-| 5 | static_phase | <= 15 ps, 20 mismatch samples | slow 7.87 ps worst of 20 samples (sample 19), nominal 0.21 ps | `pfd` slow (build/chk/pfd_slow, tree of 4923259) | schematic | met |
-| 6 | ref_spur | <= -40 dBc | slow -59.3 dBc (Kvp 185 MHz/V) | `pfd` slow, as above | schematic | met |
-| 7 | wake | <= 1000 ns | typ 533 ns; fast 1020 ns; slow: four 250 MHz cases do not settle | `model`, as for row 3 | model (the logic under cocotb) | open |
-| 8 | power | <= 40 mW at typ | 9.18 mW (analog core on transistors, logic not included) | `loop` typ, run C (build/chk/loop_typ, tree of a9601c1) | schematic | met |
-| - | lock_typ | <= 5 ps, typ | 3.59 ps | `loop` typ, run S (phase accumulator on the measured curve; ref_in, pfd, cp, bbpd, bias on transistors) | schematic + behavioural osc/divider | met |
-| - | lock, divide_count | <= 5 ps / 0 cycles, every corner | typ 3.59 ps / 0 (320 counted) | `loop` typ, runs S and C | schematic | open: fast and slow not run with the present core |
-| - | correction_sign | 1 | typ 0 | `loop` typ, run C | schematic | open: the core's frequency still falls 0.55 MHz/ns after enable |
-| - | agreement | <= 20 % | typ 219 % | `loop` typ, run C and the model from its measured state | schematic and model | open: the same drift, which the model leaves out |
-| - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.48 GHz worst (slow 125 C) | `div`, 9 points (CI run on b0dbd2e; the divider is unchanged) | schematic | met |
-| - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0 of 22 cases, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners; build/logic/rtl, 701bef4) | logic in Icarus around the model's typical fit | met |
+| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.012-7.566, f_high 8.118-8.657 GHz; every window settled | `osc`, 9 points | schematic | met |
+| 1 | band_overlap | >= 30 % | 41.5-50.2 % | `osc`, 9 points | schematic | met |
+| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.24-7.66 ns | `start`, 9 points | schematic | met |
+| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.929-4.494, fast 3.946-4.453, slow 4.017-4.484 MHz | `model` typ/fast/slow | model | met |
+| 3 | peaking | <= 1.5 dB | typ 0.189, fast 0.223, slow 0.047 dB | `model` | model | met |
+| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.345, fast 0.519, slow 0.706 ps | `model` | model: every term from .noise and the oscillator's ISF but the PFD's kit flops (100 fs budget) | met |
+| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 4.33 ps; nominal typ 0.457, fast 0.722, slow 0.432 ps | `pfd` | schematic | met |
+| 6 | ref_spur | <= -40 dBc | typ -56.4, fast -51.8, slow -56.4 dBc (Kvp 218 / 205 / 261 MHz/V from its own deck) | `pfd` | schematic | met |
+| 7 | wake | <= 1000 ns | typ 537.5, fast 504.0, slow 592.0 ns (8 cases a corner) | `model` | model (the logic under cocotb) | met |
+| 8 | power | <= 40 mW at typ | 9.20 mW (analog core on transistors, logic not included); fast 10.12, slow 7.87 | `loop`, run C | schematic | met |
+| - | cold_lock (stretch) | <= 5 us | typ 7.78, fast 7.69, slow 6.92 us (the logic's four cold-start cases around each corner's fit) | `model` | model (the logic under cocotb) | stretch, missed |
+| - | lock_typ | <= 5 ps, typ | 4.60 ps | `loop` typ, run S (phase accumulator on the measured curve; ref_in, pfd, cp, bbpd, bias on transistors) | schematic + behavioural osc/divider | met |
+| - | lock | <= 5 ps, every corner | typ 4.60, fast 6.49, slow 5.23 ps | `loop`, run S | schematic + behavioural osc/divider | open |
+| - | divide_count | 0 cycles | 0 at typ, fast, slow (320 counted over ten reference cycles) | `loop`, run C | schematic | met |
+| - | correction_sign | 1 | 1 at typ, fast, slow | `loop`, run C | schematic | met |
+| - | agreement | <= 20 % | typ 76, fast 45, slow 110 % | `loop`, run C and the model from its measured state | schematic and model | open |
+| - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.476 GHz worst (slow 125 C) | `div`, 9 points | schematic | met |
+| - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0 of 22 cases, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit | met |
 | - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow is not built yet |
 
 The transistor run C starts from a preset measured in the deck: three open runs of the oscillator
-side (fine 494, 590, 686) and run A (the whole loop, open) at their estimate give the fine curve
-near the code and the divided edge's phase; run C's open window then read +0.011 MHz from N fref
-(typ, same run). Random jitter is an estimate from simulated sensitivities and device noise (the
-model's noise terms, `rj` by source in the model bench's log), never the jitter of a noiseless run.
+side give the fine curve near the code, and run C's own window then reads the preset error
+(typ -0.257, fast +1.151, slow -0.239 MHz); run D, the oscillator side open at run C's code beside
+it, gives the open-loop course that sign_ok and the model carry. Random jitter is an estimate from
+simulated sensitivities and device noise (the model's noise terms, `rj` by source in the model
+bench's log), never the jitter of a noiseless run. The blocks' shortest benches at the corner
+crossings (slow and cold, fast and hot at 1.14 V, passives against transistors) are in
+[Corner crossings](doc/crossings.md).
 
-Plots (generated by `make plots`, model/plots.py, from a CI run's folders): [tuning curves](doc/tuning_curves.png), [loop after closing](doc/loop_lock.png), [wake](doc/wake_transient.png), [phase noise by source](doc/phase_noise.png) (model estimate, typical, from the model bench's noise terms). The tuning curves and loop plot are still those of the first-loop core (CI run on b0dbd2e).
+Plots (generated by `make plots`, model/plots.py, here from the folders of the CI run on adcc63c; model and schematic as each says): [tuning curves](doc/tuning_curves.png), [loop after closing](doc/loop_lock.png), [wake](doc/wake_transient.png), [phase noise by source](doc/phase_noise.png).
 
 CI time: the bench runs' wall minutes are printed at the end of the CI log (`make bench-times`).
 
@@ -90,7 +93,7 @@ CI time: the bench runs' wall minutes are printed at the end of the CI log (`mak
 
 `bash .ci/run` is what CI runs: it installs what the project uses and runs `make test`. Other
 targets: `make loop-full` (the whole settling run on transistors at typical, about an hour),
-`make rtl-test`, `make plots`.
+`make rtl-test`, `make plots`, `make crossings` (the corner crossings).
 
 ## Layout of the repository
 

@@ -540,3 +540,16 @@ unless a note says otherwise; the run that showed each is named.
   25 ns after power-up, 0.03 at ss 125, tt 27 and ff -40 C), with the swing falling ~1 mV/ns and
   vg flat. Not traced; candidates are the slower nodes outside the gate network (the swing
   detector's 300 kohm input bias, vref's 12 kohm, the PTAT reference).
+
+## The merged tree in CI (CI run on adcc63c)
+
+- **Lock missed at fast and slow in run S (open).** With run S cut to 84 closed cycles, its last 32
+  cycles read 6.49 ps (fast) and 5.23 ps (slow), 4.60 ps at typ: after closing from e0 +25 ps the
+  phase undershoots to -17 ps at 30-40 cycles and swings back to +4..+6 ps at 60-70 cycles, so the
+  last 32 still hold the tail of that swing. With 100 cycles the typical run read 2.97 ps (loop
+  bench design run before the cut). Fix needed: a longer run S (it runs beside run D, which sets the
+  loop part's wall time), or a last gear that damps the swing.
+- **Preset at fast 1.15 MHz off.** The three open runs' curve put the code at 566.5, but run C's own
+  window read +1.151 MHz from N fref at fast (typ -0.257, slow -0.239); the open runs stop at 30 ns
+  and run C's window sits later, while the core's frequency still moves about 0.1 MHz/ns there at
+  fast (run C's drift). No row gates the preset; count_err and sign_ok hold at 0 and 1.
