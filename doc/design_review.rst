@@ -126,8 +126,8 @@ Review of the first loop
    * - LR-5
      - CI 76 minutes, loop bench 49-50
      - CI log minutes
-     - CI run on adcc63c: see the CI log's bench minutes; loop bench 35-38 min wall a corner, model 11-12, osc 13-15 a run, start 3-4 a run, pfd about 1.5 a sample
-     - open: over the 45-minute and 180 CPU-minute aims
+     - CI run on adcc63c: signoff's spec check 59 minutes and its faults 15 on 8 cores; bench-run wall minutes summed 321 (osc 99, loop 101, pfd 48, model 34, start 32, div 5, rtl 3), from 396 before; loop bench 35-38 min wall a corner, model 11-12, osc 13-15 a run, start 3-4 a run, pfd about 2 a sample
+     - open: over the 45-minute and 180-minute aims; the osc bench (about 250 PSP devices at 2.5 ps steps) and the loop's run C and run D are the floor
    * - LR-6
      - jitter estimate mostly budget
      - ``model`` bench: rj by source
