@@ -10,6 +10,7 @@ SIGNOFF_TEMP; the decks run in SIGNOFF_DIR. Figures go to stdout as `name = numb
 model figures, from schematic block decks); every other line avoids that form. Any failed deck,
 missing cell or missing measure exits non-zero.
 """
+import json
 import os
 import pickle
 import sys
@@ -187,7 +188,6 @@ def model_figures(blocks, t_start, run_dir, temp_c):
 
 def cold_start(blocks, t_start, run_dir, temp_c):
     """The logic's cold-start cases (tb/pll_ctrl_cases.py) around this corner's fit."""
-    import json
     sys.path.insert(0, str(ROOT / "benches"))
     import rtl
     from model.case_table import case_table
@@ -199,10 +199,10 @@ def cold_start(blocks, t_start, run_dir, temp_c):
     res = rtl.cases(work, data=table, only=",".join(COLD_CASES))
     say(f"cold start: {len(res)} cases of the logic's bench around this corner's fit (cocotb, "
         f"Icarus) in {time.time() - t0:.1f} s")
-    for name in COLD_CASES:
-        say(f"  {name}: {res[name]['words']}")
     if set(res) != set(COLD_CASES):
         raise RuntimeError(f"cold start: cases {sorted(set(COLD_CASES) - set(res))} gave no result")
+    for name in COLD_CASES:
+        say(f"  {name}: {res[name]['words']}")
     failed = [n for n in COLD_CASES if res[n]["fail_flag"]]
     if failed:
         say(f"cold start: {', '.join(failed)} raised fail (no band holds the target): no cold-lock "
