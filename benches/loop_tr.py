@@ -66,7 +66,7 @@ T_PAUSE = T_WIN + 0.2e-9     # run C and the open runs write their window here
 GAP_REF = 2.5e-9             # the first moved reference edge after the last one before the pause
 FULL = os.environ.get("WINKLOCK_LOOP_FULL") == "1"
 CLOSED_EDGES = 90 if FULL else 16    # closed reference edges of run C (count over the last ten)
-SETTLE_CYCLES = 84           # run S: closed reference cycles (settling, then the last 32 judged)
+SETTLE_CYCLES = 128          # run S: closed reference cycles (settling, then the last 32 judged)
 EDGE = 50e-12                # bench edges
 T_CODE = 100e-12             # the logic's first outputs: d_cosim's delay in loop_tr.sp
 D_OPEN = 96                  # open runs at the table's code +- this many codes (about 15-25 MHz)
