@@ -23,8 +23,8 @@ Review of the plan
    * - DR-1
      - static phase per MHz of preset error
      - ``loop`` bench: run C (transistors) prints preset_err_mhz; settling run S prints lock_err_ps
-     - preset_err_mhz -0.257 / +1.151 / -0.239 (typ / fast / slow, run C's window); lock_err_ps 4.60 / 6.49 / 5.23 (run S), CI run on adcc63c
-     - lock met at typ; fast and slow open (run S still rings 5-6 ps in its last 32 cycles); the preset at fast misses the 0.5 MHz aim
+     - preset_err_mhz -0.257 / +1.151 / -0.239 (typ / fast / slow, run C's window, CI run on adcc63c); lock_err_ps 3.50 / 4.22 / 3.41 (run S of 128 closed cycles, loop bench design runs on 2838fec; 4.60 / 6.49 / 5.23 with 84 cycles in the CI run on adcc63c)
+     - lock met at every corner; the preset at fast misses the 0.5 MHz aim
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
@@ -78,8 +78,8 @@ Review of the plan
    * - DR-12
      - the whole transistor loop exceeds the 30-minute slot
      - CI log: minutes per bench run (``make bench-times``); two-run form in CI, ``make loop-full`` recorded
-     - loop bench 35-38 min wall a corner in CI (loop_run_min 19.7-21.6 CPU minutes for run C), fit 8-11 min before it, CI run on adcc63c
-     - open: the loop bench stays above 30 minutes wall
+     - loop bench 35-38 min wall a corner in the CI run on adcc63c (run C 19.7-21.6 CPU minutes, fit 8-11 min before it); 29.7-30.2 min with run S of 128 cycles, the three corners side by side (loop bench design runs on 2838fec)
+     - open: at the 30-minute budget, not under it
    * - DR-13
      - band step spreads 1.41x
      - ``osc`` bench: band_step_min/max_mhz, fine_range_min_mhz per corner and temperature
@@ -116,7 +116,7 @@ Review of the first loop
    * - LR-3
      - the settling run replaces more than oscillator and dividers
      - ``loop`` bench, run S deck
-     - run S: one phase accumulator on the measured fine curve and Kvp emits fdiv; ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 4.60 / 6.49 / 5.23 ps (typ / fast / slow), CI run on adcc63c
+     - run S: one phase accumulator on the measured fine curve and Kvp emits fdiv; ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 3.50 / 4.22 / 3.41 ps (typ / fast / slow; run S of 128 cycles, loop bench design runs on 2838fec)
      - done
    * - LR-4
      - transistor run closes off frequency; sign wrong at fast

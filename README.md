@@ -56,8 +56,8 @@ says why a row is not.
 | 7 | wake | <= 1000 ns | typ 537.5, fast 504.0, slow 592.0 ns (8 cases a corner) | `model` | model (the logic under cocotb) | met |
 | 8 | power | <= 40 mW at typ | 9.20 mW (analog core on transistors, logic not included); fast 10.12, slow 7.87 | `loop`, run C | schematic | met |
 | - | cold_lock (stretch) | <= 5 us | typ 7.78, fast 7.69, slow 6.92 us (the logic's four cold-start cases around each corner's fit) | `model` | model (the logic under cocotb) | stretch, missed |
-| - | lock_typ | <= 5 ps, typ | 4.60 ps | `loop` typ, run S (phase accumulator on the measured curve; ref_in, pfd, cp, bbpd, bias on transistors) | schematic + behavioural osc/divider | met |
-| - | lock | <= 5 ps, every corner | typ 4.60, fast 6.49, slow 5.23 ps | `loop`, run S | schematic + behavioural osc/divider | open |
+| - | lock_typ | <= 5 ps, typ | 3.50 ps (run S of 128 closed cycles, loop bench design runs on 2838fec; 4.60 ps in the CI run on adcc63c, whose run S closed 84) | `loop` typ, run S (phase accumulator on the measured curve; ref_in, pfd, cp, bbpd, bias on transistors) | schematic + behavioural osc/divider | met |
+| - | lock | <= 5 ps, every corner | typ 3.50, fast 4.22, slow 3.41 ps (run S of 128 closed cycles, loop bench design runs on 2838fec; 4.60 / 6.49 / 5.23 in the CI run on adcc63c with 84) | `loop`, run S | schematic + behavioural osc/divider | met |
 | - | divide_count | 0 cycles | 0 at typ, fast, slow (320 counted over ten reference cycles) | `loop`, run C | schematic | met |
 | - | correction_sign | 1 | 1 at typ, fast, slow | `loop`, run C | schematic | met |
 | - | agreement | <= 20 % | typ 76, fast 45, slow 110 % | `loop`, run C and the model from its measured state | schematic and model | open |

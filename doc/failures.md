@@ -543,12 +543,13 @@ unless a note says otherwise; the run that showed each is named.
 
 ## The merged tree in CI (CI run on adcc63c)
 
-- **Lock missed at fast and slow in run S (open).** With run S cut to 84 closed cycles, its last 32
+- **Lock missed at fast and slow in run S (fixed).** With run S cut to 84 closed cycles, its last 32
   cycles read 6.49 ps (fast) and 5.23 ps (slow), 4.60 ps at typ: after closing from e0 +25 ps the
   phase undershoots to -17 ps at 30-40 cycles and swings back to +4..+6 ps at 60-70 cycles, so the
   last 32 still hold the tail of that swing. With 100 cycles the typical run read 2.97 ps (loop
-  bench design run before the cut). Fix needed: a longer run S (it runs beside run D, which sets the
-  loop part's wall time), or a last gear that damps the swing.
+  bench design run before the cut). Fix: run S closes 128 cycles (548 ns, 14-15 CPU minutes beside
+  run D): its last 32 read 3.50 / 4.22 / 3.41 ps at typ / fast / slow (loop bench design runs on
+  2838fec, the loop bench 30 minutes wall a corner with the three corners side by side).
 - **Preset at fast 1.15 MHz off.** The three open runs' curve put the code at 566.5, but run C's own
   window read +1.151 MHz from N fref at fast (typ -0.257, slow -0.239); the open runs stop at 30 ns
   and run C's window sits later, while the core's frequency still moves about 0.1 MHz/ns there at
