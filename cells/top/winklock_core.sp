@@ -31,12 +31,14 @@ Xvco l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_f
 + ibias_cp vdd vss winklock_vco
 Xref  refin ref clk_dig vdd vss ref_in
 
-* ---- divider chain after div_cml: CML-to-CMOS, four TSPC /2 ----
+* ---- divider chain after div_cml: CML-to-CMOS, four TSPC /2, div_out ----
 Xdbuf c2p c2n d2 d2b vdd vss div_buf
 Xt1 d2 rst d4 d4b vdd vss div_tspc
 Xt2 d4 rst d8 d8b vdd vss div_tspc
 Xt3 d8 rst d16 d16b vdd vss div_tspc
-Xt4 d16 rst fdiv fdivb vdd vss div_tspc
+Xt4 d16 rst fdiv_raw fdivb vdd vss div_tspc
+* the divided edge's driver: ref_in's stages, so both detector inputs match
+Xdo fdiv_raw fdiv vdd vss div_out
 
 * ---- detectors and pump ----
 * The logic's cp_en gates the PFD (no pump pulses while the loop is open); the pump itself stays
