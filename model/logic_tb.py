@@ -11,6 +11,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
+from model.case_table import tabled
 from model.loop import PhaseLoop
 
 T_CLK_NS = 8      # the simulator's clk_dig period; the loop's own time is 2 Tref of each job
@@ -72,6 +73,7 @@ def _preset_port(dut):
 async def closed_loop(dut):
     with open(os.environ["WINKLOCK_JOBS"], "rb") as fh:
         blocks, jobs = pickle.load(fh)
+    blocks = tabled(blocks)
     _preset_port(dut)
     cocotb.start_soon(Clock(dut.clk_dig, T_CLK_NS, unit="ns").start())
     cocotb.start_soon(Clock(dut.pclk, T_CLK_NS, unit="ns").start())
