@@ -348,7 +348,8 @@ module pll_regs #(
   parameter logic [47:0] PTRIM_RESET   = '0,
   parameter logic [63:0] KISEG_RESET   = '0,
   parameter logic [31:0] SEARCH_RESET  = '0,
-  parameter logic [31:0] SEARCH2_RESET = '0
+  parameter logic [31:0] SEARCH2_RESET = '0,
+  parameter logic [31:0] HOPSTEP_RESET = '0
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -368,9 +369,11 @@ module pll_regs #(
   output logic [47:0] r_ptrim,
   output logic [31:0] r_search,
   output logic [31:0] r_search2,
+  output logic [31:0] r_hopstep,
   // status (already synchronised to pclk)
   input  logic [31:0] s_status,
-  input  logic [31:0] s_fine
+  input  logic [31:0] s_fine,
+  input  logic [31:0] s_hops
 );
   localparam logic [31:0] MODE_RESET  = 32'h0;                           // auto
   localparam logic [31:0] MAN_RESET   = {1'b0, 3'd4, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0};
@@ -389,6 +392,7 @@ module pll_regs #(
       r_ptrim   <= PTRIM_RESET;
       r_search  <= SEARCH_RESET;
       r_search2 <= SEARCH2_RESET;
+      r_hopstep <= HOPSTEP_RESET;
     end else if (wr) begin
       case (paddr[5:2])
         4'h0: r_mode   <= {28'd0, pwdata[3:0]};
@@ -402,6 +406,7 @@ module pll_regs #(
                                  pwdata[14:12], pwdata[10:8], pwdata[6:4], pwdata[2:0]};
         4'h7: r_search  <= {4'd0, pwdata[27:0]};
         4'h8: r_search2 <= {2'd0, pwdata[29:0]};
+        4'hB: r_hopstep <= {12'd0, pwdata[19:0]};
         default: ;
       endcase
     end
@@ -440,6 +445,8 @@ module pll_regs #(
       4'h8: rd = r_search2;
       4'h9: rd = s_status;
       4'hA: rd = s_fine;
+      4'hB: rd = r_hopstep;
+      4'hC: rd = s_hops;
       default: begin
         rd     = '0;
         rd_err = 1'b1;
@@ -454,8 +461,9 @@ module pll_ctrl #(
   // Reset values of the tables: the model's typical fit (wink-lock registers, "Reset values").
   parameter logic [47:0] PTRIM_RESET   = 48'h924924925B6D,   // ptrim 5 in bands 0-4, 4 above
   parameter logic [63:0] KISEG_RESET   = 64'h212831415DA3FFFF, // 2040 .. 264: 17 MHz/us
-  parameter logic [31:0] SEARCH_RESET  = {4'd0, 8'd187, 10'd915, 10'd541},  // cpc_up hop_hi hop_lo
-  parameter logic [31:0] SEARCH2_RESET = {2'd0, 10'd756, 10'd17, 10'd425}   // fine_ctr step_c8 cpc_dn
+  parameter logic [31:0] SEARCH_RESET  = {4'd0, 8'd187, 10'd772, 10'd512},  // cpc_up hop_hi hop_lo
+  parameter logic [31:0] SEARCH2_RESET = {2'd0, 10'd650, 10'd17, 10'd425},  // fine_ctr step_c8 cpc_dn
+  parameter logic [31:0] HOPSTEP_RESET = {12'd0, 10'd618, 10'd348}          // dn_def up_def
 ) (
   input  logic        clk_dig,      // ref/2, 125 MHz
   input  logic        rst_n,        // asynchronous assert, synchronous release by the level above
@@ -521,20 +529,24 @@ module pll_ctrl #(
   localparam int T_DET    = 64;     // en_det must follow div_rst_n within this
   localparam int T_ACQ    = 1023;   // closed acquisition limit (8 us)
   localparam int N_REL    = 32;     // wake: decisions before the integral is released
+  localparam int T_RELOCK = 125;    // a hop in lock must re-lock within 1 us
+  localparam int N_RELOCK = 6;      // reversals after a hop that show it re-locked (a gear's shift)
+  localparam logic [7:0] RUN_LOL = 8'd128;   // same-sign decisions in top gear: loss of lock
   localparam logic [9:0] CNT_WIN  = 10'd256;
   localparam logic [9:0] CNT_LOCK = 10'd512;
 
   // ---- registers (pclk) and their synchronised copies -----------------------------------------
-  logic [31:0] r_mode, r_man, r_ki123, r_search, r_search2;
+  logic [31:0] r_mode, r_man, r_ki123, r_search, r_search2, r_hopstep;
   logic [63:0] r_kiseg;
   logic [47:0] r_ptrim;
-  logic [31:0] s_status, s_fine;
-  logic [31:0] c_status, c_fine;
+  logic [31:0] s_status, s_fine, s_hops;
+  logic [31:0] c_status, c_fine, c_hops;
 
   pll_regs #(.PTRIM_RESET(PTRIM_RESET), .KISEG_RESET(KISEG_RESET), .SEARCH_RESET(SEARCH_RESET),
-             .SEARCH2_RESET(SEARCH2_RESET)) u_regs (
+             .SEARCH2_RESET(SEARCH2_RESET), .HOPSTEP_RESET(HOPSTEP_RESET)) u_regs (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .r_mode, .r_man, .r_kiseg, .r_ki123, .r_ptrim, .r_search, .r_search2, .s_status, .s_fine);
+    .r_mode, .r_man, .r_kiseg, .r_ki123, .r_ptrim, .r_search, .r_search2, .r_hopstep,
+    .s_status, .s_fine, .s_hops);
 
   // Configuration is quasi-static: written while the sequencer idles or before a mode change.
   logic [3:0]  k_mode;
@@ -544,6 +556,7 @@ module pll_ctrl #(
   logic [47:0] k_ptrim;
   logic [27:0] k_search;
   logic [29:0] k_search2;
+  logic [19:0] k_hopstep;
   pll_sync2 #(.W(4),  .INIT(4'd0))                                        u_s_mode (.clk(clk_dig), .rst_n, .d(r_mode[3:0]), .q(k_mode));
   pll_sync2 #(.W(31), .INIT({3'd4, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0}))     u_s_man  (.clk(clk_dig), .rst_n, .d(r_man[30:0]), .q(k_man));
   pll_sync2 #(.W(64), .INIT(KISEG_RESET))                                 u_s_kis  (.clk(clk_dig), .rst_n, .d(r_kiseg), .q(k_kiseg));
@@ -551,6 +564,7 @@ module pll_ctrl #(
   pll_sync2 #(.W(48), .INIT(PTRIM_RESET))                                 u_s_pt   (.clk(clk_dig), .rst_n, .d(r_ptrim), .q(k_ptrim));
   pll_sync2 #(.W(28), .INIT(SEARCH_RESET[27:0]))                          u_s_srch (.clk(clk_dig), .rst_n, .d(r_search[27:0]), .q(k_search));
   pll_sync2 #(.W(30), .INIT(SEARCH2_RESET[29:0]))                         u_s_sr2  (.clk(clk_dig), .rst_n, .d(r_search2[29:0]), .q(k_search2));
+  pll_sync2 #(.W(20), .INIT(HOPSTEP_RESET[19:0]))                         u_s_hop  (.clk(clk_dig), .rst_n, .d(r_hopstep[19:0]), .q(k_hopstep));
 
   logic [1:0] mode;
   logic       man_close, stby_reg;
@@ -559,6 +573,7 @@ module pll_ctrl #(
   logic [9:0] cpc_dn;               // fine codes per count below mid
   logic [9:0] step_c8;              // band step, in 1/8 counts
   logic [9:0] fine_ctr;             // code at the fine range's frequency centre: hop preset
+  logic [9:0] up_def, dn_def;       // a pair's clamp-hop step before any is measured
   assign mode       = k_mode[1:0];
   assign man_close  = k_mode[2];
   assign stby_reg   = k_mode[3];
@@ -568,6 +583,8 @@ module pll_ctrl #(
   assign cpc_dn     = k_search2[9:0];
   assign step_c8    = k_search2[19:10];
   assign fine_ctr   = k_search2[29:20];
+  assign up_def     = k_hopstep[9:0];
+  assign dn_def     = k_hopstep[19:10];
 
   // ---- asynchronous inputs --------------------------------------------------------------------
   logic swing_hi_s, swing_ok_s, en_det_s, stby_s;
@@ -623,6 +640,19 @@ module pll_ctrl #(
   logic [5:0]  ndec;                // decisions since the wake close (saturating)
   logic [3:0]  dog;                 // cycles of swing_ok low after the wait
   logic        lock_q, lol_q, fail_q;
+  // In-lock hops (RR-3). A clamp hop starts at code 1023 or 0, so the code it re-locks at,
+  // counted from that end, is the pair's step there; a step taken elsewhere (a re-centre) is not
+  // (the fine curve's slope varies 3:1 along the range).
+  logic        hop_pend, hop_up;
+  logic [6:0]  hop_t;
+  logic [2:0]  hop_rev;             // reversals since the hop's guard time
+  logic [3:0]  hop_pair;            // lower band of the pair
+  logic [9:0]  meas_up [16];        // 1023 in band p to the code in band p+1
+  logic [9:0]  meas_dn [16];        // 0 in band p+1 to the code in band p
+  logic [15:0] ok_up, ok_dn;        // measured (entry 15 unused)
+  logic [9:0]  last_up, last_dn;    // the last measured, for a pair not yet measured
+  logic        any_up, any_dn;
+  logic [7:0]  n_hops, n_late;      // hops in lock; hops not re-locked in 1 us (saturating)
 
   function automatic logic [2:0] ptrim_of(input logic [47:0] t, input logic [3:0] b);
     ptrim_of = t[{b, 1'b0} + {2'b0, b} +: 3];     // 3 b
@@ -678,6 +708,20 @@ module pll_ctrl #(
   logic in_loop_state;
   assign in_loop_state = (st == S_SEARCH) || (st == S_CLOSE) || (st == S_LOCK) || (st == S_WCLOSE);
 
+  // RR-4: a same-sign run of the running integral in top gear.
+  assign run_long = (runc >= RUN_LOL);
+
+  // Landing of a clamp hop in lock: the pair's measured step, else the last one measured that
+  // way (band steps in codes are nearly band-free), else the register's.
+  logic [9:0] step_up, step_dn, land;
+  logic [3:0] pair_dn;
+  always_comb begin
+    pair_dn = band - 4'd1;
+    step_up = ok_up[band] ? meas_up[band] : (any_up ? last_up : up_def);
+    step_dn = ok_dn[pair_dn] ? meas_dn[pair_dn] : (any_dn ? last_dn : dn_def);
+    land    = dir_up ? 10'd1023 - step_up : step_dn;
+  end
+
   always_ff @(posedge clk_dig or negedge rst_n) begin
     if (!rst_n) begin
       st        <= S_OFF;
@@ -702,6 +746,23 @@ module pll_ctrl #(
       lock_q    <= 1'b0;
       lol_q     <= 1'b0;
       fail_q    <= 1'b0;
+      hop_pend  <= 1'b0;
+      hop_up    <= 1'b0;
+      hop_t     <= '0;
+      hop_rev   <= '0;
+      hop_pair  <= '0;
+      for (int i = 0; i < 16; i++) begin
+        meas_up[i] <= '0;
+        meas_dn[i] <= '0;
+      end
+      ok_up     <= '0;
+      ok_dn     <= '0;
+      last_up   <= '0;
+      last_dn   <= '0;
+      any_up    <= 1'b0;
+      any_dn    <= 1'b0;
+      n_hops    <= '0;
+      n_late    <= '0;
       l_en      <= 1'b0;
       l_freeze  <= 1'b0;
       l_load    <= 1'b0;
@@ -712,7 +773,8 @@ module pll_ctrl #(
       div_rst_n <= 1'b0;
     end else begin
       tmr    <= (tmr == 10'd1023) ? tmr : tmr + 10'd1;
-      runc   <= (rev || gear != 2'd0 || !l_en) ? 8'd0 : (runc >= 8'd254 ? runc : runc + 8'd2);
+      runc   <= (rev || gear != 2'd0 || !l_en || l_freeze) ? 8'd0
+                : (runc >= 8'd254 ? runc : runc + 8'd2);
       vg_out <= (tm_preset || st == S_MANUAL) ? k_man[30:28] : vg_q;
       l_load <= 1'b0;
       // A standby request is kept until standby is entered (a one-cycle request counts).
@@ -724,14 +786,17 @@ module pll_ctrl #(
         div_rst_n <= 1'b1;
         l_en      <= 1'b0;
         lock_q    <= 1'b0;
+        hop_pend  <= 1'b0;
       end else if (mode == 2'd1 && st != S_MANUAL) begin
-        st <= S_MANUAL;
+        st       <= S_MANUAL;
+        hop_pend <= 1'b0;
       end else if (mode >= 2'd2 && st != S_OFF) begin
         st        <= S_OFF;
         osc_en    <= 1'b0;
         div_rst_n <= 1'b0;
         l_en      <= 1'b0;
         lock_q    <= 1'b0;
+        hop_pend  <= 1'b0;
       end else if (ref_lost_s && in_loop_state) begin
         // DR-5: the fdiv-domain detector has already raised hold and dropped lock.
         st       <= S_REFLOST;
@@ -739,6 +804,7 @@ module pll_ctrl #(
         l_freeze <= 1'b0;
         lock_q   <= 1'b0;
         lol_q    <= 1'b1;
+        hop_pend <= 1'b0;
       end else begin
         case (st)
           S_OFF: begin
@@ -952,12 +1018,12 @@ module pll_ctrl #(
             end
           end
 
-          // ---- locked: counter windows, top-gear runs; standby after a re-centre ------------
+          // ---- locked: counter windows, top-gear runs, clamp hops; standby after a re-centre --
           S_LOCK: begin
             l_en <= 1'b1;
             if (tmr == 10'd0) win0 <= cnt_now;
-            if (run_long || (tmr == 10'(T_LOCKW) && (cnt_win > CNT_LOCK + 10'd2
-                                                     || cnt_win < CNT_LOCK - 10'd2))) begin
+            if ((run_long && !hop_pend) || (tmr == 10'(T_LOCKW) && (cnt_win > CNT_LOCK + 10'd2
+                                                                   || cnt_win < CNT_LOCK - 10'd2))) begin
               st       <= S_SEARCH;
               sub      <= 3'd4;
               band_res <= 4'd0;
@@ -965,12 +1031,55 @@ module pll_ctrl #(
               lol_q    <= 1'b1;
               l_en     <= 1'b0;
               tmr      <= '0;
+              hop_pend <= 1'b0;
+            end else if (hop_pend && (hop_t == 7'(T_RELOCK)
+                                      || (hop_t >= 7'(T_GUARD) && fine_edge))) begin
+              // Not re-locked in 1 us: lock falls, the loop stays closed and re-acquires.
+              st       <= S_CLOSE;
+              hops     <= 2'd1;
+              lock_q   <= 1'b0;
+              lol_q    <= 1'b1;
+              tmr      <= '0;
+              hop_pend <= 1'b0;
+              n_late   <= (&n_late) ? n_late : n_late + 8'd1;
+            end else if (!hop_pend && fine_edge && can_hop) begin
+              // RR-3: hop toward the clamp, the code pre-corrected by the pair's step (AR-8).
+              hop_pend <= 1'b1;
+              hop_t    <= '0;
+              hop_rev  <= '0;
+              hop_up   <= dir_up;
+              hop_pair <= dir_up ? band : pair_dn;
+              l_load   <= 1'b1;
+              l_band   <= dir_up ? band + 4'd1 : band - 4'd1;
+              l_ptrim  <= ptrim_of(k_ptrim, dir_up ? band + 4'd1 : band - 4'd1);
+              l_acc    <= {land, 10'd0};
+              n_hops   <= (&n_hops) ? n_hops : n_hops + 8'd1;
             end else begin
               if (tmr == 10'(T_LOCKW)) begin
                 cnt_last <= cnt_win;
                 tmr      <= '0;
               end
-              if (stby_l) begin
+              if (hop_pend) begin
+                // Re-locked once the integral reverses about the new code as often as a gear's
+                // shift asks: a drift in lock keeps the loop in the top gears, never the track.
+                hop_t <= hop_t + 7'd1;
+                if (hop_t >= 7'(T_GUARD) && rev) hop_rev <= hop_rev + 3'd1;
+                if (hop_t >= 7'(T_GUARD) && (gear == 2'd3 || hop_rev == 3'(N_RELOCK))) begin
+                  // Re-locked: the code from the clamp's end is this pair's step.
+                  hop_pend <= 1'b0;
+                  if (hop_up) begin
+                    meas_up[hop_pair] <= 10'd1023 - fine;
+                    ok_up[hop_pair]   <= 1'b1;
+                    last_up           <= 10'd1023 - fine;
+                    any_up            <= 1'b1;
+                  end else begin
+                    meas_dn[hop_pair] <= fine;
+                    ok_dn[hop_pair]   <= 1'b1;
+                    last_dn           <= fine;
+                    any_dn            <= 1'b1;
+                  end
+                end
+              end else if (stby_l) begin
                 if (far && can_hop) begin
                   // AR-1: re-centre with the loop closed before the codes are stored.
                   st      <= S_CLOSE;
@@ -1044,7 +1153,9 @@ module pll_ctrl #(
   assign c_status = {9'd0, gear, ref_lost_f, fine_edge, fail_q, lol_q | ref_lost_f,
                      lock_q & ~ref_lost_f, 1'b0, vg_trim, 1'b0, ptrim, band, st};
   assign c_fine   = {6'd0, cnt_last, 6'd0, fine};
+  assign c_hops   = {15'd0, hop_pend, n_late, n_hops};
   pll_sync2 #(.W(32), .INIT(32'd0)) u_s_stat (.clk(pclk), .rst_n(presetn), .d(c_status), .q(s_status));
   pll_sync2 #(.W(32), .INIT(32'd0)) u_s_fine (.clk(pclk), .rst_n(presetn), .d(c_fine), .q(s_fine));
+  pll_sync2 #(.W(32), .INIT(32'd0)) u_s_hops (.clk(pclk), .rst_n(presetn), .d(c_hops), .q(s_hops));
 
 endmodule

@@ -5,6 +5,8 @@ tests/cases/model_typ.json. Run by benches/rtl.py, which reads $WINKLOCK_RTL_RES
 The oscillator as the logic sees it: it runs t_start after osc_en (unless dead); swing_ok while it
 runs; swing_hi while it runs with vg_trim above the case's threshold; fdiv at f/32 while the divider
 is out of reset, or at the CML divider's self-oscillation (4.1 GHz / 16) when the oscillator is dead.
+A case may hold the oscillator's codes whatever the logic asks (a stuck DAC), or scale f at fixed
+codes (temperature: the model bench's drift cases, with the table's "drift" entry).
 """
 import json
 import os
@@ -15,6 +17,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model.blocks import Blocks
+from model.case_table import Tabled
 from model.loop import PhaseLoop
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +32,9 @@ S_OFF, S_START, S_AMP, S_SEARCH, S_CLOSE, S_LOCK, S_STBY, S_WAKE, S_WCLOSE, S_RE
     S_REFLOST, S_FAIL, S_MANUAL = range(13)
 
 A_MODE, A_MAN, A_KISEG_LO, A_KISEG_HI, A_KI123, A_PTRIM_LO, A_PTRIM_HI, A_SEARCH, A_SEARCH2, \
-    A_STATUS, A_FINE = (4 * i for i in range(11))
+    A_STATUS, A_FINE, A_HOPSTEP, A_HOPS = (4 * i for i in range(13))
+HOP_LO, HOP_HI = 512, 772           # SEARCH's reset values: 0.5 band step about the centre
+T_RELOCK = 125                      # clk_dig cycles: 1 us
 
 
 def load_case_data():
@@ -37,13 +42,14 @@ def load_case_data():
     path = os.environ.get("WINKLOCK_RTL_DATA") or ROOT / "tests" / "cases" / "model_typ.json"
     d = json.loads(Path(path).read_text())
     kw = {k: (np.array(v) if isinstance(v, list) else v) for k, v in d["blocks"].items()}
-    return Blocks(**kw), d
+    return Tabled(Blocks(**kw)), d
 
 
 class Bench:
     def __init__(self, dut, blocks, data):
         self.dut, self.b, self.data = dut, blocks, data
         self.hist_any = False
+        self.extra = {}
 
     # ---- APB on pclk ----------------------------------------------------------------------------
     async def apb(self, addr, data=None):
@@ -60,9 +66,12 @@ class Bench:
         return value
 
     # ---- a case from reset ----------------------------------------------------------------------
-    async def reset(self, fref, f_offset=0.0, swing_thr=3, dead=False, regs=()):
+    async def reset(self, fref, f_offset=0.0, swing_thr=3, dead=False, regs=(), scale=1.0):
         d = self.dut
         self.fref, self.f_offset, self.swing_thr, self.dead = fref, f_offset, swing_thr, dead
+        self.stuck = None             # (band, fine): the oscillator's codes, whatever the logic asks
+        self.b.scale = scale
+        self.extra = {}
         self.loop = PhaseLoop(self.b, fref, f_offset, 0.0, 0.0, self.data["sigma_arb"], seed=1)
         self.on_cycles = 0
         self.cp_prev = 0
@@ -91,11 +100,10 @@ class Bench:
         await FallingEdge(d.clk_dig)
         d.rst_n.value = 1
 
-    def _f(self):
+    def _f(self, band, fine, ptrim):
         lp = self.loop
-        k = lp.k if lp.k is not None else float(int(self.dut.fine.value))
-        return float(self.b.f(int(self.dut.band.value), k, self.b.vref + lp.v,
-                              int(self.dut.ptrim.value))) + self.f_offset
+        k = lp.k if lp.k is not None else float(fine)
+        return float(self.b.f(band, k, self.b.vref + lp.v, ptrim)) + self.f_offset
 
     async def step(self):
         """One clk_dig cycle: the codes set at its rising edge act for two reference cycles."""
@@ -110,6 +118,7 @@ class Bench:
         d.swing_ok.value = int(running)
         d.swing_hi.value = int(running and int(d.vg_trim.value) > self.swing_thr)
         lp = self.loop
+        m_band, m_fine = (band, fine) if self.stuck is None else self.stuck
         bb = [0, 0]
         if running:
             if cp_en and not self.cp_prev:
@@ -122,13 +131,13 @@ class Bench:
             for i in range(2):
                 if cp_en:
                     self.e_hist.append((self.cycle, lp.e * 1e12))
-                bb[i] = lp.cycle(band, fine, ptrim, hold, cp_en)
+                bb[i] = lp.cycle(m_band, m_fine, ptrim, hold, cp_en)
         else:
             lp.v = 0.0
         self.cp_prev = cp_en if running else 0
         d.bb.value = (bb[1] << 1) | bb[0]
         if div_rst and (running or self.dead):
-            f_div = (F_SELF / 16) if self.dead else self._f() / N
+            f_div = (F_SELF / 16) if self.dead else self._f(m_band, m_fine, ptrim) / N
             d.tdiv_fs.value = int(round(0.5e15 / f_div))
             d.fdiv_run.value = 1
         else:
@@ -319,7 +328,7 @@ async def standby_far(bn):
     if not await lock_first(bn):
         return False, "no lock first"
     b0 = bn.last()["band"]
-    hop_hi = 915
+    hop_hi = HOP_HI
     # Drift in lock (oscillator slower, 4 MHz/us) until the code lies beyond hop_hi.
     for _ in range(3000):
         bn.f_offset -= 4e6 * (T_CLK * 1e6)            # 4 MHz/us
@@ -339,9 +348,133 @@ async def standby_far(bn):
     stored = bn.hist[-1]["fine"]
     bn.dut.stby.value = 0
     got = await bn.run(600, until=lambda h: h["lock"])
-    ok = hopped and relocked and 541 <= stored <= hop_hi and got and bn.last()["band"] == b0 + 1
+    ok = hopped and relocked and HOP_LO <= stored <= hop_hi and got and bn.last()["band"] == b0 + 1
     return ok, (f"far code {far_code} in band {b0}: hop {hopped}, re-lock {relocked}, stored code "
                 f"{stored} in band {bn.hist[-1]['band']}, lock after wake {got}")
+
+
+async def run_in_lock(bn):
+    """RR-4: the oscillator held 1 MHz fast whatever the codes (a stuck DAC): the arbiter's
+    decisions keep one sign, which the counter (+-2 in 512) cannot see."""
+    if not await lock_first(bn):
+        return False, "no lock first"
+    h = bn.last()
+    bn.stuck = (h["band"], h["fine"])
+    bn.f_offset += 1e6
+    bn.loop.f_offset = bn.f_offset
+    c0 = bn.cycle
+    got = await bn.run(1000, until=lambda h: h["lol"])
+    t_us = (bn.cycle - c0) * T_CLK * 1e6
+    await bn.run(4)
+    h = bn.last()
+    ok = got and not h["lock"] and h["st"] == S_SEARCH and t_us <= 2.0
+    return ok, (f"lol {int(got)} {t_us:.2f} us after the oscillator stuck, lock {h['lock']}, "
+                f"state {h['st']}")
+
+
+async def wake_held_off(bn):
+    """RR-4: a wake whose oscillator stays 1 MHz off whatever the codes returns to search on the
+    same-sign run, not at the 8 us acquisition limit."""
+    if not await lock_first(bn):
+        return False, "no lock before standby"
+    await standby(bn)
+    h = bn.last()
+    bn.stuck = (h["band"], h["fine"])
+    bn.f_offset += 1e6
+    bn.loop.f_offset = bn.f_offset
+    await bn.run(10)
+    bn.e0_next = 0.0
+    bn.dut.stby.value = 0
+    await bn.run(20, until=lambda h: h["osc_en"])
+    c_en = bn.cycle
+    got = await bn.run(1200, until=lambda h: h["st"] == S_SEARCH)
+    t_us = (bn.cycle - c_en) * T_CLK * 1e6
+    h = bn.last()
+    ok = got and h["lol"] and not h["lock"] and t_us <= 2.0
+    return ok, f"search again {t_us:.2f} us after osc_en (reached {got}), lol {h['lol']}"
+
+
+async def clamp_in_lock(bn, up):
+    """RR-3: the oscillator drifts in lock (4 MHz/us) until the fine code clamps; the logic hops
+    one band with the pre-corrected code, keeps lock, re-locks within 1 us and counts the hop."""
+    if not await lock_first(bn):
+        return False, "no lock first"
+    b0 = bn.last()["band"]
+    n0 = len(bn.hist)
+    rate = (-4e6 if up else 4e6) * (T_CLK * 1e6)
+    for _ in range(4000):
+        bn.f_offset += rate
+        bn.loop.f_offset = bn.f_offset
+        await bn.step()
+        if bn.last()["band"] != b0:
+            break
+    i_hop = len(bn.hist) - 1
+    if bn.last()["band"] == b0:
+        return False, f"no hop: fine {bn.last()['fine']}, fine_edge {bn.last()['fine_edge']}"
+    land = bn.last()["fine"]
+    c_hop = bn.cycle
+    await bn.run(300)
+    # the model's own view: |e| within 5 ps from here to the end
+    bad = [c for c, x in bn.e_hist if c >= c_hop and abs(x) > WITHIN_PS]
+    t_relock = ((bad[-1] + 1) if bad else c_hop) - c_hop
+    lock_low = [i for i, h in enumerate(bn.hist[n0:]) if not h["lock"]]
+    kept = not lock_low
+    regained = kept or (lock_low[-1] + n0 - i_hop < T_RELOCK)
+    hops = await bn.apb(A_HOPS)
+    n_hops, n_late = hops & 0xFF, (hops >> 8) & 0xFF
+    h = bn.last()
+    ok = (t_relock <= T_RELOCK and regained and n_hops == 1 and n_late == 0
+          and h["band"] == b0 + (1 if up else -1) and h["lock"] and bn.settled())
+    return ok, (f"band {b0} to {h['band']}, landed at fine {land}, |e| within 5 ps from "
+                f"{t_relock * T_CLK * 1e9:.0f} ns after the hop, lock kept {kept}, hops counted "
+                f"{n_hops} (late {n_late}), settled {bn.settled()}, fine {h['fine']}")
+
+
+async def drift(bn, t_from):
+    """The model bench's drift case (model/drift.py): lock at one end of the temperature range,
+    ramp to the other end and back, f at fixed codes scaled by the table's measured ratio."""
+    dr = bn.data["drift"]
+    temps, ratios = np.array(dr["temps"]), np.array(dr["ratios"])
+    t_to = temps[-1] if t_from == temps[0] else temps[0]
+    step_c = dr["rate_c_per_us"] * T_CLK * 1e6
+    await bn.reset(dr["fref"], scale=float(np.interp(t_from, temps, ratios)))
+    got = await bn.run(4000, until=lambda h: h["lock"] or h["fail"])
+    if not got or bn.last()["fail"]:
+        return False, "no lock at the start"
+    await bn.run(100)
+    c0, n0 = bn.cycle, len(bn.hist)
+    b0 = bn.last()["band"]
+    temp = t_from
+    for target in (t_to, t_from):
+        sgn = 1.0 if target > temp else -1.0
+        for _ in range(int(abs(target - temp) / step_c) + 2):
+            temp = temp + sgn * step_c
+            if (temp - target) * sgn >= 0:
+                temp = target
+            bn.b.scale = float(np.interp(temp, temps, ratios))
+            await bn.step()
+            if temp == target:
+                break
+    c1 = bn.cycle
+    await bn.run(250)
+    seg = bn.hist[n0:]
+    drops = sum(1 for a, b in zip(seg, seg[1:]) if a["lock"] and not b["lock"])
+    drops += int(not seg[0]["lock"])
+    lols = sum(1 for a, b in zip(seg, seg[1:]) if b["lol"] and not a["lol"])
+    e_ramp = [abs(x) for c, x in bn.e_hist if c0 < c <= c1]
+    bands = [h["band"] for h in seg]
+    moves = sum(1 for a, b in zip(bands, bands[1:]) if a != b)
+    hops = await bn.apb(A_HOPS)
+    n_hops, n_late = hops & 0xFF, (hops >> 8) & 0xFF
+    h = bn.last()
+    bn.extra = dict(drops=drops, lols=lols, e_max_ps=max(e_ramp) if e_ramp else None,
+                    hops=n_hops, late=n_late, band_moves=moves, ramp_us=(c1 - c0) * T_CLK * 1e6)
+    ok = drops == 0 and lols == 0 and h["lock"] and bn.settled() and not h["fail"]
+    return ok, (f"lock at {t_from:.0f} C in band {b0}, to {t_to:.0f} C and back in "
+                f"{(c1 - c0) * T_CLK * 1e6:.1f} us: lock drops {drops}, lol {lols}, hops {n_hops} "
+                f"(late {n_late}, band changes {moves}), worst |e| in the ramps "
+                f"{max(e_ramp) if e_ramp else float('nan'):.1f} ps; at the end band {h['band']} fine "
+                f"{h['fine']}, lock {h['lock']}, settled {bn.settled()}")
 
 
 async def amp(bn, thr, want):
@@ -383,14 +516,22 @@ async def cases(dut):
         ("fine_clamp_high", lambda: clamp(bn, True)),
         ("fine_clamp_low", lambda: clamp(bn, False)),
         ("standby_far_from_mid", lambda: standby_far(bn)),
+        ("same_sign_run_in_lock", lambda: run_in_lock(bn)),
+        ("wake_held_1MHz_off", lambda: wake_held_off(bn)),
+        ("fine_clamp_in_lock_up", lambda: clamp_in_lock(bn, True)),
+        ("fine_clamp_in_lock_down", lambda: clamp_in_lock(bn, False)),
         ("amplitude_vg_trim_0", lambda: amp(bn, -1, 0)),
         ("amplitude_vg_trim_7", lambda: amp(bn, 7, 7)),
     ]
+    if "drift" in data:                                 # the model bench's table only
+        t_ends = data["drift"]["temps"][0], data["drift"]["temps"][-1]
+        plan += [(f"drift_from_{t:+.0f}C", lambda t=t: drift(bn, t)) for t in t_ends]
     only = os.environ.get("WINKLOCK_RTL_ONLY")
     results = {}
     for name, fn in plan:
         if only and name not in only.split(","):
             continue
+        bn.extra = {}
         try:
             ok, words = await fn()
         except Exception as exc:                       # a case that crashes is a miss
@@ -399,7 +540,7 @@ async def cases(dut):
         results[name] = dict(ok=bool(ok), words=words,
                              fail_flag=int(bn.last()["fail"]) if bn.hist else 0,
                              t_within_us=bn.t_within_us if name.startswith("cold") else None,
-                             t_end_us=bn.cycle * T_CLK * 1e6 if bn.hist else None)
+                             t_end_us=bn.cycle * T_CLK * 1e6 if bn.hist else None, **bn.extra)
         dut._log.info("%s %s: %s", name, "pass" if ok else "MISS", words)
         if os.environ.get("WINKLOCK_RTL_TRACE"):         # per-cycle trace, while designing
             Path(os.environ["WINKLOCK_RTL_RESULTS"]).with_name(f"trace_{name}.json").write_text(

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Runs the logic's Icarus tests (reset test, directed test) and the synthesis check, and prints
+# Runs the logic's Icarus tests (reset test, directed test), the lint and the synthesis check, and prints
 # "N passed, N failed". Exit status 1 when any check failed. Usage: sh tb/run.sh [work folder]
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -26,6 +26,30 @@ for tb in pll_ctrl_reset_tb pll_ctrl_directed_tb; do
   fi
   rm -f "$work/$tb.vvp"
 done
+
+# Lint: a net read but never driven (Icarus reads x, and the reset test cannot see an internal
+# one), a second driver, a latch or a width slip fails; the other -Wall warnings are logged.
+lint() {   # lint RTL_FILE LOG
+  verilator --lint-only -Wall -Wno-fatal -Werror-UNDRIVEN -Werror-MULTIDRIVEN -Werror-LATCH \
+    -Werror-WIDTH -Werror-IMPLICIT -Werror-PINMISSING -Werror-CASEINCOMPLETE \
+    --top-module pll_ctrl "$1" > "$2" 2>&1
+}
+if lint "$root/rtl/pll_ctrl.sv" "$work/lint.log"; then
+  echo "CHECK verilator_lint pass" >> "$work/lint.log"; pass=$((pass + 1))
+else
+  grep '^%Error' "$work/lint.log"
+  echo "CHECK verilator_lint fail"; fail=$((fail + 1))
+fi
+# The lint must see a planted undriven net: tests/faults/undriven_run_long.patch on a copy.
+rm -rf "$work/planted"; mkdir -p "$work/planted/rtl"
+cp "$root/rtl/pll_ctrl.sv" "$work/planted/rtl/"
+if patch -s -p1 -d "$work/planted" < "$root/tests/faults/undriven_run_long.patch" > "$work/planted.log" 2>&1 \
+   && ! lint "$work/planted/rtl/pll_ctrl.sv" "$work/lint_planted.log" \
+   && grep -q '^%Error-UNDRIVEN.*run_long' "$work/lint_planted.log"; then
+  echo "CHECK lint_fails_on_planted_undriven pass" >> "$work/planted.log"; pass=$((pass + 1))
+else
+  echo "CHECK lint_fails_on_planted_undriven fail"; fail=$((fail + 1))
+fi
 
 # Synthesis: no latch, no warning (Yosys with its built-in slang front end).
 yosys -p "read_slang $root/rtl/pll_ctrl.sv; synth -top pll_ctrl" > "$work/yosys.log" 2>&1

@@ -25,12 +25,14 @@ reads true with the reference stopped. Source: rtl/pll_ctrl.sv (modules `pll_reg
 | | | 23:16 | ki3 | 1 | gear 3 (track) step |
 | 0x14 | PTRIM_LO | 4b+2:4b | ptrim table, bands 0..7 | 5 5 5 5 5 4 4 4 | ptrim used at band b in search, close and lock |
 | 0x18 | PTRIM_HI | 4(b-8)+2:4(b-8) | ptrim table, bands 8..15 | 4 (all) | as PTRIM_LO for bands 8..15 |
-| 0x1C | SEARCH | 9:0 | hop_lo | 541 | a locked code below this hops one band down |
-| | | 19:10 | hop_hi | 915 | a locked code above this hops one band up |
+| 0x1C | SEARCH | 9:0 | hop_lo | 512 | a locked code below this hops one band down (close, standby entry) |
+| | | 19:10 | hop_hi | 772 | a locked code above this hops one band up (close, standby entry) |
 | | | 27:20 | cpc_up | 187 | fine codes per search count above mid (fine preset from the count) |
 | 0x20 | SEARCH2 | 9:0 | cpc_dn | 425 | fine codes per search count below mid |
 | | | 19:10 | step_c8 | 17 | band step in 1/8 of a search count (fine preset after a band change) |
-| | | 29:20 | fine_ctr | 756 | code at the fine range's frequency centre: the preset after a hop |
+| | | 29:20 | fine_ctr | 650 | code at the fine range's frequency centre: the preset after a hop in close or at standby entry |
+| 0x2C | HOPSTEP | 9:0 | up_def | 348 | clamp hop up in lock (1023 in band b to band b+1): codes below 1023 to land at, before any such hop is measured |
+| | | 19:10 | dn_def | 618 | clamp hop down in lock (0 in band b+1 to band b): code to land at, before any such hop is measured |
 | 0x24 | STATUS (ro) | 3:0 | state | 0 | sequencer state (table below) |
 | | | 7:4 | band | 8 | band code |
 | | | 10:8 | ptrim | 4 | ptrim code |
@@ -43,6 +45,9 @@ reads true with the reference stopped. Source: rtl/pll_ctrl.sv (modules `pll_reg
 | | | 22:21 | gear | 0 | integral gear, 0 top .. 3 track |
 | 0x28 | FINE (ro) | 9:0 | fine | 512 | fine code |
 | | | 25:16 | count | 0 | the last window's count of divided edges (256 in search, 512 in lock) |
+| 0x30 | HOPS (ro) | 7:0 | hops | 0 | clamp hops in lock since reset (saturates at 255) |
+| | | 15:8 | late | 0 | of those, hops that did not re-lock within 1 us (lock fell; saturates) |
+| | | 16 | pending | 0 | a hop in lock is re-locking now |
 
 Sequencer states: 0 off, 1 cold start, 2 amplitude calibration, 3 band search, 4 closing (cold, or
 after a hop), 5 locked, 6 standby, 7 wake (oscillator on, 12-cycle wait and watchdog), 8 wake close
@@ -65,31 +70,55 @@ retry), 10 reference lost, 11 fail, 12 manual.
   locked code outside hop_lo .. hop_hi, hops one band that way and re-acquires from fine_ctr (at
   most two hops); an end band that clamps raises `fail`; no track gear in 8 us searches again.
 - Locked: loss of lock when a 512-reference-cycle window counts more than 2 off 512, or 128
-  same-sign decisions in top gear; the sequencer then searches again.
+  same-sign decisions of the running integral in top gear (not while a hop re-locks); the
+  sequencer then searches again.
+- Clamp in lock (`fine_edge`): the logic hops one band toward the clamp with the loop closed and
+  `lock` held, loading the code that the pair's measured step gives (below), and counts the hop in
+  HOPS. It has re-locked once the integral has reversed 6 times after 4 guard cycles (a gear's
+  shift; a drift keeps the loop out of the track gear) or reached the track gear; the code then,
+  counted from the clamp's end, is stored as that pair's step in that direction. Not re-locked
+  within 125 cycles (1 us), or a clamp again meanwhile: `lock` falls, `lol` rises, the hop counts
+  as late, and the loop re-acquires closed (state 4). An end band that clamps cannot hop; the
+  same-sign run then drops lock.
+- Step of a band pair: a clamp hop starts at code 1023 (up) or 0 (down), so the code it re-locks
+  at, counted from that end, is the pair's step in that direction; each pair keeps one of each.
+  For a pair not yet measured the last step measured in that direction serves (in codes the step
+  is nearly band-free: 332-352 codes up and 617-630 down over bands 2-13 of the typical fit),
+  and before any is measured, HOPSTEP. The re-centre's difference is not used: it starts 0.5 band
+  step from the centre, where the fine curve's slope differs, and on the typical fit it reads
+  about 240-260 codes against 348 from the clamp, about 15 MHz apart.
 - Standby (`stby` pin or MODE.stby, taken in lock): a code outside hop_lo .. hop_hi first hops one
   band and re-locks; then oscillator, divider and pump off, codes held, at least 4 cycles.
 - Wake: the same wait and watchdog as cold start, the divider released, and the loop closed on
   `en_det` with the integral held until the first reversal or 32 decisions; a hop only on a
-  clamp; no `en_det` within 64 cycles raises `fail`.
+  clamp; after the release, 128 same-sign decisions in top gear search again (a wake that lands
+  wrong); no `en_det` within 64 cycles raises `fail`.
 - Reference lost (fdiv domain, no clk_dig toggle in 8 fdiv cycles): hold and lol at once, lock
   cleared; when the reference returns (16 clk_dig toggles) the sequencer searches again.
 
 ## Reset values
 
-The tables' reset values were set from the model's fit at typical of an earlier core (schematic
-block decks, `model` bench at typ, run build/logic/model_fit). The rtl bench writes the ptrim table
-from tests/cases/model_typ.json (generated by tests/cases/gen_model_typ.py, now from the `model`
-bench at typ on the present core, build/s11/model_typ on 103b2a2) and keeps the other reset values;
-its 22 cases pass around that table (build/s11/rtl3). The reset values were derived as follows:
+ki_seg, cpc_up, cpc_dn and step_c8 were set from the model's fit at typical of an earlier core
+(schematic block decks, `model` bench at typ, run build/logic/model_fit); hop_lo, hop_hi,
+fine_ctr, up_def and dn_def from the present core's typical fit, tests/cases/model_typ.json
+(generated by tests/cases/gen_model_typ.py from the `model` bench at typ, build/s11/model_typ on
+103b2a2). The rtl bench writes the ptrim table from that file and keeps the other reset values;
+its 26 cases pass around that table (build/rtl_final). The reset values were derived as follows:
 
 - ptrim table: the model's per-band table for a 4.2 MHz bandwidth at 250 MHz.
 - ki_seg: the least fitted fine slope in each 128-code segment of band 8 sets a step of 68 kHz a
   decision, so top gear slews 17 MHz/us (two decisions a cycle), capped at 255 x 8. Segments 0
   and 1 (codes 0-255) reach only 0 and 6.5 MHz/us at the cap: the three-point fine fit dips there
-  (slope -27 to 13 kHz a code) and no step serves such a slope.
-- hop_lo, hop_hi: the codes whose frequency lies 0.6 band step (64.9 MHz) below and above the
-  frequency centre of band 8's fine range (7.7117-7.8528 GHz; centre at code 756). The convex fine
-  curve puts 27.5 MHz below code 512 and 113.6 MHz above it, so the window is not centred on 512.
+  (slope -27 to 13 kHz a code) and no step serves such a slope. On the present typical fit the
+  same steps give a least top-gear slew of 26, 27, 22, 15, 14, 18, 11 and 9 MHz/us in segments
+  0 to 7: the upper segments are now slower than 16 MHz/us.
+- hop_lo, hop_hi, fine_ctr: on the present core's typical fit (tests/cases/model_typ.json), the
+  codes whose frequency lies 0.5 band step (band 8 to 9: 59.9 MHz) below and above the centre of band
+  8's fine range (7.7200-7.8553 GHz; centre at code 650). The fine curve puts 37.7 MHz below code
+  512 and 97.6 MHz above it, so the window is not centred on 512. (The earlier 541 and 915 were
+  0.6 step about an earlier core's centre; on this fit they read -0.43 and +0.87 step.)
+- up_def, dn_def: on the same fit, band 8 to 9: code 1023 of band 8 is code 675 of band 9 (348
+  below 1023), and code 0 of band 9 is code 618 of band 8.
 - cpc_up, cpc_dn: the codes that move band 8 one count (31.25 MHz at 250 MHz) above and below
   code 512.
 
