@@ -109,18 +109,29 @@ def noise_figures(blocks, figs):
         f"{noise.arbiter_own_fs(blocks):.0f} fs rms")
 
 
-def drift_figures(blocks, f_t):
-    rows = drift.case(blocks, f_t, [FREFS[0], FREFS[-1]])
-    if rows is None:
-        say("drift case (lock at -40 C, warm to 125 C): not judged, the oscillator holds no swing "
-            "at one end in osc_drift.sp")
+def drift_figures(blocks, figs, run_dir, temp_c):
+    t0 = time.time()
+    out = drift.run(blocks, figs["osc"]["t_start"], temp_c, figs["drift"], Path(run_dir) / "drift")
+    if out is None:
+        say("drift case: not run, the oscillator holds no swing at one end in osc_drift.sp (no figure)")
         return
-    for r in rows:
-        say(f"drift case, fref {r['fref'] / 1e6:.3f} MHz: band {r['band']} fine {r['k_cold']:.0f} "
-            f"at -40 C (re-centred), needs fine {r['k_hot']:.0f} at 125 C: "
-            + ("holds" if r["holds"] else f"the fine code clamps near {r['t_clamp']:.0f} C "
-               f"(listed miss)") + f"; f at fixed codes x{r['ratio'][0]:.4f} / x{r['ratio'][1]:.4f}"
-            f" of the fit's")
+    dr, res = out
+    pts = ", ".join(f"{t:.0f} C x{r:.4f}" for t, r in zip(dr["temps"], dr["ratios"]))
+    f0 = blocks.n_div * dr["fref"]
+    slope = (dr["ratios"][-1] - dr["ratios"][0]) / (dr["temps"][-1] - dr["temps"][0]) * f0
+    say(f"drift case (model; the tank has no temperature tracking yet, so the in-lock hop alone "
+        f"carries it): f at fixed codes {pts} of the fit (band 8, fine 512, ptrim 3, vp = vref, "
+        f"applied to every code); fref {dr['fref'] / 1e6:.4f} MHz; ramp {dr['rate_c_per_us']:.1f} "
+        f"C/us ({slope * dr['rate_c_per_us'] / 1e6:+.2f} MHz/us at fixed codes), far faster than a "
+        f"real die's; {len(res)} cases on rtl/pll_ctrl.sv (cocotb, Icarus) in {time.time() - t0:.1f} s")
+    for name, r in res.items():
+        say(f"  {name}: {'pass' if r['ok'] else 'MISS'}: {r['words']}")
+    if any(r.get("drops") is None or r.get("e_max_ps") is None for r in res.values()):
+        say("drift case: a case never locked at its start, so no ramp ran: no drift figure")
+        return
+    print(f"drift_lock_drops = {sum(r['drops'] for r in res.values())}")
+    print(f"drift_phase_ps = {max(r['e_max_ps'] for r in res.values()):.2f}")
+    print(f"drift_hops = {sum(r['hops'] for r in res.values())}")
 
 
 def model_figures(blocks, t_start, run_dir, temp_c):
@@ -227,7 +238,7 @@ def main():
     try:
         blocks, figs = fitted_blocks(run_dir, with_noise=(mode == "model"))
         if mode == "model":
-            drift_figures(blocks, figs["drift"])
+            drift_figures(blocks, figs, run_dir, temp_c)
             model_figures(blocks, figs["osc"]["t_start"], run_dir, temp_c)
         else:
             sys.path.insert(0, str(ROOT / "benches"))

@@ -1,35 +1,54 @@
-"""Drift case: lock at -40 C, warm to 125 C at fixed band, the fine code following.
+"""Drift case: lock at one end of the temperature range, ramp to the other end and back, with the
+real logic under cocotb (tb/pll_ctrl_cases.py's drift cases) and its in-lock hop.
 
-The band and code at -40 C are those the re-centre at standby entry leaves (the band whose code lies
-nearest mid). Warming moves f at fixed codes by the ratio that osc_drift.sp measures at band 8, fine
-512 (model/fit.py), taken as the same for every code and band; the loop then needs the code that
-puts the warm table on the same output. It holds while that code stays inside 0..1023; beyond, the
-fine code clamps in lock (fine_edge) before 125 C, and the temperature where it does is found with
-f(T) straight between the two ends.
+f at fixed codes is the fit's table times a ratio r(T), straight between the model's own decks:
+osc_drift.sp at -40 C and 125 C and the corner's own table (r = 1 at the corner's temperature),
+each at band 8, fine 512, ptrim 3, vp = vref, and applied to every code and band alike. The tank
+has no temperature tracking yet, so the hop alone carries the case.
 """
-import numpy as np
+import json
+from pathlib import Path
+
+from .case_table import case_table
+from .runner import cocotb_run
+
+ROOT = Path(__file__).resolve().parents[1]
+FREF = 244.0625e6       # mid reference range: the range's ends are the oscillator's rows
+RATE_C_PER_US = 5.0     # thousands of times a die's fastest swing: the harder case
 
 
-def case(blocks, f_t, frefs):
-    """Per reference: dict(fref, band, k_cold, k_hot, holds, t_clamp) or None when a temperature
-    end has no frequency (the core does not hold its swing there)."""
+def ratios(blocks, f_t, temp_c):
+    """(temps, ratios) in rising temperature, or None when an end holds no oscillation."""
     if any(v is None for v in f_t.values()):
         return None
-    f_ref = float(blocks.f(8, 512, blocks.vref, 3))
-    (t_c, f_c), (t_h, f_h) = sorted(f_t.items())
-    r_c, r_h = f_c / f_ref, f_h / f_ref
-    rows = []
-    for fref in frefs:
-        f_out = blocks.n_div * fref
-        band = min(range(16), key=lambda b: abs(blocks.fine_for(b, f_out / r_c) - 512))
-        k_c = blocks.fine_for(band, f_out / r_c)
-        k_h = blocks.fine_for(band, f_out / r_h)
-        holds = 0.0 <= k_h <= 1023.0
-        t_clamp = None
-        if not holds:
-            edge = 1023.0 if k_h > 1023 else 0.0
-            r_edge = f_out / float(blocks.f_vref(band, edge))
-            t_clamp = t_c + (t_h - t_c) * (r_edge - r_c) / (r_h - r_c)
-        rows.append(dict(fref=fref, band=band, k_cold=k_c, k_hot=k_h, holds=holds,
-                         t_clamp=t_clamp, ratio=(r_c, r_h)))
-    return rows
+    f_fit = float(blocks.f(8, 512, blocks.vref, 3))
+    pts = {float(t): v / f_fit for t, v in f_t.items()}
+    pts.setdefault(float(temp_c), 1.0)
+    temps = sorted(pts)
+    return temps, [pts[t] for t in temps]
+
+
+def names(temps):
+    return [f"drift_from_{t:+.0f}C" for t in (temps[0], temps[-1])]
+
+
+def run(blocks, t_start, temp_c, f_t, work):
+    """Both cases around this corner's fit: (drift entry of the table, {case: result}), or None
+    when an end of the range holds no oscillation."""
+    pts = ratios(blocks, f_t, temp_c)
+    if pts is None:
+        return None
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    data = case_table(blocks, t_start, temp_c, "model/drift.py, this run's fit")
+    data["drift"] = dict(temps=pts[0], ratios=pts[1], rate_c_per_us=RATE_C_PER_US, fref=FREF)
+    (work / "table.json").write_text(json.dumps(data))
+    results = work / "cases.json"
+    want = names(pts[0])
+    env = {"WINKLOCK_RTL_RESULTS": str(results), "WINKLOCK_RTL_DATA": str(work / "table.json"),
+           "WINKLOCK_RTL_ONLY": ",".join(want)}
+    res = cocotb_run([ROOT / "tb" / "pll_ctrl_harness.sv", ROOT / "rtl" / "pll_ctrl.sv"],
+                     "pll_ctrl_harness", "pll_ctrl_cases", work, env, results)
+    if set(res) != set(want):
+        raise RuntimeError(f"drift: cases {sorted(set(want) - set(res))} gave no result")
+    return data["drift"], res
