@@ -554,3 +554,25 @@ unless a note says otherwise; the run that showed each is named.
   window read +1.151 MHz from N fref at fast (typ -0.257, slow -0.239); the open runs stop at 30 ns
   and run C's window sits later, while the core's frequency still moves about 0.1 MHz/ns there at
   fast (run C's drift). No row gates the preset; count_err and sign_ok hold at 0 and 1.
+
+## Loss of lock and the hop in lock (rtl/pll_ctrl.sv, model/drift.py; benches `rtl`, `model`)
+
+- **`run_long` never assigned (design review RR-4).** Loss of lock on same-sign runs never fired,
+  and a wake held 1 MHz off sat in S_WCLOSE past 8 us (rtl bench cases on the earlier logic: no
+  `lol` after 8 us, no search within 9.6 us). Cause: the net was declared and read but never
+  driven, and the reset test cannot see an internal net. Fix: `run_long` after 128 same-sign
+  decisions in top gear, cleared while a wake holds the integral; tb/run.sh lints undriven nets
+  (Verilator, fatal) and checks that the lint fails on a planted copy without the assignment.
+- **A hop in lock judged by the track gear never re-locked under a ramp.** A drift trial at 5 C/us
+  (typical fit) had 2 late hops and dropped lock: a ramp keeps the loop in gears 0-1, so it never
+  reached the track gear until the ramp ended, then hopped to the range centre with 134-158 ps of
+  error. Fix: a hop counts as re-locked after six arbiter reversals; the same trial then had no
+  drop and 22.8 / 24.7 ps worst error.
+- **A band pair's step in codes depends on where it is measured.** On the convex fine curve the
+  re-centre's fine-code difference reads 240-260 codes against 348 across a clamp hop (about
+  15 MHz apart, the size of the count-based error it replaces). Fix: steps are stored from clamp
+  hops only, per band pair and direction; a pair not yet measured takes the last step measured in
+  that direction, else the HOPSTEP register (wink-lock register map).
+- **The logic's cocotb runs spent about 5 ms a cycle in the fit's spline.** Fix: the runs read the
+  fitted oscillator from a per-code table (within 300 Hz of the fit); the rtl bench went from 106
+  to 19 CPU-seconds.
