@@ -1,5 +1,5 @@
-* div bench: the divider chain (div_cml -> div_buf -> 4 x div_tspc) at a swept input, loaded by
-* the pfd's div flop clock pin and the bbpd's div input gate, one transient.
+* div bench: the divider chain (div_cml -> div_buf -> 4 x div_tspc -> div_out) at a swept input,
+* loaded by the pfd's div flop clock pin and the bbpd's div input gate, one transient.
 *
 * Input: the oscillator as a bench source, a differential sine at common mode vdd (the coil's
 * centre tap), 0.7 V peak a side, through 250 ohm a side (half the tank's ~500 ohm Rp).
@@ -45,8 +45,7 @@ Xf1 q1 qb1 fdiv vddx vddx vddx 0 sg13g2_dfrbp_1
 XMl1 ldn fdiv ldx 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.48p as=0.68p pd=2.96u ps=5.36u
 XMl2 ldn fdiv vddx vddx sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.48p as=0.68p pd=2.96u ps=5.36u
 XMl3 ldx vddx 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.48p as=0.68p pd=2.96u ps=5.36u
-* wire from the divider to the detectors (estimate, ~100 um)
-Cw_fdiv fdiv 0 10f
+* the route to the detectors (15 fF) is div_out's own, as ref_in's is
 
 * The CML latches have a symmetric (metastable) DC solution that a noiseless simulator keeps:
 * start both from one side, as the chip's own noise would.
