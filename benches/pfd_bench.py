@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Bench pfd of wink-lock: static phase error (row static_phase) and reference spur (row ref_spur).
-
-A command bench: signoff runs it once per corner and mismatch sample, with the corner's models in
-$SIGNOFF_HEADER and the listed cells in $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR. Four ngspice
-runs, one after the other (one thread each):
-
-  1. benches/pfd.sp, skew ramp: one skew a reference cycle, ascending. The bbpd's decision for
-     each edge is read from bb0/bb1 just before the next rising clk_dig edge. The static phase
-     error is the skew at the detector inputs where the decisions flip from 0 to 1: in the hybrid
-     loop the integral path drives the fine code until the arbiter's decisions balance, so the loop
-     holds there. The pump's net charge per cycle, q = C.d(vp - vr) + (1/R).int(vp - vr) dt, fitted
-     by a straight line against the skew, gives the skew where it is zero (printed for comparison:
-     the proportional path alone would hold there; the varactor's C is left out, so it is rough).
-  2. benches/pfd.sp, skew held at the flip: vp's ripple over the last 3 cycles, A1 its
-     fundamental at fref; spur = 20 log10(Kvp A1 / (2 fref)) (narrow-band FM: beta/2).
-  3. benches/pfd_kvp.sp: the oscillator at vp = vref - 0.15, + 0.15, - 0.15 V gives Kvp.
-  4. benches/cp_unit.sp: the pump's static currents and mismatch (same seed, its own netlist).
-A mismatch sample runs 1 and 4 only: its row, static_phase, is the one with samples.
-
-Prints name = number lines; exits non-zero when a simulation fails.
-"""
+"""Bench pfd of wink-lock: rows static_phase and ref_spur (a command bench; see signoff/bench_pfd.toml)."""
 import os
 import re
 import subprocess
@@ -37,28 +17,23 @@ SAMPLE = os.environ.get("SIGNOFF_SEED", "")     # a mismatch sample's seed; empt
 
 FREF = 250e6
 T = 1 / FREF
-T0 = 1e-9                          # first reference edge (source start)
-R_F, C_F = 8.0e3, 0.6e-12          # the pump's filter as drawn (cells/cp.sp)
-# skews for the ramp, ps: each twice in a row, so that both decisions of a clk_dig cycle (bb0 and bb1,
-# each its own path through the bbpd's retiming) see it; 1 ps steps where the flip is expected
-# (the flip is read to +-0.5 ps), 2 ps out to +-6 ps where mismatch puts it, then to +-15 ps (the
-# row's limit); one cycle before and two after pad the ends
-RAMP = [s for s in (-15, -10, -6, -4, -2, -1, 0, 1, 2, 4, 6, 10, 15) for _ in (0, 1)]
-PAD_BEFORE, PAD_AFTER = 1, 2
-HOLD_CYCLES, SPUR_CYCLES = 9, 3    # spur run: settle 6 cycles (5 RC), read the last 3
-
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
-                   r"no such vector|failed!|Unable to open", re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
-
-
-def fail(message):
-    print(f"pfd bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
+T0 = 2.5e-9                        # first reference edge (source start), after the divider's reset
+# the clock source's first edge: the divided edge meets reference edge 0 near zero skew at typ, 27 C;
+# later edges are placed from the measured skew
+GUESS = -0.085e-9
+TCK0 = T0 + 25e-12 + GUESS - 15e-12 - T / 2
+N_SAR = 6                          # bisection edges: +-16 ps to a 0.5 ps bracket
+N_HOLD = 3                         # nominal: edges held at the flip; vp read over the last 2 cycles
+SPUR_CYCLES = 2
+# trtol 2: at the default the kit flops' reset is timed tens of ps off and the pump's charge 10 % low
+OPTIONS, MAXSTEP = "trtol=2", "50p"
+# a sample's flip holds to its bracket at the default, in 0.75 of the time
+OPTIONS_SAMPLE, MAXSTEP_SAMPLE = "", "100p"
 MIN_SWING_V = 0.3                  # Kvp deck: below this differential swing the oscillator is not running
 
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such vector|failed!|Unable to open|interrupted due to error", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 # What a Kvp deck prints when the oscillator does not run: no zero crossing of vd for the period
 # measures, and the frequencies computed from them cannot be evaluated.
 NO_CROSSING = re.compile(r"^\s*(meas tran \w+ when vd=0 .* failed!|Error: measure\s+\w+\s+when\(WHEN\) : out "
@@ -66,13 +41,22 @@ NO_CROSSING = re.compile(r"^\s*(meas tran \w+ when vd=0 .* failed!|Error: measur
                          r"evaluate .*|Error: RHS .* invalid)\s*$", re.M)
 
 
-def ngspice(name, deck, extra="", crossings_may_fail=False):
-    """Run a deck of the project under this corner's header and cells; return its name = value lines.
-    crossings_may_fail: a `meas ... when vd=0` that finds no crossing is no error (the Kvp deck: an
-    oscillator that does not run has none; its swing figures then tell, and no spur is printed)."""
+def fail(message):
+    print(f"pfd bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def ngspice(name, deck, fields=None, crossings_may_fail=False):
+    """Run a deck of the project under this corner's header and cells, its @FIELD@s filled; return
+    its name = value lines. crossings_may_fail: a `meas ... when vd=0` that finds no crossing is no
+    error (the Kvp deck: an oscillator that does not run has none; its swing figures then tell)."""
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
+    for key, value in (fields or {}).items():
+        body = body.replace(f"@{key}@", str(value))
+    if re.search(r"@[A-Z0-9_]+@", body):
+        fail(f"{deck}: a field is left unfilled: {re.search(r'@[A-Z0-9_]+@', body)[0]}")
     path = RUN / f"{name}.sp"
-    path.write_text(f"* {name}\n.include {HEADER}\n.include {NETLIST}\n{extra}{body}")
+    path.write_text(f"* {name}\n.include {HEADER}\n.include {NETLIST}\n{body}")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=RUN, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (RUN / f"{name}.log").write_text(log)
@@ -88,15 +72,42 @@ def ngspice(name, deck, extra="", crossings_may_fail=False):
     return {m[1].lower(): float(m[2]) for m in VALUE.finditer(log) if re.fullmatch(r"[-+.\deE]+", m[2])}
 
 
-def div_source(skews, cycles):
-    """pfd_div.inc: the divided input's source, rising edge k at T0 + k T + skews[k], 50 ps edges."""
-    points = [(0.0, 0.0)]
-    for k, s in enumerate(skews):
-        rise = T0 + k * T + s
-        points += [(rise, 0.0), (rise + 50e-12, VDD), (rise + T / 2, VDD), (rise + T / 2 + 50e-12, 0.0)]
-    pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    stop = T0 + cycles * T + 0.2e-9
-    (RUN / "pfd_div.inc").write_text(f"vds ds 0 pwl({pwl})\n.param tstop={stop:.6e}\n")
+def osc_prop():
+    """pfd_vp.inc: the osc cell's devices on vp and vref, cut from this run's netlist: every device
+    on vp or vref, and every device on a node inside the cell that those reach (the ptrim segments'
+    nodes and their kit inverters), up to the cell's other pins."""
+    text = re.sub(r"\n\+", " ", Path(NETLIST).read_text())
+    cell = re.search(r"(?ims)^\.subckt\s+osc\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not cell:
+        fail(f"no osc cell in {NETLIST}")
+    pins = [p.lower() for p in cell[1].split() if "=" not in p]
+    devices = []
+    for line in cell[2].split("\n"):
+        words = line.split()
+        if not words or words[0][0].lower() not in "xcrm":
+            continue
+        if words[0][0].lower() in "cr":
+            nodes = words[1:3]
+        else:
+            head = [w for w in words[1:] if "=" not in w]
+            nodes = head[:-1]
+        devices.append((line.strip(), {n.lower() for n in nodes}))
+    reached, chosen = {"vp", "vref"}, []
+    for _ in range(len(devices)):           # a fixed point within as many passes as devices
+        grown = [d for d in devices if d[1] & reached and d not in chosen]
+        if not grown:
+            break
+        chosen += grown
+        for _, nodes in grown:
+            reached |= {n for n in nodes if n not in pins and n != "0"}
+    outside = set().union(*(n for _, n in chosen)) & set(pins) - {"tp", "tn", "vp", "vref", "ptrim0", "ptrim1",
+                                                                  "ptrim2", "vdd", "vss"}
+    if outside or len(chosen) < 20:
+        fail(f"osc's vp section: {len(chosen)} devices, pins {sorted(outside)} outside the varactor's")
+    (RUN / "pfd_vp.inc").write_text("* osc_prop: the osc cell's devices on vp and vref, cut from this run's netlist by "
+                                    "benches/pfd_bench.py\n.subckt osc_prop tp tn vp vref ptrim0 ptrim1 ptrim2 vdd vss\n"
+                                    + "\n".join(line for line, _ in chosen) + "\n.ends osc_prop\n")
+    return len(chosen)
 
 
 def crossings(t, v, level):
@@ -105,137 +116,114 @@ def crossings(t, v, level):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def waves(name):
+def waves(name, names):
     data = np.loadtxt(RUN / f"{name}.dat", skiprows=1)
-    names = ["t", "ref", "div", "clk", "bb0", "bb1", "vp", "vr", "vref"]
-    return dict(zip(names, data.T))
-
-
-def edges(w, count):
-    """Reference and divided edges at the detector inputs, paired by index."""
-    tr = crossings(w["t"], w["ref"], VDD / 2)[:count]
-    td = crossings(w["t"], w["div"], VDD / 2)[:count]
-    if len(tr) < count or len(td) < count or np.any(abs(td - tr) > 0.1e-9):
-        fail("reference and divided edges do not pair up")
-    return tr, td
+    return dict(zip(["t"] + names, data.T))
 
 
 def decisions(w, tr):
-    """The bbpd's decision for each reference edge, and which output gave it (0: bb0, for the edge that
-    raised clk_dig; 1: bb1, for the next), both read 100 ps before the following rising clk_dig
-    edge, where the logic samples them."""
-    tc = crossings(w["t"], w["clk"], VDD / 2)
+    """The bbpd's decision for each reference edge from the output that takes it to the logic (0:
+    bb0, for an edge on which clk_dig rises; 1: bb1, for one on which it falls), read 100 ps before
+    the next reference edge: its retiming flop has taken it by then and holds it past the rising
+    clk_dig edge on which the logic samples it."""
     d, out = np.full(len(tr), -1), np.full(len(tr), -1)
-    for before, now in zip(tc[:-1], tc[1:]):
-        k = np.searchsorted(tr, before) - 1
-        at = now - 100e-12
-        for j, bb in ((k, 0), (k + 1, 1)):
-            if 0 <= j < len(tr):
-                d[j], out[j] = int(np.interp(at, w["t"], w[f"bb{bb}"]) > VDD / 2), bb
+    for k, t in enumerate(tr):
+        at = T0 + (k + 1) * T - 100e-12
+        if at < w["t"][-1]:
+            out[k] = int(np.interp(t + 1e-9, w["t"], w["clk"]) < VDD / 2)
+            d[k] = int(np.interp(at, w["t"], w[f"bb{out[k]}"]) > VDD / 2)
     return d, out
 
 
-def flip_of(s, d):
-    """Skew where a stream of decisions turns from 0 to 1: midway between the largest skew that gave 0
-    and the smallest that gave 1; nan if the stream does not go from 0 to 1 within the ramp."""
-    order = np.argsort(s)
-    s, d = s[order], d[order]
-    if d[0] != 0 or d[-1] != 1:
-        return float("nan"), float("nan")
-    last0, first1 = s[d == 0].max(), s[d == 1].min()
-    return (last0 + first1) / 2, first1 - last0
-
-
-def net_charge(w, tr):
-    """Net pump charge in each reference cycle (window centred on the edge), from the filter's node
-    voltages: q = C.d(vp - vr) + (1/R).int(vp - vr) dt. The varactor's own C is left out."""
-    t, u = w["t"], w["vp"] - w["vr"]
-    q = []
-    for edge in tr:
-        a, b = edge - T / 2, edge + T / 2
-        grid = np.linspace(a, b, 2001)
-        ug = np.interp(grid, t, u)
-        q.append(C_F * (ug[-1] - ug[0]) + np.trapezoid(ug, grid) / R_F)
-    return np.array(q)
-
-
 def main():
-    # ---- 1. skew ramp ----
-    ramp = np.array([RAMP[0]] * PAD_BEFORE + RAMP + [RAMP[-1]] * PAD_AFTER) * 1e-12
-    div_source(ramp, len(ramp))
-    ngspice("pfd_ramp", "pfd.sp")
-    w = waves("pfd_ramp")
-    tr, td = edges(w, len(ramp))
-    skew = td - tr                                # at the detector inputs
+    # a mismatch sample bisects the flip alone: the row with samples, and the flip does not see the pump
+    nominal = not SAMPLE
+    edges = N_SAR + (N_HOLD if nominal else 0)
+    vecs = ["ref", "div", "clk", "bb0", "bb1", "a"] + (["vp", "vr", "vref"] if nominal else [])
+    parts = osc_prop()
+    fields = {"PUMP": int(nominal), "T0": f"{T0:.4e}", "TCK0": f"{TCK0:.6e}", "NSAR": N_SAR, "NEDGE": edges,
+              "TSTOP": f"{T0 + (edges + 2) * T:.4e}", "VDD": VDD, "VMID": VDD / 2,
+              "VECS": "v(vp) v(xcp.vr) v(vref)" if nominal else "",
+              "OPTIONS": OPTIONS if nominal else OPTIONS_SAMPLE, "MAXSTEP": MAXSTEP if nominal else MAXSTEP_SAMPLE}
+    ngspice("pfd_sar", "pfd.sp", fields)
+    w = waves("pfd_sar", vecs)
+    tr = crossings(w["t"], w["ref"], VDD / 2)[:edges]
+    td = crossings(w["t"], w["div"], VDD / 2)[:edges]
+    if len(tr) < edges or len(td) < edges or np.any(abs(td - tr) > 0.2e-9):
+        fail("reference and divided edges do not pair up")
+    skew = td - tr
     d, out = decisions(w, tr)
-    use = np.arange(PAD_BEFORE, PAD_BEFORE + len(RAMP))
-    s, dd, oo = skew[use], d[use], out[use]
+    latch = np.array([int(np.interp(t + 1.5e-9, w["t"], w["a"]) > VDD / 2) for t in T0 + T * np.arange(edges)])
+    # the flip: midway between the largest skew read 0 and the smallest read 1; in the hybrid loop the
+    # integral path holds the loop where the arbiter's decisions balance
+    s, dd = skew[:N_SAR], d[:N_SAR]
     if np.any(dd < 0):
-        fail(f"a reference edge of the ramp has no bbpd decision: {dd.tolist()}")
-    flips = [flip_of(s[oo == bb], dd[oo == bb]) for bb in (0, 1)]
-    # the integral path balances both decisions; the loop holds at the worse flip of the two
-    flip = max((f for f, _ in flips), key=lambda f: abs(f) if f == f else np.inf)
-    if flip != flip:
-        flip_hold = np.nanmean([f for f, _ in flips]) if any(f == f for f, _ in flips) else 0.0
-    else:
-        flip_hold = flip
-    # net charge per cycle against skew: a straight line fitted past the first two (settling) cycles
-    q = net_charge(w, tr)[use][2:]
-    slope, q0 = np.polyfit(s[2:], q, 1)
-    zero = -q0 / slope if slope > 0 else float("nan")
-    offset = np.mean(skew[use] - ramp[use])       # input skew minus source skew (edge shapes, ref_in delay)
-
-    # ---- 2, 3. the spur: the corners' nominal runs only (the spur row has no mismatch samples) ----
-    spur = ([f"note: mismatch sample {SAMPLE}: the spur (row ref_spur, judged on the corners' "
-             f"nominal runs) is not measured here"] if SAMPLE else spur_lines(flip_hold - offset))
-
-    # ---- 4. the pump's static currents ----
-    u = ngspice("pfd_cp", "cp_unit.sp")
+        fail(f"a bisection edge has no bbpd decision: {dd.tolist()}")
+    path_errors = int(np.sum(dd != latch[:N_SAR]))
+    zeros, ones = s[dd == 0], s[dd == 1]
+    if len(zeros) and len(ones) and zeros.max() < ones.min():
+        flip, window = (zeros.max() + ones.min()) / 2, ones.min() - zeros.max()
+        note = ""
+    else:       # no 0 or no 1 inside +-16 ps, or decisions out of order: no flip to report
+        flip = window = float("nan")
+        note = f"note: no flip within the bisection: skews {np.round(s * 1e12, 3).tolist()} ps, decisions {dd.tolist()}"
 
     print(f"static_phase_ps = {abs(flip) * 1e12:.3f}")
     print(f"static_phase_signed_ps = {flip * 1e12:.3f}")
-    for bb, (f, width) in enumerate(flips):
-        print(f"bb{bb}_flip_ps = {f * 1e12:.3f}")
-        print(f"bb{bb}_flip_window_ps = {width * 1e12:.3f}")
-        if f != f:
-            print(f"note: bb{bb} does not turn from 0 to 1 between -15 and +15 ps: {dd[oo == bb].tolist()}")
-    print(f"zero_charge_ps = {zero * 1e12:.3f}")
-    print(f"net_charge_at_flip_fc = {(q0 + slope * flip_hold) * 1e15:.3f}")
-    print(f"charge_gain_ua = {slope * 1e6:.1f}")
-    print("\n".join(spur))
-    for name in ("icp_ua", "icp_up_ua", "icp_dn_ua", "mismatch_pct", "rf_kohm", "vref_v", "bias_mw"):
-        print(f"{name} = {u.get(name, float('nan')):.4g}")
+    print(f"flip_window_ps = {window * 1e12:.3f}")
+    print(f"path_errors = {path_errors}")
+    print(f"bb0_edges = {int(np.sum(out[:N_SAR] == 0))}")
+    print(f"bb1_edges = {int(np.sum(out[:N_SAR] == 1))}")
+    print(f"first_skew_ps = {skew[0] * 1e12:.3f}")
+    if note:
+        print(note)
+    if not nominal:
+        print(f"note: mismatch sample {SAMPLE}: the spur and the pump (row ref_spur, judged on the corners' "
+              f"nominal runs) are not measured here")
+        return
+    print(f"vp_load_devices = {parts}")
 
-
-def spur_lines(source_skew):
-    """Steps 2 and 3: vp's ripple with the skew held at the flip, the oscillator's Kvp, the spur."""
-    div_source(np.full(HOLD_CYCLES, source_skew), HOLD_CYCLES)
-    ngspice("pfd_hold", "pfd.sp")
-    w2 = waves("pfd_hold")
-    tr2, td2 = edges(w2, HOLD_CYCLES)
-    held = np.mean((td2 - tr2)[-SPUR_CYCLES:])
-    b = T0 + HOLD_CYCLES * T
+    # ---- held at the flip: vp's ripple (A1 at fref) and the filter's mean voltage, which puts the
+    # pump's net charge a cycle at q = (vp - vr) / (R fref); the charge is zero at skew flip - q / Icp ----
+    held = np.mean(skew[-SPUR_CYCLES:])
+    b = T0 + edges * T
     grid = np.linspace(b - SPUR_CYCLES * T, b, 4096, endpoint=False)
-    vp = np.interp(grid, w2["t"], w2["vp"])
+    vp = np.interp(grid, w["t"], w["vp"])
     a1 = 2 * abs(np.mean(vp * np.exp(-2j * np.pi * FREF * grid)))
-    vp_off = np.mean(vp - np.interp(grid, w2["t"], w2["vref"]))
+    vp_off = np.mean(vp - np.interp(grid, w["t"], w["vref"]))
+    u = vp - np.interp(grid, w["t"], w["vr"])              # the filter's voltage
+    cycles = np.split(u, SPUR_CYCLES)
+    settle = np.mean(cycles[-1]) - np.mean(cycles[-2])     # vp's offset still moving this much a cycle
 
+    c = ngspice("pfd_cp", "cp_unit.sp")
+    for name in ("icp_ua", "rf_kohm"):
+        if not c.get(name, 0) > 0:
+            fail(f"cp_unit printed no {name}")
+    q = np.mean(u) / (c["rf_kohm"] * 1e3 * FREF)
+    zero = held - q / (c["icp_ua"] * 1e-6)
+    print(f"held_skew_ps = {held * 1e12:.3f}")
+    print(f"vp_offset_mv = {vp_off * 1e3:.3f}")
+    print(f"vp_settle_mv = {settle * 1e3:.3f}")
+    print(f"net_charge_at_flip_fc = {q * 1e15:.3f}")
+    print(f"zero_charge_ps = {zero * 1e12:.3f}")
+    print(f"balance_ps = {(flip - zero) * 1e12:.3f}")
+    print(f"ripple_a1_mv = {a1 * 1e3:.4f}")
+
+    # spur = 20 log10(Kvp A1 / (2 fref)) (narrow-band FM: beta / 2), Kvp from the running oscillator
     k = ngspice("pfd_kvp", "pfd_kvp.sp", crossings_may_fail=True)
     swing_ok = min(k.get("swing_lo", 0), k.get("swing_hi", 0)) > MIN_SWING_V
-    lines = [f"held_skew_ps = {held * 1e12:.3f}", f"ripple_a1_mv = {a1 * 1e3:.4f}",
-             f"vp_offset_mv = {vp_off * 1e3:.3f}",
-             f"osc_swing_lo_v = {k.get('swing_lo', float('nan')):.3f}"]
+    print(f"osc_swing_lo_v = {k.get('swing_lo', float('nan')):.3f}")
     if swing_ok:                # no frequency, gain or spur from an oscillator that does not run
         kvp = k.get("kvp_mhz_per_v", float("nan")) * 1e6
-        lines += [f"kvp_mhz_per_v = {kvp / 1e6:.2f}",
-                  f"osc_f_lo_ghz = {k.get('f_lo_ghz', float('nan')):.4f}",
-                  f"osc_f_hi_ghz = {k.get('f_hi_ghz', float('nan')):.4f}",
-                  f"osc_f_lo2_ghz = {k.get('f_lo2_ghz', float('nan')):.4f}",
-                  f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}"]
+        print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
+        for name in ("f_lo_ghz", "f_hi_ghz", "f_lo2_ghz"):
+            print(f"osc_{name} = {k.get(name, float('nan')):.4f}")
+        print(f"spur_dbc = {20 * np.log10(kvp * a1 / (2 * FREF)):.2f}")
     else:   # no figure: the row reads "not measured" at this corner, with this note in the log
-        lines.append("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so "
-                     "no spur figure at this corner")
-    return lines
+        print("note: the oscillator did not run in pfd_kvp (swing below 0.3 V): no Kvp, so no spur figure "
+              "at this corner")
+    for name in ("icp_ua", "icp_up_ua", "icp_dn_ua", "mismatch_pct", "rf_kohm", "vref_v", "bias_mw"):
+        print(f"{name} = {c.get(name, float('nan')):.4g}")
 
 
 if __name__ == "__main__":
