@@ -1,9 +1,9 @@
 bbpd_unit: bbpd decision against skew (-10..10 ps), offset, retiming margins, metastability
-* ref and div each come through a ref_in receiver (the same driver on both pins, as in the pfd
-* bench) from a 50 ohm source with 50 ps edges; ref at 250 MHz; div's edge placed at a set skew
-* each cycle: cycle 0 warm-up, cycles 1-25 skew -10 -8 -6 -5 -4 -3 -2.5 -2 -1.5 -1 -0.5 -0.25 0
-* 0.25 0.5 1 1.5 2 2.5 3 4 5 6 8 10 ps, cycles 26-27 read out. Skew = div - ref at the bbpd pins
-* (0.6 V); positive: ref first, decision 1. clk_dig from the ref receiver. Loads: the pfd on ref
+* ref and div each come through a ref_in receiver (the same driver on both pins; in the IP div_out
+* gives div ref's edge, bench edge) from a 50 ohm source with 50 ps edges; ref at 250 MHz; div's
+* edge placed at a set skew each cycle: cycle 0 warm-up, cycles 1-25 skew -10 -8 -6 -5 -4 -3 -2.5
+* -2 -1.5 -1 -0.5 -0.25 0 0.25 0.5 1 1.5 2 2.5 3 4 5 6 8 10 ps, cycles 26-27 read out. Skew =
+* div - ref at the bbpd pins (0.6 V); positive: ref first, decision 1. clk_dig from the ref receiver. Loads: the pfd on ref
 * and div, 10 flop clock pins on clk_dig (30 fF), one logic input on bb0 and bb1 (3 fF).
 * Each decision is read as the logic reads it: bb0 (first edge of the clk_dig cycle) or bb1
 * (second edge) at the next rising clk_dig edge.
