@@ -50,13 +50,15 @@ let b_tref = 4e-9
 let b_lo = -16e-12
 let b_hi = 16e-12
 let b_k = 0
+let b_nsar = @NSAR@
+let b_nedge = @NEDGE@
 let b_tp = b_t0 + 1.55e-9
 stop when time > $&b_tp
 tran 1p @TSTOP@ 0 @MAXSTEP@
 * after each edge: its skew (div - ref at vdd/2, > 0 when ref leads) and the arbiter's latch;
 * the next divided edge midway in the bracket of the flip (+-16 ps at first), held there after
-* @NSAR@ edges
-repeat @NEDGE@
+* @NSAR@ edges, one more if the first landed beyond 12 ps (path delays away from typ, 27 C)
+repeat @NMAX@
   let b_tk = b_t0 + b_k * b_tref
   let b_ta = b_tk - 1e-9
   let b_tb = b_tk + 1.5e-9
@@ -71,7 +73,11 @@ repeat @NEDGE@
     quit
   end
   let b_s = b_tdv - b_tr
-  if b_k < @NSAR@
+  if (b_k = 0) & (abs(b_s) > 12e-12)
+    let b_nsar = b_nsar + 1
+    let b_nedge = b_nedge + 1
+  end
+  if b_k < b_nsar
     if b_av > @VMID@
       if b_s < b_hi
         let b_hi = b_s
@@ -86,14 +92,18 @@ repeat @NEDGE@
   alter @vck[pulse] = [ 0 @VDD@ $&b_td 30p 30p 0.97n 2n ]
   let b_k = b_k + 1
   let b_tp = b_t0 + b_k * b_tref + 1.55e-9
-  if b_k = @NEDGE@
+  if b_k = b_nedge
     * the last decision is read just before the next reference edge
     let b_tp = b_tk + b_tref + 50e-12
   end
   delete all
   stop when time > $&b_tp
   resume
+  if b_k = b_nedge
+    break
+  end
 end
+echo "sar_edges = $&b_nsar"
 wrdata pfd.dat v(ref) v(div) v(clk_dig) v(bb0) v(bb1) v(xbbpd.a) @VECS@
 .endc
 .end

@@ -25,6 +25,9 @@ TCK0 = T0 + 25e-12 + GUESS - 15e-12 - T / 2
 N_SAR = 6                          # bisection edges: +-16 ps to a 0.5 ps bracket
 N_HOLD = 3                         # nominal: edges held at the flip; vp read over the last 2 cycles
 SPUR_CYCLES = 2
+# decisions this close across the flip (0 above a 1) are within the run's timing noise: the flip is
+# taken midway
+OVERLAP = 0.5e-12
 # trtol 2: at the default the kit flops' reset is timed tens of ps off and the pump's charge 10 % low
 OPTIONS, MAXSTEP = "trtol=2", "50p"
 # a sample's flip holds to its bracket at the default, in 0.75 of the time
@@ -142,10 +145,13 @@ def main():
     vecs = ["ref", "div", "clk", "bb0", "bb1", "a"] + (["vp", "vr", "vref"] if nominal else [])
     parts = osc_prop()
     fields = {"PUMP": int(nominal), "T0": f"{T0:.4e}", "TCK0": f"{TCK0:.6e}", "NSAR": N_SAR, "NEDGE": edges,
-              "TSTOP": f"{T0 + (edges + 2) * T:.4e}", "VDD": VDD, "VMID": VDD / 2,
+              "NMAX": edges + 1, "TSTOP": f"{T0 + (edges + 3) * T:.4e}", "VDD": VDD, "VMID": VDD / 2,
               "VECS": "v(vp) v(xcp.vr) v(vref)" if nominal else "",
               "OPTIONS": OPTIONS if nominal else OPTIONS_SAMPLE, "MAXSTEP": MAXSTEP if nominal else MAXSTEP_SAMPLE}
-    ngspice("pfd_sar", "pfd.sp", fields)
+    sar = int(ngspice("pfd_sar", "pfd.sp", fields).get("sar_edges", -1))
+    if sar not in (N_SAR, N_SAR + 1):
+        fail("pfd_sar printed no count of its bisection edges")
+    edges += sar - N_SAR
     w = waves("pfd_sar", vecs)
     tr = crossings(w["t"], w["ref"], VDD / 2)[:edges]
     td = crossings(w["t"], w["div"], VDD / 2)[:edges]
@@ -156,14 +162,14 @@ def main():
     latch = np.array([int(np.interp(t + 1.5e-9, w["t"], w["a"]) > VDD / 2) for t in T0 + T * np.arange(edges)])
     # the flip: midway between the largest skew read 0 and the smallest read 1; in the hybrid loop the
     # integral path holds the loop where the arbiter's decisions balance
-    s, dd = skew[:N_SAR], d[:N_SAR]
+    s, dd = skew[:sar], d[:sar]
     if np.any(dd < 0):
         fail(f"a bisection edge has no bbpd decision: {dd.tolist()}")
-    path_errors = int(np.sum(dd != latch[:N_SAR]))
+    path_errors = int(np.sum(dd != latch[:sar]))
     zeros, ones = s[dd == 0], s[dd == 1]
-    if len(zeros) and len(ones) and zeros.max() < ones.min():
+    if len(zeros) and len(ones) and zeros.max() < ones.min() + OVERLAP:
         flip, window = (zeros.max() + ones.min()) / 2, ones.min() - zeros.max()
-        note = ""
+        note = "" if window > 0 else f"note: a 0 at {zeros.max() * 1e12:.3f} ps above a 1 at {ones.min() * 1e12:.3f} ps"
     else:       # no 0 or no 1 inside +-16 ps, or decisions out of order: no flip to report
         flip = window = float("nan")
         note = f"note: no flip within the bisection: skews {np.round(s * 1e12, 3).tolist()} ps, decisions {dd.tolist()}"
@@ -172,8 +178,9 @@ def main():
     print(f"static_phase_signed_ps = {flip * 1e12:.3f}")
     print(f"flip_window_ps = {window * 1e12:.3f}")
     print(f"path_errors = {path_errors}")
-    print(f"bb0_edges = {int(np.sum(out[:N_SAR] == 0))}")
-    print(f"bb1_edges = {int(np.sum(out[:N_SAR] == 1))}")
+    print(f"sar_edges = {sar}")
+    print(f"bb0_edges = {int(np.sum(out[:sar] == 0))}")
+    print(f"bb1_edges = {int(np.sum(out[:sar] == 1))}")
     print(f"first_skew_ps = {skew[0] * 1e12:.3f}")
     if note:
         print(note)
