@@ -93,8 +93,7 @@ repeat @NMAX@
   let b_k = b_k + 1
   let b_tp = b_t0 + b_k * b_tref + 1.55e-9
   if b_k = b_nedge
-    * the last decision is read just before the next reference edge
-    let b_tp = b_tk + b_tref + 50e-12
+    let b_tp = b_tk + @TAIL@
   end
   delete all
   stop when time > $&b_tp

@@ -23,6 +23,8 @@ T0 = 2.5e-9                        # first reference edge (source start), after 
 GUESS = -0.085e-9
 TCK0 = T0 + 25e-12 + GUESS - 15e-12 - T / 2
 N_SAR = 6                          # bisection edges: +-16 ps to a 0.5 ps bracket
+N_SAR_SAMPLE = 5                   # a mismatch sample's: to a 1 ps bracket
+READ = 2.5e-9                      # decisions read this long after their reference edge
 N_HOLD = 3                         # nominal: edges held at the flip; vp read over the last 2 cycles
 SPUR_CYCLES = 2
 # decisions this close across the flip (0 above a 1) are within the run's timing noise: the flip is
@@ -30,8 +32,9 @@ SPUR_CYCLES = 2
 OVERLAP = 0.5e-12
 # trtol 2: at the default the kit flops' reset is timed tens of ps off and the pump's charge 10 % low
 OPTIONS, MAXSTEP = "trtol=2", "50p"
-# a sample's flip holds to its bracket at the default, in 0.75 of the time
-OPTIONS_SAMPLE, MAXSTEP_SAMPLE = "", "100p"
+# a sample's flip: at the default it read 0.7-1.2 ps off runs at 10 ps steps and trtol 1 (typ,
+# samples 1 and 14); at trtol 3 within its bracket
+OPTIONS_SAMPLE, MAXSTEP_SAMPLE = "trtol=3", "100p"
 MIN_SWING_V = 0.3                  # Kvp deck: below this differential swing the oscillator is not running
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -126,12 +129,12 @@ def waves(name, names):
 
 def decisions(w, tr):
     """The bbpd's decision for each reference edge from the output that takes it to the logic (0:
-    bb0, for an edge on which clk_dig rises; 1: bb1, for one on which it falls), read 100 ps before
-    the next reference edge: its retiming flop has taken it by then and holds it past the rising
-    clk_dig edge on which the logic samples it."""
+    bb0, for an edge on which clk_dig rises; 1: bb1, for one on which it falls), read 2.5 ns after
+    the edge: its retiming flop has taken it by then and holds it past the rising clk_dig edge on
+    which the logic samples it."""
     d, out = np.full(len(tr), -1), np.full(len(tr), -1)
     for k, t in enumerate(tr):
-        at = T0 + (k + 1) * T - 100e-12
+        at = T0 + k * T + READ
         if at < w["t"][-1]:
             out[k] = int(np.interp(t + 1e-9, w["t"], w["clk"]) < VDD / 2)
             d[k] = int(np.interp(at, w["t"], w[f"bb{out[k]}"]) > VDD / 2)
@@ -141,17 +144,19 @@ def decisions(w, tr):
 def main():
     # a mismatch sample bisects the flip alone: the row with samples, and the flip does not see the pump
     nominal = not SAMPLE
-    edges = N_SAR + (N_HOLD if nominal else 0)
+    n_sar = N_SAR if nominal else N_SAR_SAMPLE
+    edges = n_sar + (N_HOLD if nominal else 0)
     vecs = ["ref", "div", "clk", "bb0", "bb1", "a"] + (["vp", "vr", "vref"] if nominal else [])
     parts = osc_prop()
-    fields = {"PUMP": int(nominal), "T0": f"{T0:.4e}", "TCK0": f"{TCK0:.6e}", "NSAR": N_SAR, "NEDGE": edges,
+    fields = {"PUMP": int(nominal), "T0": f"{T0:.4e}", "TCK0": f"{TCK0:.6e}", "NSAR": n_sar, "NEDGE": edges,
+              "TAIL": f"{(T if nominal else READ) + 50e-12:.4e}",
               "NMAX": edges + 1, "TSTOP": f"{T0 + (edges + 3) * T:.4e}", "VDD": VDD, "VMID": VDD / 2,
               "VECS": "v(vp) v(xcp.vr) v(vref)" if nominal else "",
               "OPTIONS": OPTIONS if nominal else OPTIONS_SAMPLE, "MAXSTEP": MAXSTEP if nominal else MAXSTEP_SAMPLE}
     sar = int(ngspice("pfd_sar", "pfd.sp", fields).get("sar_edges", -1))
-    if sar not in (N_SAR, N_SAR + 1):
+    if sar not in (n_sar, n_sar + 1):
         fail("pfd_sar printed no count of its bisection edges")
-    edges += sar - N_SAR
+    edges += sar - n_sar
     w = waves("pfd_sar", vecs)
     tr = crossings(w["t"], w["ref"], VDD / 2)[:edges]
     td = crossings(w["t"], w["div"], VDD / 2)[:edges]
