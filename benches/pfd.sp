@@ -39,7 +39,8 @@ Xvl vdd vdd vp vref p0 p1 p2 vdd 0 osc_prop
 * ibias_osc into a copy of the oscillator's tail diode (XMB)
 XMosc ibias_osc ibias_osc 0 0 sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
 .endif
-.options method=trap @OPTIONS@
+* noopiter: the operating point always ends in gmin stepping (kit flops with no reset)
+.options method=trap noopiter @OPTIONS@
 .control
 set noaskquit
 set wr_singlescale
@@ -47,17 +48,22 @@ set wr_vecnames
 let b_t0 = @T0@
 let b_td = @TCK0@
 let b_tref = 4e-9
-let b_lo = -16e-12
-let b_hi = 16e-12
 let b_k = 0
-let b_nsar = @NSAR@
-let b_nedge = @NEDGE@
+let b_has0 = 0
+let b_has1 = 0
+let b_lo = 0
+let b_hi = 0
+let b_tgt = 0
+let b_sar = 1
+let b_nsar = 0
+let b_last = @NMAX@
 let b_tp = b_t0 + 1.55e-9
 stop when time > $&b_tp
 tran 1p @TSTOP@ 0 @MAXSTEP@
-* after each edge: its skew (div - ref at vdd/2, > 0 when ref leads) and the arbiter's latch;
-* the next divided edge midway in the bracket of the flip (+-16 ps at first), held there after
-* @NSAR@ edges, one more if the first landed beyond 12 ps (path delays away from typ, 27 C)
+* after each edge: its skew (div - ref at vdd/2, > 0 when ref leads) and the arbiter's latch. Until
+* both a 0 and a 1 are read, the next edge goes to 0, then +-4, +-8, +-16 ps, beyond the skews read;
+* then midway between the largest 0 and the smallest 1, until they lie @WIDTH@ s apart or
+* @NSARMAX@ edges are spent; @NHOLD@ more edges at the last target
 repeat @NMAX@
   let b_tk = b_t0 + b_k * b_tref
   let b_ta = b_tk - 1e-9
@@ -73,36 +79,78 @@ repeat @NMAX@
     quit
   end
   let b_s = b_tdv - b_tr
-  if (b_k = 0) & (abs(b_s) > 12e-12)
+  if b_sar = 1
     let b_nsar = b_nsar + 1
-    let b_nedge = b_nedge + 1
-  end
-  if b_k < b_nsar
     if b_av > @VMID@
-      if b_s < b_hi
+      if (b_has1 = 0) | (b_s < b_hi)
         let b_hi = b_s
       end
+      let b_has1 = 1
     else
-      if b_s > b_lo
+      if (b_has0 = 0) | (b_s > b_lo)
         let b_lo = b_s
       end
+      let b_has0 = 1
+    end
+    if (b_has0 = 1) & (b_has1 = 1)
+      let b_tgt = (b_lo + b_hi) / 2
+      if b_hi - b_lo < @WIDTH@
+        let b_sar = 0
+      end
+    else
+      if b_has1 = 1
+        let b_tgt = -16e-12
+        if b_hi > -7e-12
+          let b_tgt = -8e-12
+        end
+        if b_hi > -3e-12
+          let b_tgt = -4e-12
+        end
+        if b_hi > 1e-12
+          let b_tgt = 0
+        end
+        if b_hi < -15e-12
+          let b_sar = 0
+        end
+      else
+        let b_tgt = 16e-12
+        if b_lo < 7e-12
+          let b_tgt = 8e-12
+        end
+        if b_lo < 3e-12
+          let b_tgt = 4e-12
+        end
+        if b_lo < -1e-12
+          let b_tgt = 0
+        end
+        if b_lo > 15e-12
+          let b_sar = 0
+        end
+      end
+    end
+    if b_nsar = @NSARMAX@
+      let b_sar = 0
+    end
+    if b_sar = 0
+      let b_last = b_k + @NHOLD@
     end
   end
-  let b_td = b_td + (b_lo + b_hi) / 2 - b_s
+  let b_td = b_td + b_tgt - b_s
   alter @vck[pulse] = [ 0 @VDD@ $&b_td 30p 30p 0.97n 2n ]
-  let b_k = b_k + 1
-  let b_tp = b_t0 + b_k * b_tref + 1.55e-9
-  if b_k = b_nedge
+  let b_tp = b_t0 + (b_k + 1) * b_tref + 1.55e-9
+  if b_k = b_last
     let b_tp = b_tk + @TAIL@
   end
   delete all
   stop when time > $&b_tp
   resume
-  if b_k = b_nedge
+  if b_k = b_last
     break
   end
+  let b_k = b_k + 1
 end
 echo "sar_edges = $&b_nsar"
+echo "last_edge = $&b_k"
 wrdata pfd.dat v(ref) v(div) v(clk_dig) v(bb0) v(bb1) v(xbbpd.a) @VECS@
 .endc
 .end

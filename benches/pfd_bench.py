@@ -22,8 +22,8 @@ T0 = 2.5e-9                        # first reference edge (source start), after 
 # later edges are placed from the measured skew
 GUESS = -0.085e-9
 TCK0 = T0 + 25e-12 + GUESS - 15e-12 - T / 2
-N_SAR = 6                          # bisection edges: +-16 ps to a 0.5 ps bracket
-N_SAR_SAMPLE = 5                   # a mismatch sample's: to a 1 ps bracket
+WIDTH, WIDTH_SAMPLE = 0.6e-12, 1.2e-12   # the flip's bracket: a nominal run's, a mismatch sample's
+N_SAR = 8                          # at most this many edges to find it
 READ = 2.5e-9                      # decisions read this long after their reference edge
 N_HOLD = 3                         # nominal: edges held at the flip; vp read over the last 2 cycles
 SPUR_CYCLES = 2
@@ -144,19 +144,18 @@ def decisions(w, tr):
 def main():
     # a mismatch sample bisects the flip alone: the row with samples, and the flip does not see the pump
     nominal = not SAMPLE
-    n_sar = N_SAR if nominal else N_SAR_SAMPLE
-    edges = n_sar + (N_HOLD if nominal else 0)
+    hold = N_HOLD if nominal else 0
     vecs = ["ref", "div", "clk", "bb0", "bb1", "a"] + (["vp", "vr", "vref"] if nominal else [])
     parts = osc_prop()
-    fields = {"PUMP": int(nominal), "T0": f"{T0:.4e}", "TCK0": f"{TCK0:.6e}", "NSAR": n_sar, "NEDGE": edges,
-              "TAIL": f"{(T if nominal else READ) + 50e-12:.4e}",
-              "NMAX": edges + 1, "TSTOP": f"{T0 + (edges + 3) * T:.4e}", "VDD": VDD, "VMID": VDD / 2,
+    fields = {"PUMP": int(nominal), "T0": f"{T0:.4e}", "TCK0": f"{TCK0:.6e}", "NSARMAX": N_SAR, "NHOLD": hold,
+              "WIDTH": f"{WIDTH if nominal else WIDTH_SAMPLE:.2e}", "TAIL": f"{(T if nominal else READ) + 50e-12:.4e}",
+              "NMAX": N_SAR + hold, "TSTOP": f"{T0 + (N_SAR + hold + 2) * T:.4e}", "VDD": VDD, "VMID": VDD / 2,
               "VECS": "v(vp) v(xcp.vr) v(vref)" if nominal else "",
               "OPTIONS": OPTIONS if nominal else OPTIONS_SAMPLE, "MAXSTEP": MAXSTEP if nominal else MAXSTEP_SAMPLE}
-    sar = int(ngspice("pfd_sar", "pfd.sp", fields).get("sar_edges", -1))
-    if sar not in (n_sar, n_sar + 1):
-        fail("pfd_sar printed no count of its bisection edges")
-    edges += sar - n_sar
+    counts = ngspice("pfd_sar", "pfd.sp", fields)
+    sar, edges = int(counts.get("sar_edges", -1)), int(counts.get("last_edge", -2)) + 1
+    if not 0 < sar <= N_SAR or edges != sar + hold:
+        fail(f"pfd_sar printed {sar} bisection edges and {edges} in all")
     w = waves("pfd_sar", vecs)
     tr = crossings(w["t"], w["ref"], VDD / 2)[:edges]
     td = crossings(w["t"], w["div"], VDD / 2)[:edges]
