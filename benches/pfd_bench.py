@@ -18,9 +18,9 @@ SAMPLE = os.environ.get("SIGNOFF_SEED", "")     # a mismatch sample's seed; empt
 FREF = 250e6
 T = 1 / FREF
 T0 = 2.5e-9                        # first reference edge (source start), after the divider's reset
-# the clock source's first edge: the divided edge meets reference edge 0 near zero skew at typ, 27 C;
-# later edges are placed from the measured skew
-GUESS = -0.085e-9
+# the clock source's first edge, from the paths' delays at 27 C (edge bench: fdiv 34 ps later than ref
+# at slow, 22 ps earlier at fast, when placed as at typ); later edges are placed from the measured skew
+GUESS = {"ss": -0.119e-9, "ff": -0.063e-9}.get(os.environ.get("SIGNOFF_PROCESS", "tt"), -0.085e-9)
 TCK0 = T0 + 25e-12 + GUESS - 15e-12 - T / 2
 WIDTH, WIDTH_SAMPLE = 0.6e-12, 1.2e-12   # the flip's bracket: a nominal run's, a mismatch sample's
 N_SAR = 8                          # at most this many edges to find it

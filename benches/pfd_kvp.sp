@@ -1,7 +1,7 @@
 * pfd_kvp: the oscillator's proportional gain Kvp for the pfd bench (run by benches/pfd_bench.py).
 * osc + osc_reg + bias + coil as in the loop (20 fF PHY clock buffer a side, div_cml on the tank),
 * band 8, fine 512, ptrim 3 through kit buffers; vp from a bench source at bias's vref - 0.15 V,
-* stepped to vref + 0.15 V at 4.0 ns and back at 6.7 ns. en is high from the start, so the
+* stepped to vref + 0.15 V at 3.4 ns and back at 5.5 ns. en is high from the start, so the
 * regulator's operating point is its run state (vg at the run level, start low), and a charge
 * pulse (0.4 pC into tp, out of tn) kicks the tank to about its swing: this run measures the running
 * oscillator, not its start-up (bench start does). A differential initial condition is no kick here:
@@ -9,7 +9,7 @@
 * varactor's channel nodes, and f then falls some MHz a ns for tens of ns.
 * The high window is read against the mean of a low window before it and one after, so the
 * swing's last settling cancels: Kvp = (f_hi - (f_lo1 + f_lo2) / 2) / 0.3 V. Each window counts
-* 10 cycles (from 2.6, 5.3 and 8.0 ns), 0.8 ns after its step has ended. One fixed maximum step
+* 8 cycles (from 2.2, 4.3 and 6.4 ns), 0.6 ns after its step has ended. One fixed maximum step
 * of 2.5 ps, trap.
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -47,10 +47,10 @@ Cw_dop dop 0 10f
 Cw_don don 0 10f
 * vp = vref + dv (an ideal VCVS and a step: bench stimuli)
 Evp vp vpd vref 0 1
-Vdv vpd 0 pwl(0 -0.15 4.0n -0.15 4.5n 0.15 6.7n 0.15 7.2n -0.15)
+Vdv vpd 0 pwl(0 -0.15 3.4n -0.15 3.7n 0.15 5.5n 0.15 5.8n -0.15)
 Iks tn tp pulse(0 40m 0.2n 2.5p 2.5p 7.5p 1)    $ the start kick, 0.4 pC
 .options method=trap
-.tran 2.5p 9.5n 0 2.5p
+.tran 2.5p 7.6n 0 2.5p
 .control
 run
 let vd = v(tp) - v(tn)
@@ -60,17 +60,17 @@ let thi0 = -1
 let thi1 = -1
 let tlp0 = -1
 let tlp1 = -1
-meas tran tlo0 when vd=0 rise=1 td=2.6n
-meas tran tlo1 when vd=0 rise=11 td=2.6n
-meas tran thi0 when vd=0 rise=1 td=5.3n
-meas tran thi1 when vd=0 rise=11 td=5.3n
-meas tran tlp0 when vd=0 rise=1 td=8.0n
-meas tran tlp1 when vd=0 rise=11 td=8.0n
-meas tran swing_lo pp vd from=2.6n to=3.9n
-meas tran swing_hi pp vd from=5.3n to=6.6n
-let f_lo_ghz = 10 / (tlo1 - tlo0) / 1e9
-let f_hi_ghz = 10 / (thi1 - thi0) / 1e9
-let f_lo2_ghz = 10 / (tlp1 - tlp0) / 1e9
+meas tran tlo0 when vd=0 rise=1 td=2.2n
+meas tran tlo1 when vd=0 rise=9 td=2.2n
+meas tran thi0 when vd=0 rise=1 td=4.3n
+meas tran thi1 when vd=0 rise=9 td=4.3n
+meas tran tlp0 when vd=0 rise=1 td=6.4n
+meas tran tlp1 when vd=0 rise=9 td=6.4n
+meas tran swing_lo pp vd from=2.2n to=3.2n
+meas tran swing_hi pp vd from=4.3n to=5.3n
+let f_lo_ghz = 8 / (tlo1 - tlo0) / 1e9
+let f_hi_ghz = 8 / (thi1 - thi0) / 1e9
+let f_lo2_ghz = 8 / (tlp1 - tlp0) / 1e9
 let kvp_mhz_per_v = (f_hi_ghz - (f_lo_ghz + f_lo2_ghz) / 2) * 1000 / 0.3
 print f_lo_ghz f_hi_ghz f_lo2_ghz kvp_mhz_per_v swing_lo swing_hi
 .endc
