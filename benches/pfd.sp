@@ -39,7 +39,7 @@ Xvl vdd vdd vp vref p0 p1 p2 vdd 0 osc_prop
 * ibias_osc into a copy of the oscillator's tail diode (XMB)
 XMosc ibias_osc ibias_osc 0 0 sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
 .endif
-* noopiter: the operating point always ends in gmin stepping (kit flops with no reset)
+* noopiter: the direct operating point fails here every time, so straight to gmin stepping
 .options method=trap noopiter @OPTIONS@
 .control
 set noaskquit
