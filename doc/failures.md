@@ -576,3 +576,33 @@ unless a note says otherwise; the run that showed each is named.
 - **The logic's cocotb runs spent about 5 ms a cycle in the fit's spline.** Fix: the runs read the
   fitted oscillator from a per-code table (within 300 Hz of the fit); the rtl bench went from 106
   to 19 CPU-seconds.
+
+## The detectors on the IP's divided edge (div_out; benches `edge`, `pfd`, `div`)
+
+- **The pfd bench judged an edge the IP does not have (design review RR-2, RR-6).** Its divided
+  input came through a copy of ref_in and its vp load was a half-size copy of the varactor. Fix: a
+  new leaf div_out (ref_in's four stages and loads) between the last div_tspc stage and the
+  detectors; the bench's divided edge comes through one div_tspc stage and div_out, and vp carries
+  the osc cell's own devices on vp and vref, cut from the corner's netlist at each run.
+- **The PFD and pump balance 13-21 ps from the arbiter on the IP's path.** With div_out the two
+  detector inputs' edges match within 0.5 ps at all nine points (bench `edge`), yet the pump's net
+  charge is zero at -17.1 / -21.0 / -13.5 ps (typ / slow / fast) while the arbiter flips near 0, so
+  in lock the pump puts about 5 fC a cycle on vp (pfd bench design runs on the tree of 5b3c927).
+  Cause: the PFD's output timing into the steering pump, not the divided edge: the four equal
+  output drivers load the pump's 12 um PMOS switch gates on up/upb and its 6 um NMOS gates on
+  dn/dnb, so up rises about 12.5 ps after dn; the pump alone with ideal windows gives about 2 ps.
+- **The bench's pump started from a held dn.** With the detectors enabled from the operating point
+  the PFD's div flop sat set (fdiv is high while the divider is in reset), vp sat at 0.03 V and
+  the pump's replica loop trimmed itself there: the held offset read 30 mV instead of about 10.
+  Fix: the detectors are enabled at 1.5 ns through a kit buffer.
+- **The time step mistimed the kit flops.** At the default trtol (7) with 50-100 ps steps the PFD's
+  reset read 46-54 ps late, the pump's charge 10 % low, edge times up to 3 ps off and a mismatch
+  sample's flip 0.7-1.2 ps off converged runs. Fix: trtol 2 in nominal runs, 3 in samples, 1 in the
+  edge deck.
+- **The first divided edge was placed with typ's delays.** At slow it landed 30-37 ps late and one
+  sample printed no flip. Fix: the first edge is placed from the process's path delays, and the
+  search steps out (+-4, 8, 16 ps) before it bisects.
+- **The pfd bench was over its time** (126 CPU-s nominal plus about 92 a sample: a 29-cycle ramp, a
+  separate hold, a 15 ns Kvp deck). Fix: the arbiter's flip found by a search inside one paused run
+  (4-7 edges), samples without the pump, a 3-cycle hold, Kvp windows of 8 cycles: about 6.5
+  CPU-minutes for three corners and 20 samples.
