@@ -17,16 +17,18 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "fit"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 KIT_CELLS = ("sg13g2_buf_1",)      # kit cells the fit decks instantiate themselves
-NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"), "cp_i": ("cp", "bias", "osc"),
+NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"),
+         "div_cml_noise": ("div_cml",), "div_tspc_noise": ("div_tspc",),
+         "div_kick": ("div_cml", "div_buf", "div_tspc", "div_out"), "cp_i": ("cp", "bias", "osc"),
          "cp_noise": ("cp", "bias", "osc"), "coil_q": (),
-         "div_lat": ("div_cml", "div_buf", "div_tspc", "pfd", "bbpd"),
+         "div_lat": ("div_cml", "div_buf", "div_tspc", "div_out", "ref_in", "pfd", "bbpd"),
          "pfd_rst": ("pfd", "cp", "bias"),
          "osc_isf": ("osc", "osc_reg", "bias", "div_cml"),
          "osc_cyc_noise": ("osc", "bias", "div_cml"),
          "osc_vg_noise": ("osc", "osc_reg", "bias", "div_cml"),
          "osc_drift": ("osc", "osc_reg", "bias", "div_cml"),
          "osc_start": ("osc", "osc_reg", "bias", "div_cml"),
-         "edge_noise": ("div_cml", "div_buf", "div_tspc", "ref_in", "pfd", "bbpd")}
+         "edge_noise": ("div_cml", "div_buf", "div_tspc", "div_out", "ref_in", "pfd", "bbpd")}
 
 # Oscillator schedule. Phase A: fine 512 (the DAC settled by the operating point), every
 # band/vp/ptrim point. Phases B and C: the fine code steps to 0, then to 1023; the DAC's output RC
@@ -40,13 +42,14 @@ NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"), "cp_i": ("cp", "bias", 
 # start-up time) leaves the core some 10 MHz above this state for tens of ns while the run level
 # and the swing settle (at slow the start level holds to ~25 ns at twice the run state's swing).
 # The start-up time comes from its own deck (osc_start.sp), started as the IP is.
-T_START = 10e-9      # from the kick to the first segment: the swing within ~1 % of its level
+T_START = 6e-9       # from the kick to the first segment: the swing within 0.3 %, f within
+                     # 0.4 MHz of its value 5 ns later (typ), moving 0.06 MHz/ns
 Q_START = 0.4e-12    # C into tp and out of tn (40 mA for 10 ps): ~0.8 V differential
-T_SEG = 2.0e-9       # each segment: 0.6 ns settle (a vp step: within ~1 MHz), the last 1.4 ns measured
-T_MEAS = 1.4e-9
+T_SEG = 1.2e-9       # each segment: 0.4 ns settle (a vp step: within 0.2 MHz at typ), the last
+T_MEAS = 0.8e-9      # 0.8 ns measured (about six periods)
 T_TAIL = 8e-9        # watched after each fine step (about three DAC time constants)
 T_BAND = 2e-9        # more settling after a band switch (the bank's bias RC and the swing's recovery)
-MIN_CYC_SEG = 8      # crossings less one in a segment's window (1.4 ns: 9-11 at 7-8 GHz)
+MIN_CYC_SEG = 4      # crossings less one in a segment's window (0.8 ns: 5-6 at 7-8 GHz)
 
 
 def osc_points():
@@ -220,7 +223,7 @@ def fit_osc(run, vdd):
     inc = _enable_line(vdd, "run") + "\n" + inc
     wall = run.run("osc_f", {"osc_f_codes.inc": inc}, ["osc_f.dat"])
     d = np.loadtxt(run.dir / "osc_f.dat")
-    t, x = d[:, 0], d[:, 1]
+    t, x, vg = d[:, 0], d[:, 1], d[:, 3]
     tc = _crossings(t, x)
     for n, (pt, (_, (w0, w1))) in enumerate(zip(pts, rows)):
         amp = np.abs(x[(t >= w0) & (t <= w1)]).max(initial=0.0)
@@ -268,11 +271,14 @@ def fit_osc(run, vdd):
     curv = (f[(8, 512, DV, 3)] + f[(8, 512, -DV, 3)] - 2 * f[(8, 512, 0.0, 3)]) / (2 * DV ** 2)
     shift = np.array([f[(8, 512, 0.0, p)] - f[(8, 512, 0.0, 3)] for p in PTRIMS])
     n_sim = osc_schedule(pts)[1] * 1e9
-    return dict(f=f, f_bf=f_bf, kvp8=kvp8, kvp_band=kvp_band, kappa=curv / kvp8[1],
+    w = rows[0][1]
+    vg_w0 = float(vg[(t >= w[0]) & (t <= w[1])].mean())
+    return dict(f=f, f_bf=f_bf, vg_w0=vg_w0, kvp8=kvp8, kvp_band=kvp_band, kappa=curv / kvp8[1],
                 shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
 
 
-T_STARTUP = 26e-9    # osc_start.sp: the regulator's step, start-up and the hand-over (~25 ns at slow)
+T_STARTUP = 12e-9    # osc_start.sp: the regulator's step and the start-up (t90 4-8 ns at every
+                     # corner and temperature); the run state after the hand-over is osc_f.sp's
 
 
 def fit_start(run, vdd):
@@ -335,19 +341,33 @@ def fit_coil(run, f0):
 
 
 F_CARRIER = 8.0e9     # the divider's latency is measured at the loop's carrier
+T_FDIV = 32 / F_CARRIER
+T_DIV_LAT = 11e-9     # the clean run: the chain released at 1.05 ns, two fdiv edges
+
+
+def _div_drive(f0, swing_vpp, vdd):
+    a = swing_vpp / 4      # peak a side
+    return (f"Vsp sp 0 sin({vdd} {a:.4g} {f0:.6g})\n"
+            f"Vsn sn 0 sin({vdd} {a:.4g} {f0:.6g} 0 0 180)\n")
+
+
+def _wrdata(name, cols):
+    vecs = [f"v({c.split('-')[0]})-v({c.split('-')[1]})" if "-" in c else f"v({c})" for c in cols]
+    return f"wrdata {name} " + "\n+ ".join(" ".join(vecs[i:i + 8]) for i in range(0, len(vecs), 8))
 
 
 def fit_div(run, f0, swing_vpp, vdd):
-    a = swing_vpp / 4      # peak a side
-    inc = (f"Vsp sp 0 sin({vdd} {a:.4g} {f0:.6g})\n"
-           f"Vsn sn 0 sin({vdd} {a:.4g} {f0:.6g} 0 0 180)\n")
-    run.run("div_lat", {"div_lat_drive.inc": inc}, ["div_lat.dat"])
+    ctrl = (f".control\ntran 2.5p {T_DIV_LAT * 1e9:.3f}n 0 2.5p\n"
+            + _wrdata("div_lat.dat", DIV_LAT_COLS + DIV_BIAS_COLS) + "\nquit\n.endc\n")
+    run.run("div_lat", {"div_lat_drive.inc": _div_drive(f0, swing_vpp, vdd),
+                        "div_lat_run.inc": ctrl}, ["div_lat.dat"])
     d = np.loadtxt(run.dir / "div_lat.dat")
-    if d.shape[1] != 2 * len(DIV_LAT_COLS):
-        raise FitError(f"div_lat: {d.shape[1] // 2} columns, {len(DIV_LAT_COLS)} expected")
+    cols = DIV_LAT_COLS + DIV_BIAS_COLS
+    if d.shape[1] != 2 * len(cols):
+        raise FitError(f"div_lat: {d.shape[1] // 2} columns, {len(cols)} expected")
     t = d[:, 0]
-    vin, vcml = d[:, 1], d[:, 3]
-    cmos = [d[:, 5 + 2 * i] - vdd / 2 for i in range(5)]       # o q1 q2 q3 fdiv
+    v = {c: d[:, 2 * i + 1] for i, c in enumerate(cols)}
+    cmos = [v[c] - vdd / 2 for c in ("o", "q1", "q2", "q3", "q4", "fdiv")]
     edges = lambda x: np.sort(np.concatenate([_crossings(t, x, True), _crossings(t, x, False)]))
     f_r = _crossings(t, cmos[-1], True)
     f_r = f_r[f_r > 2.5e-9]
@@ -355,18 +375,27 @@ def fit_div(run, f0, swing_vpp, vdd):
         raise FitError(f"div_lat: fdiv does not divide by 32 at {f0 / 1e9:.3f} GHz")
     # stage by stage back from the last fdiv rising edge: each output edge's cause is the last
     # input crossing before it
-    chain = [edges(vin), edges(vcml)] + [edges(x) for x in cmos]
+    chain = [edges(v["ip-in"]), edges(v["op-on"])] + [edges(x) for x in cmos]
     t_out, lat = f_r[-1], 0.0
     for inp in reversed(chain[:-1]):
         t_in = inp[inp < t_out][-1]
         lat += t_out - t_in
         t_out = t_in
-    return dict(t_div=lat, slew=_slews(d, vdd))
+    x = v["op-on"]
+    zc = np.nonzero((np.signbit(x[:-1]) != np.signbit(x[1:])) & (t[:-1] > 3e-9))[0]
+    return dict(t_div=lat, slew=_slews(d, vdd), vcm_cml=float(np.mean(v["op"][zc])),
+                t=t, v=v, t_fdiv=f_r)
 
 
-DIV_LAT_COLS = ("ip-in", "op,on", "o", "q1", "q2", "q3", "fdiv", "xbuf.u", "xbuf.v",
+DIV_LAT_COLS = ("ip-in", "op-on", "o", "q1", "q2", "q3", "q4", "fdiv", "xbuf.u", "xbuf.v",
                 "xt1.y", "xt1.s", "xt2.y", "xt2.s", "xt3.y", "xt3.s", "xt4.y", "xt4.s",
+                "xdo.n1", "xdo.n2", "xdo.n3",
                 "xri.n1", "xri.n2", "xri.n3", "ref", "xbb.rnn", "xbb.ra", "refin")
+# the kicked stages' nodes over the clean run's cycle: their bias points for .noise
+CML_NODES = ("ip", "in", "op", "on", "xcml.mp", "xcml.mn", "xcml.ckp", "xcml.ckn", "xcml.t1",
+             "xcml.a1", "xcml.b1", "xcml.t2", "xcml.a2", "xcml.b2")
+TSPC_INNER = ("x", "y", "s", "n0", "n1", "n2", "n3")
+DIV_BIAS_COLS = CML_NODES + tuple(f"xt2.{n}" for n in TSPC_INNER)
 
 
 def _slews(d, vdd, t_from=3e-9):
@@ -382,6 +411,256 @@ def _slews(d, vdd, t_from=3e-9):
         if len(idx) < 2:
             raise FitError(f"div_lat: node {name} does not switch")
         out[name] = float(np.mean(np.abs((v[idx + 1] - v[idx]) / (t[idx + 1] - t[idx]))))
+    return out
+
+
+# ---- the divider's latches: timing ISF from charge kicks on the running chain ------------------
+# A regenerative latch held at mid-rail sits at its metastable point, where .noise is no bound of
+# what an edge gathers; so each latch stage's timing noise is its ISF (the shift of its rising
+# output edge per coulomb kicked into a node, at a time before that edge) with the device noise
+# at the bias points of that edge (div_cml_noise.sp, div_tspc_noise.sp). Kicked: the CML stage and
+# the second TSPC stage. The third and fourth are its cell with the same driver (a TSPC q) and
+# load (a TSPC clock, 9 um of gate; the fourth's div_out input 8.75 um), so they take its figures;
+# so does the first, whose clock edge (div_buf's 4u/8u inverter) is sharper than a TSPC q's, which
+# makes the second's figure the larger (a bound for the first).
+# Each fdiv period holds four rising q2 edges, each kicked once; and one CML edge in each
+# nanosecond, the one whose downstream edges fall farthest from the next kicked q2 edge (its o
+# edge toggles q1 to the q1 edge before the one that clocks q2 up), so no kick disturbs another
+# stage's measured edge.
+DIV_KICKED = (  # stage, output column, kicked nodes (C a kick)
+    ("cml", "op-on", (("xcml.mp", 1e-15), ("xcml.mn", 1e-15), ("op", 1e-15), ("on", 1e-15))),
+    ("t2", "q2", (("xt2.x", 0.1e-15), ("xt2.y", 0.1e-15), ("xt2.s", 0.1e-15), ("q2", 0.3e-15))))
+# ~2 % of each node's charge swing: CML outputs ~45 fF at 0.5 V a side, TSPC inner nodes ~5 fF and
+# the output ~15 fF at vdd
+DIV_SAME_AS = {"t1": "t2", "t3": "t2", "t4": "t2"}
+N_DIV_PER = 10        # fdiv periods of kicks: 10 kicks a node
+W_PRE = {"cml": 80e-12, "t2": 60e-12}    # window before the input crossing: the CML master's own
+                      # transition comes half an input period (62.5 ps) earlier
+W_POST = 6e-12        # and after the output crossing, where the ISF falls to 0
+W_KICK_DIV = 2e-12    # triangle base
+N_OUTER = 2           # kicks a node before the window (its ISF there must be small)
+N_DIV_PT = 12         # bias points over the window for .noise
+CML_GAP = (0.6e-9, 0.85e-9)   # the kicked CML edges: this far before the next rising q2 edge
+
+
+def _edges_of(t, x, rising=True, both=False):
+    if both:
+        return np.sort(np.concatenate([_crossings(t, x, True), _crossings(t, x, False)]))
+    return _crossings(t, x, rising)
+
+
+def _div_col(v, name, vdd):
+    return v[name] if "-" in name else v[name] - vdd / 2
+
+
+def _ref_edges(t, v, vdd, t_fdiv):
+    """Over the last whole fdiv period [t0, t0 + T_FDIV) of a run: each kicked stage's rising
+    output edges and each one's input crossing (the last before it), and the first TSPC's."""
+    t0 = t_fdiv[-1] - T_FDIV
+    if t0 < 1.5e-9:
+        raise FitError("div_lat: no whole fdiv period after the chain's release")
+    out = {}
+    for st, outp, inp in (("cml", "op-on", "ip-in"), ("t1", "q1", "o"), ("t2", "q2", "q1")):
+        eo = _edges_of(t, _div_col(v, outp, vdd))
+        ei = _edges_of(t, _div_col(v, inp, vdd), both=(st == "cml"))
+        sel = eo[(eo >= t0 - 1e-12) & (eo < t0 + T_FDIV - 1e-12)]
+        out[st] = dict(t_out=sel, t_in=np.array([ei[ei < a][-1] for a in sel]))
+    return t0, out
+
+
+def div_kick_plan(ref, t0):
+    """[(stage, node, charge, kick time, tau, edge index, period)] over N_DIV_PER periods after
+    the reference period (the chain is periodic, so edge k of period m falls at the reference's
+    edge k + m T_FDIV). tau, the kick's time from the edge, spans the window from W_PRE before the
+    input crossing to the output crossing, and N_OUTER times before it."""
+    q2 = ref["t2"]["t_out"]
+    gap = np.array([(q2[q2 > a][0] if np.any(q2 > a) else q2[0] + T_FDIV) - a
+                    for a in ref["cml"]["t_out"]])
+    cml_k = np.nonzero((gap > CML_GAP[0]) & (gap < CML_GAP[1]))[0]
+    if len(cml_k) != len(q2):
+        raise FitError(f"div_lat: {len(cml_k)} CML edges {CML_GAP[0] * 1e9:.2f}-"
+                       f"{CML_GAP[1] * 1e9:.2f} ns before a rising q2 edge, {len(q2)} expected")
+    plan = []
+    for (st, _, nodes), ks in zip(DIV_KICKED, (cml_k, np.arange(len(q2)))):
+        r = ref[st]
+        slots = [(m, int(k)) for m in range(1, N_DIV_PER + 1) for k in ks]
+        per_node = len(slots) // len(nodes)
+        d = float(np.mean(r["t_out"] - r["t_in"]))
+        core = np.linspace(-(d + W_PRE[st]), W_POST, per_node - N_OUTER)
+        outer = -(d + W_PRE[st]) - 0.2e-9 * np.arange(1, N_OUTER + 1)
+        taus = np.concatenate([core, outer])
+        order = {n: np.random.default_rng(5 + j).permutation(per_node)
+                 for j, (n, _) in enumerate(nodes)}           # each node's phases in a mixed order
+        for i, (m, k) in enumerate(slots[:per_node * len(nodes)]):
+            node, q = nodes[i % len(nodes)]
+            tau = taus[order[node][i // len(nodes)]]
+            t_edge = r["t_out"][k] + m * T_FDIV
+            plan.append((st, node, q, t_edge + tau - W_KICK_DIV / 2, tau, k, m))
+    return plan
+
+
+KICK_COLS = ("ip-in", "op-on", "o", "q1", "q2")
+
+
+def div_kick_inc(plan, t_end):
+    lines = []
+    by_node = {}
+    for st, node, q, tk, *_ in plan:
+        by_node.setdefault(node, []).append((tk, q))
+    for j, (node, ks) in enumerate(by_node.items()):
+        tv = ["0", "0"]
+        for tk, q in sorted(ks):
+            pk = 2 * q / W_KICK_DIV
+            tv += [f"{tk:.8g}", "0", f"{tk + W_KICK_DIV / 2:.8g}", f"{pk:.6g}",
+                   f"{tk + W_KICK_DIV:.8g}", "0"]
+        lines.append(f"Ikd{j} 0 {node} pwl({' '.join(tv)})")
+    return ("\n".join(lines) + f"\n.control\ntran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n"
+            + _wrdata("div_kick.dat", KICK_COLS) + "\nquit\n.endc\n")
+
+
+def fit_div_isf(run, f0, swing_vpp, vdd, div):
+    """Each kicked stage's timing ISF: {stage: dict(g {node: (tau, s/C)}, ...)}. The kicks are
+    placed from the clean run's edges; the shifts are read against the kick run's own period
+    before its first kick."""
+    t0, clean = _ref_edges(div["t"], div["v"], vdd, div["t_fdiv"])
+    plan = div_kick_plan(clean, t0)
+    t_end = t0 + (N_DIV_PER + 1) * T_FDIV + 1.2e-9      # and 1 ns unkicked
+    run.run("div_kick", {"div_kick_drive.inc": _div_drive(f0, swing_vpp, vdd),
+                         "div_kick_run.inc": div_kick_inc(plan, t_end)}, ["div_kick.dat"])
+    d = np.loadtxt(run.dir / "div_kick.dat")
+    t = d[:, 0]
+    v = {c: d[:, 2 * i + 1] for i, c in enumerate(KICK_COLS)}
+    _, ref = _ref_edges(t, v, vdd, np.array([t0 + T_FDIV]))
+    res = {}
+    for st, outp, nodes in DIV_KICKED:
+        r = ref[st]
+        eo = _edges_of(t, _div_col(v, outp, vdd))
+        ei = (_edges_of(t, _div_col(v, "q1", vdd)) if st == "t2" else None)
+        n_edge = len(r["t_out"])
+
+        def shift(k, m, r=r, eo=eo, ei=ei, n_edge=n_edge):
+            """The shift of reference edge k of period m (s), less its clock edge's for a TSPC
+            stage: div_buf's AC coupling carries part of a CML kick to the o edges after it."""
+            m, k = m + k // n_edge, k % n_edge
+            t_o = r["t_out"][k] + m * T_FDIV
+            out = eo[np.argmin(np.abs(eo - t_o))] - t_o
+            if ei is not None:
+                t_i = r["t_in"][k] + m * T_FDIV
+                out -= ei[np.argmin(np.abs(ei - t_i))] - t_i
+            return out
+        kicks = [p for p in plan if p[0] == st]
+        kicked = {(p[5], p[6]) for p in kicks}
+        gam = {n: [] for n, _ in nodes}
+        taus = {n: [] for n, _ in nodes}
+        nxt = []
+        for _, node, q, tk, tau, k, m in kicks:
+            dt = shift(k, m)
+            if abs(dt) > 20e-12:
+                raise FitError(f"div_kick: a {q * 1e15:.2f} fC kick into {node} moved stage {st}'s "
+                               f"edge by {dt * 1e12:.1f} ps (not a small-signal response)")
+            gam[node].append(dt / q)
+            taus[node].append(tau)
+            if (k + 1, m) not in kicked and k + 1 < n_edge:
+                nxt.append(shift(k + 1, m) / q)       # the edge after it, not kicked itself
+        quiet = [shift(k, N_DIV_PER + 1) for k in range(n_edge)     # the nanosecond after them
+                 if r["t_out"][k] + (N_DIV_PER + 1) * T_FDIV < t_end - 0.1e-9]
+        g = {}
+        for n, _ in nodes:
+            o = np.argsort(taus[n])
+            g[n] = (np.array(taus[n])[o], np.array(gam[n])[o])
+        peak = max(np.abs(gg).max() for _, gg in g.values())
+        dl = float(np.mean(r["t_out"] - r["t_in"]))
+        outer = max(np.abs(gg[tt < -(dl + W_PRE[st]) - 1e-13]).max(initial=0.0)
+                    for tt, gg in g.values())
+        res[st] = dict(g=g, peak=peak, outer=outer, next=max(np.abs(nxt), default=0.0),
+                       floor=float(np.sqrt(np.mean(np.square(quiet)))), delay=dl,
+                       window=(-(dl + W_PRE[st]), W_POST), t_ref=clean[st]["t_out"][0],
+                       n_kicks=len(kicks))
+    # the kicked q2 edges' clock: the q1 edge before each (subtracted above)
+    e1 = _edges_of(t, _div_col(v, "q1", vdd))
+    q1_in = [e1[np.argmin(np.abs(e1 - a - m * T_FDIV))] - a - m * T_FDIV
+             for m in range(1, N_DIV_PER + 1) for a in ref["t2"]["t_in"]]
+    res["t2"]["input_moved"] = float(np.sqrt(np.mean(np.square(q1_in))))
+    return res
+
+
+def fit_latches(run, vdd, swing_vpp, div):
+    """The latch stages' edge entries (group divider): kicked stages from their ISF and .noise, the
+    third and fourth TSPC stages as the second."""
+    isf = fit_div_isf(run, F_CARRIER, swing_vpp, vdd, div)
+    out = fit_div_noise(run, vdd, div, isf)
+    for st, s in isf.items():
+        out[st]["isf"] = dict(s)
+    for st, like in DIV_SAME_AS.items():
+        out[st] = dict(out[like], same_as=like)
+    return out
+
+
+def _bias_at(div, names, times):
+    t = div["t"]
+    return {n: np.interp(times, t, div["v"][n]) for n in names}
+
+
+def div_noise_incs(st, isf, div, vdd):
+    """The points' include of the stage's .noise deck: node values at N_DIV_PT times over the
+    window before its reference edge (the clean run), and each kicked node's ISF there."""
+    w0, w1 = isf["window"]
+    taus = np.linspace(w0, w1, N_DIV_PT)
+    times = isf["t_ref"] + taus
+    if st == "cml":
+        b = _bias_at(div, CML_NODES, times)
+        names = dict(vip="ip", vin="in", vmp="xcml.mp", vmn="xcml.mn", vop="op", von="on",
+                     vckp="xcml.ckp", vckn="xcml.ckn", vt1="xcml.t1", va1="xcml.a1",
+                     vb1="xcml.b1", vt2="xcml.t2", va2="xcml.a2", vb2="xcml.b2")
+        gains = dict(gmp="xcml.mp", gmn="xcml.mn", gop="op", gon="on")
+    else:
+        k = int(st[1])
+        ck = "o" if k == 1 else f"q{k - 1}"
+        q = f"q{k}"
+        nodes = (ck, q) + tuple(f"xt{k}.{n}" for n in TSPC_INNER)
+        b = _bias_at(div, nodes, times)
+        names = dict(vck=ck, vq=q, **{f"v{n}": f"xt{k}.{n}" for n in TSPC_INNER})
+        gains = dict(gx=f"xt{k}.x", gy=f"xt{k}.y", gs=f"xt{k}.s", gq=q)
+    rows = []
+    for j, tau in enumerate(taus):
+        r = {p: float(b[n][j]) for p, n in names.items()}
+        for p, n in gains.items():
+            tt, gg = isf["g"][n]
+            r[p] = float(np.interp(tau, tt, gg, left=0.0, right=0.0))
+        rows.append(r)
+    lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in rows[0].items()), ".control"]
+    for j, r in enumerate(rows):
+        if j:
+            lines += ["setplot const"] + [f"alterparam {k}={v:.6g}" for k, v in r.items()] \
+                + ["reset"]
+        lines += ["noise v(nt) Vdum dec 10 1k 10g", f"setplot noise{2 * j + 1}",
+                  f"wrdata div_nz_{st}_{j:02d}.dat onoise_spectrum"]
+    lines += ["quit", ".endc"]
+    return taus, lines
+
+
+F_WHITE = 3e9        # the white level of a stage's ISF-weighted noise, read here (the CML stage's
+                     # flicker corner is some hundreds of MHz)
+
+
+def fit_div_noise(run, vdd, div, isf):
+    """Per kicked stage: the white timing variance of one edge, (1/2) integral of S_nt(tau) dtau
+    (s^2), and the slow part's timing PSD at f < fref / 2, (integral of sqrt(S_nt - white) dtau)^2
+    (s^2/Hz: the coherent sum over the window, a bound)."""
+    out = {}
+    for st, s in isf.items():
+        taus, lines = div_noise_incs(st, s, div, vdd)
+        deck = "div_cml_noise" if st == "cml" else "div_tspc_noise"
+        inc = "div_cml_points.inc" if st == "cml" else "div_tspc_points.inc"
+        outs = [f"div_nz_{st}_{j:02d}.dat" for j in range(len(taus))]
+        run.run(deck, {inc: "\n".join(lines) + "\n"}, outs, alias=f"{deck}_{st}")
+        spec = [np.loadtxt(run.dir / o) for o in outs]
+        f = spec[0][:, 0]
+        s2 = np.array([x[:, 1] ** 2 for x in spec])             # (points, f), 1/Hz
+        white = np.array([np.exp(np.interp(np.log(F_WHITE), np.log(f), np.log(x))) for x in s2])
+        var_w = 0.5 * float(np.trapezoid(white, taus))
+        slow = np.trapezoid(np.sqrt(np.clip(s2 - white[:, None], 0, None)), taus, axis=0) ** 2
+        out[st] = dict(group="divider", var_w=var_w, f=f, s_t=slow, white_pts=white, taus=taus)
     return out
 
 
@@ -421,7 +700,8 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True, temp=N
         div = fit_div(run, F_CARRIER, osc["swing"], vdd)
         if not noise:
             return osc, div, {}, None, None
-        edges = fit_edges(run, vdd, div["slew"])
+        edges = fit_edges(run, vdd, div["slew"], div["vcm_cml"])
+        edges.update(fit_latches(run, vdd, osc["swing"], div))
         return osc, div, edges, drift_at(DRIFT_TEMPS[0]), drift_at(DRIFT_TEMPS[1])
 
     def side_b():
@@ -440,6 +720,8 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True, temp=N
         isf, onz, ctrl, nz, vref, cp, pfd, env = fb.result()
     drift = dict(zip(DRIFT_TEMPS, (cold, hot)))
     osc["t_start"] = t_start_of(env, osc["swing"])
+    if noise:
+        isf["dfdvg"] = dfdvg_of(osc, isf)
     for t_c in own:
         if noise:
             drift[t_c] = osc["f"][(8, 512, 0.0, 3)]
@@ -461,7 +743,9 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, noise=True, temp=N
                        "div": "benches/fit/div_lat.sp", "pfd": "benches/fit/pfd_rst.sp",
                        "isf": "benches/fit/osc_isf.sp", "osc_noise": "benches/fit/osc_cyc_noise.sp",
                        "ctrl_noise": "benches/fit/osc_vg_noise.sp",
-                       "edges": "benches/fit/edge_noise.sp with slews from div_lat.sp",
+                       "edges": "benches/fit/edge_noise.sp with slews from div_lat.sp; the "
+                                "latches from div_lat.sp's kicks with div_cml_noise.sp and "
+                                "div_tspc_noise.sp",
                        "bb_offset": "0 by the arbiter's symmetry (budget; no bbpd deck here)"})
     isf = {k: v for k, v in isf.items() if k != "h_of"}
     return b, dict(osc=osc, cp=cp, coil=coil, div=div, pfd=pfd, isf=isf, osc_noise=onz,
@@ -488,18 +772,20 @@ def _vref(run):
 ISF_BAND = 0
 F_ISF_EST = 7.6e9   # only spreads the kicks over the cycle; the phases are measured
 N_KICK = 20
-T_ISF0 = 10e-9       # first kick: the run state's start kick settled, as in osc_f.sp
-T_KICK = 2.0e-9      # kick to kick: the class-C amplitude recovers within about 1 ns, and the
-                     # last 1 ns before a kick serves as the window after the one before
+T_ISF0 = 7.2e-9      # first kick: after osc_f.sp's first segment (the same codes), whose window
+                     # this deck reads too, with vg raised (df/dvg)
+T_KICK = 1.8e-9      # kick to kick: the class-C amplitude recovers within about 1 ns, and the
+                     # last 0.8 ns before a kick serves as the window after the one before
 Q_KICK = 8e-15       # C a kick: ~2 % of the tank's charge swing, still linear
 W_KICK = 4e-12       # triangle base
-I_VG = 3e-6          # into vg: ~10 mV across the regulator's ~3.5 kohm
-# three windows, each read over its last 3 ns: vg up, vg down, then the source-node step with vg
-# held down. f follows a vg step over ~10 ns (the gates through R_B C_B, the swing behind them),
-# a source-node step mostly within ~1.5 ns.
-T_STEP = (10e-9, 10e-9, 5e-9)
-STEP_VG = (1, -1, -1)
-STEP_TL = (0, 0, 1)
+I_VG = 3e-6          # into vg from the operating point on: ~10 mV across the regulator's ~3.5
+                     # kohm. f follows a vg step over ~10 ns (the gates through R_B C_B, the swing
+                     # behind them), so df/dvg is read at DC: this deck's first window against
+                     # osc_f.sp's first segment, the same codes and start without the current.
+# after the kicks, a window with no kick (2 ns), then a step into the pair's source node read over
+# the last 3 ns of 5 (f follows it mostly within ~1.5 ns): df/dI
+T_BASE = 2e-9
+T_STEP_TL = 5e-9
 I_TL = 100e-6        # into the source node: ~3 % of the tail current
 # after the steps, the fine code visits SHAPE_CODES (the fit's 0 / 512 / 1023 come from osc_f.sp):
 # the DAC onto its varactor is convex, so the curve between the three is measured, not assumed
@@ -571,9 +857,9 @@ def isf_schedule(f_est, full=True):
         return [], T_SHAPE0, T_SHAPE0, T_SHAPE0 + sum(T_SHAPE)
     u = np.random.default_rng(3).random(N_KICK)
     kicks = [T_ISF0 + k * T_KICK + u[k] / f_est for k in range(N_KICK)]
-    t_vg = T_ISF0 + N_KICK * T_KICK + 0.5e-9
-    t_shape = t_vg + sum(T_STEP)
-    return kicks, t_vg, t_shape, t_shape + sum(T_SHAPE)
+    t_tl = T_ISF0 + N_KICK * T_KICK + T_BASE      # the source-node step (the base window before)
+    t_shape = t_tl + T_STEP_TL
+    return kicks, t_tl, t_shape, t_shape + sum(T_SHAPE)
 
 
 def osc_isf_incs(vdd, f_est, full=True):
@@ -593,12 +879,9 @@ def osc_isf_incs(vdd, f_est, full=True):
     tv = ["0", "0"]
     for t in kicks:
         tv += [f"{t:.6g}", "0", f"{t + W_KICK / 2:.6g}", f"{pk:.6g}", f"{t + W_KICK:.6g}", "0"]
-    # the steps' windows (STEP_VG, STEP_TL); the last state holds through the shape codes
-    t_on = t_vg + np.concatenate([[0.0], np.cumsum(T_STEP)[:-1]])
-    vg = _pwl([(0.0, 0.0)] + ([(tj, a * I_VG) for tj, a in zip(t_on, STEP_VG)]
-                             if full else []), t_edge=0.5e-9)
-    tl = _pwl([(0.0, 0.0)] + ([(tj, a * I_TL) for tj, a in zip(t_on, STEP_TL)]
-                             if full else []), t_edge=0.5e-9)
+    # vg's current from the operating point; the source-node step holds through the shape codes
+    vg = f"dc {I_VG if full else 0.0:.6g}"
+    tl = _pwl([(0.0, 0.0)] + ([(t_vg, I_TL)] if full else []), t_edge=0.5e-9)
     osc, _ = instance("osc")
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
                      + circuit_lines())
@@ -641,7 +924,7 @@ def fit_isf(run, vdd, f_est):
     xs, hs = [], []
     for i, tk in enumerate(kicks):
         tm = tk + W_KICK / 2
-        t_next = kicks[i + 1] if i + 1 < len(kicks) else t_vg       # the next kick or vg step
+        t_next = kicks[i + 1] if i + 1 < len(kicks) else t_vg       # the next kick or the step
         pre = tc[(tc > tm - 1.0e-9) & (tc < tm - 0.02e-9)]
         post = tc[(tc > tm + 1.0e-9) & (tc < t_next - 0.02e-9)]
         if len(pre) < 5 or len(post) < 5:
@@ -663,18 +946,16 @@ def fit_isf(run, vdd, f_est):
     h_dc, h_rms = float(np.mean(h_of(grid))), float(np.sqrt(np.mean(h_of(grid) ** 2)))
     xo = np.sort(xs)
     gap = float(np.max(np.diff(np.concatenate([xo, xo[:1] + 2 * np.pi]))))
-    # df/dvg from the vg windows (vg as measured in each), df/dI from the source node's step
-    fv, vv = [], []
-    for t1 in t_vg + np.cumsum(T_STEP):
-        fv.append(_freq(tc, t1 - 3e-9, t1))
-        sel = (t >= t1 - 3e-9) & (t <= t1)
-        vv.append(cols["vg"][sel].mean())
-    if abs(vv[0] - vv[1]) < 1e-3:
-        raise FitError(f"osc_isf: the vg steps moved vg by only {abs(vv[0] - vv[1]) * 1e3:.2f} mV")
-    dfdvg = (fv[0] - fv[1]) / (vv[0] - vv[1])
-    dfdit = (fv[2] - fv[1]) / I_TL              # per ampere taken from the pair's current
-    run.log(f"osc_isf: steps' windows at vg {' / '.join(f'{v:.4f}' for v in vv)} V, f "
-            f"{' / '.join(f'{x / 1e9:.5f}' for x in fv)} GHz")
+    # vg raised from the operating point: the window of osc_f.sp's first segment (df/dvg, against
+    # that deck's, in fit_all); df/dI from the source node's step against the window before it
+    w0 = (T_START + T_SEG - T_MEAS, T_START + T_SEG)
+    sel = (t >= w0[0]) & (t <= w0[1])
+    f_w0, vg_w0 = _freq(tc, *w0, MIN_CYC_SEG), float(cols["vg"][sel].mean())
+    f_base = _freq(tc, t_vg - T_BASE, t_vg)
+    f_tl = _freq(tc, t_vg + T_STEP_TL - 3e-9, t_vg + T_STEP_TL)
+    dfdit = (f_tl - f_base) / I_TL              # per ampere taken from the pair's current
+    run.log(f"osc_isf: with vg's current {f_w0 / 1e9:.5f} GHz at vg {vg_w0:.4f} V; the source "
+            f"node's step from {f_base / 1e9:.5f} to {f_tl / 1e9:.5f} GHz")
     shape, f512 = _shape(tc, t_shape)
     # one undisturbed cycle, just before the first kick
     c0 = tc[tc < kicks[0] - 0.3e-9][-2:]
@@ -683,7 +964,7 @@ def fit_isf(run, vdd, f_est):
     pts = {n: np.interp(tj, t, v) for n, v in cols.items()}
     sel = (t >= c0[0] - 5 * per) & (t <= c0[1])
     swing = x[sel].max() - x[sel].min()
-    return dict(x=xs, h=hs, h_of=h_of, h_dc=h_dc, h_rms=h_rms, gap=gap, dfdvg=dfdvg, vg_steps=vv,
+    return dict(x=xs, h=hs, h_of=h_of, h_dc=h_dc, h_rms=h_rms, gap=gap, f_w0=f_w0, vg_w0=vg_w0,
                 dfdit=dfdit, shape=shape, f512_isf=f512,
                 f_isf=1 / per, pts=pts, swing_isf=swing, phases=2 * np.pi * np.arange(N_CYC) / N_CYC,
                 vg_run=float(cols["vg"][sel].mean()))
@@ -697,6 +978,15 @@ def _shape(tc, t_shape):
         t1 += d
         shape[k] = 1 / _freq(tc, t1 - 2e-9, t1) ** 2 - 1 / f512 ** 2
     return shape, f512
+
+
+def dfdvg_of(osc, isf):
+    """df/dvg at DC: osc_isf.sp's first window, vg raised by I_VG from the operating point, against
+    osc_f.sp's first segment (the same codes, start and window, without the current)."""
+    dv = isf["vg_w0"] - osc["vg_w0"]
+    if abs(dv) < 2e-3:
+        raise FitError(f"osc_isf: vg's current moved vg by only {dv * 1e3:.2f} mV")
+    return (isf["f_w0"] - osc["f"][(ISF_BAND, 512, 0.0, 3)]) / dv
 
 
 def fit_shape(run, vdd, f_est):
@@ -793,21 +1083,25 @@ def fit_ctrl_noise(run, vdd):
 
 
 # ---- edge noise of the reference path, the divider and the arbiter's inputs ------------------
-def edge_stages(vdd, vcm_cml):
+def edge_stages(vdd, vcm_cml, old=False):
     """(name, group, swept input or None, {held node: level}, output node(s)): each stage that an
-    edge of ref or fdiv passes through, in div_lat.sp's circuit."""
+    edge of ref or fdiv passes through, in div_lat.sp's circuit, but the latches (their ISF comes
+    from kicks); with old, the latches too, as the mid-rail .noise read them (group divider_old)."""
     st = [("ri1", "ref_in", "refin", {}, "xri.n1"), ("ri2", "ref_in", "xri.n1", {}, "xri.n2"),
           ("ri3", "ref_in", "xri.n2", {}, "xri.n3"), ("ri4", "ref_in", "xri.n3", {}, "ref"),
           ("bb1", "arbiter", "ref", {}, "xbb.rnn"), ("bb2", "arbiter", "xbb.rnn", {}, "xbb.ra"),
-          ("cml", "divider", None, {}, "op,on"),
           ("buf1", "divider", None, {"op": vcm_cml, "on": vcm_cml}, "xbuf.u"),
           ("buf2", "divider", None, {"xbuf.u": vdd / 2}, "xbuf.v"),
-          ("buf3", "divider", "xbuf.v", {}, "o")]
-    for k in range(1, 5):
-        ck, q = ("o" if k == 1 else f"q{k - 1}"), ("fdiv" if k == 4 else f"q{k}")
-        st += [(f"t{k}y", "divider", ck, {f"xt{k}.x": vdd}, f"xt{k}.y"),
-               (f"t{k}s", "divider", f"xt{k}.y", {ck: vdd}, f"xt{k}.s"),
-               (f"t{k}q", "divider", f"xt{k}.s", {}, q)]
+          ("buf3", "divider", "xbuf.v", {}, "o"),
+          ("do1", "divider", "q4", {}, "xdo.n1"), ("do2", "divider", "xdo.n1", {}, "xdo.n2"),
+          ("do3", "divider", "xdo.n2", {}, "xdo.n3"), ("do4", "divider", "xdo.n3", {}, "fdiv")]
+    if old:
+        st.append(("cml_mid", "divider_old", None, {}, "op,on"))
+        for k in range(1, 5):
+            ck, q = ("o" if k == 1 else f"q{k - 1}"), f"q{k}"
+            st += [(f"t{k}y", "divider_old", ck, {f"xt{k}.x": vdd}, f"xt{k}.y"),
+                   (f"t{k}s", "divider_old", f"xt{k}.y", {ck: vdd}, f"xt{k}.s"),
+                   (f"t{k}q", "divider_old", f"xt{k}.s", {}, q)]
     return st
 
 
@@ -822,7 +1116,7 @@ def _stage_inc(stage, vdd):
         mid = vdd / 2
         lines += [f"Ef nfb 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
                   f"Lf nfb {swept} 1", f"Cf {swept} 0 1"]
-    ctrl = [".control", "op", "print v(op) v(on)" if name == "cml" else f"print v({out})",
+    ctrl = [".control", "op", "print v(op) v(on)" if name == "cml_mid" else f"print v({out})",
             "print all > edge_op.txt", f"noise v({out}) Vdum dec 5 1k 100g", "setplot noise1",
             f"wrdata edge_{name}.dat onoise_spectrum", "quit", ".endc"]
     return "\n".join(lines + ctrl) + "\n"
@@ -838,20 +1132,21 @@ def _nodesets(path):
     return "\n".join(out) + "\n"
 
 
-# the middle TSPC stages see the same cell, load and levels as the first: their noise is its
-SAME_AS = {"t2y": "t1y", "t2s": "t1s", "t2q": "t1q", "t3y": "t1y", "t3s": "t1s", "t3q": "t1q"}
+# div_out's stages are ref_in's at ref_in's loads: their own noise is theirs (with their own
+# slews); the middle TSPC stages' mid-rail figures (kept for comparison) are the first's
+SAME_AS = {"do1": "ri1", "do2": "ri2", "do3": "ri3", "do4": "ri4",
+           "t2y": "t1y", "t2s": "t1s", "t2q": "t1q", "t3y": "t1y", "t3s": "t1s", "t3q": "t1q"}
+OLD_LATCH_FIGURE = True   # the latches' mid-rail .noise beside their ISF figure in the log
 
 
-def fit_edges(run, vdd, slew):
+def fit_edges(run, vdd, slew, vcm):
     """Per stage: output noise spectrum at its crossing (V^2/Hz) and the slew there (V/s). The
     first stage's operating point seeds the others' (.nodeset), which saves most of their time."""
-    res, vcm, seed = {}, None, ""
-    for st in edge_stages(vdd, 0.0):
-        if st[0] == "buf1":
-            st = edge_stages(vdd, vcm)[7]
+    res, seed = {}, ""
+    for st in edge_stages(vdd, vcm, old=OLD_LATCH_FIGURE):
         if st[0] in SAME_AS:
             r = res[SAME_AS[st[0]]]
-            res[st[0]] = dict(r, slew=slew[st[4]])
+            res[st[0]] = dict(r, group=st[1], slew=slew[st[4]])
             continue
         (run.dir / "edge_op.txt").unlink(missing_ok=True)
         run.run("edge_noise", {"edge_stage.inc": seed + _stage_inc(st, vdd)},
@@ -859,23 +1154,19 @@ def fit_edges(run, vdd, slew):
         if not seed and (run.dir / "edge_op.txt").exists():
             seed = _nodesets(run.dir / "edge_op.txt")
         log = (run.dir / "edge_noise.log").read_text(errors="replace")
-        if st[0] == "cml":
-            m = re.search(r"^\s*v\(op\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-            if not m:
-                raise FitError("edge_noise: the CML stage's output level is not printed")
-            vcm = float(m.group(1))
         if st[2]:
             m = re.search(rf"^\s*v\({re.escape(st[4])}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
             if not m or abs(float(m.group(1)) - vdd / 2) > 0.05:
                 raise FitError(f"edge_noise: stage {st[0]} did not reach its crossing "
                                f"({m.group(1) if m else 'no level printed'})")
         d = np.loadtxt(run.dir / f"edge_{st[0]}.dat")
-        res[st[0]] = dict(group=st[1], f=d[:, 0], s_v=d[:, 1] ** 2, slew=slew[st[4]])
+        res[st[0]] = dict(group=st[1], f=d[:, 0], s_v=d[:, 1] ** 2,
+                          slew=slew["op-on" if st[0] == "cml_mid" else st[4]])
     return res
 
 
 # ---- drift: f at fixed codes at -40 C and 125 C ----------------------------------------------
-T_DRIFT = 10e-9      # the run state, as osc_f.sp: its start kick and an 8-10 ns window
+T_DRIFT = 7e-9       # the run state, as osc_f.sp: its start kick and a 5-7 ns window
 DRIFT_TEMPS = (-40.0, 125.0)
 
 

@@ -31,11 +31,21 @@ Output phase noise, one-sided S_phi (rad^2/Hz), at f0 = N fref; jitter sigma_t =
                S_phi = Kvp^2 S_vp / f^2. Shaped by |1 - H|^2.
   sigma-delta  first-order sigma-delta on the fine code at clk_dig = fref/2, from its equation:
                S_f = 2 (LSB^2 / 12) / fs * (2 sin(pi f / fs))^2, S_phi = S_f / f^2. Shaped by |1 - H|^2.
-  ref_in, divider, arbiter   each stage's own output noise at its crossing (.noise with its input
-               AC-shorted and its output held at mid-rail, edge_noise.sp) over the slew there
-               (div_lat.sp): a timing PSD at the detectors, S_v / SR^2 below fref / 2 with the
-               rest of the stage's noise aliased there (2 sigma_hi^2 / fref). The stationary noise
-               at the crossing bounds the noise an edge gathers in its short transition.
+  ref_in, divider, arbiter   a timing PSD at the detectors (f < fref / 2) from each stage that an
+               edge passes. Inverters, NANDs and div_buf: the stage's own output noise at its
+               crossing (.noise with its input AC-shorted and its output held at mid-rail,
+               edge_noise.sp) over the slew there (div_lat.sp), S_v / SR^2, with the rest of the
+               stage's noise above fref / 2 aliased there (2 sigma_hi^2 / fref); the stationary
+               noise at the crossing bounds what an edge gathers in its short transition.
+               The latches (div_cml, div_tspc): held at mid-rail a regenerative latch sits at its
+               metastable point, where .noise bounds nothing; their timing ISF Gamma_j(tau) (s/C,
+               the shift of the stage's delay per charge kicked into node j at time tau before its
+               output edge, in div_lat.sp's running chain) weights each node's short-circuit noise
+               current at the bias points of that window (div_cml_noise.sp, div_tspc_noise.sp):
+               S_nt(tau, f) = PSD of sum_j Gamma_j i_j. Per edge, the white part's variance is
+               (1/2) int S_nt,white dtau, spread over f < fref / 2 as 2 sigma^2 / fref; the slow
+               part (flicker) moves every edge alike, (int sqrt(S_nt - S_nt,white) dtau)^2, the
+               coherent sum over the window (a bound).
                ref_in and divider reach the output through H; the arbiter's two input sides
                through the integral path alone, L_int / (1 + L).
   PFD          BUDGET 100 fs rms: its kit flops are not broken into stages here.
@@ -101,16 +111,28 @@ def edge_timing(blocks, group, fref, f):
     for st in blocks.edges.values():
         if st["group"] != group:
             continue
+        if "var_w" in st:                     # a latch: from its ISF
+            tot = tot + np.interp(f, st["f"], st["s_t"]) + 2 * st["var_w"] / fref
+            continue
         hi = st["f"] >= fref / 2
         var_hi = np.trapezoid(st["s_v"][hi], st["f"][hi])
         tot = tot + (np.interp(f, st["f"], st["s_v"]) + 2 * var_hi / fref) / st["slew"] ** 2
     return tot
 
 
+def stage_rms(st, fref=250e6):
+    """rms timing noise of one edge through one stage, s: a latch's white part and its slow part
+    up to fref / 2; another stage's whole simulated spectrum over its slew."""
+    if "var_w" in st:
+        lo = st["f"] <= fref / 2
+        return float(np.sqrt(st["var_w"] + np.trapezoid(st["s_t"][lo], st["f"][lo])))
+    return float(np.sqrt(np.trapezoid(st["s_v"], st["f"])) / st["slew"])
+
+
 def edge_rms(blocks, group):
-    """rms timing noise of one edge through a group's stages, s (the whole simulated spectrum)."""
-    return float(np.sqrt(sum(np.trapezoid(st["s_v"], st["f"]) / st["slew"] ** 2
-                             for st in blocks.edges.values() if st["group"] == group)))
+    """rms timing noise of one edge through a group's stages, s."""
+    return float(np.sqrt(sum(stage_rms(st) ** 2 for st in blocks.edges.values()
+                             if st["group"] == group)))
 
 
 def osc_free(blocks, f0, temp_c, f=linear.F_GRID):

@@ -6,7 +6,8 @@
 * (enable high from the operating point, so the regulator sits in its run state, and a charge
 * kick into the tank), the code schedule and the run length are in osc_f_codes.inc, written by
 * model/fit.py from its table of points.
-* The frequency of each segment is read from v(tp,tn) in osc_f.dat by model/fit.py.
+* The frequency of each segment is read from v(tp,tn) in osc_f.dat by model/fit.py; vg in the first
+* segment is df/dvg's reference (osc_isf.sp reads the same window with vg raised).
 
 .include fit_header.inc
 .include osc_f_codes.inc
@@ -32,7 +33,7 @@ Evr vrb 0 vref 0 1
 .options method=trap
 .control
 run
-wrdata osc_f.dat v(tp)-v(tn)
+wrdata osc_f.dat v(tp)-v(tn) v(vg)
 quit
 .endc
 .end
