@@ -102,8 +102,7 @@ def noise_figures(blocks, figs):
     say("  edge noise per edge: " + ", ".join(f"{g} {noise.edge_rms(blocks, g) * 1e15:.0f} fs"
                                             for g in ("ref_in", "divider", "arbiter"))
         + " (arbiter: one input side); stages (fs): " + " ".join(
-            f"{k} {noise.stage_rms(v) * 1e15:.0f}" for k, v in blocks.edges.items()
-            if v["group"] != "divider_old"))
+            f"{k} {noise.stage_rms(v) * 1e15:.0f}" for k, v in blocks.edges.items()))
     say("  inverters, NANDs and div_buf: the stage's .noise at its crossing over its slew "
         "(edge_noise.sp, a bound); latches: ISF from kicks on the running chain with .noise at "
         "the edge's bias points")
@@ -125,13 +124,6 @@ def noise_figures(blocks, figs):
             f"edges after the kicks {i['floor'] * 1e15:.1f} fs rms{moved}; white "
             f"{np.sqrt(v['var_w']) * 1e15:.1f} fs, with the slow part "
             f"{noise.stage_rms(v) * 1e15:.1f} fs an edge")
-    old = {k: v for k, v in blocks.edges.items() if v["group"] == "divider_old"}
-    if old:
-        say("  the latches' figures as the mid-rail .noise read them (no longer used; fs): "
-            + " ".join(f"{k} {noise.stage_rms(v) * 1e15:.0f}" for k, v in old.items())
-            + f"; together {noise.edge_rms(blocks, 'divider_old') * 1e15:.0f} fs an edge, against "
-            + f"{np.sqrt(sum(noise.stage_rms(v) ** 2 for k, v in blocks.edges.items() if k in ('cml', 't1', 't2', 't3', 't4'))) * 1e15:.0f}"
-            " fs from their ISF")
     say(f"  arbiter's own input noise with its inputs' raw edge noise: "
         f"{noise.arbiter_own_fs(blocks):.0f} fs rms")
 
@@ -178,16 +170,6 @@ def model_figures(blocks, t_start, run_dir, temp_c):
         f"{k} {v:.0f}{' (budget)' if k in noise.budget_terms(blocks) else ''}" for k, v in worst[8].items()))
     for name, v in worst[8].items():
         print(f"# rj term {name}: {v:.1f} fs{' (budget, not simulated)' if name in noise.budget_terms(blocks) else ''}")
-    old = {k: dict(v, group="divider") for k, v in blocks.edges.items()
-           if v["group"] == "divider_old"}
-    if old:
-        mid_rail = {k: v for k, v in blocks.edges.items()
-                    if v["group"] != "divider_old" and "var_w" not in v}
-        mid_rail.update(old)
-        _, t_old = noise.jitter(fit_blocks_with(blocks, mid_rail), worst[1], worst[3], worst[0],
-                                worst[4], temp_c, worst[2])
-        say(f"  the divider's term with its latches as the mid-rail .noise read them (no longer "
-            f"used): {t_old['divider']:.0f} fs, against {worst[8]['divider']:.0f} fs from their ISF")
     fref_w, band_w, k_w, p_w, sig_w = worst[:5]
     with_ref, ref_fs = noise.jitter_with_reference(blocks, band_w, p_w, fref_w, sig_w, temp_c, k_w)
     say(f"with a reference of the stated 250 MHz crystal-oscillator profile (model/noise.py "
@@ -221,11 +203,6 @@ def model_figures(blocks, t_start, run_dir, temp_c):
     print(f"wake_ns = {wake_ns:.1f}")
     if cold_us is not None:
         print(f"cold_lock_us = {cold_us:.3f}")
-
-
-def fit_blocks_with(blocks, edges):
-    from model.blocks import with_
-    return with_(blocks, edges=edges)
 
 
 def cold_start(blocks, t_start, run_dir, temp_c):

@@ -66,8 +66,10 @@ class Blocks:
     s_vf: np.ndarray = field(default_factory=lambda: np.zeros(0))         # V^2/Hz, fine varactor drive
     # the fine curve's shape at band 0 (osc_isf.sp): rows (code, 1/f^2 at code less 1/f^2 at 512)
     fine_shape: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
-    # edge noise (model/fit.py: edge_noise.sp, slews from div_lat.sp): {stage: {group, f (Hz),
-    # s_v (V^2/Hz at its crossing), slew (V/s)}}, groups ref_in, divider, arbiter
+    # edge noise (model/fit.py), groups ref_in, divider, arbiter: {stage: {group, f (Hz), ...}};
+    # inverters, NANDs, div_buf (edge_noise.sp, slews from div_lat.sp): s_v (V^2/Hz at its
+    # crossing), slew (V/s); latches (div_kick.sp's ISF, div_cml_noise.sp, div_tspc_noise.sp):
+    # var_w (s^2, white, an edge), s_t (s^2/Hz, the slow part's timing PSD), isf (the kicks)
     edges: dict = field(default_factory=dict)
     source: dict = field(default_factory=dict)   # which figure came from which run
 

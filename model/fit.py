@@ -47,7 +47,7 @@ T_START = 6e-9       # from the kick to the first segment: the swing within 0.3 
 Q_START = 0.4e-12    # C into tp and out of tn (40 mA for 10 ps): ~0.8 V differential
 T_SEG = 1.2e-9       # each segment: 0.4 ns settle (a vp step: within 0.2 MHz at typ), the last
 T_MEAS = 0.8e-9      # 0.8 ns measured (about six periods)
-T_TAIL = 8e-9        # watched after each fine step (about three DAC time constants)
+T_TAIL = 6e-9        # watched after each fine step (about three DAC time constants)
 T_BAND = 2e-9        # more settling after a band switch (the bank's bias RC and the swing's recovery)
 MIN_CYC_SEG = 4      # crossings less one in a segment's window (0.8 ns: 5-6 at 7-8 GHz)
 
@@ -778,8 +778,8 @@ T_KICK = 1.8e-9      # kick to kick: the class-C amplitude recovers within about
                      # last 0.8 ns before a kick serves as the window after the one before
 Q_KICK = 8e-15       # C a kick: ~2 % of the tank's charge swing, still linear
 W_KICK = 4e-12       # triangle base
-I_VG = 3e-6          # into vg from the operating point on: ~10 mV across the regulator's ~3.5
-                     # kohm. f follows a vg step over ~10 ns (the gates through R_B C_B, the swing
+I_VG = 0.7e-6        # into vg from the operating point on: ~10 mV across the regulator's ~15
+                     # kohm (3 uA moved vg 45 mV at typ). f follows a vg step over ~10 ns (the gates through R_B C_B, the swing
                      # behind them), so df/dvg is read at DC: this deck's first window against
                      # osc_f.sp's first segment, the same codes and start without the current.
 # after the kicks, a window with no kick (2 ns), then a step into the pair's source node read over
@@ -792,7 +792,7 @@ I_TL = 100e-6        # into the source node: ~3 % of the tail current
 SHAPE_CODES = (768, 256)
 T_SHAPE = (6e-9, 8e-9)    # settling: the DAC (tau ~2-3 ns); read over the last 2 ns of each
 T_SHAPE0 = 10e-9     # the loop bench's deck (the shape alone): the run state settled, then the codes
-N_CYC = 16           # bias points a cycle for .noise
+N_CYC = 12           # bias points a cycle for .noise
 
 
 def circuit_lines(without=()):
@@ -1083,26 +1083,18 @@ def fit_ctrl_noise(run, vdd):
 
 
 # ---- edge noise of the reference path, the divider and the arbiter's inputs ------------------
-def edge_stages(vdd, vcm_cml, old=False):
+def edge_stages(vdd, vcm_cml):
     """(name, group, swept input or None, {held node: level}, output node(s)): each stage that an
     edge of ref or fdiv passes through, in div_lat.sp's circuit, but the latches (their ISF comes
-    from kicks); with old, the latches too, as the mid-rail .noise read them (group divider_old)."""
-    st = [("ri1", "ref_in", "refin", {}, "xri.n1"), ("ri2", "ref_in", "xri.n1", {}, "xri.n2"),
-          ("ri3", "ref_in", "xri.n2", {}, "xri.n3"), ("ri4", "ref_in", "xri.n3", {}, "ref"),
-          ("bb1", "arbiter", "ref", {}, "xbb.rnn"), ("bb2", "arbiter", "xbb.rnn", {}, "xbb.ra"),
-          ("buf1", "divider", None, {"op": vcm_cml, "on": vcm_cml}, "xbuf.u"),
-          ("buf2", "divider", None, {"xbuf.u": vdd / 2}, "xbuf.v"),
-          ("buf3", "divider", "xbuf.v", {}, "o"),
-          ("do1", "divider", "q4", {}, "xdo.n1"), ("do2", "divider", "xdo.n1", {}, "xdo.n2"),
-          ("do3", "divider", "xdo.n2", {}, "xdo.n3"), ("do4", "divider", "xdo.n3", {}, "fdiv")]
-    if old:
-        st.append(("cml_mid", "divider_old", None, {}, "op,on"))
-        for k in range(1, 5):
-            ck, q = ("o" if k == 1 else f"q{k - 1}"), f"q{k}"
-            st += [(f"t{k}y", "divider_old", ck, {f"xt{k}.x": vdd}, f"xt{k}.y"),
-                   (f"t{k}s", "divider_old", f"xt{k}.y", {ck: vdd}, f"xt{k}.s"),
-                   (f"t{k}q", "divider_old", f"xt{k}.s", {}, q)]
-    return st
+    from div_kick.sp)."""
+    return [("ri1", "ref_in", "refin", {}, "xri.n1"), ("ri2", "ref_in", "xri.n1", {}, "xri.n2"),
+            ("ri3", "ref_in", "xri.n2", {}, "xri.n3"), ("ri4", "ref_in", "xri.n3", {}, "ref"),
+            ("bb1", "arbiter", "ref", {}, "xbb.rnn"), ("bb2", "arbiter", "xbb.rnn", {}, "xbb.ra"),
+            ("buf1", "divider", None, {"op": vcm_cml, "on": vcm_cml}, "xbuf.u"),
+            ("buf2", "divider", None, {"xbuf.u": vdd / 2}, "xbuf.v"),
+            ("buf3", "divider", "xbuf.v", {}, "o"),
+            ("do1", "divider", "q4", {}, "xdo.n1"), ("do2", "divider", "xdo.n1", {}, "xdo.n2"),
+            ("do3", "divider", "xdo.n2", {}, "xdo.n3"), ("do4", "divider", "xdo.n3", {}, "fdiv")]
 
 
 def _stage_inc(stage, vdd):
@@ -1116,7 +1108,7 @@ def _stage_inc(stage, vdd):
         mid = vdd / 2
         lines += [f"Ef nfb 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
                   f"Lf nfb {swept} 1", f"Cf {swept} 0 1"]
-    ctrl = [".control", "op", "print v(op) v(on)" if name == "cml_mid" else f"print v({out})",
+    ctrl = [".control", "op", f"print v({out})",
             "print all > edge_op.txt", f"noise v({out}) Vdum dec 5 1k 100g", "setplot noise1",
             f"wrdata edge_{name}.dat onoise_spectrum", "quit", ".endc"]
     return "\n".join(lines + ctrl) + "\n"
@@ -1132,18 +1124,15 @@ def _nodesets(path):
     return "\n".join(out) + "\n"
 
 
-# div_out's stages are ref_in's at ref_in's loads: their own noise is theirs (with their own
-# slews); the middle TSPC stages' mid-rail figures (kept for comparison) are the first's
-SAME_AS = {"do1": "ri1", "do2": "ri2", "do3": "ri3", "do4": "ri4",
-           "t2y": "t1y", "t2s": "t1s", "t2q": "t1q", "t3y": "t1y", "t3s": "t1s", "t3q": "t1q"}
-OLD_LATCH_FIGURE = True   # the latches' mid-rail .noise beside their ISF figure in the log
+# div_out's stages are ref_in's at ref_in's loads: their own noise is theirs (with their own slews)
+SAME_AS = {"do1": "ri1", "do2": "ri2", "do3": "ri3", "do4": "ri4"}
 
 
 def fit_edges(run, vdd, slew, vcm):
     """Per stage: output noise spectrum at its crossing (V^2/Hz) and the slew there (V/s). The
     first stage's operating point seeds the others' (.nodeset), which saves most of their time."""
     res, seed = {}, ""
-    for st in edge_stages(vdd, vcm, old=OLD_LATCH_FIGURE):
+    for st in edge_stages(vdd, vcm):
         if st[0] in SAME_AS:
             r = res[SAME_AS[st[0]]]
             res[st[0]] = dict(r, group=st[1], slew=slew[st[4]])
@@ -1160,8 +1149,7 @@ def fit_edges(run, vdd, slew, vcm):
                 raise FitError(f"edge_noise: stage {st[0]} did not reach its crossing "
                                f"({m.group(1) if m else 'no level printed'})")
         d = np.loadtxt(run.dir / f"edge_{st[0]}.dat")
-        res[st[0]] = dict(group=st[1], f=d[:, 0], s_v=d[:, 1] ** 2,
-                          slew=slew["op-on" if st[0] == "cml_mid" else st[4]])
+        res[st[0]] = dict(group=st[1], f=d[:, 0], s_v=d[:, 1] ** 2, slew=slew[st[4]])
     return res
 
 

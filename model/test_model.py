@@ -32,6 +32,13 @@ def main():
     check("peaking", pk < 1.0, f"{pk:.2f} dB at sigma {sig * 1e15:.0f} fs")
     rj, terms = noise.jitter(b, 8, 3, 250e6, sig, 27)
     check("jitter estimate", 50 < rj < 400, f"{rj:.0f} fs: {terms}")
+    # a latch's edge entry (its ISF's white variance an edge): white timing PSD 2 sigma^2 / fref
+    lat = dict(group="divider", var_w=(50e-15) ** 2, f=np.array([1e3, 1e10]), s_t=np.zeros(2))
+    s_t = noise.edge_timing(blocks.with_(b, edges={"latch": lat}), "divider", 250e6,
+                            np.array([1e6]))[0]
+    check("latch edge term", abs(s_t / (2 * (50e-15) ** 2 / 250e6) - 1) < 1e-9
+          and abs(noise.stage_rms(lat) - 50e-15) < 1e-20,
+          f"{s_t:.3e} s^2/Hz, {noise.stage_rms(lat) * 1e15:.1f} fs an edge")
     # the proportional path alone holding 1 MHz: e = df Tref / (Kvp Icp R)
     pl = loop.PhaseLoop(b, 250e6, f_offset=1e6)
     for _ in range(400):
