@@ -47,7 +47,8 @@ T_START = 6e-9       # from the kick to the first segment: the swing within 0.3 
 Q_START = 0.4e-12    # C into tp and out of tn (40 mA for 10 ps): ~0.8 V differential
 T_SEG = 1.2e-9       # each segment: 0.4 ns settle (a vp step: within 0.2 MHz at typ), the last
 T_MEAS = 0.8e-9      # 0.8 ns measured (about six periods)
-T_TAIL = 6e-9        # watched after each fine step (about three DAC time constants)
+T_TAIL = 8e-9        # watched after each fine step (about three DAC time constants; 6 ns put
+                     # band 0 at fine 1023 18 MHz high at typ)
 T_BAND = 2e-9        # more settling after a band switch (the bank's bias RC and the swing's recovery)
 MIN_CYC_SEG = 4      # crossings less one in a segment's window (0.8 ns: 5-6 at 7-8 GHz)
 
