@@ -424,10 +424,10 @@ def _slews(d, vdd, t_from=3e-9):
 # load (a TSPC clock, 9 um of gate; the fourth's div_out input 8.75 um), so they take its figures;
 # so does the first, whose clock edge (div_buf's 4u/8u inverter) is sharper than a TSPC q's, which
 # makes the second's figure the larger (a bound for the first).
-# Each fdiv period holds four rising q2 edges, each kicked once; and one CML edge in each
-# nanosecond, the one whose downstream edges fall farthest from the next kicked q2 edge (its o
-# edge toggles q1 to the q1 edge before the one that clocks q2 up), so no kick disturbs another
-# stage's measured edge.
+# Each fdiv period holds four rising q2 edges, each kicked once, and sixteen CML edges, of which
+# the one two before each q2 edge's own is kicked (its q1 edge clocks q2 down, half a nanosecond
+# before the kicked q2 edge). What a CML kick leaves on the o edges after it (div_buf's AC
+# coupling) is taken out by reading the second TSPC's delay from its own clock edge.
 DIV_KICKED = (  # stage, output column, kicked nodes (C a kick)
     ("cml", "op-on", (("xcml.mp", 1e-15), ("xcml.mn", 1e-15), ("op", 1e-15), ("on", 1e-15))),
     ("t2", "q2", (("xt2.x", 0.1e-15), ("xt2.y", 0.1e-15), ("xt2.s", 0.1e-15), ("q2", 0.3e-15))))
@@ -441,7 +441,6 @@ W_POST = 6e-12        # and after the output crossing, where the ISF falls to 0
 W_KICK_DIV = 2e-12    # triangle base
 N_OUTER = 2           # kicks a node before the window (its ISF there must be small)
 N_DIV_PT = 12         # bias points over the window for .noise
-CML_GAP = (0.6e-9, 0.85e-9)   # the kicked CML edges: this far before the next rising q2 edge
 
 
 def _edges_of(t, x, rising=True, both=False):
@@ -474,13 +473,16 @@ def div_kick_plan(ref, t0):
     the reference period (the chain is periodic, so edge k of period m falls at the reference's
     edge k + m T_FDIV). tau, the kick's time from the edge, spans the window from W_PRE before the
     input crossing to the output crossing, and N_OUTER times before it."""
-    q2 = ref["t2"]["t_out"]
-    gap = np.array([(q2[q2 > a][0] if np.any(q2 > a) else q2[0] + T_FDIV) - a
-                    for a in ref["cml"]["t_out"]])
-    cml_k = np.nonzero((gap > CML_GAP[0]) & (gap < CML_GAP[1]))[0]
-    if len(cml_k) != len(q2):
-        raise FitError(f"div_lat: {len(cml_k)} CML edges {CML_GAP[0] * 1e9:.2f}-"
-                       f"{CML_GAP[1] * 1e9:.2f} ns before a rising q2 edge, {len(q2)} expected")
+    q2, cml = ref["t2"]["t_out"], ref["cml"]["t_out"]
+    cml_k = []
+    for t_q1 in ref["t2"]["t_in"]:                # each q2 edge's clock edge, its o edge, its CML edge
+        t_o = ref["t1"]["t_in"][np.argmin(np.abs(ref["t1"]["t_out"] - t_q1))]
+        before = np.nonzero(cml < t_o)[0]
+        a = before[-1] if len(before) else len(cml) - 1
+        cml_k.append((a - 2) % len(cml))          # two CML edges earlier: its q1 edge clocks q2 down
+    cml_k = np.array(cml_k)
+    if len(set(cml_k)) != len(q2):
+        raise FitError(f"div_lat: the kicked CML edges {cml_k} are not one for each q2 edge")
     plan = []
     for (st, _, nodes), ks in zip(DIV_KICKED, (cml_k, np.arange(len(q2)))):
         r = ref[st]
