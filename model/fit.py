@@ -278,8 +278,8 @@ def fit_osc(run, vdd):
                 shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
 
 
-T_STARTUP = 12e-9    # osc_start.sp: the regulator's step and the start-up (t90 4-8 ns at every
-                     # corner and temperature); the run state after the hand-over is osc_f.sp's
+T_STARTUP = 26e-9    # osc_start.sp: the regulator's step, start-up and the hand-over (at slow, 125 C
+                     # the swing only starts to grow ~8 ns after enable)
 
 
 def fit_start(run, vdd):
