@@ -99,12 +99,31 @@ def noise_figures(blocks, figs):
         f"Leeson's form with the coil's Q and this swing would need F = "
         f"{noise.leeson_f(blocks, i['f_isf'], float(os.environ.get('SIGNOFF_TEMP', '27'))):.2f}"
         " at 1 MHz")
-    say("  edge noise per edge (each stage's noise at its crossing over its slew, 1 kHz-100 GHz, "
-        "a bound): " + ", ".join(f"{g} {noise.edge_rms(blocks, g) * 1e15:.0f} fs"
-                                for g in ("ref_in", "divider", "arbiter"))
-        + " (arbiter: one input side); stages: " + " ".join(
-            f"{k} {np.sqrt(np.trapezoid(v['s_v'], v['f'])) / v['slew'] * 1e15:.0f}"
-            for k, v in blocks.edges.items()))
+    say("  edge noise per edge: " + ", ".join(f"{g} {noise.edge_rms(blocks, g) * 1e15:.0f} fs"
+                                            for g in ("ref_in", "divider", "arbiter"))
+        + " (arbiter: one input side); stages (fs): " + " ".join(
+            f"{k} {noise.stage_rms(v) * 1e15:.0f}" for k, v in blocks.edges.items()))
+    say("  inverters, NANDs and div_buf: the stage's .noise at its crossing over its slew "
+        "(edge_noise.sp, a bound); latches: ISF from kicks on the running chain with .noise at "
+        "the edge's bias points")
+    for k, v in blocks.edges.items():
+        i = v.get("isf")
+        if i is None:
+            continue
+        g = ", ".join(f"{n} {np.abs(gg).max() * 1e-3:.2f}" for n, (_, gg) in i["g"].items())
+        if "same_as" in v:
+            say(f"  latch {k}: as {v['same_as']}")
+            continue
+        g = ", ".join(f"{n} {np.abs(gg).max() * 1e-3:.2f}" for n, (_, gg) in i["g"].items())
+        moved = (f"; its clock edges moved {i['input_moved'] * 1e15:.1f} fs rms (subtracted)"
+                 if "input_moved" in i else "")
+        say(f"  latch {k}: delay {i['delay'] * 1e12:.1f} ps, {i['n_kicks']} kicks, window "
+            f"{i['window'][0] * 1e12:.0f} to {i['window'][1] * 1e12:+.0f} ps from its edge; "
+            f"peak |ISF| by node (ps/fC) {g}; before the window {i['outer'] / i['peak'] * 100:.1f}"
+            f" %, on the next edge {i['next'] / i['peak'] * 100:.1f} % of the peak; unkicked "
+            f"edges after the kicks {i['floor'] * 1e15:.1f} fs rms{moved}; white "
+            f"{np.sqrt(v['var_w']) * 1e15:.1f} fs, with the slow part "
+            f"{noise.stage_rms(v) * 1e15:.1f} fs an edge")
     say(f"  arbiter's own input noise with its inputs' raw edge noise: "
         f"{noise.arbiter_own_fs(blocks):.0f} fs rms")
 
