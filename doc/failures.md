@@ -606,3 +606,34 @@ unless a note says otherwise; the run that showed each is named.
   separate hold, a 15 ns Kvp deck). Fix: the arbiter's flip found by a search inside one paused run
   (4-7 edges), samples without the pump, a 3-cycle hold, Kvp windows of 8 cycles: about 6.5
   CPU-minutes for three corners and 20 samples.
+
+## The divider's timing noise and the model bench's decks (model/, benches/fit/; bench `model`)
+
+- **Divider latch noise read at the latch's metastable point.** edge_noise.sp held each CML and
+  TSPC output at mid-rail and took .noise there; for a regenerative latch that is its balanced,
+  metastable point, where .noise bounds nothing an edge gathers. It gave the CML stage 85 fs an
+  edge at typ and 2129 fs at slow, the divider 210 of 345 fs (typ) and 576 of 706 fs (slow) of the
+  estimate. Fix: the latches' timing ISF from small charge kicks on the running chain
+  (benches/fit/div_kick.sp) with .noise at the edge's bias points (div_cml_noise.sp,
+  div_tspc_noise.sp). In the same run at typ (model bench design run on the tree of ca0498a): CML
+  42 fs against 85 mid-rail, a TSPC stage 66 fs against about 180, the divider term 76 fs against
+  215. ref_in, div_buf and div_out are not latches and keep the mid-rail .noise.
+- **Kicking every stage at once contaminated the delays.** The CML kicks moved later edges through
+  div_buf's AC coupling, so the first TSPC read 0.5-0.7 ps/fC before its own window and the second
+  up to 12.9 ps/fC. Fix: the CML edge two before each kicked q2 edge is kicked, the second TSPC's
+  delay is read from its own clock edge, and the first TSPC takes the second's figure (a bound: its
+  clock edge is sharper).
+- **The divider deck's detectors took most of its time.** div_lat.sp ran 11 ns in 42 s with ref_in,
+  pfd and bbpd and 7.8 s without them. Fix: the kick deck leaves them out; they load only div_out.
+- **df/dvg from 10 ns steps had not settled** (-128 MHz/V at typ against -196.5 at DC), and a first
+  3 uA step into vg moved it 45 mV (the regulator's output is about 15 kohm, not 3.5). Fix: df/dvg
+  at DC from a 0.7 uA step against the table deck's first segment.
+- **DAC tails watched 6 ns extrapolated the top codes high** (band 0, fine 1023: 7.4081 against
+  7.3898 GHz; the DAC's tau 2.70 ns against 2.10, typ). Fix: 8 ns again.
+- **A 12 ns start-up deck failed at slow, 125 C**: the swing from the 0.1 mV kick begins to grow
+  about 8 ns after enable and is 0.13 V at 11.5 ns. Fix: 26 ns again.
+- **The model bench stays over its 6 CPU-minute aim** (10.4 / 12.4 / 13.3 CPU-minutes at typ /
+  slow / fast on a loaded machine, from 11.3 at typ): the oscillator decks are about 60 % of it at
+  2.5-3.7 CPU-s a simulated ns, the 2.5 ps step binding on some 280 PSP devices. Shorter segments
+  (1.2 ns), start settling (6 ns), ISF kick spacing (1.8 ns) and drift decks (7 ns) took it down;
+  f at fine 512 moved up to 1.5 MHz (band 15) and Kvp up to 3 MHz/V with them (typ).
