@@ -13,16 +13,21 @@ DECK = os.path.join(ROOT, "benches", "osc.sp")
 
 T_EN = 1.0          # ns, enable
 T_START = 15.0      # ns from enable to the first window: step, start drive, gates settled
-W = 1.3             # ns a window: up to one period to the first crossing, then 3 + 5 periods
+NA, NB = 2, 4       # periods a window: the check group, then the figure group (even counts, so the
+                    # divider's kickback, which alternates period to period by ~0.01 ps, cancels)
+W = 1.15            # ns a window: up to one period to the first crossing, then NA + NB periods
+SPLIT = 0.3         # ns into a window where the swing's second reading starts
 # ns after a vp step of that size (ptrim 7 at ss -40 C: 1.1 and 1.5 ns left 1.8 and 3.0 MHz/ns)
 SET_VP = {0.15: 1.5, 0.3: 2.0}
 SET_PTRIM = 2.2                     # ns after a ptrim change (amplitude tail, tau_B ~2.5 ns)
 # ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
-# the frequency creeping up for ~3 ns more (ss -40 C: 2.1-2.8 MHz/ns after 2-2.4 ns)
+# the frequency creeping up for longer, the more so the wider the bit (ss -40 C: bit 2 cleared
+# read 1.9 MHz/ns after 3.4 ns and 0.2 after 4.4; bits 0 and 1 0.7 after 3.0 and 3.2)
 SET_BIT = {0: 1.5, 1: 1.7, 2: 2.6, 3: 3.2}
-CLR_BIT = {0: 4.0, 1: 4.2, 2: 4.4, 3: 4.8}
-SET_MULTI = 4.8                     # ns after several bank bits at once
-SET_FINE = {(512, 0): 8.0, (0, 1023): 12.0, (1023, 512): 11.0}   # DAC pole ~85 MHz
+CLR_BIT = {0: 3.0, 1: 3.4, 2: 4.2, 3: 4.6}
+SET_MULTI = 4.0                     # ns after several bank bits at once
+# DAC pole ~85 MHz: 0.5 MHz/ns left after 7 and 10.5 ns (tt 27 C and ss -40 C)
+SET_FINE = {(512, 0): 7.0, (0, 1023): 10.5, (1023, 512): 11.0}
 T_OFF = 1.0         # ns of standby before the check's wake
 T_CHECK = 14.0      # ns from that wake to the read of swing_hi
 
@@ -96,15 +101,6 @@ def wrap(line, width=98):
     return "\n".join(out)
 
 
-def code_onto_sources(var, indent):
-    """Control lines that put the amplitude code in `var` onto the buffers' three bit sources."""
-    lines = [f"let b2 = floor({var} / 4)", f"let b1 = floor(({var} - 4 * b2) / 2)",
-             f"let b0 = {var} - 4 * b2 - 2 * b1"]
-    for i in range(3):
-        lines += [f"let x = b{i} * vddv", f"alter vtc{i} dc = $&x"]
-    return "\n".join(indent + line for line in lines)
-
-
 def main():
     tl, t_end_w = timeline()
     t_wake = t_end_w + T_OFF
@@ -147,13 +143,16 @@ def main():
 * vgforce >= 0 holds that code instead and skips the check (a code chosen at another temperature).
 *
 * Every window reads the tank after its settling time, as two groups of periods of v(tp)-v(tn):
-* 3 periods (pa_, the check) then the next 5 (pb_, the figure), and the swing over each (sa_, sb_).
+* {NA} periods (pa_, the check) then the next {NB} (pb_, the figure), and the swing over each (sa_, sb_).
 * benches/osc_post.py accepts a window only if the two groups agree (drift <= 2 MHz/ns) and the
 * swing is neither dying nor gone; any other window fails the run by name, none is dropped.
 * Order: start at band 8, fine 512, ptrim 3 ({T_START:g} ns: step, start drive, gates settled); the
 * ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0 over every band, then fine 1023
 * over every band, in reflected Gray order (one bank bit a step). Band windows also read the tail
 * node (vt_) and the pair's largest and least Vgs (gx_, gn_) for headroom and overdrive.
+* Class C: the pair's own gate-source voltage and threshold (PSP operating-point outputs vgs, vth
+* with back and drain bias, vts with back bias alone) are written to osc_pair.dat; the post
+* script takes each window's share of the {NB} figure periods with vgs above vth.
 * The measures run after the whole transient (in the control block: deck measures would run at
 * the first stop). Trap, one fixed maximum step of 2.5 ps, as in every 8 GHz deck of the project.
 
@@ -171,18 +170,21 @@ Evd vd 0 tp tn 1
 * the IP's own bias, regulator and swing detector; bias is on from the operating point
 """)
     d.append(wrap(f"Ven en 0 {en}"))
-    d.append("""Xbias vdd ibias ibcp vref vdd 0 bias
+    d.append(f"""Xbias vdd ibias ibcp vref vdd 0 bias
 * the pump's tail diode as the load of ibias_cp
 XMcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
 Xreg en vg start vgt0 vgt1 vgt2 vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
-* the held code (level), and the bench's code sources through kit buffers, set from it at 0.5 ns
+* the amplitude code through kit buffers: the corner's held code (table level), or vgforce >= 0;
+* Vstep adds one for the check's wake
 Xlev lev 0 vg_trim_level
 .param vgforce=-1
-Vforce nforce 0 {vgforce}
-Vtc0 tc0 0 0
-Vtc1 tc1 0 0
-Vtc2 tc2 0 0
+Vforce nforce 0 {{vgforce}}
+Vstep nstep 0 0
+Bcode ncode 0 V = (v(nforce) >= 0 ? v(nforce) : floor(v(lev) + 0.5)) + v(nstep)
+Btc0 tc0 0 V = {{vdd}} * (v(ncode) - 2 * floor(v(ncode) / 2 + 0.01))
+Btc1 tc1 0 V = {{vdd}} * (floor(v(ncode) / 2 + 0.01) - 2 * floor(v(ncode) / 4 + 0.01))
+Btc2 tc2 0 V = {{vdd}} * floor(v(ncode) / 4 + 0.01)
 Xbt0 vgt0 tc0 vdd 0 sg13g2_buf_1
 Xbt1 vgt1 tc1 vdd 0 sg13g2_buf_1
 Xbt2 vgt2 tc2 vdd 0 sg13g2_buf_1
@@ -203,7 +205,9 @@ Evp vp 0 vref vpo 1""")
     d.append("Xiptl ptl ptlb vdd 0 sg13g2_inv_1")
     d.append(wrap(f"Vpth pthb 0 {pth}"))
     d.append("Xipth pth pthb vdd 0 sg13g2_inv_1")
-    d.append("""
+    m1, m2 = "@n.xosc.xm1.nsg13_lv_nmos", "@n.xosc.xm2.nsg13_lv_nmos"
+    pair = " ".join(f"{m}[{q}]" for m in (m1, m2) for q in ("vgs", "vth", "vts"))
+    d.append(f"""
 Xosc tp tn vg vp vref ibias band0 band1 band2 band3 flo flo flo flo flo flo flo flo flo fhi
 + ptl ptl pth start en vdd 0 osc
 * the pair's Vgs and the tail node, for the class-C and headroom figures
@@ -213,20 +217,13 @@ Evgs vgsp 0 xosc.gp xosc.ntail 1
 
 .control
 set noaskquit
-save vd vgsp xosc.ntail vg swing_hi vdd nforce lev vct#branch @n.xosc.xmt.nsg13_lv_nmos[vdss] @n.xosc.xm1.nsg13_lv_nmos[vth]""")
-    d.append(f"""stop when time = 0.5n
-stop when time = {t_end_w:.2f}n
+save vd vgsp xosc.ntail vg start swing_hi vdd ncode nforce vct#branch @n.xosc.xmt.nsg13_lv_nmos[vdss]
+save {pair}""")
+    d.append(f"""stop when time = {t_end_w:.2f}n
 tran 2.5p {t_end:.2f}n 0 2.5p
-* the held code (or vgforce) onto the bench's sources, before enable
 let vddv = v(vdd)[0]
-let n = length(time) - 1
-let code = floor(v(lev)[n] + 0.5)
+let code = v(ncode)[0]
 let force = v(nforce)[0]
-if force >= 0
-  let code = force
-end
-{code_onto_sources("code", "")}
-resume
 echo "vg_trim_code = $&code"
 let forced = 0
 if force >= 0
@@ -240,8 +237,7 @@ echo "swing_hi_at_code = $&x"
 * the check's wake at the code above, for a code below 7
 if force < 0
   if code < 7
-    let c1 = code + 1
-{code_onto_sources("c1", "    ")}
+    alter vstep dc = 1
     resume
     let n = length(time) - 1
     let x = v(swing_hi)[n] / vddv
@@ -250,12 +246,13 @@ if force < 0
 end""")
     for name, st, tc, tw in tl:
         d.append(f"* {name}: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
-        d.append(f"meas tran pa_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE=1 TARG v(vd) VAL=0 TD={tw:.2f}n RISE=4")
-        d.append(f"meas tran pb_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE=4 TARG v(vd) VAL=0 TD={tw:.2f}n RISE=9")
-        d.append(f"meas tran sa_{name} PP v(vd) FROM={tw:.2f}n TO={tw + 0.45:.2f}n")
-        d.append(f"meas tran sb_{name} PP v(vd) FROM={tw + 0.45:.2f}n TO={tw + W:.2f}n")
+        ra, rb = 1 + NA, 1 + NA + NB
+        d.append(f"meas tran pa_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE=1 TARG v(vd) VAL=0 TD={tw:.2f}n RISE={ra}")
+        d.append(f"meas tran pb_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE={ra} TARG v(vd) VAL=0 TD={tw:.2f}n RISE={rb}")
+        d.append(f"meas tran sa_{name} PP v(vd) FROM={tw:.2f}n TO={tw + SPLIT:.2f}n")
+        d.append(f"meas tran sb_{name} PP v(vd) FROM={tw + SPLIT:.2f}n TO={tw + W:.2f}n")
         if name.startswith("b") and not name.endswith("f512"):
-            a, b = tw + 0.45, tw + W
+            a, b = tw + SPLIT, tw + W
             d.append(f"meas tran vt_{name} AVG v(xosc.ntail) FROM={a:.2f}n TO={b:.2f}n")
             d.append(f"meas tran gx_{name} MAX v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
             d.append(f"meas tran gn_{name} MIN v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
@@ -264,11 +261,21 @@ end""")
             d.append(f"meas tran swing_vpp PP v(vd) FROM={tw:.2f}n TO={tw + W:.2f}n")
             d.append(f"meas tran core_a AVG i(Vct) FROM={tw:.2f}n TO={tw + W:.2f}n")
             d.append(f"meas tran vg_run AVG v(vg) FROM={tw:.2f}n TO={tw + W:.2f}n")
-            vdss_at = (tw, tw + W)
-    d.append(f"""let vdss = -999
+            at = (tw, tw + W)
+    d.append(f"""* the tail's Vdsat and the pair's own threshold at band 8, fine 512, ptrim 4; the model's vgs
+* against the nodes' (gate to the tail node), so the vectors are the pair's own
+let vdss = -999
+let stmax = -999
 let vthp = -999
-meas tran vdss AVG @n.xosc.xmt.nsg13_lv_nmos[vdss] FROM={vdss_at[0]:.2f}n TO={vdss_at[1]:.2f}n
-meas tran vthp AVG @n.xosc.xm1.nsg13_lv_nmos[vth] FROM={vdss_at[0]:.2f}n TO={vdss_at[1]:.2f}n
+let vtsp = -999
+let vgserr = -999
+let vgse = abs({m1}[vgs] - v(vgsp))
+meas tran vdss AVG @n.xosc.xmt.nsg13_lv_nmos[vdss] FROM={at[0]:.2f}n TO={at[1]:.2f}n
+* the regulator's start output stays low through the windows
+meas tran stmax MAX v(start) FROM={tl[0][3]:.2f}n TO={t_end_w:.2f}n
+meas tran vthp AVG {m1}[vth] FROM={at[0]:.2f}n TO={at[1]:.2f}n
+meas tran vtsp AVG {m1}[vts] FROM={at[0]:.2f}n TO={at[1]:.2f}n
+meas tran vgserr MAX vgse FROM={at[0]:.2f}n TO={at[1]:.2f}n
 if vdss = -999
   echo "ERROR: measure vdss failed"
   quit 1
@@ -277,10 +284,38 @@ if vthp = -999
   echo "ERROR: measure vthp failed"
   quit 1
 end
+if stmax = -999
+  echo "ERROR: measure stmax failed"
+  quit 1
+end
+if vtsp = -999
+  echo "ERROR: measure vtsp failed"
+  quit 1
+end
+if vgserr = -999
+  echo "ERROR: measure vgserr failed"
+  quit 1
+end
 let x = vdss * 1000
 echo "tail_vdsat_mv = $&x"
+let x = stmax / vddv
+echo "start_max_share = $&x"
 let x = vthp * 1000
 echo "pair_vth_mv = $&x"
+let x = vtsp * 1000
+echo "pair_vts_mv = $&x"
+let x = vgserr * 1000
+echo "pair_vgs_model_err_mv = $&x"
+* the pair's own vgs, vth and vts for the conduction angle (benches/osc_post.py)
+let g1 = {m1}[vgs]
+let h1 = {m1}[vth]
+let s1 = {m1}[vts]
+let g2 = {m2}[vgs]
+let h2 = {m2}[vth]
+let s2 = {m2}[vts]
+set wr_singlescale
+set wr_vecnames
+wrdata osc_pair.dat vd g1 h1 s1 g2 h2 s2
 .endc
 .end""")
     open(DECK, "w").write("\n".join(d) + "\n")

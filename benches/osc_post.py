@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the osc bench from its measured periods (benches/osc.sp).
 
-Each window of the deck times 3 periods of v(tp)-v(tn) (pa_, the check) and the next 5 (pb_, the
+Each window of the deck times NA periods of v(tp)-v(tn) (pa_, the check) and the next NB (pb_, the
 figure), and takes the swing over each (sa_, sb_). A window counts only when it has settled:
 
     drift = (fb - fa) / ((pa + pb) / 2)      at most 2 MHz/ns   (the tank has all but stopped)
@@ -15,6 +15,14 @@ reads overlap_pct, as measured. The figures are printed from every window's fb r
 that fails a check, or a measure that is missing or failed, is named on stderr and the run exits
 non-zero. No window is ever dropped from a figure.
 
+Class C (conduction_deg): in each window's NB figure periods (the pb_ periods, between the
+(1 + NA)th and the (1 + NA + NB)th rising zero crossing of v(tp)-v(tn) after the window opens),
+the share of time in which each pair device's gate-source voltage exceeds its own threshold, both from the PSP model's operating-point outputs
+(vgs, and vth: the threshold with back bias at the device's own source-bulk voltage and drain bias,
+at this corner and temperature), as degrees of the cycle; conduction_deg is the worst over every
+window (every band at both fine ends, band 15 at fine 512, band 8's ptrim and vp windows) and both
+devices. The same share against vts (back bias alone) is printed beside it.
+
 The amplitude code is the held one of this corner (cells/top/vg_trim_table.sp); the run checks that
 it is the calibration's choice, the highest code whose swing stays under swing_hi's threshold:
 swing_hi low at the code (unless it is 0) and high at the code above (unless it is 7).
@@ -24,13 +32,16 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numpy as np  # noqa: E402
+import osc_deck  # noqa: E402
 import vg_trim_table  # noqa: E402
 
-NA, NB = 3, 5
+NA, NB = osc_deck.NA, osc_deck.NB
 DRIFT_MAX = 2.0      # MHz/ns between the two groups
 TAU_TAIL = 2.5       # ns, the amplitude's tail (tau_B)
 DECAY_MIN = 0.95     # swing ratio, later group over earlier group
 SWING_MIN = 0.1      # Vpp differential
+VGS_ERR_MAX = 30.0   # mV, the model's vgs of the pair against v(gp) - v(ntail) (its own, not another)
 BANDS = range(16)
 VP_STEP = 0.30       # vp from 0.45 V to 0.75 V, vref +- 0.15 V
 KWIN = ("k3m", "k3l", "k3h", "k7h", "k7m", "k7l", "k0l", "k0m", "k0h", "k4m")
@@ -49,6 +60,55 @@ def read_measures(path):
         if m:
             meas[m.group(1)] = float(m.group(2))
     return meas, failed
+
+
+def rising(t, v, a, n):
+    """The first n rising zero crossings of v after time a (interpolated), or None."""
+    i = np.nonzero((t[:-1] >= a) & (v[:-1] < 0) & (v[1:] >= 0))[0][:n]
+    if len(i) < n:
+        return None
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def share_above(t, x, a, b):
+    """Share of [a, b] in which x > 0, x linear between samples."""
+    s = (t >= a) & (t <= b)
+    ts, xs = np.concatenate(([a], t[s], [b])), np.concatenate(
+        ([np.interp(a, t, x)], x[s], [np.interp(b, t, x)]))
+    dt, x0, x1 = np.diff(ts), xs[:-1], xs[1:]
+    on = np.where((x0 > 0) & (x1 > 0), dt, 0.0)
+    cross = (x0 > 0) != (x1 > 0)
+    frac = np.where(cross, np.abs(np.where(x0 > 0, x0, x1)) / np.where(cross, np.abs(x1 - x0), 1),
+                    0.0)
+    on = on + np.where(cross, frac * dt, 0.0)
+    return on.sum() / (b - a)
+
+
+def conduction(run_dir):
+    """{window: (deg vs vth m1, m2, deg vs vts m1, m2)} from osc_pair.dat, or an error string."""
+    path = os.path.join(run_dir, "osc_pair.dat")
+    if not os.path.exists(path):
+        return "no osc_pair.dat (the deck wrote no pair data)"
+    d = np.loadtxt(path, skiprows=1)
+    if d.ndim != 2 or d.shape[1] != 8:
+        return f"osc_pair.dat has {d.shape} columns, not time + 7"
+    t, vd = d[:, 0], d[:, 1]
+    tl, _ = osc_deck.timeline()
+    deck = os.path.join(run_dir, "run.sp")
+    if os.path.exists(deck):
+        ran = re.findall(r"^meas tran pa_(\w+) TRIG v\(vd\) VAL=0 TD=([\d.]+)n", open(deck).read(),
+                         re.M | re.I)
+        if ran != [(n, f"{tw:.2f}") for n, _, _, tw in tl]:
+            return "the deck's windows are not benches/osc_deck.py's (regenerate benches/osc.sp)"
+    out = {}
+    for name, _, _, tw in tl:
+        tc = rising(t, vd, tw * 1e-9, 1 + NA + NB)
+        if tc is None:
+            return f"window {name}: fewer than {1 + NA + NB} rising crossings in osc_pair.dat"
+        a, b = tc[NA], tc[NA + NB]
+        out[name] = tuple(360 * share_above(t, d[:, g] - d[:, h], a, b)
+                          for h, g in ((3, 2), (6, 5), (4, 2), (7, 5)))
+    return out
 
 
 def main():
@@ -111,6 +171,12 @@ def main():
     # the core's operating point in every band window (fine 0 and 1023): tail headroom over its
     # Vdsat (taken at band 8, where the tail's gate and current are those of every band), the
     # pair's peak overdrive, and its least Vgs less Vth (below zero: off between the peaks)
+    if meas.get("start_max_share", 1.0) > 0.1:
+        bad.append(f"start rose to {meas.get('start_max_share')} of vdd during the windows: the "
+                   "regulator was not in its run state")
+    if meas.get("pair_vgs_model_err_mv", 1e9) > VGS_ERR_MAX:
+        bad.append(f"the model's vgs of xosc.xm1 is {meas.get('pair_vgs_model_err_mv')} mV off "
+                   "its gate-to-tail voltage: the pair data may not be the pair's own")
     try:
         vdsat, vth = meas["tail_vdsat_mv"] / 1e3, meas["pair_vth_mv"] / 1e3
         code, vg_run = meas["vg_trim_code"], meas["vg_run"]
@@ -125,7 +191,19 @@ def main():
     ov = {b: max(gx[f"b{b:02d}f0000"], gx[f"b{b:02d}f1023"]) - vth for b in BANDS}
     off = max(gn[w] for w in bandwin) - vth
 
+    cond = conduction(run_dir)
+    if isinstance(cond, str):
+        print(f"osc_post: {cond}", file=sys.stderr)
+        return 1
+    cworst = max(cond, key=lambda w: max(cond[w][:2]))
+    for w in WINDOWS:
+        c = cond[w]
+        print(f"osc_post: window {w}: conduction {c[0]:.1f} / {c[1]:.1f} deg (m1 / m2, vs vth), "
+              f"{c[2]:.1f} / {c[3]:.1f} deg (vs vts)", file=sys.stderr)
+
     fig = [
+        ("conduction_deg", max(cond[cworst][:2])),
+        ("conduction_vts_deg", max(max(c[2:]) for c in cond.values())),
         ("f_low_ghz", min(f0)),
         ("f_high_ghz", max(f1)),
         ("overlap_pct", min(overlap)),
@@ -167,6 +245,11 @@ def main():
         print(f"f_b{b:02d}_f1023_ghz = {f1[b]:.6g}")
     for b in BANDS:
         print(f"pair_peak_ov_b{b:02d}_mv = {ov[b] * 1e3:.4g}")
+    for b in BANDS:
+        c = max(max(cond[f"b{b:02d}f{k:04d}"][:2]) for k in (0, 1023))
+        print(f"conduction_b{b:02d}_deg = {c:.4g}")
+    print(f"osc_post: largest conduction {max(cond[cworst][:2]):.1f} deg in window {cworst}",
+          file=sys.stderr)
     # the held code must be the calibration's choice (a code forced by vgforce is not checked)
     forced = meas.get("vg_trim_forced", 0) > 0.5
     table = vg_trim_table.lookup(os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP"))
