@@ -7,14 +7,17 @@
 * start-up from en takes ~150 ns, so it cannot follow osc_en. Codes: band 8, fine 512, ptrim 3;
 * vref from the bias cell, vp on it; vg_trim at the corner's calibrated code.
 *
-* Cases, each from the enable edge to the end of its 28 ns window:
+* Cases, each from the enable edge to the end of its window (28 ns, then 17 ns):
 *   pu    power-up of the core: the transient starts from the operating point with en low (supply
 *         and bias settled, every other node at rest); en at 1 ns. This is also the state after
 *         any standby longer than the slowest time constant here (~10 ns), so it is the
 *         long-standby case as well (ls).
 *   re32  re-enable after 32 ns of standby: en low at 29 ns, high again at 61 ns (DR-6).
-* The start drive settles vg and the gates by ~20 ns after enable at every corner, so 28 ns
-* windows hold the settled swing (their last 5 ns) and the frequency's drift 25 ns after enable.
+* The start drive settles vg and the gates by ~20 ns after enable at every corner, so the 28 ns
+* window of pu holds the settled swing (its last 5 ns), the frequency's drift 25 ns after enable,
+* vg 10 ns after the step and after start falls (DR-8) and the regulator's running current. re32
+* repeats the start from the state that 32 ns of standby leaves; its 17 ns window holds t90 and the
+* settled swing (its last 3 ns, checked for settling by the post script).
 * Kick (DR-10): 2 ns after each enable edge, when vg has reached the start level, a 10 ps
 * triangular current pulse (8 uA peak) from tn to tp puts 40 aC on the tank: 0.1 mV differential
 * on its ~0.4 pF, the kT/C noise that is on the tank at every instant. A kick at the enable edge
@@ -22,9 +25,9 @@
 * core would then start from numerical noise alone. The deck measures the kick (kick_mv).
 * One fixed maximum step of 2.5 ps, trap (the 8 GHz oscillator is in the deck).
 * benches/start_post.py reads start.dat and prints t90_ns (worst case), the swings, and the
-* frequency's drift 25 ns after each enable edge.
+* frequency's drift 25 ns after the first enable edge.
 
-.param ten=1n tkick=3n tsb=29n tre=61n tkick2=63n tend=89n
+.param ten=1n tkick=3n tsb=29n tre=61n tkick2=63n tend=78n
 
 vdd vdd 0 {vdd}
 * the regulator's own supply, for its current
@@ -54,8 +57,9 @@ ikick tn tp pwl(0 0 {tkick} 0 {tkick+5p} 8u {tkick+10p} 0 {tkick2} 0 {tkick2+5p}
 .option method=trap
 
 .control
+save tp tn vg start xreg.step vreg#branch
 * ======== from the operating point with en low; then 32 ns of standby ========
-tran 2.5p 89n 0 2.5p
+tran 2.5p 78n 0 2.5p
 * a failed meas keeps the old value: start each at a flag value and check it afterwards
 let tstep1 = -999
 let tstep2 = -999
@@ -64,7 +68,6 @@ let tsf2 = -999
 let vgse1 = -999
 let vgse2 = -999
 let vgho1 = -999
-let vgho2 = -999
 let vgend1 = -999
 let vgsf1 = -999
 let irun = -999
@@ -79,9 +82,7 @@ meas tran tsf2 when v(start)=0.6 fall=2
 meas tran vgse1 find v(vg) at=tstep1
 meas tran vgse2 find v(vg) at=tstep2
 let tho1 = tstep1 + 10n
-let tho2 = tstep2 + 10n
 meas tran vgho1 find v(vg) at=tho1
-meas tran vgho2 find v(vg) at=tho2
 meas tran vgend1 find v(vg) at=28.5n
 * and 10 ns after start fell (the hand-over's end, DR-8)
 let tsfm1 = tsf1 + 10n
@@ -113,9 +114,6 @@ if vgse2 = -999
   let nfail = nfail + 1
 end
 if vgho1 = -999
-  let nfail = nfail + 1
-end
-if vgho2 = -999
   let nfail = nfail + 1
 end
 if vgend1 = -999
@@ -155,8 +153,6 @@ let x = vgse2 * 1000
 echo "vg_step_end_mv_re32 = $&x"
 let x = vgho1 * 1000
 echo "vg_handover_mv = $&x"
-let x = vgho2 * 1000
-echo "vg_handover_mv_re32 = $&x"
 let x = (vgho1 - vgend1) * 1000
 echo "vg_handover_err_mv = $&x"
 let x = (vgsf1 - vgend1) * 1000

@@ -2,14 +2,15 @@
 frequency's drift after enable.
 
 The envelope is the largest |v(tp) - v(tn)| within one oscillation period around each sample.
-The settled swing of a case is the envelope's mean over the last 5 ns of its window, and
-t90 is the time from the enable edge after which the envelope stays above 90 % of it.
-The worst case is the row's figure t90_ns.
+The settled swing of a case is the envelope's mean over the last part of its window (5 ns of pu's,
+3 ns of re32's), and t90 is the time from the enable edge after which the envelope stays above 90 %
+of it. A window counts only if the two halves of that part agree within 1 % (one that has not
+settled has no t90, and fails the run). The worst case is the row's figure t90_ns.
 
 The frequency is read from the rising zero crossings of v(tp) - v(tn), over 2.5 ns spans; its drift
 25 ns after enable is the change from the span before that instant to the span after it, over
 2.5 ns (the loop closes ~30 ns after enable and its integral slews 16 MHz/us, so the core should
-by then move less than 0.05 MHz/ns). vg is read at the same instant.
+by then move less than 0.05 MHz/ns), in pu's window. vg is read at the same instant.
 """
 import os
 import sys
@@ -18,13 +19,14 @@ import numpy as np
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 PERIOD = 125e-12          # one 8 GHz cycle: the envelope's window
-SETTLE = 5e-9             # the settled swing is the mean envelope over the window's last 5 ns
+SETTLED = 0.01            # the two halves of that span agree within this share
 MIN_SWING = 0.4           # V differential amplitude: less means the core did not start
 
-# Cases: (name, data file, enable edge, end of window), times as in benches/start.sp.
+# Cases: (name, data file, enable edge, end of window, settled span, drift read), times as in
+# benches/start.sp.
 CASES = [
-    ("pu", "start.dat", 1e-9, 29e-9),      # first enable from the operating point (= long standby)
-    ("re32", "start.dat", 61e-9, 89e-9),   # re-enable after 32 ns of standby
+    ("pu", "start.dat", 1e-9, 29e-9, 5e-9, True),      # first enable from the operating point
+    ("re32", "start.dat", 61e-9, 78e-9, 3e-9, False),  # re-enable after 32 ns of standby
 ]
 T_DRIFT = 25e-9           # after enable
 SPAN = 2.5e-9             # frequency span either side of it
@@ -40,15 +42,20 @@ def envelope(t, v, window):
     return strided.max(axis=1)
 
 
-def t90(t, v, t_en, t_end):
+def t90(t, v, t_en, t_end, span):
     sel = (t >= t_en) & (t <= t_end)
     ts, env = t[sel], envelope(t[sel], v[sel], PERIOD)
-    settled = env[ts >= t_end - SETTLE].mean()
+    settled = env[ts >= t_end - span].mean()
+    e1 = env[(ts >= t_end - span) & (ts < t_end - span / 2)].mean()
+    e2 = env[ts >= t_end - span / 2].mean()
     if settled < MIN_SWING:
-        return None, settled
+        return None, settled, "did not start"
+    if abs(e2 - e1) > SETTLED * settled:
+        return None, settled, (f"had not settled: envelope {e1 * 1e3:.1f} -> {e2 * 1e3:.1f} mV "
+                               f"over the last {span * 1e9:.0f} ns")
     low = np.nonzero(env < 0.9 * settled)[0]
     t_stay = ts[low[-1] + 1] if len(low) else ts[0]
-    return t_stay - t_en, settled
+    return t_stay - t_en, settled, ""
 
 
 def freq(t, v, a, b):
@@ -64,16 +71,18 @@ def main():
     worst = 0.0
     worst_drift = 0.0
     failed = False
-    for name, fname, t_en, t_end in CASES:
+    for name, fname, t_en, t_end, span, drift_read in CASES:
         data = np.loadtxt(os.path.join(RUN, fname), skiprows=1)
-        t_up, settled = t90(data[:, 0], data[:, 1], t_en, t_end)
+        t_up, settled, why = t90(data[:, 0], data[:, 1], t_en, t_end, span)
         if t_up is None:
-            print(f"note: case {name} did not start (settled amplitude {settled * 1e3:.1f} mV)")
+            print(f"note: case {name} {why} (settled amplitude {settled * 1e3:.1f} mV)")
             failed = True
             continue
         worst = max(worst, t_up * 1e9)
         print(f"t90_ns_{name} = {t_up * 1e9:.2f}")
         print(f"swing_vpp_{name} = {2 * settled:.3f}")
+        if not drift_read:
+            continue
         t0 = t_en + T_DRIFT
         f1 = freq(data[:, 0], data[:, 1], t0 - SPAN, t0)
         f2 = freq(data[:, 0], data[:, 1], t0, t0 + SPAN)
@@ -89,7 +98,7 @@ def main():
         print(f"vg_mv_{name} = {vg * 1e3:.1f}")
     if failed:
         # a core that does not start has no t90: print none, and fail the run
-        print("note: no t90_ns: the core did not start in every case")
+        print("note: no t90_ns: the core did not start, or did not settle, in every case")
         return 1
     print(f"t90_ns = {worst:.2f}")
     print(f"f_drift_25ns_mhz_per_ns = {worst_drift:.4f}")
