@@ -17,9 +17,10 @@ non-zero. No window is ever dropped from a figure.
 
 Class C (conduction_deg): in each window's NB figure periods (the pb_ periods, between the
 (1 + NA)th and the (1 + NA + NB)th rising zero crossing of v(tp)-v(tn) after the window opens),
-the share of time in which each pair device's gate-source voltage exceeds its own threshold, both from the PSP model's operating-point outputs
-(vgs, and vth: the threshold with back bias at the device's own source-bulk voltage and drain bias,
-at this corner and temperature), as degrees of the cycle; conduction_deg is the worst over every
+the share of time in which each pair device's gate-source voltage exceeds its own threshold, both
+from the PSP model's operating-point outputs (vgs, and vth: the threshold with back bias at the
+device's own source-bulk voltage and drain bias, at this corner and temperature), as degrees of
+the cycle; conduction_deg is the worst over every
 window (every band at both fine ends, band 15 at fine 512, band 8's ptrim and vp windows) and both
 devices. The same share against vts (back bias alone) is printed beside it.
 
