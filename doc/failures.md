@@ -637,3 +637,23 @@ unless a note says otherwise; the run that showed each is named.
   2.5-3.7 CPU-s a simulated ns, the 2.5 ps step binding on some 280 PSP devices. Shorter segments
   (1.2 ns), start settling (6 ns), ISF kick spacing (1.8 ns) and drift decks (7 ns) took it down;
   f at fine 512 moved up to 1.5 MHz (band 15) and Kvp up to 3 MHz/V with them (typ).
+
+## The osc and start benches: the class-C figure and their time (benches `osc`, `start`)
+
+- **No class-C figure that could fail.** The bench's least Vgs - Vth passed a class-AB core. Fix:
+  conduction_deg, the share of each settled window's cycle in which a pair device's own vgs exceeds
+  its own vth (the PSP model's operating-point outputs, with back bias), worst over 43 windows and
+  both devices; the run fails if the model's vgs differs from v(gp) - v(ntail) by over 30 mV. The
+  present core reads 203-282 deg at the nine points (band 8 at typ 27 C: 219 deg, the review's
+  220); its vth at typ 27 C is 429.3 mV, the review's 429.
+- **The osc bench read swing_hi before osc_pk had settled.** The start level's 3.7 Vpp overshoot
+  pulls the detector's coupling node to 0.07 V, which recovers with about 15 ns; at the 36 ns read
+  pk sat at 0.375 V against rh 0.397 V, so the read was low at 1.87 Vpp, and high when the run
+  started in the run state. Not fixed: open item case_swing_hi_read.
+- **A cleared bank bit 2 was unsettled at 3.4 ns** (slow -40 C: +1.87 MHz/ns). Fix: 4.2 ns for bit
+  2 and 4.6 ns for bit 3.
+- **The osc and start benches stay over their time aims**: 7.2-10.1 CPU-minutes a point against 3
+  (185 ns, down from 208: shorter clears, fine steps and windows) and 2.3-3.1 against 1 (78 ns, down
+  from 89). One simulated ns costs 2.5-3.2 CPU-s, about 90 % of it in some 300 PSP devices at about
+  3 Newton iterations a 2.5 ps step; looser tolerances cut iterations by under 6 %, bypass nothing.
+  The 43 settled windows need about 185 ns at the project's single 2.5 ps step.
