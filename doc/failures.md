@@ -591,6 +591,13 @@ unless a note says otherwise; the run that showed each is named.
   Cause: the PFD's output timing into the steering pump, not the divided edge: the four equal
   output drivers load the pump's 12 um PMOS switch gates on up/upb and its 6 um NMOS gates on
   dn/dnb, so up rises about 12.5 ps after dn; the pump alone with ideal windows gives about 2 ps.
+  The pulses themselves were equal within 1.5 ps where each complementary pair crosses: with equal
+  drivers all four switch gates crossed near 0.57 V, where both switches of a pair are weak, so the
+  pairs' source nodes jumped at each switching (ps +0.13 V, ns -0.13 V at turn-on, typ) and about
+  4 fC of net up charge remained; stronger up drivers made it worse. Fix: the upb and dnb drivers at
+  0.57 of the up and dn drivers (0.85u/1.28u): the pump's zero-charge skew now lies 0.42 / -0.16 /
+  2.03 ps from the arbiter's flip, spur -65.9 / -60.7 / -67.9 dBc, reset pulse and gain unchanged
+  (pfd bench and pfd_unit.sp design runs on 43a856f; static phase on 20 samples, worst 3.806 ps).
 - **The bench's pump started from a held dn.** With the detectors enabled from the operating point
   the PFD's div flop sat set (fdiv is high while the divider is in reset), vp sat at 0.03 V and
   the pump's replica loop trimmed itself there: the held offset read 30 mV instead of about 10.
