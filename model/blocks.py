@@ -69,6 +69,10 @@ class Blocks:
     # edge noise (model/fit.py: edge_noise.sp, slews from div_lat.sp): {stage: {group, f (Hz),
     # s_v (V^2/Hz at its crossing), slew (V/s)}}, groups ref_in, divider, arbiter
     edges: dict = field(default_factory=dict)
+    # the pump's net charge at one edge against e, on the IP's divided path, vp at the filter's rest
+    # (benches/fit/det_q.sp): rows (e s, charge C), e rising; empty: from icp and t_rst alone
+    q_e: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
+    t_div_last: float = 0.0   # the fourth divider stage's clock to the detectors' fdiv, s (det_q.sp)
     source: dict = field(default_factory=dict)   # which figure came from which run
 
     # ---- oscillator ---------------------------------------------------------------------------

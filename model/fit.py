@@ -897,3 +897,138 @@ def fit_drift(run, vdd, temp):
     if np.abs(x[t >= T_DRIFT - 2e-9]).max(initial=0.0) < MIN_SWING:
         return None
     return _freq(_crossings(t, x), T_DRIFT - 2e-9, T_DRIFT)
+
+
+# ---- the loop bench's fit: the detectors' charge on the IP's divided path -----------------------
+# det_q.sp: the reference through ref_in, the divided edge through the fourth div_tspc and div_out,
+# pfd, cp (vp held at vref) and bbpd. A first short run at no skew finds the two paths' offset; the
+# second moves each reference edge by a skew, so that e at the detector inputs steps through DET_E
+# (one reference edge each: the pump's charge of an edge does not depend on the edge before).
+NEEDS["det_q"] = ("ref_in", "div_tspc", "div_out", "pfd", "cp", "bias", "bbpd")
+DET_E = (0.0, 0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 8.0, -8.0, 12.0, -12.0,
+         20.0, -20.0, 32.0, -32.0, 45.0, -45.0)   # ps
+DET_WARM = 4            # reference edges at no skew first: the divider's release, the first cycles
+DET_T0 = 3e-9           # the first reference edge at the port
+DET_EDGE = 50e-12       # the reference's edges at the port, as in the loop decks
+DET_MAX_STEP = 10e-12   # no tank here: the switching nodes set the step
+
+
+def det_q_incs(vdd, skews, fref=250e6):
+    """The reference's rising edges at the port (edge k later by skews[k]), the fourth divider
+    stage's clock at 2 fref (30 ps edges, as the third stage's q), the divider's reset (released
+    before the clock's first edge), the run. The divided edge rises on clock edges 2, 4, ... after
+    the release; reference edge k is aimed at the one on clock edge 2 + 2 k."""
+    tref = 1.0 / fref
+    t_ck0 = DET_T0 - tref / 2                       # the clock's first rising edge
+    rises = [DET_T0 + k * tref + s for k, s in enumerate(skews)]
+    pts = [(0.0, 0.0)]
+    for t in rises:
+        pts += [(t - DET_EDGE / 2, 0.0), (t + DET_EDGE / 2, vdd),
+                (t + tref / 2 - DET_EDGE / 2, vdd), (t + tref / 2 + DET_EDGE / 2, 0.0)]
+    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in pts)
+    t_stop = rises[-1] + 3e-9                       # the last decision read
+    return {"det_q_src.inc":
+            "* written by model/fit.py: reference edges with the skew schedule, the divider's clock\n"
+            f"Vrs refsrc 0 pwl({pwl})\n"
+            f"Vck ck 0 pulse(0 {vdd:.6g} {t_ck0:.6e} 30p 30p {tref / 4 - 30e-12:.6e} {tref / 2:.6e})\n"
+            f"Vrst rst_s 0 pwl(0 {vdd:.6g} {t_ck0 - tref / 4:.6e} {vdd:.6g} "
+            f"{t_ck0 - tref / 4 + 50e-12:.6e} 0)\n"
+            f".tran {DET_MAX_STEP:.3g} {t_stop:.6e} 0 {DET_MAX_STEP:.3g}\n"}
+
+
+def _det_read(run, vdd, r_f, fref=250e6):
+    """Per reference edge at the detectors: e (s), the charge into vp over the cycle around it (C),
+    and the arbiter's decision for it (1: reference first); and the fourth stage's clock-to-fdiv
+    delay (s)."""
+    d = np.loadtxt(run.dir / "det_q.dat", skiprows=1)
+    t, ref, fdiv, i_vp, bb0, bb1, clk, ck, v_f = (d[:, j] for j in range(9))
+    i_vp = i_vp + v_f / r_f                            # the pump's, with the filter's current
+    tref = 1.0 / fref
+    t_ref = _crossings(t, ref - vdd / 2)
+    t_div = _crossings(t, fdiv - vdd / 2)
+    t_ck = _crossings(t, ck - vdd / 2)
+    if not len(t_div) or t_div[0] < t_ck[0]:
+        raise FitError("det_q: no divided edge after the clock's first")
+    d_path = float(np.mean([a - t_ck[t_ck < a][-1] for a in t_div]))
+    rows = []
+    for tr in t_ref[t_ref < t[-1] - 2.6e-9]:
+        td = t_div[np.argmin(np.abs(t_div - tr))]
+        w = (t >= tr - tref / 2) & (t <= tr + tref / 2)
+        q = np.trapezoid(i_vp[w], t[w])
+        on_bb0 = np.interp(tr + 1.0e-9, t, clk) > vdd / 2     # clk_dig rose at this edge
+        # read after the decision has reached its output, before that output's next change
+        bb = np.interp(tr + 2.5e-9, t, bb0 if on_bb0 else bb1) > vdd / 2
+        rows.append((td - tr, q, int(bb)))
+    return np.array(rows), d_path
+
+
+def fit_det_q(run, vdd, r_f, fref=250e6):
+    """The pump's charge against e on the IP's divided path (a table the model interpolates), its
+    slope and offset over |e| <= 12 ps, the arbiter's flip point, and the delay from the fourth
+    divider stage's clock to the detectors' divided input (for the settling run's phase)."""
+    kit = {"det_q_kit.inc": kit_subckts(run.netlist_text + (run.dir / "fit_kit.inc").read_text(),
+                                        ("sg13g2_and2_1",))}
+    run.run("det_q", {**det_q_incs(vdd, [0.0] * (DET_WARM + 2), fref), **kit}, ["det_q.dat"])
+    cal, _ = _det_read(run, vdd, r_f, fref)
+    if len(cal) != DET_WARM + 2:
+        raise FitError(f"det_q: {len(cal)} reference edges in the first run, {DET_WARM + 2} sent")
+    e_cal = float(np.mean(cal[DET_WARM:, 0]))
+    if abs(e_cal) > 1e-9:
+        raise FitError(f"det_q: the divided edge lands {e_cal * 1e12:.0f} ps from the reference")
+    skews = [e_cal] * DET_WARM + [e_cal - e * 1e-12 for e in DET_E]
+    run.run("det_q", {**det_q_incs(vdd, skews, fref), **kit}, ["det_q.dat"])
+    rows, d_path = _det_read(run, vdd, r_f, fref)
+    if len(rows) != len(skews):
+        raise FitError(f"det_q: {len(rows)} reference edges read, {len(skews)} sent")
+    rows = rows[DET_WARM:]
+    miss = np.max(np.abs(rows[:, 0] - np.array(DET_E) * 1e-12))
+    if miss > 3e-12:
+        raise FitError(f"det_q: e missed its aim by up to {miss * 1e12:.1f} ps")
+    o = np.argsort(rows[:, 0])
+    e, q, bb = rows[o, 0], rows[o, 1], rows[o, 2]
+    lin = np.abs(e) <= 12.5e-12
+    g, q0 = np.polyfit(e[lin], q[lin], 1)
+    flips = np.nonzero(np.diff(bb) != 0)[0]
+    if len(flips) != 1 or bb[0] != 0 or bb[-1] != 1:
+        raise FitError("det_q: the arbiter's decisions are not one flip from 0 (divided edge first) "
+                       f"to 1 over e: {' '.join(f'{a * 1e12:+.1f}:{b}' for a, b in zip(e, bb))}")
+    j = flips[0]
+    return dict(q_e=np.column_stack([e, q]), g=float(g), x_off=float(q0 / g),
+                bb_offset=float((e[j] + e[j + 1]) / 2), bb_step=float(e[j + 1] - e[j]), e_cal=e_cal,
+                d_path=d_path)
+
+
+def fit_loop(run_dir, header, netlist, corner, vdd, log=print):
+    """The loop bench's blocks at one corner: what the preset's first estimate, the settling run
+    and the model's loop use, no more. The oscillator's table with band 0's fine shape (the band
+    and fine code nearest N fref, the DAC's settling), vref, the pump's currents, R and C, the PFD's
+    reset pulse, and the detectors' charge and the arbiter's flip on the IP's divided path. Two
+    decks at a time; the divider's latency, the coil, the start-up and the noise decks are the
+    model bench's. Returns (Blocks, {figure: value})."""
+    from concurrent.futures import ThreadPoolExecutor
+    run = Runner(run_dir, header, netlist, log)
+    _NETLIST["text"] = run.netlist_text
+
+    def side_b():
+        shape = fit_shape(run, vdd, F_ISF_EST)
+        fit_noise(run)                  # its operating point prints vref
+        vref = _vref(run)
+        cp = fit_cp(run, vref)
+        return shape, vref, cp, fit_pfd(run, vdd), fit_det_q(run, vdd, cp["r_f"])
+
+    with ThreadPoolExecutor(2) as ex:
+        fa, fb = ex.submit(fit_osc, run, vdd), ex.submit(side_b)
+        osc = fa.result()
+        shape, vref, cp, pfd, det = fb.result()
+    b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
+               kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
+               icp_up=cp["icp_up"], icp_dn=cp["icp_dn"], r_f=cp["r_f"], c_f=cp["c_f"],
+               vref=vref, vdd=vdd, t_div=float("nan"), t_rst=pfd["t_rst"],
+               bb_offset=det["bb_offset"], tau_dac=osc["tau_dac"], q_e=det["q_e"],
+               t_div_last=det["d_path"],
+               fine_shape=np.array(sorted(shape["shape"].items())),
+               source={"osc": "benches/fit/osc_f.sp", "cp": "benches/fit/cp_i.sp",
+                       "pfd": "benches/fit/pfd_rst.sp", "isf": "benches/fit/osc_isf.sp (shape)",
+                       "q_e": "benches/fit/det_q.sp", "bb_offset": "benches/fit/det_q.sp",
+                       "t_div": "not measured here (the loop's comparison does not use it)"})
+    return b, dict(osc=osc, cp=cp, pfd=pfd, det=det)

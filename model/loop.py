@@ -7,6 +7,11 @@ State at reference edge k: e = t_div - t_ref (s) seen by both detectors, v = vp 
                for the reset pulse); the net charge Q = Iup(vp) t_up - Idn(vp) t_dn lands on vp:
                v <- v + Q / C  (pulse << R C, so it lands at the edge), then v decays to vref
                through R:  v(t) = v e^{-t / RC}.  hold: v = 0.  cp_en = 0: no charge.
+               Where the blocks carry the charge measured against e at the filter's rest (q_e,
+               on the IP's divided path: edge mismatch, the pulses' own widths and the
+               switches' injection), Q is that table, moved by the currents' change with vp:
+               Q = q_e(e) + (Iup(vp) - Iup(vref)) t_up - (Idn(vp) - Idn(vref)) t_dn,
+               straight beyond the table's ends with the currents at vref.
   fine DAC:    its output RC (tau_dac) smooths the code: k(t) = code + (k0 - code) e^{-t / tau_dac}.
   oscillator:  f(t) = table(band, k(t), vref + v(t), ptrim) + f_offset (+ a measured open-loop
                drift from the first cycle on, when the blocks carry one); the divided period is N
@@ -59,6 +64,23 @@ class PhaseLoop:
             f = f + track(self.t + t)
         return float(np.dot(_GL_W, f)) / 2 + self.f_offset
 
+    def charge(self, e):
+        """The pump's net charge for phase error e (s) at the present vp."""
+        b = self.b
+        i_up, i_dn = b.icp(b.vref + self.v)
+        t_up, t_dn = max(e, 0.0) + b.t_rst, max(-e, 0.0) + b.t_rst
+        if not len(b.q_e):
+            return i_up * t_up - i_dn * t_dn
+        u0, d0 = b.icp(b.vref)
+        es, qs = b.q_e[:, 0], b.q_e[:, 1]
+        if e > es[-1]:
+            q = qs[-1] + u0 * (e - es[-1])
+        elif e < es[0]:
+            q = qs[0] + d0 * (e - es[0])
+        else:
+            q = float(np.interp(e, es, qs))
+        return q + (i_up - u0) * t_up - (i_dn - d0) * t_dn
+
     def cycle(self, band, fine, ptrim, hold, cp_en):
         """One reference cycle from the present edge: returns the bang-bang decision of this edge."""
         b = self.b
@@ -69,9 +91,7 @@ class PhaseLoop:
             self.v = 0.0
         elif cp_en:
             e = float(np.clip(self.e, -self.tref + b.t_rst, self.tref - b.t_rst))
-            i_up, i_dn = b.icp(b.vref + self.v)
-            q = i_up * (max(e, 0.0) + b.t_rst) - i_dn * (max(-e, 0.0) + b.t_rst)
-            self.v = float(np.clip(self.v + q / b.c_f, -b.vref, b.vdd - b.vref))
+            self.v = float(np.clip(self.v + self.charge(e) / b.c_f, -b.vref, b.vdd - b.vref))
         f_mean = self.mean_f(band, fine, ptrim)
         self.e += b.n_div / f_mean - self.tref
         self.v *= np.exp(-self.tref / b.tau_f)
