@@ -1,9 +1,10 @@
 wink-lock loop bench, run S: the settling run (behavioural oscillator and dividers)
 *
-* The settling half of the specification's two-run form. The oscillator and the divider chain are
-* one phase accumulator; everything else is the loop's own: ref_in, pfd, cp with its filter (rppd,
-* cmim) and vref buffer, bbpd and bias on transistors, pll_ctrl through d_cosim, its codes through
-* the kit buffers of cells/top/. The oscillator cell itself sits in the deck held off, so that its
+* The settling half of the specification's two-run form. The oscillator and the divider chain up
+* to the third div_tspc are one phase accumulator; everything else is the loop's own: the fourth
+* div_tspc and div_out (the divided edge as the detectors see it in the IP), ref_in, pfd, cp with
+* its filter (rppd, cmim) and vref buffer, bbpd and bias on transistors, pll_ctrl through d_cosim,
+* its codes through the kit buffers of cells/top/. The oscillator cell itself sits in the deck held off, so that its
 * proportional varactor loads vp, its code drivers load the buffers and its mirror loads bias, as
 * in the loop. benches/loop_tr.py fills the @NAMES@ from the open runs and from run C's state:
 *
@@ -13,10 +14,15 @@ wink-lock loop bench, run S: the settling run (behavioural oscillator and divide
 *     kvp   the small-signal Kvp of the open runs' pump pulses
 *     fine(t) the buffered code bits, through the DAC's output pole (tau_dac, fitted)
 *   x(t) = integral of (f - N fref) dt, oscillator cycles gained on N fref
-*   fdiv rises when (t - t0) fref + x / N crosses an integer: no 8 GHz waveform sets the step.
+*   ph = (t - t0) fref + x / N, the divided phase: the third divider stage's q (the accumulator's
+*   output) rises where 2 ph crosses an integer; the fourth div_tspc and div_out, on transistors as
+*   in the IP, make the divided edge from it, so the detectors see the IP's own edge. No 8 GHz
+*   waveform sets the step.
 *
 * No tank here, so the 2.5 ps step of the oscillator decks (set for the LC's frequency) is not
-* needed: a 10 ps maximum, with the detectors' edges cutting the step where they switch.
+* needed: a 10 ps maximum, with the detectors' edges cutting the step where they switch. A longer
+* step strides over the accumulator's 30 ps edge (no breakpoint marks it) and moves e by several
+* ps from edge to edge.
 
 .include fit_header.inc
 .include loop_kit.inc
@@ -25,7 +31,7 @@ wink-lock loop bench, run S: the settling run (behavioural oscillator and divide
 
 .param f_c=@F_C@ fnom=@F_NOM@ fine_c=@FINE_C@ a1=@A1@ a2=@A2@ kvp=@KVP@ vp_c=@VP_C@
 .param fref=@FREF@ ndiv=@NDIV@ t0=@T0@ tau_dac=@TAU_DAC@
-.param w_edge={30p*fref}                         $ the accumulator's edge: 30 ps of a divided cycle
+.param w_edge={30p*2*fref}                       $ the accumulator's edge: 30 ps of its 2 fref cycle
 
 Vdd vdd 0 {vdd}
 
@@ -39,12 +45,15 @@ Xref refin ref clk_dig vdd 0 ref_in
 Vbias_en bias_en 0 {vdd}                         $ bias on from the operating point, as in standby
 Vosc_en osc_en 0 {vdd}                           $ detectors and pump on from the operating point
 Vrstn rstn 0 pwl(0 0 2n 0 2.05n {vdd})
+* the divider's reset, released so that fdiv rises at whole ph
+Vdiv_rst div_rst 0 pwl(0 {vdd} @T_DIVREL@ {vdd} @T_DIVREL_R@ 0)
 Vpl pl 0 pwl(0 0 2.5n 0 2.55n {vdd} 20n {vdd} 20.05n 0)
 Vlen len 0 pwl(0 0 @T_CLOSE@ 0 @T_CLOSE_R@ {vdd})
 Xbh  hold l_hold vdd 0 sg13g2_buf_1
 Xbc  cp_en l_cp_en vdd 0 sg13g2_buf_1
 Xbe  en osc_en vdd 0 sg13g2_buf_2
 Xbb_en ben bias_en vdd 0 sg13g2_buf_1
+Xbr  rst div_rst vdd 0 sg13g2_buf_1
 
 * ---- the loop's blocks on transistors ---------------------------------------------------------
 Xbias ben ibias_osc ibias_cp vref vdd 0 bias
@@ -87,14 +96,15 @@ Bx 0 x I = 1p * u(time - 1f) * ({f_c} - {fnom} + {a1}*v(dk) + {a2}*v(dk)*v(dk)
 + + {kvp}*(v(vp) - v(vref) - {vp_c}))
 Cx x 0 1p
 Rx x 0 1e15                                      $ a DC path only (1000 s)
-* divided phase in cycles of fref; fdiv rises at each integer, falls half a cycle later
+* divided phase in cycles of fref; the third stage's q rises at each integer of 2 ph, falls a
+* quarter cycle later
 Bph ph 0 V = (time - {t0})*{fref} + v(x)/{ndiv}
-Bdiv fdiv_b 0 V = {vdd} * min(max(min((v(ph) - floor(v(ph) + 0.25))/{w_edge} + 0.5, 1), 0),
-+ max(min((0.5 - v(ph) + floor(v(ph) + 0.25))/{w_edge} + 0.5, 1), 0))
-* The detectors' divided input through a ref_in, as in the pump bench, so both inputs switch with
-* the same edges: through a kit buf_2 the PFD balanced 14 ps off the arbiter (typical).
-Xdrv fdiv_b fdiv clk_drv vdd 0 ref_in
-Cw_fdiv fdiv 0 5f                                $ route to the detectors
+Bph2 ph2 0 V = 2*v(ph)
+Bck d16 0 V = {vdd} * min(max(min((v(ph2) - floor(v(ph2) + 0.25))/{w_edge} + 0.5, 1), 0),
++ max(min((0.5 - v(ph2) + floor(v(ph2) + 0.25))/{w_edge} + 0.5, 1), 0))
+* the fourth divider stage and the divided edge's driver, as in the core
+Xt4 d16 rst fdiv_raw fdivb vdd 0 div_tspc
+Xdo fdiv_raw fdiv vdd 0 div_out
 
 * ---- the logic: pll_ctrl through d_cosim (benches/logic/pll_ctrl_cosim.v) --------------------
 Aain [len pl rstn bb1 bb0 clk_dig] [d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d

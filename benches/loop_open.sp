@@ -1,10 +1,10 @@
 wink-lock loop bench: the oscillator side open (hold), at one set of codes
 *
 * The preset search of benches/loop_tr.py: the loop's own oscillator side (cells/top/winklock_vco.sp:
-* code buffers, bias, osc_reg, osc, coil, div_cml) with the rest of the divider chain, ref_in on the
-* run's reference, the pump in hold, and the PHY's load. The logic is left out (its codes come from
-* kit buffers on bench sources) and so is the detectors' logic; a run is about twice as fast as the
-* loop deck. The codes step from 0 at the operating point to this run's set at @T_CODE@ with 30 ps
+* code buffers, bias, osc_reg, osc, coil, div_cml) with the rest of the divider chain to div_out,
+* ref_in on the run's reference, the pump in hold, and the PHY's load. The logic is left out (its
+* codes come from kit buffers on bench sources) and so is the detectors' logic; a run is about
+* twice as fast as the loop deck. The codes step from 0 at the operating point to this run's set at @T_CODE@ with 30 ps
 * edges, as the logic's first outputs do in benches/loop_tr.sp, so a code step settles here as it
 * does there. Enable, divider release and reference as in that deck.
 * After the measured window the pump's hold falls and one up and one down pulse of @T_PULSE@ move vp
@@ -47,8 +47,9 @@ Xdbuf c2p c2n d2 d2b vdd 0 div_buf
 Xt1 d2 rst d4 d4b vdd 0 div_tspc
 Xt2 d4 rst d8 d8b vdd 0 div_tspc
 Xt3 d8 rst d16 d16b vdd 0 div_tspc
-Xt4 d16 rst fdiv fdivb vdd 0 div_tspc
-Cw_fdiv fdiv 0 12f                               $ the detectors' inputs: pfd flop pin, bbpd's 4 um gate, wire
+Xt4 d16 rst fdiv_raw fdivb vdd 0 div_tspc
+Xdo fdiv_raw fdiv vdd 0 div_out
+Cw_fdiv fdiv 0 8f                                $ the detectors' pins: pfd flop clock, bbpd's 4 um gate
 Xcp up upb dn dnb vp vref ibias_cp ben hold vdd 0 cp
 Cw_phy_p tp 0 20f                                $ the PHY's clock buffer, per side
 Cw_phy_n tn 0 20f

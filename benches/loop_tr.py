@@ -1,30 +1,33 @@
 """wink-lock `loop` bench, transistor part: the loop on transistors and its comparison with the model
-(called by benches/winklock.py after the fit at this corner).
+(called by benches/winklock.py after the loop's fit at this corner, fitted() below).
 
 One run of the whole transistor loop to settling takes about an hour a corner (about 6 ns of loop
 per CPU minute with its some 800 PSP devices at the 2.5 ps step), past the 30-minute slot, so CI
 uses the specification's two-run form ("The check"); the full run is `make loop-full`
 (WINKLOCK_LOOP_FULL=1). Runs, all on the corner's models and the listed cells, at most three at once:
 
-  runs P  the oscillator side with the divider chain and ref_in (benches/loop_open.sp), open, at
-          the table's fine code and D_OPEN either side, each writing its window (T_OPEN .. T_WIN)
-          as it passes: the fine curve (a parabola through the points nearest the target) and the
-          preset. The upper run goes on with two pump pulses: the small-signal Kvp at vref.
-  run D   the same open deck at run C's code (nearest integer), beside run C, to its end: the
-          open-loop frequency's course after the window (the core's drift), which run C's
-          reference, sign_ok and the model carry.
+  runs P  the oscillator side with the divider chain to div_out and ref_in (benches/loop_open.sp),
+          open, at the table's fine code and D_OPEN either side, each writing its window
+          (T_OPEN .. T_WIN) as it passes: the fine curve (a parabola through the points nearest
+          the target) and the preset. The upper run goes on with two pump pulses: the
+          small-signal Kvp at vref. The middle run goes on to run C's end: the open-loop
+          frequency's course after the window (the core's drift), which run C's reference,
+          sign_ok and the model carry. When run C's code lies more than D_COURSE codes from it,
+          run D, the same open deck at run C's code, takes its place beside run C.
   run C   transistors (benches/loop_tr.sp): open loop (hold) from power-up at the open runs'
           fine code and fraction; the frequency over the window less N fref is preset_err_mhz.
           The run pauses at T_PAUSE and writes its waveforms; from its own divided edges, its
-          window's frequency and run D's course, the bench sets the moved reference train
-          (+30 ps of phase error at the first closed edge) and loop_en, and the run goes on closed
-          in top gear for CLOSED_EDGES reference edges.
+          window's frequency and the course, the bench sets the moved reference train (+30 ps
+          of phase error at the first closed edge) and loop_en, and the run goes on closed in
+          top gear for CLOSED_EDGES reference edges.
   run S   the settling run (benches/loop_behav.sp), started from run C's state at its pause:
-          oscillator and dividers one phase accumulator on the open runs' fine curve and Kvp;
-          ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through
-          d_cosim; SETTLE_CYCLES closed reference cycles.
+          oscillator and the first three divider stages one phase accumulator on the open runs'
+          fine curve and Kvp; the fourth div_tspc, div_out, ref_in, pfd, cp with its filter, bbpd
+          and bias on transistors; the logic through d_cosim; SETTLE_CYCLES closed reference
+          cycles.
 
-Phase error e = t(fdiv rising) - t(ref rising) at the detector inputs, per reference edge.
+Phase error e = t(fdiv rising) - t(ref rising) at the detector inputs (div_out's output against
+ref_in's ref), per reference edge.
   lock_err_ps   largest |e| over the last 32 reference edges of run S (run C with
                 WINKLOCK_LOOP_FULL=1)
   count_err     |oscillator cycles over the last ten reference cycles of run C less 10 N|
@@ -32,8 +35,9 @@ Phase error e = t(fdiv rising) - t(ref rising) at the detector inputs, per refer
                 points the way that reduces e0, and the loop's correction (e less the open-loop
                 course e would take from e0 with the measured frequency and drift) opposes e0
   agree_pct     largest |e_model - e_transistors| over run C's closed edges, as a share of e0;
-                the model starts from run C's state with the oscillator measured there: its
-                frequency at the window, its drift after it, its curve and gain (DR-14)
+                the model starts from run C's state (its window's frequency and the open-loop
+                course after it, DR-14) with the open runs' fine curve and Kvp and the fit's
+                pump and detectors; no gain of the model is taken from run C
   power_mw      vdd times the mean supply current over run C's closed cycles
 """
 import os
@@ -45,7 +49,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.fit import _crossings, kit_subckts
+from model.blocks import BANDS
+from model.fit import _crossings, fit_loop, kit_subckts
 from model.loop import MeasuredOsc
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,8 +82,8 @@ T_KVP_END = T_DN + 6e-9
 # run C's end at the latest: moved edge 0 within GAP_REF + one period of the pause, the first
 # closed edge moved edge 1 or 2, then CLOSED_EDGES edges and the last one's divided edge
 T_C_MAX = T_PAUSE + GAP_REF + (3 + CLOSED_EDGES) / FREF + 1.2e-9
-T_TRACK = T_PAUSE + 14e-9   # run D's course written here: near the closing edge
-MAX_RUNS = 3                 # ngspice runs at once
+T_TRACK = T_PAUSE + 14e-9   # the course run writes its course here: near the closing edge
+D_COURSE = 48                # the middle open run's course serves run C within this many codes
 VECS_C = ("v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) "
           "v(bb0) v(bb1) v(clk_dig)")
 
@@ -450,6 +455,35 @@ def open_course(refs, e0, f_of_t):
     return np.array(e)
 
 
+def fitted(run_dir):
+    """The loop's blocks at this corner (model.fit.fit_loop on the corner's cells), printed."""
+    env = os.environ
+    blocks, figs = fit_loop(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                            env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), log=say)
+    o, d = figs["osc"], figs["det"]
+    say(f"corner {env['SIGNOFF_CORNER']}, {env.get('SIGNOFF_TEMP')} C, the loop's block decks "
+        f"(schematic):")
+    for i, b in enumerate(BANDS):
+        say(f"  band {b:2d}: f(fine 0/512/1023) "
+            + " / ".join(f"{x / 1e9:.4f}" for x in o["f_bf"][i]) + " GHz")
+    say(f"  DAC tau {blocks.tau_dac * 1e9:.2f} ns; Icp up "
+        + "/".join(f"{i * 1e6:.1f}" for i in blocks.icp_up) + " uA, down "
+        + "/".join(f"{i * 1e6:.1f}" for i in blocks.icp_dn)
+        + f" uA (vref -0.15/0/+0.15 V); R {blocks.r_f / 1e3:.2f} kohm; C on vp "
+        f"{blocks.c_f * 1e12:.3f} pF; vref {blocks.vref:.3f} V; PFD reset pulse "
+        f"{blocks.t_rst * 1e12:.0f} ps")
+    say(f"  detectors on the IP's divided path (det_q.sp, vp held at vref): charge "
+        + ", ".join(f"{e * 1e12:+.1f} ps {q * 1e15:+.2f}" for e, q in blocks.q_e[::2])
+        + f" fC; slope over 12 ps {d['g'] * 1e6:.1f} uA (Icp at vref "
+        f"{blocks.icp(blocks.vref)[0] * 1e6:.1f} up, {blocks.icp(blocks.vref)[1] * 1e6:.1f} down), "
+        f"charge at e = 0 that of {d['x_off'] * 1e12:+.2f} ps; arbiter flips at "
+        f"{blocks.bb_offset * 1e12:+.2f} ps (between points {d['bb_step'] * 1e12:.1f} ps apart); "
+        f"fourth stage's clock to fdiv {blocks.t_div_last * 1e12:.1f} ps")
+    with open(Path(run_dir) / "loop_blocks.pkl", "wb") as fh:
+        pickle.dump(blocks, fh)
+    return blocks
+
+
 def main(blocks, run_dir, step_response):
     try:
         _main(blocks, run_dir, step_response)
@@ -484,24 +518,28 @@ def _main(blocks, run_dir, step_response):
     say(f"preset from the fitted table: band {band}, ptrim {ptrim}, fine {fine_a:.3f}")
 
     # Round 1: the oscillator side open at the table's code and D_OPEN either side, each writing
-    # its window; the upper run goes on to the Kvp pulses.
+    # its window. The upper run goes on to the Kvp pulses; the middle one, at the table's code,
+    # goes on to run C's end: the open-loop frequency's course after the window, which run C's
+    # reference, sign_ok and the model carry (run C's code lies within D_COURSE codes of it, or a
+    # run D at run C's own code takes its place).
     # (The table's fine curve is a three-point fit whose slope near the code can be half the real
     # one, so the curve is measured here.)
     rises = list(np.arange(1e-9, T_C_MAX + 2 * tref, tref))
     k_mid = int(round(min(max(fine_a, D_OPEN), 1023 - D_OPEN)))
     k_lo, k_hi = k_mid - D_OPEN, k_mid + D_OPEN
     jobs = {k_lo: deck.start_open(f"P{k_lo}", band, ptrim, k_lo, rises, T_PAUSE),
-            k_mid: deck.start_open(f"P{k_mid}", band, ptrim, k_mid, rises, T_PAUSE),
+            k_mid: deck.start_open(f"P{k_mid}", band, ptrim, k_mid, rises, T_C_MAX,
+                                   t_parts=(T_PAUSE, T_TRACK)),
             k_hi: deck.start_open(f"P{k_hi}", band, ptrim, k_hi, rises, T_KVP_END, kvp=True,
                                   t_parts=(T_PAUSE,))}
     job_s = None
-    opens = {k: OpenRun(jobs[k].wait(), k, vdd) for k in (k_lo, k_mid)}
-    opens[k_hi] = OpenRun(jobs[k_hi].wait_part(f"open_P{k_hi}_part0.dat",
-                                               f"open_P{k_hi}_part0.ok"), k_hi, vdd)
+    opens = {k: OpenRun(jobs[k].wait_part(f"open_P{k}_part0.dat", f"open_P{k}_part0.ok"), k, vdd)
+             for k in (k_mid, k_hi)}
+    opens[k_lo] = OpenRun(jobs[k_lo].wait(), k_lo, vdd)
     fine_c, lsb, a2, used = fine_curve([(k, r.f) for k, r in opens.items()], f_target)
     if abs(fine_c - k_mid) > 1.25 * D_OPEN:
         # the estimate lies beyond the first three: two more windows about it, once the Kvp
-        # run has ended (three runs at once)
+        # run has ended (at most four runs at once)
         k1 = int(round(min(max(fine_c, D_OPEN / 2), 1023 - D_OPEN / 2)))
         more = [k for k in dict.fromkeys([k1 - D_OPEN // 2, k1 + D_OPEN // 2])
                 if k not in opens and 0 <= k <= 1023]
@@ -519,28 +557,32 @@ def _main(blocks, run_dir, step_response):
     if not 0 <= fine_c <= 1023:
         raise RuntimeError(f"corrected fine code {fine_c:.1f} outside 0..1023")
 
-    # Round 2: run C at the open runs' preset, its reference edges up to the pause unmoved;
-    # beside it, to run C's end, run D: the oscillator side open at the code nearest run C's,
-    # for the open-loop frequency's course after the window (the fine curve's own drift depends
-    # on the code), which run C's reference, sign_ok and the model carry.
+    # Round 2: run C at the open runs' preset, its reference edges up to the pause unmoved; the
+    # course from the middle open run, or from run D beside run C when run C's code lies far off.
     base = [t for t in rises if t <= T_PAUSE - 0.3e-9]
     job_c = deck.start_c("C", band, ptrim, fine_c, base, T_C_MAX)
-    k_d = int(round(fine_c))
-    jobs["D"] = deck.start_open(f"D{k_d}", band, ptrim, k_d, rises, T_C_MAX, t_parts=(T_TRACK,))
+    if abs(fine_c - k_mid) <= D_COURSE:
+        k_d, name_d = k_mid, f"P{k_mid}"
+    else:
+        jobs[k_mid].stop()
+        k_d = int(round(fine_c))
+        name_d = f"D{k_d}"
+        jobs[k_mid] = deck.start_open(name_d, band, ptrim, k_d, rises, T_C_MAX,
+                                      t_parts=(T_PAUSE, T_TRACK))
     kvp_open, v_lo, v_hi, kvp_res = OpenRun(jobs[k_hi].wait(), k_hi, vdd).kvp()
     say(f"Kvp run (fine {k_hi}): small-signal Kvp {kvp_open / 1e6:.1f} MHz/V over vp - vref "
         f"{v_lo * 1e3:+.1f} .. {v_hi * 1e3:+.1f} mV (period residual {kvp_res / 1e3:.0f} kHz "
         f"rms); the fit's secant {blocks.kvp(band, ptrim) / 1e6:.1f} MHz/V")
 
-    # Run C's pause: its window, its divided edges, ref_in's delay and clk_dig's phase; run D's
+    # Run C's pause: its window, its divided edges, ref_in's delay and clk_dig's phase; the
     # course carries the frequency from the window to the closing edge.
     wp = Waves(job_c.wait_part("loop_C_part.dat", "loop_C_part.ok"), vdd)
     f_c = wp.freq(T_OPEN, T_WIN)
     preset_err = f_c - f_target
     d_ref = _ref_delay(_crossings(wp.t, wp.refin - vdd / 2), wp.t_ref, T_OPEN - 20e-9)
     vp0 = float(np.mean(wp.vp[(wp.t >= T_OPEN) & (wp.t <= T_PAUSE)]))
-    tw = OpenRun(jobs["D"].wait_part(f"open_D{k_d}_part0.dat", f"open_D{k_d}_part0.ok"), k_d,
-                 vdd)
+    tw = OpenRun(jobs[k_mid].wait_part(f"open_{name_d}_part1.dat", f"open_{name_d}_part1.ok"),
+                 k_d, vdd)
     t_b, d_b = tw.course()
 
     def f_open(t, t_b=t_b, d_b=d_b):
@@ -580,12 +622,12 @@ def _main(blocks, run_dir, step_response):
     if not FULL:
         job_s, s_info = start_settle(deck, blocks, band, ptrim, fine_c, f_c, vp0, lsb, a2,
                                      kvp_open, d_ref, vdd)
-    tw = OpenRun(jobs["D"].wait(), k_d, vdd)
+    tw = OpenRun(jobs[k_mid].wait(), k_d, vdd)
     t_b, d_b = tw.course()
-    say(f"run D (fine {k_d}): window {(tw.f - f_target) / 1e6:+.3f} MHz from N fref; open-loop "
-        f"course after it " + ", ".join(f"{t * 1e9:.0f} ns {np.interp(t, t_b, d_b) / 1e6:+.2f}"
-                                        for t in np.arange(T_WIN + 5e-9, t_b[-1], 10e-9))
-        + " MHz")
+    say(f"course run {name_d} (fine {k_d}, run C's {fine_c:.1f}): window "
+        f"{(tw.f - f_target) / 1e6:+.3f} MHz from N fref; open-loop course after it "
+        + ", ".join(f"{t * 1e9:.0f} ns {np.interp(t, t_b, d_b) / 1e6:+.2f}"
+                    for t in np.arange(T_WIN + 5e-9, t_b[-1], 10e-9)) + " MHz")
     wc = Waves(job_c.wait(), vdd)
     state = dict(band=band, ptrim=ptrim, fine_c=fine_c, lsb=lsb, a2=a2, f_c=f_c, vp0=vp0,
                  kvp_open=kvp_open, t_b=t_b, d_b=d_b, cpu_c=job_c.cpu, t_bench=t_bench)
@@ -633,23 +675,24 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
     # vp, less the fine code through the DAC's pole (on the open runs' curve) and the measured
     # open-loop course.
     kvp_c = kvp_in_run(wc, refs, fine_c, lsb, a2, blocks.tau_dac, lambda t: f_open(t) - f_c)
-    say(f"Kvp in run C's closed cycles {kvp_c[0] / 1e6:.1f} MHz/V over vp - vref "
-        f"{kvp_c[1] * 1e3:+.1f} .. {kvp_c[2] * 1e3:+.1f} mV (with the open-loop course taken out; "
-        f"{kvp_c[3] / 1e6:.1f} MHz/V with a straight drift fitted instead); open run's pulses "
-        f"{kvp_open / 1e6:.1f} MHz/V")
+    say(f"Kvp in run C's closed cycles (a check, not used by the model) {kvp_c[0] / 1e6:.1f} MHz/V "
+        f"over vp - vref {kvp_c[1] * 1e3:+.1f} .. {kvp_c[2] * 1e3:+.1f} mV (with the open-loop "
+        f"course taken out; {kvp_c[3] / 1e6:.1f} MHz/V with a straight drift fitted instead); the "
+        f"open run's pulses {kvp_open / 1e6:.1f} MHz/V")
 
-    # The model from the same measured state (DR-14), its oscillator the one measured here: the
-    # window's frequency f_c at fine_c, the open-loop course after it (drift, from the first
-    # closed edge), the fine curve and Kvp. Hold ties vp to the buffered vref that the filter
+    # The model from the same measured state (DR-14), its oscillator the one measured in the open
+    # runs: the window's frequency f_c at fine_c, the open-loop course after it (drift, from the
+    # first closed edge), the open runs' fine curve and their pulses' Kvp; its pump and detectors
+    # are the fit's (the charge against e and the arbiter's flip on the IP's divided path). Run C
+    # gives the state only, never a gain. Hold ties vp to the buffered vref that the filter
     # returns to, so vp in hold is the filter's rest: the model's v starts at 0 there.
     state = dict(band=band, ptrim=ptrim, fine=int(np.floor(fine_c)),
                  frac=int(round((fine_c - np.floor(fine_c)) * 1024)) % 1024,
                  vp=blocks.vref, fref=FREF, preset_err_hz=preset_err, e0_ps=float(e_ps[0]))
     runs = {}
     none = np.zeros(0)
-    for name, dt, df, kvp in (("drift", t_b - refs[0], d_b, kvp_c[0]),
-                              ("none", none, none, kvp_c[0]),
-                              ("pulses", t_b - refs[0], d_b, kvp_open)):
+    for name, dt, df, kvp in (("drift", t_b - refs[0], d_b, kvp_open),
+                              ("none", none, none, kvp_open)):
         osc = MeasuredOsc.about(blocks, f_c=f_c, fine_c=fine_c, a1=lsb, a2=a2, kvp_c=kvp,
                                 vp_c=0.0, drift_t=dt, drift_f=df)
         runs[name] = np.asarray(step_response(osc, state, cycles=len(e_ps),
@@ -660,8 +703,7 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
         raise RuntimeError(f"the model gave {len(e_model)} edges")
     gap = np.abs(e_model[:n] - e_ps[:n])
     agree = float(np.max(gap) / abs(e_ps[0]) * 100)
-    agree_none, agree_pulses = (float(np.max(np.abs(runs[k][:n] - e_ps[:n])) / abs(e_ps[0]) * 100)
-                                for k in ("none", "pulses"))
+    agree_none = float(np.max(np.abs(runs["none"][:n] - e_ps[:n])) / abs(e_ps[0]) * 100)
     np.savetxt(run_dir / "loop_errors.txt", np.column_stack(
         [(refs[:n] - refs[0]) * 1e9, e_ps[:n], e_model[:n], runs["none"][:n], e_open[:n]]),
         header="t_ns e_transistors_ps e_model_ps e_model_no_drift_ps e_open_loop_ps (per "
@@ -673,8 +715,10 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
         f"closed edge, open-loop drift after it " + ", ".join(
             f"{(f_open(refs[0] + k * tref) - f_open(refs[0])) / 1e6:+.2f}" for k in (4, 8, 15))
         + f" MHz at edges 4 / 8 / 15; e0 {e_ps[0]:+.2f} ps; model oscillator: slope "
-        f"{lsb / 1e3:.1f} kHz a code, curvature {a2:.1f} Hz a code^2, Kvp {kvp_c[0] / 1e6:.1f} "
-        f"MHz/V (run C)")
+        f"{lsb / 1e3:.1f} kHz a code, curvature {a2:.1f} Hz a code^2, Kvp {kvp_open / 1e6:.1f} "
+        f"MHz/V (the open run's pulses); model pump: the fit's charge against e (offset "
+        f"{_q_offset(blocks) * 1e12:+.1f} ps of its slope at e = 0), arbiter flip at "
+        f"{blocks.bb_offset * 1e12:+.2f} ps")
     say("phase error per reference edge (ps), transistors (run C) | model | model without the "
         "drift | open loop from e0:")
     for k in range(n):
@@ -685,15 +729,15 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
         f"{e_ps[0]:+.2f} -> {e_ps[3]:+.2f} ps against {e_open[3]:+.2f} ps open (correction "
         f"{corr:+.2f} ps); oscillator cycles over the last ten reference cycles {n_osc}; largest "
         f"model gap {np.max(gap):.2f} ps at edge {int(np.argmax(gap))}; agreement "
-        f"{agree_none:.1f} % without the drift, {agree_pulses:.1f} % with the open run's Kvp "
-        f"({kvp_open / 1e6:.1f} MHz/V)")
+        f"{agree_none:.1f} % without the drift")
 
     g, x_off, rms = pump_charge(wc, refs, e, blocks)
-    g_model = blocks.icp(blocks.vref)[0] / blocks.c_f
-    say(f"pump charge per closed edge in run C: vp before each edge fitted as v' = (v + g (e + X))"
-        f" exp(-Tref / RC) with the fit's RC {blocks.r_f * blocks.c_f * 1e9:.2f} ns: g "
-        f"{g * 1e-9:.3f} mV/ps (the model's Icp / C {g_model * 1e-9:.3f}), "
-        f"X {x_off * 1e12:+.1f} ps (the model's 0), residual {rms * 1e3:.2f} mV rms")
+    g_model = _q_slope(blocks) / blocks.c_f
+    say(f"pump charge per closed edge in run C (a check, not used by the model): vp before each "
+        f"edge fitted as v' = (v + g (e + X)) exp(-Tref / RC) with the fit's RC "
+        f"{blocks.r_f * blocks.c_f * 1e9:.2f} ns: g {g * 1e-9:.3f} mV/ps (the fit's "
+        f"{g_model * 1e-9:.3f}), X {x_off * 1e12:+.1f} ps (the fit's {_q_offset(blocks) * 1e12:+.1f}),"
+        f" residual {rms * 1e3:.2f} mV rms")
 
     if FULL:
         lock_err, lock_run = float(np.max(np.abs(e_ps[-32:]))), "run C (transistors, full)"
@@ -714,6 +758,22 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
     print(f"agree_pct = {agree:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"loop_run_min = {cpu_c / 60:.2f}")
+
+
+def _q_slope(blocks, span=12.5e-12):
+    """The fit's pump charge against e: its slope over |e| <= span (A)."""
+    e, q = blocks.q_e[:, 0], blocks.q_e[:, 1]
+    sel = np.abs(e) <= span
+    return float(np.polyfit(e[sel], q[sel], 1)[0])
+
+
+def _q_offset(blocks, span=12.5e-12):
+    """The fit's charge at e = 0 over its slope (s): the e by which the pump leads the model's
+    ideal Icp e."""
+    e, q = blocks.q_e[:, 0], blocks.q_e[:, 1]
+    sel = np.abs(e) <= span
+    g, q0 = np.polyfit(e[sel], q[sel], 1)
+    return float(q0 / g)
 
 
 def kvp_in_run(wc, refs, fine_c, a1, a2, tau_dac, drift):
@@ -769,17 +829,23 @@ def start_settle(deck, blocks, band, ptrim, fine_c, f_c, vp0, a1, a2, kvp, d_ref
     t_close = 26e-9 + tref / 2                      # mid-cycle; the logic closes at its next edge
     rises = list(np.arange(1e-9, t_close + (SETTLE_CYCLES + 4) * tref, tref))
     t_stop = t_close + (SETTLE_CYCLES + 2) * tref
-    # the accumulator's divided edge j lands at t0 + j tref - x / (N fref), x = (f_c - N fref) t;
-    # it reaches the detectors through a ref_in as the reference does, so both see d_ref
+    # the accumulator's whole ph j lands at t0 + j tref - x / (N fref), x = (f_c - N fref) t; the
+    # fourth divider stage and div_out take t_div_last from there to the detectors, the reference
+    # d_ref from its port through ref_in
     j = int(np.searchsorted(rises, t_close + tref))
     t_j = rises[j]
-    t0 = t_j + STEP_PS * 1e-12 + (f_c - N * FREF) * t_j / (N * FREF) - j * tref
+    t0 = (t_j + STEP_PS * 1e-12 + d_ref - blocks.t_div_last
+          + (f_c - N * FREF) * t_j / (N * FREF) - j * tref)
+    # the divider's reset falls in the fourth stage's clock low after a whole ph: the clock's
+    # next rise, at half a ph, turns q low, the one after, at a whole ph, raises it
+    k_rel = int(np.ceil((1.5e-9 - t0) / tref - 0.375))
+    t_rel = t0 + (k_rel + 0.375) * tref
     subst = {"F_C": f"{f_c:.6f}", "F_NOM": f"{N * FREF:.1f}", "FINE_C": f"{fine_c:.6f}",
              "A1": f"{a1:.6g}", "A2": f"{a2:.6g}", "KVP": f"{kvp:.6g}", "VP_C": f"{vp0:.6g}",
              "FREF": f"{FREF:.6g}", "NDIV": str(N), "T0": f"{t0:.6e}",
              "TAU_DAC": f"{max(blocks.tau_dac, 1e-12):.6g}",
-             **_edge("T_CLOSE", t_close), "BAND": str(band), "PTRIM": str(ptrim),
-             "FINE": f"{fine_c:.4f}"}
+             **_edge("T_CLOSE", t_close), **_edge("T_DIVREL", t_rel), "BAND": str(band),
+             "PTRIM": str(ptrim), "FINE": f"{fine_c:.4f}"}
     job = deck.start_settle("S", subst, rises, t_stop)
     say(f"run S started: f {f_c / 1e9:.6f} GHz at fine {fine_c:.3f}, slope {a1 / 1e3:.1f} kHz a "
         f"code, curvature {a2:.1f} Hz a code^2, Kvp {kvp / 1e6:.1f} MHz/V, DAC tau "

@@ -2,8 +2,9 @@
 """wink-lock: the `model` and `loop` benches (one script, run by signoff at each corner).
 
     python3 benches/winklock.py model   block decks at this corner, fit, the model's figures
-    python3 benches/winklock.py loop    the same fit, then benches/loop_tr.py (the transistor
-                                        deck and the comparison with model.loop.step_response)
+    python3 benches/winklock.py loop    the loop's own fit, then benches/loop_tr.py (the
+                                        transistor deck and the comparison with
+                                        model.loop.step_response)
 
 signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD and
 SIGNOFF_TEMP; the decks run in SIGNOFF_DIR. Figures go to stdout as `name = number` (the model's are
@@ -225,14 +226,14 @@ def main():
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     t0 = time.time()
     try:
-        blocks, figs = fitted_blocks(run_dir, with_noise=(mode == "model"))
         if mode == "model":
+            blocks, figs = fitted_blocks(run_dir)
             drift_figures(blocks, figs["drift"])
             model_figures(blocks, figs["osc"]["t_start"], run_dir, temp_c)
-        else:
+        else:                                # the loop's own fit: what its runs and model use
             sys.path.insert(0, str(ROOT / "benches"))
             import loop_tr
-            loop_tr.main(blocks, run_dir, loop.step_response)
+            loop_tr.main(loop_tr.fitted(run_dir), run_dir, loop.step_response)
     except Exception as exc:                             # every failure is a failed bench
         traceback.print_exc(file=sys.stderr)
         say(f"FAILED: {exc}")
