@@ -2,8 +2,9 @@
 """wink-lock: the `model` and `loop` benches (one script, run by signoff at each corner).
 
     python3 benches/winklock.py model   block decks at this corner, fit, the model's figures
-    python3 benches/winklock.py loop    the same fit, then benches/loop_tr.py (the transistor
-                                        deck and the comparison with model.loop.step_response)
+    python3 benches/winklock.py loop    the loop's own fit, then benches/loop_tr.py (the
+                                        transistor deck and the comparison with
+                                        model.loop.step_response)
 
 signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD and
 SIGNOFF_TEMP; the decks run in SIGNOFF_DIR. Figures go to stdout as `name = number` (the model's are
@@ -33,11 +34,11 @@ def say(msg):
     print(f"# {msg}", flush=True)
 
 
-def fitted_blocks(run_dir, with_noise=True):
+def fitted_blocks(run_dir):
     env = os.environ
     corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
     blocks, figs = fit.fit_all(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], corner, vdd,
-                               log=say, noise=with_noise, temp=float(env["SIGNOFF_TEMP"]))
+                               log=say, temp=float(env["SIGNOFF_TEMP"]))
     o = figs["osc"]
     say(f"corner {corner}, {env.get('SIGNOFF_TEMP')} C, schematic block decks:")
     for i, b in enumerate(fit.BANDS):
@@ -53,8 +54,7 @@ def fitted_blocks(run_dir, with_noise=True):
         "vref %.3f V" % ("/".join(f"{i * 1e6:.1f}" for i in blocks.icp_up),
                          "/".join(f"{i * 1e6:.1f}" for i in blocks.icp_dn),
                          blocks.r_f / 1e3, blocks.c_f * 1e12, blocks.vref))
-    if with_noise:
-        noise_figures(blocks, figs)
+    noise_figures(blocks, figs)
     say(f"  divider latency {blocks.t_div * 1e12:.0f} ps; PFD reset pulse "
         f"{blocks.t_rst * 1e12:.0f} ps; coil Rp {blocks.rp_tank:.0f} ohm, Q {blocks.q_tank:.2f}; "
         f"bbpd offset 0 (budget: by symmetry, no deck here)")
@@ -65,10 +65,9 @@ def fitted_blocks(run_dir, with_noise=True):
         f"between the fit's 0 / 512 / 1023; local LSB at band 8, fine 0 / 256 / 512 / 768 / "
         f"1023: " + " / ".join(f"{blocks.fine_lsb(8, k) / 1e3:.0f}" for k in (1, 256, 512, 768, 1022))
         + " kHz")
-    if with_noise:
-        say("  drift decks (band 8, fine 512, ptrim 3, vp = vref): " + ", ".join(
-            f"{t:.0f} C {'no oscillation held' if v is None else f'{v / 1e9:.4f} GHz'}"
-            for t, v in figs["drift"].items()))
+    say("  drift decks (band 8, fine 512, ptrim 3, vp = vref): " + ", ".join(
+        f"{t:.0f} C {'no oscillation held' if v is None else f'{v / 1e9:.4f} GHz'}"
+        for t, v in figs["drift"].items()))
     with open(Path(run_dir) / "blocks.pkl", "wb") as fh:
         pickle.dump((blocks, figs["osc"]["t_start"], figs["drift"]), fh)
     return blocks, figs
@@ -255,14 +254,14 @@ def main():
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     t0 = time.time()
     try:
-        blocks, figs = fitted_blocks(run_dir, with_noise=(mode == "model"))
         if mode == "model":
+            blocks, figs = fitted_blocks(run_dir)
             drift_figures(blocks, figs, run_dir, temp_c)
             model_figures(blocks, figs["osc"]["t_start"], run_dir, temp_c)
-        else:
+        else:                                # the loop's own fit: what its runs and model use
             sys.path.insert(0, str(ROOT / "benches"))
             import loop_tr
-            loop_tr.main(blocks, run_dir, loop.step_response)
+            loop_tr.main(loop_tr.fitted(run_dir), run_dir, loop.step_response)
     except Exception as exc:                             # every failure is a failed bench
         traceback.print_exc(file=sys.stderr)
         say(f"FAILED: {exc}")

@@ -71,6 +71,10 @@ class Blocks:
     # crossing), slew (V/s); latches (div_kick.sp's ISF, div_cml_noise.sp, div_tspc_noise.sp):
     # var_w (s^2, white, an edge), s_t (s^2/Hz, the slow part's timing PSD), isf (the kicks)
     edges: dict = field(default_factory=dict)
+    # the pump's net charge at one edge against e, on the IP's divided path, vp at the filter's rest
+    # (benches/fit/det_q.sp): rows (e s, charge C), e rising; empty: from icp and t_rst alone
+    q_e: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
+    t_div_last: float = 0.0   # the fourth divider stage's clock to the detectors' fdiv, s (det_q.sp)
     source: dict = field(default_factory=dict)   # which figure came from which run
 
     # ---- oscillator ---------------------------------------------------------------------------
