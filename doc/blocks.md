@@ -47,6 +47,7 @@ with its reason.
 | div_cml | `ip in op on en vdd vss` |
 | div_buf | `ip in o ob vdd vss` |
 | div_tspc | `ck rst q qb vdd vss` |
+| div_out | `fdiv_raw fdiv vdd vss` |
 | ref_in | `refin ref clk_dig vdd vss` |
 | pfd | `ref div en up upb dn dnb vdd vss` |
 | cp | `up upb dn dnb vp vref ibias en hold vdd vss` (`ibias` added: the pump's current comes from `bias`) |
@@ -63,7 +64,7 @@ Active levels: every `en` is active high; `start` high shorts R_B; `hold` high t
 refin (50 ohm, 50 ps edges) -> ref_in -> ref ------------------------> pfd.ref, bbpd.ref
                                       -> clk_dig (ref/2, kit flop) -----> bbpd, pll_ctrl
 osc tp/tn (8 GHz, coil between tp and tn, ct at vdd, 20 fF PHY load a side)
-   -> div_cml (4 GHz) -> div_buf (CMOS 4 GHz) -> div_tspc x4 -> fdiv 250 MHz -> pfd.div, bbpd.div
+   -> div_cml (4 GHz) -> div_buf (CMOS 4 GHz) -> div_tspc x4 -> div_out -> fdiv 250 MHz -> pfd.div, bbpd.div
 pfd up/dn -> cp -> vp (R || C to vref) -> osc.vp
 pll_ctrl fine/band/ptrim -> kit buffers -> osc
 osc_reg (en = osc_en, vg_trim held) -> vg, start -> osc
@@ -84,6 +85,7 @@ osc tp/tn -> osc_pk -> swing_hi, swing_ok -> kit buffers -> pll_ctrl
 | div_cml | <= 2.5 mA; divides 6-9 GHz at every corner |
 | div_tspc | first stage 4.2 GHz at slow-hot |
 | ref_in | <= 20 ps edges |
+| div_out | ref_in's stages and loads: fdiv's 10-90 % edges within 2 ps of ref's at every corner and temperature (bench `edge`) |
 | pfd | reset delay >= 120 ps, reset pulse <= 250 ps, no dead zone |
 | cp | Icp about 300 uA; R about 8 kohm rppd, C about 0.6 pF cmim, vp to vref; up/dn mismatch <= 2 % over vref +- 0.15 V |
 | bbpd | offset sigma <= 2 ps, no systematic offset |
