@@ -612,6 +612,7 @@ module pll_ctrl #(
   logic [2:0]  m_ptrim;
   logic [19:0] m_acc;
   logic        hold_l, rev;
+  logic [63:0] ki_seg_l;            // top-gear steps, raised while a hop in lock pulls in
 
   assign m_en    = tm_preset ? loop_en      : l_en;
   assign m_load  = tm_preset ? preset_load  : l_load;
@@ -622,7 +623,7 @@ module pll_ctrl #(
   pll_loop u_loop (
     .clk_dig, .rst_n, .bb, .loop_en(m_en), .freeze(l_freeze && !tm_preset),
     .preset_load(m_load), .preset_band(m_band), .preset_ptrim(m_ptrim), .preset_acc(m_acc),
-    .ki_seg(k_kiseg), .ki1(k_ki123[7:0]), .ki2(k_ki123[15:8]), .ki3(k_ki123[23:16]),
+    .ki_seg(ki_seg_l), .ki1(k_ki123[7:0]), .ki2(k_ki123[15:8]), .ki3(k_ki123[23:16]),
     .fine, .band, .ptrim, .hold(hold_l), .cp_en, .fine_edge, .gear, .rev);
 
   // ---- sequencer ------------------------------------------------------------------------------
@@ -653,6 +654,18 @@ module pll_ctrl #(
   logic [9:0]  last_up, last_dn;    // the last measured, for a pair not yet measured
   logic        any_up, any_dn;
   logic [7:0]  n_hops, n_late;      // hops in lock; hops not re-locked in 1 us (saturating)
+  logic        hop_pull;            // a hop in lock before its first reversal
+
+  // Until a pair's step is measured a hop lands at HOPSTEP's, up to 100 codes (15 MHz) off the
+  // slow corner's step, where top gear slews only 7-20 MHz/us against the drift. Until its first
+  // reversal a hop pulls in at four times the top-gear step, saturating at 255 (twice left too
+  // little of the 1 us).
+  assign hop_pull = hop_pend && (hop_rev == 3'd0);
+  always_comb begin
+    for (int s = 0; s < 8; s++)
+      ki_seg_l[8*s +: 8] = !hop_pull ? k_kiseg[8*s +: 8]
+                         : (|k_kiseg[8*s+6 +: 2] ? 8'd255 : {k_kiseg[8*s +: 6], 2'b00});
+  end
 
   function automatic logic [2:0] ptrim_of(input logic [47:0] t, input logic [3:0] b);
     ptrim_of = t[{b, 1'b0} + {2'b0, b} +: 3];     // 3 b
