@@ -74,12 +74,15 @@ retry), 10 reference lost, 11 fail, 12 manual.
   sequencer then searches again.
 - Clamp in lock (`fine_edge`): the logic hops one band toward the clamp with the loop closed and
   `lock` held, loading the code that the pair's measured step gives (below), and counts the hop in
-  HOPS. It has re-locked once the integral has reversed 6 times after 4 guard cycles (a gear's
-  shift; a drift keeps the loop out of the track gear) or reached the track gear; the code then,
-  counted from the clamp's end, is stored as that pair's step in that direction. Not re-locked
-  within 125 cycles (1 us), or a clamp again meanwhile: `lock` falls, `lol` rises, the hop counts
-  as late, and the loop re-acquires closed (state 4). An end band that clamps cannot hop; the
-  same-sign run then drops lock.
+  HOPS. Until its first reversal after 4 guard cycles the hop pulls in at four times the
+  top-gear step (each ki_seg at most 255): before a pair is measured it lands at HOPSTEP's
+  default, which on the slow corner's fit lies 60-100 codes (11-15 MHz) from the pair's step,
+  where top gear slews 7-20 MHz/us. It has re-locked once the integral has reversed 6 times
+  after the guard cycles (a gear's shift; a drift keeps the loop out of the track gear) or
+  reached the track gear; the code then, counted from the clamp's end, is stored as that pair's
+  step in that direction. Not re-locked within 125 cycles (1 us), or a clamp again meanwhile:
+  `lock` falls, `lol` rises, the hop counts as late, and the loop re-acquires closed (state 4).
+  An end band that clamps cannot hop; the same-sign run then drops lock.
 - Step of a band pair: a clamp hop starts at code 1023 (up) or 0 (down), so the code it re-locks
   at, counted from that end, is the pair's step in that direction; each pair keeps one of each.
   For a pair not yet measured the last step measured in that direction serves (in codes the step
