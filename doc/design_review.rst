@@ -28,7 +28,7 @@ Review of the plan
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
-     - model wake, 8 cases a corner: typ 537.5, fast 504.0, slow 592.0 ns (CI run on adcc63c); ``rtl`` bench: 1 MHz steps in lock held, 22 of 22 cases pass around the present core's typical fit (build/s11/rtl3)
+     - model wake, 8 cases a corner: typ 516.0, fast 512.0, slow 536.0 ns (CI run on 4a38a2f); ``rtl`` bench: 1 MHz steps in lock held, 26 of 26 cases pass around the typical fit (CI run on 4a38a2f)
      - met
    * - DR-3
      - fine code wraps at 1023
@@ -38,7 +38,7 @@ Review of the plan
    * - DR-4
      - band search target and hops
      - rtl bench and model cold start
-     - ``rtl`` bench: cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid; no band raises fail (22 of 22 cases, build/s11/rtl3); model cold start at each corner's fit: within 5 ps from 5.7-7.8 us after reset, cold_lock_us typ 7.78, fast 7.69, slow 6.92 (CI run on adcc63c)
+     - ``rtl`` bench: cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid; no band raises fail (26 of 26 cases, CI run on 4a38a2f); model cold start at each corner's fit: cold_lock_us typ 7.63, fast 6.66, slow 7.66 (CI run on 4a38a2f)
      - met in the logic; the stretch row cold_lock (5 us) is missed: the band search's 256-cycle windows and the close take about 7 us
    * - DR-5
      - reference loss while locked
@@ -48,22 +48,22 @@ Review of the plan
    * - DR-6
      - standby shorter than the regulator's re-arm
      - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
-     - t90 after the re-enable at 32 ns: 4.24-7.66 ns at all nine points, -40 C: 4.24 (typ), 6.06 (slow), 5.52 ns (fast) (CI run on adcc63c)
+     - t90 after the re-enable at 32 ns: 4.24-7.66 ns at all nine points, -40 C: 4.24 (typ), 6.07 (slow), 5.52 ns (fast) (CI run on 4a38a2f)
      - met; the rtl bench's one-cycle standby keeps the oscillator off 4 cycles, then lock (build/s11/rtl3)
    * - DR-7
      - trimmed-out segments at a rail
      - ``osc`` bench: ptrim_shift_mhz at every corner
-     - ptrim_shift_mhz 0.63-1.78 MHz at the nine points (slow 0.63-1.78, typ 0.91-1.16, fast 1.42-1.53), CI run on adcc63c
+     - ptrim_shift_mhz 1.17-1.86 MHz at the nine points (slow 1.17-1.86, typ 1.17-1.18, fast 1.50-1.52), CI run on 4a38a2f
      - met: within the 2 MHz budget
    * - DR-8
      - start level inert through the RC bias
      - ``start`` bench: vg_step_end_mv, vg_handover_mv, t90 at -40/27/125 C
-     - the run level is held from enable by a 64x copy of the run branch (no separate start level); step 4.6-8.0 ns after enable; frequency drift 25 ns after enable 0.017-0.055 MHz/ns; t90 4.24-7.66 ns at all nine points (CI run on adcc63c)
+     - the run level is held from enable by a 64x copy of the run branch (no separate start level); step about 6 ns after enable (typ); frequency drift 25 ns after enable 0.017-0.055 MHz/ns (power-up case); t90 4.24-7.66 ns at all nine points (CI run on 4a38a2f)
      - met for start-up; the drift target of 0.05 MHz/ns at 25 ns is missed at slow -40 C (0.055)
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
      - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim
-     - bw typ 3.929-4.494, fast 3.946-4.453, slow 4.017-4.484 MHz; peaking <= 0.223 dB (model, CI run on adcc63c)
+     - bw typ 3.930-4.466, fast 3.932-4.412, slow 3.978-4.478 MHz; peaking <= 0.255 dB (model, CI run on 4a38a2f)
      - met at every corner
    * - DR-10
      - symmetric start deck
@@ -83,7 +83,7 @@ Review of the plan
    * - DR-13
      - band step spreads 1.41x
      - ``osc`` bench: band_step_min/max_mhz, fine_range_min_mhz per corner and temperature
-     - band steps 46.2-85.5 MHz; narrowest fine range 113.2-131.8 MHz (1.71-2.01 steps); largest fine LSB 198-269 kHz (osc, CI run on adcc63c)
+     - band steps 46.2-85.4 MHz; narrowest fine range 113.2-131.9 MHz (1.71-2.00 steps); largest fine LSB 198-268 kHz (osc, CI run on 4a38a2f)
      - open: the fine range is below 2.2 steps and 140 MHz, the fine LSB above 180 kHz
    * - DR-14
      - agreement must start from the measured state
@@ -106,8 +106,8 @@ Review of the first loop
    * - LR-1
      - the core is not class C and its swing spreads 5x over corners
      - ``osc`` bench at nine points: swing, tail headroom, run level, overdrive per band
-     - osc bench at the calibrated code (CI run on adcc63c): swing over every band and window 1.02-1.64 Vpp (slow), 1.54-2.12 (typ), 1.88-2.58 (fast); class C at all nine points (the pair's least Vgs 82-575 mV under Vth); tail headroom 110-260 mV at slow, 175-345 at typ, -87 to +96 mV at fast; run level 911-967 mV (code 7, slow and typ), 559-598 mV (code 0, fast); peak overdrive 261-513 mV
-     - partly met: class C and every band running at every point; the swing goal (1.2-1.8 Vpp) is missed at slow 125 C (1.02), typ -40 C and fast (up to 2.58), and the tail headroom at fast 125 C (-87 mV)
+     - osc bench at the calibrated code (CI run on 4a38a2f): swing over every band and window 1.02-1.66 Vpp (slow), 1.54-2.12 (typ), 1.58-2.58 (fast); conduction_deg 203-282 deg at the nine points (class AB: the pair's own vgs above its own vth for more than half the cycle); tail headroom 110-259 mV at slow, 175-346 at typ, -87 to +96 mV at fast
+     - every band runs at every point; not class C (row class_c open); the swing goal (1.2-1.8 Vpp) is missed at slow 125 C (1.02), typ and fast (up to 2.58), and the tail headroom at fast 125 C (-87 mV)
    * - LR-2
      - ideal bias between blocks in the osc, start and fit decks
      - bench decks
@@ -131,7 +131,7 @@ Review of the first loop
    * - LR-6
      - jitter estimate mostly budget
      - ``model`` bench: rj by source
-     - rj by source at every corner: typ 0.345, fast 0.519, slow 0.706 ps (estimate); only the PFD's kit flops stay a 100 fs budget (CI run on adcc63c)
+     - rj by source at every corner: typ 0.286, fast 0.507, slow 0.461 ps (estimate); the divider's latches from their ISF (charge kicks on the running chain) and .noise at the edges' bias points; only the PFD's kit flops stay a 100 fs budget (CI run on 4a38a2f)
      - done but the PFD term
    * - LR-7
      - files name issues, leads and owners
@@ -169,12 +169,12 @@ Review of the plan's changes
    * - AR-3
      - an amplitude loop on the tail cannot fix slow 125 C
      - ``osc`` bench at ss 125 C, every band
-     - slow 125 C: every band runs, 1.02-1.57 Vpp, run level 911 mV (code 7), tail headroom 111 mV, peak overdrive 370-412 mV (CI run on adcc63c)
-     - met on the schematic: the tail is a PTAT current (bias) and the run level a held code
+     - slow 125 C: every band runs, 1.02-1.57 Vpp, tail headroom 110 mV (CI run on 4a38a2f)
+     - every band runs; the conduction angle is the pair's width against the tail current (AR-6), open with the class-C core
    * - AR-4
      - a continuous amplitude loop at wake
      - ``start`` bench at the held code; model wake
-     - start bench at each corner's held code (cells/top/vg_trim_table.sp): t90 4.24-7.66 ns; model wake 504-592 ns at every corner (CI run on adcc63c)
+     - start bench at each corner's held code (cells/top/vg_trim_table.sp): t90 4.24-7.66 ns; model wake 512-536 ns at every corner (CI run on 4a38a2f)
      - met: the code is held, no loop acts on the core
    * - AR-5
      - two-run form: agreement compares the model with itself
@@ -197,7 +197,7 @@ No row breaks on these; they are held as margins and kept in view.
      - status
    * - PFD reset pulse against its 250 ps budget (the pump is on 9.5-13 % of each cycle)
      - ``model`` bench, fit deck pfd_rst (schematic): mean of the up and down pulse widths
-     - 379 ps (typ), 273 ps (fast), 531 ps (slow), CI run on adcc63c
+     - 379 ps (typ), 272 ps (fast), 530 ps (slow), CI run on 4a38a2f
      - held: over budget at typ and slow; the spur and static-phase rows are met with it
        (pfd bench); the NAND reset's delay (>= 120 ps for no dead zone) plus two kit flops sets it
    * - supply pushing through vref = vdd/2, the tank's centre tap and the DAC's full scale

@@ -664,3 +664,12 @@ unless a note says otherwise; the run that showed each is named.
   from 89). One simulated ns costs 2.5-3.2 CPU-s, about 90 % of it in some 300 PSP devices at about
   3 Newton iterations a 2.5 ps step; looser tolerances cut iterations by under 6 %, bypass nothing.
   The 43 settled windows need about 185 ns at the project's single 2.5 ps step.
+- **Every hop in lock at slow was late** (drift case in the CI run on 4a38a2f: 6 lock drops, 112 ps).
+  Before a band pair's step is measured, a hop lands at HOPSTEP's default from the typical fit (up
+  348, down 618 codes); slow's steps for the pairs the case crosses are about 283-291 up and 712-719
+  down, 11-15 MHz away, and top gear there slews 7-20 MHz/us against the 4.19 MHz/us ramp, so the
+  pull-in took 108-120 of the 125 cycles. No hop re-locked, so no step was stored, and each late
+  hop went back through S_CLOSE to a full search. Fix: until its first reversal a hop pulls in at
+  four times the top-gear step (capped at 255): on the CI run's saved fits the worst hop re-locks
+  at cycle 91 / 90 / 93 (typ / fast / slow), the drift case holds with no drop, worst 26.6 / 44.3 /
+  98.0 ps, and wake and cold start are unchanged (model, logic on 00a1e16).
