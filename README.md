@@ -41,51 +41,58 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 ## Results
 
-Figures from the CI run on adcc63c (`bash .ci/run` on a clean clone, empty HOME; run folders
+Figures from the CI run on 4a38a2f (`bash .ci/run` on a clean clone, empty HOME; run folders
 `build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. "met" means met at
 every corner and temperature that the row names; the open list (`signoff/pending`, printed by CI)
-says why a row is not.
+says why a row is not. The logic's hop in lock changed after that run (a hop's first pull-in at four
+times the top-gear step, 00a1e16): the drift row's figures are from the same run's saved fits with
+that logic (model), every other figure of that run is unchanged by it.
 
 | # | row | limit | value (worst over the run's points) | bench | kind | status |
 |---|---|---|---|---|---|---|
 | 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.012-7.566, f_high 8.118-8.657 GHz; every window settled | `osc`, 9 points | schematic | met |
-| 1 | band_overlap | >= 30 % | 41.5-50.2 % | `osc`, 9 points | schematic | met |
+| 1 | band_overlap | >= 30 % | 41.5-50.1 % | `osc`, 9 points | schematic | met |
+| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 202.9-281.8 deg (typ 27 C 224.9; slow 125 C 281.8): class AB | `osc`, 9 points | schematic | open |
 | 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.24-7.66 ns | `start`, 9 points | schematic | met |
-| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.929-4.494, fast 3.946-4.453, slow 4.017-4.484 MHz | `model` typ/fast/slow | model | met |
-| 3 | peaking | <= 1.5 dB | typ 0.189, fast 0.223, slow 0.047 dB | `model` | model | met |
-| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.345, fast 0.519, slow 0.706 ps | `model` | model: every term from .noise and the oscillator's ISF but the PFD's kit flops (100 fs budget) | met |
-| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 4.33 ps; nominal typ 0.457, fast 0.722, slow 0.432 ps | `pfd` | schematic | met |
-| 6 | ref_spur | <= -40 dBc | typ -56.4, fast -51.8, slow -56.4 dBc (Kvp 218 / 205 / 261 MHz/V from its own deck) | `pfd` | schematic | met |
-| 7 | wake | <= 1000 ns | typ 537.5, fast 504.0, slow 592.0 ns (8 cases a corner) | `model` | model (the logic under cocotb) | met |
-| 8 | power | <= 40 mW at typ | 9.20 mW (analog core on transistors, logic not included); fast 10.12, slow 7.87 | `loop`, run C | schematic | met |
-| - | cold_lock (stretch) | <= 5 us | typ 7.78, fast 7.69, slow 6.92 us (the logic's four cold-start cases around each corner's fit) | `model` | model (the logic under cocotb) | stretch, missed |
-| - | lock_typ | <= 5 ps, typ | 3.50 ps (run S of 128 closed cycles, loop bench design runs on 2838fec; 4.60 ps in the CI run on adcc63c, whose run S closed 84) | `loop` typ, run S (phase accumulator on the measured curve; ref_in, pfd, cp, bbpd, bias on transistors) | schematic + behavioural osc/divider | met |
-| - | lock | <= 5 ps, every corner | typ 3.50, fast 4.22, slow 3.41 ps (run S of 128 closed cycles, loop bench design runs on 2838fec; 4.60 / 6.49 / 5.23 in the CI run on adcc63c with 84) | `loop`, run S | schematic + behavioural osc/divider | met |
-| - | divide_count | 0 cycles | 0 at typ, fast, slow (320 counted over ten reference cycles) | `loop`, run C | schematic | met |
+| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.930-4.466, fast 3.932-4.412, slow 3.978-4.478 MHz | `model` typ/fast/slow | model | met |
+| 3 | peaking | <= 1.5 dB | typ 0.255, fast 0.234, slow 0.142 dB | `model` | model | met |
+| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.286, fast 0.507, slow 0.461 ps | `model` | model: every term from .noise and the ISFs (the divider's latches from charge kicks on the running chain) but the PFD's kit flops (100 fs budget) | met |
+| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 3.81 ps; nominal typ 0.149, fast 0.027, slow 0.103 ps | `pfd`, on the IP's divided path (last div_tspc stage and div_out) | schematic | met |
+| 6 | ref_spur | <= -40 dBc | typ -65.9, fast -67.9, slow -60.7 dBc (Kvp 218 / 200 / 262 MHz/V from its own deck) | `pfd` | schematic | met |
+| 7 | wake | <= 1000 ns | typ 516, fast 512, slow 536 ns (8 cases a corner) | `model` | model (the logic under cocotb) | met |
+| 8 | power | <= 40 mW at typ | 9.31 mW (analog core on transistors, logic not included); fast 10.26, slow 7.98 | `loop`, run C | schematic | met |
+| - | cold_lock (stretch) | <= 5 us | typ 7.63, fast 6.66, slow 7.66 us (four cold-start cases around each corner's fit) | `model` | model (the logic under cocotb) | stretch, missed |
+| - | lock_typ, lock | <= 5 ps | typ 3.90, fast 3.00, slow 4.82 ps (run S, last 32 of 128 closed cycles) | `loop`, run S (phase accumulator to the third divider stage; the fourth div_tspc, div_out, ref_in, pfd, cp, bbpd, bias on transistors) | schematic + behavioural osc/divider | met |
+| - | divide_count | 0 cycles | typ 0, slow 0, fast 1 (321 counted over ten reference cycles: run C closes from a preset 1.14 MHz high) | `loop`, run C | schematic | open |
 | - | correction_sign | 1 | 1 at typ, fast, slow | `loop`, run C | schematic | met |
-| - | agreement | <= 20 % | typ 76, fast 45, slow 110 % | `loop`, run C and the model from its measured state | schematic and model | open |
+| - | agreement | <= 20 % | typ 7.84, fast 3.12, slow 33.61 % | `loop`, run C and the model from its measured state | schematic and model | open (slow) |
 | - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.476 GHz worst (slow 125 C) | `div`, 9 points | schematic | met |
-| - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0 of 22 cases, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit | met |
+| - | div_edge_match (project) | <= 2 ps, every corner, -40/27/125 C | 0.13-0.50 ps | `edge`, 9 points | schematic | met |
+| - | drift_lock (project) | 0 lock drops | 0 at typ, fast, slow; worst phase error while hopping 26.6 / 44.3 / 98.0 ps, 5-6 hops (ramp 5 C/us, -40 to 125 C and back) | `model` | model (the logic under cocotb; the hop alone carries it) | met |
+| - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0 of 26 cases, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit | met |
 | - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow is not built yet |
 
-The transistor run C starts from a preset measured in the deck: three open runs of the oscillator
-side give the fine curve near the code, and run C's own window then reads the preset error
-(typ -0.257, fast +1.151, slow -0.239 MHz); run D, the oscillator side open at run C's code beside
-it, gives the open-loop course that sign_ok and the model carry. Random jitter is an estimate from
+The transistor run C starts from a preset measured in the deck: open runs of the oscillator side
+give the fine curve near the code, and run C's own window reads the preset error (typ -0.258, fast
++1.143, slow -0.802 MHz); the middle open run goes on to run C's end and gives the open-loop course
+that sign_ok and the model carry. The model carries the detectors' charge against phase error
+measured on the IP's divided path (benches/fit/det_q.sp). Random jitter is an estimate from
 simulated sensitivities and device noise (the model's noise terms, `rj` by source in the model
 bench's log), never the jitter of a noiseless run. The blocks' shortest benches at the corner
 crossings (slow and cold, fast and hot at 1.14 V, passives against transistors) are in
-[Corner crossings](doc/crossings.md).
+[Corner crossings](doc/crossings.md); they were run on an earlier tree, before div_out.
 
-Plots (generated by `make plots`, model/plots.py, here from the folders of the CI run on adcc63c; model and schematic as each says): [tuning curves](doc/tuning_curves.png), [loop after closing](doc/loop_lock.png), [wake](doc/wake_transient.png), [phase noise by source](doc/phase_noise.png).
+Plots (generated by `make plots`, model/plots.py; model and schematic as each says): [tuning curves](doc/tuning_curves.png), [loop after closing](doc/loop_lock.png), [wake](doc/wake_transient.png), [phase noise by source](doc/phase_noise.png).
 
-CI time: the bench runs' wall minutes are printed at the end of the CI log (`make bench-times`).
+CI time: the CI log prints the sign-off's CPU minutes (user and system of every bench and fault
+run, summed) and the wall minutes of each bench run (`make bench-times`). In the CI run on
+4a38a2f, signoff's spec check took 43 minutes wall on 8 cores (2600 s).
 
 ## Tools the project needs
 
 - `signoff` (installed on the machine): the project's sign-off. Only a last line of
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the open list.
-- ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang, the IHP
+- ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog 13, Verilator (the logic's lint), Yosys with read_slang, the IHP
   SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (numpy, matplotlib,
   cocotb). `.ci/run` installs the Python packages and checks the rest.
 
@@ -102,7 +109,7 @@ targets: `make loop-full` (the whole settling run on transistors at typical, abo
 
 | folder | what |
 |---|---|
-| `cells/` | one leaf block a file (`osc`, `osc_reg`, `osc_pk`, `div_cml`, `div_buf`, `div_tspc`, `ref_in`, `pfd`, `cp`, `bbpd`, `bias`); `cells/top/` the levels above |
+| `cells/` | one leaf block a file (`osc`, `osc_reg`, `osc_pk`, `div_cml`, `div_buf`, `div_tspc`, `div_out`, `ref_in`, `pfd`, `cp`, `bbpd`, `bias`); `cells/top/` the levels above |
 | `models/` | the coil's pi model |
 | `rtl/` | `pll_ctrl.sv`, the logic (register map: [doc/registers.md](doc/registers.md)) |
 | `tb/` | the logic's reset and directed tests (Icarus) and the rtl bench's cocotb cases |
@@ -110,4 +117,4 @@ targets: `make loop-full` (the whole settling run on transistors at typical, abo
 | `model/` | the Python loop model |
 | `signoff/` | the configuration, the locked limits (a copy), the bench entries, the open list |
 | `doc/` | blocks, register map, review table, design failures, plots |
-| `tests/` | `cases/` the rtl bench's generated model table (with its generator), `faults/` the planted test bugs |
+| `tests/` | `cases/` the rtl bench's generated model table (with its generator), `faults/` the planted test bugs (the logic's lint has its own, applied by tb/run.sh) |
