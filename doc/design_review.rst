@@ -2,9 +2,10 @@ wink-lock design review table
 =============================
 
 One row for each finding of the reviews (wink-lock design review: the plan's review, DR; the
-review of the first loop, LR; the review of the plan's changes, AR), with the test or run that
-shows it, its figure and its status, and the second review's cases below. Figures are schematic
-or model, from the CI run of 2026-12-21 on commit adcc63c where a row says so, else from the run it names (``bash .ci/run`` on a clean clone; run folders
+review of the first loop, LR; the review of the plan's changes, AR; the review after the logic,
+model and corners landed, RR), with the test or run that shows it, its figure and its status, and
+the second review's cases below. Figures are schematic or model, from the CI run of 2026-12-21 on
+commit 4a38a2f where a row says so, else from the run it names (``bash .ci/run`` on a clean clone; run folders
 ``build/signoff/winklock/spec/BENCH/CORNER``), the logic's from ``make rtl-test``. Every open
 item is also on the open list (signoff/pending) where it holds a row, cell, fault or case.
 
@@ -23,8 +24,8 @@ Review of the plan
    * - DR-1
      - static phase per MHz of preset error
      - ``loop`` bench: run C (transistors) prints preset_err_mhz; settling run S prints lock_err_ps
-     - preset_err_mhz -0.257 / +1.151 / -0.239 (typ / fast / slow, run C's window, CI run on adcc63c); lock_err_ps 3.50 / 4.22 / 3.41 (run S of 128 closed cycles, loop bench design runs on 2838fec; 4.60 / 6.49 / 5.23 with 84 cycles in the CI run on adcc63c)
-     - lock met at every corner; the preset at fast misses the 0.5 MHz aim
+     - preset_err_mhz -0.258 / +1.143 / -0.802 (typ / fast / slow, run C's window); lock_err_ps 3.90 / 3.00 / 4.82 (run S, last 32 of 128 closed cycles, on the IP's divided path); CI run on 4a38a2f
+     - lock met at every corner; the preset misses the 0.5 MHz aim at fast and slow
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
@@ -73,13 +74,13 @@ Review of the plan
    * - DR-11
      - preset from the table misses by MHz
      - ``loop`` bench: run A and two open runs of the oscillator side (benches/loop_open.sp) give the fine curve near the code; run C starts at the corrected code; preset_err_mhz < 0.5
-     - three open runs of the oscillator side at the table's code and +-96 give the curve; run C's own window reads -0.257 / +1.151 / -0.239 MHz (typ / fast / slow), no run A (CI run on adcc63c)
-     - met at typ and slow; fast 1.15 MHz, above the 0.5 MHz aim
+     - open runs of the oscillator side at the table's code and +-96 give the curve; run C's own window reads -0.258 / +1.143 / -0.802 MHz (typ / fast / slow); CI run on 4a38a2f
+     - met at typ; fast 1.14 MHz (the open runs' parabola spans the fine DAC's 511/512 carry) and slow 0.80 MHz miss the 0.5 MHz aim; divide_count at fast is open with it
    * - DR-12
      - the whole transistor loop exceeds the 30-minute slot
      - CI log: minutes per bench run (``make bench-times``); two-run form in CI, ``make loop-full`` recorded
-     - loop bench 35-38 min wall a corner in the CI run on adcc63c (run C 19.7-21.6 CPU minutes, fit 8-11 min before it); 29.7-30.2 min with run S of 128 cycles, the three corners side by side (loop bench design runs on 2838fec)
-     - open: at the 30-minute budget, not under it
+     - loop bench about 32-33 wall minutes a corner in the CI run on 4a38a2f (run C 16.0-16.1 CPU minutes, run S 13.4-14.4, the middle open run to run C's end 11.2-11.3, two more open runs 2.5-4.0, the loop's own fit before them)
+     - open: run C alone is within the 30-minute slot; the bench is not
    * - DR-13
      - band step spreads 1.41x
      - ``osc`` bench: band_step_min/max_mhz, fine_range_min_mhz per corner and temperature
@@ -88,8 +89,8 @@ Review of the plan
    * - DR-14
      - agreement must start from the measured state
      - ``loop`` bench: agree_pct with the common initial state printed
-     - common state printed (typ: band 12, ptrim 3, fine 468.08, e0 +25.1 ps); agree_pct 76.0 / 44.9 / 109.9 (typ / fast / slow), the model carrying run D's open-loop course, CI run on adcc63c
-     - the common state is used; the agreement row is open: the transistors' pump and PFD put the charge of e + 19 to 45 ps on vp (Design failures, 'The transistors correct faster than the model')
+     - common state printed (typ: band 12, ptrim 3, fine 468.01, e0 +28.2 ps); agree_pct 7.84 / 3.12 / 33.61 (typ / fast / slow), the model carrying the detectors' charge against phase error measured on the IP's divided path (det_q.sp) and the open-loop course; CI run on 4a38a2f
+     - the common state is used; agreement met at typ and fast, open at slow
 
 Review of the first loop
 ------------------------
@@ -116,18 +117,18 @@ Review of the first loop
    * - LR-3
      - the settling run replaces more than oscillator and dividers
      - ``loop`` bench, run S deck
-     - run S: one phase accumulator on the measured fine curve and Kvp emits fdiv; ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 3.50 / 4.22 / 3.41 ps (typ / fast / slow; run S of 128 cycles, loop bench design runs on 2838fec)
+     - run S: one phase accumulator on the measured fine curve and Kvp stands for the oscillator and the divider's first three stages; the fourth div_tspc, div_out, ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 3.90 / 3.00 / 4.82 ps (typ / fast / slow; CI run on 4a38a2f)
      - done
    * - LR-4
      - transistor run closes off frequency; sign wrong at fast
      - ``loop`` bench: preset_err_mhz, count_err, sign_ok every corner
-     - preset_err -0.257 / +1.151 / -0.239 MHz, count_err 0 / 0 / 0, sign_ok 1 / 1 / 1 (typ / fast / slow), 16 closed edges printed, CI run on adcc63c
-     - count and sign met at every corner; the preset at fast is 1.15 MHz, above 0.5
+     - preset_err -0.258 / +1.143 / -0.802 MHz, count_err 0 / 1 / 0, sign_ok 1 / 1 / 1 (typ / fast / slow), 16 closed edges printed, CI run on 4a38a2f
+     - sign met at every corner; count_err 1 at fast (run C closes from a preset 1.14 MHz high), open
    * - LR-5
      - CI 76 minutes, loop bench 49-50
      - CI log minutes
-     - CI run on adcc63c: signoff's spec check 59 minutes and its faults 15 on 8 cores; bench-run wall minutes summed 321 (osc 99, loop 101, pfd 48, model 34, start 32, div 5, rtl 3), from 396 before; loop bench 35-38 min wall a corner, model 11-12, osc 13-15 a run, start 3-4 a run, pfd about 2 a sample
-     - open: over the 45-minute and 180-minute aims; the osc bench (about 250 PSP devices at 2.5 ps steps) and the loop's run C and run D are the floor
+     - CI run on 4a38a2f: signoff's spec check 43 minutes wall on 8 cores; loop bench about 32 wall minutes a corner, model 11-13 CPU-minutes a corner, osc 7-10 a point (nine points), start 2.3-3.1 a point, pfd about 6.5 in all (from about 37), div about 1.1 a point; the faults judged on one run each
+     - open: over the 45-minute and 180 CPU-minute aims; the osc bench (about 300 PSP devices at 2.5 ps steps, 185 ns of settled windows) and the loop's run C, run S and open runs are the floor
    * - LR-6
      - jitter estimate mostly budget
      - ``model`` bench: rj by source
@@ -159,8 +160,8 @@ Review of the plan's changes
    * - AR-1
      - re-centre at wake
      - model wake at the code of least slope; rtl standby entry far from mid
-     - ``rtl`` bench (no corners; run build/logic/rtl on 701bef4, logic in Icarus with the model's typical fit): a code drifted to 936 in band 11 hops to band 12, re-locks and stores 628, then wakes to lock; top gear 17 MHz/us per fine segment except codes 0-255, where the fit's fine slope dips
-     - rtl part met; model wake at the code of least slope not run
+     - ``rtl`` bench: a code drifted to 936 in band 11 hops to band 12, re-locks and stores its code, then wakes to lock (CI run on 4a38a2f); the top-gear step table's reset values give 10-12 MHz/us in fine segments 6-7 at typ and 6.9-10 MHz/us in segments 3-4 at slow, from the fits of that run
+     - rtl part met; top gear below 16 MHz/us in some segments (the table comes from an earlier core's fit); wake met at every corner with it
    * - AR-2
      - watchdog by counting fdiv
      - rtl dead-oscillator case; transistor case with the oscillator off
@@ -179,8 +180,94 @@ Review of the plan's changes
    * - AR-5
      - two-run form: agreement compares the model with itself
      - CI log minutes; loop figures
-     - run S on the phase accumulator; run C 16 closed edges from its own window (no run A), run D beside it; CI run on adcc63c
-     - done; agreement open
+     - run S on the phase accumulator through the IP's fourth divider stage and div_out; run C 16 closed edges from its own window (no run A), the middle open run beside it to its end; CI run on 4a38a2f
+     - done; agreement open at slow
+
+Review after the logic, model and corners landed
+------------------------------------------------
+
+.. list-table:: RR-1 to RR-7
+   :header-rows: 1
+   :widths: 6 18 26 26 24
+
+   * - id
+     - failing case
+     - test or run
+     - figure
+     - status
+   * - RR-1
+     - the core is class AB at typical; the amplitude code never chooses
+     - ``osc`` bench: conduction_deg (locked row class_c) at nine points; swing, tail headroom, chosen code
+     - conduction_deg 202.9-281.8 deg at the nine points (osc bench, CI run on 4a38a2f): the pair's own vgs above its own vth for more than half the cycle; the amplitude code 7 at typ and slow, 0 at fast; swing 1.02-2.58 Vpp
+     - open: the core's redesign to class C (pair width against the tail current, tail_trim, the run level from the source node) is not built; row class_c on the open list
+   * - RR-2
+     - PFD and arbiter balance 14-45 ps apart on the bare TSPC edge; the pfd bench and run S on a copy of ref_in
+     - new leaf ``div_out`` (ref_in's stages and loads) in the IP; ``edge`` bench (row div_edge_match); ``pfd`` bench and run S on the IP's path; ``loop`` agreement
+     - div_out's edge within 0.13-0.50 ps of ref's (10-90 %, bench edge, nine points); on the IP's path the PFD's zero-charge skew lay 13-21 ps from the arbiter's flip until the PFD's upb and dnb drivers were sized to the pump's switch gates: now 0.42 / -0.16 / 2.03 ps (typ / slow / fast balance); agree_pct 7.84 / 3.12 / 33.61 (typ / fast / slow), the model carrying det_q's measured charge; CI run on 4a38a2f
+     - edge match and PFD-arbiter balance met; agreement met at typ and fast, open at slow
+   * - RR-3
+     - a loop locked cold warms out of lock; S_LOCK ignores fine_edge
+     - ``rtl`` bench: clamp in lock, both directions; ``model`` drift case (row drift_lock)
+     - ``rtl`` bench clamp in lock, both directions: re-locks, lock kept, hop counted (CI run on 4a38a2f); model drift case (ramp 5 C/us, -40 to 125 C and back, from either end): 0 lock drops at typ, fast and slow, worst 26.6 / 44.3 / 98.0 ps while hopping (model, the logic on 00a1e16 around the saved fits of the CI run on 4a38a2f; that run's own logic dropped lock 6 times at slow)
+     - the hop in lock met; the tank's temperature tracking (vtc) not built (open item case_fine_drift)
+   * - RR-4
+     - run_long never assigned
+     - ``rtl`` bench: same-sign run in lock, wake held 1 MHz off; tb/run.sh lint of undriven nets with a planted case
+     - ``rtl`` bench: a same-sign run in lock raises lol 0.88 us after the oscillator sticks; a wake held 1 MHz off returns to search 0.61 us after osc_en (both failed on the earlier logic); tb/run.sh's Verilator lint fails on a planted copy without the assignment (31 passed, 0 failed)
+     - done
+   * - RR-5
+     - B-sources in cells/top/vg_trim_table.sp choose the code from the deck's vdd and temperature
+     - grep of cells/; loop deck
+     - not changed: the amplitude code's table stays until the core's tail_trim replaces vg_trim
+     - open with the class-C core (row class_c)
+   * - RR-6
+     - the pfd bench's varactor load a stale half-size copy
+     - ``pfd`` bench deck: vp loaded by the osc cell's own varactor section
+     - the pfd bench cuts the osc cell's own 25 devices on vp and vref from the corner's netlist at each run (vp_load_devices 25); static phase worst sample 3.81 ps, spur -65.9 / -67.9 / -60.7 dBc (typ / fast / slow), CI run on 4a38a2f
+     - done
+   * - RR-7
+     - README and doc claim class C and lock at every corner from design runs
+     - README and this table against the CI log
+     - figures restated from the CI run on 4a38a2f; no class-C claim until row class_c is met
+     - done
+
+Review of the plan's changes after RR
+-------------------------------------
+
+.. list-table:: AR-6 to AR-10
+   :header-rows: 1
+   :widths: 6 18 26 26 24
+
+   * - id
+     - failing case
+     - test or run
+     - figure
+     - status
+   * - AR-6
+     - the run level cannot set the conduction angle with a saturated tail
+     - ``osc`` bench: conduction_deg and tail headroom at nine points
+     - conduction_deg 202.9-281.8 deg; tail headroom -87 mV (fast 125 C) to 346 mV (CI run on 4a38a2f)
+     - open with the class-C core (row class_c)
+   * - AR-7
+     - a 3-bit tail trim leaves a swing spread of 1.6-1.7 across bands
+     - ``osc`` bench: swing at every band after calibration, nine points
+     - tail_trim not built (the core still holds vg_trim)
+     - open with the class-C core
+   * - AR-8
+     - an in-lock hop pre-corrected by the count-based step holds about 94 ps
+     - ``rtl`` bench: clamp in lock; ``model`` drift case
+     - ``rtl`` bench clamp in lock: lands within 5 ps 184 ns (up) and 232 ns (down) after the hop, lock kept; drift case 0 drops at every corner (model)
+     - met in the logic: the step is measured across clamp hops, per band pair and direction
+   * - AR-9
+     - vtc on the fine varactor's channel acts through the fine curve's local slope
+     - model drift at fixed codes at fine 0, 512, 1023
+     - vtc not built
+     - open with the tank's temperature tracking (case_fine_drift)
+   * - AR-10
+     - vtc off in standby makes a hot wake start 69-117 MHz off
+     - model wake; start bench from standby
+     - vtc not built; bias already runs through standby
+     - open with the tank's temperature tracking (case_fine_drift)
 
 Margins held by the review of the first loop
 ---------------------------------------------

@@ -673,3 +673,28 @@ unless a note says otherwise; the run that showed each is named.
   four times the top-gear step (capped at 255): on the CI run's saved fits the worst hop re-locks
   at cycle 91 / 90 / 93 (typ / fast / slow), the drift case holds with no drop, worst 26.6 / 44.3 /
   98.0 ps, and wake and cold start are unchanged (model, logic on 00a1e16).
+
+## The loop bench on the IP's divided path (bench `loop`; benches/fit/det_q.sp)
+
+- **Agreement 48 % at typ on the div_out path** (loop bench design run on d5be4fc). The model put
+  Icp e plus the reset pulse's mismatch (0.15 fC at e = 0); the PFD and pump on the IP's path put
+  4.1 fC at e = 0, the charge of e + 14 ps. Cause: an offset inside the PFD and pump that no fit deck
+  measured (div_out already matched the edges). Fix: det_q.sp measures the pump's charge and the
+  arbiter's flip against e on the IP's divided path at each corner and the model carries the table:
+  12.2 / 9.0 / 42.2 % (typ / fast / slow) on that PFD, then 7.84 / 3.12 / 33.61 % with the PFD's
+  drivers balanced (CI run on 4a38a2f). Slow stays open (open list).
+- **det_q first read 1.3 fC low at e = 0.** vp was held at bias's vref while the filter returns to
+  the pump's buffered copy a few mV away, so about 0.3 uA flowed through R. Fix: (vp - vr)/R is added
+  back to the pump's current.
+- **Run S at 25 or 50 ps steps jumped 5-10 ps from edge to edge**: the step overran the
+  accumulator's 30 ps edge, which no breakpoint marks. Fix: 10 ps.
+- **The preset at fast is 1.14 MHz high.** The open runs at 401 / 497 / 593 span the fine DAC's
+  511/512 carry, so the parabola through them misses: the open deck reads +1.307 MHz at 567 where it
+  predicted +0.16, and run C agrees with the open deck. In the CI run on 4a38a2f run C then counted
+  321 cycles over its last ten reference cycles at fast (row divide_count, open). Not fixed: the
+  preset needs a window at its own code, or open-run codes on one side of a major carry.
+- **The loop bench stays over its time aims** (about 55 CPU-minutes and 32 wall minutes a corner
+  against 30 and 15): run C (97 ns, 16 CPU-minutes) and run S (548 ns, 13-14) alone take about 30;
+  run S's time is almost all transistor evaluation (removing the held-off oscillator cell saved
+  nothing), and a longer step in it breaks the edges (above). The middle open run now goes on to run
+  C's end and replaces run D.
