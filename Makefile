@@ -23,7 +23,7 @@ signoff:
 	@mkdir -p build; set -o pipefail; for c in $(SIGNOFF_CONFIGS); do \
 	  n=$$(basename $$c .toml); \
 	  /usr/bin/time -f "%U %S %e" -o build/signoff-$$n.cpu signoff run $$c | tee build/signoff-$$n.log; rc=$$?; \
-	  awk -v c=$$c '{printf "CI: signoff run %s took %.1f CPU-minutes (user and system of every bench and fault run, summed) in %.1f minutes wall\n", c, ($$1 + $$2) / 60, $$3 / 60}' build/signoff-$$n.cpu; \
+	  awk -v c=$$c '{printf "CI: signoff run %s took %.1f CPU-minutes (user and system of every bench and fault run, summed) in %.1f minutes wall\n", c, ($$1 + $$2) / 60, $$3 / 60}' <(tail -n 1 build/signoff-$$n.cpu); \
 	  [ $$rc -eq 0 ] || exit 1; \
 	  tail -n 1 build/signoff-$$n.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
