@@ -4,6 +4,11 @@
 SHELL := /bin/bash
 # Every configuration in signoff/ (the bench entries and the locked limits are included by them).
 SIGNOFF_CONFIGS := signoff/winklock.toml
+# Bench runs at once: half the cores (at least two). signoff gives each bench run one core, but the
+# loop bench runs up to three ngspice processes and the model bench two, so with one bench run a
+# core the machine holds about twice as many processes as cores, and each run's CPU time grows
+# with the contention (1.6-1.8 times a quiet machine's on 8 cores) for no gain in wall time.
+JOBS ?= $(shell n=$$(nproc); j=$$((n / 2)); [ $$j -ge 2 ] && echo $$j || echo 2)
 
 .PHONY: lock loop-full test rtl-test signoff bench-times pending plots crossings clean
 
@@ -22,7 +27,7 @@ rtl-test:
 signoff:
 	@mkdir -p build; set -o pipefail; for c in $(SIGNOFF_CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  /usr/bin/time -f "%U %S %e" -o build/signoff-$$n.cpu signoff run $$c | tee build/signoff-$$n.log; rc=$$?; \
+	  /usr/bin/time -f "%U %S %e" -o build/signoff-$$n.cpu signoff run -j $(JOBS) $$c | tee build/signoff-$$n.log; rc=$$?; \
 	  awk -v c=$$c '{printf "CI: signoff run %s took %.1f CPU-minutes (user and system of every bench and fault run, summed) in %.1f minutes wall\n", c, ($$1 + $$2) / 60, $$3 / 60}' <(tail -n 1 build/signoff-$$n.cpu); \
 	  [ $$rc -eq 0 ] || exit 1; \
 	  tail -n 1 build/signoff-$$n.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \

@@ -6,7 +6,7 @@ wink-lock loop bench: the oscillator side open (hold), at one set of codes
 * codes come from kit buffers on bench sources) and so is the detectors' logic; a run is about
 * twice as fast as the loop deck. The codes step from 0 at the operating point to this run's set at @T_CODE@ with 30 ps
 * edges, as the logic's first outputs do in benches/loop_tr.sp, so a code step settles here as it
-* does there. Enable, divider release and reference as in that deck.
+* does there. Enable, start kick, divider release and reference as in that deck.
 * After the measured window the pump's hold falls and one up and one down pulse of @T_PULSE@ move vp
 * by some tens of mV either way; vp's decay back to vref gives the small-signal Kvp. A run may pause
 * to write what it has so far (the window, for the preset; the open-loop course, for run C's
@@ -21,7 +21,8 @@ wink-lock loop bench: the oscillator side open (hold), at one set of codes
 
 Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}                         $ bias on from the operating point
-Vosc_en osc_en 0 pwl(0 0 @T_EN@ 0 @T_EN_R@ {vdd})
+Vosc_en osc_en 0 {vdd}                           $ on from the operating point: the regulator at its run level
+Iks tn tp pulse(0 40m @T_KICK@ 2.5p 2.5p 7.5p 1)  $ the start kick, 0.4 pC: the tank near its swing
 Vdiv_rst div_rst 0 pwl(0 {vdd} @T_DIVREL@ {vdd} @T_DIVREL_R@ 0)
 Vhold l_hold 0 pwl(0 {vdd} @T_HOLD@ {vdd} @T_HOLD_R@ 0)
 Vup l_up 0 pwl(0 0 @T_UP@ 0 @T_UP_R@ {vdd} @T_UP_F@ {vdd} @T_UP_F_R@ 0)

@@ -10,9 +10,9 @@ uses the specification's two-run form ("The check"); the full run is `make loop-
           open, at the table's fine code and D_OPEN either side, each writing its window
           (T_OPEN .. T_WIN) as it passes: the fine curve (a parabola through the points nearest
           the target) and the preset. The upper run goes on with two pump pulses: the
-          small-signal Kvp at vref. The middle run goes on to run C's end: the open-loop
-          frequency's course after the window (the core's drift), which run C's reference,
-          sign_ok and the model carry. When run C's code lies more than D_COURSE codes from it,
+          small-signal Kvp at vref. The middle run goes on T_COURSE past the window: the
+          open-loop frequency's course after it (the core's drift, held at its last value
+          beyond), which run C's reference, sign_ok and the model carry. When run C's code lies more than D_COURSE codes from it,
           run D, the same open deck at run C's code, takes its place beside run C.
   run C   transistors (benches/loop_tr.sp): open loop (hold) from power-up at the open runs'
           fine code and fraction; the frequency over the window less N fref is preset_err_mhz.
@@ -30,7 +30,8 @@ Phase error e = t(fdiv rising) - t(ref rising) at the detector inputs (div_out's
 ref_in's ref), per reference edge.
   lock_err_ps   largest |e| over the last 32 reference edges of run S (run C with
                 WINKLOCK_LOOP_FULL=1)
-  count_err     |oscillator cycles over the last ten reference cycles of run C less 10 N|
+  count_err     |oscillator cycles over the last ten reference cycles of run C (its phase read at
+                both edges, to the nearest cycle) less 10 N|
   sign_ok       1 when, over run C's first three closed edges, vp moves and every arbiter decision
                 points the way that reduces e0, and the loop's correction (e less the open-loop
                 course e would take from e0 with the measured frequency and drift) opposes e0
@@ -61,10 +62,15 @@ BEHAV = ROOT / "benches" / "loop_behav.sp"
 N = 32
 FREF = 250e6                 # the loop run's reference (N fref = 8.0 GHz)
 STEP_PS = 30.0               # reference phase error at closing (reference first)
-T_EN = 0.5e-9                # osc_en rises
-T_DIVREL = 8e-9              # divider reset released (the oscillator is starting by then)
-T_PLOFF = 20e-9              # preset_load falls: high over two clk_dig rising edges after reset
-T_OPEN = 25e-9               # start-up and hand-over done, the DAC settled
+# The runs start in the run state, as the fit's oscillator decks do: osc_en high from the operating
+# point (the regulator at its run level), the tank kicked near its swing. Started through the start
+# level instead, the core drifted 0.7 MHz over run C's closed cycles and was still moving 75 ns
+# after enable; from the kick it settles within about 20 ns, the DAC's step included, and moves
+# some 0.3 MHz more over the next 35 ns (typ).
+T_KICK = 0.2e-9              # the start kick into the tank
+T_DIVREL = 8e-9              # divider reset released (the oscillator running by then)
+T_PLOFF = 18e-9              # preset_load falls: high over two clk_dig rising edges after reset
+T_OPEN = 20e-9               # the DAC settled from the logic's first outputs (about 7 tau_dac)
 T_MEAS = 5e-9                # open-loop frequency measured over T_OPEN .. T_WIN (40 cycles)
 T_WIN = T_OPEN + T_MEAS
 T_PAUSE = T_WIN + 0.2e-9     # run C and the open runs write their window here
@@ -83,6 +89,8 @@ T_KVP_END = T_DN + 6e-9
 # closed edge moved edge 1 or 2, then CLOSED_EDGES edges and the last one's divided edge
 T_C_MAX = T_PAUSE + GAP_REF + (3 + CLOSED_EDGES) / FREF + 1.2e-9
 T_TRACK = T_PAUSE + 14e-9   # the course run writes its course here: near the closing edge
+T_COURSE = T_PAUSE + 40e-9  # the course run's end: the core settled; the model holds the course's
+                             # last value beyond it
 D_COURSE = 48                # the middle open run's course serves run C within this many codes
 VECS_C = ("v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) "
           "v(bb0) v(bb1) v(clk_dig)")
@@ -247,7 +255,7 @@ class LoopDeck:
         tref = 1.0 / FREF
         subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name, "RUNL": name.lower(),
                  "BAND": str(band), "PTRIM": str(ptrim), "FINE": f"{fine:.4f}",
-                 **_edge("T_EN", T_EN), **_edge("T_DIVREL", T_DIVREL), **_edge("T_PLOFF", T_PLOFF),
+                 "T_KICK": _ns(T_KICK), **_edge("T_DIVREL", T_DIVREL), **_edge("T_PLOFF", T_PLOFF),
                  "T_PAUSE": _ns(T_PAUSE), "TSTOP": _ns(t_stop), "VECS": VECS_C,
                  "VDD": f"{self.vdd:.4g}", "T_HIGH": _ns(tref / 2 - EDGE), "T_REF": _ns(tref)}
         self._ref(name, rises, "refpwl")
@@ -275,7 +283,7 @@ class LoopDeck:
         t_up, t_dn, t_hold = (T_UP, T_DN, T_HOLD_OFF) if kvp else (never, never, never)
         pause, part = _part_lines(f"open_{name}", OPEN_VECS, list(t_parts))
         subst = {"ROOT": str(ROOT), "RUN": name, "T_CODE": _ns(T_CODE),
-                 **_edge("T_EN", T_EN), **_edge("T_DIVREL", T_DIVREL), **_edge("T_HOLD", t_hold),
+                 "T_KICK": _ns(T_KICK), **_edge("T_DIVREL", T_DIVREL), **_edge("T_HOLD", t_hold),
                  **_edge("T_UP", t_up), **_edge("T_UP_F", t_up + T_PULSE),
                  **_edge("T_DN", t_dn), **_edge("T_DN_F", t_dn + T_PULSE),
                  "T_PULSE": f"{T_PULSE * 1e12:.0f} ps", "TSTOP": _ns(t_stop),
@@ -528,7 +536,7 @@ def _main(blocks, run_dir, step_response):
     k_mid = int(round(min(max(fine_a, D_OPEN), 1023 - D_OPEN)))
     k_lo, k_hi = k_mid - D_OPEN, k_mid + D_OPEN
     jobs = {k_lo: deck.start_open(f"P{k_lo}", band, ptrim, k_lo, rises, T_PAUSE),
-            k_mid: deck.start_open(f"P{k_mid}", band, ptrim, k_mid, rises, T_C_MAX,
+            k_mid: deck.start_open(f"P{k_mid}", band, ptrim, k_mid, rises, T_COURSE,
                                    t_parts=(T_PAUSE, T_TRACK)),
             k_hi: deck.start_open(f"P{k_hi}", band, ptrim, k_hi, rises, T_KVP_END, kvp=True,
                                   t_parts=(T_PAUSE,))}
@@ -567,7 +575,7 @@ def _main(blocks, run_dir, step_response):
         jobs[k_mid].stop()
         k_d = int(round(fine_c))
         name_d = f"D{k_d}"
-        jobs[k_mid] = deck.start_open(name_d, band, ptrim, k_d, rises, T_C_MAX,
+        jobs[k_mid] = deck.start_open(name_d, band, ptrim, k_d, rises, T_COURSE,
                                       t_parts=(T_PAUSE, T_TRACK))
     kvp_open, v_lo, v_hi, kvp_res = OpenRun(jobs[k_hi].wait(), k_hi, vdd).kvp()
     say(f"Kvp run (fine {k_hi}): small-signal Kvp {kvp_open / 1e6:.1f} MHz/V over vp - vref "
@@ -627,7 +635,9 @@ def _main(blocks, run_dir, step_response):
     say(f"course run {name_d} (fine {k_d}, run C's {fine_c:.1f}): window "
         f"{(tw.f - f_target) / 1e6:+.3f} MHz from N fref; open-loop course after it "
         + ", ".join(f"{t * 1e9:.0f} ns {np.interp(t, t_b, d_b) / 1e6:+.2f}"
-                    for t in np.arange(T_WIN + 5e-9, t_b[-1], 10e-9)) + " MHz")
+                    for t in np.arange(T_WIN + 5e-9, t_b[-1], 10e-9)) + " MHz; over its last "
+        f"10 ns {(np.interp(t_b[-1], t_b, d_b) - np.interp(t_b[-1] - 10e-9, t_b, d_b)) / 1e6:+.3f}"
+        " MHz, held beyond")
     wc = Waves(job_c.wait(), vdd)
     state = dict(band=band, ptrim=ptrim, fine_c=fine_c, lsb=lsb, a2=a2, f_c=f_c, vp0=vp0,
                  kvp_open=kvp_open, t_b=t_b, d_b=d_b, cpu_c=job_c.cpu, t_bench=t_bench)
@@ -648,9 +658,27 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
     if len(e) < 16:
         raise RuntimeError(f"only {len(e)} reference edges after closing in run C")
     e_ps = e * 1e12
-    # ten reference cycles: oscillator cycles between the 11th-last and the last reference edge
-    n_osc = int(np.sum((wc.t_osc > refs[-11]) & (wc.t_osc <= refs[-1])))
-    count_err = abs(n_osc - 10 * N)
+    # ten reference cycles: the oscillator's cycles between the 11th-last and the last reference
+    # edge, its phase read at both edges (crossings counted, plus the fractions at the ends); the
+    # loop still pulls e in over these cycles, so the count is 10 N less the change in e over
+    # T_osc, a fraction of a cycle, and an integer count of crossings may read one more or less
+    # by where the edges fall between crossings
+    cyc = np.arange(len(wc.t_osc), dtype=float)
+    n_real = float(np.interp(refs[-1], wc.t_osc, cyc) - np.interp(refs[-11], wc.t_osc, cyc))
+    n_cross = int(np.sum((wc.t_osc > refs[-11]) & (wc.t_osc <= refs[-1])))
+    count_err = abs(int(round(n_real)) - 10 * N)
+    # the closing edge: the last reference edge before the pump's enable (its charge gated off),
+    # its e, and the arbiter's pair that the logic samples there
+    refs_w, e_w = wc.errors(t_cl - 1.5 * tref)
+    lead = refs_w < refs[0] - 0.5 * tref
+    if not np.any(lead):
+        raise RuntimeError("run C: no reference edge before the first closed one")
+    t_lead, e_lead = float(refs_w[lead][-1]), float(e_w[lead][-1])
+    if refs[0] - t_lead > 1.5 * tref:
+        raise RuntimeError("run C: the closing edge lies more than a reference cycle before the "
+                           "first closed one")
+    bb_pre = (int(wc.at(wc.bb1, t_lead - 0.15e-9) > vdd / 2) << 1) | \
+        int(wc.at(wc.bb0, t_lead - 0.15e-9) > vdd / 2)
 
     def f_open(t, t_b=t_b, d_b=d_b):
         return f_c + np.interp(t, t_b, d_b)
@@ -688,7 +716,8 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
     # returns to, so vp in hold is the filter's rest: the model's v starts at 0 there.
     state = dict(band=band, ptrim=ptrim, fine=int(np.floor(fine_c)),
                  frac=int(round((fine_c - np.floor(fine_c)) * 1024)) % 1024,
-                 vp=blocks.vref, fref=FREF, preset_err_hz=preset_err, e0_ps=float(e_ps[0]))
+                 vp=blocks.vref, fref=FREF, preset_err_hz=preset_err, e0_ps=float(e_ps[0]),
+                 bb_pre=bb_pre, e_lead_ps=e_lead * 1e12)
     runs = {}
     none = np.zeros(0)
     for name, dt, df, kvp in (("drift", t_b - refs[0], d_b, kvp_open),
@@ -714,7 +743,9 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
         f"{preset_err / 1e6:+.3f} MHz), {(f_open(refs[0]) - f_target) / 1e6:+.3f} MHz at the first "
         f"closed edge, open-loop drift after it " + ", ".join(
             f"{(f_open(refs[0] + k * tref) - f_open(refs[0])) / 1e6:+.2f}" for k in (4, 8, 15))
-        + f" MHz at edges 4 / 8 / 15; e0 {e_ps[0]:+.2f} ps; model oscillator: slope "
+        + f" MHz at edges 4 / 8 / 15; e0 {e_ps[0]:+.2f} ps; the closing edge before it (pump "
+        f"off) at e {e_lead * 1e12:+.2f} ps, the arbiter's pair the logic samples there (bb1, "
+        f"bb0) ({bb_pre >> 1}, {bb_pre & 1}); model oscillator: slope "
         f"{lsb / 1e3:.1f} kHz a code, curvature {a2:.1f} Hz a code^2, Kvp {kvp_open / 1e6:.1f} "
         f"MHz/V (the open run's pulses); model pump: the fit's charge against e (offset "
         f"{_q_offset(blocks) * 1e12:+.1f} ps of its slope at e = 0), arbiter flip at "
@@ -727,7 +758,8 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
     say(f"first three closed edges: vp - vref {vp0 * 1e3:+.2f} -> {vp_3 * 1e3:+.2f} mV (mean), "
         f"arbiter (bb0, bb1) {', '.join(f'({int(a)}, {int(b)})' for a, b in bb)}, e "
         f"{e_ps[0]:+.2f} -> {e_ps[3]:+.2f} ps against {e_open[3]:+.2f} ps open (correction "
-        f"{corr:+.2f} ps); oscillator cycles over the last ten reference cycles {n_osc}; largest "
+        f"{corr:+.2f} ps); oscillator cycles over the last ten reference cycles {n_real:.3f} "
+        f"({n_cross} crossings between the two edges); largest "
         f"model gap {np.max(gap):.2f} ps at edge {int(np.argmax(gap))}; agreement "
         f"{agree_none:.1f} % without the drift")
 

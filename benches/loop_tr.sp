@@ -28,7 +28,8 @@ Cw_refin refin 0 10f                             $ pad and route to ref_in
 
 * ---- bench controls standing in for the logic's sequencer (not built yet): 50 ps edges -
 Vbias_en bias_en 0 {vdd}                         $ bias on from the operating point, as in standby
-Vosc_en osc_en 0 pwl(0 0 @T_EN@ 0 @T_EN_R@ {vdd})
+Vosc_en osc_en 0 {vdd}                           $ on from the operating point: the regulator at its run level
+Iks tn tp pulse(0 40m @T_KICK@ 2.5p 2.5p 7.5p 1)  $ the start kick, 0.4 pC: the tank near its swing
 Vdiv_rst div_rst 0 pwl(0 {vdd} @T_DIVREL@ {vdd} @T_DIVREL_R@ 0)
 Vrstn rstn 0 pwl(0 0 2n 0 2.05n {vdd})
 Vpl pl 0 pwl(0 0 2.5n 0 2.55n {vdd} @T_PLOFF@ {vdd} @T_PLOFF_R@ 0)

@@ -1182,6 +1182,11 @@ NEEDS["det_q"] = ("ref_in", "div_tspc", "div_out", "pfd", "cp", "bias", "bbpd")
 DET_E = (0.0, 0.5, -0.5, 1.0, -1.0, 2.0, -2.0, 3.0, -3.0, 5.0, -5.0, 8.0, -8.0, 12.0, -12.0,
          20.0, -20.0, 32.0, -32.0, 45.0, -45.0)   # ps
 DET_WARM = 4            # reference edges at no skew first: the divider's release, the first cycles
+DET_SETTLE = 24         # the table's run: its warm edges (the pump's inner nodes settle over some
+                        # 20 cycles after the operating point; at slow the rows drifted 1-3 fC)
+DET_SETTLED = 0.5e-15   # C: the last eight warm edges' charges agree within this
+DET_CP_EN = 2e-9        # the pump's enable rises here: the PFD starts cleared, not from the
+                        # operating point's state (at slow its dn stood on for 3.2 ns)
 DET_T0 = 3e-9           # the first reference edge at the port
 DET_EDGE = 50e-12       # the reference's edges at the port, as in the loop decks
 DET_MAX_STEP = 10e-12   # no tank here: the switching nodes set the step
@@ -1205,6 +1210,7 @@ def det_q_incs(vdd, skews, fref=250e6):
             "* written by model/fit.py: reference edges with the skew schedule, the divider's clock\n"
             f"Vrs refsrc 0 pwl({pwl})\n"
             f"Vck ck 0 pulse(0 {vdd:.6g} {t_ck0:.6e} 30p 30p {tref / 4 - 30e-12:.6e} {tref / 2:.6e})\n"
+            f"Vcpen cp_en 0 pwl(0 0 {DET_CP_EN:.6e} 0 {DET_CP_EN + 50e-12:.6e} {vdd:.6g})\n"
             f"Vrst rst_s 0 pwl(0 {vdd:.6g} {t_ck0 - tref / 4:.6e} {vdd:.6g} "
             f"{t_ck0 - tref / 4 + 50e-12:.6e} 0)\n"
             f".tran {DET_MAX_STEP:.3g} {t_stop:.6e} 0 {DET_MAX_STEP:.3g}\n"}
@@ -1249,12 +1255,17 @@ def fit_det_q(run, vdd, r_f, fref=250e6):
     e_cal = float(np.mean(cal[DET_WARM:, 0]))
     if abs(e_cal) > 1e-9:
         raise FitError(f"det_q: the divided edge lands {e_cal * 1e12:.0f} ps from the reference")
-    skews = [e_cal] * DET_WARM + [e_cal - e * 1e-12 for e in DET_E]
+    skews = [e_cal] * DET_SETTLE + [e_cal - e * 1e-12 for e in DET_E]
     run.run("det_q", {**det_q_incs(vdd, skews, fref), **kit}, ["det_q.dat"])
     rows, d_path = _det_read(run, vdd, r_f, fref)
     if len(rows) != len(skews):
         raise FitError(f"det_q: {len(rows)} reference edges read, {len(skews)} sent")
-    rows = rows[DET_WARM:]
+    warm = rows[DET_SETTLE - 8:DET_SETTLE, 1]
+    if np.ptp(warm) > DET_SETTLED:
+        raise FitError(f"det_q: the pump has not settled over its {DET_SETTLE} warm edges: the "
+                       f"last eight put {np.min(warm) * 1e15:+.2f} .. {np.max(warm) * 1e15:+.2f} fC "
+                       f"on vp at the same e")
+    rows = rows[DET_SETTLE:]
     miss = np.max(np.abs(rows[:, 0] - np.array(DET_E) * 1e-12))
     if miss > 3e-12:
         raise FitError(f"det_q: e missed its aim by up to {miss * 1e12:.1f} ps")
@@ -1267,7 +1278,7 @@ def fit_det_q(run, vdd, r_f, fref=250e6):
         raise FitError("det_q: the arbiter's decisions are not one flip from 0 (divided edge first) "
                        f"to 1 over e: {' '.join(f'{a * 1e12:+.1f}:{b}' for a, b in zip(e, bb))}")
     j = flips[0]
-    return dict(q_e=np.column_stack([e, q]), g=float(g), x_off=float(q0 / g),
+    return dict(q_e=np.column_stack([e, q]), g=float(g), x_off=float(q0 / g), q_warm=warm,
                 bb_offset=float((e[j] + e[j + 1]) / 2), bb_step=float(e[j + 1] - e[j]), e_cal=e_cal,
                 d_path=d_path)
 

@@ -43,13 +43,23 @@ async def _run_job(dut, blocks, job):
     for _ in range(job["open_cycles"]):
         await FallingEdge(dut.clk_dig)
     dut.loop_en.value = 1
+    # the arbiter's last decisions with the loop open, which the logic samples as it closes
+    dut.bb.value = job.get("bb_pre", 0)
+    lead = job.get("lead_e")
     out = {"e_ps": [], "v": [], "fine": [], "gear": [], "fine_edge": []}
     for _ in range(job["cycles"]):
         await FallingEdge(dut.clk_dig)          # the codes of this clk_dig cycle
         band, fine, ptrim = _u(dut.band), _u(dut.fine), _u(dut.ptrim)
         hold, cp_en = _u(dut.hold), _u(dut.cp_en)
         bb = []
-        for _ in range(2):                      # the two reference edges of this clk_dig cycle
+        for k in range(2):                      # the two reference edges of this clk_dig cycle
+            if lead is not None:
+                # the closing edge itself: the pump still off, its decision in this cycle's pair;
+                # the first closed edge follows at the measured e0
+                loop.e = lead
+                bb.append(loop.cycle(band, fine, ptrim, hold, 0))
+                loop.e, lead = job["e0"], None
+                continue
             out["e_ps"].append(loop.e * 1e12)
             out["v"].append(loop.v)
             out["fine"].append(fine)

@@ -170,7 +170,10 @@ def step_response(blocks, state, cycles=150, workdir=None, rtl=None):
     """The model's phase-step response from the transistor deck's measured state (for `loop`).
 
     state: band, ptrim, fine (code), frac (0..1023, the fraction word), vp (V), fref (Hz),
-           preset_err_hz (measured f minus N fref at those codes and vp), e0_ps (e.g. +30).
+           preset_err_hz (measured f minus N fref at those codes and vp), e0_ps (e.g. +30);
+           optionally bb_pre (the arbiter's pair that the logic samples as it closes) and
+           e_lead_ps (e at the closing edge, the pump still off, when the first closed edge is
+           the second of its clk_dig cycle).
     The table's frequency at the state is moved onto the measured one (f_offset), so both loops
     start from the same frequency error and the comparison is on the loops' responses (DR-14).
     Returns the phase error (ps) at each reference edge from the closing edge on."""
@@ -181,6 +184,9 @@ def step_response(blocks, state, cycles=150, workdir=None, rtl=None):
     job = dict(name="step", fref=fref, band=state["band"], ptrim=state["ptrim"],
                acc=(int(state["fine"]) << 10) | int(state["frac"]), f_offset=f_offset,
                e0=state["e0_ps"] * 1e-12, v0=state["vp"] - blocks.vref, open_cycles=2,
-               cycles=int(np.ceil(cycles / 2)), sigma_arb=0.0, seed=1)
+               cycles=int(np.ceil((cycles + 1) / 2)), sigma_arb=0.0, seed=1,
+               bb_pre=int(state.get("bb_pre", 0)))
+    if state.get("e_lead_ps") is not None:
+        job["lead_e"] = state["e_lead_ps"] * 1e-12
     res = run_logic(blocks, [job], workdir or Path("/tmp") / "winklock_step", rtl=rtl)
     return res["step"]["e_ps"][:cycles]

@@ -3,7 +3,8 @@
 * The reference through 50 ohm into ref_in; the divided edge as in the IP: the fourth div_tspc,
 * then div_out, onto pfd (gated by its and2, as in the core) and bbpd, both enabled, clk_dig from
 * ref_in. A bench clock at 2 fref with 30 ps edges stands for the third stage's q. The reference's
-* rising edges move against the divided ones by a schedule of skews, in det_q_src.inc (written by
+* rising edges move against the divided ones by a schedule of skews, and the pump's enable rises
+* 2 ns in (the PFD cleared first), both in det_q_src.inc (written by
 * model/fit.py).
 * vp is held at vref, so i(Vvp) is the pump's current into vp less the filter's: the filter
 * returns to cp's buffered copy of vref (vr), a few mV off, so model/fit.py adds (vp - vr) / R back
@@ -18,7 +19,6 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vhold hold 0 0
-Vcpen cp_en 0 {vdd}
 Rsrc refsrc refin 50
 Cw_refin refin 0 10f                     $ pad and route to ref_in
 Xref refin ref clk_dig vdd 0 ref_in
