@@ -14,7 +14,7 @@ uses the specification's two-run form ("The check"); the full run is `make loop-
           open-loop frequency's course after it (the core's drift, held at its last value
           beyond), which run C's reference, sign_ok and the model carry. When run C's code lies more than D_COURSE codes from it,
           run D, the same open deck at run C's code, takes its place beside run C.
-  run C   transistors (benches/loop_tr.sp): open loop (hold) from power-up at the open runs'
+  run C   transistors (benches/loop_tr.sp): open loop (hold) from the run state (T_KICK) at the open runs'
           fine code and fraction; the frequency over the window less N fref is preset_err_mhz.
           The run pauses at T_PAUSE and writes its waveforms; from its own divided edges, its
           window's frequency and the course, the bench sets the moved reference train (+30 ps
