@@ -10,12 +10,14 @@ uses the specification's two-run form ("The check"); the full run is `make loop-
           open, at the table's fine code and D_OPEN either side, each writing its window
           (T_OPEN .. T_WIN) as it passes: the fine curve (a parabola through the points nearest
           the target) and the preset. The upper run goes on with two pump pulses: the
-          small-signal Kvp at vref. The middle run goes on T_COURSE past the window: the
-          open-loop frequency's course after it (the core's drift, held at its last value
-          beyond), which run C's reference, sign_ok and the model carry. When run C's code lies more than D_COURSE codes from it,
-          run D, the same open deck at run C's code, takes its place beside run C.
-  run C   transistors (benches/loop_tr.sp): open loop (hold) from the run state (T_KICK) at the open runs'
-          fine code and fraction; the frequency over the window less N fref is preset_err_mhz.
+          small-signal Kvp at vref. The middle run goes on to T_COURSE: the open-loop
+          frequency's course after the window (the core's drift, held at its last value
+          beyond), which run C's reference, sign_ok and the model carry. When run C's code lies
+          more than D_COURSE codes from it, run D, the same open deck at run C's code, takes its
+          place beside run C.
+  run C   transistors (benches/loop_tr.sp): open loop (hold) from the run state (the kick at
+          T_KICK) at the open runs' fine code and fraction; the frequency over the window less
+          N fref is preset_err_mhz.
           The run pauses at T_PAUSE and writes its waveforms; from its own divided edges, its
           window's frequency and the course, the bench sets the moved reference train (+30 ps
           of phase error at the first closed edge) and loop_en, and the run goes on closed in
