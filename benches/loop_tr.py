@@ -39,8 +39,10 @@ ref_in's ref), per reference edge.
                 course e would take from e0 with the measured frequency and drift) opposes e0
   agree_pct     largest |e_model - e_transistors| over run C's closed edges, as a share of e0;
                 the model starts from run C's state (its window's frequency and the open-loop
-                course after it, DR-14) with the open runs' fine curve and Kvp and the fit's
-                pump and detectors; no gain of the model is taken from run C
+                course after it, DR-14; the closing edge, where the pump is still off, at its e,
+                and the arbiter's pair that the logic samples there) with the open runs' fine
+                curve and Kvp and the fit's pump and detectors; no gain of the model is taken
+                from run C
   power_mw      vdd times the mean supply current over run C's closed cycles
 """
 import os
