@@ -19,7 +19,7 @@ OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 KIT_CELLS = ("sg13g2_buf_1",)      # kit cells the fit decks instantiate themselves
 NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"),
          "div_cml_noise": ("div_cml",), "div_tspc_noise": ("div_tspc",),
-         "div_kick": ("div_cml", "div_buf", "div_tspc", "div_out"), "cp_i": ("cp", "bias", "osc"),
+         "div_kick": ("div_cml", "div_buf", "div_tspc"), "cp_i": ("cp", "bias", "osc"),
          "cp_noise": ("cp", "bias", "osc"), "coil_q": (),
          "div_lat": ("div_cml", "div_buf", "div_tspc", "div_out", "ref_in", "pfd", "bbpd"),
          "pfd_rst": ("pfd", "cp", "bias"),
@@ -434,12 +434,13 @@ DIV_KICKED = (  # stage, output column, kicked nodes (C a kick)
 # ~2 % of each node's charge swing: CML outputs ~45 fF at 0.5 V a side, TSPC inner nodes ~5 fF and
 # the output ~15 fF at vdd
 DIV_SAME_AS = {"t1": "t2", "t3": "t2", "t4": "t2"}
-N_DIV_PER = 10        # fdiv periods of kicks: 10 kicks a node
+N_DIV_PER = 9         # fdiv periods of kicks: 9 kicks a node, 8 of them in the window
 W_PRE = {"cml": 80e-12, "t2": 60e-12}    # window before the input crossing: the CML master's own
                       # transition comes half an input period (62.5 ps) earlier
 W_POST = 6e-12        # and after the output crossing, where the ISF falls to 0
 W_KICK_DIV = 2e-12    # triangle base
-N_OUTER = 2           # kicks a node before the window (its ISF there must be small)
+N_OUTER = 1           # kicks a node before the window, 0.2 ns before it (its ISF there must be
+                      # small; 0.4 ns before, it read under 2 % of the peak at typ)
 N_DIV_PT = 12         # bias points over the window for .noise
 
 
