@@ -1093,31 +1093,35 @@ def edge_stages(vdd, vcm_cml):
             ("do3", "divider", "xdo.n2", {}, "xdo.n3"), ("do4", "divider", "xdo.n3", {}, "fdiv")]
 
 
-def _stage_inc(stage, vdd):
+R_ON, R_OFF = 1e-3, 1e12   # a stage's loop and held levels switched in, and out (alter)
+
+
+def _stages_inc(stages, vdd):
     """Every stage inverts, so a DC loop from its output back to its input (gain 100 through
     1 H, the input held by 1 F) puts the output at mid-rail at the operating point, and at every
     noise frequency the input is shorted to ground and the loop open: .noise sees the stage
-    alone at its crossing."""
-    name, _, swept, held, out = stage
-    lines = [f"Vh{i} {n} 0 dc {v:.6g}" for i, (n, v) in enumerate(held.items())]
-    if swept:
-        mid = vdd / 2
-        lines += [f"Ef nfb 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
-                  f"Lf nfb {swept} 1", f"Cf {swept} 0 1"]
-    ctrl = [".control", "op", f"print v({out})",
-            "print all > edge_op.txt", f"noise v({out}) Vdum dec 5 1k 100g", "setplot noise1",
-            f"wrdata edge_{name}.dat onoise_spectrum", "quit", ".endc"]
-    return "\n".join(lines + ctrl) + "\n"
-
-
-def _nodesets(path):
-    """.nodeset lines from a `print all` of an operating point (node voltages only)."""
-    out = []
-    for ln in Path(path).read_text(errors="replace").splitlines():
-        m = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", ln)
-        if m and "#" not in m.group(1):
-            out.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
-    return "\n".join(out) + "\n"
+    alone at its crossing. Each stage's loop and held levels reach the circuit through resistors
+    that the run switches between R_ON and R_OFF, one stage in at a time, so one parse of the
+    circuit serves every stage (at R_OFF a loop leaks under 0.1 nA; the switches' own noise is
+    some 1e-23 V^2/Hz in, 1e-32 A^2/Hz out, against the stages' 1e-16 V^2/Hz)."""
+    lines, ctrl = [], [".control"]
+    for i, (name, _, swept, held, out) in enumerate(stages):
+        sw = []
+        for j, (n, v) in enumerate(held.items()):
+            lines += [f"Vh{i}_{j} h{i}_{j} 0 dc {v:.6g}", f"Rh{i}_{j} h{i}_{j} {n} {R_OFF:g}"]
+            sw.append(f"rh{i}_{j}")
+        if swept:
+            mid = vdd / 2
+            lines += [f"Ef{i} nfb{i} 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
+                      f"Lf{i} nfb{i} ns{i} 1", f"Rs{i} ns{i} {swept} {R_OFF:g}",
+                      f"Cf{i} {swept} nc{i} 1", f"Rc{i} nc{i} 0 {R_OFF:g}"]
+            sw += [f"rs{i}", f"rc{i}"]
+        ctrl += [f"alter {r} = {R_ON:g}" for r in sw]
+        ctrl += ["op", f"echo stage {name}", f"print v({out})",
+                 f"noise v({out}) Vdum dec 5 1k 100g", f"setplot noise{2 * i + 1}",
+                 f"wrdata edge_{name}.dat onoise_spectrum", "setplot const"]
+        ctrl += [f"alter {r} = {R_OFF:g}" for r in sw]
+    return "\n".join(lines + ctrl + ["quit", ".endc"]) + "\n"
 
 
 # div_out's stages are ref_in's at ref_in's loads: their own noise is theirs (with their own slews)
@@ -1125,27 +1129,24 @@ SAME_AS = {"do1": "ri1", "do2": "ri2", "do3": "ri3", "do4": "ri4"}
 
 
 def fit_edges(run, vdd, slew, vcm):
-    """Per stage: output noise spectrum at its crossing (V^2/Hz) and the slew there (V/s). The
-    first stage's operating point seeds the others' (.nodeset), which saves most of their time."""
-    res, seed = {}, ""
-    for st in edge_stages(vdd, vcm):
-        if st[0] in SAME_AS:
-            r = res[SAME_AS[st[0]]]
-            res[st[0]] = dict(r, group=st[1], slew=slew[st[4]])
-            continue
-        (run.dir / "edge_op.txt").unlink(missing_ok=True)
-        run.run("edge_noise", {"edge_stage.inc": seed + _stage_inc(st, vdd)},
-                [f"edge_{st[0]}.dat"])
-        if not seed and (run.dir / "edge_op.txt").exists():
-            seed = _nodesets(run.dir / "edge_op.txt")
-        log = (run.dir / "edge_noise.log").read_text(errors="replace")
+    """Per stage: output noise spectrum at its crossing (V^2/Hz) and the slew there (V/s)."""
+    stages = [st for st in edge_stages(vdd, vcm) if st[0] not in SAME_AS]
+    run.run("edge_noise", {"edge_stage.inc": _stages_inc(stages, vdd)},
+            [f"edge_{st[0]}.dat" for st in stages])
+    log = (run.dir / "edge_noise.log").read_text(errors="replace")
+    res = {}
+    for st in stages:
         if st[2]:
-            m = re.search(rf"^\s*v\({re.escape(st[4])}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+            m = re.search(rf"^stage {st[0]}\s*$\s*^\s*v\({re.escape(st[4])}\)\s*=\s*([-+0-9.eE]+)",
+                          log, re.M)
             if not m or abs(float(m.group(1)) - vdd / 2) > 0.05:
                 raise FitError(f"edge_noise: stage {st[0]} did not reach its crossing "
                                f"({m.group(1) if m else 'no level printed'})")
         d = np.loadtxt(run.dir / f"edge_{st[0]}.dat")
         res[st[0]] = dict(group=st[1], f=d[:, 0], s_v=d[:, 1] ** 2, slew=slew[st[4]])
+    for st in edge_stages(vdd, vcm):
+        if st[0] in SAME_AS:
+            res[st[0]] = dict(res[SAME_AS[st[0]]], group=st[1], slew=slew[st[4]])
     return res
 
 

@@ -1,17 +1,20 @@
 * wink-lock fit: the edge noise of the reference path, the divider chain and the arbiter's inputs
 *
 * The circuit of div_lat.sp at DC: the divider chain (div_cml, div_buf, four div_tspc, div_out,
-* reset low), ref_in, and the pfd and bbpd on ref and fdiv, enabled. One stage at a time
-* (edge_stage.inc, written by model/fit.py): a DC loop puts the stage's output at mid-rail while its
-* input is AC-shorted (div_buf's pair is balanced by symmetry instead), the nodes that a stage needs
-* are held at their levels while it switches, and .noise reads the stage's own output noise there;
-* the short on its input takes out every stage before it. model/fit.py divides it by the slew rate
+* reset low), ref_in, and the pfd and bbpd on ref and fdiv, enabled. One stage at a time, each
+* switched in by its own resistors in one run (edge_stage.inc, written by model/fit.py): a DC loop
+* puts the stage's output at mid-rail while its input is AC-shorted (div_buf's pair is balanced by
+* symmetry instead), the nodes that a stage needs are held at their levels while it switches, and
+* .noise reads the stage's own output noise there; the short on its input takes out every stage
+* before it. model/fit.py divides it by the slew rate
 * at that node's crossing in div_lat.sp. A latch (div_cml, div_tspc) held at mid-rail sits at its
 * metastable point, where .noise is no bound of what an edge gathers: the model takes the latches
 * from div_lat.sp's kicks instead.
 
 .include fit_header.inc
-.options sparse
+* noopiter: each stage's operating point straight from gmin stepping, where the direct Newton
+* attempt failed at every stage (the same points, a quarter less time)
+.options sparse noopiter
 * 1 Gohm from every node to ground: the dynamic nodes of the TSPC stages float at DC (its noise is
 * 1e-29 A^2/Hz, nothing beside the stages')
 .options rshunt=1e9
