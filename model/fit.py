@@ -999,6 +999,11 @@ def fit_shape(run, vdd, f_est):
     return dict(shape=shape, f512_isf=f512, f_isf=0.0, dfdit=0.0, dfdvg=0.0)
 
 
+# osc_cyc_noise.sp's elements that carry each phase's values
+ALTER_CYC = dict(vtp="vftp dc", vtn="vftn dc", vgp="vgp dc", vgn="vgn dc", vnt="vnt dc",
+                 htp="e1 gain", htn="e2 gain")
+
+
 def osc_noise_incs(vdd, isf):
     """Circuit (no regulator, vg and start from sources) and the .control loop over the phases."""
     _, reg_nodes = instance("osc_reg")
@@ -1016,9 +1021,8 @@ def osc_noise_incs(vdd, isf):
                          htn=float(h(x + np.pi)) * 1e-12))
     lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in rows[0].items()), ".control"]
     for j, r in enumerate(rows):
-        if j:
-            lines += ["setplot const"] + [f"alterparam {k}={v:.6g}" for k, v in r.items()] \
-                + ["reset"]
+        if j:                       # the next phase's values, set in place (no re-parse)
+            lines += ["setplot const"] + [f"alter {ALTER_CYC[k]} = {v:.6g}" for k, v in r.items()]
         lines += ["noise v(nphi) Vdum dec 10 1k 20g", f"setplot noise{4 * j + 1}",
                   f"wrdata osc_cyc_{j:02d}.dat onoise_spectrum", "setplot const",
                   "noise v(int) Vdum dec 10 1k 1g", f"setplot noise{4 * j + 3}",
