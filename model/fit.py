@@ -16,7 +16,7 @@ from .blocks import BANDS, DV, FINES, PTRIMS, Blocks
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "fit"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-KIT_CELLS = ("sg13g2_buf_1",)      # kit cells the fit decks instantiate themselves
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")      # kit cells the fit decks instantiate themselves
 NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"),
          "div_cml_noise": ("div_cml",), "div_tspc_noise": ("div_tspc",),
          "div_kick": ("div_cml", "div_buf", "div_tspc"), "cp_i": ("cp", "bias", "osc"),
@@ -104,6 +104,21 @@ def osc_codes_inc(points, vdd):
     lines.append(f"Vdv vp vrb {_pwl([(t, pt[2]) for t, pt in zip(starts, points)])}")
     lines.append(f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p")
     return "\n".join(lines) + "\n", rows
+
+
+def held_codes_inc(band, ptrim, vdd, fine=((0.0, 512),)):
+    """The model bench's own oscillator decks: band, ptrim and a fine-code sequence [(t, code)] from
+    inverted bench sources through sg13g2_inv_1, which is sg13g2_buf_1's output stage (the same
+    devices and sizes), so a code sees osc_codes_inc's drive; the buffer's input stage took about
+    a tenth of a deck's time."""
+    lines = ["* written by model/fit.py: the codes through kit inverters", ""]
+    for name, nbits, seq in (("b", 4, ((0.0, band),)), ("f", 10, fine), ("p", 3, ((0.0, ptrim),))):
+        for bit in range(nbits):
+            tv = [(t, vdd * (1 - ((k >> bit) & 1))) for t, k in seq]
+            lines.append(f"V{name}{bit}s {name}{bit}s 0 {_pwl(tv)}")
+            lines.append(f"X{name}{bit}inv {name}{bit} {name}{bit}s vdd 0 sg13g2_inv_1")
+    lines.append("Vdv vp vrb pwl(0 0)")
+    return "\n".join(lines) + "\n"
 
 
 def kit_subckts(netlist_text, cells):
@@ -278,36 +293,42 @@ def fit_osc(run, vdd):
                 shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
 
 
-T_STARTUP = 26e-9    # osc_start.sp: the regulator's step, start-up and the hand-over (at slow, 125 C
-                     # the swing only starts to grow ~8 ns after enable)
+T_STARTUP = (18e-9, 30e-9)  # osc_start.sp: the regulator's step, start-up and the hand-over (90 %
+                     # held from 4.8 ns at typ, 6.3 ns at fast, -40 C, 14.0 ns at slow, 125 C, where
+                     # the swing only starts to grow ~8 ns after enable). The second length is run
+                     # only where the swing is under 90 % in the first's last nanosecond.
 
 
-def fit_start(run, vdd):
+def fit_start(run, vdd, t_end):
     """The core's envelope from enable, started as the IP is (an enable edge, the start level, a
     0.1 mV kick), at osc_f.sp's first point (band 0, fine 512, ptrim 3, vp = vref): 0.25 ns
     windows, differential peak."""
-    codes, _ = osc_codes_inc([(0, 512, 0.0, 3, "seg")], vdd)
-    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith(".tran"))
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "start")]
                      + circuit_lines())
-    ctrl = (f".tran 2.5p {T_STARTUP * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
+    ctrl = (f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
             "wrdata osc_start.dat v(tp)-v(tn)\nquit\n.endc\n")
-    run.run("osc_start", {"osc_circuit.inc": circ + "\n", "osc_start_codes.inc": codes + "\n" + ctrl},
+    run.run("osc_start", {"osc_circuit.inc": circ + "\n",
+                          "osc_start_codes.inc": held_codes_inc(0, 3, vdd) + ctrl},
             ["osc_start.dat"], alias="osc_start")
     d = np.loadtxt(run.dir / "osc_start.dat")
     t, x, win = d[:, 0], d[:, 1], 0.25e-9
     return np.array([np.abs(x[(t >= i * win) & (t < (i + 1) * win)]).max(initial=0.0)
-                     for i in range(int(T_STARTUP / win))])
+                     for i in range(int(round(t_end / win)))])
+
+
+def start_held(env, swing):
+    """The envelope over 90 % of the run state's swing through the deck's last nanosecond."""
+    return not np.any(env[-4:] < 0.9 * swing / 2)
 
 
 def t_start_of(env, swing, win=0.25e-9):
     """From enable until the envelope stays above 90 % of the run state's swing (osc_f.sp's first
     segment, the same codes)."""
     low = np.nonzero(env < 0.9 * swing / 2)[0]
-    if len(low) and low[-1] >= len(env) - 4:
+    if not start_held(env, swing):
         raise FitError(f"osc_start: the swing is under 90 % of the run state's {swing:.3f} Vpp in "
-                       f"the deck's last nanosecond ({T_STARTUP * 1e9:.0f} ns after enable): the "
-                       "core has not started, or not held its swing through the hand-over")
+                       f"the deck's last nanosecond ({len(env) * win * 1e9:.0f} ns after enable): "
+                       "the core has not started, or not held its swing through the hand-over")
     return (low[-1] + 1) * win if len(low) else 0.0
 
 
@@ -686,39 +707,53 @@ def fit_pfd(run, vdd):
 
 def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
     """Every block at this corner: returns (Blocks, {figure: value}). Two decks run at a time, each
-    one ngspice thread: the oscillator's table, the divider, the edge noise and the drift decks on
-    one side (none at the corner's own temperature, `temp` in C, where osc_f.sp's segment at the
-    drift deck's codes serves), the oscillator's ISF and noise decks, the pump's, the PFD's and
-    the start-up deck on the other. The loop bench has its own, shorter fit (fit_loop)."""
-    from concurrent.futures import ThreadPoolExecutor
+    one ngspice thread: the oscillator's table, the divider, the edge noise and the latches on one
+    side; the start-up, the drift decks (none at the corner's own temperature, `temp` in C, where
+    osc_f.sp's segment at the drift deck's codes serves), the pump's and the PFD's, then the
+    oscillator's ISF (its kicks spaced by the table's frequency) and noise decks on the other.
+    The loop bench has its own, shorter fit (fit_loop)."""
+    from concurrent.futures import Future, ThreadPoolExecutor
     run = Runner(run_dir, header, netlist, log)
     _NETLIST["text"] = run.netlist_text
     own = [t for t in DRIFT_TEMPS if temp is not None and abs(t - temp) < 0.5]
+    osc_done = Future()
 
     def drift_at(t_c):
         return None if t_c in own else fit_drift(run, vdd, t_c)
 
     def side_a():
-        osc = fit_osc(run, vdd)
+        try:
+            osc = fit_osc(run, vdd)
+        except BaseException as exc:
+            osc_done.set_exception(exc)
+            raise
+        osc_done.set_result(osc)
         div = fit_div(run, F_CARRIER, osc["swing"], vdd)
         edges = fit_edges(run, vdd, div["slew"], div["vcm_cml"])
         edges.update(fit_latches(run, vdd, osc["swing"], div))
-        return osc, div, edges, drift_at(DRIFT_TEMPS[0]), drift_at(DRIFT_TEMPS[1])
+        return osc, div, edges
 
     def side_b():
-        isf = fit_isf(run, vdd, F_ISF_EST)
-        onz = fit_osc_noise(run, vdd, isf)
-        ctrl = fit_ctrl_noise(run, vdd)
+        env = fit_start(run, vdd, T_STARTUP[0])
+        cold, hot = drift_at(DRIFT_TEMPS[0]), drift_at(DRIFT_TEMPS[1])
         nz = fit_noise(run)
         vref = _vref(run)
         cp = fit_cp(run, vref)
         pfd = fit_pfd(run, vdd)
-        return isf, onz, ctrl, nz, vref, cp, pfd, fit_start(run, vdd)
+        ctrl = fit_ctrl_noise(run, vdd)
+        osc = osc_done.result()            # set (or failed) by the other side
+        if not start_held(env, osc["swing"]):
+            log(f"osc_start: under 90 % of the run state's swing at {T_STARTUP[0] * 1e9:.0f} ns: "
+                f"run to {T_STARTUP[1] * 1e9:.0f} ns")
+            env = fit_start(run, vdd, T_STARTUP[1])
+        isf = fit_isf(run, vdd, osc["f"][(ISF_BAND, 512, 0.0, 3)])
+        onz = fit_osc_noise(run, vdd, isf)
+        return isf, onz, ctrl, nz, vref, cp, pfd, env, cold, hot
 
     with ThreadPoolExecutor(2) as ex:
         fa, fb = ex.submit(side_a), ex.submit(side_b)
-        osc, div, edges, cold, hot = fa.result()
-        isf, onz, ctrl, nz, vref, cp, pfd, env = fb.result()
+        osc, div, edges = fa.result()
+        isf, onz, ctrl, nz, vref, cp, pfd, env, cold, hot = fb.result()
     drift = dict(zip(DRIFT_TEMPS, (cold, hot)))
     osc["t_start"] = t_start_of(env, osc["swing"])
     isf["dfdvg"] = dfdvg_of(osc, isf)
@@ -1155,15 +1190,16 @@ def fit_edges(run, vdd, slew, vcm):
 
 
 # ---- drift: f at fixed codes at -40 C and 125 C ----------------------------------------------
-T_DRIFT = 7e-9       # the run state, as osc_f.sp: its start kick and a 5-7 ns window
+T_DRIFT = 5.5e-9     # the run state, as osc_f.sp: its start kick and a 3.5-5.5 ns window (typ: that
+                     # window reads 0.1 MHz below the 5-7 ns one at -40 C and 0.2 MHz above at 125 C,
+                     # of a 38 / 87 MHz drift)
 DRIFT_TEMPS = (-40.0, 125.0)
 
 
 def fit_drift(run, vdd, temp):
     """f at band 8, fine 512, ptrim 3, vp = vref at `temp` (the corner's process and supply), or
     None where the core does not hold its swing: the drift case's input (not a row's)."""
-    codes, _ = osc_codes_inc([(8, 512, 0.0, 3, "seg")], vdd)
-    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith(".tran"))
+    codes = held_codes_inc(8, 3, vdd)
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
                      + circuit_lines())
     name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
