@@ -801,12 +801,18 @@ def _vref(run):
 # The ISF deck runs at ISF_BAND (the bank's lowest band: every bank switch in the tank, the least Q
 # and swing), fine 512, ptrim 3, vp = vref.
 ISF_BAND = 0
-F_ISF_EST = 7.6e9   # only spreads the kicks over the cycle; the phases are measured
-N_KICK = 20
+F_ISF_EST = 7.6e9   # the loop bench's shape deck (no kicks): only sets its schedule
+N_KICK = 8           # each an eighth of a cycle on from the one before, a periodic cubic through
+                     # them: at typ the white-noise weight at osc_cyc_noise.sp's 12 bias points lies
+                     # within 5 % of a cubic through 20 kicks at random phases (straight lines
+                     # between 8 read 16 % low); the widest gap as the 20 left (0.15 cycle)
 T_ISF0 = 7.2e-9      # first kick: after osc_f.sp's first segment (the same codes), whose window
                      # this deck reads too, with vg raised (df/dvg)
-T_KICK = 1.8e-9      # kick to kick: the class-C amplitude recovers within about 1 ns, and the
-                     # last 0.8 ns before a kick serves as the window after the one before
+T_KICK = 1.4e-9      # kick to kick, rounded to whole periods of osc_f.sp's frequency at these codes
+                     # plus 1/N_KICK of one: after a kick the phase settles within about 0.7 ns
+W_SETTLE = 0.7e-9    # (typ: within 5 fs of its final step), then its window runs to the next kick
+W_KICK_PRE = 0.6e-9  # the window before a kick (0.8 ns after the one before it)
+MIN_CROSS = 4        # crossings in each window, at least
 Q_KICK = 8e-15       # C a kick: ~2 % of the tank's charge swing, still linear
 W_KICK = 4e-12       # triangle base
 I_VG = 0.7e-6        # into vg from the operating point on: ~10 mV across the regulator's ~15
@@ -880,36 +886,39 @@ def _enable_line(vdd, kind):
 
 
 def isf_schedule(f_est, full=True):
-    """Kick times, the first vg step and the first shape code. Kicks: one every T_KICK, each offset
-    by a fixed pseudo-random share of a period. A regular offset would alias with T_KICK f (unknown
-    before the run) and could leave the kicks at a few phases; random offsets land at uniform
-    phases whatever the frequency. full=False: the fine shape alone (no kicks, no steps)."""
+    """Kick times, the first vg step and the first shape code. Kicks: (whole periods + 1/N_KICK)
+    of f_est apart, osc_f.sp's frequency at these codes, so they step through the cycle evenly
+    whatever phase the first lands on (vg's current moves f by ~2 MHz: 0.03 cycle over the
+    kicks). full=False: the fine shape alone (no kicks, no steps)."""
     if not full:
         return [], T_SHAPE0, T_SHAPE0, T_SHAPE0 + sum(T_SHAPE)
-    u = np.random.default_rng(3).random(N_KICK)
-    kicks = [T_ISF0 + k * T_KICK + u[k] / f_est for k in range(N_KICK)]
-    t_tl = T_ISF0 + N_KICK * T_KICK + T_BASE      # the source-node step (the base window before)
+    step = (round(T_KICK * f_est) + 1 / N_KICK) / f_est
+    kicks = [T_ISF0 + k * step for k in range(N_KICK)]
+    t_tl = T_ISF0 + N_KICK * step + T_BASE       # the source-node step (the base window before)
     t_shape = t_tl + T_STEP_TL
     return kicks, t_tl, t_shape, t_shape + sum(T_SHAPE)
 
 
 def osc_isf_incs(vdd, f_est, full=True):
-    codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
-    codes = [ln for ln in codes.splitlines()
-             if not ln.startswith(".tran") and not re.match(r"^Vf\d+s\s", ln)]
     kicks, t_vg, t_shape, t_end = isf_schedule(f_est, full)
     t, seq = t_shape, [(0.0, 512)]
     for k, d in zip(SHAPE_CODES, T_SHAPE):
         seq.append((t, k))
         t += d
-    for bit in range(10):      # the fine bits' sources, as osc_codes_inc names them
-        codes.insert(0, f"Vf{bit}s f{bit}s 0 "
-                     + _pwl([(ts, vdd * ((k >> bit) & 1)) for ts, k in seq]))
-    codes = "\n".join(codes)
+    if full:
+        codes = held_codes_inc(ISF_BAND, 3, vdd, seq)
+    else:
+        codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
+        codes = [ln for ln in codes.splitlines()
+                 if not ln.startswith(".tran") and not re.match(r"^Vf\d+s\s", ln)]
+        for bit in range(10):      # the fine bits' sources, as osc_codes_inc names them
+            codes.insert(0, f"Vf{bit}s f{bit}s 0 "
+                         + _pwl([(ts, vdd * ((k >> bit) & 1)) for ts, k in seq]))
+        codes = "\n".join(codes)
     pk = 2 * Q_KICK / W_KICK
     tv = ["0", "0"]
     for t in kicks:
-        tv += [f"{t:.6g}", "0", f"{t + W_KICK / 2:.6g}", f"{pk:.6g}", f"{t + W_KICK:.6g}", "0"]
+        tv += [f"{t:.9g}", "0", f"{t + W_KICK / 2:.9g}", f"{pk:.6g}", f"{t + W_KICK:.9g}", "0"]
     # vg's current from the operating point; the source-node step holds through the shape codes
     vg = f"dc {I_VG if full else 0.0:.6g}"
     tl = _pwl([(0.0, 0.0)] + ([(t_vg, I_TL)] if full else []), t_edge=0.5e-9)
@@ -924,12 +933,28 @@ def osc_isf_incs(vdd, f_est, full=True):
 
 
 def _h_periodic(x, h):
-    """The sensitivity between the measured phases: straight lines, periodic in 2 pi (bounded by
-    the data, where a fitted series could swing wide across a gap)."""
+    """The sensitivity between the measured phases: a periodic cubic spline through them (the
+    kicks step evenly through the cycle, so no gap lets it swing wide, as a fitted Fourier series
+    did between random phases)."""
     o = np.argsort(x)
-    xs = np.concatenate([x[o][-1:] - 2 * np.pi, x[o], x[o][:1] + 2 * np.pi])
-    hs = np.concatenate([h[o][-1:], h[o], h[o][:1]])
-    return lambda xx: np.interp(np.mod(xx, 2 * np.pi), xs, hs)
+    xs, hs = np.asarray(x, float)[o], np.asarray(h, float)[o]
+    n = len(xs)
+    seg = np.diff(np.concatenate([xs, xs[:1] + 2 * np.pi]))
+    hn = np.concatenate([hs, hs[:1]])
+    a, b = np.zeros((n, n)), np.zeros(n)
+    for i in range(n):                  # second derivatives at the knots, closed around the cycle
+        a[i, (i - 1) % n], a[i, i], a[i, (i + 1) % n] = seg[i - 1], 2 * (seg[i - 1] + seg[i]), seg[i]
+        b[i] = 6 * ((hn[i + 1] - hn[i]) / seg[i] - (hs[i] - hs[i - 1]) / seg[i - 1])
+    m = np.linalg.solve(a, b)
+    mn = np.concatenate([m, m[:1]])
+
+    def h_of(xx):
+        xx = np.mod(np.asarray(xx, float) - xs[0], 2 * np.pi) + xs[0]
+        k = np.clip(np.searchsorted(xs, xx, side="right") - 1, 0, n - 1)
+        d, u, w = seg[k], xx - xs[k], xs[k] + seg[k] - xx
+        return ((mn[k] * w ** 3 + mn[k + 1] * u ** 3) / (6 * d) + (hn[k] / d - mn[k] * d / 6) * w
+                + (hn[k + 1] / d - mn[k + 1] * d / 6) * u)
+    return h_of
 
 
 def _peak_min(t, x, t0, t1, win=1e-9):
@@ -956,9 +981,9 @@ def fit_isf(run, vdd, f_est):
     for i, tk in enumerate(kicks):
         tm = tk + W_KICK / 2
         t_next = kicks[i + 1] if i + 1 < len(kicks) else t_vg       # the next kick or the step
-        pre = tc[(tc > tm - 1.0e-9) & (tc < tm - 0.02e-9)]
-        post = tc[(tc > tm + 1.0e-9) & (tc < t_next - 0.02e-9)]
-        if len(pre) < 5 or len(post) < 5:
+        pre = tc[(tc > tm - W_KICK_PRE) & (tc < tm - 0.02e-9)]
+        post = tc[(tc > tm + W_SETTLE) & (tc < t_next - 0.02e-9)]
+        if len(pre) < MIN_CROSS or len(post) < MIN_CROSS:
             raise FitError(f"osc_isf: too few crossings around the kick at {tk * 1e9:.2f} ns "
                            "(not oscillating?)")
         c = np.concatenate([pre, post])

@@ -8,7 +8,7 @@ Output phase noise, one-sided S_phi (rad^2/Hz), at f0 = N fref; jitter sigma_t =
 
   oscillator   from its own sensitivities (model/fit.py), in two parts.
                White: the impulse sensitivity h(x) of the tank nodes (rad/C, charge kicks in one
-               transient of osc_isf.sp) and, at 16 phases x of the cycle, the short-circuit noise
+               transient of osc_isf.sp) and, at 12 phases x of the cycle, the short-circuit noise
                currents that every device drives into the tank nodes (.noise at those bias points,
                osc_cyc_noise.sp), weighted by h(x) there: the phase rate's PSD, its mean over x at
                the carrier, S_w. S_phi = S_w / (2 pi f)^2, scaled by (f0 / f_isf)^2 to the

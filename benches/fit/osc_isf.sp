@@ -3,11 +3,12 @@
 * The circuit of osc_f.sp (osc with osc_reg, bias, coil, divider and PHY loads), copied line for line
 * into osc_circuit.inc by model/fit.py, so the two decks never differ. One band, fine 512, ptrim 3,
 * vp = vref, started in the run state as osc_f.sp is. osc_isf_codes.inc (model/fit.py) holds the
-* codes, the kicks, the currents and the run:
+* codes (through kit inverters, sg13g2_buf_1's output stage), the kicks, the currents and the run:
 *   Ivg: a few uA into vg from the operating point on; the window of osc_f.sp's first segment
 *       (the same codes and start) read here against that deck's gives df/dvg at DC.
-*   Ik: small charge kicks into tp, one every 1.8 ns, each at a pseudo-random phase of the cycle;
-*       the phase shift of v(tp,tn) across each kick gives the sensitivity of tp, rad per coulomb.
+*   Ik: eight small charge kicks into tp about 1.4 ns apart, each an eighth of a cycle on from
+*       the one before (the spacing from osc_f.sp's frequency at these codes); the phase shift of
+*       v(tp,tn) across each kick gives the sensitivity of tp, rad per coulomb.
 *   Itl: a step into the pair's source node after the kicks (df/dI), then the fine codes of the
 *       curve's shape.
 * The waveforms go to osc_isf.dat; the bias points of the cycle (tp, tn, gates, source node) are
