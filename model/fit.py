@@ -16,10 +16,10 @@ from .blocks import BANDS, DV, FINES, PTRIMS, Blocks
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "fit"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-KIT_CELLS = ("sg13g2_buf_1",)      # kit cells the fit decks instantiate themselves
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")      # kit cells the fit decks instantiate themselves
 NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"),
          "div_cml_noise": ("div_cml",), "div_tspc_noise": ("div_tspc",),
-         "div_kick": ("div_cml", "div_buf", "div_tspc", "div_out"), "cp_i": ("cp", "bias", "osc"),
+         "div_kick": ("div_cml", "div_buf", "div_tspc"), "cp_i": ("cp", "bias", "osc"),
          "cp_noise": ("cp", "bias", "osc"), "coil_q": (),
          "div_lat": ("div_cml", "div_buf", "div_tspc", "div_out", "ref_in", "pfd", "bbpd"),
          "pfd_rst": ("pfd", "cp", "bias"),
@@ -104,6 +104,21 @@ def osc_codes_inc(points, vdd):
     lines.append(f"Vdv vp vrb {_pwl([(t, pt[2]) for t, pt in zip(starts, points)])}")
     lines.append(f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p")
     return "\n".join(lines) + "\n", rows
+
+
+def held_codes_inc(band, ptrim, vdd, fine=((0.0, 512),)):
+    """The model bench's own oscillator decks: band, ptrim and a fine-code sequence [(t, code)] from
+    inverted bench sources through sg13g2_inv_1, which is sg13g2_buf_1's output stage (the same
+    devices and sizes), so a code sees osc_codes_inc's drive; the buffer's input stage took about
+    a tenth of a deck's time."""
+    lines = ["* written by model/fit.py: the codes through kit inverters", ""]
+    for name, nbits, seq in (("b", 4, ((0.0, band),)), ("f", 10, fine), ("p", 3, ((0.0, ptrim),))):
+        for bit in range(nbits):
+            tv = [(t, vdd * (1 - ((k >> bit) & 1))) for t, k in seq]
+            lines.append(f"V{name}{bit}s {name}{bit}s 0 {_pwl(tv)}")
+            lines.append(f"X{name}{bit}inv {name}{bit} {name}{bit}s vdd 0 sg13g2_inv_1")
+    lines.append("Vdv vp vrb pwl(0 0)")
+    return "\n".join(lines) + "\n"
 
 
 def kit_subckts(netlist_text, cells):
@@ -278,36 +293,42 @@ def fit_osc(run, vdd):
                 shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
 
 
-T_STARTUP = 26e-9    # osc_start.sp: the regulator's step, start-up and the hand-over (at slow, 125 C
-                     # the swing only starts to grow ~8 ns after enable)
+T_STARTUP = (18e-9, 30e-9)  # osc_start.sp: the regulator's step, start-up and the hand-over (90 %
+                     # held from 4.8 ns at typ, 6.3 ns at fast, -40 C, 14.0 ns at slow, 125 C, where
+                     # the swing only starts to grow ~8 ns after enable). The second length is run
+                     # only where the swing is under 90 % in the first's last nanosecond.
 
 
-def fit_start(run, vdd):
+def fit_start(run, vdd, t_end):
     """The core's envelope from enable, started as the IP is (an enable edge, the start level, a
     0.1 mV kick), at osc_f.sp's first point (band 0, fine 512, ptrim 3, vp = vref): 0.25 ns
     windows, differential peak."""
-    codes, _ = osc_codes_inc([(0, 512, 0.0, 3, "seg")], vdd)
-    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith(".tran"))
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "start")]
                      + circuit_lines())
-    ctrl = (f".tran 2.5p {T_STARTUP * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
+    ctrl = (f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
             "wrdata osc_start.dat v(tp)-v(tn)\nquit\n.endc\n")
-    run.run("osc_start", {"osc_circuit.inc": circ + "\n", "osc_start_codes.inc": codes + "\n" + ctrl},
+    run.run("osc_start", {"osc_circuit.inc": circ + "\n",
+                          "osc_start_codes.inc": held_codes_inc(0, 3, vdd) + ctrl},
             ["osc_start.dat"], alias="osc_start")
     d = np.loadtxt(run.dir / "osc_start.dat")
     t, x, win = d[:, 0], d[:, 1], 0.25e-9
     return np.array([np.abs(x[(t >= i * win) & (t < (i + 1) * win)]).max(initial=0.0)
-                     for i in range(int(T_STARTUP / win))])
+                     for i in range(int(round(t_end / win)))])
+
+
+def start_held(env, swing):
+    """The envelope over 90 % of the run state's swing through the deck's last nanosecond."""
+    return not np.any(env[-4:] < 0.9 * swing / 2)
 
 
 def t_start_of(env, swing, win=0.25e-9):
     """From enable until the envelope stays above 90 % of the run state's swing (osc_f.sp's first
     segment, the same codes)."""
     low = np.nonzero(env < 0.9 * swing / 2)[0]
-    if len(low) and low[-1] >= len(env) - 4:
+    if not start_held(env, swing):
         raise FitError(f"osc_start: the swing is under 90 % of the run state's {swing:.3f} Vpp in "
-                       f"the deck's last nanosecond ({T_STARTUP * 1e9:.0f} ns after enable): the "
-                       "core has not started, or not held its swing through the hand-over")
+                       f"the deck's last nanosecond ({len(env) * win * 1e9:.0f} ns after enable): "
+                       "the core has not started, or not held its swing through the hand-over")
     return (low[-1] + 1) * win if len(low) else 0.0
 
 
@@ -434,12 +455,13 @@ DIV_KICKED = (  # stage, output column, kicked nodes (C a kick)
 # ~2 % of each node's charge swing: CML outputs ~45 fF at 0.5 V a side, TSPC inner nodes ~5 fF and
 # the output ~15 fF at vdd
 DIV_SAME_AS = {"t1": "t2", "t3": "t2", "t4": "t2"}
-N_DIV_PER = 10        # fdiv periods of kicks: 10 kicks a node
+N_DIV_PER = 9         # fdiv periods of kicks: 9 kicks a node, 8 of them in the window
 W_PRE = {"cml": 80e-12, "t2": 60e-12}    # window before the input crossing: the CML master's own
                       # transition comes half an input period (62.5 ps) earlier
 W_POST = 6e-12        # and after the output crossing, where the ISF falls to 0
 W_KICK_DIV = 2e-12    # triangle base
-N_OUTER = 2           # kicks a node before the window (its ISF there must be small)
+N_OUTER = 1           # kicks a node before the window, 0.2 ns before it (its ISF there must be
+                      # small; 0.4 ns before, it read under 2 % of the peak at typ)
 N_DIV_PT = 12         # bias points over the window for .noise
 
 
@@ -685,39 +707,53 @@ def fit_pfd(run, vdd):
 
 def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
     """Every block at this corner: returns (Blocks, {figure: value}). Two decks run at a time, each
-    one ngspice thread: the oscillator's table, the divider, the edge noise and the drift decks on
-    one side (none at the corner's own temperature, `temp` in C, where osc_f.sp's segment at the
-    drift deck's codes serves), the oscillator's ISF and noise decks, the pump's, the PFD's and
-    the start-up deck on the other. The loop bench has its own, shorter fit (fit_loop)."""
-    from concurrent.futures import ThreadPoolExecutor
+    one ngspice thread: the oscillator's table, the divider, the edge noise and the latches on one
+    side; the start-up, the drift decks (none at the corner's own temperature, `temp` in C, where
+    osc_f.sp's segment at the drift deck's codes serves), the pump's and the PFD's, then the
+    oscillator's ISF (its kicks spaced by the table's frequency) and noise decks on the other.
+    The loop bench has its own, shorter fit (fit_loop)."""
+    from concurrent.futures import Future, ThreadPoolExecutor
     run = Runner(run_dir, header, netlist, log)
     _NETLIST["text"] = run.netlist_text
     own = [t for t in DRIFT_TEMPS if temp is not None and abs(t - temp) < 0.5]
+    osc_done = Future()
 
     def drift_at(t_c):
         return None if t_c in own else fit_drift(run, vdd, t_c)
 
     def side_a():
-        osc = fit_osc(run, vdd)
+        try:
+            osc = fit_osc(run, vdd)
+        except BaseException as exc:
+            osc_done.set_exception(exc)
+            raise
+        osc_done.set_result(osc)
         div = fit_div(run, F_CARRIER, osc["swing"], vdd)
         edges = fit_edges(run, vdd, div["slew"], div["vcm_cml"])
         edges.update(fit_latches(run, vdd, osc["swing"], div))
-        return osc, div, edges, drift_at(DRIFT_TEMPS[0]), drift_at(DRIFT_TEMPS[1])
+        return osc, div, edges
 
     def side_b():
-        isf = fit_isf(run, vdd, F_ISF_EST)
-        onz = fit_osc_noise(run, vdd, isf)
-        ctrl = fit_ctrl_noise(run, vdd)
+        env = fit_start(run, vdd, T_STARTUP[0])
+        cold, hot = drift_at(DRIFT_TEMPS[0]), drift_at(DRIFT_TEMPS[1])
         nz = fit_noise(run)
         vref = _vref(run)
         cp = fit_cp(run, vref)
         pfd = fit_pfd(run, vdd)
-        return isf, onz, ctrl, nz, vref, cp, pfd, fit_start(run, vdd)
+        ctrl = fit_ctrl_noise(run, vdd)
+        osc = osc_done.result()            # set (or failed) by the other side
+        if not start_held(env, osc["swing"]):
+            log(f"osc_start: under 90 % of the run state's swing at {T_STARTUP[0] * 1e9:.0f} ns: "
+                f"run to {T_STARTUP[1] * 1e9:.0f} ns")
+            env = fit_start(run, vdd, T_STARTUP[1])
+        isf = fit_isf(run, vdd, osc["f"][(ISF_BAND, 512, 0.0, 3)])
+        onz = fit_osc_noise(run, vdd, isf)
+        return isf, onz, ctrl, nz, vref, cp, pfd, env, cold, hot
 
     with ThreadPoolExecutor(2) as ex:
         fa, fb = ex.submit(side_a), ex.submit(side_b)
-        osc, div, edges, cold, hot = fa.result()
-        isf, onz, ctrl, nz, vref, cp, pfd, env = fb.result()
+        osc, div, edges = fa.result()
+        isf, onz, ctrl, nz, vref, cp, pfd, env, cold, hot = fb.result()
     drift = dict(zip(DRIFT_TEMPS, (cold, hot)))
     osc["t_start"] = t_start_of(env, osc["swing"])
     isf["dfdvg"] = dfdvg_of(osc, isf)
@@ -765,12 +801,18 @@ def _vref(run):
 # The ISF deck runs at ISF_BAND (the bank's lowest band: every bank switch in the tank, the least Q
 # and swing), fine 512, ptrim 3, vp = vref.
 ISF_BAND = 0
-F_ISF_EST = 7.6e9   # only spreads the kicks over the cycle; the phases are measured
-N_KICK = 20
+F_ISF_EST = 7.6e9   # the loop bench's shape deck (no kicks): only sets its schedule
+N_KICK = 8           # each an eighth of a cycle on from the one before, a periodic cubic through
+                     # them: at typ the white-noise weight at osc_cyc_noise.sp's 12 bias points lies
+                     # within 5 % of a cubic through 20 kicks at random phases (straight lines
+                     # between 8 read 16 % low); the widest gap as the 20 left (0.15 cycle)
 T_ISF0 = 7.2e-9      # first kick: after osc_f.sp's first segment (the same codes), whose window
                      # this deck reads too, with vg raised (df/dvg)
-T_KICK = 1.8e-9      # kick to kick: the class-C amplitude recovers within about 1 ns, and the
-                     # last 0.8 ns before a kick serves as the window after the one before
+T_KICK = 1.4e-9      # kick to kick, rounded to whole periods of osc_f.sp's frequency at these codes
+                     # plus 1/N_KICK of one: after a kick the phase settles within about 0.7 ns
+W_SETTLE = 0.7e-9    # (typ: within 5 fs of its final step), then its window runs to the next kick
+W_KICK_PRE = 0.6e-9  # the window before a kick (0.8 ns after the one before it)
+MIN_CROSS = 4        # crossings in each window, at least
 Q_KICK = 8e-15       # C a kick: ~2 % of the tank's charge swing, still linear
 W_KICK = 4e-12       # triangle base
 I_VG = 0.7e-6        # into vg from the operating point on: ~10 mV across the regulator's ~15
@@ -844,36 +886,39 @@ def _enable_line(vdd, kind):
 
 
 def isf_schedule(f_est, full=True):
-    """Kick times, the first vg step and the first shape code. Kicks: one every T_KICK, each offset
-    by a fixed pseudo-random share of a period. A regular offset would alias with T_KICK f (unknown
-    before the run) and could leave the kicks at a few phases; random offsets land at uniform
-    phases whatever the frequency. full=False: the fine shape alone (no kicks, no steps)."""
+    """Kick times, the first vg step and the first shape code. Kicks: (whole periods + 1/N_KICK)
+    of f_est apart, osc_f.sp's frequency at these codes, so they step through the cycle evenly
+    whatever phase the first lands on (vg's current moves f by ~2 MHz: 0.03 cycle over the
+    kicks). full=False: the fine shape alone (no kicks, no steps)."""
     if not full:
         return [], T_SHAPE0, T_SHAPE0, T_SHAPE0 + sum(T_SHAPE)
-    u = np.random.default_rng(3).random(N_KICK)
-    kicks = [T_ISF0 + k * T_KICK + u[k] / f_est for k in range(N_KICK)]
-    t_tl = T_ISF0 + N_KICK * T_KICK + T_BASE      # the source-node step (the base window before)
+    step = (round(T_KICK * f_est) + 1 / N_KICK) / f_est
+    kicks = [T_ISF0 + k * step for k in range(N_KICK)]
+    t_tl = T_ISF0 + N_KICK * step + T_BASE       # the source-node step (the base window before)
     t_shape = t_tl + T_STEP_TL
     return kicks, t_tl, t_shape, t_shape + sum(T_SHAPE)
 
 
 def osc_isf_incs(vdd, f_est, full=True):
-    codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
-    codes = [ln for ln in codes.splitlines()
-             if not ln.startswith(".tran") and not re.match(r"^Vf\d+s\s", ln)]
     kicks, t_vg, t_shape, t_end = isf_schedule(f_est, full)
     t, seq = t_shape, [(0.0, 512)]
     for k, d in zip(SHAPE_CODES, T_SHAPE):
         seq.append((t, k))
         t += d
-    for bit in range(10):      # the fine bits' sources, as osc_codes_inc names them
-        codes.insert(0, f"Vf{bit}s f{bit}s 0 "
-                     + _pwl([(ts, vdd * ((k >> bit) & 1)) for ts, k in seq]))
-    codes = "\n".join(codes)
+    if full:
+        codes = held_codes_inc(ISF_BAND, 3, vdd, seq)
+    else:
+        codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
+        codes = [ln for ln in codes.splitlines()
+                 if not ln.startswith(".tran") and not re.match(r"^Vf\d+s\s", ln)]
+        for bit in range(10):      # the fine bits' sources, as osc_codes_inc names them
+            codes.insert(0, f"Vf{bit}s f{bit}s 0 "
+                         + _pwl([(ts, vdd * ((k >> bit) & 1)) for ts, k in seq]))
+        codes = "\n".join(codes)
     pk = 2 * Q_KICK / W_KICK
     tv = ["0", "0"]
     for t in kicks:
-        tv += [f"{t:.6g}", "0", f"{t + W_KICK / 2:.6g}", f"{pk:.6g}", f"{t + W_KICK:.6g}", "0"]
+        tv += [f"{t:.9g}", "0", f"{t + W_KICK / 2:.9g}", f"{pk:.6g}", f"{t + W_KICK:.9g}", "0"]
     # vg's current from the operating point; the source-node step holds through the shape codes
     vg = f"dc {I_VG if full else 0.0:.6g}"
     tl = _pwl([(0.0, 0.0)] + ([(t_vg, I_TL)] if full else []), t_edge=0.5e-9)
@@ -888,12 +933,28 @@ def osc_isf_incs(vdd, f_est, full=True):
 
 
 def _h_periodic(x, h):
-    """The sensitivity between the measured phases: straight lines, periodic in 2 pi (bounded by
-    the data, where a fitted series could swing wide across a gap)."""
+    """The sensitivity between the measured phases: a periodic cubic spline through them (the
+    kicks step evenly through the cycle, so no gap lets it swing wide, as a fitted Fourier series
+    did between random phases)."""
     o = np.argsort(x)
-    xs = np.concatenate([x[o][-1:] - 2 * np.pi, x[o], x[o][:1] + 2 * np.pi])
-    hs = np.concatenate([h[o][-1:], h[o], h[o][:1]])
-    return lambda xx: np.interp(np.mod(xx, 2 * np.pi), xs, hs)
+    xs, hs = np.asarray(x, float)[o], np.asarray(h, float)[o]
+    n = len(xs)
+    seg = np.diff(np.concatenate([xs, xs[:1] + 2 * np.pi]))
+    hn = np.concatenate([hs, hs[:1]])
+    a, b = np.zeros((n, n)), np.zeros(n)
+    for i in range(n):                  # second derivatives at the knots, closed around the cycle
+        a[i, (i - 1) % n], a[i, i], a[i, (i + 1) % n] = seg[i - 1], 2 * (seg[i - 1] + seg[i]), seg[i]
+        b[i] = 6 * ((hn[i + 1] - hn[i]) / seg[i] - (hs[i] - hs[i - 1]) / seg[i - 1])
+    m = np.linalg.solve(a, b)
+    mn = np.concatenate([m, m[:1]])
+
+    def h_of(xx):
+        xx = np.mod(np.asarray(xx, float) - xs[0], 2 * np.pi) + xs[0]
+        k = np.clip(np.searchsorted(xs, xx, side="right") - 1, 0, n - 1)
+        d, u, w = seg[k], xx - xs[k], xs[k] + seg[k] - xx
+        return ((mn[k] * w ** 3 + mn[k + 1] * u ** 3) / (6 * d) + (hn[k] / d - mn[k] * d / 6) * w
+                + (hn[k + 1] / d - mn[k + 1] * d / 6) * u)
+    return h_of
 
 
 def _peak_min(t, x, t0, t1, win=1e-9):
@@ -920,9 +981,9 @@ def fit_isf(run, vdd, f_est):
     for i, tk in enumerate(kicks):
         tm = tk + W_KICK / 2
         t_next = kicks[i + 1] if i + 1 < len(kicks) else t_vg       # the next kick or the step
-        pre = tc[(tc > tm - 1.0e-9) & (tc < tm - 0.02e-9)]
-        post = tc[(tc > tm + 1.0e-9) & (tc < t_next - 0.02e-9)]
-        if len(pre) < 5 or len(post) < 5:
+        pre = tc[(tc > tm - W_KICK_PRE) & (tc < tm - 0.02e-9)]
+        post = tc[(tc > tm + W_SETTLE) & (tc < t_next - 0.02e-9)]
+        if len(pre) < MIN_CROSS or len(post) < MIN_CROSS:
             raise FitError(f"osc_isf: too few crossings around the kick at {tk * 1e9:.2f} ns "
                            "(not oscillating?)")
         c = np.concatenate([pre, post])
@@ -998,6 +1059,11 @@ def fit_shape(run, vdd, f_est):
     return dict(shape=shape, f512_isf=f512, f_isf=0.0, dfdit=0.0, dfdvg=0.0)
 
 
+# osc_cyc_noise.sp's elements that carry each phase's values
+ALTER_CYC = dict(vtp="vftp dc", vtn="vftn dc", vgp="vgp dc", vgn="vgn dc", vnt="vnt dc",
+                 htp="e1 gain", htn="e2 gain")
+
+
 def osc_noise_incs(vdd, isf):
     """Circuit (no regulator, vg and start from sources) and the .control loop over the phases."""
     _, reg_nodes = instance("osc_reg")
@@ -1015,9 +1081,8 @@ def osc_noise_incs(vdd, isf):
                          htn=float(h(x + np.pi)) * 1e-12))
     lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in rows[0].items()), ".control"]
     for j, r in enumerate(rows):
-        if j:
-            lines += ["setplot const"] + [f"alterparam {k}={v:.6g}" for k, v in r.items()] \
-                + ["reset"]
+        if j:                       # the next phase's values, set in place (no re-parse)
+            lines += ["setplot const"] + [f"alter {ALTER_CYC[k]} = {v:.6g}" for k, v in r.items()]
         lines += ["noise v(nphi) Vdum dec 10 1k 20g", f"setplot noise{4 * j + 1}",
                   f"wrdata osc_cyc_{j:02d}.dat onoise_spectrum", "setplot const",
                   "noise v(int) Vdum dec 10 1k 1g", f"setplot noise{4 * j + 3}",
@@ -1092,31 +1157,35 @@ def edge_stages(vdd, vcm_cml):
             ("do3", "divider", "xdo.n2", {}, "xdo.n3"), ("do4", "divider", "xdo.n3", {}, "fdiv")]
 
 
-def _stage_inc(stage, vdd):
+R_ON, R_OFF = 1e-3, 1e12   # a stage's loop and held levels switched in, and out (alter)
+
+
+def _stages_inc(stages, vdd):
     """Every stage inverts, so a DC loop from its output back to its input (gain 100 through
     1 H, the input held by 1 F) puts the output at mid-rail at the operating point, and at every
     noise frequency the input is shorted to ground and the loop open: .noise sees the stage
-    alone at its crossing."""
-    name, _, swept, held, out = stage
-    lines = [f"Vh{i} {n} 0 dc {v:.6g}" for i, (n, v) in enumerate(held.items())]
-    if swept:
-        mid = vdd / 2
-        lines += [f"Ef nfb 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
-                  f"Lf nfb {swept} 1", f"Cf {swept} 0 1"]
-    ctrl = [".control", "op", f"print v({out})",
-            "print all > edge_op.txt", f"noise v({out}) Vdum dec 5 1k 100g", "setplot noise1",
-            f"wrdata edge_{name}.dat onoise_spectrum", "quit", ".endc"]
-    return "\n".join(lines + ctrl) + "\n"
-
-
-def _nodesets(path):
-    """.nodeset lines from a `print all` of an operating point (node voltages only)."""
-    out = []
-    for ln in Path(path).read_text(errors="replace").splitlines():
-        m = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", ln)
-        if m and "#" not in m.group(1):
-            out.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
-    return "\n".join(out) + "\n"
+    alone at its crossing. Each stage's loop and held levels reach the circuit through resistors
+    that the run switches between R_ON and R_OFF, one stage in at a time, so one parse of the
+    circuit serves every stage (at R_OFF a loop leaks under 0.1 nA; the switches' own noise is
+    some 1e-23 V^2/Hz in, 1e-32 A^2/Hz out, against the stages' 1e-16 V^2/Hz)."""
+    lines, ctrl = [], [".control"]
+    for i, (name, _, swept, held, out) in enumerate(stages):
+        sw = []
+        for j, (n, v) in enumerate(held.items()):
+            lines += [f"Vh{i}_{j} h{i}_{j} 0 dc {v:.6g}", f"Rh{i}_{j} h{i}_{j} {n} {R_OFF:g}"]
+            sw.append(f"rh{i}_{j}")
+        if swept:
+            mid = vdd / 2
+            lines += [f"Ef{i} nfb{i} 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
+                      f"Lf{i} nfb{i} ns{i} 1", f"Rs{i} ns{i} {swept} {R_OFF:g}",
+                      f"Cf{i} {swept} nc{i} 1", f"Rc{i} nc{i} 0 {R_OFF:g}"]
+            sw += [f"rs{i}", f"rc{i}"]
+        ctrl += [f"alter {r} = {R_ON:g}" for r in sw]
+        ctrl += ["op", f"echo stage {name}", f"print v({out})",
+                 f"noise v({out}) Vdum dec 5 1k 100g", f"setplot noise{2 * i + 1}",
+                 f"wrdata edge_{name}.dat onoise_spectrum", "setplot const"]
+        ctrl += [f"alter {r} = {R_OFF:g}" for r in sw]
+    return "\n".join(lines + ctrl + ["quit", ".endc"]) + "\n"
 
 
 # div_out's stages are ref_in's at ref_in's loads: their own noise is theirs (with their own slews)
@@ -1124,40 +1193,38 @@ SAME_AS = {"do1": "ri1", "do2": "ri2", "do3": "ri3", "do4": "ri4"}
 
 
 def fit_edges(run, vdd, slew, vcm):
-    """Per stage: output noise spectrum at its crossing (V^2/Hz) and the slew there (V/s). The
-    first stage's operating point seeds the others' (.nodeset), which saves most of their time."""
-    res, seed = {}, ""
-    for st in edge_stages(vdd, vcm):
-        if st[0] in SAME_AS:
-            r = res[SAME_AS[st[0]]]
-            res[st[0]] = dict(r, group=st[1], slew=slew[st[4]])
-            continue
-        (run.dir / "edge_op.txt").unlink(missing_ok=True)
-        run.run("edge_noise", {"edge_stage.inc": seed + _stage_inc(st, vdd)},
-                [f"edge_{st[0]}.dat"])
-        if not seed and (run.dir / "edge_op.txt").exists():
-            seed = _nodesets(run.dir / "edge_op.txt")
-        log = (run.dir / "edge_noise.log").read_text(errors="replace")
+    """Per stage: output noise spectrum at its crossing (V^2/Hz) and the slew there (V/s)."""
+    stages = [st for st in edge_stages(vdd, vcm) if st[0] not in SAME_AS]
+    run.run("edge_noise", {"edge_stage.inc": _stages_inc(stages, vdd)},
+            [f"edge_{st[0]}.dat" for st in stages])
+    log = (run.dir / "edge_noise.log").read_text(errors="replace")
+    res = {}
+    for st in stages:
         if st[2]:
-            m = re.search(rf"^\s*v\({re.escape(st[4])}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+            m = re.search(rf"^stage {st[0]}\s*$\s*^\s*v\({re.escape(st[4])}\)\s*=\s*([-+0-9.eE]+)",
+                          log, re.M)
             if not m or abs(float(m.group(1)) - vdd / 2) > 0.05:
                 raise FitError(f"edge_noise: stage {st[0]} did not reach its crossing "
                                f"({m.group(1) if m else 'no level printed'})")
         d = np.loadtxt(run.dir / f"edge_{st[0]}.dat")
         res[st[0]] = dict(group=st[1], f=d[:, 0], s_v=d[:, 1] ** 2, slew=slew[st[4]])
+    for st in edge_stages(vdd, vcm):
+        if st[0] in SAME_AS:
+            res[st[0]] = dict(res[SAME_AS[st[0]]], group=st[1], slew=slew[st[4]])
     return res
 
 
 # ---- drift: f at fixed codes at -40 C and 125 C ----------------------------------------------
-T_DRIFT = 7e-9       # the run state, as osc_f.sp: its start kick and a 5-7 ns window
+T_DRIFT = 5.5e-9     # the run state, as osc_f.sp: its start kick and a 3.5-5.5 ns window (typ: that
+                     # window reads 0.1 MHz below the 5-7 ns one at -40 C and 0.2 MHz above at 125 C,
+                     # of a 38 / 87 MHz drift)
 DRIFT_TEMPS = (-40.0, 125.0)
 
 
 def fit_drift(run, vdd, temp):
     """f at band 8, fine 512, ptrim 3, vp = vref at `temp` (the corner's process and supply), or
     None where the core does not hold its swing: the drift case's input (not a row's)."""
-    codes, _ = osc_codes_inc([(8, 512, 0.0, 3, "seg")], vdd)
-    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith(".tran"))
+    codes = held_codes_inc(8, 3, vdd)
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
                      + circuit_lines())
     name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
