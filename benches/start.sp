@@ -7,17 +7,17 @@
 * start-up from en takes ~150 ns, so it cannot follow osc_en. Codes: band 8, fine 512, ptrim 3;
 * vref from the bias cell, vp on it; vg_trim at the corner's calibrated code.
 *
-* Cases, each from the enable edge to the end of its window (28 ns, then 17 ns):
-*   pu    power-up of the core: the transient starts from the operating point with en low (supply
-*         and bias settled, every other node at rest); en at 1 ns. This is also the state after
-*         any standby longer than the slowest time constant here (~10 ns), so it is the
-*         long-standby case as well (ls).
-*   re32  re-enable after 32 ns of standby: en low at 29 ns, high again at 61 ns (DR-6).
-* The start drive settles vg and the gates by ~20 ns after enable at every corner, so the 28 ns
-* window of pu holds the settled swing (its last 5 ns), the frequency's drift 25 ns after enable,
-* vg 10 ns after the step and after start falls (DR-8) and the regulator's running current. re32
-* repeats the start from the state that 32 ns of standby leaves; its 17 ns window holds t90 and the
-* settled swing (its last 3 ns, checked for settling by the post script).
+* Cases:
+*   pu    from the operating point with en low; en at 0.2 ns. Also the long-standby case (ls):
+*         only leakage empties the floating tail node, which still holds 0.4-0.5 V after 48 ns
+*         of standby (typ and slow, -40 C).
+*   re32  re-enable after 32 ns of standby, the logic's least (DR-6). Not shorter: the latch
+*         re-arms within ~3 ns, but vg and the gates fall with tau ~4-4.5 ns (slow), and after
+*         24 ns t90 reads up to 0.07 ns earlier (typ -40 C, slow 27 and 125 C).
+* Windows: pu 27.6 ns, the drift read's span ending 27.5 ns after enable; the settled swing in
+* its last 5 ns, vg 10 ns after the step and after start falls (DR-8), the running current.
+* re32 17 ns: at slow the swing is within 0.5 % of its last value by ~14 ns; its last 3 ns are
+* checked.
 * Kick (DR-10): 2 ns after each enable edge, when vg has reached the start level, a 10 ps
 * triangular current pulse (8 uA peak) from tn to tp puts 40 aC on the tank: 0.1 mV differential
 * on its ~0.4 pF, the kT/C noise that is on the tank at every instant. A kick at the enable edge
@@ -27,7 +27,10 @@
 * benches/start_post.py reads start.dat and prints t90_ns (worst case), the swings, and the
 * frequency's drift 25 ns after the first enable edge.
 
-.param ten=1n tkick=3n tsb=29n tre=61n tkick2=63n tend=78n
+.param ten=0.2n tpu=27.6n tsby=32n tre1=17n
+.param tsb={ten+tpu} tre={tsb+tsby} tend={tre+tre1} tkick={ten+2n} tkick2={tre+2n}
+* the times, for the measures below
+.csparam ten={ten} tsb={tsb} tre={tre} tend={tend} tkick={tkick} tkick2={tkick2}
 
 vdd vdd 0 {vdd}
 * the regulator's own supply, for its current
@@ -59,7 +62,7 @@ ikick tn tp pwl(0 0 {tkick} 0 {tkick+5p} 8u {tkick+10p} 0 {tkick2} 0 {tkick2+5p}
 .control
 save tp tn vg start xreg.step vreg#branch
 * ======== from the operating point with en low; then 32 ns of standby ========
-tran 2.5p 78n 0 2.5p
+tran 2.5p $&tend 0 2.5p
 * a failed meas keeps the old value: start each at a flag value and check it afterwards
 let tstep1 = -999
 let tstep2 = -999
@@ -83,17 +86,24 @@ meas tran vgse1 find v(vg) at=tstep1
 meas tran vgse2 find v(vg) at=tstep2
 let tho1 = tstep1 + 10n
 meas tran vgho1 find v(vg) at=tho1
-meas tran vgend1 find v(vg) at=28.5n
+let tpe = tsb - 0.1n
+meas tran vgend1 find v(vg) at=tpe
 * and 10 ns after start fell (the hand-over's end, DR-8)
 let tsfm1 = tsf1 + 10n
 meas tran vgsf1 find v(vg) at=tsfm1
-meas tran irun avg i(vreg) from=24n to=28.5n
-meas tran ioff avg i(vreg) from=48n to=60n
-meas tran ioff0 avg i(vreg) from=0 to=0.9n
+let tir = tpe - 4.5n
+meas tran irun avg i(vreg) from=tir to=tpe
+let tof1 = tre - 13n
+let tof2 = tre - 1n
+meas tran ioff avg i(vreg) from=tof1 to=tof2
+let tof0 = ten - 0.05n
+meas tran ioff0 avg i(vreg) from=0 to=tof0
 let vdiff = v(tp) - v(tn)
 * the kick's own response: its first 40 ps (a third of a cycle); later the core's growth adds in
-meas tran kick1 max vdiff from=3n to=3.04n
-meas tran kick2 max vdiff from=63n to=63.04n
+let tk1 = tkick + 40p
+let tk2 = tkick2 + 40p
+meas tran kick1 max vdiff from=tkick to=tk1
+meas tran kick2 max vdiff from=tkick2 to=tk2
 let nfail = 0
 if tstep1 = -999
   let nfail = nfail + 1
@@ -141,9 +151,9 @@ if nfail > 0
   echo "ERROR: $&nfail measures failed"
   quit 1
 end
-let x = (tstep1 - 1.025n) * 1e9
+let x = (tstep1 - ten - 25p) * 1e9
 echo "step_ns = $&x"
-let x = (tstep2 - 61.025n) * 1e9
+let x = (tstep2 - tre - 25p) * 1e9
 echo "step_ns_re32 = $&x"
 let x = (tsf1 - tstep1) * 1e9
 echo "handover_ns = $&x"

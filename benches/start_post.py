@@ -22,11 +22,15 @@ PERIOD = 125e-12          # one 8 GHz cycle: the envelope's window
 SETTLED = 0.01            # the two halves of that span agree within this share
 MIN_SWING = 0.4           # V differential amplitude: less means the core did not start
 
-# Cases: (name, data file, enable edge, end of window, settled span, drift read), times as in
-# benches/start.sp.
+# times as in benches/start.sp
+T_EN = 0.2e-9             # first enable edge
+T_PU = 27.6e-9            # pu's window
+T_SBY = 32e-9             # standby
+T_RE = 17e-9              # re-enable's window
+# Cases: (name, data file, enable edge, end of window, settled span, drift read)
 CASES = [
-    ("pu", "start.dat", 1e-9, 29e-9, 5e-9, True),      # first enable from the operating point
-    ("re32", "start.dat", 61e-9, 78e-9, 3e-9, False),  # re-enable after 32 ns of standby
+    ("pu", "start.dat", T_EN, T_EN + T_PU, 5e-9, True),
+    ("re32", "start.dat", T_EN + T_PU + T_SBY, T_EN + T_PU + T_SBY + T_RE, 3e-9, False),
 ]
 T_DRIFT = 25e-9           # after enable
 SPAN = 2.5e-9             # frequency span either side of it
