@@ -12,38 +12,58 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "osc.sp")
 
 T_EN = 1.0          # ns, enable
-T_START = 15.0      # ns from enable to the first window: step, start drive, gates settled
-NA, NB = 2, 4       # periods a window: the check group, then the figure group (even counts, so the
-                    # divider's kickback, which alternates period to period by ~0.01 ps, cancels)
-W = 1.15            # ns a window: up to one period to the first crossing, then NA + NB periods
+T_START = 15.5      # ns from enable to the first window at least: step, start drive, gates
+                    # settled (the start drive ends 14.7-15.4 ns after enable at ff 125 C, a
+                    # 0.5 MHz step); timeline() lengthens it until k4m ends at T_READ
+NA, NB = 2, 2       # periods a window: the check group, then the figure group (even counts, so the
+                    # divider's kickback, which alternates period to period by ~0.01 ps, cancels;
+                    # two figure periods read within 0.15 MHz of four)
+W = 0.68            # ns a window: up to half a period to the first zero crossing, either way,
+                    # then NA + NB periods (0.64 ns at 7.0 GHz; periods past W fail the run)
 SPLIT = 0.3         # ns into a window where the swing's second reading starts
-# ns after a vp step of that size (ptrim 7 at ss -40 C: 1.1 and 1.5 ns left 1.8 and 3.0 MHz/ns)
-SET_VP = {0.15: 1.5, 0.3: 2.0}
-SET_PTRIM = 2.2                     # ns after a ptrim change (amplitude tail, tau_B ~2.5 ns)
+# Band 8, fine 512: (name, (band, fine, ptrim, dvp), ns settled before the window). A ptrim
+# change with vp off vref leaves a slow tail (ss -40 C: 3 to 7 at +0.15 V read +4.7 MHz/ns after
+# 1.25 ns; 7 at -0.15 V to 0 at vref -16 MHz, still 6 MHz 7 ns later); in this order only k0h's
+# ptrim change is off vref. The start is at vp = vref: started at vref - 0.15 V, tt 27 C read
+# 60-130 MHz low, decaying over ~80 ns.
+KVP = [("k3m", (8, 512, 3, 0.0), None),
+       ("k3l", (8, 512, 3, -0.15), 1.25),
+       ("k3h", (8, 512, 3, 0.15), 1.5),
+       ("k0h", (8, 512, 0, 0.15), 3.0),       # ptrim off vref: -1.2 MHz/ns after 2.2 ns
+       ("k0m", (8, 512, 0, 0.0), 1.25),
+       ("k0l", (8, 512, 0, -0.15), 1.25),
+       ("k4m", (8, 512, 4, 0.0), 1.5),
+       ("k7m", (8, 512, 7, 0.0), 1.5),
+       ("k7h", (8, 512, 7, 0.15), 2.0),       # ptrim 7 moves f most: -1.7 MHz/ns after 1.5 ns
+       ("k7l", (8, 512, 7, -0.15), 2.5)]      # -1.8 MHz/ns after 2.0 ns
+T_READ = 34.95      # ns, k4m's end: the swing_hi read at the held code keeps its time (osc_pk is
+                    # still recovering from the start there)
+SET_KVP = 2.2       # ns, a ptrim or vp change outside these
 # ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
-# the frequency creeping up for longer, the more so the wider the bit (ss -40 C: bit 2 cleared
-# read 1.9 MHz/ns after 3.4 ns and 0.2 after 4.4; bits 0 and 1 0.7 after 3.0 and 3.2)
-SET_BIT = {0: 1.5, 1: 1.7, 2: 2.6, 3: 3.2}
-CLR_BIT = {0: 3.0, 1: 3.4, 2: 4.2, 3: 4.6}
-SET_MULTI = 4.0                     # ns after several bank bits at once
-# DAC pole ~85 MHz: 0.5 MHz/ns left after 7 and 10.5 ns (tt 27 C and ss -40 C)
-SET_FINE = {(512, 0): 7.0, (0, 1023): 10.5, (1023, 512): 11.0}
+# the frequency creeping up for longer, the more so the wider the bit (ss -40 C, two-period
+# groups: bit 0 cleared read under 1.4 MHz/ns after 2.75 ns, bit 1 under 1.4 after 3.1, bit 2 0.7
+# after 4.0, bit 3 0.5 after 4.25; set bit 0 under 1.0 after 1.25, bit 1 1.1 after 1.8, bit 2
+# 1.8 after 2.6 at band 13, bit 3 1.4 after 3.0 at tt 27 C)
+SET_BIT = {0: 1.25, 1: 1.8, 2: 3.0, 3: 3.25}
+CLR_BIT = {0: 2.9, 1: 3.25, 2: 4.0, 3: 4.25}
+SET_MULTI = 3.5                     # ns after several bank bits at once (8 to 15: 0.3 MHz/ns at 3.25)
+# DAC pole ~85 MHz: 512 to 0 read 1.4 MHz/ns after 5.5 ns (tt 27 C, the slowest); 0 to 1023 0.6
+# after 10 ns at ff 125 C, the slowest
+SET_FINE = {(512, 0): 6.0, (0, 1023): 10.0}
 T_OFF = 1.0         # ns of standby before the check's wake
 T_CHECK = 14.0      # ns from that wake to the read of swing_hi
 
-# reflected Gray paths: one bank bit a step, bit 3 once or twice a sweep
-SWEEP_F0 = [15, 14, 12, 13, 9, 8, 10, 11, 3, 2, 0, 1, 5, 4, 6, 7]
-SWEEP_F1 = [7, 6, 4, 5, 13, 12, 14, 15, 11, 10, 8, 9, 1, 3, 2, 0]
+# one bank bit a step, the path of least settling under SET_BIT and CLR_BIT (36.95 ns against 37.95
+# and 40.2 for the reflected Gray paths from 15 and from 7); bit 3 is cleared with each fine step
+SWEEP_F0 = [7, 6, 4, 5, 1, 0, 2, 3, 11, 10, 8, 9, 13, 12, 14, 15]
+SWEEP_F1 = SWEEP_F0
 
 
 def schedule():
-    """(name, state) for each window; state = band, fine, ptrim, dvp."""
-    s = [("k3m", (8, 512, 3, 0.0)), ("k3l", (8, 512, 3, -0.15)), ("k3h", (8, 512, 3, 0.15)),
-         ("k0h", (8, 512, 0, 0.15)), ("k0m", (8, 512, 0, 0.0)), ("k0l", (8, 512, 0, -0.15)),
-         ("k4m", (8, 512, 4, 0.0)), ("k7m", (8, 512, 7, 0.0)), ("k7h", (8, 512, 7, 0.15)),
-         ("k7l", (8, 512, 7, -0.15)), ("b15f512", (15, 512, 3, 0.0))]
-    s += [(f"b{b:02d}f0000", (b, 0, 3, 0.0)) for b in SWEEP_F0]
-    s += [(f"b{b:02d}f1023", (b, 1023, 3, 0.0)) for b in SWEEP_F1]
+    """(name, state, settle or None) for each window; state = band, fine, ptrim, dvp."""
+    s = KVP + [("b15f512", (15, 512, 3, 0.0), None)]
+    s += [(f"b{b:02d}f0000", (b, 0, 3, 0.0), None) for b in SWEEP_F0]
+    s += [(f"b{b:02d}f1023", (b, 1023, 3, 0.0), None) for b in SWEEP_F1]
     return s
 
 
@@ -57,25 +77,27 @@ def settle(a, b):
         k = bits.bit_length() - 1
         one = CLR_BIT[k] if a[0] & bits else SET_BIT[k]
         t = max(t, one if bits & (bits - 1) == 0 else SET_MULTI)
-    if a[2] != b[2]:
-        t = max(t, SET_PTRIM)
-    if a[3] != b[3]:
-        t = max(t, SET_VP[round(abs(a[3] - b[3]), 2)])
+    if a[2:] != b[2:]:
+        t = max(t, SET_KVP)
     return t
 
 
-def timeline():
-    """[(name, state, t_change, t_window)]; the first window follows the start."""
-    out, t, prev = [], T_EN + T_START, None
-    for name, st in schedule():
+def timeline(start=T_START):
+    """[(name, state, t_change, t_window)]; the first window follows the start, which is
+    lengthened until k4m ends at T_READ."""
+    out, t, prev = [], T_EN + start, None
+    for name, st, own in schedule():
         if prev is None:
             out.append((name, st, T_EN, t))
         else:
             tc = t
-            t = tc + settle(prev, st)
+            t = tc + (own if own is not None else settle(prev, st))
             out.append((name, st, tc, t))
         t += W
         prev = st
+    k4m = next(x for x in out if x[0] == "k4m")[3] + W
+    if k4m < T_READ - 1e-9:
+        return timeline(start + T_READ - k4m)
     return out, t
 
 
@@ -146,10 +168,11 @@ def main():
 * {NA} periods (pa_, the check) then the next {NB} (pb_, the figure), and the swing over each (sa_, sb_).
 * benches/osc_post.py accepts a window only if the two groups agree (drift <= 2 MHz/ns) and the
 * swing is neither dying nor gone; any other window fails the run by name, none is dropped.
-* Order: start at band 8, fine 512, ptrim 3 ({T_START:g} ns: step, start drive, gates settled); the
-* ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0 over every band, then fine 1023
-* over every band, in reflected Gray order (one bank bit a step). Band windows also read the tail
-* node (vt_) and the pair's largest and least Vgs (gx_, gn_) for headroom and overdrive.
+* Order: start at band 8, fine 512, ptrim 3 ({tl[0][3] - T_EN:.2f} ns: step, start drive, gates
+* settled); the ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0 over every band,
+* then fine 1023 over every band (one bank bit a step, but bit 3 cleared with each fine step).
+* Band windows also read the tail node (vt_) and the pair's largest and least Vgs (gx_, gn_) for
+* headroom and overdrive.
 * Class C: the pair's own gate-source voltage and threshold (PSP operating-point outputs vgs, vth
 * with back and drain bias, vts with back bias alone) are written to osc_pair.dat; the post
 * script takes each window's share of the {NB} figure periods with vgs above vth.
@@ -175,19 +198,20 @@ Evd vd 0 tp tn 1
 XMcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
 Xreg en vg start vgt0 vgt1 vgt2 vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
-* the amplitude code through kit buffers: the corner's held code (table level), or vgforce >= 0;
-* Vstep adds one for the check's wake
+* the amplitude code through kit inverters (B-sources hold the complement): the corner's held
+* code (table level), or vgforce >= 0; Vstep adds one for the check's wake
 Xlev lev 0 vg_trim_level
 .param vgforce=-1
 Vforce nforce 0 {{vgforce}}
 Vstep nstep 0 0
 Bcode ncode 0 V = (v(nforce) >= 0 ? v(nforce) : floor(v(lev) + 0.5)) + v(nstep)
-Btc0 tc0 0 V = {{vdd}} * (v(ncode) - 2 * floor(v(ncode) / 2 + 0.01))
-Btc1 tc1 0 V = {{vdd}} * (floor(v(ncode) / 2 + 0.01) - 2 * floor(v(ncode) / 4 + 0.01))
-Btc2 tc2 0 V = {{vdd}} * floor(v(ncode) / 4 + 0.01)
-Xbt0 vgt0 tc0 vdd 0 sg13g2_buf_1
-Xbt1 vgt1 tc1 vdd 0 sg13g2_buf_1
-Xbt2 vgt2 tc2 vdd 0 sg13g2_buf_1
+Btc0 tc0 0 V = {{vdd}} * (1 - v(ncode) + 2 * floor(v(ncode) / 2 + 0.01))
+Btc1 tc1 0 V = {{vdd}} * (1 - floor(v(ncode) / 2 + 0.01) + 2 * floor(v(ncode) / 4 + 0.01))
+Btc2 tc2 0 V = {{vdd}} * (1 - floor(v(ncode) / 4 + 0.01))
+* inv_1: the output stage of buf_1, two devices fewer
+Xbt0 vgt0 tc0 vdd 0 sg13g2_inv_1
+Xbt1 vgt1 tc1 vdd 0 sg13g2_inv_1
+Xbt2 vgt2 tc2 vdd 0 sg13g2_inv_1
 * 0.1 mV differential kick 2 ns after enable (kT/C on the tank; the deck is otherwise symmetric)
 Ikick tn tp pwl(0 0 3n 0 3.005n 8u 3.01n 0)
 * vp: vref plus the bench's step, vref from the bias cell
@@ -246,9 +270,9 @@ if force < 0
 end""")
     for name, st, tc, tw in tl:
         d.append(f"* {name}: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
-        ra, rb = 1 + NA, 1 + NA + NB
-        d.append(f"meas tran pa_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE=1 TARG v(vd) VAL=0 TD={tw:.2f}n RISE={ra}")
-        d.append(f"meas tran pb_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n RISE={ra} TARG v(vd) VAL=0 TD={tw:.2f}n RISE={rb}")
+        ra, rb = 1 + 2 * NA, 1 + 2 * (NA + NB)
+        d.append(f"meas tran pa_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n CROSS=1 TARG v(vd) VAL=0 TD={tw:.2f}n CROSS={ra}")
+        d.append(f"meas tran pb_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n CROSS={ra} TARG v(vd) VAL=0 TD={tw:.2f}n CROSS={rb}")
         d.append(f"meas tran sa_{name} PP v(vd) FROM={tw:.2f}n TO={tw + SPLIT:.2f}n")
         d.append(f"meas tran sb_{name} PP v(vd) FROM={tw + SPLIT:.2f}n TO={tw + W:.2f}n")
         if name.startswith("b") and not name.endswith("f512"):

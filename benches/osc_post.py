@@ -11,18 +11,19 @@ figure), and takes the swing over each (sa_, sb_). A window counts only when it 
 What is left moving is the core's amplitude (gate bias, tau_B = R_B C_B ~2.5 ns in cells/osc.sp):
 a tail of time constant TAU_TAIL still to run misses by drift * TAU_TAIL, at most 5 MHz a window.
 overlap_bound_pct is the least overlap with that miss taken against every adjacent pair; the row
-reads overlap_pct, as measured. The figures are printed from every window's fb regardless; a window
-that fails a check, or a measure that is missing or failed, is named on stderr and the run exits
+reads overlap_pct, as measured. A window whose periods end past its length W (into the next code
+change) fails as well. The figures are printed from every window's fb regardless; a window that
+fails a check, or a measure that is missing or failed, is named on stderr and the run exits
 non-zero. No window is ever dropped from a figure.
 
 Class C (conduction_deg): in each window's NB figure periods (the pb_ periods, between the
-(1 + NA)th and the (1 + NA + NB)th rising zero crossing of v(tp)-v(tn) after the window opens),
-the share of time in which each pair device's gate-source voltage exceeds its own threshold, both
-from the PSP model's operating-point outputs (vgs, and vth: the threshold with back bias at the
-device's own source-bulk voltage and drain bias, at this corner and temperature), as degrees of
-the cycle; conduction_deg is the worst over every
-window (every band at both fine ends, band 15 at fine 512, band 8's ptrim and vp windows) and both
-devices. The same share against vts (back bias alone) is printed beside it.
+(1 + 2 NA)th and the (1 + 2 (NA + NB))th zero crossing of v(tp)-v(tn), either way, after the
+window opens), the share of time in which each pair device's gate-source voltage exceeds its own
+threshold, both from the PSP model's operating-point outputs (vgs, and vth: the threshold with
+back bias at the device's own source-bulk voltage and drain bias, at this corner and temperature),
+as degrees of the cycle; conduction_deg is the worst over every window (every band at both fine
+ends, band 15 at fine 512, band 8's ptrim and vp windows) and both devices. The same share against
+vts (back bias alone) is printed beside it.
 
 The amplitude code is the held one of this corner (cells/top/vg_trim_table.sp); the run checks that
 it is the calibration's choice, the highest code whose swing stays under swing_hi's threshold:
@@ -51,8 +52,10 @@ WINDOWS = KWIN + ("b15f512",) + tuple(
 
 
 def read_measures(path):
-    meas, failed = {}, []
+    """{name: value}, {name: targ time} of the TRIG/TARG measures, failed lines."""
+    meas, targ, failed = {}, {}, []
     pat = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+    tpat = re.compile(r"\btarg\s*=\s*([-+0-9.eE]+)")
     for line in open(path, errors="replace"):
         low = line.lower()
         if "measure" in low and ("fail" in low or "error" in low):
@@ -60,12 +63,15 @@ def read_measures(path):
         m = pat.match(low)
         if m:
             meas[m.group(1)] = float(m.group(2))
-    return meas, failed
+            t = tpat.search(low)
+            if t:
+                targ[m.group(1)] = float(t.group(1))
+    return meas, targ, failed
 
 
-def rising(t, v, a, n):
-    """The first n rising zero crossings of v after time a (interpolated), or None."""
-    i = np.nonzero((t[:-1] >= a) & (v[:-1] < 0) & (v[1:] >= 0))[0][:n]
+def crossings(t, v, a, n):
+    """The first n zero crossings of v after time a, either way (interpolated), or None."""
+    i = np.nonzero((t[:-1] >= a) & ((v[:-1] < 0) != (v[1:] < 0)))[0][:n]
     if len(i) < n:
         return None
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
@@ -103,10 +109,10 @@ def conduction(run_dir):
             return "the deck's windows are not benches/osc_deck.py's (regenerate benches/osc.sp)"
     out = {}
     for name, _, _, tw in tl:
-        tc = rising(t, vd, tw * 1e-9, 1 + NA + NB)
+        tc = crossings(t, vd, tw * 1e-9, 1 + 2 * (NA + NB))
         if tc is None:
-            return f"window {name}: fewer than {1 + NA + NB} rising crossings in osc_pair.dat"
-        a, b = tc[NA], tc[NA + NB]
+            return f"window {name}: fewer than {1 + 2 * (NA + NB)} zero crossings in osc_pair.dat"
+        a, b = tc[2 * NA], tc[2 * (NA + NB)]
         out[name] = tuple(360 * share_above(t, d[:, g] - d[:, h], a, b)
                           for h, g in ((3, 2), (6, 5), (4, 2), (7, 5)))
     return out
@@ -115,12 +121,13 @@ def conduction(run_dir):
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     log = sys.argv[1] if len(sys.argv) > 1 else os.path.join(run_dir, "run.log")
-    meas, failed = read_measures(log)
+    meas, targ, failed = read_measures(log)
     if failed:
         print("osc_post: failed measures:\n  " + "\n  ".join(failed), file=sys.stderr)
         return 1
 
     f, bad, drift = {}, [], {}
+    t_win = {n: tw for n, _, _, tw in osc_deck.timeline()[0]}
     for w in WINDOWS:
         try:
             pa, pb, sa, sb = (meas[f"{k}_{w}"] for k in ("pa", "pb", "sa", "sb"))
@@ -143,6 +150,12 @@ def main():
             why.append(f"swing dying: {sa:.3f} -> {sb:.3f} Vpp")
         if why:
             bad.append(f"window {w} not settled: " + "; ".join(why))
+        end = targ.get(f"pb_{w}")
+        if end is None:
+            bad.append(f"window {w}: no end time for its periods")
+        elif end * 1e9 > t_win[w] + osc_deck.W + 1e-3:
+            bad.append(f"window {w}: its periods end at {end * 1e9:.3f} ns, past the window's end "
+                       f"({t_win[w] + osc_deck.W:.3f} ns, the next change)")
 
     f0 = [f[f"b{b:02d}f0000"] for b in BANDS]                        # fine 0, vp = vref, ptrim 3
     f1 = [f[f"b{b:02d}f1023"] for b in BANDS]                        # fine 1023
