@@ -42,9 +42,9 @@ SET_KVP = 2.2       # ns, a ptrim or vp change outside these
 # ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
 # the frequency creeping up for longer, the more so the wider the bit (ss -40 C, two-period
 # groups: bit 0 cleared read under 1.4 MHz/ns after 2.75 ns, bit 1 under 1.4 after 3.1, bit 2 0.7
-# after 4.0, bit 3 0.5 after 4.25; set bit 0 under 1.0 after 1.25, bit 1 1.1 after 1.8, bit 2
-# 1.8 after 2.6 at band 13, bit 3 1.4 after 3.0 at tt 27 C)
-SET_BIT = {0: 1.25, 1: 1.8, 2: 3.0, 3: 3.25}
+# after 4.0, bit 3 0.5 after 4.25; set bit 0 under 1.0 after 1.25, bit 1 1.6 after 1.8 at band
+# 14 (1.8 at ss 125 C), bit 2 1.8 after 2.6 at band 13, bit 3 1.4 after 3.0 at tt 27 C)
+SET_BIT = {0: 1.25, 1: 2.0, 2: 3.0, 3: 3.25}
 CLR_BIT = {0: 2.9, 1: 3.25, 2: 4.0, 3: 4.25}
 SET_MULTI = 3.5                     # ns after several bank bits at once (8 to 15: 0.3 MHz/ns at 3.25)
 # DAC pole ~85 MHz: 512 to 0 read 1.4 MHz/ns after 5.5 ns (tt 27 C, the slowest); 0 to 1023 0.6
@@ -53,8 +53,8 @@ SET_FINE = {(512, 0): 6.0, (0, 1023): 10.0}
 T_OFF = 1.0         # ns of standby before the check's wake
 T_CHECK = 14.0      # ns from that wake to the read of swing_hi
 
-# one bank bit a step, the path of least settling under SET_BIT and CLR_BIT (36.95 ns against 37.95
-# and 40.2 for the reflected Gray paths from 15 and from 7); bit 3 is cleared with each fine step
+# one bank bit a step, the path of least settling under SET_BIT and CLR_BIT (37.35 ns against 38.35
+# and 40.6 for the reflected Gray paths from 15 and from 7); bit 3 is cleared with each fine step
 SWEEP_F0 = [7, 6, 4, 5, 1, 0, 2, 3, 11, 10, 8, 9, 13, 12, 14, 15]
 SWEEP_F1 = SWEEP_F0
 
@@ -281,9 +281,9 @@ end""")
             d.append(f"meas tran gx_{name} MAX v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
             d.append(f"meas tran gn_{name} MIN v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
         if name == "k4m":
-            d.append("* swing and core current (coil centre tap) at band 8, fine 512, ptrim 4, vp = vref")
+            d.append("* swing and run level at band 8, fine 512, ptrim 4, vp = vref (the core current")
+            d.append("* from osc_pair.dat, over whole periods)")
             d.append(f"meas tran swing_vpp PP v(vd) FROM={tw:.2f}n TO={tw + W:.2f}n")
-            d.append(f"meas tran core_a AVG i(Vct) FROM={tw:.2f}n TO={tw + W:.2f}n")
             d.append(f"meas tran vg_run AVG v(vg) FROM={tw:.2f}n TO={tw + W:.2f}n")
             at = (tw, tw + W)
     d.append(f"""* the tail's Vdsat and the pair's own threshold at band 8, fine 512, ptrim 4; the model's vgs
@@ -330,7 +330,8 @@ let x = vtsp * 1000
 echo "pair_vts_mv = $&x"
 let x = vgserr * 1000
 echo "pair_vgs_model_err_mv = $&x"
-* the pair's own vgs, vth and vts for the conduction angle (benches/osc_post.py)
+* the pair's own vgs, vth and vts for the conduction angle, and the core current from the coil's
+* centre tap (benches/osc_post.py)
 let g1 = {m1}[vgs]
 let h1 = {m1}[vth]
 let s1 = {m1}[vts]
@@ -339,7 +340,8 @@ let h2 = {m2}[vth]
 let s2 = {m2}[vts]
 set wr_singlescale
 set wr_vecnames
-wrdata osc_pair.dat vd g1 h1 s1 g2 h2 s2
+let ic = vct#branch
+wrdata osc_pair.dat vd g1 h1 s1 g2 h2 s2 ic
 .endc
 .end""")
     open(DECK, "w").write("\n".join(d) + "\n")

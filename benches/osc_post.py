@@ -92,13 +92,14 @@ def share_above(t, x, a, b):
 
 
 def conduction(run_dir):
-    """{window: (deg vs vth m1, m2, deg vs vts m1, m2)} from osc_pair.dat, or an error string."""
+    """{window: (deg vs vth m1, m2, deg vs vts m1, m2)} and the core current (A, from the coil's
+    centre tap) over k4m's figure periods, from osc_pair.dat; or an error string."""
     path = os.path.join(run_dir, "osc_pair.dat")
     if not os.path.exists(path):
         return "no osc_pair.dat (the deck wrote no pair data)"
     d = np.loadtxt(path, skiprows=1)
-    if d.ndim != 2 or d.shape[1] != 8:
-        return f"osc_pair.dat has {d.shape} columns, not time + 7"
+    if d.ndim != 2 or d.shape[1] != 9:
+        return f"osc_pair.dat has {d.shape} columns, not time + 8"
     t, vd = d[:, 0], d[:, 1]
     tl, _ = osc_deck.timeline()
     deck = os.path.join(run_dir, "run.sp")
@@ -115,7 +116,12 @@ def conduction(run_dir):
         a, b = tc[2 * NA], tc[2 * (NA + NB)]
         out[name] = tuple(360 * share_above(t, d[:, g] - d[:, h], a, b)
                           for h, g in ((3, 2), (6, 5), (4, 2), (7, 5)))
-    return out
+        if name == "k4m":
+            s = (t >= a) & (t <= b)
+            ts = np.concatenate(([a], t[s], [b]))
+            cs = np.concatenate(([np.interp(a, t, d[:, 8])], d[s, 8], [np.interp(b, t, d[:, 8])]))
+            core = np.sum((cs[1:] + cs[:-1]) / 2 * np.diff(ts)) / (b - a)
+    return out, core
 
 
 def main():
@@ -162,7 +168,6 @@ def main():
     fm = {8: f["k3m"], 15: f["b15f512"]}                             # fine 512
     k = {n: f[n] for n in KWIN}
     swing = meas["swing_vpp"]
-    core_ma = -meas["core_a"] * 1e3
 
     rng = [(f1[b] - f0[b]) * 1e3 for b in BANDS]                       # MHz
     steps = [(f0[b + 1] - f0[b]) * 1e3 for b in range(15)] + \
@@ -209,6 +214,7 @@ def main():
     if isinstance(cond, str):
         print(f"osc_post: {cond}", file=sys.stderr)
         return 1
+    cond, core_ma = cond[0], -cond[1] * 1e3
     cworst = max(cond, key=lambda w: max(cond[w][:2]))
     for w in WINDOWS:
         c = cond[w]
