@@ -698,3 +698,79 @@ unless a note says otherwise; the run that showed each is named.
   run S's time is almost all transistor evaluation (removing the held-off oscillator cell saved
   nothing), and a longer step in it breaks the edges (above). The middle open run now goes on to run
   C's end and replaces run D.
+
+## The loop bench's closing state, its count and its time (bench `loop`; model/logic_tb.py)
+
+- **Agreement 33.6 % at slow** (CI run on 2c699ac). The model closed the logic at the first edge of
+  a clk_dig cycle with the arbiter's input at 0, where run C closes at a clk_dig rising edge whose
+  own reference edge passes with the pump still off (the first closed edge is the cycle's second),
+  and its logic samples there the arbiter's last pair with the loop open. And the runs started
+  through the start level, so the core was still drifting 0.7 MHz over run C's closed cycles (still
+  moving 75 ns after enable). Fix: the model takes the closing edge (its e, pump off, its decision
+  in the first pair) and the sampled pair from run C's state; every transistor run starts in the
+  run state from a 0.4 pC tank kick, as the fit's oscillator decks do (drift after the window some
+  0.3 MHz, settled within about 35 ns), and the course run ends 40 ns past the window, held beyond.
+  Design runs on the loop branch: 5.55 / 2.10 / 11.61 % (typ / fast / slow).
+- **det_q's rows drifted 1-3 fC at slow.** The PFD left the operating point with dn on for 3.2 ns
+  and the pump's inner nodes took some 20 cycles to settle, so the table's offset depended on where
+  in the run a row fell. Fix: cp_en holds the PFD cleared for 2 ns, 24 warm edges run first, and
+  the fit fails unless the last eight agree within 0.5 fC (they agreed within 0.01 fC at slow).
+- **divide_count read 321 at fast with a good divider.** Crossings were counted between two
+  reference edges while the loop still pulls e in (about 13 ps over those ten cycles), so the count
+  is 10 N less the change in e over T_osc, 320.14 at fast, and an oscillator crossing falling in
+  the span the edges move through adds one. Fix: the oscillator's phase is read at both edges
+  (crossings plus the fractions at the ends) and rounded: 320.13 / 320.14 / 320.13 (typ / fast /
+  slow); a divider that drops or adds a cycle a division still reads 10 off.
+- **The sign-off's CPU time grew with contention.** signoff gives each bench run one core, but the
+  loop bench runs up to three ngspice processes and the model bench two, so on 8 cores the machine
+  held about twice as many processes as cores and each run's CPU time came out 1.6-1.8 times a
+  quiet machine's (run C 14.5 against 8.8 CPU-minutes, the middle open run 11.3 against 6.4).
+  Fix: `make signoff` runs half the cores' bench runs at once.
+
+## The model and start benches' time (benches `model`, `start`; benches/fit/)
+
+- **The model bench took 7.2 CPU-minutes a corner** (quiet machine, typ), four runs with its fault.
+  Fix: the oscillator's ISF from eight kicks an eighth of a cycle apart with a periodic cubic
+  between them (20 before; the ISF's rms moved 1.090 -> 1.098 rad/pC, rj under 1 fs), the start-up
+  deck 18 ns (rerun to 30 ns only if its swing is under 90 % in its last nanosecond), the drift
+  decks 5.5 ns, the latch kick deck ending at the third div_tspc, the edge-noise stages in one run,
+  the codes of the start-up, ISF and drift decks through kit inverters: 5.5-5.6 CPU-minutes at typ,
+  slow and fast (design runs on the tree of 1e5a298). osc_f.sp, a third of what is left, is shared
+  with the loop bench and unchanged.
+- **The second TSPC stage's ISF at slow moved with the kick schedule** (not fixed). With ten kick
+  periods two samples read 6.60 and 10.70 ps/fC against neighbours near 1.5 and 4; with nine, 2.00
+  and 4.52, and the stage's white term fell from 223 to 145 fs. Cause: the stage's delay is read
+  less its clock edge's shift, and a CML kick in the same period moves that edge about 1.1 ps rms.
+  Fix owed: kick the CML and TSPC stages in different periods, or smaller CML kicks. Open item
+  case_latch_kick_cross.
+- **cold_lock_us moves by up to 0.8 us with fits that differ in their last digits** (typ 7.63, 7.83,
+  7.07 us for tables within 0.2 MHz): the stretch row's figure is not a smooth function of the fit.
+- **The start bench's note on the long standby was wrong.** It said the operating point is the
+  state after any standby over ~10 ns; the floating tail node still holds 0.4-0.5 V after 48 ns of
+  standby. Fix: the note says only leakage brings that state back. A standby of 24 ns instead of
+  32 moved the re-enable t90 by up to 0.07 ns (vg and the gates still 3-7 mV up), so the bench keeps
+  the logic's least standby, 32 ns; the start bench went from 78 to 76.8 ns (about 2 %): every step
+  is the fixed 2.5 ps, and the PSP evaluation is 62 % of its CPU.
+
+## The osc bench's time (bench `osc`)
+
+- **185 ns at the nine points, 5.2-5.6 CPU-minutes each** (quiet machine). Fix: windows of two check
+  and two figure periods from the first zero crossing (0.68 ns; two figure periods read within
+  0.15 MHz of four at typ 27 C, and a window whose periods run past its end fails), settling times
+  re-measured on those windows at ss -40, tt 27, ff 125 and ff -40 C, and both band sweeps on the
+  one-bit path of least total settling (37.35 ns a sweep against 38.35 and 40.6), the bit-3 clear
+  taken with each fine step; the start lengthened so that the held code's swing_hi read stays at
+  34.95 ns: 160 ns, 4.2-5.0 CPU-minutes a point (design runs on the tree of 15dbe06). The ptrim and
+  Kvp windows stay (DR-7's ptrim_shift_mhz; the Kvp by ptrim that the blocks' notes quote).
+- **A start off vref read 60-130 MHz low** (vp = vref - 0.15 V at tt 27 C, decaying over about
+  80 ns; eight windows unsettled). Cause not traced. Fix: the start stays at vp = vref.
+- **Ptrim changes with vp off vref leave a slow tail** (ss -40 C: 3 to 7 at +0.15 V still moving
+  4.7 MHz/ns after 1.25 ns; 7 at -0.15 V to 0 at vref still 6 MHz off 7 ns later). Likely current
+  through the segments' switches into vref, not traced. Fix: the order in which only one ptrim
+  change is off vref, with 3.0 ns after it.
+- **A settling fit over 1.0-2.5 ns after a bank change missed the settled value by 5-25 MHz**: the
+  first nanosecond is not one exponential. Not used; the bench waits the settling out.
+- **core_ma over a fractional number of periods read 3.66 mA for 3.55.** Fix: whole periods.
+- **A band's window depends on the order of bank changes by up to 2.1 MHz** at ss -40 C (bands
+  11-15 at fine 0) while every window's drift stays under 1.4 MHz/ns: a tail slower than the drift
+  check sees (not fixed; overlap at slow -40 C moved 41.54 to 40.95 %).
