@@ -710,7 +710,8 @@ unless a note says otherwise; the run that showed each is named.
   in the first pair) and the sampled pair from run C's state; every transistor run starts in the
   run state from a 0.4 pC tank kick, as the fit's oscillator decks do (drift after the window some
   0.3 MHz, settled within about 35 ns), and the course run ends 40 ns past the window, held beyond.
-  Design runs on the loop branch: 5.55 / 2.10 / 11.61 % (typ / fast / slow).
+  Design runs on the tree of b4d26c8: 5.55 / 2.10 / 11.61 % (typ / fast / slow; slow before det_q
+  settled its pump, below).
 - **det_q's rows drifted 1-3 fC at slow.** The PFD left the operating point with dn on for 3.2 ns
   and the pump's inner nodes took some 20 cycles to settle, so the table's offset depended on where
   in the run a row fell. Fix: cp_en holds the PFD cleared for 2 ns, 24 warm edges run first, and
