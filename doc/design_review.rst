@@ -5,7 +5,7 @@ One row for each finding of the reviews (wink-lock design review: the plan's rev
 review of the first loop, LR; the review of the plan's changes, AR; the review after the logic,
 model and corners landed, RR), with the test or run that shows it, its figure and its status, and
 the second review's cases below. Figures are schematic or model, from the CI run of 2026-12-21 on
-commit 2c699ac where a row says so, else from the run it names (``bash .ci/run`` on a clean clone; run folders
+commit be88bc8 where a row says so, else from the run it names (``bash .ci/run`` on a clean clone; run folders
 ``build/signoff/winklock/spec/BENCH/CORNER``), the logic's from ``make rtl-test``. Every open
 item is also on the open list (signoff/pending) where it holds a row, cell, fault or case.
 
@@ -24,12 +24,12 @@ Review of the plan
    * - DR-1
      - static phase per MHz of preset error
      - ``loop`` bench: run C (transistors) prints preset_err_mhz; settling run S prints lock_err_ps
-     - preset_err_mhz -0.258 / +1.143 / -0.802 (typ / fast / slow, run C's window); lock_err_ps 3.90 / 3.00 / 4.82 (run S, last 32 of 128 closed cycles, on the IP's divided path); CI run on 2c699ac
+     - preset_err_mhz -0.091 / +1.119 / -0.792 (typ / fast / slow, run C's window); lock_err_ps 4.18 / 2.73 / 3.96 (run S, last 32 of 128 closed cycles, on the IP's divided path); CI run on be88bc8
      - lock met at every corner; the preset misses the 0.5 MHz aim at fast and slow
    * - DR-2
      - wake gears and limit cycle
      - ``model`` bench: wake at +-500 ppm x both start-phase signs x 238.125/250 MHz, every corner; rtl: 1 MHz step in lock
-     - model wake, 8 cases a corner: typ 516.0, fast 512.0, slow 536.0 ns (CI run on 2c699ac); ``rtl`` bench: 1 MHz steps in lock held, 26 of 26 cases pass around the typical fit (CI run on 2c699ac)
+     - model wake, 8 cases a corner: typ 516.0, fast 512.0, slow 536.0 ns (CI run on be88bc8); ``rtl`` bench: 1 MHz steps in lock held, 26 of 26 cases pass around the typical fit (CI run on be88bc8)
      - met
    * - DR-3
      - fine code wraps at 1023
@@ -39,7 +39,7 @@ Review of the plan
    * - DR-4
      - band search target and hops
      - rtl bench and model cold start
-     - ``rtl`` bench: cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid; no band raises fail (26 of 26 cases, CI run on 2c699ac); model cold start at each corner's fit: cold_lock_us typ 7.63, fast 6.66, slow 7.66 (CI run on 2c699ac)
+     - ``rtl`` bench: cold start locks at 238.125 and 250 MHz, at +-0.45 band step offsets and below band 0's mid; no band raises fail (26 of 26 cases, CI run on be88bc8); model cold start at each corner's fit: cold_lock_us typ 7.07, fast 6.66, slow 7.81 (CI run on be88bc8)
      - met in the logic; the stretch row cold_lock (5 us) is missed: the band search's 256-cycle windows and the close take about 7 us
    * - DR-5
      - reference loss while locked
@@ -49,22 +49,22 @@ Review of the plan
    * - DR-6
      - standby shorter than the regulator's re-arm
      - ``start`` bench: re-enable after 32 ns at -40 C; rtl: one-cycle standby, missing divided edge
-     - t90 after the re-enable at 32 ns: 4.24-7.66 ns at all nine points, -40 C: 4.24 (typ), 6.07 (slow), 5.52 ns (fast) (CI run on 2c699ac)
+     - t90 after the re-enable at 32 ns: 4.24-7.66 ns at all nine points, -40 C: 4.24 (typ), 6.07 (slow), 5.52 ns (fast) (CI run on be88bc8)
      - met; the rtl bench's one-cycle standby keeps the oscillator off 4 cycles, then lock (build/s11/rtl3)
    * - DR-7
      - trimmed-out segments at a rail
      - ``osc`` bench: ptrim_shift_mhz at every corner
-     - ptrim_shift_mhz 1.17-1.86 MHz at the nine points (slow 1.17-1.86, typ 1.17-1.18, fast 1.50-1.52), CI run on 2c699ac
+     - ptrim_shift_mhz 1.50-1.85 MHz at the nine points (slow 1.73-1.85, typ 1.50-1.53, fast 1.56-1.76; the ptrim windows now read later in the start's slow tail), CI run on be88bc8
      - met: within the 2 MHz budget
    * - DR-8
      - start level inert through the RC bias
      - ``start`` bench: vg_step_end_mv, vg_handover_mv, t90 at -40/27/125 C
-     - the run level is held from enable by a 64x copy of the run branch (no separate start level); step about 6 ns after enable (typ); frequency drift 25 ns after enable 0.017-0.055 MHz/ns (power-up case); t90 4.24-7.66 ns at all nine points (CI run on 2c699ac)
+     - the run level is held from enable by a 64x copy of the run branch (no separate start level); step about 6 ns after enable (typ); frequency drift 25 ns after enable 0.017-0.054 MHz/ns (power-up case); t90 4.24-7.66 ns at all nine points (CI run on be88bc8)
      - met for start-up; the drift target of 0.05 MHz/ns at 25 ns is missed at slow -40 C (0.055)
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
      - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim
-     - bw typ 3.930-4.466, fast 3.932-4.412, slow 3.978-4.478 MHz; peaking <= 0.255 dB (model, CI run on 2c699ac)
+     - bw typ 3.930-4.466, fast 3.932-4.411, slow 3.980-4.484 MHz; peaking <= 0.254 dB (model, CI run on be88bc8)
      - met at every corner
    * - DR-10
      - symmetric start deck
@@ -74,23 +74,23 @@ Review of the plan
    * - DR-11
      - preset from the table misses by MHz
      - ``loop`` bench: run A and two open runs of the oscillator side (benches/loop_open.sp) give the fine curve near the code; run C starts at the corrected code; preset_err_mhz < 0.5
-     - open runs of the oscillator side at the table's code and +-96 give the curve; run C's own window reads -0.258 / +1.143 / -0.802 MHz (typ / fast / slow); CI run on 2c699ac
-     - met at typ; fast 1.14 MHz (the open runs' parabola spans the fine DAC's 511/512 carry) and slow 0.80 MHz miss the 0.5 MHz aim; divide_count at fast is open with it
+     - open runs of the oscillator side at the table's code and +-96 give the curve; run C's own window reads -0.091 / +1.119 / -0.792 MHz (typ / fast / slow); CI run on be88bc8
+     - met at typ; fast 1.12 MHz (the open runs' parabola spans the fine DAC's 511/512 carry) and slow 0.79 MHz miss the 0.5 MHz aim; the loop's rows no longer rest on it (run C's count is read from the oscillator's phase, and the model starts from the measured frequency)
    * - DR-12
      - the whole transistor loop exceeds the 30-minute slot
      - CI log: minutes per bench run (``make bench-times``); two-run form in CI, ``make loop-full`` recorded
-     - loop bench about 32-33 wall minutes a corner in the CI run on 2c699ac (run C 14.5-14.7 CPU minutes, run S 13.4-14.4, the middle open run to run C's end 11.2-11.3, two more open runs 2.5-4.0, the loop's own fit before them)
-     - open: run C alone is within the 30-minute slot; the bench is not
+     - loop bench about 17 wall minutes and 30 CPU-minutes a corner in the CI run on be88bc8 (run C 9.3-9.6 CPU-minutes, run S 9.1-9.8, the course run to 40 ns past the window 3.9-4.1, two more open runs 1.6-2.4, the loop's own fit before them), four bench runs at once
+     - met: every run and the bench within the 30-minute slot
    * - DR-13
      - band step spreads 1.41x
      - ``osc`` bench: band_step_min/max_mhz, fine_range_min_mhz per corner and temperature
-     - band steps 46.2-85.4 MHz; narrowest fine range 113.2-131.9 MHz (1.71-2.00 steps); largest fine LSB 198-268 kHz (osc, CI run on 2c699ac)
+     - band steps 46.2-85.9 MHz; narrowest fine range 113.4-132.0 MHz (1.69-1.99 steps); largest fine LSB 197-268 kHz (osc, CI run on be88bc8)
      - open: the fine range is below 2.2 steps and 140 MHz, the fine LSB above 180 kHz
    * - DR-14
      - agreement must start from the measured state
      - ``loop`` bench: agree_pct with the common initial state printed
-     - common state printed (typ: band 12, ptrim 3, fine 468.01, e0 +28.2 ps); agree_pct 7.84 / 3.12 / 33.61 (typ / fast / slow), the model carrying the detectors' charge against phase error measured on the IP's divided path (det_q.sp) and the open-loop course; CI run on 2c699ac
-     - the common state is used; agreement met at typ and fast, open at slow
+     - common state printed (typ: band 12, ptrim 3, fine 470.74, e0 +28.2 ps, the closing edge at +28.1 ps with the pump off and the arbiter's pair the logic samples there); agree_pct 5.55 / 2.10 / 11.68 (typ / fast / slow), the model carrying the detectors' charge against phase error measured on the IP's divided path (det_q.sp, the pump settled) and the open-loop course; CI run on be88bc8
+     - met: the common state is used; agreement met at every corner
 
 Review of the first loop
 ------------------------
@@ -107,7 +107,7 @@ Review of the first loop
    * - LR-1
      - the core is not class C and its swing spreads 5x over corners
      - ``osc`` bench at nine points: swing, tail headroom, run level, overdrive per band
-     - osc bench at the calibrated code (CI run on 2c699ac): swing over every band and window 1.02-1.66 Vpp (slow), 1.54-2.12 (typ), 1.58-2.58 (fast); conduction_deg 203-282 deg at the nine points (class AB: the pair's own vgs above its own vth for more than half the cycle); tail headroom 110-259 mV at slow, 175-346 at typ, -87 to +96 mV at fast
+     - osc bench at the calibrated code (CI run on be88bc8): swing over every band and window 1.02-1.67 Vpp (slow), 1.54-2.12 (typ), 1.58-2.58 (fast); conduction_deg 203-282 deg at the nine points (class AB: the pair's own vgs above its own vth for more than half the cycle); tail headroom 110-259 mV at slow, 175-346 at typ, -87 to +96 mV at fast
      - every band runs at every point; not class C (row class_c open); the swing goal (1.2-1.8 Vpp) is missed at slow 125 C (1.02), typ and fast (up to 2.58), and the tail headroom at fast 125 C (-87 mV)
    * - LR-2
      - ideal bias between blocks in the osc, start and fit decks
@@ -117,22 +117,22 @@ Review of the first loop
    * - LR-3
      - the settling run replaces more than oscillator and dividers
      - ``loop`` bench, run S deck
-     - run S: one phase accumulator on the measured fine curve and Kvp stands for the oscillator and the divider's first three stages; the fourth div_tspc, div_out, ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 3.90 / 3.00 / 4.82 ps (typ / fast / slow; CI run on 2c699ac)
+     - run S: one phase accumulator on the measured fine curve and Kvp stands for the oscillator and the divider's first three stages; the fourth div_tspc, div_out, ref_in, pfd, cp with its filter, bbpd and bias on transistors; the logic through d_cosim; lock_err 4.18 / 2.73 / 3.96 ps (typ / fast / slow; CI run on be88bc8)
      - done
    * - LR-4
      - transistor run closes off frequency; sign wrong at fast
      - ``loop`` bench: preset_err_mhz, count_err, sign_ok every corner
-     - preset_err -0.258 / +1.143 / -0.802 MHz, count_err 0 / 1 / 0, sign_ok 1 / 1 / 1 (typ / fast / slow), 16 closed edges printed, CI run on 2c699ac
-     - sign met at every corner; count_err 1 at fast (run C closes from a preset 1.14 MHz high), open
+     - preset_err -0.091 / +1.119 / -0.792 MHz, count_err 0 / 0 / 0 (320.13 / 320.14 / 320.13 cycles, the oscillator's phase read at both reference edges), sign_ok 1 / 1 / 1 (typ / fast / slow), 16 closed edges printed, CI run on be88bc8
+     - met: sign and count at every corner
    * - LR-5
      - CI 76 minutes, loop bench 49-50
      - CI log minutes
-     - CI run on 2c699ac: signoff 318.3 CPU-minutes in 48.5 minutes wall on 8 cores (spec check 43, faults 5); loop bench about 32 wall minutes a corner, model 11-13 CPU-minutes a corner, osc 7-10 a point (nine points), start 2.3-3.1 a point, pfd about 6.5 in all (from about 37), div about 1.1 a point; the faults judged on one run each
-     - open: over the 45-minute and 180 CPU-minute aims; the osc bench (about 300 PSP devices at 2.5 ps steps, 185 ns of settled windows) and the loop's run C, run S and open runs are the floor
+     - CI run on be88bc8: signoff 187.6 CPU-minutes in 38.9 minutes wall on 8 cores, four bench runs at once (faults 3 minutes); loop bench about 30 CPU-minutes a corner, model 5.5 a corner, osc 4.9 a point (nine points), start 1.6 a point, pfd about 4 in all; the faults judged on one run each (318.3 CPU-minutes in the CI run on 2c699ac)
+     - open: within 45 minutes, about 8 over the 180 CPU-minute aim; the osc bench (about 300 PSP devices at 2.5 ps steps, 160 ns of settled windows) and the loop's run C, run S and open runs are the floor
    * - LR-6
      - jitter estimate mostly budget
      - ``model`` bench: rj by source
-     - rj by source at every corner: typ 0.286, fast 0.507, slow 0.461 ps (estimate); the divider's latches from their ISF (charge kicks on the running chain) and .noise at the edges' bias points; only the PFD's kit flops stay a 100 fs budget (CI run on 2c699ac)
+     - rj by source at every corner: typ 0.287, fast 0.511, slow 0.455 ps (estimate); the divider's latches from their ISF (charge kicks on the running chain) and .noise at the edges' bias points; only the PFD's kit flops stay a 100 fs budget (CI run on be88bc8; the second TSPC stage's ISF at slow moves with the kick schedule, open item case_latch_kick_cross)
      - done but the PFD term
    * - LR-7
      - files name issues, leads and owners
@@ -170,17 +170,17 @@ Review of the plan's changes
    * - AR-3
      - an amplitude loop on the tail cannot fix slow 125 C
      - ``osc`` bench at ss 125 C, every band
-     - slow 125 C: every band runs, 1.02-1.57 Vpp, tail headroom 110 mV (CI run on 2c699ac)
+     - slow 125 C: every band runs, 1.02-1.57 Vpp, tail headroom 110 mV (CI run on be88bc8)
      - every band runs; the conduction angle is the pair's width against the tail current (AR-6), open with the class-C core
    * - AR-4
      - a continuous amplitude loop at wake
      - ``start`` bench at the held code; model wake
-     - start bench at each corner's held code (cells/top/vg_trim_table.sp): t90 4.24-7.66 ns; model wake 512-536 ns at every corner (CI run on 2c699ac)
+     - start bench at each corner's held code (cells/top/vg_trim_table.sp): t90 4.24-7.66 ns; model wake 512-536 ns at every corner (CI run on be88bc8)
      - met: the code is held, no loop acts on the core
    * - AR-5
      - two-run form: agreement compares the model with itself
      - CI log minutes; loop figures
-     - run S on the phase accumulator through the IP's fourth divider stage and div_out; run C 16 closed edges from its own window (no run A), the middle open run beside it to its end; CI run on 2c699ac
+     - run S on the phase accumulator through the IP's fourth divider stage and div_out; run C 16 closed edges from its own window (no run A), the runs started in the run state, the middle open run beside it to 40 ns past the window; CI run on be88bc8
      - done; agreement open at slow
 
 Review after the logic, model and corners landed
@@ -198,17 +198,17 @@ Review after the logic, model and corners landed
    * - RR-1
      - the core is class AB at typical; the amplitude code never chooses
      - ``osc`` bench: conduction_deg (locked row class_c) at nine points; swing, tail headroom, chosen code
-     - conduction_deg 202.9-281.8 deg at the nine points (osc bench, CI run on 2c699ac): the pair's own vgs above its own vth for more than half the cycle; the amplitude code 7 at typ and slow, 0 at fast; swing 1.02-2.58 Vpp
+     - conduction_deg 202.9-281.8 deg at the nine points (osc bench, CI run on be88bc8): the pair's own vgs above its own vth for more than half the cycle; the amplitude code 7 at typ and slow, 0 at fast; swing 1.02-2.58 Vpp
      - open: the core's redesign to class C (pair width against the tail current, tail_trim, the run level from the source node) is not built; row class_c on the open list
    * - RR-2
      - PFD and arbiter balance 14-45 ps apart on the bare TSPC edge; the pfd bench and run S on a copy of ref_in
      - new leaf ``div_out`` (ref_in's stages and loads) in the IP; ``edge`` bench (row div_edge_match); ``pfd`` bench and run S on the IP's path; ``loop`` agreement
-     - div_out's edge within 0.13-0.50 ps of ref's (10-90 %, bench edge, nine points); on the IP's path the PFD's zero-charge skew lay 13-21 ps from the arbiter's flip until the PFD's upb and dnb drivers were sized to the pump's switch gates: now 0.42 / -0.16 / 2.03 ps (typ / slow / fast balance); agree_pct 7.84 / 3.12 / 33.61 (typ / fast / slow), the model carrying det_q's measured charge; CI run on 2c699ac
-     - edge match and PFD-arbiter balance met; agreement met at typ and fast, open at slow
+     - div_out's edge within 0.13-0.50 ps of ref's (10-90 %, bench edge, nine points); on the IP's path the PFD's zero-charge skew lay 13-21 ps from the arbiter's flip until the PFD's upb and dnb drivers were sized to the pump's switch gates: now 0.42 / -0.16 / 2.03 ps (typ / slow / fast balance); agree_pct 5.55 / 2.10 / 11.68 (typ / fast / slow), the model carrying det_q's measured charge and closing as run C does; CI run on be88bc8
+     - done: edge match, PFD-arbiter balance and agreement met at every corner
    * - RR-3
      - a loop locked cold warms out of lock; S_LOCK ignores fine_edge
      - ``rtl`` bench: clamp in lock, both directions; ``model`` drift case (row drift_lock)
-     - ``rtl`` bench clamp in lock, both directions: re-locks, lock kept, hop counted (CI run on 2c699ac); model drift case (ramp 5 C/us, -40 to 125 C and back, from either end): 0 lock drops at typ, fast and slow, worst 26.6 / 44.3 / 98.0 ps while hopping (model; CI run on 2c699ac; the CI run on 4a38a2f, before the hop's first pull-in at four times the top-gear step, dropped lock 6 times at slow)
+     - ``rtl`` bench clamp in lock, both directions: re-locks, lock kept, hop counted (CI run on be88bc8); model drift case (ramp 5 C/us, -40 to 125 C and back, from either end): 0 lock drops at typ, fast and slow, worst 25.0 / 43.6 / 96.9 ps while hopping (model; CI run on be88bc8; the CI run on 4a38a2f, before the hop's first pull-in at four times the top-gear step, dropped lock 6 times at slow)
      - the hop in lock met; the tank's temperature tracking (vtc) not built (open item case_fine_drift)
    * - RR-4
      - run_long never assigned
@@ -223,12 +223,12 @@ Review after the logic, model and corners landed
    * - RR-6
      - the pfd bench's varactor load a stale half-size copy
      - ``pfd`` bench deck: vp loaded by the osc cell's own varactor section
-     - the pfd bench cuts the osc cell's own 25 devices on vp and vref from the corner's netlist at each run (vp_load_devices 25); static phase worst sample 3.81 ps, spur -65.9 / -67.9 / -60.7 dBc (typ / fast / slow), CI run on 2c699ac
+     - the pfd bench cuts the osc cell's own 25 devices on vp and vref from the corner's netlist at each run (vp_load_devices 25); static phase worst sample 3.81 ps, spur -65.9 / -67.9 / -60.7 dBc (typ / fast / slow), CI run on be88bc8
      - done
    * - RR-7
      - README and doc claim class C and lock at every corner from design runs
      - README and this table against the CI log
-     - figures restated from the CI run on 2c699ac; no class-C claim until row class_c is met
+     - figures restated from the CI run on be88bc8; no class-C claim until row class_c is met
      - done
 
 Review of the plan's changes after RR
@@ -246,7 +246,7 @@ Review of the plan's changes after RR
    * - AR-6
      - the run level cannot set the conduction angle with a saturated tail
      - ``osc`` bench: conduction_deg and tail headroom at nine points
-     - conduction_deg 202.9-281.8 deg; tail headroom -87 mV (fast 125 C) to 346 mV (CI run on 2c699ac)
+     - conduction_deg 202.9-281.8 deg; tail headroom -87 mV (fast 125 C) to 345 mV (CI run on be88bc8)
      - open with the class-C core (row class_c)
    * - AR-7
      - a 3-bit tail trim leaves a swing spread of 1.6-1.7 across bands
@@ -284,7 +284,7 @@ No row breaks on these; they are held as margins and kept in view.
      - status
    * - PFD reset pulse against its 250 ps budget (the pump is on 9.5-13 % of each cycle)
      - ``model`` bench, fit deck pfd_rst (schematic): mean of the up and down pulse widths
-     - 379 ps (typ), 272 ps (fast), 530 ps (slow), CI run on 2c699ac
+     - 379 ps (typ), 272 ps (fast), 530 ps (slow), CI run on be88bc8
      - held: over budget at typ and slow; the spur and static-phase rows are met with it
        (pfd bench); the NAND reset's delay (>= 120 ps for no dead zone) plus two kit flops sets it
    * - supply pushing through vref = vdd/2, the tank's centre tap and the DAC's full scale

@@ -711,7 +711,7 @@ unless a note says otherwise; the run that showed each is named.
   run state from a 0.4 pC tank kick, as the fit's oscillator decks do (drift after the window some
   0.3 MHz, settled within about 35 ns), and the course run ends 40 ns past the window, held beyond.
   Design runs on the tree of b4d26c8: 5.55 / 2.10 / 11.61 % (typ / fast / slow; slow before det_q
-  settled its pump, below).
+  settled its pump, below); CI run on be88bc8: 5.55 / 2.10 / 11.68 %.
 - **det_q's rows drifted 1-3 fC at slow.** The PFD left the operating point with dn on for 3.2 ns
   and the pump's inner nodes took some 20 cycles to settle, so the table's offset depended on where
   in the run a row fell. Fix: cp_en holds the PFD cleared for 2 ns, 24 warm edges run first, and
@@ -726,7 +726,9 @@ unless a note says otherwise; the run that showed each is named.
   loop bench runs up to three ngspice processes and the model bench two, so on 8 cores the machine
   held about twice as many processes as cores and each run's CPU time came out 1.6-1.8 times a
   quiet machine's (run C 14.5 against 8.8 CPU-minutes, the middle open run 11.3 against 6.4).
-  Fix: `make signoff` runs half the cores' bench runs at once.
+  Fix: `make signoff` runs half the cores' bench runs at once. With the benches' own cuts (below)
+  the CI run on be88bc8 took 187.6 CPU-minutes in 38.9 minutes wall, from 318.3 in 48.5 (CI run on
+  2c699ac); still about 8 over the 180 aim.
 
 ## The model and start benches' time (benches `model`, `start`; benches/fit/)
 
