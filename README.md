@@ -95,7 +95,7 @@ run's CPU time had come out 1.6-1.8 times a quiet machine's. In the CI run on be
 318.3 in the CI run on 2c699ac: still about 8 over the 180 CPU-minute aim, so a 2-core machine
 would need about 95-100 minutes. The loop bench is about half of it (about 30 CPU-minutes a corner:
 run C 9.3-9.6, run S 9.1-9.8, the open runs 8, its fit about 5), the osc bench 44 (4.9 a point at
-nine points), the model bench about 16 (5.5 a corner, and once more for its fault), the start bench
+nine points), the model bench about 16 (5.5 a corner, and 5.5 more for its fault), the start bench
 14, the pfd bench 4.
 
 ## Tools the project needs
