@@ -120,7 +120,7 @@ def conduction(run_dir):
             s = (t >= a) & (t <= b)
             ts = np.concatenate(([a], t[s], [b]))
             cs = np.concatenate(([np.interp(a, t, d[:, 8])], d[s, 8], [np.interp(b, t, d[:, 8])]))
-            core = np.sum((cs[1:] + cs[:-1]) / 2 * np.diff(ts)) / (b - a)
+            core = np.trapezoid(cs, ts) / (b - a)
     return out, core
 
 

@@ -1345,7 +1345,7 @@ def fit_det_q(run, vdd, r_f, fref=250e6):
         raise FitError("det_q: the arbiter's decisions are not one flip from 0 (divided edge first) "
                        f"to 1 over e: {' '.join(f'{a * 1e12:+.1f}:{b}' for a, b in zip(e, bb))}")
     j = flips[0]
-    return dict(q_e=np.column_stack([e, q]), g=float(g), x_off=float(q0 / g), q_warm=warm,
+    return dict(q_e=np.column_stack([e, q]), g=float(g), x_off=float(q0 / g),
                 bb_offset=float((e[j] + e[j + 1]) / 2), bb_step=float(e[j + 1] - e[j]), e_cal=e_cal,
                 d_path=d_path)
 

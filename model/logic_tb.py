@@ -52,7 +52,7 @@ async def _run_job(dut, blocks, job):
         band, fine, ptrim = _u(dut.band), _u(dut.fine), _u(dut.ptrim)
         hold, cp_en = _u(dut.hold), _u(dut.cp_en)
         bb = []
-        for k in range(2):                      # the two reference edges of this clk_dig cycle
+        for _ in range(2):                      # the two reference edges of this clk_dig cycle
             if lead is not None:
                 # the closing edge itself: the pump still off, its decision in this cycle's pair;
                 # the first closed edge follows at the measured e0
