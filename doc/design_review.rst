@@ -127,8 +127,8 @@ Review of the first loop
    * - LR-5
      - CI 76 minutes, loop bench 49-50
      - CI log minutes
-     - CI run on be88bc8: signoff 187.6 CPU-minutes in 38.9 minutes wall on 8 cores, four bench runs at once (faults 3 minutes); loop bench about 30 CPU-minutes a corner, model 5.5 a corner, osc 4.9 a point (nine points), start 1.6 a point, pfd about 4 in all; the faults judged on one run each (318.3 CPU-minutes in the CI run on 2c699ac)
-     - open: within 45 minutes, about 8 over the 180 CPU-minute aim; the osc bench (about 300 PSP devices at 2.5 ps steps, 160 ns of settled windows) and the loop's run C, run S and open runs are the floor
+     - CI run on 438ecab: signoff 166.7 CPU-minutes in 34.5 minutes wall on 8 cores, four bench runs at once (faults 3 minutes; the CI run on be88bc8, the same benches, 187.6 in 38.9); loop bench about 30 CPU-minutes a corner, model 5.5 a corner, osc 4.9 a point (nine points), start 1.6 a point, pfd about 4 in all; the faults judged on one run each (318.3 CPU-minutes in the CI run on 2c699ac)
+     - met in the CI run on 438ecab (within 45 minutes and 180 CPU-minutes), with little room: the sum moves by some 10 % with the machine, and the osc bench (about 300 PSP devices at 2.5 ps steps, 160 ns of settled windows) and the loop's run C, run S and open runs are the floor
    * - LR-6
      - jitter estimate mostly budget
      - ``model`` bench: rj by source

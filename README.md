@@ -41,7 +41,8 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 ## Results
 
-Figures from the CI run on be88bc8 (`bash .ci/run` on a clean clone, empty HOME; run folders
+Figures from the CI run on be88bc8 (the CI run on 438ecab, after a mend that changes no figure,
+read every figure the same; `bash .ci/run` on a clean clone, empty HOME; run folders
 `build/signoff/winklock/spec/BENCH/CORNER`; SIGNOFF OPEN, every miss on the open list), schematic
 unless marked model. "met" means met at every corner and temperature that the row names; the open
 list (`signoff/pending`, printed by CI) says why a row is not.
@@ -90,13 +91,14 @@ CI time: the CI log prints the sign-off's CPU minutes (user and system of every 
 run, summed) and the wall minutes of each bench run (`make bench-times`). `make signoff` runs half
 the cores' bench runs at once (at least two): the loop bench runs up to three ngspice processes and
 the model bench two, so one bench run a core had held twice as many processes as cores, and each
-run's CPU time had come out 1.6-1.8 times a quiet machine's. In the CI run on be88bc8 signoff took
-187.6 CPU-minutes in 38.9 minutes wall on 8 cores (four bench runs at once; faults 3 minutes), from
-318.3 in the CI run on 2c699ac: still about 8 over the 180 CPU-minute aim, so a 2-core machine
-would need about 95-100 minutes. The loop bench is about half of it (about 30 CPU-minutes a corner:
-run C 9.3-9.6, run S 9.1-9.8, the open runs 8, its fit about 5), the osc bench 44 (4.9 a point at
-nine points), the model bench about 16 (5.5 a corner, and 5.5 more for its fault), the start bench
-14, the pfd bench 4.
+run's CPU time had come out 1.6-1.8 times a quiet machine's. In the CI run on 438ecab signoff took
+166.7 CPU-minutes in 34.5 minutes wall on 8 cores (four bench runs at once; faults 3 minutes),
+within the 180 CPU-minute aim; the CI run on be88bc8, the same benches, took 187.6 in 38.9, so the
+sum moves by some 10 % with the machine (318.3 in 48.5 in the CI run on 2c699ac). A 2-core machine
+would need about 85-100 minutes. The loop bench is about half of it (about 27-30 CPU-minutes a
+corner: run C 8.3-9.6, run S 8.0-9.8, the open runs 8, its fit about 5), the osc bench 37-44
+(4.1-4.9 a point at nine points), the model bench about 16 (5.5 a corner, and 5.5 more for its
+fault), the start bench 13-14, the pfd bench 4.
 
 ## Tools the project needs
 

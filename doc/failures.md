@@ -728,7 +728,8 @@ unless a note says otherwise; the run that showed each is named.
   quiet machine's (run C 14.5 against 8.8 CPU-minutes, the middle open run 11.3 against 6.4).
   Fix: `make signoff` runs half the cores' bench runs at once. With the benches' own cuts (below)
   the CI run on be88bc8 took 187.6 CPU-minutes in 38.9 minutes wall, from 318.3 in 48.5 (CI run on
-  2c699ac); still about 8 over the 180 aim.
+  2c699ac), and the CI run on 438ecab, the same benches, 166.7 in 34.5: the sum moves by some 10 %
+  with the machine.
 
 ## The model and start benches' time (benches `model`, `start`; benches/fit/)
 
