@@ -73,6 +73,7 @@ async def _run_job(dut, blocks, job):
 def _preset_port(dut):
     """The logic's preset port (tm_preset strap): the loop alone, from the pins; the rest at rest."""
     dut.tm_preset.value = 1
+    dut.preset_tail.value = 8
     for name in ("fdiv", "swing_hi", "stby", "psel", "penable", "pwrite", "paddr", "pwdata"):
         getattr(dut, name).value = 0
     dut.swing_ok.value = 1

@@ -376,7 +376,7 @@ module pll_regs #(
   input  logic [31:0] s_hops
 );
   localparam logic [31:0] MODE_RESET  = 32'h0;                           // auto
-  localparam logic [31:0] MAN_RESET   = {1'b0, 3'd4, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0};
+  localparam logic [31:0] MAN_RESET   = {4'd8, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0};
   localparam logic [31:0] KI123_RESET = {8'd0, 8'd1, 8'd4, 8'd16};
 
   logic wr;
@@ -396,7 +396,7 @@ module pll_regs #(
     end else if (wr) begin
       case (paddr[5:2])
         4'h0: r_mode   <= {28'd0, pwdata[3:0]};
-        4'h1: r_man    <= {1'b0, pwdata[30:28], 1'b0, pwdata[26:0]};
+        4'h1: r_man    <= {pwdata[31:28], 1'b0, pwdata[26:0]};
         4'h2: r_kiseg[31:0]  <= pwdata;
         4'h3: r_kiseg[63:32] <= pwdata;
         4'h4: r_ki123  <= {8'd0, pwdata[23:0]};
@@ -480,6 +480,7 @@ module pll_ctrl #(
   input  logic [3:0]  preset_band,
   input  logic [2:0]  preset_ptrim,
   input  logic [19:0] preset_acc,   // fine (10 bits) . fraction (10 bits)
+  input  logic [3:0]  preset_tail,  // tail_trim while tm_preset
   // APB-lite
   input  logic        pclk,
   input  logic        presetn,
@@ -495,7 +496,7 @@ module pll_ctrl #(
   output logic [9:0]  fine,
   output logic [3:0]  band,
   output logic [2:0]  ptrim,
-  output logic [2:0]  vg_trim,
+  output logic [3:0]  tail_trim,    // tail current code: swing rises with it
   output logic        osc_en,       // to the wake cell (retimed to the reference there)
   output logic        div_rst_n,    // to the wake cell (retimed to the reference there)
   output logic        hold,
@@ -514,14 +515,16 @@ module pll_ctrl #(
   localparam logic [3:0] S_OFF = 4'd0, S_START = 4'd1, S_AMP = 4'd2, S_SEARCH = 4'd3,
                          S_CLOSE = 4'd4, S_LOCK = 4'd5, S_STBY = 4'd6, S_WAKE = 4'd7,
                          S_WCLOSE = 4'd8, S_REARM = 4'd9, S_REFLOST = 4'd10, S_FAIL = 4'd11,
-                         S_MANUAL = 4'd12;
+                         S_MANUAL = 4'd12, S_RECAL = 4'd13;
 
   // ---- timing, in clk_dig cycles --------------------------------------------------------------
   localparam int T_WAIT   = 6;      // 12 reference cycles after osc_en
   localparam int T_DOG    = 8;      // swing_ok low this long after the wait: retry, then fail
   localparam int T_REARM  = 4;      // osc_en low: the regulator's latched step clears (DR-6)
   localparam int T_DWELL  = 4;      // least standby (DR-6)
-  localparam int T_AMP    = 16;     // run level and swing settle per vg_trim trial
+  // A tail_trim trial: the code leaves one cycle after its choice and swing_hi is read through
+  // the synchroniser, so the tail (a few ns) and osc_pk (about 10 ns) get 5 cycles, 40 ns.
+  localparam int T_AMP    = 8;
   localparam int T_SET    = 8;      // a trial band's codes settle (DAC pole 2.5-7.6 ns)
   localparam int T_WIN    = 128;    // 256 reference cycles: band-search window
   localparam int T_LOCKW  = 256;    // 512 reference cycles: lock window
@@ -550,7 +553,7 @@ module pll_ctrl #(
 
   // Configuration is quasi-static: written while the sequencer idles or before a mode change.
   logic [3:0]  k_mode;
-  logic [30:0] k_man;
+  logic [31:0] k_man;
   logic [63:0] k_kiseg;
   logic [23:0] k_ki123;
   logic [47:0] k_ptrim;
@@ -558,7 +561,7 @@ module pll_ctrl #(
   logic [29:0] k_search2;
   logic [19:0] k_hopstep;
   pll_sync2 #(.W(4),  .INIT(4'd0))                                        u_s_mode (.clk(clk_dig), .rst_n, .d(r_mode[3:0]), .q(k_mode));
-  pll_sync2 #(.W(31), .INIT({3'd4, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0}))     u_s_man  (.clk(clk_dig), .rst_n, .d(r_man[30:0]), .q(k_man));
+  pll_sync2 #(.W(32), .INIT({4'd8, 1'b0, 3'd4, 4'd8, 10'd512, 10'd0}))     u_s_man  (.clk(clk_dig), .rst_n, .d(r_man), .q(k_man));
   pll_sync2 #(.W(64), .INIT(KISEG_RESET))                                 u_s_kis  (.clk(clk_dig), .rst_n, .d(r_kiseg), .q(k_kiseg));
   pll_sync2 #(.W(24), .INIT({8'd1, 8'd4, 8'd16}))                         u_s_ki   (.clk(clk_dig), .rst_n, .d(r_ki123[23:0]), .q(k_ki123));
   pll_sync2 #(.W(48), .INIT(PTRIM_RESET))                                 u_s_pt   (.clk(clk_dig), .rst_n, .d(r_ptrim), .q(k_ptrim));
@@ -630,14 +633,14 @@ module pll_ctrl #(
   logic [3:0]  st;
   logic [9:0]  tmr;
   logic [2:0]  sub;                 // trial index of a binary search
-  logic [2:0]  vg_res, vg_q;
+  logic [3:0]  tail_res, tail_q;
   logic [3:0]  band_res;
   logic [9:0]  win0, cnt_last;
   logic [1:0]  hops;
   logic        retry, cold, stby_l, released;
   logic [7:0]  runc;                // same-sign decisions in top gear (saturating)
   logic        run_long;
-  logic [2:0]  vg_out;
+  logic [3:0]  tail_out;
   logic [5:0]  ndec;                // decisions since the wake close (saturating)
   logic [3:0]  dog;                 // cycles of swing_ok low after the wait
   logic        lock_q, lol_q, fail_q;
@@ -719,7 +722,8 @@ module pll_ctrl #(
   end
 
   logic in_loop_state;
-  assign in_loop_state = (st == S_SEARCH) || (st == S_CLOSE) || (st == S_LOCK) || (st == S_WCLOSE);
+  assign in_loop_state = (st == S_SEARCH) || (st == S_RECAL) || (st == S_CLOSE) || (st == S_LOCK)
+                         || (st == S_WCLOSE);
 
   // RR-4: a same-sign run of the running integral in top gear.
   assign run_long = (runc >= RUN_LOL);
@@ -740,8 +744,8 @@ module pll_ctrl #(
       st        <= S_OFF;
       tmr       <= '0;
       sub       <= '0;
-      vg_res    <= 3'd0;
-      vg_q      <= 3'd4;
+      tail_res  <= 4'd0;
+      tail_q    <= 4'd8;
       band_res  <= 4'd0;
       cnt_keep  <= '0;
       kept      <= 1'b0;
@@ -753,7 +757,7 @@ module pll_ctrl #(
       stby_l    <= 1'b0;
       released  <= 1'b0;
       runc      <= '0;
-      vg_out    <= 3'd4;
+      tail_out  <= 4'd8;
       ndec      <= '0;
       dog       <= '0;
       lock_q    <= 1'b0;
@@ -788,7 +792,7 @@ module pll_ctrl #(
       tmr    <= (tmr == 10'd1023) ? tmr : tmr + 10'd1;
       runc   <= (rev || gear != 2'd0 || !l_en || l_freeze) ? 8'd0
                 : (runc >= 8'd254 ? runc : runc + 8'd2);
-      vg_out <= (tm_preset || st == S_MANUAL) ? k_man[30:28] : vg_q;
+      tail_out <= tm_preset ? preset_tail : (st == S_MANUAL) ? k_man[31:28] : tail_q;
       l_load <= 1'b0;
       // A standby request is kept until standby is entered (a one-cycle request counts).
       if ((stby_s || stby_reg) && (st == S_LOCK || st == S_CLOSE || stby_l)) stby_l <= 1'b1;
@@ -854,13 +858,13 @@ module pll_ctrl #(
             end
           end
 
-          // ---- cold start: oscillator on at band 8, fine mid, vg_trim mid ----------------------
+          // ---- cold start: oscillator on at band 8, fine mid, tail_trim mid --------------------
           S_START, S_WAKE: begin
             osc_en    <= 1'b1;
             div_rst_n <= 1'b0;
             l_en      <= 1'b0;
             if (st == S_START && tmr == 10'd0) begin
-              vg_q     <= 3'd4;
+              tail_q   <= 4'd8;
               l_load   <= 1'b1;
               l_band   <= 4'd8;
               l_ptrim  <= ptrim_of(k_ptrim, 4'd8);
@@ -874,10 +878,10 @@ module pll_ctrl #(
                 tmr       <= '0;
                 dog       <= '0;
                 if (st == S_START) begin
-                  st     <= S_AMP;
-                  sub    <= 3'd2;
-                  vg_res <= 3'd0;
-                  vg_q   <= 3'd4;
+                  st       <= S_AMP;
+                  sub      <= 3'd3;
+                  tail_res <= 4'd0;
+                  tail_q   <= 4'd8;
                 end else begin
                   st       <= S_WCLOSE;
                   released <= 1'b0;
@@ -908,20 +912,29 @@ module pll_ctrl #(
             end
           end
 
-          // ---- amplitude calibration: binary search of vg_trim on swing_hi at band 8 ----------
-          S_AMP: begin
+          // ---- amplitude: binary search of tail_trim on swing_hi, loop open --------------------
+          // S_AMP at band 8 before the search; S_RECAL at the band that the search chose (AR-7),
+          // again over all 4 bits: 4 trials, the same as a step search needs for the 2-3 codes
+          // that Rp's spread across bands moves, and no bound on how far the code may move.
+          // The highest code whose swing_hi stays low is kept; code 0 when every trial is high.
+          S_AMP, S_RECAL: begin
             if (tmr == 10'(T_AMP - 1)) begin
               tmr <= '0;
-              if (!swing_hi_s) vg_res <= vg_q;            // not above target: keep the bit
+              if (!swing_hi_s) tail_res <= tail_q;        // not above target: keep the bit
               if (sub == 3'd0) begin
-                vg_q     <= swing_hi_s ? vg_res : vg_q;
-                st       <= S_SEARCH;
-                sub      <= 3'd4;
-                band_res <= 4'd0;
-                hops     <= '0;
+                tail_q <= swing_hi_s ? tail_res : tail_q;
+                sub    <= 3'd4;
+                if (st == S_AMP) begin
+                  st       <= S_SEARCH;
+                  band_res <= 4'd0;
+                  hops     <= '0;
+                end else begin
+                  st   <= S_CLOSE;
+                  hops <= '0;
+                end
               end else begin
-                sub  <= sub - 3'd1;
-                vg_q <= (swing_hi_s ? vg_res : vg_q) | (3'd1 << (sub - 3'd1));
+                sub    <= sub - 3'd1;
+                tail_q <= (swing_hi_s ? tail_res : tail_q) | (4'd1 << (sub - 3'd1));
               end
             end
           end
@@ -952,13 +965,16 @@ module pll_ctrl #(
               if (sub > 3'd1 || (sub == 3'd1 && !keep && !kept)) begin
                 sub <= sub - 3'd1;
               end else begin
-                // Second review, case 2: preset the fine code from this band's count.
-                st      <= S_CLOSE;
-                hops    <= '0;
-                l_load  <= 1'b1;
-                l_band  <= band_p;
-                l_ptrim <= ptrim_of(k_ptrim, band_p);
-                l_acc   <= {fine_pc, 10'd0};
+                // Second review, case 2: preset the fine code from this band's count; the
+                // amplitude is calibrated again there before the loop closes.
+                st       <= S_RECAL;
+                sub      <= 3'd3;
+                tail_res <= 4'd0;
+                tail_q   <= 4'd8;
+                l_load   <= 1'b1;
+                l_band   <= band_p;
+                l_ptrim  <= ptrim_of(k_ptrim, band_p);
+                l_acc    <= {fine_pc, 10'd0};
               end
             end
           end
@@ -1112,7 +1128,7 @@ module pll_ctrl #(
             end
           end
 
-          // ---- standby: codes held (band, integral with fraction, ptrim, vg_trim) -------------
+          // ---- standby: codes held (band, integral with fraction, ptrim, tail_trim) -----------
           S_STBY: begin
             l_en      <= 1'b0;
             l_freeze  <= 1'b0;
@@ -1160,11 +1176,11 @@ module pll_ctrl #(
   assign ref_lost = ref_lost_f;
   assign fail     = fail_q;
   assign state    = st;
-  assign vg_trim  = vg_out;
+  assign tail_trim = tail_out;
 
   // ---- status to pclk -------------------------------------------------------------------------
   assign c_status = {9'd0, gear, ref_lost_f, fine_edge, fail_q, lol_q | ref_lost_f,
-                     lock_q & ~ref_lost_f, 1'b0, vg_trim, 1'b0, ptrim, band, st};
+                     lock_q & ~ref_lost_f, tail_trim, 1'b0, ptrim, band, st};
   assign c_fine   = {6'd0, cnt_last, 6'd0, fine};
   assign c_hops   = {15'd0, hop_pend, n_late, n_hops};
   pll_sync2 #(.W(32), .INIT(32'd0)) u_s_stat (.clk(pclk), .rst_n(presetn), .d(c_status), .q(s_status));

@@ -3,8 +3,9 @@ closed around the loop model (model/loop.py's PhaseLoop) with the typical fit of
 tests/cases/model_typ.json. Run by benches/rtl.py, which reads $WINKLOCK_RTL_RESULTS.
 
 The oscillator as the logic sees it: it runs t_start after osc_en (unless dead); swing_ok while it
-runs; swing_hi while it runs with vg_trim above the case's threshold; fdiv at f/32 while the divider
-is out of reset, or at the CML divider's self-oscillation (4.1 GHz / 16) when the oscillator is dead.
+runs; swing_hi while it runs with tail_trim above the case's threshold at the band it runs in; fdiv
+at f/32 while the divider is out of reset, or at the CML divider's self-oscillation (4.1 GHz / 16)
+when the oscillator is dead.
 A case may hold the oscillator's codes whatever the logic asks (a stuck DAC), or scale f at fixed
 codes (temperature: the model bench's drift cases, with the table's "drift" entry).
 """
@@ -29,12 +30,22 @@ PPM = 500e-6
 T_PHASE0 = 0.5e-9                   # first divided edge within +-0.5 ns of a reference edge
 
 S_OFF, S_START, S_AMP, S_SEARCH, S_CLOSE, S_LOCK, S_STBY, S_WAKE, S_WCLOSE, S_REARM, \
-    S_REFLOST, S_FAIL, S_MANUAL = range(13)
+    S_REFLOST, S_FAIL, S_MANUAL, S_RECAL = range(14)
 
 A_MODE, A_MAN, A_KISEG_LO, A_KISEG_HI, A_KI123, A_PTRIM_LO, A_PTRIM_HI, A_SEARCH, A_SEARCH2, \
     A_STATUS, A_FINE, A_HOPSTEP, A_HOPS = (4 * i for i in range(13))
 HOP_LO, HOP_HI = 512, 772           # SEARCH's reset values: 0.5 band step about the centre
 T_RELOCK = 125                      # clk_dig cycles: 1 us
+
+
+def swing_thr_bands(band):
+    """Highest tail_trim whose swing stays below swing_hi's level: the tank's Rp rises with f, and
+    so with the band code (about 1.19x across the bands, AR-7, some 2-3 codes at 8 % a code)."""
+    return 7 - (band - 8) // 4
+
+
+def clip_code(c):
+    return min(max(c, 0), 15)
 
 
 def load_case_data():
@@ -66,7 +77,8 @@ class Bench:
         return value
 
     # ---- a case from reset ----------------------------------------------------------------------
-    async def reset(self, fref, f_offset=0.0, swing_thr=3, dead=False, regs=(), scale=1.0):
+    async def reset(self, fref, f_offset=0.0, swing_thr=swing_thr_bands, dead=False, regs=(),
+                    scale=1.0):
         d = self.dut
         self.fref, self.f_offset, self.swing_thr, self.dead = fref, f_offset, swing_thr, dead
         self.stuck = None             # (band, fine): the oscillator's codes, whatever the logic asks
@@ -115,10 +127,11 @@ class Bench:
         hold, cp_en = int(d.hold.value), int(d.cp_en.value)
         self.on_cycles = self.on_cycles + 1 if osc_en else 0
         running = osc_en and not self.dead and self.on_cycles * T_CLK >= self.data["t_start"]
-        d.swing_ok.value = int(running)
-        d.swing_hi.value = int(running and int(d.vg_trim.value) > self.swing_thr)
-        lp = self.loop
         m_band, m_fine = (band, fine) if self.stuck is None else self.stuck
+        tail = int(d.tail_trim.value)
+        d.swing_ok.value = int(running)
+        d.swing_hi.value = int(running and tail > self.swing_thr(m_band))
+        lp = self.loop
         bb = [0, 0]
         if running:
             if cp_en and not self.cp_prev:
@@ -145,7 +158,7 @@ class Bench:
         self.hist.append(dict(c=self.cycle, st=int(d.state.value), lock=int(d.lock.value),
                               lol=int(d.lol.value), fail=int(d.fail.value), osc_en=osc_en,
                               band=band, fine=fine, fine_edge=int(d.fine_edge.value),
-                              vg=int(d.vg_trim.value), hold=hold, gear=int(d.gear.value)))
+                              tail=tail, hold=hold, gear=int(d.gear.value)))
 
     async def run(self, n, until=None):
         for _ in range(n):
@@ -163,7 +176,38 @@ class Bench:
 
 
 # ---- cases: each returns (ok, words) -------------------------------------------------------------
-async def cold(bn, fref, f_offset=0.0, swing_thr=3):
+def amp_codes(bn):
+    """The two calibrations of a cold start, from its history: (band and tail_trim after the one at
+    band 8, band and tail_trim after the re-calibration at the searched band, cycles the
+    re-calibration took, tail_trim held from the close to the end); None before the loop closed."""
+    sts = [h["st"] for h in bn.hist]
+    if S_RECAL not in sts:
+        return None
+    i_r = sts.index(S_RECAL)
+    i_c = next((i for i in range(i_r, len(sts)) if sts[i] == S_CLOSE), None)
+    if i_c is None or i_c + 1 >= len(sts) or S_SEARCH not in sts[:i_r]:
+        return None
+    a8 = bn.hist[sts.index(S_SEARCH) - 1]            # the last band-8 trial's cycle
+    code8 = bn.hist[i_r - 1]["tail"]                 # through the search
+    code_r = bn.hist[i_c + 1]["tail"]                # output one cycle after its choice
+    held = all(h["tail"] == code_r for h in bn.hist[i_c + 1:])
+    return dict(band8=a8["band"], code8=code8, band_r=bn.hist[i_c - 1]["band"], code_r=code_r,
+                recal_cycles=i_c - i_r, held=held)
+
+
+def amp_ok(bn, a):
+    return (a is not None and a["band8"] == 8 and a["code8"] == clip_code(bn.swing_thr(8))
+            and a["code_r"] == clip_code(bn.swing_thr(a["band_r"])) and a["held"])
+
+
+def amp_words(a):
+    if a is None:
+        return "no re-calibration before the close"
+    return (f"tail_trim {a['code8']} at band 8, {a['code_r']} at band {a['band_r']} "
+            f"({a['recal_cycles']} cycles), kept to the end {a['held']}")
+
+
+async def cold(bn, fref, f_offset=0.0, swing_thr=swing_thr_bands):
     await bn.reset(fref, f_offset, swing_thr)
     got = await bn.run(4000, until=lambda h: h["lock"] or h["fail"])
     t_lock = bn.cycle * T_CLK * 1e6
@@ -173,13 +217,16 @@ async def cold(bn, fref, f_offset=0.0, swing_thr=3):
     await bn.run(300)
     held = all(h["lock"] for h in bn.hist[-300:])
     h = bn.last()
-    ok = held and bn.settled() and not h["fail"] and h["vg"] == swing_thr and bn.regs_ok
+    a = amp_codes(bn)
+    ok = held and bn.settled() and not h["fail"] and amp_ok(bn, a) and bn.regs_ok
     # from reset's release to |e| staying within 5 ps up to the run's end (the cold_lock figure)
     bad = [c for c, x in bn.e_hist if abs(x) > WITHIN_PS]
     if bn.settled():
         bn.t_within_us = ((bad[-1] + 1) if bad else bn.e_hist[0][0]) * T_CLK * 1e6
-    return ok, (f"lock at {t_lock:.2f} us, band {h['band']} fine {h['fine']}, vg_trim {h['vg']}, "
-                f"held {held}, |e| <= 5 ps over 64 edges {bn.settled()}"
+    if a is not None:
+        bn.extra = dict(recal_cycles=a["recal_cycles"])
+    return ok, (f"lock at {t_lock:.2f} us, band {h['band']} fine {h['fine']}, {amp_words(a)}, "
+                f"lock held {held}, |e| <= 5 ps over 64 edges {bn.settled()}"
                 + (f", within 5 ps from {bn.t_within_us:.2f} us" if bn.settled() else ""))
 
 
@@ -202,6 +249,7 @@ async def standby(bn, cycles_max=2000):
 async def wake(bn, sign, phase, fref=250e6):
     if not await lock_first(bn, fref):
         return False, "no lock before standby"
+    n_lock, tail0 = len(bn.hist), bn.last()["tail"]
     await standby(bn)
     bn.f_offset += sign * PPM * N * fref      # held codes now 500 ppm off
     bn.loop.f_offset = bn.f_offset
@@ -217,10 +265,12 @@ async def wake(bn, sign, phase, fref=250e6):
     bad = [c for c, x in e if abs(x) > WITHIN_PS]
     t_settle = ((bad[-1] if bad else e[0][0]) - c_en + 1) * T_CLK * 1e9 if e else None
     h = bn.last()
+    held = all(x["tail"] == tail0 for x in bn.hist[n_lock:])
     ok = (e and bn.settled() and t_settle is not None and t_settle <= 1000 and h["lock"]
-          and not h["lol"] and not h["fail"])
+          and not h["lol"] and not h["fail"] and held)
     ts = "never" if t_settle is None else f"{t_settle:.0f} ns"
-    return ok, f"within 5 ps {ts} after osc_en, lock {h['lock']}, band {h['band']} fine {h['fine']}"
+    return ok, (f"within 5 ps {ts} after osc_en, lock {h['lock']}, band {h['band']} fine {h['fine']}, "
+                f"tail_trim {tail0} held through standby and wake {held}")
 
 
 async def no_band(bn, f_offset):
@@ -399,7 +449,7 @@ async def clamp_in_lock(bn, up):
     one band with the pre-corrected code, keeps lock, re-locks within 1 us and counts the hop."""
     if not await lock_first(bn):
         return False, "no lock first"
-    b0 = bn.last()["band"]
+    b0, tail0 = bn.last()["band"], bn.last()["tail"]
     n0 = len(bn.hist)
     rate = (-4e6 if up else 4e6) * (T_CLK * 1e6)
     for _ in range(4000):
@@ -423,11 +473,13 @@ async def clamp_in_lock(bn, up):
     hops = await bn.apb(A_HOPS)
     n_hops, n_late = hops & 0xFF, (hops >> 8) & 0xFF
     h = bn.last()
+    held = all(x["tail"] == tail0 for x in bn.hist[n0:])
     ok = (t_relock <= T_RELOCK and regained and n_hops == 1 and n_late == 0
-          and h["band"] == b0 + (1 if up else -1) and h["lock"] and bn.settled())
+          and h["band"] == b0 + (1 if up else -1) and h["lock"] and bn.settled() and held)
     return ok, (f"band {b0} to {h['band']}, landed at fine {land}, |e| within 5 ps from "
                 f"{t_relock * T_CLK * 1e9:.0f} ns after the hop, lock kept {kept}, hops counted "
-                f"{n_hops} (late {n_late}), settled {bn.settled()}, fine {h['fine']}")
+                f"{n_hops} (late {n_late}), settled {bn.settled()}, fine {h['fine']}, tail_trim "
+                f"{tail0} kept {held}")
 
 
 async def drift(bn, t_from):
@@ -477,12 +529,14 @@ async def drift(bn, t_from):
                 f"{h['fine']}, lock {h['lock']}, settled {bn.settled()}")
 
 
-async def amp(bn, thr, want):
+async def amp(bn, thr):
+    """A cold start at 250 MHz with the case's swing_hi level by band: both calibrations' codes."""
     await bn.reset(250e6, swing_thr=thr)
-    await bn.run(300, until=lambda h: h["st"] == S_SEARCH)
-    await bn.run(2)                                   # vg_trim is registered once more
-    vg = bn.last()["vg"]
-    return vg == want and bn.last()["st"] == S_SEARCH, f"vg_trim {vg} (want {want})"
+    got = await bn.run(4000, until=lambda h: h["lock"] or h["fail"])
+    await bn.run(20)
+    a = amp_codes(bn)
+    ok = got and bn.last()["lock"] and amp_ok(bn, a)
+    return ok, amp_words(a) + f", lock {bn.last()['lock']}"
 
 
 @cocotb.test()
@@ -520,8 +574,12 @@ async def cases(dut):
         ("wake_held_1MHz_off", lambda: wake_held_off(bn)),
         ("fine_clamp_in_lock_up", lambda: clamp_in_lock(bn, True)),
         ("fine_clamp_in_lock_down", lambda: clamp_in_lock(bn, False)),
-        ("amplitude_vg_trim_0", lambda: amp(bn, -1, 0)),
-        ("amplitude_vg_trim_7", lambda: amp(bn, 7, 7)),
+        # AR-7: the re-calibration at the searched band (11 at 250 MHz) moves the code each way.
+        ("amplitude_recal_up", lambda: amp(bn, lambda band: band - 4)),
+        ("amplitude_recal_down", lambda: amp(bn, lambda band: 20 - band)),
+        # the ends: every trial high keeps code 0; none high gives 15
+        ("amplitude_tail_0", lambda: amp(bn, lambda band: -1)),
+        ("amplitude_tail_15", lambda: amp(bn, lambda band: 15)),
     ]
     if "drift" in data:                                 # the model bench's table only
         t_ends = data["drift"]["temps"][0], data["drift"]["temps"][-1]

@@ -41,7 +41,8 @@ module pll_ctrl_harness;
   wire        pready, pslverr;
   wire [9:0]  fine;
   wire [3:0]  band, state;
-  wire [2:0]  ptrim, vg_trim;
+  wire [2:0]  ptrim;
+  wire [3:0]  tail_trim;
   wire        osc_en, div_rst_n, hold, cp_en, fine_edge, lock, lol, fail, ref_lost;
   wire [1:0]  gear;
 
@@ -60,8 +61,8 @@ module pll_ctrl_harness;
   pll_ctrl u (
     .clk_dig, .rst_n, .fdiv, .bb, .swing_hi, .swing_ok, .en_det, .stby,
     .tm_preset(1'b0), .loop_en(1'b0), .preset_load(1'b0), .preset_band(4'd0),
-    .preset_ptrim(3'd0), .preset_acc(20'd0),
+    .preset_ptrim(3'd0), .preset_acc(20'd0), .preset_tail(4'd0),
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .fine, .band, .ptrim, .vg_trim, .osc_en, .div_rst_n, .hold, .cp_en,
+    .fine, .band, .ptrim, .tail_trim, .osc_en, .div_rst_n, .hold, .cp_en,
     .fine_edge, .gear, .lock, .lol, .fail, .ref_lost, .state);
 endmodule

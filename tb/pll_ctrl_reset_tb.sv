@@ -11,6 +11,7 @@ module pll_ctrl_reset_tb;
   logic [3:0]  preset_band;
   logic [2:0]  preset_ptrim;
   logic [19:0] preset_acc;
+  logic [3:0]  preset_tail;
   logic        psel, penable, pwrite;
   logic [5:0]  paddr;
   logic [31:0] pwdata;
@@ -18,7 +19,8 @@ module pll_ctrl_reset_tb;
   logic        pready, pslverr;
   logic [9:0]  fine;
   logic [3:0]  band;
-  logic [2:0]  ptrim, vg_trim;
+  logic [2:0]  ptrim;
+  logic [3:0]  tail_trim;
   logic        osc_en, div_rst_n, hold, cp_en, fine_edge, lock, lol, fail, ref_lost;
   logic [1:0]  gear;
   logic [3:0]  state;
@@ -33,7 +35,7 @@ module pll_ctrl_reset_tb;
   // One bit a port: 1 when that port holds an X or Z bit.
   function automatic logic [20:0] unknown_ports();
     unknown_ports = {$isunknown(prdata), $isunknown(pready), $isunknown(pslverr),
-                     $isunknown(fine), $isunknown(band), $isunknown(ptrim), $isunknown(vg_trim),
+                     $isunknown(fine), $isunknown(band), $isunknown(ptrim), $isunknown(tail_trim),
                      $isunknown(osc_en), $isunknown(div_rst_n), $isunknown(hold),
                      $isunknown(cp_en), $isunknown(fine_edge), $isunknown(lock), $isunknown(lol),
                      $isunknown(fail), $isunknown(ref_lost), $isunknown(gear),
@@ -62,7 +64,7 @@ module pll_ctrl_reset_tb;
     ok = 1; sample(ok);
     check("outputs_known_async_reset_no_clock", ok);
     check("reset_values", fine == 10'd512 && band == 4'd8 && hold && !cp_en && !osc_en
-                          && !div_rst_n && !lock && !fail && state == 4'd0 && vg_trim == 3'd4);
+                          && !div_rst_n && !lock && !fail && state == 4'd0 && tail_trim == 4'd8);
     // Clocks run, inputs still unknown, reset held.
     ck_run = 1;
     ok = 1;
@@ -72,7 +74,7 @@ module pll_ctrl_reset_tb;
     // Known inputs; the release between edges (synchronous release by the level above).
     bb = 2'b01; swing_hi = 0; swing_ok = 1; en_det = 0; stby = 0;
     tm_preset = 0; loop_en = 0; preset_load = 0;
-    preset_band = 4'd3; preset_ptrim = 3'd2; preset_acc = 20'h12345;
+    preset_band = 4'd3; preset_ptrim = 3'd2; preset_acc = 20'h12345; preset_tail = 4'd5;
     psel = 0; penable = 0; pwrite = 0; paddr = '0; pwdata = '0;
     @(negedge clk_dig) rst_n = 1'b1;
     @(negedge pclk) presetn = 1'b1;
@@ -104,7 +106,7 @@ module pll_ctrl_reset_tb;
     #0.5;
     ok = 1; sample(ok);
     check("async_reassert", ok && fine == 10'd512 && hold && !cp_en && !osc_en && state == 4'd0
-                            && !ref_lost);
+                            && !ref_lost && tail_trim == 4'd8);
     $display("unknown_outputs = %0d", $countones(seen));
     $finish;
   end
