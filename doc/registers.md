@@ -73,9 +73,8 @@ band, before the close).
 - Re-calibration (state 13): at that band and fine preset, loop still open, the same 4-bit binary
   search again from 8 (4 trials, 32 cycles): the tank's Rp, 1.19x across the bands at 8 % of swing
   a code (AR-7), moves the code by 2-3 steps, which a step search from band 8's code would need as
-  many trials to follow. Every band
-  search ends this way (after a loss of lock or a reference loss too); a hop, in close or in lock,
-  keeps the code, and standby and wake hold it.
+  many trials to follow. Every band search ends this way (after a loss of lock or a reference loss
+  too); a hop, in close or in lock, keeps the code, and standby and wake hold it.
 - Close: top gear; lock when the integral reaches the track gear. A clamp (`fine_edge`), or a
   locked code outside hop_lo .. hop_hi, hops one band that way and re-acquires from fine_ctr (at
   most two hops); an end band that clamps raises `fail`; no track gear in 8 us searches again.
