@@ -530,13 +530,13 @@ async def drift(bn, t_from):
 
 
 async def amp(bn, thr):
-    """A cold start at 250 MHz with the case's swing_hi level by band: both calibrations' codes."""
+    """A cold start at 250 MHz with the case's swing_hi level by band, up to the close: both
+    calibrations' codes (the cold cases follow the code on through lock)."""
     await bn.reset(250e6, swing_thr=thr)
-    got = await bn.run(4000, until=lambda h: h["lock"] or h["fail"])
-    await bn.run(20)
+    got = await bn.run(1000, until=lambda h: h["st"] == S_CLOSE)
+    await bn.run(4)
     a = amp_codes(bn)
-    ok = got and bn.last()["lock"] and amp_ok(bn, a)
-    return ok, amp_words(a) + f", lock {bn.last()['lock']}"
+    return got and amp_ok(bn, a), amp_words(a)
 
 
 @cocotb.test()
