@@ -6,9 +6,11 @@
 * ibias_osc comes from a second reference, PTAT: a weak-inversion beta multiplier, I = n.Vt.ln 8 / Rs,
 * since the coil's Q falls from 13 to 7.5 over -40..125 C and the core's swing is its tail current
 * times the tank's Rp (schematic runs: 1.67x over the range, 99 uA at typical).
+* vtc = a PTAT unit (20 uA at typical) across 30 kohm of rppd, filtered at ~0.4 MHz: ~0.47-0.80 V
+* over -40..125 C, the tank's temperature varactor. ibias_reg (osc_reg's run level): 2 PTAT units less 0.8 of a V/R unit.
 * en low: divider opened at the top (vref falls to 0), OTA tail and mirror gates pulled off.
-* Power at typical: divider 25 + Iref 25 + OTA 10 + PTAT 40 + outputs 150 uA = 250 uA, 0.3 mW.
-.subckt bias en ibias_osc ibias_cp vref vdd vss
+* Power at typical: divider 25 + Iref 25 + OTA 10 + PTAT 40 + outputs 190 uA = 290 uA, 0.35 mW.
+.subckt bias en ibias_osc ibias_cp ibias_reg vref vtc vdd vss
 Xien enb en vdd vss sg13g2_inv_1
 * ---- divider: 4 x 12 kohm rppd, 25 uA; vref = vdd/2 (Thevenin 12 kohm), vq = vdd/4 ----
 XMsd dt enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ ~100 ohm: 0.2 % of the divider
@@ -41,6 +43,17 @@ XRs ns vss vss rppd w=1u l=16u  $ ~4.4 kohm: 20 uA at 27 C; rppd's small tc keep
 XMp1 ng nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u
 XMp2 nx nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ diode on the degenerated side
 XMpt ibias_osc nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ 5 units: ~100 uA at typical to the tail diode
+* ---- ibias_reg: 2 PTAT units less 0.8 of the V/R unit, ~20 uA at typical, 11 at -40 C, 33 at
+* 125 C: osc_reg's run level must rise faster than PTAT, with the tail's Vdsat ----
+XMpr ibias_reg nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ 40 uA PTAT
+XMpk nck pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ one V/R unit, 25 uA
+XMnk nck nck vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u  $ its diode
+XMns ibias_reg nck vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 0.8 of it, 20 uA, sunk
+* ---- vtc: the PTAT unit across rppd, then a filter a decade below the loop bandwidth ----
+XMpv vt0 nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ one unit, ~20 uA
+XRv vt0 vss vss rppd w=0.5u l=55u  $ 30 kohm: vtc = I_PTAT x R, the ratio of two rppd, so PTAT at every process corner
+XRvf vt0 vtc vss rhigh w=0.5u l=73.5u  $ 200 kohm
+XCvf vtc vss cap_cmim w=36.5u l=36.5u  $ 2 pF: pole ~0.4 MHz, a decade below the loop bandwidth, so its noise stays out of the loop's band
 * start-up: su stays high while the loop carries no current and pulls nx down; once ng is up,
 * Msu1 (a copy of Mn1, ~10 uA) overpowers the weak pull-up and su falls to a few mV
 XMsu1 su ng vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.65p as=2.65p pd=12.6u ps=12.6u
@@ -58,7 +71,9 @@ XMo5 ng enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 * ---- estimated wire loads ----
 Cw_vref vref vss 20f  $ to the pump and the oscillator's parked segments, about 150 um
 Cw_pg pg vss 3f
+Cw_nck nck vss 1f
 Cw_og og vss 2f
 Cw_io ibias_osc vss 15f  $ to the oscillator, about 100 um
 Cw_ic ibias_cp vss 5f
+Cw_ir ibias_reg vss 5f
 .ends bias

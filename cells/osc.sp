@@ -1,98 +1,74 @@
-* osc: 8 GHz class-C LC oscillator core of wink-lock (schematic, first cut).
-*
-* NMOS cross-coupled pair with AC-coupled gates biased from vg through R_B (class C: run level
-* 0.58-0.96 V by the amplitude code, held from enable on; between current peaks the pair's Vgs is
-* below threshold), a start
-* switch (transmission gate + 2 kohm) across each R_B (gate tau ~1.3 ns while start is high, DR-8),
-* mirrored PTAT tail source with tail capacitor and a start leg that adds ~4 mA while start is high,
-* 4-bit binary cmim bank, 10-bit R-2R fine DAC onto an AC-coupled MOS varactor, and a
-* proportional MOS varactor in ptrim-selected segments (trimmed-out segments parked at vref, DR-7).
-* The coil (models/coil.sp) is outside: its ends are tp/tn, its centre tap goes to vdd, so tp/tn
-* sit at about vdd.
+* osc: 8 GHz class-C LC oscillator core of wink-lock (schematic).
 *
 * Signs (wink-lock blocks, "Conventions"): band up -> f up (bank bit = 1 removes its capacitor); fine up -> f up;
-* vp up -> f up; ptrim 0 -> about 0.6x Kvp, 7 -> about 1.4x.
-* Varactors are sg13_lv_nmos, bulk at vss (SG13G2's svaricap stops above 50 C). Proportional:
-* gate on the tank, channel on vp; vp up -> Vgs down -> C down -> f up. Fine: see its section.
-*
-* Ports in the order of wink-lock blocks, "Ports".
-.subckt osc tp tn vg vp vref ibias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4
-+ fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 start en vdd vss
+* vp up -> f up; vtc up -> f up; ptrim 0 -> about 0.6x Kvp, 7 -> about 1.4x; tail_trim up -> tail
+* current and swing up.
+* Varactors are sg13_lv_nmos, bulk at vss (SG13G2's svaricap stops above 50 C).
+.subckt osc tp tn vg vp vref ibias vtc band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4
++ fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 tail_trim0 tail_trim1 tail_trim2 tail_trim3
++ start en vdd vss
 
 *---- core ------------------------------------------------------------------------------------
-* pair: 64u/0.2u (L = 1.5 Lmin for flicker and Vth spread). Wide, so that the current peaks
-* (~3x the mean) flow at a low overdrive (source node 0.2-0.5 V below a 0.6-0.95 V run level: Vgs
-* 0.1-0.6 V below Vth between peaks, osc bench). A 32u pair needed vg ~0.85 V, where the triode limit A <= (vdd - vg + Vth)/2
-* capped the swing and the core died at ss/125 C. 2 um fingers keep the gate resistance low.
-XM1 tp gp ntail vss sg13_lv_nmos w=64u l=0.2u ng=32 ad=12.2p as=12.8p pd=12.2u ps=16.8u
-XM2 tn gn ntail vss sg13_lv_nmos w=64u l=0.2u ng=32 ad=12.2p as=12.8p pd=12.2u ps=16.8u
-* C_B gate coupling caps from the opposite drains: 800 fF, ~4x the pair's gate load, so the gates
-* see ~80 % of the drain swing
-XCB1 tn gp cap_cmim w=23u l=23u
-XCB2 tp gn cap_cmim w=23u l=23u
-* R_B gate bias from vg: 2.5 kohm (9.6 sq rppd); loads each tank side by ~6 %. tau_B = R_B C_B
-* ~2.5 ns: the gates' bias recovers from a bank switch, a vp step or the start within ~2 ns
-* (5 kohm: ~5 ns, which set the osc bench's windows and the frequency's drift after start)
-XRB1 vg gp vss rppd w=1u l=9.6u
-XRB2 vg gn vss rppd w=1u l=9.6u
-* start switches across R_B: a transmission gate in series with 2 kohm of rppd on each side,
-* ~3-4 kohm in all with start high, ~1.3 kohm with R_B, so the gate network (~1 pF a gate) settles
-* with tau ~1.3 ns (DR-8). The NMOS alone (gate at vdd) has ~0.2-0.4 V of drive at a 0.8-0.95 V
-* run level and 1.14 V (slow) and is off there: the PMOS (gate at start_b) carries it.
-* The series rppd keeps the path linear: a bare switch, its Ron swinging with the gate's 1 V
-* excursions, rectified the swing and left the gates' mean tens of mV off vg, which then bled
-* into vg through R_B after start fell (vg 30-46 mV off 10 ns after the hand-over). The switches
-* sit at the vg end, behind the 2 kohm, and are small (1u/2u): their junctions, seen through
-* C_B, pull the run frequency by ~3 MHz (tt, 27 C; 4u PMOS: 6 MHz).
-* Loading while on: ~2 kohm from each gate to vg, ~0.3 mS on the tank, covered by the start leg.
+* pair: 224u/0.2u (L = 1.5 Lmin). Class C is a sizing requirement: with a saturated tail and the
+* tail cap the pair's mean current is the tail's, so its width against that current at the swing
+* sets the conduction angle (wink-lock architecture, section 3). 224u keeps Vgs above Vth for
+* 125-167 deg of the cycle (slow 125 C band 0 the worst); 64u read 213 deg. Its capacitance
+* replaces the fixed tank capacitor. 2 um fingers keep the gate resistance low.
+XM1 tp gp ntail vss sg13_lv_nmos w=224u l=0.2u ng=112 ad=42.6p as=44.8p pd=42.6u ps=58.2u
+XM2 tn gn ntail vss sg13_lv_nmos w=224u l=0.2u ng=112 ad=42.6p as=44.8p pd=42.6u ps=58.2u
+* C_B: 1.2 pF, ~4x the pair's gate load in conduction, so the gates see ~85 % of the drain swing
+XCB1 tn gp cap_cmim w=28u l=28u
+XCB2 tp gn cap_cmim w=28u l=28u
+* R_B: 1.56 kohm (6 sq of rppd); tau_B ~2.3 ns with C_B and the gate
+XRB1 vg gp vss rppd w=1u l=6u
+XRB2 vg gn vss rppd w=1u l=6u
+* start switches across R_B: a transmission gate in series with 1 kohm of rppd on each side,
+* closed while the regulator's start level and hand-over act, so the gates follow vg with
+* tau ~1 ns (DR-8). The series rppd keeps the path linear: a bare switch rectified the swing
+* into the gates' bias.
 XIST start_b start vdd vss sg13g2_inv_1
 XMS1 vg start sp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMS2 vg start sn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMSP1 vg start_b sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMSP2 vg start_b sn1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* 2 kohm: 7.7 squares of rppd at 0.5 um
-XRS1 sp1 gp vss rppd w=0.5u l=3.85u
-XRS2 sn1 gn vss rppd w=0.5u l=3.85u
+* 1 kohm: 3.8 squares of rppd at 0.5 um
+XRS1 sp1 gp vss rppd w=0.5u l=1.9u
+XRS2 sn1 gn vss rppd w=0.5u l=1.9u
 Cw_sp1 sp1 vss 0.5f
 Cw_sn1 sn1 vss 0.5f
 
-*---- tail ------------------------------------------------------------------------------------
-* diode that sinks the ~100 uA PTAT ibias from the bias block; L = 0.26 u (2 Lmin) for mirror accuracy
+*---- tail: a mirror of the PTAT ibias, legs switched at their gates by tail_trim -------------
+* diode: 8u/0.26u at ~100 uA; L = 0.26 u (2 Lmin) for mirror accuracy
 XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
-* en gate: pass the mirror gate when en is high, clamp the tail gate to vss when en is low
+* en gate: pass the mirror gate when en is high, clamp the tail gate line to vss when en is low
 XIEN enb en vdd vss sg13g2_inv_1
-* XMEN 16u: ~0.4 kohm, so the tail gate and the diode node settle as one (~2.4 pF on the diode's
-* ~1 mS). 1u (~5 kohm at ss 125 C) let the tail gate, kicked ~15 mV up through the tail's Cgd
-* by the source node's jump as the swing grows, take ~8 ns to return, which moved the tail
-* current, the swing and the frequency (-0.5 MHz/ns 25 ns after enable)
+* XMEN 16u: ~0.4 kohm, so the tail gates and the diode settle as one
 XMEN ibias en ntg vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.26p pd=3.04u ps=7.12u
 XMOFF ntg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* no extra tail-gate cap: the tail's own ~0.9 pF of gate with the pass switch filters mirror
-* noise (~120 MHz), and ibias (100 uA) alone must charge it at enable (~5 ns)
-* tail: 36 x the PTAT ibias: ~3.5 mA at typical, ~3.9 at ss/125 C.
-* The swing is the tail current times the tank's Rp (class C, tail saturated), so the current rises
-* with T as the coil's Q falls; the run level keeps the source node >= 50 mV above its Vdsat.
-XMT ntail ntg vss vss sg13_lv_nmos w=288u l=0.26u ng=144 ad=54.7p as=55.3p pd=54.7u ps=59.5u
-* start leg: a second mirror leg, on only while start is high (series switch at its drain).
-* Its gate sits on the diode (ibias), not on ntg: bias stays on through standby, so this gate is
-* already charged when en rises and the leg conducts as soon as start does.
-* 400u/0.26u: 50 x the diode (~4 mA typ) for the start phase only; the net negative
-* conductance at vg = 0.78 V goes from -0.48 to -2.0 mS at ss/125 C (coil Q 7.5).
-* The switch sits at the drain: at the source it left the leg's source floating up after start,
-* and the leg's 1.5 pF of Cgs pushed the diode node, hence the tail gate, ~30 mV up for ~20 ns.
-XMT2 nts ibias vss vss sg13_lv_nmos w=400.0u l=0.26u ng=200 ad=76p as=76.9p pd=76u ps=82.6u
-* XMTS: 60u (~10 ohm at 1.14 V of gate): < 50 mV at 4 mA
-XMTS ntail start nts vss sg13_lv_nmos w=60.0u l=0.13u ng=30 ad=11.4p as=12p pd=13.2u ps=17.4u
-Cw_nts nts vss 3f
+* base leg: 76 fingers of 2u/0.26u (19x the diode, ~1.9 mA at typical); a step (6 fingers) is
+* then <= 8 % of the tail at every code (AR-7): 152u + 12u x code, 1.9-4.2 mA at typical
+XMT ntail ntg vss vss sg13_lv_nmos w=152u l=0.26u ng=76 ad=28.9p as=30.4p pd=28.9u ps=39.5u
+* binary legs of 6, 12, 24, 48 fingers; each gate on ntg (bit 1) or vss (bit 0) through a
+* pass pair driven by the code and one kit inverter
+XIT0 ntb0 tail_trim0 vdd vss sg13g2_inv_1
+XTP0 ntg tail_trim0 tg0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XTD0 tg0 ntb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMT0 ntail tg0 vss vss sg13_lv_nmos w=12u l=0.26u ng=6 ad=2.28p as=2.88p pd=2.28u ps=4.68u
+XIT1 ntb1 tail_trim1 vdd vss sg13g2_inv_1
+XTP1 ntg tail_trim1 tg1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XTD1 tg1 ntb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMT1 ntail tg1 vss vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=4.56u ps=6.96u
+XIT2 ntb2 tail_trim2 vdd vss sg13g2_inv_1
+XTP2 ntg tail_trim2 tg2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XTD2 tg2 ntb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMT2 ntail tg2 vss vss sg13_lv_nmos w=48u l=0.26u ng=24 ad=9.12p as=9.72p pd=9.12u ps=11.5u
+XIT3 ntb3 tail_trim3 vdd vss sg13g2_inv_1
+XTP3 ntg tail_trim3 tg3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XTD3 tg3 ntb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMT3 ntail tg3 vss vss sg13_lv_nmos w=96u l=0.26u ng=48 ad=18.2p as=18.8p pd=18.2u ps=23u
+Cw_ntg ntg vss 5f
 * tail capacitor: 1.35 pF, ~7 ohm at 16 GHz, holds the source node through the current pulses
 XCT ntail vss cap_cmim w=30u l=30u
-
-*---- fixed tank capacitor ---------------------------------------------------------------------
-* 165 fF differential (330 fF a side): the devices alone leave the tank well above 9 GHz; this
-* brings the middle bands to ~7.8 GHz (tank ~0.79 pF a side at 8 GHz with the 1 nH coil), with
-* band 0 at fine 0 under 7.62 GHz at ff/-40 C and band 15 at fine 1023 over 8.04 GHz at ss/125 C
-* with the divider on the tank (175 fF and a 2.6 % smaller bank left 7.99 GHz there)
-XCFIX tp tn cap_cmim w=10.49u l=10.49u
 
 *---- 4-bit cmim bank -------------------------------------------------------------------------
 * Each bit: tp - cu - a - switch - b - cu - tn; one kit inverter drives the switch gate, and the
@@ -221,6 +197,13 @@ XT2P vp np2 s2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XR2N vref np2 s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XR2P vref ptrim2 s2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+*---- temperature varactor on vtc (PTAT, from bias) --------------------------------------------
+* gate on the tank, channel on vtc: vtc rises with T -> Vgs and C fall -> f rises, against the
+* tank's fall with T at fixed codes (coil loss, device capacitance; design review RR-3, AR-9).
+* Separate from the fine varactor, so its pull does not depend on the fine code's local slope.
+XMV1 vtc tp vtc vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=4.56u ps=6.96u
+XMV2 vtc tn vtc vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=4.56u ps=6.96u
+
 *---- estimated wire loads (to vss) -------------------------------------------------------------
 * tank rails: ~150 um of wide top-metal bus a side between coil taps, bank, varactors and pair
 Cw_tp tp vss 12f
@@ -234,4 +217,5 @@ Cw_ntail ntail vss 5f
 Cw_vf vf vss 5f
 Cw_vp vp vss 5f
 Cw_vref vref vss 5f
+Cw_vtc vtc vss 5f
 .ends osc

@@ -4,19 +4,18 @@
 * for Enhanced Oscillation Swing and Robust Start-Up" (translated title), section 3,
 * figure 7, with this IP's change: the ring is gated off by its own latched step.
 *
-* With en high, the ring runs until its latched step (~4-7 ns); start (the core's R_B shorted, its
-* start leg on) lasts until the step. vg sits at the coded run level throughout: a 64x copy of the
-* run branch drives it from en until ~11 ns after the step, the run branch alone (6-25 uA) after. Run level: vg = Vgs(mdr) + I.R(vg_trim), the
-* amplitude code (0..7, vg up with the code) adding binary rppd segments under the diode.
-* en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), every
-* branch is off, vg is pulled to vss; leakage only.
-*
-* The diodes have the core pair's channel length (0.2 um) so their Vgs tracks the core's
-* threshold over process and temperature.
+* Start level (en until the step): the run level plus ~0.2 V, about Vth + 0.25 V, so the pair
+* starts in class AB with the tail saturated. Run level (after the step): a PTAT current through
+* rppd and a diode at the tail mirror's current density, below the pair's threshold, putting
+* the core's source node ~50-100 mV above the tail's Vdsat (wink-lock architecture, section 3).
+* A 128x copy of the run branch drives vg at the start level, then at the run level until ~11 ns
+* after the step (the hand-over); `start` (the core's R_B switches) is high through both.
+* en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), the copy is off,
+* vg is pulled to vss.
 * Junctions: ad = as = W*0.3um, pd = ps = 2*(W+0.3um) for every MOS.
 * Wire loads Cw_* are estimates (routing in a ~40 x 60 um cell).
 
-.subckt osc_reg en vg start vg_trim0 vg_trim1 vg_trim2 vdd vss
+.subckt osc_reg en vg start ibias vdd vss
 
 * ---- enable -------------------------------------------------------------------------
 * inverter: en_b drives the discharge switches and the gates below (small load, fast)
@@ -82,99 +81,76 @@ xms2p step stepb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.
 Cw_stepb stepb vss 2f
 Cw_step step vss 4f
 
-* ---- hand-over: start falls at the step, the start drive ~11 ns later --------------------
-* R_h 40 kohm, C_h 0.4 pF: t_h = R_h C_h ln 2 ~ 11 ns, emptied on en low (re-arm). Between the
-* two the gates settle onto a stiff vg through R_B alone (tau ~5 ns): the start switches'
-* rectified start swing leaves them tens of mV off vg, which the run branch alone would take
-* 30-40 ns to undo.
+* ---- hand-over: the copy holds vg at the run level ~11 ns past the step -----------------------
+* R_h 40 kohm, C_h 0.4 pF: t_h = R_h C_h ln 2 ~ 11 ns, emptied on en low (re-arm). With R_B still
+* shorted, the gates settle onto the run level with the copy's stiffness.
 xr_h step hdl vss rppd w=0.5u l=76u
 xc_h hdl vss cap_cmim w=16.3u l=16.3u
 xmhd hdl en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmh1n hob hdl vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmh1p hob hdl vdd vdd sg13_lv_pmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_hob hob vss 2f
-* start = en & stepb: NAND then an output inverter sized for the core's R_B switch (~20 fF)
-xmn1n sb1 en ns1 vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmn2n ns1 stepb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmn1p sb1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmn2p sb1 stepb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmson start sb1 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmsop start sb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Cw_sb1 sb1 vss 2f
-Cw_start start vss 10f
-* start drive on: ho_b = ~(en & hob), ho its complement
+* copy on and start out: start = en & hob (from en to the hand-over's end)
 xmg1n ho_b en no2 vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmg2n no2 hob vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmg1p ho_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmg2p ho_b hob vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmhon ho ho_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmhop ho ho_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmhon start ho_b vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmhop start ho_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_no2 no2 vss 1f
 Cw_ho_b ho_b vss 5f
-Cw_ho ho vss 3f
+Cw_start start vss 10f
 
-* ---- run level: diode reference with the code's segments ----------------------------------
-* One diode of the core's L in moderate inversion: Vgs = Vth + Vov, Vth falling and Vov rising
-* with T, so the level follows the process's Vth. Under it, three rppd segments
-* (5.2, 10.4, 20.8 kohm) each shorted by a switch while its code bit is 0: vg = Vgs + I.R(code).
-* The class-C source node is the run level less ~0.55 V, and the tail needs >= Vdsat + 50 mV there.
-* r_r 20 kohm (77 sq of rppd) from vdd, switched by mpr on en: 8-25 uA over corners and codes
-xmpr pr1 en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xr_r pr1 vg vss rppd w=0.5u l=38.5u
-* mdr: 1u/0.2u, 6-20 uA/um: Vth + ~0.15 V at code 0
-xmdr vg vg rl0 vss sg13_lv_nmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* code inverters: a segment's switch is on (segment shorted) while its bit is 0
-xmt0n t0b vg_trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmt0p t0b vg_trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmt1n t1b vg_trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmt1p t1b vg_trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmt2n t2b vg_trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmt2p t2b vg_trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-Cw_t0b t0b vss 2f
-Cw_t1b t1b vss 2f
-Cw_t2b t2b vss 2f
-* segments: unit 5.2 kohm (20 sq of rppd); switches 4 um: ~0.15 kohm with 0.9 V of drive
-xrs0 rl0 rl1 vss rppd w=1u l=20u
-xms0 rl0 t0b rl1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xrs1 rl1 rl2 vss rppd w=1u l=40u
-xms1 rl1 t1b rl2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xrs2 rl2 ndr vss rppd w=1u l=80u
-xms2 rl2 t2b ndr vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-Cw_rl0 rl0 vss 2f
-* mdrs: foot switch on en, 4 um: < 1 mV at 20 uA
-xmdrs ndr en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* ---- run level: PTAT current, rppd, diode ----------------------------------------------------
+* ibias (20 uA PTAT from bias) through R_off and a diode at the tail mirror's density:
+* vg = Vgs(tail density) + I.R_off. The tail's Vdsat rises with T faster than PTAT, so the source
+* node's margin over it narrows hot and widens cold (osc bench: headroom per point).
+* R_off 4.4 kohm (16.1 sq of rppd): ~88 mV at 27 C, ~45 at -40 C, ~150 at 125 C
+* The branch runs through standby on its own node vr (the bias's unit, which runs through
+* standby), so mdr's gate, which the copy below mirrors, is at its level when en rises; vr joins
+* vg once start has fallen.
+xr_off vr rd0 vss rppd w=1u l=16.1u
+* ibias onto vr (a short: the port is the branch's top)
+xr_in ibias vr vss rppd w=2u l=0.5u
+* vr onto vg while en and not start: two NMOS in series (vr ~0.5-0.65 V, gates at vdd)
+xmrn vr ho_b nrv vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmre nrv en vg vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Cw_nrv nrv vss 1f
+Cw_vr vr vss 3f
+* mdr: 1.6u/0.26u at 20 uA, the tail mirror's 12.5 uA/um
+xmdr rd0 rd0 ndr vss sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
+* foot switch, always on (the copy's mirror keeps its source at vss too)
+xmdrs ndr vdd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+Cw_rd0 rd0 vss 2f
 Cw_ndr ndr vss 3f
 
-* ---- start drive: 64 copies of the run branch in parallel, on from en to after start ---------
-* The run branch alone is ~13 kohm, and the gate network behind R_B is ~2 pF, a 30-40 ns tail
-* that moved the core's frequency 0.4 MHz/ns 30-60 ns after enable (~0.26 MHz per mV of vg, tt).
-* An exact copy (m = 64 of every device, same gate drives) sits on the same coded level at
-* 64x the current (~1.2 mA, for ~15 ns), ~0.2 kohm: vg and the gates settle in a few ns from enable, and
-* nothing moves when it lets go. Its level is also the start level: the start leg in osc, not a
-* raised gate bias, gives the start-up its gain.
-* The copy joins vg through a transmission gate at its top, so that when off it floats whole:
-* a foot switch instead left its segment nodes (~0.2 pF of rppd) to charge from vg through the
-* copy's diode in weak inversion, a 150 mV dip of vg that took tens of ns to recover.
-xmpb pb1 ho_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=64
-xr_b pb1 vgb vss rppd w=0.5u l=38.5u m=64
-xmdb vgb vgb nb0 vss sg13_lv_nmos w=1u l=0.2u ad=0.3p as=0.3p pd=2.6u ps=2.6u m=64
-xrb0 nb0 nb1 vss rppd w=1u l=20u m=64
-xmb0 nb0 t0b nb1 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
-xrb1 nb1 nb2 vss rppd w=1u l=40u m=64
-xmb1 nb1 t1b nb2 vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
-xrb2 nb2 nbs vss rppd w=1u l=80u m=64
-xmb2 nb2 t2b nbs vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
-* the run branch's foot switch, copied (on with en)
-xmdbs nbs en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u m=64
+* ---- the 128x copy: start level, then the run level through the hand-over -----------------------
+* Its current is the run branch's, mirrored x128 (2.56 mA at typical, only while start is high):
+* an NMOS mirror off mdr's gate, a drain switch, a PMOS 1:1 mirror into the copy's stack.
+* The run branch alone is ~6 kohm against ~2.5 pF of gate network behind R_B; the copy, ~0.1
+* kohm, sets the level in a few ns, and its level is the run branch's, so nothing moves at release.
+xmcs ncs rd0 vss vss sg13_lv_nmos w=204.8u l=0.26u ng=64 ad=38.9p as=39.9p pd=38.9u ps=53.2u
+xmcw pdg start ncs vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=16u ps=28u
+xmpd pdg pdg vdd vdd sg13_lv_pmos w=80u l=0.26u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
+xmpm vgb pdg vdd vdd sg13_lv_pmos w=80u l=0.26u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
+* PMOS gates to vdd while the copy is off
+xmpu pdg start vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Cw_ncs ncs vss 3f
+Cw_pdg pdg vss 5f
+* the copy's stack: R_off/128 (16u wide, 1/4 the length) and the diode x128, over R_start/128
+* (117 ohm): +0.3 V at 2.56 mA until the step shorts it (start level ~ Vth + 0.3 V at 27 C,
+* +0.17 V at -40 C, +0.5 V at 125 C with the current). Widths, not m=, scale the copy: the kit's
+* rppd takes no multiplier.
+xrb_off vgb nb0 vss rppd w=32u l=4.025u
+xmdb nb0 nb0 nbs vss sg13_lv_nmos w=204.8u l=0.26u ng=64 ad=38.9p as=39.9p pd=38.9u ps=53.2u
+xrb_st nbs vss vss rppd w=32u l=13.7u
+* 40 um: ~6 ohm against 156
+xmbst nbs step vss vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
+Cw_nb0 nb0 vss 3f
 Cw_nbs nbs vss 3f
-* top switches. No current flows through them once both branches sit on the level. A 24 um
-* PMOS (~0.2 kohm) while start is high charges vg and the gates from enable (tau ~2 ns); it opens
-* at the step, while the small gate (~0.6 kohm) still holds vg for ~11 ns, so its channel charge
-* (~10 fC) is gone before the small gate opens; the small gate's own (~3 fC) lands on the gates'
-* ~2 pF as ~1.5 mV
-xmtgs vgb sb1 vg vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.6p as=5.2p pd=25.2u ps=29.6u
-xmtgn vgb ho vg vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmtgp vgb ho_b vg vdd sg13_lv_pmos w=8u l=0.13u ad=2.4p as=2.4p pd=16.6u ps=16.6u
+* vgb onto vg while start is high
+xmtgn vgb start vg vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3p as=3.6p pd=9.2u ps=15.2u
+xmtgp vgb ho_b vg vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6p as=6.6p pd=18.4u ps=30.4u
 Cw_vgb vgb vss 3f
 
 * ---- standby: vg to vss -------------------------------------------------------------------

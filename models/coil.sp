@@ -13,9 +13,14 @@
 * Substrate returns to node 0 inside.
 
 .subckt coil tp tn ct
-* each half 0.49 nH: two uncoupled halves give 0.98 nH, plus the oxide C lifts L_eff to 1.0 nH at 8 GHz
-L1    tp  nl1  0.49n
-L2    tn  nl2  0.49n
+* each half 0.327 nH, coupled k = 0.5 as the interleaved halves of a symmetric spiral: 0.98 nH
+* differential (2 L (1 + k)), plus the oxide C lifts L_eff to 1.0 nH at 8 GHz; common mode (both
+* ends against the centre tap) 0.08 nH. The core's 2f current pulses flow in common mode: uncoupled
+* halves (0.25 nH) put ~0.15 V of 2f ripple on both drains, which flattened the gates' peaks and
+* widened the pair's conduction by 20-25 deg.
+L1    tp  nl1  0.327n
+L2    tn  nl2  0.327n
+K12   L1  L2  -0.5
 * series loss: 2 x 2.31 ohm sets Q = 10 at 8 GHz, 27 C with the substrate branch below
 R1    nl1 ct   2.31 tc1=3.53e-3
 R2    nl2 ct   2.31 tc1=3.53e-3
