@@ -21,15 +21,15 @@ XMBP pbp pbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMOFF nbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Cw_nbn nbn vss 2f
 
-*---- threshold divider: vb 0.600, ok 0.680, hi 0.755 of vdd (rhigh, 100 kohm, ~12 uA) --------
-* hi: ~1.55 Vpp differential on the loaded tank, so that band 8's calibrated swing (one 8 % code
+*---- threshold divider: vb 0.600, ok 0.680, hi 0.748 of vdd (rhigh, 100 kohm, ~12 uA) --------
+* hi: ~1.5-1.6 Vpp differential on the loaded tank, so that band 8's calibrated swing (one 8 % code
 * step below it) leaves every band within 1.2-1.8 Vpp at that code; ok: about half of it. Set from
 * trips measured in circuit on the class-C core (0.765 tripped at 1.63-1.78 Vpp over ss 125, tt 27
 * and 125, ff 27 C), not from the coupling ratio. The peak follower's pulsed conduction sits
 * ~40-70 mV lower than its replica at the mean current (n.Vt.ln of the peak-to-mean ratio).
 XMDE dt enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRD1 dt vhi vss rhigh w=0.5u l=9.02u
-XRD2 vhi vok vss rhigh w=0.5u l=2.75u
+XRD1 dt vhi vss rhigh w=0.5u l=9.28u
+XRD2 vhi vok vss rhigh w=0.5u l=2.49u
 XRD3 vok vb vss rhigh w=0.5u l=2.94u
 XRD4 vb vss vss rhigh w=0.5u l=22.1u
 * decoupling of the taps: the tank's 2f couples in through the followers' Cgs
