@@ -4,6 +4,7 @@
 * vp up -> f up; vtc up -> f up; ptrim 0 -> about 0.6x Kvp, 7 -> about 1.4x; tail_trim up -> tail
 * current and swing up.
 * Varactors are sg13_lv_nmos, bulk at vss (SG13G2's svaricap stops above 50 C).
+* en: no device here; the core is off while osc_reg holds vg, hence the pair's gates, at vss.
 .subckt osc tp tn vg vp vref ibias vtc band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4
 + fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 tail_trim0 tail_trim1 tail_trim2 tail_trim3
 + start en vdd vss
@@ -37,35 +38,30 @@ XRS2 sn1 gn vss rppd w=0.5u l=1.9u
 Cw_sp1 sp1 vss 0.5f
 Cw_sn1 sn1 vss 0.5f
 
-*---- tail: a mirror of the PTAT ibias, legs switched at their gates by tail_trim -------------
+*---- tail: a filtered mirror of the PTAT ibias, legs switched at their drains by tail_trim ------
 * diode: 8u/0.26u at ~100 uA; L = 0.26 u (2 Lmin) for mirror accuracy
 XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
-* en gate: pass the mirror gate when en is high, clamp the tail gate line to vss when en is low
-XIEN enb en vdd vss sg13g2_inv_1
-* XMEN 16u: ~0.4 kohm, so the tail gates and the diode settle as one
-XMEN ibias en ntg vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.26p pd=3.04u ps=7.12u
-XMOFF ntg enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* filter: 1 Mohm and ~2.4 pF (the legs' gates and XCFT), pole ~65 kHz. The mirror's noise (the
+* bias's PTAT devices and this diode), copied ~30x into a core whose f moves ~40 MHz per mA,
+* set the oscillator's phase noise unfiltered (Leeson F 15-200). The line stays biased through
+* standby (bias runs; osc_reg holds the pair's gates at vss), so it need not settle at enable, and
+* the legs switch at their drains: switching 0.15 pF of gate onto it would dip it for a time
+* constant of ~2.4 us.
+XRFT ibias ntg vss rhigh w=0.5u l=368u
+XCFT ntg vss cap_cmim w=36.5u l=36.5u
 * base leg: 76 fingers of 2u/0.26u (19x the diode, ~1.9 mA at typical); a step (6 fingers) is
 * then <= 8 % of the tail at every code (AR-7): 152u + 12u x code, 1.9-4.2 mA at typical
 XMT ntail ntg vss vss sg13_lv_nmos w=152u l=0.26u ng=76 ad=28.9p as=30.4p pd=28.9u ps=39.5u
-* binary legs of 6, 12, 24, 48 fingers; each gate on ntg (bit 1) or vss (bit 0) through a
-* pass pair driven by the code and one kit inverter
-XIT0 ntb0 tail_trim0 vdd vss sg13g2_inv_1
-XTP0 ntg tail_trim0 tg0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XTD0 tg0 ntb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMT0 ntail tg0 vss vss sg13_lv_nmos w=12u l=0.26u ng=6 ad=2.28p as=2.88p pd=2.28u ps=4.68u
-XIT1 ntb1 tail_trim1 vdd vss sg13g2_inv_1
-XTP1 ntg tail_trim1 tg1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XTD1 tg1 ntb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMT1 ntail tg1 vss vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=4.56u ps=6.96u
-XIT2 ntb2 tail_trim2 vdd vss sg13g2_inv_1
-XTP2 ntg tail_trim2 tg2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XTD2 tg2 ntb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMT2 ntail tg2 vss vss sg13_lv_nmos w=48u l=0.26u ng=24 ad=9.12p as=9.72p pd=9.12u ps=11.5u
-XIT3 ntb3 tail_trim3 vdd vss sg13g2_inv_1
-XTP3 ntg tail_trim3 tg3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XTD3 tg3 ntb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMT3 ntail tg3 vss vss sg13_lv_nmos w=96u l=0.26u ng=48 ad=18.2p as=18.8p pd=18.2u ps=23u
+* binary legs of 6, 12, 24, 48 fingers, each behind a drain switch on its code bit (gate at vdd:
+* ~4 mV at the leg's current, wide for the least drop from the source node's headroom)
+XMT0 nd0 ntg vss vss sg13_lv_nmos w=12u l=0.26u ng=6 ad=2.28p as=2.88p pd=2.28u ps=4.68u
+XSW0T ntail tail_trim0 nd0 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
+XMT1 nd1 ntg vss vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=4.56u ps=6.96u
+XSW1T ntail tail_trim1 nd1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=3.04u ps=7.64u
+XMT2 nd2 ntg vss vss sg13_lv_nmos w=48u l=0.26u ng=24 ad=9.12p as=9.72p pd=9.12u ps=11.5u
+XSW2T ntail tail_trim2 nd2 vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=6.08u ps=10.7u
+XMT3 nd3 ntg vss vss sg13_lv_nmos w=96u l=0.26u ng=48 ad=18.2p as=18.8p pd=18.2u ps=23u
+XSW3T ntail tail_trim3 nd3 vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.2p as=12.8p pd=12.2u ps=16.8u
 Cw_ntg ntg vss 5f
 * tail capacitor: 1.35 pF, ~7 ohm at 16 GHz, holds the source node through the current pulses
 XCT ntail vss cap_cmim w=30u l=30u

@@ -21,15 +21,15 @@ XMBP pbp pbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMOFF nbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Cw_nbn nbn vss 2f
 
-*---- threshold divider: vb 0.600, ok 0.680, hi 0.748 of vdd (rhigh, 100 kohm, ~12 uA) --------
-* hi: ~1.5-1.6 Vpp differential on the loaded tank, so that band 8's calibrated swing (one 8 % code
-* step below it) leaves every band within 1.2-1.8 Vpp at that code; ok: about half of it. Set from
-* trips measured in circuit on the class-C core (0.765 tripped at 1.63-1.78 Vpp over ss 125, tt 27
-* and 125, ff 27 C), not from the coupling ratio. The peak follower's pulsed conduction sits
-* ~40-70 mV lower than its replica at the mean current (n.Vt.ln of the peak-to-mean ratio).
+*---- threshold divider: vb 0.600, ok 0.680, hi 0.785 of vdd (rhigh, 100 kohm, ~12 uA) --------
+* hi: ~1.45-1.7 Vpp differential on the loaded tank (band 8, settled in circuit: 1.53 at tt 27 C,
+* 1.46 at ss 125 C, 1.63-1.68 at ff -40 and 125 C), so band 8's calibrated swing sits a code step
+* below it; ok: about half of it. The detector's gain, pk - rh against the tank's Vpp, is
+* 140-150 mV/Vpp; the peak follower's pulsed conduction sits ~40-70 mV below its replica at the
+* mean current (n.Vt.ln of the peak-to-mean ratio), and the taps include it.
 XMDE dt enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRD1 dt vhi vss rhigh w=0.5u l=9.28u
-XRD2 vhi vok vss rhigh w=0.5u l=2.49u
+XRD1 dt vhi vss rhigh w=0.5u l=7.91u
+XRD2 vhi vok vss rhigh w=0.5u l=3.86u
 XRD3 vok vb vss rhigh w=0.5u l=2.94u
 XRD4 vb vss vss rhigh w=0.5u l=22.1u
 * decoupling of the taps: the tank's 2f couples in through the followers' Cgs
@@ -41,9 +41,10 @@ XCD3 vb vss cap_cmim w=5u l=5u
 * 20 fF onto a ~3 fF gate: ~0.86 of the tank's swing; each side adds ~3 fF to the tank
 XCCP tp ga cap_cmim w=3.6u l=3.6u
 XCCN tn gb cap_cmim w=3.6u l=3.6u
-* 300 kohm to vb: tau ~7 ns, well below any band's frequency, above the calibration's trials
-XRGA vb ga vss rhigh w=0.5u l=110u
-XRGB vb gb vss rhigh w=0.5u l=110u
+* 100 kohm to vb: tau ~2.3 ns, corner ~70 MHz, far below any band. 300 kohm took 60-110 ns to
+* recover from the start level's overshoot (ss -40 C), longer than the logic's first read.
+XRGA vb ga vss rhigh w=0.5u l=36.7u
+XRGB vb gb vss rhigh w=0.5u l=36.7u
 XMFA vdd ga pk vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMFB vdd gb pk vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * hold: 60 fF against a 2x copy of the bias (~10 uA): droops ~10 mV a half cycle, follows a
