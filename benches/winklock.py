@@ -65,12 +65,33 @@ def fitted_blocks(run_dir):
         f"between the fit's 0 / 512 / 1023; local LSB at band 8, fine 0 / 256 / 512 / 768 / "
         f"1023: " + " / ".join(f"{blocks.fine_lsb(8, k) / 1e3:.0f}" for k in (1, 256, 512, 768, 1022))
         + " kHz")
-    say("  drift decks (band 8, fine 512, ptrim 3, vp = vref): " + ", ".join(
-        f"{t:.0f} C {'no oscillation held' if v is None else f'{v / 1e9:.4f} GHz'}"
+    say("  drift decks (band 8, ptrim 3, vp = vref, fine 0 / 512 / 1023): " + ", ".join(
+        f"{t:.0f} C " + " / ".join("no oscillation held" if v[k] is None else f"{v[k] / 1e9:.4f}"
+                                   for k in (0, 512, 1023)) + " GHz"
         for t, v in figs["drift"].items()))
+    fixed_figure(blocks, figs)
     with open(Path(run_dir) / "blocks.pkl", "wb") as fh:
         pickle.dump((blocks, figs["osc"]["t_start"], figs["drift"]), fh)
     return blocks, figs
+
+
+def fixed_figure(blocks, figs):
+    """drift_fixed_steps: the tank's drift at fixed codes, -40 to 125 C, with vtc (RR-3, AR-9)."""
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    fx = drift.fixed_steps(blocks, figs["drift"], temp_c)
+    if fx is None:
+        say("drift at fixed codes: a temperature holds no oscillation: no drift_fixed_steps")
+        return
+    temps, out = fx
+    for k, (steps, fs, step) in out.items():
+        say(f"  drift at fixed codes, band 8 fine {k}: f at " + " / ".join(
+            f"{t:.0f}" for t in temps) + " C " + " / ".join(f"{(v - np.mean(fs)) / 1e6:+.1f}"
+                                                          for v in fs)
+            + f" MHz from their mean {np.mean(fs) / 1e9:.4f} GHz; band step {step / 1e6:.1f} MHz "
+            f"(band 8 to 9, this corner's table): {steps:.3f} steps peak to peak")
+    say(f"  vtc at this corner {blocks.vtc:.3f} V; its gain {blocks.kvtc / 1e6:.1f} MHz/V "
+        f"(osc_isf.sp, band {fit.ISF_BAND})")
+    print(f"drift_fixed_steps = {max(v[0] for v in out.values()):.4f}")
 
 
 def noise_figures(blocks, figs):
@@ -92,12 +113,25 @@ def noise_figures(blocks, figs):
         f"{np.sqrt(np.interp(1e5, blocks.f_ctrl, blocks.s_vg)) * 1e9:.1f} nV/rtHz, fine DAC "
         f"drive {np.sqrt(np.interp(1e5, blocks.f_ctrl, blocks.s_vf)) * 1e9:.1f} nV/rtHz at 100 kHz")
     f1 = np.array([1e5, 1e6, 1e7])
-    lf = noise.osc_free(blocks, i["f_isf"], float(os.environ.get("SIGNOFF_TEMP", "27")), f1)
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    lf = noise.osc_free(blocks, i["f_isf"], temp_c, f1)
+    l1, fom = noise.osc_pn_fom(blocks, i["f_isf"], temp_c)
+    lee = noise.leeson_f(blocks, i["f_isf"], temp_c)
     say("  free-running oscillator L(f) at 100 kHz / 1 MHz / 10 MHz: "
-        + " / ".join(f"{10 * np.log10(x / 2):.1f}" for x in lf) + " dBc/Hz (estimate); "
-        f"Leeson's form with the coil's Q and this swing would need F = "
-        f"{noise.leeson_f(blocks, i['f_isf'], float(os.environ.get('SIGNOFF_TEMP', '27'))):.2f}"
-        " at 1 MHz")
+        + " / ".join(f"{10 * np.log10(x / 2):.1f}" for x in lf) + " dBc/Hz (an ESTIMATE from the "
+        f"ISF and .noise, not a noisy run) at {i['f_isf'] / 1e9:.4f} GHz; core DC power "
+        f"{blocks.p_core * 1e3:.2f} mW ({blocks.p_core / blocks.vdd * 1e3:.2f} mA from the coil's "
+        f"centre tap), FoM {fom:.1f} dB; Leeson's form with the coil's Q {blocks.q_tank:.2f}, Rp "
+        f"{blocks.rp_tank:.0f} ohm and the swing {blocks.swing_isf:.3f} Vpp would need F = "
+        f"{lee:.2f} at 1 MHz")
+    wsl = noise.osc_free(blocks, i["f_isf"], temp_c, np.array([1e6]))[0]
+    white = on["s_white"] / (2 * np.pi * 1e6) ** 2
+    say(f"  at 1 MHz: white part (ISF-weighted .noise) F = "
+        f"{noise.leeson_f(blocks, i['f_isf'], temp_c, s_phi=white):.2f}, slow part (source node "
+        f"through df/dI) F = {noise.leeson_f(blocks, i['f_isf'], temp_c, s_phi=wsl - white):.2f}")
+    print(f"osc_pn_1mhz_dbc = {l1:.2f}")
+    print(f"osc_fom_dbc = {fom:.2f}")
+    print(f"osc_leeson_f = {lee:.3f}")
     say("  edge noise per edge: " + ", ".join(f"{g} {noise.edge_rms(blocks, g) * 1e15:.0f} fs"
                                             for g in ("ref_in", "divider", "arbiter"))
         + " (arbiter: one input side); stages (fs): " + " ".join(
@@ -137,8 +171,8 @@ def drift_figures(blocks, figs, run_dir, temp_c):
     pts = ", ".join(f"{t:.0f} C x{r:.4f}" for t, r in zip(dr["temps"], dr["ratios"]))
     f0 = blocks.n_div * dr["fref"]
     slope = (dr["ratios"][-1] - dr["ratios"][0]) / (dr["temps"][-1] - dr["temps"][0]) * f0
-    say(f"drift case (model; the tank has no temperature tracking yet, so the in-lock hop alone "
-        f"carries it): f at fixed codes {pts} of the fit (band 8, fine 512, ptrim 3, vp = vref, "
+    say(f"drift case (model; the tank's vtc varactor in the drift decks, the in-lock hop as its "
+        f"backstop): f at fixed codes {pts} of the fit (band 8, fine 512, ptrim 3, vp = vref, "
         f"applied to every code); fref {dr['fref'] / 1e6:.4f} MHz; ramp {dr['rate_c_per_us']:.1f} "
         f"C/us ({slope * dr['rate_c_per_us'] / 1e6:+.2f} MHz/us at fixed codes), far faster than a "
         f"real die's; {len(res)} cases on rtl/pll_ctrl.sv (cocotb, Icarus) in {time.time() - t0:.1f} s")

@@ -64,6 +64,11 @@ class Blocks:
     f_ctrl: np.ndarray = field(default_factory=lambda: np.zeros(0))       # Hz
     s_vg: np.ndarray = field(default_factory=lambda: np.zeros(0))         # V^2/Hz at vg
     s_vf: np.ndarray = field(default_factory=lambda: np.zeros(0))         # V^2/Hz, fine varactor drive
+    s_vtc: np.ndarray = field(default_factory=lambda: np.zeros(0))        # V^2/Hz at vtc
+    kvtc: float = 0.0         # Hz/V, vtc to frequency (the temperature varactor)
+    vtc: float = 0.0          # vtc at the corner, V
+    p_core: float = 0.0       # the core's DC power (vdd times the coil's centre-tap current), W
+    swing_isf: float = 0.0    # differential peak-to-peak swing in the ISF deck, V
     # the fine curve's shape at band 0 (osc_isf.sp): rows (code, 1/f^2 at code less 1/f^2 at 512)
     fine_shape: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
     # edge noise (model/fit.py), groups ref_in, divider, arbiter: {stage: {group, f (Hz), ...}};

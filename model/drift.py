@@ -2,11 +2,14 @@
 real logic under cocotb (tb/pll_ctrl_cases.py's drift cases) and its in-lock hop.
 
 f at fixed codes is the fit's table times a ratio r(T), straight between the model's own decks:
-osc_drift.sp at -40 C and 125 C and the corner's own table (r = 1 at the corner's temperature),
-each at band 8, fine 512, ptrim 3, vp = vref, and applied to every code and band alike. The tank
-has no temperature tracking yet, so the hop alone carries the case.
+osc_drift.sp at -40 C, the corner's temperature and 125 C (r = 1 at the corner's temperature),
+each at band 8, fine 512, ptrim 3, vp = vref, and applied to every code and band alike. The tank's
+temperature varactor on vtc acts in those decks; the in-lock hop is the backstop where the drift
+left at fixed codes passes the fine range's margin.
 """
 import json
+
+import numpy as np
 from pathlib import Path
 
 from .case_table import case_table
@@ -18,14 +21,30 @@ RATE_C_PER_US = 5.0     # thousands of times a die's fastest swing: the harder c
 
 
 def ratios(blocks, f_t, temp_c):
-    """(temps, ratios) in rising temperature, or None when an end holds no oscillation."""
-    if any(v is None for v in f_t.values()):
+    """(temps, ratios) in rising temperature, or None when a temperature holds no oscillation;
+    f_t holds {temp: {fine: Hz}} at band 8, the corner's own temperature among them, and fine 512
+    sets the ratio."""
+    if any(v is None or v.get(512) is None for v in f_t.values()):
         return None
-    f_fit = float(blocks.f(8, 512, blocks.vref, 3))
-    pts = {float(t): v / f_fit for t, v in f_t.items()}
-    pts.setdefault(float(temp_c), 1.0)
-    temps = sorted(pts)
-    return temps, [pts[t] for t in temps]
+    f_own = f_t[float(temp_c)][512]
+    temps = sorted(map(float, f_t))
+    return temps, [f_t[t][512] / f_own for t in temps]
+
+
+def fixed_steps(blocks, f_t, temp_c):
+    """The drift at fixed codes in band steps, peak to peak over -40 C, the corner's temperature
+    and 125 C (f_t: {temp: {fine: Hz}} at band 8 from osc_drift.sp), at each fine code: (temps,
+    {fine: (steps, [f at each temp], band step)}), the band step f(9) - f(8) of this corner's table
+    at that fine code; None where a temperature holds no oscillation."""
+    temps = sorted(map(float, f_t))
+    out = {}
+    for k in sorted(next(iter(f_t.values()))):
+        fs = [f_t[t][k] for t in temps]
+        if any(v is None for v in fs):
+            return None
+        step = float(blocks.f_vref(9, k) - blocks.f_vref(8, k))
+        out[k] = (float(np.ptp(np.array(fs) - np.mean(fs))) / step, fs, step)
+    return temps, out
 
 
 def names(temps):

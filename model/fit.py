@@ -92,33 +92,51 @@ def _pwl(times_values, t_edge=50e-12):
     return "pwl(" + " ".join(s) + ")"
 
 
-def osc_codes_inc(points, vdd):
-    rows, t_end = osc_schedule(points)
-    starts = [0.0] + [r[0] for r in rows[1:]]
-    lines = ["* written by model/fit.py: the code schedule of osc_f.sp", ""]
-    for name, nbits, idx in (("b", 4, 0), ("f", 10, 1), ("p", 3, 3)):
-        for bit in range(nbits):
-            tv = [(t, vdd * ((pt[idx] >> bit) & 1)) for t, pt in zip(starts, points)]
-            lines.append(f"V{name}{bit}s {name}{bit}s 0 {_pwl(tv)}")
-            lines.append(f"X{name}{bit}buf {name}{bit} {name}{bit}s vdd 0 sg13g2_buf_1")
-    lines.append(f"Vdv vp vrb {_pwl([(t, pt[2]) for t, pt in zip(starts, points)])}")
-    lines.append(f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p")
-    return "\n".join(lines) + "\n", rows
+def _seq(x):
+    return list(x) if isinstance(x, (list, tuple)) else [(0.0, x)]
 
 
-def held_codes_inc(band, ptrim, vdd, fine=((0.0, 512),)):
-    """The model bench's own oscillator decks: band, ptrim and a fine-code sequence [(t, code)] from
-    inverted bench sources through sg13g2_inv_1, which is sg13g2_buf_1's output stage (the same
-    devices and sizes), so a code sees osc_codes_inc's drive; the buffer's input stage took about
-    a tenth of a deck's time."""
+def codes_inc(vdd, tail, band, fine, ptrim, dv=0.0):
+    """The oscillator's codes from inverted bench sources through sg13g2_inv_1, the output stage of
+    the sg13g2_buf_1 that carries each of the logic's codes (the same devices and sizes; the
+    buffer's input stage took about a tenth of a deck's time). band, fine, ptrim and dv (vp less
+    vref) are each a value or a schedule [(t, value)]; tail is the held tail_trim."""
     lines = ["* written by model/fit.py: the codes through kit inverters", ""]
-    for name, nbits, seq in (("b", 4, ((0.0, band),)), ("f", 10, fine), ("p", 3, ((0.0, ptrim),))):
+    for name, nbits, seq in (("b", 4, band), ("f", 10, fine), ("p", 3, ptrim), ("t", 4, tail)):
+        seq = _seq(seq)
         for bit in range(nbits):
             tv = [(t, vdd * (1 - ((k >> bit) & 1))) for t, k in seq]
-            lines.append(f"V{name}{bit}s {name}{bit}s 0 {_pwl(tv)}")
+            src = f"dc {tv[0][1]:.6g}" if len(seq) == 1 else _pwl(tv)
+            lines.append(f"V{name}{bit}s {name}{bit}s 0 {src}")
             lines.append(f"X{name}{bit}inv {name}{bit} {name}{bit}s vdd 0 sg13g2_inv_1")
-    lines.append("Vdv vp vrb pwl(0 0)")
+    lines.append(f"Vdv vp vrb {_pwl(_seq(dv))}")
     return "\n".join(lines) + "\n"
+
+
+def schedule_inc(points, vdd, tail):
+    """osc_f.sp's codes over its schedule of points, and the run."""
+    rows, t_end = osc_schedule(points)
+    starts = [0.0] + [r[0] for r in rows[1:]]
+    col = lambda i: [(t, pt[i]) for t, pt in zip(starts, points)]
+    inc = codes_inc(vdd, tail, col(0), col(1), col(3), col(2))
+    return inc + f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n", rows
+
+
+PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}
+
+
+def held_tail(corner, temp_c):
+    """The held tail_trim of this corner and temperature: benches/tail_codes.py's table, which
+    every deck but the osc bench's takes (that bench calibrates its own)."""
+    import importlib.util
+    import os
+    spec = importlib.util.spec_from_file_location("tail_codes", ROOT / "benches" / "tail_codes.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    process = os.environ.get("SIGNOFF_PROCESS") or PROCESS.get(corner)
+    if process is None:
+        raise FitError(f"no process for corner {corner}: the held tail_trim is unknown")
+    return int(mod.code(process, float(temp_c)))
 
 
 def kit_subckts(netlist_text, cells):
@@ -144,6 +162,7 @@ class Runner:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.netlist_text = Path(netlist).read_text()
         self.log = log
+        self.tail = None          # the held tail_trim (held_tail), set before any oscillator deck
         pdk = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk"))
         osdi = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
         (self.dir / ".spiceinit").write_text(
@@ -235,7 +254,7 @@ def _settling(tw, fw):
 
 def fit_osc(run, vdd):
     pts = osc_points()
-    inc, rows = osc_codes_inc(pts, vdd)
+    inc, rows = schedule_inc(pts, vdd, run.tail)
     inc = _enable_line(vdd, "run") + "\n" + inc
     wall = run.run("osc_f", {"osc_f_codes.inc": inc}, ["osc_f.dat"])
     d = np.loadtxt(run.dir / "osc_f.dat")
@@ -308,7 +327,7 @@ def fit_start(run, vdd, t_end):
     ctrl = (f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
             "wrdata osc_start.dat v(tp)-v(tn)\nquit\n.endc\n")
     run.run("osc_start", {"osc_circuit.inc": circ + "\n",
-                          "osc_start_codes.inc": held_codes_inc(0, 3, vdd) + ctrl},
+                          "osc_start_codes.inc": codes_inc(vdd, run.tail, 0, 512, 3) + ctrl},
             ["osc_start.dat"], alias="osc_start")
     d = np.loadtxt(run.dir / "osc_start.dat")
     t, x, win = d[:, 0], d[:, 1], 0.25e-9
@@ -707,19 +726,19 @@ def fit_pfd(run, vdd):
 
 def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
     """Every block at this corner: returns (Blocks, {figure: value}). Two decks run at a time, each
-    one ngspice thread: the oscillator's table, the divider, the edge noise and the latches on one
-    side; the start-up, the drift decks (none at the corner's own temperature, `temp` in C, where
-    osc_f.sp's segment at the drift deck's codes serves), the pump's and the PFD's, then the
+    one ngspice thread: the oscillator's table, the divider, the edge noise, the latches and the
+    drift decks at the corner's own temperature (`temp`, C) on one side; the start-up, the drift
+    decks at the range's other ends, the pump's and the PFD's, then the
     oscillator's ISF (its kicks spaced by the table's frequency) and noise decks on the other.
     The loop bench has its own, shorter fit (fit_loop)."""
     from concurrent.futures import Future, ThreadPoolExecutor
     run = Runner(run_dir, header, netlist, log)
     _NETLIST["text"] = run.netlist_text
-    own = [t for t in DRIFT_TEMPS if temp is not None and abs(t - temp) < 0.5]
+    temp = 27.0 if temp is None else float(temp)
+    run.tail = held_tail(corner, temp)
+    log(f"held tail_trim {run.tail} (benches/tail_codes.py) in every oscillator deck")
+    ends = [t for t in DRIFT_TEMPS if abs(t - temp) >= 0.5]   # the corner's own runs on side a
     osc_done = Future()
-
-    def drift_at(t_c):
-        return None if t_c in own else fit_drift(run, vdd, t_c)
 
     def side_a():
         try:
@@ -731,11 +750,11 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
         div = fit_div(run, F_CARRIER, osc["swing"], vdd)
         edges = fit_edges(run, vdd, div["slew"], div["vcm_cml"])
         edges.update(fit_latches(run, vdd, osc["swing"], div))
-        return osc, div, edges
+        return osc, div, edges, fit_drift(run, vdd, temp)
 
     def side_b():
         env = fit_start(run, vdd, T_STARTUP[0])
-        cold, hot = drift_at(DRIFT_TEMPS[0]), drift_at(DRIFT_TEMPS[1])
+        ends_f = {t: fit_drift(run, vdd, t) for t in ends}
         nz = fit_noise(run)
         vref = _vref(run)
         cp = fit_cp(run, vref)
@@ -748,19 +767,15 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
             env = fit_start(run, vdd, T_STARTUP[1])
         isf = fit_isf(run, vdd, osc["f"][(ISF_BAND, 512, 0.0, 3)])
         onz = fit_osc_noise(run, vdd, isf)
-        return isf, onz, ctrl, nz, vref, cp, pfd, env, cold, hot
+        return isf, onz, ctrl, nz, vref, cp, pfd, env, ends_f
 
     with ThreadPoolExecutor(2) as ex:
         fa, fb = ex.submit(side_a), ex.submit(side_b)
-        osc, div, edges = fa.result()
-        isf, onz, ctrl, nz, vref, cp, pfd, env, cold, hot = fb.result()
-    drift = dict(zip(DRIFT_TEMPS, (cold, hot)))
+        osc, div, edges, own_f = fa.result()
+        isf, onz, ctrl, nz, vref, cp, pfd, env, ends_f = fb.result()
+    drift = dict(sorted({**ends_f, temp: own_f}.items()))
     osc["t_start"] = t_start_of(env, osc["swing"])
     isf["dfdvg"] = dfdvg_of(osc, isf)
-    for t_c in own:
-        drift[t_c] = osc["f"][(8, 512, 0.0, 3)]
-        log(f"drift at {t_c:.0f} C: the corner's own temperature, osc_f.sp's segment at band 8, "
-            "fine 512, ptrim 3, vp = vref")
     coil = fit_coil(run, osc["f_bf"][1, 1])
     b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
                kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
@@ -770,13 +785,17 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
                svp_on=nz["svp_on"], svp_off=nz["svp_off"], tau_dac=osc["tau_dac"],
                f_isf=isf["f_isf"], s_osc_white=onz["s_white"], f_tail=onz["f_tail"],
                s_tail=onz["s_tail"], dfdit=isf["dfdit"], dfdvg=isf["dfdvg"], f_ctrl=ctrl["f_ctrl"],
-               s_vg=ctrl["s_vg"], s_vf=ctrl["s_vf"], edges=edges,
+               s_vg=ctrl["s_vg"], s_vf=ctrl["s_vf"], s_vtc=ctrl["s_vtc"], kvtc=isf["kvtc"],
+               vtc=isf["vtc"], p_core=vdd * isf["i_core"], swing_isf=isf["swing_isf"],
+               edges=edges,
                fine_shape=np.array(sorted(isf["shape"].items())),
                source={"osc": "benches/fit/osc_f.sp", "cp": "benches/fit/cp_i.sp",
                        "noise": "benches/fit/cp_noise.sp", "coil": "benches/fit/coil_q.sp",
                        "div": "benches/fit/div_lat.sp", "pfd": "benches/fit/pfd_rst.sp",
                        "isf": "benches/fit/osc_isf.sp", "osc_noise": "benches/fit/osc_cyc_noise.sp",
                        "ctrl_noise": "benches/fit/osc_vg_noise.sp",
+                       "kvtc": "benches/fit/osc_isf.sp (a kick into vtc)",
+                       "p_core": "benches/fit/osc_isf.sp (the coil's centre-tap current)",
                        "edges": "benches/fit/edge_noise.sp with slews from div_lat.sp; the "
                                 "latches from div_lat.sp's kicks with div_cml_noise.sp and "
                                 "div_tspc_noise.sp",
@@ -829,6 +848,11 @@ I_TL = 100e-6        # into the source node: ~3 % of the tail current
 SHAPE_CODES = (768, 256)
 T_SHAPE = (6e-9, 8e-9)    # settling: the DAC (tau ~2-3 ns); read over the last 2 ns of each
 T_SHAPE0 = 10e-9     # the loop bench's deck (the shape alone): the run state settled, then the codes
+# after the shape codes, a charge kick into vtc (its 2 pF filter cap holds the step: tau ~0.5 us)
+# against the last shape window: the tank's gain from vtc, read at fine 256 (the vtc varactor is
+# its own, so the fine code moves its gain only through the tank's total capacitance)
+Q_VTC = 40e-15       # ~20 mV on vtc
+T_VTC = 2.6e-9       # the kick 0.05 ns in, f and vtc read over the last 2 ns
 N_CYC = 12           # bias points a cycle for .noise
 
 
@@ -863,8 +887,14 @@ def circuit_lines(without=()):
 
 def instance(sub):
     """(name, nodes) of osc_f.sp's instance of `sub`."""
+    whole = []
     for ln in circuit_lines():
         tok = ln.split("$")[0].split()
+        if tok and tok[0] == "+" and whole:
+            whole[-1] += tok[1:]
+        elif tok:
+            whole.append(tok)
+    for tok in whole:
         if tok[0][0] in "xX" and tok[-1].lower() == sub:
             return tok[0].lower(), tok[1:-1]
     raise FitError(f"osc_f.sp has no instance of {sub}")
@@ -896,25 +926,16 @@ def isf_schedule(f_est, full=True):
     kicks = [T_ISF0 + k * step for k in range(N_KICK)]
     t_tl = T_ISF0 + N_KICK * step + T_BASE       # the source-node step (the base window before)
     t_shape = t_tl + T_STEP_TL
-    return kicks, t_tl, t_shape, t_shape + sum(T_SHAPE)
+    return kicks, t_tl, t_shape, t_shape + sum(T_SHAPE) + T_VTC
 
 
-def osc_isf_incs(vdd, f_est, full=True):
+def osc_isf_incs(vdd, f_est, tail, full=True):
     kicks, t_vg, t_shape, t_end = isf_schedule(f_est, full)
     t, seq = t_shape, [(0.0, 512)]
     for k, d in zip(SHAPE_CODES, T_SHAPE):
         seq.append((t, k))
         t += d
-    if full:
-        codes = held_codes_inc(ISF_BAND, 3, vdd, seq)
-    else:
-        codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
-        codes = [ln for ln in codes.splitlines()
-                 if not ln.startswith(".tran") and not re.match(r"^Vf\d+s\s", ln)]
-        for bit in range(10):      # the fine bits' sources, as osc_codes_inc names them
-            codes.insert(0, f"Vf{bit}s f{bit}s 0 "
-                         + _pwl([(ts, vdd * ((k >> bit) & 1)) for ts, k in seq]))
-        codes = "\n".join(codes)
+    codes = codes_inc(vdd, tail, ISF_BAND, seq, 3)
     pk = 2 * Q_KICK / W_KICK
     tv = ["0", "0"]
     for t in kicks:
@@ -922,13 +943,19 @@ def osc_isf_incs(vdd, f_est, full=True):
     # vg's current from the operating point; the source-node step holds through the shape codes
     vg = f"dc {I_VG if full else 0.0:.6g}"
     tl = _pwl([(0.0, 0.0)] + ([(t_vg, I_TL)] if full else []), t_edge=0.5e-9)
-    osc, _ = instance("osc")
+    osc, nodes = instance("osc")
+    vtc = nodes[6]
+    kv = ""
+    if full:
+        t_k = t_end - T_VTC + 0.05e-9
+        kv = (f"Ivtc 0 {vtc} pwl(0 0 {t_k:.9g} 0 {t_k + W_KICK / 2:.9g} {2 * Q_VTC / W_KICK:.6g} "
+              f"{t_k + W_KICK:.9g} 0)   $ {Q_VTC * 1e15:.0f} fC into vtc\n")
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
                      + circuit_lines())
     return {"osc_circuit.inc": circ + "\n",
             "osc_isf_codes.inc": codes + "\n"
             + f"Ik 0 tp pwl({' '.join(tv)})   $ {Q_KICK * 1e15:.0f} fC kicks into tp\n"
-            + f"Ivg 0 vg {vg}\n" + f"Itl 0 {osc}.ntail {tl}\n"
+            + f"Ivg 0 vg {vg}\n" + f"Itl 0 {osc}.ntail {tl}\n" + kv
             + f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n"}
 
 
@@ -963,13 +990,16 @@ def _peak_min(t, x, t0, t1, win=1e-9):
     return min(np.abs(x[(t >= a) & (t < a + win)]).max(initial=0.0) for a in edges)
 
 
+ISF_COLS = ("tp", "tn", "gp", "gn", "nt", "vg", "vtc", "ict")   # osc_isf.sp's wrdata
+
+
 def fit_isf(run, vdd, f_est):
     """Impulse sensitivity of tp (rad/C) against the phase of v(tp,tn), df/dvg, the swing, and the
     node values at N_CYC phases of an undisturbed cycle."""
-    run.run("osc_isf", osc_isf_incs(vdd, f_est), ["osc_isf.dat"])
+    run.run("osc_isf", osc_isf_incs(vdd, f_est, run.tail), ["osc_isf.dat"])
     d = np.loadtxt(run.dir / "osc_isf.dat")
     t = d[:, 0]
-    cols = {n: d[:, 2 * i + 1] for i, n in enumerate(("tp", "tn", "gp", "gn", "nt", "vg"))}
+    cols = {n: d[:, 2 * i + 1] for i, n in enumerate(ISF_COLS)}
     x = cols["tp"] - cols["tn"]
     tc = _crossings(t, x)
     kicks, t_vg, t_shape, t_end = isf_schedule(f_est)
@@ -1013,6 +1043,14 @@ def fit_isf(run, vdd, f_est):
     run.log(f"osc_isf: with vg's current {f_w0 / 1e9:.5f} GHz at vg {vg_w0:.4f} V; the source "
             f"node's step from {f_base / 1e9:.5f} to {f_tl / 1e9:.5f} GHz")
     shape, f512 = _shape(tc, t_shape)
+    # vtc's kick against the last shape window
+    t_k = t_end - T_VTC
+    wb, wa = (t_k - 2e-9, t_k), (t_end - 2e-9, t_end)
+    mv = lambda w: float(cols["vtc"][(t >= w[0]) & (t <= w[1])].mean())
+    dvtc = mv(wa) - mv(wb)
+    if abs(dvtc) < 2e-3:
+        raise FitError(f"osc_isf: the kick into vtc moved it by only {dvtc * 1e3:.2f} mV")
+    kvtc = (_freq(tc, *wa) - _freq(tc, *wb)) / dvtc
     # one undisturbed cycle, just before the first kick
     c0 = tc[tc < kicks[0] - 0.3e-9][-2:]
     per = c0[1] - c0[0]
@@ -1020,8 +1058,15 @@ def fit_isf(run, vdd, f_est):
     pts = {n: np.interp(tj, t, v) for n, v in cols.items()}
     sel = (t >= c0[0] - 5 * per) & (t <= c0[1])
     swing = x[sel].max() - x[sel].min()
+    # the core's supply current over the five whole periods before the cycle's end
+    whole = (t >= c0[1] - 5 * per) & (t <= c0[1])
+    i_core = float(np.trapezoid(cols["ict"][whole], t[whole]) / (t[whole][-1] - t[whole][0]))
+    if not i_core > 0:
+        raise FitError(f"osc_isf: the core's supply current reads {i_core * 1e3:.3f} mA")
+    run.log(f"osc_isf: vtc {mv(wb):.4f} V kicked by {dvtc * 1e3:+.2f} mV moved f by "
+            f"{kvtc * dvtc / 1e6:+.3f} MHz; core current {i_core * 1e3:.3f} mA")
     return dict(x=xs, h=hs, h_of=h_of, h_dc=h_dc, h_rms=h_rms, gap=gap, f_w0=f_w0, vg_w0=vg_w0,
-                dfdit=dfdit, shape=shape, f512_isf=f512,
+                dfdit=dfdit, shape=shape, f512_isf=f512, kvtc=kvtc, vtc=mv(wb), i_core=i_core,
                 f_isf=1 / per, pts=pts, swing_isf=swing, phases=2 * np.pi * np.arange(N_CYC) / N_CYC,
                 vg_run=float(cols["vg"][sel].mean()))
 
@@ -1048,7 +1093,7 @@ def dfdvg_of(osc, isf):
 def fit_shape(run, vdd, f_est):
     """The fine shape alone (the loop bench: no noise figures): the ISF deck with no kicks and no
     steps, fine 512 from the run state's kick, then SHAPE_CODES."""
-    run.run("osc_isf", osc_isf_incs(vdd, f_est, full=False), ["osc_isf.dat"])
+    run.run("osc_isf", osc_isf_incs(vdd, f_est, run.tail, full=False), ["osc_isf.dat"])
     d = np.loadtxt(run.dir / "osc_isf.dat")
     t, x = d[:, 0], d[:, 1] - d[:, 3]
     _, _, t_shape, t_end = isf_schedule(f_est, full=False)
@@ -1064,15 +1109,16 @@ ALTER_CYC = dict(vtp="vftp dc", vtn="vftn dc", vgp="vgp dc", vgn="vgn dc", vnt="
                  htp="e1 gain", htn="e2 gain")
 
 
-def osc_noise_incs(vdd, isf):
+def osc_noise_incs(vdd, isf, tail):
     """Circuit (no regulator, vg and start from sources) and the .control loop over the phases."""
     _, reg_nodes = instance("osc_reg")
-    vg_node, start_node = reg_nodes[1], reg_nodes[2]
-    codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
-    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith((".tran", ".ic")))
+    vg_node, start_node, ireg_node = reg_nodes[1], reg_nodes[2], reg_nodes[3]
+    codes = codes_inc(vdd, tail, ISF_BAND, 512, 3)
     circ = ["* osc_f.sp's circuit without its regulator, copied by model/fit.py",
             _enable_line(vdd, "dc"), f"Vvgrun {vg_node} 0 dc {isf['vg_run']:.6g}",
-            f"Vstart {start_node} 0 dc 0"] + circuit_lines(without=("osc_reg",))
+            f"Vstart {start_node} 0 dc 0",
+            f"Rreg {ireg_node} 0 20k   $ the regulator's run branch stand-in"]
+    circ += circuit_lines(without=("osc_reg",))
     p, h = isf["pts"], isf["h_of"]
     rows = []
     for j, x in enumerate(isf["phases"]):
@@ -1097,7 +1143,7 @@ def fit_osc_noise(run, vdd, isf):
     and the source node's current noise (A^2/Hz, the mean over the cycle), its slow part."""
     outs = [f"osc_cyc_{j:02d}.dat" for j in range(N_CYC)]
     tails = [f"osc_tail_{j:02d}.dat" for j in range(N_CYC)]
-    run.run("osc_cyc_noise", osc_noise_incs(vdd, isf), outs + tails)
+    run.run("osc_cyc_noise", osc_noise_incs(vdd, isf, run.tail), outs + tails)
     f0 = isf["f_isf"]
     white = []
     for o in outs:
@@ -1109,12 +1155,11 @@ def fit_osc_noise(run, vdd, isf):
                 s_tail=s_t)
 
 
-def osc_vg_incs(vdd):
-    codes, _ = osc_codes_inc([(ISF_BAND, 512, 0.0, 3, "seg")], vdd)
-    codes = "\n".join(ln for ln in codes.splitlines() if not ln.startswith((".tran", ".ic")))
+def osc_vg_incs(vdd, tail):
+    codes = codes_inc(vdd, tail, ISF_BAND, 512, 3)
     reg, _ = instance("osc_reg")
     sub = re.search(r"^\.subckt\s+osc_reg\s.*?^\.ends", run_netlist_text(), re.M | re.S | re.I)
-    held = {"rec": vdd, "step": vdd, "hdl": vdd, "run": 0.0, "hdb": 0.0}
+    held = {"rec": vdd, "step": vdd, "hdl": vdd, "run": 0.0, "hob": 0.0, "ho_b": vdd}
     ns = [f"v({reg}.{n})={v:.6g}" for n, v in held.items()
           if sub and re.search(rf"\s{n}\s", sub.group(0))]
     circ = ["* osc_f.sp's circuit, enable high, copied by model/fit.py", _enable_line(vdd, "dc")]
@@ -1131,7 +1176,8 @@ def run_netlist_text():
 
 def fit_ctrl_noise(run, vdd):
     _NETLIST["text"] = run.netlist_text
-    run.run("osc_vg_noise", osc_vg_incs(vdd), ["osc_vg_noise.dat", "osc_vf_noise.dat"])
+    run.run("osc_vg_noise", osc_vg_incs(vdd, run.tail),
+            ["osc_vg_noise.dat", "osc_vf_noise.dat", "osc_vtc_noise.dat"])
     log = (run.dir / "osc_vg_noise.log").read_text(errors="replace")
     m = re.search(r"^\s*v\(start\)\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not m or float(m.group(1)) > vdd / 2:
@@ -1139,7 +1185,8 @@ def fit_ctrl_noise(run, vdd):
                        f"(start {m.group(1) if m else 'not printed'})")
     vg = np.loadtxt(run.dir / "osc_vg_noise.dat")
     vf = np.loadtxt(run.dir / "osc_vf_noise.dat")
-    return dict(f_ctrl=vg[:, 0], s_vg=vg[:, 1] ** 2, s_vf=vf[:, 1] ** 2)
+    vt = np.loadtxt(run.dir / "osc_vtc_noise.dat")
+    return dict(f_ctrl=vg[:, 0], s_vg=vg[:, 1] ** 2, s_vf=vf[:, 1] ** 2, s_vtc=vt[:, 1] ** 2)
 
 
 # ---- edge noise of the reference path, the divider and the arbiter's inputs ------------------
@@ -1219,25 +1266,30 @@ T_DRIFT = 5.5e-9     # the run state, as osc_f.sp: its start kick and a 3.5-5.5 
                      # window reads 0.1 MHz below the 5-7 ns one at -40 C and 0.2 MHz above at 125 C,
                      # of a 38 / 87 MHz drift)
 DRIFT_TEMPS = (-40.0, 125.0)
+DRIFT_FINES = (512, 0, 1023)   # band 8: the fine code's mid and both ends (design review AR-9)
 
 
 def fit_drift(run, vdd, temp):
-    """f at band 8, fine 512, ptrim 3, vp = vref at `temp` (the corner's process and supply), or
-    None where the core does not hold its swing: the drift case's input (not a row's)."""
-    codes = held_codes_inc(8, 3, vdd)
+    """f at band 8, ptrim 3, vp = vref and each of DRIFT_FINES at `temp` (the corner's process and
+    supply, every code held, tail_trim the corner's own): {fine: Hz, or None where the core does
+    not hold its swing}. One run a code, each from its own operating point (the DAC settled); a
+    second transient in one ngspice session started from a disturbed state (vg at -1 V 0.1 ns in),
+    so each code is its own deck."""
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
                      + circuit_lines())
-    name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
-    ctrl = (f".tran 2.5p {T_DRIFT * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\nrun\n"
-            f"wrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
-    run.run("osc_drift", {"osc_circuit.inc": circ + "\n",
-                          "osc_drift_codes.inc": codes + "\n" + ctrl},
-            [f"{name}.dat"], alias=name)
-    d = np.loadtxt(run.dir / f"{name}.dat")
-    t, x = d[:, 0], d[:, 1]
-    if np.abs(x[t >= T_DRIFT - 2e-9]).max(initial=0.0) < MIN_SWING:
-        return None
-    return _freq(_crossings(t, x), T_DRIFT - 2e-9, T_DRIFT)
+    out = {}
+    for k in DRIFT_FINES:
+        name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}_{k}"
+        ctrl = (f".tran 2.5p {T_DRIFT * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\nrun\n"
+                f"wrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
+        run.run("osc_drift", {"osc_circuit.inc": circ + "\n",
+                              "osc_drift_codes.inc": codes_inc(vdd, run.tail, 8, k, 3) + ctrl},
+                [f"{name}.dat"], alias=name)
+        d = np.loadtxt(run.dir / f"{name}.dat")
+        t, x = d[:, 0], d[:, 1]
+        held = np.abs(x[t >= T_DRIFT - 2e-9]).max(initial=0.0) >= MIN_SWING
+        out[k] = _freq(_crossings(t, x), T_DRIFT - 2e-9, T_DRIFT) if held else None
+    return out
 
 
 # ---- the loop bench's fit: the detectors' charge on the IP's divided path -----------------------
@@ -1358,8 +1410,10 @@ def fit_loop(run_dir, header, netlist, corner, vdd, log=print):
     decks at a time; the divider's latency, the coil, the start-up and the noise decks are the
     model bench's. Returns (Blocks, {figure: value})."""
     from concurrent.futures import ThreadPoolExecutor
+    import os
     run = Runner(run_dir, header, netlist, log)
     _NETLIST["text"] = run.netlist_text
+    run.tail = held_tail(corner, float(os.environ.get("SIGNOFF_TEMP", "27")))
 
     def side_b():
         shape = fit_shape(run, vdd, F_ISF_EST)

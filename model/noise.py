@@ -24,6 +24,9 @@ Output phase noise, one-sided S_phi (rad^2/Hz), at f0 = N fref; jitter sigma_t =
   fine DAC     the varactor drive's noise (the R-2R ladder and the channel resistors, same deck)
                through df/dvf = (df/dcode) / (vdd / 1024) from the fitted fine curve at the locking
                code. Shaped by |1 - H|^2.
+  vtc          the temperature varactor's bias: vtc's noise (.noise of the bias cell's PTAT unit,
+               its rppd and its filter, same deck) through df/dvtc (a charge kick into vtc in
+               osc_isf.sp): S_phi = (df/dvtc)^2 S_vtc / f^2. Shaped by |1 - H|^2.
   pump+R+vref  vp's noise from .noise on the pump and filter (bias points: pump off; up and dn both
                on). The pump's own part, as a current i = (S_on - S_off) / |Z|^2, flows into vp only
                during the PFD's reset pulse in lock (duty d = t_rst / Tref): its white floor (the
@@ -94,6 +97,8 @@ def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_G
         k = 512 if fine is None else fine
         dfdvf = blocks.fine_lsb(band, k) / (blocks.vdd / 1024)
         out["fine DAC"] = dfdvf ** 2 * np.interp(f, blocks.f_ctrl, blocks.s_vf) / f ** 2 * hp
+    if blocks.s_vtc.size:
+        out["vtc"] = blocks.kvtc ** 2 * np.interp(f, blocks.f_ctrl, blocks.s_vtc) / f ** 2 * hp
     if blocks.edges:
         lp, li = linear.loop_gain(blocks, band, ptrim, fref, sigma, f=f, fine=fine, parts=True)
         h2 = np.abs((lp + li) / (1 + lp + li)) ** 2
@@ -147,13 +152,25 @@ def osc_free(blocks, f0, temp_c, f=linear.F_GRID):
         * (1 + F_FLICKER3 / f)
 
 
-def leeson_f(blocks, f0, temp_c, f_off=1e6):
-    """The excess-noise factor F that Leeson's form (coil's Q, simulated swing) would need to give
-    the ISF figure at f_off: a cross-check printed by the bench."""
+def leeson_f(blocks, f0, temp_c, f_off=1e6, s_phi=None):
+    """The excess-noise factor F that Leeson's form (coil's Q and Rp, the ISF deck's swing) would
+    need to give the ISF figure (or s_phi, rad^2/Hz) at f_off: a cross-check printed by the bench."""
     t_k = temp_c + 273.15
-    ps = (blocks.swing_vpp / 2) ** 2 / (2 * blocks.rp_tank)
+    ps = ((blocks.swing_isf or blocks.swing_vpp) / 2) ** 2 / (2 * blocks.rp_tank)
     one = 2 * (2 * K_B * t_k / ps) * (f0 / (2 * blocks.q_tank * f_off)) ** 2
-    return float(osc_free(blocks, f0, temp_c, np.array([f_off]))[0] / one)
+    if s_phi is None:
+        s_phi = osc_free(blocks, f0, temp_c, np.array([f_off]))[0]
+    return float(s_phi / one)
+
+
+def osc_pn_fom(blocks, f0, temp_c, f_off=1e6):
+    """The free-running oscillator's L(f_off) (dBc/Hz, single sideband, S_phi / 2) and its figure
+    of merit FoM = -L + 20 log10(f0 / f_off) - 10 log10(P_core / 1 mW), dB (an estimate: the ISF
+    and .noise of the fit's decks, the core's DC power from its supply current there)."""
+    l_dbc = 10 * np.log10(osc_free(blocks, f0, temp_c, np.array([f_off]))[0] / 2)
+    if not blocks.p_core > 0:
+        raise ValueError("no core power from the fit: no figure of merit")
+    return float(l_dbc), float(-l_dbc + 20 * np.log10(f0 / f_off) - 10 * np.log10(blocks.p_core / 1e-3))
 
 
 def jitter(blocks, band, ptrim, fref, sigma, temp_c, fine=None):

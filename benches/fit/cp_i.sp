@@ -20,15 +20,18 @@ Vup up 0 {st_up*vdd}
 Vupb upb 0 {(1-st_up)*vdd}
 Vdn dn 0 {st_dn*vdd}
 Vdnb dnb 0 {(1-st_dn)*vdd}
-Xbias en ibias_osc ibias_cp vref vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
 Rosc ibias_osc 0 5k                      $ the oscillator's diode stand-in
+Rreg ibias_reg 0 20k                     $ the regulator's run branch stand-in
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
 Vfix vrb 0 dc {vref0}
 Vvp vp vrb dc 0 ac 1
-* the oscillator as vp's load: en low, mid codes (band 8 = 1000b, fine 512 = bit 9, ptrim 3 = 011b)
+* the oscillator as vp's load: en low, mid codes (band 8 = 1000b, fine 512 = bit 9, ptrim 3 = 011b),
+* the held tail_trim
 Vlo lo 0 0
 Vhi hi 0 {vdd}
-Xosc tp tn lo vp vref lo lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo lo lo vdd 0 osc
+Xtc t0 t1 t2 t3 vdd 0 tail_code
+Xosc tp tn lo vp vref lo vtc lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo t0 t1 t2 t3 lo lo vdd 0 osc
 Xcoil tp tn vdd coil
 
 .control

@@ -18,12 +18,14 @@ Vup up 0 {st_on*vdd}
 Vupb upb 0 {(1-st_on)*vdd}
 Vdn dn 0 {st_on*vdd}
 Vdnb dnb 0 {(1-st_on)*vdd}
-Xbias en ibias_osc ibias_cp vref vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
 Rosc ibias_osc 0 5k                      $ the oscillator's diode stand-in
+Rreg ibias_reg 0 20k                     $ the regulator's run branch stand-in
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
 Vlo lo 0 0
 Vhi hi 0 {vdd}
-Xosc tp tn lo vp vref lo lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo lo lo vdd 0 osc
+Xtc t0 t1 t2 t3 vdd 0 tail_code          $ the held tail_trim
+Xosc tp tn lo vp vref lo vtc lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo t0 t1 t2 t3 lo lo vdd 0 osc
 Xcoil tp tn vdd coil
 Vdum nd 0 dc 0 ac 1
 Rdum nd 0 1k

@@ -1,11 +1,14 @@
 * wink-lock fit: the oscillator's frequency at fixed codes at one end of the temperature range
 *
-* The circuit of osc_f.sp (copied into osc_circuit.inc by model/fit.py) at band 8, fine 512, ptrim 3,
-* vp = vref, started in the run state as osc_f.sp is; osc_drift_codes.inc holds the codes (through
-* kit inverters, sg13g2_buf_1's output stage), the run and its temperature (-40 C or 125 C, the
-* corner's process and supply). model/fit.py reads the last window and scales the fitted table by
-* f(T) / f(corner) for the drift case; at a corner that sits at one of the two temperatures,
-* osc_f.sp's segment at these codes serves there.
+* The circuit of osc_f.sp (copied into osc_circuit.inc by model/fit.py) at band 8, ptrim 3, vp = vref,
+* started in the run state as osc_f.sp is, at one of fine 512, 0 and 1023 (a run a code, from its
+* own operating point, so the DAC is settled); osc_drift_codes.inc holds the codes (through kit
+* inverters, the held tail_trim of the corner's own temperature among them), the run and its
+* temperature (-40 C or 125 C, the corner's process and supply). vtc, from the bias cell at that
+* temperature, tunes the tank's temperature varactor. model/fit.py reads each run's last window:
+* the drift at fixed codes, and the drift case's scale of the fitted table (f(T) / f(corner) at fine
+* 512); at a corner that sits at one of the two temperatures, osc_f.sp's segments at these codes
+* serve there.
 
 .include fit_header.inc
 .include osc_circuit.inc

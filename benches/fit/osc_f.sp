@@ -1,13 +1,15 @@
 * wink-lock fit: oscillator frequency at the model's table points (run by benches/winklock.py)
 *
 * The real osc with its regulator (osc_reg), bias (bias) and coil, loaded as in the loop: div_cml
-* on the tank and 20 fF of PHY clock buffer a side. Codes come from bench sources through kit
-* buffers (as pll_ctrl's codes do); vp is a bench source at vref + dv. The enable and the start
+* on the tank and 20 fF of PHY clock buffer a side. Codes, the held tail_trim among them, come from
+* bench sources through kit inverters (the output stage of the kit buffers that carry pll_ctrl's
+* codes); vp is a bench source at vref + dv. The enable and the start
 * (enable high from the operating point, so the regulator sits in its run state, and a charge
 * kick into the tank), the code schedule and the run length are in osc_f_codes.inc, written by
 * model/fit.py from its table of points.
 * The frequency of each segment is read from v(tp,tn) in osc_f.dat by model/fit.py; vg in the first
-* segment is df/dvg's reference (osc_isf.sp reads the same window with vg raised).
+* segment is df/dvg's reference (osc_isf.sp reads the same window with vg raised). The coil's centre
+* tap takes its current through Vct: the core's supply current.
 
 .include fit_header.inc
 .include osc_f_codes.inc
@@ -15,13 +17,14 @@
 Vdd vdd 0 {vdd}
 * the bias block stays on through standby (architecture, "Modes"): on from the operating point,
 * since its vref decoupling takes far longer than the deck to charge from cold
-Xbias vdd ibias_osc ibias_cp vref vdd 0 bias
+Xbias vdd ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
 Rcp ibias_cp 0 10k                       $ the pump's diode stand-in: keeps the cp mirror out of its rail
-Xcode vgt0 vgt1 vgt2 vdd 0 vg_trim_code             $ the held amplitude code of this corner
-Xreg en vg start vgt0 vgt1 vgt2 vdd 0 osc_reg
+Xreg en vg start ibias_reg vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
-Xosc tp tn vg vp vref ibias_osc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 start en vdd 0 osc
-Xcoil tp tn vdd coil
+Xosc tp tn vg vp vref ibias_osc vtc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 t0 t1 t2 t3
++ start en vdd 0 osc
+Vct vdd ct 0                             $ the core's supply current
+Xcoil tp tn ct coil
 Cw_phy_p tp 0 20f                        $ PHY clock buffer, per side (wink-lock blocks, "Conventions")
 Cw_phy_n tn 0 20f
 Xdiv tp tn dop don en vdd 0 div_cml      $ the divider's input load on the tank

@@ -11,8 +11,11 @@
 *       v(tp,tn) across each kick gives the sensitivity of tp, rad per coulomb.
 *   Itl: a step into the pair's source node after the kicks (df/dI), then the fine codes of the
 *       curve's shape.
+*   Ivtc: a charge kick into vtc after the shape codes: the tank's gain from vtc (its 2 pF filter
+*       capacitor holds the step for far longer than the window).
 * The waveforms go to osc_isf.dat; the bias points of the cycle (tp, tn, gates, source node) are
-* read from the same file for osc_cyc_noise.sp.
+* read from the same file for osc_cyc_noise.sp, and the coil's centre-tap current (the core's supply
+* current) over the same cycles.
 
 .include fit_header.inc
 .include osc_circuit.inc
@@ -21,7 +24,7 @@
 .options method=trap
 .control
 run
-wrdata osc_isf.dat v(tp) v(tn) v(xosc.gp) v(xosc.gn) v(xosc.ntail) v(vg)
+wrdata osc_isf.dat v(tp) v(tn) v(xosc.gp) v(xosc.gn) v(xosc.ntail) v(vg) v(vtc) i(vct)
 quit
 .endc
 .end

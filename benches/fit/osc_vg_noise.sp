@@ -8,8 +8,8 @@
 * oscillate at an operating point; the gates' noise is the regulator's (its diodes and resistors)
 * seen through the gate network with R_B's own, and the DAC's the R-2R ladder's and the channel
 * resistors'.
-* Outputs in V/sqrt(Hz); model/fit.py multiplies them by df/dvg (osc_isf.sp) and by df/dvf (the
-* fitted fine curve).
+* Outputs in V/sqrt(Hz); model/fit.py multiplies them by df/dvg (osc_isf.sp), by df/dvf (the
+* fitted fine curve) and by df/dvtc (osc_isf.sp's kick into vtc).
 
 .include fit_header.inc
 .include osc_circuit_dc.inc
@@ -22,7 +22,7 @@ Rdum nd 0 1k
 
 .control
 op
-print v(vg) v(xosc.vf) v(start)
+print v(vg) v(xosc.vf) v(start) v(vtc)
 noise v(nvg) Vdum dec 10 1k 1g
 setplot noise1
 wrdata osc_vg_noise.dat onoise_spectrum
@@ -30,6 +30,10 @@ setplot const
 noise v(nvf) Vdum dec 10 1k 1g
 setplot noise3
 wrdata osc_vf_noise.dat onoise_spectrum
+setplot const
+noise v(vtc) Vdum dec 10 1k 1g
+setplot noise5
+wrdata osc_vtc_noise.dat onoise_spectrum
 quit
 .endc
 .end
