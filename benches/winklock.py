@@ -214,15 +214,19 @@ def model_figures(blocks, t_start, run_dir, temp_c):
         f"{k} {v:.0f}{' (budget)' if k in noise.budget_terms(blocks) else ''}" for k, v in worst[8].items()))
     for name, v in worst[8].items():
         print(f"# rj term {name}: {v:.1f} fs{' (budget, not simulated)' if name in noise.budget_terms(blocks) else ''}")
+    say(f"  tail, regulator and vtc share the bias cell's PTAT unit and are added as independent; "
+        f"added in amplitude instead (fully correlated) they would give "
+        f"{noise.correlated_bound(worst[8]) / 1e3:.4f} ps at this point")
     fref_w, band_w, k_w, p_w, sig_w = worst[:5]
     with_ref, ref_fs = noise.jitter_with_reference(blocks, band_w, p_w, fref_w, sig_w, temp_c, k_w)
     say(f"with a reference of the stated 250 MHz crystal-oscillator profile (model/noise.py "
         f"XO_PROFILE; the datasheet's second figure, not the row's): {with_ref / 1e3:.3f} ps rms at "
         f"the worst point (reference term {ref_fs:.0f} fs)")
-    say("  sources: oscillator from osc_isf.sp (ISF, df/dI) and osc_cyc_noise.sp (.noise at the "
-        "cycle's bias points); regulator and fine DAC from osc_vg_noise.sp (.noise) through "
+    say("  sources: oscillator from osc_isf.sp (ISF) and osc_cyc_noise.sp (.noise at the "
+        "cycle's bias points); tail from the same deck's source-node current through osc_isf.sp's "
+        "df/dI; regulator and fine DAC from osc_vg_noise.sp (.noise) through "
         "df/dvg and the fitted fine curve; pump+R+vref from cp_noise.sp (.noise); sigma-delta "
-        "from its equation")
+        "from its equation; vtc from osc_vg_noise.sp (.noise) through osc_isf.sp's df/dvtc")
 
     jobs = wake.cases(blocks, [FREFS[0], FREFS[-1]], table, t_start, sig8)
     t0 = time.time()

@@ -377,6 +377,8 @@ def fit_noise(run):
 def fit_coil(run, f0):
     run.run("coil_q", outputs=["coil_q.dat"])
     d = np.atleast_2d(np.loadtxt(run.dir / "coil_q.dat"))
+    if not d[0, 0] <= f0 <= d[-1, 0]:
+        raise FitError(f"coil_q: {f0 / 1e9:.3f} GHz is outside the deck's sweep")
     z = np.interp(f0, d[:, 0], d[:, 1]) + 1j * np.interp(f0, d[:, 0], d[:, 2])
     return dict(rp_tank=abs(z) ** 2 / z.real, q_tank=z.imag / z.real)
 
@@ -776,7 +778,7 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
     drift = dict(sorted({**ends_f, temp: own_f}.items()))
     osc["t_start"] = t_start_of(env, osc["swing"])
     isf["dfdvg"] = dfdvg_of(osc, isf)
-    coil = fit_coil(run, osc["f_bf"][1, 1])
+    coil = fit_coil(run, isf["f_isf"])      # the noise decks' carrier (Leeson's cross-check)
     b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
                kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
                icp_up=cp["icp_up"], icp_dn=cp["icp_dn"], r_f=cp["r_f"], c_f=cp["c_f"],

@@ -13,11 +13,13 @@ Output phase noise, one-sided S_phi (rad^2/Hz), at f0 = N fref; jitter sigma_t =
                osc_cyc_noise.sp), weighted by h(x) there: the phase rate's PSD, its mean over x at
                the carrier, S_w. S_phi = S_w / (2 pi f)^2, scaled by (f0 / f_isf)^2 to the
                locking carrier.
-               Slow (the pair's and the tail's flicker): the source node's short-circuit current
-               noise, its mean over the cycle (same deck), through df/dI (a current step into the
-               source node in osc_isf.sp): S_phi = (df/dI)^2 S_I / f^2. A slow perturbation moves
-               the frequency quasi-statically, so the static gain is the right weight; a mean of
-               h(x)-weighted PSDs would bound it only loosely. Both shaped by |1 - H|^2.
+               Slow, the term "tail" (the tail's current with the bias cell's reference noise that
+               its mirror carries, the pair's and the tail's flicker): the source node's
+               short-circuit current noise, its mean over the cycle (same deck), through df/dI (a
+               current step into the source node in osc_isf.sp): S_phi = (df/dI)^2 S_I / f^2. A
+               slow perturbation moves the frequency quasi-statically, so the static gain is the
+               right weight; a mean of h(x)-weighted PSDs would bound it only loosely. Both shaped
+               by |1 - H|^2.
   regulator    the gates' mean bias (vg from osc_reg in its run state, through R_B, with R_B's own
                noise; .noise in osc_vg_noise.sp) through df/dvg (vg steps in osc_isf.sp):
                S_phi = (df/dvg)^2 S_vg / f^2. Shaped by |1 - H|^2.
@@ -76,8 +78,11 @@ def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_G
     L = linear.loop_gain(blocks, band, ptrim, fref, sigma, f=f, fine=fine)
     hp = np.abs(1 / (1 + L)) ** 2
     kvp = blocks.kvp(band, ptrim)
-    s_osc = osc_free(blocks, f0, temp_c, f)
-    out = {"oscillator": s_osc * hp}
+    if blocks.s_osc_white > 0:
+        out = {"oscillator": blocks.s_osc_white / (2 * np.pi * f) ** 2 * (f0 / blocks.f_isf) ** 2 * hp,
+               "tail": osc_slow(blocks, f) * hp}
+    else:
+        out = {"oscillator": osc_free(blocks, f0, temp_c, f) * hp}
     if blocks.f_noise.size:
         d = blocks.t_rst * fref
         z2 = blocks.r_f ** 2 / (1 + (2 * np.pi * f * blocks.r_f * blocks.c_f) ** 2)
@@ -144,12 +149,29 @@ def osc_free(blocks, f0, temp_c, f=linear.F_GRID):
     """The free-running oscillator's S_phi (rad^2/Hz, one-sided) at carrier f0: from the ISF and
     the cycle's .noise when the fit has them, else (first-cut numbers only) Leeson's form."""
     if blocks.s_osc_white > 0:
-        slow = blocks.dfdit ** 2 * np.interp(f, blocks.f_tail, blocks.s_tail) / f ** 2
-        return blocks.s_osc_white / (2 * np.pi * f) ** 2 * (f0 / blocks.f_isf) ** 2 + slow
+        return blocks.s_osc_white / (2 * np.pi * f) ** 2 * (f0 / blocks.f_isf) ** 2 \
+            + osc_slow(blocks, f)
     t_k = temp_c + 273.15
     ps = (blocks.swing_vpp / 2) ** 2 / (2 * blocks.rp_tank)
     return 2 * (2 * F_EXCESS * K_B * t_k / ps) * (f0 / (2 * blocks.q_tank * f)) ** 2 \
         * (1 + F_FLICKER3 / f)
+
+
+def osc_slow(blocks, f):
+    """The core's slow part, S_phi (rad^2/Hz): the source node's current noise through df/dI."""
+    return blocks.dfdit ** 2 * np.interp(f, blocks.f_tail, blocks.s_tail) / f ** 2
+
+
+# The bias cell's PTAT unit feeds the tail (ibias_osc), the run level (ibias_reg) and vtc, so these
+# three terms are not independent; the estimate adds them in power, and the bench prints the bound
+# with the three added in amplitude beside it.
+SHARED = ("tail", "regulator", "vtc")
+
+
+def correlated_bound(terms):
+    """rms jitter (fs) with the SHARED terms added in amplitude, the rest in power."""
+    rest = sum(v ** 2 for k, v in terms.items() if k not in SHARED)
+    return float(np.sqrt(rest + sum(terms.get(k, 0.0) for k in SHARED) ** 2))
 
 
 def leeson_f(blocks, f0, temp_c, f_off=1e6, s_phi=None):
