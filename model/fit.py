@@ -1264,9 +1264,14 @@ def fit_edges(run, vdd, slew, vcm):
 
 
 # ---- drift: f at fixed codes at -40 C and 125 C ----------------------------------------------
-T_DRIFT = 5.5e-9     # the run state, as osc_f.sp: its start kick and a 3.5-5.5 ns window (typ: that
-                     # window reads 0.1 MHz below the 5-7 ns one at -40 C and 0.2 MHz above at 125 C,
-                     # of a 38 / 87 MHz drift)
+T_DRIFT = (7.5e-9, 12e-9)   # run lengths from the run state (osc_f.sp's start kick), f read over
+                     # the last 2 ns. Away from the held code's own temperature the swing first
+                     # overshoots and settles with the source node (slow, -40 C, code 12: 2.6 Vpp
+                     # at 1 ns, 1.34 Vpp from ~9 ns, f 16 MHz high over 3.5-5.5 ns), so a run
+                     # whose last two windows differ by more than DRIFT_SETTLED runs again longer
+DRIFT_SETTLED = 2e6  # Hz between the windows [T - 4, T - 2] and [T - 2, T] ns: settling with tau
+                     # ~1.5 ns then leaves under 0.8 MHz in the last (typ, -40 C: 1.4-2.0 MHz apart
+                     # at 7.5 ns, within 0.3 MHz of the 12 ns run's reads)
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_FINES = (512, 0, 1023)   # band 8: the fine code's mid and both ends (design review AR-9)
 
@@ -1282,15 +1287,27 @@ def fit_drift(run, vdd, temp):
     out = {}
     for k in DRIFT_FINES:
         name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}_{k}"
-        ctrl = (f".tran 2.5p {T_DRIFT * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\nrun\n"
-                f"wrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
-        run.run("osc_drift", {"osc_circuit.inc": circ + "\n",
-                              "osc_drift_codes.inc": codes_inc(vdd, run.tail, 8, k, 3) + ctrl},
-                [f"{name}.dat"], alias=name)
-        d = np.loadtxt(run.dir / f"{name}.dat")
-        t, x = d[:, 0], d[:, 1]
-        held = np.abs(x[t >= T_DRIFT - 2e-9]).max(initial=0.0) >= MIN_SWING
-        out[k] = _freq(_crossings(t, x), T_DRIFT - 2e-9, T_DRIFT) if held else None
+        for t_end in T_DRIFT:
+            ctrl = (f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\n"
+                    f"run\nwrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
+            run.run("osc_drift", {"osc_circuit.inc": circ + "\n",
+                                  "osc_drift_codes.inc": codes_inc(vdd, run.tail, 8, k, 3) + ctrl},
+                    [f"{name}.dat"], alias=name)
+            d = np.loadtxt(run.dir / f"{name}.dat")
+            t, x = d[:, 0], d[:, 1]
+            if np.abs(x[t >= t_end - 2e-9]).max(initial=0.0) < MIN_SWING:
+                out[k] = None
+                break
+            tc = _crossings(t, x)
+            f_end, f_before = _freq(tc, t_end - 2e-9, t_end), _freq(tc, t_end - 4e-9, t_end - 2e-9)
+            run.log(f"osc_drift at {temp:.0f} C, fine {k}: {f_end / 1e9:.5f} GHz over the last 2 ns "
+                    f"of {t_end * 1e9:.1f}, {(f_before - f_end) / 1e6:+.2f} MHz the 2 ns before")
+            if abs(f_before - f_end) <= DRIFT_SETTLED:
+                out[k] = f_end
+                break
+        else:
+            raise FitError(f"osc_drift at {temp:.0f} C, fine {k}: f still moves "
+                           f"{(f_before - f_end) / 1e6:+.2f} MHz over 2 ns at {T_DRIFT[-1] * 1e9:.0f} ns")
     return out
 
 

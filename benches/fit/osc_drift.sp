@@ -5,7 +5,8 @@
 * own operating point, so the DAC is settled); osc_drift_codes.inc holds the codes (through kit
 * inverters, the held tail_trim of the corner's own temperature among them), the run and its
 * temperature (-40 C or 125 C, the corner's process and supply). vtc, from the bias cell at that
-* temperature, tunes the tank's temperature varactor. model/fit.py reads each run's last window:
+* temperature, tunes the tank's temperature varactor. model/fit.py reads each run's last window
+* (a run whose last two 2 ns windows differ by over 2 MHz runs again, longer):
 * the drift at fixed codes, and the drift case's scale of the fitted table (f(T) / f(corner) at fine
 * 512); at a corner that sits at one of the two temperatures, osc_f.sp's segments at these codes
 * serve there.
