@@ -1,16 +1,16 @@
 """start bench, after the deck: start-up time t90 of each case from the tank's envelope, and the
-frequency's drift after enable.
+frequency's drift at the end of the power-up window.
 
 The envelope is the largest |v(tp) - v(tn)| within one oscillation period around each sample.
-The settled swing of a case is the envelope's mean over the last part of its window (5 ns of pu's,
-3 ns of re32's), and t90 is the time from the enable edge after which the envelope stays above 90 %
-of it. A window counts only if the two halves of that part agree within 1 % (one that has not
-settled has no t90, and fails the run). The worst case is the row's figure t90_ns.
+The settled swing of a case is the envelope's mean over the last 5 ns of its window, after start
+has fallen, and t90 is the time from the enable edge after which the envelope stays above 90 % of
+it. A window counts only if the two halves of that span agree within 1 % (one that has not settled
+has no t90, and fails the run). The worst case is the row's figure t90_ns.
 
 The frequency is read from the rising zero crossings of v(tp) - v(tn), over 2.5 ns spans; its drift
-25 ns after enable is the change from the span before that instant to the span after it, over
-2.5 ns (the loop closes ~30 ns after enable and its integral slews 16 MHz/us, so the core should
-by then move less than 0.05 MHz/ns), in pu's window. vg is read at the same instant.
+is the change from the window's second-last span to its last, over 2.5 ns: the last read before the
+loop closes after the wake's 48 ns wait (its integral slews 16 MHz/us, so the core should move less
+than 0.05 MHz/ns by then). vg's mean is read over the same 5 ns.
 """
 import os
 import sys
@@ -24,16 +24,16 @@ MIN_SWING = 0.4           # V differential amplitude: less means the core did no
 
 # times as in benches/start.sp
 T_EN = 0.2e-9             # first enable edge
-T_PU = 27.6e-9            # pu's window
+T_PU = 34e-9              # pu's window
 T_SBY = 32e-9             # standby
-T_RE = 17e-9              # re-enable's window
-# Cases: (name, data file, enable edge, end of window, settled span, drift read)
+T_RE = 34e-9              # re-enable's window
+SPAN_SETTLED = 5e-9       # settled swing: each window's last 5 ns
+# Cases: (name, enable edge, end of window, drift read)
 CASES = [
-    ("pu", "start.dat", T_EN, T_EN + T_PU, 5e-9, True),
-    ("re32", "start.dat", T_EN + T_PU + T_SBY, T_EN + T_PU + T_SBY + T_RE, 3e-9, False),
+    ("pu", T_EN, T_EN + T_PU, True),
+    ("re32", T_EN + T_PU + T_SBY, T_EN + T_PU + T_SBY + T_RE, False),
 ]
-T_DRIFT = 25e-9           # after enable
-SPAN = 2.5e-9             # frequency span either side of it
+SPAN = 2.5e-9             # frequency spans at the window's end
 
 
 def envelope(t, v, window):
@@ -72,12 +72,13 @@ def freq(t, v, a, b):
 
 
 def main():
+    data = np.loadtxt(os.path.join(RUN, "start.dat"), skiprows=1)
+    t, vd, vg = data[:, 0], data[:, 1], data[:, 2]
     worst = 0.0
     worst_drift = 0.0
     failed = False
-    for name, fname, t_en, t_end, span, drift_read in CASES:
-        data = np.loadtxt(os.path.join(RUN, fname), skiprows=1)
-        t_up, settled, why = t90(data[:, 0], data[:, 1], t_en, t_end, span)
+    for name, t_en, t_end, drift_read in CASES:
+        t_up, settled, why = t90(t, vd, t_en, t_end, SPAN_SETTLED)
         if t_up is None:
             print(f"note: case {name} {why} (settled amplitude {settled * 1e3:.1f} mV)")
             failed = True
@@ -87,25 +88,25 @@ def main():
         print(f"swing_vpp_{name} = {2 * settled:.3f}")
         if not drift_read:
             continue
-        t0 = t_en + T_DRIFT
-        f1 = freq(data[:, 0], data[:, 1], t0 - SPAN, t0)
-        f2 = freq(data[:, 0], data[:, 1], t0, t0 + SPAN)
-        if f1 is None or f2 is None or t0 + SPAN > t_end:
-            print(f"note: case {name}: no frequency around {T_DRIFT * 1e9:.0f} ns after enable")
+        t0 = t_end - SPAN
+        f1 = freq(t, vd, t0 - SPAN, t0)
+        f2 = freq(t, vd, t0, t_end)
+        if f1 is None or f2 is None:
+            print(f"note: case {name}: no frequency in the window's last {2 * SPAN * 1e9:.0f} ns")
             failed = True
             continue
         drift = (f2 - f1) / 1e6 / (SPAN * 1e9)
         worst_drift = max(worst_drift, abs(drift))
-        vg = np.interp(t0, data[:, 0], data[:, 2])
         print(f"f_ghz_{name} = {(f1 + f2) / 2e9:.5f}")
         print(f"f_drift_mhz_per_ns_{name} = {drift:+.4f}")
-        print(f"vg_mv_{name} = {vg * 1e3:.1f}")
+        sel = (t >= t0 - SPAN) & (t <= t_end)
+        print(f"vg_mv_{name} = {vg[sel].mean() * 1e3:.1f}")
     if failed:
         # a core that does not start has no t90: print none, and fail the run
         print("note: no t90_ns: the core did not start, or did not settle, in every case")
         return 1
     print(f"t90_ns = {worst:.2f}")
-    print(f"f_drift_25ns_mhz_per_ns = {worst_drift:.4f}")
+    print(f"f_drift_end_mhz_per_ns = {worst_drift:.4f}")
     return 0
 
 

@@ -8,7 +8,7 @@
 * starts in class AB with the tail saturated. Run level (after the step): a PTAT current through
 * rppd and a diode at the tail mirror's current density, below the pair's threshold, putting
 * the core's source node ~50-100 mV above the tail's Vdsat (wink-lock architecture, section 3).
-* A 128x copy of the run branch drives vg at the start level, then at the run level until ~11 ns
+* A 128x copy of the run branch drives vg at the start level, then at the run level until 7-12 ns
 * after the step (the hand-over); `start` (the core's R_B switches) is high through both.
 * en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), the copy is off,
 * vg is pulled to vss.
@@ -62,10 +62,9 @@ xmq1 q1 en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmq2 q2 x2d q1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * R_rec 40 kohm (paper's value): 150 squares of rppd, w 0.5 um
 xr_rec q2 rec vss rppd w=0.5u l=76u
-* C_rec 0.12 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) ~ 5.5 ns at duty ~0.5 (R and C
-* both +-10 %): the start leg's gain is needed only until the swing has grown, and every ns of
-* start swing is rectified by the start switches into the gates' bias, which R_B must then undo
-xc_rec rec vss cap_cmim w=9u l=9u
+* C_rec 0.24 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) + the gates' delay: 8.3-14.4 ns
+* over corners and -40..125 C (bias and regulator alone), centred in the 8-15 ns window
+xc_rec rec vss cap_cmim w=12.75u l=12.75u
 * discharge on en low: 1 um empties 0.2 pF in well under 1 ns (re-arm, DR-6)
 xmqd rec en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_q2 q2 vss 2f
@@ -80,12 +79,20 @@ xms2n step stepb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.
 xms2p step stepb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Cw_stepb stepb vss 2f
 Cw_step step vss 4f
+* two inverters from step to the copy's start-resistor switch (0.6 pF of gate), so the step's
+* own edge, which the hand-over and the ring's gate time, keeps its light load
+xmsb1n stpb step vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xmsb1p stpb step vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmsb2n stp stpb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.6p as=2.4p pd=8.6u ps=13.2u
+xmsb2p stp stpb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3p as=3.6p pd=9.2u ps=15.2u
+Cw_stpb stpb vss 1f
+Cw_stp stp vss 5f
 
-* ---- hand-over: the copy holds vg at the run level ~11 ns past the step -----------------------
-* R_h 40 kohm, C_h 0.4 pF: t_h = R_h C_h ln 2 ~ 11 ns, emptied on en low (re-arm). With R_B still
-* shorted, the gates settle onto the run level with the copy's stiffness.
+* ---- hand-over: the copy holds vg at the run level 7-12 ns past the step -------------------------
+* R_h 40 kohm, C_h 0.3 pF: t_h = R_h C_h ln 2 ~ 9 ns at typical, emptied on en low (re-arm). With
+* R_B still shorted, the gates settle onto the run level with the copy's stiffness.
 xr_h step hdl vss rppd w=0.5u l=76u
-xc_h hdl vss cap_cmim w=16.3u l=16.3u
+xc_h hdl vss cap_cmim w=14.1u l=14.1u
 xmhd hdl en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmh1n hob hdl vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmh1p hob hdl vdd vdd sg13_lv_pmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -128,29 +135,41 @@ Cw_ndr ndr vss 3f
 * Its current is the run branch's, mirrored x128 (2.56 mA at typical, only while start is high):
 * an NMOS mirror off mdr's gate, a drain switch, a PMOS 1:1 mirror into the copy's stack.
 * The run branch alone is ~6 kohm against ~2.5 pF of gate network behind R_B; the copy, ~0.1
-* kohm, sets the level in a few ns, and its level is the run branch's, so nothing moves at release.
-xmcs ncs rd0 vss vss sg13_lv_nmos w=204.8u l=0.26u ng=64 ad=38.9p as=39.9p pd=38.9u ps=53.2u
-xmcw pdg start ncs vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=16u ps=28u
-xmpd pdg pdg vdd vdd sg13_lv_pmos w=80u l=0.26u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
-xmpm vgb pdg vdd vdd sg13_lv_pmos w=80u l=0.26u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
+* kohm, sets the level in a few ns, and its level is the run branch's, so little moves at release.
+* Every copy device has mdr's or mdrs's finger (1.6u, 4u) at its current density: a 3.2u finger
+* and an unscaled foot put the copy 10-44 mV off the run branch.
+* Not matched: xmcs's Vds (ncs, set by the PMOS diode) against mdr's (its Vgs). At L = 0.26 um the
+* ratio moves ~0.5 per volt of that difference, -0.25 V at slow 125 C and +0.11 V at fast -40 C,
+* 0.87-1.07; no cascode fits under 1.14 V there.
+xmcs ncs rd0 ncf vss sg13_lv_nmos w=204.8u l=0.26u ng=128 ad=38.9p as=39.2p pd=48.6u ps=68u
+* mdrs x128
+xmcf ncf vdd vss vss sg13_lv_nmos w=512u l=0.13u ng=128 ad=97.3p as=98p pd=121.6u ps=170u
+* 80u: ~75 mV at slow 125 C (40u: 85 mV at less current), for the mirror's headroom
+xmcw pdg start ncs vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
+* 160u each: pdg 0.34 V at slow 125 C (~4 mA); 80u left xmcs 0.14 V of Vds there (ratio 0.80)
+xmpd pdg pdg vdd vdd sg13_lv_pmos w=160u l=0.26u ng=32 ad=30.4p as=31.4p pd=64u ps=96u
+xmpm vgb pdg vdd vdd sg13_lv_pmos w=160u l=0.26u ng=32 ad=30.4p as=31.4p pd=64u ps=96u
 * PMOS gates to vdd while the copy is off
 xmpu pdg start vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_ncs ncs vss 3f
 Cw_pdg pdg vss 5f
-* the copy's stack: R_off/128 (16u wide, 1/4 the length) and the diode x128, over R_start/128
-* (117 ohm): +0.3 V at 2.56 mA until the step shorts it (start level ~ Vth + 0.3 V at 27 C,
-* +0.17 V at -40 C, +0.5 V at 125 C with the current). Widths, not m=, scale the copy: the kit's
+* the copy's stack: R_off/128 and the diode x128, over R_start/128 (117 ohm) until the step
+* shorts it: start level = run level + 0.14-0.37 V (slow -40 C to fast 125 C, with the PTAT
+* current; the PMOS mirror is near triode at the top). Widths, not m=, scale the copy: the kit's
 * rppd takes no multiplier.
-xrb_off vgb nb0 vss rppd w=32u l=4.025u
-xmdb nb0 nb0 nbs vss sg13_lv_nmos w=204.8u l=0.26u ng=64 ad=38.9p as=39.9p pd=38.9u ps=53.2u
+* R_off/128 made 12 % long (l 4.51u, not 4.025u): the copy's PTAT current then adds the most where
+* the mirror's ratio falls (hot), centring its level on the run branch's: -25..+24 mV over corners
+xrb_off vgb nb0 vss rppd w=32u l=4.51u
+xmdb nb0 nb0 nbs vss sg13_lv_nmos w=204.8u l=0.26u ng=128 ad=38.9p as=39.2p pd=48.6u ps=68u
 xrb_st nbs vss vss rppd w=32u l=13.7u
-* 40 um: ~6 ohm against 156
-xmbst nbs step vss vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
+* mdrs x128, so that the copy's diode sits on mdr's foot drop (a 40u switch added 10-36 mV)
+xmbst nbs stp vss vss sg13_lv_nmos w=512u l=0.13u ng=128 ad=97.3p as=98p pd=121.6u ps=170u
 Cw_nb0 nb0 vss 3f
 Cw_nbs nbs vss 3f
-* vgb onto vg while start is high
-xmtgn vgb start vg vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3p as=3.6p pd=9.2u ps=15.2u
-xmtgp vgb ho_b vg vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6p as=6.6p pd=18.4u ps=30.4u
+* vgb onto vg while start is high; 64u/128u: at 16u/32u the gate at mid-rail (slow -40 C) left
+* vg settling with a ~4 ns tail behind the copy
+xmtgn vgb start vg vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=12p as=12.8p pd=36.8u ps=48.8u
+xmtgp vgb ho_b vg vdd sg13_lv_pmos w=128u l=0.13u ng=32 ad=24p as=24.8p pd=73.6u ps=97.6u
 Cw_vgb vgb vss 3f
 
 * ---- standby: vg to vss -------------------------------------------------------------------
