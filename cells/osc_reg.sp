@@ -8,7 +8,7 @@
 * starts in class AB with the tail saturated. Run level (after the step): a PTAT current through
 * rppd and a diode at the tail mirror's current density, below the pair's threshold, putting
 * the core's source node ~50-100 mV above the tail's Vdsat (wink-lock architecture, section 3).
-* A 128x copy of the run branch drives vg at the start level, then at the run level until 7-12 ns
+* A 32x copy of the run branch drives vg at the start level, then at the run level until 7-12 ns
 * after the step (the hand-over); `start` (the core's R_B switches) is high through both.
 * en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), the copy is off,
 * vg is pulled to vss.
@@ -79,8 +79,8 @@ xms2n step stepb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.
 xms2p step stepb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 Cw_stepb stepb vss 2f
 Cw_step step vss 4f
-* two inverters from step to the copy's start-resistor switch (0.6 pF of gate), so the step's
-* own edge, which the hand-over and the ring's gate time, keeps its light load
+* two inverters from step to the copy's start-resistor switch (~0.15 pF of gate), so the step's
+* own edge, which times the hand-over and gates the ring, keeps its light load
 xmsb1n stpb step vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmsb1p stpb step vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmsb2n stp stpb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.6p as=2.4p pd=8.6u ps=13.2u
@@ -126,48 +126,55 @@ Cw_nrv nrv vss 1f
 Cw_vr vr vss 3f
 * mdr: 1.6u/0.26u at 20 uA, the tail mirror's 12.5 uA/um
 xmdr rd0 rd0 ndr vss sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
-* foot switch, always on (the copy's mirror keeps its source at vss too)
+* foot switch, always on (the copy has its x32)
 xmdrs ndr vdd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_rd0 rd0 vss 2f
 Cw_ndr ndr vss 3f
 
-* ---- the 128x copy: start level, then the run level through the hand-over -----------------------
-* Its current is the run branch's, mirrored x128 (2.56 mA at typical, only while start is high):
-* an NMOS mirror off mdr's gate, a drain switch, a PMOS 1:1 mirror into the copy's stack.
-* The run branch alone is ~6 kohm against ~2.5 pF of gate network behind R_B; the copy, ~0.1
-* kohm, sets the level in a few ns, and its level is the run branch's, so little moves at release.
-* Every copy device has mdr's or mdrs's finger (1.6u, 4u) at its current density: a 3.2u finger
-* and an unscaled foot put the copy 10-44 mV off the run branch.
-* Not matched: xmcs's Vds (ncs, set by the PMOS diode) against mdr's (its Vgs). At L = 0.26 um the
-* ratio moves ~0.5 per volt of that difference, -0.25 V at slow 125 C and +0.11 V at fast -40 C,
-* 0.87-1.07; no cascode fits under 1.14 V there.
-xmcs ncs rd0 ncf vss sg13_lv_nmos w=204.8u l=0.26u ng=128 ad=38.9p as=39.2p pd=48.6u ps=68u
-* mdrs x128
-xmcf ncf vdd vss vss sg13_lv_nmos w=512u l=0.13u ng=128 ad=97.3p as=98p pd=121.6u ps=170u
-* 80u: ~75 mV at slow 125 C (40u: 85 mV at less current), for the mirror's headroom
-xmcw pdg start ncs vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
-* 160u each: pdg 0.34 V at slow 125 C (~4 mA); 80u left xmcs 0.14 V of Vds there (ratio 0.80)
-xmpd pdg pdg vdd vdd sg13_lv_pmos w=160u l=0.26u ng=32 ad=30.4p as=31.4p pd=64u ps=96u
-xmpm vgb pdg vdd vdd sg13_lv_pmos w=160u l=0.26u ng=32 ad=30.4p as=31.4p pd=64u ps=96u
-* PMOS gates to vdd while the copy is off
-xmpu pdg start vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* ---- the 32x copy: start level, then the run level through the hand-over ------------------------
+* Its current is the run branch's x32 (0.64 mA at typical, only while start is high): an NMOS
+* mirror off mdr's gate, a cascode, a PMOS 1:1 mirror into the copy's stack. The run branch alone
+* is ~6 kohm against the gate network behind R_B; the copy, ~0.25 kohm, sets the level in a few
+* ns, and its level is the run branch's, so little moves at release.
+* Each copy device has mdr's or mdrs's finger (1.6u, 4u) at its density: a 3.2u finger, no foot
+* under xmcs and a narrow start switch had put the copy 20-59 mV higher. At L = 0.26 um the mirror's ratio
+* moves ~0.5 per volt between xmcs's Vds and mdr's (its Vgs): the cascode holds ncs near mdr's
+* Vgs where the PMOS diode leaves it room (not hot). A x128 copy had no room for it at 1.14 V.
+xmcs ncs rd0 ncf vss sg13_lv_nmos w=51.2u l=0.26u ng=32 ad=9.7p as=10p pd=12.2u ps=17u
+* mdrs x32
+xmcf ncf vdd vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.3p as=25.1p pd=30.4u ps=42.6u
+* cascode and switch
+xmcw pdg gcw ncs vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=16u ps=28u
+* its gate: mdr's Vgs and xmcw's stacked, ~20 uA from start
+xr_g start gcw vss rppd w=0.5u l=21.3u
+xmg2 gcw gcw gd vss sg13_lv_nmos w=1.25u l=0.13u ad=0.38p as=0.38p pd=3.1u ps=3.1u
+xmg1 gd gd vss vss sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Cw_gcw gcw vss 2f
+* L = 0.5 um: the two sides' Vds differ by up to 0.2 V (vdd - vgb against Vsg), which at 0.26 um
+* moved the copy with the supply
+xmpd pdg pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u ps=96u
+xmpm vgb pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u ps=96u
+* PMOS gates to vdd while the copy is off (4u: ~1.3 pF of mirror gates)
+xmpu pdg start vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_ncs ncs vss 3f
 Cw_pdg pdg vss 5f
-* the copy's stack: R_off/128 and the diode x128, over R_start/128 (117 ohm) until the step
-* shorts it: start level = run level + 0.14-0.37 V (slow -40 C to fast 125 C, with the PTAT
-* current; the PMOS mirror is near triode at the top). Widths, not m=, scale the copy: the kit's
-* rppd takes no multiplier.
-* R_off/128 made 12 % long (l 4.51u, not 4.025u): the copy's PTAT current then adds the most where
-* the mirror's ratio falls (hot), centring its level on the run branch's: -25..+24 mV over corners
-xrb_off vgb nb0 vss rppd w=32u l=4.51u
-xmdb nb0 nb0 nbs vss sg13_lv_nmos w=204.8u l=0.26u ng=128 ad=38.9p as=39.2p pd=48.6u ps=68u
-xrb_st nbs vss vss rppd w=32u l=13.7u
-* mdrs x128, so that the copy's diode sits on mdr's foot drop (a 40u switch added 10-36 mV)
-xmbst nbs stp vss vss sg13_lv_nmos w=512u l=0.13u ng=128 ad=97.3p as=98p pd=121.6u ps=170u
+* the copy's stack: R_off/32 and the diode x32, over R_start/32 (~470 ohm) until the step shorts
+* it: vg at the step's end is the run level + 0.01-0.41 V (slow -40 C to fast 125 C, start bench:
+* at slow -40 C the copy's 0.35 mA is still charging the gates when the step comes). Widths, not m=,
+* scale the copy: the kit's rppd takes no multiplier.
+* Trims that centre vg on the run branch 5 ns after start falls (-16..+16 mV over corners, start
+* bench): R_off/32 4 % long, whose PTAT current adds most where the mirror's ratio falls (hot),
+* and the diode 35 fingers, not 32
+xrb_off vgb nb0 vss rppd w=8u l=4.19u
+xmdb nb0 nb0 nbs vss sg13_lv_nmos w=56u l=0.26u ng=35 ad=10.6p as=10.9p pd=13.3u ps=18.6u
+xrb_st nbs vss vss rppd w=8u l=13.7u
+* mdrs x32, so that the copy's diode sits on mdr's foot drop (an 80u switch at x128 dropped
+* 10-36 mV)
+xmbst nbs stp vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.3p as=25.1p pd=30.4u ps=42.6u
 Cw_nb0 nb0 vss 3f
 Cw_nbs nbs vss 3f
-* vgb onto vg while start is high; 64u/128u: at 16u/32u the gate at mid-rail (slow -40 C) left
-* vg settling with a ~4 ns tail behind the copy
+* vgb onto vg while start is high; 64u/128u: at 16u/32u, gated at mid-rail, vg settled behind
+* the copy with a ~4 ns tail (slow -40 C)
 xmtgn vgb start vg vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=12p as=12.8p pd=36.8u ps=48.8u
 xmtgp vgb ho_b vg vdd sg13_lv_pmos w=128u l=0.13u ng=32 ad=24p as=24.8p pd=73.6u ps=97.6u
 Cw_vgb vgb vss 3f
