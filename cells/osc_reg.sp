@@ -62,9 +62,9 @@ xmq1 q1 en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmq2 q2 x2d q1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * R_rec 40 kohm (paper's value): 150 squares of rppd, w 0.5 um
 xr_rec q2 rec vss rppd w=0.5u l=76u
-* C_rec 0.24 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) + the gates' delay: 8.3-14.4 ns
-* over corners and -40..125 C (bias and regulator alone), centred in the 8-15 ns window
-xc_rec rec vss cap_cmim w=12.75u l=12.75u
+* C_rec 0.24 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) + the gates' delay, 8.4-14.7 ns
+* over corners and -40..125 C, centred in the 8-15 ns window (0.12 pF gave 4.8-8.3)
+xc_rec rec vss cap_cmim w=12.6u l=12.6u
 * discharge on en low: 1 um empties 0.2 pF in well under 1 ns (re-arm, DR-6)
 xmqd rec en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_q2 q2 vss 2f
@@ -74,19 +74,11 @@ Cw_q2 q2 vss 2f
 * trips it earlier, taking out part of that corner's +23 % of R_rec C_rec
 xms1n stepb rec vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xms1p stepb rec vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* second: drives the NOR and the hand-over RC (~10 fF)
-xms2n step stepb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xms2p step stepb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* second: drives the NOR, the hand-over RC and the copy's start-resistor switch (~0.15 pF)
+xms2n step stepb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xms2p step stepb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_stepb stepb vss 2f
 Cw_step step vss 4f
-* two inverters from step to the copy's start-resistor switch (~0.15 pF of gate), so the step's
-* own edge, which times the hand-over and gates the ring, keeps its light load
-xmsb1n stpb step vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xmsb1p stpb step vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmsb2n stp stpb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.6p as=2.4p pd=8.6u ps=13.2u
-xmsb2p stp stpb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3p as=3.6p pd=9.2u ps=15.2u
-Cw_stpb stpb vss 1f
-Cw_stp stp vss 5f
 
 * ---- hand-over: the copy holds vg at the run level 7-12 ns past the step -------------------------
 * R_h 40 kohm, C_h 0.3 pF: t_h = R_h C_h ln 2 ~ 9 ns at typical, emptied on en low (re-arm). With
@@ -126,30 +118,22 @@ Cw_nrv nrv vss 1f
 Cw_vr vr vss 3f
 * mdr: 1.6u/0.26u at 20 uA, the tail mirror's 12.5 uA/um
 xmdr rd0 rd0 ndr vss sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
-* foot switch, always on (the copy has its x32)
+* foot switch, always on (the copy's mirror keeps its source at vss too)
 xmdrs ndr vdd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_rd0 rd0 vss 2f
 Cw_ndr ndr vss 3f
 
 * ---- the 32x copy: start level, then the run level through the hand-over ------------------------
-* Its current is the run branch's x32 (0.64 mA at typical, only while start is high): an NMOS
-* mirror off mdr's gate, a cascode, a PMOS 1:1 mirror into the copy's stack. The run branch alone
-* is ~6 kohm against the gate network behind R_B; the copy, ~0.25 kohm, sets the level in a few
-* ns, and its level is the run branch's, so little moves at release.
-* Each copy device has mdr's or mdrs's finger (1.6u, 4u) at its density: a 3.2u finger, no foot
-* under xmcs and a narrow start switch had put the copy 20-59 mV higher. At L = 0.26 um the mirror's ratio
-* moves ~0.5 per volt between xmcs's Vds and mdr's (its Vgs): the cascode holds ncs near mdr's
-* Vgs where the PMOS diode leaves it room (not hot). A x128 copy had no room for it at 1.14 V.
-xmcs ncs rd0 ncf vss sg13_lv_nmos w=51.2u l=0.26u ng=32 ad=9.7p as=10p pd=12.2u ps=17u
-* mdrs x32
-xmcf ncf vdd vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.3p as=25.1p pd=30.4u ps=42.6u
-* cascode and switch
-xmcw pdg gcw ncs vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=16u ps=28u
-* its gate: mdr's Vgs and xmcw's stacked, ~20 uA from start
-xr_g start gcw vss rppd w=0.5u l=21.3u
-xmg2 gcw gcw gd vss sg13_lv_nmos w=1.25u l=0.13u ad=0.38p as=0.38p pd=3.1u ps=3.1u
-xmg1 gd gd vss vss sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
-Cw_gcw gcw vss 2f
+* Its current is the run branch's, mirrored x32 (0.64 mA at typical, only while start is high):
+* an NMOS mirror off mdr's gate, a drain switch, a PMOS 1:1 mirror into the copy's stack.
+* The run branch alone is ~6 kohm against the gate network behind R_B; the copy, ~0.25 kohm,
+* sets the level in a few ns, and its level is near the run branch's, so little moves at release.
+* Not matched: xmcs's Vds (ncs, from the PMOS diode and the supply) against mdr's (its Vgs). At
+* L = 0.26 um the ratio moves ~0.5 per volt of that difference; at x128 the PMOS diode left xmcs
+* 0.14-0.43 V and the copy -48..+44 mV off the run branch over corners. x32 gives the PMOS room.
+* xmcs and xmdb in mdr's 1.6u fingers
+xmcs ncs rd0 vss vss sg13_lv_nmos w=51.2u l=0.26u ng=32 ad=9.7p as=10p pd=12.2u ps=17u
+xmcw pdg start ncs vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=16u ps=28u
 * L = 0.5 um: the two sides' Vds differ by up to 0.2 V (vdd - vgb against Vsg), which at 0.26 um
 * moved the copy with the supply
 xmpd pdg pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u ps=96u
@@ -158,19 +142,16 @@ xmpm vgb pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u p
 xmpu pdg start vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_ncs ncs vss 3f
 Cw_pdg pdg vss 5f
-* the copy's stack: R_off/32 and the diode x32, over R_start/32 (~470 ohm) until the step shorts
-* it: vg at the step's end is the run level + 0.01-0.41 V (slow -40 C to fast 125 C, start bench:
-* at slow -40 C the copy's 0.35 mA is still charging the gates when the step comes). Widths, not m=,
-* scale the copy: the kit's rppd takes no multiplier.
-* Trims that centre vg on the run branch 5 ns after start falls (-16..+16 mV over corners, start
-* bench): R_off/32 4 % long, whose PTAT current adds most where the mirror's ratio falls (hot),
-* and the diode 35 fingers, not 32
-xrb_off vgb nb0 vss rppd w=8u l=4.19u
-xmdb nb0 nb0 nbs vss sg13_lv_nmos w=56u l=0.26u ng=35 ad=10.6p as=10.9p pd=13.3u ps=18.6u
+* the copy's stack: R_off/32 and the diode, over R_start/32 (~470 ohm) until the step shorts it.
+* Widths, not m=, scale the copy: the kit's rppd takes no multiplier.
+* Trims that centre vg on the run branch 5 ns after start falls over corners: the diode 43
+* fingers, not 32 (xmcs has no foot under it, mdr has mdrs), and R_off/32 3 % long, whose PTAT
+* current adds most where the mirror's ratio falls (hot)
+xrb_off vgb nb0 vss rppd w=8u l=4.15u
+xmdb nb0 nb0 nbs vss sg13_lv_nmos w=68.8u l=0.26u ng=43 ad=13.1p as=13.4p pd=16.3u ps=22.9u
 xrb_st nbs vss vss rppd w=8u l=13.7u
-* mdrs x32, so that the copy's diode sits on mdr's foot drop (an 80u switch at x128 dropped
-* 10-36 mV)
-xmbst nbs stp vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.3p as=25.1p pd=30.4u ps=42.6u
+* mdrs x32: the copy's diode on mdr's foot drop (80u at x128 dropped 10-36 mV)
+xmbst nbs step vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.3p as=25.1p pd=30.4u ps=42.6u
 Cw_nb0 nb0 vss 3f
 Cw_nbs nbs vss 3f
 * vgb onto vg while start is high; 64u/128u: at 16u/32u, gated at mid-rail, vg settled behind
