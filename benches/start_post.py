@@ -8,9 +8,9 @@ it. A window counts only if the two halves of that span agree within 1 % (one th
 has no t90, and fails the run). The worst case is the row's figure t90_ns.
 
 The frequency is read from the rising zero crossings of v(tp) - v(tn), over 2.5 ns spans; its drift
-is the change from the window's second-last span to its last, over 2.5 ns: the last read before the
-loop closes after the wake's 48 ns wait (its integral slews 16 MHz/us, so the core should move less
-than 0.05 MHz/ns by then). vg's mean is read over the same 5 ns.
+is the change from the window's second-last span to its last, over 2.5 ns, 34 ns after enable: the
+latest this bench reads before the loop closes (the wake waits 48 ns; the integral slews 16 MHz/us,
+so the core should then move less than 0.05 MHz/ns). vg's mean is read over the same 5 ns.
 """
 import os
 import sys
