@@ -8,7 +8,7 @@
 * starts in class AB with the tail saturated. Run level (after the step): a PTAT current through
 * rppd and a diode at the tail mirror's current density, below the pair's threshold, putting
 * the core's source node ~50-100 mV above the tail's Vdsat (wink-lock architecture, section 3).
-* A 128x copy of the run branch drives vg at the start level, then at the run level until ~11 ns
+* A 32x copy of the run branch drives vg at the start level, then at the run level until 7-12 ns
 * after the step (the hand-over); `start` (the core's R_B switches) is high through both.
 * en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), the copy is off,
 * vg is pulled to vss.
@@ -62,10 +62,9 @@ xmq1 q1 en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xmq2 q2 x2d q1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * R_rec 40 kohm (paper's value): 150 squares of rppd, w 0.5 um
 xr_rec q2 rec vss rppd w=0.5u l=76u
-* C_rec 0.12 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) ~ 5.5 ns at duty ~0.5 (R and C
-* both +-10 %): the start leg's gain is needed only until the swing has grown, and every ns of
-* start swing is rectified by the start switches into the gates' bias, which R_B must then undo
-xc_rec rec vss cap_cmim w=9u l=9u
+* C_rec 0.24 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) + the gates' delay, 8.4-14.7 ns
+* over corners and -40..125 C, centred in the 8-15 ns window (0.12 pF gave 4.8-8.3)
+xc_rec rec vss cap_cmim w=12.6u l=12.6u
 * discharge on en low: 1 um empties 0.2 pF in well under 1 ns (re-arm, DR-6)
 xmqd rec en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 Cw_q2 q2 vss 2f
@@ -75,17 +74,17 @@ Cw_q2 q2 vss 2f
 * trips it earlier, taking out part of that corner's +23 % of R_rec C_rec
 xms1n stepb rec vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xms1p stepb rec vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* second: drives the NOR and the hand-over RC (~10 fF)
-xms2n step stepb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xms2p step stepb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* second: drives the NOR, the hand-over RC and the copy's start-resistor switch (~0.15 pF)
+xms2n step stepb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xms2p step stepb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_stepb stepb vss 2f
 Cw_step step vss 4f
 
-* ---- hand-over: the copy holds vg at the run level ~11 ns past the step -----------------------
-* R_h 40 kohm, C_h 0.4 pF: t_h = R_h C_h ln 2 ~ 11 ns, emptied on en low (re-arm). With R_B still
-* shorted, the gates settle onto the run level with the copy's stiffness.
+* ---- hand-over: the copy holds vg at the run level 7-12 ns past the step -------------------------
+* R_h 40 kohm, C_h 0.3 pF: t_h = R_h C_h ln 2 ~ 9 ns at typical, emptied on en low (re-arm). With
+* R_B still shorted, the gates settle onto the run level with the copy's stiffness.
 xr_h step hdl vss rppd w=0.5u l=76u
-xc_h hdl vss cap_cmim w=16.3u l=16.3u
+xc_h hdl vss cap_cmim w=14.1u l=14.1u
 xmhd hdl en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmh1n hob hdl vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmh1p hob hdl vdd vdd sg13_lv_pmos w=1u l=0.26u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -124,33 +123,41 @@ xmdrs ndr vdd vss vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_rd0 rd0 vss 2f
 Cw_ndr ndr vss 3f
 
-* ---- the 128x copy: start level, then the run level through the hand-over -----------------------
-* Its current is the run branch's, mirrored x128 (2.56 mA at typical, only while start is high):
+* ---- the 32x copy: start level, then the run level through the hand-over ------------------------
+* Its current is the run branch's, mirrored x32 (0.64 mA at typical, only while start is high):
 * an NMOS mirror off mdr's gate, a drain switch, a PMOS 1:1 mirror into the copy's stack.
-* The run branch alone is ~6 kohm against ~2.5 pF of gate network behind R_B; the copy, ~0.1
-* kohm, sets the level in a few ns, and its level is the run branch's, so nothing moves at release.
-xmcs ncs rd0 vss vss sg13_lv_nmos w=204.8u l=0.26u ng=64 ad=38.9p as=39.9p pd=38.9u ps=53.2u
+* The run branch alone is ~6 kohm against the gate network behind R_B; the copy, ~0.25 kohm,
+* sets the level in a few ns, and its level is near the run branch's, so little moves at release.
+* Not matched: xmcs's Vds (ncs, from the PMOS diode and the supply) against mdr's (its Vgs). At
+* L = 0.26 um the ratio moves ~0.5 per volt of that difference; at x128 the PMOS diode left xmcs
+* 0.14-0.43 V and the copy -48..+44 mV off the run branch over corners. x32 gives the PMOS room.
+* xmcs and xmdb in mdr's 1.6u fingers
+xmcs ncs rd0 vss vss sg13_lv_nmos w=51.2u l=0.26u ng=32 ad=9.7p as=10p pd=12.2u ps=17u
 xmcw pdg start ncs vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=16u ps=28u
-xmpd pdg pdg vdd vdd sg13_lv_pmos w=80u l=0.26u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
-xmpm vgb pdg vdd vdd sg13_lv_pmos w=80u l=0.26u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
-* PMOS gates to vdd while the copy is off
-xmpu pdg start vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* L = 0.5 um: the two sides' Vds differ by up to 0.2 V (vdd - vgb against Vsg), which at 0.26 um
+* moved the copy with the supply
+xmpd pdg pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u ps=96u
+xmpm vgb pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u ps=96u
+* PMOS gates to vdd while the copy is off (4u: ~1.3 pF of mirror gates)
+xmpu pdg start vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 Cw_ncs ncs vss 3f
 Cw_pdg pdg vss 5f
-* the copy's stack: R_off/128 (16u wide, 1/4 the length) and the diode x128, over R_start/128
-* (117 ohm): +0.3 V at 2.56 mA until the step shorts it (start level ~ Vth + 0.3 V at 27 C,
-* +0.17 V at -40 C, +0.5 V at 125 C with the current). Widths, not m=, scale the copy: the kit's
-* rppd takes no multiplier.
-xrb_off vgb nb0 vss rppd w=32u l=4.025u
-xmdb nb0 nb0 nbs vss sg13_lv_nmos w=204.8u l=0.26u ng=64 ad=38.9p as=39.9p pd=38.9u ps=53.2u
-xrb_st nbs vss vss rppd w=32u l=13.7u
-* 40 um: ~6 ohm against 156
-xmbst nbs step vss vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.2p pd=32u ps=48u
+* the copy's stack: R_off/32 and the diode, over R_start/32 (~470 ohm) until the step shorts it.
+* Widths, not m=, scale the copy: the kit's rppd takes no multiplier.
+* Trims that centre vg on the run branch 5 ns after start falls over corners: the diode 43
+* fingers, not 32 (xmcs has no foot under it, mdr has mdrs), and R_off/32 3 % long, whose PTAT
+* current adds most where the mirror's ratio falls (hot)
+xrb_off vgb nb0 vss rppd w=8u l=4.15u
+xmdb nb0 nb0 nbs vss sg13_lv_nmos w=68.8u l=0.26u ng=43 ad=13.1p as=13.4p pd=16.3u ps=22.9u
+xrb_st nbs vss vss rppd w=8u l=13.7u
+* mdrs x32: the copy's diode on mdr's foot drop (80u at x128 dropped 10-36 mV)
+xmbst nbs step vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.3p as=25.1p pd=30.4u ps=42.6u
 Cw_nb0 nb0 vss 3f
 Cw_nbs nbs vss 3f
-* vgb onto vg while start is high
-xmtgn vgb start vg vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3p as=3.6p pd=9.2u ps=15.2u
-xmtgp vgb ho_b vg vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6p as=6.6p pd=18.4u ps=30.4u
+* vgb onto vg while start is high; 64u/128u: at 16u/32u, gated at mid-rail, vg settled behind
+* the copy with a ~4 ns tail (slow -40 C)
+xmtgn vgb start vg vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=12p as=12.8p pd=36.8u ps=48.8u
+xmtgp vgb ho_b vg vdd sg13_lv_pmos w=128u l=0.13u ng=32 ad=24p as=24.8p pd=73.6u ps=97.6u
 Cw_vgb vgb vss 3f
 
 * ---- standby: vg to vss -------------------------------------------------------------------
