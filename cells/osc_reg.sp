@@ -101,7 +101,8 @@ Cw_ho_b ho_b vss 5f
 Cw_start start vss 10f
 
 * ---- run level: PTAT current, rppd, diode ----------------------------------------------------
-* ibias (20 uA PTAT from bias) through R_off and a diode at the tail mirror's density:
+* ibias (bias's ibias_reg: two PTAT units less 0.8 of a V/R unit, 9-38 uA over corners and
+* -40..125 C, 20 uA at typical) through R_off and a diode at the tail mirror's density:
 * vg = Vgs(tail density) + I.R_off. The tail's Vdsat rises with T faster than PTAT, so the source
 * node's margin over it narrows hot and widens cold (osc bench: headroom per point).
 * R_off 4.4 kohm (16.1 sq of rppd): ~88 mV at 27 C, ~45 at -40 C, ~150 at 125 C
@@ -111,10 +112,14 @@ Cw_start start vss 10f
 xr_off vr rd0 vss rppd w=1u l=16.1u
 * ibias onto vr (a short: the port is the branch's top)
 xr_in ibias vr vss rppd w=2u l=0.5u
-* vr onto vg while en and not start: two NMOS in series (vr ~0.5-0.65 V, gates at vdd)
+* vr onto vg while en and not start: two NMOS in series and two PMOS in series (vr 0.49-0.66 V
+* leaves either pair only 0.5-0.7 V of drive; the NMOS alone left vg 40 mV under vr at slow 125 C)
 xmrn vr ho_b nrv vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmre nrv en vg vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmrp vr start nrp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.5p as=2.1p pd=4.6u ps=8.6u
+xmrq nrp en_b vg vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.5p as=2.1p pd=4.6u ps=8.6u
 Cw_nrv nrv vss 1f
+Cw_nrp nrp vss 1f
 Cw_vr vr vss 3f
 * mdr: 1.6u/0.26u at 20 uA, the tail mirror's 12.5 uA/um
 xmdr rd0 rd0 ndr vss sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
