@@ -12,9 +12,20 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "osc.sp")
 
 T_EN = 1.0          # ns, enable
-T_START = 15.5      # ns from enable to the first window at least: step, start drive, gates
-                    # settled (the start drive ends 14.7-15.4 ns after enable at ff 125 C, a
-                    # 0.5 MHz step); timeline() lengthens it until k4m ends at T_READ
+# Calibration of tail_trim at band 8, fine 512, ptrim 4 (the logic's table ptrim at band 8), vp =
+# vref: a binary search over 4 bits on osc_pk's swing_hi, as the logic's (wink-lock architecture,
+# section 2, cold start), read from the control block at each trial's end.
+CAL_STATE = (8, 512, 4, 0.0)
+TRIALS = 4
+# osc_pk's coupling nodes start from 0 V at enable (its vb divider is off in standby) and charge
+# toward vb with tau ~11 ns: at code 8 its pk - rh reads 5-6 mV short of its settled value 58 ns
+# after enable, ~2 mV at 70 (tt 27 C). From there a code step reads within 2.5 mV after 8 ns
+# (8 to 4, 4 to 12, 12 to 8 from a settled state; the swing itself settles in ~2 ns). A read
+# short of settling errs low only, toward a higher code; the post script holds the read at the
+# result against osc_pk's margin in window k4m, the same state 18 ns later.
+T_FIRST = 70.0      # ns from enable to the first read, at code 8
+T_TRIAL = 8.0       # ns from a code change to its read
+T_CODE = 4.0        # ns from the result to the first window (swing and tail node ~2-4 ns)
 NA, NB = 2, 2       # periods a window: the check group, then the figure group (even counts, so the
                     # divider's kickback, which alternates period to period by ~0.01 ps, cancels;
                     # two figure periods read within 0.15 MHz of four)
@@ -36,8 +47,6 @@ KVP = [("k3m", (8, 512, 3, 0.0), None),
        ("k7m", (8, 512, 7, 0.0), 1.5),
        ("k7h", (8, 512, 7, 0.15), 2.0),       # ptrim 7 moves f most: -1.7 MHz/ns after 1.5 ns
        ("k7l", (8, 512, 7, -0.15), 2.5)]      # -1.8 MHz/ns after 2.0 ns
-T_READ = 34.95      # ns, k4m's end: the swing_hi read at the held code keeps its time (osc_pk is
-                    # still recovering from the start there)
 SET_KVP = 2.2       # ns, a ptrim or vp change outside these
 # ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
 # the frequency creeping up for longer, the more so the wider the bit (ss -40 C, two-period
@@ -50,8 +59,6 @@ SET_MULTI = 3.5                     # ns after several bank bits at once (8 to 1
 # DAC pole ~85 MHz: 512 to 0 read 1.4 MHz/ns after 5.5 ns (tt 27 C, the slowest); 0 to 1023 0.6
 # after 10 ns at ff 125 C, the slowest
 SET_FINE = {(512, 0): 6.0, (0, 1023): 10.0}
-T_OFF = 1.0         # ns of standby before the check's wake
-T_CHECK = 14.0      # ns from that wake to the read of swing_hi
 
 # one bank bit a step, the path of least settling under SET_BIT and CLR_BIT (37.35 ns against 38.35
 # and 40.6 for the reflected Gray paths from 15 and from 7); bit 3 is cleared with each fine step
@@ -82,22 +89,27 @@ def settle(a, b):
     return t
 
 
-def timeline(start=T_START):
-    """[(name, state, t_change, t_window)]; the first window follows the start, which is
-    lengthened until k4m ends at T_READ."""
-    out, t, prev = [], T_EN + start, None
+def reads():
+    """Times (ns) of the calibration's swing_hi reads: code 8 from the start, then one trial a
+    bit; the code after the last read is the search's result."""
+    t0 = T_EN + T_FIRST
+    return [t0 + k * T_TRIAL for k in range(TRIALS)]
+
+
+def timeline():
+    """[(name, state, t_change, t_window)], and the end of the last window; the first window
+    follows the calibration's result (and the change from the calibration's state)."""
+    out, prev = [], CAL_STATE
+    t = reads()[-1]
     for name, st, own in schedule():
-        if prev is None:
-            out.append((name, st, T_EN, t))
-        else:
-            tc = t
-            t = tc + (own if own is not None else settle(prev, st))
-            out.append((name, st, tc, t))
+        tc = t
+        s = own if own is not None else settle(prev, st)
+        if not out:
+            s = max(s, T_CODE)
+        t = tc + s
+        out.append((name, st, tc, t))
         t += W
         prev = st
-    k4m = next(x for x in out if x[0] == "k4m")[3] + W
-    if k4m < T_READ - 1e-9:
-        return timeline(start + T_READ - k4m)
     return out, t
 
 
@@ -124,11 +136,9 @@ def wrap(line, width=98):
 
 
 def main():
-    tl, t_end_w = timeline()
-    t_wake = t_end_w + T_OFF
-    t_end = t_wake + T_CHECK
-    check_state = (8, 512, 4, 0.0)
-    changes = [(tc, st) for _, st, tc, _ in tl] + [(t_end_w, check_state)]
+    tl, t_end = timeline()
+    rd = reads()
+    changes = [(0.0, CAL_STATE)] + [(tc, st) for _, st, tc, _ in tl]
     V = "{vdd}"
 
     def src(fn):
@@ -140,39 +150,38 @@ def main():
     ptl = src(lambda st: "0" if st[2] & 3 else V)                                       # bits 0, 1
     pth = src(lambda st: "0" if st[2] & 4 else V)                                       # bit 2
     vp = pwl([(t, f"{st[3]:g}") for t, st in changes])                                  # vp = vref + dvp
-    en = (f"pwl(0 0 {T_EN:g}n 0 {T_EN + 0.05:g}n {V} {t_end_w:.2f}n {V} {t_end_w + 0.05:.2f}n 0 "
-          f"{t_wake:.2f}n 0 {t_wake + 0.05:.2f}n {V})")
+    en = f"pwl(0 0 {T_EN:g}n 0 {T_EN + 0.05:g}n {V})"
     k4m = next(x for x in tl if x[0] == "k4m")
+    times = ", ".join(f"{t:.2f}" for t in rd)
 
     d = []
-    d.append(f"""* osc bench: wink-lock oscillator, every band at both fine ends, ptrim and Kvp, one transient
+    d.append(f"""* osc bench: wink-lock oscillator, tail_trim calibrated, then every band at both fine ends, ptrim and Kvp
 * Generated by benches/osc_deck.py from its schedule; edit the generator, not this deck.
 *
 * osc + coil (models/coil.sp, centre tap on its own vdd source, so the core current is measured)
 * + loads as in the loop: 20 fF a side for the PHY's clock buffer, and the divider's first stage
 * (div_cml, enabled with the core) with its own load, div_buf, whose output carries the first
 * div_tspc's clock gates (~12 fF).
-* The IP's own blocks feed the core: bias (ibias_osc, PTAT, and vref), osc_reg (vg, start) at the
-* held amplitude code of this corner (cells/top/vg_trim_table.sp), and osc_pk (swing_hi). Ideal
-* sources only at the IP's ports: supply, en, the codes through kit cells (PWLs holding the
-* complement), and vp as vref plus the bench's Kvp steps. fine0..8 share one driver and ptrim0/1
-* share one, since codes 0/512/1023 and ptrim 0/3/4/7 are all that this bench sets.
+* The IP's own blocks feed the core: bias (ibias_osc, ibias_reg, vref, vtc), osc_reg (vg, start)
+* and osc_pk (swing_hi). Ideal sources only at the IP's ports: supply, en, the codes through kit
+* cells (PWLs and B-sources holding the complement), and vp as vref plus the bench's Kvp steps.
+* fine0..8 share one driver and ptrim0/1 share one, since codes 0/512/1023 and ptrim 0/3/4/7 are
+* all that this bench sets.
 *
-* Calibration check: the logic keeps the highest vg_trim whose swing stays under swing_hi's
-* threshold (binary search at band 8, fine 512, ptrim 4). The bench reads swing_hi at the held code
-* in window k4m (it must be low, unless the code is 0), and, for a code below 7, once more after a
-* standby and a wake at the code above it ({t_end_w:.1f}-{t_end:.1f} ns; it must be high).
-* vgforce >= 0 holds that code instead and skips the check (a code chosen at another temperature).
+* Calibration as the logic's: tail_trim 8 from enable; at band 8, fine 512, ptrim 4, the control
+* block reads swing_hi at {times} ns, keeps a bit whose swing_hi reads low, sets the next bit, and
+* holds the result from the last read on ({T_FIRST:g} ns to the first read, {T_TRIAL:g} ns a trial).
+* The search's result then runs every window. tailforce >= 0 holds that code from enable and
+* skips the search (a code chosen at another temperature).
 *
 * Every window reads the tank after its settling time, as two groups of periods of v(tp)-v(tn):
 * {NA} periods (pa_, the check) then the next {NB} (pb_, the figure), and the swing over each (sa_, sb_).
 * benches/osc_post.py accepts a window only if the two groups agree (drift <= 2 MHz/ns) and the
 * swing is neither dying nor gone; any other window fails the run by name, none is dropped.
-* Order: start at band 8, fine 512, ptrim 3 ({tl[0][3] - T_EN:.2f} ns: step, start drive, gates
-* settled); the ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0 over every band,
-* then fine 1023 over every band (one bank bit a step, but bit 3 cleared with each fine step).
-* Band windows also read the tail node (vt_) and the pair's largest and least Vgs (gx_, gn_) for
-* headroom and overdrive.
+* Order: the calibration; the ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0
+* over every band, then fine 1023 over every band (one bank bit a step, but bit 3 cleared with
+* each fine step). Band windows also read the tail node (vt_), the tail's own Vdsat (vq_) and the
+* pair's largest and least Vgs (gx_, gn_) for headroom and overdrive.
 * Class C: the pair's own gate-source voltage and threshold (PSP operating-point outputs vgs, vth
 * with back and drain bias, vts with back bias alone) are written to osc_pair.dat; the post
 * script takes each window's share of the {NB} figure periods with vgs above vth.
@@ -193,26 +202,26 @@ Evd vd 0 tp tn 1
 * the IP's own bias, regulator and swing detector; bias is on from the operating point
 """)
     d.append(wrap(f"Ven en 0 {en}"))
-    d.append(f"""Xbias vdd ibias ibcp vref vdd 0 bias
+    d.append(f"""Xbias vdd ibias ibcp ibreg vref vtc vdd 0 bias
 * the pump's tail diode as the load of ibias_cp
 XMcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
-Xreg en vg start vgt0 vgt1 vgt2 vdd 0 osc_reg
+Xreg en vg start ibreg vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
-* the amplitude code through kit inverters (B-sources hold the complement): the corner's held
-* code (table level), or vgforce >= 0; Vstep adds one for the check's wake
-Xlev lev 0 vg_trim_level
-.param vgforce=-1
-Vforce nforce 0 {{vgforce}}
-Vstep nstep 0 0
-Bcode ncode 0 V = (v(nforce) >= 0 ? v(nforce) : floor(v(lev) + 0.5)) + v(nstep)
-Btc0 tc0 0 V = {{vdd}} * (1 - v(ncode) + 2 * floor(v(ncode) / 2 + 0.01))
-Btc1 tc1 0 V = {{vdd}} * (1 - floor(v(ncode) / 2 + 0.01) + 2 * floor(v(ncode) / 4 + 0.01))
-Btc2 tc2 0 V = {{vdd}} * (1 - floor(v(ncode) / 4 + 0.01))
-* inv_1: the output stage of buf_1, two devices fewer
-Xbt0 vgt0 tc0 vdd 0 sg13g2_inv_1
-Xbt1 vgt1 tc1 vdd 0 sg13g2_inv_1
-Xbt2 vgt2 tc2 vdd 0 sg13g2_inv_1
-* 0.1 mV differential kick 2 ns after enable (kT/C on the tank; the deck is otherwise symmetric)
+* tail_trim through kit inverters (B-sources hold the complement of the code on ncode): the
+* search's trial code (Vcode, set by the control block), or tailforce >= 0
+.param tailforce=-1
+Vforce nforce 0 {{tailforce}}
+Vcode ncq 0 8
+Bcode ncode 0 V = v(nforce) >= 0 ? v(nforce) : v(ncq)
+* osc_pk's hold node against its hi reference, for the reads' margins
+Epkrh pkrh 0 xpk.pk xpk.rh 1""")
+    for k in range(4):
+        d.append(f"Btc{k} tc{k} 0 V = {{vdd}} * (1 - floor(v(ncode) / {2 ** k} + 0.01) "
+                 f"+ 2 * floor(v(ncode) / {2 ** (k + 1)} + 0.01))")
+    d.append("* inv_1: the output stage of buf_1, two devices fewer")
+    for k in range(4):
+        d.append(f"Xbt{k} tt{k} tc{k} vdd 0 sg13g2_inv_1")
+    d.append("""* 0.1 mV differential kick 2 ns after enable (kT/C on the tank; the deck is otherwise symmetric)
 Ikick tn tp pwl(0 0 3n 0 3.005n 8u 3.01n 0)
 * vp: vref plus the bench's step, vref from the bias cell
 Evp vp 0 vref vpo 1""")
@@ -230,10 +239,11 @@ Evp vp 0 vref vpo 1""")
     d.append(wrap(f"Vpth pthb 0 {pth}"))
     d.append("Xipth pth pthb vdd 0 sg13g2_inv_1")
     m1, m2 = "@n.xosc.xm1.nsg13_lv_nmos", "@n.xosc.xm2.nsg13_lv_nmos"
+    mt = "@n.xosc.xmt.nsg13_lv_nmos[vdss]"
     pair = " ".join(f"{m}[{q}]" for m in (m1, m2) for q in ("vgs", "vth", "vts"))
     d.append(f"""
-Xosc tp tn vg vp vref ibias band0 band1 band2 band3 flo flo flo flo flo flo flo flo flo fhi
-+ ptl ptl pth start en vdd 0 osc
+Xosc tp tn vg vp vref ibias vtc band0 band1 band2 band3 flo flo flo flo flo flo flo flo flo fhi
++ ptl ptl pth tt0 tt1 tt2 tt3 start en vdd 0 osc
 * the pair's Vgs and the tail node, for the class-C and headroom figures
 Evgs vgsp 0 xosc.gp xosc.ntail 1
 
@@ -241,32 +251,54 @@ Evgs vgsp 0 xosc.gp xosc.ntail 1
 
 .control
 set noaskquit
-save vd vgsp xosc.ntail vg start swing_hi vdd ncode nforce vct#branch @n.xosc.xmt.nsg13_lv_nmos[vdss]
+save vd vgsp xosc.ntail vg start swing_hi vdd ncode nforce vct#branch pkrh {mt}
 save {pair}""")
-    d.append(f"""stop when time = {t_end_w:.2f}n
-tran 2.5p {t_end:.2f}n 0 2.5p
+    for t in rd:
+        d.append(f"stop when time = {t:.2f}n")
+    d.append(f"""tran 2.5p {t_end:.2f}n 0 2.5p
 let vddv = v(vdd)[0]
-let code = v(ncode)[0]
 let force = v(nforce)[0]
-echo "vg_trim_code = $&code"
 let forced = 0
 if force >= 0
   let forced = 1
 end
-echo "vg_trim_forced = $&forced"
-* swing_hi at the held code, band 8, fine 512, ptrim 4 (window k4m)
-meas tran sh_code FIND v(swing_hi) AT={k4m[3] + W:.2f}n
-let x = sh_code / vddv
-echo "swing_hi_at_code = $&x"
-* the check's wake at the code above, for a code below 7
-if force < 0
-  if code < 7
-    alter vstep dc = 1
-    resume
-    let n = length(time) - 1
-    let x = v(swing_hi)[n] / vddv
-    echo "swing_hi_at_code_above = $&x"
+echo "tail_trim_forced = $&forced"
+* the search: res holds the bits kept, q the trial; a read is a clean level or the run fails
+let res = 0
+let q = 8
+let bit = 4
+let k = 0
+let bad = 0
+repeat {TRIALS}
+  let n = length(time) - 1
+  let hi = v(swing_hi)[n] / vddv
+  let mg = v(pkrh)[n] * 1000
+  let tq = time[n] * 1e9
+  echo "cal_read $&k at $&tq ns: code $&q, swing_hi $&hi of vdd, pk - rh $&mg mV"
+  echo "cal_code_$&k = $&q"
+  echo "cal_hi_$&k = $&hi"
+  if hi > 0.1
+    if hi < 0.9
+      let bad = 1
+    end
   end
+  if hi < 0.5
+    let res = q
+  end
+  if hi >= 0.5
+    let q = res
+  end
+  let q = q + bit
+  let bit = floor(bit / 2)
+  let k = k + 1
+  if forced = 0
+    alter vcode dc = $&q
+  end
+  resume
+end""")
+    d.append(f"""if bad = 1
+  echo "ERROR: a swing_hi read was neither low nor high"
+  quit 1
 end""")
     for name, st, tc, tw in tl:
         d.append(f"* {name}: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
@@ -278,32 +310,43 @@ end""")
         if name.startswith("b") and not name.endswith("f512"):
             a, b = tw + SPLIT, tw + W
             d.append(f"meas tran vt_{name} AVG v(xosc.ntail) FROM={a:.2f}n TO={b:.2f}n")
+            d.append(f"meas tran vq_{name} AVG {mt} FROM={a:.2f}n TO={b:.2f}n")
             d.append(f"meas tran gx_{name} MAX v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
             d.append(f"meas tran gn_{name} MIN v(vgsp) FROM={a:.2f}n TO={b:.2f}n")
         if name == "k4m":
-            d.append("* swing and run level at band 8, fine 512, ptrim 4, vp = vref (the core current")
-            d.append("* from osc_pair.dat, over whole periods)")
+            d.append("* swing, run level and swing_hi at the calibration's state and result (the")
+            d.append("* core current from osc_pair.dat, over whole periods)")
             d.append(f"meas tran swing_vpp PP v(vd) FROM={tw:.2f}n TO={tw + W:.2f}n")
             d.append(f"meas tran vg_run AVG v(vg) FROM={tw:.2f}n TO={tw + W:.2f}n")
+            d.append(f"meas tran sh_code FIND v(swing_hi) AT={tw + W:.2f}n")
             at = (tw, tw + W)
-    d.append(f"""* the tail's Vdsat and the pair's own threshold at band 8, fine 512, ptrim 4; the model's vgs
-* against the nodes' (gate to the tail node), so the vectors are the pair's own
-let vdss = -999
+    d.append("* osc_pk's margin (pk - rh) over the ns before each read, and over window k4m at the result")
+    for k, t in enumerate(rd):
+        d.append(f"let cal_margin_{k} = -999")
+        d.append(f"meas tran cal_margin_{k} AVG v(pkrh) FROM={t - 1:.2f}n TO={t:.2f}n")
+    d.append("let cal_margin_k4m = -999")
+    d.append(f"meas tran cal_margin_k4m AVG v(pkrh) FROM={at[0]:.2f}n TO={at[1]:.2f}n")
+    for k in list(range(len(rd))) + ["k4m"]:
+        d.append(f"if cal_margin_{k} = -999\n  echo \"ERROR: measure cal_margin_{k} failed\"\n"
+                 f"  quit 1\nend\nlet x = cal_margin_{k} * 1000\n"
+                 f"echo \"cal_margin_mv_{k} = $&x\"")
+    d.append(f"""* the code run, and swing_hi at it in window k4m (low unless the code is 0)
+let code = v(ncode)[length(time) - 1]
+echo "tail_trim_code = $&code"
+let x = sh_code / vddv
+echo "swing_hi_at_code = $&x"
+* the pair's own threshold at band 8, fine 512, ptrim 4; the model's vgs against the nodes'
+* (gate to the tail node), so the vectors are the pair's own
 let stmax = -999
 let vthp = -999
 let vtsp = -999
 let vgserr = -999
 let vgse = abs({m1}[vgs] - v(vgsp))
-meas tran vdss AVG @n.xosc.xmt.nsg13_lv_nmos[vdss] FROM={at[0]:.2f}n TO={at[1]:.2f}n
 * the regulator's start output stays low through the windows
-meas tran stmax MAX v(start) FROM={tl[0][3]:.2f}n TO={t_end_w:.2f}n
+meas tran stmax MAX v(start) FROM={tl[0][3]:.2f}n TO={t_end:.2f}n
 meas tran vthp AVG {m1}[vth] FROM={at[0]:.2f}n TO={at[1]:.2f}n
 meas tran vtsp AVG {m1}[vts] FROM={at[0]:.2f}n TO={at[1]:.2f}n
 meas tran vgserr MAX vgse FROM={at[0]:.2f}n TO={at[1]:.2f}n
-if vdss = -999
-  echo "ERROR: measure vdss failed"
-  quit 1
-end
 if vthp = -999
   echo "ERROR: measure vthp failed"
   quit 1
@@ -320,8 +363,6 @@ if vgserr = -999
   echo "ERROR: measure vgserr failed"
   quit 1
 end
-let x = vdss * 1000
-echo "tail_vdsat_mv = $&x"
 let x = stmax / vddv
 echo "start_max_share = $&x"
 let x = vthp * 1000
@@ -345,8 +386,8 @@ wrdata osc_pair.dat vd g1 h1 s1 g2 h2 s2 ic
 .endc
 .end""")
     open(DECK, "w").write("\n".join(d) + "\n")
-    print(f"osc_deck: wrote {DECK}: {len(tl)} windows, windows end {t_end_w:.1f} ns, "
-          f"check to {t_end:.1f} ns")
+    print(f"osc_deck: wrote {DECK}: reads at {times} ns, {len(tl)} windows, "
+          f"to {t_end:.1f} ns")
 
 
 if __name__ == "__main__":

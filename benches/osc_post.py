@@ -25,9 +25,10 @@ as degrees of the cycle; conduction_deg is the worst over every window (every ba
 ends, band 15 at fine 512, band 8's ptrim and vp windows) and both devices. The same share against
 vts (back bias alone) is printed beside it.
 
-The amplitude code is the held one of this corner (cells/top/vg_trim_table.sp); the run checks that
-it is the calibration's choice, the highest code whose swing stays under swing_hi's threshold:
-swing_hi low at the code (unless it is 0) and high at the code above (unless it is 7).
+The tail_trim code is the deck's own calibration's (benches/osc_deck.py): the run checks that the
+trial codes and the result follow the logic's binary search from the reads the deck printed, that
+every read was a clean level, and that swing_hi reads low at the result in window k4m (unless the
+result is 0), so a trial too short to settle its read shows as a failure.
 """
 import os
 import re
@@ -36,13 +37,16 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import numpy as np  # noqa: E402
 import osc_deck  # noqa: E402
-import vg_trim_table  # noqa: E402
 
 NA, NB = osc_deck.NA, osc_deck.NB
 DRIFT_MAX = 2.0      # MHz/ns between the two groups
 TAU_TAIL = 2.5       # ns, the amplitude's tail (tau_B)
 DECAY_MIN = 0.95     # swing ratio, later group over earlier group
 SWING_MIN = 0.1      # Vpp differential
+READ_ERR_MAX = 3.0   # mV, a read at the result against osc_pk's settled margin (trials settle
+                     # within 2.5 mV in 8 ns from a settled state)
+MARGIN_RES = 3.0     # mV of pk - rh within which swing_hi toggles with the hold node's ripple: a
+                     # code there is at the comparator's threshold, and either decision is the logic's
 VGS_ERR_MAX = 30.0   # mV, the model's vgs of the pair against v(gp) - v(ntail) (its own, not another)
 BANDS = range(16)
 VP_STEP = 0.30       # vp from 0.45 V to 0.75 V, vref +- 0.15 V
@@ -79,7 +83,9 @@ def crossings(t, v, a, n):
 
 def share_above(t, x, a, b):
     """Share of [a, b] in which x > 0, x linear between samples."""
-    s = (t >= a) & (t <= b)
+    if not (b > a) or a < t[0] or b > t[-1]:
+        raise ValueError(f"interval {a:g}..{b:g} outside the data {t[0]:g}..{t[-1]:g}")
+    s = (t > a) & (t < b)
     ts, xs = np.concatenate(([a], t[s], [b])), np.concatenate(
         ([np.interp(a, t, x)], x[s], [np.interp(b, t, x)]))
     dt, x0, x1 = np.diff(ts), xs[:-1], xs[1:]
@@ -91,15 +97,65 @@ def share_above(t, x, a, b):
     return on.sum() / (b - a)
 
 
+def conduction_deg(t, vgs, vth, a, b):
+    """Degrees of the cycle [a, b] in which a device's own vgs exceeds its own vth."""
+    return 360.0 * share_above(t, np.asarray(vgs) - np.asarray(vth), a, b)
+
+
+def worst_conduction(cond):
+    """(degrees, window, device) of the largest conduction; cond = {window: [deg of each device]}."""
+    if not cond:
+        raise ValueError("no window's conduction")
+    best = None
+    for w, degs in cond.items():
+        for i, c in enumerate(degs):
+            if not np.isfinite(c):
+                raise ValueError(f"window {w}: conduction of device {i + 1} is {c}")
+            if best is None or c > best[0]:
+                best = (c, w, i + 1)
+    return best
+
+
+PAIR_COLS = ("time", "vd", "g1", "h1", "s1", "g2", "h2", "s2", "ic")
+
+
+def read_pair(path):
+    """osc_pair.dat as an array (time, vd, vgs vth vts of m1, of m2, core current); ValueError on a
+    missing file, a header other than PAIR_COLS, a line that is not numbers, a non-finite value,
+    or time not rising."""
+    if not os.path.exists(path):
+        raise ValueError(f"no {os.path.basename(path)} (the deck wrote no pair data)")
+    with open(path, errors="replace") as fh:
+        head = fh.readline().split()
+        if tuple(head) != PAIR_COLS:
+            raise ValueError(f"{os.path.basename(path)}: header {head}, not {list(PAIR_COLS)}")
+        rows = []
+        for n, line in enumerate(fh, 2):
+            f = line.split()
+            if len(f) != len(PAIR_COLS):
+                raise ValueError(f"{os.path.basename(path)} line {n}: {len(f)} fields, "
+                                 f"not {len(PAIR_COLS)}")
+            try:
+                rows.append([float(x) for x in f])
+            except ValueError:
+                raise ValueError(f"{os.path.basename(path)} line {n}: not numbers") from None
+    d = np.array(rows)
+    if len(d) < 2:
+        raise ValueError(f"{os.path.basename(path)}: {len(d)} rows")
+    if not np.all(np.isfinite(d)):
+        raise ValueError(f"{os.path.basename(path)}: a value is not finite")
+    if not np.all(np.diff(d[:, 0]) > 0):
+        raise ValueError(f"{os.path.basename(path)}: time does not rise")
+    return d
+
+
 def conduction(run_dir):
     """{window: (deg vs vth m1, m2, deg vs vts m1, m2)} and the core current (A, from the coil's
     centre tap) over k4m's figure periods, from osc_pair.dat; or an error string."""
-    path = os.path.join(run_dir, "osc_pair.dat")
-    if not os.path.exists(path):
-        return "no osc_pair.dat (the deck wrote no pair data)"
-    d = np.loadtxt(path, skiprows=1)
-    if d.ndim != 2 or d.shape[1] != 9:
-        return f"osc_pair.dat has {d.shape} columns, not time + 8"
+    try:
+        d = read_pair(os.path.join(run_dir, "osc_pair.dat"))
+    except ValueError as e:
+        return str(e)
     t, vd = d[:, 0], d[:, 1]
     tl, _ = osc_deck.timeline()
     deck = os.path.join(run_dir, "run.sp")
@@ -114,7 +170,7 @@ def conduction(run_dir):
         if tc is None:
             return f"window {name}: fewer than {1 + 2 * (NA + NB)} zero crossings in osc_pair.dat"
         a, b = tc[2 * NA], tc[2 * (NA + NB)]
-        out[name] = tuple(360 * share_above(t, d[:, g] - d[:, h], a, b)
+        out[name] = tuple(conduction_deg(t, d[:, g], d[:, h], a, b)
                           for h, g in ((3, 2), (6, 5), (4, 2), (7, 5)))
         if name == "k4m":
             s = (t >= a) & (t <= b)
@@ -122,6 +178,18 @@ def conduction(run_dir):
             cs = np.concatenate(([np.interp(a, t, d[:, 8])], d[s, 8], [np.interp(b, t, d[:, 8])]))
             core = np.trapezoid(cs, ts) / (b - a)
     return out, core
+
+
+def search(reads):
+    """The logic's binary search over 4 bits from [(code, swing_hi high)]: the trial codes it
+    would set and its result (the highest code whose swing_hi stays low, 0 if none)."""
+    res, q, codes = 0, 8, []
+    for k, (_, hi) in enumerate(reads):
+        codes.append(q)
+        if not hi:
+            res = q
+        q = (res if hi else q) | ((4 >> k) if k < 3 else 0)
+    return codes, q
 
 
 def main():
@@ -163,6 +231,7 @@ def main():
             bad.append(f"window {w}: its periods end at {end * 1e9:.3f} ns, past the window's end "
                        f"({t_win[w] + osc_deck.W:.3f} ns, the next change)")
 
+    unsettled = len(bad)
     f0 = [f[f"b{b:02d}f0000"] for b in BANDS]                        # fine 0, vp = vref, ptrim 3
     f1 = [f[f"b{b:02d}f1023"] for b in BANDS]                        # fine 1023
     fm = {8: f["k3m"], 15: f["b15f512"]}                             # fine 512
@@ -187,43 +256,83 @@ def main():
     shift = (max(k[f"k{p}m"] for p in (0, 3, 4, 7)) - min(k[f"k{p}m"] for p in (0, 3, 4, 7))) * 1e3
     worst = max(drift, key=lambda w: abs(drift[w]))
 
-    # the core's operating point in every band window (fine 0 and 1023): tail headroom over its
-    # Vdsat (taken at band 8, where the tail's gate and current are those of every band), the
-    # pair's peak overdrive, and its least Vgs less Vth (below zero: off between the peaks)
+    # the core's operating point in every band window (fine 0 and 1023): tail headroom over the
+    # tail's own Vdsat in that window, the pair's peak overdrive, and its least Vgs less Vth
+    # (below zero: off between the peaks)
     if meas.get("start_max_share", 1.0) > 0.1:
         bad.append(f"start rose to {meas.get('start_max_share')} of vdd during the windows: the "
                    "regulator was not in its run state")
     if meas.get("pair_vgs_model_err_mv", 1e9) > VGS_ERR_MAX:
         bad.append(f"the model's vgs of xosc.xm1 is {meas.get('pair_vgs_model_err_mv')} mV off "
                    "its gate-to-tail voltage: the pair data may not be the pair's own")
+    bandwin = [f"b{b:02d}f{c:04d}" for c in (0, 1023) for b in BANDS]
     try:
-        vdsat, vth = meas["tail_vdsat_mv"] / 1e3, meas["pair_vth_mv"] / 1e3
-        code, vg_run = meas["vg_trim_code"], meas["vg_run"]
-        bandwin = [f"b{b:02d}f{c:04d}" for c in (0, 1023) for b in BANDS]
+        vth = meas["pair_vth_mv"] / 1e3
+        code, vg_run = meas["tail_trim_code"], meas["vg_run"]
         vt = {w: meas[f"vt_{w}"] for w in bandwin}
+        vq = {w: meas[f"vq_{w}"] for w in bandwin}
         gx = {w: meas[f"gx_{w}"] for w in bandwin}
         gn = {w: meas[f"gn_{w}"] for w in bandwin}
+        reads = [(meas[f"cal_code_{k}"], meas[f"cal_hi_{k}"]) for k in range(osc_deck.TRIALS)]
+        margins = [meas[f"cal_margin_mv_{k}"] for k in range(osc_deck.TRIALS)]
+        m_set = meas["cal_margin_mv_k4m"]
+        forced = meas["tail_trim_forced"] > 0.5
+        sh = meas["swing_hi_at_code"]
     except KeyError as e:
         print(f"osc_post: missing measure {e}", file=sys.stderr)
         return 1
-    headroom = {w: (vt[w] - vdsat) * 1e3 for w in bandwin}
+    headroom = {w: (vt[w] - vq[w]) * 1e3 for w in bandwin}
     ov = {b: max(gx[f"b{b:02d}f0000"], gx[f"b{b:02d}f1023"]) - vth for b in BANDS}
     off = max(gn[w] for w in bandwin) - vth
+
+    # the calibration: every read a clean level, the trial codes and the result the logic's search
+    # from those reads; the read at the result against osc_pk's settled margin there (window k4m,
+    # same state): a read short of settling, or a result whose swing_hi is clearly high once settled
+    for k, (c, hi) in enumerate(reads):
+        if 0.1 < hi < 0.9:
+            bad.append(f"calibration read {k} (code {int(c)}): swing_hi at {hi:.2f} of vdd, "
+                       "neither low nor high")
+    codes, result = search([(c, hi >= 0.5) for c, hi in reads])
+    at_result = [k for k, (c, hi) in enumerate(reads) if int(c) == int(code) and hi < 0.5]
+    read_err = margins[at_result[-1]] - m_set if at_result else None
+    if forced:
+        print(f"osc_post: tail_trim forced to {int(code)}: the search's reads are not used",
+              file=sys.stderr)
+    else:
+        if [int(c) for c, _ in reads] != codes or int(code) != result:
+            bad.append(f"calibration: trial codes {[int(c) for c, _ in reads]} and result "
+                       f"{int(code)}, the search's from these reads are {codes} and {result}")
+        if read_err is not None and abs(read_err) > READ_ERR_MAX:
+            bad.append(f"calibration: the read at code {int(code)} was {read_err:+.1f} mV off "
+                       f"osc_pk's settled margin there ({m_set:+.1f} mV): a trial too short")
+        if code > 0 and sh > 0.5 and m_set > MARGIN_RES:
+            bad.append(f"swing_hi high at the calibrated code {int(code)} in window k4m, "
+                       f"{m_set:+.1f} mV over its reference: the search chose too high a code")
+    for k, ((c, hi), m) in enumerate(zip(reads, margins)):
+        print(f"osc_post: calibration read {k}: code {int(c)}, swing_hi "
+              f"{'high' if hi >= 0.5 else 'low'}, pk - rh {m:+.1f} mV", file=sys.stderr)
+    print(f"osc_post: at the result, window k4m: swing_hi {'high' if sh >= 0.5 else 'low'}, "
+          f"pk - rh {m_set:+.1f} mV", file=sys.stderr)
 
     cond = conduction(run_dir)
     if isinstance(cond, str):
         print(f"osc_post: {cond}", file=sys.stderr)
         return 1
     cond, core_ma = cond[0], -cond[1] * 1e3
-    cworst = max(cond, key=lambda w: max(cond[w][:2]))
+    try:
+        cmax, cworst, cdev = worst_conduction({w: c[:2] for w, c in cond.items()})
+        cvts = worst_conduction({w: c[2:] for w, c in cond.items()})[0]
+    except ValueError as e:
+        print(f"osc_post: {e}", file=sys.stderr)
+        return 1
     for w in WINDOWS:
         c = cond[w]
-        print(f"osc_post: window {w}: conduction {c[0]:.1f} / {c[1]:.1f} deg (m1 / m2, vs vth), "
+        print(f"osc_post: window {w}: drift {drift[w]:+.2f} MHz/ns, conduction {c[0]:.1f} / {c[1]:.1f} deg (m1 / m2, vs vth), "
               f"{c[2]:.1f} / {c[3]:.1f} deg (vs vts)", file=sys.stderr)
 
     fig = [
-        ("conduction_deg", max(cond[cworst][:2])),
-        ("conduction_vts_deg", max(max(c[2:]) for c in cond.values())),
+        ("conduction_deg", cmax),
+        ("conduction_vts_deg", cvts),
         ("f_low_ghz", min(f0)),
         ("f_high_ghz", max(f1)),
         ("overlap_pct", min(overlap)),
@@ -243,20 +352,29 @@ def main():
         ("swing_vpp", swing),
         ("swing_min_vpp", min(meas[f"sb_{w}"] for w in WINDOWS)),
         ("swing_max_vpp", max(meas[f"sb_{w}"] for w in WINDOWS)),
-        ("vg_trim_code", code),
+        ("tail_trim_code", code),
+        ("swing_hi_at_code", sh),
+        ("cal_margin_settled_mv", m_set),
         ("vg_run_mv", vg_run * 1e3),
-        ("tail_vdsat_mv", vdsat * 1e3),
+        ("tail_vdsat_min_mv", min(vq.values()) * 1e3),
+        ("tail_vdsat_max_mv", max(vq.values()) * 1e3),
         ("tail_headroom_mv", min(headroom.values())),
+        ("tail_headroom_min_mv", min(headroom.values())),
+        ("tail_headroom_max_mv", max(headroom.values())),
         ("pair_peak_ov_min_mv", min(ov.values()) * 1e3),
         ("pair_peak_ov_max_mv", max(ov.values()) * 1e3),
         ("pair_vgs_min_less_vth_mv", off * 1e3),
         ("core_ma", core_ma),
         ("settle_drift_max_mhz_per_ns", abs(drift[worst])),
         ("settle_miss_max_mhz", max(miss.values())),
-        ("windows_unsettled", len(bad)),
+        ("windows_unsettled", unsettled),
         ("f_b08_f512_ghz", fm[8]),
         ("f_b15_f512_ghz", fm[15]),
     ]
+    if read_err is not None:
+        fig.append(("cal_read_err_mv", read_err))
+    else:
+        print("osc_post: no read at the result (every read high: code 0)", file=sys.stderr)
     for name, v in fig:
         print(f"{name} = {v:.6g}")
     # the tuning table for the loop model (GHz), band by band
@@ -268,26 +386,10 @@ def main():
     for b in BANDS:
         c = max(max(cond[f"b{b:02d}f{k:04d}"][:2]) for k in (0, 1023))
         print(f"conduction_b{b:02d}_deg = {c:.4g}")
-    print(f"osc_post: largest conduction {max(cond[cworst][:2]):.1f} deg in window {cworst}",
+    print(f"osc_post: largest conduction {cmax:.1f} deg in window {cworst}, m{cdev}",
           file=sys.stderr)
-    # the held code must be the calibration's choice (a code forced by vgforce is not checked)
-    forced = meas.get("vg_trim_forced", 0) > 0.5
-    table = vg_trim_table.lookup(os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP"))
-    if not forced:
-        sh, sh1 = meas.get("swing_hi_at_code"), meas.get("swing_hi_at_code_above")
-        if table is None or table != int(code):
-            bad.append(f"vg_trim table holds {table} for process {os.environ.get('SIGNOFF_PROCESS')}, "
-                       f"{os.environ.get('SIGNOFF_TEMP')} C; the deck ran code {int(code)}")
-        if sh is None:
-            bad.append("no swing_hi read at the held code")
-        elif code > 0 and sh > 0.5:
-            bad.append(f"swing_hi high at the held code {int(code)}: the calibration chooses a lower "
-                       "code (regenerate cells/top/vg_trim_table.sp)")
-        if code < 7 and sh1 is None:
-            bad.append("no swing_hi read at the code above the held one")
-        elif code < 7 and sh1 < 0.5:
-            bad.append(f"swing_hi low at code {int(code) + 1}: the calibration chooses a higher "
-                       "code (regenerate cells/top/vg_trim_table.sp)")
+    print("osc_post: the calibration's re-run at each band (the logic's second search) is not "
+          "run here", file=sys.stderr)
     print(f"osc_post: largest drift {drift[worst]:+.2f} MHz/ns in window {worst}", file=sys.stderr)
     if bad:
         print("osc_post: FAIL (no figure above may be trusted):\n  "
