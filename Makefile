@@ -19,7 +19,9 @@ lock:
 loop-full:
 	WINKLOCK_LOOP_FULL=1 signoff sim signoff/winklock.toml loop --corner typ --out build/loop-full
 
-test: rtl-test signoff
+test: rtl-test
+	python3 -m unittest -v benches/test_osc_post.py
+	@$(MAKE) --no-print-directory signoff
 
 rtl-test:
 	bash tb/run.sh
