@@ -175,7 +175,9 @@ def main():
 * skips the search (a code chosen at another temperature).
 *
 * Every window reads the tank after its settling time, as two groups of periods of v(tp)-v(tn):
-* {NA} periods (pa_, the check) then the next {NB} (pb_, the figure), and the swing over each (sa_, sb_).
+* {NA} periods (the check) then the next {NB} (the figure), timed by benches/osc_post.py from the
+* zero crossings in osc_pair.dat (ngspice's TRIG/TARG with TD read up to 35 fs off where a
+* crossing fell just after TD), and the swing over each (sa_, sb_).
 * benches/osc_post.py accepts a window only if the two groups agree (drift <= 2 MHz/ns) and the
 * swing is neither dying nor gone; any other window fails the run by name, none is dropped.
 * Order: the calibration; the ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0
@@ -301,10 +303,7 @@ end""")
   quit 1
 end""")
     for name, st, tc, tw in tl:
-        d.append(f"* {name}: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
-        ra, rb = 1 + 2 * NA, 1 + 2 * (NA + NB)
-        d.append(f"meas tran pa_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n CROSS=1 TARG v(vd) VAL=0 TD={tw:.2f}n CROSS={ra}")
-        d.append(f"meas tran pb_{name} TRIG v(vd) VAL=0 TD={tw:.2f}n CROSS={ra} TARG v(vd) VAL=0 TD={tw:.2f}n CROSS={rb}")
+        d.append(f"* window {name} at {tw:.2f} ns: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
         d.append(f"meas tran sa_{name} PP v(vd) FROM={tw:.2f}n TO={tw + SPLIT:.2f}n")
         d.append(f"meas tran sb_{name} PP v(vd) FROM={tw + SPLIT:.2f}n TO={tw + W:.2f}n")
         if name.startswith("b") and not name.endswith("f512"):

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Figures of the osc bench from its measured periods (benches/osc.sp).
 
-Each window of the deck times NA periods of v(tp)-v(tn) (pa_, the check) and the next NB (pb_, the
-figure), and takes the swing over each (sa_, sb_). A window counts only when it has settled:
+Each window times NA periods of v(tp)-v(tn) (pa, the check) and the next NB (pb, the figure), from
+the zero crossings of vd in osc_pair.dat after the window opens, either way, and the deck takes the
+swing over each (sa_, sb_). A window counts only when it has settled:
 
     drift = (fb - fa) / ((pa + pb) / 2)      at most 2 MHz/ns   (the tank has all but stopped)
     sb / sa                                  at least 0.95      (the swing is not dying away)
@@ -16,7 +17,7 @@ change) fails as well. The figures are printed from every window's fb regardless
 fails a check, or a measure that is missing or failed, is named on stderr and the run exits
 non-zero. No window is ever dropped from a figure.
 
-Class C (conduction_deg): in each window's NB figure periods (the pb_ periods, between the
+Class C (conduction_deg): in each window's NB figure periods (the pb periods, between the
 (1 + 2 NA)th and the (1 + 2 (NA + NB))th zero crossing of v(tp)-v(tn), either way, after the
 window opens), the share of time in which each pair device's gate-source voltage exceeds its own
 threshold, both from the PSP model's operating-point outputs (vgs, and vth: the threshold with
@@ -26,9 +27,10 @@ ends, band 15 at fine 512, band 8's ptrim and vp windows) and both devices. The 
 vts (back bias alone) is printed beside it.
 
 The tail_trim code is the deck's own calibration's (benches/osc_deck.py): the run checks that the
-trial codes and the result follow the logic's binary search from the reads the deck printed, that
-every read was a clean level, and that swing_hi reads low at the result in window k4m (unless the
-result is 0), so a trial too short to settle its read shows as a failure.
+trial codes and the result follow the logic's binary search from the reads the deck printed, and
+that every read was a clean level. A read short of settling errs low, toward too high a code, so
+the read at the result is held against osc_pk's margin (pk - rh) at the same state in window k4m:
+off by more than READ_ERR_MAX, or swing_hi high there with the margin above MARGIN_RES, fails.
 """
 import os
 import re
@@ -56,10 +58,9 @@ WINDOWS = KWIN + ("b15f512",) + tuple(
 
 
 def read_measures(path):
-    """{name: value}, {name: targ time} of the TRIG/TARG measures, failed lines."""
-    meas, targ, failed = {}, {}, []
+    """{name: value} of the printed measures, and the failed lines."""
+    meas, failed = {}, []
     pat = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
-    tpat = re.compile(r"\btarg\s*=\s*([-+0-9.eE]+)")
     for line in open(path, errors="replace"):
         low = line.lower()
         if "measure" in low and ("fail" in low or "error" in low):
@@ -67,10 +68,7 @@ def read_measures(path):
         m = pat.match(low)
         if m:
             meas[m.group(1)] = float(m.group(2))
-            t = tpat.search(low)
-            if t:
-                targ[m.group(1)] = float(t.group(1))
-    return meas, targ, failed
+    return meas, failed
 
 
 def crossings(t, v, a, n):
@@ -149,23 +147,29 @@ def read_pair(path):
     return d
 
 
-def conduction(run_dir):
-    """{window: (deg vs vth m1, m2, deg vs vts m1, m2)} and the core current (A, from the coil's
-    centre tap) over k4m's figure periods, from osc_pair.dat; or an error string."""
-    try:
-        d = read_pair(os.path.join(run_dir, "osc_pair.dat"))
-    except ValueError as e:
-        return str(e)
-    t, vd = d[:, 0], d[:, 1]
-    tl, _ = osc_deck.timeline()
+def window_periods(t, vd, tw):
+    """(pa, pb, end) of the window opening at tw (s): NA periods from its first zero crossing,
+    either way, the next NB, and the time of the last crossing; None if the data end first."""
+    tc = crossings(t, vd, tw, 1 + 2 * (NA + NB))
+    if tc is None:
+        return None
+    return tc[2 * NA] - tc[0], tc[2 * (NA + NB)] - tc[2 * NA], tc[2 * (NA + NB)]
+
+
+def deck_windows(run_dir):
+    """The windows named in the run's deck, [(name, 't_ns')], or None without the deck."""
     deck = os.path.join(run_dir, "run.sp")
-    if os.path.exists(deck):
-        ran = re.findall(r"^meas tran pa_(\w+) TRIG v\(vd\) VAL=0 TD=([\d.]+)n", open(deck).read(),
-                         re.M | re.I)
-        if ran != [(n, f"{tw:.2f}") for n, _, _, tw in tl]:
-            return "the deck's windows are not benches/osc_deck.py's (regenerate benches/osc.sp)"
+    if not os.path.exists(deck):
+        return None
+    return re.findall(r"^\* window (\w+) at ([\d.]+) ns:", open(deck).read(), re.M)
+
+
+def conduction_of(d):
+    """{window: (deg vs vth m1, m2, deg vs vts m1, m2)} and the core current (A, from the coil's
+    centre tap) over k4m's figure periods, from the pair data; or an error string."""
+    t, vd = d[:, 0], d[:, 1]
     out = {}
-    for name, _, _, tw in tl:
+    for name, _, _, tw in osc_deck.timeline()[0]:
         tc = crossings(t, vd, tw * 1e-9, 1 + 2 * (NA + NB))
         if tc is None:
             return f"window {name}: fewer than {1 + 2 * (NA + NB)} zero crossings in osc_pair.dat"
@@ -178,6 +182,14 @@ def conduction(run_dir):
             cs = np.concatenate(([np.interp(a, t, d[:, 8])], d[s, 8], [np.interp(b, t, d[:, 8])]))
             core = np.trapezoid(cs, ts) / (b - a)
     return out, core
+
+
+def conduction(run_dir):
+    """conduction_of the run's osc_pair.dat; an error string if it is missing or garbled."""
+    try:
+        return conduction_of(read_pair(os.path.join(run_dir, "osc_pair.dat")))
+    except ValueError as e:
+        return str(e)
 
 
 def search(reads):
@@ -195,19 +207,36 @@ def search(reads):
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     log = sys.argv[1] if len(sys.argv) > 1 else os.path.join(run_dir, "run.log")
-    meas, targ, failed = read_measures(log)
+    meas, failed = read_measures(log)
     if failed:
         print("osc_post: failed measures:\n  " + "\n  ".join(failed), file=sys.stderr)
         return 1
+    try:
+        pair = read_pair(os.path.join(run_dir, "osc_pair.dat"))
+    except ValueError as e:
+        print(f"osc_post: {e}", file=sys.stderr)
+        return 1
+    tl = osc_deck.timeline()[0]
+    ran = deck_windows(run_dir)
+    if ran is not None and ran != [(n, f"{tw:.2f}") for n, _, _, tw in tl]:
+        print("osc_post: the deck's windows are not benches/osc_deck.py's (regenerate "
+              "benches/osc.sp)", file=sys.stderr)
+        return 1
 
     f, bad, drift = {}, [], {}
-    t_win = {n: tw for n, _, _, tw in osc_deck.timeline()[0]}
+    t_win = {n: tw for n, _, _, tw in tl}
     for w in WINDOWS:
         try:
-            pa, pb, sa, sb = (meas[f"{k}_{w}"] for k in ("pa", "pb", "sa", "sb"))
+            sa, sb = meas[f"sa_{w}"], meas[f"sb_{w}"]
         except KeyError as e:
             print(f"osc_post: missing measure {e}", file=sys.stderr)
             return 1
+        per = window_periods(pair[:, 0], pair[:, 1], t_win[w] * 1e-9)
+        if per is None:
+            print(f"osc_post: window {w}: fewer than {1 + 2 * (NA + NB)} zero crossings",
+                  file=sys.stderr)
+            return 1
+        pa, pb, end = per
         if not (pa > 0 and pb > 0):
             print(f"osc_post: window {w}: no periods (pa {pa}, pb {pb})", file=sys.stderr)
             return 1
@@ -224,10 +253,7 @@ def main():
             why.append(f"swing dying: {sa:.3f} -> {sb:.3f} Vpp")
         if why:
             bad.append(f"window {w} not settled: " + "; ".join(why))
-        end = targ.get(f"pb_{w}")
-        if end is None:
-            bad.append(f"window {w}: no end time for its periods")
-        elif end * 1e9 > t_win[w] + osc_deck.W + 1e-3:
+        if end * 1e9 > t_win[w] + osc_deck.W + 1e-3:
             bad.append(f"window {w}: its periods end at {end * 1e9:.3f} ns, past the window's end "
                        f"({t_win[w] + osc_deck.W:.3f} ns, the next change)")
 
@@ -314,7 +340,7 @@ def main():
     print(f"osc_post: at the result, window k4m: swing_hi {'high' if sh >= 0.5 else 'low'}, "
           f"pk - rh {m_set:+.1f} mV", file=sys.stderr)
 
-    cond = conduction(run_dir)
+    cond = conduction_of(pair)
     if isinstance(cond, str):
         print(f"osc_post: {cond}", file=sys.stderr)
         return 1

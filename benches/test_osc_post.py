@@ -79,6 +79,20 @@ class PairData(unittest.TestCase):
             osc_post.read_pair(os.path.join(CASES, "osc_pair_short", "osc_pair.dat"))
 
 
+class Periods(unittest.TestCase):
+    def test_periods_of_a_sine(self):
+        # 7.8 GHz with an offset, sampled at 2.5 ps from a phase that puts a crossing just
+        # after the window opens: both groups read the one frequency
+        f, h = 7.8e9, 2.5e-12
+        t = np.arange(0, 2e-9, h)
+        vd = 0.03 + 0.8 * np.sin(2 * np.pi * f * (t - 0.2001e-9))
+        pa, pb, end = osc_post.window_periods(t, vd, 0.2e-9)
+        self.assertAlmostEqual(osc_post.NA / pa / 1e6, f / 1e6, delta=0.05)
+        self.assertAlmostEqual(osc_post.NB / pb / 1e6, f / 1e6, delta=0.05)
+        self.assertLess(end, 0.2e-9 + (osc_post.NA + osc_post.NB + 0.6) / f)
+        self.assertIsNone(osc_post.window_periods(t, vd, 1.8e-9))
+
+
 class Search(unittest.TestCase):
     def test_binary_search(self):
         # every read low: 8, 12, 14, 15 -> 15; every read high: 8, 4, 2, 1 -> 0
