@@ -18,13 +18,13 @@ T_EN = 1.0          # ns, enable
 CAL_STATE = (8, 512, 4, 0.0)
 TRIALS = 4
 # osc_pk's coupling nodes start from 0 V at enable (its vb divider is off in standby) and charge
-# toward vb with tau ~11 ns: at code 8 its pk - rh reads 5-6 mV short of its settled value 58 ns
-# after enable, ~2 mV at 70 (tt 27 C). From there a code step reads within 2.5 mV after 8 ns
-# (8 to 4, 4 to 12, 12 to 8 from a settled state; the swing itself settles in ~2 ns). A read
-# short of settling errs low only, toward a higher code; the post script holds the read at the
-# result against osc_pk's margin in window k4m, the same state 18 ns later.
-T_FIRST = 70.0      # ns from enable to the first read, at code 8
-T_TRIAL = 8.0       # ns from a code change to its read
+# toward vb slowest at ss -40 C: at code 8 its pk - rh reads 18 mV short 70 ns after enable, 7 at
+# 88 (the logic's first read) and ~2 at 110 (tt 27 C: 1 mV at 70). From there a code step reads
+# within 2 mV after 12 ns (ss -40 C, 8 to 12; 4-6 ns at tt 27 and ff -40 C; the swing itself
+# settles in ~2 ns). A read short of settling errs low only, toward a higher code; the post script
+# holds the read at the result against osc_pk's margin in window k4m, the same state later.
+T_FIRST = 110.0     # ns from enable to the first read, at code 8
+T_TRIAL = 12.0      # ns from a code change to its read
 T_CODE = 4.0        # ns from the result to the first window (swing and tail node ~2-4 ns)
 NA, NB = 2, 2       # periods a window: the check group, then the figure group (even counts, so the
                     # divider's kickback, which alternates period to period by ~0.01 ps, cancels;
@@ -48,20 +48,21 @@ KVP = [("k3m", (8, 512, 3, 0.0), None),
        ("k7h", (8, 512, 7, 0.15), 2.0),       # ptrim 7 moves f most: -1.7 MHz/ns after 1.5 ns
        ("k7l", (8, 512, 7, -0.15), 2.5)]      # -1.8 MHz/ns after 2.0 ns
 SET_KVP = 2.2       # ns, a ptrim or vp change outside these
-# ns after a bank bit: a bit set (capacitor out) settles fast; a bit cleared (capacitor in) leaves
-# the frequency creeping up for longer, the more so the wider the bit (ss -40 C, two-period
-# groups: bit 0 cleared read under 1.4 MHz/ns after 2.75 ns, bit 1 under 1.4 after 3.1, bit 2 0.7
-# after 4.0, bit 3 0.5 after 4.25; set bit 0 under 1.0 after 1.25, bit 1 1.6 after 1.8 at band
-# 14 (1.8 at ss 125 C), bit 2 1.8 after 2.6 at band 13, bit 3 1.4 after 3.0 at tt 27 C)
-SET_BIT = {0: 1.25, 1: 2.0, 2: 3.0, 3: 3.25}
-CLR_BIT = {0: 2.9, 1: 3.25, 2: 4.0, 3: 4.25}
-SET_MULTI = 3.5                     # ns after several bank bits at once (8 to 15: 0.3 MHz/ns at 3.25)
+# ns after a bank bit, from the drift of two-period groups at ss and tt -40 C (the slowest):
+# a bit cleared (capacitor in) leaves the frequency creeping up, 2.7-5 MHz/ns 2 ns after a clear of
+# bits 0-1 at ss -40 C, under 1.0 after 4.0-4.25 ns, bit 2 under 0.35 after 5.0; a bit set
+# overshoots and then relaxes down for several ns, the wider the bit the longer (ss -40 C: bit 2
+# -2.0 MHz/ns 4.0 ns after its set, -0.4 after 6.0; bit 3 -2.8 at 5.0, 0.0 at 7.0; bit 0 under 0.3
+# after 2.0, bit 1 under 0.6 after 2.75). Bit 3 is cleared only with a fine step.
+SET_BIT = {0: 2.0, 1: 2.75, 2: 6.0, 3: 7.0}
+CLR_BIT = {0: 4.0, 1: 4.25, 2: 5.0, 3: 4.25}
+SET_MULTI = 6.5                     # ns after several bank bits at once (8 to 15: -0.6 MHz/ns at ss -40 C)
 # DAC pole ~85 MHz: 512 to 0 read 1.4 MHz/ns after 5.5 ns (tt 27 C, the slowest); 0 to 1023 0.6
 # after 10 ns at ff 125 C, the slowest
 SET_FINE = {(512, 0): 6.0, (0, 1023): 10.0}
 
-# one bank bit a step, the path of least settling under SET_BIT and CLR_BIT (37.35 ns against 38.35
-# and 40.6 for the reflected Gray paths from 15 and from 7); bit 3 is cleared with each fine step
+# one bank bit a step, bit 3 cleared with each fine step (the one-bit path of least settling
+# under the bank times before the class-C core; a path with bit 3 cleared alone would save 4 ns)
 SWEEP_F0 = [7, 6, 4, 5, 1, 0, 2, 3, 11, 10, 8, 9, 13, 12, 14, 15]
 SWEEP_F1 = SWEEP_F0
 
@@ -177,7 +178,7 @@ def main():
 * Every window reads the tank after its settling time, as two groups of periods of v(tp)-v(tn):
 * {NA} periods (the check) then the next {NB} (the figure), timed by benches/osc_post.py from the
 * zero crossings in osc_pair.dat (ngspice's TRIG/TARG with TD read up to 35 fs off where a
-* crossing fell just after TD), and the swing over each (sa_, sb_).
+* crossing fell just after TD), and the swing over each (sa_, sb_, whose FROM opens the window).
 * benches/osc_post.py accepts a window only if the two groups agree (drift <= 2 MHz/ns) and the
 * swing is neither dying nor gone; any other window fails the run by name, none is dropped.
 * Order: the calibration; the ptrim and vp windows (k<ptrim><vp>); band 15 at fine 512; fine 0
@@ -303,7 +304,7 @@ end""")
   quit 1
 end""")
     for name, st, tc, tw in tl:
-        d.append(f"* window {name} at {tw:.2f} ns: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
+        d.append(f"* {name}: change at {tc:.2f} ns, settle {tw - tc:.2f} ns")
         d.append(f"meas tran sa_{name} PP v(vd) FROM={tw:.2f}n TO={tw + SPLIT:.2f}n")
         d.append(f"meas tran sb_{name} PP v(vd) FROM={tw + SPLIT:.2f}n TO={tw + W:.2f}n")
         if name.startswith("b") and not name.endswith("f512"):

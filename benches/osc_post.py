@@ -161,7 +161,8 @@ def deck_windows(run_dir):
     deck = os.path.join(run_dir, "run.sp")
     if not os.path.exists(deck):
         return None
-    return re.findall(r"^\* window (\w+) at ([\d.]+) ns:", open(deck).read(), re.M)
+    return re.findall(r"^meas tran sa_(\w+) PP v\(vd\) FROM=([\d.]+)n", open(deck).read(),
+                      re.M | re.I)
 
 
 def conduction_of(d):
