@@ -18,13 +18,13 @@ T_EN = 1.0          # ns, enable
 CAL_STATE = (8, 512, 4, 0.0)
 TRIALS = 4
 # osc_pk's coupling nodes start from 0 V at enable (its vb divider is off in standby) and charge
-# toward vb slowest at ss -40 C: at code 8 its pk - rh reads 18 mV short 70 ns after enable, 7 at
-# 88 (the logic's first read) and ~2 at 110 (tt 27 C: 1 mV at 70). From there a code step reads
-# within 2 mV after 12 ns (ss -40 C, 8 to 12; 4-6 ns at tt 27 and ff -40 C; the swing itself
-# settles in ~2 ns). A read short of settling errs low only, toward a higher code; the post script
-# holds the read at the result against osc_pk's margin in window k4m, the same state later.
-T_FIRST = 110.0     # ns from enable to the first read, at code 8
-T_TRIAL = 12.0      # ns from a code change to its read
+# toward vb through 100 kohm: at ss -40 C, code 13, band 8, pk - rh reads 6 mV short 40 ns after
+# enable, 2 at 50 and 0.5 at 60 (scratch runs on the cells of 0762fb4; with 300 kohm it was 18 mV
+# short at 70 ns). A code step's swing settles in ~2 ns and the detector follows with ~2.3 ns.
+# A read short of settling errs low only, toward a higher code; the post script holds the read at
+# the result against osc_pk's margin in window k4m, the same state later.
+T_FIRST = 60.0      # ns from enable to the first read, at code 8
+T_TRIAL = 8.0       # ns from a code change to its read
 T_CODE = 4.0        # ns from the result to the first window (swing and tail node ~2-4 ns)
 NA, NB = 2, 2       # periods a window: the check group, then the figure group (even counts, so the
                     # divider's kickback, which alternates period to period by ~0.01 ps, cancels;
