@@ -49,18 +49,19 @@ XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52
 * constant of ~2.4 us.
 XRFT ibias ntg vss rhigh w=0.5u l=368u
 XCFT ntg vss cap_cmim w=36.5u l=36.5u
-* base leg: 76 fingers of 2u/0.26u (19x the diode, ~1.9 mA at typical); a step (6 fingers) is
-* then <= 8 % of the tail at every code (AR-7): 152u + 12u x code, 1.9-4.2 mA at typical
-XMT ntail ntg vss vss sg13_lv_nmos w=152u l=0.26u ng=76 ad=28.9p as=30.4p pd=28.9u ps=39.5u
-* binary legs of 6, 12, 24, 48 fingers, each behind a drain switch on its code bit (gate at vdd:
+* base leg: 64 fingers of 2u/0.26u (16x the diode); a step (5 fingers) is then <= 8 % of the
+* tail at every code (AR-7): 128u + 10u x code. The osc bench's calibration picks codes 3-12 over
+* the nine points (76 + 6 x code fingers put fast 125 C at code 1)
+XMT ntail ntg vss vss sg13_lv_nmos w=128u l=0.26u ng=64 ad=24.3p as=25.6p pd=24.3u ps=33.3u
+* binary legs of 5, 10, 20, 40 fingers, each behind a drain switch on its code bit (gate at vdd:
 * ~4 mV at the leg's current, wide for the least drop from the source node's headroom)
-XMT0 nd0 ntg vss vss sg13_lv_nmos w=12u l=0.26u ng=6 ad=2.28p as=2.88p pd=2.28u ps=4.68u
+XMT0 nd0 ntg vss vss sg13_lv_nmos w=10u l=0.26u ng=5 ad=1.9p as=2.5p pd=1.9u ps=4.3u
 XSW0T ntail tail_trim0 nd0 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
-XMT1 nd1 ntg vss vss sg13_lv_nmos w=24u l=0.26u ng=12 ad=4.56p as=5.16p pd=4.56u ps=6.96u
+XMT1 nd1 ntg vss vss sg13_lv_nmos w=20u l=0.26u ng=10 ad=3.8p as=4.4p pd=3.8u ps=6.2u
 XSW1T ntail tail_trim1 nd1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=3.04u ps=7.64u
-XMT2 nd2 ntg vss vss sg13_lv_nmos w=48u l=0.26u ng=24 ad=9.12p as=9.72p pd=9.12u ps=11.5u
+XMT2 nd2 ntg vss vss sg13_lv_nmos w=40u l=0.26u ng=20 ad=7.6p as=8.2p pd=7.6u ps=10u
 XSW2T ntail tail_trim2 nd2 vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=6.08u ps=10.7u
-XMT3 nd3 ntg vss vss sg13_lv_nmos w=96u l=0.26u ng=48 ad=18.2p as=18.8p pd=18.2u ps=23u
+XMT3 nd3 ntg vss vss sg13_lv_nmos w=80u l=0.26u ng=40 ad=15.2p as=15.8p pd=15.2u ps=19.8u
 XSW3T ntail tail_trim3 nd3 vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.2p as=12.8p pd=12.2u ps=16.8u
 Cw_ntg ntg vss 5f
 * tail capacitor: 1.35 pF, ~7 ohm at 16 GHz, holds the source node through the current pulses
