@@ -6,7 +6,7 @@
 * ibias_osc comes from a second reference, PTAT: a weak-inversion beta multiplier, I = n.Vt.ln 8 / Rs,
 * since the coil's Q falls from 13 to 7.5 over -40..125 C and the core's swing is its tail current
 * times the tank's Rp (schematic runs: 1.67x over the range, 99 uA at typical).
-* vtc = (a PTAT unit less 0.56 of a V/R unit) across 80 kohm of rppd, filtered at ~0.4 MHz: ~0.3 V
+* vtc = (a PTAT unit less 0.56 of a V/R unit) across 80 kohm of rppd, filtered at ~38 kHz: ~0.3 V
 * at -40 C to 0.81-0.91 V at 125 C (schematic runs), so the tank's temperature varactor leaves its
 * flat region for its steep one as T rises, where the tank falls fastest.
 * ibias_reg (osc_reg's run level): 2 PTAT units less 0.8 of a V/R unit.
@@ -51,12 +51,12 @@ XMpr ibias_reg nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=2.12p as=2.12p pd=1
 XMpk nck pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ one V/R unit, 25 uA
 XMnk nck nck vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u  $ its diode
 XMns ibias_reg nck vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 0.8 of it, 20 uA, sunk
-* ---- vtc: the PTAT unit less a V/R share across rppd, then a filter a decade below the loop bandwidth ----
+* ---- vtc: the PTAT unit less a V/R share across rppd, then a filter two decades below the loop bandwidth ----
 XMpv vt0 nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ one unit, ~20 uA
 XMnv vt0 nck vss vss sg13_lv_nmos w=2.8u l=1u ng=1 ad=0.95p as=0.95p pd=6.28u ps=6.28u  $ 0.56 of the V/R unit, ~14 uA sunk
 XRv vt0 vss vss rppd w=0.5u l=147u  $ ~80 kohm: 3.3 mV/K at typical; the sunk share sets the offset
-XRvf vt0 vtc vss rhigh w=0.5u l=73.5u  $ 200 kohm
-XCvf vtc vss cap_cmim w=36.5u l=36.5u  $ 2 pF: pole ~0.4 MHz, a decade below the loop bandwidth, so its noise stays out of the loop's band
+XRvf vt0 vtc vss rhigh w=0.5u l=735u  $ 2 Mohm: the PTAT unit's flicker, times 80 kohm, sets vtc's term in the jitter
+XCvf vtc vss cap_cmim w=36.5u l=36.5u  $ 2 pF: pole ~38 kHz, tau ~4 us, so vtc settles some 20 us after the bias starts
 * start-up: su stays high while the loop carries no current and pulls nx down; once ng is up,
 * Msu1 (a copy of Mn1, ~10 uA) overpowers the weak pull-up and su falls to a few mV
 XMsu1 su ng vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.65p as=2.65p pd=12.6u ps=12.6u
