@@ -52,7 +52,7 @@ XMpk nck pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1 ad=3.18p as=3.18p pd=19.1u 
 XMnk nck nck vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u  $ its diode
 XMns ibias_reg nck vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 0.8 of it, 20 uA, sunk
 * ---- vtc: the PTAT unit less a V/R share across rppd, then a filter two decades below the loop bandwidth ----
-XMpv vt0 nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ one unit, ~20 uA
+XMpv vt0 nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ one unit, ~20 uA; at slow 125 C only ~50 mV above its Vdsat
 XMnv vt0 nck vss vss sg13_lv_nmos w=2.8u l=1u ng=1 ad=0.95p as=0.95p pd=6.28u ps=6.28u  $ 0.56 of the V/R unit, ~14 uA sunk
 XRv vt0 vss vss rppd w=0.5u l=147u  $ ~80 kohm: 3.3 mV/K at typical; the sunk share sets the offset
 XRvf vt0 vtc vss rhigh w=0.5u l=735u  $ 2 Mohm: the PTAT unit's flicker, times 80 kohm, sets vtc's term in the jitter
