@@ -53,10 +53,10 @@ XMnk nck nck vss vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.
 XMns ibias_reg nck vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 0.8 of it, 20 uA, sunk
 * ---- vtc: the PTAT unit less a V/R share across rppd, then a filter two decades below the loop bandwidth ----
 XMpv vt0 nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ one unit, ~20 uA; at slow 125 C only ~50 mV above its Vdsat
-XMnv vt0 nck vss vss sg13_lv_nmos w=2.8u l=1u ng=1 ad=0.95p as=0.95p pd=6.28u ps=6.28u  $ 0.56 of the V/R unit, ~14 uA sunk
+XMnv vt0 nck vss vss sg13_lv_nmos w=2.8u l=1u ng=1 ad=0.95p as=0.95p pd=6.28u ps=6.28u  $ 0.56 of the V/R unit by width (9-12 uA at slow)
 XRv vt0 vss vss rppd w=0.5u l=147u  $ ~80 kohm: 3.3 mV/K at typical; the sunk share sets the offset
 XRvf vt0 vtc vss rhigh w=0.5u l=735u  $ 2 Mohm: the PTAT unit's flicker, times 80 kohm, sets vtc's term in the jitter
-XCvf vtc vss cap_cmim w=36.5u l=36.5u  $ 2 pF: pole ~38 kHz, tau ~4 us, so vtc settles some 20 us after the bias starts
+XCvf vtc vss cap_cmim w=36.5u l=36.5u  $ 2 pF: pole ~38 kHz; tau ~4 us, so from the bias's enable vtc is 0.13 V short at 7 us, 10 mV at 20 us (typ)
 * start-up: su stays high while the loop carries no current and pulls nx down; once ng is up,
 * Msu1 (a copy of Mn1, ~10 uA) overpowers the weak pull-up and su falls to a few mV
 XMsu1 su ng vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.65p as=2.65p pd=12.6u ps=12.6u
