@@ -29,7 +29,7 @@ Xbbpd ref div clk_dig den bb0 bb1 vdd 0 bbpd
 .include pfd_vp.inc
 .if (pump == 1)
 vho hold 0 0
-Xbias en ibias_osc ibias_cp vref vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
 * ptrim 3 (011b) through kit buffers
 Xp0 p0 hi vdd 0 sg13g2_buf_1
@@ -38,6 +38,11 @@ Xp2 p2 lo vdd 0 sg13g2_buf_1
 Xvl vdd vdd vp vref p0 p1 p2 vdd 0 osc_prop
 * ibias_osc into a copy of the oscillator's tail diode (XMB)
 XMosc ibias_osc ibias_osc 0 0 sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
+* ibias_reg into a copy of osc_reg's run branch (R_off, diode, foot switch); vtc carries only
+* the temperature varactor's gates in the IP, so it is left to its own filter here
+XRreg ibias_reg rreg 0 rppd w=1u l=16.1u
+XMreg rreg rreg nreg 0 sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
+XMregs nreg vdd 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 .endif
 * noopiter: the direct operating point fails here every time, so straight to gmin stepping
 .options method=trap noopiter @OPTIONS@
