@@ -4,9 +4,10 @@ wink-lock loop bench, run S: the settling run (behavioural oscillator and divide
 * to the third div_tspc are one phase accumulator; everything else is the loop's own: the fourth
 * div_tspc and div_out (the divided edge as the detectors see it in the IP), ref_in, pfd, cp with
 * its filter (rppd, cmim) and vref buffer, bbpd and bias on transistors, pll_ctrl through d_cosim,
-* its codes through the kit buffers of cells/top/. The oscillator cell itself sits in the deck held off, so that its
-* proportional varactor loads vp, its code drivers load the buffers and its mirror loads bias, as
-* in the loop. benches/loop_tr.py fills the @NAMES@ from the open runs and from run C's state:
+* its codes (tail_trim too) through the kit buffers of cells/top/. The oscillator cell itself sits
+* in the deck held off, so that its proportional varactor loads vp, its code drivers load the
+* buffers and its mirror and temperature varactor load bias, as in the loop; osc_reg's run branch
+* loads ibias_reg. benches/loop_tr.py fills the @NAMES@ from the open runs and from run C's state:
 *
 *   f(t) = f_c + a1 dk + a2 dk^2 + kvp (v(vp) - v(vref) - vp_c),  dk = fine(t) - fine_c
 *     f_c   run C's open-loop frequency at its preset fine_c (the state it closed from)
@@ -56,7 +57,7 @@ Xbb_en ben bias_en vdd 0 sg13g2_buf_1
 Xbr  rst div_rst vdd 0 sg13g2_buf_1
 
 * ---- the loop's blocks on transistors ---------------------------------------------------------
-Xbias ben ibias_osc ibias_cp vref vdd 0 bias
+Xbias ben ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
 Xpen pfd_en en cp_en vdd 0 sg13g2_and2_1
 Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd
 Xcp  up upb dn dnb vp vref ibias_cp ben hold vdd 0 cp
@@ -80,9 +81,18 @@ Xbb3 band3 l_band3 vdd 0 sg13g2_buf_1
 Xbp0 ptrim0 l_ptrim0 vdd 0 sg13g2_buf_1
 Xbp1 ptrim1 l_ptrim1 vdd 0 sg13g2_buf_1
 Xbp2 ptrim2 l_ptrim2 vdd 0 sg13g2_buf_1
-Xosc tp tn 0 vp vref ibias_osc band0 band1 band2 band3
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 0 0 vdd 0 osc
+Xbt0 tail0 l_tail0 vdd 0 sg13g2_buf_1
+Xbt1 tail1 l_tail1 vdd 0 sg13g2_buf_1
+Xbt2 tail2 l_tail2 vdd 0 sg13g2_buf_1
+Xbt3 tail3 l_tail3 vdd 0 sg13g2_buf_1
+Xosc tp tn 0 vp vref ibias_osc vtc band0 band1 band2 band3
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2
++ tail0 tail1 tail2 tail3 0 0 vdd 0 osc
 Xcoil tp tn vdd coil
+* ibias_reg into osc_reg's run branch (R_off, diode, foot switch): the regulator's standby load
+XRreg ibias_reg rreg 0 rppd w=1u l=16.1u
+XMreg rreg rreg nreg 0 sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
+XMregs nreg vdd 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * ---- oscillator and dividers: one phase accumulator -----------------------------------------
 * fine code off the preset, read from the buffered bits, through the DAC's output pole; held at 0
@@ -112,14 +122,16 @@ Aain [len pl rstn bb1 bb0 clk_dig] [d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
 Actrl [d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
 + [d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +  d_band3 d_band2 d_band1 d_band0 d_ptrim2 d_ptrim1 d_ptrim0 d_hold d_cp_en d_fine_edge
-+  d_gear1 d_gear0] pll_ctrl
++  d_gear1 d_gear0 d_tail3 d_tail2 d_tail1 d_tail0] pll_ctrl
 * 100 ps: clock to output of the synthesised flops (kit dfrbp, about 0.1 ns at typical)
 .model pll_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["@VVP@" "+band=@BAND@" "+ptrim=@PTRIM@" "+fine=@FINE@"]
++ sim_args=["@VVP@" "+band=@BAND@" "+ptrim=@PTRIM@" "+fine=@FINE@" "+tail=@TAIL@"]
 Aaout [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9
-+      d_band0 d_band1 d_band2 d_band3 d_ptrim0 d_ptrim1 d_ptrim2 d_hold d_cp_en]
++      d_band0 d_band1 d_band2 d_band3 d_ptrim0 d_ptrim1 d_ptrim2 d_tail0 d_tail1 d_tail2 d_tail3
++      d_hold d_cp_en]
 +     [l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
-+      l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_hold l_cp_en] d2a
++      l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_tail0 l_tail1 l_tail2 l_tail3
++      l_hold l_cp_en] d2a
 .model d2a dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)
 
 .tran 10p @TSTOP@ 0 10p

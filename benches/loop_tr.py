@@ -57,6 +57,7 @@ import numpy as np
 from model.blocks import BANDS
 from model.fit import _crossings, fit_loop, kit_subckts
 from model.loop import MeasuredOsc
+from tail_codes import code as tail_code
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "loop_tr.sp"
@@ -243,8 +244,8 @@ class LoopDeck:
     """Runs of benches/loop_tr.sp (run C), benches/loop_open.sp (the oscillator side open) and
     benches/loop_behav.sp (run S) in the bench's run folder."""
 
-    def __init__(self, run_dir, vvp, vdd):
-        self.dir, self.vvp, self.vdd = Path(run_dir), vvp, vdd
+    def __init__(self, run_dir, vvp, vdd, tail):
+        self.dir, self.vvp, self.vdd, self.tail = Path(run_dir), vvp, vdd, tail
 
     def _ref(self, name, rises, node="refsrc"):
         (self.dir / f"refpwl_{name}.inc").write_text(ref_pwl(rises, self.vdd, 1.0 / FREF, node))
@@ -259,6 +260,7 @@ class LoopDeck:
         tref = 1.0 / FREF
         subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name, "RUNL": name.lower(),
                  "BAND": str(band), "PTRIM": str(ptrim), "FINE": f"{fine:.4f}",
+                 "TAIL": str(self.tail),
                  "T_KICK": _ns(T_KICK), **_edge("T_DIVREL", T_DIVREL), **_edge("T_PLOFF", T_PLOFF),
                  "T_PAUSE": _ns(T_PAUSE), "TSTOP": _ns(t_stop), "VECS": VECS_C,
                  "VDD": f"{self.vdd:.4g}", "T_HIGH": _ns(tref / 2 - EDGE), "T_REF": _ns(tref)}
@@ -297,7 +299,7 @@ class LoopDeck:
     def start_settle(self, name, subst, rises, t_stop):
         self._ref(name, rises)
         subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name, "TSTOP": _ns(t_stop),
-                 **subst}
+                 "TAIL": str(self.tail), **subst}
         return Job(self.dir, f"loop_{name}", _fill(BEHAV, subst), f"loop_{name}.dat", t_stop)
 
 
@@ -519,7 +521,10 @@ def _main(blocks, run_dir, step_response):
     vvp_dir = run_dir / "logic"
     subprocess.run(["sh", str(ROOT / "benches" / "logic" / "build.sh"), str(vvp_dir)], check=True,
                    stdout=subprocess.DEVNULL)
-    deck = LoopDeck(run_dir, vvp_dir / "pll_ctrl_cosim.vvp", vdd)
+    # the held tail_trim code: the logic's preset in run C and run S (+tail), the same table's
+    # bench sources in the open runs (benches/tail_code.inc)
+    tail = tail_code(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"]))
+    deck = LoopDeck(run_dir, vvp_dir / "pll_ctrl_cosim.vvp", vdd, tail)
 
     # The first preset: the band whose fine mid lies nearest N fref, its fine code from the table.
     ptrim = 3
@@ -527,7 +532,9 @@ def _main(blocks, run_dir, step_response):
     fine_a = blocks.fine_for(band, f_target, ptrim)
     if not 0 <= fine_a <= 1023:
         raise RuntimeError(f"no band holds {f_target / 1e9:.3f} GHz inside its fine range")
-    say(f"preset from the fitted table: band {band}, ptrim {ptrim}, fine {fine_a:.3f}")
+    say(f"preset from the fitted table: band {band}, ptrim {ptrim}, fine {fine_a:.3f}; tail_trim "
+        f"{tail} (benches/tail_codes.py at {os.environ['SIGNOFF_PROCESS']}, "
+        f"{float(os.environ['SIGNOFF_TEMP']):.0f} C)")
 
     # Round 1: the oscillator side open at the table's code and D_OPEN either side, each writing
     # its window. The upper run goes on to the Kvp pulses; the middle one, at the table's code,
