@@ -3,12 +3,11 @@ wink-lock loop bench: the oscillator side open (hold), at one set of codes
 * The preset search of benches/loop_tr.py: the loop's own oscillator side (cells/top/winklock_vco.sp:
 * code buffers, bias, osc_reg, osc, coil, div_cml) with the rest of the divider chain to div_out,
 * ref_in on the run's reference, the pump in hold, and the PHY's load. The logic and the detectors
-* are left out: the codes come from kit buffers on bench sources, the tail code from the corner's
-* held code (benches/tail_code.inc, the code the loop deck's logic is preset to); a run is about
-* twice as fast as the loop deck. Fine, band and ptrim step from 0 at the operating point to this
-* run's set at @T_CODE@ with 30 ps edges, as the logic's first outputs do in benches/loop_tr.sp, so a
-* code step settles here as it does there. Enable, start kick, divider release and reference as in
-* that deck.
+* are left out (the codes come from kit buffers on bench sources); a run is about twice as fast as
+* the loop deck. The codes, tail_trim's held code among them, step from 0 at the operating point
+* to this run's set at @T_CODE@ with 30 ps edges, as the logic's first outputs do in
+* benches/loop_tr.sp, so a code step settles here as it does there. Enable, start kick, divider
+* release and reference as in that deck.
 * After the measured window the pump's hold falls and one up and one down pulse of @T_PULSE@ move vp
 * by some tens of mV either way; vp's decay back to vref gives the small-signal Kvp. A run may pause
 * to write what it has so far (the window, for the preset; the open-loop course, for run C's
@@ -43,7 +42,6 @@ Rsrc refsrc refin 50
 Cw_refin refin 0 10f                             $ pad and route to ref_in
 Xref refin ref clk_dig vdd 0 ref_in
 
-Xtc l_tail0 l_tail1 l_tail2 l_tail3 vdd 0 tail_code     $ the held tail_trim code (benches/tail_code.inc)
 Xvco l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
 + l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_tail0 l_tail1 l_tail2 l_tail3
 + ben en tp tn c2p c2n vp vref vg ibias_cp vdd 0 winklock_vco

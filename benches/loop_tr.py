@@ -278,7 +278,8 @@ class LoopDeck:
         """The oscillator side alone at integer codes, stepped from 0 at T_CODE as the logic's
         first outputs are in the loop deck; with kvp, the pump pulses after the window."""
         lines = [f"* written by benches/loop_tr.py: codes of open run {name}"]
-        for pin, code, nbits in (("fine", fine, 10), ("band", band, 4), ("ptrim", ptrim, 3)):
+        for pin, code, nbits in (("fine", fine, 10), ("band", band, 4), ("ptrim", ptrim, 3),
+                                 ("tail", self.tail, 4)):
             for b in range(nbits):
                 v = self.vdd * ((code >> b) & 1)
                 lines.append(f"V{pin}{b} l_{pin}{b} 0 pwl(0 0 {_ns(T_CODE)} 0 "
@@ -521,8 +522,10 @@ def _main(blocks, run_dir, step_response):
     vvp_dir = run_dir / "logic"
     subprocess.run(["sh", str(ROOT / "benches" / "logic" / "build.sh"), str(vvp_dir)], check=True,
                    stdout=subprocess.DEVNULL)
-    # the held tail_trim code: the logic's preset in run C and run S (+tail), the same table's
-    # bench sources in the open runs (benches/tail_code.inc)
+    # the held tail_trim code (benches/tail_codes.py): the logic's preset in run C and run S
+    # (+tail); in the open runs, bench sources that step from 0 at T_CODE as the logic's outputs
+    # do. The core keeps its start's history past the window: a code held from the operating
+    # point leaves vg some mV off run C's, some MHz at slow.
     tail = tail_code(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"]))
     deck = LoopDeck(run_dir, vvp_dir / "pll_ctrl_cosim.vvp", vdd, tail)
 
