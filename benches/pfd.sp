@@ -39,7 +39,7 @@ Xvl vdd vdd vp vref p0 p1 p2 vdd 0 osc_prop
 * ibias_osc into a copy of the oscillator's tail diode (XMB)
 XMosc ibias_osc ibias_osc 0 0 sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
 * ibias_reg into a copy of osc_reg's run branch (R_off, diode, foot switch); vtc carries only
-* the temperature varactor's gates in the IP, so it is left to its own filter here
+* the temperature varactor's channel in the IP, so it is left to its own filter here
 XRreg ibias_reg rreg 0 rppd w=1u l=16.1u
 XMreg rreg rreg nreg 0 sg13_lv_nmos w=1.6u l=0.26u ad=0.48p as=0.48p pd=3.8u ps=3.8u
 XMregs nreg vdd 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
