@@ -4,10 +4,10 @@ reads it. Writes benches/tail_code.inc, the same table as bench sources through 
 import sys
 from pathlib import Path
 
-CODES = {  # (process, temp C): code
-    ("tt", -40): 7, ("tt", 27): 6, ("tt", 125): 5,
-    ("ss", -40): 12, ("ss", 27): 10, ("ss", 125): 8,
-    ("ff", -40): 5, ("ff", 27): 4, ("ff", 125): 3,
+CODES = {  # (process, temp C): code, as the osc bench's calibration chose it
+    ("tt", -40): 7, ("tt", 27): 7, ("tt", 125): 6,
+    ("ss", -40): 12, ("ss", 27): 9, ("ss", 125): 9,
+    ("ff", -40): 3, ("ff", 27): 3, ("ff", 125): 3,
 }
 VDD = {"ss": 1.14, "tt": 1.2, "ff": 1.26}
 

@@ -10,13 +10,15 @@ logic meets the analog; the loop logic is synthesisable SystemVerilog co-simulat
 XSPICE d_cosim (Icarus). A Python model fitted to the blocks' benches at each corner runs the same
 logic under cocotb.
 
-Every analog block exists as hand-written transistors (the oscillator an NMOS cross-coupled core
-with a PTAT tail, a coded run level `vg_trim` and a swing detector `osc_pk`; the divided edge
-reaches the detectors through `div_out`, ref_in's own stages); the logic is complete (sequencer,
-amplitude calibration, band search, lock and loss of lock, the hop in lock, reference loss, standby
-and wake, APB registers). The core is not class C yet: the osc bench measures its pair conducting
-for 203-282 degrees of the cycle, so the class-C row is open. Nothing is drawn yet; every figure
-below is schematic or model.
+Every analog block exists as hand-written transistors (the oscillator an NMOS cross-coupled class-C
+core: a 224u pair whose width against the tail current holds its gates above threshold for under
+half the cycle, a filtered PTAT tail trimmed by `tail_trim[3:0]`, a run level that the regulator
+`osc_reg` takes from a PTAT-referenced diode after a start level above threshold, a temperature
+varactor on the bias's `vtc`, and a swing detector `osc_pk`; the divided edge reaches the detectors
+through `div_out`, ref_in's own stages); the logic is complete (sequencer, amplitude calibration at
+band 8 and again at the chosen band, band search, lock and loss of lock, the hop in lock, reference
+loss, standby and wake, APB registers). Nothing is drawn yet; every figure below is schematic or
+model.
 
 ## Block diagram
 
@@ -26,7 +28,7 @@ below is schematic or model.
                               +--> bbpd --bb[1:0]--> pll_ctrl (SystemVerilog, clk_dig = ref/2)
                               |     ^                 | fine[9:0] --> osc.fine DAC
                               |     |                 | band[3:0] --> osc.bank (4-bit cmim)
-                              +-clk_dig (ref/2)-------+ ptrim, vg_trim, hold, cp_en, osc_en, div_rst_n
+                              +-clk_dig (ref/2)-------+ ptrim, tail_trim, hold, cp_en, osc_en, div_rst_n
                                     |                 | <-- swing_hi, swing_ok (osc_pk on tp/tn)
        fdiv 250 MHz <---------------+-- div_out <-- div_tspc x4 <-- div_buf <-- div_cml <-- osc (8 GHz) --> clk_out
                                                                                              ^

@@ -30,18 +30,21 @@ with its reason.
   diode-connected NMOS in the receiving block: `ibias_osc` about 100 uA at typical, PTAT (a
   weak-inversion beta multiplier, rising about 1.67x from -40 to 125 C, so the core's tail follows
   the coil's Q), `ibias_cp` 50 uA, V/R on an rppd replica.
-- `vg_trim` (amplitude code, 3 bits) up -> run level up (about 0.58 V at code 0 to 0.84-0.96 V at
-  code 7 over corners). The logic chooses it at cold start (binary search at band 8 on `swing_hi`:
-  the highest code whose swing stays under swing_hi's threshold) and holds it through standby.
-- `swing_hi` high when the tank's swing exceeds about 1.8 Vpp differential; `swing_ok` high above
-  about half of that. Both low when `en` is low.
+- `tail_trim` (amplitude code, 4 bits) up -> tail current and swing up (128u + 10u x code of tail
+  at 16-30x the PTAT `ibias_osc`; each step <= 8 % of the swing). The logic chooses it at cold start
+  (binary search at band 8 on `swing_hi`: the highest code whose swing stays under swing_hi's
+  threshold), again at the band the search chose, and holds it through standby.
+- `vtc` (from bias, PTAT less a V/R share, about 0.3 V at -40 C to 0.8-0.9 V at 125 C, filtered at
+  ~38 kHz) up -> the temperature varactor's capacitance down -> f up, against the tank's fall with T.
+- `swing_hi` high when the tank's swing exceeds about 1.33-1.65 Vpp differential (band 8, settled,
+  over corners); `swing_ok` high above about half of that. Both low when `en` is low.
 
 ## Ports (subcircuit pin order)
 
 | cell | pins |
 |---|---|
-| osc | `tp tn vg vp vref ibias band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 start en vdd vss` |
-| osc_reg | `en vg start vg_trim0 vg_trim1 vg_trim2 vdd vss` |
+| osc | `tp tn vg vp vref ibias vtc band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 tail_trim0 tail_trim1 tail_trim2 tail_trim3 start en vdd vss` (`en` reaches no device: the core is off while vg is at vss) |
+| osc_reg | `en vg start ibias vdd vss` (`ibias` is bias's `ibias_reg`) |
 | osc_pk | `tp tn en swing_hi swing_ok vdd vss` |
 | coil (models/coil.sp) | `tp tn ct` (substrate returns to node 0 inside) |
 | div_cml | `ip in op on en vdd vss` |
@@ -52,7 +55,7 @@ with its reason.
 | pfd | `ref div en up upb dn dnb vdd vss` |
 | cp | `up upb dn dnb vp vref ibias en hold vdd vss` (`ibias` added: the pump's current comes from `bias`) |
 | bbpd | `ref div clk_dig en bb0 bb1 vdd vss` |
-| bias | `en ibias_osc ibias_cp vref vdd vss` |
+| bias | `en ibias_osc ibias_cp ibias_reg vref vtc vdd vss` |
 | wake | not built yet |
 
 Active levels: every `en` is active high; `start` high shorts R_B; `hold` high ties `vp` to `vref`;
@@ -67,7 +70,8 @@ osc tp/tn (8 GHz, coil between tp and tn, ct at vdd, 20 fF PHY load a side)
    -> div_cml (4 GHz) -> div_buf (CMOS 4 GHz) -> div_tspc x4 -> div_out -> fdiv 250 MHz -> pfd.div, bbpd.div
 pfd up/dn -> cp -> vp (R || C to vref) -> osc.vp
 pll_ctrl fine/band/ptrim -> kit buffers -> osc
-osc_reg (en = osc_en, vg_trim held) -> vg, start -> osc
+osc_reg (en = osc_en) -> vg, start -> osc; pll_ctrl tail_trim (held) -> kit buffers -> osc
+bias -> ibias_osc, vtc -> osc; ibias_reg -> osc_reg
 osc tp/tn -> osc_pk -> swing_hi, swing_ok -> kit buffers -> pll_ctrl
 ```
 
@@ -80,7 +84,7 @@ osc tp/tn -> osc_pk -> swing_hi, swing_ok -> kit buffers -> pll_ctrl
 | bank | 4-bit binary cmim bank, band step 50-80 MHz over corners |
 | fine DAC | 10 bits, LSB <= 180 kHz, monotonic, range >= 2.2 band steps and >= 140 MHz at every corner |
 | prop varactor | Kvp about 270 MHz/V at mid ptrim, range +-40 % by ptrim |
-| osc_reg | step 4-8 ns; vg at the run level set by vg_trim from enable on (start drive); <= 50 uA running |
+| osc_reg | step 8-15 ns at the start level (run level + 0.03-0.43 V), then the run level through a x32 copy for a 7-12 ns hand-over; vg within 20 mV of the run level 5 ns after it; <= 50 uA running |
 | osc_pk | thresholds within +-10 % over corners; <= 0.2 mW; off when en is low |
 | div_cml | <= 2.5 mA; divides 6-9 GHz at every corner |
 | div_tspc | first stage 4.2 GHz at slow-hot |
