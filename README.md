@@ -43,40 +43,43 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 ## Results
 
-Figures from the CI run on be88bc8 (the CI run on 438ecab, after a mend that changes no figure,
-read every figure the same; `bash .ci/run` on a clean clone, empty HOME; run folders
-`build/signoff/winklock/spec/BENCH/CORNER`; SIGNOFF OPEN, every miss on the open list), schematic
-unless marked model. "met" means met at every corner and temperature that the row names; the open
-list (`signoff/pending`, printed by CI) says why a row is not.
+Figures from the CI run on 529c460 (`bash .ci/run` on a clean clone, empty HOME; run folders
+`build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. That run ended SIGNOFF
+FAIL on one row, drift_fixed, a project row new with the class-C core and missed at every corner;
+the open list now holds it, and nothing else in the product changed after the run. "met" means met
+at every corner and temperature that the row names; the open list (`signoff/pending`, printed by
+CI) says why a row is not.
 
 | # | row | limit | value (worst over the run's points) | bench | kind | status |
 |---|---|---|---|---|---|---|
-| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.012-7.565, f_high 8.118-8.657 GHz; every window settled | `osc`, 9 points | schematic | met |
-| 1 | band_overlap | >= 30 % | 40.95-49.73 % | `osc`, 9 points | schematic | met |
-| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 202.9-281.8 deg (typ 27 C 224.9; slow 125 C 281.8): class AB | `osc`, 9 points | schematic | open |
-| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.24-7.66 ns | `start`, 9 points | schematic | met |
-| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.930-4.466, fast 3.932-4.411, slow 3.980-4.484 MHz | `model` typ/fast/slow | model | met |
-| 3 | peaking | <= 1.5 dB | typ 0.254, fast 0.232, slow 0.160 dB | `model` | model | met |
-| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.287, fast 0.511, slow 0.455 ps | `model` | model: every term from .noise and the ISFs (the divider's latches from charge kicks on the running chain) but the PFD's kit flops (100 fs budget) | met |
-| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 3.81 ps; nominal typ 0.149, fast 0.027, slow 0.103 ps | `pfd`, on the IP's divided path (last div_tspc stage and div_out) | schematic | met |
-| 6 | ref_spur | <= -40 dBc | typ -65.9, fast -67.9, slow -60.7 dBc (Kvp 218 / 200 / 262 MHz/V from its own deck) | `pfd` | schematic | met |
-| 7 | wake | <= 1000 ns | typ 516, fast 512, slow 536 ns (8 cases a corner) | `model` | model (the logic under cocotb) | met |
-| 8 | power | <= 40 mW at typ | 9.30 mW (analog core on transistors, logic not included); fast 10.25, slow 7.98 | `loop`, run C | schematic | met |
-| - | cold_lock (stretch) | <= 5 us | typ 7.07, fast 6.66, slow 7.81 us (four cold-start cases around each corner's fit; the figure moves by up to 0.8 us with fits that differ in their last digits) | `model` | model (the logic under cocotb) | stretch, missed |
-| - | lock_typ, lock | <= 5 ps | typ 4.18, fast 2.73, slow 3.96 ps (run S, last 32 of 128 closed cycles) | `loop`, run S (phase accumulator to the third divider stage; the fourth div_tspc, div_out, ref_in, pfd, cp, bbpd, bias on transistors) | schematic + behavioural osc/divider | met |
-| - | divide_count | 0 cycles | 0 at typ, fast, slow (320.13 / 320.14 / 320.13 cycles over run C's last ten reference cycles, the oscillator's phase read at both edges) | `loop`, run C | schematic | met |
-| - | correction_sign | 1 | 1 at typ, fast, slow | `loop`, run C | schematic | met |
-| - | agreement | <= 20 % | typ 5.55, fast 2.10, slow 11.68 % | `loop`, run C and the model from its measured state | schematic and model | met |
+| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.088-7.213, f_high 8.081-8.197 GHz (at least 81 MHz to spare); every window settled | `osc`, 9 points | schematic | met |
+| 1 | band_overlap | >= 30 % | 45.86-57.71 % | `osc`, 9 points | schematic | met |
+| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 137.5-175.5 deg (typ 27 C 147.6; slow 125 C 175.5), every band at the calibrated code (codes 3-12) | `osc`, 9 points | schematic | met |
+| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 5.64-15.04 ns; step 8.4-14.7 ns at a start level 121-717 mV above the pair's vth; vg within 17.2 mV of the run level 5 ns after the hand-over | `start`, 9 points | schematic | met |
+| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.913-4.559, slow 3.972-4.522, fast 3.996-4.559 MHz | `model` typ/slow/fast | model | met |
+| 3 | peaking | <= 1.5 dB | typ 0.244, slow 0.206, fast 0.357 dB | `model` | model | met |
+| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.407, slow 0.552, fast 0.297 ps | `model` | model: every term from .noise and the ISFs, with the tail, regulator and vtc terms | met |
+| - | oscillator phase noise (estimate, printed) | FoM >= 185 dBc/Hz (budget) | L(1 MHz) -104.2 / -105.9 / -106.4 dBc/Hz, FoM 177.2 / 178.3 / 180.5, Leeson F 12.2 / 3.1 / 12.1 (typ / slow / fast) | `model` | model | budget missed (open list) |
+| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 3.81 ps; nominal typ 0.149, slow 0.053, fast 0.028 ps | `pfd`, on the IP's divided path | schematic | met |
+| 6 | ref_spur | <= -40 dBc | typ -62.96, slow -59.02, fast -65.28 dBc (Kvp 307 / 313 / 286 MHz/V from its own deck) | `pfd` | schematic | met |
+| 7 | wake | <= 1000 ns | typ 642.5, slow 550.1, fast 571.1 ns | `model` | model (the logic under cocotb) | met |
+| 8 | power | <= 40 mW at typ | 7.75 mW (analog core on transistors, logic not included); slow 7.08, fast 8.54 | `loop`, run C | schematic | met |
+| - | cold_lock (stretch) | <= 5 us | typ 7.34, slow 6.07, fast 10.58 us | `model` | model (the logic under cocotb) | stretch, missed |
+| - | lock_typ, lock | <= 5 ps | typ 0.964, slow 3.103, fast 0.374 ps (run S) | `loop`, run S | schematic + behavioural osc/divider | met |
+| - | divide_count | 0 cycles | 0 at typ, slow, fast | `loop`, run C | schematic | met |
+| - | correction_sign | 1 | 1 at typ, slow, fast | `loop`, run C | schematic | met |
+| - | agreement | <= 20 % | typ 7.98, slow 7.20, fast 5.16 % | `loop`, run C and the model from its measured state | schematic and model | met |
 | - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.476 GHz worst (slow 125 C) | `div`, 9 points | schematic | met |
 | - | div_edge_match (project) | <= 2 ps, every corner, -40/27/125 C | 0.13-0.50 ps | `edge`, 9 points | schematic | met |
-| - | drift_lock (project) | 0 lock drops | 0 at typ, fast, slow; worst phase error while hopping 25.0 / 43.6 / 96.9 ps, 5-6 hops (ramp 5 C/us, -40 to 125 C and back, from either end) | `model` | model (the logic under cocotb; the hop alone carries it) | met |
-| - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0 of 26 cases, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit | met |
+| - | drift_lock (project) | 0 lock drops | 0 at typ, slow, fast | `model` | model (the logic under cocotb) | met |
+| - | drift_fixed (project) | <= 0.3 band steps p-p | typ 0.473, slow 0.381, fast 0.395 (band 8, fine 0/512/1023, -40 to 125 C, codes held) | `model` | model (f from the drift decks, schematic) | open |
+| - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit | met |
 | - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow is not built yet |
 
 The loop bench's transistor runs start in the run state (enable from the operating point, a
 0.4 pC kick into the tank, as the fit's oscillator decks do). Open runs of the oscillator side give
-the fine curve near the code, and run C's own window reads the preset error (typ -0.091, fast
-+1.119, slow -0.792 MHz); the middle open run (or one at run C's code) goes on 40 ns past the window
+the fine curve near the code, and run C's own window reads the preset error (typ -0.907, slow
+-0.433, fast -0.250 MHz; CI run on 529c460); the middle open run (or one at run C's code) goes on 40 ns past the window
 and gives the open-loop course that sign_ok and the model carry, held at its last value beyond. The
 model starts from run C's measured state, including the closing edge (its e, with the pump still
 off) and the arbiter's pair that the logic samples there, and carries the detectors' charge against
@@ -91,16 +94,11 @@ Plots (generated by `make plots`, model/plots.py; model and schematic as each sa
 
 CI time: the CI log prints the sign-off's CPU minutes (user and system of every bench and fault
 run, summed) and the wall minutes of each bench run (`make bench-times`). `make signoff` runs half
-the cores' bench runs at once (at least two): the loop bench runs up to three ngspice processes and
-the model bench two, so one bench run a core had held twice as many processes as cores, and each
-run's CPU time had come out 1.6-1.8 times a quiet machine's. In the CI run on 438ecab signoff took
-166.7 CPU-minutes in 34.5 minutes wall on 8 cores (four bench runs at once; faults 3 minutes),
-within the 180 CPU-minute aim; the CI run on be88bc8, the same benches, took 187.6 in 38.9, so the
-sum moves by some 10 % with the machine (318.3 in 48.5 in the CI run on 2c699ac). A 2-core machine
-would need about 85-100 minutes. The loop bench is about half of it (about 27-30 CPU-minutes a
-corner: run C 8.3-9.6, run S 8.0-9.8, the open runs 8, its fit about 5), the osc bench 37-44
-(4.1-4.9 a point at nine points), the model bench about 16 (5.5 a corner, and 5.5 more for its
-fault), the start bench 13-14, the pfd bench 4.
+the cores' bench runs at once (at least two). In the CI run on 529c460 signoff took 227.7
+CPU-minutes in 47.6 minutes wall on 8 cores, over the 180 CPU-minute aim (open list, case_ci_time):
+wall minutes summed over each bench's runs osc 69.9 (nine points of 268.5 ns), loop 53.8, start
+18.5, model 11.7, pfd 4.7, div 2.2, edge 0.8. The CI run on 438ecab, on the class-AB core, took 166.7
+in 34.5.
 
 ## Tools the project needs
 

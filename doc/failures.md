@@ -778,3 +778,65 @@ unless a note says otherwise; the run that showed each is named.
 - **A band's window depends on the order of bank changes by up to 2.1 MHz** at ss -40 C (bands
   11-15 at fine 0) while every window's drift stays under 1.4 MHz/ns: a tail slower than the drift
   check sees (not fixed; overlap at slow -40 C moved 41.54 to 40.95 %).
+
+## The class-C core (osc, osc_reg, osc_pk, bias, coil; benches `osc`, `start`, `model`, `loop`)
+
+- **A 64u pair was class AB at every point** (conduction 203-282 deg, CI run on be88bc8). Cause:
+  with a saturated tail and a tail capacitor the pair's mean current is the tail's, so its width
+  against that current sets the conduction; the run level only moved the source node. Fix: a
+  224u pair in place of the fixed tank capacitor, C_B 1.2 pF, the tail current set by tail_trim.
+- **At slow 125 C band 0 even a 384u pair stayed at 184-190 deg** (scratch runs with an ideal
+  vg). Cause: the coil model's halves were uncoupled, so the core's 2f current pulses, which flow
+  in common mode, saw 0.25 nH and put ~0.15 V of 2f ripple on both drains; it flattened each gate's
+  peak (the gate follows the opposite drain) and held it above threshold longer. The halves of a
+  symmetric spiral are interleaved and coupled: with k = 0.5 (same 1 nH and Q 10 differential,
+  0.08 nH common mode) the same core read 164 deg. Fix: models/coil.sp with k = 0.5.
+- **A run level from a diode and a PTAT drop could not follow the tail's Vdsat.** Needed: vg 0.47
+  V (ff -40 C) to 0.63 V (ss 125 C) for 75 mV of headroom; the offset over the tail diode's own Vgs
+  rose 0.02 -> 0.055 -> 0.12 V from -40 to 125 C, faster than PTAT. Fix: bias's ibias_reg is two
+  PTAT units less 0.8 of a V/R unit (9-38 uA). Not fixed: the process spread (see the open list).
+- **The regulator's copy mirrored a reference that charged from 0 V through 20 uA** and vg crept
+  up for 70 ns. Fix: the run branch runs through standby on its own node and joins vg after start.
+- **The kit's rppd takes no m=**: the copy's R/64 segments were the unit value. Fix: widths.
+- **vg sat 40 mV under the run branch at slow 125 C** behind two series NMOS with 0.5 V of drive.
+  Fix: a PMOS pair beside them.
+- **osc_pk read its swing 18 mV short 70 ns after enable at ss -40 C** (300 kohm coupling charging
+  from 0 V): the calibration chose a code too high. Fix: 100 kohm (0.5 mV short at 60 ns); the
+  osc bench reads at 61-85 ns. swing_hi retuned to trip at 1.33-1.65 Vpp settled (tap 0.785).
+- **The tail mirror's noise set the oscillator's phase noise** (Leeson F 15-197, FoM 167-173 dBc/Hz;
+  model bench on the first class-C core): the bias's PTAT devices and the tail diode, copied ~30x into
+  a core whose f moves ~40 MHz per mA. Fix: a 1 Mohm / 2.4 pF filter (pole ~65 kHz) on the mirror's
+  gate line, kept biased through standby (the core is off with its gates at vss), the legs switched
+  at their drains.
+- **The tank fell 1.0-1.3 band steps at fixed codes from -40 to 125 C** with vtc a PTAT unit
+  across 30 kohm (0.40-0.79 V; model bench drift decks, design runs): vtc sat in the temperature
+  varactor's flat region cold (df/dvtc 71 MHz/V at fast -40 C against 231 at typ) while the tank's
+  fall steepens hot (typ fine 512: 8.5 MHz from -40 to 27 C, 42 MHz from 27 to 125 C). Fix: vtc a
+  PTAT unit less 0.56 of a V/R unit across 80 kohm (0.3 V at -40 C to 0.81-0.91 V at 125 C), so the
+  varactor leaves its flat region as T rises: 0.26 / 0.21 / 0.14 band steps (typ / slow / fast).
+- **vtc then became the largest jitter term** (384 fs at typ behind a 200 kohm filter): the PTAT
+  unit's flicker times the larger resistor, below the loop's bandwidth. Fix: a 2 Mohm filter (pole
+  ~38 kHz); 176 fs at typ. vtc now settles ~20 us after the bias is enabled (open list).
+- **The regulator's step was 4.8-8.3 ns** against 8-15 (C_rec sized for ~5.5 ns). Fix: C_rec
+  0.24 pF (8.4-14.7 ns over the nine points).
+- **The x128 copy sat 45 mV off the run branch at slow 125 C** after start fell: its mirror's drain
+  had 0.14 V from the PMOS diode, 3.2 um fingers against mdr's 1.6 um, an 80 um start switch
+  dropping 10-36 mV. Fix: a x32 copy in mdr's own fingers and ratios (-17.7 to +17.9 mV 5 ns after
+  the hand-over over the nine points, against 20 mV: met by trims, little margin).
+- **The osc bench's calibration read before osc_pk had settled** and chose a code whose settled
+  swing_hi was high (ss 27 and -40 C); **the cold bank settles grew** on the new core (a set bit
+  overshoots and relaxes for up to 7 ns). Fix: the reads follow osc_pk's settling, each run checks
+  the read at the result against the detector's settled margin, and the bank's settles were
+  re-measured at ss and tt -40 C. The bench grew from 160 to 268.5 ns (open list: CI time).
+- **ngspice's TRIG/TARG with TD read a period group 35 fs off** where a crossing fell just after
+  TD (+4.23 MHz/ns of false drift at ff 125 C). Fix: periods from the crossings in osc_pair.dat.
+- **The loop's open runs missed run C by 2.1 MHz at slow**: they held tail_trim from the operating
+  point while run C's logic steps it from 0, and the core keeps that start's history (vg 6 mV,
+  source node 5.5 mV apart 25 ns later). Fix: the open runs' tail bits step with the other codes.
+- **A second transient after `alter` in one ngspice session** started the drift decks from a
+  disturbed state (vg -0.98 V). Fix: one ngspice run per code.
+- **The drift at fixed codes came back to 0.38-0.47 band steps on the final core** (model bench,
+  CI run on 529c460; 0.26 / 0.21 / 0.14 at typ / slow / fast on the core before the tail legs'
+  final sizing, the held codes from the osc bench and the regulator's PMOS path). The tank's fall
+  with T depends on the core's bias, and vtc's span was fitted to the earlier one. Not fixed: vtc
+  is to be re-fitted on the final core (open list, drift_fixed).
