@@ -838,5 +838,10 @@ unless a note says otherwise; the run that showed each is named.
 - **The drift at fixed codes came back to 0.38-0.47 band steps on the final core** (model bench,
   CI run on 529c460; 0.26 / 0.21 / 0.14 at typ / slow / fast on the core before the tail legs'
   final sizing, the held codes from the osc bench and the regulator's PMOS path). The tank's fall
-  with T depends on the core's bias, and vtc's span was fitted to the earlier one. Not fixed: vtc
-  is to be re-fitted on the final core (open list, drift_fixed).
+  with T depends on the core's bias, and vtc's span was fitted to the earlier one: the final core
+  is over-compensated, f rising 12-25 MHz from -40 to 125 C (typ fine 0: -4.0 / -10.9 / +14.9 MHz
+  at -40 / 27 / 125 C about their mean). A scratch deck of the oscillator side (bias, osc_reg,
+  osc, osc_pk, coil, div_cml; typ, code 7, 45 ns from enable) read 0.18-0.31 steps with vtc's
+  80 kohm and 0.20-0.26 with 72 kohm; it reads less drift than the model's drift decks, so it only
+  points the way. Not fixed: vtc is to be re-fitted on the final core against the model bench's own
+  drift decks (open list, drift_fixed).
