@@ -7,6 +7,8 @@ fast and hot at the low supply, and passives against transistors. They are desig
 block's shortest bench, outside CI (`make crossings`, configuration benches/crossings.toml: the
 loop's configuration plus these four corners). Every figure is schematic (block decks with junction
 areas and estimated wire loads); the pfd bench ran its nominal sample only (no mismatch samples).
+They predate the class-C core (the pair, tail, regulator and vtc of the CI run on 529c460): the osc
+and start figures below are the class-AB core's, and are not re-run on the present one (open list).
 
 | crossing | process | vdd (V) | temp (C) | res, cap, hbt |
 |---|---|---|---|---|
