@@ -46,7 +46,9 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 Figures from the CI run on 529c460 (`bash .ci/run` on a clean clone, empty HOME; run folders
 `build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. That run ended SIGNOFF
 FAIL on one row, drift_fixed, a project row new with the class-C core and missed at every corner;
-the open list now holds it, and nothing else in the product changed after the run. "met" means met
+the open list now holds it, and nothing else in the product changed after the run. The CI run on
+db91d14 (the open list and docs changed, nothing else) read every row's figure the same and ended
+SIGNOFF OPEN, rc 0: signoff 224.2 CPU-minutes in 47.0 minutes wall, make test 47 minutes. "met" means met
 at every corner and temperature that the row names; the open list (`signoff/pending`, printed by
 CI) says why a row is not.
 
