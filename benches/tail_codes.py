@@ -4,12 +4,12 @@ reads it. Writes benches/tail_code.inc, the same table as bench sources through 
 import sys
 from pathlib import Path
 
-CODES = {  # (process, temp C): code, as the osc bench's calibration chose it
+CODES = {  # (process, temp C): code, as the osc bench's calibration chose it in design runs on
+           # 0762fb4 and 31acef0 (the CI run on 529c460 chose the same but 8 at ss 125 C)
     ("tt", -40): 7, ("tt", 27): 7, ("tt", 125): 6,
     ("ss", -40): 12, ("ss", 27): 9, ("ss", 125): 9,
     ("ff", -40): 3, ("ff", 27): 3, ("ff", 125): 3,
 }
-VDD = {"ss": 1.14, "tt": 1.2, "ff": 1.26}
 
 
 def code(process, temp_c):

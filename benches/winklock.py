@@ -124,7 +124,7 @@ def noise_figures(blocks, figs):
         f"centre tap), FoM {fom:.1f} dB; Leeson's form with the coil's Q {blocks.q_tank:.2f}, Rp "
         f"{blocks.rp_tank:.0f} ohm and the swing {blocks.swing_isf:.3f} Vpp would need F = "
         f"{lee:.2f} at 1 MHz")
-    wsl = noise.osc_free(blocks, i["f_isf"], temp_c, np.array([1e6]))[0]
+    wsl = lf[1]                                   # S_phi at 1 MHz, f1[1]
     white = on["s_white"] / (2 * np.pi * 1e6) ** 2
     say(f"  at 1 MHz: white part (ISF-weighted .noise) F = "
         f"{noise.leeson_f(blocks, i['f_isf'], temp_c, s_phi=white):.2f}, slow part (source node "

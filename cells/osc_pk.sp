@@ -22,9 +22,9 @@ XMOFF nbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 Cw_nbn nbn vss 2f
 
 *---- threshold divider: vb 0.600, ok 0.680, hi 0.785 of vdd (rhigh, 100 kohm, ~12 uA) --------
-* hi: ~1.45-1.7 Vpp differential on the loaded tank (band 8, settled in circuit: 1.53 at tt 27 C,
-* 1.46 at ss 125 C, 1.63-1.68 at ff -40 and 125 C), so band 8's calibrated swing sits a code step
-* below it; ok: about half of it. The detector's gain, pk - rh against the tank's Vpp, is
+* hi: ~1.33-1.65 Vpp differential on the loaded tank (band 8, settled in circuit, scratch runs:
+* 1.49 at tt 27 C, 1.33 / 1.40 at ss -40 / 125 C, 1.61 / 1.65 at ff -40 / 125 C), so band 8's
+* calibrated swing sits a code step below it; ok: about half of it. The detector's gain, pk - rh against the tank's Vpp, is
 * 140-150 mV/Vpp; the peak follower's pulsed conduction sits ~40-70 mV below its replica at the
 * mean current (n.Vt.ln of the peak-to-mean ratio), and the taps include it.
 XMDE dt enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
