@@ -76,22 +76,36 @@ def fitted_blocks(run_dir):
 
 
 def fixed_figure(blocks, figs):
-    """drift_fixed_steps: the tank's drift at fixed codes, -40 to 125 C, with vtc (RR-3, AR-9)."""
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    fx = drift.fixed_steps(blocks, figs["drift"], temp_c)
-    if fx is None:
-        say("drift at fixed codes: a temperature holds no oscillation: no drift_fixed_steps")
-        return
-    temps, out = fx
-    for k, (steps, fs, step) in out.items():
-        say(f"  drift at fixed codes, band 8 fine {k}: f at " + " / ".join(
-            f"{t:.0f}" for t in temps) + " C " + " / ".join(f"{(v - np.mean(fs)) / 1e6:+.1f}"
-                                                          for v in fs)
-            + f" MHz from their mean {np.mean(fs) / 1e9:.4f} GHz; band step {step / 1e6:.1f} MHz "
-            f"(band 8 to 9, this corner's table): {steps:.3f} steps peak to peak")
+    """drift_fixed_steps: the tank's drift at codes held from a calibration at one end of the
+    range, -40 to 125 C, with vtc; pushing_mhz_per_v at this corner's temperature."""
+    worst = []
+    for name, case in figs["drift_cases"].items():
+        fx = drift.fixed_steps(blocks, case["f"], None)
+        if fx is None:
+            say(f"drift at fixed codes, {name} code {case['code']}: a temperature holds no "
+                f"oscillation: no drift_fixed_steps")
+            return
+        temps, out = fx
+        for k, (steps, fs, step) in out.items():
+            say(f"  drift, tail_trim {case['code']} held ({name} calibration), band 8 fine {k}: f at "
+                + " / ".join(f"{t:.0f}" for t in temps) + " C " + " / ".join(
+                    f"{(v - np.mean(fs)) / 1e6:+.1f}" for v in fs)
+                + f" MHz from {np.mean(fs) / 1e9:.4f} GHz; band step {step / 1e6:.1f} MHz: "
+                f"{steps:.3f} steps peak to peak")
+        w = max(v[0] for v in out.values())
+        print(f"drift_fixed_steps_{name} = {w:.4f}")
+        worst.append(w)
     say(f"  vtc at this corner {blocks.vtc:.3f} V; its gain {blocks.kvtc / 1e6:.1f} MHz/V "
         f"(osc_isf.sp, band {fit.ISF_BAND})")
-    print(f"drift_fixed_steps = {max(v[0] for v in out.values()):.4f}")
+    print(f"drift_fixed_steps = {max(worst):.4f}")
+    (lo, f_lo), (hi, f_hi) = sorted(figs["push"].items())
+    if f_lo is None or f_hi is None:
+        say("pushing: a supply holds no oscillation: no pushing_mhz_per_v")
+        return
+    dv = (hi - lo) * blocks.vdd
+    say(f"  pushing, band 8 fine 512: {f_lo / 1e9:.5f} / {f_hi / 1e9:.5f} GHz at "
+        f"{lo * blocks.vdd:.3f} / {hi * blocks.vdd:.3f} V")
+    print(f"pushing_mhz_per_v = {(f_hi - f_lo) / dv / 1e6:.2f}")
 
 
 def noise_figures(blocks, figs):

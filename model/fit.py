@@ -740,6 +740,9 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
     run.tail = held_tail(corner, temp)
     log(f"held tail_trim {run.tail} (benches/tail_codes.py) in every oscillator deck")
     ends = [t for t in DRIFT_TEMPS if abs(t - temp) >= 0.5]   # the corner's own runs on side a
+    if len(ends) < 2:
+        ends.append(27.0)                   # a third temperature when the corner sits at an end
+    codes = sorted({held_tail(corner, t) for t in (DRIFT_TEMPS[0], DRIFT_TEMPS[-1])})
     osc_done = Future()
 
     def side_a():
@@ -752,11 +755,13 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
         div = fit_div(run, F_CARRIER, osc["swing"], vdd)
         edges = fit_edges(run, vdd, div["slew"], div["vcm_cml"])
         edges.update(fit_latches(run, vdd, osc["swing"], div))
-        return osc, div, edges, fit_drift(run, vdd, temp)
+        own = {c: fit_drift(run, vdd, temp, c) for c in codes}
+        push = {s: fit_drift(run, vdd * s, temp, run.tail, fines=(512,))[512] for s in PUSH}
+        return osc, div, edges, (own, push)
 
     def side_b():
         env = fit_start(run, vdd, T_STARTUP[0])
-        ends_f = {t: fit_drift(run, vdd, t) for t in ends}
+        ends_f = {(t, c): fit_drift(run, vdd, t, c) for t in ends for c in codes}
         nz = fit_noise(run)
         vref = _vref(run)
         cp = fit_cp(run, vref)
@@ -773,9 +778,14 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
 
     with ThreadPoolExecutor(2) as ex:
         fa, fb = ex.submit(side_a), ex.submit(side_b)
-        osc, div, edges, own_f = fa.result()
+        osc, div, edges, (own_f, push) = fa.result()
         isf, onz, ctrl, nz, vref, cp, pfd, env, ends_f = fb.result()
-    drift = dict(sorted({**ends_f, temp: own_f}.items()))
+    held = {**ends_f, **{(temp, c): v for c, v in own_f.items()}}
+    cases = {}
+    for name, t_cal in (("cold", DRIFT_TEMPS[0]), ("hot", DRIFT_TEMPS[-1])):
+        c = held_tail(corner, t_cal)
+        cases[name] = dict(code=c, f=dict(sorted((t, v) for (t, k), v in held.items() if k == c)))
+    drift = cases["cold"]["f"]              # the drift case's ratios: the cold-start code held
     osc["t_start"] = t_start_of(env, osc["swing"])
     isf["dfdvg"] = dfdvg_of(osc, isf)
     coil = fit_coil(run, isf["f_isf"])      # the noise decks' carrier (Leeson's cross-check)
@@ -804,7 +814,7 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
                        "bb_offset": "0 by the arbiter's symmetry (budget; no bbpd deck here)"})
     isf = {k: v for k, v in isf.items() if k != "h_of"}
     return b, dict(osc=osc, cp=cp, coil=coil, div=div, pfd=pfd, isf=isf, osc_noise=onz,
-                   drift=drift)
+                   drift=drift, drift_cases=cases, push=push)
 
 
 
@@ -1273,25 +1283,29 @@ DRIFT_SETTLED = 2e6  # Hz between the windows [T - 4, T - 2] and [T - 2, T] ns: 
                      # ~1.5 ns then leaves under 0.8 MHz in the last (typ, -40 C: 1.4-2.0 MHz apart
                      # at 7.5 ns, within 0.3 MHz of the 12 ns run's reads)
 DRIFT_TEMPS = (-40.0, 125.0)
-DRIFT_FINES = (512, 0, 1023)   # band 8: the fine code's mid and both ends (design review AR-9)
+DRIFT_FINES = (512, 0, 1023)   # band 8: the fine code's mid and both ends
+PUSH = (0.95, 1.05)            # supply scale for the pushing runs
 
 
-def fit_drift(run, vdd, temp):
-    """f at band 8, ptrim 3, vp = vref and each of DRIFT_FINES at `temp` (the corner's process and
-    supply, every code held, tail_trim the corner's own): {fine: Hz, or None where the core does
-    not hold its swing}. One run a code, each from its own operating point (the DAC settled); a
-    second transient in one ngspice session started from a disturbed state (vg at -1 V 0.1 ns in),
-    so each code is its own deck."""
+def fit_drift(run, vdd, temp, tail, fines=DRIFT_FINES):
+    """f at band 8, ptrim 3, vp = vref and each of `fines` at `temp` (the corner's process, supply
+    `vdd`, every code held, tail_trim `tail`): {fine: Hz, or None where the core does not hold its
+    swing}. One run a code, each from its own operating point (the DAC settled); a second
+    transient in one ngspice session started from a disturbed state (vg at -1 V 0.1 ns in), so
+    each code is its own deck."""
+    lines = [ln if not ln.lower().startswith("vdd vdd 0") else f"Vdd vdd 0 {vdd:.6g}"
+             for ln in circuit_lines()]
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
-                     + circuit_lines())
+                     + lines)
     out = {}
-    for k in DRIFT_FINES:
-        name = f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}_{k}"
+    for k in fines:
+        name = (f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}_t{tail}_"
+                f"v{vdd * 1e3:.0f}_{k}")
         for t_end in T_DRIFT:
             ctrl = (f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\n"
                     f"run\nwrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
             run.run("osc_drift", {"osc_circuit.inc": circ + "\n",
-                                  "osc_drift_codes.inc": codes_inc(vdd, run.tail, 8, k, 3) + ctrl},
+                                  "osc_drift_codes.inc": codes_inc(vdd, tail, 8, k, 3) + ctrl},
                     [f"{name}.dat"], alias=name)
             d = np.loadtxt(run.dir / f"{name}.dat")
             t, x = d[:, 0], d[:, 1]
@@ -1300,7 +1314,7 @@ def fit_drift(run, vdd, temp):
                 break
             tc = _crossings(t, x)
             f_end, f_before = _freq(tc, t_end - 2e-9, t_end), _freq(tc, t_end - 4e-9, t_end - 2e-9)
-            run.log(f"osc_drift at {temp:.0f} C, fine {k}: {f_end / 1e9:.5f} GHz over the last 2 ns "
+            run.log(f"osc_drift at {temp:.0f} C, tail {tail}, {vdd:.3f} V, fine {k}: {f_end / 1e9:.5f} GHz over the last 2 ns "
                     f"of {t_end * 1e9:.1f}, {(f_before - f_end) / 1e6:+.2f} MHz the 2 ns before")
             if abs(f_before - f_end) <= DRIFT_SETTLED:
                 out[k] = f_end
