@@ -63,6 +63,15 @@ unless a note says otherwise; the run that showed each is named.
 - **Temperature drift at fixed codes (open).** Band 8 fine 0 moves 146 MHz from -40 to 125 C,
   against a 122-170 MHz fine range (second review, case 3). No fix yet.
 
+- **Tail legs at L = 1 um did not settle cold (not landed).** Lengthening the tail mirror (diode,
+  base and binary legs) from 0.26 to 1 um at the same W/L, for less flicker, with the legs' ~7.5 pF
+  of gate as the line's filter capacitance and its resistor shorted for ~42 ns from enable, left
+  the -40 C power-up unsettled in the start bench's 34 ns window (envelope 690.6 to 682.3 mV over
+  its last 5 ns, so no t90), while 27 C read 5.89 ns (start bench at typ, schematic, design run on
+  a scratch tree with the bias's fast-start output held low). Cause not yet found: the longer
+  legs' source-node capacitance or the shorted line's course at start. The core keeps its
+  0.26 um legs; the attempt is the first of three on the oscillator's phase noise.
+
 ## Start-up regulator (osc_reg; bench `start`)
 
 - **Bias enabled with the oscillator.** No tail current within 40 ns: the bias cell takes about
