@@ -271,6 +271,97 @@ Review of the plan's changes after RR
      - bias, with vref and vtc, runs through standby; model wake 642.5 / 550.1 / 571.1 ns (typ / slow / fast, CI run on 529c460)
      - met; vtc's settling after the bias is enabled (~20 us) open (case_vtc_settle)
 
+Review of the class-C core
+--------------------------
+
+.. list-table:: CR-1 to CR-8
+   :header-rows: 1
+   :widths: 6 18 26 26 24
+
+   * - id
+     - failing case
+     - test or run
+     - figure
+     - status
+   * - CR-1
+     - held tail codes chosen by supply in some decks and by process in others
+     - ``start`` bench at slow (-40/27/125 C) on the held table chosen by process; ``osc`` bench: held_code_err
+     - benches/tail_code.inc now selects on the kit's sg13g2_lv_nmos_toxo (1.04 ss, 1.0 tt, 0.96 ff), never on vdd; operating-point decks at 1.2 V read codes 12 / 7 / 3 at mos_ss / mos_tt / mos_ff (-40 C); start bench at slow reads t90 10.41-15.04 ns, as in the CI run on 529c460 (design run on ac38410, schematic)
+     - process part built; held_code_err not printed (case_held_code_err); the table's slow 125 C code is 9 where the osc bench chose 8
+   * - CR-2
+     - drift at fixed codes held each temperature's own code
+     - ``model`` bench: drift with the -40 C and the 125 C calibration's code each held across -40..125 C
+     - 0.473 (cold code) / 0.555 (hot code) band steps peak to peak at typ, worst of fine 0/512/1023 (model bench, schematic drift decks, design run on the model code of cf09601)
+     - built; drift_fixed open (0.3 band steps)
+   * - CR-3
+     - oscillator FoM 177-181 dBc/Hz, Leeson F 3-12: bias noise
+     - ``model`` bench: L(1 MHz), FoM, F and terms by source
+     - FoM 177.18 dBc/Hz, F 12.2 at typ (model estimate, design run on cf09601's model code); a first attempt, tail legs at L = 1 um with the line shorted at enable, left the -40 C power-up unsettled (start bench at typ, schematic, scratch tree; design failures)
+     - open (case_osc_phase_noise); run-level filter and cmim tank share not built
+   * - CR-4
+     - class_c, swing and headroom judged only at band 8's code
+     - ``osc`` bench: calibration at bands 0, 8 and 15
+     - the bench calibrates at band 8 and runs every band at that code (CI run on 529c460)
+     - open (case_recal_per_band); the README says what is run
+   * - CR-5
+     - vtc referenced to vss: supply moves f through vdd - vtc
+     - ``model`` bench: supply pushing at fixed codes (band 8, fine 512, vdd -/+5 %)
+     - pushing_mhz_per_v -169.5 at typ (model bench, schematic drift decks, design run on cf09601's model code)
+     - measured; vdd-referenced vtc not built (case_vtc_vdd)
+   * - CR-6
+     - vtc settles ~20 us after bias enable; cold start begins at ~50 ns
+     - ``model`` and ``rtl``: cold start from bias off
+     - no fast start in bias; the logic does not wait
+     - open (case_vtc_settle, case_fast_start)
+   * - CR-7
+     - loop deck ties swing_hi, swing_ok and fdiv to constants
+     - ``loop`` deck
+     - unchanged
+     - open (case_loop_signals)
+   * - CR-8
+     - CI 227.7 CPU-minutes before the drawn core and the flow
+     - CI log
+     - 242.5 CPU-minutes, 51.9 minutes wall on 8 cores (CI run on fcf520e); loop transistor runs at typ 27.2 CPU-minutes before the fit (design run on fcf520e)
+     - open (case_ci_time)
+
+Review of the plan's changes after CR
+-------------------------------------
+
+.. list-table:: AR-11 to AR-15
+   :header-rows: 1
+   :widths: 6 18 26 26 24
+
+   * - id
+     - failing case
+     - test or run
+     - figure
+     - status
+   * - AR-11
+     - vdd less a PTAT drop would add the varactor's span to the tank's fall
+     - ``model`` bench: drift_fixed and pushing
+     - vtc still vss-referenced; pushing -169.5 MHz/V at typ (model bench, design run)
+     - open (case_vtc_vdd)
+   * - AR-12
+     - tail legs leave triode at enable and push charge onto the gate line
+     - ``start`` bench: the line's step at enable and at the calibration's reads
+     - not printed by any bench
+     - open (case_fast_start)
+   * - AR-13
+     - every filtered line far from its level at a cold start from bias off
+     - ``model`` and ``rtl``: cold start from bias off
+     - no fast-start signal; the sequencer does not wait
+     - open (case_fast_start)
+   * - AR-14
+     - a run-level filter on vg would hold the hand-over error
+     - ``start`` bench: vg 5 ns after the hand-over
+     - no run-level filter built; vg within 17.2 mV of the run level 5 ns after the hand-over (CI run on 529c460)
+     - open (case_fast_start, case_osc_phase_noise)
+   * - AR-15
+     - CPU budget with the drawn core and the flow
+     - CI log
+     - as CR-8
+     - open (case_ci_time)
+
 Margins held by the review of the first loop
 ---------------------------------------------
 
