@@ -56,7 +56,7 @@ CI) says why a row is not.
 |---|---|---|---|---|---|---|
 | 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.088-7.213, f_high 8.081-8.197 GHz (at least 81 MHz to spare); every window settled | `osc`, 9 points | schematic | met |
 | 1 | band_overlap | >= 30 % | 45.86-57.71 % | `osc`, 9 points | schematic | met |
-| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 137.5-175.5 deg (typ 27 C 147.6; slow 125 C 175.5), every band at the calibrated code (codes 3-12) | `osc`, 9 points | schematic | met |
+| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 137.5-175.5 deg (typ 27 C 147.6; slow 125 C 175.5), every band at the code calibrated at band 8 (codes 3-12); bands 0 and 15 are not re-calibrated in the bench | `osc`, 9 points | schematic | met |
 | 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 5.64-15.04 ns; step 8.4-14.7 ns at a start level 121-717 mV above the pair's vth; vg within 17.2 mV of the run level 5 ns after the hand-over | `start`, 9 points | schematic | met |
 | 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.913-4.559, slow 3.972-4.522, fast 3.996-4.559 MHz | `model` typ/slow/fast | model | met |
 | 3 | peaking | <= 1.5 dB | typ 0.244, slow 0.206, fast 0.357 dB | `model` | model | met |
@@ -74,7 +74,7 @@ CI) says why a row is not.
 | - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.476 GHz worst (slow 125 C) | `div`, 9 points | schematic | met |
 | - | div_edge_match (project) | <= 2 ps, every corner, -40/27/125 C | 0.13-0.50 ps | `edge`, 9 points | schematic | met |
 | - | drift_lock (project) | 0 lock drops | 0 at typ, slow, fast | `model` | model (the logic under cocotb) | met |
-| - | drift_fixed (project) | <= 0.3 band steps p-p | typ 0.473, slow 0.381, fast 0.395 (band 8, fine 0/512/1023, -40 to 125 C, codes held) | `model` | model (f from the drift decks, schematic) | open |
+| - | drift_fixed (project) | <= 0.3 band steps p-p | typ 0.555, slow 0.445, fast 0.651 (band 8, fine 0/512/1023, -40 to 125 C, the -40 C and the 125 C calibration's code each held across the range, the worse; CI run on 0feb4fa); supply pushing at fixed codes -169.5 / -250.5 / +73.6 MHz/V | `model` | model (f from the drift decks, schematic) | open |
 | - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit | met |
 | - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow is not built yet |
 
