@@ -518,6 +518,8 @@ module pll_ctrl #(
                          S_MANUAL = 4'd12, S_RECAL = 4'd13;
 
   // ---- timing, in clk_dig cycles --------------------------------------------------------------
+  // Bias is enabled with rst_n's release; its fast start shorts every filter for up to 2.5 us.
+  localparam int T_FST    = 375;    // 3.0 us: the first osc_en waits for the fast start
   localparam int T_WAIT   = 6;      // 12 reference cycles after osc_en
   localparam int T_DOG    = 8;      // swing_ok low this long after the wait: retry, then fail
   localparam int T_REARM  = 4;      // osc_en low: the regulator's latched step clears (DR-6)
@@ -643,6 +645,8 @@ module pll_ctrl #(
   logic [3:0]  tail_out;
   logic [5:0]  ndec;                // decisions since the wake close (saturating)
   logic [3:0]  dog;                 // cycles of swing_ok low after the wait
+  logic [8:0]  fst;                 // cycles since reset's release (saturating)
+  logic        fst_done;
   logic        lock_q, lol_q, fail_q;
   // In-lock hops (RR-3). A clamp hop starts at code 1023 or 0, so the code it re-locks at,
   // counted from that end, is the pair's step there; a step taken elsewhere (a re-centre) is not
@@ -739,6 +743,13 @@ module pll_ctrl #(
     land    = dir_up ? 10'd1023 - step_up : step_dn;
   end
 
+  // Fast-start wait: once after reset; re-arm, standby and wake keep the bias on.
+  assign fst_done = (fst == 9'(T_FST));
+  always_ff @(posedge clk_dig or negedge rst_n) begin
+    if (!rst_n)         fst <= '0;
+    else if (!fst_done) fst <= fst + 9'd1;
+  end
+
   always_ff @(posedge clk_dig or negedge rst_n) begin
     if (!rst_n) begin
       st        <= S_OFF;
@@ -798,6 +809,7 @@ module pll_ctrl #(
       if ((stby_s || stby_reg) && (st == S_LOCK || st == S_CLOSE || stby_l)) stby_l <= 1'b1;
 
       if (tm_preset) begin
+        // No fast-start wait: the strap's benches start from their preset levels.
         st        <= S_OFF;
         osc_en    <= 1'b1;
         div_rst_n <= 1'b1;
@@ -840,14 +852,14 @@ module pll_ctrl #(
           end
 
           S_MANUAL: begin
-            osc_en    <= 1'b1;
-            div_rst_n <= 1'b1;
+            osc_en    <= fst_done;
+            div_rst_n <= fst_done;
             lock_q    <= 1'b0;
             l_band    <= k_man[23:20];
             l_ptrim   <= k_man[26:24];
             l_acc     <= k_man[19:0];
-            l_load    <= !man_close;
-            l_en      <= man_close;
+            l_load    <= !man_close || !fst_done;           // closes on a running oscillator only
+            l_en      <= man_close && fst_done;
             l_freeze  <= 1'b0;
             if (mode == 2'd0) begin
               st     <= S_START;
@@ -863,7 +875,10 @@ module pll_ctrl #(
             osc_en    <= 1'b1;
             div_rst_n <= 1'b0;
             l_en      <= 1'b0;
-            if (st == S_START && tmr == 10'd0) begin
+            if (st == S_START && !fst_done) begin
+              osc_en <= 1'b0;                             // fast-start wait
+              tmr    <= '0;
+            end else if (st == S_START && tmr == 10'd0) begin
               tail_q   <= 4'd8;
               l_load   <= 1'b1;
               l_band   <= 4'd8;

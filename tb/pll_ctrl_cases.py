@@ -36,6 +36,8 @@ A_MODE, A_MAN, A_KISEG_LO, A_KISEG_HI, A_KI123, A_PTRIM_LO, A_PTRIM_HI, A_SEARCH
     A_STATUS, A_FINE, A_HOPSTEP, A_HOPS = (4 * i for i in range(13))
 HOP_LO, HOP_HI = 512, 772           # SEARCH's reset values: 0.5 band step about the centre
 T_RELOCK = 125                      # clk_dig cycles: 1 us
+T_FST = 375                         # clk_dig cycles: first osc_en after reset's release (3 us)
+N_WAKE = 8                          # clk_dig cycles: osc_en after a standby request falls
 
 
 def swing_thr_bands(band):
@@ -218,14 +220,17 @@ async def cold(bn, fref, f_offset=0.0, swing_thr=swing_thr_bands):
     held = all(h["lock"] for h in bn.hist[-300:])
     h = bn.last()
     a = amp_codes(bn)
-    ok = held and bn.settled() and not h["fail"] and amp_ok(bn, a) and bn.regs_ok
+    c_on = next(x["c"] for x in bn.hist if x["osc_en"])
+    waited = T_FST <= c_on <= T_FST + 4                # the bias's fast start
+    ok = held and bn.settled() and not h["fail"] and amp_ok(bn, a) and bn.regs_ok and waited
     # from reset's release to |e| staying within 5 ps up to the run's end (the cold_lock figure)
     bad = [c for c, x in bn.e_hist if abs(x) > WITHIN_PS]
     if bn.settled():
         bn.t_within_us = ((bad[-1] + 1) if bad else bn.e_hist[0][0]) * T_CLK * 1e6
     if a is not None:
         bn.extra = dict(recal_cycles=a["recal_cycles"])
-    return ok, (f"lock at {t_lock:.2f} us, band {h['band']} fine {h['fine']}, {amp_words(a)}, "
+    return ok, (f"osc_en from cycle {c_on}, lock at {t_lock:.2f} us, band {h['band']} fine "
+                f"{h['fine']}, {amp_words(a)}, "
                 f"lock held {held}, |e| <= 5 ps over 64 edges {bn.settled()}"
                 + (f", within 5 ps from {bn.t_within_us:.2f} us" if bn.settled() else ""))
 
@@ -256,8 +261,10 @@ async def wake(bn, sign, phase, fref=250e6):
     await bn.run(10)
     bn.e0_next = phase * T_PHASE0
     bn.dut.stby.value = 0
+    c_rel = bn.cycle
     await bn.run(20, until=lambda h: h["osc_en"])
     c_en = bn.cycle
+    no_wait = bn.last()["osc_en"] and c_en - c_rel <= N_WAKE
     n_e0 = len(bn.e_hist)
     await bn.run(400, until=lambda h: h["lock"] or h["fail"])
     await bn.run(200)
@@ -267,9 +274,10 @@ async def wake(bn, sign, phase, fref=250e6):
     h = bn.last()
     held = all(x["tail"] == tail0 for x in bn.hist[n_lock:])
     ok = (e and bn.settled() and t_settle is not None and t_settle <= 1000 and h["lock"]
-          and not h["lol"] and not h["fail"] and held)
+          and not h["lol"] and not h["fail"] and held and no_wait)
     ts = "never" if t_settle is None else f"{t_settle:.0f} ns"
-    return ok, (f"within 5 ps {ts} after osc_en, lock {h['lock']}, band {h['band']} fine {h['fine']}, "
+    return ok, (f"osc_en {c_en - c_rel} cycles after the request fell, "
+                f"within 5 ps {ts} after osc_en, lock {h['lock']}, band {h['band']} fine {h['fine']}, "
                 f"tail_trim {tail0} held through standby and wake {held}")
 
 
@@ -317,7 +325,7 @@ async def one_cycle_standby(bn):
 
 async def dead_osc(bn):
     await bn.reset(250e6, dead=True)
-    await bn.run(400, until=lambda h: h["fail"])
+    await bn.run(800, until=lambda h: h["fail"])
     en = [h["osc_en"] for h in bn.hist]
     rises = sum(1 for a, b in zip([0] + en, en) if b and not a)
     sts = {h["st"] for h in bn.hist}
@@ -358,7 +366,7 @@ async def clamp(bn, high):
     f_end = float(bn.b.f(band, 1023 if high else 0, bn.b.vref, 4))
     f_offset = N * 250e6 - f_end + (-100e6 if high else 100e6)
     await bn.reset(250e6, f_offset, regs=((A_MAN, man), (A_MODE, 1)))
-    await bn.run(30)
+    await bn.run(T_FST + 30)
     await bn.apb(A_MODE, 1 | 4)
     n0 = len(bn.hist)
     await bn.run(400)
@@ -533,7 +541,7 @@ async def amp(bn, thr):
     """A cold start at 250 MHz with the case's swing_hi level by band, up to the close: both
     calibrations' codes (the cold cases follow the code on through lock)."""
     await bn.reset(250e6, swing_thr=thr)
-    got = await bn.run(1000, until=lambda h: h["st"] == S_CLOSE)
+    got = await bn.run(1500, until=lambda h: h["st"] == S_CLOSE)
     await bn.run(4)
     a = amp_codes(bn)
     return got and amp_ok(bn, a), amp_words(a)

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Runs the logic's Icarus tests (reset test, directed test), the lint and the synthesis check, and prints
+# Runs the logic's Icarus tests (reset test, directed tests), the lint and the synthesis check, and prints
 # "N passed, N failed". Exit status 1 when any check failed. Usage: sh tb/run.sh [work folder]
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -13,7 +13,7 @@ count() {   # count CHECK lines of a log
   grep -E '^(CHECK .* fail|INFO)' "$1"
 }
 
-for tb in pll_ctrl_reset_tb pll_ctrl_directed_tb; do
+for tb in pll_ctrl_reset_tb pll_ctrl_directed_tb pll_ctrl_start_tb; do
   # The test bench comes first: its `timescale carries on into the RTL, which names none.
   # Icarus's "sorry: constant selects in always_*" notes only say that an always_comb block is
   # sensitive to a whole vector; they change no result, so they are filtered.

@@ -49,14 +49,20 @@ reads true with the reference stopped. Source: rtl/pll_ctrl.sv (modules `pll_reg
 | | | 15:8 | late | 0 | of those, hops that did not re-lock within 1 us (lock fell; saturates) |
 | | | 16 | pending | 0 | a hop in lock is re-locking now |
 
-Sequencer states: 0 off, 1 cold start, 2 amplitude calibration, 3 band search, 4 closing (cold, or
-after a hop), 5 locked, 6 standby, 7 wake (oscillator on, 12-cycle wait and watchdog), 8 wake close
+Sequencer states: 0 off, 1 cold start (fast-start wait, oscillator on, 12-cycle wait and
+watchdog), 2 amplitude calibration, 3 band search, 4 closing (cold, or after a hop), 5 locked,
+6 standby, 7 wake (oscillator on, 12-cycle wait and watchdog), 8 wake close
 (divider released, detectors enabled, release rule), 9 re-arm (oscillator off 4 cycles before the
 retry), 10 reference lost, 11 fail, 12 manual, 13 amplitude re-calibration (at the searched
 band, before the close).
 
 ## Sequencer rules (fixed in the logic)
 
+- Fast-start wait: the bias is enabled with `rst_n`'s release and its fast start shorts every
+  filtered line (tail gate, `vtc`, run level) for up to 2.5 us, so the first osc_en after reset
+  waits 375 cycles (3.0 us), in auto and manual mode alike (manual keeps the loop open until
+  then). Bias runs until reset, so a re-arm, a mode change and a wake do not wait again. The
+  `tm_preset` strap does not wait.
 - Cold start: osc_en, 12 reference cycles, then `swing_ok` must rise within 8 cycles, else the
   oscillator is re-armed (osc_en low 4 cycles) and retried once, then `fail`. The divider is
   released once the swing is seen.
@@ -144,7 +150,7 @@ its 28 cases pass around that table (build/rtl). The reset values were derived a
 | swing_hi, swing_ok | in | osc_pk comparators (synchronised) |
 | en_det | in | from the wake cell: the detectors are enabled (synchronised); wake closes the loop on it |
 | stby | in | link idle: standby request (synchronised; a one-cycle request is kept) |
-| tm_preset | in | static strap: 1 runs the loop from loop_en, preset_load, preset_band, preset_ptrim and preset_acc, and takes tail_trim from preset_tail (the loop benches and the model), the sequencer at rest |
+| tm_preset | in | static strap: 1 runs the loop from loop_en, preset_load, preset_band, preset_ptrim and preset_acc, and takes tail_trim from preset_tail (the loop benches and the model), the sequencer at rest, osc_en high with no fast-start wait |
 | fine, band, ptrim, tail_trim | out | codes to the oscillator through kit buffers; tail_trim resets to 8 |
 | osc_en, div_rst_n | out | to the wake cell, which retimes them to the reference |
 | hold, cp_en | out | pump: hold ties vp to vref (also raised at once by the fdiv-domain ref_lost) |
