@@ -2,7 +2,7 @@ wink-lock closed loop on transistors (bench `loop`, run C)
 *
 * Every analog block of the loop as transistors (cells/top/winklock_core.sp: bias, ref_in,
 * osc_reg, osc with its coil, div_cml, div_buf, four div_tspc, pfd, cp, bbpd), the logic
-* rtl/pll_ctrl.sv co-simulated through d_cosim (Icarus), its codes reaching the analog through the
+* rtl/files.f co-simulated through d_cosim (Icarus), its codes reaching the analog through the
 * core's kit buffers. benches/loop_tr.py fills the @NAMES@ of this deck (run C): the open runs'
 * preset, open loop (hold) through the measured window; there the run pauses and writes its
 * waveforms, and the bench sets the moved reference train (+30 ps of phase error at the first closed

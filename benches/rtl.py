@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-RTL = ROOT / "rtl" / "pll_ctrl.sv"
+RTL = ROOT / "rtl" / "files.f"
 
 
 def say(msg):
@@ -21,8 +21,9 @@ def say(msg):
 
 def reset_test(work):
     vvp = work / "reset_tb.vvp"
+    from model.runner import sources_of
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "pll_ctrl_reset_tb",
-                            str(ROOT / "tb" / "pll_ctrl_reset_tb.sv"), str(RTL)],
+                            str(ROOT / "tb" / "pll_ctrl_reset_tb.sv"), *map(str, sources_of([RTL]))],
                            capture_output=True, text=True)
     if build.returncode != 0 or not vvp.exists():
         raise RuntimeError(f"reset test does not build: {build.stdout}{build.stderr}")

@@ -189,7 +189,7 @@ def drift_figures(blocks, figs, run_dir, temp_c):
         f"backstop): f at fixed codes {pts} of the fit (band 8, fine 512, ptrim 3, vp = vref, "
         f"applied to every code); fref {dr['fref'] / 1e6:.4f} MHz; ramp {dr['rate_c_per_us']:.1f} "
         f"C/us ({slope * dr['rate_c_per_us'] / 1e6:+.2f} MHz/us at fixed codes), far faster than a "
-        f"real die's; {len(res)} cases on rtl/pll_ctrl.sv (cocotb, Icarus) in {time.time() - t0:.1f} s")
+        f"real die's; {len(res)} cases on rtl/files.f (cocotb, Icarus) in {time.time() - t0:.1f} s")
     for name, r in res.items():
         say(f"  {name}: {'pass' if r['ok'] else 'MISS'}: {r['words']}")
     if any(r.get("drops") is None or r.get("e_max_ps") is None for r in res.values()):
@@ -245,7 +245,7 @@ def model_figures(blocks, t_start, run_dir, temp_c):
     jobs = wake.cases(blocks, [FREFS[0], FREFS[-1]], table, t_start, sig8)
     t0 = time.time()
     res = loop.run_logic(blocks, jobs, Path(run_dir) / "logic")
-    say(f"wake: {len(jobs)} cases on rtl/pll_ctrl.sv (cocotb, Icarus) in {time.time() - t0:.1f} s")
+    say(f"wake: {len(jobs)} cases on rtl/files.f (cocotb, Icarus) in {time.time() - t0:.1f} s")
     times = wake.wake_times(jobs, res)
     for name, tw in times.items():
         say(f"  {name}: {'does not stay within 5 ps in the run' if tw is None else f'{tw:.0f} ns'}")

@@ -66,7 +66,7 @@ def run(blocks, t_start, temp_c, f_t, work):
     want = names(pts[0])
     env = {"WINKLOCK_RTL_RESULTS": str(results), "WINKLOCK_RTL_DATA": str(work / "table.json"),
            "WINKLOCK_RTL_ONLY": ",".join(want)}
-    res = cocotb_run([ROOT / "tb" / "pll_ctrl_harness.sv", ROOT / "rtl" / "pll_ctrl.sv"],
+    res = cocotb_run([ROOT / "tb" / "pll_ctrl_harness.sv", ROOT / "rtl" / "files.f"],
                      "pll_ctrl_harness", "pll_ctrl_cases", work, env, results)
     if set(res) != set(want):
         raise RuntimeError(f"drift: cases {sorted(set(want) - set(res))} gave no result")

@@ -1,4 +1,4 @@
-"""cocotb test: rtl/pll_ctrl.sv closes its loops around model/loop.py's PhaseLoop.
+"""cocotb test: the logic (rtl/files.f) closes its loops around model/loop.py's PhaseLoop.
 
 Run by model.loop.run_logic (never by hand): reads the jobs from $WINKLOCK_JOBS, writes the
 per-reference-cycle results to $WINKLOCK_RESULTS.

@@ -1,4 +1,4 @@
-"""The loop in time, one reference cycle a step, around the real logic rtl/pll_ctrl.sv.
+"""The loop in time, one reference cycle a step, around the real logic (rtl/files.f).
 
 State at reference edge k: e = t_div - t_ref (s) seen by both detectors, v = vp - vref (V).
 
@@ -137,14 +137,14 @@ def preset_acc(fine_real):
 
 
 def run_logic(blocks, jobs, workdir, rtl=None, params=None):
-    """Run each job through the PhaseLoop around rtl/pll_ctrl.sv on Icarus (cocotb); returns, per job,
+    """Run each job through the PhaseLoop around the logic (rtl/files.f) on Icarus (cocotb); returns, per job,
     a dict of per-reference-cycle lists: e_ps, v, fine, gear (from the closing edge on).
 
     A job: name, fref, band, ptrim, acc (20-bit word), f_offset (Hz), e0 (s), v0 (V),
     open_cycles (clk_dig cycles with loop_en = 0 after the preset), cycles (clk_dig cycles closed),
     sigma_arb (s, 0 for a noiseless run), seed."""
     from .runner import cocotb_run
-    rtl = Path(rtl or ROOT / "rtl" / "pll_ctrl.sv")
+    rtl = Path(rtl or ROOT / "rtl" / "files.f")
     if not rtl.exists():
         raise FileNotFoundError(f"the logic {rtl} is missing: the model runs the real RTL only")
     workdir = Path(workdir).resolve()

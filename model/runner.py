@@ -6,6 +6,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def sources_of(paths):
+    """The sources, each file list (.f: a path a line from the repository's root) expanded."""
+    out = []
+    for p in map(Path, paths):
+        if p.suffix == ".f":
+            lines = (x.strip() for x in p.read_text().splitlines())
+            out += [ROOT / x for x in lines if x and not x.startswith("//")]
+        else:
+            out.append(p)
+    return out
+
+
 def cocotb_run(sources, toplevel, module, work, env, results, params=None, timescale=None):
     """Build `sources` with `toplevel`, run the cocotb `module` in `work`; return the JSON that the
     module wrote to `results` (a missing file is a failed run)."""
@@ -16,7 +28,7 @@ def cocotb_run(sources, toplevel, module, work, env, results, params=None, times
         results.unlink()
     runner = get_runner("icarus")
     build = dict(parameters=params or {}, timescale=timescale) if timescale else dict(parameters=params or {})
-    runner.build(sources=[Path(s) for s in sources], hdl_toplevel=toplevel, build_dir=work / "build",
+    runner.build(sources=sources_of(sources), hdl_toplevel=toplevel, build_dir=work / "build",
                  always=True, log_file=work / "build.log", **build)
     for p in (str(ROOT), str(ROOT / "tb")):            # the runner hands sys.path to the simulator
         if p not in sys.path:

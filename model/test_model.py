@@ -2,7 +2,7 @@
 
 Checks the equations against hand figures of the wink-lock architecture ("Loop budget"):
 omega_c / 2 pi = Kvp Icp R / (2 pi N) = 3.22 MHz and a -3 dB point near 1.3 of it; the proportional
-path's static phase for a held offset, 6 ps per MHz; the real logic (rtl/pll_ctrl.sv, cocotb on
+path's static phase for a held offset, 6 ps per MHz; the real logic (rtl/files.f, cocotb on
 Icarus) settling a +30 ps step and a 500 ppm wake inside the row.
 """
 import sys

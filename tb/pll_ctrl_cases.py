@@ -1,4 +1,4 @@
-"""The logic's self-checking bench (bench rtl): rtl/pll_ctrl.sv in tb/pll_ctrl_harness.sv, its loops
+"""The logic's self-checking bench (bench rtl): rtl/files.f in tb/pll_ctrl_harness.sv, its loops
 closed around the loop model (model/loop.py's PhaseLoop) with the typical fit of
 tests/cases/model_typ.json. Run by benches/rtl.py, which reads $WINKLOCK_RTL_RESULTS.
 

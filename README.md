@@ -125,7 +125,7 @@ targets: `make loop-full` (the whole settling run on transistors at typical, abo
 |---|---|
 | `cells/` | one leaf block a file (`osc`, `osc_reg`, `osc_pk`, `div_cml`, `div_buf`, `div_tspc`, `div_out`, `ref_in`, `pfd`, `cp`, `bbpd`, `bias`); `cells/top/` the levels above |
 | `models/` | the coil's pi model |
-| `rtl/` | `pll_ctrl.sv`, the logic (register map: [doc/registers.md](doc/registers.md)) |
+| `rtl/` | the logic, one module a file in `files.f`'s order (register map: [doc/registers.md](doc/registers.md)) |
 | `tb/` | the logic's reset and directed tests (Icarus) and the rtl bench's cocotb cases |
 | `benches/` | ngspice decks and the bench scripts; `benches/fit/` the model's block decks; `benches/logic/` the d_cosim wrapper |
 | `model/` | the Python loop model |

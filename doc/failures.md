@@ -25,7 +25,7 @@ unless a note says otherwise; the run that showed each is named.
 - **Bench over its time slot.** The fast corner took more than 2 minutes on a loaded machine with a
   21 ns chirp and a second, idle divider. Fix: a 16 ns chirp at 0.33 GHz/ns, no second divider.
 
-## Logic (rtl/pll_ctrl.sv) and the behavioural loop (benches/loop_behav.sp)
+## Logic (rtl/) and the behavioural loop (benches/loop_behav.sp)
 
 - **RTL gear-up stuck in gear 3.** A same-sign run in gear 3 never geared up (directed test in
   tb/). Cause: the gear-3 reversal-count branch took priority over the gear-up. Fix: the reversal
@@ -217,7 +217,7 @@ unless a note says otherwise; the run that showed each is named.
   run gives no Kvp and no spur figure, with a note; the detector figures stand (re-run at slow:
   static phase 0.21 ps, spur not measured).
 
-## Logic: sequencer, search and wake (rtl/pll_ctrl.sv; bench `rtl`)
+## Logic: sequencer, search and wake (rtl/pll_ctrl.sv, rtl/pll_loop.sv; bench `rtl`)
 
 - **Top gear too slow at low fine codes (AR-1).** One top-gear step (256/1024 of a code) slews
   8-9 MHz/us where the convex fine curve is flat and 17 MHz/us only at its top. Fix: the top-gear

@@ -6,7 +6,7 @@ in the setup phase; an unmapped address answers `pslverr` = 1 and reads 0. Confi
 clk_dig through two-flop synchronisers, so it is written while the sequencer is off, in manual mode,
 or before a mode change; status reaches `pclk` the same way (a multi-bit field read while it
 changes may be one step stale; read it twice). `ref_lost` comes straight from the fdiv domain, so it
-reads true with the reference stopped. Source: rtl/pll_ctrl.sv (modules `pll_regs`, `pll_ctrl`).
+reads true with the reference stopped. Source: rtl/pll_regs.sv and rtl/pll_ctrl.sv (list: rtl/files.f).
 
 | addr | name | bits | field | reset | meaning |
 |---|---|---|---|---|---|
