@@ -17,6 +17,11 @@ unless a note says otherwise; the run that showed each is named.
   1.14 V, Vthn + |Vthp| is about vdd, so an inverter at its trip point is in weak inversion; the
   first TSPC stage failed at 7.3 GHz input at slow, 125 C. Fix: a differential pair with a mirror
   load (0.7 mA tail) AC-coupled onto one self-biased inverter.
+- **CML clock pair: 8 um lost swing, 12 um loaded the tank.** 8 um lost 20 % of the slow corner's
+  swing at 9 GHz: too weak a switch at the ~0.5 V peak clock. 12 um put 28 fF a side on the tank.
+  Fix: 10 um (div bench, schematic, design runs before 400452a).
+- **div_buf's 1.2 kohm tail did not reach 9 GHz** at slow, -40 C: 0.3 mA, too little current for
+  the pair there. Fix: ~460 ohm, about 0.7 mA (div bench, schematic, design runs before 400452a).
 - **Bench counting was wrong during the chirp.** Counting input cycles between output edges gave
   non-integers because the chain's latency in cycles grows with frequency. Fix: each output edge is
   traced back stage by stage to the input crossing that made it.
