@@ -173,6 +173,14 @@ def noise_figures(blocks, figs):
             f"{noise.stage_rms(v) * 1e15:.1f} fs an edge")
     say(f"  arbiter's own input noise with its inputs' raw edge noise: "
         f"{noise.arbiter_own_fs(blocks):.0f} fs rms")
+    if noise.has_pfd(blocks):
+        f3 = np.array([1e5, 1e6, 1e7])
+        say(f"  PFD (pfd_noise.sp, pulses at the reset width, zero skew): the pulse edges on upb "
+            f"and dn {noise.edge_rms(blocks, 'pfd') * 1e15:.0f} fs rms a cycle over "
+            f"{sum(st['group'] == 'pfd' for st in blocks.edges.values())} stage crossings; as the "
+            f"pump's output current noise " + " / ".join(
+                f"{np.sqrt(x) * 1e12:.2f}" for x in noise.pump_current_psd(blocks, 250e6, f3))
+            + " pA/rtHz at 100 kHz / 1 MHz / 10 MHz (250 MHz)")
 
 
 def drift_figures(blocks, figs, run_dir, temp_c):
@@ -240,7 +248,9 @@ def model_figures(blocks, t_start, run_dir, temp_c):
         "cycle's bias points); tail from the same deck's source-node current through osc_isf.sp's "
         "df/dI; regulator and fine DAC from osc_vg_noise.sp (.noise) through "
         "df/dvg and the fitted fine curve; pump+R+vref from cp_noise.sp (.noise); sigma-delta "
-        "from its equation; vtc from osc_vg_noise.sp (.noise) through osc_isf.sp's df/dvtc")
+        "from its equation; vtc from osc_vg_noise.sp (.noise) through osc_isf.sp's df/dvtc; pfd "
+        "from pfd_noise.sp (.noise of each stage on the pulse path at its crossing, over the "
+        "slew in its own transient) through the proportional path")
 
     jobs = wake.cases(blocks, [FREFS[0], FREFS[-1]], table, t_start, sig8)
     t0 = time.time()
@@ -268,7 +278,9 @@ def model_figures(blocks, t_start, run_dir, temp_c):
 
 
 def cold_start(blocks, t_start, run_dir, temp_c):
-    """The logic's cold-start cases (tb/pll_ctrl_cases.py) around this corner's fit."""
+    """The logic's cold-start cases (tb/pll_ctrl_cases.py) around this corner's fit, from bias
+    enable: the RTL run gives the time from reset's release to lock and its first osc_en (its
+    per-cycle trace); model/wake.py adds the fast-start wait that the run's first osc_en lacks."""
     sys.path.insert(0, str(ROOT / "benches"))
     import rtl
     from model.case_table import case_table
@@ -277,13 +289,31 @@ def cold_start(blocks, t_start, run_dir, temp_c):
     table = work / "table.json"
     table.write_text(json.dumps(case_table(blocks, t_start, temp_c, "benches/winklock.py, this run's fit")))
     t0 = time.time()
-    res = rtl.cases(work, data=table, only=",".join(COLD_CASES))
+    trace = os.environ.get("WINKLOCK_RTL_TRACE")
+    os.environ["WINKLOCK_RTL_TRACE"] = "1"          # the first osc_en, from each case's trace
+    try:
+        res = rtl.cases(work, data=table, only=",".join(COLD_CASES))
+    finally:
+        if trace is None:
+            del os.environ["WINKLOCK_RTL_TRACE"]
+        else:
+            os.environ["WINKLOCK_RTL_TRACE"] = trace
     say(f"cold start: {len(res)} cases of the logic's bench around this corner's fit (cocotb, "
         f"Icarus) in {time.time() - t0:.1f} s")
     if set(res) != set(COLD_CASES):
         raise RuntimeError(f"cold start: cases {sorted(set(COLD_CASES) - set(res))} gave no result")
+    en = {}
     for name in COLD_CASES:
-        say(f"  {name}: {res[name]['words']}")
+        hist = json.loads((work / f"trace_{name}.json").read_text())["hist"]
+        c1 = next((h["c"] for h in hist if h["osc_en"]), None)
+        if c1 is None:
+            raise RuntimeError(f"cold start: {name} never raised osc_en")
+        en[name] = c1 * wake.T_CLK_DIG
+        say(f"  {name}: {res[name]['words']}; first osc_en {en[name] * 1e6:.3f} us after reset")
+    say(f"  the fast start: bias's fst high for at most {wake.T_FST_BIAS * 1e6:.1f} us after its "
+        f"enable, the logic's first osc_en {wake.T_FST_CYCLES} clk_dig cycles after reset; the "
+        f"figure counts from both at once and adds whatever of {wake.cold_wait() * 1e6:.2f} us "
+        f"the RTL run's first osc_en lacks (+{max(0.0, wake.cold_wait() - min(en.values())) * 1e6:.3f} us)")
     failed = [n for n in COLD_CASES if res[n]["fail_flag"]]
     if failed:
         say(f"cold start: {', '.join(failed)} raised fail (no band holds the target): no cold-lock "
@@ -291,11 +321,11 @@ def cold_start(blocks, t_start, run_dir, temp_c):
         return None
     missed = [n for n in COLD_CASES if res[n]["t_within_us"] is None]
     if missed:
-        end = max(res[n]["t_end_us"] for n in missed)
+        end = max(wake.cold_lock_time(res[n]["t_end_us"] * 1e-6, en[n]) for n in missed) * 1e6
         say(f"cold start: {', '.join(missed)} did not stay within 5 ps up to the case's end: "
-            f"cold_lock_us is that end, {end:.2f} us, a lower bound")
+            f"cold_lock_us is that end with the wait, {end:.2f} us, a lower bound")
         return end
-    return max(res[n]["t_within_us"] for n in COLD_CASES)
+    return max(wake.cold_lock_time(res[n]["t_within_us"] * 1e-6, en[n]) for n in COLD_CASES) * 1e6
 
 
 def main():

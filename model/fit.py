@@ -96,6 +96,23 @@ def _seq(x):
     return list(x) if isinstance(x, (list, tuple)) else [(0.0, x)]
 
 
+def saved(vectors, control=False):
+    """The save line of the vectors that a run writes (expressions such as v(tp)-v(tn) too): by
+    default ngspice keeps every node and branch at every step (an osc_drift deck at typ, run side
+    by side with and without: 14.0 s against 14.4 s CPU, its output the same to the bit)."""
+    names = []
+    for v in re.findall(r"[vi]\([^()]*\)", " ".join(vectors)):
+        if v not in names:
+            names.append(v)
+    return ("save " if control else ".save ") + " ".join(names) + "\n"
+
+
+def deck_saved(deck):
+    """.save of what benches/fit/DECK.sp's own wrdata lines write."""
+    text = (DECKS / f"{deck}.sp").read_text().replace("\n+", " ")
+    return saved(re.findall(r"^wrdata\s+\S+\s+(.*)$", text, re.M))
+
+
 def codes_inc(vdd, tail, band, fine, ptrim, dv=0.0):
     """The oscillator's codes from inverted bench sources through sg13g2_inv_1, the output stage of
     the sg13g2_buf_1 that carries each of the logic's codes (the same devices and sizes; the
@@ -255,7 +272,7 @@ def _settling(tw, fw):
 def fit_osc(run, vdd):
     pts = osc_points()
     inc, rows = schedule_inc(pts, vdd, run.tail)
-    inc = _enable_line(vdd, "run") + "\n" + inc
+    inc = _enable_line(vdd, "run") + "\n" + inc + deck_saved("osc_f")
     wall = run.run("osc_f", {"osc_f_codes.inc": inc}, ["osc_f.dat"])
     d = np.loadtxt(run.dir / "osc_f.dat")
     t, x, vg = d[:, 0], d[:, 1], d[:, 3]
@@ -324,7 +341,7 @@ def fit_start(run, vdd, t_end):
     windows, differential peak."""
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "start")]
                      + circuit_lines())
-    ctrl = (f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
+    ctrl = (f".save v(tp) v(tn)\n.tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\nrun\n"
             "wrdata osc_start.dat v(tp)-v(tn)\nquit\n.endc\n")
     run.run("osc_start", {"osc_circuit.inc": circ + "\n",
                           "osc_start_codes.inc": codes_inc(vdd, run.tail, 0, 512, 3) + ctrl},
@@ -400,8 +417,9 @@ def _wrdata(name, cols):
 
 
 def fit_div(run, f0, swing_vpp, vdd):
-    ctrl = (f".control\ntran 2.5p {T_DIV_LAT * 1e9:.3f}n 0 2.5p\n"
-            + _wrdata("div_lat.dat", DIV_LAT_COLS + DIV_BIAS_COLS) + "\nquit\n.endc\n")
+    wr = _wrdata("div_lat.dat", DIV_LAT_COLS + DIV_BIAS_COLS)
+    ctrl = (f".control\n{saved([wr], control=True)}tran 2.5p {T_DIV_LAT * 1e9:.3f}n 0 2.5p\n"
+            + wr + "\nquit\n.endc\n")
     run.run("div_lat", {"div_lat_drive.inc": _div_drive(f0, swing_vpp, vdd),
                         "div_lat_run.inc": ctrl}, ["div_lat.dat"])
     d = np.loadtxt(run.dir / "div_lat.dat")
@@ -560,8 +578,9 @@ def div_kick_inc(plan, t_end):
             tv += [f"{tk:.8g}", "0", f"{tk + W_KICK_DIV / 2:.8g}", f"{pk:.6g}",
                    f"{tk + W_KICK_DIV:.8g}", "0"]
         lines.append(f"Ikd{j} 0 {node} pwl({' '.join(tv)})")
-    return ("\n".join(lines) + f"\n.control\ntran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n"
-            + _wrdata("div_kick.dat", KICK_COLS) + "\nquit\n.endc\n")
+    wr = _wrdata("div_kick.dat", KICK_COLS)
+    return ("\n".join(lines) + f"\n.control\n{saved([wr], control=True)}"
+            f"tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n" + wr + "\nquit\n.endc\n")
 
 
 def fit_div_isf(run, f0, swing_vpp, vdd, div):
@@ -730,8 +749,9 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
     """Every block at this corner: returns (Blocks, {figure: value}). Two decks run at a time, each
     one ngspice thread: the oscillator's table, the divider, the edge noise, the latches and the
     drift decks at the corner's own temperature (`temp`, C) on one side; the start-up, the drift
-    decks at the range's other ends, the pump's and the PFD's, then the
-    oscillator's ISF (its kicks spaced by the table's frequency) and noise decks on the other.
+    decks at the range's other ends, the pump's and the PFD's (its reset pulse and its edges'
+    noise), then the oscillator's ISF (its kicks spaced by the table's frequency) and noise decks
+    on the other.
     The loop bench has its own, shorter fit (fit_loop)."""
     from concurrent.futures import Future, ThreadPoolExecutor
     run = Runner(run_dir, header, netlist, log)
@@ -766,6 +786,7 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
         vref = _vref(run)
         cp = fit_cp(run, vref)
         pfd = fit_pfd(run, vdd)
+        pfd_edges = fit_pfd_noise(run, vdd)
         ctrl = fit_ctrl_noise(run, vdd)
         osc = osc_done.result()            # set (or failed) by the other side
         if not start_held(env, osc["swing"]):
@@ -774,12 +795,13 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
             env = fit_start(run, vdd, T_STARTUP[1])
         isf = fit_isf(run, vdd, osc["f"][(ISF_BAND, 512, 0.0, 3)])
         onz = fit_osc_noise(run, vdd, isf)
-        return isf, onz, ctrl, nz, vref, cp, pfd, env, ends_f
+        return isf, onz, ctrl, nz, vref, cp, pfd, pfd_edges, env, ends_f
 
     with ThreadPoolExecutor(2) as ex:
         fa, fb = ex.submit(side_a), ex.submit(side_b)
         osc, div, edges, (own_f, push) = fa.result()
-        isf, onz, ctrl, nz, vref, cp, pfd, env, ends_f = fb.result()
+        isf, onz, ctrl, nz, vref, cp, pfd, pfd_edges, env, ends_f = fb.result()
+    edges.update(pfd_edges)
     held = {**ends_f, **{(temp, c): v for c, v in own_f.items()}}
     cases = {}
     for name, t_cal in (("cold", DRIFT_TEMPS[0]), ("hot", DRIFT_TEMPS[-1])):
@@ -810,7 +832,7 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
                        "p_core": "benches/fit/osc_isf.sp (the coil's centre-tap current)",
                        "edges": "benches/fit/edge_noise.sp with slews from div_lat.sp; the "
                                 "latches from div_lat.sp's kicks with div_cml_noise.sp and "
-                                "div_tspc_noise.sp",
+                                "div_tspc_noise.sp; the PFD's from pfd_noise.sp",
                        "bb_offset": "0 by the arbiter's symmetry (budget; no bbpd deck here)"})
     isf = {k: v for k, v in isf.items() if k != "h_of"}
     return b, dict(osc=osc, cp=cp, coil=coil, div=div, pfd=pfd, isf=isf, osc_noise=onz,
@@ -968,7 +990,7 @@ def osc_isf_incs(vdd, f_est, tail, full=True):
             "osc_isf_codes.inc": codes + "\n"
             + f"Ik 0 tp pwl({' '.join(tv)})   $ {Q_KICK * 1e15:.0f} fC kicks into tp\n"
             + f"Ivg 0 vg {vg}\n" + f"Itl 0 {osc}.ntail {tl}\n" + kv
-            + f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n"}
+            + deck_saved("osc_isf") + f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n"}
 
 
 def _h_periodic(x, h):
@@ -1220,22 +1242,24 @@ R_ON, R_OFF = 1e-3, 1e12   # a stage's loop and held levels switched in, and out
 
 
 def _stages_inc(stages, vdd):
-    """Every stage inverts, so a DC loop from its output back to its input (gain 100 through
-    1 H, the input held by 1 F) puts the output at mid-rail at the operating point, and at every
+    """Every stage inverts (a transmission gate follows: its loop's sign turns), so a DC loop from
+    its output back to its input (gain 100 through 1 H, the input held by 1 F) puts the output
+    at mid-rail at the operating point, and at every
     noise frequency the input is shorted to ground and the loop open: .noise sees the stage
     alone at its crossing. Each stage's loop and held levels reach the circuit through resistors
     that the run switches between R_ON and R_OFF, one stage in at a time, so one parse of the
     circuit serves every stage (at R_OFF a loop leaks under 0.1 nA; the switches' own noise is
     some 1e-23 V^2/Hz in, 1e-32 A^2/Hz out, against the stages' 1e-16 V^2/Hz)."""
     lines, ctrl = [], [".control"]
-    for i, (name, _, swept, held, out) in enumerate(stages):
+    for i, (name, _, swept, held, out, *follows) in enumerate(stages):
+        gain = -100 if follows and follows[0] else 100     # a transmission gate follows its input
         sw = []
         for j, (n, v) in enumerate(held.items()):
             lines += [f"Vh{i}_{j} h{i}_{j} 0 dc {v:.6g}", f"Rh{i}_{j} h{i}_{j} {n} {R_OFF:g}"]
             sw.append(f"rh{i}_{j}")
         if swept:
             mid = vdd / 2
-            lines += [f"Ef{i} nfb{i} 0 vol='{mid:.6g} + 100 * (v({out}) - {mid:.6g})'",
+            lines += [f"Ef{i} nfb{i} 0 vol='{mid:.6g} + {gain} * (v({out}) - {mid:.6g})'",
                       f"Lf{i} nfb{i} ns{i} 1", f"Rs{i} ns{i} {swept} {R_OFF:g}",
                       f"Cf{i} {swept} nc{i} 1", f"Rc{i} nc{i} 0 {R_OFF:g}"]
             sw += [f"rs{i}", f"rc{i}"]
@@ -1273,6 +1297,109 @@ def fit_edges(run, vdd, slew, vcm):
     return res
 
 
+# ---- the PFD's own edges on the pump's switches, at the locked point -------------------------
+# pfd_noise.sp runs the PFD at zero skew (pulses at the reset width, the pump as its load) and
+# writes every PFD node; then it holds that circuit at each stage's output crossing (every other
+# PFD node at its level there) and reads the stage's .noise, as edge_noise.sp does for inverters.
+# The kit flops with D high pass both edges through driven stages: at the clock edge the slave
+# takes net4 through its transmission gate with its keeper off (the gate is fully on by net5's
+# crossing, so net4 is its swept input there: the clock's own edges are clkneg's and clkpos's
+# stages); at reset XP7 pulls net6 up and the
+# master's keeper only helps it along (held at its level, that loop is open: the driven stage's
+# bound). The pump's charge is set by upb (XMpu) and dn (XMnu), so each edge on the way to those
+# two moves it by Icp a second of shift; the reset path before RESET_B (rb0, rs, rstb) is common
+# to both sides and cancels at equal currents.
+NEEDS["pfd_noise"] = ("pfd", "cp", "bias")
+PFD_PORTS = ("ref", "div", "up", "upb", "dn", "dnb")   # top-level nets
+PFD_TOP = ("hi", "qu", "qub", "qd", "qdb", "rb0", "rs", "rstb", "x1u", "t1u", "x1d", "t1d")
+PFD_FLOP = ("clkneg", "clkpos", "db") + tuple(f"net{k}" for k in range(1, 13))
+PFD_NODES = (PFD_PORTS + tuple(f"xpfd.{n}" for n in PFD_TOP)
+             + tuple(f"xpfd.{f}.{n}" for f in ("xfu", "xfd") for n in PFD_FLOP))
+PFD_T0 = 8.9e-9      # the third reference edge's cycle (its port edge at 9 ns): set and reset,
+PFD_T1 = 10.8e-9     # before the clocks fall at 11 ns (reset ends 0.53 ns after set at slow)
+PFD_T_END = 11e-9
+# stage, swept input, output (on the up flop), follows, [(entry, node, crossings in the cycle,
+# which one)]: the set edges (typ) clkneg 9.09, clkpos 9.12, net5 9.16, qub 9.24, x1u 9.29, upb
+# 9.35 ns; the reset from rstb 9.38 through net6 9.45, net4 9.51, net5 9.55, qub 9.62, x1u 9.66,
+# upb 9.73 ns; dn through t1d, 9.34 and 9.72 ns
+PFD_STAGES = (
+    ("clkneg", "ref", "xfu.clkneg", False, [("u_clkneg", "xfu.clkneg", 1, 0), ("d_clkneg", "xfd.clkneg", 1, 0)]),
+    ("clkpos", "xfu.clkneg", "xfu.clkpos", False, [("u_clkpos", "xfu.clkpos", 1, 0), ("d_clkpos", "xfd.clkpos", 1, 0)]),
+    ("slave_set", "xfu.net4", "xfu.net5", True, [("u_slave_set", "xfu.net5", 2, 0), ("d_slave_set", "xfd.net5", 2, 0)]),
+    ("master_rst", "rstb", "xfu.net6", False, [("u_master_rst", "xfu.net6", 1, 0), ("d_master_rst", "xfd.net6", 1, 0)]),
+    ("master_inv", "xfu.net6", "xfu.net4", False, [("u_master_inv", "xfu.net4", 1, 0), ("d_master_inv", "xfd.net4", 1, 0)]),
+    ("slave_rst", "xfu.net4", "xfu.net5", True, [("u_slave_rst", "xfu.net5", 2, 1), ("d_slave_rst", "xfd.net5", 2, 1)]),
+    ("qn", "xfu.net5", "qub", False, [("u_qn_set", "qub", 2, 0), ("u_qn_rst", "qub", 2, 1),
+                                      ("d_qn_set", "qdb", 2, 0), ("d_qn_rst", "qdb", 2, 1)]),
+    ("x1u", "qub", "x1u", False, [("u_x1_set", "x1u", 2, 0), ("u_x1_rst", "x1u", 2, 1)]),
+    ("upb", "x1u", "upb", False, [("u_drv_set", "upb", 2, 0), ("u_drv_rst", "upb", 2, 1)]),
+    ("t1d", "qdb", "t1d", True, [("d_tg_set", "t1d", 2, 0), ("d_tg_rst", "t1d", 2, 1)]),
+    ("dn", "t1d", "dn", False, [("d_drv_set", "dn", 2, 0), ("d_drv_rst", "dn", 2, 1)]),
+)
+
+
+def _pfd_node(n):
+    return n if n in PFD_PORTS else f"xpfd.{n}"
+
+
+def pfd_edges_inc():
+    """pfd_noise.sp's transient: every PFD node over three reference cycles."""
+    wr = "wrdata pfd_nodes.dat " + "\n+ ".join(
+        " ".join(f"v({n})" for n in PFD_NODES[i:i + 8]) for i in range(0, len(PFD_NODES), 8))
+    return (saved([wr]) + f".control\ntran 2p {PFD_T_END * 1e9:.3f}n 0 5p\n{wr}\nquit\n"
+            ".endc\n")
+
+
+def pfd_edge_levels(run_dir, vdd):
+    """From pfd_noise.sp's transient: each stage's held levels at its output's crossing, and each
+    entry's crossing time and slew (V/s)."""
+    d = np.loadtxt(Path(run_dir) / "pfd_nodes.dat")
+    t = d[:, 0]
+    v = {n: d[:, 2 * i + 1] for i, n in enumerate(PFD_NODES)}
+    win = (t >= PFD_T0) & (t <= PFD_T1)
+    cross = {}
+    for _, _, _, _, entries in PFD_STAGES:
+        for name, node, n, k in entries:
+            x = v[_pfd_node(node)] - vdd / 2
+            idx = np.nonzero((np.signbit(x[:-1]) != np.signbit(x[1:])) & win[:-1])[0]
+            if len(idx) != n:
+                raise FitError(f"pfd_rst: node {node} crosses mid-rail {len(idx)} times in the "
+                               f"locked cycle, {n} expected")
+            i = idx[k]
+            tc = t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+            cross[name] = (tc, abs((x[i + 1] - x[i]) / (t[i + 1] - t[i])))
+    stages = []
+    for st, swept, out, follows, entries in PFD_STAGES:
+        tc = cross[entries[0][0]][0]
+        held = {n: float(np.interp(tc, t, v[n])) for n in PFD_NODES
+                if n not in (_pfd_node(swept), _pfd_node(out))}
+        stages.append((f"pfd_{st}", "pfd", _pfd_node(swept), held, _pfd_node(out), follows))
+    return stages, cross
+
+
+def fit_pfd_noise(run, vdd):
+    """The PFD's stages on the pulse path: edge entries of group pfd (f, s_v, slew), one a crossing;
+    the up flop's stages serve the down flop's (the same cell at the same load)."""
+    run.run("pfd_noise", {"pfd_noise_run.inc": pfd_edges_inc()}, ["pfd_nodes.dat"],
+            alias="pfd_edges")
+    stages, cross = pfd_edge_levels(run.dir, vdd)
+    run.run("pfd_noise", {"pfd_noise_run.inc": _stages_inc(stages, vdd)},
+            [f"edge_{st[0]}.dat" for st in stages])
+    log = (run.dir / "pfd_noise.log").read_text(errors="replace")
+    res = {}
+    for (name, _, _, _, out, _), (_, _, _, _, entries) in zip(stages, PFD_STAGES):
+        m = re.search(rf"^stage {name}\s*$\s*^\s*v\({re.escape(out)}\)\s*=\s*([-+0-9.eE]+)",
+                      log, re.M)
+        if not m or abs(float(m.group(1)) - vdd / 2) > 0.05:
+            raise FitError(f"pfd_noise: stage {name} did not reach its crossing "
+                           f"({m.group(1) if m else 'no level printed'})")
+        d = np.loadtxt(run.dir / f"edge_{name}.dat")
+        for entry, *_ in entries:
+            res[f"pfd_{entry}"] = dict(group="pfd", f=d[:, 0], s_v=d[:, 1] ** 2,
+                                       slew=cross[entry][1])
+    return res
+
+
 # ---- drift: f at fixed codes at -40 C and 125 C ----------------------------------------------
 T_DRIFT = (7.5e-9, 12e-9)   # run lengths from the run state (osc_f.sp's start kick), f read over
                      # the last 2 ns. Away from the held code's own temperature the swing first
@@ -1287,23 +1414,35 @@ DRIFT_FINES = (512, 0, 1023)   # band 8: the fine code's mid and both ends
 PUSH = (0.95, 1.05)            # supply scale for the pushing runs
 
 
+def supply_lines(vdd):
+    """osc_f.sp's circuit with its supply line set to `vdd`. The pushing runs rest on this one
+    line: a copy that replaced none would run them at the nominal supply, silently."""
+    lines, hits = [], 0
+    for ln in circuit_lines():
+        if ln.lower().startswith("vdd vdd 0"):
+            ln, hits = f"Vdd vdd 0 {vdd:.6g}", hits + 1
+        lines.append(ln)
+    if hits != 1:
+        raise FitError(f"osc_f.sp: {hits} lines start with 'Vdd vdd 0' (one expected): the drift "
+                       f"and pushing decks cannot set their supply to {vdd:.4g} V")
+    return lines
+
+
 def fit_drift(run, vdd, temp, tail, fines=DRIFT_FINES):
     """f at band 8, ptrim 3, vp = vref and each of `fines` at `temp` (the corner's process, supply
     `vdd`, every code held, tail_trim `tail`): {fine: Hz, or None where the core does not hold its
     swing}. One run a code, each from its own operating point (the DAC settled); a second
     transient in one ngspice session started from a disturbed state (vg at -1 V 0.1 ns in), so
     each code is its own deck."""
-    lines = [ln if not ln.lower().startswith("vdd vdd 0") else f"Vdd vdd 0 {vdd:.6g}"
-             for ln in circuit_lines()]
     circ = "\n".join(["* osc_f.sp's circuit, copied by model/fit.py", _enable_line(vdd, "run")]
-                     + lines)
+                     + supply_lines(vdd))
     out = {}
     for k in fines:
         name = (f"osc_drift_{'m' if temp < 0 else 'p'}{abs(temp):.0f}_t{tail}_"
                 f"v{vdd * 1e3:.0f}_{k}")
         for t_end in T_DRIFT:
-            ctrl = (f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\noption temp={temp:g}\n"
-                    f"run\nwrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
+            ctrl = (f".save v(tp) v(tn)\n.tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n.control\n"
+                    f"option temp={temp:g}\nrun\nwrdata {name}.dat v(tp)-v(tn)\nquit\n.endc\n")
             run.run("osc_drift", {"osc_circuit.inc": circ + "\n",
                                   "osc_drift_codes.inc": codes_inc(vdd, tail, 8, k, 3) + ctrl},
                     [f"{name}.dat"], alias=name)

@@ -53,7 +53,15 @@ Output phase noise, one-sided S_phi (rad^2/Hz), at f0 = N fref; jitter sigma_t =
                coherent sum over the window (a bound).
                ref_in and divider reach the output through H; the arbiter's two input sides
                through the integral path alone, L_int / (1 + L).
-  PFD          BUDGET 100 fs rms: its kit flops are not broken into stages here.
+  PFD          its own edges on the way to the pump's two switches that set the charge (upb and
+               dn): each stage of both flops and of the output paths, at set and at reset, as the
+               inverters above (.noise at its crossing with every other PFD node held at its level
+               there, pfd_noise.sp, over the slew there), added in power. Each edge moves the
+               charge by Icp a second of shift, so their sum is a timing PSD at the pump alone:
+               the arbiter never sees it, and it reaches the output through the proportional path,
+               L_prop / (1 + L). The reset path before the flops (NAND, NAND, driver) moves both
+               pulses' ends alike and cancels at equal currents. Before the PFD's deck has run
+               (first-cut numbers only): a 100 fs budget.
 """
 import numpy as np
 from . import linear
@@ -61,7 +69,7 @@ from . import linear
 K_B = 1.380649e-23
 F_EXCESS = 2.0        # first-cut numbers only (no ISF data): the core's noise factor
 F_FLICKER3 = 200e3    # first-cut numbers only: 1/f^3 corner
-BUDGET_FS = {"pfd": 100.0}    # the part not simulated (its kit flops)
+BUDGET_FS = {"pfd": 100.0}    # the PFD before its deck has run
 ARBITER_FS = 100.0    # budget: the arbiter's own input-referred noise (no .noise run on bbpd yet)
 F_LO, F_HI = 10e3, 100e6
 
@@ -112,7 +120,21 @@ def phase_noise_by_source(blocks, band, ptrim, fref, sigma, temp_c, f=linear.F_G
         out["ref_in"] = w2 * edge_timing(blocks, "ref_in", fref, f) * h2
         out["divider"] = w2 * edge_timing(blocks, "divider", fref, f) * h2
         out["arbiter"] = w2 * 2 * edge_timing(blocks, "arbiter", fref, f) * hi2
+        if has_pfd(blocks):
+            hp2 = np.abs(lp / (1 + lp + li)) ** 2
+            out["pfd"] = w2 * edge_timing(blocks, "pfd", fref, f) * hp2
     return out
+
+
+def has_pfd(blocks):
+    return any(st["group"] == "pfd" for st in blocks.edges.values())
+
+
+def pump_current_psd(blocks, fref, f):
+    """The PFD's edge noise as the pump's mean output current noise, A^2/Hz one-sided (f < fref /
+    2): a shift e of a cycle's pulse is Icp e of charge, Icp e fref of mean current."""
+    icp = 0.5 * sum(blocks.icp(blocks.vref))
+    return (icp * fref) ** 2 * edge_timing(blocks, "pfd", fref, f)
 
 
 def edge_timing(blocks, group, fref, f):
@@ -206,9 +228,11 @@ def jitter(blocks, band, ptrim, fref, sigma, temp_c, fine=None):
 
 
 def budget_terms(blocks):
-    """Terms not simulated: the PFD's flops once the edge decks ran; before (first-cut numbers
-    only), the architecture's whole divider, ref_in and detector budget."""
-    return dict(BUDGET_FS) if blocks.edges else {"divider+ref_in+detectors": 100.0}
+    """Terms not simulated: with first-cut numbers, the architecture's whole divider, ref_in and
+    detector budget; the PFD's, until its deck has run."""
+    if not blocks.edges:
+        return {"divider+ref_in+detectors": 100.0}
+    return {} if has_pfd(blocks) else dict(BUDGET_FS)
 
 
 def arbiter_own_fs(blocks):

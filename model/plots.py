@@ -74,7 +74,8 @@ def phase_noise(b, path, label, fref=250e6, temp_c=27.0):
     free = noise.osc_free(b, b.n_div * fref, temp_c, f)
     ax.semilogx(f, 10 * np.log10(free / 2), "k:", lw=0.8, label="oscillator, free-running")
     budget = ", ".join(f"{k} {v:.0f} fs" for k, v in noise.budget_terms(b).items())
-    ax.text(1.2e4, -165, f"not simulated, in rj as budget: {budget}", fontsize=6)
+    if budget:
+        ax.text(1.2e4, -165, f"not simulated, in rj as budget: {budget}", fontsize=6)
     ax.set_xlim(1e4, 1e8)
     ax.set_ylim(-170, -60)
     ax.set_xlabel("offset (Hz)")

@@ -1,16 +1,17 @@
 """The model's own unit test, on the first-cut numbers (no simulation): python3 -m model.test_model
+or python3 -m unittest model.test_model.
 
-Checks the equations against hand figures of the wink-lock architecture ("Loop budget"):
-omega_c / 2 pi = Kvp Icp R / (2 pi N) = 3.22 MHz and a -3 dB point near 1.3 of it; the proportional
-path's static phase for a held offset, 6 ps per MHz; the real logic (rtl/pll_ctrl.sv, cocotb on
-Icarus) settling a +30 ps step and a 500 ppm wake inside the row.
+Hand figures of the wink-lock architecture ("Loop budget"): omega_c / 2 pi = Kvp Icp R / (2 pi N)
+= 3.22 MHz and a -3 dB point near 1.3 of it; 6 ps of static phase per MHz held.
 """
 import sys
 import tempfile
+import unittest
+from unittest import mock
 
 import numpy as np
 
-from . import blocks, linear, loop, noise, wake
+from . import blocks, fit, linear, loop, noise, wake
 
 FAILS = []
 
@@ -58,8 +59,68 @@ def main():
         worst = max(1e9 if t is None else t for t in times.values())
         check("wake", worst < 1000, f"worst {worst:.0f} ns over {len(jobs)} cases")
     print(f"{len(FAILS)} failed")
-    sys.exit(1 if FAILS else 0)
+    return list(FAILS)
+
+
+class FirstCut(unittest.TestCase):
+    def test_hand_figures(self):
+        self.assertEqual(main(), [])
+
+
+class SupplyLine(unittest.TestCase):
+    """The pushing runs' supply: one line of osc_f.sp set, or the fit stops."""
+    CIRC = ["Vdd vdd 0 {vdd}", "Xosc tp tn vg osc"]
+
+    def test_one_line(self):
+        with mock.patch.object(fit, "circuit_lines", return_value=list(self.CIRC)):
+            self.assertEqual(fit.supply_lines(1.14)[0], "Vdd vdd 0 1.14")
+
+    def test_none_or_two(self):
+        for circ in (self.CIRC[1:], self.CIRC + ["vdd vdd 0 1.2"]):
+            with mock.patch.object(fit, "circuit_lines", return_value=circ):
+                self.assertRaises(fit.FitError, fit.supply_lines, 1.26)
+
+
+class Saved(unittest.TestCase):
+    def test_vectors(self):
+        self.assertEqual(fit.saved(["v(tp)-v(tn) v(vg)", "i(vct) v(tp)"]),
+                         ".save v(tp) v(tn) v(vg) i(vct)\n")
+
+
+class ColdWait(unittest.TestCase):
+    """Cold start from bias off: the fast start's wait counted once."""
+    def test_rtl_without_wait(self):
+        t = wake.cold_lock_time(5.72e-6, 2 * wake.T_CLK_DIG)
+        self.assertAlmostEqual(t, 5.72e-6 + 3.0e-6 - 16e-9, delta=1e-12)
+
+    def test_rtl_with_wait(self):
+        t_en = (wake.T_FST_CYCLES + 1) * wake.T_CLK_DIG
+        self.assertEqual(wake.cold_lock_time(8.8e-6, t_en), 8.8e-6)
+
+
+class PfdTerm(unittest.TestCase):
+    """A white PFD edge entry replaces the budget, through the proportional path."""
+    def test_simulated_replaces_budget(self):
+        b = blocks.first_cut()
+        f = np.logspace(3, 11, 400)
+        slew = 10e9
+        st = dict(group="pfd", f=f, s_v=np.full_like(f, 1e-16), slew=slew)
+        lat = dict(group="divider", var_w=(50e-15) ** 2, f=np.array([1e3, 1e10]), s_t=np.zeros(2))
+        bb = blocks.with_(b, edges={"p": st, "latch": lat})
+        self.assertEqual(noise.budget_terms(blocks.with_(b, edges={"latch": lat})), {"pfd": 100.0})
+        self.assertEqual(noise.budget_terms(bb), {})
+        sig = noise.arbiter_sigma(bb, 8, 3, 250e6, 27)
+        _, terms = noise.jitter(bb, 8, 3, 250e6, sig, 27)
+        self.assertIn("pfd", terms)
+        # below fref / 2: the stage's own PSD over its slew plus the rest aliased there
+        s_t = noise.edge_timing(bb, "pfd", 250e6, np.array([1e6]))[0]
+        hi = f >= 125e6
+        hand = (1e-16 + 2 * np.trapezoid(np.full(hi.sum(), 1e-16), f[hi]) / 250e6) / slew ** 2
+        self.assertAlmostEqual(s_t / hand, 1.0, places=9)
+        icp = 0.5 * sum(bb.icp(bb.vref))
+        s_i = noise.pump_current_psd(bb, 250e6, np.array([1e6]))[0]
+        self.assertAlmostEqual(s_i / ((icp * 250e6) ** 2 * s_t), 1.0, places=9)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(1 if main() else 0)

@@ -19,6 +19,26 @@ WAIT_CYCLES = 12
 WITHIN_PS = 5.0
 RUN = 1.5e-6           # closed-loop time simulated after the first divided edge
 
+# Cold start from bias off (CR-6, AR-13): bias and the logic's reset released together; the
+# bias's fast start shorts every filter for at most T_FST_BIAS after its enable, and the logic
+# holds its first osc_en T_FST_CYCLES clk_dig cycles after reset. Both numbers are the blocks'
+# own (the bias bench, the RTL's T_FST), not the model's.
+T_CLK_DIG = 8e-9
+T_FST_CYCLES = 375     # 3.0 us
+T_FST_BIAS = 2.5e-6    # fst high, at most
+
+
+def cold_wait():
+    """From reset's release to the earliest first osc_en that the fast start allows, s."""
+    return max(T_FST_CYCLES * T_CLK_DIG, T_FST_BIAS)
+
+
+def cold_lock_time(t_within, t_osc_en):
+    """Cold start to lock (s, from bias enable and reset's release): the RTL run's own time to stay
+    within 5 ps (t_within, from reset's release), plus the part of the wait that its first osc_en
+    (t_osc_en, same origin) does not hold yet. An RTL that waits T_FST itself adds nothing."""
+    return t_within + max(0.0, cold_wait() - t_osc_en)
+
 
 def first_edge_cycle(fref, t_start):
     """Reference edge (from enable) at which the first divided edge arrives."""

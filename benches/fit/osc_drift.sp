@@ -8,8 +8,8 @@
 * temperature, tunes the tank's temperature varactor. model/fit.py reads each run's last window
 * (a run whose last two 2 ns windows differ by over 2 MHz runs again, longer):
 * the drift at fixed codes, and the drift case's scale of the fitted table (f(T) / f(corner) at fine
-* 512); at a corner that sits at one of the two temperatures, osc_f.sp's segments at these codes
-* serve there.
+* 512). The pushing runs take their supply from osc_circuit.inc's one Vdd line (model/fit.py stops
+* if it finds none, or two).
 
 .include fit_header.inc
 .include osc_circuit.inc
