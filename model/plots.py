@@ -64,8 +64,9 @@ def phase_noise(b, path, label, fref=250e6, temp_c=27.0):
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
     total = 0
     terms = noise.phase_noise_by_source(b, band, ptrim, fref, sig, temp_c, fine=fine)
-    for name, s in terms.items():
-        ax.semilogx(f, 10 * np.log10(np.maximum(s, 1e-30) / 2), lw=0.8, label=name)
+    for i, (name, s) in enumerate(terms.items()):
+        ax.semilogx(f, 10 * np.log10(np.maximum(s, 1e-30) / 2), lw=0.8, label=name,
+                    color=plt.cm.tab10(i % 10), ls="-" if i < 10 else "--")   # 11 terms
         total = total + s
     ax.semilogx(f, 10 * np.log10(total / 2), "k", lw=1, label="sum (estimate)")
     ref = noise.reference_term(b, band, ptrim, fref, sig, fine=fine)

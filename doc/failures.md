@@ -854,3 +854,20 @@ unless a note says otherwise; the run that showed each is named.
   80 kohm and 0.20-0.26 with 72 kohm; it reads less drift than the model's drift decks, so it only
   points the way. Not fixed: vtc is to be re-fitted on the final core against the model bench's own
   drift decks (open list, drift_fixed).
+
+## The detectors' noise term, the cold start and the fit's time (model/, benches/fit/; bench `model`)
+
+- **The PFD's slave stage at the clock edge read no crossing.** Swept on clkpos with every other
+  PFD node held at its level at net5's rising crossing, net5 sat at 0.78 V: by then clkneg has
+  fallen and the transmission gate's PMOS is fully on, so clkpos no longer moves net5. Fix: that
+  stage is swept on net4, the gate's input; the clock's own edges are clkneg's and clkpos's stages
+  (pfd_noise.sp, typ, design run).
+- **The PFD's term is nearly three times its budget.** The 100 fs that the model carried for the
+  PFD reads 276 fs at typ once simulated (734 fs rms a cycle on the pulse edges, flicker of the
+  kit flops' and the output inverters' small devices about 70 % of its power), rj 0.4067 -> 0.4850 ps
+  (model bench, typ, design run on 2a152fb). Not mended: the open
+  list's case_pfd_noise.
+- **Saving every vector was no cost to cut.** An osc_drift deck read 17.3 s CPU with every vector
+  kept and 9.8 s with only its two tank nodes, run one after the other on a loaded machine; side by
+  side the two read 14.4 and 14.0 s. The fit keeps the save lines (output the same to the bit) but
+  they are not a cut: the decks' cost is the PSP devices at the fixed 2.5 ps step.
