@@ -864,9 +864,9 @@ unless a note says otherwise; the run that showed each is named.
   (pfd_noise.sp, typ, design run).
 - **The PFD's term is nearly three times its budget.** The 100 fs that the model carried for the
   PFD reads 276 fs at typ once simulated (734 fs rms a cycle on the pulse edges, flicker of the
-  kit flops' and the output inverters' small devices about 70 % of its power), rj 0.4067 -> 0.4850 ps
-  (model bench, typ, design run on 2a152fb). Not mended: the open
-  list's case_pfd_noise.
+  kit flops' and the output inverters' small devices about 70 % of its power), rj 0.4067 ->
+  0.4850 ps (model bench, typ, design run on 2a152fb). Not mended: the open list's
+  case_pfd_noise.
 - **Saving every vector was no cost to cut.** An osc_drift deck read 17.3 s CPU with every vector
   kept and 9.8 s with only its two tank nodes, run one after the other on a loaded machine; side by
   side the two read 14.4 and 14.0 s. The fit keeps the save lines (output the same to the bit) but
