@@ -22,15 +22,22 @@ Class C (conduction_deg): in each window's NB figure periods (the pb periods, be
 window opens), the share of time in which each pair device's gate-source voltage exceeds its own
 threshold, both from the PSP model's operating-point outputs (vgs, and vth: the threshold with
 back bias at the device's own source-bulk voltage and drain bias, at this corner and temperature),
-as degrees of the cycle; conduction_deg is the worst over every window (every band at both fine
-ends, band 15 at fine 512, band 8's ptrim and vp windows) and both devices. The same share against
-vts (back bias alone) is printed beside it.
+as degrees of the cycle; conduction_deg is the worst over every window that ran (every band at both
+fine ends, bands 8 and 15 at fine 512, band 8's ptrim and vp windows at the loop bench's points)
+and both devices. The same share against vts (back bias alone) is printed beside it.
 
-The tail_trim code is the deck's own calibration's (benches/osc_deck.py): the run checks that the
-trial codes and the result follow the logic's binary search from the reads the deck printed, and
-that every read was a clean level. A read short of settling errs low, toward too high a code, so
-the read at the result is held against osc_pk's margin (pk - rh) at the same state in window k4m:
-off by more than READ_ERR_MAX, or swing_hi high there with the margin above MARGIN_RES, fails.
+Codes: bands 0, 8 and 15 run at their own calibrated codes, every other band at band 8's. The
+swing, headroom and conduction of a band at its own code are printed per band (_own_), and
+swing_min_vpp, swing_max_vpp and tail_headroom_mv are taken over those windows alone; the other
+bands at band 8's code are printed apart (_at_b08_code_).
+
+Each tail_trim code is the deck's own search's (benches/osc_deck.py): the run checks that the trial
+codes and the result follow the logic's binary search from the reads the deck printed, and that
+every read was a clean level. A read short of settling errs toward the code it left, so a read
+whose margin (pk - rh over its last ns) lies near the trip and still moves toward the other
+decision fails (read_unsettled). The read at each result is also
+held against osc_pk's margin at the same state in the first window after the search: off by more
+than READ_ERR_MAX, or swing_hi high there with the margin above MARGIN_RES, fails.
 """
 import os
 import re
@@ -47,14 +54,27 @@ DECAY_MIN = 0.95     # swing ratio, later group over earlier group
 SWING_MIN = 0.1      # Vpp differential
 READ_ERR_MAX = 3.0   # mV, a read at the result against osc_pk's settled margin (trials settle
                      # within 2.5 mV in 8 ns from a settled state)
+READ_MOVE_MAX = 1.0  # mV/ns, a read's margin still moving toward the other decision over its
+                     # last ns, where the margin is within READ_NEAR of the comparator's trip
+READ_NEAR = 20.0     # mV
+READ_CONTRA = 30.0   # mV of margin against a read's level: the comparator had not followed (it
+                     # trips at a mean margin of -6 to -12 mV, the hold node's ripple; 4 ns after
+                     # a step from code 8 to 4, typ 27 C, swing_hi still read high at -48 mV)
 MARGIN_RES = 3.0     # mV of pk - rh within which swing_hi toggles with the hold node's ripple: a
                      # code there is at the comparator's threshold, and either decision is the logic's
 VGS_ERR_MAX = 30.0   # mV, the model's vgs of the pair against v(gp) - v(ntail) (its own, not another)
 BANDS = range(16)
 VP_STEP = 0.30       # vp from 0.45 V to 0.75 V, vref +- 0.15 V
-KWIN = ("k3m", "k3l", "k3h", "k7h", "k7m", "k7l", "k0l", "k0m", "k0h", "k4m")
-WINDOWS = KWIN + ("b15f512",) + tuple(
-    f"b{b:02d}f{c:04d}" for c in (0, 1023) for b in BANDS)
+KWIN = tuple(n for n, _, _ in osc_deck.KVP)
+LOOP_ONLY = osc_deck.LOOP_ONLY
+OWN = (0, 8, 15)     # bands calibrated at their own code
+SEARCHED = (8, 0, 15)
+
+
+def windows(loop):
+    """[(name, state, t_change, t_window, code)] that the run holds: the loop windows at the loop
+    bench's points alone."""
+    return [w for w in osc_deck.timeline()[0] if loop or w[0] not in LOOP_ONLY]
 
 
 def read_measures(path):
@@ -161,23 +181,24 @@ def deck_windows(run_dir):
     deck = os.path.join(run_dir, "run.sp")
     if not os.path.exists(deck):
         return None
-    return re.findall(r"^meas tran sa_(\w+) PP v\(vd\) FROM=([\d.]+)n", open(deck).read(),
+    return re.findall(r"^\s*meas tran sa_(\w+) PP v\(vd\) FROM=([\d.]+)n", open(deck).read(),
                       re.M | re.I)
 
 
-def conduction_of(d):
+def conduction_of(d, loop=True):
     """{window: (deg vs vth m1, m2, deg vs vts m1, m2)} and the core current (A, from the coil's
-    centre tap) over k4m's figure periods, from the pair data; or an error string."""
+    centre tap) over band 8's fine 512 window's figure periods, from the pair data; or an error
+    string."""
     t, vd = d[:, 0], d[:, 1]
     out = {}
-    for name, _, _, tw in osc_deck.timeline()[0]:
+    for name, _, _, tw, _ in windows(loop):
         tc = crossings(t, vd, tw * 1e-9, 1 + 2 * (NA + NB))
         if tc is None:
             return f"window {name}: fewer than {1 + 2 * (NA + NB)} zero crossings in osc_pair.dat"
         a, b = tc[2 * NA], tc[2 * (NA + NB)]
         out[name] = tuple(conduction_deg(t, d[:, g], d[:, h], a, b)
                           for h, g in ((3, 2), (6, 5), (4, 2), (7, 5)))
-        if name == "k4m":
+        if name == osc_deck.win(8, 512):
             s = (t >= a) & (t <= b)
             ts = np.concatenate(([a], t[s], [b]))
             cs = np.concatenate(([np.interp(a, t, d[:, 8])], d[s, 8], [np.interp(b, t, d[:, 8])]))
@@ -185,10 +206,10 @@ def conduction_of(d):
     return out, core
 
 
-def conduction(run_dir):
+def conduction(run_dir, loop=True):
     """conduction_of the run's osc_pair.dat; an error string if it is missing or garbled."""
     try:
-        return conduction_of(read_pair(os.path.join(run_dir, "osc_pair.dat")))
+        return conduction_of(read_pair(os.path.join(run_dir, "osc_pair.dat")), loop)
     except ValueError as e:
         return str(e)
 
@@ -205,6 +226,24 @@ def search(reads):
     return codes, q
 
 
+def last_switch(t, shi, a, b):
+    """Time of swing_hi's last crossing of half vdd in [a, b] (ns), or None."""
+    s = (t >= a) & (t <= b)
+    x = shi[s] - 0.5
+    i = np.nonzero((x[:-1] < 0) != (x[1:] < 0))[0]
+    return t[s][i[-1] + 1] if len(i) else None
+
+
+def read_unsettled(high, margin, prev):
+    """Whether a read (swing_hi high or low) was taken on a margin still moving toward the other
+    decision: margin (mV, pk - rh over the read's last ns) within READ_NEAR, moving by more than
+    READ_MOVE_MAX since the ns before (prev). The comparator trips a few mV from zero average
+    margin (the hold node's ripple), so the margin's sign is not the decision."""
+    move = margin - prev
+    toward = move < 0 if high else move > 0
+    return toward and abs(move) > READ_MOVE_MAX and abs(margin) < READ_NEAR
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     log = sys.argv[1] if len(sys.argv) > 1 else os.path.join(run_dir, "run.log")
@@ -217,15 +256,29 @@ def main():
     except ValueError as e:
         print(f"osc_post: {e}", file=sys.stderr)
         return 1
-    tl = osc_deck.timeline()[0]
+    try:
+        dc = np.loadtxt(os.path.join(run_dir, "osc_cal.dat"), skiprows=1)
+        tcal, shi = dc[:, 0] * 1e9, dc[:, 1]
+    except (OSError, ValueError, IndexError) as e:
+        print(f"osc_post: osc_cal.dat: {e}", file=sys.stderr)
+        return 1
+    if "osc_loop_point" not in meas:
+        print("osc_post: missing measure 'osc_loop_point'", file=sys.stderr)
+        return 1
+    loop = meas["osc_loop_point"] > 0.5
+    tl = windows(loop)
     ran = deck_windows(run_dir)
-    if ran is not None and ran != [(n, f"{tw:.2f}") for n, _, _, tw in tl]:
+    every = [(n, f"{tw:.2f}") for n, _, _, tw, _ in osc_deck.timeline()[0]]
+    if ran is not None and ran != every:
         print("osc_post: the deck's windows are not benches/osc_deck.py's (regenerate "
               "benches/osc.sp)", file=sys.stderr)
         return 1
+    WINDOWS = [n for n, _, _, _, _ in tl]
+    t_win = {n: tw for n, _, _, tw, _ in tl}
+    code_of = {n: c for n, _, _, _, c in tl}
+    band_of = {n: st[0] for n, st, _, _, _ in tl}
 
     f, bad, drift = {}, [], {}
-    t_win = {n: tw for n, _, _, tw in tl}
     for w in WINDOWS:
         try:
             sa, sb = meas[f"sa_{w}"], meas[f"sb_{w}"]
@@ -259,89 +312,120 @@ def main():
                        f"({t_win[w] + osc_deck.W:.3f} ns, the next change)")
 
     unsettled = len(bad)
-    f0 = [f[f"b{b:02d}f0000"] for b in BANDS]                        # fine 0, vp = vref, ptrim 3
-    f1 = [f[f"b{b:02d}f1023"] for b in BANDS]                        # fine 1023
-    fm = {8: f["k3m"], 15: f["b15f512"]}                             # fine 512
-    k = {n: f[n] for n in KWIN}
-    swing = meas["swing_vpp"]
+    win = osc_deck.win
+    f0 = [f[win(b, 0)] for b in BANDS]                               # fine 0, vp = vref
+    f1 = [f[win(b, 1023)] for b in BANDS]                            # fine 1023
+    fm = {b: f[win(b, 512)] for b in (8, 15) if win(b, 512) in f}   # fine 512
 
     rng = [(f1[b] - f0[b]) * 1e3 for b in BANDS]                       # MHz
     steps = [(f0[b + 1] - f0[b]) * 1e3 for b in range(15)] + \
             [(f1[b + 1] - f1[b]) * 1e3 for b in range(15)]
     overlap = [100 * (f1[b] - f0[b + 1]) * 1e3 / min(rng[b], rng[b + 1]) for b in range(15)]
     miss = {w: abs(drift[w]) * TAU_TAIL for w in drift}                  # MHz
-    bound = [overlap[b] - 100 * (miss[f"b{b:02d}f1023"] + miss[f"b{b + 1:02d}f0000"])
+    bound = [overlap[b] - 100 * (miss[win(b, 1023)] + miss[win(b + 1, 0)])
              / min(rng[b], rng[b + 1]) for b in range(15)]
     ratio = [min(rng[b], rng[b + 1]) / ((f0[b + 1] - f0[b]) * 1e3) for b in range(15)]
     lsb_mean = [r * 1e3 / 1023 for r in rng]                            # kHz
     # the steepest stretch resolved: mean slope of each half of the range where fine 512 was run
-    # (bands 8 and 15: the slope grows with f^3, so the lowest bands never set the largest)
+    # (bands 8 and 15, band 15 at the loop bench's points alone: the slope grows with f^3, so the
+    # lowest bands never set the largest)
     half = []
-    for b in (8, 15):
+    for b in fm:
         half += [(fm[b] - f0[b]) * 1e6 / 512, (f1[b] - fm[b]) * 1e6 / 511]
-    kvp = {p: (k[f"k{p}h"] - k[f"k{p}l"]) * 1e3 / VP_STEP for p in (0, 3, 7)}
-    shift = (max(k[f"k{p}m"] for p in (0, 3, 4, 7)) - min(k[f"k{p}m"] for p in (0, 3, 4, 7))) * 1e3
     worst = max(drift, key=lambda w: abs(drift[w]))
 
-    # the core's operating point in every band window (fine 0 and 1023): tail headroom over the
-    # tail's own Vdsat in that window, the pair's peak overdrive, and its least Vgs less Vth
-    # (below zero: off between the peaks)
+    # the core's operating point in every band window: tail headroom over the tail's own Vdsat in
+    # that window, the pair's peak overdrive, and its least Vgs less Vth (below zero: off between
+    # the peaks)
     if meas.get("start_max_share", 1.0) > 0.1:
         bad.append(f"start rose to {meas.get('start_max_share')} of vdd during the windows: the "
                    "regulator was not in its run state")
     if meas.get("pair_vgs_model_err_mv", 1e9) > VGS_ERR_MAX:
         bad.append(f"the model's vgs of xosc.xm1 is {meas.get('pair_vgs_model_err_mv')} mV off "
                    "its gate-to-tail voltage: the pair data may not be the pair's own")
-    bandwin = [f"b{b:02d}f{c:04d}" for c in (0, 1023) for b in BANDS]
+    bandwin = [w for w in WINDOWS if w.startswith("b")]
+    own = [w for w in bandwin if band_of[w] == code_of[w]]
+    other = [w for w in bandwin if band_of[w] != code_of[w]]
     try:
         vth = meas["pair_vth_mv"] / 1e3
-        code, vg_run = meas["tail_trim_code"], meas["vg_run"]
+        vg_run = meas["vg_run"]
         vt = {w: meas[f"vt_{w}"] for w in bandwin}
         vq = {w: meas[f"vq_{w}"] for w in bandwin}
         gx = {w: meas[f"gx_{w}"] for w in bandwin}
         gn = {w: meas[f"gn_{w}"] for w in bandwin}
-        reads = [(meas[f"cal_code_{k}"], meas[f"cal_hi_{k}"]) for k in range(osc_deck.TRIALS)]
-        margins = [meas[f"cal_margin_mv_{k}"] for k in range(osc_deck.TRIALS)]
-        m_set = meas["cal_margin_mv_k4m"]
         forced = meas["tail_trim_forced"] > 0.5
-        sh = meas["swing_hi_at_code"]
+        held = meas["held_code"]
+        meas["held_code_err"]
+        cal = {}
+        for b in SEARCHED:
+            x = f"b{b:02d}"
+            cal[b] = dict(
+                code=meas[f"tail_trim_{x}_code"],
+                reads=[(meas[f"cal_{x}_code_{k}"], meas[f"cal_{x}_hi_{k}"])
+                       for k in range(osc_deck.TRIALS)],
+                margins=[meas[f"cal_margin_mv_{x}_{k}"] for k in range(osc_deck.TRIALS)],
+                prevs=[meas[f"cal_prev_mv_{x}_{k}"] for k in range(osc_deck.TRIALS)],
+                m_set=meas[f"cal_margin_mv_{x}_set"],
+                sh=meas[f"swing_hi_at_{x}_code"])
     except KeyError as e:
         print(f"osc_post: missing measure {e}", file=sys.stderr)
         return 1
     headroom = {w: (vt[w] - vq[w]) * 1e3 for w in bandwin}
-    ov = {b: max(gx[f"b{b:02d}f0000"], gx[f"b{b:02d}f1023"]) - vth for b in BANDS}
+    ov = {b: max(gx[w] for w in bandwin if band_of[w] == b) - vth for b in BANDS}
     off = max(gn[w] for w in bandwin) - vth
 
-    # the calibration: every read a clean level, the trial codes and the result the logic's search
-    # from those reads; the read at the result against osc_pk's settled margin there (window k4m,
-    # same state): a read short of settling, or a result whose swing_hi is clearly high once settled
-    for k, (c, hi) in enumerate(reads):
-        if 0.1 < hi < 0.9:
-            bad.append(f"calibration read {k} (code {int(c)}): swing_hi at {hi:.2f} of vdd, "
-                       "neither low nor high")
-    codes, result = search([(c, hi >= 0.5) for c, hi in reads])
-    at_result = [k for k, (c, hi) in enumerate(reads) if int(c) == int(code) and hi < 0.5]
-    read_err = margins[at_result[-1]] - m_set if at_result else None
+    # each search: every read a clean level whose decision holds once osc_pk settles, the trial
+    # codes and the result the logic's search from those reads; the read at the result against
+    # osc_pk's settled margin in the first window after the search (same state)
     if forced:
-        print(f"osc_post: tail_trim forced to {int(code)}: the search's reads are not used",
-              file=sys.stderr)
-    else:
-        if [int(c) for c, _ in reads] != codes or int(code) != result:
-            bad.append(f"calibration: trial codes {[int(c) for c, _ in reads]} and result "
+        print(f"osc_post: tail_trim forced to {int(cal[8]['code'])}: the searches' reads are "
+              "not used", file=sys.stderr)
+    read_err = {}
+    for b in SEARCHED:
+        c = cal[b]
+        code, reads, m_set, sh = c["code"], c["reads"], c["m_set"], c["sh"]
+        at_result = [k for k, (q, hi) in enumerate(reads) if int(q) == int(code) and hi < 0.5]
+        read_err[b] = c["margins"][at_result[-1]] - m_set if at_result else None
+        for k, ((q, hi), m, p) in enumerate(zip(reads, c["margins"], c["prevs"])):
+            print(f"osc_post: band {b} search read {k}: code {int(q)}, swing_hi "
+                  f"{'high' if hi >= 0.5 else 'low'}, pk - rh {m:+.1f} mV ({m - p:+.1f} over "
+                  "its last ns)", file=sys.stderr)
+        print(f"osc_post: band {b} at its result {int(code)}: swing_hi "
+              f"{'high' if sh >= 0.5 else 'low'}, pk - rh {m_set:+.1f} mV", file=sys.stderr)
+        if forced:
+            continue
+        tc0, rd = osc_deck.timeline()[1][b]
+        starts = [tc0 if tc0 > 0 else osc_deck.T_EN] + rd[:-1]
+        for k, ((q, hi), m, p) in enumerate(zip(reads, c["margins"], c["prevs"])):
+            sw = last_switch(tcal, shi, starts[k], rd[k])
+            print(f"osc_post: band {b} search read {k}: swing_hi last switched "
+                  + ("never" if sw is None else f"{sw - starts[k]:.2f} ns") + " after the trial's "
+                  "change", file=sys.stderr)
+            if 0.1 < hi < 0.9:
+                bad.append(f"band {b} search read {k} (code {int(q)}): swing_hi at {hi:.2f} of "
+                           "vdd, neither low nor high")
+            elif (m < -READ_CONTRA) if hi >= 0.5 else (m > READ_CONTRA):
+                bad.append(f"band {b} search read {k} (code {int(q)}): swing_hi "
+                           f"{'high' if hi >= 0.5 else 'low'} at pk - rh {m:+.1f} mV: the "
+                           "comparator had not followed, a trial too short")
+            elif read_unsettled(hi >= 0.5, m, p):
+                bad.append(f"band {b} search read {k} (code {int(q)}): swing_hi "
+                           f"{'high' if hi >= 0.5 else 'low'} at pk - rh {m:+.1f} mV, still "
+                           f"moving {m - p:+.1f} mV/ns: a trial too short")
+        codes, result = search([(q, hi >= 0.5) for q, hi in reads])
+        if [int(q) for q, _ in reads] != codes or int(code) != result:
+            bad.append(f"band {b} search: trial codes {[int(q) for q, _ in reads]} and result "
                        f"{int(code)}, the search's from these reads are {codes} and {result}")
-        if read_err is not None and abs(read_err) > READ_ERR_MAX:
-            bad.append(f"calibration: the read at code {int(code)} was {read_err:+.1f} mV off "
-                       f"osc_pk's settled margin there ({m_set:+.1f} mV): a trial too short")
+        if read_err[b] is not None and abs(read_err[b]) > READ_ERR_MAX:
+            bad.append(f"band {b} search: the read at code {int(code)} was {read_err[b]:+.1f} mV "
+                       f"off osc_pk's settled margin there ({m_set:+.1f} mV): a trial too short")
         if code > 0 and sh > 0.5 and m_set > MARGIN_RES:
-            bad.append(f"swing_hi high at the calibrated code {int(code)} in window k4m, "
+            bad.append(f"swing_hi high at band {b}'s calibrated code {int(code)}, "
                        f"{m_set:+.1f} mV over its reference: the search chose too high a code")
-    for k, ((c, hi), m) in enumerate(zip(reads, margins)):
-        print(f"osc_post: calibration read {k}: code {int(c)}, swing_hi "
-              f"{'high' if hi >= 0.5 else 'low'}, pk - rh {m:+.1f} mV", file=sys.stderr)
-    print(f"osc_post: at the result, window k4m: swing_hi {'high' if sh >= 0.5 else 'low'}, "
-          f"pk - rh {m_set:+.1f} mV", file=sys.stderr)
+    if not (0 <= held <= 15 and held == int(held)):
+        bad.append(f"the held table's code reads {held}: not a code")
 
-    cond = conduction_of(pair)
+    cond = conduction_of(pair, loop)
     if isinstance(cond, str):
         print(f"osc_post: {cond}", file=sys.stderr)
         return 1
@@ -349,22 +433,24 @@ def main():
     try:
         cmax, cworst, cdev = worst_conduction({w: c[:2] for w, c in cond.items()})
         cvts = worst_conduction({w: c[2:] for w, c in cond.items()})[0]
+        cown = worst_conduction({w: cond[w][:2] for w in own})[0]
     except ValueError as e:
         print(f"osc_post: {e}", file=sys.stderr)
         return 1
     for w in WINDOWS:
         c = cond[w]
-        print(f"osc_post: window {w}: drift {drift[w]:+.2f} MHz/ns, conduction {c[0]:.1f} / {c[1]:.1f} deg (m1 / m2, vs vth), "
+        print(f"osc_post: window {w} (band {code_of[w]}'s code): drift {drift[w]:+.2f} MHz/ns, "
+              f"conduction {c[0]:.1f} / {c[1]:.1f} deg (m1 / m2, vs vth), "
               f"{c[2]:.1f} / {c[3]:.1f} deg (vs vts)", file=sys.stderr)
 
     fig = [
         ("conduction_deg", cmax),
         ("conduction_vts_deg", cvts),
+        ("conduction_own_deg", cown),
         ("f_low_ghz", min(f0)),
         ("f_high_ghz", max(f1)),
         ("overlap_pct", min(overlap)),
         ("overlap_bound_pct", min(bound)),
-        ("ptrim_shift_mhz", shift),
         ("fine_lsb_khz", max(lsb_mean)),
         ("fine_lsb_max_khz", max(half)),
         ("band_step_min_mhz", min(steps)),
@@ -372,22 +458,36 @@ def main():
         ("fine_range_min_mhz", min(rng)),
         ("fine_range_max_mhz", max(rng)),
         ("fine_range_steps_min", min(ratio)),
-        ("kvp_mhz_per_v", kvp[3]),
-        ("kvp_p0_mhz_per_v", kvp[0]),
-        ("kvp_p3_mhz_per_v", kvp[3]),
-        ("kvp_p7_mhz_per_v", kvp[7]),
-        ("swing_vpp", swing),
-        ("swing_min_vpp", min(meas[f"sb_{w}"] for w in WINDOWS)),
-        ("swing_max_vpp", max(meas[f"sb_{w}"] for w in WINDOWS)),
-        ("tail_trim_code", code),
-        ("swing_hi_at_code", sh),
-        ("cal_margin_settled_mv", m_set),
+    ]
+    if loop:
+        k = {n: f[n] for n in KWIN}
+        kvp = {p: (k[f"k{p}h"] - k[f"k{p}l"]) * 1e3 / VP_STEP for p in (0, 3, 7)}
+        shift = (max(k[f"k{p}m"] for p in (0, 3, 4, 7))
+                 - min(k[f"k{p}m"] for p in (0, 3, 4, 7))) * 1e3
+        fig += [("ptrim_shift_mhz", shift),
+                ("kvp_mhz_per_v", kvp[3]),
+                ("kvp_p0_mhz_per_v", kvp[0]),
+                ("kvp_p3_mhz_per_v", kvp[3]),
+                ("kvp_p7_mhz_per_v", kvp[7])]
+    else:
+        print("osc_post: not a loop bench point: ptrim and Kvp windows not run (they feed only "
+              "budgets, which the loop's corners set)", file=sys.stderr)
+    fig += [
+        ("swing_vpp", meas["swing_vpp"]),
+        ("swing_min_vpp", min(meas[f"sb_{w}"] for w in own)),
+        ("swing_max_vpp", max(meas[f"sb_{w}"] for w in own)),
+        ("swing_at_b08_code_min_vpp", min(meas[f"sb_{w}"] for w in other)),
+        ("swing_at_b08_code_max_vpp", max(meas[f"sb_{w}"] for w in other)),
+        ("swing_hi_at_code", cal[8]["sh"]),
+        ("cal_margin_settled_mv", cal[8]["m_set"]),
         ("vg_run_mv", vg_run * 1e3),
         ("tail_vdsat_min_mv", min(vq.values()) * 1e3),
         ("tail_vdsat_max_mv", max(vq.values()) * 1e3),
-        ("tail_headroom_mv", min(headroom.values())),
-        ("tail_headroom_min_mv", min(headroom.values())),
-        ("tail_headroom_max_mv", max(headroom.values())),
+        ("tail_headroom_mv", min(headroom[w] for w in own)),
+        ("tail_headroom_min_mv", min(headroom[w] for w in own)),
+        ("tail_headroom_max_mv", max(headroom[w] for w in own)),
+        ("tail_headroom_at_b08_code_min_mv", min(headroom[w] for w in other)),
+        ("tail_headroom_at_b08_code_max_mv", max(headroom[w] for w in other)),
         ("pair_peak_ov_min_mv", min(ov.values()) * 1e3),
         ("pair_peak_ov_max_mv", max(ov.values()) * 1e3),
         ("pair_vgs_min_less_vth_mv", off * 1e3),
@@ -396,12 +496,21 @@ def main():
         ("settle_miss_max_mhz", max(miss.values())),
         ("windows_unsettled", unsettled),
         ("f_b08_f512_ghz", fm[8]),
-        ("f_b15_f512_ghz", fm[15]),
     ]
-    if read_err is not None:
-        fig.append(("cal_read_err_mv", read_err))
-    else:
-        print("osc_post: no read at the result (every read high: code 0)", file=sys.stderr)
+    if 15 in fm:
+        fig.append(("f_b15_f512_ghz", fm[15]))
+    for b in OWN:
+        ws = [w for w in own if band_of[w] == b]
+        x = f"b{b:02d}"
+        fig += [(f"conduction_own_{x}_deg", max(max(cond[w][:2]) for w in ws)),
+                (f"swing_own_{x}_min_vpp", min(meas[f"sb_{w}"] for w in ws)),
+                (f"swing_own_{x}_max_vpp", max(meas[f"sb_{w}"] for w in ws)),
+                (f"tail_headroom_own_{x}_mv", min(headroom[w] for w in ws))]
+        if read_err[b] is not None:
+            fig.append((f"cal_read_err_{x}_mv", read_err[b]))
+        else:
+            print(f"osc_post: band {b}: no read at the result (every read high: code 0)",
+                  file=sys.stderr)
     for name, v in fig:
         print(f"{name} = {v:.6g}")
     # the tuning table for the loop model (GHz), band by band
@@ -411,12 +520,10 @@ def main():
     for b in BANDS:
         print(f"pair_peak_ov_b{b:02d}_mv = {ov[b] * 1e3:.4g}")
     for b in BANDS:
-        c = max(max(cond[f"b{b:02d}f{k:04d}"][:2]) for k in (0, 1023))
+        c = max(max(cond[w][:2]) for w in bandwin if band_of[w] == b)
         print(f"conduction_b{b:02d}_deg = {c:.4g}")
     print(f"osc_post: largest conduction {cmax:.1f} deg in window {cworst}, m{cdev}",
           file=sys.stderr)
-    print("osc_post: the calibration's re-run at each band (the logic's second search) is not "
-          "run here", file=sys.stderr)
     print(f"osc_post: largest drift {drift[worst]:+.2f} MHz/ns in window {worst}", file=sys.stderr)
     if bad:
         print("osc_post: FAIL (no figure above may be trusted):\n  "

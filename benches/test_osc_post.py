@@ -8,6 +8,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import osc_deck  # noqa: E402
 import osc_post  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(HERE), "tests", "cases")
@@ -104,6 +105,55 @@ class Search(unittest.TestCase):
         # the last trial high falls back to the last code kept
         self.assertEqual(osc_post.search([(8, True), (4, False), (6, False), (7, True)]),
                          ([8, 4, 6, 7], 6))
+
+
+class Reads(unittest.TestCase):
+    def test_unsettled_read(self):
+        # high read on a margin still falling toward the trip: unsettled; settled or far: not
+        self.assertTrue(osc_post.read_unsettled(True, 4.0, 7.0))
+        self.assertFalse(osc_post.read_unsettled(True, 4.0, 4.5))
+        self.assertFalse(osc_post.read_unsettled(True, 40.0, 50.0))
+        # moving away from the other decision is no hazard
+        self.assertFalse(osc_post.read_unsettled(True, 4.0, 1.0))
+        self.assertTrue(osc_post.read_unsettled(False, -4.0, -7.0))
+        self.assertFalse(osc_post.read_unsettled(False, -4.0, -1.0))
+
+
+class Schedule(unittest.TestCase):
+    def setUp(self):
+        self.tl, self.cal, self.sets, self.t_loop, self.t_end = osc_deck.timeline()
+
+    def test_every_band_both_ends(self):
+        names = [w[0] for w in self.tl]
+        for b in range(16):
+            for c in (0, 1023):
+                self.assertEqual(names.count(osc_deck.win(b, c)), 1)
+
+    def test_own_codes(self):
+        # bands 0, 8 and 15 run at their own codes, every other band window at band 8's
+        for name, st, _, _, code in self.tl:
+            if name.startswith("b"):
+                self.assertEqual(code, st[0] if st[0] in (0, 8, 15) else 8, name)
+
+    def test_searches_as_the_logic(self):
+        self.assertEqual(sorted(self.cal), [0, 8, 15])
+        for band, (tc, reads) in self.cal.items():
+            self.assertEqual(len(reads), osc_deck.TRIALS)
+            self.assertGreaterEqual(reads[0] - tc, osc_deck.T_TRIAL)
+            first = next(w for w in self.tl if w[2] >= reads[-1])
+            self.assertEqual(first[1], osc_deck.RECAL.get(band, osc_deck.CAL_STATE))
+            self.assertGreaterEqual(first[3] - reads[-1], osc_deck.T_CODE)
+
+    def test_loop_windows_last(self):
+        knames = osc_deck.LOOP_ONLY
+        for name, _, tc, tw, code in self.tl:
+            self.assertEqual(name in knames, tc >= self.t_loop, name)
+            if name in knames and name.startswith("k"):
+                self.assertEqual(code, 8)
+
+    def test_windows_do_not_overlap(self):
+        for a, b in zip(self.tl, self.tl[1:]):
+            self.assertLessEqual(a[3] + osc_deck.W, b[2] + 1e-9)
 
 
 if __name__ == "__main__":

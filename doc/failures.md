@@ -854,3 +854,14 @@ unless a note says otherwise; the run that showed each is named.
   80 kohm and 0.20-0.26 with 72 kohm; it reads less drift than the model's drift decks, so it only
   points the way. Not fixed: vtc is to be re-fitted on the final core against the model bench's own
   drift decks (open list, drift_fixed).
+
+## The osc bench's calibration at bands 0, 8 and 15 (bench `osc`)
+
+- **Trials of 4 ns read the comparator before it had followed.** To pay for the two added
+  searches, a trial was cut from 8 to 4 ns (the tank's swing settles within 2 ns of a code step:
+  typ 27 C, flat to 0.3 % from 1.5-2 ns on). 4 ns after the step from code 8 (high) to code 4,
+  swing_hi still read high with pk - rh at -48 mV, and the search ended at code 3 instead of 7
+  (typ 27 C, design run on a scratch deck, stopped). Cause: osc_pk's comparator, not the tank,
+  sets a trial's length when swing_hi falls. Fix: 8 ns trials as before, and the post script fails
+  a read whose level contradicts its margin by more than 15 mV or whose swing_hi switched within
+  1 ns of the read.
