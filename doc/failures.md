@@ -865,3 +865,5 @@ unless a note says otherwise; the run that showed each is named.
   sets a trial's length when swing_hi falls. Fix: 8 ns trials as before, and the post script fails
   a read whose level contradicts its margin by more than 15 mV or whose swing_hi switched within
   1 ns of the read.
+- **Band 15's fine step from 0 to 512 had not settled in 7 ns** (+2.4 MHz/ns, typ 27 C, design run
+  before d35435f): the step lies on the band's steep half, the fine range's largest. Fix: 9.5 ns.
