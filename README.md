@@ -56,7 +56,7 @@ CI) says why a row is not.
 |---|---|---|---|---|---|---|
 | 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.088-7.213, f_high 8.081-8.197 GHz (at least 81 MHz to spare); every window settled | `osc`, 9 points | schematic | met |
 | 1 | band_overlap | >= 30 % | 45.86-57.71 % | `osc`, 9 points | schematic | met |
-| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 137.5-175.5 deg (typ 27 C 147.6; slow 125 C 175.5), every band at the code calibrated at band 8 (codes 3-12); bands 0 and 15 are not re-calibrated in the bench | `osc`, 9 points | schematic | met |
+| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 137.5-175.5 deg (typ 27 C 147.6; slow 125 C 175.5), every band at the code calibrated at band 8 (codes 3-12): the osc bench of that run searched tail_trim at band 8 alone. The osc bench now searches it as the logic does at band 8 and again at bands 0 and 15 and judges those bands at their own codes (the rest at band 8's); design runs on d35435f: slow -40 C 139.7 deg (own codes 14 / 12 / 9 at bands 0 / 8 / 15: 139.3 / 136.8 / 134.8 deg), slow 125 C 174.6 deg (codes 12 / 8 / 7: 173.8 / 169.0 / 164.0 deg), typ 27 C 147.2 deg (codes 8 / 7 / 5) on its tree before a loop-point settle; the other six points not yet run on it (open list, case_recal_per_band) | `osc`, 9 points | schematic | met |
 | 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 5.64-15.04 ns; step 8.4-14.7 ns at a start level 121-717 mV above the pair's vth; vg within 17.2 mV of the run level 5 ns after the hand-over | `start`, 9 points | schematic | met |
 | 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.913-4.559, slow 3.972-4.522, fast 3.996-4.559 MHz | `model` typ/slow/fast | model | met |
 | 3 | peaking | <= 1.5 dB | typ 0.244, slow 0.206, fast 0.357 dB | `model` | model | met |
