@@ -876,3 +876,16 @@ unless a note says otherwise; the run that showed each is named.
   kept and 9.8 s with only its two tank nodes, run one after the other on a loaded machine; side by
   side the two read 14.4 and 14.0 s. The fit keeps the save lines (output the same to the bit) but
   they are not a cut: the decks' cost is the PSP devices at the fixed 2.5 ps step.
+
+## The osc bench's calibration at bands 0, 8 and 15 (bench `osc`)
+
+- **Trials of 4 ns read the comparator before it had followed.** To pay for the two added
+  searches, a trial was cut from 8 to 4 ns (the tank's swing settles within 2 ns of a code step:
+  typ 27 C, flat to 0.3 % from 1.5-2 ns on). 4 ns after the step from code 8 (high) to code 4,
+  swing_hi still read high with pk - rh at -48 mV, and the search ended at code 3 instead of 7
+  (typ 27 C, design run on a scratch deck, stopped). Cause: osc_pk's comparator, not the tank,
+  sets a trial's length when swing_hi falls. Fix: 8 ns trials as before, and the post script fails
+  a read whose level contradicts its margin by more than 15 mV or whose swing_hi switched within
+  1 ns of the read.
+- **Band 15's fine step from 0 to 512 had not settled in 7 ns** (+2.4 MHz/ns, typ 27 C, design run
+  before d35435f): the step lies on the band's steep half, the fine range's largest. Fix: 9.5 ns.
