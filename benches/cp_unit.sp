@@ -17,7 +17,7 @@ vvp vp vpe 0
 vic ibias_cp icp 0
 vio ibias_osc iosc 0
 vddb vddb 0 {vdd}
-Xbias en ibias_osc ibias_cp ibias_reg vref vtc vddb 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vddb 0 bias
 Xcp up upb dn dnb vp vref icp en hold vdd 0 cp
 * the oscillator's tail diode as ibias_osc's load (two pump units: 100 uA)
 XMosc iosc iosc 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
@@ -32,7 +32,7 @@ vupbn upbn 0 0
 vdnn dnn 0 {vdd}
 vdnbn dnbn 0 0
 vhon holdn 0 0
-Xbiasn en iosn icn iregn vrefn vtcn vddn 0 bias
+Xbiasn en iosn icn iregn vrefn vtcn fstn vddn 0 bias
 Xcpn upn upbn dnn dnbn vpn vrefn icn en holdn vddn 0 cp
 XMoscn iosn iosn 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
 XRregn iregn rregn 0 rppd w=1u l=16.1u

@@ -57,7 +57,7 @@ Xbb_en ben bias_en vdd 0 sg13g2_buf_1
 Xbr  rst div_rst vdd 0 sg13g2_buf_1
 
 * ---- the loop's blocks on transistors ---------------------------------------------------------
-Xbias ben ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
+Xbias ben ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 Xpen pfd_en en cp_en vdd 0 sg13g2_and2_1
 Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd
 Xcp  up upb dn dnb vp vref ibias_cp ben hold vdd 0 cp

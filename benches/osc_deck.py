@@ -205,7 +205,7 @@ Evd vd 0 tp tn 1
 * the IP's own bias, regulator and swing detector; bias is on from the operating point
 """)
     d.append(wrap(f"Ven en 0 {en}"))
-    d.append(f"""Xbias vdd ibias ibcp ibreg vref vtc vdd 0 bias
+    d.append(f"""Xbias vdd ibias ibcp ibreg vref vtc fst vdd 0 bias
 * the pump's tail diode as the load of ibias_cp
 XMcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
 Xreg en vg start ibreg vdd 0 osc_reg

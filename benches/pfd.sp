@@ -29,7 +29,7 @@ Xbbpd ref div clk_dig den bb0 bb1 vdd 0 bbpd
 .include pfd_vp.inc
 .if (pump == 1)
 vho hold 0 0
-Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
 * ptrim 3 (011b) through kit buffers
 Xp0 p0 hi vdd 0 sg13g2_buf_1

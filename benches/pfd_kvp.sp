@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
-Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 XMcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=1 ad=4.24p as=4.24p pd=25.1u ps=25.1u  $ the pump's diode
 Xtc t0 t1 t2 t3 vdd 0 tail_code  $ the held tail_trim code of this corner (benches/tail_code.inc)
 Xreg en vg start ibias_reg vdd 0 osc_reg

@@ -34,7 +34,7 @@ vdd vdd 0 {vdd}
 * the regulator's own supply, for its current
 vreg vreg 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd} {tsb} {vdd} {tsb+50p} 0 {tre} 0 {tre+50p} {vdd})
-xbias vdd ibosc ibcp ibreg vref vtc vdd 0 bias
+xbias vdd ibosc ibcp ibreg vref vtc fst vdd 0 bias
 * vp held at vref, as the pump's hold does before the loop closes
 evp vp 0 vref 0 1
 * the pump's tail diode as the load of ibias_cp (two 25 uA units)

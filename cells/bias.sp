@@ -1,18 +1,6 @@
-* bias: reference currents and vref of wink-lock.
-* vref = vdd/2 from an rppd divider, decoupled by a cmim; the divider's vdd/4 tap is forced across an
-* rppd (Rb, the same unit resistor) by an OTA and an NMOS follower: Iref = (vdd/4)/Rb = 25 uA.
-* A PMOS mirror sources ibias_cp, 50 uA (2 units), to the pump's NMOS diode: V/R on an rppd, so the
-* pump's Icp.R tracks the filter's rppd R over process and temperature (Icp.R = 12 x 6 x (vdd/4) x R/Rb).
-* ibias_osc comes from a second reference, PTAT: a weak-inversion beta multiplier, I = n.Vt.ln 8 / Rs,
-* since the coil's Q falls from 13 to 7.5 over -40..125 C and the core's swing is its tail current
-* times the tank's Rp (schematic runs: 1.67x over the range, 99 uA at typical).
-* vtc = (a PTAT unit less 0.56 of a V/R unit) across 80 kohm of rppd, filtered at ~38 kHz: ~0.3 V
-* at -40 C to 0.81-0.91 V at 125 C (schematic runs), so the tank's temperature varactor leaves its
-* flat region for its steep one as T rises, where the tank falls fastest.
-* ibias_reg (osc_reg's run level): 2 PTAT units less 0.8 of a V/R unit.
-* en low: divider opened at the top (vref falls to 0), OTA tail and mirror gates pulled off.
-* Power at typical: divider 25 + Iref 25 + OTA 10 + PTAT 40 + outputs 190 uA = 290 uA, 0.35 mW.
-.subckt bias en ibias_osc ibias_cp ibias_reg vref vtc vdd vss
+* bias: en ibias_osc ibias_cp ibias_reg vref vtc fst vdd vss
+* Reference currents, vref, the tank's temperature bias vtc, and the fast-start signal fst.
+.subckt bias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd vss
 Xien enb en vdd vss sg13g2_inv_1
 * ---- divider: 4 x 12 kohm rppd, 25 uA; vref = vdd/2 (Thevenin 12 kohm), vq = vdd/4 ----
 XMsd dt enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ ~100 ohm: 0.2 % of the divider
@@ -36,15 +24,16 @@ XMte te en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XCc og vss cap_cmim w=10u l=10u  $ 0.15 pF: dominant pole at the OTA output (loop stable with the follower)
 * ---- PMOS mirror: 25 uA unit ----
 XMpd pg pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ diode, unit 25 uA; L = 2 um for output resistance
-XMpc ibias_cp pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=2 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ 50 uA to the pump's diode
+XMpc ibias_cp pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=2 ad=3.18p as=3.18p pd=19.1u ps=19.1u  $ 50 uA to the pump's diode; V/R, so Icp.R tracks the filter's rppd
 * ---- PTAT reference for the oscillator's tail ----
+* PTAT since the coil's Q falls from 13 to 7.5 over -40..125 C and the swing is tail current x Rp
 * Mn1 : Mn2 = 1 : 8 in weak inversion (~20 uA at 20u/0.5u), dV = n.Vt.ln 8 ~ 80 mV across Rs
 XMn1 ng ng vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=5.3p as=5.3p pd=22.6u ps=22.6u
 XMn2 nx ng ns vss sg13_lv_nmos w=160u l=0.5u ng=16 ad=42.4p as=42.4p pd=180u ps=180u
 XRs ns vss vss rppd w=1u l=16u  $ ~4.4 kohm: 20 uA at 27 C; rppd's small tc keeps the PTAT slope
 XMp1 ng nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u
 XMp2 nx nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ diode on the degenerated side
-XMpt ibias_osc nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ 5 units: ~100 uA at typical to the tail diode
+XMpt ibias_osc nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=5 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ 5 units: ~100 uA at typical, 1.67x over T
 * ---- ibias_reg: 2 PTAT units less 0.8 of the V/R unit, ~20 uA at typical, 11 at -40 C, 33 at
 * 125 C: osc_reg's run level must rise faster than PTAT, with the tail's Vdsat ----
 XMpr ibias_reg nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ 40 uA PTAT
@@ -56,7 +45,16 @@ XMpv vt0 nx vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1 ad=2.12p as=2.12p pd=13.1u p
 XMnv vt0 nck vss vss sg13_lv_nmos w=2.8u l=1u ng=1 ad=0.95p as=0.95p pd=6.28u ps=6.28u  $ 0.56 of the V/R unit by width (9-12 uA at slow)
 XRv vt0 vss vss rppd w=0.5u l=147u  $ ~80 kohm: 3.3 mV/K at typical; the sunk share sets the offset
 XRvf vt0 vtc vss rhigh w=0.5u l=735u  $ 2 Mohm: the PTAT unit's flicker, times 80 kohm, sets vtc's term in the jitter
-XCvf vtc vss cap_cmim w=36.5u l=36.5u  $ 2 pF: pole ~38 kHz; tau ~4 us, so from the bias's enable vtc is 0.13 V short at 7 us, 10 mV at 20 us (typ)
+XCvf vtc vss cap_cmim w=36.5u l=36.5u  $ 2 pF: pole ~38 kHz
+XMfn vt0 fst vtc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fast-start switch across XRvf
+XMfp vt0 fstb vtc vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ its charge ~0.3 mV on 2 pF
+* ---- fast start: fst from en until a V/R current ramps a cmim to an inverter's threshold ----
+XMft tmr pg vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 1/48 of the V/R unit, ~0.5 uA
+XCft tmr vss cap_cmim w=32.5u l=32.5u  $ ~1.6 pF: t = C.Vm.4Rb/vdd, no vdd term
+XMfr tmr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ reset while en low
+Xfi tmrb tmr vdd vss sg13g2_inv_1  $ threshold
+Xfa fst en tmrb vdd vss sg13g2_and2_1  $ low while en low
+Xfb fstb fst vdd vss sg13g2_inv_1
 * start-up: su stays high while the loop carries no current and pulls nx down; once ng is up,
 * Msu1 (a copy of Mn1, ~10 uA) overpowers the weak pull-up and su falls to a few mV
 XMsu1 su ng vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=2.65p as=2.65p pd=12.6u ps=12.6u

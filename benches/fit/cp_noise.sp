@@ -18,7 +18,7 @@ Vup up 0 {st_on*vdd}
 Vupb upb 0 {(1-st_on)*vdd}
 Vdn dn 0 {st_on*vdd}
 Vdnb dnb 0 {(1-st_on)*vdd}
-Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 Rosc ibias_osc 0 5k                      $ the oscillator's diode stand-in
 Rreg ibias_reg 0 20k                     $ the regulator's run branch stand-in
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp

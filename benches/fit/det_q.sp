@@ -30,7 +30,7 @@ Xdo fdiv_raw fdiv vdd 0 div_out
 * detectors and pump, as in the core
 Xpen pfd_en en cp_en vdd 0 sg13g2_and2_1
 Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd
-Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 Rosc ibias_osc 0 5k                      $ the oscillator's diode stand-in (as in cp_i.sp)
 Rreg ibias_reg 0 20k                     $ the regulator's run branch stand-in (as in cp_i.sp)
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp

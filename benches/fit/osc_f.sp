@@ -17,7 +17,7 @@
 Vdd vdd 0 {vdd}
 * the bias block stays on through standby (architecture, "Modes"): on from the operating point,
 * since its vref decoupling takes far longer than the deck to charge from cold
-Xbias vdd ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
+Xbias vdd ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 Rcp ibias_cp 0 10k                       $ the pump's diode stand-in: keeps the cp mirror out of its rail
 Xreg en vg start ibias_reg vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk

@@ -37,7 +37,7 @@ Xbt2 tail2 l_tail2 vdd vss sg13g2_buf_1
 Xbt3 tail3 l_tail3 vdd vss sg13g2_buf_1
 
 * ---- bias, regulator, oscillator, coil (centre tap at vdd), first divider ----
-Xbias ben ibias_osc ibias_cp ibias_reg vref vtc vdd vss bias
+Xbias ben ibias_osc ibias_cp ibias_reg vref vtc fst vdd vss bias
 Xreg  en vg start ibias_reg vdd vss osc_reg
 Xpk   tp tn en swing_hi swing_ok vdd vss osc_pk
 Xosc tp tn vg vp vref ibias_osc vtc band0 band1 band2 band3
