@@ -47,15 +47,15 @@ XMb3 ob ob vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.6
 XMb4 oc ob vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMbt ot2 ng vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u  $ tail, 1/4 of Mn1
 XCc2 oc vdd cap_cmim w=10u l=10u  $ 0.15 pF: dominant pole
-XMc vc oc vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ Ic = Veb/Rc, ~5.7 uA cold
-XRc vc vss vss rppd w=0.5u l=259u  $ ~140 kohm: Veb gain 1.15
+XMc vc oc vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ Ic = Veb/Rc, ~7 uA cold
+XRc vc vss vss rhigh w=0.5u l=41.1u  $ ~113 kohm: Veb gain 1.4
 XMcm ncd oc vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ kc = 2
-XMpk2 ncd ng vss vss sg13_lv_nmos w=3.35u l=0.5u ng=1 ad=1p as=1p pd=6u ps=6u  $ kp ~0.17: sets the slope
+XMpk2 ncd ng vss vss sg13_lv_nmos w=4.65u l=0.5u ng=1 ad=1.4p as=1.4p pd=7.7u ps=7.7u  $ kp: sets the slope
 XMnd ncd ncd nds vss sg13_lv_nmos w=16u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ diode, as the sink
 XMnd2 nds ncd vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMnv vt0 ncd nvs vss sg13_lv_nmos w=16u l=1u ng=2 ad=2.12p as=2.12p pd=13.1u ps=13.1u  $ sink, 1 : 1
-XMnv2 nvs ncd vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ self-cascode: vt0 moves with vdd, down to 0.29 V at ss 1.14 V -40 C
-XRv vdd vt0 vss rppd w=0.5u l=147u  $ ~80 kohm to vdd
+XMnv2 nvs ncd vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ self-cascode: vt0 moves with vdd, down to 0.28 V at ss 1.14 V -40 C
+XRv vdd vt0 vss rhigh w=0.5u l=29u  $ ~80 kohm to vdd; rhigh, as Rc, so the PTAT share (rppd in the core) goes as rhigh/rppd: +14 % at slow, -17 % at fast, with the tank's fall over T
 XRvf vt0 vtc vss rhigh w=0.5u l=735u  $ 2 Mohm filter
 XCvf vtc vdd cap_cmim w=36.5u l=36.5u  $ 2 pF to vdd: pole ~38 kHz
 XMfn vt0 fst vtc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fast-start switch
