@@ -34,8 +34,13 @@ with its reason.
   at 16-30x the PTAT `ibias_osc`; each step <= 8 % of the swing). The logic chooses it at cold start
   (binary search at band 8 on `swing_hi`: the highest code whose swing stays under swing_hi's
   threshold), again at the band the search chose, and holds it through standby.
-- `vtc` (from bias, PTAT less a V/R share, about 0.3 V at -40 C to 0.8-0.9 V at 125 C, filtered at
-  ~38 kHz) up -> the temperature varactor's capacitance down -> f up, against the tank's fall with T.
+- `vtc` (from bias: vdd less a drop of a pnp's Veb less a PTAT share, 0.86 / 0.65 / 0.37 V at
+  -40 / 27 / 125 C at typical in schematic op runs of the bias cell, free of vdd, filtered at
+  ~38 kHz to vdd) up -> the temperature varactor's capacitance down -> f up, against the tank's
+  fall with T.
+- `fst` (from bias) high from bias's `en` for 1.2-2.1 us over corners and temperature (schematic
+  runs of the bias cell from bias off), low while `en` is low: the fast start that shorts every
+  filtered line's resistor (vtc's inside bias).
 - `swing_hi` high when the tank's swing exceeds about 1.33-1.65 Vpp differential (band 8, settled,
   over corners); `swing_ok` high above about half of that. Both low when `en` is low.
 
@@ -55,7 +60,7 @@ with its reason.
 | pfd | `ref div en up upb dn dnb vdd vss` |
 | cp | `up upb dn dnb vp vref ibias en hold vdd vss` (`ibias` added: the pump's current comes from `bias`) |
 | bbpd | `ref div clk_dig en bb0 bb1 vdd vss` |
-| bias | `en ibias_osc ibias_cp ibias_reg vref vtc vdd vss` |
+| bias | `en ibias_osc ibias_cp ibias_reg vref vtc fst vdd vss` |
 | wake | not built yet |
 
 Active levels: every `en` is active high; `start` high shorts R_B; `hold` high ties `vp` to `vref`;

@@ -123,6 +123,28 @@ unless a note says otherwise; the run that showed each is named.
   capacitor down to 1 pF.
 - **Bench missed the detectors' flip.** The divided input came straight from its source, missing
   ref_in's 124 ps delay. Fix: a second ref_in drives the divided input.
+- **vtc referenced to vss pushed the tank with the supply.** vtc was a PTAT unit less a V/R share
+  (V/R is vdd/48 kohm) on 80 kohm to vss, and the temperature varactor sees vdd - vtc: about
+  1.9 V/V of vdd on its bias, -169.5 / -250.5 / +73.6 MHz/V at typ / slow / fast (model bench,
+  schematic drift decks, CI run on 0feb4fa). Fix: vtc = vdd less a drop (Rv tied to vdd, the
+  filter capacitor to vdd), the drop made of a pnp's Veb and the PTAT unit, neither set by vdd.
+- **A drop from Mn1's Vgs moved with process.** The first CTAT tried was the PTAT core's ng (a
+  weak-inversion Vgs, 0.19-0.35 V) forced across rppd; it needed a gain of about 5.5 to span the
+  drop, so Vth's +-40 mV moved the drop by about +-0.12 V between ss and ff (op decks on the bias
+  cell). Fix: a substrate pnp's Veb (set by Is), gain 1.4: the corners within 30 mV.
+- **The drop's sink lost its current at ss 1.14 V, -40 C.** An L = 2 um sink read 8 % over 0.4 V
+  on vt0 (about 0.3 V/V of vdd on the drop), and a cascode with its gate on the OTA's output sat
+  in triode once vt0 fell to 0.29 V. Fix: a self-cascoded sink and diode, and a 40 um2 pnp at
+  ~2.5 uA for the OTA's headroom: flat from 1.14 V up at ss -40 C.
+- **Drift at fixed codes 0.414 band steps at fast with Rv and Rc in rppd.** The first vdd-referenced
+  vtc read 0.189 / 0.289 / 0.414 band steps at typ / slow / fast (model/fit.py's drift decks run
+  by hand on 99746ed, both held codes, schematic; band step from a band 9 deck at the corner's
+  temperature). Cause: at a fixed drop the tank falls 107 / 124 / 142 MHz from -40 to 125 C at
+  fast / typ / slow (scratch runs with an ideal vtc, band 8 fine 512), so fast needs more drop hot
+  than typ and slow less, while the PTAT share's Rv.Ip (rppd over the core's rppd) moved the other
+  way (+7 % at fast, -10 % at slow). Fix: Rv and Rc in rhigh, so the PTAT share goes as
+  rhigh/rppd (+14 % at slow, -17 % at fast), refitted to 0.86 / 0.37 V at -40 / 125 C at typ:
+  0.195 / 0.241 / 0.251 band steps (same decks by hand on a133833).
 
 ## Model (model/, bench `model`)
 
