@@ -144,7 +144,8 @@ unless a note says otherwise; the run that showed each is named.
   than typ and slow less, while the PTAT share's Rv.Ip (rppd over the core's rppd) moved the other
   way (+7 % at fast, -10 % at slow). Fix: Rv and Rc in rhigh, so the PTAT share goes as
   rhigh/rppd (+14 % at slow, -17 % at fast), refitted to 0.86 / 0.37 V at -40 / 125 C at typ:
-  0.195 / 0.241 / 0.251 band steps (same decks by hand on a133833).
+  0.195 / 0.241 / 0.251 band steps (same decks by hand on a133833); the model bench reads 0.182
+  at typ, 0.2257 at slow and 0.2336 at fast (design runs on a133833, schematic).
 
 ## Model (model/, bench `model`)
 
