@@ -117,15 +117,22 @@ Xt4 d16 rst fdiv_raw fdivb vdd 0 div_tspc
 Xdo fdiv_raw fdiv vdd 0 div_out
 
 * ---- the logic: pll_ctrl through d_cosim (benches/logic/pll_ctrl_cosim.v) --------------------
-Aain [len pl rstn bb1 bb0 clk_dig] [d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
+* fdiv is div_out's; with no tank here osc_pk is left out, so its two outputs are bench levels
+* (swing ok, not high), which the preset strap's sequencer never reads
+Vswhi swing_hi 0 0
+Vswok swing_ok 0 {vdd}
+Cw_fdiv fdiv 0 2f                                $ the logic's fdiv pin
+Aain [swing_hi swing_ok fdiv len pl rstn bb1 bb0 clk_dig]
++    [d_swhi d_swok d_fdiv d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
 .model a2d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Actrl [d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
+Actrl [d_swhi d_swok d_fdiv d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
 + [d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +  d_band3 d_band2 d_band1 d_band0 d_ptrim2 d_ptrim1 d_ptrim0 d_hold d_cp_en d_fine_edge
 +  d_gear1 d_gear0 d_tail3 d_tail2 d_tail1 d_tail0] pll_ctrl
 * 100 ps: clock to output of the synthesised flops (kit dfrbp, about 0.1 ns at typical)
 .model pll_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["@VVP@" "+band=@BAND@" "+ptrim=@PTRIM@" "+fine=@FINE@" "+tail=@TAIL@"]
++ sim_args=["@VVP@" "+band=@BAND@" "+ptrim=@PTRIM@" "+fine=@FINE@" "+tail=@TAIL@"
++           "+view:loop_@RUNL@_view.txt"]
 Aaout [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9
 +      d_band0 d_band1 d_band2 d_band3 d_ptrim0 d_ptrim1 d_ptrim2 d_tail0 d_tail1 d_tail2 d_tail3
 +      d_hold d_cp_en]

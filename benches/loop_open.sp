@@ -44,7 +44,9 @@ Xref refin ref clk_dig vdd 0 ref_in
 
 Xvco l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
 + l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_tail0 l_tail1 l_tail2 l_tail3
-+ ben en tp tn c2p c2n vp vref vg ibias_cp vdd 0 winklock_vco
++ ben en tp tn c2p c2n vp vref vg ibias_cp swing_hi swing_ok vdd 0 winklock_vco
+Cw_swhi swing_hi 0 3f                            $ the logic's synchroniser pins
+Cw_swok swing_ok 0 3f
 Xdbuf c2p c2n d2 d2b vdd 0 div_buf
 Xt1 d2 rst d4 d4b vdd 0 div_tspc
 Xt2 d4 rst d8 d8b vdd 0 div_tspc

@@ -265,6 +265,7 @@ class LoopDeck:
                  "T_PAUSE": _ns(T_PAUSE), "TSTOP": _ns(t_stop), "VECS": VECS_C,
                  "VDD": f"{self.vdd:.4g}", "T_HIGH": _ns(tref / 2 - EDGE), "T_REF": _ns(tref)}
         self._ref(name, rises, "refpwl")
+        (self.dir / f"loop_{name.lower()}_view.txt").unlink(missing_ok=True)
         return Job(self.dir, f"loop_{name}", _fill(DECK, subst), f"loop_{name}.dat", t_stop)
 
     def go_c(self, name, t_moved0, t_len, t_end):
@@ -299,8 +300,9 @@ class LoopDeck:
 
     def start_settle(self, name, subst, rises, t_stop):
         self._ref(name, rises)
-        subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name, "TSTOP": _ns(t_stop),
-                 "TAIL": str(self.tail), **subst}
+        (self.dir / f"loop_{name.lower()}_view.txt").unlink(missing_ok=True)
+        subst = {"ROOT": str(ROOT), "VVP": str(self.vvp), "RUN": name, "RUNL": name.lower(),
+                 "TSTOP": _ns(t_stop), "TAIL": str(self.tail), **subst}
         return Job(self.dir, f"loop_{name}", _fill(BEHAV, subst), f"loop_{name}.dat", t_stop)
 
 
@@ -392,6 +394,41 @@ class OpenRun:
         sol, *_ = np.linalg.lstsq(a, fi, rcond=None)
         resid = fi - a @ sol
         return float(sol[2]), float(v.min()), float(v.max()), float(np.std(resid))
+
+
+def logic_view(path, t_div, t0, t1, what, swing=True):
+    """The logic's view of the IP's nets in a run (the wrapper's file, a row at each clk_dig rise:
+    ns, osc_en, div_rst_n, swing_hi and swing_ok after the synchroniser, ref_lost, lol, the fdiv
+    counter): from t0 to t1 the strap keeps osc_en and div_rst_n high, ref_lost and lol stay low,
+    swing_ok reads high (swing: the tank's own osc_pk), and the counter gains the divided edges
+    that the deck's fdiv made. Returns a line for the log."""
+    if not Path(path).exists():
+        raise RuntimeError(f"{what}: the logic wrote no view ({Path(path).name})")
+    v = np.loadtxt(path, ndmin=2)
+    t = v[:, 0] * 1e-9
+    r = v[(t >= t0) & (t <= t1)]
+    if len(r) < 8:
+        raise RuntimeError(f"{what}: the logic's view holds {len(r)} clk_dig rises in "
+                           f"{t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns")
+    bad = [n for n, c in (("osc_en low", 1), ("div_rst_n low", 2)) if np.any(r[:, c] != 1)]
+    bad += [n for n, c in (("ref_lost", 5), ("lol", 6)) if np.any(r[:, c] != 0)]
+    if swing and np.any(r[:, 4] != 1):
+        bad.append("swing_ok low")
+    # the counter's value at a rise is the fdiv-domain count two rises before (synchroniser)
+    tc = r[:, 0] * 1e-9
+    t_a, t_b = tc[0] - 2 * (tc[1] - tc[0]), tc[-1] - 2 * (tc[1] - tc[0])
+    n_deck = int(np.sum((t_div >= t_a) & (t_div < t_b)))
+    n_logic = int(r[-1, 7] - r[0, 7]) % 1024
+    if abs(n_logic - n_deck) > 1:
+        bad.append(f"counter gained {n_logic} against {n_deck} divided edges")
+    if bad:
+        raise RuntimeError(f"{what}: the logic's view of the IP's nets, {t0 * 1e9:.1f}-"
+                           f"{t1 * 1e9:.1f} ns: " + ", ".join(bad))
+    return (f"{what}: the logic saw, over {len(r)} clk_dig rises ({t0 * 1e9:.1f}-{t1 * 1e9:.1f} "
+            f"ns), osc_en and div_rst_n high (strap), ref_lost and lol low, swing_ok "
+            f"{'high (osc_pk)' if swing else 'a bench level'}, swing_hi "
+            f"{'high' if np.all(r[:, 3] == 1) else 'low' if np.all(r[:, 3] == 0) else 'both'}"
+            f", its fdiv counter +{n_logic} against {n_deck} divided edges of the deck")
 
 
 class Waves:
@@ -668,6 +705,7 @@ def judge(blocks, run_dir, step_response, wc, st, job_s, s_info):
     preset_err, cpu_c, t_bench = f_c - f_target, st["cpu_c"], st["t_bench"]
     t_cl = wc.t_closed()
     _swing_ok(wc.t, wc.vd, t_cl, wc.t[-1], "run C, closed")
+    say(logic_view(run_dir / "loop_c_view.txt", wc.t_div, T_OPEN, wc.t[-1] - 1e-9, "run C"))
     refs, e = wc.errors(t_cl)
     if len(e) < 16:
         raise RuntimeError(f"only {len(e)} reference edges after closing in run C")
@@ -911,6 +949,8 @@ def finish_settle(job, info, vdd):
     e = np.array([t_div[np.argmin(np.abs(t_div - tr))] - tr for tr in refs]) * 1e12
     if len(e) < SETTLE_CYCLES - 4:
         raise RuntimeError(f"run S: only {len(e)} closed reference edges")
+    say(logic_view(Path(job.dir) / "loop_s_view.txt", t_div, on[0], t[-1] - 1e-9, "run S",
+                   swing=False))
     np.savetxt(Path(job.dir) / "loop_S_errors.txt",
                np.column_stack([(refs - refs[0]) * 1e9, e, np.interp(refs, t, vp) * 1e3,
                                 np.interp(refs, t, dk)]),

@@ -39,20 +39,27 @@ Vlen len 0 pulse(0 {vdd} 1u 50p 50p 1 2)                $ loop_en: delay set at 
 Xcore refin bias_en osc_en div_rst
 + l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
 + l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_tail0 l_tail1 l_tail2 l_tail3
-+ l_hold l_cp_en ref clk_dig fdiv bb0 bb1 tp tn vp vref vg vdd 0 winklock_core
++ l_hold l_cp_en ref clk_dig fdiv bb0 bb1 swing_hi swing_ok tp tn vp vref vg vdd 0 winklock_core
 Cw_phy_p tp 0 20f                                $ the PHY's clock buffer, per side
 Cw_phy_n tn 0 20f
+Cw_swhi swing_hi 0 3f                            $ the logic's synchroniser pins
+Cw_swok swing_ok 0 3f
+Cw_fdiv fdiv 0 2f                                $ the logic's fdiv pin
 
 * ---- the logic: pll_ctrl through d_cosim (benches/logic/pll_ctrl_cosim.v) --------------------
-Aain [len pl rstn bb1 bb0 clk_dig] [d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
+* osc_pk's swing_hi and swing_ok and div_out's fdiv are the IP's own; the wrapper writes the
+* logic's view of them to loop_@RUNL@_view.txt
+Aain [swing_hi swing_ok fdiv len pl rstn bb1 bb0 clk_dig]
++    [d_swhi d_swok d_fdiv d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
 .model a2d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Actrl [d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
+Actrl [d_swhi d_swok d_fdiv d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
 + [d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +  d_band3 d_band2 d_band1 d_band0 d_ptrim2 d_ptrim1 d_ptrim0 d_hold d_cp_en d_fine_edge
 +  d_gear1 d_gear0 d_tail3 d_tail2 d_tail1 d_tail0] pll_ctrl
 * 100 ps: clock to output of the synthesised flops (kit dfrbp, about 0.1 ns at typical)
 .model pll_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["@VVP@" "+band=@BAND@" "+ptrim=@PTRIM@" "+fine=@FINE@" "+tail=@TAIL@"]
++ sim_args=["@VVP@" "+band=@BAND@" "+ptrim=@PTRIM@" "+fine=@FINE@" "+tail=@TAIL@"
++           "+view:loop_@RUNL@_view.txt"]
 Aaout [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9
 +      d_band0 d_band1 d_band2 d_band3 d_ptrim0 d_ptrim1 d_ptrim2 d_tail0 d_tail1 d_tail2 d_tail3
 +      d_hold d_cp_en]

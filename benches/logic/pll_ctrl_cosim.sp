@@ -5,7 +5,10 @@
 * sg13g2_buf_1 cells (never a bare bridge onto an analog pin). Presets come as plusargs in
 * sim_args: band 5, ptrim 3, tail_trim 11, fine 1021.0. The loop closes at 30 ns with bb = 11 (raise f) until
 * 300 ns, so the integral climbs into its upper clamp (fine 1023, fine_edge), then bb = 00
-* brings it down. Needs build/logic/pll_ctrl_cosim.vvp (sh benches/logic/build.sh).
+* brings it down. fdiv runs at 250 MHz until 200 ns, then stops: the reference-loss detector
+* (fdiv domain) needs fdiv, so it stays quiet; swing_ok high, swing_hi high from 100 ns; the
+* logic's view of them is in cosim_view.txt. Needs build/logic/pll_ctrl_cosim.vvp
+* (sh benches/logic/build.sh).
 *
 * Prints: band_code ptrim_code tail_code fine_preset hold_open cp_en_open fine_clamped
 *         fine_min_clamped hold_closed cp_en_closed fine_after_down
@@ -23,19 +26,23 @@ Vpl   pl   0 PWL(0 0 14n 0 14.05n {vdd} 22n {vdd} 22.05n 0)  $ preset_load over 
 Ven   len  0 PWL(0 0 30n 0 30.05n {vdd})          $ loop closed at the edge at 36 ns
 Vbb0  bb0  0 PWL(0 0 30n 0 30.05n {vdd} 302n {vdd} 302.05n 0)  $ raise f, then lower
 Vbb1  bb1  0 PWL(0 0 30n 0 30.05n {vdd} 302n {vdd} 302.05n 0)
+Vfdiv fdiv 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n 50)   $ 250 MHz, 50 edges
+Vswok swok 0 {vdd}
+Vswhi swhi 0 PWL(0 0 100n 0 100.05n {vdd})
 
 * ---- analog to digital: thresholds at mid-supply, 1 ps (the XSPICE default is 1 ns) ----------
-Aain [len pl rstn bb1 bb0 clk] [d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
+Aain [swhi swok fdiv len pl rstn bb1 bb0 clk] [d_swhi d_swok d_fdiv d_len d_pl d_rstn d_bb1 d_bb0 d_clk] a2d
 .model a2d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * ---- pll_ctrl: one input vector, one output vector, MSB first (benches/logic/pll_ctrl_cosim.v)
-Actrl [d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
+Actrl [d_swhi d_swok d_fdiv d_len d_pl d_rstn d_bb1 d_bb0 d_clk]
 + [d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 +  d_band3 d_band2 d_band1 d_band0 d_ptrim2 d_ptrim1 d_ptrim0 d_hold d_cp_en d_fine_edge
 +  d_gear1 d_gear0 d_tail3 d_tail2 d_tail1 d_tail0] pll_ctrl
 * delay 100 ps: clock to output of the synthesised flops (kit dfrbp about 0.1 ns at typical)
 .model pll_ctrl d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/logic/pll_ctrl_cosim.vvp" "+band=5" "+ptrim=3" "+tail=11" "+fine=1021.0"]
++ sim_args=["$ROOT/build/logic/pll_ctrl_cosim.vvp" "+band=5" "+ptrim=3" "+tail=11" "+fine=1021.0"
++           "+view:cosim_view.txt"]
 
 * ---- digital to analog: logic-level edges of 30 ps into the kit buffers -------------------------
 Aaout [d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9

@@ -4,7 +4,7 @@
 // wrapper has one input and one output vector and the SPICE instance lists its pins in the
 // order of the comments below (pin 0 of the d_cosim instance is the MSB).
 //
-//   in  [5:0]  = {loop_en, preset_load, rst_n, bb[1], bb[0], clk_dig}
+//   in  [8:0]  = {swing_hi, swing_ok, fdiv, loop_en, preset_load, rst_n, bb[1], bb[0], clk_dig}
 //   out [25:0] = {fine[9:0], band[3:0], ptrim[2:0], hold, cp_en, fine_edge, gear[1:0],
 //                 tail_trim[3:0]}
 //
@@ -21,12 +21,20 @@
 // model delay after time 0: the run starts at its preset, and the slow settling of a code step
 // (the fine varactor's coupling node) is the same in every run that starts this way.
 //
+// swing_hi, swing_ok (osc_pk) and fdiv (div_out) are the IP's own nets. With +view:FILE the
+// wrapper writes the logic's view of them at each clk_dig rise (time ns, osc_en, div_rst_n,
+// swing_hi and swing_ok after their synchroniser, ref_lost, lol, the fdiv counter): a bench reads
+// it to show that the logic saw them.
+//
 // d_cosim starts every input at 0, so rst_n is low (reset asserted) from time 0.
 `timescale 1ns / 1ps
 module pll_ctrl_cosim (in, out);
-  input  wire [5:0]  in;
+  input  wire [8:0]  in;
   output wire [25:0] out;
 
+  wire        swing_hi    = in[8];
+  wire        swing_ok    = in[7];
+  wire        fdiv        = in[6];
   wire        loop_en     = in[5];
   wire        preset_load = in[4];
   wire        rst_n       = in[3];
@@ -40,7 +48,10 @@ module pll_ctrl_cosim (in, out);
 
   integer     arg;
   real        fine_arg;
+  integer     view = 0;
+  reg [8*64-1:0] view_name;
   initial begin
+    if ($value$plusargs("view:%s", view_name)) view = $fopen(view_name, "w");
     if ($value$plusargs("band=%d", arg))  preset_band  = arg[3:0];
     if ($value$plusargs("ptrim=%d", arg)) preset_ptrim = arg[2:0];
     if ($value$plusargs("acc=%d", arg))   preset_acc   = arg[19:0];
@@ -65,10 +76,12 @@ module pll_ctrl_cosim (in, out);
   wire        pready, pslverr, osc_en, div_rst_n, lock, lol, fail, ref_lost;
   wire [3:0]  state;
 
-  // Preset port (tm_preset strap): the loop runs from the pins; no fdiv, registers idle on
-  // clk_dig, so the reference-loss detector and the sequencer stay at rest.
+  // tm_preset strap: the specification's loop run starts from preset codes and voltages, and
+  // cold start, calibration and wake are the model's; so the sequencer rests while the counter,
+  // the reference-loss detector and the swing synchroniser run on the IP's nets. No wake cell
+  // yet: en_det high, stby low.
   pll_ctrl u_ctrl (
-    .clk_dig, .rst_n, .fdiv(1'b0), .bb, .swing_hi(1'b0), .swing_ok(1'b1), .en_det(1'b1),
+    .clk_dig, .rst_n, .fdiv, .bb, .swing_hi, .swing_ok, .en_det(1'b1),
     .stby(1'b0), .tm_preset(1'b1), .loop_en, .preset_load,
     .preset_band, .preset_ptrim, .preset_acc, .preset_tail,
     .pclk(clk_dig), .presetn(rst_n), .psel(1'b0), .penable(1'b0), .pwrite(1'b0),
@@ -76,6 +89,13 @@ module pll_ctrl_cosim (in, out);
     .fine, .band, .ptrim, .tail_trim, .osc_en, .div_rst_n, .hold, .cp_en,
     .fine_edge, .gear, .lock, .lol, .fail, .ref_lost, .state
   );
+
+  always @(posedge clk_dig)
+    if (view != 0) begin
+      $fdisplay(view, "%0.3f %b %b %b %b %b %b %0d", $realtime, osc_en, div_rst_n,
+                u_ctrl.swing_hi_s, u_ctrl.swing_ok_s, ref_lost, lol, u_ctrl.cnt_now);
+      $fflush(view);
+    end
 
   // set on the clk_dig edge where pll_ctrl takes its preset load
   reg loaded = 1'b0;

@@ -10,13 +10,14 @@
 *       div_rst         divider reset, active high (released on a reference edge by the deck)
 *       l_fine0..9 l_band0..3 l_ptrim0..2 l_tail0..3 l_hold l_cp_en   logic levels from pll_ctrl
 *       ref clk_dig fdiv bb0 bb1   detector-side nodes, brought out for the logic and the deck
+*       swing_hi swing_ok          osc_pk's outputs, to the logic
 *       tp tn vp vref vg           analog nodes brought out for measurement
 .include winklock_vco.sp
 .subckt winklock_core refin bias_en osc_en div_rst
 + l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
 + l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_tail0 l_tail1 l_tail2 l_tail3
 + l_hold l_cp_en
-+ ref clk_dig fdiv bb0 bb1 tp tn vp vref vg vdd vss
++ ref clk_dig fdiv bb0 bb1 swing_hi swing_ok tp tn vp vref vg vdd vss
 
 * ---- logic to analog: kit buffers (the codes' own are in winklock_vco) ----
 Xbh  hold l_hold vdd vss sg13g2_buf_1
@@ -29,7 +30,7 @@ Xbb_en ben bias_en vdd vss sg13g2_buf_1
 * PHY's clock-buffer load is the deck's ----
 Xvco l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8 l_fine9
 + l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_tail0 l_tail1 l_tail2 l_tail3
-+ ben en tp tn c2p c2n vp vref vg ibias_cp vdd vss winklock_vco
++ ben en tp tn c2p c2n vp vref vg ibias_cp swing_hi swing_ok vdd vss winklock_vco
 Xref  refin ref clk_dig vdd vss ref_in
 
 * ---- divider chain after div_cml: CML-to-CMOS, four TSPC /2, div_out ----

@@ -9,9 +9,10 @@
 *       c2p c2n         div_cml's outputs (to div_buf)
 *       vp vref vg      proportional node, reference, gate bias
 *       ibias_cp        the pump's bias current
+*       swing_hi swing_ok   osc_pk's outputs (kit buffers), to the logic
 .subckt winklock_vco l_fine0 l_fine1 l_fine2 l_fine3 l_fine4 l_fine5 l_fine6 l_fine7 l_fine8
 + l_fine9 l_band0 l_band1 l_band2 l_band3 l_ptrim0 l_ptrim1 l_ptrim2 l_tail0 l_tail1 l_tail2
-+ l_tail3 ben en tp tn c2p c2n vp vref vg ibias_cp vdd vss
++ l_tail3 ben en tp tn c2p c2n vp vref vg ibias_cp swing_hi swing_ok vdd vss
 
 * ---- codes: one kit buffer a bit (buf_1 drives the osc's own code drivers) ----
 Xbf0 fine0 l_fine0 vdd vss sg13g2_buf_1
