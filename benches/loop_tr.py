@@ -7,14 +7,14 @@ uses the specification's two-run form ("The check"); the full run is `make loop-
 (WINKLOCK_LOOP_FULL=1). Runs, all on the corner's models and the listed cells, at most three at once:
 
   runs P  the oscillator side with the divider chain to div_out and ref_in (benches/loop_open.sp),
-          open, at the table's fine code and D_OPEN either side, each writing its window
-          (T_OPEN .. T_WIN) as it passes: the fine curve (a parabola through the points nearest
-          the target) and the preset. The upper run goes on with two pump pulses: the
-          small-signal Kvp at vref. The middle run goes on to T_COURSE: the open-loop
-          frequency's course after the window (the core's drift, held at its last value
-          beyond), which run C's reference, sign_ok and the model carry. When run C's code lies
-          more than D_COURSE codes from it, run D, the same open deck at run C's code, takes its
-          place beside run C.
+          open, at D_OPEN either side of the table's fine code, each writing its window
+          (T_OPEN .. T_WIN) as it passes. The upper run goes on with two pump pulses: the
+          small-signal Kvp at vref.
+  run D   the same open deck at the code where the two windows' secant meets N fref, on to
+          T_COURSE: the third point of the fine curve (a parabola through the points nearest
+          the target) and the open-loop frequency's course after the window (the core's drift,
+          held at its last value beyond), which run C's reference, sign_ok and the model carry.
+          Run again at the curve's code if that lies more than D_COURSE codes off.
   run C   transistors (benches/loop_tr.sp): open loop (hold) from the run state (the kick at
           T_KICK) at the open runs' fine code and fraction; the frequency over the window less
           N fref is preset_err_mhz.
@@ -94,8 +94,10 @@ T_KVP_END = T_DN + 6e-9
 # closed edge moved edge 1 or 2, then CLOSED_EDGES edges and the last one's divided edge
 T_C_MAX = T_PAUSE + GAP_REF + (3 + CLOSED_EDGES) / FREF + 1.2e-9
 T_TRACK = T_PAUSE + 14e-9   # the course run writes its course here: near the closing edge
-T_COURSE = T_PAUSE + 40e-9  # the course run's end: the core settled; the model holds the course's
-                             # last value beyond it
+# The course run's end, past the fourth closed edge (sign_ok) at the latest closing; the model
+# holds the course's last value beyond. Cut from T_PAUSE + 40 ns, where the course still moves
+# 0.06 MHz in 10 ns: at typ agree_pct 8.23 % with it, 6.72 % to T_PAUSE + 20 ns.
+T_COURSE = T_PAUSE + 26e-9
 D_COURSE = 48                # the middle open run's course serves run C within this many codes
 VECS_C = ("v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) "
           "v(bb0) v(bb1) v(clk_dig)")
@@ -407,18 +409,20 @@ def logic_view(path, t_div, t0, t1, what, swing=True):
     v = np.loadtxt(path, ndmin=2)
     t = v[:, 0] * 1e-9
     r = v[(t >= t0) & (t <= t1)]
-    if len(r) < 8:
+    if len(r) < 6:
         raise RuntimeError(f"{what}: the logic's view holds {len(r)} clk_dig rises in "
                            f"{t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns")
     bad = [n for n, c in (("osc_en low", 1), ("div_rst_n low", 2)) if np.any(r[:, c] != 1)]
     bad += [n for n, c in (("ref_lost", 5), ("lol", 6)) if np.any(r[:, c] != 0)]
     if swing and np.any(r[:, 4] != 1):
         bad.append("swing_ok low")
-    # the counter's value at a rise is the fdiv-domain count two rises before (synchroniser)
-    tc = r[:, 0] * 1e-9
-    t_a, t_b = tc[0] - 2 * (tc[1] - tc[0]), tc[-1] - 2 * (tc[1] - tc[0])
-    n_deck = int(np.sum((t_div >= t_a) & (t_div < t_b)))
-    n_logic = int(r[-1, 7] - r[0, 7]) % 1024
+    # the counter's value at a rise is the fdiv-domain count at the rise two before
+    # (synchroniser), so it counts the divided edges from that rise on
+    i = np.nonzero((t[:-2] >= t0) & (t[2:] <= t1))[0]
+    if len(i) < 4:
+        raise RuntimeError(f"{what}: too few clk_dig rises to read the logic's fdiv counter")
+    n_deck = int(np.sum((t_div >= t[i[0]]) & (t_div < t[i[-1]])))
+    n_logic = int(v[i[-1] + 2, 7] - v[i[0] + 2, 7]) % 1024
     if abs(n_logic - n_deck) > 1:
         bad.append(f"counter gained {n_logic} against {n_deck} divided edges")
     if bad:
@@ -576,38 +580,48 @@ def _main(blocks, run_dir, step_response):
         f"{tail} (benches/tail_codes.py at {os.environ['SIGNOFF_PROCESS']}, "
         f"{float(os.environ['SIGNOFF_TEMP']):.0f} C)")
 
-    # Round 1: the oscillator side open at the table's code and D_OPEN either side, each writing
-    # its window. The upper run goes on to the Kvp pulses; the middle one, at the table's code,
-    # goes on to run C's end: the open-loop frequency's course after the window, which run C's
-    # reference, sign_ok and the model carry (run C's code lies within D_COURSE codes of it, or a
-    # run D at run C's own code takes its place).
-    # (The table's fine curve is a three-point fit whose slope near the code can be half the real
-    # one, so the curve is measured here.)
+    # Round 1: the oscillator side open at D_OPEN either side of the table's code, each writing
+    # its window; the upper run goes on to the Kvp pulses. (The table's fine curve is a
+    # three-point fit whose slope near the code can be half the real one, so the curve is
+    # measured here.)
     rises = list(np.arange(1e-9, T_C_MAX + 2 * tref, tref))
     k_mid = int(round(min(max(fine_a, D_OPEN), 1023 - D_OPEN)))
     k_lo, k_hi = k_mid - D_OPEN, k_mid + D_OPEN
     jobs = {k_lo: deck.start_open(f"P{k_lo}", band, ptrim, k_lo, rises, T_PAUSE),
-            k_mid: deck.start_open(f"P{k_mid}", band, ptrim, k_mid, rises, T_COURSE,
-                                   t_parts=(T_PAUSE, T_TRACK)),
             k_hi: deck.start_open(f"P{k_hi}", band, ptrim, k_hi, rises, T_KVP_END, kvp=True,
                                   t_parts=(T_PAUSE,))}
     job_s = None
-    opens = {k: OpenRun(jobs[k].wait_part(f"open_P{k}_part0.dat", f"open_P{k}_part0.ok"), k, vdd)
-             for k in (k_mid, k_hi)}
-    opens[k_lo] = OpenRun(jobs[k_lo].wait(), k_lo, vdd)
-    fine_c, lsb, a2, used = fine_curve([(k, r.f) for k, r in opens.items()], f_target)
-    if abs(fine_c - k_mid) > 1.25 * D_OPEN:
-        # the estimate lies beyond the first three: two more windows about it, once the Kvp
-        # run has ended (at most four runs at once)
-        k1 = int(round(min(max(fine_c, D_OPEN / 2), 1023 - D_OPEN / 2)))
-        more = [k for k in dict.fromkeys([k1 - D_OPEN // 2, k1 + D_OPEN // 2])
-                if k not in opens and 0 <= k <= 1023]
-        jobs[k_hi].wait()
-        extra = [deck.start_open(f"P{k}", band, ptrim, k, rises, T_PAUSE) for k in more]
-        for k, o in zip(more, wait_all(extra)):
-            opens[k] = OpenRun(o, k, vdd)
+    opens = {k_hi: OpenRun(jobs[k_hi].wait_part(f"open_P{k_hi}_part0.dat",
+                                                f"open_P{k_hi}_part0.ok"), k_hi, vdd),
+             k_lo: OpenRun(jobs[k_lo].wait(), k_lo, vdd)}
+    f_lo, f_hi = opens[k_lo].f, opens[k_hi].f
+    if f_hi <= f_lo:
+        raise RuntimeError(f"open runs: f falls from fine {k_lo} to {k_hi}")
+    est = k_lo + (f_target - f_lo) * (k_hi - k_lo) / (f_hi - f_lo)
+
+    # Round 2: the course run D at the secant's code (its third point, near the target), on to
+    # T_COURSE: the open-loop frequency's course after the window, which run C's reference,
+    # sign_ok and the model carry. Re-aimed while the curve's code lies more than D_COURSE from
+    # it. A middle run at the table's code, often too far off to give the course, is not run.
+    for _ in range(3):
+        k_d = int(round(min(max(est, 0), 1023)))
+        while k_d in opens:
+            k_d += 1 if k_d < 1023 else -1
+        name_d = f"D{k_d}"
+        job_d = deck.start_open(name_d, band, ptrim, k_d, rises, T_COURSE,
+                                t_parts=(T_PAUSE, T_TRACK))
+        opens[k_d] = OpenRun(job_d.wait_part(f"open_{name_d}_part0.dat",
+                                             f"open_{name_d}_part0.ok"), k_d, vdd)
         fine_c, lsb, a2, used = fine_curve([(k, r.f) for k, r in opens.items()], f_target)
-    say("open-loop windows (fine code: MHz from N fref, drift over the window MHz/ns): "
+        if abs(fine_c - k_d) <= D_COURSE:
+            break
+        job_d.stop()
+        est = fine_c
+    else:
+        raise RuntimeError(f"the fine curve's code {fine_c:.1f} still lies more than {D_COURSE} "
+                           f"codes from the course run's after three course runs")
+    say(f"open-loop windows (fine code: MHz from N fref, drift over the window MHz/ns; the "
+        f"secant's code {est:.1f}): "
         + ", ".join(f"{k}: {(r.f - f_target) / 1e6:+.3f} ({r.drift / 1e15:+.3f})"
                     for k, r in sorted(opens.items())))
     say(f"fine curve through codes {', '.join(f'{k:.0f}' for k, _ in used)}: fine "
@@ -616,18 +630,10 @@ def _main(blocks, run_dir, step_response):
     if not 0 <= fine_c <= 1023:
         raise RuntimeError(f"corrected fine code {fine_c:.1f} outside 0..1023")
 
-    # Round 2: run C at the open runs' preset, its reference edges up to the pause unmoved; the
-    # course from the middle open run, or from run D beside run C when run C's code lies far off.
+    # Round 3: run C at the curve's preset, its reference edges up to the pause unmoved, beside
+    # the course run.
     base = [t for t in rises if t <= T_PAUSE - 0.3e-9]
     job_c = deck.start_c("C", band, ptrim, fine_c, base, T_C_MAX)
-    if abs(fine_c - k_mid) <= D_COURSE:
-        k_d, name_d = k_mid, f"P{k_mid}"
-    else:
-        jobs[k_mid].stop()
-        k_d = int(round(fine_c))
-        name_d = f"D{k_d}"
-        jobs[k_mid] = deck.start_open(name_d, band, ptrim, k_d, rises, T_COURSE,
-                                      t_parts=(T_PAUSE, T_TRACK))
     kvp_open, v_lo, v_hi, kvp_res = OpenRun(jobs[k_hi].wait(), k_hi, vdd).kvp()
     say(f"Kvp run (fine {k_hi}): small-signal Kvp {kvp_open / 1e6:.1f} MHz/V over vp - vref "
         f"{v_lo * 1e3:+.1f} .. {v_hi * 1e3:+.1f} mV (period residual {kvp_res / 1e3:.0f} kHz "
@@ -640,7 +646,7 @@ def _main(blocks, run_dir, step_response):
     preset_err = f_c - f_target
     d_ref = _ref_delay(_crossings(wp.t, wp.refin - vdd / 2), wp.t_ref, T_OPEN - 20e-9)
     vp0 = float(np.mean(wp.vp[(wp.t >= T_OPEN) & (wp.t <= T_PAUSE)]))
-    tw = OpenRun(jobs[k_mid].wait_part(f"open_{name_d}_part1.dat", f"open_{name_d}_part1.ok"),
+    tw = OpenRun(job_d.wait_part(f"open_{name_d}_part1.dat", f"open_{name_d}_part1.ok"),
                  k_d, vdd)
     t_b, d_b = tw.course()
 
@@ -681,7 +687,7 @@ def _main(blocks, run_dir, step_response):
     if not FULL:
         job_s, s_info = start_settle(deck, blocks, band, ptrim, fine_c, f_c, vp0, lsb, a2,
                                      kvp_open, d_ref, vdd)
-    tw = OpenRun(jobs[k_mid].wait(), k_d, vdd)
+    tw = OpenRun(job_d.wait(), k_d, vdd)
     t_b, d_b = tw.course()
     say(f"course run {name_d} (fine {k_d}, run C's {fine_c:.1f}): window "
         f"{(tw.f - f_target) / 1e6:+.3f} MHz from N fref; open-loop course after it "
