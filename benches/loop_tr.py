@@ -598,6 +598,7 @@ def _main(blocks, run_dir, step_response):
     if f_hi <= f_lo:
         raise RuntimeError(f"open runs: f falls from fine {k_lo} to {k_hi}")
     est = k_lo + (f_target - f_lo) * (k_hi - k_lo) / (f_hi - f_lo)
+    k_sec = est
 
     # Round 2: the course run D at the secant's code (its third point, near the target), on to
     # T_COURSE: the open-loop frequency's course after the window, which run C's reference,
@@ -621,7 +622,7 @@ def _main(blocks, run_dir, step_response):
         raise RuntimeError(f"the fine curve's code {fine_c:.1f} still lies more than {D_COURSE} "
                            f"codes from the course run's after three course runs")
     say(f"open-loop windows (fine code: MHz from N fref, drift over the window MHz/ns; the "
-        f"secant's code {est:.1f}): "
+        f"secant's code {k_sec:.1f}): "
         + ", ".join(f"{k}: {(r.f - f_target) / 1e6:+.3f} ({r.drift / 1e15:+.3f})"
                     for k, r in sorted(opens.items())))
     say(f"fine curve through codes {', '.join(f'{k:.0f}' for k, _ in used)}: fine "
