@@ -96,7 +96,7 @@ T_C_MAX = T_PAUSE + GAP_REF + (3 + CLOSED_EDGES) / FREF + 1.2e-9
 T_TRACK = T_PAUSE + 14e-9   # the course run writes its course here: near the closing edge
 # The course run's end, past the fourth closed edge (sign_ok) at the latest closing; the model
 # holds the course's last value beyond. Cut from T_PAUSE + 40 ns, where the course still moves
-# 0.06 MHz in 10 ns: at typ agree_pct 8.23 % with it, 6.72 % to T_PAUSE + 20 ns.
+# 0.06 MHz in 10 ns: at typ agree_pct 8.23 % with it, 7.43 % to T_PAUSE + 26 ns.
 T_COURSE = T_PAUSE + 26e-9
 D_COURSE = 48                # the middle open run's course serves run C within this many codes
 VECS_C = ("v(ref) v(fdiv) v(tp)-v(tn) v(vp)-v(vref) v(fine_code) v(l_cp_en) v(refin) i(Vdd) "

@@ -315,13 +315,13 @@ Review of the class-C core
      - open (case_vtc_settle, case_fast_start)
    * - CR-7
      - loop deck ties swing_hi, swing_ok and fdiv to constants
-     - ``loop`` deck
-     - unchanged
-     - open (case_loop_signals)
+     - ``loop`` deck: run C and run S print the logic's view
+     - osc_pk's swing_hi and swing_ok and div_out's fdiv through d_cosim's inputs; run C's fdiv counter +10 against the deck's 10 divided edges, swing_ok high, ref_lost and lol low (loop bench at typ, schematic, design run on fc28604); the preset strap stays, as the specification's loop run starts from preset codes
+     - met at typ
    * - CR-8
      - CI 227.7 CPU-minutes before the drawn core and the flow
      - CI log
-     - 242.5 CPU-minutes, 51.9 minutes wall on 8 cores (CI run on fcf520e); loop transistor runs at typ 27.2 CPU-minutes before the fit (design run on fcf520e)
+     - 242.5 CPU-minutes, 51.9 minutes wall on 8 cores (CI run on fcf520e); loop bench at typ 67.1 CPU-minutes before its cuts, 60.3 after (no middle open run, the course 26 ns past the pause; design runs on fce3f2d and fc28604, shared machine)
      - open (case_ci_time)
 
 Review of the plan's changes after CR

@@ -81,8 +81,13 @@ CI) says why a row is not.
 The loop bench's transistor runs start in the run state (enable from the operating point, a
 0.4 pC kick into the tank, as the fit's oscillator decks do). Open runs of the oscillator side give
 the fine curve near the code, and run C's own window reads the preset error (typ -0.907, slow
--0.433, fast -0.250 MHz; CI run on 529c460); the middle open run (or one at run C's code) goes on 40 ns past the window
-and gives the open-loop course that sign_ok and the model carry, held at its last value beyond. The
+-0.433, fast -0.250 MHz; CI run on 529c460; typ -0.009 MHz with the third window near the code,
+loop bench design run on fc28604); run D, the same open deck at the code where the two outer
+windows' secant meets N fref, is the curve's third point and goes on 26 ns past the pause,
+giving the open-loop course that sign_ok and the model carry, held at its last value beyond. The
+logic in the loop deck reads the IP's own swing_hi, swing_ok (osc_pk) and fdiv (div_out) through
+d_cosim's inputs; the bench checks what it saw (its fdiv counter against the deck's divided
+edges, swing_ok high, ref_lost and lol low; loop bench, schematic, design run on fce3f2d). The
 model starts from run C's measured state, including the closing edge (its e, with the pump still
 off) and the arbiter's pair that the logic samples there, and carries the detectors' charge against
 phase error measured on the IP's divided path (benches/fit/det_q.sp, the pump settled over 24

@@ -854,3 +854,30 @@ unless a note says otherwise; the run that showed each is named.
   80 kohm and 0.20-0.26 with 72 kohm; it reads less drift than the model's drift decks, so it only
   points the way. Not fixed: vtc is to be re-fitted on the final core against the model bench's own
   drift decks (open list, drift_fixed).
+
+## The loop deck's logic inputs and the loop bench's time (bench `loop`; loop bench design runs at typ on fce3f2d and fc28604)
+
+- **The logic in the loop deck saw no IP net.** The d_cosim wrapper tied swing_hi to 0, swing_ok
+  to 1 and fdiv to 0, so the counter and the reference-loss detector ran on constants. Fix:
+  winklock_vco and winklock_core bring osc_pk's outputs out, the deck feeds them and div_out's
+  fdiv through adc_bridge inputs, and the wrapper writes the logic's view; run C's counter gained
+  10 against the deck's 10 divided edges, swing_ok high, ref_lost and lol low (typ, fc28604).
+  The counter's value at a clk_dig rise is the fdiv count two rises before (synchroniser), and
+  run C's pause leaves out one rise: a shift by two nominal periods read 13 against 14.
+- **Preset 0.907 MHz off at typ.** The parabola through windows at 505 / 601 / 697 (96 codes
+  about the table's code, itself 66 codes off) put the code at 535.5, where the course run's own
+  window read -0.904 MHz (curvature 154 Hz a code^2 there against 317 over a nearer span). Fix:
+  the third window at the code where the two outer windows' secant meets N fref (533): the curve
+  through it put run C at 538.3 and run C's window read -0.009 MHz.
+- **A whole open run lost where the table misses.** The middle run at the table's code went on
+  as the course run only within D_COURSE (48 codes) of run C's code; at typ (66 off) it was
+  stopped at its window and a run D started at run C's code. Fix: the course run is the third
+  window at the secant's code, re-aimed only if the curve's code lies past D_COURSE from it;
+  the open deck's time at typ fell from 153 to 114 ns, the course run ending 26 ns after the
+  pause instead of 40 (on fce3f2d's run C, judged again with the course cut: agree_pct 8.23 % with
+  40 ns, 7.43 % with 26, 6.72 % with 20; count_err 0 and sign_ok 1 in each).
+- **The loop bench stays far over its CPU aim (open).** At typ 67.1 CPU-minutes before these cuts
+  and 60.3 after, on a shared machine (5-8 ns of transistor loop a CPU-minute): run C (93 ns, 16
+  closed edges, 16.0 CPU-minutes) and run S (548 ns, 15.5) are the rows' runs and stay whole, and
+  run S's largest error over 32 cycles still falls late (2.95 ps at cycles 64-95, 1.51 at
+  96-127), so its length is not cut.
