@@ -316,8 +316,8 @@ Review of the class-C core
    * - CR-7
      - loop deck ties swing_hi, swing_ok and fdiv to constants
      - ``loop`` deck: run C and run S print the logic's view
-     - osc_pk's swing_hi and swing_ok and div_out's fdiv through d_cosim's inputs; run C's fdiv counter +10 against the deck's 10 divided edges, swing_ok high, ref_lost and lol low (loop bench at typ, schematic, design run on fc28604); the preset strap stays, as the specification's loop run starts from preset codes
-     - met at typ
+     - osc_pk's swing_hi and swing_ok and div_out's fdiv through d_cosim's inputs; run C's fdiv counter +10 against the deck's 10 divided edges, swing_ok high, ref_lost and lol low (loop bench at typ and slow, schematic, design runs on fc28604); the preset strap stays, as the specification's loop run starts from preset codes
+     - met at typ and slow
    * - CR-8
      - CI 227.7 CPU-minutes before the drawn core and the flow
      - CI log

@@ -868,7 +868,8 @@ unless a note says otherwise; the run that showed each is named.
   about the table's code, itself 66 codes off) put the code at 535.5, where the course run's own
   window read -0.904 MHz (curvature 154 Hz a code^2 there against 317 over a nearer span). Fix:
   the third window at the code where the two outer windows' secant meets N fref (533): the curve
-  through it put run C at 538.3 and run C's window read -0.009 MHz.
+  through it put run C at 538.3 and run C's window read -0.009 MHz (slow: +0.008, table 77 codes
+  off; fc28604).
 - **A whole open run lost where the table misses.** The middle run at the table's code went on
   as the course run only within D_COURSE (48 codes) of run C's code; at typ (66 off) it was
   stopped at its window and a run D started at run C's code. Fix: the course run is the third
@@ -880,4 +881,5 @@ unless a note says otherwise; the run that showed each is named.
   and 60.3 after, on a shared machine (5-8 ns of transistor loop a CPU-minute): run C (93 ns, 16
   closed edges, 16.0 CPU-minutes) and run S (548 ns, 15.5) are the rows' runs and stay whole, and
   run S's largest error over 32 cycles still falls late (2.95 ps at cycles 64-95, 1.51 at
-  96-127), so its length is not cut.
+  96-127), so its length is not cut. At slow on fc28604: 61.5 CPU-minutes, every loop row met
+  (lock_err 2.973 ps, count_err 0, sign_ok 1, agree_pct 7.31 %, power 7.082 mW).
