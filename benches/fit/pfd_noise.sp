@@ -19,7 +19,7 @@ Vd dsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 Xbr ref rsrc vdd 0 sg13g2_buf_1
 Xbd div dsrc vdd 0 sg13g2_buf_1
 Xpfd ref div en up upb dn dnb vdd 0 pfd
-Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
+Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 Rosc ibias_osc 0 5k                      $ the oscillator's diode stand-in
 Rreg ibias_reg 0 20k                     $ the regulator's run branch stand-in
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
