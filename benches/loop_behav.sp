@@ -87,7 +87,7 @@ Xbt2 tail2 l_tail2 vdd 0 sg13g2_buf_1
 Xbt3 tail3 l_tail3 vdd 0 sg13g2_buf_1
 Xosc tp tn 0 vp vref ibias_osc vtc band0 band1 band2 band3
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2
-+ tail0 tail1 tail2 tail3 0 0 vdd 0 osc
++ tail0 tail1 tail2 tail3 0 0 fst vdd 0 osc
 Xcoil tp tn vdd coil
 * ibias_reg into osc_reg's run branch (R_off, diode, foot switch): the regulator's standby load
 XRreg ibias_reg rreg 0 rppd w=1u l=16.1u

@@ -208,7 +208,7 @@ Evd vd 0 tp tn 1
     d.append(f"""Xbias vdd ibias ibcp ibreg vref vtc vdd 0 bias
 * the pump's tail diode as the load of ibias_cp
 XMcp ibcp ibcp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=2 ad=4.24p as=4.24p pd=25.1u ps=25.1u
-Xreg en vg start ibreg vdd 0 osc_reg
+Xreg en vg start ibreg fst vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
 * tail_trim through kit inverters (B-sources hold the complement of the code on ncode): the
 * search's trial code (Vcode, set by the control block), or tailforce >= 0
@@ -246,7 +246,7 @@ Evp vp 0 vref vpo 1""")
     pair = " ".join(f"{m}[{q}]" for m in (m1, m2) for q in ("vgs", "vth", "vts"))
     d.append(f"""
 Xosc tp tn vg vp vref ibias vtc band0 band1 band2 band3 flo flo flo flo flo flo flo flo flo fhi
-+ ptl ptl pth tt0 tt1 tt2 tt3 start en vdd 0 osc
++ ptl ptl pth tt0 tt1 tt2 tt3 start en fst vdd 0 osc
 * the pair's Vgs and the tail node, for the class-C and headroom figures
 Evgs vgsp 0 xosc.gp xosc.ntail 1
 

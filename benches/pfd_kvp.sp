@@ -18,7 +18,7 @@ vhi hi 0 {vdd}
 Xbias en ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
 XMcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=1 ad=4.24p as=4.24p pd=25.1u ps=25.1u  $ the pump's diode
 Xtc t0 t1 t2 t3 vdd 0 tail_code  $ the held tail_trim code of this corner (benches/tail_code.inc)
-Xreg en vg start ibias_reg vdd 0 osc_reg
+Xreg en vg start ibias_reg fst vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
 * codes through kit buffers: band 8 = 1000b, fine 512 = bit 9, ptrim 3 = 011b
 Xb0 b0 lo vdd 0 sg13g2_buf_1
@@ -38,7 +38,7 @@ Xf9 f9 hi vdd 0 sg13g2_buf_1
 Xp0 p0 hi vdd 0 sg13g2_buf_1
 Xp1 p1 hi vdd 0 sg13g2_buf_1
 Xp2 p2 lo vdd 0 sg13g2_buf_1
-Xosc tp tn vg vp vref ibias_osc vtc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 t0 t1 t2 t3 start en
+Xosc tp tn vg vp vref ibias_osc vtc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 t0 t1 t2 t3 start en fst
 + vdd 0 osc
 Xcoil tp tn vdd coil
 Cw_phy_p tp 0 20f

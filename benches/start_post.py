@@ -8,9 +8,9 @@ it. A window counts only if the two halves of that span agree within 1 % (one th
 has no t90, and fails the run). The worst case is the row's figure t90_ns.
 
 The frequency is read from the rising zero crossings of v(tp) - v(tn), over 2.5 ns spans; its drift
-is the change from the window's second-last span to its last, over 2.5 ns, 34 ns after enable: the
-latest this bench reads before the loop closes (the wake waits 48 ns; the integral slews 16 MHz/us,
-so the core should then move less than 0.05 MHz/ns). vg's mean is read over the same 5 ns.
+is the change from the window's second-last span to its last, over 2.5 ns, 100 ns after enable, at
+the calibration's last read (the integral slews 16 MHz/us, so the core should then move less than
+0.05 MHz/ns). vg's mean is read over the same 5 ns.
 """
 import os
 import sys
@@ -24,7 +24,7 @@ MIN_SWING = 0.4           # V differential amplitude: less means the core did no
 
 # times as in benches/start.sp
 T_EN = 0.2e-9             # first enable edge
-T_PU = 34e-9              # pu's window
+T_PU = 100e-9             # pu's window
 T_SBY = 32e-9             # standby
 T_RE = 34e-9              # re-enable's window
 SPAN_SETTLED = 5e-9       # settled swing: each window's last 5 ns

@@ -7,7 +7,7 @@
 * en: no device here; the core is off while osc_reg holds vg, hence the pair's gates, at vss.
 .subckt osc tp tn vg vp vref ibias vtc band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4
 + fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 tail_trim0 tail_trim1 tail_trim2 tail_trim3
-+ start en vdd vss
++ start en fst vdd vss
 
 *---- core ------------------------------------------------------------------------------------
 * pair: 224u/0.2u (L = 1.5 Lmin). Class C is a sizing requirement: with a saturated tail and the
@@ -49,6 +49,20 @@ XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52
 * constant of ~2.4 us.
 XRFT ibias ntg vss rhigh w=0.5u l=368u
 XCFT ntg vss cap_cmim w=36.5u l=36.5u
+* line's short across XRFT: while fst, and from en for ~50 ns (the logic's 12-cycle wait). In
+* standby the source node falls to 0 V and the legs sit in triode; at en they saturate and push
+* charge onto the line, which the diode then takes in ~10 ns.
+XSHN ibias sh ntg vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ ~1 kohm with the PMOS
+XSHP ibias sh_b ntg vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ charges cancel the NMOS's
+XIEN en_b en vdd vss sg13g2_inv_1
+* window: R_w C_w ln 2 ~ 50 ns at typical; rppd (tc ~0.02 %/K) keeps it 41-62 ns over corners
+XRW en rcw vss rppd w=0.5u l=134u
+XCW rcw vss cap_cmim w=26u l=26u  $ ~1 pF
+XMWD rcw en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ re-arm at en low
+XIW rcw_b rcw vdd vss sg13g2_inv_1
+XSHG sh_b en rcw_b fst vdd vss sg13g2_a21oi_1  $ sh = fst | (en & window)
+XISH sh sh_b vdd vss sg13g2_inv_1
+Cw_sh sh vss 1f
 * base leg: 64 fingers of 2u/0.26u (16x the diode); a step (5 fingers) is then <= 8 % of the
 * tail at every code (AR-7): 128u + 10u x code. The osc bench's calibration picks codes 3-12 over
 * the nine points (76 + 6 x code fingers put fast 125 C at code 1)

@@ -15,7 +15,7 @@
 * Junctions: ad = as = W*0.3um, pd = ps = 2*(W+0.3um) for every MOS.
 * Wire loads Cw_* are estimates (routing in a ~40 x 60 um cell).
 
-.subckt osc_reg en vg start ibias vdd vss
+.subckt osc_reg en vg start ibias fst vdd vss
 
 * ---- enable -------------------------------------------------------------------------
 * inverter: en_b drives the discharge switches and the gates below (small load, fast)
@@ -112,11 +112,23 @@ Cw_start start vss 10f
 xr_off vr rd0 vss rppd w=1u l=16.1u
 * ibias onto vr (a short: the port is the branch's top)
 xr_in ibias vr vss rppd w=2u l=0.5u
-* vr onto vg while en and not start: two NMOS in series and two PMOS in series (vr 0.49-0.66 V
-* leaves either pair only 0.5-0.7 V of drive; the NMOS alone left vg 40 mV under vr at slow 125 C)
-xmrn vr ho_b nrv vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* run-level filter on the branch's own node: 3 Mohm, 10 pF, pole ~5 kHz (the diode's and the PTAT
+* current's flicker reach f at ~-200 MHz/V). Not on vg: the copy's hand-over error would sit on
+* the capacitor for its 30 us; joined to vg it takes only vg's 3 pF share of that error.
+xr_f vr vrf vss rhigh w=0.5u l=1100u
+xc_f vrf vss cap_cmim w=82u l=82u
+* fst shorts R_f: C_f settles with the branch in ~0.1 us after the bias's enable
+xmi1n fst_b fst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xmi1p fst_b fst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmfn vr fst vrf vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xmfp vr fst_b vrf vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+Cw_fst_b fst_b vss 1f
+Cw_vrf vrf vss 3f
+* vrf onto vg while en and not start: two NMOS in series and two PMOS in series (vr 0.49-0.66 V
+* leaves either pair only 0.5-0.7 V of drive)
+xmrn vrf ho_b nrv vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xmre nrv en vg vss sg13_lv_nmos w=4u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xmrp vr start nrp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.5p as=2.1p pd=4.6u ps=8.6u
+xmrp vrf start nrp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.5p as=2.1p pd=4.6u ps=8.6u
 xmrq nrp en_b vg vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.5p as=2.1p pd=4.6u ps=8.6u
 Cw_nrv nrv vss 1f
 Cw_nrp nrp vss 1f

@@ -31,7 +31,7 @@ Vvp vp vrb dc 0 ac 1
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 Xtc t0 t1 t2 t3 vdd 0 tail_code
-Xosc tp tn lo vp vref lo vtc lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo t0 t1 t2 t3 lo lo vdd 0 osc
+Xosc tp tn lo vp vref lo vtc lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo t0 t1 t2 t3 lo lo fst vdd 0 osc
 Xcoil tp tn vdd coil
 
 .control

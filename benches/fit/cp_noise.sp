@@ -25,7 +25,7 @@ Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 Xtc t0 t1 t2 t3 vdd 0 tail_code          $ the held tail_trim
-Xosc tp tn lo vp vref lo vtc lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo t0 t1 t2 t3 lo lo vdd 0 osc
+Xosc tp tn lo vp vref lo vtc lo lo lo hi lo lo lo lo lo lo lo lo lo hi hi hi lo t0 t1 t2 t3 lo lo fst vdd 0 osc
 Xcoil tp tn vdd coil
 Vdum nd 0 dc 0 ac 1
 Rdum nd 0 1k

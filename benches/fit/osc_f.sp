@@ -19,10 +19,10 @@ Vdd vdd 0 {vdd}
 * since its vref decoupling takes far longer than the deck to charge from cold
 Xbias vdd ibias_osc ibias_cp ibias_reg vref vtc vdd 0 bias
 Rcp ibias_cp 0 10k                       $ the pump's diode stand-in: keeps the cp mirror out of its rail
-Xreg en vg start ibias_reg vdd 0 osc_reg
+Xreg en vg start ibias_reg fst vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
 Xosc tp tn vg vp vref ibias_osc vtc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 t0 t1 t2 t3
-+ start en vdd 0 osc
++ start en fst vdd 0 osc
 Vct vdd ct 0                             $ the core's supply current
 Xcoil tp tn ct coil
 Cw_phy_p tp 0 20f                        $ PHY clock buffer, per side (wink-lock blocks, "Conventions")

@@ -38,11 +38,11 @@ Xbt3 tail3 l_tail3 vdd vss sg13g2_buf_1
 
 * ---- bias, regulator, oscillator, coil (centre tap at vdd), first divider ----
 Xbias ben ibias_osc ibias_cp ibias_reg vref vtc vdd vss bias
-Xreg  en vg start ibias_reg vdd vss osc_reg
+Xreg  en vg start ibias_reg fst vdd vss osc_reg
 Xpk   tp tn en swing_hi swing_ok vdd vss osc_pk
 Xosc tp tn vg vp vref ibias_osc vtc band0 band1 band2 band3
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2
-+ tail0 tail1 tail2 tail3 start en vdd vss osc
++ tail0 tail1 tail2 tail3 start en fst vdd vss osc
 Xcoil tp tn vdd coil
 Xdcml tp tn c2p c2n en vdd vss div_cml
 .ends winklock_vco
