@@ -1,20 +1,17 @@
-* osc: 8 GHz class-C LC oscillator core of wink-lock (schematic).
-*
-* Signs (wink-lock blocks, "Conventions"): band up -> f up (bank bit = 1 removes its capacitor); fine up -> f up;
-* vp up -> f up; vtc up -> f up; ptrim 0 -> about 0.6x Kvp, 7 -> about 1.4x; tail_trim up -> tail
-* current and swing up.
-* Varactors are sg13_lv_nmos, bulk at vss (SG13G2's svaricap stops above 50 C).
-* en: no device here; the core is off while osc_reg holds vg, hence the pair's gates, at vss.
+* osc: 8 GHz class-C LC core with its bank, fine DAC, varactors and tail (schematic)
 .subckt osc tp tn vg vp vref ibias vtc band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4
 + fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 tail_trim0 tail_trim1 tail_trim2 tail_trim3
 + start en fst vdd vss
+* signs: band, fine, vp, vtc, tail_trim up -> f (or swing) up; ptrim 0 ~0.6x Kvp, 7 ~1.4x
+* bank bit = 1 removes its capacitor; varactors sg13_lv_nmos, bulk at vss (svaricap stops > 50 C)
+* en: the window of the tail line's short only; osc_reg holds vg, hence the gates, at vss in standby
 
 *---- core ------------------------------------------------------------------------------------
 * pair: 224u/0.2u (L = 1.5 Lmin). Class C is a sizing requirement: with a saturated tail and the
 * tail cap the pair's mean current is the tail's, so its width against that current at the swing
 * sets the conduction angle (wink-lock architecture, section 3). 224u keeps Vgs above Vth for
-* 125-167 deg of the cycle (slow 125 C band 0 the worst); 64u read 213 deg. Its capacitance
-* replaces the fixed tank capacitor. 2 um fingers keep the gate resistance low.
+* 125-167 deg of the cycle (slow 125 C band 0 the worst). Its capacitance replaces the fixed
+* tank capacitor. 2 um fingers keep the gate resistance low.
 XM1 tp gp ntail vss sg13_lv_nmos w=224u l=0.2u ng=112 ad=42.6p as=44.8p pd=42.6u ps=58.2u
 XM2 tn gn ntail vss sg13_lv_nmos w=224u l=0.2u ng=112 ad=42.6p as=44.8p pd=42.6u ps=58.2u
 * C_B: 1.2 pF, ~4x the pair's gate load in conduction, so the gates see ~85 % of the drain swing
@@ -43,7 +40,7 @@ Cw_sn1 sn1 vss 0.5f
 XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
 * filter: 1 Mohm and ~2.4 pF (the legs' gates and XCFT), pole ~65 kHz. The mirror's noise (the
 * bias's PTAT devices and this diode), copied ~30x into a core whose f moves ~40 MHz per mA,
-* set the oscillator's phase noise unfiltered (Leeson F 15-200). The line stays biased through
+* would set the oscillator's phase noise unfiltered. The line stays biased through
 * standby (bias runs; osc_reg holds the pair's gates at vss), so it need not settle at enable, and
 * the legs switch at their drains: switching 0.15 pF of gate onto it would dip it for a time
 * constant of ~2.4 us.
@@ -64,8 +61,7 @@ XSHG sh_b en rcw_b fst vdd vss sg13g2_a21oi_1  $ sh = fst | (en & window)
 XISH sh sh_b vdd vss sg13g2_inv_1
 Cw_sh sh vss 1f
 * base leg: 64 fingers of 2u/0.26u (16x the diode); a step (5 fingers) is then <= 8 % of the
-* tail at every code (AR-7): 128u + 10u x code. The osc bench's calibration picks codes 3-12 over
-* the nine points (76 + 6 x code fingers put fast 125 C at code 1)
+* tail at every code (AR-7): 128u + 10u x code; calibrated codes 3-12 over the nine points
 XMT ntail ntg vss vss sg13_lv_nmos w=128u l=0.26u ng=64 ad=24.3p as=25.6p pd=24.3u ps=33.3u
 * binary legs of 5, 10, 20, 40 fingers, each behind a drain switch on its code bit (gate at vdd:
 * ~4 mV at the leg's current, wide for the least drop from the source node's headroom)
@@ -165,7 +161,7 @@ XCF vf vss cap_cmim w=6.3u l=6.3u
 * on the DAC output and its channel on the tank through Cc): Vgs = vf -> C up with vf, vf down
 * with the code -> f up with the code. Channel node DC-held at vss by 10 kohm: its loss is ~1 % of
 * the tank's, and it follows a change of swing (rectified by the channel's junctions) with
-* tau ~2.5 ns; 40 kohm took ~10 ns, a frequency tail after every start and band switch. 19u/0.26u (~4.9 um2) behind Cc = 200 fF: ~37 fF of C swing per side, 120-170 MHz
+* tau ~2.5 ns. 19u/0.26u (~4.9 um2) behind Cc = 200 fF: ~37 fF of C swing per side, 120-170 MHz
 * (tt, 27 C), ~2 band steps; most of it lies at codes 512-1023 (vf below ~0.6 V, near Vth).
 XCC1 tp x1 cap_cmim w=11.5u l=11.5u
 XCC2 tn x2 cap_cmim w=11.5u l=11.5u
@@ -175,8 +171,8 @@ XMF1 x1 vf x1 vss sg13_lv_nmos w=19u l=0.26u ng=10 ad=3.61p as=4.18p pd=3.8u ps=
 XMF2 x2 vf x2 vss sg13_lv_nmos w=19u l=0.26u ng=10 ad=3.61p as=4.18p pd=3.8u ps=8.2u
 
 *---- proportional varactor in ptrim segments -------------------------------------------------
-* 1.0x = 23u/0.26u a side (~6 um2: ~53 fF/V a side -> 270 MHz/V around vp = 0.6 V; the first
-* cut's 11.5u gave 134 MHz/V: the tank swing flattens the MOS C-V to ~9 fF/V per um2).
+* 1.0x = 23u/0.26u a side (~6 um2: ~53 fF/V a side -> 270 MHz/V around vp = 0.6 V; the tank
+* swing flattens the MOS C-V to ~9 fF/V per um2).
 * base 0.6x always on vp; segments 0.114x/0.229x/0.457x (binary, 0.8x over 7 steps) switched
 * between vp (ptrim bit 1) and vref (bit 0, DR-7) by transmission gates, gated by the ptrim pin
 * and one kit inverter (NMOS 1u + PMOS 2u:

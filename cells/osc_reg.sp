@@ -1,21 +1,9 @@
-* osc_reg: switched gate-bias regulator that starts the class-C core (wink-lock)
-*
-* After Haghdoost, Torkzadeh, Chahardori, "Class-C VCO with Bias Regulator Circuitry
-* for Enhanced Oscillation Swing and Robust Start-Up" (translated title), section 3,
-* figure 7, with this IP's change: the ring is gated off by its own latched step.
-*
-* Start level (en until the step): the run level plus ~0.2 V, about Vth + 0.25 V, so the pair
-* starts in class AB with the tail saturated. Run level (after the step): a PTAT current through
-* rppd and a diode at the tail mirror's current density, below the pair's threshold, putting
-* the core's source node ~50-100 mV above the tail's Vdsat (wink-lock architecture, section 3).
-* A 32x copy of the run branch drives vg at the start level, then at the run level until 7-12 ns
-* after the step (the hand-over); `start` (the core's R_B switches) is high through both.
-* en low: rec and the hand-over delay are discharged at once (re-arm < 1 ns), the copy is off,
-* vg is pulled to vss.
-* Junctions: ad = as = W*0.3um, pd = ps = 2*(W+0.3um) for every MOS.
-* Wire loads Cw_* are estimates (routing in a ~40 x 60 um cell).
-
+* osc_reg: switched gate bias that starts the class-C core, then holds it at a filtered run level
 .subckt osc_reg en vg start ibias fst vdd vss
+* ring, rectifier and step: Haghdoost, Torkzadeh, Chahardori, "Class-C VCO with Bias Regulator
+* Circuitry for Enhanced Oscillation Swing and Robust Start-Up" (translated title), section 3,
+* figure 7; here the ring is gated off by its own latched step
+* junctions: ad = as = W*0.3um, pd = ps = 2*(W+0.3um); Cw_* wire estimates (~40 x 60 um cell)
 
 * ---- enable -------------------------------------------------------------------------
 * inverter: en_b drives the discharge switches and the gates below (small load, fast)
@@ -63,7 +51,7 @@ xmq2 q2 x2d q1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * R_rec 40 kohm (paper's value): 150 squares of rppd, w 0.5 um
 xr_rec q2 rec vss rppd w=0.5u l=76u
 * C_rec 0.24 pF: step = (R_rec C_rec / duty) ln(vdd / |Vtp|) + the gates' delay, 8.4-14.7 ns
-* over corners and -40..125 C, centred in the 8-15 ns window (0.12 pF gave 4.8-8.3)
+* over corners and -40..125 C, centred in the 8-15 ns window
 xc_rec rec vss cap_cmim w=12.6u l=12.6u
 * discharge on en low: 1 um empties 0.2 pF in well under 1 ns (re-arm, DR-6)
 xmqd rec en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -101,14 +89,14 @@ Cw_ho_b ho_b vss 5f
 Cw_start start vss 10f
 
 * ---- run level: PTAT current, rppd, diode ----------------------------------------------------
+* below the pair's threshold: the source node ~50-100 mV above the tail's Vdsat
 * ibias (bias's ibias_reg: two PTAT units less 0.8 of a V/R unit, 9-38 uA over corners and
 * -40..125 C, 20 uA at typical) through R_off and a diode at the tail mirror's density:
 * vg = Vgs(tail density) + I.R_off. The tail's Vdsat rises with T faster than PTAT, so the source
 * node's margin over it narrows hot and widens cold (osc bench: headroom per point).
 * R_off 4.4 kohm (16.1 sq of rppd): ~88 mV at 27 C, ~45 at -40 C, ~150 at 125 C
-* The branch runs through standby on its own node vr (the bias's unit, which runs through
-* standby), so mdr's gate, which the copy below mirrors, is at its level when en rises; vr joins
-* vg once start has fallen.
+* The branch runs through standby on its own node vr (fed by the bias through standby), so mdr's
+* gate, which the copy mirrors, and the filter below are at their levels when en rises.
 xr_off vr rd0 vss rppd w=1u l=16.1u
 * ibias onto vr (a short: the port is the branch's top)
 xr_in ibias vr vss rppd w=2u l=0.5u
@@ -141,18 +129,18 @@ Cw_rd0 rd0 vss 2f
 Cw_ndr ndr vss 3f
 
 * ---- the 32x copy: start level, then the run level through the hand-over ------------------------
+* start level (en until the step): run level + ~0.2 V, about Vth + 0.25 V: class AB start, tail
+* saturated; start (R_B shorted in osc) stays high until the hand-over ends
 * Its current is the run branch's, mirrored x32 (0.64 mA at typical, only while start is high):
 * an NMOS mirror off mdr's gate, a drain switch, a PMOS 1:1 mirror into the copy's stack.
 * The run branch alone is ~6 kohm against the gate network behind R_B; the copy, ~0.25 kohm,
 * sets the level in a few ns, and its level is near the run branch's, so little moves at release.
 * Not matched: xmcs's Vds (ncs, from the PMOS diode and the supply) against mdr's (its Vgs). At
-* L = 0.26 um the ratio moves ~0.5 per volt of that difference; at x128 the PMOS diode left xmcs
-* 0.14-0.43 V and the copy -48..+44 mV off the run branch over corners. x32 gives the PMOS room.
+* L = 0.26 um the ratio moves ~0.5 per volt of that difference; x32 leaves the PMOS diode room.
 * xmcs and xmdb in mdr's 1.6u fingers
 xmcs ncs rd0 vss vss sg13_lv_nmos w=51.2u l=0.26u ng=32 ad=9.7p as=10p pd=12.2u ps=17u
 xmcw pdg start ncs vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=8.6p pd=16u ps=28u
-* L = 0.5 um: the two sides' Vds differ by up to 0.2 V (vdd - vgb against Vsg), which at 0.26 um
-* moved the copy with the supply
+* L = 0.5 um: the sides' Vds differ by up to 0.2 V (vdd - vgb against Vsg)
 xmpd pdg pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u ps=96u
 xmpm vgb pdg vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=64u ps=96u
 * PMOS gates to vdd while the copy is off (4u: ~1.3 pF of mirror gates)
@@ -167,17 +155,16 @@ Cw_pdg pdg vss 5f
 xrb_off vgb nb0 vss rppd w=8u l=4.15u
 xmdb nb0 nb0 nbs vss sg13_lv_nmos w=68.8u l=0.26u ng=43 ad=13.1p as=13.4p pd=16.3u ps=22.9u
 xrb_st nbs vss vss rppd w=8u l=13.7u
-* mdrs x32: the copy's diode on mdr's foot drop (80u at x128 dropped 10-36 mV)
+* mdrs x32: the copy's diode on mdr's foot drop
 xmbst nbs step vss vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.3p as=25.1p pd=30.4u ps=42.6u
 Cw_nb0 nb0 vss 3f
 Cw_nbs nbs vss 3f
-* vgb onto vg while start is high; 64u/128u: at 16u/32u, gated at mid-rail, vg settled behind
-* the copy with a ~4 ns tail (slow -40 C)
+* vgb onto vg while start is high; 64u/128u, gated near mid-rail
 xmtgn vgb start vg vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=12p as=12.8p pd=36.8u ps=48.8u
 xmtgp vgb ho_b vg vdd sg13_lv_pmos w=128u l=0.13u ng=32 ad=24p as=24.8p pd=73.6u ps=97.6u
 Cw_vgb vgb vss 3f
 
-* ---- standby: vg to vss -------------------------------------------------------------------
+* ---- standby: vg to vss (rec, hdl emptied at en low: re-arm < 1 ns) ---------------------------
 xmoff vg en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * vg wire to the core's gate network
 Cw_vg vg vss 20f
