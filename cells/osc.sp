@@ -36,21 +36,20 @@ Cw_sp1 sp1 vss 0.5f
 Cw_sn1 sn1 vss 0.5f
 
 *---- tail: a filtered mirror of the PTAT ibias, legs switched at their drains by tail_trim ------
-* diode: 8u/0.26u at ~100 uA; L = 0.26 u (2 Lmin) for mirror accuracy
-XMB ibias ibias vss vss sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
-* filter: 1 Mohm and ~2.4 pF (the legs' gates and XCFT), pole ~65 kHz. The mirror's noise (the
+* diode: 30.8u/1u at ~100 uA; L = 1 um, as the legs: their flicker stays under the tank's (CR-3)
+XMB ibias ibias vss vss sg13_lv_nmos w=30.8u l=1u ng=4 ad=5.85p as=8.15p pd=5.85u ps=23.5u
+* filter: 1 Mohm and the legs' ~7.5 pF of gate, pole ~21 kHz. The mirror's noise (the
 * bias's PTAT devices and this diode), copied ~30x into a core whose f moves ~40 MHz per mA,
 * would set the oscillator's phase noise unfiltered. The line stays biased through
 * standby (bias runs; osc_reg holds the pair's gates at vss), so it need not settle at enable, and
-* the legs switch at their drains: switching 0.15 pF of gate onto it would dip it for a time
-* constant of ~2.4 us.
+* the legs switch at their drains: switching ~0.5 pF of gate onto it would dip it for a time
+* constant of ~7.5 us.
 XRFT ibias ntg vss rhigh w=0.5u l=368u
-XCFT ntg vss cap_cmim w=36.5u l=36.5u
 * line's short across XRFT: while fst, and from en for ~50 ns (the logic's 12-cycle wait). In
 * standby the source node falls to 0 V and the legs sit in triode; at en they saturate and push
-* charge onto the line, which the diode then takes in ~10 ns.
-XSHN ibias sh ntg vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ ~1 kohm with the PMOS
-XSHP ibias sh_b ntg vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ charges cancel the NMOS's
+* charge onto the line (~30 mV), which the diode then takes in ~15 ns.
+XSHN ibias sh ntg vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=2.6u ps=5.2u  $ ~0.4 kohm: the PMOS is off cold
+XSHP ibias sh_b ntg vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.2p as=2.4p pd=4.6u ps=9.2u  $ charges cancel the NMOS's
 XIEN en_b en vdd vss sg13g2_inv_1
 * window: R_w C_w ln 2 ~ 50 ns at typical; rppd (tc ~0.02 %/K) keeps it 41-62 ns over corners
 XRW en rcw vss rppd w=0.5u l=134u
@@ -60,18 +59,18 @@ XIW rcw_b rcw vdd vss sg13g2_inv_1
 XSHG sh_b en rcw_b fst vdd vss sg13g2_a21oi_1  $ sh = fst | (en & window)
 XISH sh sh_b vdd vss sg13g2_inv_1
 Cw_sh sh vss 1f
-* base leg: 64 fingers of 2u/0.26u (16x the diode); a step (5 fingers) is then <= 8 % of the
-* tail at every code (AR-7): 128u + 10u x code; calibrated codes 3-12 over the nine points
-XMT ntail ntg vss vss sg13_lv_nmos w=128u l=0.26u ng=64 ad=24.3p as=25.6p pd=24.3u ps=33.3u
+* base leg: 64 fingers of 7.7u/1u (16x the diode); a step (5 fingers) is then <= 8 % of the
+* tail at every code (AR-7): 492u + 38.5u x code
+XMT ntail ntg vss vss sg13_lv_nmos w=492u l=1u ng=64 ad=93.5p as=98.6p pd=93.5u ps=128u
 * binary legs of 5, 10, 20, 40 fingers, each behind a drain switch on its code bit (gate at vdd:
 * ~4 mV at the leg's current, wide for the least drop from the source node's headroom)
-XMT0 nd0 ntg vss vss sg13_lv_nmos w=10u l=0.26u ng=5 ad=1.9p as=2.5p pd=1.9u ps=4.3u
+XMT0 nd0 ntg vss vss sg13_lv_nmos w=38.5u l=1u ng=5 ad=7.3p as=9.6p pd=7.3u ps=16.5u
 XSW0T ntail tail_trim0 nd0 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u
-XMT1 nd1 ntg vss vss sg13_lv_nmos w=20u l=0.26u ng=10 ad=3.8p as=4.4p pd=3.8u ps=6.2u
+XMT1 nd1 ntg vss vss sg13_lv_nmos w=77u l=1u ng=10 ad=14.6p as=16.9p pd=14.6u ps=23.9u
 XSW1T ntail tail_trim1 nd1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=3.04u ps=7.64u
-XMT2 nd2 ntg vss vss sg13_lv_nmos w=40u l=0.26u ng=20 ad=7.6p as=8.2p pd=7.6u ps=10u
+XMT2 nd2 ntg vss vss sg13_lv_nmos w=154u l=1u ng=20 ad=29.3p as=31.6p pd=29.3u ps=38.5u
 XSW2T ntail tail_trim2 nd2 vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=6.08u ps=10.7u
-XMT3 nd3 ntg vss vss sg13_lv_nmos w=80u l=0.26u ng=40 ad=15.2p as=15.8p pd=15.2u ps=19.8u
+XMT3 nd3 ntg vss vss sg13_lv_nmos w=308u l=1u ng=40 ad=58.5p as=60.8p pd=58.5u ps=76.2u
 XSW3T ntail tail_trim3 nd3 vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.2p as=12.8p pd=12.2u ps=16.8u
 Cw_ntg ntg vss 5f
 * tail capacitor: 1.35 pF, ~7 ohm at 16 GHz, holds the source node through the current pulses

@@ -854,3 +854,34 @@ unless a note says otherwise; the run that showed each is named.
   80 kohm and 0.20-0.26 with 72 kohm; it reads less drift than the model's drift decks, so it only
   points the way. Not fixed: vtc is to be re-fitted on the final core against the model bench's own
   drift decks (open list, drift_fixed).
+
+## The fast start and the long tail legs (osc, osc_reg, bias; bench `start`)
+
+- **Notes that left the netlists.** The proportional varactor's first cut, 11.5u a side, gave
+  134 MHz/V (the tank's swing flattens the MOS C-V): 23u. Tail legs of 76 + 6 x code fingers put
+  fast 125 C at code 1: 64 + 5 x code. The regulator's vgb-to-vg switches at 16u/32u, gated at
+  mid-rail, left vg a ~4 ns tail behind the copy at slow -40 C: 64u/128u.
+- **The tail gate line stepped at enable** (design review AR-12: +14 mV 35 ns after en, relaxing
+  over ~2.4 us, so the calibration chose its code on a current that was not the running one).
+  Cause: in standby the source node falls to 0 V, the legs sit in triode and at en they saturate,
+  pushing charge onto the line behind its 1 Mohm. Fix: a transmission gate across the resistor,
+  closed while the bias's fst is high and from en for 41-62 ns over corners and temperature (an
+  rppd-cmim window; rhigh's -2300 ppm/K would have spread it 1.5x more). Start bench, schematic,
+  design run on the tree of 0ba3c25 with the bias's fst stood in by an RC timer: the line +0.64
+  mV at the calibration's first read (60 ns) against its level before en, -0.01 mV over 60-100 ns
+  at typ 27 C; -0.06 / +0.28 mV at slow 125 C, where the window ends at 62 ns.
+- **A run-level filter on vg would hold the copy's hand-over error** for its time constant and be
+  emptied in every standby (AR-14). Fix: the filter (3 Mohm rhigh, 10 pF, ~5 kHz) on the run
+  branch's own node, joined to vg by the existing switches after start falls, its resistor
+  shorted while fst. vg's 3 pF share of the error still stays on the 10 pF for the filter's 30 us:
+  at slow 125 C vg reads -10.6 / -13.9 mV 5 ns after the hand-over and -5.9 mV 70 ns later
+  (scratch start bench as above), about 1-2 MHz at -196 MHz/V until the filter relaxes. Leakage
+  into R_f moves the run level by 1.4 mV at slow 125 C.
+- **The start bench's time doubled.** Reading the tail line at the calibration's reads needs a
+  100 ns window after an enable, and the re-enable case keeps its 32 ns standby and 34 ns window:
+  166.2 ns at 2.5 ps plus the cold transient from the bias off, 7.7-9.5 CPU-minutes a point on a
+  loaded machine against 3.8 for the 100.2 ns form (start bench at typ 27 C, before and after).
+  A 3 us transient from the bias's enable through osc_en at one 2.5 ps step would cost ~30x;
+  the cold start therefore runs as its own transient with the core off, and pu starts from the
+  operating point that the cold transient is checked against at 3.0 us. Not fixed: the bench is
+  over the CPU it had.
