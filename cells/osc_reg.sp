@@ -100,12 +100,13 @@ Cw_start start vss 10f
 xr_off vr rd0 vss rppd w=1u l=16.1u
 * ibias onto vr (a short: the port is the branch's top)
 xr_in ibias vr vss rppd w=2u l=0.5u
-* run-level filter on the branch's own node: 3 Mohm, 10 pF, pole ~5 kHz (the diode's and the PTAT
-* current's flicker reach f at ~-200 MHz/V). Not on vg: the copy's hand-over error would sit on
-* the capacitor for its 30 us; joined to vg it takes only vg's 3 pF share of that error.
-xr_f vr vrf vss rhigh w=0.5u l=1100u
+* run-level filter on the branch's own node: 30 kohm and 10 pF, with the branch's ~8 kohm a pole
+* near 0.4 MHz. R_f is small for a reason: the switches on vg leak (the copy's 64u/128u gate to
+* its emptied stack, xmoff, the run switches in standby) up to ~0.1 uA at fast 125 C, and 3 Mohm
+* put the run level 0.1-0.3 V low there. Not on vg: the copy's hand-over error would sit on it.
+xr_f vr vrf vss rppd w=1u l=115u
 xc_f vrf vss cap_cmim w=82u l=82u
-* fst shorts R_f: C_f settles with the branch in ~0.1 us after the bias's enable
+* fst shorts R_f through the bias's start
 xmi1n fst_b fst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xmi1p fst_b fst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmfn vr fst vrf vss sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
