@@ -871,12 +871,17 @@ unless a note says otherwise; the run that showed each is named.
   mV at the calibration's first read (60 ns) against its level before en, -0.01 mV over 60-100 ns
   at typ 27 C; -0.06 / +0.28 mV at slow 125 C, where the window ends at 62 ns.
 - **A run-level filter on vg would hold the copy's hand-over error** for its time constant and be
-  emptied in every standby (AR-14). Fix: the filter (3 Mohm rhigh, 10 pF, ~5 kHz) on the run
-  branch's own node, joined to vg by the existing switches after start falls, its resistor
-  shorted while fst. vg's 3 pF share of the error still stays on the 10 pF for the filter's 30 us:
-  at slow 125 C vg reads -10.6 / -13.9 mV 5 ns after the hand-over and -5.9 mV 70 ns later
-  (scratch start bench as above), about 1-2 MHz at -196 MHz/V until the filter relaxes. Leakage
-  into R_f moves the run level by 1.4 mV at slow 125 C.
+  emptied in every standby (AR-14). Fix: the filter on the run branch's own node, joined to vg by
+  the existing switches after start falls, its resistor shorted while fst.
+- **The run-level filter below 10 kHz (3 Mohm rhigh, 10 pF) moved the run level with leakage.**
+  The switches on vg leak at hot: the copy's 64u/128u gate to its emptied stack, xmoff, and in
+  standby the run switches into vg at 0 V. Behind 3 Mohm the running level sat 3.2 / 105 / 304 mV
+  under the branch at typ 27 / typ 125 / fast 125 C and the standby level 0.3 / 12.7 / 43.5 mV
+  under it (op decks on bias + osc_reg, schematic, design runs on d2bc840; the start bench read
+  vg 11.8 mV low 5 ns after the hand-over at typ 125 C). No bench saw the running offset: it
+  builds with the filter's 30 us. Fix for now: 30 kohm rppd (pole ~0.4 MHz with the branch's
+  ~8 kohm), -1.3 / -5.8 mV running at typ / fast 125 C. Not fixed: a pole below 10 kHz needs the
+  leaking switches made T-switches with their midpoints held at vr (open list).
 - **The start bench's time doubled.** Reading the tail line at the calibration's reads needs a
   100 ns window after an enable, and the re-enable case keeps its 32 ns standby and 34 ns window:
   166.2 ns at 2.5 ps plus the cold transient from the bias off, 7.7-9.5 CPU-minutes a point on a
@@ -885,3 +890,13 @@ unless a note says otherwise; the run that showed each is named.
   the cold start therefore runs as its own transient with the core off, and pu starts from the
   operating point that the cold transient is checked against at 3.0 us. Not fixed: the bench is
   over the CPU it had.
+- **Tail legs at L = 1 um, second attempt (landed).** The mirror (diode, base and binary legs) at
+  1 um, same W/L, the legs' ~7.5 pF of gate as the line's filter capacitance, with the fast start
+  in place: typ -40 C now settles (t90 8.75 ns) where the first attempt did not; 6.70 ns at 27 C,
+  5.95 ns at 125 C (start bench, schematic, design runs on d2bc840); the osc bench at typ 27 C
+  calibrates to code 7, the held code, class C 148 deg, tail headroom 70.7-100.3 mV. The cause
+  of the first attempt's unsettled -40 C was the unshorted line: the legs' larger push (38-50 mV
+  peak on the line at enable) relaxing through 1 Mohm. Left: with 7.5 pF on the line the diode
+  takes the push back only to +1.9 / +1.9 / +2.5 mV (-40 / 27 / 125 C) by the window's end,
+  against an aim of 2 mV; a stiffer diode or a window to the calibration's first read would
+  close it. FoM and F on the long legs are not yet run (model bench).
