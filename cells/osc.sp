@@ -38,13 +38,14 @@ Cw_sn1 sn1 vss 0.5f
 *---- tail: a filtered mirror of the PTAT ibias, legs switched at their drains by tail_trim ------
 * diode: 30.8u/1u at ~100 uA; L = 1 um, as the legs: their flicker stays under the tank's (CR-3)
 XMB ibias ibias vss vss sg13_lv_nmos w=30.8u l=1u ng=4 ad=5.85p as=8.15p pd=5.85u ps=23.5u
-* filter: 1 Mohm and the legs' ~7.5 pF of gate, pole ~21 kHz. The mirror's noise (the
+* filter: 300 kohm and the legs' ~7.5 pF of gate, pole ~70 kHz; more R turns the gates' leakage
+* (~6 nA at fast 125 C) into a level that the short steps. The mirror's noise (the
 * bias's PTAT devices and this diode), copied ~30x into a core whose f moves ~40 MHz per mA,
 * would set the oscillator's phase noise unfiltered. The line stays biased through
 * standby (bias runs; osc_reg holds the pair's gates at vss), so it need not settle at enable, and
 * the legs switch at their drains: switching ~0.5 pF of gate onto it would dip it for a time
-* constant of ~7.5 us.
-XRFT ibias ntg vss rhigh w=0.5u l=368u
+* constant of ~2.2 us.
+XRFT ibias ntg vss rhigh w=0.5u l=110u
 * line's short across XRFT: while fst, and from en for ~50 ns (the logic's 12-cycle wait). In
 * standby the source node falls to 0 V and the legs sit in triode; at en they saturate and push
 * charge onto the line (~30 mV), which the diode then takes in ~15 ns.

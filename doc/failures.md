@@ -900,3 +900,9 @@ unless a note says otherwise; the run that showed each is named.
   takes the push back only to +1.9 / +1.9 / +2.5 mV (-40 / 27 / 125 C) by the window's end,
   against an aim of 2 mV; a stiffer diode or a window to the calibration's first read would
   close it. FoM and F on the long legs are not yet run (model bench).
+- **The 1 Mohm tail line stepped 6.5 mV at fast 125 C** at the calibration's first read, and stood
+  5.7 mV off its running level when fst fell (start bench, schematic, design run on a303d4a).
+  Cause: the 1 um legs' gates and the line's junctions leak ~6 nA hot; behind 1 Mohm that sets
+  the line's resting level below the diode's, and each short ties it to the diode's. Fix: 300
+  kohm (pole ~70 kHz with the legs' 7.5 pF, as the first filter's 65 kHz): 2.66 mV and 1.85 mV
+  (start bench, fast 125 C, schematic, design run on the tree of this fix).
