@@ -898,8 +898,10 @@ unless a note says otherwise; the run that showed each is named.
   of the first attempt's unsettled -40 C was the unshorted line: the legs' larger push (38-50 mV
   peak on the line at enable) relaxing through 1 Mohm. Left: with 7.5 pF on the line the diode
   takes the push back only to +1.9 / +1.9 / +2.5 mV (-40 / 27 / 125 C) by the window's end,
-  against an aim of 2 mV; a stiffer diode or a window to the calibration's first read would
-  close it. FoM and F on the long legs are not yet run (model bench).
+  against an aim of 2 mV (1 Mohm line); with the 300 kohm line below, +0.80 mV at typ -40 C and
+  +2.66 mV at fast 125 C (t90 8.81 and 5.26 ns; design runs on 2f20884). A stiffer diode or a
+  window to the calibration's first read would close it. FoM and F on the long legs are not yet
+  run (model bench).
 - **The 1 Mohm tail line stepped 6.5 mV at fast 125 C** at the calibration's first read, and stood
   5.7 mV off its running level when fst fell (start bench, schematic, design run on a303d4a).
   Cause: the 1 um legs' gates and the line's junctions leak ~6 nA hot; behind 1 Mohm that sets
