@@ -941,3 +941,57 @@ unless a note says otherwise; the run that showed each is named.
   run S's largest error over 32 cycles still falls late (2.95 ps at cycles 64-95, 1.51 at
   96-127), so its length is not cut. At slow on fc28604: 61.5 CPU-minutes, every loop row met
   (lock_err 2.973 ps, count_err 0, sign_ok 1, agree_pct 7.31 %, power 7.082 mW).
+
+## The fast start and the long tail legs (osc, osc_reg, bias; bench `start`)
+
+- **Notes that left the netlists.** The proportional varactor's first cut, 11.5u a side, gave
+  134 MHz/V (the tank's swing flattens the MOS C-V): 23u. Tail legs of 76 + 6 x code fingers put
+  fast 125 C at code 1: 64 + 5 x code. The regulator's vgb-to-vg switches at 16u/32u, gated at
+  mid-rail, left vg a ~4 ns tail behind the copy at slow -40 C: 64u/128u.
+- **The tail gate line stepped at enable** (design review AR-12: +14 mV 35 ns after en, relaxing
+  over ~2.4 us, so the calibration chose its code on a current that was not the running one).
+  Cause: in standby the source node falls to 0 V, the legs sit in triode and at en they saturate,
+  pushing charge onto the line behind its 1 Mohm. Fix: a transmission gate across the resistor,
+  closed while the bias's fst is high and from en for 41-62 ns over corners and temperature (an
+  rppd-cmim window; rhigh's -2300 ppm/K would have spread it 1.5x more). Start bench, schematic,
+  design run on the tree of 0ba3c25 with the bias's fst stood in by an RC timer: the line +0.64
+  mV at the calibration's first read (60 ns) against its level before en, -0.01 mV over 60-100 ns
+  at typ 27 C; -0.06 / +0.28 mV at slow 125 C, where the window ends at 62 ns.
+- **A run-level filter on vg would hold the copy's hand-over error** for its time constant and be
+  emptied in every standby (AR-14). Fix: the filter on the run branch's own node, joined to vg by
+  the existing switches after start falls, its resistor shorted while fst.
+- **The run-level filter below 10 kHz (3 Mohm rhigh, 10 pF) moved the run level with leakage.**
+  The switches on vg leak at hot: the copy's 64u/128u gate to its emptied stack, xmoff, and in
+  standby the run switches into vg at 0 V. Behind 3 Mohm the running level sat 3.2 / 105 / 304 mV
+  under the branch at typ 27 / typ 125 / fast 125 C and the standby level 0.3 / 12.7 / 43.5 mV
+  under it (op decks on bias + osc_reg, schematic, design runs on d2bc840; the start bench read
+  vg 11.8 mV low 5 ns after the hand-over at typ 125 C). No bench saw the running offset: it
+  builds with the filter's 30 us. Fix for now: 30 kohm rppd (pole ~0.4 MHz with the branch's
+  ~8 kohm), -1.3 / -5.8 mV running at typ / fast 125 C. Not fixed: a pole below 10 kHz needs the
+  leaking switches made T-switches with their midpoints held at vr (open list).
+- **The start bench's time doubled.** Reading the tail line at the calibration's reads needs a
+  100 ns window after an enable, and the re-enable case keeps its 32 ns standby and 34 ns window:
+  166.2 ns at 2.5 ps plus the cold transient from the bias off, 7.7-9.5 CPU-minutes a point on a
+  loaded machine against 3.8 for the 100.2 ns form (start bench at typ 27 C, before and after).
+  A 3 us transient from the bias's enable through osc_en at one 2.5 ps step would cost ~30x;
+  the cold start therefore runs as its own transient with the core off, and pu starts from the
+  operating point that the cold transient is checked against at 3.0 us. Not fixed: the bench is
+  over the CPU it had.
+- **Tail legs at L = 1 um, second attempt (landed).** The mirror (diode, base and binary legs) at
+  1 um, same W/L, the legs' ~7.5 pF of gate as the line's filter capacitance, with the fast start
+  in place: typ -40 C now settles (t90 8.75 ns) where the first attempt did not; 6.70 ns at 27 C,
+  5.95 ns at 125 C (start bench, schematic, design runs on d2bc840); the osc bench at typ 27 C
+  calibrates to code 7, the held code, class C 148 deg, tail headroom 70.7-100.3 mV. The cause
+  of the first attempt's unsettled -40 C was the unshorted line: the legs' larger push (38-50 mV
+  peak on the line at enable) relaxing through 1 Mohm. Left: with 7.5 pF on the line the diode
+  takes the push back only to +1.9 / +1.9 / +2.5 mV (-40 / 27 / 125 C) by the window's end,
+  against an aim of 2 mV (1 Mohm line); with the 300 kohm line below, +0.80 mV at typ -40 C and
+  +2.66 mV at fast 125 C (t90 8.81 and 5.26 ns; design runs on 2f20884). A stiffer diode or a
+  window to the calibration's first read would close it. FoM and F on the long legs are not yet
+  run (model bench).
+- **The 1 Mohm tail line stepped 6.5 mV at fast 125 C** at the calibration's first read, and stood
+  5.7 mV off its running level when fst fell (start bench, schematic, design run on a303d4a).
+  Cause: the 1 um legs' gates and the line's junctions leak ~6 nA hot; behind 1 Mohm that sets
+  the line's resting level below the diode's, and each short ties it to the diode's. Fix: 300
+  kohm (pole ~70 kHz with the legs' 7.5 pF, as the first filter's 65 kHz): 2.66 mV and 1.85 mV
+  (start bench, fast 125 C, schematic, design run on the tree of this fix).
