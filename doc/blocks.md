@@ -40,7 +40,9 @@ with its reason.
   fall with T.
 - `fst` (from bias) high from bias's `en` for 1.2-2.1 us over corners and temperature (schematic
   runs of the bias cell from bias off), low while `en` is low: the fast start that shorts every
-  filtered line's resistor (vtc's inside bias).
+  filtered line's resistor: vtc's inside bias, the tail gate line's in osc (also shorted from osc's
+  `en` for 41-62 ns over corners, through the logic's 12-cycle wait) and the run level's on `vr` in
+  osc_reg. The logic raises its first `osc_en` 375 clk_dig cycles (3.0 us) after reset's release.
 - `swing_hi` high when the tank's swing exceeds about 1.33-1.65 Vpp differential (band 8, settled,
   over corners); `swing_ok` high above about half of that. Both low when `en` is low.
 
@@ -48,8 +50,8 @@ with its reason.
 
 | cell | pins |
 |---|---|
-| osc | `tp tn vg vp vref ibias vtc band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 tail_trim0 tail_trim1 tail_trim2 tail_trim3 start en vdd vss` (`en` reaches no device: the core is off while vg is at vss) |
-| osc_reg | `en vg start ibias vdd vss` (`ibias` is bias's `ibias_reg`) |
+| osc | `tp tn vg vp vref ibias vtc band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ptrim0 ptrim1 ptrim2 tail_trim0 tail_trim1 tail_trim2 tail_trim3 start en fst vdd vss` (`en` opens the tail line's short window; the core is off while vg is at vss) |
+| osc_reg | `en vg start ibias fst vdd vss` (`ibias` is bias's `ibias_reg`) |
 | osc_pk | `tp tn en swing_hi swing_ok vdd vss` |
 | coil (models/coil.sp) | `tp tn ct` (substrate returns to node 0 inside) |
 | div_cml | `ip in op on en vdd vss` |
