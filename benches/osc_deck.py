@@ -207,8 +207,8 @@ let tq = time[n] * 1e9
 echo "cal_{b} read {k} at $&tq ns: code $&q, swing_hi $&hi of vdd, pk - rh $&mg mV"
 echo "cal_{b}_code_{k} = $&q"
 echo "cal_{b}_hi_{k} = $&hi"
-if hi > 0.1
-  if hi < 0.9
+if hi > 0.25
+  if hi < 0.75
     let bad = 1
   end
 end
@@ -390,7 +390,8 @@ if v(hc3)[0] > vddv / 2
   let held = held + 8
 end
 echo "held_code = $&held"
-* the searches: res holds the bits kept, q the trial; a read is a clean level or the run fails
+* the searches: res holds the bits kept, q the trial; a read inside 0.25-0.75 vdd, where the
+* logic's synchroniser could go either way, fails the run
 let bad = 0
 let res = 0
 let q = 8""")

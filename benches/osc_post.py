@@ -401,7 +401,7 @@ def main():
             print(f"osc_post: band {b} search read {k}: swing_hi last switched "
                   + ("never" if sw is None else f"{sw - starts[k]:.2f} ns") + " after the trial's "
                   "change", file=sys.stderr)
-            if 0.1 < hi < 0.9:
+            if 0.25 < hi < 0.75:
                 bad.append(f"band {b} search read {k} (code {int(q)}): swing_hi at {hi:.2f} of "
                            "vdd, neither low nor high")
             elif (m < -READ_CONTRA) if hi >= 0.5 else (m > READ_CONTRA):

@@ -286,33 +286,33 @@ Review of the class-C core
    * - CR-1
      - held tail codes chosen by supply in some decks and by process in others
      - ``start`` bench at slow (-40/27/125 C) on the held table chosen by process; ``osc`` bench: held_code_err
-     - benches/tail_code.inc now selects on the kit's sg13g2_lv_nmos_toxo (1.04 ss, 1.0 tt, 0.96 ff), never on vdd; operating-point decks at 1.2 V read codes 12 / 7 / 3 at mos_ss / mos_tt / mos_ff (-40 C); start bench at slow reads t90 10.41-15.04 ns, as in the CI run on 529c460 (design run on ac38410, schematic)
-     - process part built; held_code_err not printed (case_held_code_err); the table's slow 125 C code is 9 where the osc bench chose 8
+     - the table selects on the kit's sg13g2_lv_nmos_toxo, never on vdd; the osc bench prints held_code_err, its band 8 code less the table's: +3 at ff -40, 27 and 125 C, -3 at ss -40 C, +1 at tt -40 and 125 C, 0 at tt 27 and ss 125 C (osc bench, schematic, CI run on 0e3da4f): the table predates the 1 um tail mirror
+     - built; row held_code open: the table is not regenerated on the new core
    * - CR-2
      - drift at fixed codes held each temperature's own code
      - ``model`` bench: drift with the -40 C and the 125 C calibration's code each held across -40..125 C
-     - 0.473 (cold code) / 0.555 (hot code) band steps peak to peak at typ, worst of fine 0/512/1023 (model bench, schematic drift decks, design run on the model code of cf09601)
-     - built; drift_fixed open (0.3 band steps)
+     - 0.255 / 0.401 / 0.350 band steps peak to peak (typ / slow / fast), the worse of the -40 C and the 125 C calibration's code held across the range (model bench, schematic drift decks, CI run on 0e3da4f)
+     - built; drift_fixed open at slow and fast on the 1 um tail mirror (three recorded attempts; best 0.182 / 0.226 / 0.234 on the earlier mirror)
    * - CR-3
      - oscillator FoM 177-181 dBc/Hz, Leeson F 3-12: bias noise
      - ``model`` bench: L(1 MHz), FoM, F and terms by source
-     - FoM 177.18 dBc/Hz, F 12.2 at typ (model estimate, design run on cf09601's model code); a first attempt, tail legs at L = 1 um with the line shorted at enable, left the -40 C power-up unsettled (start bench at typ, schematic, scratch tree; design failures)
-     - open (case_osc_phase_noise); run-level filter and cmim tank share not built
+     - second attempt built: tail mirror at L = 1 um (same W/L), fast start on its line, run level filtered on vr (30 kohm, ~0.4 MHz); FoM 176.39 / 178.74 / 179.50 dBc/Hz, Leeson F 17.6 / 3.13 / 17.9 (typ / slow / fast; model estimate, CI run on 0e3da4f); the cmim tank share is not built
+     - open (case_osc_phase_noise): two recorded attempts
    * - CR-4
      - class_c, swing and headroom judged only at band 8's code
      - ``osc`` bench: calibration at bands 0, 8 and 15
-     - the bench calibrates at band 8 and runs every band at that code (CI run on 529c460)
-     - open (case_recal_per_band); the README says what is run
+     - bands 0, 8 and 15 searched at their own codes: conduction 134.1-173.9 deg at the own codes, swing 1.29-1.63 Vpp at bands 0 and 15, 1.13-1.18 Vpp at band 8 at ss -40 and 125 C (osc bench, schematic, eight points of CI run on 0e3da4f; ss 27 C stopped on a search read at 0.89 vdd)
+     - built; band 8's swing at slow below 1.2 Vpp open (case_recal_per_band)
    * - CR-5
      - vtc referenced to vss: supply moves f through vdd - vtc
      - ``model`` bench: supply pushing at fixed codes (band 8, fine 512, vdd -/+5 %)
-     - pushing_mhz_per_v -169.5 at typ (model bench, schematic drift decks, design run on cf09601's model code)
-     - measured; vdd-referenced vtc not built (case_vtc_vdd)
+     - vtc is vdd less a pnp's Veb less a PTAT share on rhigh, its filter returned to vdd; pushing at fixed codes +155.3 / +124.7 / +128.5 MHz/V (typ / slow / fast; model bench, schematic drift decks, CI run on 0e3da4f), most of it the tank's own (+117 to +134 MHz/V with vdd - vtc held, scratch runs)
+     - built; pushing measured, no row bounds it (case_vtc_vdd)
    * - CR-6
      - vtc settles ~20 us after bias enable; cold start begins at ~50 ns
      - ``model`` and ``rtl``: cold start from bias off
-     - no fast start in bias; the logic does not wait
-     - open (case_vtc_settle, case_fast_start)
+     - bias's fst shorts vtc's filter for 1.16-2.06 us after enable; the logic waits 375 clk_dig cycles (3.0 us) before its first osc_en (tb/run.sh, rtl bench); the start bench's cold transient reads vtc within 4.2 mV and the tail line within 2.0 mV of their levels when fst falls (start bench, schematic, CI run on 0e3da4f); model cold lock 10.96 / 10.52 / 10.03 us (typ / slow / fast, CI run on 0e3da4f)
+     - met
    * - CR-7
      - loop deck ties swing_hi, swing_ok and fdiv to constants
      - ``loop`` deck: run C and run S print the logic's view
@@ -321,7 +321,7 @@ Review of the class-C core
    * - CR-8
      - CI 227.7 CPU-minutes before the drawn core and the flow
      - CI log
-     - 242.5 CPU-minutes, 51.9 minutes wall on 8 cores (CI run on fcf520e); loop bench at typ 67.1 CPU-minutes before its cuts, 60.3 after (no middle open run, the course 26 ns past the pause; design runs on fce3f2d and fc28604, shared machine)
+     - CI_PLACEHOLDER
      - open (case_ci_time)
 
 Review of the plan's changes after CR
@@ -339,23 +339,23 @@ Review of the plan's changes after CR
    * - AR-11
      - vdd less a PTAT drop would add the varactor's span to the tank's fall
      - ``model`` bench: drift_fixed and pushing
-     - vtc still vss-referenced; pushing -169.5 MHz/V at typ (model bench, design run)
-     - open (case_vtc_vdd)
+     - vtc = vdd less a drop that falls with T (a pnp's Veb less a PTAT share), filter to vdd; drift_fixed 0.255 / 0.401 / 0.350 (model bench, CI run on 0e3da4f)
+     - built; drift_fixed open at slow and fast on the 1 um tail mirror (three recorded attempts; best 0.182 / 0.226 / 0.234 on the earlier mirror)
    * - AR-12
      - tail legs leave triode at enable and push charge onto the gate line
      - ``start`` bench: the line's step at enable and at the calibration's reads
-     - not printed by any bench
-     - open (case_fast_start)
+     - the tail line's resistor shorted while fst and for 41-62 ns from osc_en: the line's step at enable 0.79-2.66 mV, and it moves less than 0.14 mV over the calibration's reads (start bench, schematic, nine points of CI run on 0e3da4f)
+     - built; 2.66 mV at fast 125 C against the 2 mV aim (case_fast_start)
    * - AR-13
      - every filtered line far from its level at a cold start from bias off
      - ``model`` and ``rtl``: cold start from bias off
-     - no fast-start signal; the sequencer does not wait
-     - open (case_fast_start)
+     - one fst from bias (1.16-2.06 us) shorts vtc's, the tail line's and the run level's filters; the sequencer waits 3.0 us after reset; every line within 4.2 mV of its level when fst falls (start bench's cold transient, nine points of CI run on 0e3da4f); the model's cold lock counts the wait (10.96 / 10.52 / 10.03 us)
+     - met
    * - AR-14
      - a run-level filter on vg would hold the hand-over error
      - ``start`` bench: vg 5 ns after the hand-over
-     - no run-level filter built; vg within 17.2 mV of the run level 5 ns after the hand-over (CI run on 529c460)
-     - open (case_fast_start, case_osc_phase_noise)
+     - the run-level filter sits on vr (30 kohm rppd, ~0.4 MHz), shorted by fst; vg within 16.5 mV of the run level 5 ns after the hand-over (start bench, schematic, nine points of CI run on 0e3da4f)
+     - built; the filter's pole is ~0.4 MHz, not below 10 kHz (switch leakage; case_fast_start)
    * - AR-15
      - CPU budget with the drawn core and the flow
      - CI log

@@ -995,3 +995,23 @@ unless a note says otherwise; the run that showed each is named.
   the line's resting level below the diode's, and each short ties it to the diode's. Fix: 300
   kohm (pole ~70 kHz with the legs' 7.5 pF, as the first filter's 65 kHz): 2.66 mV and 1.85 mV
   (start bench, fast 125 C, schematic, design run on the tree of this fix).
+
+## The core's last schematic pass, judged together (CI run on 0e3da4f)
+
+- **The 1 um tail mirror did not raise FoM.** With the mirror at L = 1 um (same W/L), its line
+  shorted at enable and while fst, and the run level filtered on vr, FoM reads 176.39 / 178.74 /
+  179.50 dBc/Hz and F 17.6 / 3.13 / 17.9 (typ / slow / fast; model bench estimate), against 177.2 /
+  178.3 / 180.5 on the 0.26 um mirror. Cause not traced: the run-level filter sits near 0.4 MHz
+  (switch leakage, not below 10 kHz) and the tank's share in cmim is not built. Not fixed (open
+  list, case_osc_phase_noise).
+- **The held tail codes no longer match the calibration on the 1 um mirror.** held_code_err reads
+  +3 at ff, -3 at ss -40 C, +1 at tt -40 and 125 C. Cause: benches/tail_code.inc was chosen on the
+  earlier mirror; the longer legs move the code for a given swing by process. Fix: regenerate the
+  table from the osc bench's nine points (benches/tail_codes.py), then re-run the benches that hold it.
+- **drift_fixed, met on the earlier mirror, is missed on the new one** at slow (0.401) and fast
+  (0.350), on the cold calibration's code: vtc's span was fitted on the earlier mirror and tail
+  current. Fix: refit vtc's PTAT share on the final core, with the regenerated table.
+- **An osc bench search read of 0.89 vdd stopped the run at ss 27 C.** osc_pk's swing_hi rose slowly
+  at a margin of +5.3 mV (band 0, code 12) and the deck's clean-level test (0.1-0.9 vdd) failed the
+  run. Cause: the test was stricter than the logic, whose synchroniser resolves a level away from
+  its threshold. Fix: the deck fails only a read inside 0.25-0.75 vdd; the post script the same.
