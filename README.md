@@ -18,7 +18,9 @@ varactor on the bias's `vtc`, and a swing detector `osc_pk`; the divided edge re
 through `div_out`, ref_in's own stages); the logic is complete (sequencer, amplitude calibration at
 band 8 and again at the chosen band, band search, lock and loss of lock, the hop in lock, reference
 loss, standby and wake, APB registers). Nothing is drawn yet; every figure below is schematic or
-model.
+model. The bias's fast-start signal `fst` shorts every filtered line (the tail's gate line, the run
+level on `vr`, `vtc`) for its first 1.2-2.1 us, and the logic raises its first `osc_en` 3.0 us after
+reset; `vtc` is vdd less a drop that falls as T rises.
 
 ## Block diagram
 
@@ -43,38 +45,35 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 ## Results
 
-Figures from the CI run on 529c460 (`bash .ci/run` on a clean clone, empty HOME; run folders
-`build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. That run ended SIGNOFF
-FAIL on one row, drift_fixed, a project row new with the class-C core and missed at every corner;
-the open list now holds it, and nothing else in the product changed after the run. The CI run on
-db91d14 (the open list and docs changed, nothing else) read every row's figure the same and ended
-SIGNOFF OPEN, rc 0: signoff 224.2 CPU-minutes in 47.0 minutes wall, make test 47 minutes. "met" means met
-at every corner and temperature that the row names; the open list (`signoff/pending`, printed by
-CI) says why a row is not.
+Figures from the CI run on 0e3da4f (`bash .ci/run` on a clean clone beside a copy of the shared documents,
+empty HOME; run folders `build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model.
+That run ended SIGNOFF FAIL: the osc bench stopped at ss 27 C on a search read at 0.89 vdd (the deck's test since narrowed to 0.25-0.75 vdd, after which that point met every osc row in a design run), the start bench's re-enable case at ss -40 C did not settle, drift_fixed missed at slow and fast, and held_code missed; each is now on the open list, so a run on the present tree is expected to end SIGNOFF OPEN, which no run has shown yet. "met" means met at every corner and temperature that the row names; the open list
+(`signoff/pending`, printed by CI) says why a row is not.
 
 | # | row | limit | value (worst over the run's points) | bench | kind | status |
 |---|---|---|---|---|---|---|
-| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.088-7.213, f_high 8.081-8.197 GHz (at least 81 MHz to spare); every window settled | `osc`, 9 points | schematic | met |
-| 1 | band_overlap | >= 30 % | 45.86-57.71 % | `osc`, 9 points | schematic | met |
-| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 137.5-175.5 deg (typ 27 C 147.6; slow 125 C 175.5), every band at the code calibrated at band 8 (codes 3-12): the osc bench of that run searched tail_trim at band 8 alone. The osc bench now searches it as the logic does at band 8 and again at bands 0 and 15 and judges those bands at their own codes (the rest at band 8's); design runs on d35435f: slow -40 C 139.7 deg (own codes 14 / 12 / 9 at bands 0 / 8 / 15: 139.3 / 136.8 / 134.8 deg), slow 125 C 174.6 deg (codes 12 / 8 / 7: 173.8 / 169.0 / 164.0 deg), typ 27 C 147.2 deg (codes 8 / 7 / 5) on its tree before a loop-point settle; the other six points not yet run on it (open list, case_recal_per_band) | `osc`, 9 points | schematic | met |
-| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 5.64-15.04 ns; step 8.4-14.7 ns at a start level 121-717 mV above the pair's vth; vg within 17.2 mV of the run level 5 ns after the hand-over | `start`, 9 points | schematic | met |
-| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.913-4.559, slow 3.972-4.522, fast 3.996-4.559 MHz | `model` typ/slow/fast | model | met |
-| 3 | peaking | <= 1.5 dB | typ 0.244, slow 0.206, fast 0.357 dB | `model` | model | met |
-| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.407, slow 0.552, fast 0.297 ps | `model` | model: every term from .noise and the ISFs, with the tail, regulator and vtc terms | met |
-| - | oscillator phase noise (estimate, printed) | FoM >= 185 dBc/Hz (budget) | L(1 MHz) -104.2 / -105.9 / -106.4 dBc/Hz, FoM 177.2 / 178.3 / 180.5, Leeson F 12.2 / 3.1 / 12.1 (typ / slow / fast) | `model` | model | budget missed (open list) |
-| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 3.81 ps; nominal typ 0.149, slow 0.053, fast 0.028 ps | `pfd`, on the IP's divided path | schematic | met |
-| 6 | ref_spur | <= -40 dBc | typ -62.96, slow -59.02, fast -65.28 dBc (Kvp 307 / 313 / 286 MHz/V from its own deck) | `pfd` | schematic | met |
-| 7 | wake | <= 1000 ns | typ 642.5, slow 550.1, fast 571.1 ns | `model` | model (the logic under cocotb) | met |
-| 8 | power | <= 40 mW at typ | 7.75 mW (analog core on transistors, logic not included); slow 7.08, fast 8.54 | `loop`, run C | schematic | met |
-| - | cold_lock (stretch) | <= 5 us | typ 7.34, slow 6.07, fast 10.58 us | `model` | model (the logic under cocotb) | stretch, missed |
-| - | lock_typ, lock | <= 5 ps | typ 0.964, slow 3.103, fast 0.374 ps (run S) | `loop`, run S | schematic + behavioural osc/divider | met |
+| 1 | range_low, range_high | <= 7.62 / >= 8.0 GHz, every corner, -40/27/125 C | f_low 7.082-7.219, f_high 8.083-8.184 GHz at eight points (at least 83 MHz to spare); ss 27 C stopped there on a search read at 0.89 vdd, and reads 7.093 / 8.172 GHz on the deck of 8985b7c (design run) | `osc`, 9 points | schematic | met |
+| 1 | band_overlap | >= 30 % | 46.10-57.50 % at eight points; ss 27 C 47.86 % (design run on the deck of 8985b7c) | `osc`, 9 points | schematic | met |
+| - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 136.8-175.0 deg at eight points; bands 0, 8 and 15 at their own codes (searched as the logic does) 134.1-173.9 deg, the other bands at band 8's code; ss 27 C 150.5 deg (design run on the deck of 8985b7c) | `osc`, 9 points | schematic | met |
+| - | held_code (project) | 0 codes | held_code_err +3 at ff (-40/27/125 C), -3 at ss -40 C, +1 at tt -40 and 125 C, 0 at tt 27 and ss 125 C: the held table predates the 1 um tail mirror | `osc`, 9 points | schematic | open |
+| 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.98-10.74 ns at eight points from the bias's enable; at ss -40 C the re-enable case had not settled (power-up 13.74 ns) (fst 1.16-2.06 us, every filtered line within 4.2 mV of its level when it falls); the tail line's step at enable 0.79-2.66 mV; vg within 16.5 mV of the run level 5 ns after the hand-over | `start`, 9 points | schematic | open |
+| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 3.971-4.524, slow 3.960-4.487, fast 3.995-4.550 MHz | `model` typ/slow/fast | model | met |
+| 3 | peaking | <= 1.5 dB | typ 0.234, slow 0.159, fast 0.340 dB | `model` | model | met |
+| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.455, slow 0.659, fast 0.278 ps | `model` | model: every term from .noise and the ISFs, the PFD's own edges simulated (pfd_noise.sp) | met |
+| - | oscillator phase noise (estimate, printed) | FoM >= 185 dBc/Hz (budget) | L(1 MHz) -104.04 / -106.81 / -106.05 dBc/Hz, FoM 176.39 / 178.74 / 179.50, Leeson F 17.6 / 3.13 / 17.9 (typ / slow / fast) | `model` | model | budget missed (open list) |
+| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 3.81 ps (design run of the pfd bench at typ on 0e3da4f); nominal typ 0.149, slow 0.053, fast 0.066 ps | `pfd`, on the IP's divided path | schematic | met |
+| 6 | ref_spur | <= -40 dBc | typ -63.38, slow -59.36, fast -65.25 dBc (Kvp 292.7 / 303.7 / 285.3 MHz/V from its own deck) | `pfd` | schematic | met |
+| 7 | wake | <= 1000 ns | typ 572.0, slow 520.0, fast 508.1 ns | `model` | model (the logic under cocotb) | met |
+| 8 | power | <= 40 mW at typ | 8.650 mW (analog core on transistors, logic not included); slow 7.818, fast 9.037 | `loop`, run C | schematic | met |
+| - | cold_lock (stretch) | <= 5 us | typ 10.96, slow 10.52, fast 10.03 us, from reset with the logic's 3.0 us wait for the bias's fast start | `model` | model (the logic under cocotb) | stretch, missed |
+| - | lock_typ, lock | <= 5 ps | typ 2.406, slow 3.023, fast 1.075 ps (run S) | `loop`, run S | schematic + behavioural osc/divider | met |
 | - | divide_count | 0 cycles | 0 at typ, slow, fast | `loop`, run C | schematic | met |
 | - | correction_sign | 1 | 1 at typ, slow, fast | `loop`, run C | schematic | met |
-| - | agreement | <= 20 % | typ 7.98, slow 7.20, fast 5.16 % | `loop`, run C and the model from its measured state | schematic and model | met |
-| - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.476 GHz worst (slow 125 C) | `div`, 9 points | schematic | met |
+| - | agreement | <= 20 % | typ 3.66, slow 9.69, fast 3.97 % | `loop`, run C and the model from its measured state | schematic and model | met |
+| - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.476 GHz worst (slow 125 C); 9.476-11.23 GHz | `div`, 9 points | schematic | met |
 | - | div_edge_match (project) | <= 2 ps, every corner, -40/27/125 C | 0.13-0.50 ps | `edge`, 9 points | schematic | met |
 | - | drift_lock (project) | 0 lock drops | 0 at typ, slow, fast | `model` | model (the logic under cocotb) | met |
-| - | drift_fixed (project) | <= 0.3 band steps p-p | typ 0.555, slow 0.445, fast 0.651 (band 8, fine 0/512/1023, -40 to 125 C, the -40 C and the 125 C calibration's code each held across the range, the worse; CI run on 0feb4fa); supply pushing at fixed codes -169.5 / -250.5 / +73.6 MHz/V | `model` | model (f from the drift decks, schematic) | open |
+| - | drift_fixed (project) | <= 0.3 band steps p-p | typ 0.255, slow 0.401, fast 0.350 (band 8, fine 0/512/1023, -40 to 125 C, the -40 C and the 125 C calibration's code each held across the range, the worse); supply pushing at fixed codes +155.3 / +124.7 / +128.5 MHz/V with vtc referenced to vdd | `model` | model (f from the drift decks, schematic) | open |
 | - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit | met |
 | - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow is not built yet |
 
@@ -99,13 +98,7 @@ before div_out.
 
 Plots (generated by `make plots`, model/plots.py; model and schematic as each says): [tuning curves](doc/tuning_curves.png), [loop after closing](doc/loop_lock.png), [wake](doc/wake_transient.png), [phase noise by source](doc/phase_noise.png).
 
-CI time: the CI log prints the sign-off's CPU minutes (user and system of every bench and fault
-run, summed) and the wall minutes of each bench run (`make bench-times`). `make signoff` runs half
-the cores' bench runs at once (at least two). In the CI run on 529c460 signoff took 227.7
-CPU-minutes in 47.6 minutes wall on 8 cores, over the 180 CPU-minute aim (open list, case_ci_time):
-wall minutes summed over each bench's runs osc 69.9 (nine points of 268.5 ns), loop 53.8, start
-18.5, model 11.7, pfd 4.7, div 2.2, edge 0.8. The CI run on 438ecab, on the class-AB core, took 166.7
-in 34.5.
+CI time: the CI log prints the sign-off's CPU minutes (user and system of every bench and fault run, summed) and the wall minutes of each bench run (`make bench-times`). `make signoff` runs half the cores' bench runs at once (at least two). The CI run on 0e3da4f ran its spec benches 7247 s of bench wall summed on 8 cores and make test about 139 minutes wall, past the 120-minute limit and far over the 150 CPU-minute aim: the osc bench's searches at bands 0 and 15 (306.4-345.7 ns a point), the start bench's 166 ns and cold transient, the loop bench's 39-40 minutes a corner (open list, case_ci_time). No 2-core run is recorded.
 
 ## Tools the project needs
 
