@@ -1015,3 +1015,8 @@ unless a note says otherwise; the run that showed each is named.
   at a margin of +5.3 mV (band 0, code 12) and the deck's clean-level test (0.1-0.9 vdd) failed the
   run. Cause: the test was stricter than the logic, whose synchroniser resolves a level away from
   its threshold. Fix: the deck fails only a read inside 0.25-0.75 vdd; the post script the same.
+- **The re-enable case did not settle at ss -40 C on the 1 um tail mirror.** osc_en again 32 ns
+  after it fell: the envelope still fell 698.8 -> 685.9 mV over the bench's last 5 ns (start bench,
+  schematic, CI run on 0e3da4f), so the row start_up has no t90 there. Cause: the legs' 7.5 pF of
+  gate, recharged by the diode after the line's short, as in the first 1 um attempt. Fix, not built:
+  the mirror back at 0.26 um (its FoM was no worse), or the legs' drains held in standby.
