@@ -321,7 +321,7 @@ Review of the class-C core
    * - CR-8
      - CI 227.7 CPU-minutes before the drawn core and the flow
      - CI log
-     - CI run on 0e3da4f: spec benches 7247 s of bench wall summed on 8 cores, make test about 139 minutes wall (past the 120-minute limit); no 2-core run
+     - CI run on 0e3da4f: spec benches 7247 s of bench wall summed on 8 cores, signoff 575.1 CPU-minutes in 131.9 minutes wall (make test longer still) (past the 120-minute limit); no 2-core run
      - open (case_ci_time)
 
 Review of the plan's changes after CR
