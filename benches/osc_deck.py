@@ -366,6 +366,7 @@ save hc0 hc1 hc2 hc3
 save {pair}""")
     for t, _, _, _ in ev:
         d.append(f"stop when time = {t:.2f}n")
+    held_bits = "\n".join(f"if v(hc{k})[0] > vddv / 2\n  let held = held + {1 << k}\nend" for k in range(4))
     d.append(f"""tran 2.5p {t_end:.2f}n 0 2.5p
 let vddv = v(vdd)[0]
 let force = v(nforce)[0]
@@ -377,18 +378,7 @@ if force >= 0
 end
 echo "tail_trim_forced = $&forced"
 let held = 0
-if v(hc0)[0] > vddv / 2
-  let held = held + 1
-end
-if v(hc1)[0] > vddv / 2
-  let held = held + 2
-end
-if v(hc2)[0] > vddv / 2
-  let held = held + 4
-end
-if v(hc3)[0] > vddv / 2
-  let held = held + 8
-end
+{held_bits}
 echo "held_code = $&held"
 * the searches: res holds the bits kept, q the trial; a read inside 0.25-0.75 vdd, where the
 * logic's synchroniser could go either way, fails the run
