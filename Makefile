@@ -4,11 +4,11 @@
 SHELL := /bin/bash
 # Every configuration in signoff/ (the bench entries and the locked limits are included by them).
 SIGNOFF_CONFIGS := signoff/winklock.toml
-# Bench runs at once: half the cores (at least two). signoff gives each bench run one core, but the
-# loop bench runs up to three ngspice processes and the model bench two, so with one bench run a
-# core the machine holds about twice as many processes as cores, and each run's CPU time grows
-# with the contention (1.6-1.8 times a quiet machine's on 8 cores) for no gain in wall time.
-JOBS ?= $(shell n=$$(nproc); j=$$((n / 2)); [ $$j -ge 2 ] && echo $$j || echo 2)
+# Bench runs at once: one a core (at least two). The loop bench runs up to three ngspice processes
+# and the model bench two, so the machine holds a few more processes than cores for a while; six
+# copies of one start deck beside the loop bench's two runs (8 cores) took 1.01-1.09 times the CPU
+# of one alone.
+JOBS ?= $(shell n=$$(nproc); [ $$n -ge 2 ] && echo $$n || echo 2)
 
 .PHONY: lock loop-full test rtl-test signoff bench-times pending plots crossings clean
 

@@ -15,8 +15,9 @@
 *         (tail gate line, run level, vtc) are read when fst falls and at 3.0 us against pu's
 *         operating point, which pu therefore starts from. The core does not run here, so this
 *         transient alone takes a 1 ns step; every step with the 8 GHz core running is 2.5 ps.
-* re32's window of 34 ns holds the step (8-15 ns), the hand-over (7-12 ns) and 5 ns more at slow
-* 125 C; each settled swing is read in its window's last 5 ns, after start has fallen.
+* re32's window of 44 ns, inside the logic's 48 ns wait, holds the step (8-15 ns), the hand-over
+* (7-12 ns) and the swing's settling after it; each settled swing is read in its window's last
+* 5 ns, after start has fallen.
 * The regulator's figures (DR-8): the step's length and the hand-over's; the start level (vg over
 * the step's last ns) against the pair's own threshold (PSP vth of xm1, with its drain and back
 * bias, same span); vg less its run level 5 ns after the step and 5 ns after start falls. The run
@@ -32,7 +33,7 @@
 
 * cold = 1: the bias's own start; osc's en edges then lie past the transient's end
 .param cold=0
-.param ten={0.2n + cold} tpu=100n tsby=32n tre1=34n
+.param ten={0.2n + cold} tpu=100n tsby=32n tre1=44n
 .param tsb={ten+tpu} tre={tsb+tsby} tend={tre+tre1} tkick={ten+2n} tkick2={tre+2n}
 * the times, for the measures below
 .csparam ten={ten} tsb={tsb} tre={tre} tend={tend} tkick={tkick} tkick2={tkick2}

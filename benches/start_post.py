@@ -26,7 +26,7 @@ MIN_SWING = 0.4           # V differential amplitude: less means the core did no
 T_EN = 0.2e-9             # first enable edge
 T_PU = 100e-9             # pu's window
 T_SBY = 32e-9             # standby
-T_RE = 34e-9              # re-enable's window
+T_RE = 44e-9              # re-enable's window
 SPAN_SETTLED = 5e-9       # settled swing: each window's last 5 ns
 # Cases: (name, enable edge, end of window, drift read)
 CASES = [

@@ -15,13 +15,12 @@ from pathlib import Path
 
 PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}     # the locked corners' processes
 
-# (process, temp C): code, as the osc bench's band 8 search chose it: tt 27, ss -40 and ss 125 C in
-# design runs on d35435f (7, 12, 8; ss 125 C also 8 in the CI run on 529c460, where the table had
-# held 9); the other points from the CI run on 529c460, whose band 8 search is the same
+# (process, temp C): code, as the osc bench's band 8 search chose it in the CI run on 0e3da4f (the
+# tail mirror at L = 1 um); ss 27 C, where that run stopped, from a design run on 8985b7c
 CODES = {
-    ("tt", -40): 7, ("tt", 27): 7, ("tt", 125): 6,
-    ("ss", -40): 12, ("ss", 27): 9, ("ss", 125): 8,
-    ("ff", -40): 3, ("ff", 27): 3, ("ff", 125): 3,
+    ("tt", -40): 8, ("tt", 27): 7, ("tt", 125): 7,
+    ("ss", -40): 9, ("ss", 27): 9, ("ss", 125): 8,
+    ("ff", -40): 6, ("ff", 27): 6, ("ff", 125): 6,
 }
 
 

@@ -1020,3 +1020,17 @@ unless a note says otherwise; the run that showed each is named.
   schematic, CI run on 0e3da4f), so the row start_up has no t90 there. Cause: the legs' 7.5 pF of
   gate, recharged by the diode after the line's short, as in the first 1 um attempt. Fix, not built:
   the mirror back at 0.26 um (its FoM was no worse), or the legs' drains held in standby.
+  Cause, found later: the held table's code 12 at ss -40 C, three above the calibration's 9. With
+  the regenerated table (code 9) the envelope still fell 593.7 -> 585.0 mV over 29-34 ns after the
+  re-enable (start bench, schematic, design run on c4d962b with the new table): the step and the
+  hand-over take 24.6 ns there, and the swing settles in the ns after it. Fix: re32's window
+  44 ns, inside the logic's 12-reference-cycle wait (48 ns) after osc_en; ss -40 C reads t90 14.06 /
+  14.23 ns (power-up / re-enable), settled.
+- **The held table, regenerated, moves the drift at fixed codes by process.** With the
+  calibration's codes held (tt 8 / 7 / 7, ss 9 / 9 / 8, ff 6 at -40 / 27 / 125 C) drift_fixed reads
+  0.3625 / 0.1745 / 0.5882 band steps at typ / slow / fast (model bench, schematic drift decks,
+  design runs on c4d962b with the new table), against 0.255 / 0.401 / 0.350 with the old table's
+  codes. At fast the tail's code went from 3 to 6, and vtc sits at 0.387 V, where the temperature
+  varactor's gain is 44.5 MHz/V against 223 at typ and 295 at slow (osc_isf.sp): vtc barely acts
+  at fast. Not fixed: vtc's level by process (its drop tracks rhigh, the varactor's knee tracks
+  the MOS), open list.
