@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := signoff/winklock.toml
 # Bench runs at once: one a core (at least two). The loop bench runs up to three ngspice processes
 # and the model bench two, so the machine holds a few more processes than cores for a while; six
 # copies of one start deck beside the loop bench's two runs (8 cores) took 1.01-1.09 times the CPU
-# of one alone.
+# of one alone; on 2 cores, two loop runs' six processes cost each 1.3-1.5 times its CPU.
 JOBS ?= $(shell n=$$(nproc); [ $$n -ge 2 ] && echo $$n || echo 2)
 
 .PHONY: lock loop-full test rtl-test signoff bench-times pending plots crossings clean

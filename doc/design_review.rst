@@ -5,9 +5,9 @@ One row for each finding of the reviews (wink-lock design review: the plan's rev
 review of the first loop, LR; the review of the plan's changes, AR; the review after the logic,
 model and corners landed, RR), with the test or run that shows it, its figure and its status, and
 the second review's cases below. Figures are schematic or model, each from the run it names: the
-CI run of 2026-12-22 on commit 529c460 (the class-C core; SIGNOFF FAIL on drift_fixed alone, which
-the open list now holds) or of 2026-12-21 on commit be88bc8 (the class-AB core before it), or a
-design run (``bash .ci/run`` on a clean clone; run folders
+CI run of 2026-12-23 on commit 2b20eef (SIGNOFF OPEN: drift_fixed at typ and fast and the unbuilt
+flow's rows, all on the open list), of 2026-12-22 on commits 0e3da4f and 529c460 (the class-C core)
+or of 2026-12-21 on commit be88bc8 (the class-AB core before it), or a design run (``bash .ci/run`` on a clean clone; run folders
 ``build/signoff/winklock/spec/BENCH/CORNER``), the logic's from ``make rtl-test``. Every open
 item is also on the open list (signoff/pending) where it holds a row, cell, fault or case.
 
@@ -248,8 +248,8 @@ Review of the plan's changes after RR
    * - AR-6
      - the run level cannot set the conduction angle with a saturated tail
      - ``osc`` bench: conduction_deg and tail headroom at nine points
-     - conduction_deg 137.5-175.5 deg; tail headroom 22.5-130.6 mV over the nine points (osc bench, CI run on 529c460): the run level follows the tail's Vdsat over temperature, not over process
-     - class_c met; headroom open (case_tail_headroom)
+     - conduction_deg 136.8-175.0 deg; tail headroom at the own codes 38.8-132.5 mV over the nine points (osc bench, CI run on 2b20eef): the run level follows the tail's Vdsat over temperature, not over process; three recorded attempts on the run level's R_off and diode, best 43.8-106.5 mV (osc bench, design runs; not landed)
+     - class_c met; headroom open (case_tail_headroom, three recorded attempts)
    * - AR-7
      - a 3-bit tail trim leaves a swing spread of 1.6-1.7 across bands
      - ``osc`` bench: swing at every band after calibration, nine points
@@ -286,42 +286,42 @@ Review of the class-C core
    * - CR-1
      - held tail codes chosen by supply in some decks and by process in others
      - ``start`` bench at slow (-40/27/125 C) on the held table chosen by process; ``osc`` bench: held_code_err
-     - the table selects on the kit's sg13g2_lv_nmos_toxo, never on vdd; the osc bench prints held_code_err, its band 8 code less the table's: +3 at ff -40, 27 and 125 C, -3 at ss -40 C, +1 at tt -40 and 125 C, 0 at tt 27 and ss 125 C (osc bench, schematic, CI run on 0e3da4f): the table predates the 1 um tail mirror
-     - built; row held_code open: the table is not regenerated on the new core
+     - the table selects on the kit's sg13g2_lv_nmos_toxo, never on vdd, and holds the calibration's band 8 codes (tt 8 / 7 / 7, ss 9 / 9 / 8, ff 6 at -40 / 27 / 125 C); held_code_err 0 at all nine points (osc bench, schematic, CI run on 2b20eef); start t90 4.71-14.23 ns on it (start bench, nine points, same run)
+     - met
    * - CR-2
      - drift at fixed codes held each temperature's own code
      - ``model`` bench: drift with the -40 C and the 125 C calibration's code each held across -40..125 C
-     - 0.255 / 0.401 / 0.350 band steps peak to peak (typ / slow / fast), the worse of the -40 C and the 125 C calibration's code held across the range (model bench, schematic drift decks, CI run on 0e3da4f)
-     - built; drift_fixed open at slow and fast on the 1 um tail mirror (three recorded attempts; best 0.182 / 0.226 / 0.234 on the earlier mirror)
+     - 0.363 / 0.175 / 0.588 band steps peak to peak (typ / slow / fast), the worse of the -40 C and the 125 C calibration's code held across the range, on the regenerated held table (model bench, schematic drift decks, CI run on 2b20eef); at fast vtc sits where the temperature varactor's gain is 44.5 MHz/V (223 at typ, 295 at slow)
+     - built; drift_fixed open at typ and fast (three recorded attempts; best 0.182 / 0.226 / 0.234 on the earlier mirror)
    * - CR-3
      - oscillator FoM 177-181 dBc/Hz, Leeson F 3-12: bias noise
      - ``model`` bench: L(1 MHz), FoM, F and terms by source
-     - second attempt built: tail mirror at L = 1 um (same W/L), fast start on its line, run level filtered on vr (30 kohm, ~0.4 MHz); FoM 176.39 / 178.74 / 179.50 dBc/Hz, Leeson F 17.6 / 3.13 / 17.9 (typ / slow / fast; model estimate, CI run on 0e3da4f); the cmim tank share is not built
+     - second attempt built: tail mirror at L = 1 um (same W/L), fast start on its line, run level filtered on vr (30 kohm, ~0.4 MHz); FoM 176.39 / 178.74 / 175.73 dBc/Hz, Leeson F 17.6 / 3.13 / 55.6 (typ / slow / fast; model estimate, CI run on 2b20eef; fast's tail at code 6 on the regenerated table, 179.50 and 17.9 at code 3); the cmim tank share is not built
      - open (case_osc_phase_noise): two recorded attempts
    * - CR-4
      - class_c, swing and headroom judged only at band 8's code
      - ``osc`` bench: calibration at bands 0, 8 and 15
-     - bands 0, 8 and 15 searched at their own codes: conduction 134.1-173.9 deg at the own codes, swing 1.29-1.63 Vpp at bands 0 and 15, 1.13-1.18 Vpp at band 8 at ss -40 and 125 C (osc bench, schematic, eight points of CI run on 0e3da4f; ss 27 C stopped on a search read at 0.89 vdd)
+     - bands 0, 8 and 15 searched at their own codes: conduction 134.1-173.9 deg at the own codes; least swing at a band's own code 1.27-1.58 Vpp at band 0, 1.14-1.41 at band 15, 1.13-1.57 at band 8 (below 1.2 Vpp at ss -40 C at bands 8 and 15); tail headroom 38.8-132.5 mV (osc bench, schematic, nine points of CI run on 2b20eef)
      - built; band 8's swing at slow below 1.2 Vpp open (case_recal_per_band)
    * - CR-5
      - vtc referenced to vss: supply moves f through vdd - vtc
      - ``model`` bench: supply pushing at fixed codes (band 8, fine 512, vdd -/+5 %)
-     - vtc is vdd less a pnp's Veb less a PTAT share on rhigh, its filter returned to vdd; pushing at fixed codes +155.3 / +124.7 / +128.5 MHz/V (typ / slow / fast; model bench, schematic drift decks, CI run on 0e3da4f), most of it the tank's own (+117 to +134 MHz/V with vdd - vtc held, scratch runs)
+     - vtc is vdd less a pnp's Veb less a PTAT share on rhigh, its filter returned to vdd; pushing at fixed codes +155.3 / +124.7 / +147.4 MHz/V (typ / slow / fast; model bench, schematic drift decks, CI run on 2b20eef), most of it the tank's own (+117 to +134 MHz/V with vdd - vtc held, scratch runs)
      - built; pushing measured, no row bounds it (case_vtc_vdd)
    * - CR-6
      - vtc settles ~20 us after bias enable; cold start begins at ~50 ns
      - ``model`` and ``rtl``: cold start from bias off
-     - bias's fst shorts vtc's filter for 1.16-2.06 us after enable; the logic waits 375 clk_dig cycles (3.0 us) before its first osc_en (tb/run.sh, rtl bench); the start bench's cold transient reads vtc within 4.2 mV and the tail line within 2.0 mV of their levels when fst falls (start bench, schematic, CI run on 0e3da4f); model cold lock 10.96 / 10.52 / 10.03 us (typ / slow / fast, CI run on 0e3da4f)
+     - bias's fst shorts vtc's filter for 1.16-2.06 us after enable; the logic waits 375 clk_dig cycles (3.0 us) before its first osc_en (tb/run.sh, rtl bench); the start bench's cold transient reads vtc within 4.2 mV and the tail line within 2.0 mV of their levels when fst falls (start bench, schematic, CI run on 2b20eef); model cold lock 10.96 / 10.52 / 8.91 us (typ / slow / fast, same run)
      - met
    * - CR-7
      - loop deck ties swing_hi, swing_ok and fdiv to constants
      - ``loop`` deck: run C and run S print the logic's view
      - osc_pk's swing_hi and swing_ok and div_out's fdiv through d_cosim's inputs; run C's fdiv counter +10 against the deck's 10 divided edges, swing_ok high, ref_lost and lol low (loop bench at typ and slow, schematic, design runs on fc28604); the preset strap stays, as the specification's loop run starts from preset codes
-     - met at typ and slow
+     - met at typ, slow and fast (the bench fails on a disagreeing view; CI run on 2b20eef); run C reads swing_hi high at every corner: the deck holds band 8's code at band 15, one above band 15's own code at typ and fast (case_loop_tail_code)
    * - CR-8
      - CI 227.7 CPU-minutes before the drawn core and the flow
      - CI log
-     - CI run on 0e3da4f: spec benches 7247 s of bench wall summed on 8 cores, signoff 575.1 CPU-minutes in 131.9 minutes wall (make test longer still) (past the 120-minute limit); no 2-core run
+     - CI run on 2b20eef (six cores, bench runs one a core): signoff 290.0 CPU-minutes in 56.2 minutes wall, make test 56 minutes; the 2-core run of the same commit (taskset -c 0,1) 327.9 CPU-minutes in 168.5 minutes wall, past the 120-minute limit; the osc bench about 11 minutes a point (99 of the 290), the loop bench 19.7 minutes wall a corner, the start bench 5 a point
      - open (case_ci_time)
 
 Review of the plan's changes after CR
@@ -339,22 +339,22 @@ Review of the plan's changes after CR
    * - AR-11
      - vdd less a PTAT drop would add the varactor's span to the tank's fall
      - ``model`` bench: drift_fixed and pushing
-     - vtc = vdd less a drop that falls with T (a pnp's Veb less a PTAT share), filter to vdd; drift_fixed 0.255 / 0.401 / 0.350 (model bench, CI run on 0e3da4f)
-     - built; drift_fixed open at slow and fast on the 1 um tail mirror (three recorded attempts; best 0.182 / 0.226 / 0.234 on the earlier mirror)
+     - vtc = vdd less a drop that falls with T (a pnp's Veb less a PTAT share), filter to vdd; drift_fixed 0.363 / 0.175 / 0.588 (model bench, CI run on 2b20eef)
+     - built; drift_fixed open at typ and fast (three recorded attempts; best 0.182 / 0.226 / 0.234 on the earlier mirror)
    * - AR-12
      - tail legs leave triode at enable and push charge onto the gate line
      - ``start`` bench: the line's step at enable and at the calibration's reads
-     - the tail line's resistor shorted while fst and for 41-62 ns from osc_en: the line's step at enable 0.79-2.66 mV, and it moves less than 0.14 mV over the calibration's reads (start bench, schematic, nine points of CI run on 0e3da4f)
-     - built; 2.66 mV at fast 125 C against the 2 mV aim (case_fast_start)
+     - the tail line's resistor shorted while fst and for 41-62 ns from osc_en: the line's step at enable 0.79-2.75 mV, and it moves less than 0.14 mV over the calibration's reads (start bench, schematic, nine points of CI run on 2b20eef)
+     - built; 2.75 mV at fast 125 C against the 2 mV aim (case_fast_start)
    * - AR-13
      - every filtered line far from its level at a cold start from bias off
      - ``model`` and ``rtl``: cold start from bias off
-     - one fst from bias (1.16-2.06 us) shorts vtc's, the tail line's and the run level's filters; the sequencer waits 3.0 us after reset; every line within 4.2 mV of its level when fst falls (start bench's cold transient, nine points of CI run on 0e3da4f); the model's cold lock counts the wait (10.96 / 10.52 / 10.03 us)
+     - one fst from bias (1.16-2.06 us) shorts vtc's, the tail line's and the run level's filters; the sequencer waits 3.0 us after reset; every line within 4.2 mV of its level when fst falls (start bench's cold transient, nine points of CI run on 2b20eef); the model's cold lock counts the wait (10.96 / 10.52 / 8.91 us)
      - met
    * - AR-14
      - a run-level filter on vg would hold the hand-over error
      - ``start`` bench: vg 5 ns after the hand-over
-     - the run-level filter sits on vr (30 kohm rppd, ~0.4 MHz), shorted by fst; vg within 16.5 mV of the run level 5 ns after the hand-over (start bench, schematic, nine points of CI run on 0e3da4f)
+     - the run-level filter sits on vr (30 kohm rppd, ~0.4 MHz), shorted by fst; vg within 16.0 mV of the run level 5 ns after the hand-over (start bench, schematic, nine points of CI run on 2b20eef)
      - built; the filter's pole is ~0.4 MHz, not below 10 kHz (switch leakage; case_fast_start)
    * - AR-15
      - CPU budget with the drawn core and the flow

@@ -1034,3 +1034,43 @@ unless a note says otherwise; the run that showed each is named.
   varactor's gain is 44.5 MHz/V against 223 at typ and 295 at slow (osc_isf.sp): vtc barely acts
   at fast. Not fixed: vtc's level by process (its drop tracks rhigh, the varactor's knee tracks
   the MOS), open list.
+
+- **Half the cores idle through the sign-off.** `make signoff` ran half the cores' bench runs at
+  once on a measured 1.6-1.8x CPU growth under contention; on this machine six copies of one start
+  deck beside the loop bench's two runs (8 cores busy) took 1.01-1.09 times the CPU of one alone,
+  and signoff queues every run in the rows' order, so the loop bench's three long runs started
+  last behind idle cores. Fix: one bench run a core. The CI run on 2b20eef, pinned to six cores
+  beside the 2-core run on the other two, took 290.0 CPU-minutes in 56.2 minutes wall (make test
+  56 minutes), against 575.1 in 131.9 on 0e3da4f (8 cores, four runs at once, a shared machine).
+  Where the minutes go (that run's bench wall, about its CPU): osc 9 points at 10.1-12.4 minutes
+  (99 in all), loop 3 corners at 19.6-19.7 (each about 30 CPU-minutes: fit 5, open runs 7, run C 9,
+  run S 10), start 9 at 4.9-5.1 (45), model 3 at 6.7-8.3 with two decks at once, faults 6.3
+  minutes. The 2-core run of the same commit (taskset -c 0,1, beside it) took 327.9 CPU-minutes in
+  168.5 minutes wall: there the loop bench's three ngspice processes beside another bench run ran
+  7 ns of loop a CPU-minute against 9-10 on six cores (45 minutes wall a corner), so a processor
+  shared among more processes than cores does cost CPU. Not fixed: 290 against the 150 CPU-minute
+  aim, and 168.6 minutes on two cores against the 120-minute limit (open list, case_ci_time).
+
+## The tail's headroom over process (osc_reg's run level; bench `osc`)
+
+- **The run level follows temperature but not process.** At each band's own code the source node
+  sat 38.8-46.8 mV over the tail's Vdsat at ss -40 C and 120.5-132.5 mV at ff 125 C, against
+  50-100 (osc bench, schematic, CI run on 2b20eef). Cause: vg - Vs, the pair's effective
+  gate-source drop in class C, spans 259-391 mV over the nine points (124 mV from ss to ff at
+  -40 C), while the run level's diode spans 57 mV there, and its I.R_off term runs against process
+  (13-24 mV higher at ff: the bias's current goes as 1/rppd, and so does R_off's drop, but the
+  bias subtracts a Vgs/R unit that is smaller at ff). An op sweep of bias + osc_reg at the nine
+  points (the diode's width and length 0.2-0.5 um, R_off in rppd, rhigh or both), each level read
+  against the headroom it moves, found no form whose spread over the nine points is under about
+  60 mV, against the window's 50. Three attempts (none landed; the core keeps its all-rppd R_off), each at ss -40 and 125 C and ff 27 and 125 C
+  (osc bench, schematic, design runs on 2b20eef with the change; headroom at the own codes of bands
+  0, 8 and 15):
+  - R_off all rhigh (2.6 um, ~3.6 kohm), the diode 1.5 um: 43.1-105.1 mV; at ss -40 C band 0's
+    search chose code 12, whose settled swing trips swing_hi (+3.4 mV), and the run failed.
+  - R_off mostly rhigh (2.3 um) with 2 um of rppd, the diode 1.55 um: 43.8-106.5 mV, every run
+    whole (the best figure); at the nine points (a CI run of the change on 2b20eef, stopped after the osc bench
+    and six start points) 43.8-106.5 mV as well, but band 8's code at ss 27 C moved to 8 (held 9),
+    and vg stood 22.3 mV off the run level 5 ns after the hand-over at ss 125 C (16.0 before): the
+    copy's trims were set on the all-rppd R_off. Not landed.
+  - the diode at the pair's L of 0.2 um, R_off rhigh 3.0 um: 57.0-120.2 mV; at ss 125 C the run
+    failed on an unsettled window (band 15, fine 512: +2.45 MHz/ns).
