@@ -321,7 +321,7 @@ Review of the class-C core
    * - CR-8
      - CI 227.7 CPU-minutes before the drawn core and the flow
      - CI log
-     - CI run on 2b20eef (six cores, bench runs one a core): signoff 290.0 CPU-minutes in 56.2 minutes wall, make test 56 minutes; the 2-core run of the same commit (taskset -c 0,1) 327.9 CPU-minutes in 168.5 minutes wall, past the 120-minute limit; the osc bench about 11 minutes a point (99 of the 290), the loop bench 19.7 minutes wall a corner, the start bench 5 a point
+     - CI run on 47e0d9c (eight cores, bench runs one a core): signoff 319.3 CPU-minutes in 51.7 minutes wall, make test 51 minutes; CI run on 2b20eef (six cores): 290.0 in 56.2; the 2-core run of the same commit (taskset -c 0,1) 327.9 CPU-minutes in 168.5 minutes wall, past the 120-minute limit; the osc bench about 11 minutes a point (99 of the 290), the loop bench 19.7 minutes wall a corner, the start bench 5 a point
      - open (case_ci_time)
 
 Review of the plan's changes after CR

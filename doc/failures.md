@@ -1039,9 +1039,10 @@ unless a note says otherwise; the run that showed each is named.
   once on a measured 1.6-1.8x CPU growth under contention; on this machine six copies of one start
   deck beside the loop bench's two runs (8 cores busy) took 1.01-1.09 times the CPU of one alone,
   and signoff queues every run in the rows' order, so the loop bench's three long runs started
-  last behind idle cores. Fix: one bench run a core. The CI run on 2b20eef, pinned to six cores
-  beside the 2-core run on the other two, took 290.0 CPU-minutes in 56.2 minutes wall (make test
-  56 minutes), against 575.1 in 131.9 on 0e3da4f (8 cores, four runs at once, a shared machine).
+  late, while half the cores stood idle. Fix: one bench run a core. The CI run on 2b20eef, pinned
+  to six cores beside the 2-core run on the other two, took 290.0 CPU-minutes in 56.2 minutes wall (make test
+  56 minutes), against 575.1 in 131.9 on 0e3da4f (8 cores, four runs at once, a shared machine);
+  on all eight cores, the CI run on 47e0d9c (the same benches) 319.3 in 51.7.
   Where the minutes go (that run's bench wall, about its CPU): osc 9 points at 10.1-12.4 minutes
   (99 in all), loop 3 corners at 19.6-19.7 (each about 30 CPU-minutes: fit 5, open runs 7, run C 9,
   run S 10), start 9 at 4.9-5.1 (45), model 3 at 6.7-8.3 with two decks at once, faults 6.3
