@@ -56,6 +56,7 @@ import numpy as np
 
 from model.blocks import BANDS
 from model.fit import _crossings, fit_loop, kit_subckts
+from model.linear import logic_table
 from model.loop import MeasuredOsc
 from tail_codes import code as tail_code
 
@@ -570,9 +571,11 @@ def _main(blocks, run_dir, step_response):
     tail = tail_code(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"]))
     deck = LoopDeck(run_dir, vvp_dir / "pll_ctrl_cosim.vvp", vdd, tail)
 
-    # The first preset: the band whose fine mid lies nearest N fref, its fine code from the table.
-    ptrim = 3
-    band = int(np.argmin([abs(blocks.fine_for(b, f_target, ptrim) - 512) for b in range(16)]))
+    # The first preset: the band whose fine mid lies nearest N fref at its ptrim in the logic's
+    # table, its fine code from the fitted table.
+    table = logic_table()
+    band = int(np.argmin([abs(blocks.fine_for(b, f_target, table[b]) - 512) for b in range(16)]))
+    ptrim = table[band]
     fine_a = blocks.fine_for(band, f_target, ptrim)
     if not 0 <= fine_a <= 1023:
         raise RuntimeError(f"no band holds {f_target / 1e9:.3f} GHz inside its fine range")

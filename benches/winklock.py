@@ -5,6 +5,8 @@
     python3 benches/winklock.py loop    the loop's own fit, then benches/loop_tr.py (the
                                         transistor deck and the comparison with
                                         model.loop.step_response)
+    python3 benches/winklock.py trim    the oscillator's and the pump's decks alone, and the
+                                        bandwidth at the logic's ptrim table
 
 signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD and
 SIGNOFF_TEMP; the decks run in SIGNOFF_DIR. Figures go to stdout as `name = number` (the model's are
@@ -210,9 +212,11 @@ def drift_figures(blocks, figs, run_dir, temp_c):
 
 def model_figures(blocks, t_start, run_dir, temp_c):
     # describing gain: the arbiter-input jitter each operating point predicts for itself
-    sig8 = noise.arbiter_sigma(blocks, 8, 3, 250e6, temp_c)
-    table = linear.ptrim_table(blocks, 250e6, sig8)
-    say(f"ptrim table (bands 0..15, for {linear.BW_TARGET / 1e6:.1f} MHz): {table}")
+    table = linear.logic_table()
+    sig8 = noise.arbiter_sigma(blocks, 8, table[8], 250e6, temp_c)
+    say(f"the logic's ptrim table (rtl/pll_ctrl.sv PTRIM_RESET, bands 0..15): {table}; for "
+        f"{linear.BW_TARGET / 1e6:.1f} MHz this fit alone would take "
+        f"{linear.ptrim_table(blocks, 250e6, sig8)}")
     rows = []
     for fref, band, k in linear.locking_points(blocks, FREFS, table):
         p = table[band]
@@ -328,10 +332,46 @@ def cold_start(blocks, t_start, run_dir, temp_c):
     return max(wake.cold_lock_time(res[n]["t_within_us"] * 1e-6, en[n]) for n in COLD_CASES) * 1e6
 
 
+def trim_figures(run_dir):
+    """bw_min_mhz, bw_max_mhz and peaking_db at the logic's ptrim table, from the oscillator's and
+    the pump's decks alone at this corner, supply and temperature."""
+    env = os.environ
+    blocks, figs = fit.fit_trim(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), log=say)
+    table = linear.logic_table()
+    icp = 0.5 * sum(blocks.icp(blocks.vref))
+    say(f"corner {env['SIGNOFF_CORNER']}, {env['SIGNOFF_VDD']} V, {env.get('SIGNOFF_TEMP')} C, "
+        f"schematic block decks (osc_f.sp, cp_noise.sp's operating point, cp_i.sp):")
+    for i, b in enumerate(fit.BANDS):
+        say("  band %2d: f(fine 0/512/1023) %s GHz, Kvp(ptrim 3) %.0f MHz/V"
+            % (b, " / ".join(f"{x / 1e9:.4f}" for x in figs["osc"]["f_bf"][i]),
+               blocks.kvp_band[i] / 1e6))
+    say("  Kvp at band 8 (ptrim 0/3/7): " + " / ".join(f"{k / 1e6:.0f}" for k in blocks.kvp8)
+        + f" MHz/V; Icp at vref {icp * 1e6:.1f} uA, R {blocks.r_f / 1e3:.2f} kohm, Icp R "
+        f"{icp * blocks.r_f:.3f} V, C on vp {blocks.c_f * 1e12:.3f} pF, vref {blocks.vref:.3f} V")
+    say(f"the logic's ptrim table (rtl/pll_ctrl.sv PTRIM_RESET, bands 0..15): {table}")
+    rows = []
+    for fref, band, k in linear.locking_points(blocks, FREFS, table):
+        p = table[band]
+        rows.append(linear.bw_bounds(blocks, band, p, fref, fine=k))
+        say(f"  fref {fref / 1e6:8.3f} MHz band {band:2d} fine {k:6.1f} ptrim {p}: Kvp "
+            f"{blocks.kvp(band, p) / 1e6:.0f} MHz/V, bw {rows[-1][0] / 1e6:.2f} (integral off) / "
+            f"{rows[-1][1] / 1e6:.2f} MHz (integral at {linear.SIGMA_FLOOR * 1e12:.1f} ps), "
+            f"peaking {rows[-1][2]:.2f} dB")
+    if not rows:
+        raise RuntimeError("no band reaches the reference range inside its fine range")
+    with open(Path(run_dir) / "trim_blocks.pkl", "wb") as fh:
+        pickle.dump(blocks, fh)
+    say("figures: model, from schematic block decks at this corner, supply and temperature")
+    print(f"bw_min_mhz = {min(r[0] for r in rows) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(r[1] for r in rows) / 1e6:.3f}")
+    print(f"peaking_db = {max(r[2] for r in rows):.3f}")
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "model"
-    if mode not in ("model", "loop"):
-        sys.exit(f"usage: {sys.argv[0]} model|loop")
+    if mode not in ("model", "loop", "trim"):
+        sys.exit(f"usage: {sys.argv[0]} model|loop|trim")
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     t0 = time.time()
@@ -340,6 +380,8 @@ def main():
             blocks, figs = fitted_blocks(run_dir)
             drift_figures(blocks, figs, run_dir, temp_c)
             model_figures(blocks, figs["osc"]["t_start"], run_dir, temp_c)
+        elif mode == "trim":
+            trim_figures(run_dir)
         else:                                # the loop's own fit: what its runs and model use
             sys.path.insert(0, str(ROOT / "benches"))
             import loop_tr

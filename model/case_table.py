@@ -19,13 +19,11 @@ def _plain(v):
 
 def case_table(blocks, t_start, temp_c, generated_by):
     fields = {f.name: _plain(getattr(blocks, f.name)) for f in dataclasses.fields(blocks)}
-    sigma = noise.arbiter_sigma(blocks, 8, 3, 250e6, temp_c)
-    table = linear.ptrim_table(blocks, 250e6, sigma)
+    sigma = noise.arbiter_sigma(blocks, 8, linear.logic_table()[8], 250e6, temp_c)
     return {
         "generated_by": generated_by,
         "t_start": t_start,
         "sigma_arb": sigma,
-        "ptrim_table": [int(p) for p in table],
         "blocks": fields,
     }
 

@@ -1610,3 +1610,33 @@ def fit_loop(run_dir, header, netlist, corner, vdd, log=print):
                        "q_e": "benches/fit/det_q.sp", "bb_offset": "benches/fit/det_q.sp",
                        "t_div": "not measured here (the loop's comparison does not use it)"})
     return b, dict(osc=osc, cp=cp, pfd=pfd, det=det)
+
+
+def fit_trim(run_dir, header, netlist, corner, vdd, log=print):
+    """What the bandwidth alone rests on at one corner, supply and temperature: the oscillator's
+    table (Kvp by band and ptrim, the bands' reach), vref, and the pump's currents, R and C. Two
+    decks at a time. Returns (Blocks, {figure: value})."""
+    from concurrent.futures import ThreadPoolExecutor
+    import os
+    run = Runner(run_dir, header, netlist, log)
+    _NETLIST["text"] = run.netlist_text
+    run.tail = held_tail(corner, float(os.environ.get("SIGNOFF_TEMP", "27")))
+
+    def side_b():
+        fit_noise(run)                  # its operating point prints vref
+        vref = _vref(run)
+        return vref, fit_cp(run, vref)
+
+    with ThreadPoolExecutor(2) as ex:
+        fa, fb = ex.submit(fit_osc, run, vdd), ex.submit(side_b)
+        osc = fa.result()
+        vref, cp = fb.result()
+    b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
+               kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
+               icp_up=cp["icp_up"], icp_dn=cp["icp_dn"], r_f=cp["r_f"], c_f=cp["c_f"],
+               vref=vref, vdd=vdd, t_div=float("nan"), t_rst=float("nan"), bb_offset=0.0,
+               tau_dac=osc["tau_dac"],
+               source={"osc": "benches/fit/osc_f.sp", "cp": "benches/fit/cp_i.sp",
+                       "vref": "benches/fit/cp_noise.sp (its operating point)",
+                       "noise": "not fitted here (the bandwidth does not use it)"})
+    return b, dict(osc=osc, cp=cp)

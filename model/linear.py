@@ -16,10 +16,17 @@ Phase error e = t_div - t_ref (s). Output phase phi (rad at f0 = N fref), e = -p
 H is the jitter transfer from the reference to the output; 1 - H = 1 / (1 + L) shapes the noise that
 enters at the oscillator (its own, and vp's).
 """
+import re
+from pathlib import Path
+
 import numpy as np
 
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "pll_ctrl.sv"
 F_GRID = np.logspace(3, 9, 3000)     # Hz
 BW_TARGET = 4.2e6                    # wink-lock architecture, "Loop budget": -3 dB point target
+# Where no noise is fitted, the describing gain is bounded instead: 0.2 ps of arbiter-input jitter
+# lies below every corner's own fixed point (arbiter_sigma), so it gives more integral gain.
+SIGMA_FLOOR = 0.2e-12
 
 
 def kbb(sigma):
@@ -58,13 +65,32 @@ def bw_peaking(L, f=F_GRID):
     return bw, max(0.0, 20 * np.log10(h.max()))
 
 
+def bw_bounds(blocks, band, ptrim, fref, fine=None):
+    """(bw with the integral path off, bw with it at SIGMA_FLOOR, the greater peaking): the
+    bandwidth's bounds where the arbiter's jitter is not known."""
+    lo = bw_peaking(loop_gain(blocks, band, ptrim, fref, SIGMA_FLOOR, ki=0, fine=fine))
+    hi = bw_peaking(loop_gain(blocks, band, ptrim, fref, SIGMA_FLOOR, fine=fine))
+    return lo[0], hi[0], max(lo[1], hi[1])
+
+
 def ptrim_table(blocks, fref, sigma, target=BW_TARGET):
-    """Per band, the ptrim whose bandwidth lies nearest the target: the logic's trim table."""
+    """Per band, the ptrim whose bandwidth at this fit lies nearest the target (a design aid: the
+    loop runs on logic_table())."""
     table = []
     for band in range(16):
         bws = [bw_peaking(loop_gain(blocks, band, p, fref, sigma))[0] for p in range(8)]
         table.append(int(np.argmin(np.abs(np.array(bws) - target))))
     return table
+
+
+def logic_table(rtl=RTL):
+    """The ptrim table as the logic resets it: pll_ctrl's PTRIM_RESET, three bits a band."""
+    m = re.search(r"parameter\s+logic\s*\[47:0\]\s*PTRIM_RESET\s*=\s*48'h([0-9A-Fa-f_]+)",
+                  Path(rtl).read_text())
+    if m is None:
+        raise RuntimeError(f"{rtl}: no 48-bit PTRIM_RESET parameter")
+    word = int(m.group(1).replace("_", ""), 16)
+    return [(word >> (3 * band)) & 7 for band in range(16)]
 
 
 def locking_points(blocks, frefs, table):

@@ -54,10 +54,9 @@ def wake_transient(result, fref, path, label, t0=0.0):
 
 
 def phase_noise(b, path, label, fref=250e6, temp_c=27.0):
-    """At the band whose code for N fref lies nearest mid, at its ptrim from the trim table."""
-    sig8 = noise.arbiter_sigma(b, 8, 3, fref, temp_c)
+    """At the band whose code for N fref lies nearest mid, at its ptrim from the logic's table."""
     band = min(range(16), key=lambda k: abs(b.fine_for(k, b.n_div * fref) - 512))
-    ptrim = linear.ptrim_table(b, fref, sig8)[band]
+    ptrim = linear.logic_table()[band]
     fine = b.fine_for(band, b.n_div * fref, ptrim)
     sig = noise.arbiter_sigma(b, band, ptrim, fref, temp_c, fine=fine)
     f = linear.F_GRID

@@ -19,6 +19,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model.blocks import Blocks
 from model.case_table import Tabled
+from model.linear import logic_table
 from model.loop import PhaseLoop
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,7 +104,7 @@ class Bench:
         d.stby.value, d.bb.value, d.swing_ok.value, d.swing_hi.value = 0, 0, 0, 0
         await Timer(30, unit="ns")
         d.presetn.value = 1
-        table = self.data["ptrim_table"]
+        table = logic_table()           # the logic's own reset table: the trim the chip runs
         for a, bands in ((A_PTRIM_LO, range(8)), (A_PTRIM_HI, range(8, 16))):
             await self.apb(a, sum(table[b] << (4 * (b % 8)) for b in bands))
         for a, v in regs:
