@@ -49,6 +49,8 @@ module pll_loop #(
   logic [RW-1:0]  run;
   logic [VW-1:0]  revs;
   logic [AW-1:0]  rev_hi, rev_lo;  // acc at the last extreme, high and low
+  logic [AW-1:0]  turn_hi, turn_lo; // acc at the last reversal of each sign, however short its run
+  logic           turn_hi_new, turn_lo_new;   // that reversal came after the last extreme
   logic [6:0]     age;             // clk_dig cycles since the last extreme
   logic signed [11:0] sd_err;       // -64 .. 1087 (dither kept out of it)
   logic [15:0]    lfsr;
@@ -67,7 +69,8 @@ module pll_loop #(
   logic [VW-1:0] revs_d;
   logic [RW-1:0] run_d;
   logic          shift_down, shift_up, load_mean;
-  logic [AW-1:0] rev_hi_d, rev_lo_d;
+  logic [AW-1:0] rev_hi_d, rev_lo_d, turn_hi_d, turn_lo_d;
+  logic          turn_hi_new_d, turn_lo_new_d;
   logic          ext, ext_up;
   logic [VW:0]   revs_sum;
   always_comb begin
@@ -84,8 +87,7 @@ module pll_loop #(
     // Arbiter noise near e = 0 gives bursts of reversals at one extreme; two points from one burst
     // made a "mean" half a limit cycle off. An extreme is a reversal after RUN_EXTREME same-sign
     // decisions, kept by its side, this cycle's included. An extreme more than EXT_AGE cycles
-    // after the last one ends a slow transient (a wake's pull-in), not a limit cycle: both sides
-    // take it.
+    // after the last one is stale-sided: see below.
     ext    = 1'b0;
     ext_up = 1'b0;
     if (rev0 && run >= RW'(RUN_EXTREME)) begin
@@ -95,11 +97,31 @@ module pll_loop #(
       ext    = 1'b1;
       ext_up = bb[1];
     end
+    turn_hi_d     = turn_hi;
+    turn_lo_d     = turn_lo;
+    turn_hi_new_d = turn_hi_new && !ext;
+    turn_lo_new_d = turn_lo_new && !ext;
+    if ((rev0 || rev1) && !ext) begin
+      if (rev1 ? bb[1] : bb[0]) begin
+        turn_lo_d     = acc;
+        turn_lo_new_d = 1'b1;
+      end else begin
+        turn_hi_d     = acc;
+        turn_hi_new_d = 1'b1;
+      end
+    end
     rev_hi_d = rev_hi;
     rev_lo_d = rev_lo;
-    if (ext && age >= 7'(EXT_AGE)) begin
-      rev_hi_d = acc;
+    // A stale extreme takes its own side. The other takes that side's reversal since the last
+    // extreme, however short its run (after a gear-up, noise cut the far side's runs and a copy
+    // of the one extreme loaded a centre half a limit cycle off), or, with none, the extreme too
+    // (the end of a slow pull-in lies near its centre).
+    if (ext && age >= 7'(EXT_AGE) && ext_up) begin
       rev_lo_d = acc;
+      rev_hi_d = (turn_hi_new && turn_hi > acc) ? turn_hi : acc;
+    end else if (ext && age >= 7'(EXT_AGE)) begin
+      rev_hi_d = acc;
+      rev_lo_d = (turn_lo_new && turn_lo < acc) ? turn_lo : acc;
     end else if (ext && ext_up) begin
       rev_lo_d = acc;
     end else if (ext) begin
@@ -203,6 +225,10 @@ module pll_loop #(
       revs        <= '0;
       rev_hi      <= ACC_MID;
       rev_lo      <= ACC_MID;
+      turn_hi     <= ACC_MID;
+      turn_lo     <= ACC_MID;
+      turn_hi_new <= 1'b0;
+      turn_lo_new <= 1'b0;
       age         <= '1;
       sd_err      <= '0;
       lfsr        <= LFSR_SEED;
@@ -225,6 +251,10 @@ module pll_loop #(
         revs        <= '0;
         rev_hi      <= preset_acc;
         rev_lo      <= preset_acc;
+        turn_hi     <= preset_acc;
+        turn_lo     <= preset_acc;
+        turn_hi_new <= 1'b0;
+        turn_lo_new <= 1'b0;
         age         <= '1;
       end else if (!loop_en) begin
         fine_edge  <= fine_clamped;
@@ -240,6 +270,10 @@ module pll_loop #(
         if (nrev != 2'd0) begin
           rev_hi      <= acc;
           rev_lo      <= acc;
+          turn_hi     <= acc;
+          turn_lo     <= acc;
+          turn_hi_new <= 1'b0;
+          turn_lo_new <= 1'b0;
           age         <= '1;
         end
       end else begin
@@ -252,6 +286,10 @@ module pll_loop #(
         revs       <= revs_d;
         rev_hi     <= load_mean ? acc_d : rev_hi_d;       // extremes of the limit cycle
         rev_lo     <= load_mean ? acc_d : rev_lo_d;
+        turn_hi    <= turn_hi_d;
+        turn_lo    <= turn_lo_d;
+        turn_hi_new <= turn_hi_new_d;
+        turn_lo_new <= turn_lo_new_d;
         age        <= ext ? '0 : (&age ? age : age + 7'd1);
       end
     end

@@ -21,8 +21,16 @@ with its reason.
     capacitor). 16 bands.
   - `fine` code up -> frequency up. 0 .. 1023.
   - `vp` up -> frequency up (Kvp > 0). `vp` sits at `vref` = 0.6 V in hold.
-  - `ptrim` 0 -> least proportional gain (about 0.6 x), 7 -> most (about 1.4 x); trimmed-out
-    segments are parked at `vref`, so ptrim moves f by at most 2 MHz at vp = vref.
+  - `ptrim` 0 -> least proportional gain, 7 -> most: at band 8, Kvp at ptrim 0 / 3 / 7 reads
+    130-233 / 214-325 / 324-445 MHz/V over the `trim` bench's twelve runs (0.61-0.72 x and
+    1.34-1.51 x of ptrim 3; the fit's secant over vref +- 0.15 V, schematic decks, CI run on
+    CIHASH). Kvp falls as vdd rises and as T rises. Trimmed-out segments are parked at `vref`, so
+    ptrim moves f by 2.4-2.9 MHz over its whole range at vp = vref (osc bench, same run), against
+    a 2 MHz budget.
+  - The logic's reset table runs bands 0-2 at ptrim 5, 3-9 at 4 and 10-15 at 3 (wink-lock
+    registers, "Reset values"): Kvp at the table 241-353 MHz/V at band 8 and 238-376 at band 15,
+    Icp R 2.17-2.60 V, bandwidth 3.20-5.68 MHz over bands and references (model, `trim` bench,
+    same run).
   - PFD `up` high when the reference edge leads the divided edge; `up` charges `vp` up.
   - BBPD `bb0`/`bb1` = 1 when the reference edge came first (oscillator late: raise frequency).
     `bb0` is the decision of the first reference edge of the clk_dig cycle, `bb1` of the second.
@@ -90,7 +98,7 @@ osc tp/tn -> osc_pk -> swing_hi, swing_ok -> kit buffers -> pll_ctrl
 | osc core | core at most 4 mA, swing at least 1.4 Vpp differential, L >= 1.5 Lmin on the pair |
 | bank | 4-bit binary cmim bank, band step 50-80 MHz over corners |
 | fine DAC | 10 bits, LSB <= 180 kHz, monotonic, range >= 2.2 band steps and >= 140 MHz at every corner |
-| prop varactor | Kvp about 270 MHz/V at mid ptrim, range +-40 % by ptrim |
+| prop varactor | Kvp about 270 MHz/V at mid ptrim, range +-40 % by ptrim (as built: see `ptrim` under Conventions) |
 | osc_reg | step 8-15 ns at the start level (run level + 0.03-0.43 V), then the run level through a x32 copy for a 7-12 ns hand-over; vg within 20 mV of the run level 5 ns after it; <= 50 uA running |
 | osc_pk | thresholds within +-10 % over corners; <= 0.2 mW; off when en is low |
 | div_cml | <= 2.5 mA; divides 6-9 GHz at every corner |

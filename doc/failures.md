@@ -1075,3 +1075,43 @@ unless a note says otherwise; the run that showed each is named.
     copy's trims were set on the all-rppd R_off. Not landed.
   - the diode at the pair's L of 0.2 um, R_off rhigh 3.0 um: 57.0-120.2 mV; at ss 125 C the run
     failed on an unsettled window (band 15, fine 512: +2.45 MHz/ns).
+
+## The loop bandwidth at the logic's ptrim table (model; benches `trim`, `model`, `pfd`)
+
+- **Bandwidth above 6 MHz at ss, 1.26 V, -40 C with the reset table.** The table that the logic
+  resets to, ptrim 5 in bands 0-4 and 4 in 5-15, read 3.47-6.41 MHz over bands and references at
+  the twelve crossings of 1.14 / 1.26 V and -40 / 125 C with tt, ss and ff, 6.41 at ss, 1.26 V,
+  -40 C (band 14 at 250 MHz: Kvp 385 MHz/V, Icp R 2.49 V), and 5.65 MHz at typical (model from
+  schematic fit decks, `trim` bench design runs on ab492a5 with the bench added, build/d/trim_all_old).
+  Cause: the table had been set from the model's fit of an earlier core; the model bench took its
+  own per-corner table for 4.2 MHz and so never judged the one the logic loads, and it ran only
+  the three corners, where supply and temperature move together. Kvp rises cold and at ss (band 8,
+  ptrim 3: 214 MHz/V at ff 125 C, 1.26 V, 325 at ss -40 C, 1.14 V) and falls as vdd rises, while
+  Icp R rises about 15 % from 1.14 to 1.26 V, so the cold, high-supply crossing at ss reads
+  highest. Fix: the model, its wake and cold-start cases, the rtl bench and the loop bench run the
+  table read from rtl/pll_ctrl.sv; the `trim` bench (osc_f.sp and the pump's decks alone, 2 CPU
+  minutes a point) judges it at the crossings; the table is derived from those runs
+  (benches/ptrim_table.py: 5 / 4 / 3 in bands 0-2 / 3-9 / 10-15), 3.20-5.68 MHz, peaking at most
+  0.80 dB over the twelve (design runs on ffc7232, build/d/trim_all_new).
+- **The pump bench's Kvp at ptrim 3 where the logic runs band 8 at 4.** pfd_kvp.sp and pfd.sp's
+  varactor load ran band 8 at ptrim 3 (292.7 MHz/V at typ, CI run on 2b20eef) while the table held
+  4 there. Fix: both at ptrim 4: Kvp 331.9 MHz/V and the spur -62.23 dBc at typ (pfd bench, design
+  run on ffc7232, samples 0).
+- **The rtl bench's fit moved onto the present core loses a case.** With tests/cases/model_typ.json
+  regenerated from the model bench at typ on ffc7232, no_band_low's +0.8 GHz offset lay inside the
+  class-C core's 7.08-8.18 GHz reach, band 0 locked at fine 673 and fail stayed low (rtl bench,
+  design run): the case's premise, no band reaching the target, belongs to the earlier fit. Not
+  landed: the bench keeps that fit and loads the logic's reset table (open list, case_rtl_fit).
+- **Wake at fast 1060 ns with the table (logic).** In the CI run on ffc7232 the model's wake at
+  fast, 250 MHz, +500 ppm, late first edge took 1060 ns (limit 1000; 558.5 on the model's own
+  table). In band 15 at ptrim 3 the loop had settled in 400 ns; a gear-up then left the limit
+  cycle's far side with only runs cut by arbiter noise (no extreme), so the next extreme came
+  stale (age 32), both sides took it, and the shift loaded 636.94 for a centre near 640.5: gear 1
+  sat about 0.9 MHz off, which the proportional path holds at 5.2 ps a MHz (Kvp 297 MHz/V, Icp R
+  2.6 V), and e stood at +5.3 ps until the next gear-up (model, logic traced in cocotb). Fix
+  (rtl/pll_loop.sv): a stale extreme takes its own side; the other takes that side's last
+  reversal since the last extreme, however short its run, and only with none the extreme itself
+  (a slow pull-in's end, which the copy was there for). Wake over arbiter seeds 1-8 on that run's
+  fits: typ 544, slow 508-517, fast 521 ns, as before at typ and slow (seeds 3, 4 and 6 at slow
+  had read 777-869 ns with the far side's reversal taken even after a pull-in); tb/run.sh 39 of
+  39, rtl bench 28 of 28 cases (design runs).
