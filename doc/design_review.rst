@@ -5,8 +5,8 @@ One row for each finding of the reviews (wink-lock design review: the plan's rev
 review of the first loop, LR; the review of the plan's changes, AR; the review after the logic,
 model and corners landed, RR), with the test or run that shows it, its figure and its status, and
 the second review's cases below. Figures are schematic or model, each from the run it names: the
-CI run of 2026-12-23 on commit 2b20eef (SIGNOFF OPEN: drift_fixed at typ and fast and the unbuilt
-flow's rows, all on the open list), of 2026-12-22 on commits 0e3da4f and 529c460 (the class-C core)
+CI runs of 2026-12-23 on commits 2873b48 and 2b20eef (SIGNOFF OPEN: drift_fixed at typ and fast and
+the unbuilt flow's rows, all on the open list), of 2026-12-22 on commits 0e3da4f and 529c460 (the class-C core)
 or of 2026-12-21 on commit be88bc8 (the class-AB core before it), or a design run (``bash .ci/run`` on a clean clone; run folders
 ``build/signoff/winklock/spec/BENCH/CORNER``), the logic's from ``make rtl-test``. Every open
 item is also on the open list (signoff/pending) where it holds a row, cell, fault or case.
@@ -65,9 +65,9 @@ Review of the plan
      - met for start-up; the drift target of 0.05 MHz/ns at 25 ns is missed at slow -40 C (0.055)
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
-     - ``model`` bench: bw_min/bw_max/peaking over bands and references after trim
-     - bw typ 3.930-4.466, fast 3.932-4.411, slow 3.980-4.484 MHz; peaking <= 0.254 dB (model, CI run on be88bc8)
-     - met at every corner
+     - ``model`` bench: bw_min/bw_max/peaking over bands and references at the logic's reset ptrim table, typ/slow/fast; ``trim`` bench: the same at tt, ss and ff with 1.14 / 1.26 V and -40 / 125 C (project rows trim_bandwidth_min, _max, trim_peaking)
+     - model bench typ 4.387-4.993, slow 4.085-4.607, fast 4.279-4.929 MHz, peaking <= 0.261 dB; trim bench 3.196-5.683 MHz, peaking <= 0.802 dB over the twelve crossings (model, CI run on 2873b48)
+     - met at every corner and crossing. The model had judged its own table at three corners; the reset table read 6.41 MHz at ss, 1.26 V, -40 C, and is now derived from the crossings (design failures)
    * - DR-10
      - symmetric start deck
      - ``start`` bench: the kick printed (kick_mv)
@@ -435,9 +435,10 @@ run that shows it, or, for a part not built yet, written into that part's descri
 6. An in-lock Kvp measurement by stepping vref also moves the parked segments (held for the plan)
    The oscillator parks trimmed-out segments at vref (DR-7), so such a measurement would read the
    whole varactor's gain. Not needed, so not built: the plan builds the in-lock measurement only if
-   the per-band ptrim table leaves the bandwidth outside 3-6 MHz over corners, and the model bench
-   with that table gives 3.93-4.51 MHz at typ, fast and slow (CI run on 2792625, model
-   figures from schematic block decks). No vref step happens in lock, so the parked segments never
+   the per-band ptrim table leaves the bandwidth outside 3-6 MHz over corners, and the logic's
+   reset table gives 3.20-5.68 MHz over the three corners and the twelve crossings of supply and
+   temperature (model and trim benches, CI run on 2873b48, model figures from schematic block
+   decks). No vref step happens in lock, so the parked segments never
    see one. Rule kept for any later in-lock measurement: park trimmed-out segments on a fixed
    voltage that does not step with vref. Closed.
 

@@ -24,7 +24,7 @@ with its reason.
   - `ptrim` 0 -> least proportional gain, 7 -> most: at band 8, Kvp at ptrim 0 / 3 / 7 reads
     130-233 / 214-325 / 324-445 MHz/V over the `trim` bench's twelve runs (0.61-0.72 x and
     1.34-1.51 x of ptrim 3; the fit's secant over vref +- 0.15 V, schematic decks, CI run on
-    CIHASH). Kvp falls as vdd rises and as T rises. Trimmed-out segments are parked at `vref`, so
+    2873b48). Kvp falls as vdd rises and as T rises. Trimmed-out segments are parked at `vref`, so
     ptrim moves f by 2.4-2.9 MHz over its whole range at vp = vref (osc bench, same run), against
     a 2 MHz budget.
   - The logic's reset table runs bands 0-2 at ptrim 5, 3-9 at 4 and 10-15 at 3 (wink-lock
