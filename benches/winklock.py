@@ -336,8 +336,9 @@ def trim_figures(run_dir):
     """bw_min_mhz, bw_max_mhz and peaking_db at the logic's ptrim table, from the oscillator's and
     the pump's decks alone at this corner, supply and temperature."""
     env = os.environ
+    vdd = float(env["SIGNOFF_VDD"])
     blocks, figs = fit.fit_trim(run_dir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), log=say)
+                                env["SIGNOFF_CORNER"], vdd, log=say)
     table = linear.logic_table()
     icp = 0.5 * sum(blocks.icp(blocks.vref))
     say(f"corner {env['SIGNOFF_CORNER']}, {env['SIGNOFF_VDD']} V, {env.get('SIGNOFF_TEMP')} C, "
@@ -353,19 +354,42 @@ def trim_figures(run_dir):
     rows = []
     for fref, band, k in linear.locking_points(blocks, FREFS, table):
         p = table[band]
-        rows.append(linear.bw_bounds(blocks, band, p, fref, fine=k))
+        rows.append((fref, band, k, p) + linear.bw_bounds(blocks, band, p, fref, fine=k))
         say(f"  fref {fref / 1e6:8.3f} MHz band {band:2d} fine {k:6.1f} ptrim {p}: Kvp "
-            f"{blocks.kvp(band, p) / 1e6:.0f} MHz/V, bw {rows[-1][0] / 1e6:.2f} (integral off) / "
-            f"{rows[-1][1] / 1e6:.2f} MHz (integral at {linear.SIGMA_FLOOR * 1e12:.1f} ps), "
-            f"peaking {rows[-1][2]:.2f} dB")
+            f"{blocks.kvp(band, p) / 1e6:.0f} MHz/V, bw {rows[-1][4] / 1e6:.2f} (integral off) / "
+            f"{rows[-1][5] / 1e6:.2f} MHz (integral at {linear.SIGMA_FLOOR * 1e12:.1f} ps), "
+            f"peaking {rows[-1][6]:.2f} dB")
     if not rows:
         raise RuntimeError("no band reaches the reference range inside its fine range")
+    # the circuit's own small-signal Kvp where the rows lie highest and lowest, in the IP's state
+    # at the code that the logic's search keeps; those bands' rows again with it
+    top, low = max(rows, key=lambda r: r[5]), min(rows, key=lambda r: r[4])
+    pairs = sorted({(top[1], top[3]), (low[1], low[3])})
+    kvp_c, kept, chk = fit.fit_check(figs["run"], vdd, pairs, gamma=getattr(blocks, "gamma", 0.0))
+    say(f"check deck (osc_f.sp: the run state's window, standby, the IP's start, the logic's "
+        f"tail_trim search, then -+{fit.DVS * 1e3:.0f} mV on vp held {fit.T_HOLD * 1e9:.1f} ns "
+        f"at fine 512): kept code {kept} (reads " + ", ".join(
+            f"{c}: {'high' if h > 0.5 else 'low'}" for _, c, h in chk["reads"])
+        + f"), the fit's code {figs['run'].tail}; {chk['t_end'] * 1e9:.0f} ns in {chk['wall']:.0f} s")
+    gaps = {}
+    for (b, p), kc in kvp_c.items():
+        gaps[(b, p)] = blocks.kvp(b, p) / kc - 1
+        say(f"  band {b:2d} ptrim {p}: circuit Kvp {kc / 1e6:.1f} MHz/V, the fit's "
+            f"{blocks.kvp(b, p) / 1e6:.1f} ({gaps[(b, p)] * 100:+.1f} %)")
+        for fref, band, k, pp, *_ in [r for r in rows if (r[1], r[3]) == (b, p)]:
+            rows.append((fref, band, k, pp) + linear.bw_bounds(blocks, band, pp, fref, fine=k,
+                                                                kvp=kc))
+            say(f"    fref {fref / 1e6:8.3f} MHz fine {k:6.1f} at the circuit's Kvp: bw "
+                f"{rows[-1][4] / 1e6:.2f} / {rows[-1][5] / 1e6:.2f} MHz, peaking {rows[-1][6]:.2f} dB")
     with open(Path(run_dir) / "trim_blocks.pkl", "wb") as fh:
         pickle.dump(blocks, fh)
-    say("figures: model, from schematic block decks at this corner, supply and temperature")
-    print(f"bw_min_mhz = {min(r[0] for r in rows) / 1e6:.3f}")
-    print(f"bw_max_mhz = {max(r[1] for r in rows) / 1e6:.3f}")
-    print(f"peaking_db = {max(r[2] for r in rows):.3f}")
+    say("figures: model, from schematic block decks at this corner, supply and temperature; "
+        "kvp_gap_pct the fit's Kvp against the check deck's (schematic)")
+    print(f"bw_min_mhz = {min(r[4] for r in rows) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(r[5] for r in rows) / 1e6:.3f}")
+    print(f"peaking_db = {max(r[6] for r in rows):.3f}")
+    print(f"kvp_gap_pct = {max(gaps.values(), key=abs) * 100:.2f}")
+    print(f"tail_kept_code = {kept}")
 
 
 def main():

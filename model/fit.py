@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "fit"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")      # kit cells the fit decks instantiate themselves
-NEEDS = {"osc_f": ("osc", "osc_reg", "bias", "div_cml"),
+NEEDS = {"osc_f": ("osc", "osc_reg", "osc_pk", "bias", "div_cml"),
          "div_cml_noise": ("div_cml",), "div_tspc_noise": ("div_tspc",),
          "div_kick": ("div_cml", "div_buf", "div_tspc"), "cp_i": ("cp", "bias", "osc"),
          "cp_noise": ("cp", "bias", "osc"), "coil_q": (),
@@ -117,9 +117,18 @@ def codes_inc(vdd, tail, band, fine, ptrim, dv=0.0):
     """The oscillator's codes from inverted bench sources through sg13g2_inv_1, the output stage of
     the sg13g2_buf_1 that carries each of the logic's codes (the same devices and sizes; the
     buffer's input stage took about a tenth of a deck's time). band, fine, ptrim and dv (vp less
-    vref) are each a value or a schedule [(t, value)]; tail is the held tail_trim."""
+    vref) are each a value or a schedule [(t, value)]; tail is the held tail_trim, or None for the
+    search's code (Vcode, which the control block alters; 8 from the start)."""
     lines = ["* written by model/fit.py: the codes through kit inverters", ""]
+    if tail is None:
+        lines.append("Vcode ncq 0 dc 8")
+        for bit in range(4):
+            lines.append(f"Bt{bit}s t{bit}s 0 V = {vdd:.6g} * (1 - floor(v(ncq) / {2 ** bit} + 0.01)"
+                         f" + 2 * floor(v(ncq) / {2 ** (bit + 1)} + 0.01))")
+            lines.append(f"Xt{bit}inv t{bit} t{bit}s vdd 0 sg13g2_inv_1")
     for name, nbits, seq in (("b", 4, band), ("f", 10, fine), ("p", 3, ptrim), ("t", 4, tail)):
+        if seq is None:
+            continue
         seq = _seq(seq)
         for bit in range(nbits):
             tv = [(t, vdd * (1 - ((k >> bit) & 1))) for t, k in seq]
@@ -128,6 +137,9 @@ def codes_inc(vdd, tail, band, fine, ptrim, dv=0.0):
             lines.append(f"X{name}{bit}inv {name}{bit} {name}{bit}s vdd 0 sg13g2_inv_1")
     lines.append(f"Vdv vp vrb {_pwl(_seq(dv))}")
     return "\n".join(lines) + "\n"
+
+
+PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}
 
 
 def schedule_inc(points, vdd, tail):
@@ -272,7 +284,8 @@ def _settling(tw, fw):
 def fit_osc(run, vdd):
     pts = osc_points()
     inc, rows = schedule_inc(pts, vdd, run.tail)
-    inc = _enable_line(vdd, "run") + "\n" + inc + deck_saved("osc_f")
+    inc = _enable_line(vdd, "run") + "\n" + inc + control(
+        ["v(tp)-v(tn)", "v(vg)"], "osc_f.dat", None)
     wall = run.run("osc_f", {"osc_f_codes.inc": inc}, ["osc_f.dat"])
     d = np.loadtxt(run.dir / "osc_f.dat")
     t, x, vg = d[:, 0], d[:, 1], d[:, 3]
@@ -327,6 +340,156 @@ def fit_osc(run, vdd):
     vg_w0 = float(vg[(t >= w[0]) & (t <= w[1])].mean())
     return dict(f=f, f_bf=f_bf, vg_w0=vg_w0, kvp8=kvp8, kvp_band=kvp_band, kappa=curv / kvp8[1],
                 shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
+
+
+def control(vectors, out, t_end, search=None, vdd=None):
+    """osc_f.sp's control block: the run (the deck's .tran when t_end is None), then `vectors`
+    written to `out`. search: the read times of the logic's tail_trim search (rtl/pll_ctrl.sv,
+    S_AMP: from code 8, a bit kept where swing_hi reads low, the next bit set; the highest code
+    whose swing_hi stayed low is held from the last read on), at the osc bench's times."""
+    lines = [".control", saved(vectors + (["v(swing_hi)"] if search else []), control=True).strip()]
+    if search:
+        lines += [f"stop when time = {t * 1e9:.4f}n" for t in search]
+    lines.append("run" if t_end is None else f"tran 2.5p {t_end * 1e9:.4f}n 0 2.5p")
+    if search:
+        lines += ["let res = 0", "let q = 8"]
+        for k in range(len(search)):
+            lines += ["let n = length(time) - 1", f"let hi = v(swing_hi)[n] / {vdd:.6g}",
+                      "let tq = time[n] * 1e9",
+                      f'echo "tail_search read {k} at $&tq ns: code $&q, swing_hi $&hi of vdd"',
+                      "if hi < 0.5", "  let res = q", "end"]
+            if k + 1 < len(search):
+                lines.append(f"let q = res + {2 ** (len(search) - 2 - k)}")
+            else:
+                lines += ["let q = res", 'echo "tail_kept = $&q"']
+            lines += ["alter vcode dc = $&q", "resume"]
+    lines += [f"wrdata {out} {' '.join(vectors)}", "quit", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_search(run, deck):
+    """(kept code, [(time s, code, swing_hi / vdd)]) from a deck's search echoes. A read inside
+    0.25-0.75 vdd, where the logic's synchroniser could take either value, fails the fit."""
+    log = (run.dir / f"{deck}.log").read_text(errors="replace")
+    reads = [(float(t) * 1e-9, int(round(float(q))), float(h)) for t, q, h in re.findall(
+        r"tail_search read \d+ at ([-\d.eE+]+) ns: code ([-\d.eE+]+), swing_hi ([-\d.eE+]+)", log)]
+    kept = re.findall(r"tail_kept = ([-\d.eE+]+)", log)
+    if len(reads) != len(CAL_READS) or not kept:
+        raise FitError(f"{deck}: the tail_trim search wrote {len(reads)} of {len(CAL_READS)} reads"
+                       + ("" if kept else " and no kept code"))
+    bad = [r for r in reads if 0.25 < r[2] < 0.75]
+    if bad:
+        raise FitError(f"{deck}: swing_hi read {bad[0][2]:.2f} of vdd at {bad[0][0] * 1e9:.1f} ns "
+                       f"(code {bad[0][1]}), between the logic levels")
+    return int(round(float(kept[-1]))), reads
+
+
+# The IP's own state. From the run state (enable high from the operating point) the tail line
+# carries the step that the source node makes as the swing builds (+10.8 mV at ss, -40 C, 1.26 V;
+# the line's 300 kohm and 7.5 pF take microseconds to lose it), and the core runs 0.3 Vpp above
+# the IP's swing, its Kvp about 16 % low. The IP starts from an enable edge, with the line shorted
+# for 41-62 ns: so after the run state's first window the deck takes enable low for T_OFF and
+# high again, as a wake does, and the tank is kicked 2 ns on. The table begins T_IP after that
+# edge at a held code, or after the logic's tail_trim search, read at CAL_READS from the edge.
+T_OFF = 10e-9        # enable low: the tank rings down, the window's capacitor discharges
+T_IP = 66e-9         # past the short's 62 ns and the swing's last step (0.4 mV on the line)
+CAL_READS = (61e-9, 69e-9, 77e-9, 85e-9)   # the osc bench's read times from enable
+T_CAL = 89e-9        # the kept code's table from here: its step settled (swing ~2 ns)
+DVS = 0.05          # the small-signal vp step either side of vref, V (a few pump pulses)
+T_HOLD = 5.0e-9      # a check hold: bit 2's segment (tau ~0.8 ns at ss, -40 C) settles first
+T_HOLD_MEAS = 1.5e-9  # read over a hold's last 1.5 ns (about 11 periods)
+
+
+def t_on():
+    """The enable edge of the IP's start in osc_f.sp: after the run state's first window."""
+    return T_START + T_SEG + T_OFF
+
+
+def ip_enable(vdd):
+    """The run state's enable and kick, then standby for T_OFF, the IP's enable edge and its kick."""
+    e0, e1 = T_START + T_SEG, t_on()
+    return (f"Ven en 0 pwl(0 {vdd:.6g} {e0:.6g} {vdd:.6g} {e0 + 50e-12:.6g} 0 {e1:.6g} 0 "
+            f"{e1 + 50e-12:.6g} {vdd:.6g})\n"
+            f"Iks tn tp pulse(0 {Q_START / 10e-12:.6g} 0.2n 2.5p 2.5p 7.5p 1)   $ the run state's kick\n"
+            f"Iks2 tn tp pulse(0 {Q_START / 10e-12:.6g} {e1 + 2e-9:.6g} 2.5p 2.5p 7.5p 1)   "
+            f"$ the start's kick, 2 ns after enable\n")
+
+
+def ip_schedule(points, t0):
+    """(start, (w0, w1)) of each point (band, fine, dv, ptrim, kind, settle, meas) from t0, and
+    the end."""
+    t, rows = t0, []
+    for pt in points:
+        settle, meas = pt[5], pt[6]
+        rows.append((t, (t + settle, t + settle + meas)))
+        t += settle + meas
+    return rows, t
+
+
+def ip_deck(run, vdd, points, search, alias, ip=True):
+    """Run osc_f.sp through the run state's first window, standby and the IP's start (the held
+    code, or the search), then `points`; with ip False, `points` follow the first window in the
+    run state (the loop bench's own decks start there). Returns a dict of the waveform, its
+    crossings, the points' windows, the first window, the code and the search's reads."""
+    from .linear import logic_table
+    start = (8, 512, logic_table()[8])            # the logic's cold start: band 8 at its ptrim
+    if search and not ip:
+        raise FitError("the tail_trim search runs from the IP's start only")
+    t0 = t_on() + (T_CAL if search else T_IP) if ip else T_START + T_SEG
+    rows, t_end = ip_schedule(points, t0)
+    first = (T_START + T_SEG - T_MEAS, T_START + T_SEG)
+    run0 = (0, 512, 0.0, 3)                       # the run state's first window (df/dvg, start)
+    seq = [(0.0, run0), (first[1], (start[0], start[1], 0.0, start[2]))]
+    seq += [(r[0], pt[:4]) for r, pt in zip(rows, points)]
+    col = lambda i: [(t, st[[0, 1, 3, 2][i]]) for t, st in seq]
+    en = ip_enable(vdd) if ip else _enable_line(vdd, "run") + "\n"
+    inc = en + codes_inc(vdd, None if search else run.tail, col(0), col(1), col(2),
+                                     col(3))
+    out = f"{alias}.dat"
+    inc += control(["v(tp)-v(tn)", "v(vg)", f"v({instance('osc')[0]}.sh)"], out, t_end,
+                   [t_on() + r for r in CAL_READS] if search else None, vdd)
+    wall = run.run("osc_f", {"osc_f_codes.inc": inc}, [out], alias=alias)
+    d = np.loadtxt(run.dir / out)
+    t, x, vg, sh = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    kept, reads = read_search(run, alias) if search else (run.tail, [])
+    on = sh[(t >= t0 - 1e-9) & (t <= t_end)]
+    if ip and np.any(on > vdd / 2):
+        raise FitError(f"{alias}: the tail line's short is still on after {(t0 - t_on()) * 1e9:.0f} "
+                       f"ns from enable: the table would start inside the IP's start")
+    tc = _crossings(t, x)
+    for pt, (_, (w0, w1)) in zip(points, rows):
+        amp = np.abs(x[(t >= w0) & (t <= w1)]).max(initial=0.0)
+        if amp < MIN_SWING:
+            raise FitError(f"{alias}: the oscillator is not oscillating at band {pt[0]} fine "
+                           f"{pt[1]} ptrim {pt[3]} vp = vref {pt[2]:+.2f} V, {w0 * 1e9:.1f} ns "
+                           f"(differential peak {amp * 1e3:.2f} mV)")
+    return dict(t=t, x=x, vg=vg, tc=tc, rows=rows, first=first, kept=kept, reads=reads,
+                wall=wall, t_end=t_end)
+
+
+def check_points(pairs):
+    """The check's holds at each (band, ptrim): vref, then vref -+ DVS, each held T_HOLD."""
+    pts = []
+    for b, p in pairs:
+        pts.append((b, 512, 0.0, p, "chk", T_BAND + 1e-9, T_MEAS))
+        pts += [(b, 512, dv, p, "chk", T_HOLD - T_HOLD_MEAS, T_HOLD_MEAS) for dv in (-DVS, DVS)]
+    return pts
+
+
+def kvp_read(tc, points, rows, gamma=0.0):
+    """{(band, ptrim): small-signal Kvp} from each pair of -+DVS holds (the cubic term's share
+    at DVS taken out with gamma)."""
+    f = {pt[:4]: _freq(tc, w0, w1, MIN_CYC_SEG) for pt, (_, (w0, w1)) in zip(points, rows)}
+    return {(b, p): (f[(b, k, DVS, p)] - f[(b, k, -DVS, p)]) / (2 * DVS) / (1 + gamma * DVS ** 2)
+            for b, k, dv, p, *_ in points if dv == 0.0}
+
+
+def fit_check(run, vdd, pairs, search=True, gamma=0.0):
+    """The circuit's small-signal Kvp at (band, ptrim) pairs, fine 512, in the IP's state at the
+    code that the logic's search keeps (or the held code): {(band, ptrim): Hz/V}, kept code."""
+    pts = check_points(pairs)
+    r = ip_deck(run, vdd, pts, search, "osc_chk")
+    return kvp_read(r["tc"], pts, r["rows"], gamma), r["kept"], r
 
 
 T_STARTUP = (18e-9, 30e-9)  # osc_start.sp: the regulator's step, start-up and the hand-over (90 %
@@ -1639,4 +1802,4 @@ def fit_trim(run_dir, header, netlist, corner, vdd, log=print):
                source={"osc": "benches/fit/osc_f.sp", "cp": "benches/fit/cp_i.sp",
                        "vref": "benches/fit/cp_noise.sp (its operating point)",
                        "noise": "not fitted here (the bandwidth does not use it)"})
-    return b, dict(osc=osc, cp=cp)
+    return b, dict(osc=osc, cp=cp, run=run)

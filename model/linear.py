@@ -44,15 +44,16 @@ def open_loop(f, kvp, icp, r, c, n, tref, kif, k_bb, t_int, tau_dac, parts=False
     return (prop + integral) / (n * s)
 
 
-def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID, fine=None, parts=False):
+def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID, fine=None, parts=False, kvp=None):
     """L(f) at a band and ptrim, reference fref, arbiter-input jitter sigma, integral step ki; the
-    integral's step is the fine LSB at the code `fine` (the band's mean LSB when None)."""
+    integral's step is the fine LSB at the code `fine` (the band's mean LSB when None); kvp, where
+    given, in place of the fit's."""
     icp = 0.5 * sum(blocks.icp(blocks.vref))
     kif = ki / 1024.0 * max(blocks.fine_lsb(band, fine), 0.0)
     tref = 1.0 / fref
     t_int = 2.5 * tref    # decision to the sampling clk_dig edge (1.5 Tref mean), then one more
                           # clk_dig half-cycle mean until the code holds over its cycle
-    return open_loop(f, blocks.kvp(band, ptrim), icp, blocks.r_f, blocks.c_f, blocks.n_div, tref,
+    return open_loop(f, blocks.kvp(band, ptrim) if kvp is None else kvp, icp, blocks.r_f, blocks.c_f, blocks.n_div, tref,
                      kif, kbb(sigma), t_int, blocks.tau_dac, parts=parts)
 
 
@@ -65,11 +66,11 @@ def bw_peaking(L, f=F_GRID):
     return bw, max(0.0, 20 * np.log10(h.max()))
 
 
-def bw_bounds(blocks, band, ptrim, fref, fine=None):
+def bw_bounds(blocks, band, ptrim, fref, fine=None, kvp=None):
     """(bw with the integral path off, bw with it at SIGMA_FLOOR, the greater peaking): the
     bandwidth's bounds where the arbiter's jitter is not known."""
-    lo = bw_peaking(loop_gain(blocks, band, ptrim, fref, SIGMA_FLOOR, ki=0, fine=fine))
-    hi = bw_peaking(loop_gain(blocks, band, ptrim, fref, SIGMA_FLOOR, fine=fine))
+    lo = bw_peaking(loop_gain(blocks, band, ptrim, fref, SIGMA_FLOOR, ki=0, fine=fine, kvp=kvp))
+    hi = bw_peaking(loop_gain(blocks, band, ptrim, fref, SIGMA_FLOOR, fine=fine, kvp=kvp))
     return lo[0], hi[0], max(lo[1], hi[1])
 
 

@@ -1,15 +1,12 @@
 * wink-lock fit: oscillator frequency at the model's table points (run by benches/winklock.py)
 *
-* The real osc with its regulator (osc_reg), bias (bias) and coil, loaded as in the loop: div_cml
-* on the tank and 20 fF of PHY clock buffer a side. Codes, the held tail_trim among them, come from
-* bench sources through kit inverters (the output stage of the kit buffers that carry pll_ctrl's
-* codes); vp is a bench source at vref + dv. The enable and the start
-* (enable high from the operating point, so the regulator sits in its run state, and a charge
-* kick into the tank), the code schedule and the run length are in osc_f_codes.inc, written by
-* model/fit.py from its table of points.
-* The frequency of each segment is read from v(tp,tn) in osc_f.dat by model/fit.py; vg in the first
-* segment is df/dvg's reference (osc_isf.sp reads the same window with vg raised). The coil's centre
-* tap takes its current through Vct: the core's supply current.
+* The real osc with its regulator (osc_reg), bias (bias), swing detector (osc_pk) and coil, loaded
+* as in the loop: div_cml on the tank and 20 fF of PHY clock buffer a side. Codes, tail_trim among
+* them, come from bench sources through kit inverters (the output stage of the kit buffers that
+* carry pll_ctrl's codes); vp is a bench source at vref + dv. The enable and its kicks, the code
+* schedule, the run and what it writes are in osc_f_codes.inc, written by model/fit.py from its
+* table of points (a search of tail_trim on swing_hi, where asked, in its control block).
+* The coil's centre tap takes its current through Vct: the core's supply current.
 
 .include fit_header.inc
 .include osc_f_codes.inc
@@ -34,9 +31,4 @@ Cw_don don 0 5f
 Evr vrb 0 vref 0 1
 
 .options method=trap
-.control
-run
-wrdata osc_f.dat v(tp)-v(tn) v(vg)
-quit
-.endc
 .end
