@@ -1,22 +1,21 @@
 * pfd_kvp: the oscillator's proportional gain Kvp for the pfd bench (run by benches/pfd_bench.py).
 * osc + osc_reg + bias + coil as in the loop (20 fF PHY clock buffer a side, div_cml on the tank),
-* band 8, fine 512, ptrim 4 (the logic's table at band 8) through kit buffers; vp from a bench
-* source at bias's vref - 0.15 V, stepped to vref + 0.15 V at 3.4 ns and back at 5.5 ns. en is
-* high from the start, so the regulator's operating point is its run state (vg at the run level,
-* start low), and a charge pulse (0.4 pC into tp, out of tn) kicks the tank to about its swing:
-* this run measures the running oscillator, not its start-up (bench start does). A differential
-* initial condition is no kick here:
-* its current through the coil rings the tank far past its swing, which charges the fine
-* varactor's channel nodes, and f then falls some MHz a ns for tens of ns.
-* The high window is read against the mean of a low window before it and one after, so the
-* swing's last settling cancels: Kvp = (f_hi - (f_lo1 + f_lo2) / 2) / 0.3 V. Each window counts
-* 8 cycles (from 2.2, 4.3 and 6.4 ns), 0.6 ns after its step has ended. One fixed maximum step
-* of 2.5 ps, trap.
+* band 8, fine 512, ptrim 4 (the logic's table at band 8) through kit buffers, the held tail_trim.
+* The IP's own state: bias on from the operating point (as through standby), osc_en rising at
+* 0.1 ns, so the tail line's short holds the line while the swing builds and lets go 41-62 ns on
+* (from enable high at the operating point the line keeps the source node's step, some 10 mV, for
+* microseconds: the swing reads ~0.3 Vpp high and Kvp ~16 % low), and a charge pulse (0.4 pC into
+* tp, out of tn) 2 ns on starts the tank. vp from a bench source at bias's vref - 0.05 V, stepped
+* to vref + 0.05 V at 72 ns and back at 78 ns: the small-signal slope, each step held 3.5 ns before
+* its window, for the bit-2 segment's node behind its gates (tau ~0.8 ns at ss, -40 C). The high
+* window is read against the mean of a low window before it and one after, so the swing's last
+* settling cancels: Kvp = (f_hi - (f_lo1 + f_lo2) / 2) / 0.1 V. Each window counts 8 cycles (from
+* 70.5, 75.5 and 81.5 ns). One fixed maximum step of 2.5 ps, trap.
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})
 vlo lo 0 0
 vhi hi 0 {vdd}
-Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
+Xbias hi ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 XMcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=1 ad=4.24p as=4.24p pd=25.1u ps=25.1u  $ the pump's diode
 Xtc t0 t1 t2 t3 vdd 0 tail_code  $ the held tail_trim code of this corner (benches/tail_code.inc)
 Xreg en vg start ibias_reg fst vdd 0 osc_reg
@@ -49,10 +48,10 @@ Cw_dop dop 0 10f
 Cw_don don 0 10f
 * vp = vref + dv (an ideal VCVS and a step: bench stimuli)
 Evp vp vpd vref 0 1
-Vdv vpd 0 pwl(0 -0.15 3.4n -0.15 3.7n 0.15 5.5n 0.15 5.8n -0.15)
-Iks tn tp pulse(0 40m 0.2n 2.5p 2.5p 7.5p 1)    $ the start kick, 0.4 pC
+Vdv vpd 0 pwl(0 -0.05 72n -0.05 72.05n 0.05 78n 0.05 78.05n -0.05)
+Iks tn tp pulse(0 40m 2.1n 2.5p 2.5p 7.5p 1)    $ the start kick, 0.4 pC, 2 ns after enable
 .options method=trap
-.tran 2.5p 7.6n 0 2.5p
+.tran 2.5p 83n 0 2.5p
 .control
 run
 let vd = v(tp) - v(tn)
@@ -62,18 +61,18 @@ let thi0 = -1
 let thi1 = -1
 let tlp0 = -1
 let tlp1 = -1
-meas tran tlo0 when vd=0 rise=1 td=2.2n
-meas tran tlo1 when vd=0 rise=9 td=2.2n
-meas tran thi0 when vd=0 rise=1 td=4.3n
-meas tran thi1 when vd=0 rise=9 td=4.3n
-meas tran tlp0 when vd=0 rise=1 td=6.4n
-meas tran tlp1 when vd=0 rise=9 td=6.4n
-meas tran swing_lo pp vd from=2.2n to=3.2n
-meas tran swing_hi pp vd from=4.3n to=5.3n
+meas tran tlo0 when vd=0 rise=1 td=70.5n
+meas tran tlo1 when vd=0 rise=9 td=70.5n
+meas tran thi0 when vd=0 rise=1 td=75.5n
+meas tran thi1 when vd=0 rise=9 td=75.5n
+meas tran tlp0 when vd=0 rise=1 td=81.5n
+meas tran tlp1 when vd=0 rise=9 td=81.5n
+meas tran swing_lo pp vd from=70.5n to=71.5n
+meas tran swing_hi pp vd from=75.5n to=76.5n
 let f_lo_ghz = 8 / (tlo1 - tlo0) / 1e9
 let f_hi_ghz = 8 / (thi1 - thi0) / 1e9
 let f_lo2_ghz = 8 / (tlp1 - tlp0) / 1e9
-let kvp_mhz_per_v = (f_hi_ghz - (f_lo_ghz + f_lo2_ghz) / 2) * 1000 / 0.3
+let kvp_mhz_per_v = (f_hi_ghz - (f_lo_ghz + f_lo2_ghz) / 2) * 1000 / 0.1
 print f_lo_ghz f_hi_ghz f_lo2_ghz kvp_mhz_per_v swing_lo swing_hi
 .endc
 .end

@@ -46,9 +46,10 @@ def fitted_blocks(run_dir):
     for i, b in enumerate(fit.BANDS):
         say("  band %2d: f(fine 0/512/1023) %s GHz, Kvp(ptrim 3) %.0f MHz/V"
             % (b, " / ".join(f"{x / 1e9:.4f}" for x in o["f_bf"][i]), o["kvp_band"][i] / 1e6))
-    say("  Kvp at band 8 (ptrim 0/3/7): %s MHz/V; ptrim shift %s MHz; fine LSB %.1f kHz"
-        % (" / ".join(f"{k / 1e6:.0f}" for k in o["kvp8"]),
-           " / ".join(f"{s / 1e6:+.2f}" for s in o["shift"]), blocks.fine_lsb() / 1e3))
+    say("  Kvp at band 8 (ptrim 0..7, small-signal, settled): %s MHz/V; ptrim shift %s MHz; "
+        "fine LSB %.1f kHz" % (" / ".join(f"{k / 1e6:.0f}" for k in o["kvp8"]),
+                               " / ".join(f"{s / 1e6:+.2f}" for s in o["shift"]),
+                               blocks.fine_lsb() / 1e3))
     say(f"  swing {o['swing']:.3f} Vpp diff, start {o['t_start'] * 1e9:.1f} ns from enable, "
         f"DAC tau {blocks.tau_dac * 1e9:.2f} ns; osc deck {o['sim_ns']:.0f} ns sim in "
         f"{o['wall']:.0f} s ({o['sim_ns'] / o['wall'] * 60:.0f} ns per wall minute)")
@@ -347,7 +348,8 @@ def trim_figures(run_dir):
         say("  band %2d: f(fine 0/512/1023) %s GHz, Kvp(ptrim 3) %.0f MHz/V"
             % (b, " / ".join(f"{x / 1e9:.4f}" for x in figs["osc"]["f_bf"][i]),
                blocks.kvp_band[i] / 1e6))
-    say("  Kvp at band 8 (ptrim 0/3/7): " + " / ".join(f"{k / 1e6:.0f}" for k in blocks.kvp8)
+    say("  Kvp at band 8 (ptrim 0..7, small-signal, settled): "
+        + " / ".join(f"{k / 1e6:.0f}" for k in blocks.kvp8)
         + f" MHz/V; Icp at vref {icp * 1e6:.1f} uA, R {blocks.r_f / 1e3:.2f} kohm, Icp R "
         f"{icp * blocks.r_f:.3f} V, C on vp {blocks.c_f * 1e12:.3f} pF, vref {blocks.vref:.3f} V")
     say(f"the logic's ptrim table (rtl/pll_ctrl.sv PTRIM_RESET, bands 0..15): {table}")

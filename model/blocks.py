@@ -13,16 +13,19 @@ The oscillator table is measured at few points and interpolated where the physic
     same capacitance to every band, so its 1/f^2 steps are nearly band-free (quadratic through
     the three codes when no shape was measured: first-cut numbers);
   - ptrim at vp = vref moves f by a small measured shift (trimmed-out segments are parked at vref);
-  - vp moves f by Kvp(band, ptrim) * dv * (1 + kappa * dv), dv = vp - vref, with
-    Kvp(band, ptrim) = Kvp8(ptrim) * (f(band) / f(8)) ** alpha(band)  (Kvp grows as f^3 over bands).
+  - vp moves f by Kvp(band, ptrim) * dv * (1 + kappa * dv + gamma * dv^2), dv = vp - vref, with
+    Kvp(band, ptrim) = Kvp8(ptrim) * (f(band) / f(8)) ** alpha(band)  (Kvp grows as f^3 over bands);
+    Kvp is the small-signal slope at vref, read with every switched segment settled; the codes
+    not measured are the sum of their bits' measured shares (the segments are parallel varactors).
 """
 from dataclasses import dataclass, field, replace
 import numpy as np
 
 BANDS = (0, 8, 15)            # bands measured
 FINES = (0, 512, 1023)        # fine codes measured
-PTRIMS = (0, 3, 7)            # ptrim codes measured
-DV = 0.15                     # vp step either side of vref, V
+PTRIMS = tuple(range(8))      # ptrim codes of the table (kvp8, shift_ptrim)
+DV = 0.15                     # vp step either side of vref, V: the curvature
+DVS = 0.05                    # the small-signal vp step either side of vref, V: Kvp
 
 
 @dataclass
@@ -33,7 +36,7 @@ class Blocks:
     shift_ptrim: np.ndarray   # f(ptrim) - f(ptrim 3) at band 8, fine 512, vp = vref, Hz, at PTRIMS
     kvp8: np.ndarray          # Kvp at band 8, fine 512, at PTRIMS, Hz/V
     kvp_band: np.ndarray      # Kvp at BANDS, fine 512, ptrim 3, Hz/V
-    kappa: float              # vp curvature: f = f0 + K dv (1 + kappa dv), 1/V
+    kappa: float              # vp curvature: f = f0 + K dv (1 + kappa dv + gamma dv^2), 1/V
     swing_vpp: float          # differential peak-to-peak swing at band 8 fine 512, V
     # pump and filter
     icp_up: np.ndarray        # up current at vref - DV, vref, vref + DV, A
@@ -81,6 +84,13 @@ class Blocks:
     q_e: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
     t_div_last: float = 0.0   # the fourth divider stage's clock to the detectors' fdiv, s (det_q.sp)
     source: dict = field(default_factory=dict)   # which figure came from which run
+    gamma: float = 0.0        # vp's cubic term, 1/V^2
+
+    def __post_init__(self):
+        # a table of three codes (0, 3, 7: fits before every code was read) on all eight
+        if len(self.kvp8) == 3:
+            self.kvp8 = np.interp(PTRIMS, (0, 3, 7), self.kvp8)
+            self.shift_ptrim = np.interp(PTRIMS, (0, 3, 7), self.shift_ptrim)
 
     # ---- oscillator ---------------------------------------------------------------------------
     def f_vref(self, band, fine):
@@ -124,7 +134,7 @@ class Blocks:
         """Oscillator frequency, Hz."""
         dv = np.asarray(vp) - self.vref
         return (self.f_vref(band, fine) + np.interp(ptrim, PTRIMS, self.shift_ptrim)
-                + self.kvp(band, ptrim) * dv * (1.0 + self.kappa * dv))
+                + self.kvp(band, ptrim) * dv * (1.0 + self.kappa * dv + self.gamma * dv ** 2))
 
     def fine_lsb(self, band=8, fine=None):
         """The fine step, Hz: over the whole range (fine None), or the local slope at a code (the
@@ -166,7 +176,7 @@ def first_cut(corner="first_cut"):
     f0, lsb, step, kvp = 8.0e9, 175e3, 65e6, 270e6
     f_bf = np.array([[f0 + (b - 8) * step + (k - 512) * lsb for k in FINES] for b in BANDS])
     kvp_band = kvp * (f_bf[:, 1] / f0) ** 3
-    return Blocks(corner=corner, f_bf=f_bf, shift_ptrim=np.array([-1e6, 0.0, 1e6]),
+    return Blocks(corner=corner, f_bf=f_bf, shift_ptrim=(np.array(PTRIMS) - 3) * 1e6 / 4,
                   kvp8=kvp * (0.6 + 0.8 * np.array(PTRIMS) / 7),
                   kvp_band=kvp_band, kappa=0.0, swing_vpp=1.4,
                   icp_up=np.full(3, 300e-6), icp_dn=np.full(3, 300e-6), r_f=8e3, c_f=0.6e-12,

@@ -54,7 +54,8 @@ class Tabled:
             return self.scale * self.b.f(band, fine, vp, ptrim)
         dv = np.asarray(vp) - self.b.vref
         return self.scale * (np.interp(k, self.CODES, self.fv[band]) + self.shift[ptrim]
-                             + self.kvp_t[band, ptrim] * dv * (1.0 + self.b.kappa * dv))
+                             + self.kvp_t[band, ptrim] * dv
+                             * (1.0 + self.b.kappa * dv + self.b.gamma * dv ** 2))
 
 
 def tabled(blocks):

@@ -30,53 +30,65 @@ NEEDS = {"osc_f": ("osc", "osc_reg", "osc_pk", "bias", "div_cml"),
          "osc_start": ("osc", "osc_reg", "bias", "div_cml"),
          "edge_noise": ("div_cml", "div_buf", "div_tspc", "div_out", "ref_in", "pfd", "bbpd")}
 
-# Oscillator schedule. Phase A: fine 512 (the DAC settled by the operating point), every
-# band/vp/ptrim point. Phases B and C: the fine code steps to 0, then to 1023; the DAC's output RC
-# settles slowly (tau ~ 2-3 ns, and the varactor's channel nodes behind it), so band 8 is watched in
-# 1 ns windows and fitted as f(t) = f_end + B e^{-t/tau} (f_end and tau_dac), and bands 0 and 15,
-# measured next, are corrected for the DAC's remaining step (linear in code between 512 and the end
-# code).
-# The table is read from the run state: enable high from the operating point (the regulator's
-# step latched, vg at the run level, start low), the tank kicked to about its swing by a bench
-# charge pulse. A start from a 0.1 mV kick through the start level (the ISF deck's, which gives the
-# start-up time) leaves the core some 10 MHz above this state for tens of ns while the run level
-# and the swing settle (at slow the start level holds to ~25 ns at twice the run state's swing).
-# The start-up time comes from its own deck (osc_start.sp), started as the IP is.
-T_START = 6e-9       # from the kick to the first segment: the swing within 0.3 %, f within
-                     # 0.4 MHz of its value 5 ns later (typ), moving 0.06 MHz/ns
+# Oscillator schedule (osc_f.sp). The run state first: enable high from the operating point (the
+# regulator's step latched, vg at the run level, start low), the tank kicked to about its swing by
+# a bench charge pulse, one window at band 0 (df/dvg's reference, osc_isf.sp's same window with vg
+# raised, and the start deck's swing). Then the IP's own state (ip_deck, below), where the table is
+# read. Phase A: fine 512, every band/vp/ptrim point, each vp point settled for the switched
+# segments. Phases B and C: the fine code steps to 0, then to 1023; the DAC's output RC settles
+# slowly (tau ~ 2-3 ns, and the varactor's channel nodes behind it), so the band the last phase
+# ended on is watched in 1 ns windows and fitted as f(t) = f_end + B e^{-t/tau} (f_end and
+# tau_dac), and the other bands, measured next, are corrected for the DAC's remaining step (linear
+# in code between 512 and the end code). The start-up time comes from its own deck
+# (osc_start.sp), started as the IP is.
+T_START = 6e-9       # from the run state's kick to its window: the swing within 0.3 %
 Q_START = 0.4e-12    # C into tp and out of tn (40 mA for 10 ps): ~0.8 V differential
-T_SEG = 1.2e-9       # each segment: 0.4 ns settle (a vp step: within 0.2 MHz at typ), the last
-T_MEAS = 0.8e-9      # 0.8 ns measured (about six periods)
+T_SEG = 1.2e-9       # the run state's window ends here, and a fine phase's segment: 0.4 ns
+T_MEAS = 0.8e-9      # settled, the last 0.8 ns measured (about six periods)
 T_TAIL = 8e-9        # watched after each fine step (about three DAC time constants; 6 ns put
                      # band 0 at fine 1023 18 MHz high at typ)
 T_BAND = 2e-9        # more settling after a band switch (the bank's bias RC and the swing's recovery)
 MIN_CYC_SEG = 4      # crossings less one in a segment's window (0.8 ns: 5-6 at 7-8 GHz)
+T_VP = 3.5e-9        # a vp step with ptrim bit 2 on vp: its segment's node follows through its
+                     # 1u/2u gates with tau ~0.8 ns at ss, -40 C (bits 0 and 1: <= 0.4 ns)
+T_VP_FAST = 1.6e-9   # a vp step with bit 2 parked at vref
+T_PT = 1.0e-9        # a ptrim change at vp = vref (no segment node moves)
+MEAS_PTRIMS = (0, 1, 2, 3, 4)   # band 8: no bit, each bit alone, and 3; 5-7 from the bits
 
 
 def osc_points():
-    """(band, fine, dv, ptrim, kind): kind 'seg' (settled segment) or 'tail' (DAC settling).
-    Each fine step is watched on the band the previous phase ended on, so no band switch lands
-    inside the settling fit."""
-    mid = [(0, 512, 0.0, 3), (0, 512, -DV, 3), (0, 512, DV, 3),
-           (15, 512, 0.0, 3), (15, 512, -DV, 3), (15, 512, DV, 3),
-           (8, 512, 0.0, 0), (8, 512, -DV, 0), (8, 512, DV, 0),
-           (8, 512, 0.0, 7), (8, 512, -DV, 7), (8, 512, DV, 7),
-           (8, 512, -DV, 3), (8, 512, DV, 3), (8, 512, 0.0, 3)]
-    pts = [p + ("seg",) for p in mid]
-    pts += [(8, 0, 0.0, 3, "tail"), (15, 0, 0.0, 3, "seg"), (0, 0, 0.0, 3, "seg")]
-    pts += [(0, 1023, 0.0, 3, "tail"), (8, 1023, 0.0, 3, "seg"), (15, 1023, 0.0, 3, "seg")]
+    """(band, fine, dv, ptrim, kind, settle, meas), kind 'seg' (settled segment) or 'tail' (DAC
+    settling), in the IP's state. vp steps with ptrim held, ptrim steps at vp = vref. Each fine
+    step is watched on the band the previous phase ended on, so no band switch lands inside the
+    settling fit."""
+    pts, last = [], (8, 512, 0.0, 4)
+    def seg(band, dv, p):
+        nonlocal last
+        if band != last[0]:
+            settle = T_BAND + T_VP_FAST
+        elif dv == last[2]:
+            settle = T_PT
+        else:
+            settle = T_VP if (p | last[3]) & 4 else T_VP_FAST
+        pts.append((band, 512, dv, p, "seg", settle, T_MEAS))
+        last = (band, 512, dv, p)
+    seg(8, 0.0, 3)
+    for dv in (-DVS, DVS, -DV, DV):
+        seg(8, dv, 3)
+    for p in (4, 2, 1, 0):
+        for dv in (0.0, -DVS, DVS):
+            seg(8, dv, p)
+    for b in (0, 15):
+        for dv in (0.0, -DVS, DVS):
+            seg(b, dv, 3)
+    fines = [(15, 0, "tail"), (8, 0, "seg"), (0, 0, "seg"),
+             (0, 1023, "tail"), (8, 1023, "seg"), (15, 1023, "seg")]
+    for b, k, kind in fines:
+        if kind == "tail":
+            pts.append((b, k, 0.0, 3, "tail", 1e-9, T_TAIL - 1e-9))
+        else:
+            pts.append((b, k, 0.0, 3, "seg", T_SEG - T_MEAS + T_BAND, T_MEAS))
     return pts
-
-
-def osc_schedule(points):
-    """Start of each point, its measuring window, and the end of the run."""
-    t, rows, band = T_START, [], points[0][0]
-    for pt in points:
-        d = T_TAIL if pt[4] == "tail" else T_SEG + (T_BAND if pt[0] != band else 0.0)
-        band = pt[0]
-        rows.append((t, (t + d - T_MEAS, t + d) if pt[4] == "seg" else (t + 1e-9, t + d)))
-        t += d
-    return rows, t
 
 
 class FitError(RuntimeError):
@@ -137,18 +149,6 @@ def codes_inc(vdd, tail, band, fine, ptrim, dv=0.0):
             lines.append(f"X{name}{bit}inv {name}{bit} {name}{bit}s vdd 0 sg13g2_inv_1")
     lines.append(f"Vdv vp vrb {_pwl(_seq(dv))}")
     return "\n".join(lines) + "\n"
-
-
-PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}
-
-
-def schedule_inc(points, vdd, tail):
-    """osc_f.sp's codes over its schedule of points, and the run."""
-    rows, t_end = osc_schedule(points)
-    starts = [0.0] + [r[0] for r in rows[1:]]
-    col = lambda i: [(t, pt[i]) for t, pt in zip(starts, points)]
-    inc = codes_inc(vdd, tail, col(0), col(1), col(3), col(2))
-    return inc + f".tran 2.5p {t_end * 1e9:.3f}n 0 2.5p\n", rows
 
 
 PROCESS = {"typ": "tt", "slow": "ss", "fast": "ff"}
@@ -281,65 +281,69 @@ def _settling(tw, fw):
     return best[1], best[2]
 
 
-def fit_osc(run, vdd):
+def fit_osc(run, vdd, search=False, ip=True):
+    """The oscillator's table in the IP's state (ip_deck): at run.tail, or, with search, at the
+    code that the logic's search keeps (run.tail is set to it); with ip False in the run state."""
     pts = osc_points()
-    inc, rows = schedule_inc(pts, vdd, run.tail)
-    inc = _enable_line(vdd, "run") + "\n" + inc + control(
-        ["v(tp)-v(tn)", "v(vg)"], "osc_f.dat", None)
-    wall = run.run("osc_f", {"osc_f_codes.inc": inc}, ["osc_f.dat"])
-    d = np.loadtxt(run.dir / "osc_f.dat")
-    t, x, vg = d[:, 0], d[:, 1], d[:, 3]
-    tc = _crossings(t, x)
-    for n, (pt, (_, (w0, w1))) in enumerate(zip(pts, rows)):
-        amp = np.abs(x[(t >= w0) & (t <= w1)]).max(initial=0.0)
-        if amp < MIN_SWING:
-            late = t >= w0
-            big = np.nonzero(np.abs(x[late]) >= MIN_SWING)[0]
-            why = (f"the core started late: its swing first reached {MIN_SWING * 1e3:.0f} mV at "
-                   f"{t[late][big[0]] * 1e9:.1f} ns, after the {T_START * 1e9:.0f} ns that this "
-                   f"deck allows after its kick" if n == 0 and len(big) else
-                   "the core did not hold the run state's kick at this corner" if n == 0 else
-                   f"the core stopped at band {pt[0]} fine {pt[1]} vp = vref {pt[2]:+.2f} V "
-                   f"ptrim {pt[3]}")
-            i = np.argmax(np.abs(x[late]))
-            raise FitError(
-                f"osc_f: the oscillator is not oscillating at {w0 * 1e9:.0f} ns after enable "
-                f"(differential peak {amp * 1e3:.2f} mV < "
-                f"{MIN_SWING * 1e3:.0f} mV; the largest from there to the run's end "
-                f"{abs(x[late][i]) * 1e3:.2f} mV at {t[late][i] * 1e9:.0f} ns; the kick was "
-                f"{Q_START * 1e12:.1f} pC): {why}")
+    r = ip_deck(run, vdd, pts, search, "osc_f", ip)
+    t, x, vg, tc, rows = r["t"], r["x"], r["vg"], r["tc"], r["rows"]
+    run.tail = r["kept"]
+    w0 = r["first"]
+    amp = np.abs(x[(t >= w0[0]) & (t <= w0[1])]).max(initial=0.0)
+    if amp < MIN_SWING:
+        raise FitError(f"osc_f: the run state's kick did not start the core (differential peak "
+                       f"{amp * 1e3:.2f} mV at {w0[0] * 1e9:.1f} ns; the kick was "
+                       f"{Q_START * 1e12:.1f} pC)")
     f = {}
     k_now, tau = 512.0, None
-    for i, (pt, (t0, (w0, w1))) in enumerate(zip(pts, rows)):
-        band, k, dv, p, kind = pt
+    for pt, (t0, (wa, wb)) in zip(pts, rows):
+        band, k, dv, p, kind = pt[:5]
         if kind == "tail":              # the DAC settles from k_now towards k
-            tw = np.arange(w0, w1 - 0.99e-9, 1e-9)
+            tw = np.arange(wa, wb - 0.99e-9, 1e-9)
             fw = np.array([_freq(tc, a, a + 1e-9, 6) for a in tw])
             f_end, tau = _settling(tw + 0.5e-9 - t0, fw)
             f[(band, k, dv, p)] = f_end
             k_start, t_step = k_now, t0
-            k_now = k + (k_start - k) * np.exp(-(t0 + T_TAIL - t_step) / tau)
+            k_now = k + (k_start - k) * np.exp(-(wb - t_step) / tau)
             continue
-        fm = _freq(tc, w0, w1, MIN_CYC_SEG)
+        fm = _freq(tc, wa, wb, MIN_CYC_SEG)
         if k != 512:                    # correct for the DAC's remaining step (linear in code)
-            k_mid = k + (k_start - k) * np.exp(-((w0 + w1) / 2 - t_step) / tau)
+            k_mid = k + (k_start - k) * np.exp(-((wa + wb) / 2 - t_step) / tau)
             f512 = f[(band, 512, 0.0, 3)]
             fm = f512 + (fm - f512) * (k - 512) / (k_mid - 512)
-            k_now = k + (k_start - k) * np.exp(-(t0 + T_SEG - t_step) / tau)
+            k_now = k + (k_start - k) * np.exp(-(wb - t_step) / tau)
         f[(band, k, dv, p)] = fm
-    w0 = rows[0][1]
     sel = (t >= w0[0]) & (t <= w0[1])
-    swing = x[sel].max() - x[sel].min()
+    swing = x[sel].max() - x[sel].min()           # the run state's (the start deck's reference)
+    wi = rows[0][1]
+    sel8 = (t >= wi[0]) & (t <= wi[1])
+    swing_ip = x[sel8].max() - x[sel8].min()
     f_bf = np.array([[f[(b, k, 0.0, 3)] for k in FINES] for b in BANDS])
-    kvp8 = np.array([(f[(8, 512, DV, p)] - f[(8, 512, -DV, p)]) / (2 * DV) for p in PTRIMS])
-    kvp_band = np.array([(f[(b, 512, DV, 3)] - f[(b, 512, -DV, 3)]) / (2 * DV) for b in BANDS])
+    sec = lambda b, p, a: (f[(b, 512, a, p)] - f[(b, 512, -a, p)]) / (2 * a)
+    ratio = sec(8, 3, DV) / sec(8, 3, DVS)        # the cubic term from the two secants
+    gamma = (ratio - 1) / (DV ** 2 - ratio * DVS ** 2)
+    kss = lambda b, p: sec(b, p, DVS) / (1 + gamma * DVS ** 2)
+    k_meas = {p: kss(8, p) for p in MEAS_PTRIMS}
+    g_meas = {p: f[(8, 512, 0.0, p)] for p in MEAS_PTRIMS}
+    by_bits = lambda m, p: m[0] + sum(m[1 << i] - m[0] for i in range(3) if p >> i & 1)
+    kvp8 = np.array([k_meas[p] if p in k_meas else by_bits(k_meas, p) for p in PTRIMS])
+    shift = np.array([(g_meas[p] if p in g_meas else by_bits(g_meas, p)) - g_meas[3]
+                      for p in PTRIMS])
+    kvp_band = np.array([kss(b, 3) for b in BANDS])
     curv = (f[(8, 512, DV, 3)] + f[(8, 512, -DV, 3)] - 2 * f[(8, 512, 0.0, 3)]) / (2 * DV ** 2)
-    shift = np.array([f[(8, 512, 0.0, p)] - f[(8, 512, 0.0, 3)] for p in PTRIMS])
-    n_sim = osc_schedule(pts)[1] * 1e9
-    w = rows[0][1]
-    vg_w0 = float(vg[(t >= w[0]) & (t <= w[1])].mean())
-    return dict(f=f, f_bf=f_bf, vg_w0=vg_w0, kvp8=kvp8, kvp_band=kvp_band, kappa=curv / kvp8[1],
-                shift=shift, swing=swing, tau_dac=tau, wall=wall, sim_ns=n_sim)
+    vg_w0 = float(vg[sel].mean())
+    f_run0 = _freq(tc, *w0, MIN_CYC_SEG)
+    run.log(f"osc_f: the run state's first window {f_run0 / 1e9:.5f} GHz, {swing:.3f} Vpp; the "
+            f"{'IP' if ip else 'run'} state's table at band 8, ptrim 3 {f[(8, 512, 0.0, 3)] / 1e9:.5f} GHz, {swing_ip:.3f} Vpp"
+            f" at tail_trim {run.tail}" + (" (the search's: " + ", ".join(
+                f"{c} {'high' if h > 0.5 else 'low'}" for _, c, h in r["reads"]) + ")"
+                if search else " (held)") + f"; Kvp at ptrim 3 {k_meas[3] / 1e6:.1f} MHz/V read, "
+            f"{by_bits(k_meas, 3) / 1e6:.1f} from its bits; secant over -+{DV:.2f} V "
+            f"{sec(8, 3, DV) / 1e6:.1f}, gamma {gamma:.3f} /V^2")
+    return dict(f=f, f_bf=f_bf, vg_w0=vg_w0, f_run0=f_run0, kvp8=kvp8, kvp_band=kvp_band,
+                kappa=curv / kvp8[3], gamma=gamma, shift=shift, swing=swing, swing_ip=swing_ip,
+                tau_dac=tau, wall=r["wall"], sim_ns=r["t_end"] * 1e9, kept=r["kept"],
+                reads=r["reads"], k_bits=by_bits(k_meas, 3))
 
 
 def control(vectors, out, t_end, search=None, vdd=None):
@@ -439,7 +443,7 @@ def ip_deck(run, vdd, points, search, alias, ip=True):
     rows, t_end = ip_schedule(points, t0)
     first = (T_START + T_SEG - T_MEAS, T_START + T_SEG)
     run0 = (0, 512, 0.0, 3)                       # the run state's first window (df/dvg, start)
-    seq = [(0.0, run0), (first[1], (start[0], start[1], 0.0, start[2]))]
+    seq = [(0.0, run0)] + ([(first[1], (start[0], start[1], 0.0, start[2]))] if ip else [])
     seq += [(r[0], pt[:4]) for r, pt in zip(rows, points)]
     col = lambda i: [(t, st[[0, 1, 3, 2][i]]) for t, st in seq]
     en = ip_enable(vdd) if ip else _enable_line(vdd, "run") + "\n"
@@ -956,7 +960,7 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
             log(f"osc_start: under 90 % of the run state's swing at {T_STARTUP[0] * 1e9:.0f} ns: "
                 f"run to {T_STARTUP[1] * 1e9:.0f} ns")
             env = fit_start(run, vdd, T_STARTUP[1])
-        isf = fit_isf(run, vdd, osc["f"][(ISF_BAND, 512, 0.0, 3)])
+        isf = fit_isf(run, vdd, osc["f_run0"])
         onz = fit_osc_noise(run, vdd, isf)
         return isf, onz, ctrl, nz, vref, cp, pfd, pfd_edges, env, ends_f
 
@@ -975,7 +979,8 @@ def fit_all(run_dir, header, netlist, corner, vdd, log=print, temp=None):
     isf["dfdvg"] = dfdvg_of(osc, isf)
     coil = fit_coil(run, isf["f_isf"])      # the noise decks' carrier (Leeson's cross-check)
     b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
-               kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
+               kvp_band=osc["kvp_band"], kappa=osc["kappa"], gamma=osc["gamma"],
+               swing_vpp=osc["swing"],
                icp_up=cp["icp_up"], icp_dn=cp["icp_dn"], r_f=cp["r_f"], c_f=cp["c_f"],
                vref=vref, vdd=vdd, t_div=div["t_div"], t_rst=pfd["t_rst"], bb_offset=0.0,
                rp_tank=coil["rp_tank"], q_tank=coil["q_tank"], f_noise=nz["f_noise"],
@@ -1284,7 +1289,7 @@ def dfdvg_of(osc, isf):
     dv = isf["vg_w0"] - osc["vg_w0"]
     if abs(dv) < 2e-3:
         raise FitError(f"osc_isf: vg's current moved vg by only {dv * 1e3:.2f} mV")
-    return (isf["f_w0"] - osc["f"][(ISF_BAND, 512, 0.0, 3)]) / dv
+    return (isf["f_w0"] - osc["f_run0"]) / dv
 
 
 def fit_shape(run, vdd, f_est):
@@ -1740,7 +1745,8 @@ def fit_det_q(run, vdd, r_f, fref=250e6):
 def fit_loop(run_dir, header, netlist, corner, vdd, log=print):
     """The loop bench's blocks at one corner: what the preset's first estimate, the settling run
     and the model's loop use, no more. The oscillator's table with band 0's fine shape (the band
-    and fine code nearest N fref, the DAC's settling), vref, the pump's currents, R and C, the PFD's
+    and fine code nearest N fref, the DAC's settling), read in the run state where the loop's own
+    decks start (enable high from the operating point), vref, the pump's currents, R and C, the PFD's
     reset pulse, and the detectors' charge and the arbiter's flip on the IP's divided path. Two
     decks at a time; the divider's latency, the coil, the start-up and the noise decks are the
     model bench's. Returns (Blocks, {figure: value})."""
@@ -1758,11 +1764,12 @@ def fit_loop(run_dir, header, netlist, corner, vdd, log=print):
         return shape, vref, cp, fit_pfd(run, vdd), fit_det_q(run, vdd, cp["r_f"])
 
     with ThreadPoolExecutor(2) as ex:
-        fa, fb = ex.submit(fit_osc, run, vdd), ex.submit(side_b)
+        fa, fb = ex.submit(fit_osc, run, vdd, False, False), ex.submit(side_b)
         osc = fa.result()
         shape, vref, cp, pfd, det = fb.result()
     b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
-               kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
+               kvp_band=osc["kvp_band"], kappa=osc["kappa"], gamma=osc["gamma"],
+               swing_vpp=osc["swing"],
                icp_up=cp["icp_up"], icp_dn=cp["icp_dn"], r_f=cp["r_f"], c_f=cp["c_f"],
                vref=vref, vdd=vdd, t_div=float("nan"), t_rst=pfd["t_rst"],
                bb_offset=det["bb_offset"], tau_dac=osc["tau_dac"], q_e=det["q_e"],
@@ -1791,11 +1798,12 @@ def fit_trim(run_dir, header, netlist, corner, vdd, log=print):
         return vref, fit_cp(run, vref)
 
     with ThreadPoolExecutor(2) as ex:
-        fa, fb = ex.submit(fit_osc, run, vdd), ex.submit(side_b)
+        fa, fb = ex.submit(fit_osc, run, vdd, True), ex.submit(side_b)
         osc = fa.result()
         vref, cp = fb.result()
     b = Blocks(corner=corner, f_bf=osc["f_bf"], shift_ptrim=osc["shift"], kvp8=osc["kvp8"],
-               kvp_band=osc["kvp_band"], kappa=osc["kappa"], swing_vpp=osc["swing"],
+               kvp_band=osc["kvp_band"], kappa=osc["kappa"], gamma=osc["gamma"],
+               swing_vpp=osc["swing"],
                icp_up=cp["icp_up"], icp_dn=cp["icp_dn"], r_f=cp["r_f"], c_f=cp["c_f"],
                vref=vref, vdd=vdd, t_div=float("nan"), t_rst=float("nan"), bb_offset=0.0,
                tau_dac=osc["tau_dac"],

@@ -1115,3 +1115,31 @@ unless a note says otherwise; the run that showed each is named.
   fits: typ 544, slow 508-517, fast 521 ns, as before at typ and slow (seeds 3, 4 and 6 at slow
   had read 777-869 ns with the far side's reversal taken even after a pull-in); tb/run.sh 39 of
   39, rtl bench 28 of 28 cases (design runs).
+
+## The fit's Kvp in the IP's own state (model/fit.py, osc_f.sp, pfd_kvp.sp; benches `trim`, `model`, `pfd`)
+
+- **The fit read Kvp 13-15 % below the circuit.** At ss, 1.26 V, -40 C the fit gave band 9 at
+  ptrim 4 347.6 MHz/V and band 10 at ptrim 3 318.5, against 407.5 and 366.0 read with vp held
+  -+50 mV for 5 ns after an enable edge and the logic's tail_trim search (kept code 9, as held);
+  with that Kvp the reset table's bandwidth reached 6.92 MHz where the model read 5.68 (`trim`
+  bench with its check deck, design run on the commit that added it). Causes: (1) the fit decks
+  start in the run state, enable high from the operating point; as the swing builds, the source
+  node steps from 0.07 to 0.2 V and the tail legs' gate capacitance carries part of it onto the
+  tail line, +10.8 mV, which the line's 300 kohm and 7.5 pF hold for microseconds. The core then
+  ran 1.50 Vpp at band 8, code 9, where the IP, started by an enable edge with the line shorted
+  for its first 41-62 ns, runs 1.22 Vpp (line within 0.4 mV of the diode), f 14 MHz higher, and
+  Kvp at ptrim 4 350 against 416 MHz/V (held -+50 mV, scratch runs of osc_f.sp both ways).
+  (2) each vp point was read 0.4-1.2 ns after its step, while ptrim bit 2's segment node follows
+  through its 1u/2u gates with tau ~0.8 ns at ss, -40 C (the cell's comment had its pole above
+  1 GHz), and ptrim 3's points came after ptrim 7's at +0.15 V with bit 2 parking as vp stepped
+  -0.3 V. (3) The secant over -+0.15 V reads 4-5 % below the slope at vref. Fix: osc_f.sp reads
+  the run state's window (df/dvg's and the start deck's reference), takes enable low for 10 ns
+  and high again as the IP starts, and reads the table 66 ns on (past the line's short) or, in
+  the `trim` bench, after the logic's tail_trim search at the osc bench's read times; vp points
+  -+50 mV with ptrim held, 3.5 ns to settle where bit 2 is on vp, ptrim changed only at vref;
+  Kvp at ptrim 0, 1, 2, 3 and 4 read, 5-7 the sum of their bits (ptrim 3 read 361.0 against 360.3
+  from its bits); a cubic term from the -+0.15 V secant. The `trim` bench's check deck compares
+  the fit with the circuit where the rows lie highest and lowest (row trim_kvp_gap): -0.7 and
+  +0.2 % at ss, 1.26 V, -40 C (design run). The pump bench's Kvp deck starts the same way and reads
+  -+50 mV held 3.5 ns. The loop bench's decks and fit, and the model bench's ISF, noise and drift
+  decks, still start in the run state (open list).
