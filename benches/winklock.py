@@ -367,7 +367,7 @@ def trim_figures(run_dir):
     # at the code that the logic's search keeps; those bands' rows again with it
     top, low = max(rows, key=lambda r: r[5]), min(rows, key=lambda r: r[4])
     pairs = sorted({(top[1], top[3]), (low[1], low[3])})
-    kvp_c, kept, chk = fit.fit_check(figs["run"], vdd, pairs, gamma=getattr(blocks, "gamma", 0.0))
+    kvp_c, kept, chk = fit.fit_check(figs["run"], vdd, pairs, gamma=blocks.gamma)
     say(f"check deck (osc_f.sp: the run state's window, standby, the IP's start, the logic's "
         f"tail_trim search, then -+{fit.DVS * 1e3:.0f} mV on vp held {fit.T_HOLD * 1e9:.1f} ns "
         f"at fine 512): kept code {kept} (reads " + ", ".join(

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .blocks import BANDS, DV, FINES, PTRIMS, Blocks
+from .blocks import BANDS, DV, DVS, FINES, PTRIMS, Blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "fit"
@@ -343,7 +343,7 @@ def fit_osc(run, vdd, search=False, ip=True):
     return dict(f=f, f_bf=f_bf, vg_w0=vg_w0, f_run0=f_run0, kvp8=kvp8, kvp_band=kvp_band,
                 kappa=curv / kvp8[3], gamma=gamma, shift=shift, swing=swing, swing_ip=swing_ip,
                 tau_dac=tau, wall=r["wall"], sim_ns=r["t_end"] * 1e9, kept=r["kept"],
-                reads=r["reads"], k_bits=by_bits(k_meas, 3))
+                reads=r["reads"])
 
 
 def control(vectors, out, t_end, search=None, vdd=None):
@@ -399,7 +399,6 @@ T_OFF = 10e-9        # enable low: the tank rings down, the window's capacitor d
 T_IP = 66e-9         # past the short's 62 ns and the swing's last step (0.4 mV on the line)
 CAL_READS = (61e-9, 69e-9, 77e-9, 85e-9)   # the osc bench's read times from enable
 T_CAL = 89e-9        # the kept code's table from here: its step settled (swing ~2 ns)
-DVS = 0.05          # the small-signal vp step either side of vref, V (a few pump pulses)
 T_HOLD = 5.0e-9      # a check hold: bit 2's segment (tau ~0.8 ns at ss, -40 C) settles first
 T_HOLD_MEAS = 1.5e-9  # read over a hold's last 1.5 ns (about 11 periods)
 

@@ -53,7 +53,8 @@ def loop_gain(blocks, band, ptrim, fref, sigma, ki=1, f=F_GRID, fine=None, parts
     tref = 1.0 / fref
     t_int = 2.5 * tref    # decision to the sampling clk_dig edge (1.5 Tref mean), then one more
                           # clk_dig half-cycle mean until the code holds over its cycle
-    return open_loop(f, blocks.kvp(band, ptrim) if kvp is None else kvp, icp, blocks.r_f, blocks.c_f, blocks.n_div, tref,
+    kvp = blocks.kvp(band, ptrim) if kvp is None else kvp
+    return open_loop(f, kvp, icp, blocks.r_f, blocks.c_f, blocks.n_div, tref,
                      kif, kbb(sigma), t_int, blocks.tau_dac, parts=parts)
 
 
