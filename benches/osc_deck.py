@@ -18,9 +18,9 @@ T_EN = 1.0          # ns, enable
 # again from code 8 at the band that the band search chose. Band 8 at its own code is the cold
 # start's result (the same search at the same state), so band 8 is searched once.
 TRIALS = 4
-PTRIM = 4           # the logic's table ptrim at bands 3-9, band 8's calibration among them;
-                    # bands 0-2 hold 5 there, which the deck cannot set (ptrim bits 0 and 1 share
-                    # one net in the osc instance), and bands 10-15 hold 3; at vp = vref ptrim
+PTRIM = 3           # the logic's table ptrim at bands 4-11, band 8's calibration among them;
+                    # bands 0-3 hold 4 and bands 12-15 hold 2, which the deck cannot set
+                    # (ptrim bits 0 and 1 share one net in the osc instance); at vp = vref ptrim
                     # moves f by at most ~2.9 MHz over its whole range
 CAL_STATE = (8, 512, PTRIM, 0.0)
 # Bands 0 and 15 are calibrated at the fine end where each alone serves (the range's ends, where

@@ -31,10 +31,10 @@ Xbbpd ref div clk_dig den bb0 bb1 vdd 0 bbpd
 vho hold 0 0
 Xbias en ibias_osc ibias_cp ibias_reg vref vtc fst vdd 0 bias
 Xcp up upb dn dnb vp vref ibias_cp en hold vdd 0 cp
-* ptrim 4 (100b), the logic's table at band 8, through kit buffers
-Xp0 p0 lo vdd 0 sg13g2_buf_1
-Xp1 p1 lo vdd 0 sg13g2_buf_1
-Xp2 p2 hi vdd 0 sg13g2_buf_1
+* ptrim 3 (011b), the logic's table at band 8, through kit buffers
+Xp0 p0 hi vdd 0 sg13g2_buf_1
+Xp1 p1 hi vdd 0 sg13g2_buf_1
+Xp2 p2 lo vdd 0 sg13g2_buf_1
 Xvl vdd vdd vp vref p0 p1 p2 vdd 0 osc_prop
 * ibias_osc into a copy of the oscillator's tail diode (XMB)
 XMosc ibias_osc ibias_osc 0 0 sg13_lv_nmos w=8u l=0.26u ng=4 ad=1.52p as=2.12p pd=1.52u ps=6.12u

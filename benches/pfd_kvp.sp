@@ -1,6 +1,6 @@
 * pfd_kvp: the oscillator's proportional gain Kvp for the pfd bench (run by benches/pfd_bench.py).
 * osc + osc_reg + bias + coil as in the loop (20 fF PHY clock buffer a side, div_cml on the tank),
-* band 8, fine 512, ptrim 4 (the logic's table at band 8) through kit buffers, the held tail_trim.
+* band 8, fine 512, ptrim 3 (the logic's table at band 8) through kit buffers, the held tail_trim.
 * The IP's own state: bias on from the operating point (as through standby), osc_en rising at
 * 0.1 ns, so the tail line's short holds the line while the swing builds and lets go 41-62 ns on
 * (from enable high at the operating point the line keeps the source node's step, some 10 mV, for
@@ -20,7 +20,7 @@ XMcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=16u l=2u ng=2 m=1 ad=4.24p as=4.24p pd
 Xtc t0 t1 t2 t3 vdd 0 tail_code  $ the held tail_trim code of this corner (benches/tail_code.inc)
 Xreg en vg start ibias_reg fst vdd 0 osc_reg
 Xpk tp tn en swing_hi swing_ok vdd 0 osc_pk
-* codes through kit buffers: band 8 = 1000b, fine 512 = bit 9, ptrim 4 = 100b
+* codes through kit buffers: band 8 = 1000b, fine 512 = bit 9, ptrim 3 = 011b
 Xb0 b0 lo vdd 0 sg13g2_buf_1
 Xb1 b1 lo vdd 0 sg13g2_buf_1
 Xb2 b2 lo vdd 0 sg13g2_buf_1
@@ -35,9 +35,9 @@ Xf6 f6 lo vdd 0 sg13g2_buf_1
 Xf7 f7 lo vdd 0 sg13g2_buf_1
 Xf8 f8 lo vdd 0 sg13g2_buf_1
 Xf9 f9 hi vdd 0 sg13g2_buf_1
-Xp0 p0 lo vdd 0 sg13g2_buf_1
-Xp1 p1 lo vdd 0 sg13g2_buf_1
-Xp2 p2 hi vdd 0 sg13g2_buf_1
+Xp0 p0 hi vdd 0 sg13g2_buf_1
+Xp1 p1 hi vdd 0 sg13g2_buf_1
+Xp2 p2 lo vdd 0 sg13g2_buf_1
 Xosc tp tn vg vp vref ibias_osc vtc b0 b1 b2 b3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 p0 p1 p2 t0 t1 t2 t3 start en fst
 + vdd 0 osc
 Xcoil tp tn vdd coil

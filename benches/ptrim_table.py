@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """The logic's reset ptrim table from trim bench run folders: per band, the code whose bandwidth
 over every run lies most nearly centred in the specification's 3-6 MHz (the greatest least ratio
-to either limit), peaking within 1.5 dB. Each band is judged at its own fine mid (fref = f / N,
-outside the reference range for the bands that lock only below it), bw_min with the integral path
-off, bw_max and peaking with it at model.linear.SIGMA_FLOOR.
+to either limit), peaking within 1.5 dB. Each band is judged where the trim rows judge it: at
+every reference of the range that it reaches inside its fine range at that code; a band that
+reaches none in any run, at its own fine mid. bw_min with the integral path off, bw_max and
+peaking with it at model.linear.SIGMA_FLOOR.
 
     python3 benches/ptrim_table.py RUN_DIR...   RUN_DIR: build/.../spec/trim/<point>, each with
                                                 trim_blocks.pkl; exit 1 when rtl/pll_ctrl.sv's
@@ -17,14 +18,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import linear  # noqa: E402
+from benches.winklock import FREFS  # noqa: E402
 
 BW_LO, BW_HI, PEAK = 3e6, 6e6, 1.5      # specification, "Loop bandwidth and peaking"
 
 
 def spans(fits, band, ptrim):
     """(least bw, greatest bw, greatest peaking) of a band at one ptrim over the fits."""
-    rows = [linear.bw_bounds(b, band, ptrim, b.f_vref(band, 512) / b.n_div, fine=512)
-            for b in fits]
+    pts = [(b, fref, k) for b in fits for fref, bb, k in linear.locking_points(
+        b, FREFS, [ptrim] * 16) if bb == band]
+    if not pts:
+        pts = [(b, b.f_vref(band, 512) / b.n_div, 512) for b in fits]
+    rows = [linear.bw_bounds(b, band, ptrim, fref, fine=k) for b, fref, k in pts]
     return min(r[0] for r in rows), max(r[1] for r in rows), max(r[2] for r in rows)
 
 

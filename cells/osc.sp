@@ -176,8 +176,8 @@ XMF2 x2 vf x2 vss sg13_lv_nmos w=19u l=0.26u ng=10 ad=3.61p as=4.18p pd=3.8u ps=
 * base 0.6x always on vp; segments 0.114x/0.229x/0.457x (binary, 0.8x over 7 steps) switched
 * between vp (ptrim bit 1) and vref (bit 0, DR-7) by transmission gates, gated by the ptrim pin
 * and one kit inverter (NMOS 1u + PMOS 2u: a few kohm anywhere in vref +- 0.15 V at every corner;
-* bit 2's node follows vp with tau ~0.8 ns at ss, -40 C, a pole near 0.2 GHz: far above the
-* loop, but a Kvp read sooner than ~3 ns after a vp step reads bit 2 short)
+* the segments' Kvp follows a vp step with tau ~0.8 ns at ss, -40 C, a pole near 0.2 GHz: far
+* above the loop, but a Kvp read 2 ns after the step reads 6 % short at ptrim 3, 1.14 V)
 XMP1 vp tp vp vss sg13_lv_nmos w=14u l=0.26u ng=8 ad=2.66p as=3.19p pd=3.04u ps=7.14u
 XMP2 vp tn vp vss sg13_lv_nmos w=14u l=0.26u ng=8 ad=2.66p as=3.19p pd=3.04u ps=7.14u
 

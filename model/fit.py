@@ -49,28 +49,31 @@ T_TAIL = 8e-9        # watched after each fine step (about three DAC time consta
                      # band 0 at fine 1023 18 MHz high at typ)
 T_BAND = 2e-9        # more settling after a band switch (the bank's bias RC and the swing's recovery)
 MIN_CYC_SEG = 4      # crossings less one in a segment's window (0.8 ns: 5-6 at 7-8 GHz)
-T_VP = 3.5e-9        # a vp step with ptrim bit 2 on vp: its segment's node follows through its
-                     # 1u/2u gates with tau ~0.8 ns at ss, -40 C (bits 0 and 1: <= 0.4 ns)
-T_VP_FAST = 1.6e-9   # a vp step with bit 2 parked at vref
+T_VP = 3.5e-9        # a vp step: each segment's node follows through its gates with tau ~0.8 ns
+                     # at ss, -40 C, bits 0 and 1 as bit 2 (band 15, ptrim 3, 1.14 V: 1.6 ns
+                     # read 6.3 % low, 3.5 ns 0.4 %, against 8.5 ns)
 T_PT = 1.0e-9        # a ptrim change at vp = vref (no segment node moves)
+T_BANK = 6.5e-9      # a band switch before a Kvp read: the bank's bits creep for ns (8 to 15 at
+                     # ss, -40 C: -0.6 MHz/ns at 6.5 ns), so each band's -+DVS pair is read
+                     # -, +, - and the two - reads averaged, which takes out a linear drift
 MEAS_PTRIMS = (0, 1, 2, 3, 4)   # band 8: no bit, each bit alone, and 3; 5-7 from the bits
 
 
-def osc_points():
+def osc_points(last):
     """(band, fine, dv, ptrim, kind, settle, meas), kind 'seg' (settled segment) or 'tail' (DAC
-    settling), in the IP's state. vp steps with ptrim held, ptrim steps at vp = vref. Each fine
-    step is watched on the band the previous phase ended on, so no band switch lands inside the
-    settling fit."""
-    pts, last = [], (8, 512, 0.0, 4)
-    def seg(band, dv, p):
+    settling), after the state `last` (band, fine, dv, ptrim). vp steps with ptrim held, ptrim
+    steps at vp = vref. Each fine step is watched on the band the previous phase ended on, so no
+    band switch lands inside the settling fit."""
+    pts = []
+    def seg(band, dv, p, kind="seg"):
         nonlocal last
         if band != last[0]:
-            settle = T_BAND + T_VP_FAST
+            settle = T_BANK
         elif dv == last[2]:
             settle = T_PT
         else:
-            settle = T_VP if (p | last[3]) & 4 else T_VP_FAST
-        pts.append((band, 512, dv, p, "seg", settle, T_MEAS))
+            settle = T_VP
+        pts.append((band, 512, dv, p, kind, settle, T_MEAS))
         last = (band, 512, dv, p)
     seg(8, 0.0, 3)
     for dv in (-DVS, DVS, -DV, DV):
@@ -81,6 +84,7 @@ def osc_points():
     for b in (0, 15):
         for dv in (0.0, -DVS, DVS):
             seg(b, dv, 3)
+        seg(b, -DVS, 3, "back")
     fines = [(15, 0, "tail"), (8, 0, "seg"), (0, 0, "seg"),
              (0, 1023, "tail"), (8, 1023, "seg"), (15, 1023, "seg")]
     for b, k, kind in fines:
@@ -284,7 +288,7 @@ def _settling(tw, fw):
 def fit_osc(run, vdd, search=False, ip=True):
     """The oscillator's table in the IP's state (ip_deck): at run.tail, or, with search, at the
     code that the logic's search keeps (run.tail is set to it); with ip False in the run state."""
-    pts = osc_points()
+    pts = osc_points(ip_start() if ip else RUN0)
     r = ip_deck(run, vdd, pts, search, "osc_f", ip)
     t, x, vg, tc, rows = r["t"], r["x"], r["vg"], r["tc"], r["rows"]
     run.tail = r["kept"]
@@ -307,6 +311,9 @@ def fit_osc(run, vdd, search=False, ip=True):
             k_now = k + (k_start - k) * np.exp(-(wb - t_step) / tau)
             continue
         fm = _freq(tc, wa, wb, MIN_CYC_SEG)
+        if kind == "back":
+            f[(band, k, dv, p, kind)] = fm
+            continue
         if k != 512:                    # correct for the DAC's remaining step (linear in code)
             k_mid = k + (k_start - k) * np.exp(-((wa + wb) / 2 - t_step) / tau)
             f512 = f[(band, 512, 0.0, 3)]
@@ -329,7 +336,9 @@ def fit_osc(run, vdd, search=False, ip=True):
     kvp8 = np.array([k_meas[p] if p in k_meas else by_bits(k_meas, p) for p in PTRIMS])
     shift = np.array([(g_meas[p] if p in g_meas else by_bits(g_meas, p)) - g_meas[3]
                       for p in PTRIMS])
-    kvp_band = np.array([kss(b, 3) for b in BANDS])
+    back = lambda b: (f[(b, 512, DVS, 3)] - (f[(b, 512, -DVS, 3)] + f[(b, 512, -DVS, 3, "back")])
+                      / 2) / (2 * DVS) / (1 + gamma * DVS ** 2)
+    kvp_band = np.array([back(b) if b != 8 else kss(8, 3) for b in BANDS])
     curv = (f[(8, 512, DV, 3)] + f[(8, 512, -DV, 3)] - 2 * f[(8, 512, 0.0, 3)]) / (2 * DV ** 2)
     vg_w0 = float(vg[sel].mean())
     f_run0 = _freq(tc, *w0, MIN_CYC_SEG)
@@ -429,20 +438,27 @@ def ip_schedule(points, t0):
     return rows, t
 
 
+RUN0 = (0, 512, 0.0, 3)   # the run state's first window (df/dvg, start): band, fine, dv, ptrim
+
+
+def ip_start():
+    """The logic's cold start: band 8 at its ptrim, vp at vref."""
+    from .linear import logic_table
+    return (8, 512, 0.0, logic_table()[8])
+
+
 def ip_deck(run, vdd, points, search, alias, ip=True):
     """Run osc_f.sp through the run state's first window, standby and the IP's start (the held
     code, or the search), then `points`; with ip False, `points` follow the first window in the
     run state (the loop bench's own decks start there). Returns a dict of the waveform, its
     crossings, the points' windows, the first window, the code and the search's reads."""
-    from .linear import logic_table
-    start = (8, 512, logic_table()[8])            # the logic's cold start: band 8 at its ptrim
+    start = ip_start()
     if search and not ip:
         raise FitError("the tail_trim search runs from the IP's start only")
     t0 = t_on() + (T_CAL if search else T_IP) if ip else T_START + T_SEG
     rows, t_end = ip_schedule(points, t0)
     first = (T_START + T_SEG - T_MEAS, T_START + T_SEG)
-    run0 = (0, 512, 0.0, 3)                       # the run state's first window (df/dvg, start)
-    seq = [(0.0, run0)] + ([(first[1], (start[0], start[1], 0.0, start[2]))] if ip else [])
+    seq = [(0.0, RUN0)] + ([(first[1], start)] if ip else [])
     seq += [(r[0], pt[:4]) for r, pt in zip(rows, points)]
     col = lambda i: [(t, st[[0, 1, 3, 2][i]]) for t, st in seq]
     en = ip_enable(vdd) if ip else _enable_line(vdd, "run") + "\n"
@@ -471,19 +487,23 @@ def ip_deck(run, vdd, points, search, alias, ip=True):
 
 
 def check_points(pairs):
-    """The check's holds at each (band, ptrim): vref, then vref -+ DVS, each held T_HOLD."""
+    """The check's holds at each (band, ptrim): vref, then vref - DVS, + DVS and - DVS again, each
+    held T_HOLD."""
     pts = []
     for b, p in pairs:
-        pts.append((b, 512, 0.0, p, "chk", T_BAND + 1e-9, T_MEAS))
-        pts += [(b, 512, dv, p, "chk", T_HOLD - T_HOLD_MEAS, T_HOLD_MEAS) for dv in (-DVS, DVS)]
+        pts.append((b, 512, 0.0, p, "chk", T_BANK, T_MEAS))
+        pts += [(b, 512, dv, p, kind, T_HOLD - T_HOLD_MEAS, T_HOLD_MEAS)
+                for dv, kind in ((-DVS, "chk"), (DVS, "chk"), (-DVS, "back"))]
     return pts
 
 
 def kvp_read(tc, points, rows, gamma=0.0):
-    """{(band, ptrim): small-signal Kvp} from each pair of -+DVS holds (the cubic term's share
-    at DVS taken out with gamma)."""
-    f = {pt[:4]: _freq(tc, w0, w1, MIN_CYC_SEG) for pt, (_, (w0, w1)) in zip(points, rows)}
-    return {(b, p): (f[(b, k, DVS, p)] - f[(b, k, -DVS, p)]) / (2 * DVS) / (1 + gamma * DVS ** 2)
+    """{(band, ptrim): small-signal Kvp} from each band's -, +, - DVS holds, the + read against
+    the mean of the two - reads (the cubic term's share at DVS taken out with gamma)."""
+    f = {pt[:5]: _freq(tc, w0, w1, MIN_CYC_SEG) for pt, (_, (w0, w1)) in zip(points, rows)}
+    return {(b, p): (f[(b, k, DVS, p, "chk")] - (f[(b, k, -DVS, p, "chk")]
+                                                 + f[(b, k, -DVS, p, "back")]) / 2)
+            / (2 * DVS) / (1 + gamma * DVS ** 2)
             for b, k, dv, p, *_ in points if dv == 0.0}
 
 

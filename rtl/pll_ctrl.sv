@@ -10,7 +10,7 @@
 
 module pll_ctrl #(
   // Reset values of the tables: the model's fits (wink-lock registers, "Reset values").
-  parameter logic [47:0] PTRIM_RESET   = 48'h6926DB6DB924,   // ptrim 4 in bands 0-3, 3 in 4-11, 2 in 12-14, 3 at 15
+  parameter logic [47:0] PTRIM_RESET   = 48'h4926DB6DB924,   // ptrim 4 in bands 0-3, 3 in 4-11, 2 in 12-15
   parameter logic [63:0] KISEG_RESET   = 64'h212831415DA3FFFF, // 2040 .. 264: 17 MHz/us
   parameter logic [31:0] SEARCH_RESET  = {4'd0, 8'd187, 10'd772, 10'd512},  // cpc_up hop_hi hop_lo
   parameter logic [31:0] SEARCH2_RESET = {2'd0, 10'd650, 10'd17, 10'd425},  // fine_ctr step_c8 cpc_dn

@@ -1143,3 +1143,19 @@ unless a note says otherwise; the run that showed each is named.
   +0.2 % at ss, 1.26 V, -40 C (design run). The pump bench's Kvp deck starts the same way and reads
   -+50 mV held 3.5 ns. The loop bench's decks and fit, and the model bench's ISF, noise and drift
   decks, still start in the run state (open list).
+- **The loop bench at slow: no band held 8 GHz.** In the CI run on 2196784 the loop bench at slow
+  stopped before its first deck: the run state's table read band 8 at fine 512 7.2345 GHz, between
+  band 0's 7.1094 and its own fine 0 (7.5480). Its first point followed the run state's window at
+  band 0 after 1 ns, timed as if the state before it were the IP's start at band 8. Fix: the
+  points are timed from the state that precedes them, and a band switch before a read settles
+  6.5 ns. The loop bench at slow then reads lock 3.634 ps, agreement 7.50 % (design run).
+- **trim_kvp_gap -6.54 % at ss, 1.14 V, -40 C.** In the same CI run the fit read band 15 at
+  ptrim 3 395.5 MHz/V and band 12 at ptrim 2 338.5, where the check deck read 421.0 and 362.2.
+  Causes: (1) the segments on bits 0 and 1 lag a vp step as bit 2's does: at band 15, ptrim 3,
+  1.14 V, a -+50 mV pair read 1.6 ns after each step gives 412.2 MHz/V, 3.5 ns 438.2 and 8.5 ns
+  440.0 (osc_f.sp at held code 9, design run); the fit gave 1.6 ns to every step with bit 2
+  parked. (2) After a band switch the bank's bits creep for several ns (-0.6 MHz/ns 6.5 ns after 8
+  to 15 at ss, -40 C), which a - then + pair reads as slope; the fit had read bands 0 and 15
+  3.6 ns after the switch. Fix: every vp step settles 3.5 ns; a band's pair is read -, +, - after
+  6.5 ns, the + read against the mean of the two - reads, in the fit and in the check deck. The
+  gap then reads -1.6 to 0.0 % at the crossings (`trim` bench design runs).
