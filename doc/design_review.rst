@@ -5,8 +5,9 @@ One row for each finding of the reviews (wink-lock design review: the plan's rev
 review of the first loop, LR; the review of the plan's changes, AR; the review after the logic,
 model and corners landed, RR), with the test or run that shows it, its figure and its status, and
 the second review's cases below. Figures are schematic or model, each from the run it names: the
-CI runs of 2026-12-23 on commits 2873b48 and 2b20eef (SIGNOFF OPEN: drift_fixed at typ and fast and
-the unbuilt flow's rows, all on the open list), of 2026-12-22 on commits 0e3da4f and 529c460 (the class-C core)
+CI run of 2026-12-24 on commit 6774fcc (SIGNOFF OPEN: drift_fixed at typ and fast, the trim
+bandwidth rows, the trim-table fault and the unbuilt flow's rows, all on the open list), the CI runs
+of 2026-12-23 on commits 2873b48 and 2b20eef, of 2026-12-22 on commits 0e3da4f and 529c460 (the class-C core)
 or of 2026-12-21 on commit be88bc8 (the class-AB core before it), or a design run (``bash .ci/run`` on a clean clone; run folders
 ``build/signoff/winklock/spec/BENCH/CORNER``), the logic's from ``make rtl-test``. Every open
 item is also on the open list (signoff/pending) where it holds a row, cell, fault or case.
@@ -66,8 +67,8 @@ Review of the plan
    * - DR-9
      - bandwidth is the -3 dB point with the integral zero
      - ``model`` bench: bw_min/bw_max/peaking over bands and references at the logic's reset ptrim table, typ/slow/fast; ``trim`` bench: the same at tt, ss and ff with 1.14 / 1.26 V and -40 / 125 C (project rows trim_bandwidth_min, _max, trim_peaking)
-     - model bench typ 4.387-4.993, slow 4.085-4.607, fast 4.279-4.929 MHz, peaking <= 0.261 dB; trim bench 3.196-5.683 MHz, peaking <= 0.802 dB over the twelve crossings (model, CI run on 2873b48)
-     - met at every corner and crossing. The model had judged its own table at three corners; the reset table read 6.41 MHz at ss, 1.26 V, -40 C, and is now derived from the crossings (design failures)
+     - model bench typ 4.208-4.901, slow 3.999-4.679, fast 4.158-4.837 MHz, peaking <= 0.305 dB; trim bench 2.894-6.241 MHz, peaking <= 1.069 dB, fit Kvp -1.60 to -0.73 % from the circuit's (row trim_kvp_gap) over the twelve crossings (model, CI run on 6774fcc)
+     - open at the crossings. The fit had read Kvp 13-15 % low (run-state start, unsettled segments); it now reads the circuit's, and no ptrim table holds 3-6 MHz at bands 9-13 (design failures, open list)
    * - DR-10
      - symmetric start deck
      - ``start`` bench: the kick printed (kick_mv)
@@ -435,12 +436,12 @@ run that shows it, or, for a part not built yet, written into that part's descri
 6. An in-lock Kvp measurement by stepping vref also moves the parked segments (held for the plan)
    The oscillator parks trimmed-out segments at vref (DR-7), so such a measurement would read the
    whole varactor's gain. Not needed, so not built: the plan builds the in-lock measurement only if
-   the per-band ptrim table leaves the bandwidth outside 3-6 MHz over corners, and the logic's
-   reset table gives 3.20-5.68 MHz over the three corners and the twelve crossings of supply and
-   temperature (model and trim benches, CI run on 2873b48, model figures from schematic block
-   decks). No vref step happens in lock, so the parked segments never
-   see one. Rule kept for any later in-lock measurement: park trimmed-out segments on a fixed
-   voltage that does not step with vref. Closed.
+   the per-band ptrim table leaves the bandwidth outside 3-6 MHz over corners. The logic's reset
+   table gives 2.89-6.24 MHz over the twelve crossings of supply and temperature (trim bench, CI
+   run on 6774fcc, model figures from schematic block decks), so that condition now holds; the
+   in-lock measurement is not built (open list, the trim bandwidth rows). No vref step happens in
+   lock, so the parked segments never see one. Rule kept for any later in-lock measurement: park
+   trimmed-out segments on a fixed voltage that does not step with vref. Open.
 
 Amplitude code across temperature
 ---------------------------------

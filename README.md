@@ -45,11 +45,13 @@ targets of every block: [wink-lock blocks](doc/blocks.md).
 
 ## Results
 
-Figures from the CI run on 2873b48 (`bash .ci/run` on a clean clone beside a copy of the shared
+Figures from the CI run on 6774fcc (`bash .ci/run` on a clean clone beside a copy of the shared
 documents, empty HOME, on all eight of the machine's cores; run folders
 `build/signoff/winklock/spec/BENCH/CORNER`), schematic unless marked model. That run ended SIGNOFF
-OPEN (rc 0; 31 of 35 spec items met, the four fault runs caught): what failed is drift_fixed at
-typ and fast and the three rows of the logic's flow, which is not built, all on the open list. "met" means met at every corner and temperature that the row names; the open list
+OPEN (rc 0; 29 of 36 spec items met, three of the four fault runs caught): what failed is
+drift_fixed at typ and fast, the three trim bandwidth rows (no ptrim table holds 3-6 MHz over the
+crossings), the three rows of the logic's flow, which is not built, and the trim-table fault, whose
+row misses without it, all on the open list. "met" means met at every corner and temperature that the row names; the open list
 (`signoff/pending`, printed by CI) says why a row is not.
 
 | # | row | limit | value (worst over the run's points) | bench | kind | status |
@@ -59,36 +61,36 @@ typ and fast and the three rows of the logic's flow, which is not built, all on 
 | - | class_c | <= 180 deg, every corner, -40/27/125 C | conduction_deg 136.8-175.0 deg; bands 0, 8 and 15 at their own codes (searched as the logic does) 134.1-173.9 deg, the other bands at band 8's code | `osc`, 9 points | schematic | met |
 | - | held_code (project) | 0 codes | 0 at every point: the held table (tt 8 / 7 / 7, ss 9 / 9 / 8, ff 6 at -40 / 27 / 125 C) is the calibration's band 8 code | `osc`, 9 points | schematic | met |
 | 2 | start_up | t90 <= 40 ns, every corner, -40/27/125 C | 4.71-14.23 ns from the bias's enable (worst ss -40 C, the re-enable after 32 ns of standby) (fst 1.16-2.06 us, every filtered line within 4.2 mV of its level when it falls); the tail line's step at enable 0.79-2.75 mV, its move over the calibration's reads at most 0.14 mV; vg within 16.0 mV of the run level 5 ns after the hand-over | `start`, 9 points | schematic | met |
-| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 4.387-4.993, slow 4.085-4.607, fast 4.279-4.929 MHz at the logic's reset ptrim table | `model` typ/slow/fast | model | met |
-| 3 | peaking | <= 1.5 dB | typ 0.183, slow 0.159, fast 0.261 dB | `model` | model | met |
-| 3 | trim_bandwidth_min / _max, trim_peaking (project) | 3 to 6 MHz, <= 1.5 dB, at tt, ss and ff with 1.14 / 1.26 V and -40 / 125 C | 3.196 MHz (ff, 1.14 V, 125 C) to 5.683 MHz (ss, 1.26 V, -40 C), peaking <= 0.802 dB, at the logic's reset table (ptrim 5 / 4 / 3 in bands 0-2 / 3-9 / 10-15); bw_min with the integral path off, bw_max and peaking with it at 0.2 ps of arbiter-input jitter | `trim`, 12 points | model (osc_f.sp and the pump's decks) | met |
-| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.453, slow 0.659, fast 0.336 ps | `model` | model: every term from .noise and the ISFs, the PFD's own edges simulated (pfd_noise.sp) | met |
+| 3 | bandwidth_min / _max | 3 to 6 MHz after trim | typ 4.208-4.901, slow 3.999-4.679, fast 4.158-4.837 MHz at the logic's reset ptrim table | `model` typ/slow/fast | model | met |
+| 3 | peaking | <= 1.5 dB | typ 0.218, slow 0.183, fast 0.305 dB | `model` | model | met |
+| 3 | trim_bandwidth_min / _max, trim_peaking, trim_kvp_gap (project) | 3 to 6 MHz, <= 1.5 dB, +-5 %, at tt, ss and ff with 1.14 / 1.26 V and -40 / 125 C | 2.894 MHz (ff, 1.26 V, 125 C, band 12) to 6.241 MHz (ss, 1.26 V, -40 C, band 11), peaking <= 1.069 dB, at the logic's reset table (ptrim 4 / 3 / 2 in bands 0-3 / 4-11 / 12-15); bw_min with the integral path off, bw_max and peaking with it at 0.2 ps of arbiter-input jitter; the fit's Kvp -1.60 to -0.73 % from the circuit's small-signal Kvp (check deck, IP's state, where the rows lie highest and lowest) | `trim`, 12 points | model (osc_f.sp and the pump's decks); the gap schematic | bandwidth open (open list); peaking, gap met |
+| 4 | jitter (estimate) | <= 1.5 ps rms | typ 0.451, slow 0.664, fast 0.320 ps | `model` | model: every term from .noise and the ISFs, the PFD's own edges simulated (pfd_noise.sp) | met |
 | - | oscillator phase noise (estimate, printed) | FoM >= 185 dBc/Hz (budget) | L(1 MHz) -104.0 / -106.8 / -103.3 dBc/Hz, FoM 176.39 / 178.74 / 175.73, Leeson F 17.6 / 3.13 / 55.6 (typ / slow / fast; fast's tail now at code 6) | `model` | model | budget missed (open list) |
-| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 3.806 ps (sample 6); nominal typ 0.149, slow 0.116, fast 0.015 ps | `pfd`, on the IP's divided path | schematic | met |
-| 6 | ref_spur | <= -40 dBc | typ -62.23, slow -58.07, fast -64.43 dBc (Kvp 331.9 / 339.4 / 303.0 MHz/V from its own deck, band 8 at the table's ptrim 4) | `pfd` | schematic | met |
-| 7 | wake | <= 1000 ns | typ 544.0, slow 508.1, fast 520.7 ns | `model` | model (the logic under cocotb) | met |
-| 8 | power | <= 40 mW at typ | 8.650 mW (analog core on transistors, logic not included); slow 7.818, fast 9.979 | `loop`, run C | schematic | met |
-| - | cold_lock (stretch) | <= 5 us | typ 10.18, slow 10.86, fast 8.99 us, from reset with the logic's 3.0 us wait for the bias's fast start | `model` | model (the logic under cocotb) | stretch, missed |
-| - | lock_typ, lock | <= 5 ps | typ 2.406, slow 3.023, fast 1.725 ps (run S) | `loop`, run S | schematic + behavioural osc/divider | met |
+| 5 | static_phase | <= 15 ps, 20 mismatch samples at typ | worst sample 3.806 ps (sample 6); nominal typ 0.149, slow 0.053, fast 0.066 ps | `pfd`, on the IP's divided path | schematic | met |
+| 6 | ref_spur | <= -40 dBc | typ -62.73, slow -58.79, fast -65.08 dBc (Kvp 315.5 / 324.0 / 290.8 MHz/V from its own deck, band 8 at the table's ptrim 3) | `pfd` | schematic | met |
+| 7 | wake | <= 1000 ns | typ 536.0, slow 520.7, fast 488.0 ns | `model` | model (the logic under cocotb) | met |
+| 8 | power | <= 40 mW at typ | 8.652 mW (analog core on transistors, logic not included); slow 7.825, fast 9.971 | `loop`, run C | schematic | met |
+| - | cold_lock (stretch) | <= 5 us | typ 11.58, slow 10.88, fast 9.37 us, from reset with the logic's 3.0 us wait for the bias's fast start | `model` | model (the logic under cocotb) | stretch, missed |
+| - | lock_typ, lock | <= 5 ps | typ 2.168, slow 3.634, fast 1.578 ps (run S) | `loop`, run S | schematic + behavioural osc/divider | met |
 | - | divide_count | 0 cycles | 0 at typ, slow, fast | `loop`, run C | schematic | met |
 | - | correction_sign | 1 | 1 at typ, slow, fast | `loop`, run C | schematic | met |
-| - | agreement | <= 20 % | typ 3.66, slow 9.69, fast 3.92 % | `loop`, run C and the model from its measured state | schematic and model | met |
+| - | agreement | <= 20 % | typ 3.93, slow 7.50, fast 4.50 % | `loop`, run C and the model from its measured state | schematic and model | met |
 | - | divider_reach | >= 8.4 GHz, every corner, -40/27/125 C | 9.476 GHz worst (slow 125 C); 9.476-11.23 GHz | `div`, 9 points | schematic | met |
 | - | div_edge_match (project) | <= 2 ps, every corner, -40/27/125 C | 0.13-0.50 ps | `edge`, 9 points | schematic | met |
 | - | drift_lock (project) | 0 lock drops | 0 at typ, slow, fast | `model` | model (the logic under cocotb) | met |
-| - | drift_fixed (project) | <= 0.3 band steps p-p | typ 0.363, slow 0.175, fast 0.588 (band 8, fine 0/512/1023, -40 to 125 C, the -40 C and the 125 C calibration's code each held across the range, the worse); supply pushing at fixed codes +155.3 / +124.7 / +147.4 MHz/V with vtc referenced to vdd | `model` | model (f from the drift decks, schematic) | open |
+| - | drift_fixed (project) | <= 0.3 band steps p-p | typ 0.359, slow 0.171, fast 0.589 (band 8, fine 0/512/1023, -40 to 125 C, the -40 C and the 125 C calibration's code each held across the range, the worse); supply pushing at fixed codes +155.3 / +124.7 / +147.4 MHz/V with vtc referenced to vdd | `model` | model (f from the drift decks, schematic) | open |
 | - | logic_bench, no_band_flag, reset_known | 0 / 1 / 0 | failures 0, no_band_flagged 1, unknown_outputs 0 | `rtl` (no corners) | logic in Icarus around the model's typical fit of an earlier core (open list, case_rtl_fit), at the logic's reset ptrim table | met |
 | - | route_clean, slack_slow, slack_fast | - | not built | - | - | open: the logic's flow is not built yet |
 
 The loop bench's transistor runs start in the run state (enable from the operating point, a
 0.4 pC kick into the tank, as the fit's oscillator decks do). Open runs of the oscillator side give
-the fine curve near the code, and run C's own window reads the preset error (typ +0.057, slow
--0.081, fast +0.053 MHz; CI run on 2873b48); run D, the same open deck at the code where the two outer
+the fine curve near the code, and run C's own window reads the preset error (typ +0.015, slow
+-0.008, fast +0.075 MHz; CI run on 6774fcc); run D, the same open deck at the code where the two outer
 windows' secant meets N fref, is the curve's third point and goes on 26 ns past the pause,
 giving the open-loop course that sign_ok and the model carry, held at its last value beyond. The
 logic in the loop deck reads the IP's own swing_hi, swing_ok (osc_pk) and fdiv (div_out) through
 d_cosim's inputs; the bench checks what it saw (its fdiv counter against the deck's divided
-edges, swing_ok high, ref_lost and lol low; loop bench, schematic, CI run on 2873b48; swing_hi
+edges, swing_ok high, ref_lost and lol low; loop bench, schematic, CI run on 6774fcc; swing_hi
 reads high there, since the deck holds band 8's code at band 15, open list). The
 model starts from run C's measured state, including the closing edge (its e, with the pump still
 off) and the arbiter's pair that the logic samples there, and carries the detectors' charge against
@@ -101,7 +103,7 @@ before div_out.
 
 Plots (generated by `make plots`, model/plots.py; model and schematic as each says): [tuning curves](doc/tuning_curves.png), [loop after closing](doc/loop_lock.png), [wake](doc/wake_transient.png), [phase noise by source](doc/phase_noise.png).
 
-CI time: the CI log prints the sign-off's CPU minutes (user and system of every bench and fault run, summed) and the wall minutes of each bench run (`make bench-times`). `make signoff` runs one bench run a core (at least two). The CI run on 2873b48 on all eight cores: signoff 379.1 CPU-minutes in 60.0 minutes wall, make test 60 minutes, SIGNOFF OPEN; bench runs' wall minutes summed: osc 121.3 (nine points), loop 77.2 (three corners), start 60.5, trim 30.8 (twelve points, 2.4-3.2 each), model 17.5, pfd 7.5, div, edge and rtl 4.2, the four fault runs 7.9 minutes wall. No 2-core run was made on this tree; the last, on 2b20eef (`taskset -c 0,1 bash .ci/run` on a clean clone, beside a six-core run and design runs), took signoff 327.9 CPU-minutes in 168.5 minutes wall, .ci/run 168.6 minutes, past the 120-minute limit as well as the 100-minute aim: on two cores the loop bench's three ngspice processes beside another bench run ran 7 ns of transistor loop a CPU-minute against 9-10 on six cores. Both are over the 150 CPU-minute aim (open list, case_ci_time).
+CI time: the CI log prints the sign-off's CPU minutes (user and system of every bench and fault run, summed) and the wall minutes of each bench run (`make bench-times`). `make signoff` runs one bench run a core (at least two). The CI run on 6774fcc on all eight cores: signoff 587.3 CPU-minutes in 90.0 minutes wall, make test 90 minutes, SIGNOFF OPEN; bench runs' wall minutes summed (runs side by side): trim 207.9 (twelve points, 14.5-21.2 each: an IP-state fit deck and a check deck), loop 109.6 (three corners), osc 107.1 (nine points), start 53.5, model 50.4, pfd 20.1, div, edge and rtl 5.8, the four fault runs 14.3 minutes wall. No 2-core run was made on this tree; the last, on 2b20eef (`taskset -c 0,1 bash .ci/run` on a clean clone, beside a six-core run and design runs), took signoff 327.9 CPU-minutes in 168.5 minutes wall, .ci/run 168.6 minutes, past the 120-minute limit as well as the 100-minute aim: on two cores the loop bench's three ngspice processes beside another bench run ran 7 ns of transistor loop a CPU-minute against 9-10 on six cores. Both are over the 150 CPU-minute aim (open list, case_ci_time).
 
 ## Tools the project needs
 

@@ -22,15 +22,17 @@ with its reason.
   - `fine` code up -> frequency up. 0 .. 1023.
   - `vp` up -> frequency up (Kvp > 0). `vp` sits at `vref` = 0.6 V in hold.
   - `ptrim` 0 -> least proportional gain, 7 -> most: at band 8, Kvp at ptrim 0 / 3 / 7 reads
-    130-233 / 214-325 / 324-445 MHz/V over the `trim` bench's twelve runs (0.61-0.72 x and
-    1.34-1.51 x of ptrim 3; the fit's secant over vref +- 0.15 V, schematic decks, CI run on
-    2873b48). Kvp falls as vdd rises and as T rises. Trimmed-out segments are parked at `vref`, so
-    ptrim moves f by 2.4-2.9 MHz over its whole range at vp = vref (osc bench, same run), against
-    a 2 MHz budget.
-  - The logic's reset table runs bands 0-2 at ptrim 5, 3-9 at 4 and 10-15 at 3 (wink-lock
-    registers, "Reset values"): Kvp at the table 241-353 MHz/V at band 8 and 238-376 at band 15,
-    Icp R 2.17-2.60 V, bandwidth 3.20-5.68 MHz over bands and references (model, `trim` bench,
-    same run).
+    130-261 / 215-397 / 332-540 MHz/V over the `trim` bench's twelve runs (0.60-0.66 x and
+    1.36-1.54 x of ptrim 3; small-signal, vp -+50 mV about vref, each step settled 3.5 ns in the
+    IP's state after the logic's tail_trim search; ptrim 0-4 read, 5-7 the sum of their bits;
+    schematic decks, `trim` bench, CI run on 6774fcc). Kvp falls as vdd rises and as T rises.
+    Trimmed-out segments are parked at `vref`, so ptrim moves f by 2.56-3.02 MHz over its whole
+    range at vp = vref (osc bench, the loop bench's three points, same run), against a 2 MHz
+    budget.
+  - The logic's reset table runs bands 0-3 at ptrim 4, 4-11 at 3 and 12-15 at 2 (wink-lock
+    registers, "Reset values"): Kvp at the table 215-397 MHz/V at band 8 and 214-370 at band 15,
+    Icp R 2.17-2.60 V, bandwidth 2.89-6.24 MHz over bands and references (model, same run): no
+    table holds 3-6 MHz at bands 9-13 over the twelve crossings (open list).
   - PFD `up` high when the reference edge leads the divided edge; `up` charges `vp` up.
   - BBPD `bb0`/`bb1` = 1 when the reference edge came first (oscillator late: raise frequency).
     `bb0` is the decision of the first reference edge of the clk_dig cycle, `bb1` of the second.

@@ -1158,4 +1158,12 @@ unless a note says otherwise; the run that showed each is named.
   to 15 at ss, -40 C), which a - then + pair reads as slope; the fit had read bands 0 and 15
   3.6 ns after the switch. Fix: every vp step settles 3.5 ns; a band's pair is read -, +, - after
   6.5 ns, the + read against the mean of the two - reads, in the fit and in the check deck. The
-  gap then reads -1.6 to 0.0 % at the crossings (`trim` bench design runs).
+  gap then reads -1.60 to -0.73 % at the twelve crossings (`trim` bench, CI run on 6774fcc).
+- **No ptrim table holds 3-6 MHz over the crossings (open).** Derived by `benches/ptrim_table.py`
+  at the rows' own locking points on the fit in the IP's state, then again on the fit with settled
+  steps: 4/3/2/3 in bands 0-3/4-11/12-14/15 read 2.91-6.21 MHz, and 4/3/2 in bands 0-3/4-11/12-15
+  2.89 (band 12, ff, 1.26 V, 125 C) to 6.24 MHz (band 11, ss, 1.26 V, -40 C) (model, twelve `trim`
+  bench design runs each). Cause: at bands 9-13 the bandwidth at one code spreads 1.85-1.90x over
+  the crossings (Icp R 2.17-2.60 V, up about 15 % with vdd; Kvp highest at ss and -40 C), against
+  the limits' 2x, and a code step moves it 3-15 %. Fix, not built: a proportional path whose gain
+  tracks supply and temperature less (one attempt, the table alone, recorded; open list).

@@ -23,8 +23,8 @@ reads true with the reference stopped. Source: rtl/pll_regs.sv and rtl/pll_ctrl.
 | 0x10 | KI123 | 7:0 | ki1 | 16 | gear 1 step, 1/1024 of a fine code |
 | | | 15:8 | ki2 | 4 | gear 2 step |
 | | | 23:16 | ki3 | 1 | gear 3 (track) step |
-| 0x14 | PTRIM_LO | 4b+2:4b | ptrim table, bands 0..7 | 5 5 5 4 4 4 4 4 | ptrim used at band b in search, close and lock |
-| 0x18 | PTRIM_HI | 4(b-8)+2:4(b-8) | ptrim table, bands 8..15 | 4 4 3 3 3 3 3 3 | as PTRIM_LO for bands 8..15 |
+| 0x14 | PTRIM_LO | 4b+2:4b | ptrim table, bands 0..7 | 4 4 4 4 3 3 3 3 | ptrim used at band b in search, close and lock |
+| 0x18 | PTRIM_HI | 4(b-8)+2:4(b-8) | ptrim table, bands 8..15 | 3 3 3 3 2 2 2 2 | as PTRIM_LO for bands 8..15 |
 | 0x1C | SEARCH | 9:0 | hop_lo | 512 | a locked code below this hops one band down (close, standby entry) |
 | | | 19:10 | hop_hi | 772 | a locked code above this hops one band up (close, standby entry) |
 | | | 27:20 | cpc_up | 187 | fine codes per search count above mid (fine preset from the count) |
@@ -127,13 +127,18 @@ derived as follows:
 
 - ptrim table: per band, the code whose model bandwidth over the `trim` bench's twelve runs (tt,
   ss and ff at 1.14 and 1.26 V and at -40 and 125 C; the oscillator's and the pump's fit decks,
-  schematic) lies most nearly centred in the specification's 3-6 MHz, the greatest least ratio to
-  either limit, each band at its own fine mid (bw_min with the integral path off, bw_max with it
-  at 0.2 ps of arbiter-input jitter): `python3 benches/ptrim_table.py
-  build/signoff/winklock/spec/trim/*`, which prints the word and exits 1 when rtl/pll_ctrl.sv
-  differs. Bands 0-2 take 5, 3-9 take 4 and 10-15 take 3; the least ratio to a limit is 1.04-1.11
-  by band (1.04 at bands 2 and 15, both at their high end). Bands 0-5 reach the reference range
-  at none of the twelve runs; they are judged at their own fine mid, below it.
+  schematic, Kvp read small-signal in the IP's state after the logic's tail_trim search) lies
+  most nearly centred in the specification's 3-6 MHz, the greatest least ratio to either limit,
+  each band at every reference of the range that it reaches inside its fine range (bw_min with
+  the integral path off, bw_max with it at 0.2 ps of arbiter-input jitter): `python3
+  benches/ptrim_table.py build/signoff/winklock/spec/trim/*`, which prints the word and exits 1
+  when rtl/pll_ctrl.sv differs. Bands 0-3 take 4, 4-11 take 3 and 12-15 take 2
+  (48'h4926DB6DB924); the least ratio to a limit is 0.94-1.14 by band (`trim` bench, CI run on
+  6774fcc, the same as the design runs it was set from). It is under 1 at bands 0-5 and 9-13: over the twelve runs their
+  bandwidth spreads 1.85-2.01x against the limits' 2x, and a code step moves it 3-15 %, so no
+  code holds them inside 3-6 MHz (open list). Bands 0-5
+  reach the reference range at none of the twelve runs; they are judged at their own fine mid,
+  below it.
 - ki_seg: the least fitted fine slope in each 128-code segment of band 8 sets a step of 68 kHz a
   decision, so top gear slews 17 MHz/us (two decisions a cycle), capped at 255 x 8. Segments 0
   and 1 (codes 0-255) reach only 0 and 6.5 MHz/us at the cap: the three-point fine fit dips there
