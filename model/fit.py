@@ -336,9 +336,9 @@ def fit_osc(run, vdd, search=False, ip=True):
     kvp8 = np.array([k_meas[p] if p in k_meas else by_bits(k_meas, p) for p in PTRIMS])
     shift = np.array([(g_meas[p] if p in g_meas else by_bits(g_meas, p)) - g_meas[3]
                       for p in PTRIMS])
-    back = lambda b: (f[(b, 512, DVS, 3)] - (f[(b, 512, -DVS, 3)] + f[(b, 512, -DVS, 3, "back")])
-                      / 2) / (2 * DVS) / (1 + gamma * DVS ** 2)
-    kvp_band = np.array([back(b) if b != 8 else kss(8, 3) for b in BANDS])
+    kvp_band = np.array([kss(8, 3) if b == 8 else kvp_pair(
+        f[(b, 512, -DVS, 3)], f[(b, 512, DVS, 3)], f[(b, 512, -DVS, 3, "back")], gamma)
+        for b in BANDS])
     curv = (f[(8, 512, DV, 3)] + f[(8, 512, -DV, 3)] - 2 * f[(8, 512, 0.0, 3)]) / (2 * DV ** 2)
     vg_w0 = float(vg[sel].mean())
     f_run0 = _freq(tc, *w0, MIN_CYC_SEG)
@@ -497,13 +497,17 @@ def check_points(pairs):
     return pts
 
 
+def kvp_pair(f_lo, f_hi, f_lo2, gamma):
+    """Small-signal Kvp from reads at vref - DVS, + DVS and - DVS again: the + read against the
+    mean of the two - reads (a linear drift cancels), the cubic term's share at DVS taken out."""
+    return (f_hi - (f_lo + f_lo2) / 2) / (2 * DVS) / (1 + gamma * DVS ** 2)
+
+
 def kvp_read(tc, points, rows, gamma=0.0):
-    """{(band, ptrim): small-signal Kvp} from each band's -, +, - DVS holds, the + read against
-    the mean of the two - reads (the cubic term's share at DVS taken out with gamma)."""
+    """{(band, ptrim): small-signal Kvp} from each band's -, +, - DVS holds (kvp_pair)."""
     f = {pt[:5]: _freq(tc, w0, w1, MIN_CYC_SEG) for pt, (_, (w0, w1)) in zip(points, rows)}
-    return {(b, p): (f[(b, k, DVS, p, "chk")] - (f[(b, k, -DVS, p, "chk")]
-                                                 + f[(b, k, -DVS, p, "back")]) / 2)
-            / (2 * DVS) / (1 + gamma * DVS ** 2)
+    return {(b, p): kvp_pair(f[(b, k, -DVS, p, "chk")], f[(b, k, DVS, p, "chk")],
+                             f[(b, k, -DVS, p, "back")], gamma)
             for b, k, dv, p, *_ in points if dv == 0.0}
 
 
